@@ -1,0 +1,35 @@
+# jessamine-qclk build
+
+PYTHON ?= python3
+KIT := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_L.sp
+CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
+NETLISTS := $(CELLS:%=build/netlists/%.spice)
+SYMBOLS := $(wildcard cells/symbols/*.sym)
+CORNER ?= tt_0p70v_25c
+
+.PHONY: all netlists dev check lock logic clean
+
+all: netlists logic
+
+# xschem netlists of the leaf cells, then spreads and wire loads
+netlists: $(NETLISTS) build/netlists/kit.spice
+
+build/netlists/%.spice: cells/%.sch cells/netlist.py $(SYMBOLS) cells/xschemrc
+	@mkdir -p build/xschem build/netlists $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile cells/xschemrc -o $(CURDIR)/build/xschem -N $*.spice $<
+	@test -s build/xschem/$*.spice
+	$(PYTHON) cells/netlist.py build/xschem/$*.spice $@
+
+# kit cells called by the netlists, for runs outside signoff
+build/netlists/kit.spice: $(NETLISTS) tools/kitcells.py
+	$(PYTHON) tools/kitcells.py $(KIT) $@ $(NETLISTS)
+
+# corner header for hand runs: make dev CORNER=ss_0p665v_125c
+dev: netlists
+	$(PYTHON) tools/devcorner.py $(CORNER)
+
+check:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,90 @@
+"""ngspice runs for the benches"""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+PARAMS = ("vdd", "temp", "rspread", "cspread", "cwire", "wire", "vt_sigma", "mismatch_runs")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Corner:
+    """Corner of the current run, as signoff (or tools/devcorner.py env.sh) sets it"""
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        try:
+            self.name = environ["SIGNOFF_CORNER"]
+            self.process = environ["SIGNOFF_PROCESS"]
+            self.header = Path(environ["SIGNOFF_HEADER"])
+            self.netlist = Path(environ["SIGNOFF_NETLIST"])
+            self.values = {key: float(environ[f"SIGNOFF_{key.upper()}"]) for key in PARAMS}
+        except KeyError as missing:
+            raise SimulationError(f"corner variable {missing} is not set") from None
+        self.folder = Path(environ.get("SIGNOFF_DIR") or Path("build/runs") / self.name)
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+    def __getattr__(self, key):
+        if key in PARAMS:
+            return self.values[key]
+        raise AttributeError(key)
+
+    def includes(self):
+        return f".include {self.header}\n.include {self.netlist}\n"
+
+
+def spiceinit(folder):
+    pdk = os.environ["PDK_ROOT"]
+    (Path(folder) / ".spiceinit").write_text(
+        f"set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+
+
+MEASURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", re.M)
+
+
+def run(folder, name, deck, stop_time=None):
+    """Run one deck in batch mode, fail on any error, return its measures and log
+
+    A transient deck ends its control block with
+        let tend = time[length(time) - 1]
+        echo "tend = $&tend"
+    and passes stop_time, so a run cut short is an error.
+    """
+    folder = Path(folder)
+    spiceinit(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^\s*(Error|error):", log, re.M) or "simulation(s) aborted" in log:
+        raise SimulationError(f"{name}: ngspice failed, see {folder / (name + '.log')}")
+    if "failed" in log.lower() and "measure" in log.lower():
+        raise SimulationError(f"{name}: a measure failed, see {folder / (name + '.log')}")
+    measures = {key.lower(): float(value) for key, value in MEASURE.findall(log)}
+    # ASAP7 runs can abort with exit code 0, so a transient must print how far it got (tend)
+    if stop_time is not None:
+        reached = measures.get("tend")
+        if reached is None or reached < stop_time * (1 - 1e-6):
+            raise SimulationError(f"{name}: stopped at {reached} s before {stop_time} s")
+    return measures, log
+
+
+def read_table(path, columns):
+    """Read a wrdata file: pairs of (time, value) columns, one per vector"""
+    rows = []
+    for line in Path(path).read_text().split("\n"):
+        fields = line.split()
+        if not fields:
+            continue
+        values = [float(field) for field in fields]
+        if len(values) != 2 * columns:
+            raise SimulationError(f"{path}: expected {2 * columns} columns, got {len(values)}")
+        rows.append(values)
+    if not rows:
+        raise SimulationError(f"{path}: no data")
+    time = [row[0] for row in rows]
+    return time, [[row[2 * index + 1] for row in rows] for index in range(columns)]

@@ -1,0 +1,59 @@
+#!/usr/bin/env python3
+"""Netlist finishing"""
+# Takes xschem's netlist of one leaf cell and writes the simulated view:
+# resistors and capacitors scaled by the corner spreads, and the wire load on every local net.
+import re
+import sys
+from pathlib import Path
+
+SUPPLIES = {"0", "vdd", "vss", "gnd"}
+
+
+def finish(text):
+    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("**")]
+    out, nets, ports, name = [], [], [], None
+    for line in lines:
+        fields = line.split()
+        head = fields[0].lower()
+        if head == ".subckt":
+            name, ports = fields[1], [port.lower() for port in fields[2:]]
+            out.append(line)
+            continue
+        if head == ".ends":
+            local = [net for net in dict.fromkeys(nets) if net not in ports and net not in SUPPLIES]
+            out.append("* wire load on local nets")
+            out += [f"Cwire{index} {net} 0 {{cwire*wire}}" for index, net in enumerate(local)]
+            out.append(".ends " + name)
+            continue
+        if head.startswith("*"):
+            out.append(line)
+            continue
+        if head[0] in "rc" and len(fields) >= 4:
+            spread = "rspread" if head[0] == "r" else "cspread"
+            value = fields[3]
+            if "spread" in value:
+                sys.exit(f"netlist: {fields[0]} is already scaled")
+            fields[3] = f"{{{value}*{spread}}}"
+            fields = [field for field in fields if field != "m=1"]
+            out.append(" ".join(fields))
+            nets += [fields[1].lower(), fields[2].lower()]
+            continue
+        if head[0] == "m":
+            nets += [net.lower() for net in fields[1:5]]
+        elif head[0] == "x":
+            nets += [net.lower() for net in fields[1:-1] if "=" not in net]
+        else:
+            sys.exit(f"netlist: unexpected element {fields[0]}")
+        out.append(line)
+    if name is None:
+        sys.exit("netlist: no subcircuit in the xschem output")
+    return "\n".join(out) + "\n"
+
+
+def main():
+    source, target = Path(sys.argv[1]), Path(sys.argv[2])
+    target.write_text(finish(source.read_text()))
+
+
+if __name__ == "__main__":
+    main()
