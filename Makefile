@@ -7,7 +7,9 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice)
 SYMBOLS := $(wildcard cells/symbols/*.sym)
 CORNER ?= tt_0p70v_25c
 
-.PHONY: all netlists dev check lock logic clean
+.PHONY: all netlists dev check lock clean
+
+include rtl/rtl.mk
 
 all: netlists logic
 
@@ -21,8 +23,8 @@ build/netlists/%.spice: cells/%.sch cells/netlist.py $(SYMBOLS) cells/xschemrc
 	$(PYTHON) cells/netlist.py build/xschem/$*.spice $@
 
 # kit cells called by the netlists, for runs outside signoff
-build/netlists/kit.spice: $(NETLISTS) tools/kitcells.py
-	$(PYTHON) tools/kitcells.py $(KIT) $@ $(NETLISTS)
+build/netlists/kit.spice: $(NETLISTS) $(wildcard spice/*.spice) tools/kitcells.py
+	$(PYTHON) tools/kitcells.py $(KIT) $@ $(NETLISTS) $(wildcard spice/*.spice)
 
 # corner header for hand runs: make dev CORNER=ss_0p665v_125c
 dev: netlists

@@ -10,7 +10,8 @@ SUPPLIES = {"0", "vdd", "vss", "gnd"}
 
 
 def finish(text):
-    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("**")]
+    joined = re.sub(r"\n\+", " ", text)
+    lines = [line for line in joined.splitlines() if line.strip() and not line.startswith("**")]
     out, nets, ports, name = [], [], [], None
     for line in lines:
         fields = line.split()

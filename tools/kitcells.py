@@ -8,6 +8,7 @@ from pathlib import Path
 
 
 def called(netlists):
+    """Kit cells named by X lines of the given netlists"""
     names = set()
     for path in netlists:
         for line in Path(path).read_text().splitlines():
@@ -23,8 +24,11 @@ def extract(kit, names):
         if line.lower().startswith(".subckt"):
             cell = line.split()[1]
             keep = cell in names or cell.split("%")[0].removeprefix("PM_") in names
-        if keep:
-            out.append("N" + line[1:] if line[:1] in "Mm" else line)
+        if keep and line.strip():
+            if line[:1] in "Mm":
+                # OSDI BSIM-CMG takes nfin, not the layout's W
+                line = "N" + re.sub(r"\s[Ww]=\S+", "", line[1:])
+            out.append(line)
         if line.lower().startswith(".ends"):
             keep = False
     return "\n".join(out) + "\n"
