@@ -36,7 +36,7 @@ def main():
     cells = ["* leaf cells for hand runs, M devices renamed for OSDI"]
     for path in sorted(Path("build/netlists").glob("*.spice")):
         for line in path.read_text().splitlines():
-            cells.append("N" + line if line[:1] in "Mm" else line)
+            cells.append("N" + line if line[:1] in ("M", "m") else line)
     (folder / "cells.spice").write_text("\n".join(cells) + "\n")
     corner = corners[name]
     params = dict(corner["params"], vdd=corner["vdd"], temp=corner["temp"], **overrides)
