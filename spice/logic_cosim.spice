@@ -1,26 +1,20 @@
 * qclk logic co-simulation
 
+* logic with kit-inverter drivers on every output
 .subckt qclk_logic_spice vdd vss clk i_bit q_bit w_bit early div_clk t1 t2 t3 t4 t5 t6 t7 t8 t9 t10
 + t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34
 + t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58
 + t59 t60 t61 t62 t63 b0 b1 b2 b3 band0 band1 band2 band3 band4 coarse0 coarse1 ratio0 ratio1
 + bias_en settle kick pump_en div_en lock lol cal_fail
 
-* Convert the sampler and divider levels at vdd/2
-aadc [clk i_bit q_bit w_bit early div_clk] [d_clk d_i_bit d_q_bit d_w_bit d_early d_div_clk]
-+ qclk_logic_adc
-.model qclk_logic_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
-
-* Run the logic
-* The library is chosen by the deck: build/logic/model.spice defines qclk_logic_lib for
-* the default build and each preset build writes its own card.
-acosim [d_clk d_i_bit d_q_bit d_w_bit d_early d_div_clk] [ d_t1 d_t2 d_t3 d_t4 d_t5 d_t6 d_t7 d_t8
-+ d_t9 d_t10 d_t11 d_t12 d_t13 d_t14 d_t15 d_t16 d_t17 d_t18 d_t19 d_t20 d_t21 d_t22 d_t23 d_t24
-+ d_t25 d_t26 d_t27 d_t28 d_t29 d_t30 d_t31 d_t32 d_t33 d_t34 d_t35 d_t36 d_t37 d_t38 d_t39 d_t40
-+ d_t41 d_t42 d_t43 d_t44 d_t45 d_t46 d_t47 d_t48 d_t49 d_t50 d_t51 d_t52 d_t53 d_t54 d_t55 d_t56
-+ d_t57 d_t58 d_t59 d_t60 d_t61 d_t62 d_t63 d_b0 d_b1 d_b2 d_b3 d_band0 d_band1 d_band2 d_band3
-+ d_band4 d_coarse0 d_coarse1 d_ratio0 d_ratio1 d_bias_en d_settle d_kick d_pump_en d_div_en d_lock
-+ d_lol d_cal_fail ] qclk_logic_lib
+* Run the logic behind its input bridges
+xcore clk i_bit q_bit w_bit early div_clk d_t1 d_t2 d_t3 d_t4 d_t5 d_t6 d_t7 d_t8 d_t9 d_t10 d_t11
++ d_t12 d_t13 d_t14 d_t15 d_t16 d_t17 d_t18 d_t19 d_t20 d_t21 d_t22 d_t23 d_t24 d_t25 d_t26 d_t27
++ d_t28 d_t29 d_t30 d_t31 d_t32 d_t33 d_t34 d_t35 d_t36 d_t37 d_t38 d_t39 d_t40 d_t41 d_t42 d_t43
++ d_t44 d_t45 d_t46 d_t47 d_t48 d_t49 d_t50 d_t51 d_t52 d_t53 d_t54 d_t55 d_t56 d_t57 d_t58 d_t59
++ d_t60 d_t61 d_t62 d_t63 d_b0 d_b1 d_b2 d_b3 d_band0 d_band1 d_band2 d_band3 d_band4 d_coarse0
++ d_coarse1 d_ratio0 d_ratio1 d_bias_en d_settle d_kick d_pump_en d_div_en d_lock d_lol d_cal_fail
++ qclk_logic_core
 
 * Drive the complement, then restore it through one kit inverter per line
 * The bridge swaps its levels, so a single inverter gives real edges and the
@@ -124,3 +118,29 @@ xinv_lock vss vdd n_lock lock INVx1_ASAP7_75t_L
 xinv_lol vss vdd n_lol lol INVx1_ASAP7_75t_L
 xinv_cal_fail vss vdd n_cal_fail cal_fail INVx1_ASAP7_75t_L
 .ends qclk_logic_spice
+
+* Logic with digital outputs, for the behavioural settling run
+.subckt qclk_logic_core clk i_bit q_bit w_bit early div_clk d_t1 d_t2 d_t3 d_t4 d_t5 d_t6 d_t7 d_t8
++ d_t9 d_t10 d_t11 d_t12 d_t13 d_t14 d_t15 d_t16 d_t17 d_t18 d_t19 d_t20 d_t21 d_t22 d_t23 d_t24
++ d_t25 d_t26 d_t27 d_t28 d_t29 d_t30 d_t31 d_t32 d_t33 d_t34 d_t35 d_t36 d_t37 d_t38 d_t39 d_t40
++ d_t41 d_t42 d_t43 d_t44 d_t45 d_t46 d_t47 d_t48 d_t49 d_t50 d_t51 d_t52 d_t53 d_t54 d_t55 d_t56
++ d_t57 d_t58 d_t59 d_t60 d_t61 d_t62 d_t63 d_b0 d_b1 d_b2 d_b3 d_band0 d_band1 d_band2 d_band3
++ d_band4 d_coarse0 d_coarse1 d_ratio0 d_ratio1 d_bias_en d_settle d_kick d_pump_en d_div_en d_lock
++ d_lol d_cal_fail
+
+* Convert the sampler and divider levels at vdd/2
+aadc [clk i_bit q_bit w_bit early div_clk] [d_clk d_i_bit d_q_bit d_w_bit d_early d_div_clk]
++ qclk_logic_adc
+.model qclk_logic_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
+
+* Run the logic
+* The library is chosen by the deck: build/logic/model.spice defines qclk_logic_lib for
+* the default build and each preset build writes its own card.
+acosim [d_clk d_i_bit d_q_bit d_w_bit d_early d_div_clk] [ d_t1 d_t2 d_t3 d_t4 d_t5 d_t6 d_t7 d_t8
++ d_t9 d_t10 d_t11 d_t12 d_t13 d_t14 d_t15 d_t16 d_t17 d_t18 d_t19 d_t20 d_t21 d_t22 d_t23 d_t24
++ d_t25 d_t26 d_t27 d_t28 d_t29 d_t30 d_t31 d_t32 d_t33 d_t34 d_t35 d_t36 d_t37 d_t38 d_t39 d_t40
++ d_t41 d_t42 d_t43 d_t44 d_t45 d_t46 d_t47 d_t48 d_t49 d_t50 d_t51 d_t52 d_t53 d_t54 d_t55 d_t56
++ d_t57 d_t58 d_t59 d_t60 d_t61 d_t62 d_t63 d_b0 d_b1 d_b2 d_b3 d_band0 d_band1 d_band2 d_band3
++ d_band4 d_coarse0 d_coarse1 d_ratio0 d_ratio1 d_bias_en d_settle d_kick d_pump_en d_div_en d_lock
++ d_lol d_cal_fail ] qclk_logic_lib
+.ends qclk_logic_core
