@@ -124,11 +124,11 @@ C {lab_pin.sym} 2380 200 2 0 {name=l72 sig_type=std_logic lab=settle}
 C {lab_pin.sym} 2420 230 0 0 {name=l73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 200 0 0 {name=l74 sig_type=std_logic lab=vss}
 T {minimum inverter} 2460 220 0 0 0.2 0.2 {}
-C {res.sym} 2800 0 0 0 {name=R2 value=200k}
+C {res.sym} 2800 0 0 0 {name=R2 value=500k}
 C {lab_pin.sym} 2800 -30 0 0 {name=l75 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2800 30 0 0 {name=l76 sig_type=std_logic lab=vbpf}
 T {with CF: pole under 1 MHz at every corner} 2860 20 0 0 0.2 0.2 {}
-C {cap.sym} 2800 200 0 0 {name=C1 value=1.2p}
+C {cap.sym} 2800 200 0 0 {name=C1 value=500f}
 C {lab_pin.sym} 2800 170 0 0 {name=l77 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2800 230 0 0 {name=l78 sig_type=std_logic lab=vbpf}
 T {to vdd so vbpf follows the pmos sources} 2860 220 0 0 0.2 0.2 {}

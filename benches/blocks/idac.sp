@@ -1,9 +1,9 @@
-* DAC full scale, mid-scale step and mismatch estimate
+* Integral DAC full scale, headroom and mid-scale DNL under mismatch
 * Run in a folder that holds the corner's header.spice, cells.spice and .spiceinit.
 .include header.spice
 .include cells.spice
 
-* supplies and bias
+* supplies and bias, filter bypassed
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 vbias_en bias_on 0 {vdd}
@@ -78,32 +78,34 @@ vb1 b1 0 0
 vb2 b2 0 0
 vb3 b3 0 0
 vring vring 0 {vdd-0.2}
-xdac vdd vring vbpf t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 b0 b1 b2 b3 idac
+* one slice unit on vbpf as the scale of the ring current
+vunit unit 0 {vdd-0.2}
+nunit unit vbpf vdd vdd pmos_lvt l=40n nfin=2
 
-* one unit instance nominal and one shifted by 15 mV (one sigma) for the mismatch estimate
-vprobe_a probe_a 0 {vdd-0.2}
-nprobe_a probe_a vbpf vdd vdd pmos_lvt l=500n nfin=1
-vprobe_b probe_b 0 {vdd-0.2}
-nprobe_b probe_b vbpf vdd vdd pmos_lvt l=500n nfin=1 delvtrand=0.015
+xdac vdd vss vring vbpf t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 b0 b1 b2 b3 idac
+
+* tight tolerances: one LSB is about 0.2% of the current at code 511
+.options reltol=1e-6 abstol=1e-15 vntol=1e-9
 
 .control
 op
+let i_zero = i(vring)
+set i_zero = $&i_zero
 let von = v(vdd)
 set von = $&von
-let i_zero = i(vring)
-let i_zero_abs = abs(i(vring))
-set i_zero_abs = $&i_zero_abs
-let s_inst = abs(i(vprobe_b) / i(vprobe_a) - 1)
-let i_inst = -i(vprobe_a)
-set s_inst = $&s_inst
-set i_zero = $&i_zero
+let i_unit = i(vunit)
+set i_unit = $&i_unit
+let vgon = v(xdac.vgon)
+let aref = v(xdac.aref)
+set vgon = $&vgon
+set aref = $&aref
 
 * set code 511: 31 units and every binary cell
 foreach line vt1 vt2 vt3 vt4 vt5 vt6 vt7 vt8 vt9 vt10 vt11 vt12 vt13 vt14 vt15 vt16 vt17 vt18 vt19 vt20 vt21 vt22 vt23 vt24 vt25 vt26 vt27 vt28 vt29 vt30 vt31 vb0 vb1 vb2 vb3
   alter $line dc = $von
 end
 op
-let i511 = abs(i(vring) - $i_zero)
+let i511 = i(vring) - $i_zero
 set i511 = $&i511
 
 * set code 512: 32 units, binary cells off
@@ -112,40 +114,111 @@ foreach line vb0 vb1 vb2 vb3
 end
 alter vt32 dc = $von
 op
-let i512 = abs(i(vring) - $i_zero)
+let i512 = i(vring) - $i_zero
 set i512 = $&i512
 
 * set full scale at three vring levels
-foreach line vt32 vt33 vt34 vt35 vt36 vt37 vt38 vt39 vt40 vt41 vt42 vt43 vt44 vt45 vt46 vt47 vt48 vt49 vt50 vt51 vt52 vt53 vt54 vt55 vt56 vt57 vt58 vt59 vt60 vt61 vt62 vt63 vb0 vb1 vb2 vb3
+foreach line vt33 vt34 vt35 vt36 vt37 vt38 vt39 vt40 vt41 vt42 vt43 vt44 vt45 vt46 vt47 vt48 vt49 vt50 vt51 vt52 vt53 vt54 vt55 vt56 vt57 vt58 vt59 vt60 vt61 vt62 vt63 vb0 vb1 vb2 vb3
   alter $line dc = $von
 end
 op
-let i_fs = abs(i(vring) - $i_zero)
+let i_fs = i(vring) - $i_zero
 set i_fs = $&i_fs
 let v120 = $von - 0.12
 alter vring dc = $&v120
 op
-let i_fs_120mv = abs(i(vring) - $i_zero)
+let i_fs_120mv = i(vring) - $i_zero
 set i_fs_120mv = $&i_fs_120mv
 let v300 = $von - 0.3
 alter vring dc = $&v300
 op
-let i_fs_300mv = abs(i(vring) - $i_zero)
+let i_fs_300mv = i(vring) - $i_zero
 set i_fs_300mv = $&i_fs_300mv
+let v200 = $von - 0.2
+alter vring dc = $&v200
+
+* draw offsets for the cells that switch at the mid-scale carry, 30 fixed seeds
+* Only t32 and the binary cells change between codes 511 and 512, so the step needs no other offsets.
+let lsb = $i_fs / 1023
+set lsb = $&lsb
+set seed = 0
+set dnl_sum = 0
+set dnl_sumsq = 0
+set dnl_worst = 0
+foreach line vb0 vb1 vb2 vb3
+  alter $line dc = 0
+end
+repeat 30
+  let next = $seed + 1
+  set seed = $&next
+  setseed $seed
+  let dv = 0.015 * sgauss(0)
+  alter @n.xdac.nm174[delvtrand] = $&dv
+  let dv = 0.015 * sgauss(0)
+  alter @n.xdac.nm175[delvtrand] = $&dv
+  let dv = 0.015 * sgauss(0)
+  alter @n.xdac.nm176[delvtrand] = $&dv
+  let dv = 0.015 * sgauss(0)
+  alter @n.xdac.nm334[delvtrand] = $&dv
+  let dv = 0.015 * sgauss(0)
+  alter @n.xdac.nm337[delvtrand] = $&dv
+  let dv = 0.015 * sgauss(0)
+  alter @n.xdac.nm340[delvtrand] = $&dv
+  let dv = 0.015 * sgauss(0)
+  alter @n.xdac.nm341[delvtrand] = $&dv
+  let dv = 0.015 * sgauss(0)
+  alter @n.xdac.nm344[delvtrand] = $&dv
+  let dv = 0.015 * sgauss(0)
+  alter @n.xdac.nm345[delvtrand] = $&dv
+  let dv = 0.015 * sgauss(0)
+  alter @n.xdac.nm346[delvtrand] = $&dv
+  let dv = 0.015 * sgauss(0)
+  alter @n.xdac.nm347[delvtrand] = $&dv
+  foreach line vt33 vt34 vt35 vt36 vt37 vt38 vt39 vt40 vt41 vt42 vt43 vt44 vt45 vt46 vt47 vt48 vt49 vt50 vt51 vt52 vt53 vt54 vt55 vt56 vt57 vt58 vt59 vt60 vt61 vt62 vt63
+    alter $line dc = 0
+  end
+  op
+  let hi = i(vring)
+  set hi = $&hi
+  alter vt32 dc = 0
+  foreach line vb0 vb1 vb2 vb3
+    alter $line dc = $von
+  end
+  op
+  let lo = i(vring)
+  set lo = $&lo
+  foreach line vb0 vb1 vb2 vb3
+    alter $line dc = 0
+  end
+  alter vt32 dc = $von
+  let d = ($hi - $lo) / $lsb - 1
+  let s1 = $dnl_sum + d
+  let s2 = $dnl_sumsq + d^2
+  let w = max(abs(d), $dnl_worst)
+  set dnl_sum = $&s1
+  set dnl_sumsq = $&s2
+  set dnl_worst = $&w
+end
 
 * report
-let lsb = $i_fs / 1023
-let step_lsb = ($i512 - $i511) / lsb
-let unit_sigma = sqrt(2) * $s_inst * 16 * lsb / 2
-let bin_sigma = $s_inst * lsb * sqrt(64 + 16 + 4 + 1)
-let dnl_3sigma = 3 * sqrt(unit_sigma^2 + bin_sigma^2) / lsb
+let step_lsb = ($i512 - $i511) / $lsb
+let dnl_mean = $dnl_sum / 30
+let dnl_sigma = sqrt($dnl_sumsq / 30 - dnl_mean^2)
+let dnl_3sigma = abs(dnl_mean) + 3 * dnl_sigma
+let dnl_worst = $dnl_worst
+echo "dnl_mean_lsb = $&dnl_mean"
+echo "dnl_sigma_lsb = $&dnl_sigma"
 echo "full_scale = $i_fs"
 echo "full_scale_120mv = $i_fs_120mv"
 echo "full_scale_300mv = $i_fs_300mv"
-echo "lsb = $&lsb"
+echo "lsb = $lsb"
 echo "midscale_step_lsb = $&step_lsb"
-echo "instance_sigma = $s_inst"
 echo "dnl_3sigma_lsb = $&dnl_3sigma"
-echo "zero_code_current = $i_zero_abs"
+echo "dnl_worst_lsb = $&dnl_worst"
+let fs_ratio = $i_fs / (33 * $i_unit)
+echo "full_scale_per_330_units = $&fs_ratio"
+echo "zero_code_current = $i_zero"
+echo "on_level = $vgon"
+echo "reference_drain = $aref"
 .endc
 .end

@@ -10,4 +10,4 @@ The pmos source units mirror a local diode whose source-drain voltage equals its
 
 ## Fix
 
-The sink was raised to 6 units (Icp near 46 uA at tt) and the source to 7 units, which brings the mismatch at vref to 4.8% at tt. The mismatch still grows with the distance of `vp` from vref because both sources have little output resistance there, so the remaining spread is listed as open in the block results.
+The sink was raised to 6 units (Icp near 46 uA at tt) and the source to 7 units, which brings the mismatch at vref to 4.8% at tt. The mismatch still grew with the distance of `vp` from vref. That spread came from the steering switches and was fixed later (see the note on the switch drop).

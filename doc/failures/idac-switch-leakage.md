@@ -1,0 +1,13 @@
+# DAC mid-scale step wrong when hot
+
+## What failed
+
+With minimum-length gate switches, `benches/blocks/idac.sp` at the slow corner (ss, 0.665 V, 125 C) gave a mid-scale step (code 511 to 512) of 3.5 LSB with no mismatch at all, against 0.99 LSB at tt (run `idac_ss_a` under /tmp/runs/currents2/run).
+
+## Cause
+
+Every cell leaks from vdd into the on-level node `vgon` through whichever of its two switch devices is off. At 125 C the l=20n nmos switch of an off cell leaks far more than the l=20n pmos of an on cell, so the load on `vgon` depended on the code. The code 511 has three more cells off than 512, which raised `vgon` and cut the current of every cell that was on.
+
+## Fix
+
+Both switch devices are now l=100n, which cuts the leakage and makes the two paths similar, and the on-level divider was lowered to 280k over 40k. The nominal step at ss is now 1.10 LSB (run `idac_ss_b`).
