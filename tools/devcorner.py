@@ -39,7 +39,8 @@ def main():
             cells.append("N" + line if line[:1] in ("M", "m") else line)
     (folder / "cells.spice").write_text("\n".join(cells) + "\n")
     corner = corners[name]
-    params = dict(corner["params"], vdd=corner["vdd"], temp=corner["temp"], **overrides)
+    params = dict(corner["params"], vdd=corner["vdd"], temp=corner["temp"])
+    params.update(overrides)
     exports = [f"export SIGNOFF_CORNER={name}", f"export SIGNOFF_PROCESS={corner['process']}",
                f"export SIGNOFF_HEADER={folder.resolve()}/header.spice",
                f"export SIGNOFF_NETLIST={folder.resolve()}/cells.spice"]

@@ -1,0 +1,509 @@
+v {xschem version=3.4.4 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -600 -600 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -600 -560 0 0 {name=p2 lab=vss}
+C {ipin.sym} -600 -520 0 0 {name=p3 lab=ref}
+C {opin.sym} -600 -480 0 0 {name=p4 lab=ref_d}
+T {Copy of the divider output path: restore, clock load, output flop and driver} -600 -700 0 0 0.4 0.4 {}
+T {delay standing in for the slower ring-swing edge at the divider input} 0 -30 0 0 0.3 0.3 {}
+C {pfet_lvt.sym} 0 0 0 0 {name=M1 l=20n nfin=1}
+C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=refb}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
+T {1 fin: matches the ring-swing restore delay} 30 45 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 260 0 0 0 {name=M2 l=20n nfin=1}
+C {lab_pin.sym} 280 -30 0 0 {name=l5 sig_type=std_logic lab=refb}
+C {lab_pin.sym} 240 0 0 0 {name=l6 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 280 30 0 0 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 0 0 0 {name=l8 sig_type=std_logic lab=vss}
+T {1 fin: matches the ring-swing restore delay} 290 45 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 520 0 0 0 {name=M3 l=20n nfin=1}
+C {lab_pin.sym} 540 30 0 0 {name=l9 sig_type=std_logic lab=refm}
+C {lab_pin.sym} 500 0 0 0 {name=l10 sig_type=std_logic lab=refb}
+C {lab_pin.sym} 540 -30 0 0 {name=l11 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
+T {1 fin: matches the ring-swing restore delay} 550 45 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 780 0 0 0 {name=M4 l=20n nfin=1}
+C {lab_pin.sym} 800 -30 0 0 {name=l13 sig_type=std_logic lab=refm}
+C {lab_pin.sym} 760 0 0 0 {name=l14 sig_type=std_logic lab=refb}
+C {lab_pin.sym} 800 30 0 0 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 0 0 0 {name=l16 sig_type=std_logic lab=vss}
+T {1 fin: matches the ring-swing restore delay} 810 45 0 0 0.2 0.2 {}
+T {level restore from ring swing} 0 190 0 0 0.3 0.3 {}
+C {pfet_lvt.sym} 0 220 0 0 {name=M5 l=20n nfin=1}
+C {lab_pin.sym} 20 250 0 0 {name=l17 sig_type=std_logic lab=r0b}
+C {lab_pin.sym} -20 220 0 0 {name=l18 sig_type=std_logic lab=refm}
+C {lab_pin.sym} 20 190 0 0 {name=l19 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 220 0 0 {name=l20 sig_type=std_logic lab=vdd}
+T {1 fin, skewed: trip near mid ring swing} 30 265 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 260 220 0 0 {name=M6 l=20n nfin=2}
+C {lab_pin.sym} 280 190 0 0 {name=l21 sig_type=std_logic lab=r0b}
+C {lab_pin.sym} 240 220 0 0 {name=l22 sig_type=std_logic lab=refm}
+C {lab_pin.sym} 280 250 0 0 {name=l23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 220 0 0 {name=l24 sig_type=std_logic lab=vss}
+T {2 fins: strong pull-down, ring input} 290 265 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 520 220 0 0 {name=M7 l=20n nfin=6}
+C {lab_pin.sym} 540 250 0 0 {name=l25 sig_type=std_logic lab=clk0}
+C {lab_pin.sym} 500 220 0 0 {name=l26 sig_type=std_logic lab=r0b}
+C {lab_pin.sym} 540 190 0 0 {name=l27 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 220 0 0 {name=l28 sig_type=std_logic lab=vdd}
+T {6 fins: clock of the TSPC flops} 550 265 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 780 220 0 0 {name=M8 l=20n nfin=6}
+C {lab_pin.sym} 800 190 0 0 {name=l29 sig_type=std_logic lab=clk0}
+C {lab_pin.sym} 760 220 0 0 {name=l30 sig_type=std_logic lab=r0b}
+C {lab_pin.sym} 800 250 0 0 {name=l31 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 220 0 0 {name=l32 sig_type=std_logic lab=vss}
+T {6 fins: clock of the TSPC flops} 810 265 0 0 0.2 0.2 {}
+T {dummy clock load 1} 0 410 0 0 0.3 0.3 {}
+C {pfet_lvt.sym} 0 440 0 0 {name=M9 l=20n nfin=1}
+C {lab_pin.sym} 20 470 0 0 {name=l33 sig_type=std_logic lab=g1x}
+C {lab_pin.sym} -20 440 0 0 {name=l34 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 410 0 0 {name=l35 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 440 0 0 {name=l36 sig_type=std_logic lab=vdd}
+T {1 fin: minimum, stage 1} 30 485 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 260 440 0 0 {name=M10 l=20n nfin=1}
+C {lab_pin.sym} 280 470 0 0 {name=l37 sig_type=std_logic lab=g1a}
+C {lab_pin.sym} 240 440 0 0 {name=l38 sig_type=std_logic lab=clk0}
+C {lab_pin.sym} 280 410 0 0 {name=l39 sig_type=std_logic lab=g1x}
+C {lab_pin.sym} 280 440 0 0 {name=l40 sig_type=std_logic lab=vdd}
+T {1 fin: minimum, stage 1} 290 485 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 520 440 0 0 {name=M11 l=20n nfin=1}
+C {lab_pin.sym} 540 410 0 0 {name=l41 sig_type=std_logic lab=g1a}
+C {lab_pin.sym} 500 440 0 0 {name=l42 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 470 0 0 {name=l43 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 440 0 0 {name=l44 sig_type=std_logic lab=vss}
+T {1 fin: minimum, stage 1} 550 485 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 780 440 0 0 {name=M12 l=20n nfin=1}
+C {lab_pin.sym} 800 470 0 0 {name=l45 sig_type=std_logic lab=g1b}
+C {lab_pin.sym} 760 440 0 0 {name=l46 sig_type=std_logic lab=clk0}
+C {lab_pin.sym} 800 410 0 0 {name=l47 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 800 440 0 0 {name=l48 sig_type=std_logic lab=vdd}
+T {1 fin: precharge} 810 485 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 1040 440 0 0 {name=M13 l=20n nfin=1}
+C {lab_pin.sym} 1060 410 0 0 {name=l49 sig_type=std_logic lab=g1b}
+C {lab_pin.sym} 1020 440 0 0 {name=l50 sig_type=std_logic lab=g1a}
+C {lab_pin.sym} 1060 470 0 0 {name=l51 sig_type=std_logic lab=g1y}
+C {lab_pin.sym} 1060 440 0 0 {name=l52 sig_type=std_logic lab=vss}
+T {1 fin: stage 2 stack} 1070 485 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 1300 440 0 0 {name=M14 l=20n nfin=1}
+C {lab_pin.sym} 1320 410 0 0 {name=l53 sig_type=std_logic lab=g1y}
+C {lab_pin.sym} 1280 440 0 0 {name=l54 sig_type=std_logic lab=clk0}
+C {lab_pin.sym} 1320 470 0 0 {name=l55 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 440 0 0 {name=l56 sig_type=std_logic lab=vss}
+T {1 fin: stage 2 stack} 1330 485 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 0 660 0 0 {name=M15 l=20n nfin=1}
+C {lab_pin.sym} 20 690 0 0 {name=l57 sig_type=std_logic lab=gn1}
+C {lab_pin.sym} -20 660 0 0 {name=l58 sig_type=std_logic lab=g1b}
+C {lab_pin.sym} 20 630 0 0 {name=l59 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 660 0 0 {name=l60 sig_type=std_logic lab=vdd}
+T {1 fin: output pull-up} 30 705 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 260 660 0 0 {name=M16 l=20n nfin=2}
+C {lab_pin.sym} 280 630 0 0 {name=l61 sig_type=std_logic lab=gn1}
+C {lab_pin.sym} 240 660 0 0 {name=l62 sig_type=std_logic lab=clk0}
+C {lab_pin.sym} 280 690 0 0 {name=l63 sig_type=std_logic lab=g1z}
+C {lab_pin.sym} 280 660 0 0 {name=l64 sig_type=std_logic lab=vss}
+T {2 fins: 3-high stack sets clk to q} 290 705 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 520 660 0 0 {name=M17 l=20n nfin=2}
+C {lab_pin.sym} 540 630 0 0 {name=l65 sig_type=std_logic lab=g1z}
+C {lab_pin.sym} 500 660 0 0 {name=l66 sig_type=std_logic lab=g1b}
+C {lab_pin.sym} 540 690 0 0 {name=l67 sig_type=std_logic lab=g1w}
+C {lab_pin.sym} 540 660 0 0 {name=l68 sig_type=std_logic lab=vss}
+T {2 fins: 3-high stack sets clk to q} 550 705 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 780 660 0 0 {name=M18 l=20n nfin=2}
+C {lab_pin.sym} 800 630 0 0 {name=l69 sig_type=std_logic lab=g1w}
+C {lab_pin.sym} 760 660 0 0 {name=l70 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 690 0 0 {name=l71 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 660 0 0 {name=l72 sig_type=std_logic lab=vss}
+T {2 fins: reset gate in the stack} 810 705 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 1040 660 0 0 {name=M19 l=20n nfin=1}
+C {lab_pin.sym} 1060 690 0 0 {name=l73 sig_type=std_logic lab=gn1}
+C {lab_pin.sym} 1020 660 0 0 {name=l74 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 630 0 0 {name=l75 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 660 0 0 {name=l76 sig_type=std_logic lab=vdd}
+T {1 fin: reset pull-up, off in use} 1070 705 0 0 0.2 0.2 {}
+T {dummy clock load 2} 0 850 0 0 0.3 0.3 {}
+C {pfet_lvt.sym} 0 880 0 0 {name=M20 l=20n nfin=1}
+C {lab_pin.sym} 20 910 0 0 {name=l77 sig_type=std_logic lab=g2x}
+C {lab_pin.sym} -20 880 0 0 {name=l78 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 850 0 0 {name=l79 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 880 0 0 {name=l80 sig_type=std_logic lab=vdd}
+T {1 fin: minimum, stage 1} 30 925 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 260 880 0 0 {name=M21 l=20n nfin=1}
+C {lab_pin.sym} 280 910 0 0 {name=l81 sig_type=std_logic lab=g2a}
+C {lab_pin.sym} 240 880 0 0 {name=l82 sig_type=std_logic lab=clk0}
+C {lab_pin.sym} 280 850 0 0 {name=l83 sig_type=std_logic lab=g2x}
+C {lab_pin.sym} 280 880 0 0 {name=l84 sig_type=std_logic lab=vdd}
+T {1 fin: minimum, stage 1} 290 925 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 520 880 0 0 {name=M22 l=20n nfin=1}
+C {lab_pin.sym} 540 850 0 0 {name=l85 sig_type=std_logic lab=g2a}
+C {lab_pin.sym} 500 880 0 0 {name=l86 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 910 0 0 {name=l87 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 880 0 0 {name=l88 sig_type=std_logic lab=vss}
+T {1 fin: minimum, stage 1} 550 925 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 780 880 0 0 {name=M23 l=20n nfin=1}
+C {lab_pin.sym} 800 910 0 0 {name=l89 sig_type=std_logic lab=g2b}
+C {lab_pin.sym} 760 880 0 0 {name=l90 sig_type=std_logic lab=clk0}
+C {lab_pin.sym} 800 850 0 0 {name=l91 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 800 880 0 0 {name=l92 sig_type=std_logic lab=vdd}
+T {1 fin: precharge} 810 925 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 1040 880 0 0 {name=M24 l=20n nfin=1}
+C {lab_pin.sym} 1060 850 0 0 {name=l93 sig_type=std_logic lab=g2b}
+C {lab_pin.sym} 1020 880 0 0 {name=l94 sig_type=std_logic lab=g2a}
+C {lab_pin.sym} 1060 910 0 0 {name=l95 sig_type=std_logic lab=g2y}
+C {lab_pin.sym} 1060 880 0 0 {name=l96 sig_type=std_logic lab=vss}
+T {1 fin: stage 2 stack} 1070 925 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 1300 880 0 0 {name=M25 l=20n nfin=1}
+C {lab_pin.sym} 1320 850 0 0 {name=l97 sig_type=std_logic lab=g2y}
+C {lab_pin.sym} 1280 880 0 0 {name=l98 sig_type=std_logic lab=clk0}
+C {lab_pin.sym} 1320 910 0 0 {name=l99 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 880 0 0 {name=l100 sig_type=std_logic lab=vss}
+T {1 fin: stage 2 stack} 1330 925 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 0 1100 0 0 {name=M26 l=20n nfin=1}
+C {lab_pin.sym} 20 1130 0 0 {name=l101 sig_type=std_logic lab=gn2}
+C {lab_pin.sym} -20 1100 0 0 {name=l102 sig_type=std_logic lab=g2b}
+C {lab_pin.sym} 20 1070 0 0 {name=l103 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1100 0 0 {name=l104 sig_type=std_logic lab=vdd}
+T {1 fin: output pull-up} 30 1145 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 260 1100 0 0 {name=M27 l=20n nfin=2}
+C {lab_pin.sym} 280 1070 0 0 {name=l105 sig_type=std_logic lab=gn2}
+C {lab_pin.sym} 240 1100 0 0 {name=l106 sig_type=std_logic lab=clk0}
+C {lab_pin.sym} 280 1130 0 0 {name=l107 sig_type=std_logic lab=g2z}
+C {lab_pin.sym} 280 1100 0 0 {name=l108 sig_type=std_logic lab=vss}
+T {2 fins: 3-high stack sets clk to q} 290 1145 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 520 1100 0 0 {name=M28 l=20n nfin=2}
+C {lab_pin.sym} 540 1070 0 0 {name=l109 sig_type=std_logic lab=g2z}
+C {lab_pin.sym} 500 1100 0 0 {name=l110 sig_type=std_logic lab=g2b}
+C {lab_pin.sym} 540 1130 0 0 {name=l111 sig_type=std_logic lab=g2w}
+C {lab_pin.sym} 540 1100 0 0 {name=l112 sig_type=std_logic lab=vss}
+T {2 fins: 3-high stack sets clk to q} 550 1145 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 780 1100 0 0 {name=M29 l=20n nfin=2}
+C {lab_pin.sym} 800 1070 0 0 {name=l113 sig_type=std_logic lab=g2w}
+C {lab_pin.sym} 760 1100 0 0 {name=l114 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 1130 0 0 {name=l115 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 1100 0 0 {name=l116 sig_type=std_logic lab=vss}
+T {2 fins: reset gate in the stack} 810 1145 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 1040 1100 0 0 {name=M30 l=20n nfin=1}
+C {lab_pin.sym} 1060 1130 0 0 {name=l117 sig_type=std_logic lab=gn2}
+C {lab_pin.sym} 1020 1100 0 0 {name=l118 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 1070 0 0 {name=l119 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 1100 0 0 {name=l120 sig_type=std_logic lab=vdd}
+T {1 fin: reset pull-up, off in use} 1070 1145 0 0 0.2 0.2 {}
+T {dummy clock load 3} 0 1290 0 0 0.3 0.3 {}
+C {pfet_lvt.sym} 0 1320 0 0 {name=M31 l=20n nfin=1}
+C {lab_pin.sym} 20 1350 0 0 {name=l121 sig_type=std_logic lab=g3x}
+C {lab_pin.sym} -20 1320 0 0 {name=l122 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1290 0 0 {name=l123 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1320 0 0 {name=l124 sig_type=std_logic lab=vdd}
+T {1 fin: minimum, stage 1} 30 1365 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 260 1320 0 0 {name=M32 l=20n nfin=1}
+C {lab_pin.sym} 280 1350 0 0 {name=l125 sig_type=std_logic lab=g3a}
+C {lab_pin.sym} 240 1320 0 0 {name=l126 sig_type=std_logic lab=clk0}
+C {lab_pin.sym} 280 1290 0 0 {name=l127 sig_type=std_logic lab=g3x}
+C {lab_pin.sym} 280 1320 0 0 {name=l128 sig_type=std_logic lab=vdd}
+T {1 fin: minimum, stage 1} 290 1365 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 520 1320 0 0 {name=M33 l=20n nfin=1}
+C {lab_pin.sym} 540 1290 0 0 {name=l129 sig_type=std_logic lab=g3a}
+C {lab_pin.sym} 500 1320 0 0 {name=l130 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 1350 0 0 {name=l131 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 1320 0 0 {name=l132 sig_type=std_logic lab=vss}
+T {1 fin: minimum, stage 1} 550 1365 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 780 1320 0 0 {name=M34 l=20n nfin=1}
+C {lab_pin.sym} 800 1350 0 0 {name=l133 sig_type=std_logic lab=g3b}
+C {lab_pin.sym} 760 1320 0 0 {name=l134 sig_type=std_logic lab=clk0}
+C {lab_pin.sym} 800 1290 0 0 {name=l135 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 800 1320 0 0 {name=l136 sig_type=std_logic lab=vdd}
+T {1 fin: precharge} 810 1365 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 1040 1320 0 0 {name=M35 l=20n nfin=1}
+C {lab_pin.sym} 1060 1290 0 0 {name=l137 sig_type=std_logic lab=g3b}
+C {lab_pin.sym} 1020 1320 0 0 {name=l138 sig_type=std_logic lab=g3a}
+C {lab_pin.sym} 1060 1350 0 0 {name=l139 sig_type=std_logic lab=g3y}
+C {lab_pin.sym} 1060 1320 0 0 {name=l140 sig_type=std_logic lab=vss}
+T {1 fin: stage 2 stack} 1070 1365 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 1300 1320 0 0 {name=M36 l=20n nfin=1}
+C {lab_pin.sym} 1320 1290 0 0 {name=l141 sig_type=std_logic lab=g3y}
+C {lab_pin.sym} 1280 1320 0 0 {name=l142 sig_type=std_logic lab=clk0}
+C {lab_pin.sym} 1320 1350 0 0 {name=l143 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 1320 0 0 {name=l144 sig_type=std_logic lab=vss}
+T {1 fin: stage 2 stack} 1330 1365 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 0 1540 0 0 {name=M37 l=20n nfin=1}
+C {lab_pin.sym} 20 1570 0 0 {name=l145 sig_type=std_logic lab=gn3}
+C {lab_pin.sym} -20 1540 0 0 {name=l146 sig_type=std_logic lab=g3b}
+C {lab_pin.sym} 20 1510 0 0 {name=l147 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1540 0 0 {name=l148 sig_type=std_logic lab=vdd}
+T {1 fin: output pull-up} 30 1585 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 260 1540 0 0 {name=M38 l=20n nfin=2}
+C {lab_pin.sym} 280 1510 0 0 {name=l149 sig_type=std_logic lab=gn3}
+C {lab_pin.sym} 240 1540 0 0 {name=l150 sig_type=std_logic lab=clk0}
+C {lab_pin.sym} 280 1570 0 0 {name=l151 sig_type=std_logic lab=g3z}
+C {lab_pin.sym} 280 1540 0 0 {name=l152 sig_type=std_logic lab=vss}
+T {2 fins: 3-high stack sets clk to q} 290 1585 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 520 1540 0 0 {name=M39 l=20n nfin=2}
+C {lab_pin.sym} 540 1510 0 0 {name=l153 sig_type=std_logic lab=g3z}
+C {lab_pin.sym} 500 1540 0 0 {name=l154 sig_type=std_logic lab=g3b}
+C {lab_pin.sym} 540 1570 0 0 {name=l155 sig_type=std_logic lab=g3w}
+C {lab_pin.sym} 540 1540 0 0 {name=l156 sig_type=std_logic lab=vss}
+T {2 fins: 3-high stack sets clk to q} 550 1585 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 780 1540 0 0 {name=M40 l=20n nfin=2}
+C {lab_pin.sym} 800 1510 0 0 {name=l157 sig_type=std_logic lab=g3w}
+C {lab_pin.sym} 760 1540 0 0 {name=l158 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 1570 0 0 {name=l159 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 1540 0 0 {name=l160 sig_type=std_logic lab=vss}
+T {2 fins: reset gate in the stack} 810 1585 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 1040 1540 0 0 {name=M41 l=20n nfin=1}
+C {lab_pin.sym} 1060 1570 0 0 {name=l161 sig_type=std_logic lab=gn3}
+C {lab_pin.sym} 1020 1540 0 0 {name=l162 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 1510 0 0 {name=l163 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 1540 0 0 {name=l164 sig_type=std_logic lab=vdd}
+T {1 fin: reset pull-up, off in use} 1070 1585 0 0 0.2 0.2 {}
+T {dummy clock load 4} 0 1730 0 0 0.3 0.3 {}
+C {pfet_lvt.sym} 0 1760 0 0 {name=M42 l=20n nfin=1}
+C {lab_pin.sym} 20 1790 0 0 {name=l165 sig_type=std_logic lab=g4x}
+C {lab_pin.sym} -20 1760 0 0 {name=l166 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1730 0 0 {name=l167 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1760 0 0 {name=l168 sig_type=std_logic lab=vdd}
+T {1 fin: minimum, stage 1} 30 1805 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 260 1760 0 0 {name=M43 l=20n nfin=1}
+C {lab_pin.sym} 280 1790 0 0 {name=l169 sig_type=std_logic lab=g4a}
+C {lab_pin.sym} 240 1760 0 0 {name=l170 sig_type=std_logic lab=clk0}
+C {lab_pin.sym} 280 1730 0 0 {name=l171 sig_type=std_logic lab=g4x}
+C {lab_pin.sym} 280 1760 0 0 {name=l172 sig_type=std_logic lab=vdd}
+T {1 fin: minimum, stage 1} 290 1805 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 520 1760 0 0 {name=M44 l=20n nfin=1}
+C {lab_pin.sym} 540 1730 0 0 {name=l173 sig_type=std_logic lab=g4a}
+C {lab_pin.sym} 500 1760 0 0 {name=l174 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 1790 0 0 {name=l175 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 1760 0 0 {name=l176 sig_type=std_logic lab=vss}
+T {1 fin: minimum, stage 1} 550 1805 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 780 1760 0 0 {name=M45 l=20n nfin=1}
+C {lab_pin.sym} 800 1790 0 0 {name=l177 sig_type=std_logic lab=g4b}
+C {lab_pin.sym} 760 1760 0 0 {name=l178 sig_type=std_logic lab=clk0}
+C {lab_pin.sym} 800 1730 0 0 {name=l179 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 800 1760 0 0 {name=l180 sig_type=std_logic lab=vdd}
+T {1 fin: precharge} 810 1805 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 1040 1760 0 0 {name=M46 l=20n nfin=1}
+C {lab_pin.sym} 1060 1730 0 0 {name=l181 sig_type=std_logic lab=g4b}
+C {lab_pin.sym} 1020 1760 0 0 {name=l182 sig_type=std_logic lab=g4a}
+C {lab_pin.sym} 1060 1790 0 0 {name=l183 sig_type=std_logic lab=g4y}
+C {lab_pin.sym} 1060 1760 0 0 {name=l184 sig_type=std_logic lab=vss}
+T {1 fin: stage 2 stack} 1070 1805 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 1300 1760 0 0 {name=M47 l=20n nfin=1}
+C {lab_pin.sym} 1320 1730 0 0 {name=l185 sig_type=std_logic lab=g4y}
+C {lab_pin.sym} 1280 1760 0 0 {name=l186 sig_type=std_logic lab=clk0}
+C {lab_pin.sym} 1320 1790 0 0 {name=l187 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 1760 0 0 {name=l188 sig_type=std_logic lab=vss}
+T {1 fin: stage 2 stack} 1330 1805 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 0 1980 0 0 {name=M48 l=20n nfin=1}
+C {lab_pin.sym} 20 2010 0 0 {name=l189 sig_type=std_logic lab=gn4}
+C {lab_pin.sym} -20 1980 0 0 {name=l190 sig_type=std_logic lab=g4b}
+C {lab_pin.sym} 20 1950 0 0 {name=l191 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1980 0 0 {name=l192 sig_type=std_logic lab=vdd}
+T {1 fin: output pull-up} 30 2025 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 260 1980 0 0 {name=M49 l=20n nfin=2}
+C {lab_pin.sym} 280 1950 0 0 {name=l193 sig_type=std_logic lab=gn4}
+C {lab_pin.sym} 240 1980 0 0 {name=l194 sig_type=std_logic lab=clk0}
+C {lab_pin.sym} 280 2010 0 0 {name=l195 sig_type=std_logic lab=g4z}
+C {lab_pin.sym} 280 1980 0 0 {name=l196 sig_type=std_logic lab=vss}
+T {2 fins: 3-high stack sets clk to q} 290 2025 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 520 1980 0 0 {name=M50 l=20n nfin=2}
+C {lab_pin.sym} 540 1950 0 0 {name=l197 sig_type=std_logic lab=g4z}
+C {lab_pin.sym} 500 1980 0 0 {name=l198 sig_type=std_logic lab=g4b}
+C {lab_pin.sym} 540 2010 0 0 {name=l199 sig_type=std_logic lab=g4w}
+C {lab_pin.sym} 540 1980 0 0 {name=l200 sig_type=std_logic lab=vss}
+T {2 fins: 3-high stack sets clk to q} 550 2025 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 780 1980 0 0 {name=M51 l=20n nfin=2}
+C {lab_pin.sym} 800 1950 0 0 {name=l201 sig_type=std_logic lab=g4w}
+C {lab_pin.sym} 760 1980 0 0 {name=l202 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 2010 0 0 {name=l203 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 1980 0 0 {name=l204 sig_type=std_logic lab=vss}
+T {2 fins: reset gate in the stack} 810 2025 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 1040 1980 0 0 {name=M52 l=20n nfin=1}
+C {lab_pin.sym} 1060 2010 0 0 {name=l205 sig_type=std_logic lab=gn4}
+C {lab_pin.sym} 1020 1980 0 0 {name=l206 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 1950 0 0 {name=l207 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 1980 0 0 {name=l208 sig_type=std_logic lab=vdd}
+T {1 fin: reset pull-up, off in use} 1070 2025 0 0 0.2 0.2 {}
+T {dummy clock load 5} 0 2170 0 0 0.3 0.3 {}
+C {pfet_lvt.sym} 0 2200 0 0 {name=M53 l=20n nfin=1}
+C {lab_pin.sym} 20 2230 0 0 {name=l209 sig_type=std_logic lab=g5x}
+C {lab_pin.sym} -20 2200 0 0 {name=l210 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2170 0 0 {name=l211 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 2200 0 0 {name=l212 sig_type=std_logic lab=vdd}
+T {1 fin: minimum, stage 1} 30 2245 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 260 2200 0 0 {name=M54 l=20n nfin=1}
+C {lab_pin.sym} 280 2230 0 0 {name=l213 sig_type=std_logic lab=g5a}
+C {lab_pin.sym} 240 2200 0 0 {name=l214 sig_type=std_logic lab=clk0}
+C {lab_pin.sym} 280 2170 0 0 {name=l215 sig_type=std_logic lab=g5x}
+C {lab_pin.sym} 280 2200 0 0 {name=l216 sig_type=std_logic lab=vdd}
+T {1 fin: minimum, stage 1} 290 2245 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 520 2200 0 0 {name=M55 l=20n nfin=1}
+C {lab_pin.sym} 540 2170 0 0 {name=l217 sig_type=std_logic lab=g5a}
+C {lab_pin.sym} 500 2200 0 0 {name=l218 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 2230 0 0 {name=l219 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 2200 0 0 {name=l220 sig_type=std_logic lab=vss}
+T {1 fin: minimum, stage 1} 550 2245 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 780 2200 0 0 {name=M56 l=20n nfin=1}
+C {lab_pin.sym} 800 2230 0 0 {name=l221 sig_type=std_logic lab=g5b}
+C {lab_pin.sym} 760 2200 0 0 {name=l222 sig_type=std_logic lab=clk0}
+C {lab_pin.sym} 800 2170 0 0 {name=l223 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 800 2200 0 0 {name=l224 sig_type=std_logic lab=vdd}
+T {1 fin: precharge} 810 2245 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 1040 2200 0 0 {name=M57 l=20n nfin=1}
+C {lab_pin.sym} 1060 2170 0 0 {name=l225 sig_type=std_logic lab=g5b}
+C {lab_pin.sym} 1020 2200 0 0 {name=l226 sig_type=std_logic lab=g5a}
+C {lab_pin.sym} 1060 2230 0 0 {name=l227 sig_type=std_logic lab=g5y}
+C {lab_pin.sym} 1060 2200 0 0 {name=l228 sig_type=std_logic lab=vss}
+T {1 fin: stage 2 stack} 1070 2245 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 1300 2200 0 0 {name=M58 l=20n nfin=1}
+C {lab_pin.sym} 1320 2170 0 0 {name=l229 sig_type=std_logic lab=g5y}
+C {lab_pin.sym} 1280 2200 0 0 {name=l230 sig_type=std_logic lab=clk0}
+C {lab_pin.sym} 1320 2230 0 0 {name=l231 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 2200 0 0 {name=l232 sig_type=std_logic lab=vss}
+T {1 fin: stage 2 stack} 1330 2245 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 0 2420 0 0 {name=M59 l=20n nfin=1}
+C {lab_pin.sym} 20 2450 0 0 {name=l233 sig_type=std_logic lab=gn5}
+C {lab_pin.sym} -20 2420 0 0 {name=l234 sig_type=std_logic lab=g5b}
+C {lab_pin.sym} 20 2390 0 0 {name=l235 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 2420 0 0 {name=l236 sig_type=std_logic lab=vdd}
+T {1 fin: output pull-up} 30 2465 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 260 2420 0 0 {name=M60 l=20n nfin=2}
+C {lab_pin.sym} 280 2390 0 0 {name=l237 sig_type=std_logic lab=gn5}
+C {lab_pin.sym} 240 2420 0 0 {name=l238 sig_type=std_logic lab=clk0}
+C {lab_pin.sym} 280 2450 0 0 {name=l239 sig_type=std_logic lab=g5z}
+C {lab_pin.sym} 280 2420 0 0 {name=l240 sig_type=std_logic lab=vss}
+T {2 fins: 3-high stack sets clk to q} 290 2465 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 520 2420 0 0 {name=M61 l=20n nfin=2}
+C {lab_pin.sym} 540 2390 0 0 {name=l241 sig_type=std_logic lab=g5z}
+C {lab_pin.sym} 500 2420 0 0 {name=l242 sig_type=std_logic lab=g5b}
+C {lab_pin.sym} 540 2450 0 0 {name=l243 sig_type=std_logic lab=g5w}
+C {lab_pin.sym} 540 2420 0 0 {name=l244 sig_type=std_logic lab=vss}
+T {2 fins: 3-high stack sets clk to q} 550 2465 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 780 2420 0 0 {name=M62 l=20n nfin=2}
+C {lab_pin.sym} 800 2390 0 0 {name=l245 sig_type=std_logic lab=g5w}
+C {lab_pin.sym} 760 2420 0 0 {name=l246 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 2450 0 0 {name=l247 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 2420 0 0 {name=l248 sig_type=std_logic lab=vss}
+T {2 fins: reset gate in the stack} 810 2465 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 1040 2420 0 0 {name=M63 l=20n nfin=1}
+C {lab_pin.sym} 1060 2450 0 0 {name=l249 sig_type=std_logic lab=gn5}
+C {lab_pin.sym} 1020 2420 0 0 {name=l250 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 2390 0 0 {name=l251 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 2420 0 0 {name=l252 sig_type=std_logic lab=vdd}
+T {1 fin: reset pull-up, off in use} 1070 2465 0 0 0.2 0.2 {}
+T {output flop, D high, reset after ref falls} 0 2610 0 0 0.3 0.3 {}
+C {pfet_lvt.sym} 0 2640 0 0 {name=M64 l=20n nfin=1}
+C {lab_pin.sym} 20 2670 0 0 {name=l253 sig_type=std_logic lab=fox}
+C {lab_pin.sym} -20 2640 0 0 {name=l254 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 2610 0 0 {name=l255 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 2640 0 0 {name=l256 sig_type=std_logic lab=vdd}
+T {1 fin: minimum, stage 1} 30 2685 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 260 2640 0 0 {name=M65 l=20n nfin=1}
+C {lab_pin.sym} 280 2670 0 0 {name=l257 sig_type=std_logic lab=foa}
+C {lab_pin.sym} 240 2640 0 0 {name=l258 sig_type=std_logic lab=clk0}
+C {lab_pin.sym} 280 2610 0 0 {name=l259 sig_type=std_logic lab=fox}
+C {lab_pin.sym} 280 2640 0 0 {name=l260 sig_type=std_logic lab=vdd}
+T {1 fin: minimum, stage 1} 290 2685 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 520 2640 0 0 {name=M66 l=20n nfin=1}
+C {lab_pin.sym} 540 2610 0 0 {name=l261 sig_type=std_logic lab=foa}
+C {lab_pin.sym} 500 2640 0 0 {name=l262 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 2670 0 0 {name=l263 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 2640 0 0 {name=l264 sig_type=std_logic lab=vss}
+T {1 fin: minimum, stage 1} 550 2685 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 780 2640 0 0 {name=M67 l=20n nfin=1}
+C {lab_pin.sym} 800 2670 0 0 {name=l265 sig_type=std_logic lab=fob}
+C {lab_pin.sym} 760 2640 0 0 {name=l266 sig_type=std_logic lab=clk0}
+C {lab_pin.sym} 800 2610 0 0 {name=l267 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 800 2640 0 0 {name=l268 sig_type=std_logic lab=vdd}
+T {1 fin: precharge} 810 2685 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 1040 2640 0 0 {name=M68 l=20n nfin=1}
+C {lab_pin.sym} 1060 2610 0 0 {name=l269 sig_type=std_logic lab=fob}
+C {lab_pin.sym} 1020 2640 0 0 {name=l270 sig_type=std_logic lab=foa}
+C {lab_pin.sym} 1060 2670 0 0 {name=l271 sig_type=std_logic lab=foy}
+C {lab_pin.sym} 1060 2640 0 0 {name=l272 sig_type=std_logic lab=vss}
+T {1 fin: stage 2 stack} 1070 2685 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 1300 2640 0 0 {name=M69 l=20n nfin=1}
+C {lab_pin.sym} 1320 2610 0 0 {name=l273 sig_type=std_logic lab=foy}
+C {lab_pin.sym} 1280 2640 0 0 {name=l274 sig_type=std_logic lab=clk0}
+C {lab_pin.sym} 1320 2670 0 0 {name=l275 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 2640 0 0 {name=l276 sig_type=std_logic lab=vss}
+T {1 fin: stage 2 stack} 1330 2685 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 0 2860 0 0 {name=M70 l=20n nfin=1}
+C {lab_pin.sym} 20 2890 0 0 {name=l277 sig_type=std_logic lab=qno}
+C {lab_pin.sym} -20 2860 0 0 {name=l278 sig_type=std_logic lab=fob}
+C {lab_pin.sym} 20 2830 0 0 {name=l279 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 2860 0 0 {name=l280 sig_type=std_logic lab=vdd}
+T {1 fin: output pull-up} 30 2905 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 260 2860 0 0 {name=M71 l=20n nfin=2}
+C {lab_pin.sym} 280 2830 0 0 {name=l281 sig_type=std_logic lab=qno}
+C {lab_pin.sym} 240 2860 0 0 {name=l282 sig_type=std_logic lab=clk0}
+C {lab_pin.sym} 280 2890 0 0 {name=l283 sig_type=std_logic lab=foz}
+C {lab_pin.sym} 280 2860 0 0 {name=l284 sig_type=std_logic lab=vss}
+T {2 fins: 3-high stack sets clk to q} 290 2905 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 520 2860 0 0 {name=M72 l=20n nfin=2}
+C {lab_pin.sym} 540 2830 0 0 {name=l285 sig_type=std_logic lab=foz}
+C {lab_pin.sym} 500 2860 0 0 {name=l286 sig_type=std_logic lab=fob}
+C {lab_pin.sym} 540 2890 0 0 {name=l287 sig_type=std_logic lab=fow}
+C {lab_pin.sym} 540 2860 0 0 {name=l288 sig_type=std_logic lab=vss}
+T {2 fins: 3-high stack sets clk to q} 550 2905 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 780 2860 0 0 {name=M73 l=20n nfin=2}
+C {lab_pin.sym} 800 2830 0 0 {name=l289 sig_type=std_logic lab=fow}
+C {lab_pin.sym} 760 2860 0 0 {name=l290 sig_type=std_logic lab=enr}
+C {lab_pin.sym} 800 2890 0 0 {name=l291 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 2860 0 0 {name=l292 sig_type=std_logic lab=vss}
+T {2 fins: reset gate in the stack} 810 2905 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 1040 2860 0 0 {name=M74 l=20n nfin=1}
+C {lab_pin.sym} 1060 2890 0 0 {name=l293 sig_type=std_logic lab=qno}
+C {lab_pin.sym} 1020 2860 0 0 {name=l294 sig_type=std_logic lab=enr}
+C {lab_pin.sym} 1060 2830 0 0 {name=l295 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 2860 0 0 {name=l296 sig_type=std_logic lab=vdd}
+T {1 fin: reset pull-up, off in use} 1070 2905 0 0 0.2 0.2 {}
+C {INVx2.sym} 1300 2860 0 0 {name=x1}
+C {lab_pin.sym} 1240 2880 0 0 {name=l297 sig_type=std_logic lab=qno}
+C {lab_pin.sym} 1360 2880 0 0 {name=l298 sig_type=std_logic lab=ref_d}
+C {lab_pin.sym} 1300 2820 0 0 {name=l299 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1300 2940 0 0 {name=l300 sig_type=std_logic lab=vss}
+T {x2: same driver as div_out} 1265 2965 0 0 0.2 0.2 {}
+T {reset pulse after the falling edge of ref} 0 3050 0 0 0.3 0.3 {}
+C {INVx1.sym} 0 3080 0 0 {name=x2}
+C {lab_pin.sym} -60 3100 0 0 {name=l301 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 60 3100 0 0 {name=l302 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 0 3040 0 0 {name=l303 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 3160 0 0 {name=l304 sig_type=std_logic lab=vss}
+T {pulse delay} -35 3185 0 0 0.2 0.2 {}
+C {res.sym} 260 3080 0 0 {name=R1 value=20k}
+C {lab_pin.sym} 260 3050 0 0 {name=l305 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 260 3110 0 0 {name=l306 sig_type=std_logic lab=p1r}
+T {20k with 5f: pulse near 100 ps} 280 3070 0 0 0.2 0.2 {}
+C {cap.sym} 520 3080 0 0 {name=C2 value=5f}
+C {lab_pin.sym} 520 3050 0 0 {name=l307 sig_type=std_logic lab=p1r}
+C {lab_pin.sym} 520 3110 0 0 {name=l308 sig_type=std_logic lab=vss}
+T {5f: pulse near 100 ps} 540 3070 0 0 0.2 0.2 {}
+C {INVx1.sym} 780 3080 0 0 {name=x3}
+C {lab_pin.sym} 720 3100 0 0 {name=l309 sig_type=std_logic lab=p1r}
+C {lab_pin.sym} 840 3100 0 0 {name=l310 sig_type=std_logic lab=p2}
+C {lab_pin.sym} 780 3040 0 0 {name=l311 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 3160 0 0 {name=l312 sig_type=std_logic lab=vss}
+T {pulse delay} 745 3185 0 0 0.2 0.2 {}
+C {INVx1.sym} 1040 3080 0 0 {name=x4}
+C {lab_pin.sym} 980 3100 0 0 {name=l313 sig_type=std_logic lab=p2}
+C {lab_pin.sym} 1100 3100 0 0 {name=l314 sig_type=std_logic lab=p3}
+C {lab_pin.sym} 1040 3040 0 0 {name=l315 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1040 3160 0 0 {name=l316 sig_type=std_logic lab=vss}
+T {pulse delay} 1005 3185 0 0 0.2 0.2 {}
+C {NOR2xp33.sym} 1300 3080 0 0 {name=x5}
+C {lab_pin.sym} 1240 3100 0 0 {name=l317 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 1240 3120 0 0 {name=l318 sig_type=std_logic lab=p3}
+C {lab_pin.sym} 1360 3100 0 0 {name=l319 sig_type=std_logic lab=pulse}
+C {lab_pin.sym} 1300 3040 0 0 {name=l320 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1300 3180 0 0 {name=l321 sig_type=std_logic lab=vss}
+T {high after ref falls} 1265 3185 0 0 0.2 0.2 {}
+C {INVx1.sym} 0 3300 0 0 {name=x6}
+C {lab_pin.sym} -60 3320 0 0 {name=l322 sig_type=std_logic lab=pulse}
+C {lab_pin.sym} 60 3320 0 0 {name=l323 sig_type=std_logic lab=enr}
+C {lab_pin.sym} 0 3260 0 0 {name=l324 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 3380 0 0 {name=l325 sig_type=std_logic lab=vss}
+T {active-low reset} -35 3405 0 0 0.2 0.2 {}
