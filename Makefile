@@ -35,3 +35,9 @@ check:
 
 clean:
 	rm -rf build
+
+# typical-corner closed-loop run and its plot
+LOCK_RUN := build/signoff/qclk.sim.loop/spec/loop/tt_0p70v_25c
+lock: all
+	signoff sim signoff/qclk.toml loop --corner tt_0p70v_25c
+	$(PYTHON) benches/plot_lock.py $(LOCK_RUN) doc/lock_tt.png

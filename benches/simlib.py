@@ -88,3 +88,21 @@ def read_table(path, columns):
         raise SimulationError(f"{path}: no data")
     time = [row[0] for row in rows]
     return time, [[row[2 * index + 1] for row in rows] for index in range(columns)]
+
+
+def last_point(path):
+    """Every vector's value at the last point of an ASCII raw file"""
+    lines = Path(path).read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        names_at = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise SimulationError(f"{path}: not an ASCII raw file") from None
+    names = [lines[names_at + index].split()[1] for index in range(count)]
+    fields = " ".join(lines[values_at:]).split()
+    points = len(fields) // (count + 1)
+    if points < 1 or len(fields) != points * (count + 1):
+        raise SimulationError(f"{path}: {len(fields)} numbers for {count} vectors")
+    last = fields[-count:]
+    return {name.lower(): float(value) for name, value in zip(names, last)}

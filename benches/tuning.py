@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -18,21 +19,40 @@ import simlib  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/netlist/asap7sc7p5t_28_L.sp"
 INVERTER = "INVx1_ASAP7_75t_L"
-CELLS = ("bias", "ring_stage", "ring_source", "idac", "outbuf")
+CELLS = ("bias", "ring_stage", "ring_source", "idac", "outbuf", "sampler", "divider")
 
 BANDS = 32
 COARSE = 4
 
-# Sweep timing in s: the kick is released once the bias has started, then every band gets
-# SETTLE to recover from the capacitor switching and the rest of its step to be counted.
-# The bias core needs about 150 ns to start at tt, so the ring waits with the kick held.
-KICK_RELEASE = float(os.environ.get("TUNING_BIAS_WAIT", "200e-9"))
-FIRST_BAND = KICK_RELEASE + 0.5e-9
-STEP = 0.7e-9
-SLOW_STEP = 1.0e-9
+# Sweep timing in s
+# The kick is held until the bias core has started, since a ring released on a starved bias
+# falls into its latched state. The slowest crossing (slow and cold) brings vbn and vbpf
+# within 1 mV of their final values by about 90 ns, and the run fails if they are further
+# off at the release. Each band gets SETTLE to recover from the capacitor switching, then a
+# counting window of COUNT_PERIODS periods at its tt frequency. Slow and cold runs at about
+# 0.65 of tt, so every window still holds one whole period there.
+KICK_RELEASE = float(os.environ.get("TUNING_BIAS_WAIT", "120e-9"))
 SETTLE = 0.15e-9
+SWITCH_SETTLE = 1.5e-9
+COUNT_PERIODS = 1.8
 EDGE = 10e-12
-MAX_STEP = os.environ.get("TUNING_MAX_STEP", "4p")
+BIAS_TOLERANCE = 1e-3
+SWITCH_TOLERANCE = 2e-3
+
+# Frequencies in GHz of bands 0 and 31 at tt, by coarse setting and DAC end, for the windows
+TT_ENDS = {(0, 0): (2.80, 1.68), (0, 1): (4.03, 2.47), (1, 0): (3.68, 2.24), (1, 1): (4.63, 2.89),
+           (2, 0): (4.32, 2.68), (2, 1): (5.19, 3.23), (3, 0): (4.97, 3.07), (3, 1): (5.58, 3.54)}
+
+# Every coarse setting at DAC full scale, then at zero, in one transient. The DAC steps only
+# from full scale to zero, because the opposite step dumps the unit gates onto the DAC's own
+# gate line, which then needs tens of ns to recover. The run starts at coarse 0, since the
+# operating point at coarse 3 failed to converge at slow and cold.
+PASSES = [(0, 1), (1, 1), (2, 1), (3, 1), (3, 0), (2, 0), (1, 0), (0, 0)]
+
+# Keep the step at 15 ps. At 40 ps every run stops at the kick release with a time step too
+# small, and 20 ps stopped the same way in two runs of seven. Against a 2 ps run, 20 ps reads
+# up to 3.5% low at 5.5 GHz (doc/failures/tuning-time-step.md).
+MAX_STEP = os.environ.get("TUNING_MAX_STEP", "15p")
 
 # Phase nodes, and the stage outputs set by the latched run: 1 0 1 0 on both rails
 PHASES = ["ph0", "ph45", "ph90", "ph135", "ph180", "ph225", "ph270", "ph315"]
@@ -66,15 +86,17 @@ def driver(name, level_of, times, vdd):
     return f"vdrive_{name} {name}_src 0 pwl({pwl})\nxdrive_{name} 0 vdd {name}_src {name} {INVERTER}\n"
 
 
-def dac_ports(corner):
-    """Nets on the DAC's ports, by port name, so a supply port added to the cell is still met"""
+def dac_ports(corner, code_nets=None):
+    """Nets on the DAC's ports, by port name; the code lines all on net dac unless code_nets names them"""
     text = re.sub(r"\n\+", " ", corner.netlist.read_text())
     match = re.search(r"^\s*\.subckt\s+idac\s+(.*)$", text, re.M | re.I)
     nets = {"vdd": "vdd", "vss": "0", "vring": "vsource", "vbpf": "vbpf"}
-    return " ".join(nets.get(port.lower(), "dac") for port in match.group(1).split())
+    code = iter(code_nets or [])
+    return " ".join(nets.get(port.lower()) or (next(code) if code_nets else "dac") for port in match.group(1).split())
 
 
-def deck(corner, kit, title, lines, stop, data, initial=None):
+def deck(corner, kit, title, lines, stop, data, initial=None, code_nets=None, probes=None, vp_shift=0.0,
+         max_step=None):
     """Bench around the ring: bias, sources, DAC, proportional reference, buffers and loads"""
     vdd = corner.vdd
     text = [f"* {title}", corner.includes().rstrip(), f".include {kit}", f".include {ROOT / 'spice/ring.spice'}",
@@ -86,8 +108,9 @@ def deck(corner, kit, title, lines, stop, data, initial=None):
 
     # Bias, ring currents and ring
     text += ["xbias vdd 0 en settle vbp vbpf vbn bias",
-             "xsource vdd vsource vbpf vp coarse0 coarse1 ring_source",
-             f"xdac {dac_ports(corner)} idac",
+             f"vshift vpsource vp {vp_shift:.4g}",
+             "xsource vdd vsource vbpf vpsource coarse0 coarse1 ring_source",
+             f"xdac {dac_ports(corner, code_nets)} idac",
              "vring vsource vring 0",
              "xring " + " ".join(PHASES) + " vring 0 band0 band1 band2 band3 band4 kick ring"]
 
@@ -103,20 +126,32 @@ def deck(corner, kit, title, lines, stop, data, initial=None):
         text.append(f"xbuf_{phase} vdd vring 0 {phase} {partner} out_{phase} outbuf")
         text.append(f"cload_{phase} out_{phase} 0 20f")
 
+    # Samplers (real and dummy), the divider's clock inputs and the wire on each ring node, as in
+    # the analog top; the samplers' clock rests low and the divider is held in reset
+    text += ["vsamplerclk samplerclk 0 0", "vdivider_en divider_en 0 0", "vratio0 ratio0 0 0", "vratio1 ratio1 0 {vdd}",
+             "xsami vdd 0 samplerclk ph0 ph180 qi qib sampler",
+             "xsamq vdd 0 samplerclk ph90 ph270 qq qqb sampler",
+             "xsam45 vdd 0 samplerclk ph45 ph225 q45 qb45 sampler",
+             "xsam135 vdd 0 samplerclk ph135 ph315 q135 qb135 sampler",
+             "xdiv vdd 0 ph0 ph180 ratio0 ratio1 divider_en div_out win winb divider"]
+    text += [f"cw_{phase} {phase} 0 {{cwire*wire}}" for phase in PHASES]
+
     if initial:
         text.append(".ic " + " ".join(f"v({node})={value:.4g}" for node, value in initial.items()))
-    text += [".control", f"tran {MAX_STEP} {stop:.6g} 0 {MAX_STEP}",
+    step = max_step or MAX_STEP
+    probes = probes or ["v(ph0)-v(ph180)", "i(vring)", "v(vring)"]
+    text += [".control", f"tran {step} {stop:.6g} 0 {step}",
              "let tend = time[length(time) - 1]", 'echo "tend = $&tend"',
-             f"wrdata {data} v(ph0)-v(ph180) i(vring) v(vring)", ".endc", ".end", ""]
+             f"wrdata {data} {' '.join(probes)}", ".endc", ".end", ""]
     return "\n".join(text)
 
 
-def read(path):
+def read(path, columns=3):
     """Waveforms of a run, with the repeated time points of breakpoints dropped"""
-    time, columns = simlib.read_table(path, 3)
+    time, values = simlib.read_table(path, columns)
     time = np.array(time)
     keep = np.concatenate(([True], np.diff(time) > 0))
-    return time[keep], [np.array(column)[keep] for column in columns]
+    return time[keep], [np.array(column)[keep] for column in values]
 
 
 def edges_of(time, difference):
@@ -130,38 +165,79 @@ def static(level):
     return (lambda index: level), [0.0]
 
 
+def enable_lines(kick_release=None):
+    """Enable ramp with the filter bypassed, and the kick held until the bias has started"""
+    kick_release = KICK_RELEASE if kick_release is None else kick_release
+    return {"en": ((lambda index: index), [0.0, 0.2e-9]),
+            "settle": static(1),
+            "kick": ((lambda index: 1 - index), [0.0, kick_release])}
+
+
 def schedule():
-    """Band steps of one sweep, each with its counting window"""
-    steps, time = [], FIRST_BAND
-    for band in range(BANDS):
-        count = STEP if band < BANDS // 2 else SLOW_STEP
-        steps.append({"band": band, "start": time, "count": time + SETTLE, "stop": time + count})
-        time += count
+    """Band steps of the sweep, each with its counting window
+
+    Bands run up and down in turn, so the band stays put across each coarse or DAC switch.
+    """
+    steps, time = [], KICK_RELEASE
+    for index, (coarse, full) in enumerate(PASSES):
+        time += SWITCH_SETTLE
+        bands = range(BANDS) if index % 2 == 0 else reversed(range(BANDS))
+        fast, slow = TT_ENDS[coarse, full]
+        for band in bands:
+            period = (1 / fast + (1 / slow - 1 / fast) * band / (BANDS - 1)) * 1e-9
+            count = SETTLE + COUNT_PERIODS * period
+            steps.append({"coarse": coarse, "full": full, "band": band, "start": time, "count": time + SETTLE,
+                          "stop": time + count})
+            time += count
     return steps
 
 
-def sweep(corner, kit, coarse, full):
-    """One transient from the enable ramp through every band at one coarse setting and DAC end
+def level_at(time, value, moment):
+    return float(np.interp(moment, time, value))
 
-    The coarse setting and the DAC stay put during the run. Switching either dumps the parked
-    unit gates onto vbpf, and the bias core then needs about as long as its start to recover.
-    """
-    name = f"sweep_c{coarse}_{'full' if full else 'zero'}"
+
+def window_mean(time, value, step):
+    inside = (time > step["count"]) & (time < step["stop"])
+    return float(np.mean(value[inside]))
+
+
+def sweep(corner, kit):
+    """One transient from the enable ramp through every coarse setting, band and DAC end"""
+    name = "sweep"
     steps = schedule()
+    passes = [[step for step in steps if (step["coarse"], step["full"]) == key] for key in PASSES]
+    switches = [0.0] + [each[0]["start"] - SWITCH_SETTLE for each in passes[1:]]
+
+    # Drive the lines: coarse and DAC change at the pass switches, the bands at every step
+    lines = enable_lines()
+    for bit in range(2):
+        lines[f"coarse{bit}"] = ((lambda index, bit=bit: PASSES[index][0] >> bit & 1), switches)
+    lines["dac"] = ((lambda index: PASSES[index][1]), switches)
     times = [0.0] + [step["start"] for step in steps]
-    lines = {"en": ((lambda index: index), [0.0, 0.2e-9]),
-             "settle": static(1),
-             "kick": ((lambda index: 1 - index), [0.0, KICK_RELEASE]),
-             "coarse0": static(coarse & 1),
-             "coarse1": static(coarse >> 1),
-             "dac": static(full)}
     for bit in range(5):
         lines[f"band{bit}"] = ((lambda index, bit=bit: steps[index - 1]["band"] >> bit & 1 if index else 0), times)
+
     stop = steps[-1]["stop"]
     data = f"{name}.txt"
-    print(f"tuning: running {name} to {stop * 1e9:.0f} ns", flush=True)
-    simlib.run(corner.folder, name, deck(corner, kit, f"tuning {name}", lines, stop, data), stop_time=stop)
-    time, (difference, current, vring) = read(corner.folder / data)
+    probes = ["v(ph0)-v(ph180)", "i(vring)", "v(vring)", "v(vbn)", "v(vbpf)"]
+    print(f"tuning: running {name} to {stop * 1e9:.0f} ns, kick released at {KICK_RELEASE * 1e9:.0f} ns", flush=True)
+    simlib.run(corner.folder, name, deck(corner, kit, f"tuning {name}", lines, stop, data, probes=probes),
+               stop_time=stop)
+    time, (difference, current, vring, vbn, vbpf) = read(corner.folder / data, len(probes))
+
+    # Check that the bias had started at the kick release and that no switch moved it
+    for label, value in (("vbn", vbn), ("vbpf", vbpf)):
+        final = window_mean(time, value, steps[-1])
+        released = level_at(time, value, KICK_RELEASE)
+        print(f"tuning: {label} {released:.4f} V at the kick release, {final:.4f} V at the end", flush=True)
+        if abs(released - final) > BIAS_TOLERANCE:
+            raise simlib.SimulationError(f"{name}: {label} is {(released - final) * 1e3:.1f} mV off its final "
+                                         f"value at the kick release, the bias has not started")
+        for each in passes:
+            moved = window_mean(time, value, each[0]) - final
+            if abs(moved) > SWITCH_TOLERANCE:
+                raise simlib.SimulationError(f"{name}: {label} is {moved * 1e3:.1f} mV off at the start of coarse "
+                                             f"{each[0]['coarse']}, DAC {'full' if each[0]['full'] else 'zero'}")
 
     # Count half periods, since a window near 2 GHz holds only one or two of them
     all_edges = edges_of(time, difference)
@@ -169,12 +245,12 @@ def sweep(corner, kit, coarse, full):
     for step in steps:
         edges = all_edges[(all_edges > step["count"]) & (all_edges < step["stop"])]
         if edges.size < 2:
-            raise simlib.SimulationError(f"{name}: band {step['band']} gave {edges.size} edges, the ring does not run")
+            raise simlib.SimulationError(f"{name}: coarse {step['coarse']} band {step['band']} gave {edges.size} "
+                                         f"edges, the ring does not run")
         inside = (time > edges[0]) & (time < edges[-1])
-        results[coarse, step["band"], full] = {"f": measure.frequency(edges) / 2, "i": float(np.mean(current[inside])),
-                                               "vring": float(np.mean(vring[inside]))}
-    print(f"tuning: {name} band 0 {results[coarse, 0, full]['f'] / 1e9:.3f} GHz, "
-          f"band {BANDS - 1} {results[coarse, BANDS - 1, full]['f'] / 1e9:.3f} GHz", flush=True)
+        results[step["coarse"], step["band"], step["full"]] = {"f": measure.frequency(edges) / 2,
+                                                               "i": float(np.mean(current[inside])),
+                                                               "vring": float(np.mean(vring[inside]))}
     return results
 
 
@@ -204,14 +280,11 @@ def main():
     corner = simlib.Corner()
     kit = kit_include(corner)
 
-    # Run the sweeps and the latched start, up to four at a time
-    jobs = int(os.environ.get("TUNING_JOBS", "4"))
+    # Run the sweep and the latched start side by side
+    jobs = min(2, int(os.environ.get("TUNING_JOBS", "2")))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         latched = pool.submit(latch, corner, kit)
-        sweeps = [pool.submit(sweep, corner, kit, coarse, full) for coarse in range(COARSE) for full in (0, 1)]
-        results = {}
-        for future in sweeps:
-            results.update(future.result())
+        results = pool.submit(sweep, corner, kit).result()
         before, after = latched.result()
 
     def column(coarse, full):
@@ -223,7 +296,12 @@ def main():
     overlaps = []
     for coarse in range(COARSE):
         zero, full = column(coarse, 0), column(coarse, 1)
-        overlaps.append(measure.overlap_pct(zero, full))
+        # Count a band that the DAC does not widen as no overlap, so the row fails with figures
+        try:
+            overlaps.append(measure.overlap_pct(zero, full))
+        except ValueError as error:
+            print(f"tuning: coarse {coarse}: {error}, counted as 0% overlap", flush=True)
+            overlaps.append(0.0)
         print(f"tuning: coarse {coarse} covers {zero[-1] / 1e9:.3f} to {full[0] / 1e9:.3f} GHz, "
               f"least overlap {overlaps[-1]:.1f}%", flush=True)
 
@@ -245,6 +323,8 @@ def main():
     print(f"headroom_mv = {headroom * 1e3:.1f}")
     print(f"latch_free = {1 if after.size >= 4 else 0}")
     print(f"latch_edges_before_kick = {before}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"tuning: ngspice CPU time {usage.ru_utime + usage.ru_stime:.0f} s", flush=True)
 
 
 if __name__ == "__main__":

@@ -131,7 +131,7 @@ xinv_cal_fail vss vdd n_cal_fail cal_fail INVx1_ASAP7_75t_L
 * Convert the sampler and divider levels at vdd/2
 aadc [clk i_bit q_bit w_bit early div_clk] [d_clk d_i_bit d_q_bit d_w_bit d_early d_div_clk]
 + qclk_logic_adc
-.model qclk_logic_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
+.model qclk_logic_adc adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1e-12 fall_delay=1e-12)
 
 * Run the logic
 * The library is chosen by the deck: build/logic/model.spice defines qclk_logic_lib for

@@ -34,7 +34,7 @@ bph315 ph315 vss V={phase(7)}
 * divider: div_out rises tdiv after the aligned 0 degree edge, and the window spans one
 * ring period around it, from the 180 degree edge before to the one after, twin late
 abridge [ph0 ph180] [dck0 dck180] osc_adc
-.model osc_adc adc_bridge(in_low={swing / 2} in_high={swing / 2} rise_delay=1e-13 fall_delay=1e-13)
+.model osc_adc adc_bridge(in_low={0.4 * swing} in_high={0.6 * swing} rise_delay=1e-13 fall_delay=1e-13)
 adiv dck0 ddiv osc_div
 .model osc_div d_fdiv(div_factor={ratio} high_cycles={floor(ratio / 2)} i_count=0
 + rise_delay={tdiv} fall_delay={tdiv})

@@ -1,0 +1,258 @@
+"""Preset codes and block fits for the loop bench"""
+import math
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy
+
+import measure
+import simlib
+import tuning
+
+ROOT = Path(__file__).resolve().parent.parent
+REF_HZ = 400e6
+KICK_RELEASE = 0.3e-9
+STATIC_STOP = 4.0e-9
+COUNT_FROM = 2.5e-9
+MAX_STEP = "4p"
+BLOCKS = ("xbias", "xpump", "xsource", "xdac", "xdiv", "xrep", "xpfd", "xsami", "xsamq", "xsamw")
+PROBES = ["v(ph0)-v(ph180)", "i(vring)", "v(vring)", "v(vp)", "v(vbpf)", "v(vbn)"]
+
+
+class Fit:
+    """Preset codes and the parameters of the behavioural stand-ins at one corner"""
+
+    start_x, start_y = math.cos(-math.pi / 6), math.sin(-math.pi / 6)
+
+    def __init__(self, **values):
+        self.__dict__.update(values)
+
+    def oscillator(self):
+        return {"f0": self.frequency, "code0": self.dac, "kdac": self.kdac, "kvp": self.kvp, "vp0": self.vp0,
+                "swing": self.vring, "steep": 3, "ratio": self.ratio, "tdiv": self.tdiv, "twin": self.twin}
+
+
+def code_lines(code):
+    """Levels of the DAC lines for a 10-bit code: 63 thermometer lines, then 4 binary LSBs"""
+    if not 0 <= code <= 1023:
+        raise ValueError(f"DAC code {code} outside 0 to 1023")
+    units, low = divmod(code, 16)
+    return [1 if index < units else 0 for index in range(63)] + [(low >> bit) & 1 for bit in range(4)]
+
+
+def bias_point(corner):
+    """Operating point of the bias cell, enabled with its filter bypassed"""
+    text = "\n".join([f"* bias point, {corner.name}", corner.includes().rstrip(), "vsupply vdd 0 {vdd}",
+                      "ven en 0 {vdd}", "vsettle settle 0 {vdd}", "xbias vdd 0 en settle vbp vbpf vbn bias",
+                      ".control", "op", "print v(vbp) v(vbpf) v(vbn)", ".endc", ".end", ""])
+    _, log = simlib.run(corner.folder, "bias_point", text)
+    values = {}
+    for name in ("vbp", "vbpf", "vbn"):
+        match = re.search(rf"^v\({name}\)\s*=\s*(\S+)", log, re.M)
+        if not match:
+            raise simlib.SimulationError(f"bias_point: no value for {name}")
+        values[name] = float(match.group(1))
+    return values
+
+
+def start_point(corner, fit):
+    """Operating points of the blocks at the preset codes, as initial voltages for the loop runs
+
+    The loop runs start with uic, since ngspice finds no operating point for the whole loop, so
+    the current blocks and the logic-level blocks at rest are given their own operating points.
+    """
+    code = [f"vcode{index} code{index} 0 {corner.vdd if level else 0}"
+            for index, level in enumerate(code_lines(fit.dac))]
+    nets = " ".join(f"code{index}" for index in range(len(code)))
+    currents = [
+        "ven en 0 {vdd}", "vsettle settle 0 {vdd}", f"vring vring 0 {fit.vring:.5f}",
+        "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
+        f"vcoarse0 coarse0 0 {corner.vdd if fit.coarse & 1 else 0}",
+        f"vcoarse1 coarse1 0 {corner.vdd if fit.coarse & 2 else 0}",
+        *code,
+        "xbias vdd 0 en settle vbp vbpf vbn bias",
+        "xpump vdd 0 up upb dn dnb en vbn vp chargepump",
+        "xsource vdd vring vbpf vp coarse0 coarse1 ring_source",
+        f"xdac {tuning.dac_ports(corner, nets.split()).replace('vsource', 'vring')} idac"]
+    rest = [
+        "vratio0 ratio0 0 0", "vratio1 ratio1 0 {vdd}", "vdiven div_en 0 0", "vlow low 0 0",
+        f"vhigh high 0 {fit.vring:.5f}",
+        "xdiv vdd 0 low high ratio0 ratio1 div_en div_out win winb divider",
+        "xrep vdd 0 low ref_d replica",
+        "xpfd vdd 0 ref_d div_out pup pupb pdn pdnb early pfd",
+        "xsami vdd 0 low high low i_bit i_bitb sampler",
+        "xsamq vdd 0 low high low q_bit q_bitb sampler",
+        "xsamw vdd 0 low win winb w_bit w_bitb sampler"]
+    values = {}
+
+    # the current blocks from their operating point, the dynamic logic after 300 ps held at rest
+    for name, body, analysis in (("start_currents", currents, "op"), ("start_rest", rest, "tran 1p 300p 0 2p uic")):
+        text = "\n".join([f"* {name}, {corner.name}", corner.includes().rstrip(),
+                          f".include {ROOT}/build/netlists/kit.spice", "vsupply vdd 0 {vdd}", *body,
+                          ".control", "set filetype=ascii", analysis, f"write {name}.raw", ".endc", ".end", ""])
+        simlib.run(corner.folder, name, text)
+        for node, value in simlib.last_point(corner.folder / f"{name}.raw").items():
+            if node.startswith("v(") and node.endswith(")"):
+                node = node[2:-1]
+            if node.split(".")[0] in BLOCKS or node in ("vp", "vbp", "vbpf", "vbn"):
+                values[node] = value
+    if "vp" not in values:
+        raise simlib.SimulationError("start point: no operating point for vp")
+    return values
+
+
+def static_run(corner, kit, bias, name, coarse, band, code, vp_shift=0.0):
+    """Ring with its sources at fixed codes, started from the bias point; frequency and bias points"""
+    lines = {"en": tuning.static(1), "settle": tuning.static(1),
+             "kick": ((lambda index: 1 - index), [0.0, KICK_RELEASE]),
+             "coarse0": tuning.static(coarse & 1), "coarse1": tuning.static(coarse >> 1),
+             "dac_on": tuning.static(1), "dac_off": tuning.static(0)}
+    for bit in range(5):
+        lines[f"band{bit}"] = tuning.static((band >> bit) & 1)
+    code_nets = ["dac_on" if level else "dac_off" for level in code_lines(code)]
+    data = f"{name}.txt"
+    text = tuning.deck(corner, kit, f"loop preset {name}", lines, STATIC_STOP, data, initial=bias,
+                       code_nets=code_nets, probes=PROBES, vp_shift=vp_shift, max_step=MAX_STEP)
+    simlib.run(corner.folder, name, text, stop_time=STATIC_STOP)
+    time_axis, columns = simlib.read_table(corner.folder / data, len(PROBES))
+    time_axis = numpy.asarray(time_axis)
+    keep = numpy.concatenate(([True], numpy.diff(time_axis) > 0)) & (time_axis > COUNT_FROM)
+    values = [numpy.asarray(column)[keep] for column in columns]
+    edges = measure.edge_times(time_axis[keep], values[0], numpy.zeros_like(values[0]), +1)
+    if len(edges) < 3:
+        raise simlib.SimulationError(f"{name}: the ring does not run")
+    result = {"f": measure.frequency(edges)}
+    result.update({key: float(numpy.mean(value)) for key, value in zip(("i", "vring", "vp", "vbpf", "vbn"), values[1:])})
+    print(f"loop: {name}: coarse {coarse}, band {band}, code {code}: {result['f'] / 1e9:.4f} GHz", flush=True)
+    return result
+
+
+def pick_band(low, high, target):
+    """Band whose frequency is nearest the target, with 1/f taken as linear in the band code"""
+    slope = (1 / low - 1 / high) / 31
+    return int(min(31, max(0, round((1 / target - 1 / high) / slope))))
+
+
+def characterise(corner, target, ratio):
+    """Coarse, band and DAC code for the target from the corner's own ring runs, and the stand-ins' fit"""
+    kit = tuning.kit_include(corner)
+    bias = bias_point(corner)
+    pool = ThreadPoolExecutor(max_workers=int(os.environ.get("TUNING_JOBS", "4")))
+
+    # coarse setting whose bands bracket the target at mid-scale
+    for coarse in (1, 2, 0, 3):
+        fast, slow = pool.map(lambda band: static_run(corner, kit, bias, f"preset_c{coarse}_b{band}", coarse, band, 512),
+                              (0, 31))
+        if slow["f"] <= target <= fast["f"]:
+            break
+    else:
+        raise simlib.SimulationError(f"no coarse setting brackets {target / 1e9:.2f} GHz at DAC mid-scale")
+    band = pick_band(slow["f"], fast["f"], target)
+
+    # DAC code from two codes in the band, then the fit at that code
+    low, high = pool.map(lambda code: static_run(corner, kit, bias, f"preset_d{code}", coarse, band, code), (256, 768))
+    step = (high["f"] - low["f"]) / 512
+    code = int(min(1023, max(0, round(512 + (target - (low["f"] + high["f"]) / 2) / step))))
+    shift = -0.01
+    at_code, shifted = pool.map(lambda arguments: static_run(corner, kit, bias, *arguments),
+                                ((f"preset_code{code}", coarse, band, code, 0.0),
+                                 (f"preset_vp{code}", coarse, band, code, shift)))
+
+    kvp = (shifted["f"] - at_code["f"]) / at_code["f"] / shift
+
+    # one secant step more, since the DAC is not linear over its range
+    nearer = high if abs(high["f"] - target) < abs(low["f"] - target) else low
+    previous = 768 if nearer is high else 256
+    if at_code["f"] != nearer["f"] and abs(at_code["f"] / target - 1) > 1e-3:
+        local = (at_code["f"] - nearer["f"]) / (code - previous)
+        better = int(min(1023, max(0, round(code + (target - at_code["f"]) / local))))
+        if better != code:
+            code, at_code = better, static_run(corner, kit, bias, f"preset_code{better}", coarse, band, better)
+    timing = divider_timing(corner, at_code["f"], at_code["vring"], ratio)
+    pool.shutdown()
+    frequency = at_code["f"]
+    fit = Fit(vdd=corner.vdd, coarse=coarse, band=band, dac=code, ratio=6 + ratio, frequency=frequency,
+               kdac=step / frequency, kvp=kvp,
+               vp0=at_code["vp"], vring=at_code["vring"], vbpf=at_code["vbpf"], vbn=at_code["vbn"],
+               tdiv=timing["tdiv"], twin=timing["twin"], reference_delay=timing["reference"],
+               logic=build_logic_path(corner.folder, coarse, band, code, ratio))
+    fit.start = start_point(corner, fit)
+    return fit
+
+
+def divider_timing(corner, frequency, vring, ratio):
+    """Divider output and window delays from ring-level clocks, and the reference's delay to the samplers"""
+    period = 1 / frequency
+    name = "divider_timing"
+    edge = 15e-12
+    ratio_lines = [f"vratio0 ratio0 0 {corner.vdd if ratio & 1 else 0}",
+                   f"vratio1 ratio1 0 {corner.vdd if ratio & 2 else 0}"]
+    stop = 1e-9 + 3 * (6 + ratio) * period
+    text = "\n".join([
+        f"* divider timing, {corner.name}",
+        corner.includes().rstrip(),
+        f".include {ROOT}/build/netlists/kit.spice",
+        "vsupply vdd 0 {vdd}",
+        f"vringsupply vring 0 {vring:.4f}",
+        *ratio_lines,
+        f"ven en 0 PWL(0 0 0.5n 0 0.51n {corner.vdd})",
+        f"vp0 p0 0 PULSE({corner.vdd} 0 {period / 4:.5e} {edge} {edge} {period / 2 - edge:.5e} {period:.5e})",
+        f"vp180 p180 0 PULSE({corner.vdd} 0 {3 * period / 4:.5e} {edge} {edge} {period / 2 - edge:.5e} {period:.5e})",
+        "xck0 0 vring p0 ck0 INVx1_ASAP7_75t_L",
+        "xck180 0 vring p180 ck180 INVx1_ASAP7_75t_L",
+        "xdiv vdd 0 ck0 ck180 ratio0 ratio1 en div_out win winb divider",
+        "xpfd vdd 0 div_out div_out up upb dn dnb early pfd",
+        f"vrefsrc refsrc 0 PULSE(0 {corner.vdd} 1n 10p 10p 1.24n 2.5n)",
+        "xrefin1 0 vdd refsrc refn INVx1_ASAP7_75t_L",
+        "xrefin2 0 vdd refn ref INVx2_ASAP7_75t_L",
+        "xrefa 0 vdd ref refb INVx2_ASAP7_75t_L",
+        "xrefs 0 vdd refb refs INVx4_ASAP7_75t_L",
+        "xsami vdd 0 refs ck0 ck180 qi qib sampler",
+        "xsamq vdd 0 refs ck0 ck180 qq qqb sampler",
+        "xsamw vdd 0 refs win winb qw qwb sampler",
+        ".options method=trap reltol=1e-3",
+        ".control",
+        f"tran 1p {stop:.5e} 0 2p uic",
+        "let tend = time[length(time) - 1]",
+        'echo "tend = $&tend"',
+        "wrdata divider_timing.txt v(ck0) v(ck180) v(div_out) v(win) v(refsrc) v(refs)",
+        ".endc", ".end", ""])
+    simlib.run(corner.folder, name, text, stop_time=stop)
+    time_axis, (ck0, ck180, divided, window, source, refs) = simlib.read_table(corner.folder / f"{name}.txt", 6)
+    time_axis = numpy.asarray(time_axis)
+    half = vring / 2
+    rise0 = measure.crossings(time_axis, numpy.asarray(ck0), half, +1)
+    rise180 = measure.crossings(time_axis, numpy.asarray(ck180), half, +1)
+    out = measure.crossings(time_axis, numpy.asarray(divided), corner.vdd / 2, +1)
+    win = measure.crossings(time_axis, numpy.asarray(window), corner.vdd / 2, +1)
+    if len(out) < 2 or len(win) < 2:
+        raise simlib.SimulationError(f"{name}: the divider gave too few edges")
+    tdiv = out[-1] - rise0[rise0 < out[-1]][-1]
+    twin = win[-1] - rise180[rise180 < win[-1]][-1]
+    ref_source = measure.crossings(time_axis, numpy.asarray(source), corner.vdd / 2, +1)
+    ref_sampler = measure.crossings(time_axis, numpy.asarray(refs), corner.vdd / 2, +1)
+    reference = ref_sampler[-1] - ref_source[ref_source < ref_sampler[-1]][-1]
+    print(f"loop: divider delay {tdiv * 1e12:.1f} ps, window delay {twin * 1e12:.1f} ps, "
+          f"reference to samplers {reference * 1e12:.1f} ps", flush=True)
+    return {"tdiv": tdiv, "twin": twin, "reference": reference}
+
+
+def build_logic_path(folder, coarse, band, code, ratio):
+    """Co-simulation library with the preset codes as its reset values, built in the run folder"""
+    folder = Path(folder) / f"logic_b{band}_c{coarse}_d{code}_r{ratio}"
+    library = folder / "qclk_cosim.so"
+    if not library.exists():
+        print(f"loop: building the logic with band {band}, coarse {coarse}, DAC {code}", flush=True)
+        subprocess.run(["make", "-s", "-C", str(ROOT), "logic-preset", f"PRESET_BAND={band}",
+                        f"PRESET_COARSE={coarse}", f"PRESET_DAC={code}", f"PRESET_RATIO={ratio}",
+                        f"LOGIC_PRESET_DIR={folder.resolve()}"], check=True, stdout=subprocess.DEVNULL)
+    if not library.exists():
+        raise simlib.SimulationError(f"no logic library in {folder}")
+    return library
+
+
+def build_logic(folder, fit, code, ratio):
+    return build_logic_path(folder, fit.coarse, fit.band, code, ratio)

@@ -1,0 +1,151 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reviewers who had no part in it and who worked
+concrete cases by hand. No circuit was simulated in either review. The table keeps each failing case,
+its severity, the fix taken (or the reason for none) and the test or run that covers it. Where that
+test or run is not built yet, the row says so and the item stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 30 36
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The window is retimed on 180 degrees, so it reaches T/2 + d. A ring 2.5% fast enters the strip
+       T/2 < t < T/2 + d, where W reads inside but i_bit reads late, and parks there until cal_fail.
+     - Breaks lock time and aligned edge
+     - The accumulator steps on i_bit, and lock cycles are counted, only when W reads inside and
+       q_bit reads 0. The early bit steps it otherwise.
+     - Handover rule in ``rtl/``. The closed-loop transistor run starts 1.25 ring periods off, so the
+       early bit, the window and the handover all act. The model's lock sweep over initial phases
+       and a logic-bench case with W inside and q_bit 1 are not built yet (pending).
+   * - Bandwidth budgeted from the continuous formula. The sampled loop g/(z - 1 + g) with g = 0.41
+       measures 34 MHz at -3 dB against a 30 MHz limit.
+     - Breaks bandwidth at the top of the spread
+     - Loop gain budgeted as g = 0.25 within 0.19 to 0.33, with alpha taken from the tuning bench.
+     - The tuning bench prints alpha. The model's -3 dB figure and its unit test against
+       g/(z - 1 + g) are not built yet (pending).
+   * - One DAC LSB per cycle gives an integral gain near the proportional one: 11 to 20 dB of
+       peaking and a 2.5 to 5 ps limit cycle.
+     - Breaks peaking and jitter
+     - Six fraction bits below the ten DAC bits, a first-order sigma-delta on the fraction, a
+       tracking step of one fraction LSB.
+     - Accumulator in ``rtl/``. The peaking row and the noiseless limit-cycle run of the model are
+       not built yet (pending).
+   * - Bias noise reaches the ring unfiltered through a 200:1 mirror, 4 to 5 ps on its own.
+     - Breaks random jitter
+     - RC filter (pole at or below 1 MHz) on the bias of every ring current, bypassed while the
+       bias settles.
+     - The filter and its bypass are in the bias cell and its block deck. The noise budget and the
+       model's lock time with the bypass sequence are not built yet (pending).
+   * - The ring current follows T/R, so slow and cold runs at 0.59 and fast and hot at 1.85 of the
+       typical frequency. One bank cannot cover both.
+     - Breaks range and lock at the crossings
+     - Two-bit coarse setting of the fixed slice (x0.65 to x1.7), found by a coarse search ahead
+       of the band search.
+     - Tuning bench at every corner and wire load. The crossings were run once outside CI (see
+       the datasheet).
+   * - A balanced, noiseless enable can leave the ring in its common-mode latch (p = n on every
+       stage). Band search then counts zero.
+     - Breaks lock from enable
+     - Stage 1 is held differential (kick) while the ring is disabled and released when the
+       search starts.
+     - Every tuning run starts from an enable ramp with no initial conditions, and one run starts
+       in the latched state (``latch_free``).
+   * - End bands are counted at DAC mid-scale only, so band 0 at N = 9 fails a tight count yet
+       would lock near code 796.
+     - Breaks the ends of the range
+     - When band search ends on band 0 or 31, one more count at the near DAC rail decides.
+     - End-band state in ``rtl/``. The logic-bench cases for both end bands and one beyond band 0
+       are not built yet (pending).
+   * - A ratio change in lock needs -25% while a band reaches about 12%, so re-acquisition at the
+       current band pins the accumulator until cal_fail.
+     - Breaks re-acquisition
+     - A write to RATIO, BAND or coarse restarts the sequence, the accumulator saturates, and 64
+       acquisition cycles at a rail restart the searches.
+     - Sequencer in ``rtl/``. The logic-bench cases for a ratio change and a slow 10% drift are not
+       built yet (pending).
+   * - A single-instance sampler input pair has 1.6 to 2.1 ps rms of offset, which costs the static
+       phase error margin.
+     - Costs static phase error margin
+     - Each input device of samplers I and Q is drawn as four instances, and the 3 sigma offset
+       is carried in the budget.
+     - Sampler cell and its block deck. The sampler bench over 30 seeds is not built yet (pending).
+   * - A DAC on the bias core's gate at about 30 per volt cannot be monotonic: the mid-scale carry
+       has a DNL sigma of 14 LSB or more.
+     - Costs jitter and lock margin
+     - Own strong-inversion mirror, 63 unary unit cells and 4 binary LSBs, bound of 2 LSB DNL at
+       3 sigma.
+     - DAC cell and its block deck. The DNL figure over 30 seeds in the tuning bench is not built
+       yet (pending).
+   * - At the plan's run times CI takes over 32 minutes on 8 cores, and the loop run was never
+       timed.
+     - Costs CI margin
+     - The loop run's length was fixed after timing a 20 ns slice at the slow corner, and
+       ``minutes`` is set on the loop bench.
+     - The slice timing and the CI time of a whole run in a clean clone are recorded in the README.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 30 36
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A lock acquired cold is lost as the die warms. Band and coarse codes are frozen in lock, and
+       the ring current follows the bias core's temperature by far more than the DAC's range.
+     - Breaks lock in service
+     - None yet. The DAC now spans 14 to 22% of f, but its full scale itself moves with
+       temperature and the drift has not been analysed.
+     - Still open. A tuning run that freezes the codes found at one temperature extreme and must
+       reach 3.2 GHz at the other is listed in ``signoff/pending`` (``case-temperature-drift``).
+   * - Lock can rise with about 70 ps of error left, because nothing requires the frequency to
+       have settled before the 64 lock cycles are counted.
+     - Breaks static phase error at lock
+     - The logic leaves acquisition only after i_bit has changed sign four times on aligned
+       cycles, and counts lock cycles only after that.
+     - Sequencer in ``rtl/``. The model's check of the phase error when lock rises comes with the
+       model (pending).
+   * - The coarse setting changes the loop gain, since it switched only the fixed slice.
+     - Moves bandwidth at the crossings
+     - The proportional slice is switched by coarse in nearly the same ratio as the fixed slice
+       (x0.63 to x1.63 against x0.67 to x1.67).
+     - ``ring_source`` cell. The bandwidth figure at the crossings of resistance and temperature
+       comes with the model (pending).
+   * - The model agreement row passes with the loop gain wrong by a factor of two, because the
+       RMS is taken over 100 cycles when the response is over in 15.
+     - Hides a bandwidth miss on transistors
+     - The comparison is to take the RMS over the settling interval only, and to report the larger
+       of that and the relative difference of per-cycle gains fitted to both trajectories.
+     - Not built yet. The rule is written into the ``model`` entry of ``signoff/pending``.
+   * - The static phase error is read before the integral path can reach the sampler's null, so
+       it measures the preset and the replica.
+     - Hides a static phase error miss
+     - The loop bench gives no static phase error figure unless i_bit takes both values over the
+       averaged 32 cycles and the phase error drifts by less than 2 ps over them.
+     - Loop bench (``benches/loop.py``).
+   * - The quadrature bit did not shift the accumulator's gear, so a 1% disturbance in lock
+       takes about 5 us to recover with lock asserted.
+     - Breaks recovery in lock
+     - The acquisition gear is selected whenever q_bit reads 1, in tracking and in lock too.
+     - Gear selection in ``rtl/``. The logic-bench case with a 1% frequency step in lock and a
+       recovery limit comes with the logic bench (pending).
+
+Changes to the plan made during design
+--------------------------------------
+
+* The integral DAC has a ``vss`` port, since its own strong-inversion mirror needs an nmos
+  mirror. Its port list is ``vdd vss vring vbpf t1 ... t63 b0 ... b3``.
+* The PFD flops rest set and are reset through SETN, with D held low, because the kit flop's
+  SETN path is 31 ps against 52 ps for RESETN. The early bit comes from a flop clocked by ``up``
+  that reads ``dn``, so both inputs arrive through matched paths.

@@ -1,0 +1,62 @@
+# jessamine-qclk
+
+jessamine-qclk is a quadrature clock PLL for the base die of a wide stacked-memory interface. It multiplies a 400 MHz reference by N = 6, 7, 8 or 9 and delivers 2.4 to 3.6 GHz in four phases (0°, 90°, 180°, 270°) to the DDR data and strobe paths. It is a pre-layout design on the ASAP7 low-threshold FinFETs at 0.7 V ±5% and −40 to 125 °C.
+
+The loop is hybrid. A flop-based PFD and a current-steering charge pump correct the ring's phase within each reference cycle (the proportional path). A quadrature-sampling phase quantizer steps a digital accumulator that drives the ring's current DAC (the integral path). Its window flop hands the accumulator over from the PFD's early bit to the in-phase bit only on the aligned ring edge.
+
+## Block diagram
+
+```
+ref ─┬──────────────────────────────► sampler I (ring 0°/180°)   ── i_bit ──┐
+     ├──────────────────────────────► sampler Q (ring 90°/270°)  ── q_bit ──┤
+     ├──────────────────────────────► sampler W (win/winb)       ── w_bit ──┤
+     └─► replica ─► pfd ◄── div_out ◄── divider ◄── ring 0°, 180°           ├─► logic (SystemVerilog, ref clock)
+                    │  └── early ──────────────────────────────────────────┤    sequencer, searches, lock and
+                    ▼ up/dn                                                │    loss of lock, accumulator with
+               chargepump ── vp ──► ring_source ──┐                          │    sigma-delta, handover, registers
+                                                   ├─► vring ─► ring ─► outbuf x4 ─► clk0..clk270 (20 fF each)
+               idac ◄── dac code ───────────────────┘   4 x ring_stage with band bank ◄── band[4:0]
+               ring_source ◄── coarse[1:0], kick ◄────────────────────────────┘
+bias (beta multiplier, start-up, filtered vbpf for the ring currents) ─► chargepump, ring_source, idac
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+You need the tools below on your PATH and the ASAP7 kit under `$PDK_ROOT`. `signoff` is the project's sign-off command and is required. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+
+| Tool | Used for |
+|---|---|
+| signoff | sign-off of every row of the specification |
+| ngspice 45 with OSDI and XSPICE | every analog bench and the closed loop |
+| xschem | netlisting the leaf cells |
+| Verilator (through ngspice's `vlnggen`) | the logic in co-simulation |
+| Python 3.11 with numpy, pytest and matplotlib | bench scripts, measurements and plots |
+
+Set up and run the main job, a closed-loop run at the typical corner with its plot:
+
+    python3 -m pip install -r requirements.txt
+    make lock
+
+Run the tests:
+
+    make check
+
+CI runs `.ci/run`, which installs what it needs, builds everything with `make`, runs `make check`, runs `signoff run signoff/qclk.toml` whole and prints the open items.
+
+RUN_TIMES
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | one xschem schematic per leaf block, the project's symbols, netlist finishing |
+| spice/ | the ring, the analog top, the logic's co-simulation wrapper and the behavioural stand-ins |
+| rtl/ | the logic in SystemVerilog (see `rtl/README.md`) |
+| benches/ | bench scripts for signoff, block decks and the measurement code |
+| signoff/ | the configuration, the locked limits and the open items |
+| tests/ | pytest for the measurement code, test inputs and planted faults |
+| doc/ | datasheet, design review table, failure notes and plots |
