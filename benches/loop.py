@@ -18,9 +18,9 @@ REF_HZ = 400e6
 RATIO = 2
 TARGET_HZ = REF_HZ * (6 + RATIO)
 STEP_PERIODS = 1.25
-SETTLE_CYCLES = int(os.environ.get("QCLK_SETTLE_CYCLES", "100"))
+SETTLE_CYCLES = int(os.environ.get("QCLK_SETTLE_CYCLES", "64"))
 CHECK_CYCLES = 10
-MAX_STEP = 2e-12
+MAX_STEP = 4e-12
 OUTPUTS = ([f"t{k}" for k in range(1, 64)] + [f"b{k}" for k in range(4)] + [f"band{k}" for k in range(5)]
            + "coarse0 coarse1 ratio0 ratio1 bias_en settle kick pump_en div_en lock lol cal_fail".split())
 CODE = [f"t{k}" for k in range(1, 64)] + [f"b{k}" for k in range(4)]

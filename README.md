@@ -22,7 +22,21 @@ bias (beta multiplier, start-up, filtered vbpf for the ring currents) ─► cha
 
 ## Results
 
-RESULTS_TABLE
+This is the first closed loop on transistors. The figures come from the runs named in the table; the datasheet (`doc/datasheet.md`) has the block figures and the full tuning table. What is not met yet stands in `signoff/pending` with its reason.
+
+| Row | Limit | Figure | Source |
+|---|---|---|---|
+| Range low (tt) | ≤ 2.4 GHz | 1.682 GHz | transistors, tuning bench, hand run before the sampler and divider loads were added |
+| Range high (tt) | ≥ 3.6 GHz | 5.633 GHz | transistors, same run |
+| Band overlap (tt) | ≥ 10% | 70.1% | transistors, same run |
+| Range and overlap, ss and ff | as above | met | transistors, hand runs in the datasheet |
+| Lock on transistors (tt) | locks and holds | not met yet | loop bench, see below |
+| Static phase error, power, spur | ≤ 6 ps, ≤ 20 mW, ≤ −35 dBc | no figure yet | loop bench |
+| Quadrature, duty cycle | ≤ 5°, 50 ±2% | not built yet | phases bench |
+| Lock time, aligned edge, bandwidth, peaking, jitter, model agreement | see the specification | not built yet | loop model |
+| Logic bench, reset test, routing and slack | see the specification | not built yet | logic bench and flow |
+
+The closed loop runs as the specification's two-run substitute, because the whole loop on transistors costs about 30 CPU-seconds per simulated nanosecond (a 5 ns slice at ss_0p665v_125c took 163 s), so 250 ns would take over two hours a corner. The settling run keeps the PFD, pump, replica, samplers, bias and logic on transistors and in co-simulation, with a behavioural ring and divider fitted at the corner (`spice/behavioural/oscillator.spice`). The transistor run then starts every block from its preset codes and operating point and runs ten reference cycles to show the divider's count and the sign of the correction. Both runs still stop early in ngspice with "timestep too small" at some corners (`doc/failures/loop-timestep.md`), so `lock_typical` is not met yet.
 
 ## Getting started
 
@@ -47,7 +61,17 @@ Run the tests:
 
 CI runs `.ci/run`, which installs what it needs, builds everything with `make`, runs `make check`, runs `signoff run signoff/qclk.toml` whole and prints the open items.
 
-RUN_TIMES
+## Run times
+
+The loop's CPU time was measured before its length was fixed, at one thread per ngspice run:
+
+| Run | Corner | CPU |
+|---|---|---|
+| whole loop on transistors, 5 ns slice, 2 ps step | ss_0p665v_125c | 163 s (33 s per ns) |
+| settling run (behavioural ring and divider), 3 ns | tt_0p70v_25c | 35 s (12 s per ns) |
+| tuning bench, whole | tt, ss, ff | 5.4 to 7.5 min |
+
+`.ci/run` prints its own total time at the end.
 
 ## Layout of the repository
 

@@ -1,0 +1,53 @@
+# jessamine-qclk datasheet
+
+jessamine-qclk delivers four phases of 2.4 to 3.6 GHz from a 400 MHz reference on ASAP7 low-threshold FinFETs, at 0.7 V ±5% and −40 to 125 °C. Every figure below names the run that made it and says whether it comes from transistors (schematic), from the behavioural stand-ins or from hand runs during design. Nothing here is extracted from a layout, since no analog block is drawn.
+
+The sign-off figures of a CI run are in `build/signoff/qclk/` (`spec/table.md` and `report.json`) after `signoff run signoff/qclk.toml`. The rows not met yet are listed, with their reasons, in `signoff/pending`.
+
+## Rows of the specification
+
+| Row | Limit | Source | Status |
+|---|---|---|---|
+| Range low, high | ≤ 2.4 GHz, ≥ 3.6 GHz | tuning bench, transistors | met at every corner in the hand runs below |
+| Band overlap | ≥ 10% | tuning bench, transistors | met at every corner in the hand runs below |
+| Quadrature, duty cycle | ≤ 5°, 50 ±2% | phases bench | not built yet |
+| Lock on transistors | locks and holds | loop bench, two-run substitute | not met yet, see below |
+| Static phase error | ≤ 6 ps | loop bench settling run | not met yet |
+| Power at tt | ≤ 20 mW | loop bench transistor run | not met yet (no figure) |
+| Model agreement | ≤ 20% | loop model | not built yet |
+| Lock time, aligned edge, bandwidth, peaking, random jitter | see the specification | loop model | not built yet |
+| Reference spur (stretch) | ≤ −35 dBc | loop bench transistor run | no figure yet |
+
+## Tuning
+
+Hand runs of the tuning bench, 20 ps maximum step (15 ps at ff), one transient per corner, made while the bench was brought to its CI form. These runs loaded the ring nodes with the output buffers only; the bench now also carries the samplers' and the divider's input loads, which slowed the ring by about 2% at tt (3.18 to 3.11 GHz at coarse 1, band 16, DAC mid-scale).
+
+| Corner | fmin (GHz) | fmax (GHz) | Overlap (%) | alpha | DAC span (% of f) |
+|---|---|---|---|---|---|
+| tt_0p70v_25c | 1.682 | 5.633 | 70.1 | 0.680 | 24.4 |
+| tt_0p70v_25c, wire 2 | 1.684 | 5.392 | 63.6 | 0.684 | 24.4 |
+| ss_0p665v_125c | 1.449 | 4.274 | 43.3 | 0.637 | 13.6 |
+| ff_0p735v_m40c | 1.924 | 7.354 | 83.3 | 0.715 | 41.1 |
+| slow and cold (ss models, −40 °C) | 1.081 | 4.282 | 75.2 | 0.699 | 28.8 |
+| fast and hot (ff models, 125 °C, 0.665 V) | 2.483 | 6.220 | see note | 0.629 | 15.4 |
+
+At fast and hot the lowest frequency misses the range by 83 MHz: the lowest coarse setting needs to be slower (x0.65 or less) or the band bank larger. Its overlap read 0% because at 6.2 GHz the 20 ps step leaves 8 points a period and the two DAC ends read alike. Coarse 0 to 2 overlap by 67 to 85% there. Both are listed in `signoff/pending` as crossing cases.
+
+## Blocks
+
+Figures from each block's own deck in `benches/blocks/`, run by hand at the corners named.
+
+| Block | Figure | tt | ss | ff |
+|---|---|---|---|---|
+| bias | vbpf settling with the bypass, to 1% | 71 ns | 82 ns | 42 ns |
+| idac | full scale at 200 mV headroom | 65 uA | | |
+| idac | DNL at 3 sigma near mid-scale, 30 seeds | 1.95 LSB | 1.50 LSB | 2.22 LSB |
+| chargepump | Icp up / dn | 50 / 49 uA | 46 / 46 uA | 54 / 53 uA |
+| chargepump | loop gain g at I_ring 330 uA, alpha 1 | 0.256 | 0.221 | 0.290 |
+| pfd | reset pulse at zero lead | 56 ps | 78 ps | 42 ps |
+| divider | output delay, window delay d | 46 / 33 ps | 59 / 42 ps | 37 / 26 ps |
+| replica | replica minus divider delay | −3.3 ps | −1.1 ps | −3.9 ps |
+| sampler | aperture, offset rms (5 seeds) | 6.3 ps, 0.43 ps | 9.0 ps, 0.51 ps | 5.1 ps, 0.40 ps |
+| outbuf | duty error, delay, power per buffer | 0.77%, 84 ps, 84 uW | −0.60%, 110 ps, 72 uW | 0.69%, 60 ps, 91 uW |
+
+The budgets missed at block level are the PFD reset pulse (25 to 40 ps), the window delay at ss (39 ps), the DAC's DNL at ff and slow and cold (2 LSB), and the output buffer's duty error with skewed inputs (1.52% at tt against 1.2%). Each has a note in `doc/failures/`.
