@@ -127,8 +127,9 @@ def deck(corner, kit, title, lines, stop, data, initial=None, code_nets=None, pr
         text.append(f"cload_{phase} out_{phase} 0 20f")
 
     # Samplers (real and dummy), the divider's clock inputs and the wire on each ring node, as in
-    # the analog top; the samplers' clock rests low and the divider is held in reset
-    text += ["vsamplerclk samplerclk 0 0", "vdivider_en divider_en 0 0", "vratio0 ratio0 0 0", "vratio1 ratio1 0 {vdd}",
+    # the analog top; the samplers' clock is held high (evaluate, their heavier input load) and the
+    # divider is held in reset. With the clock held low the first ns stops with timestep too small.
+    text += ["vsamplerclk samplerclk 0 {vdd}", "vdivider_en divider_en 0 0", "vratio0 ratio0 0 0", "vratio1 ratio1 0 {vdd}",
              "xsami vdd 0 samplerclk ph0 ph180 qi qib sampler",
              "xsamq vdd 0 samplerclk ph90 ph270 qq qqb sampler",
              "xsam45 vdd 0 samplerclk ph45 ph225 q45 qb45 sampler",
