@@ -96,7 +96,7 @@ def dac_ports(corner, code_nets=None):
 
 
 def deck(corner, kit, title, lines, stop, data, initial=None, code_nets=None, probes=None, vp_shift=0.0,
-         max_step=None):
+         max_step=None, sampler_clock=True):
     """Bench around the ring: bias, sources, DAC, proportional reference, buffers and loads"""
     vdd = corner.vdd
     text = [f"* {title}", corner.includes().rstrip(), f".include {kit}", f".include {ROOT / 'spice/ring.spice'}",
@@ -128,8 +128,9 @@ def deck(corner, kit, title, lines, stop, data, initial=None, code_nets=None, pr
 
     # Samplers (real and dummy), the divider's clock inputs and the wire on each ring node, as in
     # the analog top; the samplers' clock is held high (evaluate, their heavier input load) and the
-    # divider is held in reset. With the clock held low the first ns stops with timestep too small.
-    text += ["vsamplerclk samplerclk 0 {vdd}", "vdivider_en divider_en 0 0", "vratio0 ratio0 0 0", "vratio1 ratio1 0 {vdd}",
+    # divider is held in reset. With the clock held low an enable edge stops with timestep too small;
+    # runs started without an enable edge may hold it low (the reset-phase load).
+    text += [f"vsamplerclk samplerclk 0 {'{vdd}' if sampler_clock else 0}", "vdivider_en divider_en 0 0", "vratio0 ratio0 0 0", "vratio1 ratio1 0 {vdd}",
              "xsami vdd 0 samplerclk ph0 ph180 qi qib sampler",
              "xsamq vdd 0 samplerclk ph90 ph270 qq qqb sampler",
              "xsam45 vdd 0 samplerclk ph45 ph225 q45 qb45 sampler",
