@@ -32,14 +32,16 @@ bph270 ph270 vss V={phase(6)}
 bph315 ph315 vss V={phase(7)}
 
 * divider: div_out rises tdiv after the aligned 0 degree edge, and the window spans one
-* ring period around it, from the 180 degree edge before to the one after, twin late
+* ring period around it, from the 180 degree edge before to the one after, twin late.
+* The loop decks start with uic, where every phase reads 0 at the first point, so the
+* 180 degree counter sees one extra rising edge at time zero; its i_count of 0 allows for it.
 abridge [ph0 ph180] [dck0 dck180] osc_adc
 .model osc_adc adc_bridge(in_low={0.4 * swing} in_high={0.6 * swing} rise_delay=1e-13 fall_delay=1e-13)
 adiv dck0 ddiv osc_div
 .model osc_div d_fdiv(div_factor={ratio} high_cycles={floor(ratio / 2)} i_count=0
 + rise_delay={tdiv} fall_delay={tdiv})
 awin dck180 dwin osc_win
-.model osc_win d_fdiv(div_factor={ratio} high_cycles=1 i_count=1 rise_delay={twin} fall_delay={twin})
+.model osc_win d_fdiv(div_factor={ratio} high_cycles=1 i_count=0 rise_delay={twin} fall_delay={twin})
 ainv dwin dwinb osc_inv
 .model osc_inv d_inverter(rise_delay=1e-13 fall_delay=1e-13)
 aout [ddiv dwin dwinb] [div_out win winb] osc_dac
