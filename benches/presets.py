@@ -116,7 +116,7 @@ def static_run(corner, kit, bias, name, coarse, band, code, vp_shift=0.0):
     data = f"{name}.txt"
     text = tuning.deck(corner, kit, f"loop preset {name}", lines, STATIC_STOP, data, initial=bias,
                        code_nets=code_nets, probes=PROBES, vp_shift=vp_shift, max_step=MAX_STEP,
-                       sampler_clock=False)
+                       cell_loads=True)
     simlib.run(corner.folder, name, text, stop_time=STATIC_STOP)
     time_axis, columns = simlib.read_table(corner.folder / data, len(PROBES))
     time_axis = numpy.asarray(time_axis)

@@ -19,7 +19,9 @@ import simlib  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/netlist/asap7sc7p5t_28_L.sp"
 INVERTER = "INVx1_ASAP7_75t_L"
-CELLS = ("bias", "ring_stage", "ring_source", "idac", "outbuf", "sampler", "divider")
+CELLS = ("bias", "ring_stage", "ring_source", "idac", "outbuf")
+SAMPLER_LOAD = "0.55f"
+DIVIDER_LOAD = "0.18f"
 
 BANDS = 32
 COARSE = 4
@@ -96,7 +98,7 @@ def dac_ports(corner, code_nets=None):
 
 
 def deck(corner, kit, title, lines, stop, data, initial=None, code_nets=None, probes=None, vp_shift=0.0,
-         max_step=None, sampler_clock=True):
+         max_step=None, cell_loads=False):
     """Bench around the ring: bias, sources, DAC, proportional reference, buffers and loads"""
     vdd = corner.vdd
     text = [f"* {title}", corner.includes().rstrip(), f".include {kit}", f".include {ROOT / 'spice/ring.spice'}",
@@ -126,16 +128,22 @@ def deck(corner, kit, title, lines, stop, data, initial=None, code_nets=None, pr
         text.append(f"xbuf_{phase} vdd vring 0 {phase} {partner} out_{phase} outbuf")
         text.append(f"cload_{phase} out_{phase} 0 20f")
 
-    # Samplers (real and dummy), the divider's clock inputs and the wire on each ring node, as in
-    # the analog top; the samplers' clock is held high (evaluate, their heavier input load) and the
-    # divider is held in reset. With the clock held low an enable edge stops with timestep too small;
-    # runs started without an enable edge may hold it low (the reset-phase load).
-    text += [f"vsamplerclk samplerclk 0 {'{vdd}' if sampler_clock else 0}", "vdivider_en divider_en 0 0", "vratio0 ratio0 0 0", "vratio1 ratio1 0 {vdd}",
-             "xsami vdd 0 samplerclk ph0 ph180 qi qib sampler",
-             "xsamq vdd 0 samplerclk ph90 ph270 qq qqb sampler",
-             "xsam45 vdd 0 samplerclk ph45 ph225 q45 qb45 sampler",
-             "xsam135 vdd 0 samplerclk ph135 ph315 q135 qb135 sampler",
-             "xdiv vdd 0 ph0 ph180 ratio0 ratio1 divider_en div_out win winb divider"]
+    # Sampler inputs (real and dummy) on every ring node and the divider's restore inverters on the
+    # 0 and 180 degree nodes, as in the analog top. The band sweep takes their measured input
+    # capacitances (sampler 0.44 to 0.64 fF by phase, divider 0.18 fF, at tt), because the cells
+    # themselves, clock held and divider in reset, stop it with timestep too small at the enable or
+    # kick edge. The loop's preset runs start with no such edge and carry the cells.
+    if cell_loads:
+        text += ["vsamplerclk samplerclk 0 0", "vdivider_en divider_en 0 0", "vratio0 ratio0 0 0",
+                 "vratio1 ratio1 0 {vdd}",
+                 "xsami vdd 0 samplerclk ph0 ph180 qi qib sampler",
+                 "xsamq vdd 0 samplerclk ph90 ph270 qq qqb sampler",
+                 "xsam45 vdd 0 samplerclk ph45 ph225 q45 qb45 sampler",
+                 "xsam135 vdd 0 samplerclk ph135 ph315 q135 qb135 sampler",
+                 "xdiv vdd 0 ph0 ph180 ratio0 ratio1 divider_en div_out win winb divider"]
+    else:
+        text += [f"csampler_{phase} {phase} 0 {SAMPLER_LOAD}" for phase in PHASES]
+        text += [f"cdivider_{phase} {phase} 0 {DIVIDER_LOAD}" for phase in ("ph0", "ph180")]
     text += [f"cw_{phase} {phase} 0 {{cwire*wire}}" for phase in PHASES]
 
     if initial:
