@@ -299,7 +299,7 @@ def transistor_check(corner, fit, code, cycles, offset=25e-12):
 
     window = (ref[-5], ref[-1])
     power = measure.power(time_axis, -table["isupply"], corner.vdd, *window)
-    tail = time_axis >= ref[-9]
+    tail = time_axis >= ref[0]
     spur = measure.spur_dbc(time_axis[tail], table["clk0"][tail], 1 / period, REF_HZ)
     return Check(count_ok, sign_ok, errors, power, spur)
 

@@ -22,21 +22,24 @@ bias (beta multiplier, start-up, filtered vbpf for the ring currents) ─► cha
 
 ## Results
 
-This is the first closed loop on transistors. The figures come from the runs named in the table; the datasheet (`doc/datasheet.md`) has the block figures and the full tuning table. What is not met yet stands in `signoff/pending` with its reason.
+This is the first closed loop on transistors. Each figure names its run and whether it comes from transistors (the schematic) or from the behavioural stand-ins. The datasheet (`doc/datasheet.md`) has the block figures. What is not met yet stands in `signoff/pending` with its reason.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
-| Range low (tt) | ≤ 2.4 GHz | 1.682 GHz | transistors, tuning bench, hand run before the sampler and divider loads were added |
-| Range high (tt) | ≥ 3.6 GHz | 5.633 GHz | transistors, same run |
-| Band overlap (tt) | ≥ 10% | 70.1% | transistors, same run |
-| Range and overlap, ss and ff | as above | met | transistors, hand runs in the datasheet |
-| Lock on transistors (tt) | locks and holds | not met yet | loop bench, see below |
-| Static phase error, power, spur | ≤ 6 ps, ≤ 20 mW, ≤ −35 dBc | no figure yet | loop bench |
+| Range low, tt / tt wire 2 / ff wire 2 | ≤ 2.4 GHz | 1.621 / 1.609 / 1.831 GHz | transistors, `signoff sim` of the tuning bench |
+| Range high, same corners | ≥ 3.6 GHz | 5.331 / 5.133 / 6.639 GHz | same runs |
+| Band overlap, same corners | ≥ 10% | 65.9 / 65.1 / 80.8% | same runs |
+| Tuning at ff_0p735v_m40c, wire 1 | as above | no figure: the sweep stops with "timestep too small" | same bench |
+| Lock, ss_0p665v_125c | locks and holds | settling run locked (W inside, q_bit 0 over the last 32 cycles, error −8 to −20 ps) | settling run: behavioural ring and divider, PFD, pump, replica, samplers and logic on transistors and in co-simulation; CI's clean-clone run |
+| Lock, tt_0p70v_25c wire 2 | locks and holds | settling run locked (error −18 ps) | same, CI's clean-clone run |
+| Lock, tt_0p70v_25c (`lock_typical`) | locks and holds | not met: the settling run stops at 21 ns with "timestep too small" | same |
+| Lock, ff_0p735v_m40c | locks and holds | not met: the preset search stops with "timestep too small" | same |
+| Static phase error, power, spur | ≤ 6 ps, ≤ 20 mW, ≤ −35 dBc | see `signoff/pending` | loop bench |
 | Quadrature, duty cycle | ≤ 5°, 50 ±2% | not built yet | phases bench |
 | Lock time, aligned edge, bandwidth, peaking, jitter, model agreement | see the specification | not built yet | loop model |
 | Logic bench, reset test, routing and slack | see the specification | not built yet | logic bench and flow |
 
-The closed loop runs as the specification's two-run substitute, because the whole loop on transistors costs about 30 CPU-seconds per simulated nanosecond (a 5 ns slice at ss_0p665v_125c took 163 s), so 250 ns would take over two hours a corner. The settling run keeps the PFD, pump, replica, samplers, bias and logic on transistors and in co-simulation, with a behavioural ring and divider fitted at the corner (`spice/behavioural/oscillator.spice`). The transistor run then starts every block from its preset codes and operating point and runs ten reference cycles to show the divider's count and the sign of the correction. Both runs still stop early in ngspice with "timestep too small" at some corners (`doc/failures/loop-timestep.md`), so `lock_typical` is not met yet.
+The closed loop runs as the specification's two-run substitute, because the whole loop on transistors costs about 30 CPU-seconds per simulated nanosecond (a 5 ns slice at ss_0p665v_125c took 163 s), so 250 ns would take over two hours a corner. The settling run keeps the PFD, pump, replica, samplers, bias and logic on transistors and in co-simulation, with a behavioural ring and divider fitted at the corner (`spice/behavioural/oscillator.spice`), and runs 64 reference cycles from a phase error of 1.25 ring periods. The transistor run then starts every block from its preset codes and operating point and runs ten reference cycles to show the divider's count and the sign of the correction. Several runs still stop in ngspice with "timestep too small" (`doc/failures/loop-timestep.md`), so `lock_typical` is not met yet.
 
 ## Getting started
 

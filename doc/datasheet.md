@@ -8,30 +8,36 @@ The sign-off figures of a CI run are in `build/signoff/qclk/` (`spec/table.md` a
 
 | Row | Limit | Source | Status |
 |---|---|---|---|
-| Range low, high | ≤ 2.4 GHz, ≥ 3.6 GHz | tuning bench, transistors | met at every corner in the hand runs below |
-| Band overlap | ≥ 10% | tuning bench, transistors | met at every corner in the hand runs below |
+| Range low, high | ≤ 2.4 GHz, ≥ 3.6 GHz | tuning bench, transistors | met at tt (both wire loads) and ff (doubled wire); no figure at ff wire 1 |
+| Band overlap | ≥ 10% | tuning bench, transistors | as above |
 | Quadrature, duty cycle | ≤ 5°, 50 ±2% | phases bench | not built yet |
-| Lock on transistors | locks and holds | loop bench, two-run substitute | not met yet, see below |
-| Static phase error | ≤ 6 ps | loop bench settling run | not met yet |
-| Power at tt | ≤ 20 mW | loop bench transistor run | not met yet (no figure) |
+| Lock on transistors | locks and holds | loop bench, two-run substitute | settling run locked at ss and at tt with doubled wire; not met at tt and ff |
+| Static phase error | ≤ 6 ps | loop bench settling run | see `signoff/pending` |
+| Power at tt | ≤ 20 mW | loop bench transistor run | see `signoff/pending` |
 | Model agreement | ≤ 20% | loop model | not built yet |
 | Lock time, aligned edge, bandwidth, peaking, random jitter | see the specification | loop model | not built yet |
-| Reference spur (stretch) | ≤ −35 dBc | loop bench transistor run | no figure yet |
+| Reference spur (stretch) | ≤ −35 dBc | loop bench transistor run | see the CI log |
 
 ## Tuning
 
-Hand runs of the tuning bench, 20 ps maximum step (15 ps at ff), one transient per corner, made while the bench was brought to its CI form. These runs loaded the ring nodes with the output buffers only; the bench now also carries the samplers' and the divider's input loads, which slowed the ring by about 2% at tt (3.18 to 3.11 GHz at coarse 1, band 16, DAC mid-scale).
+Runs of the tuning bench through `signoff sim` (one transient a corner, 15 ps maximum step), with the ring nodes loaded by the output buffers, the samplers' and divider's input capacitances and the wire:
 
-| Corner | fmin (GHz) | fmax (GHz) | Overlap (%) | alpha | DAC span (% of f) |
-|---|---|---|---|---|---|
-| tt_0p70v_25c | 1.682 | 5.633 | 70.1 | 0.680 | 24.4 |
-| tt_0p70v_25c, wire 2 | 1.684 | 5.392 | 63.6 | 0.684 | 24.4 |
-| ss_0p665v_125c | 1.449 | 4.274 | 43.3 | 0.637 | 13.6 |
-| ff_0p735v_m40c | 1.924 | 7.354 | 83.3 | 0.715 | 41.1 |
-| slow and cold (ss models, −40 °C) | 1.081 | 4.282 | 75.2 | 0.699 | 28.8 |
-| fast and hot (ff models, 125 °C, 0.665 V) | 2.483 | 6.220 | see note | 0.629 | 15.4 |
+| Corner | fmin (GHz) | fmax (GHz) | Overlap (%) | alpha | DAC span (% of f) | Ring current at 3.2 GHz |
+|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 1.621 | 5.331 | 65.9 | 0.689 | 24.5 | 185 uA |
+| tt_0p70v_25c, wire 2 | 1.609 | 5.133 | 65.1 | 0.682 | 24.7 | 185 uA |
+| ff_0p735v_m40c, wire 2 | 1.831 | 6.639 | 80.8 | 0.723 | 41.6 | 227 uA |
+| ff_0p735v_m40c | no figure: the sweep stops at 208 ns with "timestep too small" | | | | | |
 
-At fast and hot the lowest frequency misses the range by 83 MHz: the lowest coarse setting needs to be slower (x0.65 or less) or the band bank larger. Its overlap read 0% because at 6.2 GHz the 20 ps step leaves 8 points a period and the two DAC ends read alike. Coarse 0 to 2 overlap by 67 to 85% there. Both are listed in `signoff/pending` as crossing cases.
+Earlier hand runs of the bench, before the sampler and divider loads were added (20 ps step), at the crossings that the specification's ranges allow:
+
+| Corner | fmin (GHz) | fmax (GHz) | Overlap (%) | DAC span (% of f) |
+|---|---|---|---|---|
+| ss_0p665v_125c | 1.449 | 4.274 | 43.3 | 13.6 |
+| slow and cold (ss models, −40 °C) | 1.081 | 4.282 | 75.2 | 28.8 |
+| fast and hot (ff models, 125 °C, 0.665 V) | 2.483 | 6.220 | see note | 15.4 |
+
+At fast and hot the lowest frequency misses the range by 83 MHz: the lowest coarse setting needs to be slower (x0.65 or less) or the band bank larger. Its overlap read 0% because at 6.2 GHz the 20 ps step leaves 8 points a period and the two DAC ends read alike. Coarse 0 to 2 overlap by 67 to 85% there. The miss is listed in `signoff/pending` as `crossing-fast-hot-range`.
 
 ## Blocks
 

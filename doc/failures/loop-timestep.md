@@ -9,3 +9,5 @@ Tries, each on the same deck at tt_0p70v_25c:
 4. Absolute tolerances relaxed to abstol 1e-10 A, vntol 10 uV and chgtol 1e-15 C, with trapezoidal integration: the transistor run passed.
 
 The loop decks keep the hysteresis and the relaxed absolute tolerances. The smallest current that matters in the loop is the DAC's LSB of about 50 nA, 500 times abstol.
+
+Still open: the settling run at tt_0p70v_25c stops at 21 ns with the same message, and the preset search at ff_0p735v_m40c stops at its first time point (CI's clean-clone run of signoff). The tuning sweep at ff_0p735v_m40c stops at 208 ns.
