@@ -300,7 +300,11 @@ def transistor_check(corner, fit, code, cycles, offset=25e-12):
     window = (ref[-5], ref[-1])
     power = measure.power(time_axis, -table["isupply"], corner.vdd, *window)
     tail = time_axis >= ref[0]
-    spur = measure.spur_dbc(time_axis[tail], table["clk0"][tail], 1 / period, REF_HZ)
+    try:
+        spur = measure.spur_dbc(time_axis[tail], table["clk0"][tail], 1 / period, REF_HZ)
+    except ValueError as error:
+        print(f"loop: no spur figure: {error}", flush=True)
+        spur = None
     return Check(count_ok, sign_ok, errors, power, spur)
 
 
@@ -329,7 +333,8 @@ def main():
     else:
         print(f"static_phase_error_ps = {abs(measure.static_phase_error(errors)) * 1e12:.3f}")
     print(f"power_mw = {check.power * 1e3:.4f}")
-    print(f"spur_dbc = {check.spur:.2f}")
+    if check.spur is not None:
+        print(f"spur_dbc = {check.spur:.2f}")
     print(f"loop: {cpu_minutes():.1f} CPU minutes in ngspice for this corner")
 
 

@@ -68,7 +68,8 @@ def run(folder, name, deck, stop_time=None):
     # ASAP7 runs can abort with exit code 0, so a transient must print how far it got (tend)
     if stop_time is not None:
         reached = measures.get("tend")
-        if reached is None or reached < stop_time * (1 - 1e-6):
+        # ngspice echoes tend with six digits
+        if reached is None or reached < stop_time * (1 - 1e-5):
             raise SimulationError(f"{name}: stopped at {reached} s before {stop_time} s")
     return measures, log
 
