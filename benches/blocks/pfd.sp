@@ -30,7 +30,7 @@ let failures = 0
 let cases = 0
 let zerowidth = 0
 
-* sweep the lead of div over ref_d, in ps
+* sweep how far div leads ref_d, in ps
 foreach lead 0 2 -2 5 -5 20 -20
   alterparam lead = {$lead * 1e-12}
   reset
