@@ -73,8 +73,11 @@ The loop's CPU time was measured before its length was fixed, at one thread per 
 | whole loop on transistors, 5 ns slice, 2 ps step | ss_0p665v_125c | 163 s (33 s per ns) |
 | settling run (behavioural ring and divider), 3 ns | tt_0p70v_25c | 35 s (12 s per ns) |
 | tuning bench, whole | tt, ss, ff | 5.4 to 7.5 min |
+| loop bench, preset search | tt, ss (both wire loads) | 6 to 9 min |
+| loop bench, to the end of the 64-cycle settling run | ss, ss wire 2, tt wire 2 | 22.7, 24.3, 24.1 min |
+| loop bench, settling run stopped at 21 ns | tt | 7.8 min in all |
 
-`.ci/run` prints its own total time at the end.
+The loop figures are the CPU minutes that each run of the bench printed in the session's first clean-clone CI run. The transistor run adds about 11 minutes of wall time a corner on top. A whole `.ci/run` on 8 cores took about 45 minutes; `.ci/run` prints its own total time at the end.
 
 ## Layout of the repository
 
