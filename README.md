@@ -77,7 +77,7 @@ The loop's CPU time was measured before its length was fixed, at one thread per 
 | loop bench, to the end of the 64-cycle settling run | ss, ss wire 2, tt wire 2 | 22.7, 24.3, 24.1 min |
 | loop bench, settling run stopped at 21 ns | tt | 7.8 min in all |
 
-The loop figures are the CPU minutes that each run of the bench printed in the session's first clean-clone CI run. The transistor run adds about 11 minutes of wall time a corner on top. A whole `.ci/run` on 8 cores took about 45 minutes; `.ci/run` prints its own total time at the end.
+The loop figures are the CPU minutes that each run of the bench printed in a clean-clone CI run; complete runs took 33.0 (ss), 33.0 (ss wire 2) and 35.2 (tt wire 2) CPU minutes in all. The transistor run adds about 11 minutes of wall time a corner on top. A whole `.ci/run` on a clean clone took 2,922 s (49 minutes) on 8 cores; `.ci/run` prints its own total time at the end.
 
 ## Layout of the repository
 
