@@ -31,10 +31,13 @@ This is the first closed loop on transistors. Each figure names its run and whet
 | Band overlap, same corners | ≥ 10% | 65.9 / 65.1 / 80.8% | same runs |
 | Tuning at ff_0p735v_m40c, wire 1 | as above | no figure: the sweep stops with "timestep too small" | same bench |
 | Lock, ss_0p665v_125c | locks and holds | settling run locked (W inside, q_bit 0 over the last 32 cycles, error −8 to −20 ps) | settling run: behavioural ring and divider, PFD, pump, replica, samplers and logic on transistors and in co-simulation; CI's clean-clone run |
-| Lock, tt_0p70v_25c wire 2 | locks and holds | settling run locked (error −18 ps) | same, CI's clean-clone run |
+| Lock, tt_0p70v_25c wire 2 | locks and holds | settling run locked (error −18 ps); transistor run `locked = 0` (ring starts 9% slow) | same, CI's clean-clone run |
+| Lock, ss_0p665v_125c wire 2 | locks and holds | `locked = 1`: settling run locked, transistor run counts 8 and corrects 38 ps to −2 ps | same, CI's clean-clone run |
+| Static phase error, tt wire 2 | ≤ 6 ps | 14.4 ps (not met) | settling run, CI's clean-clone run |
+| Power, tt wire 2 | ≤ 20 mW | 0.86 mW | transistor run, CI's clean-clone run |
+| Reference spur, ss / ss wire 2 | ≤ −35 dBc (stretch) | −28.3 / −37.9 dBc | transistor run, CI's clean-clone run |
 | Lock, tt_0p70v_25c (`lock_typical`) | locks and holds | not met: the settling run stops at 21 ns with "timestep too small" | same |
 | Lock, ff_0p735v_m40c | locks and holds | not met: the preset search stops with "timestep too small" | same |
-| Static phase error, power, spur | ≤ 6 ps, ≤ 20 mW, ≤ −35 dBc | see `signoff/pending` | loop bench |
 | Quadrature, duty cycle | ≤ 5°, 50 ±2% | not built yet | phases bench |
 | Lock time, aligned edge, bandwidth, peaking, jitter, model agreement | see the specification | not built yet | loop model |
 | Logic bench, reset test, routing and slack | see the specification | not built yet | logic bench and flow |

@@ -11,12 +11,12 @@ The sign-off figures of a CI run are in `build/signoff/qclk/` (`spec/table.md` a
 | Range low, high | ≤ 2.4 GHz, ≥ 3.6 GHz | tuning bench, transistors | met at tt (both wire loads) and ff (doubled wire); no figure at ff wire 1 |
 | Band overlap | ≥ 10% | tuning bench, transistors | as above |
 | Quadrature, duty cycle | ≤ 5°, 50 ±2% | phases bench | not built yet |
-| Lock on transistors | locks and holds | loop bench, two-run substitute | settling run locked at ss and at tt with doubled wire; not met at tt and ff |
-| Static phase error | ≤ 6 ps | loop bench settling run | see `signoff/pending` |
-| Power at tt | ≤ 20 mW | loop bench transistor run | see `signoff/pending` |
+| Lock on transistors | locks and holds | loop bench, two-run substitute | `locked = 1` at ss with doubled wire; settling run locked at ss and tt with doubled wire; not met at tt and ff |
+| Static phase error | ≤ 6 ps | loop bench settling run | 14.4 ps at tt with doubled wire (not met); no settled figure elsewhere |
+| Power at tt | ≤ 20 mW | loop bench transistor run | 0.86 mW with doubled wire; no figure at tt wire 1 |
 | Model agreement | ≤ 20% | loop model | not built yet |
 | Lock time, aligned edge, bandwidth, peaking, random jitter | see the specification | loop model | not built yet |
-| Reference spur (stretch) | ≤ −35 dBc | loop bench transistor run | see the CI log |
+| Reference spur (stretch) | ≤ −35 dBc | loop bench transistor run | −28.3 dBc at ss, −37.9 dBc at ss with doubled wire |
 
 ## Tuning
 
