@@ -58,6 +58,20 @@ def logic_model(folder, library):
         '.model qclk_logic_lib d_cosim simulation="./qclk_cosim.so" delay=1e-12\n')
 
 
+def control(probes, stop, supply):
+    """Options and control block of the loop decks: a uic transient, its end time and the waves"""
+    saved = " ".join(f"v({probe})" for probe in probes)
+    return [".options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15 rshunt=1e12 itl4=50",
+            ".control",
+            f"save {saved} i(vsupply)",
+            f"tran 1p {stop:.6e} 0 {MAX_STEP:.1e} uic",
+            "let tend = time[length(time) - 1]",
+            'echo "tend = $&tend"',
+            f"wrdata waves.txt {saved}" + (" i(vsupply)" if supply else ""),
+            ".endc",
+            ".end", ""]
+
+
 def settle_deck(corner, fit, edges, probes):
     """Settling run: behavioural oscillator and divider, every other block on transistors"""
     stop = edges[-1] + 0.25 / REF_HZ
@@ -107,15 +121,7 @@ def settle_deck(corner, fit, edges, probes):
              "",
              f".ic v(xosc.x)={fit.start_x:.6f} v(xosc.y)={fit.start_y:.6f}",
              *start_lines(fit, "", ("xbias", "xpump", "xrep", "xpfd", "xsami", "xsamq", "xsamw")),
-             ".options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15 rshunt=1e12 itl4=50",
-             ".control",
-             f"save {' '.join(f'v({probe})' for probe in probes)} i(vsupply)",
-             f"tran 1p {stop:.6e} 0 {MAX_STEP:.1e} uic",
-             "let tend = time[length(time) - 1]",
-             'echo "tend = $&tend"',
-             f"wrdata waves.txt {' '.join(f'v({probe})' for probe in probes)}",
-             ".endc",
-             ".end", ""]
+             *control(probes, stop, supply=False)]
     return "\n".join(lines), stop
 
 
@@ -238,15 +244,7 @@ def check_deck(corner, fit, edges, stop, probes):
              "",
              wrap(start, ".ic"),
              *start_lines(fit, "xtop.", presets.BLOCKS),
-             ".options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15 rshunt=1e12 itl4=50",
-             ".control",
-             f"save {' '.join(f'v({probe})' for probe in probes)} i(vsupply)",
-             f"tran 1p {stop:.6e} 0 {MAX_STEP:.1e} uic",
-             "let tend = time[length(time) - 1]",
-             'echo "tend = $&tend"',
-             f"wrdata waves.txt {' '.join(f'v({probe})' for probe in probes)} i(vsupply)",
-             ".endc",
-             ".end", ""]
+             *control(probes, stop, supply=True)]
     return "\n".join(lines)
 
 
