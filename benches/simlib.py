@@ -2,9 +2,14 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import mergedevices  # noqa: E402
+
 PARAMS = ("vdd", "temp", "rspread", "cspread", "cwire", "wire", "vt_sigma", "mismatch_runs")
+MERGED = "cells_merged.spice"
 
 
 class SimulationError(RuntimeError):
@@ -12,9 +17,13 @@ class SimulationError(RuntimeError):
 
 
 class Corner:
-    """Corner of the current run, as signoff (or tools/devcorner.py env.sh) sets it"""
+    """Corner of the current run, as signoff (or tools/devcorner.py env.sh) sets it
 
-    def __init__(self, environ=None):
+    With merged set, the decks include the cells with identical parallel devices merged, which
+    is the same circuit with no offsets drawn. A bench that draws mismatch must leave it unset.
+    """
+
+    def __init__(self, environ=None, merged=False):
         environ = os.environ if environ is None else environ
         try:
             self.name = environ["SIGNOFF_CORNER"]
@@ -26,6 +35,14 @@ class Corner:
             raise SimulationError(f"corner variable {missing} is not set") from None
         self.folder = Path(environ.get("SIGNOFF_DIR") or Path("build/runs") / self.name)
         self.folder.mkdir(parents=True, exist_ok=True)
+        self.merged, self.devices = None, None
+        if merged:
+            self.merged = (self.folder / MERGED).resolve()
+            try:
+                self.devices = mergedevices.merge_file(self.netlist, self.merged)
+            except mergedevices.MergeError as error:
+                raise SimulationError(f"{self.netlist}: {error}") from None
+            print(f"simlib: {self.devices[0]} devices of the cells merged into {self.devices[1]}", flush=True)
 
     def __getattr__(self, key):
         if key in PARAMS:
@@ -33,7 +50,7 @@ class Corner:
         raise AttributeError(key)
 
     def includes(self):
-        return f".include {self.header}\n.include {self.netlist}\n"
+        return f".include {self.header}\n.include {self.merged or self.netlist}\n"
 
 
 def spiceinit(folder):
@@ -54,6 +71,9 @@ def run(folder, name, deck, stop_time=None):
     and passes stop_time, so a run cut short is an error.
     """
     folder = Path(folder)
+    # Merged devices share one threshold, so a drawn offset would land on several at once
+    if MERGED in deck and "delvtrand" in deck.lower():
+        raise SimulationError(f"{name}: draws offsets on merged devices")
     spiceinit(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)

@@ -1,0 +1,133 @@
+#!/usr/bin/env python3
+"""Parallel device merging"""
+# Devices of one subcircuit with the same model, the same four nodes and the same parameters
+# apart from nfin become one device with their fins summed. The merged circuit draws no offsets
+# of its own, so it is only for decks that draw no mismatch.
+import re
+import sys
+from pathlib import Path
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$")
+
+
+class MergeError(ValueError):
+    pass
+
+
+def number(text):
+    """Value of a SPICE number with its scale suffix, or None for an expression"""
+    match = NUMBER.match(text.lower())
+    if not match:
+        return None
+    return float(match.group(1)) * SCALE.get(match.group(2) or "", 1.0)
+
+
+def logical_lines(text):
+    """Physical lines joined with their + continuations, each with its original text"""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            joined, original = lines[-1]
+            lines[-1] = (joined + " " + line[1:], original + "\n" + line)
+        else:
+            lines.append((line, line))
+    return lines
+
+
+def parse_device(line):
+    """Name, nodes, model and parameters of a device line, comments dropped"""
+    body = re.split(r"\s[$;]", " " + line, maxsplit=1)[0]
+    fields = body.split()
+    positional = []
+    while fields and "=" not in fields[0]:
+        positional.append(fields.pop(0))
+    params = {}
+    for field in fields:
+        key, _, value = field.partition("=")
+        if not key or not value or "=" in value:
+            raise MergeError(f"unreadable parameter {field!r} in: {line}")
+        if key.lower() in params:
+            raise MergeError(f"parameter {key} given twice in: {line}")
+        params[key.lower()] = value
+    if len(positional) != 6:
+        raise MergeError(f"expected a name, four nodes and a model before the parameters in: {line}")
+    if "delvtrand" in params:
+        raise MergeError(f"{positional[0]} carries a drawn offset, so it must not be merged")
+    return positional[0], [node.lower() for node in positional[1:5]], positional[5], params
+
+
+def key_of(model, nodes, params):
+    """What must match for two devices to merge: model, nodes and every parameter but nfin"""
+    others = []
+    for name, value in sorted(params.items()):
+        if name == "nfin":
+            continue
+        parsed = number(value)
+        others.append((name, f"{parsed:.12g}" if parsed is not None else value.lower()))
+    return model.lower(), tuple(nodes), tuple(others)
+
+
+def merge(text):
+    """Merged netlist text, with the device counts before and after"""
+    lines = logical_lines(text)
+    groups, order, scopes, opened = {}, [], [0], 0
+    for index, (line, _) in enumerate(lines):
+        head = line.split()[0].lower() if line.split() else ""
+        if head == ".subckt":
+            opened += 1
+            scopes.append(opened)
+        elif head == ".ends":
+            if len(scopes) == 1:
+                raise MergeError(f".ends outside a subcircuit: {line}")
+            scopes.pop()
+        elif head[:1] in ("m", "n"):
+            name, nodes, model, params = parse_device(line)
+            fins = params.get("nfin")
+            if fins is None:
+                key = ("single", index)
+            else:
+                count = number(fins)
+                if count is None or count <= 0 or count != int(count):
+                    raise MergeError(f"{name}: nfin={fins} is not a whole number of fins")
+                key = (scopes[-1],) + key_of(model, nodes, params)
+            if key not in groups:
+                groups[key] = []
+                order.append(key)
+            groups[key].append((index, name, nodes, model, params))
+
+    # Write the first device of each group with the group's fins, and drop the rest
+    replaced, dropped = {}, set()
+    for key in order:
+        members = groups[key]
+        if len(members) == 1:
+            continue
+        index, name, nodes, model, params = members[0]
+        total = sum(int(number(member[4]["nfin"])) for member in members)
+        merged = dict(params, nfin=str(total))
+        replaced[index] = " ".join([name, *nodes, model] + [f"{key}={value}" for key, value in merged.items()])
+        dropped.update(member[0] for member in members[1:])
+    out = [replaced.get(index, original) for index, (_, original) in enumerate(lines) if index not in dropped]
+    before = sum(len(members) for members in groups.values())
+    return "\n".join(out) + "\n", before, len(order)
+
+
+def merge_file(source, target):
+    """Merge one netlist file into another; returns the device counts"""
+    text, before, after = merge(Path(source).read_text())
+    Path(target).write_text(text)
+    return before, after
+
+
+def main():
+    if len(sys.argv) != 3:
+        sys.exit("usage: mergedevices.py NETLIST MERGED")
+    try:
+        before, after = merge_file(sys.argv[1], sys.argv[2])
+    except MergeError as error:
+        sys.exit(f"mergedevices: {error}")
+    print(f"mergedevices: {before} devices into {after} in {sys.argv[2]}")
+
+
+if __name__ == "__main__":
+    main()
