@@ -307,7 +307,7 @@ def transistor_check(corner, fit, code, cycles, offset=25e-12):
 
 
 def main():
-    corner = simlib.Corner()
+    corner = simlib.Corner(merged=True)
     print(f"loop: {corner.name}, wire {corner.wire:g}: characterising the blocks for {TARGET_HZ / 1e9:.1f} GHz",
           flush=True)
     fit = presets.characterise(corner, TARGET_HZ, RATIO)

@@ -287,7 +287,7 @@ def latch(corner, kit):
 
 
 def main():
-    corner = simlib.Corner()
+    corner = simlib.Corner(merged=True)
     kit = kit_include(corner)
 
     # Run the sweep and the latched start side by side
