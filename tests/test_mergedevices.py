@@ -132,3 +132,58 @@ def test_offsets_on_merged_cells_are_refused(tmp_path):
     deck = f"* offsets\n{corner.includes()}alter @n.x1.m10[delvtrand] = 0.01\n.end\n"
     with pytest.raises(simlib.SimulationError, match="offsets"):
         simlib.run(corner.folder, "offsets", deck)
+
+
+UNITS = """.subckt units vdd out t1 t2 t3
+M1 g1 t1 vdd vdd pmos_lvt l=100n nfin=1
+M2 out g1 vdd vdd pmos_lvt l=3u nfin=1
+M3 out g1 vdd vdd pmos_lvt l=3u nfin=1
+C1 g1 0 {cwire*wire}
+M4 g2 t2 vdd vdd pmos_lvt l=100n nfin=1
+M5 out g2 vdd vdd pmos_lvt l=3u nfin=1
+M6 out g2 vdd vdd pmos_lvt l=3u nfin=1
+C2 g2 0 {cwire*wire}
+M7 g3 t3 vdd vdd pmos_lvt l=100n nfin=1
+M8 out g3 vdd vdd pmos_lvt l=8u nfin=1
+C3 g3 0 {cwire*wire}
+.ends units
+"""
+
+
+def devices_of(text):
+    return [line for line in text.splitlines() if line[:1] in "MN"]
+
+
+def test_units_on_one_code_net_become_one_unit():
+    print("tying t1 and t2 of two units and a longer third")
+    subckt, nets = mergedevices.specialise(UNITS, "units", ["vdd", "ring", "code", "code", "code"], "units_tied")
+    assert subckt.splitlines()[0] == ".subckt units_tied vdd out t1"
+    assert nets == ["vdd", "ring", "code"]
+    assert devices_of(subckt) == ["M1 g1 t1 vdd vdd pmos_lvt l=100n nfin=2",
+                                  "M2 out g1 vdd vdd pmos_lvt l=3u nfin=4",
+                                  "M7 g3 t1 vdd vdd pmos_lvt l=100n nfin=1",
+                                  "M8 out g3 vdd vdd pmos_lvt l=8u nfin=1"]
+    assert subckt.count(" g1 0 ") == 2
+
+
+def test_units_on_own_code_nets_stay_apart():
+    subckt, nets = mergedevices.specialise(UNITS, "units", ["vdd", "ring", "a", "b", "c"], "units_own")
+    assert nets == ["vdd", "ring", "a", "b", "c"]
+    assert len(devices_of(subckt)) == 6
+
+
+def test_cross_coupled_nets_never_join():
+    latch = (".subckt latch vdd inp inn\nM1 outm inp vdd vdd pmos_lvt l=20n nfin=1\n"
+             "M2 outp inn vdd vdd pmos_lvt l=20n nfin=1\nM3 outm outp 0 0 nmos_lvt l=20n nfin=1\n"
+             "M4 outp outm 0 0 nmos_lvt l=20n nfin=1\n.ends latch\n")
+    subckt, _ = mergedevices.specialise(latch, "latch", ["vdd", "x", "x"], "latch_tied")
+    assert len(devices_of(subckt)) == 4
+
+
+def test_specialise_fails_on_what_it_cannot_read():
+    with pytest.raises(mergedevices.MergeError):
+        mergedevices.specialise(UNITS, "units", ["vdd", "ring", "code"], "short")
+    with pytest.raises(mergedevices.MergeError):
+        mergedevices.specialise(UNITS, "missing", ["vdd"], "none")
+    with pytest.raises(mergedevices.MergeError):
+        mergedevices.specialise(".subckt s a b\nV1 a b 0\n.ends s\n", "s", ["x", "y"], "s_tied")

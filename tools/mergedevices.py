@@ -112,6 +112,97 @@ def merge(text):
     return "\n".join(out) + "\n", before, len(order)
 
 
+def elements(body):
+    """Kind, name, nodes and value of each element line of a subcircuit body"""
+    records = []
+    for line in body:
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        kind = fields[0][0].lower()
+        if kind in ("m", "n"):
+            name, nodes, model, params = parse_device(line)
+            value = (model.lower(),) + tuple(sorted((key, value.lower()) for key, value in params.items()))
+        elif kind in ("r", "c"):
+            if len(fields) != 4:
+                raise MergeError(f"expected two nodes and a value in: {line}")
+            name, nodes, value = fields[0], [node.lower() for node in fields[1:3]], (fields[3].lower(),)
+        elif kind == "x":
+            positional = [field for field in fields if "=" not in field]
+            name, nodes = fields[0], [node.lower() for node in positional[1:-1]]
+            value = (positional[-1].lower(),) + tuple(sorted(field.lower() for field in fields if "=" in field))
+        else:
+            raise MergeError(f"no rule to merge a {fields[0]} element in: {line}")
+        records.append([kind, name, nodes, value])
+    return records
+
+
+def collapse(records, fixed):
+    """Join internal nets whose elements are identical and go to the same other nets
+
+    Such nets are branches in parallel, which carry the same voltages when no offsets are drawn.
+    Returns True when some nets were joined.
+    """
+    signatures = {}
+    for kind, _, nodes, value in records:
+        for net in set(nodes):
+            if net in fixed:
+                continue
+            shape = (kind, value, tuple("*" if node == net else node for node in nodes))
+            signatures.setdefault(net, []).append(shape)
+    classes = {}
+    for net, shapes in signatures.items():
+        classes.setdefault(tuple(sorted(shapes)), []).append(net)
+    joined = {net: members[0] for members in classes.values() if len(members) > 1 for net in members[1:]}
+    for record in records:
+        record[2] = [joined.get(node, node) for node in record[2]]
+    return bool(joined)
+
+
+def specialise(text, cell, nets, name):
+    """Subcircuit cell with the ports that share a net joined into one, and its parallel branches merged
+
+    nets gives the net of each port of one instance. Returns the new subcircuit and the nets of its ports.
+    """
+    lines = [line for line, _ in logical_lines(text)]
+    starts = [index for index, line in enumerate(lines)
+              if line.split()[:2] and line.split()[0].lower() == ".subckt" and line.split()[1].lower() == cell.lower()]
+    if len(starts) != 1:
+        raise MergeError(f"{len(starts)} definitions of {cell}")
+    start = starts[0]
+    end = next((index for index in range(start + 1, len(lines)) if lines[index].lower().startswith(".ends")), None)
+    if end is None:
+        raise MergeError(f"{cell} has no .ends")
+    ports = [port.lower() for port in lines[start].split()[2:]]
+    if len(ports) != len(nets):
+        raise MergeError(f"{cell} has {len(ports)} ports, the instance gives {len(nets)} nets")
+
+    # Join the ports that the instance puts on one net
+    first = {}
+    for port, net in zip(ports, nets):
+        first.setdefault(net, port)
+    rename = {port: first[net] for port, net in zip(ports, nets)}
+    records = elements(lines[start + 1:end])
+    for record in records:
+        record[2] = [rename.get(node, node) for node in record[2]]
+    kept = list(dict.fromkeys(rename.values()))
+
+    # Join parallel branches until none is left, then merge the devices that now share nodes
+    while collapse(records, set(kept) | {"0"}):
+        pass
+    body = []
+    for kind, element, nodes, value in records:
+        if kind in ("m", "n"):
+            params = " ".join(f"{key}={setting}" for key, setting in value[1:])
+            body.append(f"{element} {' '.join(nodes)} {value[0]} {params}")
+        elif kind == "x":
+            body.append(" ".join([element, *nodes, *value]))
+        else:
+            body.append(f"{element} {' '.join(nodes)} {value[0]}")
+    merged, _, _ = merge("\n".join([f".subckt {name} {' '.join(kept)}", *body, f".ends {name}"]))
+    return merged, [net for port, net in zip(ports, nets) if rename[port] == port]
+
+
 def merge_file(source, target):
     """Merge one netlist file into another; returns the device counts"""
     text, before, after = merge(Path(source).read_text())
