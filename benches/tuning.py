@@ -5,7 +5,6 @@ import os
 import re
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import kitcells  # noqa: E402
+import mergedevices  # noqa: E402
 import measure  # noqa: E402
 import simlib  # noqa: E402
 
@@ -28,15 +28,17 @@ COARSE = 4
 
 # Sweep timing in s
 # The kick is held until the bias core has started, since a ring released on a starved bias
-# falls into its latched state. The slowest crossing (slow and cold) brings vbn and vbpf
-# within 1 mV of their final values by about 90 ns, and the run fails if they are further
-# off at the release. Each band gets SETTLE to recover from the capacitor switching, then a
-# counting window of COUNT_PERIODS periods at its tt frequency. Slow and cold runs at about
-# 0.65 of tt, so every window still holds one whole period there.
-KICK_RELEASE = float(os.environ.get("TUNING_BIAS_WAIT", "120e-9"))
+# falls into its latched state. ss_0p665v_125c is the slowest of the CI corners: vbpf is still
+# 0.94 mV off its final value at 120 ns and 0.57 mV at 150 ns, against 0.23 mV at 90 ns at tt
+# and none at ff. The run fails if vbn or vbpf are more than 1 mV off at the release. Each
+# band gets SETTLE to recover from the capacitor switching, then a counting window of
+# COUNT_PERIODS periods. The windows follow the corner's own speed, which the latched-start
+# run measures at coarse 1, band 0 and DAC zero.
+KICK_RELEASE = float(os.environ.get("TUNING_BIAS_WAIT", "130e-9"))
 SETTLE = 0.15e-9
 SWITCH_SETTLE = 1.5e-9
-COUNT_PERIODS = 1.8
+COUNT_PERIODS = 1.5
+SPEED_LIMITS = (0.5, 2.0)
 EDGE = 10e-12
 BIAS_TOLERANCE = 1e-3
 SWITCH_TOLERANCE = 2e-3
@@ -44,6 +46,12 @@ SWITCH_TOLERANCE = 2e-3
 # Frequencies in GHz of bands 0 and 31 at tt, by coarse setting and DAC end, for the windows
 TT_ENDS = {(0, 0): (2.80, 1.68), (0, 1): (4.03, 2.47), (1, 0): (3.68, 2.24), (1, 1): (4.63, 2.89),
            (2, 0): (4.32, 2.68), (2, 1): (5.19, 3.23), (3, 0): (4.97, 3.07), (3, 1): (5.58, 3.54)}
+
+# The DAC steps from full scale to zero in groups of code lines, each on its own driver. Its
+# unit gates couple into vring, and one step of every unit at once lifted vring by 160 mV at
+# ff_0p735v_m40c, where the sweep then stopped with a time step too small.
+DAC_GROUPS = 8
+DAC_STAGGER = 0.1e-9
 
 # Every coarse setting at DAC full scale, then at zero, in one transient. The DAC steps only
 # from full scale to zero, because the opposite step dumps the unit gates onto the DAC's own
@@ -88,6 +96,13 @@ def driver(name, level_of, times, vdd):
     return f"vdrive_{name} {name}_src 0 pwl({pwl})\nxdrive_{name} 0 vdd {name}_src {name} {INVERTER}\n"
 
 
+def dac_code_ports(corner):
+    """The DAC's code ports, in order"""
+    text = re.sub(r"\n\+", " ", corner.netlist.read_text())
+    match = re.search(r"^\s*\.subckt\s+idac\s+(.*)$", text, re.M | re.I)
+    return [port for port in match.group(1).split() if port.lower() not in ("vdd", "vss", "vring", "vbpf")]
+
+
 def dac_ports(corner, code_nets=None):
     """Nets on the DAC's ports, by port name; the code lines all on net dac unless code_nets names them"""
     text = re.sub(r"\n\+", " ", corner.netlist.read_text())
@@ -95,6 +110,18 @@ def dac_ports(corner, code_nets=None):
     nets = {"vdd": "vdd", "vss": "0", "vring": "vsource", "vbpf": "vbpf"}
     code = iter(code_nets or [])
     return " ".join(nets.get(port.lower()) or (next(code) if code_nets else "dac") for port in match.group(1).split())
+
+
+def dac_instance(corner, code_nets=None):
+    """The DAC on its nets; with merged cells, its units on one code net are merged into one unit"""
+    nets = dac_ports(corner, code_nets)
+    if not corner.merged:
+        return [f"xdac {nets} idac"]
+    try:
+        subckt, nets = mergedevices.specialise(corner.netlist.read_text(), "idac", nets.split(), "idac_tied")
+    except mergedevices.MergeError as error:
+        raise simlib.SimulationError(f"idac: {error}") from None
+    return [subckt.rstrip(), f"xdac {' '.join(nets)} idac_tied"]
 
 
 def deck(corner, kit, title, lines, stop, data, initial=None, code_nets=None, probes=None, vp_shift=0.0,
@@ -112,7 +139,7 @@ def deck(corner, kit, title, lines, stop, data, initial=None, code_nets=None, pr
     text += ["xbias vdd 0 en settle vbp vbpf vbn bias",
              f"vshift vpsource vp {vp_shift:.4g}",
              "xsource vdd vsource vbpf vpsource coarse0 coarse1 ring_source",
-             f"xdac {dac_ports(corner, code_nets)} idac",
+             *dac_instance(corner, code_nets),
              "vring vsource vring 0",
              "xring " + " ".join(PHASES) + " vring 0 band0 band1 band2 band3 band4 kick ring"]
 
@@ -148,6 +175,10 @@ def deck(corner, kit, title, lines, stop, data, initial=None, code_nets=None, pr
 
     if initial:
         text.append(".ic " + " ".join(f"v({node})={value:.4g}" for node, value in initial.items()))
+
+    # Merge the bench's own parallel devices too, such as the pump's reference units
+    if corner.merged:
+        text = mergedevices.merge("\n".join(text))[0].splitlines()
     step = max_step or MAX_STEP
     probes = probes or ["v(ph0)-v(ph180)", "i(vring)", "v(vring)"]
     text += [".control", f"tran {step} {stop:.6g} 0 {step}",
@@ -183,8 +214,8 @@ def enable_lines(kick_release=None):
             "kick": ((lambda index: 1 - index), [0.0, kick_release])}
 
 
-def schedule():
-    """Band steps of the sweep, each with its counting window
+def schedule(speed=1.0):
+    """Band steps of the sweep, each with its counting window, for a ring speed relative to tt
 
     Bands run up and down in turn, so the band stays put across each coarse or DAC switch.
     """
@@ -194,7 +225,7 @@ def schedule():
         bands = range(BANDS) if index % 2 == 0 else reversed(range(BANDS))
         fast, slow = TT_ENDS[coarse, full]
         for band in bands:
-            period = (1 / fast + (1 / slow - 1 / fast) * band / (BANDS - 1)) * 1e-9
+            period = (1 / fast + (1 / slow - 1 / fast) * band / (BANDS - 1)) * 1e-9 / speed
             count = SETTLE + COUNT_PERIODS * period
             steps.append({"coarse": coarse, "full": full, "band": band, "start": time, "count": time + SETTLE,
                           "stop": time + count})
@@ -211,10 +242,10 @@ def window_mean(time, value, step):
     return float(np.mean(value[inside]))
 
 
-def sweep(corner, kit):
+def sweep(corner, kit, speed):
     """One transient from the enable ramp through every coarse setting, band and DAC end"""
     name = "sweep"
-    steps = schedule()
+    steps = schedule(speed)
     passes = [[step for step in steps if (step["coarse"], step["full"]) == key] for key in PASSES]
     switches = [0.0] + [each[0]["start"] - SWITCH_SETTLE for each in passes[1:]]
 
@@ -222,7 +253,9 @@ def sweep(corner, kit):
     lines = enable_lines()
     for bit in range(2):
         lines[f"coarse{bit}"] = ((lambda index, bit=bit: PASSES[index][0] >> bit & 1), switches)
-    lines["dac"] = ((lambda index: PASSES[index][1]), switches)
+    for group in range(DAC_GROUPS):
+        staggered = [0.0] + [moment + group * DAC_STAGGER for moment in switches[1:]]
+        lines[f"dac{group}"] = ((lambda index: PASSES[index][1]), staggered)
     times = [0.0] + [step["start"] for step in steps]
     for bit in range(5):
         lines[f"band{bit}"] = ((lambda index, bit=bit: steps[index - 1]["band"] >> bit & 1 if index else 0), times)
@@ -231,8 +264,10 @@ def sweep(corner, kit):
     data = f"{name}.txt"
     probes = ["v(ph0)-v(ph180)", "i(vring)", "v(vring)", "v(vbn)", "v(vbpf)"]
     print(f"tuning: running {name} to {stop * 1e9:.0f} ns, kick released at {KICK_RELEASE * 1e9:.0f} ns", flush=True)
-    simlib.run(corner.folder, name, deck(corner, kit, f"tuning {name}", lines, stop, data, probes=probes),
-               stop_time=stop)
+    ports = len(dac_code_ports(corner))
+    code_nets = [f"dac{index * DAC_GROUPS // ports}" for index in range(ports)]
+    simlib.run(corner.folder, name, deck(corner, kit, f"tuning {name}", lines, stop, data, code_nets=code_nets,
+                                         probes=probes), stop_time=stop)
     time, (difference, current, vring, vbn, vbpf) = read(corner.folder / data, len(probes))
 
     # Check that the bias had started at the kick release and that no switch moved it
@@ -283,19 +318,23 @@ def latch(corner, kit):
     before = int(np.sum(edges < 1.0e-9))
     after = edges[edges > 2.5e-9]
     print(f"tuning: latch run, {before} edges before the kick, {after.size} in the last 1.5 ns", flush=True)
-    return before, after
+
+    # Speed against tt for the sweep's windows; a ring that does not run gets the longest windows
+    speed = SPEED_LIMITS[0]
+    if after.size >= 4:
+        speed = measure.frequency(after) / 2 / (TT_ENDS[1, 0][0] * 1e9)
+        speed = min(max(speed, SPEED_LIMITS[0]), SPEED_LIMITS[1])
+    print(f"tuning: ring speed {speed:.3f} of tt for the windows", flush=True)
+    return before, after, speed
 
 
 def main():
     corner = simlib.Corner(merged=True)
     kit = kit_include(corner)
 
-    # Run the sweep and the latched start side by side
-    jobs = min(2, int(os.environ.get("TUNING_JOBS", "2")))
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        latched = pool.submit(latch, corner, kit)
-        results = pool.submit(sweep, corner, kit).result()
-        before, after = latched.result()
+    # Run the latched start first, since its speed sets the sweep's windows
+    before, after, speed = latch(corner, kit)
+    results = sweep(corner, kit, speed)
 
     def column(coarse, full):
         return [results[coarse, band, full]["f"] for band in range(BANDS)]
