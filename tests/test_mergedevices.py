@@ -1,0 +1,189 @@
+"""Parallel device merging tests"""
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import mergedevices  # noqa: E402
+import simlib  # noqa: E402
+
+PAIR = """.subckt pair vdd vss inp inn outp outn tail
+M10 outp inp tail vss nmos_lvt l=20n nfin=1
+M20 outn inn tail vss nmos_lvt l=20n nfin=1
+M11 outp inp tail vss nmos_lvt l=20n nfin=1
+M21 outn inn tail vss nmos_lvt l=20n nfin=1
+M12 outp inp tail vss nmos_lvt l=2e-8 nfin=2 $X=0.071 $Y=0.027
+M30 tail bias vss vss nmos_lvt l=100n nfin=4
+C1 outp vss {0.5f*cspread}
+.ends pair
+"""
+
+MERGED = """.subckt pair vdd vss inp inn outp outn tail
+M10 outp inp tail vss nmos_lvt l=20n nfin=4
+M20 outn inn tail vss nmos_lvt l=20n nfin=2
+M30 tail bias vss vss nmos_lvt l=100n nfin=4
+C1 outp vss {0.5f*cspread}
+.ends pair
+"""
+
+BASE = "N1 d g s b nmos_lvt l=20n nfin=2"
+
+
+def test_known_netlist_merges_to_known_one():
+    print("merging a differential pair drawn as single fins")
+    text, before, after = mergedevices.merge(PAIR)
+    assert text == MERGED
+    assert (before, after) == (6, 3)
+
+
+@pytest.mark.parametrize("other", [
+    "N2 x g s b nmos_lvt l=20n nfin=2",
+    "N2 d x s b nmos_lvt l=20n nfin=2",
+    "N2 d g x b nmos_lvt l=20n nfin=2",
+    "N2 d g s x nmos_lvt l=20n nfin=2",
+    "N2 s g d b nmos_lvt l=20n nfin=2",
+    "N2 d g s b nmos_slvt l=20n nfin=2",
+    "N2 d g s b nmos_lvt l=40n nfin=2",
+    "N2 d g s b nmos_lvt l=20n nfin=2 m=2",
+    "N2 d g s b nmos_lvt l={2*lmin} nfin=2",
+])
+def test_devices_that_differ_stay_apart(other):
+    print(f"keeping apart: {other}")
+    text, before, after = mergedevices.merge(f"{BASE}\n{other}\n")
+    assert (before, after) == (2, 2)
+    assert text == f"{BASE}\n{other}\n"
+
+
+def test_same_devices_in_two_subcircuits_stay_apart():
+    text = f".subckt a d g s b\n{BASE}\n.ends a\n.subckt b d g s b\n{BASE}\n.ends b\n"
+    assert mergedevices.merge(text)[1:] == (2, 2)
+
+
+def test_continuation_line_is_read():
+    text, before, after = mergedevices.merge(f"{BASE}\nN2 d g s b nmos_lvt\n+ l=20n nfin=3\n")
+    assert (before, after) == (2, 1)
+    assert text == "N1 d g s b nmos_lvt l=20n nfin=5\n"
+
+
+def test_nodes_compare_without_case():
+    text, _, after = mergedevices.merge(f"{BASE}\nN2 D G S B NMOS_LVT L=20n nfin=1\n")
+    assert after == 1
+    assert "nfin=3" in text
+
+
+@pytest.mark.parametrize("garbled", [
+    "N2 d g s nmos_lvt l=20n nfin=2",
+    "N2 d g s b nmos_lvt l=20n nfin=2 extra",
+    "N2 d g s b nmos_lvt l= nfin=2",
+    "N2 d g s b nmos_lvt l=20n nfin=two",
+    "N2 d g s b nmos_lvt l=20n nfin=1.5",
+    "N2 d g s b nmos_lvt l=20n nfin=2 nfin=3",
+])
+def test_garbled_line_fails(garbled):
+    print(f"garbled: {garbled}")
+    with pytest.raises(mergedevices.MergeError):
+        mergedevices.merge(f"{BASE}\n{garbled}\n")
+
+
+def test_drawn_offset_is_refused():
+    with pytest.raises(mergedevices.MergeError, match="offset"):
+        mergedevices.merge(f"{BASE}\nN2 d g s b nmos_lvt l=20n nfin=2 delvtrand=0.01\n")
+
+
+def test_stray_ends_fails():
+    with pytest.raises(mergedevices.MergeError):
+        mergedevices.merge(f"{BASE}\n.ends a\n")
+
+
+def test_file_round_trip(tmp_path):
+    source, target = tmp_path / "cells.spice", tmp_path / "merged.spice"
+    source.write_text(PAIR)
+    assert mergedevices.merge_file(source, target) == (6, 3)
+    assert target.read_text() == MERGED
+
+
+def corner_in(tmp_path, netlist):
+    (tmp_path / "cells.spice").write_text(netlist)
+    environ = {"SIGNOFF_CORNER": "tt_0p70v_25c", "SIGNOFF_PROCESS": "tt",
+               "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+               "SIGNOFF_DIR": str(tmp_path / "run")}
+    environ.update({f"SIGNOFF_{key.upper()}": "1" for key in simlib.PARAMS})
+    return environ
+
+
+def test_corner_includes_merged_cells_when_asked(tmp_path):
+    environ = corner_in(tmp_path, PAIR)
+    assert str(tmp_path / "cells.spice") in simlib.Corner(environ).includes()
+    corner = simlib.Corner(environ, merged=True)
+    print(f"merged netlist: {corner.merged}")
+    assert corner.devices == (6, 3)
+    assert str(corner.merged) in corner.includes()
+    assert corner.merged.read_text() == MERGED
+
+
+def test_corner_with_garbled_netlist_fails(tmp_path):
+    with pytest.raises(simlib.SimulationError):
+        simlib.Corner(corner_in(tmp_path, f"{BASE}\nN2 d g s b nmos_lvt l=20n nfin=\n"), merged=True)
+
+
+def test_offsets_on_merged_cells_are_refused(tmp_path):
+    corner = simlib.Corner(corner_in(tmp_path, PAIR), merged=True)
+    deck = f"* offsets\n{corner.includes()}alter @n.x1.m10[delvtrand] = 0.01\n.end\n"
+    with pytest.raises(simlib.SimulationError, match="offsets"):
+        simlib.run(corner.folder, "offsets", deck)
+
+
+UNITS = """.subckt units vdd out t1 t2 t3
+M1 g1 t1 vdd vdd pmos_lvt l=100n nfin=1
+M2 out g1 vdd vdd pmos_lvt l=3u nfin=1
+M3 out g1 vdd vdd pmos_lvt l=3u nfin=1
+C1 g1 0 {cwire*wire}
+M4 g2 t2 vdd vdd pmos_lvt l=100n nfin=1
+M5 out g2 vdd vdd pmos_lvt l=3u nfin=1
+M6 out g2 vdd vdd pmos_lvt l=3u nfin=1
+C2 g2 0 {cwire*wire}
+M7 g3 t3 vdd vdd pmos_lvt l=100n nfin=1
+M8 out g3 vdd vdd pmos_lvt l=8u nfin=1
+C3 g3 0 {cwire*wire}
+.ends units
+"""
+
+
+def devices_of(text):
+    return [line for line in text.splitlines() if line[:1] in "MN"]
+
+
+def test_units_on_one_code_net_become_one_unit():
+    print("tying t1 and t2 of two units and a longer third")
+    subckt, nets = mergedevices.specialise(UNITS, "units", ["vdd", "ring", "code", "code", "code"], "units_tied")
+    assert subckt.splitlines()[0] == ".subckt units_tied vdd out t1"
+    assert nets == ["vdd", "ring", "code"]
+    assert devices_of(subckt) == ["M1 g1 t1 vdd vdd pmos_lvt l=100n nfin=2",
+                                  "M2 out g1 vdd vdd pmos_lvt l=3u nfin=4",
+                                  "M7 g3 t1 vdd vdd pmos_lvt l=100n nfin=1",
+                                  "M8 out g3 vdd vdd pmos_lvt l=8u nfin=1"]
+    assert subckt.count(" g1 0 ") == 2
+
+
+def test_units_on_own_code_nets_stay_apart():
+    subckt, nets = mergedevices.specialise(UNITS, "units", ["vdd", "ring", "a", "b", "c"], "units_own")
+    assert nets == ["vdd", "ring", "a", "b", "c"]
+    assert len(devices_of(subckt)) == 6
+
+
+def test_cross_coupled_nets_never_join():
+    latch = (".subckt latch vdd inp inn\nM1 outm inp vdd vdd pmos_lvt l=20n nfin=1\n"
+             "M2 outp inn vdd vdd pmos_lvt l=20n nfin=1\nM3 outm outp 0 0 nmos_lvt l=20n nfin=1\n"
+             "M4 outp outm 0 0 nmos_lvt l=20n nfin=1\n.ends latch\n")
+    subckt, _ = mergedevices.specialise(latch, "latch", ["vdd", "x", "x"], "latch_tied")
+    assert len(devices_of(subckt)) == 4
+
+
+def test_specialise_fails_on_what_it_cannot_read():
+    with pytest.raises(mergedevices.MergeError):
+        mergedevices.specialise(UNITS, "units", ["vdd", "ring", "code"], "short")
+    with pytest.raises(mergedevices.MergeError):
+        mergedevices.specialise(UNITS, "missing", ["vdd"], "none")
+    with pytest.raises(mergedevices.MergeError):
+        mergedevices.specialise(".subckt s a b\nV1 a b 0\n.ends s\n", "s", ["x", "y"], "s_tied")
