@@ -171,6 +171,48 @@ def static_phase_error(errors, cycles=32):
     return float(np.mean(errors[-cycles:]))
 
 
+def _pulse_width(time, value, level, start, stop, name):
+    """Summed width of the pulses of value above level inside [start, stop]"""
+    ends = np.interp([start, stop], time, value)
+    if np.any(ends >= level):
+        raise ValueError(f"{name} is high at an end of the window {start:.6g} to {stop:.6g} s")
+    rising = crossings(time, value, level, +1)
+    falling = crossings(time, value, level, -1)
+    rising = rising[(rising > start) & (rising < stop)]
+    falling = falling[(falling > start) & (falling < stop)]
+    if rising.size != falling.size or np.any(falling <= rising):
+        raise ValueError(f"{name} rises and falls out of turn between {start:.6g} and {stop:.6g} s")
+    return float(np.sum(falling - rising))
+
+
+def pfd_error(time, up, dn, level, centres, period, cycles=32):
+    """Mean UP width less DN width per reference cycle over the last cycles, in s
+
+    Each cycle is the reference period centred on one of centres, and both
+    lines must be low at its ends. Positive means UP is wider (ref_d ahead
+    of div_out).
+    """
+    time, up = _waveform(time, up)
+    dn = _series("dn", dn)
+    if dn.size != time.size:
+        raise ValueError(f"time has {time.size} samples but dn has {dn.size}")
+    level = _number("level", level)
+    centres = _increasing("centres", centres)
+    period = _number("period", period, positive=True)
+    cycles = _count("cycles", cycles)
+    _check_period("centre", centres, period)
+
+    # Keep the cycles that lie wholly inside the record
+    whole = centres[(centres - period / 2 >= time[0]) & (centres + period / 2 <= time[-1])]
+    if whole.size < cycles:
+        raise ValueError(f"PFD error needs {cycles} whole cycles, the record holds {whole.size}")
+
+    widths = [_pulse_width(time, up, level, centre - period / 2, centre + period / 2, "up")
+              - _pulse_width(time, dn, level, centre - period / 2, centre + period / 2, "dn")
+              for centre in whole[-cycles:]]
+    return float(np.mean(widths))
+
+
 def locked(w_bits, q_bits, errors, period, cycles=32):
     """1 when W reads inside, q_bit reads 0 and the mean error is within T/8 over the last cycles, else 0"""
     w_bits = _bits("w_bits", w_bits)

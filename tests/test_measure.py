@@ -74,6 +74,56 @@ def test_static_phase_error_uses_last_cycles():
         measure.static_phase_error(errors[:31], 32)
 
 
+def pulses(time, starts, width, vdd=0.7, edge=8 * PS):
+    """Trapezoid pulses of the given width at half height, one at each start"""
+    value = np.zeros_like(time)
+    for start in starts:
+        rise = np.clip((time - start + edge / 2) / edge, 0, 1)
+        fall = np.clip((time - start - width + edge / 2) / edge, 0, 1)
+        value += vdd * (rise - fall)
+    return value
+
+
+@pytest.mark.parametrize("up_width, dn_width", [(62 * PS, 50 * PS), (50 * PS, 71 * PS), (55 * PS, 55 * PS)])
+def test_pfd_error_known_widths(up_width, dn_width):
+    time = sampled(40 / F_REF)
+    centres = (np.arange(40) + 0.5) / F_REF
+    up = pulses(time, centres + 40 * PS, up_width)
+    dn = pulses(time, centres + 45 * PS, dn_width)
+    error = measure.pfd_error(time, up, dn, 0.35, centres, 1 / F_REF)
+    assert error == pytest.approx(up_width - dn_width, abs=0.05 * PS)
+
+
+def test_pfd_error_uses_last_cycles():
+    time = sampled(41 / F_REF)
+    centres = (np.arange(40) + 0.5) / F_REF
+    widths = np.where(np.arange(40) < 8, 90 * PS, 60 * PS)
+    up = sum(pulses(time, [centre + 40 * PS], width) for centre, width in zip(centres, widths))
+    dn = pulses(time, centres + 40 * PS, 50 * PS)
+    assert measure.pfd_error(time, up, dn, 0.35, centres, 1 / F_REF, 32) == pytest.approx(10 * PS, abs=0.05 * PS)
+    with pytest.raises(ValueError):
+        measure.pfd_error(time, up, dn, 0.35, centres, 1 / F_REF, 41)
+
+
+@pytest.mark.parametrize("fault", ["stuck high", "straddles", "no dn", "wrong period"])
+def test_pfd_error_rejects_bad_pulses(fault):
+    time = sampled(36 / F_REF)
+    centres = (np.arange(36) + 0.5) / F_REF
+    period = 1 / F_REF
+    up = pulses(time, centres + 40 * PS, 60 * PS)
+    dn = pulses(time, centres + 40 * PS, 50 * PS)
+    if fault == "stuck high":
+        up = np.where(time > 20 / F_REF, 0.7, up)
+    elif fault == "straddles":
+        up = pulses(time, centres + period / 2 - 10 * PS, 60 * PS)
+    elif fault == "no dn":
+        dn = dn[:-1]
+    else:
+        period = 0.5 / F_REF
+    with pytest.raises(ValueError):
+        measure.pfd_error(time, up, dn, 0.35, centres, period)
+
+
 def test_locked():
     w, q, errors = [0] * 8 + [1] * 32, [1] * 8 + [0] * 32, [T_RING] * 8 + [3 * PS] * 32
     assert measure.locked(w, q, errors, T_RING) == 1
@@ -173,6 +223,8 @@ CALLS = {
     "overlap_pct": lambda bad: measure.overlap_pct(bad, GOOD + 1),
     "duty_cycle": lambda bad: measure.duty_cycle(GOOD, bad, 0.5e-9),
     "quadrature_error_deg": lambda bad: measure.quadrature_error_deg(bad, GOOD, 1e-10),
+    "pfd_error up": lambda bad: measure.pfd_error(GOOD, bad, GOOD * 0, 0.35, GOOD[2:4], 1e-10, 1),
+    "pfd_error dn": lambda bad: measure.pfd_error(GOOD, GOOD * 0, bad, 0.35, GOOD[2:4], 1e-10, 1),
 }
 UNSORTED = GOOD[[0, 2, 1, 3, 4, 5, 6, 7, 8, 9, 10]]
 UNSORTED_CALLS = {name: CALLS[name] for name in
