@@ -90,8 +90,7 @@ def settle_deck(corner, fit, edges, probes):
              f"vrefsrc refsrc 0 PWL({reference(corner.vdd, edges)})",
              "xrefin1 0 vdd refsrc refn INVx1_ASAP7_75t_L",
              "xrefin2 0 vdd refn ref INVx2_ASAP7_75t_L",
-             "xrefa 0 vdd ref refb INVx2_ASAP7_75t_L",
-             "xrefs 0 vdd refb refs INVx4_ASAP7_75t_L",
+             "xrefs 0 vdd ref refs INVx8_ASAP7_75t_L",
              "",
              "* logic, its code read by the stand-in and its enables driven by kit inverters",
              wrap(["ref", "i_bit", "q_bit", "w_bit", "early", "div_out"] + [f"d_{name}" for name in OUTPUTS]
@@ -111,13 +110,14 @@ def settle_deck(corner, fit, edges, probes):
              "* transistor blocks",
              "xbias vdd 0 bias_en settle vbp vbpf vbn bias",
              "xpump vdd 0 up upb dn dnb pump_en vbn vp chargepump",
-             "xrep vdd 0 ref ref_d replica",
+             f"vringlevel vring 0 {fit.vring:.5f}",
+             "xrep vdd 0 refs vring ref_d replica",
              "xpfd vdd 0 ref_d div_out up upb dn dnb early pfd",
              "xsami vdd 0 refs ph0 ph180 i_bit i_bitb sampler",
              "xsamq vdd 0 refs ph90 ph270 q_bit q_bitb sampler",
              "xsamw vdd 0 refs win winb w_bit w_bitb sampler",
              *[f"cw_{net} {net} 0 {{cwire*wire}}" for net in
-               ("vbp", "vbpf", "vbn", "vp", "up", "upb", "dn", "dnb", "ref_d", "refb", "refs", "i_bitb", "q_bitb", "w_bitb")],
+               ("vbp", "vbpf", "vbn", "vp", "up", "upb", "dn", "dnb", "ref_d", "refs", "i_bitb", "q_bitb", "w_bitb")],
              "",
              f".ic v(xosc.x)={fit.start_x:.6f} v(xosc.y)={fit.start_y:.6f}",
              *start_lines(fit, "", ("xbias", "xpump", "xrep", "xpfd", "xsami", "xsamq", "xsamw")),
@@ -135,7 +135,7 @@ def start_lines(fit, prefix, blocks):
     return [wrap(text[index:index + 40], ".ic") for index in range(0, len(text), 40)]
 
 
-SETTLE_PROBES = ["ph0", "ph180", "refs", "i_bit", "q_bit", "w_bit", "code", "vp"]
+SETTLE_PROBES = ["ph0", "ph180", "refs", "i_bit", "q_bit", "w_bit", "code", "vp", "up", "dn"]
 
 
 def waves(folder, probes):
@@ -156,7 +156,8 @@ def trajectory(corner, time_axis, table, plus="ph0", minus="ph180", clock="refs"
     """Phase error at the sampler and the sampler bits, one entry per reference edge"""
     vdd = corner.vdd
     ring = measure.edge_times(time_axis, table[plus], table[minus], +1)
-    ref = measure.crossings(time_axis, table[clock], vdd / 2, +1)
+    # the samplers evaluate on the falling edge of their clock
+    ref = measure.crossings(time_axis, table[clock], vdd / 2, -1)
     ref = ref[(ref > ring[0]) & (ref < ring[-1])]
     period = 1 / measure.frequency(ring[len(ring) // 2:])
     errors = numpy.asarray(measure.phase_error(ring, ref, period))
@@ -193,6 +194,13 @@ def settle(corner, fit):
     code = numpy.interp(ref[-1], time_axis, table["code"])
     print(f"loop: settling run, errors (ps) start {numpy.round(errors[2:7] * 1e12, 1).tolist()}, "
           f"end {numpy.round(errors[-5:] * 1e12, 1).tolist()}, final code {code:.0f}", flush=True)
+
+    # standing PFD error, reference periods centred on the samplers' clock edges
+    try:
+        pfd = measure.pfd_error(time_axis, table["up"], table["dn"], corner.vdd / 2, ref, 1 / REF_HZ)
+        print(f"pfd_error_ps = {pfd * 1e12:.2f}", flush=True)
+    except ValueError as error:
+        print(f"loop: no PFD error figure: {error}", flush=True)
     return period, errors, bits, code
 
 

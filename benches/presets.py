@@ -81,11 +81,11 @@ def start_point(corner, fit):
         "vratio0 ratio0 0 0", "vratio1 ratio1 0 {vdd}", "vdiven div_en 0 0", "vlow low 0 0",
         f"vhigh high 0 {fit.vring:.5f}",
         "xdiv vdd 0 low high ratio0 ratio1 div_en div_out win winb divider",
-        "xrep vdd 0 low ref_d replica",
+        "xrep vdd 0 vdd high ref_d replica",
         "xpfd vdd 0 ref_d div_out pup pupb pdn pdnb early pfd",
-        "xsami vdd 0 low high low i_bit i_bitb sampler",
-        "xsamq vdd 0 low high low q_bit q_bitb sampler",
-        "xsamw vdd 0 low win winb w_bit w_bitb sampler"]
+        "xsami vdd 0 vdd high low i_bit i_bitb sampler",
+        "xsamq vdd 0 vdd high low q_bit q_bitb sampler",
+        "xsamw vdd 0 vdd win winb w_bit w_bitb sampler"]
     values = {}
 
     # the current blocks from their operating point, the dynamic logic after 300 ps held at rest
@@ -209,8 +209,7 @@ def divider_timing(corner, frequency, vring, ratio):
         f"vrefsrc refsrc 0 PULSE(0 {corner.vdd} 1n 10p 10p 1.24n 2.5n)",
         "xrefin1 0 vdd refsrc refn INVx1_ASAP7_75t_L",
         "xrefin2 0 vdd refn ref INVx2_ASAP7_75t_L",
-        "xrefa 0 vdd ref refb INVx2_ASAP7_75t_L",
-        "xrefs 0 vdd refb refs INVx4_ASAP7_75t_L",
+        "xrefs 0 vdd ref refs INVx8_ASAP7_75t_L",
         "xsami vdd 0 refs ck0 ck180 qi qib sampler",
         "xsamq vdd 0 refs ck0 ck180 qq qqb sampler",
         "xsamw vdd 0 refs win winb qw qwb sampler",
@@ -234,7 +233,7 @@ def divider_timing(corner, frequency, vring, ratio):
     tdiv = out[-1] - rise0[rise0 < out[-1]][-1]
     twin = win[-1] - rise180[rise180 < win[-1]][-1]
     ref_source = measure.crossings(time_axis, numpy.asarray(source), corner.vdd / 2, +1)
-    ref_sampler = measure.crossings(time_axis, numpy.asarray(refs), corner.vdd / 2, +1)
+    ref_sampler = measure.crossings(time_axis, numpy.asarray(refs), corner.vdd / 2, -1)
     reference = ref_sampler[-1] - ref_source[ref_source < ref_sampler[-1]][-1]
     print(f"loop: divider delay {tdiv * 1e12:.1f} ps, window delay {twin * 1e12:.1f} ps, "
           f"reference to samplers {reference * 1e12:.1f} ps", flush=True)

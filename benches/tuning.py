@@ -134,7 +134,7 @@ def deck(corner, kit, title, lines, stop, data, initial=None, code_nets=None, pr
     # themselves, clock held and divider in reset, stop it with timestep too small at the enable or
     # kick edge. The loop's preset runs start with no such edge and carry the cells.
     if cell_loads:
-        text += ["vsamplerclk samplerclk 0 0", "vdivider_en divider_en 0 0", "vratio0 ratio0 0 0",
+        text += ["vsamplerclk samplerclk 0 {vdd}", "vdivider_en divider_en 0 0", "vratio0 ratio0 0 0",
                  "vratio1 ratio1 0 {vdd}",
                  "xsami vdd 0 samplerclk ph0 ph180 qi qib sampler",
                  "xsamq vdd 0 samplerclk ph90 ph270 qq qqb sampler",

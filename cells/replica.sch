@@ -6,44 +6,35 @@ S {}
 E {}
 C {iopin.sym} -600 -600 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -560 0 0 {name=p2 lab=vss}
-C {ipin.sym} -600 -520 0 0 {name=p3 lab=ref}
+C {ipin.sym} -600 -520 0 0 {name=p3 lab=refs}
+C {iopin.sym} -600 -440 0 0 {name=p5 lab=vring}
 C {opin.sym} -600 -480 0 0 {name=p4 lab=ref_d}
-T {Copy of the divider output path: restore, clock load, output flop and driver} -600 -700 0 0 0.4 0.4 {}
-T {delay standing in for the slower ring-swing edge at the divider input} 0 -30 0 0 0.3 0.3 {}
-C {pfet_lvt.sym} 0 0 0 0 {name=M1 l=20n nfin=1}
-C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=refb}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {1 fin: matches the ring-swing restore delay} 30 45 0 0 0.2 0.2 {}
+T {Copy of the divider output path from a ring-level edge: restore, clock load, output flop and driver} -600 -700 0 0 0.4 0.4 {}
+T {ring-level edge on vring, clocked by refs directly as the samplers' tails are} 0 -30 0 0 0.3 0.3 {}
+C {pfet_lvt.sym} 0 0 0 0 {name=M1 l=20n nfin=2}
+C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=rl}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=refs}
+C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=vring}
+C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vring}
+T {2 fins on vring: ring-level rising edge about as steep as a ring node's} 30 45 0 0 0.2 0.2 {}
 C {nfet_lvt.sym} 260 0 0 0 {name=M2 l=20n nfin=1}
-C {lab_pin.sym} 280 -30 0 0 {name=l5 sig_type=std_logic lab=refb}
-C {lab_pin.sym} 240 0 0 0 {name=l6 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 280 -30 0 0 {name=l5 sig_type=std_logic lab=rl}
+C {lab_pin.sym} 240 0 0 0 {name=l6 sig_type=std_logic lab=refs}
 C {lab_pin.sym} 280 30 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {1 fin: matches the ring-swing restore delay} 290 45 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 520 0 0 0 {name=M3 l=20n nfin=1}
-C {lab_pin.sym} 540 30 0 0 {name=l9 sig_type=std_logic lab=refm}
-C {lab_pin.sym} 500 0 0 0 {name=l10 sig_type=std_logic lab=refb}
-C {lab_pin.sym} 540 -30 0 0 {name=l11 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 540 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
+T {1 fin: resets rl while refs is high} 290 45 0 0 0.2 0.2 {}
 T {1 fin: matches the ring-swing restore delay} 550 45 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 780 0 0 0 {name=M4 l=20n nfin=1}
-C {lab_pin.sym} 800 -30 0 0 {name=l13 sig_type=std_logic lab=refm}
-C {lab_pin.sym} 760 0 0 0 {name=l14 sig_type=std_logic lab=refb}
-C {lab_pin.sym} 800 30 0 0 {name=l15 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 800 0 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {1 fin: matches the ring-swing restore delay} 810 45 0 0 0.2 0.2 {}
-T {level restore from ring swing} 0 190 0 0 0.3 0.3 {}
+T {level restore from ring swing, as in the divider} 0 190 0 0 0.3 0.3 {}
 C {pfet_lvt.sym} 0 220 0 0 {name=M5 l=20n nfin=1}
 C {lab_pin.sym} 20 250 0 0 {name=l17 sig_type=std_logic lab=r0b}
-C {lab_pin.sym} -20 220 0 0 {name=l18 sig_type=std_logic lab=refm}
+C {lab_pin.sym} -20 220 0 0 {name=l18 sig_type=std_logic lab=rl}
 C {lab_pin.sym} 20 190 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 220 0 0 {name=l20 sig_type=std_logic lab=vdd}
 T {1 fin, skewed: trip near mid ring swing} 30 265 0 0 0.2 0.2 {}
 C {nfet_lvt.sym} 260 220 0 0 {name=M6 l=20n nfin=2}
 C {lab_pin.sym} 280 190 0 0 {name=l21 sig_type=std_logic lab=r0b}
-C {lab_pin.sym} 240 220 0 0 {name=l22 sig_type=std_logic lab=refm}
+C {lab_pin.sym} 240 220 0 0 {name=l22 sig_type=std_logic lab=rl}
 C {lab_pin.sym} 280 250 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 220 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {2 fins: strong pull-down, ring input} 290 265 0 0 0.2 0.2 {}
@@ -467,9 +458,9 @@ C {lab_pin.sym} 1360 2880 0 0 {name=l298 sig_type=std_logic lab=ref_d}
 C {lab_pin.sym} 1300 2820 0 0 {name=l299 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1300 2940 0 0 {name=l300 sig_type=std_logic lab=vss}
 T {x2: same driver as div_out} 1265 2965 0 0 0.2 0.2 {}
-T {reset pulse after the falling edge of ref} 0 3050 0 0 0.3 0.3 {}
+T {reset pulse after refs rises} 0 3050 0 0 0.3 0.3 {}
 C {INVx1.sym} 0 3080 0 0 {name=x2}
-C {lab_pin.sym} -60 3100 0 0 {name=l301 sig_type=std_logic lab=ref}
+C {lab_pin.sym} -60 3100 0 0 {name=l301 sig_type=std_logic lab=refs}
 C {lab_pin.sym} 60 3100 0 0 {name=l302 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 0 3040 0 0 {name=l303 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 3160 0 0 {name=l304 sig_type=std_logic lab=vss}
@@ -488,19 +479,14 @@ C {lab_pin.sym} 840 3100 0 0 {name=l310 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 780 3040 0 0 {name=l311 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 3160 0 0 {name=l312 sig_type=std_logic lab=vss}
 T {pulse delay} 745 3185 0 0 0.2 0.2 {}
-C {INVx1.sym} 1040 3080 0 0 {name=x4}
-C {lab_pin.sym} 980 3100 0 0 {name=l313 sig_type=std_logic lab=p2}
-C {lab_pin.sym} 1100 3100 0 0 {name=l314 sig_type=std_logic lab=p3}
-C {lab_pin.sym} 1040 3040 0 0 {name=l315 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1040 3160 0 0 {name=l316 sig_type=std_logic lab=vss}
 T {pulse delay} 1005 3185 0 0 0.2 0.2 {}
 C {NOR2xp33.sym} 1300 3080 0 0 {name=x5}
-C {lab_pin.sym} 1240 3100 0 0 {name=l317 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 1240 3120 0 0 {name=l318 sig_type=std_logic lab=p3}
+C {lab_pin.sym} 1240 3100 0 0 {name=l317 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 1240 3120 0 0 {name=l318 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 1360 3100 0 0 {name=l319 sig_type=std_logic lab=pulse}
 C {lab_pin.sym} 1300 3040 0 0 {name=l320 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1300 3180 0 0 {name=l321 sig_type=std_logic lab=vss}
-T {high after ref falls} 1265 3185 0 0 0.2 0.2 {}
+T {high while refs is high and p2 still low} 1265 3185 0 0 0.2 0.2 {}
 C {INVx1.sym} 0 3300 0 0 {name=x6}
 C {lab_pin.sym} -60 3320 0 0 {name=l322 sig_type=std_logic lab=pulse}
 C {lab_pin.sym} 60 3320 0 0 {name=l323 sig_type=std_logic lab=enr}

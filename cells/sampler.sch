@@ -12,18 +12,13 @@ C {ipin.sym} -400 -240 0 0 {name=p5 lab=inn}
 C {opin.sym} -400 -200 0 0 {name=p6 lab=q}
 C {opin.sym} -400 -160 0 0 {name=p7 lab=qb}
 T {PMOS input pair: ring nodes sit near 0.25 V} -400 -480 0 0 0.3 0.3 {}
-C {INVx2.sym} -200 -400 0 0 {name=x1}
-C {lab_pin.sym} -200 -320 0 0 {name=l1 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -200 -440 0 0 {name=l2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -260 -380 0 0 {name=l3 sig_type=std_logic lab=clk}
-C {lab_pin.sym} -140 -380 0 0 {name=l4 sig_type=std_logic lab=clkb}
-T {x2: drives tail and four reset gates} -170 -360 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 0 -400 0 0 {name=M1 l=20n nfin=6}
+T {clk low evaluates: the tail gate is the clock pin, so no inverter delay sits before the decision} -400 -520 0 0 0.3 0.3 {}
+C {pfet_lvt.sym} 0 -400 0 0 {name=M1 l=20n nfin=36}
 C {lab_pin.sym} 20 -370 0 0 {name=l5 sig_type=std_logic lab=tail}
-C {lab_pin.sym} -20 -400 0 0 {name=l6 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} -20 -400 0 0 {name=l6 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 20 -430 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -400 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {6 fins: tail fast against the input pair} 30 -360 0 0 0.2 0.2 {}
+T {36 fins: the tail node sits near 0 V in reset and must reach the inputs plus a threshold before the pair conducts, which sets the decision delay (6 fins gave 4.2 ps at tt)} 30 -360 0 0 0.2 0.2 {}
 C {pfet_lvt.sym} 0 -200 0 0 {name=M10 l=20n nfin=1}
 C {lab_pin.sym} 20 -170 0 0 {name=l9 sig_type=std_logic lab=dinp}
 C {lab_pin.sym} -20 -200 0 0 {name=l10 sig_type=std_logic lab=inp}
@@ -125,73 +120,49 @@ C {lab_pin.sym} 20 230 0 0 {name=l73 sig_type=std_logic lab=outm}
 C {lab_pin.sym} -20 200 0 0 {name=l74 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 20 170 0 0 {name=l75 sig_type=std_logic lab=dinp}
 C {lab_pin.sym} 20 200 0 0 {name=l76 sig_type=std_logic lab=vdd}
-T {6 x 1 fin: latch offset by count} 30 240 0 0 0.2 0.2 {}
+T {4 x 1 fin: latch offset by count, light dinp load} 30 240 0 0 0.2 0.2 {}
 C {pfet_lvt.sym} 0 400 0 0 {name=M40 l=20n nfin=1}
 C {lab_pin.sym} 20 430 0 0 {name=l77 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -20 400 0 0 {name=l78 sig_type=std_logic lab=outm}
 C {lab_pin.sym} 20 370 0 0 {name=l79 sig_type=std_logic lab=dinn}
 C {lab_pin.sym} 20 400 0 0 {name=l80 sig_type=std_logic lab=vdd}
-T {6 x 1 fin: latch offset by count} 30 440 0 0 0.2 0.2 {}
+T {4 x 1 fin: latch offset by count, light dinp load} 30 440 0 0 0.2 0.2 {}
 C {pfet_lvt.sym} 200 200 0 0 {name=M31 l=20n nfin=1}
 C {lab_pin.sym} 220 230 0 0 {name=l81 sig_type=std_logic lab=outm}
 C {lab_pin.sym} 180 200 0 0 {name=l82 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 220 170 0 0 {name=l83 sig_type=std_logic lab=dinp}
 C {lab_pin.sym} 220 200 0 0 {name=l84 sig_type=std_logic lab=vdd}
-T {latch p, one of 6} 230 240 0 0 0.2 0.2 {}
+T {latch p, one of 4} 230 240 0 0 0.2 0.2 {}
 C {pfet_lvt.sym} 200 400 0 0 {name=M41 l=20n nfin=1}
 C {lab_pin.sym} 220 430 0 0 {name=l85 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 180 400 0 0 {name=l86 sig_type=std_logic lab=outm}
 C {lab_pin.sym} 220 370 0 0 {name=l87 sig_type=std_logic lab=dinn}
 C {lab_pin.sym} 220 400 0 0 {name=l88 sig_type=std_logic lab=vdd}
-T {latch p, one of 6} 230 440 0 0 0.2 0.2 {}
+T {latch p, one of 4} 230 440 0 0 0.2 0.2 {}
 C {pfet_lvt.sym} 400 200 0 0 {name=M32 l=20n nfin=1}
 C {lab_pin.sym} 420 230 0 0 {name=l89 sig_type=std_logic lab=outm}
 C {lab_pin.sym} 380 200 0 0 {name=l90 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 420 170 0 0 {name=l91 sig_type=std_logic lab=dinp}
 C {lab_pin.sym} 420 200 0 0 {name=l92 sig_type=std_logic lab=vdd}
-T {latch p, one of 6} 430 240 0 0 0.2 0.2 {}
+T {latch p, one of 4} 430 240 0 0 0.2 0.2 {}
 C {pfet_lvt.sym} 400 400 0 0 {name=M42 l=20n nfin=1}
 C {lab_pin.sym} 420 430 0 0 {name=l93 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 380 400 0 0 {name=l94 sig_type=std_logic lab=outm}
 C {lab_pin.sym} 420 370 0 0 {name=l95 sig_type=std_logic lab=dinn}
 C {lab_pin.sym} 420 400 0 0 {name=l96 sig_type=std_logic lab=vdd}
-T {latch p, one of 6} 430 440 0 0 0.2 0.2 {}
+T {latch p, one of 4} 430 440 0 0 0.2 0.2 {}
 C {pfet_lvt.sym} 600 200 0 0 {name=M33 l=20n nfin=1}
 C {lab_pin.sym} 620 230 0 0 {name=l97 sig_type=std_logic lab=outm}
 C {lab_pin.sym} 580 200 0 0 {name=l98 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 620 170 0 0 {name=l99 sig_type=std_logic lab=dinp}
 C {lab_pin.sym} 620 200 0 0 {name=l100 sig_type=std_logic lab=vdd}
-T {latch p, one of 6} 630 240 0 0 0.2 0.2 {}
+T {latch p, one of 4} 630 240 0 0 0.2 0.2 {}
 C {pfet_lvt.sym} 600 400 0 0 {name=M43 l=20n nfin=1}
 C {lab_pin.sym} 620 430 0 0 {name=l101 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 580 400 0 0 {name=l102 sig_type=std_logic lab=outm}
 C {lab_pin.sym} 620 370 0 0 {name=l103 sig_type=std_logic lab=dinn}
 C {lab_pin.sym} 620 400 0 0 {name=l104 sig_type=std_logic lab=vdd}
-T {latch p, one of 6} 630 440 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 800 200 0 0 {name=M34 l=20n nfin=1}
-C {lab_pin.sym} 820 230 0 0 {name=l105 sig_type=std_logic lab=outm}
-C {lab_pin.sym} 780 200 0 0 {name=l106 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 820 170 0 0 {name=l107 sig_type=std_logic lab=dinp}
-C {lab_pin.sym} 820 200 0 0 {name=l108 sig_type=std_logic lab=vdd}
-T {latch p, one of 6} 830 240 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 800 400 0 0 {name=M44 l=20n nfin=1}
-C {lab_pin.sym} 820 430 0 0 {name=l109 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 780 400 0 0 {name=l110 sig_type=std_logic lab=outm}
-C {lab_pin.sym} 820 370 0 0 {name=l111 sig_type=std_logic lab=dinn}
-C {lab_pin.sym} 820 400 0 0 {name=l112 sig_type=std_logic lab=vdd}
-T {latch p, one of 6} 830 440 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 1000 200 0 0 {name=M35 l=20n nfin=1}
-C {lab_pin.sym} 1020 230 0 0 {name=l113 sig_type=std_logic lab=outm}
-C {lab_pin.sym} 980 200 0 0 {name=l114 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1020 170 0 0 {name=l115 sig_type=std_logic lab=dinp}
-C {lab_pin.sym} 1020 200 0 0 {name=l116 sig_type=std_logic lab=vdd}
-T {latch p, one of 6} 1030 240 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 1000 400 0 0 {name=M45 l=20n nfin=1}
-C {lab_pin.sym} 1020 430 0 0 {name=l117 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 980 400 0 0 {name=l118 sig_type=std_logic lab=outm}
-C {lab_pin.sym} 1020 370 0 0 {name=l119 sig_type=std_logic lab=dinn}
-C {lab_pin.sym} 1020 400 0 0 {name=l120 sig_type=std_logic lab=vdd}
-T {latch p, one of 6} 1030 440 0 0 0.2 0.2 {}
+T {latch p, one of 4} 630 440 0 0 0.2 0.2 {}
 C {nfet_lvt.sym} 0 600 0 0 {name=M50 l=20n nfin=1}
 C {lab_pin.sym} 20 570 0 0 {name=l121 sig_type=std_logic lab=outm}
 C {lab_pin.sym} -20 600 0 0 {name=l122 sig_type=std_logic lab=outp}
@@ -242,28 +213,16 @@ C {lab_pin.sym} 620 800 0 0 {name=l152 sig_type=std_logic lab=vss}
 T {latch n, one of 4} 630 840 0 0 0.2 0.2 {}
 C {nfet_lvt.sym} 0 1000 0 0 {name=M70 l=20n nfin=1}
 C {lab_pin.sym} 20 970 0 0 {name=l153 sig_type=std_logic lab=outm}
-C {lab_pin.sym} -20 1000 0 0 {name=l154 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} -20 1000 0 0 {name=l154 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 20 1030 0 0 {name=l155 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1000 0 0 {name=l156 sig_type=std_logic lab=vss}
-T {1 fin: reset within half a cycle} 30 1040 0 0 0.2 0.2 {}
+T {1 fin: reset within half a cycle, light clock load} 30 1040 0 0 0.2 0.2 {}
 C {nfet_lvt.sym} 200 1000 0 0 {name=M71 l=20n nfin=1}
 C {lab_pin.sym} 220 970 0 0 {name=l157 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 180 1000 0 0 {name=l158 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} 180 1000 0 0 {name=l158 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 220 1030 0 0 {name=l159 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 1000 0 0 {name=l160 sig_type=std_logic lab=vss}
-T {1 fin: reset within half a cycle} 230 1040 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 400 1000 0 0 {name=M72 l=20n nfin=1}
-C {lab_pin.sym} 420 970 0 0 {name=l161 sig_type=std_logic lab=dinp}
-C {lab_pin.sym} 380 1000 0 0 {name=l162 sig_type=std_logic lab=clkb}
-C {lab_pin.sym} 420 1030 0 0 {name=l163 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 420 1000 0 0 {name=l164 sig_type=std_logic lab=vss}
-T {1 fin: reset within half a cycle} 430 1040 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 600 1000 0 0 {name=M73 l=20n nfin=1}
-C {lab_pin.sym} 620 970 0 0 {name=l165 sig_type=std_logic lab=dinn}
-C {lab_pin.sym} 580 1000 0 0 {name=l166 sig_type=std_logic lab=clkb}
-C {lab_pin.sym} 620 1030 0 0 {name=l167 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 1000 0 0 {name=l168 sig_type=std_logic lab=vss}
-T {1 fin: reset within half a cycle} 630 1040 0 0 0.2 0.2 {}
+T {1 fin: reset within half a cycle, light clock load} 230 1040 0 0 0.2 0.2 {}
 C {NOR2xp33.sym} -200 600 0 0 {name=x2}
 C {lab_pin.sym} -200 700 0 0 {name=l169 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -200 560 0 0 {name=l170 sig_type=std_logic lab=vdd}
@@ -278,3 +237,15 @@ C {lab_pin.sym} -260 820 0 0 {name=l176 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -260 840 0 0 {name=l177 sig_type=std_logic lab=q}
 C {lab_pin.sym} -140 820 0 0 {name=l178 sig_type=std_logic lab=qb}
 T {SR latch holds qb for the cycle} -170 840 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 400 1000 0 0 {name=M72 l=20n nfin=1}
+C {lab_pin.sym} 420 970 0 0 {name=l161 sig_type=std_logic lab=dinp}
+C {lab_pin.sym} 380 1000 0 0 {name=l162 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 420 1030 0 0 {name=l163 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 1000 0 0 {name=l164 sig_type=std_logic lab=vss}
+T {1 fin: reset within half a cycle, light clock load} 430 1040 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 600 1000 0 0 {name=M73 l=20n nfin=1}
+C {lab_pin.sym} 620 970 0 0 {name=l165 sig_type=std_logic lab=dinn}
+C {lab_pin.sym} 580 1000 0 0 {name=l166 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 620 1030 0 0 {name=l167 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 1000 0 0 {name=l168 sig_type=std_logic lab=vss}
+T {1 fin: reset within half a cycle, light clock load} 630 1040 0 0 0.2 0.2 {}

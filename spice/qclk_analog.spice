@@ -35,9 +35,8 @@ xbuf135 vdd vring vss ph135 ph315 dum135 outbuf
 xbuf225 vdd vring vss ph225 ph45 dum225 outbuf
 xbuf315 vdd vring vss ph315 ph135 dum315 outbuf
 
-* reference distribution to the samplers
-xrefa vss vdd ref refb INVx2_ASAP7_75t_L
-xrefs vss vdd refb refs INVx4_ASAP7_75t_L
+* reference distribution to the samplers and the replica; refs falls on the rising edge of ref
+xrefs vss vdd ref refs INVx8_ASAP7_75t_L
 
 * samplers: I on 0/180, Q on 90/270, W on the divider's window
 xsami vdd vss refs ph0 ph180 i_bit i_bitb sampler
@@ -50,7 +49,7 @@ xsam135 vdd vss refs ph135 ph315 dq135 dqb135 sampler
 
 * divider, replica and proportional path
 xdiv vdd vss ph0 ph180 ratio0 ratio1 div_en div_out win winb divider
-xrep vdd vss ref ref_d replica
+xrep vdd vss refs vring ref_d replica
 xpfd vdd vss ref_d div_out up upb dn dnb early pfd
 xpump vdd vss up upb dn dnb pump_en vbn vp chargepump
 
@@ -66,7 +65,6 @@ cw_ph180 ph180 vss {cwire*wire}
 cw_ph225 ph225 vss {cwire*wire}
 cw_ph270 ph270 vss {cwire*wire}
 cw_ph315 ph315 vss {cwire*wire}
-cw_refb refb vss {cwire*wire}
 cw_refs refs vss {cwire*wire}
 cw_win win vss {cwire*wire}
 cw_winb winb vss {cwire*wire}

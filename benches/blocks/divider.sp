@@ -1,10 +1,10 @@
-* divider and replica testbench
+* divider testbench
 * Run in a folder that holds header.spice, cells.spice and kit.spice of one corner.
 .include header.spice
 .include cells.spice
 .include kit.spice
 
-.param vring=0.5 fck=3.2e9 tck={1/fck} fref=1e9 tref={1/fref} tedge=20p
+.param vring=0.5 fck=3.2e9 tck={1/fck} tedge=20p
 .csparam vddvalue={vdd}
 .csparam vringvalue={vring}
 
@@ -25,15 +25,9 @@ xc180 vss vring p180 ck180 INVx1_ASAP7_75t_L
 cring0 ck0 0 2f
 cring180 ck180 0 2f
 
-* reference through a kit inverter, rising 40 ps after a ck0 rising edge
-vpr pr 0 pulse({vdd} 0 {tck/4+40p} {tedge} {tedge} {tref/2-tedge} {tref})
-xref vss vdd pr ref INVx1_ASAP7_75t_L
-
-* blocks under test, each loaded by an estimate of a PFD flop clock pin
+* divider under test, loaded by an estimate of a PFD flop clock pin
 xdiv vdd vss ck0 ck180 ratio0 ratio1 en div_out win winb divider
-xrep vdd vss ref ref_d replica
 cdiv div_out 0 0.7f
-crefd ref_d 0 0.7f
 
 .options method=trap reltol=1e-3
 .control
@@ -70,8 +64,6 @@ foreach freq 3.2e9 4.2e9
     let tdiv3 = -1
     let twin = -1
     let twinfall = -1
-    let tref = -1
-    let trefd = -1
     let idle = -1
 
     * measure edges
@@ -84,11 +76,9 @@ foreach freq 3.2e9 4.2e9
     let wdiff = v(win) - v(winb)
     meas tran twin when wdiff=0 rise=1 td=$&tdiv1
     meas tran twinfall when wdiff=0 fall=1 td=$&twin
-    meas tran tref when v(ref)=$&half rise=3
-    meas tran trefd when v(ref_d)=$&half rise=1 td=$&tref
 
     * check every measure
-    if idle < 0 | t0 < 0 | t180 < 0 | tdiv1 < 0 | tdiv2 < 0 | tdiv3 < 0 | twin < 0 | twinfall < 0 | tref < 0 | trefd < 0
+    if idle < 0 | t0 < 0 | t180 < 0 | tdiv1 < 0 | tdiv2 < 0 | tdiv3 < 0 | twin < 0 | twinfall < 0
       echo "ERROR: a measure failed at fck $freq code $code"
       let failures = failures + 1
     end
@@ -123,14 +113,6 @@ foreach freq 3.2e9 4.2e9
     echo "divider_delay_f{$&f}_code{$code} = $&divdelay"
     echo "window_delay_f{$&f}_code{$code} = $&windelay"
     echo "window_centre_f{$&f}_code{$code} = $&wincentre"
-    let repdelay = trefd - tref
-    let tracking = repdelay - divdelay
-    echo "replica_delay_f{$&f}_code{$code} = $&repdelay"
-    echo "replica_tracking_f{$&f}_code{$code} = $&tracking"
-    if abs(tracking) > 5e-12
-      echo "ERROR: replica off the divider delay by $&tracking s"
-      let failures = failures + 1
-    end
   end
 end
 

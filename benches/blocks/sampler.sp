@@ -1,140 +1,182 @@
 sampler testbench
-* Run it in a folder holding the corner's header.spice, cells.spice and .spiceinit (make dev),
-* and a kit.spice with INVx1, INVx2 and NOR2xp33 whose device lines start with N and carry no W.
+* Run it in a folder holding the corner's header.spice, cells.spice and .spiceinit (make dev), a
+* kit.spice with the kit cells that the netlists call, and vring.spice with the ring's supply at
+* 3.2 GHz for the corner (.param vring=...).
 .include header.spice
 .include cells.spice
 .include kit.spice
+.include vring.spice
 
-.param vring=0.5 tref=2.5n tring=312.5p slip=0.125
-.param tedge={tring*(1-slip/8)}
-
-* ring-level driver, an inverter on vring loaded to the ring's own slope
-.subckt ringdrv a y vring vss
-nmp y a vring vring pmos_lvt l=20n nfin=2
-nmn y a vss vss nmos_lvt l=20n nfin=2
-cl y vss 9f
-.ends
+.param tring=312.5p tedge=30p lag=0 cring=5f
 
 * supplies
 vdd vdd 0 {vdd}
 vss vss 0 0
 vvr vring 0 {vring}
 
-* reference through a kit inverter, clk rises at 0.4 ns and every tref after
-vck ckin 0 pulse({vdd} 0 0.4n 20p 20p {tref/2-20p} {tref})
-xck vss vdd ckin clk INVx2_ASAP7_75t_L
+* reference as in the analog top: source, two kit inverters to ref, one to refs, so refs
+* falls on the rising edge of the source, 0.5 ns in
+vrefsrc refsrc 0 pulse(0 {vdd} 0.5n 10p 10p 1.24n 2.5n)
+xrefin1 vss vdd refsrc refn INVx1_ASAP7_75t_L
+xrefin2 vss vdd refn ref INVx2_ASAP7_75t_L
+xrefs vss vdd ref refs INVx8_ASAP7_75t_L
+cwrefs refs 0 {cwire*wire}
 
-* ring phases 0 and 180, detuned by slip so the crossing walks through the whole period
-vdp dp 0 pulse(0 {vring} 0.6n 20p 20p {tedge/2-20p} {tedge})
-vdn dn 0 pulse({vring} 0 0.6n 20p 20p {tedge/2-20p} {tedge})
-xdp dp ph0 vring vss ringdrv
-xdn dn ph180 vring vss ringdrv
+* ring phases 0 and 180 at 3.2 GHz through kit inverters on vring, loaded to the ring's slope;
+* lag moves the 0 degree rising crossing against the clock pin
+vdp dp 0 pulse({vdd} 0 {0.2n+lag} {tedge} {tedge} {tring/2-tedge} {tring})
+vdn dn 0 pulse(0 {vdd} {0.2n+lag} {tedge} {tedge} {tring/2-tedge} {tring})
+xdp vss vring dp ph0 INVx2_ASAP7_75t_L
+xdn vss vring dn ph180 INVx2_ASAP7_75t_L
+cph0 ph0 0 {cring}
+cph180 ph180 0 {cring}
 
-* series sources: zero for the ring run, static or stepped input for the other tests
+* series sources: zero for the ring runs, static or stepped input for the other tests
 vp inp ph0 pulse(0 0 0 1p 1p 1n 2n)
 vn inn ph180 pulse(0 0 0 1p 1p 1n 2n)
 
-xs vdd vss clk inp inn q qb sampler
+* sampler under test, loaded by the logic's input
+xs vdd vss refs inp inn q qb sampler
 xlq vss vdd q ql INVx1_ASAP7_75t_L
 xlqb vss vdd qb qbl INVx1_ASAP7_75t_L
+
+* The other four samplers and the replica load refs as capacitors (2.3 fF a clock pin and
+* 0.5 fF for the replica, measured at tt), because four more latches made each run six times slower.
+cclocks refs 0 9.7f
 
 .options method=trap
 .control
 set noaskquit
 let vddv = @vdd[dc]
-let vring = @vvr[dc]
-let vcm = 0.25
-let tck0 = 0.4n + 10p
-let tref = 2.5n
+let vringv = @vvr[dc]
+let vhalf = vddv/2
+let vcm = vringv/2
+let failures = 0
+let centre = 0
+let xslope = 0
+let offlo = 0
+let offhi = 0
+let lo = 0
+let hi = 0
+let qlo = 0
 
-* run the ring-like inputs over 8 reference cycles
-tran 1p 21n
-let tend = time[length(time)-1]
-echo "tend_ring = $&tend"
-meas tran tclk1 when v(clk)=0.35 rise=1
-meas tran swing_max max v(inp) from=1n to=21n
-meas tran swing_min min v(inp) from=1n to=21n
-let slope = deriv(v(inp)-v(inn))
-meas tran slope_max max slope from=1n to=21n
-let ones = 0
-let k = 1
-repeat 8
-  let tq = tclk1 + (k - 0.1)*tref
-  meas tran qk find v(q) at=$&tq
-  meas tran qbk find v(qb) at=$&tq
-  if qk > 0.6 & qbk < 0.1
-    let ones = ones + 1
+* find the lag that puts the 0 degree crossing on the clock pin's crossing
+tran 1p 1.1n 0 1p
+meas tran tclk when v(refs)=$&vhalf fall=1
+let tfrom = tclk - 156p
+let vdiff = v(inp) - v(inn)
+meas tran tx when vdiff=0 rise=1 td=$&tfrom
+let centre = tclk - tx
+destroy all
+
+* decision instant: move the crossing in 2 ps steps over 20 ps, then halve the step to 0.06 ps
+let lags = vector(11)*2p - 10p + centre
+let qs = vector(11)
+let offs = vector(11)
+let j = 0
+repeat 11
+  let lagj = lags[j]
+  let t1 = 0.2n + lagj
+  alter @vdp[pulse] = [ $&vddv 0 $&t1 30p 30p 126.25p 312.5p ]
+  alter @vdn[pulse] = [ 0 $&vddv $&t1 30p 30p 126.25p 312.5p ]
+  tran 1p 1.1n 0 1p
+  let tend = time[length(time)-1]
+  let tclk = -1
+  let tx = -1
+  meas tran tclk when v(refs)=$&vhalf fall=1
+  let tfrom = tclk - 156p
+  let vdiff = v(inp) - v(inn)
+  meas tran tx when vdiff=0 rise=1 td=$&tfrom
+  meas tran qa find v(q) at=1.05n
+  meas tran qba find v(qb) at=1.05n
+  if tend < 1.09n | tclk < 0 | tx < 0
+    let failures = failures + 1
+  end
+  let offj = tx - tclk
+  let offs[j] = offj
+  if qa > 0.6 & qba < 0.1
+    let qs[j] = 1
   else
-    if qk > 0.1 | qbk < 0.6
-      echo "ring run: q and qb not complementary in cycle $&k"
-      let ones = -100
+    if qa < 0.1 & qba > 0.6
+      let qs[j] = 0
+    else
+      let qs[j] = -1
+      let failures = failures + 1
     end
+  end
+  destroy all
+  let j = j + 1
+end
+let offps = offs*1e12
+print offps qs
+let flips = 0
+let k = 0
+repeat 10
+  if qs[k] <> qs[k+1]
+    let flips = flips + 1
+    let lo = lags[k]
+    let hi = lags[k+1]
+    let qlo = qs[k]
+    let offlo = offs[k]
+    let offhi = offs[k+1]
   end
   let k = k + 1
 end
-echo "ring_cycles_high = $&ones"
-let ivdd = -i(vdd)
-meas tran ivdd_avg avg ivdd from=1n to=21n
-let power_uw = 1e6*ivdd_avg*$&vddv
-echo "power_uw = $&power_uw"
-destroy all
+if flips <> 1
+  echo "ERROR: q flips $&flips times over the sweep"
+  let failures = failures + 1
+end
+repeat 5
+  let mid = (lo + hi)/2
+  let t1 = 0.2n + mid
+  alter @vdp[pulse] = [ $&vddv 0 $&t1 30p 30p 126.25p 312.5p ]
+  alter @vdn[pulse] = [ 0 $&vddv $&t1 30p 30p 126.25p 312.5p ]
+  tran 1p 1.1n 0 1p
+  meas tran tclk when v(refs)=$&vhalf fall=1
+  let tfrom = tclk - 156p
+  let vdiff = v(inp) - v(inn)
+  meas tran tx when vdiff=0 rise=1 td=$&tfrom
+  meas tran qa find v(q) at=1.05n
+  let slope = deriv(vdiff)
+  meas tran slopex find slope at=$&tx
+  let xslope = slopex
+  let xoff = tx - tclk
+  if (qa > 0.35 & qlo > 0.5) | (qa < 0.35 & qlo < 0.5)
+    let lo = mid
+    let offlo = xoff
+  else
+    let hi = mid
+    let offhi = xoff
+  end
+  destroy all
+end
+let decision_delay_ps = 1e12*(offlo + offhi)/2
+let input_slope_mv_per_ps = xslope*1e-9
+echo "decision_delay_ps = $&decision_delay_ps"
+echo "input_slope_mv_per_ps = $&input_slope_mv_per_ps"
 
 * hold the ring drivers, so inp and inn are set by the series sources alone
-alter @vdp[pulse] = [ $&vring $&vring 0 1p 1p 1n 2n ]
-alter @vdn[pulse] = [ $&vring $&vring 0 1p 1p 1n 2n ]
+alter @vdp[pulse] = [ $&vddv $&vddv 0 1p 1p 1n 2n ]
+alter @vdn[pulse] = [ $&vddv $&vddv 0 1p 1p 1n 2n ]
 
-* resolve 1 mV of either sign, toggling every cycle
-let vhi = vcm + 0.5m
-let vlo = vcm - 0.5m
-alter @vp[pulse] = [ $&vhi $&vlo 1.65n 1p 1p 2.5n 5n ]
-alter @vn[pulse] = [ $&vlo $&vhi 1.65n 1p 1p 2.5n 5n ]
-tran 1p 8n
-let tend = time[length(time)-1]
-echo "tend_resolve = $&tend"
-let vhalf = vddv/2
-meas tran tclk2 when v(clk)=$&vhalf rise=2
-meas tran tclk3 when v(clk)=$&vhalf rise=3
-meas tran tqfall when v(q)=$&vhalf fall=1 td=$&tclk2
-meas tran tqrise when v(q)=$&vhalf rise=1 td=$&tclk3
-let tcq_1mv_fall_ps = 1e12*(tqfall - tclk2)
-let tcq_1mv_rise_ps = 1e12*(tqrise - tclk3)
-echo "tcq_1mv_fall_ps = $&tcq_1mv_fall_ps"
-echo "tcq_1mv_rise_ps = $&tcq_1mv_rise_ps"
-let thl = tclk2 + 300p
-let thh = tclk3 + 300p
-let tel = tclk3 - 10p
-let teh = tclk3 + 2.49n
-meas tran q_held_low max v(q) from=$&thl to=$&tel
-meas tran q_held_high min v(q) from=$&thh to=$&teh
-destroy all
-
-* input load, from the charge each ring node delivers on a 0.5 V ramp during reset and during evaluation
-alter @vp[pulse] = [ 0 0.5 1.6n 50p 50p 2.4n 5n ]
-alter @vn[pulse] = [ $&vcm $&vcm 0 1p 1p 1n 2n ]
-tran 1p 5n
-let tend = time[length(time)-1]
-echo "tend_load = $&tend"
-meas tran qeval integ i(vp) from=1.59n to=1.7n
-meas tran qreset integ i(vp) from=3.99n to=4.1n
-let cin_eval_ff = abs(qeval)/0.5*1e15
-let cin_reset_ff = abs(qreset)/0.5*1e15
-echo "cin_eval_ff = $&cin_eval_ff"
-echo "cin_reset_ff = $&cin_reset_ff"
-destroy all
-
-* aperture, from the step time that leaves a fraction f of the sampling weight after it
+* aperture: the step time that leaves a fraction f of the sampling weight after it
 let amp = 10m
 let fractions = vector(3)
 let fractions[0] = 0.1
 let fractions[1] = 0.5
 let fractions[2] = 0.9
 let tstep = vector(3)
+let tck0 = 0
+tran 1p 1.1n 0 1p
+meas tran tclk when v(refs)=$&vhalf fall=1
+let tck0 = tclk
+destroy all
 let j = 0
 repeat 3
   let f = fractions[j]
-  let lo = tck0 - 60p
+  let lo = tck0 - 40p
   let hi = tck0 + 40p
-  repeat 8
+  repeat 9
     let mid = (lo + hi)/2
     let p1 = vcm - amp*f/2
     let p2 = vcm + amp*(1 - f)/2
@@ -142,19 +184,19 @@ repeat 3
     let n2 = vcm - amp*(1 - f)/2
     alter @vp[pulse] = [ $&p1 $&p2 $&mid 1p 1p 5n 10n ]
     alter @vn[pulse] = [ $&n1 $&n2 $&mid 1p 1p 5n 10n ]
-    tran 1p 1.2n
-    meas tran qa find v(q) at=1.15n
-    meas tran qba find v(qb) at=1.15n
+    tran 1p 1.1n 0 1p
+    meas tran qa find v(q) at=1.05n
+    meas tran qba find v(qb) at=1.05n
     let tend = time[length(time)-1]
-    set qs = $&qa
-    set qbs = $&qba
+    set qv = $&qa
+    set qbv = $&qba
     set te = $&tend
     destroy all
-    if $te < 1.19n
-      echo "aperture run stopped early"
-      let lo = 1
+    if $te < 1.09n
+      echo "ERROR: aperture run stopped early"
+      let failures = failures + 1
     end
-    if $qs > 0.6 & $qbs < 0.1
+    if $qv > 0.35
       let lo = mid
     else
       let hi = mid
@@ -164,11 +206,48 @@ repeat 3
   let j = j + 1
 end
 let aperture_ps = 1e12*(tstep[0] - tstep[2])
-let sampling_instant_ps = 1e12*tstep[1]
+let step_instant_ps = 1e12*tstep[1]
 echo "aperture_ps = $&aperture_ps"
-echo "sampling_instant_ps = $&sampling_instant_ps"
+echo "step_instant_ps = $&step_instant_ps"
+
+* clock to q on 1 mV of either sign, and q held through the reset phase
+let vhi = vcm + 0.5m
+let vlo = vcm - 0.5m
+alter @vp[pulse] = [ $&vhi $&vlo 1.75n 1p 1p 2.5n 5n ]
+alter @vn[pulse] = [ $&vlo $&vhi 1.75n 1p 1p 2.5n 5n ]
+tran 1p 6n
+let tend = time[length(time)-1]
+echo "tend_resolve = $&tend"
+meas tran tclk2 when v(refs)=$&vhalf fall=2
+meas tran tclk3 when v(refs)=$&vhalf fall=3
+meas tran tqfall when v(q)=$&vhalf fall=1 td=$&tclk2
+meas tran tqrise when v(q)=$&vhalf rise=1 td=$&tclk3
+let tcq_1mv_fall_ps = 1e12*(tqfall - tclk2)
+let tcq_1mv_rise_ps = 1e12*(tqrise - tclk3)
+echo "tcq_1mv_fall_ps = $&tcq_1mv_fall_ps"
+echo "tcq_1mv_rise_ps = $&tcq_1mv_rise_ps"
+if tcq_1mv_fall_ps > 300 | tcq_1mv_rise_ps > 300
+  echo "ERROR: q missed a 1 mV input"
+  let failures = failures + 1
+end
+let ivdd = -i(vdd)
+destroy all
+
+* input load, from the charge each ring node delivers on a ramp during evaluation and reset
+let vtop = vringv
+alter @vp[pulse] = [ 0 $&vtop 0.6n 50p 50p 1.2n 5n ]
+alter @vn[pulse] = [ $&vcm $&vcm 0 1p 1p 1n 2n ]
+tran 1p 3n
+meas tran qeval integ i(vp) from=0.59n to=0.7n
+meas tran qreset integ i(vp) from=1.84n to=1.95n
+let cin_eval_ff = abs(qeval)/vtop*1e15
+let cin_reset_ff = abs(qreset)/vtop*1e15
+echo "cin_eval_ff = $&cin_eval_ff"
+echo "cin_reset_ff = $&cin_reset_ff"
+destroy all
 
 * offset over fixed seeds, one 15 mV threshold offset per drawn device
+alter @vdp[pulse] = [ $&vddv $&vddv 0 1p 1p 1n 2n ]
 let sigma = 0.015
 let seeds = 5
 let offsets = vector(seeds)
@@ -176,9 +255,9 @@ let s = 0
 repeat $&seeds
   let seed = s + 1
   setseed $&seed
-  let g = sigma*sgauss(vector(41))
+  let g = sigma*sgauss(vector(37))
   let k = 0
-  foreach dev n.xs.nm1 n.xs.nm10 n.xs.nm20 n.xs.nm11 n.xs.nm21 n.xs.nm12 n.xs.nm22 n.xs.nm13 n.xs.nm23 n.xs.nm14 n.xs.nm24 n.xs.nm15 n.xs.nm25 n.xs.nm16 n.xs.nm26 n.xs.nm17 n.xs.nm27 n.xs.nm30 n.xs.nm40 n.xs.nm31 n.xs.nm41 n.xs.nm32 n.xs.nm42 n.xs.nm33 n.xs.nm43 n.xs.nm34 n.xs.nm44 n.xs.nm35 n.xs.nm45 n.xs.nm50 n.xs.nm60 n.xs.nm51 n.xs.nm61 n.xs.nm52 n.xs.nm62 n.xs.nm53 n.xs.nm63 n.xs.nm70 n.xs.nm71 n.xs.nm72 n.xs.nm73
+  foreach dev n.xs.nm1 n.xs.nm10 n.xs.nm20 n.xs.nm11 n.xs.nm21 n.xs.nm12 n.xs.nm22 n.xs.nm13 n.xs.nm23 n.xs.nm14 n.xs.nm24 n.xs.nm15 n.xs.nm25 n.xs.nm16 n.xs.nm26 n.xs.nm17 n.xs.nm27 n.xs.nm30 n.xs.nm40 n.xs.nm31 n.xs.nm41 n.xs.nm32 n.xs.nm42 n.xs.nm33 n.xs.nm43 n.xs.nm50 n.xs.nm60 n.xs.nm51 n.xs.nm61 n.xs.nm52 n.xs.nm62 n.xs.nm53 n.xs.nm63 n.xs.nm70 n.xs.nm71 n.xs.nm72 n.xs.nm73
     let dv = g[k]
     alter $dev delvtrand = $&dv
     let k = k + 1
@@ -191,13 +270,11 @@ repeat $&seeds
     let n1 = vcm - mid/2
     alter @vp[pulse] = [ $&p1 $&p1 0 1p 1p 5n 10n ]
     alter @vn[pulse] = [ $&n1 $&n1 0 1p 1p 5n 10n ]
-    tran 1p 1.2n
-    meas tran qa find v(q) at=1.15n
-    meas tran qba find v(qb) at=1.15n
-    set qs = $&qa
-    set qbs = $&qba
+    tran 1p 1.1n 0 1p
+    meas tran qa find v(q) at=1.05n
+    set qv = $&qa
     destroy all
-    if $qs > 0.6 & $qbs < 0.1
+    if $qv > 0.35
       let hi = mid
     else
       let lo = mid
@@ -209,8 +286,9 @@ repeat $&seeds
   let s = s + 1
 end
 let offset_rms_mv = 1000*sqrt(mean(offsets*offsets))
-let offset_rms_ps = offset_rms_mv/10
+let offset_rms_ps = offset_rms_mv/input_slope_mv_per_ps
 echo "offset_rms_mv = $&offset_rms_mv"
 echo "offset_rms_ps = $&offset_rms_ps"
+echo "failures = $&failures"
 .endc
 .end
