@@ -11,12 +11,12 @@ C {iopin.sym} -600 -440 0 0 {name=p5 lab=vring}
 C {opin.sym} -600 -480 0 0 {name=p4 lab=ref_d}
 T {Copy of the divider output path from a ring-level edge: restore, clock load, output flop and driver} -600 -700 0 0 0.4 0.4 {}
 T {ring-level edge on vring, clocked by refs directly as the samplers' tails are} 0 -30 0 0 0.3 0.3 {}
-C {pfet_lvt.sym} 0 0 0 0 {name=M1 l=20n nfin=2}
+C {pfet_lvt.sym} 0 0 0 0 {name=M1 l=20n nfin=4}
 C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=rl}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=refs}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=vring}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vring}
-T {2 fins on vring: ring-level rising edge about as steep as a ring node's} 30 45 0 0 0.2 0.2 {}
+T {4 fins on vring: with C1, a ring-level edge as slow as a ring node's at 3.2 GHz} 30 45 0 0 0.2 0.2 {}
 C {nfet_lvt.sym} 260 0 0 0 {name=M2 l=20n nfin=1}
 C {lab_pin.sym} 280 -30 0 0 {name=l5 sig_type=std_logic lab=rl}
 C {lab_pin.sym} 240 0 0 0 {name=l6 sig_type=std_logic lab=refs}
@@ -25,6 +25,10 @@ C {lab_pin.sym} 280 0 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {1 fin: resets rl while refs is high} 290 45 0 0 0.2 0.2 {}
 T {1 fin: matches the ring-swing restore delay} 550 45 0 0 0.2 0.2 {}
 T {1 fin: matches the ring-swing restore delay} 810 45 0 0 0.2 0.2 {}
+C {cap.sym} 520 0 0 0 {name=C1 value=2.4f}
+C {lab_pin.sym} 520 -30 0 0 {name=l9 sig_type=std_logic lab=rl}
+C {lab_pin.sym} 520 30 0 0 {name=l10 sig_type=std_logic lab=vss}
+T {2.4f: sets the rl slope so the replica matches divider delay plus decision delay at tt (11.7 ps a fF)} 540 -10 0 0 0.2 0.2 {}
 T {level restore from ring swing, as in the divider} 0 190 0 0 0.3 0.3 {}
 C {pfet_lvt.sym} 0 220 0 0 {name=M5 l=20n nfin=1}
 C {lab_pin.sym} 20 250 0 0 {name=l17 sig_type=std_logic lab=r0b}

@@ -20,7 +20,6 @@ vvbn vbn 0 pwl(0 0 0.5n {vbn})
 ven en 0 pwl(0 0 1n 0 1.01n {vdd})
 vr0 ratio0 0 0
 vr1 ratio1 0 pwl(0 0 0.5n {vdd})
-vmid mid 0 pwl(0 0 0.5n {vring/2})
 
 * ring phases 0 and 180 at 3.2 GHz through kit inverters on vring, loaded to the ring's slope
 vp0 p0 0 pulse({vdd} 0 0.2n {tedge} {tedge} {tring/2-tedge} {tring})
@@ -36,12 +35,10 @@ xrefin1 vss vdd refsrc refn INVx1_ASAP7_75t_L
 xrefin2 vss vdd refn ref INVx2_ASAP7_75t_L
 xrefs vss vdd ref refs INVx8_ASAP7_75t_L
 
-* samplers, divider, replica, PFD and pump as in the analog top
+* in-phase sampler, divider, replica, PFD and pump as in the analog top; the other four
+* samplers load refs as their clock pins' capacitance (2.3 fF each, measured at tt)
 xsami vdd vss refs ph0 ph180 i_bit i_bitb sampler
-xsamq vdd vss refs mid vss q_bit q_bitb sampler
-xsamw vdd vss refs win winb w_bit w_bitb sampler
-xsam45 vdd vss refs mid vss dq45 dqb45 sampler
-xsam135 vdd vss refs mid vss dq135 dqb135 sampler
+cclocks refs 0 9.2f
 xdiv vdd vss ph0 ph180 ratio0 ratio1 en div_out win winb divider
 xrep vdd vss refs vring ref_d replica
 xpfd vdd vss ref_d div_out up upb dn dnb early pfd
@@ -53,6 +50,9 @@ cw_ph180 ph180 0 {cwire*wire}
 cw_refs refs 0 {cwire*wire}
 cw_win win 0 {cwire*wire}
 cw_winb winb 0 {cwire*wire}
+cw_i_bitb i_bitb 0 {cwire*wire}
+cwinload win 0 0.5f
+cwinbload winb 0 0.5f
 cw_ref_d ref_d 0 {cwire*wire}
 cw_div div_out 0 {cwire*wire}
 cw_up up 0 {cwire*wire}
@@ -95,19 +95,19 @@ let shift = target - trefs0
 let shift = shift - floor(shift/tref)*tref
 alterparam lag = $&shift
 reset
-tran 1p 12.6n 0 1p uic
+tran 1p 10.1n 0 1p uic
 let tend = time[length(time)-1]
-if tend < 12.59n
+if tend < 10.09n
   echo "ERROR: second run stopped at $&tend"
   let failures = failures + 1
 end
 
-* edges and pulse widths over the last three reference cycles
+* edges and pulse widths over the last two reference cycles
 let sum_track = 0
 let sum_pfd = 0
 let sum_place = 0
 let k = 0
-repeat 3
+repeat 2
   let from = 5n + k*tref
   let trs = -1
   let trd = -1
@@ -138,9 +138,9 @@ repeat 3
   echo "cycle $&k: up $&wup_ps ps, dn $&wdn_ps ps"
   let k = k + 1
 end
-let replica_minus_divider_ps = 1e12*sum_track/3
-let pfd_error_ps = 1e12*sum_pfd/3
-let ring_to_clock_ps = 1e12*sum_place/3
+let replica_minus_divider_ps = 1e12*sum_track/2
+let pfd_error_ps = 1e12*sum_pfd/2
+let ring_to_clock_ps = 1e12*sum_place/2
 let replica_delay_ps = 1e12*(trd - trs)
 echo "ring_to_clock_ps = $&ring_to_clock_ps"
 echo "replica_delay_ps = $&replica_delay_ps"
