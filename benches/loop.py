@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Closed-loop bench"""
 import os
+import re
 import resource
 import shutil
 import sys
@@ -12,6 +13,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import presets  # noqa: E402
 import simlib  # noqa: E402
+import startstate  # noqa: E402
+import tuning  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 REF_HZ = 400e6
@@ -196,27 +199,114 @@ def settle(corner, fit):
     return period, errors, bits, code
 
 
-CLEARING_EDGE = 0.3e-9
-CHECK_PROBES = ["xtop.ph0", "xtop.ph180", "xtop.refs", "i_bit", "q_bit", "w_bit", "div_out", "clk0", "vp"]
+CHECK_PROBES = ["xtop.ph0", "xtop.ph180", "xtop.refs", "i_bit", "q_bit", "w_bit", "div_out", "clk0", "vp", "vring",
+                "xtop.vbp", "xtop.vbpf", "xtop.vbn", "xtop.xdac.vgon", "t1"]
 THERM = [f"t{k}" for k in range(1, 64)]
 LSB = [f"b{k}" for k in range(4)]
 BAND = [f"band{k}" for k in range(5)]
-RING_START = {"ph0": 0.5, "ph45": 0.0, "ph90": 0.0, "ph135": 0.0, "ph180": 0.5, "ph225": 1.0, "ph270": 1.0,
-              "ph315": 1.0}
+LOGIC_LINES = THERM + LSB + BAND + "coarse0 coarse1 ratio0 ratio1 bias_en settle kick pump_en div_en lock lol cal_fail".split()
+TOP_LINES = THERM + LSB + BAND + "coarse0 coarse1 ratio0 ratio1 en settle kick pump_en div_en lock lol cal_fail".split()
+
+# Gate run: the preset runs' ring deck at the lock code, started running and counted from 2.5 ns,
+# with its divider released at 1 ns. The loop run then starts from the gate run's state LEAD before
+# an aligned ring edge, so that the ring's free-running period is measured before the pump acts.
+GATE_COUNT = 2.5e-9
+GATE_STOP = 5.8e-9
+GATE_RELEASE = 1.0e-9
+GATE_TOLERANCE = 5e-4
+LEAD = 0.7e-9
+NODE_PROBES = {"vbp": "xtop.vbp", "vbpf": "xtop.vbpf", "vbn": "xtop.vbn", "vp": "vp", "vring": "vring",
+               "vgon": "xtop.xdac.vgon"}
+# Limits of the start check, against the operating point of the current blocks. vp carries the
+# pump's corrections in the counted cycles, so it is held to the ripple of one 25 ps correction.
+NODE_LIMITS = {"vbp": 1e-3, "vbpf": 1e-3, "vbn": 1e-3, "vgon": 1e-3, "vring": 2e-3, "vp": 5e-3}
+PERIOD_LIMIT = 5e-4
+
+# Nets of the gate run's deck by their names in the loop run
+GATE_NETS = {"vsource": "vring", "vpsource": "vp", "vp": "vp", "vring": "vring", "samplerclk": "xtop.refs",
+             "divider_en": "div_en", "div_out": "div_out", "win": "xtop.win", "winb": "xtop.winb",
+             "ratio0": "ratio0", "ratio1": "ratio1", "qi": "i_bit", "qib": "xtop.i_bitb", "qq": "q_bit",
+             "qqb": "xtop.q_bitb", "q45": "xtop.dq45", "qb45": "xtop.dqb45", "q135": "xtop.dq135",
+             "qb135": "xtop.dqb135", "vbp": "xtop.vbp", "vbpf": "xtop.vbpf", "vbn": "xtop.vbn"}
+GATE_NETS.update({f"ph{angle}": f"xtop.ph{angle}" for angle in range(0, 360, 45)})
+GATE_NETS.update({f"out_ph{angle}": f"clk{angle}" if angle % 90 == 0 else f"xtop.dum{angle}"
+                  for angle in range(0, 360, 45)})
+GATE_BLOCKS = {"xbias": "xtop.xbias", "xsource": "xtop.xsource", "xdac": "xtop.xdac", "xring": "xtop.xring",
+               "xsami": "xtop.xsami", "xsamq": "xtop.xsamq", "xsam45": "xtop.xsam45", "xsam135": "xtop.xsam135",
+               "xdiv": "xtop.xdiv"}
+GATE_BLOCKS.update({f"xbuf_ph{angle}": f"xtop.xbuf{angle}" for angle in range(0, 360, 45)})
+# Nets of the blocks' rest run by their names in the loop run
+REST_NETS = {"ref_d": "xtop.ref_d", "pup": "xtop.up", "pupb": "xtop.upb", "pdn": "xtop.dn", "pdnb": "xtop.dnb",
+             "early": "early", "w_bit": "w_bit", "w_bitb": "xtop.w_bitb"}
+REST_BLOCKS = {"xpfd": "xtop.xpfd", "xrep": "xtop.xrep", "xsamw": "xtop.xsamw"}
 
 
-def check_deck(corner, fit, edges, stop, probes):
-    """Whole loop on transistors, with the logic in co-simulation, started from preset codes and voltages"""
-    start = [f"v(xtop.{node})={level * fit.vring:.4f}" for node, level in RING_START.items()]
-    start.append(f"v(vring)={fit.vring:.5f}")
+def rename(values, nets, blocks):
+    """Node voltages of one deck under the names of the loop run; nodes with no such name are dropped"""
+    renamed = {}
+    for name, value in values.items():
+        if "#" in name:
+            continue
+        block, _, rest = name.partition(".")
+        if rest and block in blocks:
+            renamed[f"{blocks[block]}.{rest}"] = value
+        elif not rest and name in nets:
+            renamed[nets[name]] = value
+    return renamed
 
-    # The co-simulated logic reads 0 at time zero and gives its preset codes 5 ps later, so the
-    # logic lines start at their preset levels to keep the DAC's gate line from a full-scale step.
-    levels = dict(zip(THERM + LSB, presets.code_lines(fit.dac)))
+
+def line_levels(fit, code):
+    """Levels of the logic's output lines in lock at the given DAC code, 1 for high"""
+    levels = dict(zip(THERM + LSB, presets.code_lines(code)))
     levels.update({f"band{bit}": (fit.band >> bit) & 1 for bit in range(5)})
     levels.update({"coarse0": fit.coarse & 1, "coarse1": fit.coarse >> 1, "ratio0": RATIO & 1, "ratio1": RATIO >> 1,
                    "en": 1, "settle": 0, "kick": 0, "pump_en": 1, "div_en": 1})
-    start += [f"v({line})={level * corner.vdd:.4f}" for line, level in levels.items()]
+    return levels
+
+
+def gate_deck(corner, fit, code, kit, bias):
+    """The preset runs' ring deck at the lock code with its divider released, saving every node"""
+    lines = {"en": tuning.static(1), "settle": tuning.static(0), "kick": tuning.static(0),
+             "coarse0": tuning.static(fit.coarse & 1), "coarse1": tuning.static(fit.coarse >> 1),
+             "dac_on": tuning.static(1), "dac_off": tuning.static(0)}
+    for bit in range(5):
+        lines[f"band{bit}"] = tuning.static((fit.band >> bit) & 1)
+    code_nets = ["dac_on" if level else "dac_off" for level in presets.code_lines(code)]
+    text = tuning.deck(corner, kit, f"loop gate run at DAC code {code}", lines, GATE_STOP, "gate.txt",
+                       initial=presets.ring_start(bias, fit.vring + fit.vring_per_code * (code - fit.dac)),
+                       code_nets=code_nets, probes=presets.PROBES, max_step=f"{MAX_STEP * 1e12:g}p",
+                       cell_loads=True)
+
+    # release the divider through a kit inverter, and save every node over the count
+    held = "vdivider_en divider_en 0 0\n"
+    tran = f"tran {MAX_STEP * 1e12:g}p {GATE_STOP:.6g} 0 {MAX_STEP * 1e12:g}p\n"
+    if text.count(held) != 1 or text.count(tran) != 1 or text.count("wrdata gate.txt") != 1:
+        raise simlib.SimulationError("gate run: the ring deck's divider enable or transient line has changed")
+    text = text.replace(held, tuning.driver("divider_en", lambda index: index, [0.0, GATE_RELEASE], corner.vdd))
+    text = text.replace(tran, f"tran {MAX_STEP * 1e12:g}p {GATE_STOP:.6g} {GATE_COUNT:.6g} {MAX_STEP * 1e12:g}p\n")
+    return re.sub(r"^wrdata gate\.txt.*$", "write gate.raw", text, flags=re.M)
+
+
+def loop_body(corner, reference_line):
+    """Supply, reference, logic in co-simulation with its kit-inverter drivers, and the analog top"""
+    return ["* supply and reference through kit inverters",
+            "vsupply vdd 0 {vdd}",
+            reference_line,
+            "xrefin1 0 vdd refsrc refn INVx1_ASAP7_75t_L",
+            "xrefin2 0 vdd refn ref INVx2_ASAP7_75t_L",
+            "",
+            "* logic in co-simulation, kit inverters on its outputs",
+            wrap(["vdd", "0", "ref", "i_bit", "q_bit", "w_bit", "early", "div_out"] + TOP_LINES + ["qclk_logic_spice"],
+                 "xlogic"),
+            "",
+            "* analog top",
+            wrap(["vdd", "0", "ref", "en", "settle", "kick", "pump_en", "div_en", "coarse0", "coarse1"] + BAND
+                 + ["ratio0", "ratio1"] + THERM + LSB
+                 + "clk0 clk90 clk180 clk270 i_bit q_bit w_bit early div_out vring vp qclk_analog".split(), "xtop")]
+
+
+def check_deck(corner, edges, stop, probes, start):
+    """Whole loop on transistors, with the logic in co-simulation, started from the gate run's state"""
     reference_line = f"vrefsrc refsrc 0 PWL({reference(corner.vdd, edges)})"
     lines = [f"* qclk closed loop on transistors, {corner.name}",
              corner.includes().rstrip(),
@@ -226,33 +316,88 @@ def check_deck(corner, fit, edges, stop, probes):
              ".include logic_model.spice",
              f".include {ROOT}/spice/logic_cosim.spice",
              "",
-             "* supply and reference through kit inverters",
-             "vsupply vdd 0 {vdd}",
-             reference_line,
-             "xrefin1 0 vdd refsrc refn INVx1_ASAP7_75t_L",
-             "xrefin2 0 vdd refn ref INVx2_ASAP7_75t_L",
+             *loop_body(corner, reference_line),
              "",
-             "* logic in co-simulation, kit inverters on its outputs",
-             wrap(["vdd", "0", "ref", "i_bit", "q_bit", "w_bit", "early", "div_out"] + THERM + LSB + BAND
-                  + "coarse0 coarse1 ratio0 ratio1 en settle kick pump_en div_en lock lol cal_fail".split()
-                  + ["qclk_logic_spice"], "xlogic"),
-             "",
-             "* analog top",
-             wrap(["vdd", "0", "ref", "en", "settle", "kick", "pump_en", "div_en", "coarse0", "coarse1"] + BAND
-                  + ["ratio0", "ratio1"] + THERM + LSB
-                  + "clk0 clk90 clk180 clk270 i_bit q_bit w_bit early div_out vring vp qclk_analog".split(), "xtop"),
-             "",
-             wrap(start, ".ic"),
-             *start_lines(fit, "xtop.", presets.BLOCKS),
-             *control(probes, stop, supply=True)]
+             *startstate.ic_lines(start),
+             "* KLU in place of the default sparse solver, which took over 17 CPU-minutes on this deck",
+             ".options klu",
+             *held_start(control(probes, stop, supply=True))]
     return "\n".join(lines)
+
+
+def held_start(lines):
+    """The loop decks' control block with the operating point solved, every .ic node held
+
+    With uic the kit devices' internal nodes, which .ic cannot name, start at zero and pull the
+    first point far from the given state, so the operating point is solved with the state held.
+    """
+    tran = [index for index, line in enumerate(lines) if line.startswith("tran ") and line.endswith(" uic")]
+    if len(tran) != 1:
+        raise simlib.SimulationError("the loop decks' control block has no single uic transient")
+    lines = list(lines)
+    lines[tran[0]] = lines[tran[0]][:-len(" uic")]
+    return lines
 
 
 class Check:
     """Outcome of the transistor run"""
 
-    def __init__(self, count_ok, sign_ok, errors, power, spur):
+    def __init__(self, count_ok, sign_ok, errors, power, spur, gate_ok, start_ok):
         self.count_ok, self.sign_ok, self.errors, self.power, self.spur = count_ok, sign_ok, errors, power, spur
+        self.gate_ok, self.start_ok = gate_ok, start_ok
+
+
+def gate(corner, fit, code):
+    """Transistor ring at the lock code against the behavioural ring, and the loop run's start state"""
+    folder = corner.folder
+    kit = tuning.kit_include(corner)
+    simlib.run(folder, "gate", gate_deck(corner, fit, code, kit, presets.bias_point(corner)), stop_time=GATE_STOP)
+    names, kinds, values = startstate.read_raw(folder / "gate.raw")
+    time_axis = startstate.column(names, values, "time")
+    keep = numpy.concatenate(([True], numpy.diff(time_axis) > 0))
+    values, time_axis = values[keep], time_axis[keep]
+
+    def wave(name):
+        return startstate.column(names, values, name)
+
+    ring = measure.edge_times(time_axis, wave("ph0"), wave("ph180"), +1)
+    divided = measure.crossings(time_axis, wave("div_out"), corner.vdd / 2, +1)
+    if len(ring) < 6 or not len(divided):
+        raise simlib.SimulationError("gate: the ring or the divider does not run")
+    frequency = measure.frequency(ring)
+    half = len(ring) // 2
+    drift = measure.frequency(ring[half - 1:]) / measure.frequency(ring[:half + 1]) - 1
+    inside = (time_axis >= ring[0]) & (time_axis <= ring[-1])
+    mean = {name: float(numpy.mean(wave(probe)[inside])) for name, probe in
+            (("vbp", "vbp"), ("vbpf", "vbpf"), ("vbn", "vbn"), ("vp", "vp"), ("vring", "vring"),
+             ("vgon", "xdac.vgon"))}
+    parameters = fit.oscillator()
+    behavioural = parameters["f0"] * (1 + parameters["kdac"] * (code - parameters["code0"])
+                                      + parameters["kvp"] * (mean["vp"] - parameters["vp0"]))
+    error = frequency / behavioural - 1
+    print(f"loop: gate run at code {code}: transistor ring {frequency / 1e9:.5f} GHz, behavioural ring "
+          f"{behavioural / 1e9:.5f} GHz, error {error * 100:+.4f}% (limit {GATE_TOLERANCE * 100:.2f}%), drift over "
+          f"the count {drift * 100:+.4f}%", flush=True)
+    print(f"gate_error_pct = {error * 100:.4f}")
+
+    # start LEAD before the aligned ring edge of a terminal count, with the divider low
+    aligned = [ring[ring < each][-1] for each in divided if ring[0] < each and ring[ring < each][-1] - LEAD >= GATE_COUNT]
+    if not aligned:
+        raise simlib.SimulationError("gate: no terminal count late enough in the run for the start state")
+    index = startstate.start_index(time_axis, wave("div_out"), corner.vdd, GATE_COUNT, aligned[0] - LEAD)
+    start = rename(startstate.voltages_at(names, kinds, values, index), GATE_NETS, GATE_BLOCKS)
+    begin = time_axis[index]
+    print(f"loop: start state at {begin * 1e9:.4f} ns of the gate run, {len(start)} nodes, aligned edge "
+          f"{(aligned[0] - begin) * 1e12:.1f} ps later", flush=True)
+    return {"f": frequency, "ok": abs(error) <= GATE_TOLERANCE, "error": error, "mean": mean, "start": start,
+            "aligned": aligned[0] - begin, "period": 1 / frequency}
+
+
+def window_means(time_axis, table, start, stop):
+    inside = (time_axis >= start) & (time_axis <= stop)
+    if inside.sum() < 10:
+        raise simlib.SimulationError("too few points in a check window")
+    return {name: float(numpy.mean(table[probe][inside])) for name, probe in NODE_PROBES.items()}
 
 
 def transistor_check(corner, fit, code, cycles, offset=25e-12):
@@ -260,40 +405,62 @@ def transistor_check(corner, fit, code, cycles, offset=25e-12):
     folder = corner.folder
     logic_model(folder, presets.build_logic(folder, fit, code, RATIO))
     probes = CHECK_PROBES + ["isupply"]
+    used = cpu_minutes()
 
-    # The divider's release from reset can give one early output edge, so a first reference edge
-    # clears the PFD after it. The first aligned edge then comes from a short run with only that edge.
-    clearing = [CLEARING_EDGE]
-    stop = 3.5e-9
-    simlib.run(folder, "check_start", check_deck(corner, fit, clearing, stop, CHECK_PROBES), stop_time=stop)
-    time_axis, table = waves(folder, probes)
-    ring = measure.edge_times(time_axis, table["xtop.ph0"], table["xtop.ph180"], +1)
-    divided = measure.crossings(time_axis, table["div_out"], corner.vdd / 2, +1)
-    divided = divided[divided > ring[1]] if len(ring) > 1 else divided[:0]
-    if not len(divided):
-        raise simlib.SimulationError("check_start: the divider gave no output edge after the ring started")
-    aligned = ring[ring < divided[0]][-1]
-    period = 1 / measure.frequency(ring[-5:])
-    ratio = 6 + RATIO
-    print(f"loop: transistor start, ring at {1 / period / 1e9:.4f} GHz, first aligned edge at "
-          f"{aligned * 1e9:.3f} ns", flush=True)
+    # gate run, then the operating point of the current blocks at the lock code
+    static = gate(corner, fit, code)
+    print(f"loop: gate run {(cpu_minutes() - used) * 60:.0f} CPU-seconds", flush=True)
+    point = presets.current_point(corner, fit, code, static["mean"]["vring"])
+    reference_values = {name: point[name] for name in ("vbp", "vbpf", "vbn", "vp")}
+    reference_values.update(vgon=point["xdac.vgon"], vring=static["mean"]["vring"])
+    print(startstate.table(startstate.compare(reference_values, static["mean"], NODE_LIMITS),
+                           "loop: gate run means against the operating point of the current blocks"), flush=True)
 
-    # reference edges on the terminal counts from the first on, the ring early by the offset
-    first = aligned + offset - fit.reference_delay
-    edges = clearing + [first + cycle / REF_HZ for cycle in range(cycles + 1)]
+    # hold the lines, the gate run's blocks, the rest of the logic-level blocks and the pump
+    start = {name: value for name, value in point.items() if name.startswith("xpump.")}
+    start = {f"xtop.{name}": value for name, value in start.items() if "#" not in name}
+    start.update(rename(fit.start, REST_NETS, REST_BLOCKS))
+    start.update(static["start"])
+    start.update({line: level * corner.vdd for line, level in line_levels(fit, code).items()})
+    start["vdd"] = corner.vdd
+
+    # reference edges on the terminal counts, the ring early by the offset
+    first = static["aligned"] + offset - fit.reference_delay
+    edges = [first + cycle / REF_HZ for cycle in range(cycles + 1)]
     stop = edges[-1] + 0.6 / REF_HZ
-    simlib.run(folder, "check", check_deck(corner, fit, edges, stop, CHECK_PROBES), stop_time=stop)
+    simlib.run(folder, "check", check_deck(corner, edges, stop, CHECK_PROBES, start), stop_time=stop)
+    print(f"loop: transistor run {(cpu_minutes() - used) * 60:.0f} CPU-seconds with the gate run", flush=True)
     time_axis, table = waves(folder, probes)
     ref, period, errors, bits = trajectory(corner, time_axis, table, "xtop.ph0", "xtop.ph180", "xtop.refs")
     ring = measure.edge_times(time_axis, table["xtop.ph0"], table["xtop.ph180"], +1)
     divided = measure.crossings(time_axis, table["div_out"], corner.vdd / 2, +1)
     counts = [int(numpy.sum((ring > a) & (ring <= b))) for a, b in zip(divided[:-1], divided[1:])]
-    count_ok = len(counts) >= cycles - 1 and all(count == ratio for count in counts)
+    count_ok = len(counts) >= cycles - 1 and all(count == 6 + RATIO for count in counts)
     sign_ok = bool(abs(errors[-3:]).mean() < 0.5 * abs(errors[0]))
     print(f"loop: transistor run, cycles counted {counts}, errors (ps) {numpy.round(errors * 1e12, 1).tolist()}",
           flush=True)
     numpy.savetxt(folder / "check_trajectory.txt", numpy.column_stack(
         [ref, errors, bits["i_bit"], bits["q_bit"], bits["w_bit"]]), header="ref_s error_s i q w")
+
+    # start and end against the operating point: the free-running ring before the first reference
+    # edge, and the last counted cycle
+    free = ring[ring < ref[0]]
+    if len(free) < 3:
+        raise simlib.SimulationError("check: fewer than three ring edges before the first reference edge")
+    start_period = float(numpy.mean(numpy.diff(free)))
+    last = ring[(ring >= ref[-2]) & (ring <= ref[-1])]
+    end_period = float(numpy.mean(numpy.diff(last)))
+    start_ok = True
+    for label, (begin, end), ring_period in (("first", (0.0, ref[0]), start_period),
+                                             ("last", (ref[-2], ref[-1]), end_period)):
+        rows = startstate.compare(reference_values, window_means(time_axis, table, begin, end), NODE_LIMITS)
+        print(startstate.table(rows, f"loop: {label} counted cycle against the operating point of the current "
+                                     f"blocks"), flush=True)
+        period_error = ring_period / static["period"] - 1
+        print(f"{'start' if label == 'first' else 'end'}_period_error_pct = {period_error * 100:.4f}")
+        if label == "first":
+            start_ok = all(row[-1] for row in rows) and abs(period_error) <= PERIOD_LIMIT
+    print(f"loop: transistor part {(cpu_minutes() - used) * 60:.0f} CPU-seconds", flush=True)
 
     window = (ref[-5], ref[-1])
     power = measure.power(time_axis, -table["isupply"], corner.vdd, *window)
@@ -303,7 +470,7 @@ def transistor_check(corner, fit, code, cycles, offset=25e-12):
     except ValueError as error:
         print(f"loop: no spur figure: {error}", flush=True)
         spur = None
-    return Check(count_ok, sign_ok, errors, power, spur)
+    return Check(count_ok, sign_ok, errors, power, spur, static["ok"], start_ok)
 
 
 def main():
@@ -322,7 +489,14 @@ def main():
     print(f"loop: transistor run, count {'right' if check.count_ok else 'WRONG'}, correction "
           f"{'right' if check.sign_ok else 'WRONG'}, {cpu_minutes():.1f} CPU minutes so far", flush=True)
 
-    print(f"locked = {int(locked and check.count_ok and check.sign_ok)}")
+    reasons = [reason for reason, ok in (("settling run not locked", locked),
+                                         ("transistor ring off the behavioural ring at the lock code", check.gate_ok),
+                                         ("transistor run's start off its operating point", check.start_ok),
+                                         ("divider count wrong", check.count_ok),
+                                         ("correction of the wrong sign or too small", check.sign_ok)) if not ok]
+    if reasons:
+        print(f"loop: not locked: {'; '.join(reasons)}")
+    print(f"locked = {int(not reasons)}")
     tail = bits["i_bit"][-32:]
     drift = abs(numpy.polyfit(numpy.arange(32), errors[-32:], 1)[0]) * 32
     if tail.min() == tail.max() or drift > 2e-12:

@@ -14,11 +14,14 @@ import tuning
 
 ROOT = Path(__file__).resolve().parent.parent
 REF_HZ = 400e6
-KICK_RELEASE = 0.3e-9
 STATIC_STOP = 4.0e-9
 COUNT_FROM = 2.5e-9
 MAX_STEP = "4p"
 BLOCKS = ("xbias", "xpump", "xsource", "xdac", "xdiv", "xrep", "xpfd", "xsami", "xsamq", "xsamw")
+LOCAL_SPAN = 32
+SUPPLY_GUESS = 0.61
+RING_PHASES = {"ph0": 0.5, "ph45": 0.0, "ph90": 0.0, "ph135": 0.0, "ph180": 0.5, "ph225": 1.0, "ph270": 1.0,
+               "ph315": 1.0}
 PROBES = ["v(ph0)-v(ph180)", "i(vring)", "v(vring)", "v(vp)", "v(vbpf)", "v(vbn)"]
 
 
@@ -58,25 +61,48 @@ def bias_point(corner):
     return values
 
 
-def start_point(corner, fit):
-    """Operating points of the blocks at the preset codes, as initial voltages for the loop runs
-
-    The loop runs start with uic, since ngspice finds no operating point for the whole loop, so
-    the current blocks and the logic-level blocks at rest are given their own operating points.
-    """
-    code = [f"vcode{index} code{index} 0 {corner.vdd if level else 0}"
-            for index, level in enumerate(code_lines(fit.dac))]
-    nets = " ".join(f"code{index}" for index in range(len(code)))
-    currents = [
-        "ven en 0 {vdd}", "vsettle settle 0 {vdd}", f"vring vring 0 {fit.vring:.5f}",
+def current_blocks(corner, fit, code, vring):
+    """Bias, pump, ring source and DAC at a code, with vring held and the pump quiet"""
+    lines = [f"vcode{index} code{index} 0 {corner.vdd if level else 0}"
+             for index, level in enumerate(code_lines(code))]
+    nets = " ".join(f"code{index}" for index in range(len(lines)))
+    return [
+        "ven en 0 {vdd}", "vsettle settle 0 {vdd}", f"vring vring 0 {vring:.5f}",
         "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
         f"vcoarse0 coarse0 0 {corner.vdd if fit.coarse & 1 else 0}",
         f"vcoarse1 coarse1 0 {corner.vdd if fit.coarse & 2 else 0}",
-        *code,
+        *lines,
         "xbias vdd 0 en settle vbp vbpf vbn bias",
         "xpump vdd 0 up upb dn dnb en vbn vp chargepump",
         "xsource vdd vring vbpf vp coarse0 coarse1 ring_source",
         f"xdac {tuning.dac_ports(corner, nets.split()).replace('vsource', 'vring')} idac"]
+
+
+def block_run(corner, name, body, analysis):
+    """Last point of a run of the given blocks, as node voltages"""
+    text = "\n".join([f"* {name}, {corner.name}", corner.includes().rstrip(),
+                      f".include {ROOT}/build/netlists/kit.spice", "vsupply vdd 0 {vdd}", *body,
+                      ".control", "set filetype=ascii", analysis, f"write {name}.raw", ".endc", ".end", ""])
+    simlib.run(corner.folder, name, text)
+    values = {}
+    for node, value in simlib.last_point(corner.folder / f"{name}.raw").items():
+        if node.startswith("v(") and node.endswith(")"):
+            node = node[2:-1]
+        values[node] = value
+    return values
+
+
+def current_point(corner, fit, code, vring):
+    """Operating point of the current blocks at a DAC code and ring supply"""
+    values = block_run(corner, f"point_d{code}", current_blocks(corner, fit, code, vring), "op")
+    missing = [name for name in ("vbp", "vbpf", "vbn", "vp", "xdac.vgon") if name not in values]
+    if missing:
+        raise simlib.SimulationError(f"point_d{code}: no operating point for {', '.join(missing)}")
+    return values
+
+
+def start_point(corner, fit):
+    """Operating points of the blocks at the preset codes, as initial voltages for the settling run"""
     rest = [
         "vratio0 ratio0 0 0", "vratio1 ratio1 0 {vdd}", "vdiven div_en 0 0", "vlow low 0 0",
         f"vhigh high 0 {fit.vring:.5f}",
@@ -89,14 +115,9 @@ def start_point(corner, fit):
     values = {}
 
     # the current blocks from their operating point, the dynamic logic after 300 ps held at rest
-    for name, body, analysis in (("start_currents", currents, "op"), ("start_rest", rest, "tran 1p 300p 0 2p uic")):
-        text = "\n".join([f"* {name}, {corner.name}", corner.includes().rstrip(),
-                          f".include {ROOT}/build/netlists/kit.spice", "vsupply vdd 0 {vdd}", *body,
-                          ".control", "set filetype=ascii", analysis, f"write {name}.raw", ".endc", ".end", ""])
-        simlib.run(corner.folder, name, text)
-        for node, value in simlib.last_point(corner.folder / f"{name}.raw").items():
-            if node.startswith("v(") and node.endswith(")"):
-                node = node[2:-1]
+    for name, body, analysis in (("start_currents", current_blocks(corner, fit, fit.dac, fit.vring), "op"),
+                                 ("start_rest", rest, "tran 1p 300p 0 2p uic")):
+        for node, value in block_run(corner, name, body, analysis).items():
             if node.split(".")[0] in BLOCKS or node in ("vp", "vbp", "vbpf", "vbn"):
                 values[node] = value
     if "vp" not in values:
@@ -104,17 +125,31 @@ def start_point(corner, fit):
     return values
 
 
-def static_run(corner, kit, bias, name, coarse, band, code, vp_shift=0.0):
-    """Ring with its sources at fixed codes, started from the bias point; frequency and bias points"""
-    lines = {"en": tuning.static(1), "settle": tuning.static(1),
-             "kick": ((lambda index: 1 - index), [0.0, KICK_RELEASE]),
+def ring_start(bias, supply):
+    """Nodes held while the operating point is solved: the bias, the ring supply and a running ring
+
+    A ring started by its kick moves vring at the release, and the DAC's unit gates carry that
+    step onto its gate line, which then needs about 17 ns to recover (4 to 5 mV and 0.1 to 0.2% of
+    frequency at 2.5 ns). With the phases held in mid-swing and vring at its running level, the
+    ring runs from the first point and the gate line starts within about 1 mV of its operating point.
+    """
+    held = dict(bias)
+    held.update({node: level * supply for node, level in RING_PHASES.items()})
+    held["vring"] = supply
+    return held
+
+
+def static_run(corner, kit, bias, name, coarse, band, code, vp_shift=0.0, supply=None):
+    """Ring with its sources at fixed codes, started running from the bias point; frequency and bias points"""
+    lines = {"en": tuning.static(1), "settle": tuning.static(1), "kick": tuning.static(0),
              "coarse0": tuning.static(coarse & 1), "coarse1": tuning.static(coarse >> 1),
              "dac_on": tuning.static(1), "dac_off": tuning.static(0)}
     for bit in range(5):
         lines[f"band{bit}"] = tuning.static((band >> bit) & 1)
     code_nets = ["dac_on" if level else "dac_off" for level in code_lines(code)]
     data = f"{name}.txt"
-    text = tuning.deck(corner, kit, f"loop preset {name}", lines, STATIC_STOP, data, initial=bias,
+    text = tuning.deck(corner, kit, f"loop preset {name}", lines, STATIC_STOP, data,
+                       initial=ring_start(bias, supply or SUPPLY_GUESS * corner.vdd),
                        code_nets=code_nets, probes=PROBES, vp_shift=vp_shift, max_step=MAX_STEP,
                        cell_loads=True)
     simlib.run(corner.folder, name, text, stop_time=STATIC_STOP)
@@ -154,13 +189,19 @@ def characterise(corner, target, ratio):
     band = pick_band(slow["f"], fast["f"], target)
 
     # DAC code from two codes in the band, then the fit at that code
-    low, high = pool.map(lambda code: static_run(corner, kit, bias, f"preset_d{code}", coarse, band, code), (256, 768))
+    guess = (slow["vring"] + fast["vring"]) / 2
+    low, high = pool.map(lambda code: static_run(corner, kit, bias, f"preset_d{code}", coarse, band, code,
+                                                 supply=guess), (256, 768))
+
+    def supply(code):
+        return low["vring"] + (high["vring"] - low["vring"]) * (code - 256) / 512
+
     step = (high["f"] - low["f"]) / 512
     code = int(min(1023, max(0, round(512 + (target - (low["f"] + high["f"]) / 2) / step))))
     shift = -0.01
     at_code, shifted = pool.map(lambda arguments: static_run(corner, kit, bias, *arguments),
-                                ((f"preset_code{code}", coarse, band, code, 0.0),
-                                 (f"preset_vp{code}", coarse, band, code, shift)))
+                                ((f"preset_code{code}", coarse, band, code, 0.0, supply(code)),
+                                 (f"preset_vp{code}", coarse, band, code, shift, supply(code))))
 
     kvp = (shifted["f"] - at_code["f"]) / at_code["f"] / shift
 
@@ -171,13 +212,24 @@ def characterise(corner, target, ratio):
         local = (at_code["f"] - nearer["f"]) / (code - previous)
         better = int(min(1023, max(0, round(code + (target - at_code["f"]) / local))))
         if better != code:
-            code, at_code = better, static_run(corner, kit, bias, f"preset_code{better}", coarse, band, better)
+            code, at_code = better, static_run(corner, kit, bias, f"preset_code{better}", coarse, band, better,
+                                               supply=supply(better))
+
+    # DAC gain from two codes bracketing the preset code, two unary units apart on each side so that
+    # both carry the same binary bits, since the lock code lands within a few tens of codes of it
+    below, above = max(0, code - LOCAL_SPAN), min(1023, code + LOCAL_SPAN)
+    lower, upper = pool.map(lambda each: static_run(corner, kit, bias, f"preset_k{each}", coarse, band, each,
+                                                    supply=supply(each)), (below, above))
+    kdac = (upper["f"] - lower["f"]) / (above - below) / at_code["f"]
+    print(f"loop: DAC gain {kdac * 100:.5f}% per code from codes {below} and {above}, "
+          f"{step / at_code['f'] * 100:.5f}% from codes 256 and 768", flush=True)
     timing = divider_timing(corner, at_code["f"], at_code["vring"], ratio)
     pool.shutdown()
     frequency = at_code["f"]
     fit = Fit(vdd=corner.vdd, coarse=coarse, band=band, dac=code, ratio=6 + ratio, frequency=frequency,
-               kdac=step / frequency, kvp=kvp,
-               vp0=at_code["vp"], vring=at_code["vring"], vbpf=at_code["vbpf"], vbn=at_code["vbn"],
+               kdac=kdac, kvp=kvp,
+               vp0=at_code["vp"], vring=at_code["vring"],
+               vring_per_code=(upper["vring"] - lower["vring"]) / (above - below), vbpf=at_code["vbpf"], vbn=at_code["vbn"],
                tdiv=timing["tdiv"], twin=timing["twin"], reference_delay=timing["reference"],
                logic=build_logic_path(corner.folder, coarse, band, code, ratio))
     fit.start = start_point(corner, fit)

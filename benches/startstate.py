@@ -1,0 +1,117 @@
+"""Start state of the transistor loop run"""
+import re
+from pathlib import Path
+
+import numpy as np
+
+
+def read_raw(path):
+    """Names, kinds and values (points by vectors) of a real ngspice raw file, binary or ASCII"""
+    data = Path(path).read_bytes()
+    names, kinds, count, points, body, binary = [], [], None, None, None, None
+    offset = 0
+    while offset < len(data):
+        end = data.find(b"\n", offset)
+        if end < 0:
+            break
+        line = data[offset:end].decode("latin-1")
+        offset = end + 1
+        key = line.split(":")[0].strip().lower()
+        if key == "flags" and "complex" in line.lower():
+            raise ValueError(f"{path}: complex data")
+        elif key == "no. variables":
+            count = int(line.split(":")[1])
+        elif key == "no. points":
+            points = int(line.split(":")[1])
+        elif key == "variables":
+            if count is None:
+                raise ValueError(f"{path}: variables listed before their count")
+            for _ in range(count):
+                end = data.find(b"\n", offset)
+                fields = data[offset:end].decode("latin-1").split()
+                offset = end + 1
+                if len(fields) < 3:
+                    raise ValueError(f"{path}: garbled variable line")
+                names.append(fields[1].lower())
+                kinds.append(fields[2].lower())
+        elif key in ("binary", "values"):
+            body, binary = data[offset:], key == "binary"
+            break
+    if body is None or count is None or points is None or len(names) != count:
+        raise ValueError(f"{path}: not a complete raw file")
+    if binary:
+        if len(body) < 8 * count * points:
+            raise ValueError(f"{path}: {len(body)} bytes for {points} points of {count} vectors")
+        values = np.frombuffer(body[:8 * count * points], dtype="<f8").reshape(points, count)
+    else:
+        fields = body.decode("latin-1").split()
+        # every point starts with its index
+        if len(fields) != points * (count + 1):
+            raise ValueError(f"{path}: {len(fields)} numbers for {points} points of {count} vectors")
+        values = np.asarray(fields, dtype=float).reshape(points, count + 1)[:, 1:]
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{path}: a value is not finite")
+    return names, kinds, values
+
+
+def node_name(name):
+    """Node name of a voltage vector, without any v() around it"""
+    match = re.fullmatch(r"v\((.+)\)", name)
+    return match.group(1) if match else name
+
+
+def voltages_at(names, kinds, values, index):
+    """Every node voltage at one stored point"""
+    return {node_name(name): float(values[index, column]) for column, (name, kind) in enumerate(zip(names, kinds))
+            if kind == "voltage" and name != "time"}
+
+
+def column(names, values, name):
+    """One vector of a raw file by its name, with or without v()"""
+    wanted = node_name(name.lower())
+    for index, each in enumerate(names):
+        if node_name(each) == wanted:
+            return values[:, index]
+    raise ValueError(f"no vector {name} in the raw file")
+
+
+def ic_lines(voltages, per_line=30):
+    """.ic cards holding the given node voltages"""
+    if not voltages:
+        raise ValueError("no node voltages for the start state")
+    items = [f"v({node})={value:.7g}" for node, value in sorted(voltages.items())]
+    return [".ic " + " ".join(items[start:start + per_line]) for start in range(0, len(items), per_line)]
+
+
+def start_index(time, divided, high, earliest, latest):
+    """Last stored point between earliest and latest, which must find the divider output low"""
+    time, divided = np.asarray(time, dtype=float), np.asarray(divided, dtype=float)
+    if time.size != divided.size or time.size < 2:
+        raise ValueError("time and divider output differ in length or hold too few points")
+    candidates = np.nonzero((time <= latest) & (time >= earliest))[0]
+    if not candidates.size:
+        raise ValueError(f"no stored point between {earliest:.4e} and {latest:.4e} s")
+    index = int(candidates[-1])
+    if divided[index] > 0.1 * high:
+        raise ValueError(f"the divider output is not low at {time[index]:.4e} s")
+    return index
+
+
+def compare(reference, measured, limits):
+    """Rows of (name, reference, measured, difference, limit, within) for each named node"""
+    rows = []
+    for name, limit in limits.items():
+        if name not in reference or name not in measured:
+            raise ValueError(f"no value for {name}")
+        difference = measured[name] - reference[name]
+        rows.append((name, reference[name], measured[name], difference, limit, abs(difference) <= limit))
+    return rows
+
+
+def table(rows, title):
+    """Text table of compare() rows, voltages in V and differences in mV"""
+    lines = [title, f"{'node':<12}{'reference':>12}{'measured':>12}{'diff mV':>10}{'limit mV':>10}  within"]
+    for name, reference, measured, difference, limit, within in rows:
+        lines.append(f"{name:<12}{reference:>12.5f}{measured:>12.5f}{difference * 1e3:>10.2f}{limit * 1e3:>10.2f}"
+                     f"  {'yes' if within else 'NO'}")
+    return "\n".join(lines)

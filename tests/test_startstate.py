@@ -1,0 +1,87 @@
+"""Start state tests"""
+import numpy as np
+import pytest
+
+import startstate
+
+NAMES = ["time", "v(xtop.ph0)", "div_out", "vsupply#branch"]
+KINDS = ["time", "voltage", "voltage", "current"]
+
+
+def raw_header(points, binary):
+    lines = ["Title: test", "Date: today", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(NAMES)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(zip(NAMES, KINDS))]
+    lines.append("Binary:" if binary else "Values:")
+    return ("\n".join(lines) + "\n").encode()
+
+
+def values():
+    time = np.array([0.0, 1e-12, 2e-12])
+    return np.column_stack([time, [0.1, 0.2, 0.3], [0.0, 0.0, 0.7], [-1e-3, -2e-3, -3e-3]])
+
+
+def test_read_binary_raw(tmp_path):
+    path = tmp_path / "run.raw"
+    path.write_bytes(raw_header(3, True) + values().astype("<f8").tobytes())
+    names, kinds, data = startstate.read_raw(path)
+    assert names == [name.lower() for name in NAMES]
+    assert data[2, 1] == pytest.approx(0.3)
+    assert startstate.voltages_at(names, kinds, data, 1) == {"xtop.ph0": 0.2, "div_out": 0.0}
+
+
+def test_read_ascii_raw(tmp_path):
+    path = tmp_path / "run.raw"
+    rows = "".join(f"{index}\t" + "\n\t".join(f"{value:.6e}" for value in row) + "\n"
+                   for index, row in enumerate(values()))
+    path.write_bytes(raw_header(3, False) + rows.encode())
+    names, _, data = startstate.read_raw(path)
+    assert startstate.column(names, data, "xtop.ph0") == pytest.approx([0.1, 0.2, 0.3])
+
+
+def test_truncated_raw_fails(tmp_path):
+    path = tmp_path / "run.raw"
+    path.write_bytes(raw_header(3, True) + values().astype("<f8").tobytes()[:-8])
+    with pytest.raises(ValueError):
+        startstate.read_raw(path)
+    path.write_bytes(b"Title: nothing\n")
+    with pytest.raises(ValueError):
+        startstate.read_raw(path)
+
+
+def test_ic_lines_hold_every_node():
+    voltages = {f"n{index}": index * 0.01 for index in range(65)}
+    cards = startstate.ic_lines(voltages, per_line=30)
+    assert len(cards) == 3 and all(card.startswith(".ic ") for card in cards)
+    assert sum(card.count("v(") for card in cards) == 65
+    assert "v(n12)=0.12" in " ".join(cards)
+    with pytest.raises(ValueError):
+        startstate.ic_lines({})
+
+
+def test_start_index_needs_divider_low():
+    time = np.arange(10) * 1e-10
+    divided = np.array([0, 0, 0.7, 0.7, 0, 0, 0, 0, 0.7, 0.7])
+    assert startstate.start_index(time, divided, 0.7, 0.0, 6.5e-10) == 6
+    with pytest.raises(ValueError):
+        startstate.start_index(time, divided, 0.7, 0.0, 3.2e-10)
+    with pytest.raises(ValueError):
+        startstate.start_index(time, divided, 0.7, 9.5e-10, 9.9e-10)
+
+
+def test_compare_signs_and_limits():
+    rows = startstate.compare({"vbn": 0.300, "vp": 0.290}, {"vbn": 0.3004, "vp": 0.284}, {"vbn": 1e-3, "vp": 5e-3})
+    assert rows[0][3] == pytest.approx(0.4e-3) and rows[0][-1]
+    assert rows[1][3] == pytest.approx(-6e-3) and not rows[1][-1]
+    assert "NO" in startstate.table(rows, "check")
+    with pytest.raises(ValueError):
+        startstate.compare({"vbn": 0.3}, {}, {"vbn": 1e-3})
+
+
+def test_gate_names_map_onto_the_loop_run():
+    import loop
+    values = {"ph90": 0.1, "xring.xstage1.tail": 0.2, "xbuf_ph45.mid": 0.3, "out_ph180": 0.4, "out_ph135": 0.5,
+              "vsource": 0.43, "qib": 0.6, "xdrive_en.n_a_3": 0.7, "n.xdac.nm1#di": 0.8, "dac_on": 0.7}
+    renamed = loop.rename(values, loop.GATE_NETS, loop.GATE_BLOCKS)
+    assert renamed == {"xtop.ph90": 0.1, "xtop.xring.xstage1.tail": 0.2, "xtop.xbuf45.mid": 0.3, "clk180": 0.4,
+                       "xtop.dum135": 0.5, "vring": 0.43, "xtop.i_bitb": 0.6}

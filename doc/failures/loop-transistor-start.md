@@ -1,0 +1,27 @@
+# Transistor loop run started away from its lock state
+
+The transistor run at tt_0p70v_25c with doubled wire started its ring at 2.922 GHz against 3.201 GHz in the preset run at the same codes, and showed no lock. With `uic`, the first point had vring at −0.229 V (given 0.429 V), the DAC's gate line at 0.128 V (operating point 0.044 V) and the DAC mirror node at −13.7 V, and the gate line then stayed near 0.21 V.
+
+## Causes
+
+The kit devices load through OSDI with internal nodes (drain and thermal nodes named `device#di` and `device#t`) that `.ic` cannot name ("IC on non-existent node ... ignored"). With `uic` they start from zero and the first point is solved from them. Even the bias cell alone, started with `uic` from its own operating point at ss_0p665v_125c, moved its enable complement from 0 V to 0.305 V and vbn from 0.375 V to 0.453 V at the first point. So `.ic` with `uic` cannot give a consistent start, however complete the list.
+
+Without `uic`, the operating point of the whole analog top does not converge from scratch. Runs of the gate deck's operating point with one change at a time gave:
+
+| Held while solving | Result |
+|---|---|
+| nothing, or `.nodeset` of every block node | singular matrix at the DAC, then a failed transient operating point |
+| bias nodes | singular matrix in the PFD's flip-flops |
+| bias, PFD, replica and divider from their rest run | singular matrix in the samplers and the PFD |
+| every node of the preset ring deck, from its own operating point | converged, 2.1 CPU-seconds against 8.7 for the free operating point |
+
+Note that `.ic` holds nodes only in a transient's operating point, never in `op`. The divider enabled in the operating point also left it without a solution, because its dynamic nodes have no DC path.
+
+A ring started by its kick moves vring at the release, and the DAC's unit gates carry that step onto the gate line, which recovers with a time constant of about 17 ns. The preset runs count from 2.5 ns, when the gate line was still 4.3 mV (tt) and 5.3 mV (ss) above its operating point, so the behavioural ring was fitted to a ring that was 0.2% away from its settled frequency.
+
+## Fix
+
+- The preset runs and the gate run start the ring running: the operating point is solved with the phases held in mid-swing, vring at its running level and the bias nodes held, and no kick is given. The gate line then starts within about 1 mV of its operating point.
+- The gate run is the preset runs' ring deck at the lock code, with the divider released at 1 ns. Its ring frequency is compared with the behavioural ring's at the same code and vp, within 0.05%.
+- The loop run solves its operating point with every node held: the gate run's state at a point 0.7 ns before an aligned ring edge with the divider output low, the pump from the operating point of the current blocks at the lock code, the PFD, replica and window sampler at rest, and the logic lines at the lock code. The reference edges are placed from the gate run's own divider edges, so the separate 3.5 ns start run and the clearing edge are gone.
+- The bias nodes and the ring period at the first and last counted cycles are compared with the operating point of the current blocks at the lock code and printed.
