@@ -59,9 +59,10 @@ DAC_STAGGER = 0.1e-9
 # operating point at coarse 3 failed to converge at slow and cold.
 PASSES = [(0, 1), (1, 1), (2, 1), (3, 1), (3, 0), (2, 0), (1, 0), (0, 0)]
 
-# Keep the step at 15 ps. At 40 ps every run stops at the kick release with a time step too
-# small, and 20 ps stopped the same way in two runs of seven. Against a 2 ps run, 20 ps reads
-# up to 3.5% low at 5.5 GHz (doc/failures/tuning-time-step.md).
+# Keep the step at 15 ps. At 40 ps every run stopped at the kick release with a time step too
+# small. Against a 2 ps run, 15 ps reads 0.3% low near 1.6 GHz and up to 2.1% low near 4.3 to
+# 5 GHz, and 10 ps halves that for 1.4 times the CPU (failure note "Tuning bench over its CPU
+# budget", Second pass).
 MAX_STEP = os.environ.get("TUNING_MAX_STEP", "15p")
 
 # Phase nodes, and the stage outputs set by the latched run: 1 0 1 0 on both rails
@@ -158,8 +159,9 @@ def deck(corner, kit, title, lines, stop, data, initial=None, code_nets=None, pr
     # Sampler inputs (real and dummy) on every ring node and the divider's restore inverters on the
     # 0 and 180 degree nodes, as in the analog top. The band sweep takes their measured input
     # capacitances (sampler 0.44 to 0.64 fF by phase, divider 0.18 fF, at tt), because the cells
-    # themselves, clock held and divider in reset, stop it with timestep too small at the enable or
-    # kick edge. The loop's preset runs start with no such edge and carry the cells.
+    # more than double the CPU of a run, which the sweep's budget does not allow. The loop's
+    # preset runs carry the cells, and at tt they read 2.3% faster at 3.07 GHz and 2.9% faster
+    # at 5.65 GHz than the same runs with these capacitors.
     if cell_loads:
         text += ["vsamplerclk samplerclk 0 0", "vdivider_en divider_en 0 0", "vratio0 ratio0 0 0",
                  "vratio1 ratio1 0 {vdd}",

@@ -15,3 +15,32 @@ The bench now runs one sweep transient with a 120 ns hold, and every band window
 A larger maximum step is not available. At 40 ps every run stopped right after the kick release with `Timestep too small` (`/tmp/runs/tuning2/exp/step_40p`), with or without `rshunt`, a smaller `xmu`, a smaller print step or a slower kick edge. A 20 ps step is also less accurate than the 0.3% that the figures need. On the same short sweep (kick released at 40 ns, bands 0, 1, 15, 16, 30 and 31 at coarse 0 and 3), 20 ps read up to 3.5% low at 5.5 GHz and 0.3% to 1.3% low near 2.5 GHz against a 2 ps run (`/tmp/runs/tuning2/exp/step_2p`, `step_20p`). With `trtol=1` the error at 5.5 GHz fell to about 1%, for 31% more points. Meeting both the budget and the accuracy needs a hold that is not paid at the small step, for example a shorter bias start or a sweep restarted from the state at the kick release.
 
 Even 20 ps is not safe. The tt run with the band fault applied stopped at 208 ns with the same `Timestep too small` on node `xdrive_en.n_m0_d` (`/tmp/runs/tuning2/run/fault_tt/sweep.log`), and so did one slow and cold run at 201 ns. The fault run and the ff run were repeated with `TUNING_MAX_STEP=15p` and passed, at about the same CPU time, so 15 ps is now the default. At fast and hot with low supply (ff models, 125 C, 0.665 V), coarse 3 runs above 6 GHz, only about 8 steps a period at 20 ps, and band 0 read 6.219 GHz at DAC full scale against 6.232 GHz at zero although the ring current rose from 332 uA to 378 uA. The bench then counts that band as 0% overlap, which is a fault of the bench and not of the ring (`/tmp/runs/tuning2/run/ffh_w1`).
+
+## Second pass
+
+One sweep still cost about 11 CPU-minutes (647 s at ff_0p735v_m40c with doubled wire), against a budget of 5 per corner and wire load. An accounting run of the typical sweep with ngspice's `rusage` showed that device evaluation takes about 90% of the time, that a point costs about two Newton iterations while the ring is held and five to six while it runs, and that the band windows therefore take about 80% of the CPU against 15% for the bias wait. The bench now takes these levers:
+
+| Lever | Effect |
+|---|---|
+| identical parallel devices merged (`tools/mergedevices.py`), and the DAC's units that share a code net merged into one unit | 654 to 325 devices in the sweep's deck (its 8 DAC drivers included); on the short sweep below, the same frequencies to five digits and 59 to 47 CPU-seconds for the unit merge alone |
+| DAC stepped in 8 groups (failure note "Sweep stop after the DAC's full-scale step at the fast corner") | the fast corner reaches its end time |
+| windows of 1.5 periods at the corner's own speed, which the latched-start run measures, in place of 1.8 periods at tt's | 9% less simulated time in the windows at tt and 16% at ff, 3% more at ss |
+| bias wait | 130 ns in place of 120 ns, see below |
+
+The wait could not be shortened. At ss_0p665v_125c vbpf was still 0.94 mV off its final value at 120 ns and 0.57 mV at 150 ns (hand run with the kick released at 90 ns, which failed the 1 mV check with vbn 2.1 mV off), against 0.23 mV at 90 ns at tt and under 0.1 mV at ff. The wait is now 130 ns, which leaves vbpf 0.2 mV off at ss.
+
+The step stays at 15 ps. A short sweep at tt (kick released at 40 ns, ten bands at coarse 0, 1 and 3) against a 2 ps run read as follows:
+
+| Band | 2 ps (GHz) | 5 ps | 10 ps | 15 ps |
+|---|---|---|---|---|
+| coarse 3, DAC full, band 0 | 5.0829 | −0.21% | −0.94% | −1.65% |
+| coarse 3, DAC full, band 16 | 3.9033 | −0.11% | −0.59% | −1.40% |
+| coarse 1, DAC full, band 0 | 4.2788 | −0.20% | −0.87% | −2.10% |
+| coarse 1, DAC full, band 31 | 2.6401 | −0.02% | −0.13% | −0.79% |
+| coarse 0, DAC zero, band 0 | 2.5496 | −0.04% | −0.36% | −0.57% |
+| coarse 0, DAC zero, band 31 | 1.5535 | −0.02% | −0.05% | −0.27% |
+| CPU of the short sweep | 320 s | 133 s | 87 s | 63 s |
+
+The error is nearly the same for neighbouring bands, so it moves fmax by about 1.7% and the overlap far less. A 10 ps step would halve it for about 1.4 times the CPU, which the budget does not allow.
+
+Runs of the bench through `signoff sim` (both wire loads of a corner side by side, on a machine with 8 cores shared by 12 ngspice runs) took 319 and 320 CPU-seconds at tt, 342 and 330 at ss, against 651 and 627 for the previous bench at tt under the same load. The budget of 300 CPU-seconds is not met on this loaded machine.
