@@ -26,10 +26,9 @@ This is the first closed loop on transistors. Each figure names its run and whet
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
-| Range low, tt / tt wire 2 / ff wire 2 | ≤ 2.4 GHz | 1.621 / 1.609 / 1.831 GHz | transistors, `signoff sim` of the tuning bench |
-| Range high, same corners | ≥ 3.6 GHz | 5.331 / 5.133 / 6.639 GHz | same runs |
-| Band overlap, same corners | ≥ 10% | 65.9 / 65.1 / 80.8% | same runs |
-| Tuning at ff_0p735v_m40c, wire 1 | as above | no figure: the sweep stops with "timestep too small" | same bench |
+| Range low, tt / ss / ff (wire 1; wire 2) | ≤ 2.4 GHz | 1.621 / 1.398 / 1.846 GHz; 1.609 / 1.388 / 1.831 GHz | transistors, `signoff sim` of the tuning bench |
+| Range high, same corners | ≥ 3.6 GHz | 5.395 / 4.085 / 6.870 GHz; 5.131 / 3.925 / 6.653 GHz | same runs |
+| Band overlap, same corners | ≥ 10% | 76.1 / 51.0 / 83.9%; 72.1 / 30.4 / 82.2% | same runs |
 | Lock, ss_0p665v_125c | locks and holds | settling run locked (W inside, q_bit 0 over the last 32 cycles, error −8 to −20 ps) | settling run: behavioural ring and divider, PFD, pump, replica, samplers and logic on transistors and in co-simulation; CI's clean-clone run |
 | Lock, tt_0p70v_25c wire 2 | locks and holds | settling run locked (error −18 ps); transistor run `locked = 0` (ring starts 9% slow) | same, CI's clean-clone run |
 | Lock, ss_0p665v_125c wire 2 | locks and holds | `locked = 1`: settling run locked, transistor run counts 8 and corrects 38 ps to −2 ps | same, CI's clean-clone run |
@@ -75,7 +74,8 @@ The loop's CPU time was measured before its length was fixed, at one thread per 
 |---|---|---|
 | whole loop on transistors, 5 ns slice, 2 ps step | ss_0p665v_125c | 163 s (33 s per ns) |
 | settling run (behavioural ring and divider), 3 ns | tt_0p70v_25c | 35 s (12 s per ns) |
-| tuning bench, whole | tt, ss, ff | 5.4 to 7.5 min |
+| tuning bench, whole (sweep and latched start) | tt, ss, ff, both wire loads | 5.3 to 6.6 min (datasheet, Tuning) |
+| loop preset deck, cells as drawn and merged | tt_0p70v_25c wire 2 | 59.1 and 38.8 s (datasheet, Merged devices) |
 | loop bench, preset search | tt, ss (both wire loads) | 6 to 9 min |
 | loop bench, to the end of the 64-cycle settling run | ss, ss wire 2, tt wire 2 | 22.7, 24.3, 24.1 min |
 | loop bench, settling run stopped at 21 ns | tt | 7.8 min in all |

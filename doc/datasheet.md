@@ -8,7 +8,7 @@ The sign-off figures of a CI run are in `build/signoff/qclk/` (`spec/table.md` a
 
 | Row | Limit | Source | Status |
 |---|---|---|---|
-| Range low, high | ≤ 2.4 GHz, ≥ 3.6 GHz | tuning bench, transistors | met at tt (both wire loads) and ff (doubled wire); no figure at ff wire 1 |
+| Range low, high | ≤ 2.4 GHz, ≥ 3.6 GHz | tuning bench, transistors | met at tt, ss and ff, both wire loads |
 | Band overlap | ≥ 10% | tuning bench, transistors | as above |
 | Quadrature, duty cycle | ≤ 5°, 50 ±2% | phases bench | not built yet |
 | Lock on transistors | locks and holds | loop bench, two-run substitute | `locked = 1` at ss with doubled wire; settling run locked at ss and tt with doubled wire; not met at tt and ff |
@@ -20,14 +20,22 @@ The sign-off figures of a CI run are in `build/signoff/qclk/` (`spec/table.md` a
 
 ## Tuning
 
-Runs of the tuning bench through `signoff sim` (one transient a corner, 15 ps maximum step), with the ring nodes loaded by the output buffers, the samplers' and divider's input capacitances and the wire:
+Runs of the tuning bench through `signoff sim` (one sweep transient and one latched-start run a corner and wire load, 15 ps maximum step, identical parallel devices merged), with the ring nodes loaded by the output buffers, the samplers' and divider's input capacitances and the wire. Each sweep reached its end time.
 
-| Corner | fmin (GHz) | fmax (GHz) | Overlap (%) | alpha | DAC span (% of f) | Ring current at 3.2 GHz |
-|---|---|---|---|---|---|---|
-| tt_0p70v_25c | 1.621 | 5.331 | 65.9 | 0.689 | 24.5 | 185 uA |
-| tt_0p70v_25c, wire 2 | 1.609 | 5.133 | 65.1 | 0.682 | 24.7 | 185 uA |
-| ff_0p735v_m40c, wire 2 | 1.831 | 6.639 | 80.8 | 0.723 | 41.6 | 227 uA |
-| ff_0p735v_m40c | no figure: the sweep stops at 208 ns with "timestep too small" | | | | | |
+| Corner | fmin (GHz) | fmax (GHz) | Overlap (%) | alpha | DAC span (% of f) | Ring current at 3.2 GHz | CPU |
+|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 1.621 | 5.395 | 76.1 | 0.687 | 24.4 | 184 uA | 319 s |
+| tt_0p70v_25c, wire 2 | 1.609 | 5.131 | 72.1 | 0.679 | 24.9 | 186 uA | 320 s |
+| ss_0p665v_125c | 1.398 | 4.085 | 51.0 | 0.627 | 13.8 | 155 uA | 342 s |
+| ss_0p665v_125c, wire 2 | 1.388 | 3.925 | 30.4 | 0.640 | 13.6 | 154 uA | 330 s |
+| ff_0p735v_m40c | 1.846 | 6.870 | 83.9 | 0.729 | 41.6 | 226 uA | 395 s |
+| ff_0p735v_m40c, wire 2 | 1.831 | 6.653 | 82.2 | 0.719 | 41.7 | 227 uA | 377 s |
+
+The CPU figures were taken with the two wire loads of a corner run side by side on 8 cores shared with other work, where the previous bench took 651 and 627 CPU-seconds at tt. They are above the budget of 300 CPU-seconds per corner and wire load. Against a 2 ps run, the 15 ps step reads 0.3% low near 1.6 GHz and up to 2.1% low near 4.3 to 5 GHz, so fmax reads about 1.7% low.
+
+The least overlap sits at the step from band 15 to band 16 at every coarse setting. At ss with doubled wire the DAC spans only 13.6% of the frequency there, so 1% of error in one window moves the overlap by about 14 points, and the figure read 50.8% in the previous bench's CI run against 30.4% now.
+
+The sampler and divider loads are capacitors here, while the loop bench's preset runs carry the cells. At tt the preset deck with the cells read 3.0724 GHz against 3.0030 GHz with the capacitors (coarse 1, band 16, code 464) and 5.6506 against 5.4860 GHz (coarse 3, band 0, code 1023), at the same ring current. The cells cost 2.3 to 2.8 times the CPU of the capacitors in that deck, which the sweep's budget does not allow.
 
 Earlier hand runs of the bench, before the sampler and divider loads were added (20 ps step), at the crossings that the specification's ranges allow:
 
@@ -38,6 +46,19 @@ Earlier hand runs of the bench, before the sampler and divider loads were added 
 | fast and hot (ff models, 125 °C, 0.665 V) | 2.483 | 6.220 | see note | 15.4 |
 
 At fast and hot the lowest frequency misses the range by 83 MHz: the lowest coarse setting needs to be slower (x0.65 or less) or the band bank larger. Its overlap read 0% because at 6.2 GHz the 20 ps step leaves 8 points a period and the two DAC ends read alike. Coarse 0 to 2 overlap by 67 to 85% there. The miss is listed in `signoff/pending` as `crossing-fast-hot-range`.
+
+## Merged devices
+
+Decks that draw no mismatch (the tuning bench and the loop bench's preset, settling and transistor decks) take the cells with identical parallel devices merged into one device with their fins summed (`tools/mergedevices.py`). The tuning and preset decks also merge the DAC's units that share a code net. A deck that draws offsets (`delvtrand`) never takes the merged cells.
+
+| Deck | Devices as drawn | Merged |
+|---|---|---|
+| loop preset deck (ring, sources, DAC, buffers, samplers, divider) | 1,017 | 536 |
+| tuning sweep | 654 | 325 |
+| transistor run, analog top | 1,321 | 983 |
+| settling run, transistor blocks | 450 | 341 |
+
+The preset deck at tt_0p70v_25c with doubled wire (coarse 1, band 16, code 464, `benches/merge_ring.py`) read 2.98448 GHz and 183.53 uA both ways, and took 59.1 CPU-seconds as drawn against 38.8 merged.
 
 ## Blocks
 
