@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
 """Parallel device merging"""
-# Devices of one subcircuit with the same model, the same four nodes and the same parameters
-# apart from nfin become one device with their fins summed. The merged circuit draws no offsets
-# of its own, so it is only for decks that draw no mismatch.
+# A merged device carries one threshold for all its fins, so only decks that draw no mismatch
+# may take merged cells.
 import re
 import sys
 from pathlib import Path
@@ -69,7 +68,11 @@ def key_of(model, nodes, params):
 
 
 def merge(text):
-    """Merged netlist text, with the device counts before and after"""
+    """Merged netlist text, with the device counts before and after
+
+    Devices of one subcircuit with the same model, the same four nodes and the same parameters
+    apart from nfin become one device with their fins summed.
+    """
     lines = logical_lines(text)
     groups, order, scopes, opened = {}, [], [0], 0
     for index, (line, _) in enumerate(lines):
