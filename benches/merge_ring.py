@@ -1,9 +1,6 @@
 #!/usr/bin/env python3
 """Ring with and without merged devices"""
-# Runs the loop's preset deck (ring, sources, DAC, buffers, samplers and divider) at one code
-# twice, once on the cells as drawn and once with identical parallel devices merged, and prints
-# the frequency, the ring current and the CPU time of each. Set the corner as for any bench,
-# for example with tools/devcorner.py's env.sh.
+# Takes its corner from the environment like any bench (tools/devcorner.py writes an env.sh).
 import resource
 import sys
 from pathlib import Path
@@ -22,6 +19,7 @@ def cpu():
 
 
 def main():
+    # Run the loop's preset deck at one code on the cells as drawn, then merged
     results = {}
     for merged in (False, True):
         corner = simlib.Corner(merged=merged)
