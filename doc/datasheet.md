@@ -33,7 +33,7 @@ Runs of the tuning bench through `signoff sim` (one sweep transient and one latc
 
 The CPU figures were taken with the two wire loads of a corner run side by side on 8 cores shared with other work, where the previous bench took 651 and 627 CPU-seconds at tt. They are above the budget of 300 CPU-seconds per corner and wire load. Against a 2 ps run, the 15 ps step reads 0.3% low near 1.6 GHz and up to 2.1% low near 4.3 to 5 GHz, so fmax reads about 1.7% low.
 
-The least overlap sits at the step from band 15 to band 16 at every coarse setting. At ss with doubled wire the DAC spans only 13.6% of the frequency there, so 1% of error in one window moves the overlap by about 14 points, and the figure read 50.8% in the previous bench's CI run against 30.4% now.
+The least overlap sits at the step from band 15 to band 16 at every coarse setting. At ss with doubled wire the DAC spans only 13.6% of the frequency there, so 1% of error in one window moves the overlap by about 14 points. The previous bench read 33.2% there against 30.4% now (hand run of it at this corner, 601 CPU-seconds).
 
 The sampler and divider loads are capacitors here, while the loop bench's preset runs carry the cells. At tt the preset deck with the cells read 3.0724 GHz against 3.0030 GHz with the capacitors (coarse 1, band 16, code 464) and 5.6506 against 5.4860 GHz (coarse 3, band 0, code 1023), at the same ring current. The cells cost 2.3 to 2.8 times the CPU of the capacitors in that deck, which the sweep's budget does not allow.
 
