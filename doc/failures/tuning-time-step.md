@@ -41,6 +41,6 @@ The step stays at 15 ps. A short sweep at tt (kick released at 40 ns, ten bands 
 | coarse 0, DAC zero, band 31 | 1.5535 | −0.02% | −0.05% | −0.27% |
 | CPU of the short sweep | 320 s | 133 s | 87 s | 63 s |
 
-The error is nearly the same for neighbouring bands, so it moves fmax by about 1.7% and the overlap far less. A 10 ps step would halve it for about 1.4 times the CPU, which the budget does not allow.
+The error is nearly the same for neighbouring bands, so it moves fmax by about 1.7% and the overlap far less. The whole bench at ss_0p665v_125c with doubled wire and `TUNING_MAX_STEP=5p` read fmin 1.390 GHz, fmax 3.982 GHz and overlap 31.9% in 775 CPU-seconds, against 1.388 GHz, 3.925 GHz and 30.4% at 15 ps. A 10 ps step would halve it for about 1.4 times the CPU, which the budget does not allow.
 
 Runs of the bench through `signoff sim` (both wire loads of a corner side by side, on a machine with 8 cores shared by 12 ngspice runs) took 319 and 320 CPU-seconds at tt, 342 and 330 at ss, against 651 and 627 for the previous bench at tt under the same load. The budget of 300 CPU-seconds is not met on this loaded machine.
