@@ -18,6 +18,33 @@ The sign-off figures of a CI run are in `build/signoff/qclk/` (`spec/table.md` a
 | Lock time, aligned edge, bandwidth, peaking, random jitter | see the specification | loop model | not built yet |
 | Reference spur (stretch) | ≤ −35 dBc | loop bench transistor run | −28.3 dBc at ss, −37.9 dBc at ss with doubled wire |
 
+## Static phase error and the PFD null
+
+The static phase error is taken from the rising zero crossing of ph0 − ph180 to the falling 50% crossing of `refs`, the samplers' clock node, and is positive when the ring's edge comes first. The samplers evaluate while `refs` is low, so its falling edge follows the rising edge of the reference. The loop bench reads the error between the same two nodes (`trajectory` in `benches/loop.py`) and gives the mean over the last 32 reference cycles.
+
+In lock the integral path holds the ring's 0° crossing on the in-phase sampler's decision instant, so the error is that sampler's decision delay plus its offset. Their budgets are 2 ps and 1.5 ps (3σ), added linearly to 3.5 ps against the 6 ps limit.
+
+The PFD must null at the same instant, or the pump fires a pulse in every locked cycle. The replica is therefore clocked by `refs` and drives a copy of the divider's input stage from a ring-level edge, so that `ref_d` rises one divider delay after the decision instant. The loop bench prints the standing PFD error, the mean UP width less the DN width over the settling run's last 32 cycles, as `pfd_error_ps`. Its budget is 5 ps in magnitude. No row of the specification reads it.
+
+Decision delay, aperture and offset from `benches/blocks/sampler.sp`, with a 3.2 GHz ring-like input from kit inverters on `vring` (5 fF load, 20 to 23 mV/ps differential at the crossing):
+
+| Corner | vring (V) | Decision delay | Aperture | Offset rms (5 seeds) | CPU |
+|---|---|---|---|---|---|
+| tt_0p70v_25c | 0.429 | 1.90 ps | 3.8 ps | 4.7 mV, 0.20 ps | 255 s |
+| ss_0p665v_125c | 0.425 | 1.33 ps | 5.0 ps | 6.6 mV, 0.33 ps | 231 s |
+| ff_0p735v_m40c | 0.40 (estimate) | 1.32 ps | 2.7 ps | 4.7 mV, 0.26 ps | 239 s |
+SAMPLER_W2
+
+The ring's supply `vring` at 3.2 GHz comes from the loop bench's preset search at each corner. At ff that search stops at its first point, so 0.40 V is an estimate there. The offset is converted to time with the measured input slope. The deck reads the sampler's input load as 0.41 to 0.61 fF while it evaluates and 0.13 to 0.15 fF in reset, on each ring node.
+
+PFD null from `benches/blocks/pfd_null.sp`, with the divider, in-phase sampler, replica, PFD and pump at 3.2 GHz (N = 8) and the ring's 0° crossing placed at the sampler's decision instant:
+
+| Corner | Divider delay | ref_d − div_out | UP − DN width | CPU |
+|---|---|---|---|---|
+NULL_ROWS
+
+NULL_NOTE
+
 ## Tuning
 
 Runs of the tuning bench through `signoff sim` (one transient a corner, 15 ps maximum step), with the ring nodes loaded by the output buffers, the samplers' and divider's input capacitances and the wire:
@@ -53,7 +80,7 @@ Figures from each block's own deck in `benches/blocks/`, run by hand at the corn
 | pfd | reset pulse at zero lead | 56 ps | 78 ps | 42 ps |
 | divider | output delay, window delay d | 46 / 33 ps | 59 / 42 ps | 37 / 26 ps |
 | replica | replica minus divider delay | −3.3 ps | −1.1 ps | −3.9 ps |
-| sampler | aperture, offset rms (5 seeds) | 6.3 ps, 0.43 ps | 9.0 ps, 0.51 ps | 5.1 ps, 0.40 ps |
+| sampler | decision delay, aperture, offset rms (5 seeds) | 1.90, 3.8, 0.20 ps | 1.33, 5.0, 0.33 ps | 1.32, 2.7, 0.26 ps |
 | outbuf | duty error, delay, power per buffer | 0.77%, 84 ps, 84 uW | −0.60%, 110 ps, 72 uW | 0.69%, 60 ps, 91 uW |
 
 The budgets missed at block level are the PFD reset pulse (25 to 40 ps), the window delay at ss (39 ps), the DAC's DNL at ff and slow and cold (2 LSB), and the output buffer's duty error with skewed inputs (1.52% at tt against 1.2%). Each has a note in `doc/failures/`.
