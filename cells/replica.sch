@@ -25,10 +25,10 @@ C {lab_pin.sym} 280 0 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {1 fin: resets rl while refs is high} 290 45 0 0 0.2 0.2 {}
 T {1 fin: matches the ring-swing restore delay} 550 45 0 0 0.2 0.2 {}
 T {1 fin: matches the ring-swing restore delay} 810 45 0 0 0.2 0.2 {}
-C {cap.sym} 520 0 0 0 {name=C1 value=1.55f}
+C {cap.sym} 520 0 0 0 {name=C1 value=1.8f}
 C {lab_pin.sym} 520 -30 0 0 {name=l9 sig_type=std_logic lab=rl}
 C {lab_pin.sym} 520 30 0 0 {name=l10 sig_type=std_logic lab=vss}
-T {1.55f: sets the rl slope so the standing PFD error splits evenly between tt and ss (11.7 ps a fF at tt)} 540 -10 0 0 0.2 0.2 {}
+T {1.8f: sets the rl slope, and with it the replica delay (15 ps a fF at tt, 20 at ss), to centre the standing PFD error over tt, ss and ff} 540 -10 0 0 0.2 0.2 {}
 T {level restore from ring swing, as in the divider} 0 190 0 0 0.3 0.3 {}
 C {pfet_lvt.sym} 0 220 0 0 {name=M5 l=20n nfin=1}
 C {lab_pin.sym} 20 250 0 0 {name=l17 sig_type=std_logic lab=r0b}

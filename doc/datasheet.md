@@ -33,7 +33,7 @@ Decision delay, aperture and offset from `benches/blocks/sampler.sp`, with a 3.2
 | tt_0p70v_25c | 0.429 | 1.90 ps | 3.8 ps | 4.7 mV, 0.20 ps | 255 s |
 | ss_0p665v_125c | 0.425 | 1.33 ps | 5.0 ps | 6.6 mV, 0.33 ps | 231 s |
 | ff_0p735v_m40c | 0.40 (estimate) | 1.32 ps | 2.7 ps | 4.7 mV, 0.26 ps | 239 s |
-SAMPLER_W2
+| tt_0p70v_25c, wire 2 | 0.429 | 2.49 ps (not met) | 4.8 ps | 3.6 mV, 0.15 ps | 216 s |
 
 The ring's supply `vring` at 3.2 GHz comes from the loop bench's preset search at each corner. At ff that search stops at its first point, so 0.40 V is an estimate there. The offset is converted to time with the measured input slope. The deck reads the sampler's input load as 0.41 to 0.61 fF while it evaluates and 0.13 to 0.15 fF in reset, on each ring node.
 

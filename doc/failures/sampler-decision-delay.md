@@ -10,27 +10,30 @@ Two delays added up. The clock inverter sat between the pin and the tail. Behind
 
 ## Fix
 
-The tail is now driven by the clock pin itself, so the sampler evaluates while its clock is low, and the reference distribution ends in one INVx8 so that `refs` falls on the rising edge of the reference. The tail has 36 fins, so the tail node recovers within about a picosecond. The latch PMOS went from 6 to 4 a side to lighten `dinp` and `dinn`.
+The tail is now driven by the clock pin itself, so the sampler evaluates while its clock is low, and the reference distribution ends in one INVx8 so that `refs` falls on the rising edge of the reference. The tail has 36 fins, so the tail node recovers sooner. The latch PMOS went from 6 to 4 a side to lighten `dinp` and `dinn`.
 
 Decision delay at each step, from `benches/blocks/sampler.sp` (ring crossing where q flips, less the 50% crossing of the clock pin):
 
 | Sampler | tt | ss |
 |---|---|---|
-| tail on the pin, 6 fins | 4.2 ps | |
-| 12 fins, INVx4 driving refs | 2.5 ps | 4.1 ps |
-| 24 fins, INVx8 | | 2.2 ps |
-| 36 fins, INVx8 (kept) | 1.4 ps | 1.9 ps |
+| tail on the pin, 6 fins, INVx4 driving refs | 4.2 ps | |
+| 12 fins, no reset on `dinp` and `dinn` | 2.5 ps | 4.1 ps |
+| 24 fins, no reset on `dinp` and `dinn`, INVx8 | | 2.2 ps |
+| 36 fins, no reset on `dinp` and `dinn`, INVx8 | 1.0 ps | 0.8 ps |
+| 36 fins, INVx8 (kept) | 1.9 ps | 1.3 ps |
+
+With doubled wire the kept sampler reads 2.49 ps at tt, which misses the 2 ps budget. The wire load on `dinp` and `dinn` slows the integration. A 48-fin tail read 2.11 ps there, still over, for 30% more clock load on `refs`, so it was not taken.
 
 ## Tried and dropped
 
 - An INVx8 in place of the INVx4 with the 12-fin tail, alone: no change at ss (flip between 2.3 and 4.2 ps either way).
 - 40 nm reset devices on the latch outputs, so that they let go earlier: no change.
 - Two latch devices a side in place of four: no change at tt.
-- No reset devices on `dinp` and `dinn`: the decision moved 0.5 to 1 ps earlier, but the two nodes float through reset and take up input steps through the pair's gate-drain capacitance. The step test then put more than 10% of the sampling weight before the clock edge, so the reset devices stay.
+- No reset devices on `dinp` and `dinn`: the decision moved about 0.5 to 1 ps earlier, but the two nodes float through reset and take up input steps through the pair's gate-drain capacitance. The step test then put more than 10% of the sampling weight before the clock edge, so the reset devices stay.
 
 ## Runs
 
-Cut-down copies of the sampler deck's decision sweep at tt_0p70v_25c and ss_0p665v_125c with each variant, then the whole deck at every corner (see the datasheet).
+Cut-down copies of the sampler deck's decision sweep at tt_0p70v_25c and ss_0p665v_125c with each variant (the dropped variants at ss with `vring` at 0.46 V), then the whole deck at every corner (see the datasheet).
 
 ## Simulator note
 
