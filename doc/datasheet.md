@@ -26,7 +26,7 @@ In lock the integral path holds the ring's 0° crossing on the in-phase sampler'
 
 The PFD must null at the same instant, or the pump fires a pulse in every locked cycle. The replica is therefore clocked by `refs` and drives a copy of the divider's input stage from a ring-level edge, so that `ref_d` rises one divider delay after the decision instant. The loop bench prints the standing PFD error, the mean UP width less the DN width over the settling run's last 32 cycles, as `pfd_error_ps`. Its budget is 5 ps in magnitude. No row of the specification reads it.
 
-Decision delay, aperture and offset from `benches/blocks/sampler.sp`, with a 3.2 GHz ring-like input from kit inverters on `vring` (5 fF load, 20 to 23 mV/ps differential at the crossing):
+Decision delay, aperture and offset from `benches/blocks/sampler.sp`, with a 3.2 GHz ring-like input from kit inverters on `vring` (5 fF load, 18 to 23 mV/ps differential at the crossing, against 21 mV/ps for the ring at tt):
 
 | Corner | vring (V) | Decision delay | Aperture | Offset rms (5 seeds) | CPU |
 |---|---|---|---|---|---|
@@ -35,15 +35,21 @@ Decision delay, aperture and offset from `benches/blocks/sampler.sp`, with a 3.2
 | ff_0p735v_m40c | 0.40 (estimate) | 1.32 ps | 2.7 ps | 4.7 mV, 0.26 ps | 239 s |
 | tt_0p70v_25c, wire 2 | 0.429 | 2.49 ps (not met) | 4.8 ps | 3.6 mV, 0.15 ps | 216 s |
 
-The ring's supply `vring` at 3.2 GHz comes from the loop bench's preset search at each corner. At ff that search stops at its first point, so 0.40 V is an estimate there. The offset is converted to time with the measured input slope. The deck reads the sampler's input load as 0.41 to 0.61 fF while it evaluates and 0.13 to 0.15 fF in reset, on each ring node.
+The ring's supply `vring` at 3.2 GHz comes from the loop bench's preset search at each corner. At ff that search stops at its first point, so `vring` is an estimate there (0.40 V here, 0.43 V in the null deck). The offset is converted to time with the measured input slope. The deck reads the sampler's input load as 0.41 to 0.61 fF while it evaluates and 0.13 to 0.15 fF in reset, on each ring node.
 
 PFD null from `benches/blocks/pfd_null.sp`, with the divider, in-phase sampler, replica, PFD and pump at 3.2 GHz (N = 8) and the ring's 0° crossing placed at the sampler's decision instant:
 
-| Corner | Divider delay | ref_d − div_out | UP − DN width | CPU |
+| Corner | Replica delay, refs to ref_d | ref_d − div_out | UP − DN width | CPU |
 |---|---|---|---|---|
+| tt_0p70v_25c | 76.9 ps | −1.8 ps | +2.5 ps | 548 s |
+| ss_0p665v_125c | 95.9 ps | +3.3 ps | −4.0 ps | 533 s |
+| ff_0p735v_m40c, vring 0.43 V (estimate) | 62.9 ps | −3.9 ps | +5.0 ps (not met) | 573 s |
+| tt_0p70v_25c, wire 2 | 84.0 ps | −1.7 ps | +2.4 ps | 525 s |
 NULL_ROWS
 
-NULL_NOTE
+The replica's capacitor (1.8 fF) was chosen to centre the error over the three corners. The band extremes and the ends of the frequency range were not run. They will not hold the null, because the divider's delay follows the ring's edge rate and level (its restore inverter trips well above half the ring swing) and the replica's ring-level edge does not. At ff the miss grows with a lower `vring` (+14.2 ps at 0.40 V with a 1.55 fF capacitor, against +7.7 ps at 0.43 V). The failure note on the standing PFD error over corners gives the figures and the fix, a restore stage on the divider that trips at the crossing of ph0 and ph180.
+
+The PFD's reset pulse (56 ps at tt, 78 ps at ss at zero lead) does not set the null, since UP and DN carry it alike, but every locked cycle turns both pump halves on for that long, so the pump's up and down mismatch adds charge that the replica cannot remove.
 
 ## Tuning
 
@@ -79,7 +85,7 @@ Figures from each block's own deck in `benches/blocks/`, run by hand at the corn
 | chargepump | loop gain g at I_ring 330 uA, alpha 1 | 0.256 | 0.221 | 0.290 |
 | pfd | reset pulse at zero lead | 56 ps | 78 ps | 42 ps |
 | divider | output delay, window delay d | 46 / 33 ps | 59 / 42 ps | 37 / 26 ps |
-| replica | replica minus divider delay | −3.3 ps | −1.1 ps | −3.9 ps |
+| replica | standing PFD error (UP − DN) in the null deck | +2.5 ps | −4.0 ps | +5.0 ps |
 | sampler | decision delay, aperture, offset rms (5 seeds) | 1.90, 3.8, 0.20 ps | 1.33, 5.0, 0.33 ps | 1.32, 2.7, 0.26 ps |
 | outbuf | duty error, delay, power per buffer | 0.77%, 84 ps, 84 uW | −0.60%, 110 ps, 72 uW | 0.69%, 60 ps, 91 uW |
 

@@ -2,13 +2,13 @@
 
 ## What failed
 
-With the replica clocked by `refs` through its ring-level stage, the standing PFD error (mean UP width less DN width, ring 0° crossing on the sampler's decision instant) could be held within 5 ps at tt and ss but not at ff. The replica's capacitor moves the error at every corner, at different rates, and no value centres all three.
+With the replica clocked by `refs` through its ring-level stage, the standing PFD error (mean UP width less DN width, ring 0° crossing on the sampler's decision instant) could be held within 5 ps at tt and ss but not at ff, where it reads +5.0 ps with `vring` at 0.43 V and more with a lower `vring`. The replica's capacitor moves the error at every corner, at different rates, and no value centres all three.
 
 | Replica capacitor | tt | ss | ff, vring 0.43 V | ff, vring 0.40 V |
 |---|---|---|---|---|
 | 2.4 fF | −6.8 ps | −15.9 ps | | |
 | 1.55 fF | +6.2 ps | +1.1 ps | +7.7 ps | +14.2 ps |
-| 1.8 fF (kept) | NULL3_TT | NULL3_SS | NULL3_FF | |
+| 1.8 fF (kept) | +2.5 ps | −4.0 ps | +5.0 ps | not run |
 
 ## Cause
 
