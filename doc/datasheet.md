@@ -12,7 +12,7 @@ The sign-off figures of a CI run are in `build/signoff/qclk/` (`spec/table.md` a
 | Band overlap | ≥ 10% | tuning bench, transistors | as above |
 | Quadrature, duty cycle | ≤ 5°, 50 ±2% | phases bench | not built yet |
 | Lock on transistors | locks and holds | loop bench, two-run substitute | `locked = 1` at ss with doubled wire; settling run locked at ss and tt with doubled wire; not met at tt and ff |
-| Static phase error | ≤ 6 ps | loop bench settling run | 14.4 ps at tt with doubled wire (not met); no settled figure elsewhere |
+| Static phase error | ≤ 6 ps | loop bench settling run | 14.4 ps at tt with doubled wire (not met) in a run before the sampler's clock inverter was removed; the loop has not been rerun since |
 | Power at tt | ≤ 20 mW | loop bench transistor run | 0.86 mW with doubled wire; no figure at tt wire 1 |
 | Model agreement | ≤ 20% | loop model | not built yet |
 | Lock time, aligned edge, bandwidth, peaking, random jitter | see the specification | loop model | not built yet |
@@ -34,6 +34,7 @@ Decision delay, aperture and offset from `benches/blocks/sampler.sp`, with a 3.2
 | ss_0p665v_125c | 0.425 | 1.33 ps | 5.0 ps | 6.6 mV, 0.33 ps | 231 s |
 | ff_0p735v_m40c | 0.40 (estimate) | 1.32 ps | 2.7 ps | 4.7 mV, 0.26 ps | 239 s |
 | tt_0p70v_25c, wire 2 | 0.429 | 2.49 ps (not met) | 4.8 ps | 3.6 mV, 0.15 ps | 216 s |
+| ss_0p665v_125c, wire 2 | 0.425 | 2.32 ps (not met) | 6.7 ps | 5.3 mV, 0.27 ps | 227 s |
 
 The ring's supply `vring` at 3.2 GHz comes from the loop bench's preset search at each corner. At ff that search stops at its first point, so `vring` is an estimate there (0.40 V here, 0.43 V in the null deck). The offset is converted to time with the measured input slope. The deck reads the sampler's input load as 0.41 to 0.61 fF while it evaluates and 0.13 to 0.15 fF in reset, on each ring node.
 

@@ -22,7 +22,7 @@ Decision delay at each step, from `benches/blocks/sampler.sp` (ring crossing whe
 | 36 fins, no reset on `dinp` and `dinn`, INVx8 | 1.0 ps | 0.8 ps |
 | 36 fins, INVx8 (kept) | 1.9 ps | 1.3 ps |
 
-With doubled wire the kept sampler reads 2.49 ps at tt, which misses the 2 ps budget. The wire load on `dinp` and `dinn` slows the integration. A 48-fin tail read 2.11 ps there, still over, for 30% more clock load on `refs`, so it was not taken.
+With doubled wire the kept sampler reads 2.49 ps at tt and 2.32 ps at ss, which miss the 2 ps budget. The wire load on `dinp` and `dinn` slows the integration. A 48-fin tail read 2.11 ps there, still over, for 30% more clock load on `refs`, so it was not taken.
 
 ## Tried and dropped
 
