@@ -12,11 +12,45 @@ The sign-off figures of a CI run are in `build/signoff/qclk/` (`spec/table.md` a
 | Band overlap | ≥ 10% | tuning bench, transistors | as above |
 | Quadrature, duty cycle | ≤ 5°, 50 ±2% | phases bench | not built yet |
 | Lock on transistors | locks and holds | loop bench, two-run substitute | `locked = 1` at ss with doubled wire; settling run locked at ss and tt with doubled wire; not met at tt and ff |
-| Static phase error | ≤ 6 ps | loop bench settling run | 14.4 ps at tt with doubled wire (not met); no settled figure elsewhere |
+| Static phase error | ≤ 6 ps | loop bench settling run | 14.4 ps at tt with doubled wire (not met) in a run before the sampler's clock inverter was removed; the loop has not been rerun since |
 | Power at tt | ≤ 20 mW | loop bench transistor run | 0.86 mW with doubled wire; no figure at tt wire 1 |
 | Model agreement | ≤ 20% | loop model | not built yet |
 | Lock time, aligned edge, bandwidth, peaking, random jitter | see the specification | loop model | not built yet |
 | Reference spur (stretch) | ≤ −35 dBc | loop bench transistor run | −28.3 dBc at ss, −37.9 dBc at ss with doubled wire |
+
+## Static phase error and the PFD null
+
+The static phase error is taken from the rising zero crossing of ph0 − ph180 to the falling 50% crossing of `refs`, the samplers' clock node, and is positive when the ring's edge comes first. The samplers evaluate while `refs` is low, so its falling edge follows the rising edge of the reference. The loop bench reads the error between the same two nodes (`trajectory` in `benches/loop.py`) and gives the mean over the last 32 reference cycles.
+
+In lock the integral path holds the ring's 0° crossing on the in-phase sampler's decision instant, so the error is that sampler's decision delay plus its offset. Their budgets are 2 ps and 1.5 ps (3σ), added linearly to 3.5 ps against the 6 ps limit.
+
+The PFD must null at the same instant, or the pump fires a pulse in every locked cycle. The replica is therefore clocked by `refs` and drives a copy of the divider's input stage from a ring-level edge, so that `ref_d` rises one divider delay after the decision instant. The loop bench prints the standing PFD error, the mean UP width less the DN width over the settling run's last 32 cycles, as `pfd_error_ps`. Its budget is 5 ps in magnitude. No row of the specification reads it.
+
+Decision delay, aperture and offset from `benches/blocks/sampler.sp`, with a 3.2 GHz ring-like input from kit inverters on `vring` (5 fF load, 18 to 23 mV/ps differential at the crossing, against 21 mV/ps for the ring at tt):
+
+| Corner | vring (V) | Decision delay | Aperture | Offset rms (5 seeds) | CPU |
+|---|---|---|---|---|---|
+| tt_0p70v_25c | 0.429 | 1.90 ps | 3.8 ps | 4.7 mV, 0.20 ps | 255 s |
+| ss_0p665v_125c | 0.425 | 1.33 ps | 5.0 ps | 6.6 mV, 0.33 ps | 231 s |
+| ff_0p735v_m40c | 0.40 (estimate) | 1.32 ps | 2.7 ps | 4.7 mV, 0.26 ps | 239 s |
+| tt_0p70v_25c, wire 2 | 0.429 | 2.49 ps (not met) | 4.8 ps | 3.6 mV, 0.15 ps | 216 s |
+| ss_0p665v_125c, wire 2 | 0.425 | 2.32 ps (not met) | 6.7 ps | 5.3 mV, 0.27 ps | 227 s |
+
+The ring's supply `vring` at 3.2 GHz comes from the loop bench's preset search at each corner. At ff that search stops at its first point, so `vring` is an estimate there (0.40 V here, 0.43 V in the null deck). The offset is converted to time with the measured input slope. The deck reads the sampler's input load as 0.41 to 0.61 fF while it evaluates and 0.13 to 0.15 fF in reset, on each ring node.
+
+PFD null from `benches/blocks/pfd_null.sp`, with the divider, in-phase sampler, replica, PFD and pump at 3.2 GHz (N = 8) and the ring's 0° crossing placed at the sampler's decision instant:
+
+| Corner | Replica delay, refs to ref_d | ref_d − div_out | UP − DN width | CPU |
+|---|---|---|---|---|
+| tt_0p70v_25c | 76.9 ps | −1.8 ps | +2.5 ps | 548 s |
+| ss_0p665v_125c | 95.9 ps | +3.3 ps | −4.0 ps | 533 s |
+| ff_0p735v_m40c, vring 0.43 V (estimate) | 62.9 ps | −3.9 ps | +5.0 ps (not met) | 573 s |
+| tt_0p70v_25c, wire 2 | 84.0 ps | −1.7 ps | +2.4 ps | 525 s |
+NULL_ROWS
+
+The replica's capacitor (1.8 fF) was chosen to centre the error over the three corners. The band extremes and the ends of the frequency range were not run. They will not hold the null, because the divider's delay follows the ring's edge rate and level (its restore inverter trips well above half the ring swing) and the replica's ring-level edge does not. At ff the miss grows with a lower `vring` (+14.2 ps at 0.40 V with a 1.55 fF capacitor, against +7.7 ps at 0.43 V). The failure note on the standing PFD error over corners gives the figures and the fix, a restore stage on the divider that trips at the crossing of ph0 and ph180.
+
+The PFD's reset pulse (56 ps at tt, 78 ps at ss at zero lead) does not set the null, since UP and DN carry it alike, but every locked cycle turns both pump halves on for that long, so the pump's up and down mismatch adds charge that the replica cannot remove.
 
 ## Tuning
 
@@ -73,8 +107,8 @@ Figures from each block's own deck in `benches/blocks/`, run by hand at the corn
 | chargepump | loop gain g at I_ring 330 uA, alpha 1 | 0.256 | 0.221 | 0.290 |
 | pfd | reset pulse at zero lead | 56 ps | 78 ps | 42 ps |
 | divider | output delay, window delay d | 46 / 33 ps | 59 / 42 ps | 37 / 26 ps |
-| replica | replica minus divider delay | −3.3 ps | −1.1 ps | −3.9 ps |
-| sampler | aperture, offset rms (5 seeds) | 6.3 ps, 0.43 ps | 9.0 ps, 0.51 ps | 5.1 ps, 0.40 ps |
+| replica | standing PFD error (UP − DN) in the null deck | +2.5 ps | −4.0 ps | +5.0 ps |
+| sampler | decision delay, aperture, offset rms (5 seeds) | 1.90, 3.8, 0.20 ps | 1.33, 5.0, 0.33 ps | 1.32, 2.7, 0.26 ps |
 | outbuf | duty error, delay, power per buffer | 0.77%, 84 ps, 84 uW | −0.60%, 110 ps, 72 uW | 0.69%, 60 ps, 91 uW |
 
 The budgets missed at block level are the PFD reset pulse (25 to 40 ps), the window delay at ss (39 ps), the DAC's DNL at ff and slow and cold (2 LSB), and the output buffer's duty error with skewed inputs (1.52% at tt against 1.2%). Each has a note in `doc/failures/`.
