@@ -21,7 +21,13 @@ A ring started by its kick moves vring at the release, and the DAC's unit gates 
 
 ## Fix
 
-- The preset runs and the gate run start the ring running: the operating point is solved with the phases held in mid-swing, vring at its running level and the bias nodes held, and no kick is given. The gate line then starts within about 1 mV of its operating point.
+- The preset runs and the gate run start the ring running: the operating point is solved with the phases held in mid-swing, vring at its running level and the bias nodes held, and no kick is given. The gate line then starts within 0.02 mV of its operating point (tt and ss, wire 1).
 - The gate run is the preset runs' ring deck at the lock code, with the divider released at 1 ns. Its ring frequency is compared with the behavioural ring's at the same code and vp, within 0.05%.
 - The loop run solves its operating point with every node held: the gate run's state at a point 0.7 ns before an aligned ring edge with the divider output low, the pump from the operating point of the current blocks at the lock code, the PFD, replica and window sampler at rest, and the logic lines at the lock code. The reference edges are placed from the gate run's own divider edges, so the separate 3.5 ns start run and the clearing edge are gone.
 - The bias nodes and the ring period at the first and last counted cycles are compared with the operating point of the current blocks at the lock code and printed.
+
+## What remains
+
+The co-simulated logic reads 0 in the operating point and gives its codes 1 ps into the transient, so for about 2 ps every line that should be high is pulled down by its kit inverter. In the typical run the thermometer line t1 dipped to 0.20 V, vring by 19 mV and the gate line by 2.1 mV, and all had recovered within about 4 ps. The first counted cycle still read every bias node within 1 mV of its operating point, but the ring's period before the first reference edge was 0.10% longer than in the gate run at tt_0p70v_25c (0.02% at ss_0p665v_125c), against a limit of 0.05%.
+
+From a consistent start the error still moves away from the start offset. At tt_0p70v_25c, wire 1, DAC code 472 (the gate run's ring within 0.002% of the behavioural ring and 0.006% of 3.2 GHz), the error went from +34.4 ps to −66.0 ps over the ten cycles, settling towards about −75 ps, so the PFD nulls far from the in-phase sampler's decision. Once the error had passed −45 ps the logic stepped the DAC code, and each step lifted the DAC's gate line by about 4 mV (9 mV over the last three cycles), because the unit gates switch onto it. These belong to the replica's timing and the DAC, not to the start.
