@@ -18,7 +18,6 @@ STATIC_STOP = 4.0e-9
 COUNT_FROM = 2.5e-9
 MAX_STEP = "4p"
 BLOCKS = ("xbias", "xpump", "xsource", "xdac", "xdiv", "xrep", "xpfd", "xsami", "xsamq", "xsamw")
-LOCAL_SPAN = 32
 SUPPLY_GUESS = 0.61
 RING_PHASES = {"ph0": 0.5, "ph45": 0.0, "ph90": 0.0, "ph135": 0.0, "ph180": 0.5, "ph225": 1.0, "ph270": 1.0,
                "ph315": 1.0}
@@ -215,21 +214,13 @@ def characterise(corner, target, ratio):
             code, at_code = better, static_run(corner, kit, bias, f"preset_code{better}", coarse, band, better,
                                                supply=supply(better))
 
-    # DAC gain from two codes bracketing the preset code, two unary units apart on each side so that
-    # both carry the same binary bits, since the lock code lands within a few tens of codes of it
-    below, above = max(0, code - LOCAL_SPAN), min(1023, code + LOCAL_SPAN)
-    lower, upper = pool.map(lambda each: static_run(corner, kit, bias, f"preset_k{each}", coarse, band, each,
-                                                    supply=supply(each)), (below, above))
-    kdac = (upper["f"] - lower["f"]) / (above - below) / at_code["f"]
-    print(f"loop: DAC gain {kdac * 100:.5f}% per code from codes {below} and {above}, "
-          f"{step / at_code['f'] * 100:.5f}% from codes 256 and 768", flush=True)
     timing = divider_timing(corner, at_code["f"], at_code["vring"], ratio)
     pool.shutdown()
     frequency = at_code["f"]
     fit = Fit(vdd=corner.vdd, coarse=coarse, band=band, dac=code, ratio=6 + ratio, frequency=frequency,
-               kdac=kdac, kvp=kvp,
+               kdac=step / frequency, kvp=kvp,
                vp0=at_code["vp"], vring=at_code["vring"],
-               vring_per_code=(upper["vring"] - lower["vring"]) / (above - below), vbpf=at_code["vbpf"], vbn=at_code["vbn"],
+               vring_per_code=(high["vring"] - low["vring"]) / 512, vbpf=at_code["vbpf"], vbn=at_code["vbn"],
                tdiv=timing["tdiv"], twin=timing["twin"], reference_delay=timing["reference"],
                logic=build_logic_path(corner.folder, coarse, band, code, ratio))
     fit.start = start_point(corner, fit)

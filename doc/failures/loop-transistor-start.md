@@ -31,3 +31,13 @@ A ring started by its kick moves vring at the release, and the DAC's unit gates 
 The co-simulated logic reads 0 in the operating point and gives its codes 1 ps into the transient, so for about 2 ps every line that should be high is pulled down by its kit inverter. In the typical run the thermometer line t1 dipped to 0.20 V, vring by 19 mV and the gate line by 2.1 mV, and all had recovered within about 4 ps. The first counted cycle still read every bias node within 1 mV of its operating point, but the ring's period before the first reference edge was 0.10% longer than in the gate run at tt_0p70v_25c (0.02% at ss_0p665v_125c), against a limit of 0.05%.
 
 From a consistent start the error still moves away from the start offset. At tt_0p70v_25c, wire 1, DAC code 472 (the gate run's ring within 0.002% of the behavioural ring and 0.006% of 3.2 GHz), the error went from +34.4 ps to −66.0 ps over the ten cycles, settling towards about −75 ps, so the PFD nulls far from the in-phase sampler's decision. Once the error had passed −45 ps the logic stepped the DAC code, and each step lifted the DAC's gate line by about 4 mV (9 mV over the last three cycles), because the unit gates switch onto it. These belong to the replica's timing and the DAC, not to the start.
+
+## CPU of the transistor part
+
+At tt_0p70v_25c, wire 1, the gate run took 96 CPU-seconds and the loop run about 855, of which about 100 went to its operating point. That operating point took 40 Newton iterations, and 99 of its 101 seconds were spent loading the matrix, because every load re-applies the 4,600 held nodes. A transient iteration loads in 13 ms. At ss_0p665v_125c the whole transistor part took 742 CPU-seconds. Attempts to cut it:
+
+| Change | Result |
+|---|---|
+| default sparse solver in place of KLU | the loop run had not finished after 17 CPU-minutes and was stopped |
+| maximum step 6 ps in place of 4 ps | "timestep too small" at 0.839 ns, 0.1 ns after the first reference edge reached the samplers |
+| only the ring phases, the divider's nets and the logic lines held, every other node as a nodeset | singular matrix in the PFD's flip-flops and the dummy buffers, no operating point |
