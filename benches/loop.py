@@ -54,11 +54,11 @@ def reference_edges(cycles, shift):
     return [(cycle + 0.5) / REF_HZ + (shift if cycle >= 2 else 0.0) for cycle in range(cycles + 1)]
 
 
-def logic_model(folder, library, delay=1e-12):
+def logic_model(folder, library):
     """Copy the logic library into the run folder, so the deck names it by a short relative path"""
     shutil.copy(library, Path(folder) / "qclk_cosim.so")
     (Path(folder) / "logic_model.spice").write_text(
-        f'.model qclk_logic_lib d_cosim simulation="./qclk_cosim.so" delay={delay:g}\n')
+        '.model qclk_logic_lib d_cosim simulation="./qclk_cosim.so" delay=1e-12\n')
 
 
 def control(probes, stop, supply):
@@ -204,7 +204,6 @@ CHECK_PROBES = ["xtop.ph0", "xtop.ph180", "xtop.refs", "i_bit", "q_bit", "w_bit"
 THERM = [f"t{k}" for k in range(1, 64)]
 LSB = [f"b{k}" for k in range(4)]
 BAND = [f"band{k}" for k in range(5)]
-LOGIC_LINES = THERM + LSB + BAND + "coarse0 coarse1 ratio0 ratio1 bias_en settle kick pump_en div_en lock lol cal_fail".split()
 TOP_LINES = THERM + LSB + BAND + "coarse0 coarse1 ratio0 ratio1 en settle kick pump_en div_en lock lol cal_fail".split()
 
 # Gate run: the preset runs' ring deck at the lock code, started running and counted from 2.5 ns,
@@ -221,8 +220,6 @@ NODE_PROBES = {"vbp": "xtop.vbp", "vbpf": "xtop.vbpf", "vbn": "xtop.vbn", "vp": 
 # pump's corrections in the counted cycles, so it is held to the ripple of one 25 ps correction.
 NODE_LIMITS = {"vbp": 1e-3, "vbpf": 1e-3, "vbn": 1e-3, "vgon": 1e-3, "vring": 2e-3, "vp": 5e-3}
 PERIOD_LIMIT = 5e-4
-CHECK_LOGIC_DELAY = float(os.environ.get("QCLK_CHECK_LOGIC_DELAY", "1e-12"))
-CHECK_MAX_STEP = float(os.environ.get("QCLK_CHECK_MAX_STEP", MAX_STEP))
 
 # Nets of the gate run's deck by their names in the loop run
 GATE_NETS = {"vsource": "vring", "vpsource": "vp", "vp": "vp", "vring": "vring", "samplerclk": "xtop.refs",
@@ -337,7 +334,7 @@ def held_start(lines):
     if len(tran) != 1:
         raise simlib.SimulationError("the loop decks' control block has no single uic transient")
     lines = list(lines)
-    lines[tran[0]] = lines[tran[0]][:-len(" uic")].replace(f" {MAX_STEP:.1e}", f" {CHECK_MAX_STEP:.1e}")
+    lines[tran[0]] = lines[tran[0]][:-len(" uic")]
     return lines
 
 
@@ -405,7 +402,7 @@ def window_means(time_axis, table, start, stop):
 def transistor_check(corner, fit, code, cycles, offset=25e-12):
     """Ten reference cycles on transistors alone, started in lock with a small phase offset"""
     folder = corner.folder
-    logic_model(folder, presets.build_logic(folder, fit, code, RATIO), CHECK_LOGIC_DELAY)
+    logic_model(folder, presets.build_logic(folder, fit, code, RATIO))
     probes = CHECK_PROBES + ["isupply"]
     used = cpu_minutes()
 

@@ -41,3 +41,5 @@ At tt_0p70v_25c, wire 1, the gate run took 96 CPU-seconds and the loop run about
 | default sparse solver in place of KLU | the loop run had not finished after 17 CPU-minutes and was stopped |
 | maximum step 6 ps in place of 4 ps | "timestep too small" at 0.839 ns, 0.1 ns after the first reference edge reached the samplers |
 | only the ring phases, the divider's nets and the logic lines held, every other node as a nodeset | singular matrix in the PFD's flip-flops and the dummy buffers, no operating point |
+
+The logic's output delay was also set to 1 fs in place of 1 ps to shorten the dip of its lines at the start. The run's figures did not change in any digit, so the dip is not set by that delay.
