@@ -212,7 +212,6 @@ CHECK_PROBES = ["xtop.ph0", "xtop.ph180", "xtop.refs", "i_bit", "q_bit", "w_bit"
 THERM = [f"t{k}" for k in range(1, 64)]
 LSB = [f"b{k}" for k in range(4)]
 BAND = [f"band{k}" for k in range(5)]
-LOGIC_LINES = THERM + LSB + BAND + "coarse0 coarse1 ratio0 ratio1 bias_en settle kick pump_en div_en lock lol cal_fail".split()
 TOP_LINES = THERM + LSB + BAND + "coarse0 coarse1 ratio0 ratio1 en settle kick pump_en div_en lock lol cal_fail".split()
 
 # Gate run: the preset runs' ring deck at the lock code, started running and counted from 2.5 ns,
