@@ -18,9 +18,13 @@ REF_HZ = 400e6
 RATIO = 2
 TARGET_HZ = REF_HZ * (6 + RATIO)
 STEP_PERIODS = 1.25
-SETTLE_CYCLES = int(os.environ.get("QCLK_SETTLE_CYCLES", "64"))
+SETTLE_CYCLES = int(os.environ.get("QCLK_SETTLE_CYCLES", "48"))
 CHECK_CYCLES = 10
 MAX_STEP = 4e-12
+# Gear damps the stiff internal nodes of the kit cells, which ring under trap, and it can be used
+# because the stand-in's ring is a phase integrator. Steps above 4 ps still stop the run.
+SETTLE_MAX_STEP = float(os.environ.get("QCLK_SETTLE_MAX_STEP", "4e-12"))
+SETTLE_METHOD = "method=gear maxord=2 klu"
 OUTPUTS = ([f"t{k}" for k in range(1, 64)] + [f"b{k}" for k in range(4)] + [f"band{k}" for k in range(5)]
            + "coarse0 coarse1 ratio0 ratio1 bias_en settle kick pump_en div_en lock lol cal_fail".split())
 CODE = [f"t{k}" for k in range(1, 64)] + [f"b{k}" for k in range(4)]
@@ -58,18 +62,29 @@ def logic_model(folder, library):
         '.model qclk_logic_lib d_cosim simulation="./qclk_cosim.so" delay=1e-12\n')
 
 
-def control(probes, stop, supply):
-    """Options and control block of the loop decks: a uic transient, its end time and the waves"""
+def control(probes, stop, supply, max_step=MAX_STEP, method="method=trap"):
+    """Integration method and control block of the loop decks: a uic transient, its end time and
+    the waves; the tolerances come with the corner header"""
     saved = " ".join(f"v({probe})" for probe in probes)
-    return [".options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15 rshunt=1e12 itl4=50",
+    return [f".options {method} chgtol=1e-15",
             ".control",
             f"save {saved} i(vsupply)",
-            f"tran 1p {stop:.6e} 0 {MAX_STEP:.1e} uic",
+            f"tran 1p {stop:.6e} 0 {max_step:.3e} uic",
             "let tend = time[length(time) - 1]",
             'echo "tend = $&tend"',
             f"wrdata waves.txt {saved}" + (" i(vsupply)" if supply else ""),
             ".endc",
             ".end", ""]
+
+
+def start_phase(fit, edges):
+    """Phase lead that puts an aligned 0 degree edge on the first reference edge at the samplers,
+    and the ring cycles after which the stand-in's divider starts, a quarter cycle past the
+    falling edge of div_out before that aligned edge"""
+    cycles = fit.frequency * (edges[0] + fit.reference_delay)
+    lead = (-cycles + fit.ratio / 2) % fit.ratio - fit.ratio / 2
+    aligned = round((cycles + lead) / fit.ratio) * fit.ratio
+    return lead, aligned - fit.ratio / 2 + 0.25
 
 
 def settle_deck(corner, fit, edges, probes):
@@ -78,6 +93,7 @@ def settle_deck(corner, fit, edges, probes):
     weights = [16] * 63 + [1, 2, 4, 8]
     code = " + ".join(f"{weight} * v({line})" for weight, line in zip(weights, CODE))
     params = " ".join(f"{key}={value:.8g}" for key, value in fit.oscillator().items())
+    lead, release = start_phase(fit, edges)
     lines = [f"* qclk settling run, {corner.name}",
              corner.includes().rstrip(),
              f".include {ROOT}/build/netlists/kit.spice",
@@ -106,7 +122,7 @@ def settle_deck(corner, fit, edges, probes):
              "",
              "* behavioural ring and divider",
              "xosc vdd 0 vp code ph0 ph45 ph90 ph135 ph180 ph225 ph270 ph315 div_out win winb osc_behavioural",
-             f"+ {params}",
+             f"+ {params} release={release:.4f}",
              "",
              "* transistor blocks",
              "xbias vdd 0 bias_en settle vbp vbpf vbn bias",
@@ -119,9 +135,9 @@ def settle_deck(corner, fit, edges, probes):
              *[f"cw_{net} {net} 0 {{cwire*wire}}" for net in
                ("vbp", "vbpf", "vbn", "vp", "up", "upb", "dn", "dnb", "ref_d", "refb", "refs", "i_bitb", "q_bitb", "w_bitb")],
              "",
-             f".ic v(xosc.x)={fit.start_x:.6f} v(xosc.y)={fit.start_y:.6f}",
+             f".ic v(xosc.phase)={lead:.6f}",
              *start_lines(fit, "", ("xbias", "xpump", "xrep", "xpfd", "xsami", "xsamq", "xsamw")),
-             *control(probes, stop, supply=False)]
+             *control(probes, stop, supply=False, max_step=SETTLE_MAX_STEP, method=SETTLE_METHOD)]
     return "\n".join(lines), stop
 
 

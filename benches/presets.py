@@ -214,7 +214,7 @@ def divider_timing(corner, frequency, vring, ratio):
         "xsami vdd 0 refs ck0 ck180 qi qib sampler",
         "xsamq vdd 0 refs ck0 ck180 qq qqb sampler",
         "xsamw vdd 0 refs win winb qw qwb sampler",
-        ".options method=trap reltol=1e-3",
+        ".options method=trap",
         ".control",
         f"tran 1p {stop:.5e} 0 2p uic",
         "let tend = time[length(time) - 1]",
