@@ -14,8 +14,10 @@ def header(corner, overrides):
     params = dict(corner["params"])
     params.update(overrides)
     pdk = os.environ["PDK_ROOT"]
+    options = tomllib.loads(Path("signoff/qclk.toml").read_text()).get("spice", {}).get("options", "")
     lines = [f"* {corner['name']}",
              f".include {pdk}/asap7/models/ngspice/{MODELS[corner['process']]}",
+             f".option seed=1 {options}",
              f".temp {params.pop('temp', corner['temp'])}",
              f".param vdd={params.pop('vdd', corner['vdd'])}"]
     lines += [f".param {key}={value}" for key, value in params.items()]
