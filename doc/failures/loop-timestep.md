@@ -39,7 +39,7 @@ Note that ngspice sets `trtol` to 1 whenever XSPICE devices are present (the log
 
 The settling run integrates with gear (maxord 2), which damps the stiff nodes, keeps the 4 ps maximum step (6 ps and above still stop it, runs 13 and 14) and solves with KLU, which gave the same trajectory for 28% less CPU. Gear could not be used with the first stand-in, whose ring was a quadrature oscillator that gear would have damped. The new stand-in integrates the ring's phase, so the damping does not act on the ring.
 
-With these settings the 64-cycle settling runs at tt_0p70v_25c and ss_0p665v_125c (wire 1) completed and locked, in 17.7 and 17.8 CPU-minutes including the short start run. A whole run with a tighter `chgtol` is not affordable (run 11). The tolerances that every bench deck shares are set once in `[spice] options` of `signoff/qclk.toml`, which signoff writes into the corner header that each deck includes, and `tools/devcorner.py` writes the same line into the headers for hand runs. A deck's own `.options` line overrides the header's value of the same option, so each deck names only its integration method.
+With these settings the 64-cycle settling runs at tt_0p70v_25c and ss_0p665v_125c (wire 1) completed and locked, in 17.7 and 17.8 CPU-minutes including the short start run. Against the same run at tt with a 2 ps maximum step (48 cycles, 22.5 CPU-minutes), the phase error of each cycle agreed within 0.42 ps until the 41st cycle, where the in-phase sampler decided a near-zero error the other way. Both runs locked, and the mean error over the last 32 cycles read 5.19 ps at 4 ps and 4.81 ps at 2 ps. A whole run with a tighter `chgtol` is not affordable (run 11). The tolerances that every bench deck shares are set once in `[spice] options` of `signoff/qclk.toml`, which signoff writes into the corner header that each deck includes, and `tools/devcorner.py` writes the same line into the headers for hand runs. A deck's own `.options` line overrides the header's value of the same option, so each deck names only its integration method.
 
 ## Still open
 
