@@ -1,5 +1,4 @@
 """Preset codes and block fits for the loop bench"""
-import math
 import os
 import re
 import subprocess
@@ -24,8 +23,6 @@ PROBES = ["v(ph0)-v(ph180)", "i(vring)", "v(vring)", "v(vp)", "v(vbpf)", "v(vbn)
 
 class Fit:
     """Preset codes and the parameters of the behavioural stand-ins at one corner"""
-
-    start_x, start_y = math.cos(-math.pi / 6), math.sin(-math.pi / 6)
 
     def __init__(self, **values):
         self.__dict__.update(values)
