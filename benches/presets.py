@@ -1,5 +1,4 @@
 """Preset codes and block fits for the loop bench"""
-import math
 import os
 import re
 import subprocess
@@ -26,8 +25,6 @@ PROBES = ["v(ph0)-v(ph180)", "i(vring)", "v(vring)", "v(vp)", "v(vbpf)", "v(vbn)
 
 class Fit:
     """Preset codes and the parameters of the behavioural stand-ins at one corner"""
-
-    start_x, start_y = math.cos(-math.pi / 6), math.sin(-math.pi / 6)
 
     def __init__(self, **values):
         self.__dict__.update(values)
@@ -256,7 +253,7 @@ def divider_timing(corner, frequency, vring, ratio):
         "xsami vdd 0 refs ck0 ck180 qi qib sampler",
         "xsamq vdd 0 refs ck0 ck180 qq qqb sampler",
         "xsamw vdd 0 refs win winb qw qwb sampler",
-        ".options method=trap reltol=1e-3",
+        ".options method=trap",
         ".control",
         f"tran 1p {stop:.5e} 0 2p uic",
         "let tend = time[length(time) - 1]",
