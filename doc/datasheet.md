@@ -38,7 +38,7 @@ Decision delay, aperture and offset from `benches/blocks/sampler.sp`, with a 3.2
 
 The ring's supply `vring` at 3.2 GHz comes from the loop bench's preset search at each corner. At ff that search stops at its first point, so `vring` is an estimate there (0.40 V here, 0.43 V in the null deck). The offset is converted to time with the measured input slope. The deck reads the sampler's input load as 0.41 to 0.61 fF while it evaluates and 0.13 to 0.15 fF in reset, on each ring node.
 
-PFD null from `benches/blocks/pfd_null.sp`, with the divider, in-phase sampler, replica, PFD and pump at 3.2 GHz (N = 8) and the ring's 0° crossing placed at the sampler's decision instant:
+PFD null from `benches/blocks/pfd_null.sp`, with the divider, in-phase sampler, replica, PFD and pump at 3.2 GHz (N = 8) and the ring's 0° crossing placed at the sampler's decision instant (1.9 ps after `refs` in the ss run with doubled wire, where the sampler deck later read 2.3 ps):
 
 | Corner | Replica delay, refs to ref_d | ref_d − div_out | UP − DN width | CPU |
 |---|---|---|---|---|
@@ -46,7 +46,7 @@ PFD null from `benches/blocks/pfd_null.sp`, with the divider, in-phase sampler, 
 | ss_0p665v_125c | 95.9 ps | +3.3 ps | −4.0 ps | 533 s |
 | ff_0p735v_m40c, vring 0.43 V (estimate) | 62.9 ps | −3.9 ps | +5.0 ps (not met) | 573 s |
 | tt_0p70v_25c, wire 2 | 84.0 ps | −1.7 ps | +2.4 ps | 525 s |
-NULL_ROWS
+| ss_0p665v_125c, wire 2 | 105.2 ps | +3.5 ps | −4.2 ps | 543 s |
 
 The replica's capacitor (1.8 fF) was chosen to centre the error over the three corners. The band extremes and the ends of the frequency range were not run. They will not hold the null, because the divider's delay follows the ring's edge rate and level (its restore inverter trips well above half the ring swing) and the replica's ring-level edge does not. At ff the miss grows with a lower `vring` (+14.2 ps at 0.40 V with a 1.55 fF capacitor, against +7.7 ps at 0.43 V). The failure note on the standing PFD error over corners gives the figures and the fix, a restore stage on the divider that trips at the crossing of ph0 and ph180.
 
