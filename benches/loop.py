@@ -539,3 +539,5 @@ if __name__ == "__main__":
     except (simlib.SimulationError, ValueError) as error:
         print(f"loop: {error}")
         sys.exit(1)
+    finally:
+        simlib.report_cpu()

@@ -1,5 +1,6 @@
 """ngspice runs for the benches"""
 import os
+import resource
 import re
 import subprocess
 import sys
@@ -127,3 +128,15 @@ def last_point(path):
         raise SimulationError(f"{path}: {len(fields)} numbers for {count} vectors")
     last = fields[-count:]
     return {name.lower(): float(value) for name, value in zip(names, last)}
+
+
+def cpu_minutes():
+    """CPU of this bench and every ngspice run it waited for, in minutes"""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+def report_cpu():
+    """Print the bench's CPU as a figure, which CI adds up per bench"""
+    print(f"cpu_min = {cpu_minutes():.2f}", flush=True)

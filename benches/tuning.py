@@ -384,3 +384,5 @@ if __name__ == "__main__":
     except (simlib.SimulationError, ValueError) as error:
         print(f"tuning: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        simlib.report_cpu()
