@@ -149,3 +149,122 @@ Changes to the plan made during design
 * The PFD flops rest set and are reset through SETN, with D held low, because the kit flop's
   SETN path is 31 ps against 52 ps for RESETN. The early bit comes from a flop clocked by ``up``
   that reads ``dn``, so both inputs arrive through matched paths.
+
+Review of the first closed loop
+-------------------------------
+
+The first landed loop was reviewed as built, with its benches rerun and the generated decks cut down one
+change at a time. Each point is listed with what was done about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 30 36
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The typical settling run stops with "timestep too small" at 21.0 ns, about 37 ps after a
+       reference edge, and tolerances move the stop without removing it.
+     - Breaks lock_typical
+     - Cause found by cutting the deck down: the kit cells' extracted internal nodes hold charges
+       far below chgtol, so the step grows across their edges and the trapezoidal rule rings on
+       them. The ring stand-in now integrates its phase, so the settling run can use gear (maxord 2)
+       with KLU at a 4 ps step. The shared tolerances are set once in ``[spice] options``.
+     - Every loop and tuning run fails unless it reaches its end time, and CI's log prints each
+       run's end. Failure note "Loop runs stopped with timestep too small".
+   * - The transistor run starts from ``uic`` values that ngspice does not honour at the first point,
+       so the ring starts 5 to 9% slow and the run is not in lock.
+     - Breaks lock at every corner
+     - The kit devices' internal nodes cannot take ``.ic``, so the run no longer uses ``uic``. Its
+       operating point is solved with every node held at the state of a static gate run at the lock
+       code, and the pump, PFD, replica and window sampler at their own operating points. The preset
+       runs start the ring running, with no kick.
+     - The loop bench's frequency gate and its start and end checks, printed with each run.
+   * - The DAC switches its unit gates, so every code change moves charge onto a gate line with a
+       17 ns time constant, and the units sit in triode.
+     - Costs lock and jitter margin
+     - None yet. A DAC that steers its current at the drains, with no gate moving on a code change,
+       is not built yet.
+     - Listed in ``signoff/pending`` (``idac-steering``). The transistor run starts at the code the
+       logic drives, so no code step kicks the gate line at its start.
+   * - The static phase error is the in-phase sampler's clock-to-decision delay, 14 to 18 ps at tt
+       with doubled wire.
+     - Breaks static phase error
+     - The sampler's tail is driven by its clock pin, with no inverter of its own, and the reference
+       distribution ends in one INVx8. The decision instant is within 2 ps of the pin at every
+       corner with normal wire, and 2.3 to 2.5 ps with doubled wire (not met).
+     - The sampler's block deck (decision delay and aperture at every corner) and the loop bench's
+       static phase error row.
+   * - CI costs about 350 CPU-minutes, over three hours on a 2-core machine.
+     - A CI run on 2 cores does not land
+     - Identical parallel devices are merged in the decks that draw no mismatch. The tuning sweep
+       steps the DAC in eight groups and sizes its windows at the corner's speed. The settling run
+       is 48 cycles long on the phase-integrating stand-in. The loop bench is still over its share
+       (see the README).
+     - ``.ci/run`` prints the CPU of every process and each bench run's share at its end.
+   * - The tuning sweep reads up to 3.5% low near 5.5 GHz at its 15 ps step, and loads the ring with
+       capacitors where the loop's preset runs use the cells.
+     - Costs range margin
+     - The step stays at 15 ps, which now reads at most 2.1% low near 5 GHz against a 2 ps run. The
+       sweep keeps capacitor loads, because the cells cost 2.3 to 2.8 times its CPU. Both are
+       recorded in the tuning failure notes.
+     - Tuning bench at every corner and wire load.
+   * - ``make lock``, the README's first command, runs the typical loop, which stopped at 21 ns.
+     - A new user's first run fails
+     - The settling run finishes at every corner.
+     - ``make lock``, timed in the README.
+   * - The DAC is drawn as 63 unit cells one by one, and the divider and replica repeat the same
+       TSPC flop and restore stage.
+     - Maintenance
+     - None yet. The DAC is redrawn with the drain-steering DAC.
+     - Listed in ``signoff/pending`` (``idac-steering``).
+   * - Power is 0.86 mW at tt against 20 mW, with 185 uA in the ring, and the jitter budget may want
+       more ring current.
+     - Open question for jitter
+     - Decided by the noise budget of the loop model.
+     - Listed in ``signoff/pending`` under the model's jitter rows.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 30 36
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At the plan's per-bench caps CI adds to about 247 CPU-minutes, and the ten-cycle transistor
+       run alone costs 17 to 18 at the slow corner against a 15-minute loop cap.
+     - A CI run on 2 cores does not land
+     - CPU table per bench summing to 197, the loop at 18 per run and tuning at 5, identical
+       parallel devices merged in decks that draw no mismatch.
+     - ``.ci/run`` prints the CPU total and each bench run's share, recorded in the README.
+   * - A current-steering DAC at the slow corner needs thousands of instances to reach 2 LSB DNL.
+     - Misses DNL or CPU
+     - The requirement is that no gate moves on a code change. Steering at the drains may keep the
+       triode units with a dump node held at vring.
+     - Not built yet, listed in ``signoff/pending`` (``idac-steering``).
+   * - The lock rule could raise lock with 70 ps of error, because the tracking step removes only
+       0.047 ps a cycle.
+     - Lock claimed a fifth of a period off
+     - The logic stays in the acquisition gear until i_bit has changed sign four times.
+     - Sequencer in ``rtl/``. The logic-bench case with a 70 ps residual and the model's check at
+       lock rise come with the model and logic bench (pending).
+   * - The PFD and the in-phase sampler null at different instants, so the pump fires 14 to 25 ps
+       in every locked cycle.
+     - Spur and phase wander
+     - The replica is clocked from ``refs`` and carries a copy of the sampler's clock load and the
+       divider's input stage at ring level. Its null sits within 5 ps at tt and ss (both wire loads)
+       but not at ff (+5.0 ps), because the divider's restore inverter follows the ring's edge rate.
+     - The settling run prints the standing PFD error (``pfd_error_ps``) over its last 32 cycles,
+       and the PFD null deck (``benches/blocks/pfd_null.sp``).
+   * - The start-in-lock gate could pass a ring that is 0.5% off, 30 ps from the null.
+     - Transistor figures of a ring not in lock
+     - The transistor run starts from the state of a static gate run at the lock code and is gated
+       on that ring's frequency within 0.05% of the stand-in's at the same code. The bias nodes and
+       ring period at the first and last counted cycles are compared with an operating point of the
+       current blocks at the same codes.
+     - The loop bench's own checks, printed with each run.
