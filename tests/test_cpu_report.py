@@ -25,6 +25,9 @@ def test_runs_and_shares(tmp_path):
         run = tmp_path / "spec" / "loop" / corner
         run.mkdir(parents=True)
         (run / "command.log").write_text(f"loop: start\nlocked = 1\ncpu_min = {minutes}\n")
+    fault = tmp_path / "faults" / "band_order" / "run" / "spec" / "tuning" / "tt_0p70v_25c"
+    fault.mkdir(parents=True)
+    (fault / "command.log").write_text("cpu_min = 3.5\n")
     silent = tmp_path / "spec" / "tuning" / "ff_0p735v_m40c"
     silent.mkdir(parents=True)
     (silent / "command.log").write_text("tuning: stopped\n")
@@ -37,5 +40,7 @@ def test_runs_and_shares(tmp_path):
     assert "loop/ss_0p665v_125c_wire_2" in text
     loop_line = next(line for line in text.splitlines() if line.split()[:1] == ["loop"])
     assert float(loop_line.split()[-1]) == pytest.approx(16.75)
+    fault_line = next(line for line in text.splitlines() if line.startswith("faults/band_order/run: tuning "))
+    assert float(fault_line.split()[-1]) == pytest.approx(3.5)
     assert "printed no CPU figure" in text
-    assert "13.25" in text  # 30 - 16.75 left for everything else
+    assert "9.75" in text  # 30 - 16.75 - 3.5 left for everything else

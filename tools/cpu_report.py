@@ -55,8 +55,7 @@ def report(folder, total_seconds):
             lines.append(f"{name:<60} {'none':>8}  (the run printed no cpu_min figure)")
             continue
         lines.append(f"{name:<60} {minutes:8.2f}")
-        group = name.split("/")[0]
-        benches[group] += minutes
+        benches[name.rsplit("/", 1)[0]] += minutes
     lines.append("")
     lines.append(f"{'bench':<60} {'CPU min':>8}")
     for group, minutes in sorted(benches.items()):
