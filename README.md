@@ -22,26 +22,29 @@ bias (beta multiplier, start-up, filtered vbpf for the ring currents) ─► cha
 
 ## Results
 
-This is the first closed loop on transistors. Each figure names its run and whether it comes from transistors (the schematic) or from the behavioural stand-ins. The datasheet (`doc/datasheet.md`) has the block figures. What is not met yet stands in `signoff/pending` with its reason.
+The figures below come from one whole `.ci/run` on a clean clone of this version (`signoff run signoff/qclk.toml`, 2,489 s on 8 cores), all on transistors (the schematics) unless a row names the behavioural stand-ins. The datasheet (`doc/datasheet.md`) has the block figures and the hand runs behind them. What is not met yet stands in `signoff/pending` with its reason.
 
-| Row | Limit | Figure | Source |
+| Row | Limit | tt / ss / ff, wire 1 | tt / ss / ff, wire 2 |
 |---|---|---|---|
-| Range low, tt / ss / ff (wire 1; wire 2) | ≤ 2.4 GHz | 1.621 / 1.398 / 1.846 GHz; 1.609 / 1.388 / 1.831 GHz | transistors, `signoff sim` of the tuning bench |
-| Range high, same corners | ≥ 3.6 GHz | 5.395 / 4.085 / 6.870 GHz; 5.131 / 3.925 / 6.653 GHz | same runs |
-| Band overlap, same corners | ≥ 10% | 76.1 / 51.0 / 83.9%; 72.1 / 30.4 / 82.2% | same runs |
-| Lock, ss_0p665v_125c | locks and holds | settling run locked (W inside, q_bit 0 over the last 32 cycles, error −8 to −20 ps) | settling run: behavioural ring and divider, PFD, pump, replica, samplers and logic on transistors and in co-simulation; CI's clean-clone run |
-| Lock, tt_0p70v_25c wire 2 | locks and holds | settling run locked (error −18 ps); transistor run `locked = 0` (ring starts 9% slow) | same, CI's clean-clone run |
-| Lock, ss_0p665v_125c wire 2 | locks and holds | `locked = 1`: settling run locked, transistor run counts 8 and corrects 38 ps to −2 ps | same, CI's clean-clone run |
-| Static phase error, tt wire 2 | ≤ 6 ps | 14.4 ps (not met) | settling run, CI's clean-clone run |
-| Power, tt wire 2 | ≤ 20 mW | 0.86 mW | transistor run, CI's clean-clone run |
-| Reference spur, ss / ss wire 2 | ≤ −35 dBc (stretch) | −28.3 / −37.9 dBc | transistor run, CI's clean-clone run |
-| Lock, tt_0p70v_25c (`lock_typical`) | locks and holds | not met: the settling run stops at 21 ns with "timestep too small" | same |
-| Lock, ff_0p735v_m40c | locks and holds | not met: the preset search stops with "timestep too small" | same |
-| Quadrature, duty cycle | ≤ 5°, 50 ±2% | not built yet | phases bench |
-| Lock time, aligned edge, bandwidth, peaking, jitter, model agreement | see the specification | not built yet | loop model |
-| Logic bench, reset test, routing and slack | see the specification | not built yet | logic bench and flow |
+| Range low (tuning bench) | ≤ 2.4 GHz | 1.621 / 1.398 / 1.846 GHz | 1.609 / 1.388 / 1.831 GHz |
+| Range high (tuning bench) | ≥ 3.6 GHz | 5.394 / 4.085 / 6.922 GHz | 5.131 / 3.925 / 6.654 GHz |
+| Band overlap (tuning bench) | ≥ 10% | 75.4 / 51.2 / 83.9% | 71.3 / 30.3 / 83.2% |
+| Settling run locked (stand-in ring and divider) | locks and holds | yes / yes / yes | yes / yes / stopped at 6.03 ns |
+| Transistor run: count, correction | 8 every cycle, error shrinks | 8, grows to −111 ps / 8, −146 ps / stopped at 3.36 ns | 8, −70 ps / 8, −135 ps / not reached |
+| `locked` (both runs) | 1 | 0 / 0 / 0 (not met) | 0 / 0 / 0 (not met) |
+| Static phase error | ≤ 6 ps | 1.77 ps / not settled / no figure | not settled / not settled / no figure |
+| Standing PFD error (`pfd_error_ps`, budget ±5 ps) | no row | −31.8 / −36.3 / −34.1 ps | −33.8 / −35.4 ps / no figure |
+| Power, transistor run | ≤ 20 mW at tt | 0.846 mW (met) | 0.863 mW (met) |
+| Reference spur (stretch) | ≤ −35 dBc | −33.8 / −29.2 dBc / no figure | −33.1 / −30.3 dBc / no figure |
+| Quadrature, duty cycle | ≤ 5°, 50 ±2% | phases bench not built yet | |
+| Lock time, aligned edge, bandwidth, peaking, jitter, model agreement | see the specification | loop model not built yet | |
+| Logic bench, reset test, routing and slack | see the specification | not built yet | |
 
-The closed loop runs as the specification's two-run substitute, because the whole loop on transistors costs about 30 CPU-seconds per simulated nanosecond (a 5 ns slice at ss_0p665v_125c took 163 s), so 250 ns would take over two hours a corner. The settling run keeps the PFD, pump, replica, samplers, bias and logic on transistors and in co-simulation, with a behavioural ring and divider fitted at the corner (`spice/behavioural/oscillator.spice`), and runs 64 reference cycles from a phase error of 1.25 ring periods. The transistor run then starts every block from its preset codes and operating point and runs ten reference cycles to show the divider's count and the sign of the correction. Several runs still stop in ngspice with "timestep too small" (`doc/failures/loop-timestep.md`), so `lock_typical` is not met yet.
+The planted band-order fault is caught: with the band bank's bit order reversed, band overlap fails.
+
+The closed loop runs as the specification's two-run substitute, because the whole loop on transistors costs about 33 CPU-seconds per simulated nanosecond. The settling run keeps the bias, pump, replica, PFD, samplers and logic on transistors and in co-simulation, with a behavioural ring and divider fitted at the corner (`spice/behavioural/oscillator.spice`). The stand-in integrates the ring's phase, so the run can integrate with gear, which damps the kit cells' stiff internal nodes that stopped earlier runs (failure note "Loop runs stopped with timestep too small"). It runs 48 reference cycles from a phase error of 1.25 ring periods. The transistor run then starts the whole loop from the state of a static ring run at the code that the logic drives, with its operating point solved around that state, gates on the ring's frequency against the stand-in's within 0.05%, and runs ten reference cycles (failure note "Transistor loop run started away from its lock state").
+
+The transistor run counts right at every corner that finishes, but its error grows over the ten cycles. The PFD nulls about 32 ps away from the in-phase sampler's decision, and the transistor divider's delay follows the ring's edge rate, which the replica does not copy (failure note "Standing PFD error over corners"). A divider input stage that trips at the differential crossing of ph0 and ph180, copied in the replica, is the planned fix. The stops at ff (transistor run at 3.36 ns, settling run with doubled wire at 6.03 ns) are not explained yet.
 
 ## Getting started
 
@@ -60,6 +63,9 @@ Set up and run the main job, a closed-loop run at the typical corner with its pl
     python3 -m pip install -r requirements.txt
     make lock
 
+`make lock` builds everything, runs the loop bench at tt_0p70v_25c with both wire loads side by side, and writes `doc/lock_tt.png` from the wire-1 run. Each run costs about 31 CPU-minutes and took about 32 minutes of wall time in the CI run above. The settling run locks, and the plot's lower panel shows the transistor run, whose error still grows, so the bench prints `locked = 0`. The committed plot comes from the CI run above.
+    make lock
+
 Run the tests:
 
     make check
@@ -68,19 +74,17 @@ CI runs `.ci/run`, which installs what it needs, builds everything with `make`, 
 
 ## Run times
 
-The loop's CPU time was measured before its length was fixed, at one thread per ngspice run:
+`.ci/run` prints the CPU of every process that it waited for, and each bench run's own share (the `cpu_min` figure that every bench prints), at its end. Its clean-clone run of this version took 2,489 s on 8 cores and 205.8 CPU-minutes, over the 200 CPU-minute budget, so it would not land within 120 minutes on a 2-core machine.
 
-| Run | Corner | CPU |
-|---|---|---|
-| whole loop on transistors, 5 ns slice, 2 ps step | ss_0p665v_125c | 163 s (33 s per ns) |
-| settling run (behavioural ring and divider), 3 ns | tt_0p70v_25c | 35 s (12 s per ns) |
-| tuning bench, whole (sweep and latched start) | tt, ss, ff, both wire loads | 5.3 to 6.6 min (datasheet, Tuning) |
-| loop preset deck, cells as drawn and merged | tt_0p70v_25c wire 2 | 59.1 and 38.8 s (datasheet, Merged devices) |
-| loop bench, preset search | tt, ss (both wire loads) | 6 to 9 min |
-| loop bench, to the end of the 64-cycle settling run | ss, ss wire 2, tt wire 2 | 22.7, 24.3, 24.1 min |
-| loop bench, settling run stopped at 21 ns | tt | 7.8 min in all |
+| Bench | Runs | CPU-minutes, this version | Budget |
+|---|---|---|---|
+| tuning | 6 | 29.0 (4.5 to 5.4 a run) | 30 |
+| loop: preset search, settling run, transistor run and checks | 6 | 162.4 (about 31 a run; ff 26.4 and ff wire 2 10.4, both stopped early) | 108 |
+| fault band order (tuning at tt, ss, ff) | 3 | 13.2 | with the faults, 19 |
+| install, build, tests, signoff | 1 | 1.2 | 3 |
+| whole CI | | 205.8 | 200 |
 
-The loop figures are the CPU minutes that each run of the bench printed in a clean-clone CI run; complete runs took 33.0 (ss), 33.0 (ss wire 2) and 35.2 (tt wire 2) CPU minutes in all. The transistor run adds about 11 minutes of wall time a corner on top. A whole `.ci/run` on a clean clone took 2,922 s (49 minutes) on 8 cores; `.ci/run` prints its own total time at the end.
+A loop run at tt spends about 6 CPU-minutes on its preset search, 10 on the settling run and its start run, and 14 on the transistor part (gate run and ten-cycle run). Merging identical parallel devices in the decks that draw no mismatch cut the preset deck at tt with doubled wire from 59.1 to 38.8 CPU-seconds at the same frequency (datasheet, Merged devices).
 
 ## Layout of the repository
 

@@ -6,17 +6,19 @@ The sign-off figures of a CI run are in `build/signoff/qclk/` (`spec/table.md` a
 
 ## Rows of the specification
 
+Figures from the clean-clone CI run of this version (transistors, schematic view, wire 1 and wire 2).
+
 | Row | Limit | Source | Status |
 |---|---|---|---|
-| Range low, high | ≤ 2.4 GHz, ≥ 3.6 GHz | tuning bench, transistors | met at tt, ss and ff, both wire loads |
-| Band overlap | ≥ 10% | tuning bench, transistors | as above |
+| Range low, high | ≤ 2.4 GHz, ≥ 3.6 GHz | tuning bench | met at tt, ss and ff, both wire loads (worst 1.846 GHz and 3.925 GHz) |
+| Band overlap | ≥ 10% | tuning bench | met, least 30.3% at ss with doubled wire |
 | Quadrature, duty cycle | ≤ 5°, 50 ±2% | phases bench | not built yet |
-| Lock on transistors | locks and holds | loop bench, two-run substitute | `locked = 1` at ss with doubled wire; settling run locked at ss and tt with doubled wire; not met at tt and ff |
-| Static phase error | ≤ 6 ps | loop bench settling run | 14.4 ps at tt with doubled wire (not met) in a run before the sampler's clock inverter was removed; the loop has not been rerun since |
-| Power at tt | ≤ 20 mW | loop bench transistor run | 0.86 mW with doubled wire; no figure at tt wire 1 |
+| Lock on transistors | locks and holds | loop bench, two-run substitute | not met: the settling runs lock at every corner but ff with doubled wire, and the transistor runs count 8 every cycle, but their error grows over the ten cycles |
+| Static phase error | ≤ 6 ps | loop bench settling run | 1.77 ps at tt; not settled at ss and with doubled wire; no figure at ff |
+| Power at tt | ≤ 20 mW | loop bench transistor run | 0.846 mW, 0.863 mW with doubled wire |
 | Model agreement | ≤ 20% | loop model | not built yet |
 | Lock time, aligned edge, bandwidth, peaking, random jitter | see the specification | loop model | not built yet |
-| Reference spur (stretch) | ≤ −35 dBc | loop bench transistor run | −28.3 dBc at ss, −37.9 dBc at ss with doubled wire |
+| Reference spur (stretch) | ≤ −35 dBc | loop bench transistor run | −33.8 dBc at tt, −29.2 dBc at ss; −33.1 and −30.3 dBc with doubled wire |
 
 ## Static phase error and the PFD null
 
