@@ -192,8 +192,9 @@ change at a time. Each point is listed with what was done about it.
        with doubled wire.
      - Breaks static phase error
      - The sampler's tail is driven by its clock pin, with no inverter of its own, and the reference
-       distribution ends in one INVx8. The decision instant is within 2 ps of the pin at every
-       corner with normal wire, and 2.3 to 2.5 ps with doubled wire (not met).
+       distribution ends in one INVx8. The decision instant is within 2 ps of the pin at tt, ss and
+       ff (ff at an estimated vring) with normal wire, and 2.3 to 2.5 ps with doubled wire (not
+       met).
      - The sampler's block deck (decision delay and aperture at every corner) and the loop bench's
        static phase error row.
    * - CI costs about 350 CPU-minutes, over three hours on a 2-core machine.
@@ -212,7 +213,8 @@ change at a time. Each point is listed with what was done about it.
      - Tuning bench at every corner and wire load.
    * - ``make lock``, the README's first command, runs the typical loop, which stopped at 21 ns.
      - A new user's first run fails
-     - The settling run finishes at every corner.
+     - The typical settling run finishes and locks. The transistor run does not lock yet, so
+       ``make lock`` ends with ``locked = 0`` and its plot.
      - ``make lock``, timed in the README.
    * - The DAC is drawn as 63 unit cells one by one, and the divider and replica repeat the same
        TSPC flop and restore stage.
