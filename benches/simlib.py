@@ -3,6 +3,7 @@ import os
 import resource
 import re
 import subprocess
+import threading
 import sys
 from pathlib import Path
 
@@ -55,9 +56,20 @@ class Corner:
 
 
 def spiceinit(folder):
+    """Write the run folder's start-up file
+
+    The preset search runs several decks of one folder at once, so a rewrite in place could be
+    read half written by a starting ngspice, which then loads no device models. The file is
+    written once, through a rename.
+    """
     pdk = os.environ["PDK_ROOT"]
-    (Path(folder) / ".spiceinit").write_text(
-        f"set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    text = f"set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n"
+    path = Path(folder) / ".spiceinit"
+    if path.is_file() and path.read_text() == text:
+        return
+    staged = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    staged.write_text(text)
+    os.replace(staged, path)
 
 
 MEASURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", re.M)
