@@ -74,7 +74,7 @@ CI runs `.ci/run`, which installs what it needs, builds everything with `make`, 
 
 ## Run times
 
-`.ci/run` prints the CPU of every process that it waited for, and each bench run's own share (the `cpu_min` figure that every bench prints), at its end. Its clean-clone run of this version took 2,489 s on 8 cores and 205.8 CPU-minutes, over the 200 CPU-minute budget, so it would not land within 120 minutes on a 2-core machine.
+`.ci/run` prints the CPU of every process that it waited for, and each bench run's own share (the `cpu_min` figure that every bench prints), at its end. A clean-clone run before the last fix took 2,489 s on 8 cores and 205.8 CPU-minutes (the table), and the run of this version took 2,322 s and 194.2 CPU-minutes (tuning 29.4, loop 152.1, fault 11.8) with the same figures. The CPU varies with the load on the machine, and the loop bench stays over its share, so a 2-core machine is close to its 120 minutes.
 
 | Bench | Runs | CPU-minutes, this version | Budget |
 |---|---|---|---|
