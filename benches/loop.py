@@ -333,7 +333,7 @@ def check_deck(corner, edges, stop, probes, start):
     reference_line = f"vrefsrc refsrc 0 PWL({reference(corner.vdd, edges)})"
     lines = [f"* qclk closed loop on transistors, {corner.name}",
              corner.includes().rstrip(),
-             f".include {ROOT}/build/netlists/kit.spice",
+             f".include {corner.kit(ROOT / 'build/netlists/kit.spice')}",
              f".include {ROOT}/spice/ring.spice",
              f".include {ROOT}/spice/qclk_analog.spice",
              ".include logic_model.spice",
@@ -343,8 +343,14 @@ def check_deck(corner, edges, stop, probes, start):
              "",
              *startstate.ic_lines(start),
              "* KLU in place of the default sparse solver, which took over 17 CPU-minutes on this deck",
-             ".options klu",
+             "* Go straight to gmin stepping, because the direct solve with every node held never",
+             "* converges and its 100 iterations cost more than the stepping itself",
+             ".options klu noopiter",
              *held_start(control(probes, stop, supply=True))]
+
+    # The co-simulated logic makes ngspice cut trtol to 1, which rejected one step in six. Restore
+    # the default of 7, which the gate run's ring also integrates with.
+    lines.insert(lines.index(".control") + 1, "set xtrtol=7")
     return "\n".join(lines)
 
 
@@ -447,11 +453,20 @@ def transistor_check(corner, fit, code, cycles, offset=25e-12):
     start.update({line: level * corner.vdd for line, level in line_levels(fit, code).items()})
     start["vdd"] = corner.vdd
 
+    # leave free the nodes that only resistors and capacitors touch, because every held node
+    # costs each iteration of the operating point a pass over the whole node list
+    netlists = [corner.merged or corner.netlist, corner.kit(ROOT / "build/netlists/kit.spice"),
+                ROOT / "spice/ring.spice", ROOT / "spice/qclk_analog.spice"]
+    passive = startstate.passive_nodes([Path(path).read_text() for path in netlists], "qclk_analog", "xtop.")
+    held = {name: value for name, value in start.items() if name not in passive}
+    print(f"loop: {len(held)} of {len(start)} start nodes held, the rest only touch resistors and capacitors",
+          flush=True)
+
     # reference edges on the terminal counts, the ring early by the offset
     first = static["aligned"] + offset - fit.reference_delay
     edges = [first + cycle / REF_HZ for cycle in range(cycles + 1)]
     stop = edges[-1] + 0.6 / REF_HZ
-    simlib.run(folder, "check", check_deck(corner, edges, stop, CHECK_PROBES, start), stop_time=stop)
+    simlib.run(folder, "check", check_deck(corner, edges, stop, CHECK_PROBES, held), stop_time=stop)
     print(f"loop: transistor run {(cpu_minutes() - used) * 60:.0f} CPU-seconds with the gate run", flush=True)
     time_axis, table = waves(folder, probes)
     ref, period, errors, bits = trajectory(corner, time_axis, table, "xtop.ph0", "xtop.ph180", "xtop.refs")

@@ -21,8 +21,9 @@ class SimulationError(RuntimeError):
 class Corner:
     """Corner of the current run, as signoff (or tools/devcorner.py env.sh) sets it
 
-    With merged set, the decks include the cells with identical parallel devices merged, which
-    is the same circuit with no offsets drawn. A bench that draws mismatch must leave it unset.
+    With merged set, the decks include the cells with identical parallel devices merged and every
+    node that only joins two resistors taken out, which is the same circuit with no offsets drawn.
+    A bench that draws mismatch must leave it unset.
     """
 
     def __init__(self, environ=None, merged=False):
@@ -44,7 +45,20 @@ class Corner:
                 self.devices = mergedevices.merge_file(self.netlist, self.merged)
             except mergedevices.MergeError as error:
                 raise SimulationError(f"{self.netlist}: {error}") from None
-            print(f"simlib: {self.devices[0]} devices of the cells merged into {self.devices[1]}", flush=True)
+            print(f"simlib: {self.devices[0]} devices of the cells merged into {self.devices[1]}, "
+                  f"{self.devices[2]} series nodes taken out", flush=True)
+
+    def kit(self, path):
+        """A kit netlist as the decks include it: with merged cells, its series nodes taken out too"""
+        if not self.merged:
+            return Path(path)
+        target = self.folder / f"{Path(path).stem}_merged.spice"
+        try:
+            text, _ = mergedevices.join_series(Path(path).read_text())
+        except mergedevices.MergeError as error:
+            raise SimulationError(f"{path}: {error}") from None
+        target.write_text(text)
+        return target.resolve()
 
     def __getattr__(self, key):
         if key in PARAMS:

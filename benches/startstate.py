@@ -83,6 +83,86 @@ def ic_lines(voltages, per_line=30):
     return [".ic " + " ".join(items[start:start + per_line]) for start in range(0, len(items), per_line)]
 
 
+def subcircuits(texts):
+    """Ports and element lines of each subcircuit, by lower-case name; the first definition wins"""
+    cells, name, lines = {}, None, []
+    for text in texts:
+        for line in re.sub(r"\n\+", " ", text).splitlines():
+            fields = re.split(r"\s\$", " " + line, maxsplit=1)[0].split()
+            if not fields or fields[0].startswith("*"):
+                continue
+            head = fields[0].lower()
+            if head == ".subckt":
+                if name is not None:
+                    raise ValueError(f"nested subcircuit {fields[1]}")
+                name, lines = fields[1].lower(), []
+                ports = [field.lower() for field in fields[2:] if "=" not in field]
+            elif head == ".ends":
+                if name is None:
+                    raise ValueError(".ends outside a subcircuit")
+                cells.setdefault(name, (ports, lines))
+                name = None
+            elif name is not None and not head.startswith("."):
+                lines.append([field.lower() for field in fields])
+    if name is not None:
+        raise ValueError(f"subcircuit {name} has no .ends")
+    return cells
+
+
+def passive_nodes(texts, cell, prefix):
+    """Hierarchical names of the nodes inside cell that only resistors and capacitors touch
+
+    Such a node has one DC solution once its neighbours are held, so it need not be held. A
+    node on a subcircuit's port counts what the subcircuit puts on that port.
+    """
+    cells = subcircuits(texts)
+    if cell.lower() not in cells:
+        raise ValueError(f"no subcircuit {cell}")
+    kinds_of, names = {}, set()
+
+    def uses(name):
+        """Kinds of element on each node of one subcircuit, and its instances"""
+        ports, lines = cells[name]
+        found, instances = {}, []
+        for fields in lines:
+            kind = fields[0][0]
+            if kind in "rc":
+                touched = [(node, {kind}) for node in fields[1:3]]
+            elif kind in "mn":
+                touched = [(node, {"other"}) for node in fields[1:5]]
+            elif kind == "x":
+                positional = [field for field in fields if "=" not in field]
+                child = positional[-1]
+                if child not in cells:
+                    raise ValueError(f"no subcircuit {child} for {fields[0]}")
+                child_kinds = port_kinds(child)
+                touched = [(node, child_kinds[port]) for node, port in zip(positional[1:-1], cells[child][0])]
+                instances.append((fields[0], child))
+            else:
+                touched = [(node, {"other"}) for node in re.split(r"[^\w.%#]+", " ".join(fields[1:])) if node]
+            for node, kinds in touched:
+                found.setdefault(node, set()).update(kinds)
+        return found, instances
+
+    def port_kinds(name):
+        if name not in kinds_of:
+            found, _ = uses(name)
+            kinds_of[name] = {port: found.get(port, set()) for port in cells[name][0]}
+        return kinds_of[name]
+
+    def walk(name, path):
+        found, instances = uses(name)
+        ports = cells[name][0]
+        for node, kinds in found.items():
+            if node not in ports and node != "0" and "r" in kinds and kinds <= {"r", "c"}:
+                names.add(path + node)
+        for instance, child in instances:
+            walk(child, f"{path}{instance}.")
+
+    walk(cell.lower(), prefix)
+    return names
+
+
 def start_index(time, divided, high, earliest, latest):
     """Last stored point between earliest and latest, which must find the divider output low"""
     time, divided = np.asarray(time, dtype=float), np.asarray(divided, dtype=float)

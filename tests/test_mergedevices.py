@@ -99,7 +99,7 @@ def test_stray_ends_fails():
 def test_file_round_trip(tmp_path):
     source, target = tmp_path / "cells.spice", tmp_path / "merged.spice"
     source.write_text(PAIR)
-    assert mergedevices.merge_file(source, target) == (6, 3)
+    assert mergedevices.merge_file(source, target) == (6, 3, 0)
     assert target.read_text() == MERGED
 
 
@@ -117,7 +117,7 @@ def test_corner_includes_merged_cells_when_asked(tmp_path):
     assert str(tmp_path / "cells.spice") in simlib.Corner(environ).includes()
     corner = simlib.Corner(environ, merged=True)
     print(f"merged netlist: {corner.merged}")
-    assert corner.devices == (6, 3)
+    assert corner.devices == (6, 3, 0)
     assert str(corner.merged) in corner.includes()
     assert corner.merged.read_text() == MERGED
 
@@ -187,3 +187,55 @@ def test_specialise_fails_on_what_it_cannot_read():
         mergedevices.specialise(UNITS, "missing", ["vdd"], "none")
     with pytest.raises(mergedevices.MergeError):
         mergedevices.specialise(".subckt s a b\nV1 a b 0\n.ends s\n", "s", ["x", "y"], "s_tied")
+
+
+LADDER = """.subckt ladder a b
+r1 a 1 10.0 $layer=M1
++ $X=0.1
+r2 1 2 2e1
+r3 2 b 0.03k
+r4 a 3 5
+c1 3 0 0.1f
+r5 3 b 5
+r6 b 4 7
+N1 4 a 0 0 nmos_lvt l=20n nfin=4
+.ends ladder
+"""
+
+
+def test_series_resistors_join_into_one():
+    print("joining a three-resistor chain between two ports")
+    text, joined = mergedevices.join_series(LADDER)
+    assert joined == 2
+    assert "r1 a b 60\n" in text
+    assert "r2 " not in text and "r3 " not in text
+
+
+def test_nodes_with_other_elements_stay():
+    text, _ = mergedevices.join_series(LADDER)
+    for kept in ("r4 a 3 5", "r5 3 b 5", "r6 b 4 7", "c1 3 0 0.1f"):
+        assert kept in text
+    # the fin count 4 is a parameter, not a use of node 4, and node 4 still has a device on it
+    assert "N1 4 a 0 0 nmos_lvt" in text
+
+
+def test_ports_and_expressions_stay():
+    text, joined = mergedevices.join_series(".subckt s a b\nr1 a b 1\nr2 b c {1k*rspread}\nr3 c 0 1\n.ends s\n")
+    assert joined == 0
+
+
+def test_series_join_fails_on_unclosed_subcircuit():
+    with pytest.raises(mergedevices.MergeError):
+        mergedevices.join_series(".subckt s a b\nr1 a 1 1\nr2 1 b 1\n")
+    with pytest.raises(mergedevices.MergeError):
+        mergedevices.join_series("r1 a 1 1\n.ends s\n")
+
+
+def test_corner_takes_series_nodes_out_of_kit_cells(tmp_path):
+    corner = simlib.Corner(corner_in(tmp_path, PAIR + LADDER), merged=True)
+    assert corner.devices == (7, 4, 2)
+    kit = tmp_path / "kit.spice"
+    kit.write_text(LADDER)
+    reduced = corner.kit(kit)
+    assert reduced != kit and "r1 a b 60\n" in reduced.read_text()
+    assert simlib.Corner(corner_in(tmp_path, PAIR)).kit(kit) == kit

@@ -85,3 +85,51 @@ def test_gate_names_map_onto_the_loop_run():
     renamed = loop.rename(values, loop.GATE_NETS, loop.GATE_BLOCKS)
     assert renamed == {"xtop.ph90": 0.1, "xtop.xring.xstage1.tail": 0.2, "xtop.xbuf45.mid": 0.3, "clk180": 0.4,
                        "xtop.dum135": 0.5, "vring": 0.43, "xtop.i_bitb": 0.6}
+
+
+CELLS = """.subckt wire vss a b
+r1 a 1 10
+c1 1 vss 0.1f
+r2 1 b 10
+.ends wire
+.subckt gate vss vdd a y
+N0 n_d n_g vss vss nmos_lvt l=20n nfin=2
+x1 vss a n_g wire
+x2 vss y n_d wire
+c1 n_g 0 0.2f
+cc n_d n_float 0.1f
+.ends gate
+.subckt top vdd vss in out
+xinv vss vdd in mid gate
+r1 mid out 5
+c1 out vss 1f
+.ends top
+"""
+
+
+def test_passive_nodes_are_those_of_resistors_and_capacitors():
+    print("finding the nodes that only resistors and capacitors touch")
+    names = startstate.passive_nodes([CELLS], "top", "xtop.")
+    # mid reaches the drain only through resistors
+    assert names == {"xtop.xinv.x1.1", "xtop.xinv.x2.1", "xtop.mid"}
+
+
+def test_device_terminals_ports_and_capacitor_only_nodes_stay_held():
+    names = startstate.passive_nodes([CELLS], "top", "xtop.")
+    for held in ("xtop.xinv.n_d", "xtop.xinv.n_g", "xtop.xinv.n_float", "xtop.out", "xtop.in"):
+        assert held not in names
+
+
+def test_first_definition_wins():
+    other = ".subckt wire vss a b\nN1 a b vss vss nmos_lvt l=20n nfin=1\nr1 a 1 1\nr2 1 b 1\n.ends wire\n"
+    assert "mid" in startstate.passive_nodes([CELLS, other], "top", "")
+    assert startstate.passive_nodes([other, CELLS], "top", "") == {"xinv.x1.1", "xinv.x2.1"}
+
+
+def test_passive_nodes_fail_on_missing_or_unclosed_cells():
+    with pytest.raises(ValueError):
+        startstate.passive_nodes([CELLS], "missing", "")
+    with pytest.raises(ValueError):
+        startstate.passive_nodes([CELLS.replace(".ends gate\n", "")], "top", "")
+    with pytest.raises(ValueError):
+        startstate.passive_nodes([CELLS.replace("mid gate\n", "mid gates\n")], "top", "")

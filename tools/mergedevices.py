@@ -206,21 +206,107 @@ def specialise(text, cell, nets, name):
     return merged, [net for port, net in zip(ports, nets) if rename[port] == port]
 
 
+def resistor(line):
+    """Name, nodes and value of a plain resistor line, or None for any other line"""
+    body = re.split(r"\s\$", " " + line, maxsplit=1)[0].split()
+    if len(body) != 4 or body[0][:1].lower() != "r":
+        return None
+    value = number(body[3])
+    if value is None or value <= 0:
+        return None
+    return body[0], [body[1].lower(), body[2].lower()], value
+
+
+def join_series(text):
+    """Netlist text with every local node that only joins two plain resistors taken out
+
+    The two resistors become one with their values summed, which is the same network. Ports,
+    ground and any node named by another element stay. Returns the text and the number of nodes
+    taken out.
+    """
+    lines = logical_lines(text)
+    scopes, current, ports = [], [], set()
+    for index, (line, _) in enumerate(lines):
+        fields = line.split()
+        head = fields[0].lower() if fields else ""
+        if head == ".subckt":
+            if current:
+                raise MergeError(f"nested subcircuit: {line}")
+            current = [index]
+            ports = {field.lower() for field in fields[2:] if "=" not in field}
+        elif head == ".ends":
+            if not current:
+                raise MergeError(f".ends outside a subcircuit: {line}")
+            scopes.append((current, ports))
+            current = []
+        elif current:
+            current.append(index)
+    if current:
+        raise MergeError("a subcircuit has no .ends")
+
+    replaced, dropped, removed = {}, set(), 0
+    for members, ports in scopes:
+        # Count every use of each word, so a node named by anything but two resistors stays
+        uses, resistors = {}, {}
+        for index in members[1:]:
+            line = lines[index][0]
+            if not line.strip() or line.lstrip().startswith("*"):
+                continue
+            parsed = resistor(line)
+            if parsed:
+                resistors[index] = [parsed[0], list(parsed[1]), parsed[2]]
+                words = parsed[1]
+            else:
+                words = re.split(r"\s\$", " " + line, maxsplit=1)[0].lower().split()
+                if words[0][:1] in "mnxcrdqvil":
+                    words = [word for word in words if "=" not in word]
+                else:
+                    words = re.split(r"[^\w.%#]+", " ".join(words))
+            for word in words:
+                uses.setdefault(word, []).append(index)
+        for node, where in uses.items():
+            if node in ports or node in ("0", "gnd") or len(where) != 2:
+                continue
+            first, second = where
+            if first == second or first not in resistors or second not in resistors:
+                continue
+            kept, gone = resistors[first], resistors.pop(second)
+            outer = [each for each in gone[1] if each != node]
+            kept[1] = [outer[0] if each == node else each for each in kept[1]]
+            kept[2] += gone[2]
+            # The far node of the dropped resistor is now used by the kept one
+            uses[outer[0]] = [first if each == second else each for each in uses[outer[0]]]
+            dropped.add(second)
+            replaced[first] = kept
+            removed += 1
+    out = []
+    for index, (_, original) in enumerate(lines):
+        if index in dropped:
+            continue
+        if index in replaced:
+            name, nodes, value = replaced[index]
+            out.append(f"{name} {nodes[0]} {nodes[1]} {value:.12g}")
+        else:
+            out.append(original)
+    return "\n".join(out) + "\n", removed
+
+
 def merge_file(source, target):
-    """Merge one netlist file into another; returns the device counts"""
+    """Merge one netlist file into another; returns the device counts and the nodes taken out"""
     text, before, after = merge(Path(source).read_text())
+    text, joined = join_series(text)
     Path(target).write_text(text)
-    return before, after
+    return before, after, joined
 
 
 def main():
     if len(sys.argv) != 3:
         sys.exit("usage: mergedevices.py NETLIST MERGED")
     try:
-        before, after = merge_file(sys.argv[1], sys.argv[2])
+        before, after, joined = merge_file(sys.argv[1], sys.argv[2])
     except MergeError as error:
         sys.exit(f"mergedevices: {error}")
-    print(f"mergedevices: {before} devices into {after} in {sys.argv[2]}")
+    print(f"mergedevices: {before} devices into {after}, {joined} series nodes taken out, in {sys.argv[2]}")
 
 
 if __name__ == "__main__":
