@@ -87,6 +87,8 @@ At fast and hot the lowest frequency misses the range by 83 MHz: the lowest coar
 
 Decks that draw no mismatch (the tuning bench and the loop bench's preset, settling and transistor decks) take the cells with identical parallel devices merged into one device with their fins summed (`tools/mergedevices.py`). The tuning and preset decks also merge the DAC's units that share a code net. A deck that draws offsets (`delvtrand`) never takes the merged cells.
 
+The merged cells, and the kit cells of the transistor run, also lose every node of the extracted networks that joins exactly two resistors and nothing else. The two resistors become one with their values summed, which is the same network. In the transistor run this cuts the equations from 10,041 to 6,997.
+
 | Deck | Devices as drawn | Merged |
 |---|---|---|
 | loop preset deck (ring, sources, DAC, buffers, samplers, divider) | 1,017 | 536 |

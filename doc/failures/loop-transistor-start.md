@@ -34,12 +34,38 @@ From a consistent start the error still moves away from the start offset. At tt_
 
 ## CPU of the transistor part
 
-At tt_0p70v_25c, wire 1, the gate run took 96 CPU-seconds and the loop run about 855, of which about 100 went to its operating point. That operating point took 40 Newton iterations, and 99 of its 101 seconds were spent loading the matrix, because every load re-applies the 4,600 held nodes. A transient iteration loads in 13 ms. At ss_0p665v_125c the whole transistor part took 742 CPU-seconds. Attempts to cut it:
+At tt_0p70v_25c, wire 1, the gate run took 96 CPU-seconds and the loop run about 855, of which about 100 went to its operating point. At ss_0p665v_125c the whole transistor part took 742 CPU-seconds, and in the clean-clone CI run of the same version it took 750 to 865 at tt and ss. Its share is 7 CPU-minutes.
+
+### Where the time went
+
+A copy of that CI run's loop deck at tt_0p70v_25c, wire 1, cut to 2.5 ns and given `rusage all`, took 309 CPU-seconds. The operating point took 262 of them in 154 Newton iterations. About 100 of those were the direct solve, which never converged, and the rest were dynamic gmin stepping. Each operating-point iteration cost 1.7 s against 11 ms for a transient one, because ngspice applies every node held by `.ic` in every load, and for each held node it clears the node's row by looking up every node of the circuit. The cost therefore grows with the held nodes (4,282) times the equations (10,041).
+
+The transient's 889 time points took 47 CPU-seconds, 80% of it in device load. The deck has 1,131 BSIM-CMG devices (963 in the analog top, 168 in the logic's kit-inverter drivers), 7,016 resistors and 5,201 capacitors, nearly all of them the kit cells' extracted networks. Of the analog top's 4,484 nodes, 1,750 join exactly two resistors and nothing else. One time point in six was rejected, because the XSPICE devices make ngspice cut `trtol` from 7 to 1.
+
+### Changes kept
+
+| Change | Where | Effect at tt_0p70v_25c, wire 1 |
+|---|---|---|
+| every node of a kit cell that only joins two resistors is taken out, the two resistors summed | `tools/mergedevices.py`, with the merged cells and the loop run's kit cells | 10,041 equations become 6,997, and 1,701 of the 4,282 held nodes go. The loop run's errors stay within 0.11 ps of the CI run's, and the gate run's ring frequency within 8e-8 of it |
+| `noopiter`, straight to gmin stepping | loop run | 53 operating-point iterations in place of 154, 91 CPU-seconds in place of 267, the same start to the printed digits |
+| only the nodes that a device or a source touches are held, and nodes of resistors and capacitors alone are solved | loop run | 905 held nodes in place of 2,581, operating point 15 CPU-seconds in place of 37.5, the start within 43 µV (set lines inside the PFD's flip-flops) |
+| `set xtrtol=7`, the default that the gate run also integrates with | loop run | 4 rejected time points in place of 1,667, transient 344 CPU-seconds in place of 459 |
+
+Note that a node of resistors and capacitors alone settles within femtoseconds of its neighbours, so solving it at the operating point in place of holding it at the gate run's value does not move the run.
+
+With all four, the loop run took 372 CPU-seconds at tt_0p70v_25c, wire 1, against 494 for the first change and `noopiter` alone. Its per-cycle errors (ps) were 32.00, 1.24, −26.91, −48.14, −63.93, −75.89, −85.01, −91.93, −97.26, −96.22 and −110.08, against 31.81, 0.88, −27.39, −48.75, −64.52, −76.57, −85.53, −92.55, −97.81, −96.90 and −110.78 in the CI run, so at most 0.70 ps apart. The difference comes from `xtrtol` alone, because the ring's longer steps move its frequency by 0.007%. At ss_0p665v_125c, wire 1, with every node still held, the run took 404 CPU-seconds and its errors stayed within 0.21 ps of the CI run's. Every count read 8 at both corners.
+
+### Attempts
 
 | Change | Result |
 |---|---|
 | default sparse solver in place of KLU | the loop run had not finished after 17 CPU-minutes and was stopped |
 | maximum step 6 ps in place of 4 ps | "timestep too small" at 0.839 ns, 0.1 ns after the first reference edge reached the samplers |
 | only the ring phases, the divider's nets and the logic lines held, every other node as a nodeset | singular matrix in the PFD's flip-flops and the dummy buffers, no operating point |
+| `gminfactor=100` | 135 operating-point iterations in place of 61, 76 CPU-seconds in place of 37.5 |
+| gear, maxord 2, over the first 5 ns | 3.9 iterations a time point as with trap, 73.7 CPU-seconds against 75.5 |
+| the gate run saving three vectors in place of every node | no saving within the machine's spread (36.5 against 28.2 CPU-seconds) |
+
+Time points now sit at the 4 ps maximum step nearly everywhere, and each takes 3.9 Newton iterations with trap and gear alike, so the transient's cost is set by the step limit and the devices' load.
 
 The logic's output delay was also set to 1 fs in place of 1 ps to shorten the dip of its lines at the start. The run's figures did not change in any digit, so the dip is not set by that delay.
