@@ -347,10 +347,6 @@ def check_deck(corner, edges, stop, probes, start):
              "* converges and its 100 iterations cost more than the stepping itself",
              ".options klu noopiter",
              *held_start(control(probes, stop, supply=True))]
-
-    # The co-simulated logic makes ngspice cut trtol to 1, which rejected one step in six. Restore
-    # the default of 7, which the gate run's ring also integrates with.
-    lines.insert(lines.index(".control") + 1, "set xtrtol=7")
     return "\n".join(lines)
 
 
