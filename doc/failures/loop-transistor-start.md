@@ -49,11 +49,12 @@ The transient's 889 time points took 47 CPU-seconds, 80% of it in device load. T
 | every node of a kit cell that only joins two resistors is taken out, the two resistors summed | `tools/mergedevices.py`, with the merged cells and the loop run's kit cells | 10,041 equations become 6,997, and 1,701 of the 4,282 held nodes go. The loop run's errors stay within 0.11 ps of the CI run's, and the gate run's ring frequency within 8e-8 of it |
 | `noopiter`, straight to gmin stepping | loop run | 53 operating-point iterations in place of 154, 91 CPU-seconds in place of 267, the same start to the printed digits |
 | only the nodes that a device or a source touches are held, and nodes of resistors and capacitors alone are solved | loop run | 905 held nodes in place of 2,581, operating point 15 CPU-seconds in place of 37.5, the start within 43 µV (set lines inside the PFD's flip-flops) |
-| `set xtrtol=7`, the default that the gate run also integrates with | loop run | 4 rejected time points in place of 1,667, transient 344 CPU-seconds in place of 459 |
 
 Note that a node of resistors and capacitors alone settles within femtoseconds of its neighbours, so solving it at the operating point in place of holding it at the gate run's value does not move the run.
 
-With all four, the loop run took 372 CPU-seconds at tt_0p70v_25c, wire 1, against 494 for the first change and `noopiter` alone. Its per-cycle errors (ps) were 32.00, 1.24, −26.91, −48.14, −63.93, −75.89, −85.01, −91.93, −97.26, −96.22 and −110.08, against 31.81, 0.88, −27.39, −48.75, −64.52, −76.57, −85.53, −92.55, −97.81, −96.90 and −110.78 in the CI run, so at most 0.70 ps apart. The difference comes from `xtrtol` alone, because the ring's longer steps move its frequency by 0.007%. At ss_0p665v_125c, wire 1, with every node still held, the run took 404 CPU-seconds and its errors stayed within 0.21 ps of the CI run's. Every count read 8 at both corners.
+With all three, the loop run from the whole bench's own start at tt_0p70v_25c, wire 1, took 483 CPU-seconds, 14 of them in the operating point. Its per-cycle errors (ps) were 31.81, 0.88, −27.39, −48.75, −64.53, −76.58, −85.60, −92.57, −97.82, −96.88 and −110.83, against 31.81, 0.88, −27.39, −48.75, −64.52, −76.57, −85.53, −92.55, −97.81, −96.90 and −110.78 in the CI run, and every count read 8. The transient alone still takes about 470 CPU-seconds, so the transistor part stays above its share of 420.
+
+Restoring `trtol` to its default of 7 (`set xtrtol=7`), which the gate run's ring integrates with, cut the rejected time points from 1,661 to 4 and the loop run to 372 CPU-seconds from the CI run's start at tt, with errors within 0.70 ps, and to 404 at ss_0p665v_125c within 0.21 ps. From the whole bench's own start at tt, which differs only in the nodes that the series join takes out, the same setting stopped with "timestep too small" at 5.737 ns, 32 ps after the third reference edge, and so did `xtrtol=3`. `xtrtol=2` stopped at 0.736 ns. Longer steps across the kit cells' stiff nodes are the cause described in the timestep note, so the loop run keeps the `trtol` of 1 that ngspice sets for XSPICE devices.
 
 ### Attempts
 
@@ -64,8 +65,10 @@ With all four, the loop run took 372 CPU-seconds at tt_0p70v_25c, wire 1, agains
 | only the ring phases, the divider's nets and the logic lines held, every other node as a nodeset | singular matrix in the PFD's flip-flops and the dummy buffers, no operating point |
 | `gminfactor=100` | 135 operating-point iterations in place of 61, 76 CPU-seconds in place of 37.5 |
 | gear, maxord 2, over the first 5 ns | 3.9 iterations a time point as with trap, 73.7 CPU-seconds against 75.5 |
+| gear, maxord 2, with `xtrtol=7`, the whole run | reached its end in 325 CPU-seconds, but the ring ran 0.19% slower than under trap and the errors moved by up to 16 ps |
+| `xtrtol=7` with the reference's PWL given extra points of unchanged value every 10 ps for 80 ps after each rising edge, so that ngspice restarts with a first-order step there | reached its end in 387 CPU-seconds with errors within 0.93 ps, one run only, so not kept |
 | the gate run saving three vectors in place of every node | no saving within the machine's spread (36.5 against 28.2 CPU-seconds) |
 
-Time points now sit at the 4 ps maximum step nearly everywhere, and each takes 3.9 Newton iterations with trap and gear alike, so the transient's cost is set by the step limit and the devices' load.
+With `trtol` at 1 the time points average 3.5 ps against the 4 ps maximum step, one in six is rejected, and each takes 3.7 Newton iterations, 11.6 ms of device load apiece. The transient's cost is therefore set by the step control and by the load of the 1,131 devices, and no option tried lowers it without stopping the run or moving the ring.
 
 The logic's output delay was also set to 1 fs in place of 1 ps to shorten the dip of its lines at the start. The run's figures did not change in any digit, so the dip is not set by that delay.
