@@ -96,7 +96,7 @@ The merged cells, and the kit cells of the transistor run, also lose every node 
 | transistor run, analog top | 1,321 | 983 |
 | settling run, transistor blocks | 450 | 341 |
 
-The preset deck at tt_0p70v_25c with doubled wire (coarse 1, band 16, code 464, `benches/merge_ring.py`) read 2.98448 GHz and 183.53 uA both ways, and took 59.1 CPU-seconds as drawn against 38.8 merged.
+The preset deck at tt_0p70v_25c with doubled wire (coarse 1, band 16, code 464, `benches/merge_ring.py`) read 2.99015 GHz both ways and 184.105 against 184.104 uA, and took 53.7 CPU-seconds as drawn against 24.6 with the devices merged and the series nodes taken out.
 
 ## Blocks
 

@@ -54,6 +54,15 @@ Note that a node of resistors and capacitors alone settles within femtoseconds o
 
 With all three, the loop run from the whole bench's own start at tt_0p70v_25c, wire 1, took 483 CPU-seconds, 14 of them in the operating point. Its per-cycle errors (ps) were 31.81, 0.88, −27.39, −48.75, −64.53, −76.58, −85.60, −92.57, −97.82, −96.88 and −110.83, against 31.81, 0.88, −27.39, −48.75, −64.52, −76.57, −85.53, −92.55, −97.81, −96.90 and −110.78 in the CI run, and every count read 8. The transient alone still takes about 470 CPU-seconds, so the transistor part stays above its share of 420.
 
+Whole runs of the loop bench with these changes (`signoff sim signoff/qclk.toml loop --corner CORNER --at wire=1 -j 1`, TUNING_JOBS=1) gave:
+
+| Corner, wire 1 | Transistor part | Gate run | Whole bench | Errors against the CI run |
+|---|---|---|---|---|
+| tt_0p70v_25c | 447 CPU-s | 30 CPU-s | 20.4 CPU-min | within 0.1 ps, counts 8, gate error +0.0015% as before |
+| ss_0p665v_125c | 402 CPU-s | 38 CPU-s | 20.2 CPU-min | within 0.1 ps, counts 8, gate error −0.0206% as before |
+
+The CI run of the same version took 829 and 865 CPU-seconds for the transistor part at these corners.
+
 Restoring `trtol` to its default of 7 (`set xtrtol=7`), which the gate run's ring integrates with, cut the rejected time points from 1,661 to 4 and the loop run to 372 CPU-seconds from the CI run's start at tt, with errors within 0.70 ps, and to 404 at ss_0p665v_125c within 0.21 ps. From the whole bench's own start at tt, which differs only in the nodes that the series join takes out, the same setting stopped with "timestep too small" at 5.737 ns, 32 ps after the third reference edge, and so did `xtrtol=3`. `xtrtol=2` stopped at 0.736 ns. Longer steps across the kit cells' stiff nodes are the cause described in the timestep note, so the loop run keeps the `trtol` of 1 that ngspice sets for XSPICE devices.
 
 ### Attempts
