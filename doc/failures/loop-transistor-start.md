@@ -73,6 +73,8 @@ Restoring `trtol` to its default of 7 (`set xtrtol=7`), which the gate run's rin
 | maximum step 6 ps in place of 4 ps | "timestep too small" at 0.839 ns, 0.1 ns after the first reference edge reached the samplers |
 | only the ring phases, the divider's nets and the logic lines held, every other node as a nodeset | singular matrix in the PFD's flip-flops and the dummy buffers, no operating point |
 | `gminfactor=100` | 135 operating-point iterations in place of 61, 76 CPU-seconds in place of 37.5 |
+| `gminsteps=4` or `gminsteps=10` (fixed gmin ladder) with 904 nodes held | the ladder failed and the operating point took 259 or 279 iterations, 65 or 70 CPU-seconds against 15 |
+| the direct solve left on, with 904 nodes held | it still failed, 139 operating-point iterations, 34 CPU-seconds against 15 |
 | gear, maxord 2, over the first 5 ns | 3.9 iterations a time point as with trap, 73.7 CPU-seconds against 75.5 |
 | gear, maxord 2, with `xtrtol=7`, the whole run | reached its end in 325 CPU-seconds, but the ring ran 0.19% slower than under trap and the errors moved by up to 16 ps |
 | `xtrtol=7` with the reference's PWL given extra points of unchanged value every 10 ps for 80 ps after each rising edge, so that ngspice restarts with a first-order step there | reached its end in 387 CPU-seconds with errors within 0.93 ps, one run only, so not kept |
