@@ -16,6 +16,7 @@ REF_HZ = 400e6
 STATIC_STOP = 4.0e-9
 COUNT_FROM = 2.5e-9
 MAX_STEP = "4p"
+FIRST_EDGE = 1e-9
 BLOCKS = ("xbias", "xpump", "xsource", "xdac", "xdiv", "xrep", "xpfd", "xsami", "xsamq", "xsamw")
 SUPPLY_GUESS = 0.61
 RING_PHASES = {"ph0": 0.5, "ph45": 0.0, "ph90": 0.0, "ph135": 0.0, "ph180": 0.5, "ph225": 1.0, "ph270": 1.0,
@@ -168,6 +169,23 @@ def pick_band(low, high, target):
     return int(min(31, max(0, round((1 / target - 1 / high) / slope))))
 
 
+def pick_coarse(band_ends, target):
+    """Coarse setting whose band 0 and band 31 runs bracket the target, and those runs
+
+    The search starts at coarse 1 and steps towards the target, since each coarse step raises
+    both ends of the band range. band_ends(coarse) gives the runs of band 0 and band 31.
+    """
+    coarse, tried = 1, set()
+    while True:
+        fast, slow = band_ends(coarse)
+        if slow["f"] <= target <= fast["f"]:
+            return coarse, (fast, slow)
+        tried.add(coarse)
+        coarse += 1 if target > fast["f"] else -1
+        if coarse in tried or not 0 <= coarse <= 3:
+            raise simlib.SimulationError(f"no coarse setting brackets {target / 1e9:.2f} GHz at DAC mid-scale")
+
+
 def characterise(corner, target, ratio):
     """Coarse, band and DAC code for the target from the corner's own ring runs, and the stand-ins' fit"""
     kit = tuning.kit_include(corner)
@@ -175,13 +193,11 @@ def characterise(corner, target, ratio):
     pool = ThreadPoolExecutor(max_workers=int(os.environ.get("TUNING_JOBS", "4")))
 
     # coarse setting whose bands bracket the target at mid-scale
-    for coarse in (1, 2, 0, 3):
-        fast, slow = pool.map(lambda band: static_run(corner, kit, bias, f"preset_c{coarse}_b{band}", coarse, band, 512),
-                              (0, 31))
-        if slow["f"] <= target <= fast["f"]:
-            break
-    else:
-        raise simlib.SimulationError(f"no coarse setting brackets {target / 1e9:.2f} GHz at DAC mid-scale")
+    def band_ends(coarse):
+        return tuple(pool.map(lambda band: static_run(corner, kit, bias, f"preset_c{coarse}_b{band}", coarse, band,
+                                                      512), (0, 31)))
+
+    coarse, (fast, slow) = pick_coarse(band_ends, target)
     band = pick_band(slow["f"], fast["f"], target)
 
     # DAC code from two codes in the band, then the fit at that code
@@ -231,7 +247,9 @@ def divider_timing(corner, frequency, vring, ratio):
     edge = 15e-12
     ratio_lines = [f"vratio0 ratio0 0 {corner.vdd if ratio & 1 else 0}",
                    f"vratio1 ratio1 0 {corner.vdd if ratio & 2 else 0}"]
-    stop = 1e-9 + 3 * (6 + ratio) * period
+    # The first count after the release already gives the steady delays (within 0.07 ps of the
+    # third at every corner), so the run ends one divided cycle after the first reference edge
+    stop = FIRST_EDGE + (6 + ratio) * period
     text = "\n".join([
         f"* divider timing, {corner.name}",
         corner.includes().rstrip(),
@@ -246,7 +264,7 @@ def divider_timing(corner, frequency, vring, ratio):
         "xck180 0 vring p180 ck180 INVx1_ASAP7_75t_L",
         "xdiv vdd 0 ck0 ck180 ratio0 ratio1 en div_out win winb divider",
         "xpfd vdd 0 div_out div_out up upb dn dnb early pfd",
-        f"vrefsrc refsrc 0 PULSE(0 {corner.vdd} 1n 10p 10p 1.24n 2.5n)",
+        f"vrefsrc refsrc 0 PULSE(0 {corner.vdd} {FIRST_EDGE:.4g} 10p 10p 1.24n 2.5n)",
         "xrefin1 0 vdd refsrc refn INVx1_ASAP7_75t_L",
         "xrefin2 0 vdd refn ref INVx2_ASAP7_75t_L",
         "xrefs 0 vdd ref refs INVx8_ASAP7_75t_L",
@@ -261,23 +279,40 @@ def divider_timing(corner, frequency, vring, ratio):
         "wrdata divider_timing.txt v(ck0) v(ck180) v(div_out) v(win) v(refsrc) v(refs)",
         ".endc", ".end", ""])
     simlib.run(corner.folder, name, text, stop_time=stop)
-    time_axis, (ck0, ck180, divided, window, source, refs) = simlib.read_table(corner.folder / f"{name}.txt", 6)
-    time_axis = numpy.asarray(time_axis)
-    half = vring / 2
-    rise0 = measure.crossings(time_axis, numpy.asarray(ck0), half, +1)
-    rise180 = measure.crossings(time_axis, numpy.asarray(ck180), half, +1)
-    out = measure.crossings(time_axis, numpy.asarray(divided), corner.vdd / 2, +1)
-    win = measure.crossings(time_axis, numpy.asarray(window), corner.vdd / 2, +1)
-    if len(out) < 2 or len(win) < 2:
-        raise simlib.SimulationError(f"{name}: the divider gave too few edges")
-    tdiv = out[-1] - rise0[rise0 < out[-1]][-1]
-    twin = win[-1] - rise180[rise180 < win[-1]][-1]
-    ref_source = measure.crossings(time_axis, numpy.asarray(source), corner.vdd / 2, +1)
-    ref_sampler = measure.crossings(time_axis, numpy.asarray(refs), corner.vdd / 2, -1)
-    reference = ref_sampler[-1] - ref_source[ref_source < ref_sampler[-1]][-1]
+    time_axis, columns = simlib.read_table(corner.folder / f"{name}.txt", 6)
+    try:
+        timing = divider_delays(time_axis, *columns, vring, corner.vdd)
+    except ValueError as error:
+        raise simlib.SimulationError(f"{name}: {error}") from None
+    tdiv, twin, reference = timing["tdiv"], timing["twin"], timing["reference"]
     print(f"loop: divider delay {tdiv * 1e12:.1f} ps, window delay {twin * 1e12:.1f} ps, "
           f"reference to samplers {reference * 1e12:.1f} ps", flush=True)
-    return {"tdiv": tdiv, "twin": twin, "reference": reference}
+    return timing
+
+
+def divider_delays(time_axis, ck0, ck180, divided, window, source, refs, vring, vdd):
+    """Last divider and window delays after FIRST_EDGE from their ring clocks, and the reference's
+    delay from its source to the samplers' clock"""
+    time_axis = numpy.asarray(time_axis, dtype=float)
+    half = vring / 2
+    rise0 = measure.crossings(time_axis, ck0, half, +1)
+    rise180 = measure.crossings(time_axis, ck180, half, +1)
+
+    # skip the divider's edges at its release
+    out = measure.crossings(time_axis, divided, vdd / 2, +1)
+    win = measure.crossings(time_axis, window, vdd / 2, +1)
+    out, win = out[out > FIRST_EDGE], win[win > FIRST_EDGE]
+    if not len(out) or not len(win):
+        raise ValueError("the divider gave no edge after its release")
+    clock0, clock180 = rise0[rise0 < out[-1]], rise180[rise180 < win[-1]]
+    ref_source = measure.crossings(time_axis, source, vdd / 2, +1)
+    ref_sampler = measure.crossings(time_axis, refs, vdd / 2, -1)
+    if not len(clock0) or not len(clock180) or not len(ref_sampler):
+        raise ValueError("no clock edge before the divider's edges or no reference edge at the samplers")
+    before = ref_source[ref_source < ref_sampler[-1]]
+    if not len(before):
+        raise ValueError("no reference source edge before its edge at the samplers")
+    return {"tdiv": out[-1] - clock0[-1], "twin": win[-1] - clock180[-1], "reference": ref_sampler[-1] - before[-1]}
 
 
 def build_logic_path(folder, coarse, band, code, ratio):
