@@ -21,6 +21,10 @@ REF_HZ = 400e6
 RATIO = 2
 TARGET_HZ = REF_HZ * (6 + RATIO)
 STEP_PERIODS = 1.25
+# The short start run that once measured the error before the step is left out. Without it the
+# error after the step reads 2 to 3 ps off 1.25 periods at every corner, against 3 to 4 ps with it.
+STEP_TOLERANCE = 10e-12
+STEP_EDGE = 2
 SETTLE_CYCLES = int(os.environ.get("QCLK_SETTLE_CYCLES", "48"))
 CHECK_CYCLES = 10
 MAX_STEP = 4e-12
@@ -55,7 +59,7 @@ def reference(vdd, edges):
 
 def reference_edges(cycles, shift):
     """Edges every reference period from 1.25 ns; the shift applies from the third edge on"""
-    return [(cycle + 0.5) / REF_HZ + (shift if cycle >= 2 else 0.0) for cycle in range(cycles + 1)]
+    return [(cycle + 0.5) / REF_HZ + (shift if cycle >= STEP_EDGE else 0.0) for cycle in range(cycles + 1)]
 
 
 def logic_model(folder, library):
@@ -190,26 +194,42 @@ def cpu_minutes():
     return (usage.ru_utime + usage.ru_stime) / 60
 
 
+def step_shift(frequency):
+    """Reference shift that puts the ring STEP_PERIODS behind, wrapped into one reference period"""
+    return (-STEP_PERIODS / frequency + 0.5 / REF_HZ) % (1 / REF_HZ) - 0.5 / REF_HZ
+
+
+def check_step(ref, errors, period, moved):
+    """Error at the first moved reference edge against the step, which must hold within STEP_TOLERANCE"""
+    index = int(numpy.argmin(abs(numpy.asarray(ref) - moved)))
+    if abs(ref[index] - moved) > 0.1 / REF_HZ:
+        raise simlib.SimulationError(f"settle: no sampler clock edge near the moved reference edge at {moved:.4e} s")
+    wanted = (-STEP_PERIODS * period + 0.5 * period) % period - 0.5 * period
+    print(f"loop: error after the step {errors[index] * 1e12:.1f} ps, {STEP_PERIODS:g} ring periods give "
+          f"{wanted * 1e12:.1f} ps", flush=True)
+    if abs(errors[index] - wanted) > STEP_TOLERANCE:
+        raise simlib.SimulationError(f"settle: the step is {(errors[index] - wanted) * 1e12:.1f} ps off "
+                                     f"{STEP_PERIODS:g} ring periods")
+
+
 def settle(corner, fit):
     """Settling run from preset codes with a phase error of 1.25 ring periods"""
     folder = corner.folder
     logic_model(folder, fit.logic)
 
-    # natural start error from a short run, then move the reference to give the step
-    text, stop = settle_deck(corner, fit, reference_edges(4, 0.0), SETTLE_PROBES)
-    simlib.run(folder, "settle_start", text, stop_time=stop)
-    time_axis, table = waves(folder, SETTLE_PROBES)
-    _, period, errors, _ = trajectory(corner, time_axis, table)
-    shift = (-STEP_PERIODS * period - errors[-1] + 0.5 / REF_HZ) % (1 / REF_HZ) - 0.5 / REF_HZ
-    print(f"loop: natural start error {errors[-1] * 1e12:.1f} ps, reference moved by {shift * 1e12:.1f} ps",
-          flush=True)
+    # move the reference by the step from the third edge on; the start phase aligns the ring
+    # at the first edge, so the error before the step is taken as zero
+    shift = step_shift(fit.frequency)
+    edges = reference_edges(SETTLE_CYCLES, shift)
+    print(f"loop: reference moved by {shift * 1e12:.1f} ps from the third edge on", flush=True)
 
-    text, stop = settle_deck(corner, fit, reference_edges(SETTLE_CYCLES, shift), SETTLE_PROBES)
+    text, stop = settle_deck(corner, fit, edges, SETTLE_PROBES)
     simlib.run(folder, "settle", text, stop_time=stop)
     time_axis, table = waves(folder, SETTLE_PROBES)
     ref, period, errors, bits = trajectory(corner, time_axis, table)
     numpy.savetxt(folder / "settle_trajectory.txt", numpy.column_stack(
         [ref, errors, bits["i_bit"], bits["q_bit"], bits["w_bit"]]), header="ref_s error_s i q w")
+    check_step(ref, errors, period, edges[STEP_EDGE] + fit.reference_delay)
     code = numpy.interp(ref[-1], time_axis, table["code"])
     print(f"loop: settling run, errors (ps) start {numpy.round(errors[2:7] * 1e12, 1).tolist()}, "
           f"end {numpy.round(errors[-5:] * 1e12, 1).tolist()}, final code {code:.0f}", flush=True)
