@@ -1,0 +1,55 @@
+# Preset search and settling run over their CPU share
+
+## What was seen
+
+In the last clean-clone CI run the loop bench's preset search took 5.4 to 8.3 CPU-minutes per corner and wire load, and the settling run with its short start run 9 to 10.3. The loop bench has 18 CPU-minutes per corner and wire load, and the transistor part needs about 7 of them, so these two parts must come to 10 or less.
+
+## Where the CPU goes
+
+Hand runs of both parts at wire 1, with every ngspice run timed on its own (a script that calls `presets.characterise` and `loop.settle` with the corner variables that signoff sets, and the CI run's netlist and corner headers). The machine carried 4 to 8 other ngspice runs, which moved the CPU of one deck by up to 35% from run to run.
+
+| Run | tt_0p70v_25c, before | tt_0p70v_25c, after | ss_0p665v_125c, before | ss_0p665v_125c, after | ff_0p735v_m40c, after |
+|---|---|---|---|---|---|
+| preset ring runs, 4 ns each | 7 runs, 191 s | 7 runs, 227 s | 7 runs, 172 s | 7 runs, 227 s | 9 runs, 342 s |
+| divider timing | 139 s (8.5 ns) | 65 s (3.5 ns) | 50 s (3.5 ns) | 73 s (3.5 ns) | 66 s (3.5 ns) |
+| bias and start operating points | 4.5 s | 4.9 s | 4.6 s | 7.8 s | 5.6 s |
+| logic library build | 13 s | 13 s | 13 s | 13 s | 13 s |
+| settling start run, 4 cycles | 51 s | none | 50 s | none | not run |
+| settling run, 48 cycles | 510 s | 629 s | 571 s | 609 s | not run |
+| sum | 908 s | 939 s | 859 s | 929 s | |
+
+The "before" column at ss already had the short divider timing run. The machine carried more runs during the "after" runs, so their decks, which are the same as before for the ring runs and the settling run, read 10 to 30% more CPU. What the changes save is what they leave out: 5 ns of divider timing run (139 against 60 CPU-seconds at tt in back-to-back runs), the 4-cycle start run (about 50 CPU-seconds), and two ring runs at ff (about 55 CPU-seconds). The logic library is built again at the lock code for the transistor run, so it costs 26 CPU-seconds a corner.
+
+The settling run takes one point per 4 ps (its maximum step) and three Newton iterations per point, with 4,210 equations. An accounting run of its first 10 ns with `rusage` gave 47.8 s, of which 34.4 s were spent loading the matrix and 6.5 s factoring it. With the PFD taken out (its outputs held, for the accounting only) the same 10 ns took 17.0 s with the same number of points and 1,571 equations. The PFD's kit cells, four of them flip-flops, carry about 2,200 extracted capacitors and 2,300 resistors. The PFD costs 60 to 65% of the settling run (the same comparison at a higher load gave 25.3 against 58.9 s). With the replica taken out the run took 36.8 s, so the replica costs about a quarter.
+
+## Fix
+
+| Lever | Effect |
+|---|---|
+| Divider timing read on the first count after the divider's release, the run ending one divided cycle after the first reference edge (3.5 ns in place of 8.5 ns) | the same divider and window delays to 0.003 ps and the reference delay within 0.07 ps at every corner (the three counts of the CI run's decks); 139 to 60 CPU-seconds at tt in back-to-back runs |
+| Coarse search stepping from coarse 1 towards the target, in place of the fixed order 1, 2, 0, 3 | the same coarse setting wherever the old order found one; at ff_0p735v_m40c (both wire loads) two ring runs fewer, about 55 CPU-seconds |
+| Settling start run left out, the reference moved by exactly 1.25 ring periods at the fit's frequency | one 4-cycle run (about 50 CPU-seconds) less at every corner; see below for the step |
+
+The start run measured the error at its fifth reference edge and moved the reference by 1.25 periods less that error. The step itself acts at the third edge, where the error had already changed, so the error after the step read 3.6 ps (tt), 4.2 ps (ss) and 2.6 ps (ss with doubled wire) off 1.25 periods in the CI run. Without the start run it reads 2.2 ps (tt) and 2.4 ps (ss) off. The bench now checks this error and fails beyond 10 ps. The trajectory differs from the old one by the difference of the two steps (5.8 ps at tt, 6.6 ps at ss), which decays to under 1 ps by the 11th cycle at tt and the 14th at ss and to under 0.1 ps for the last 29 (tt) and 24 (ss) cycles. Every sampler bit of both runs is unchanged, both lock at the same final code (477 at tt, 456 at ss), and `pfd_error_ps` reads −31.72 against −31.76 ps (tt) and −36.23 against −36.33 ps (ss).
+
+With these changes the preset search gave the same coarse, band and DAC codes and the same frequencies to the printed 0.1 MHz as the CI run at tt, ss and ff (wire 1), the same divider and window delays to 0.001 ps, and reference delays within 0.007 ps (tt and ss) and 0.021 ps (ff).
+
+## Attempts that did not work
+
+| Attempt | Run | Result |
+|---|---|---|
+| Preset count windows ending at 3.25, 3.5 or 3.75 ns in place of 4 ns | the CI run's preset waves at all six corners and wire loads, recounted | frequencies up to 86, 58 and 41 ppm off the 4 ns count (ff_0p735v_m40c, coarse 0), against 50 ppm allowed, because the ring still drifts after 2.5 ns; the windows stay |
+| Divider timing at a 4 ps maximum step in place of 2 ps | tt, 3.5 ns deck | window delay 0.63 ps off (31.96 against 31.33 ps), against 0.2 ps allowed; 38 CPU-seconds |
+| Settling run at a 6 ps maximum step | tt, first 10 ns | stops at 6.06 ns with "timestep too small" |
+| Settling run at a 5 ps maximum step | tt, whole run | completes in 419 against 510 CPU-seconds and locks, but the trajectory, within 0.4 ps of the 4 ps run for 38 cycles, moves by up to 3.6 ps after the in-phase sampler decides a 3 ps error the other way at cycle 39; `pfd_error_ps` −32.33 against −31.76, final code 479 against 477 |
+| Step paced by a digital source through a bridge, 4 ps near the reference edges and up to 12 ps between them | tt, first 10 ns | every bridge edge is a breakpoint, after which ngspice restarts at a tenth of the step, so the run took 4,225 points against 2,811 and 59 against 48 CPU-seconds; without the bridge the events do not limit the step and the run stops at 6.0 ns |
+
+## Run length
+
+The lock figure needs its last 32 cycles with the window bit set and the quadrature bit clear. In the CI run the quadrature bit last read 1 at cycle 9 (tt, both wire loads), 10 (ff) and 12 (ss, both wire loads), so the run must hold at least 42, 43 and 45 of its 49 sampled edges, that is 41 to 44 cycles. The 48 cycles leave three to four cycles of margin at ss. The error first enters the ±10 ps band of its settled swing at cycle 18 (tt), 25 (ss) and 24 (ss with doubled wire), and it then swings about ±8 ps with a period of about 20 cycles, so the last 32 cycles never hold a linear drift within 2 ps, whatever the length. A shorter run would need the swing removed first.
+
+## What remains
+
+The two parts together still take 13 to 15.5 CPU-minutes per corner on this machine, depending on its load, against 10, and the settling run alone takes 8.5 to 10.5. In the CI run's terms the changes take about 2 CPU-minutes off tt and ss and about 3 off ff, which leaves about 13 at tt and ss and 16 at ff. What is left is set by the blocks. The PFD costs 60 to 65% of every settling cycle (the dummy flip-flop that balances the early detector about 8%), and the divider, held in reset, 43% of every preset ring run (20.3 against 35.8 CPU-seconds for the tt deck at DAC code 472 with the divider replaced by its 0.18 fF input capacitance, for the accounting only). A lighter PFD and divider input load, or a settling run that ends once the error has settled, are the remaining levers.
+
+The first count after the divider's release gives the steady delays with the present divider. A divider with another release behaviour must be checked against a run of three counts again.
