@@ -42,6 +42,7 @@ With these changes the preset search gave the same coarse, band and DAC codes an
 | Divider timing at a 4 ps maximum step in place of 2 ps | tt, 3.5 ns deck | window delay 0.63 ps off (31.96 against 31.33 ps), against 0.2 ps allowed; 38 CPU-seconds |
 | Settling run at a 6 ps maximum step | tt, first 10 ns | stops at 6.06 ns with "timestep too small" |
 | Settling run at a 5 ps maximum step | tt, whole run | completes in 419 against 510 CPU-seconds and locks, but the trajectory, within 0.4 ps of the 4 ps run for 38 cycles, moves by up to 3.6 ps after the in-phase sampler decides a 3 ps error the other way at cycle 39; `pfd_error_ps` −32.33 against −31.76, final code 479 against 477 |
+| Ring runs' operating point by source stepping (`.options noopiter gminsteps=0`) in place of dynamic gmin stepping, which takes about 630 iterations and 20% of each ring run | tt deck at DAC code 472, whole run, and the operating points of every preset deck at tt, ss and ff | at tt the same frequency within 0.04 ppm and means within 20 nV for 21.6 against 24.9 CPU-seconds, and every tt and ss deck converged in about 1 s, but every ff deck failed to converge, so the option would need a second, slower attempt at ff; not taken |
 | Step paced by a digital source through a bridge, 4 ps near the reference edges and up to 12 ps between them | tt, first 10 ns | every bridge edge is a breakpoint, after which ngspice restarts at a tenth of the step, so the run took 4,225 points against 2,811 and 59 against 48 CPU-seconds; without the bridge the events do not limit the step and the run stops at 6.0 ns |
 
 ## Run length
