@@ -21,8 +21,8 @@ REF_HZ = 400e6
 RATIO = 2
 TARGET_HZ = REF_HZ * (6 + RATIO)
 STEP_PERIODS = 1.25
-# The short start run that once measured the error before the step is left out. Without it the
-# error after the step reads 2 to 3 ps off 1.25 periods at every corner, against 3 to 4 ps with it.
+# No start run measures the error before the step. Without it the error after the step read 2.1 to
+# 2.4 ps off 1.25 periods at tt and ss with either wire load, against 2.6 to 4.2 ps with it.
 STEP_TOLERANCE = 10e-12
 STEP_EDGE = 2
 SETTLE_CYCLES = int(os.environ.get("QCLK_SETTLE_CYCLES", "48"))
