@@ -30,7 +30,7 @@ The settling run takes one point per 4 ps (its maximum step) and three Newton it
 | Coarse search stepping from coarse 1 towards the target, in place of the fixed order 1, 2, 0, 3 | the same coarse setting wherever the old order found one; at ff_0p735v_m40c (both wire loads) two ring runs fewer, about 55 CPU-seconds |
 | Settling start run left out, the reference moved by exactly 1.25 ring periods at the fit's frequency | one 4-cycle run (about 50 CPU-seconds) less at every corner; see below for the step |
 
-The start run measured the error at its fifth reference edge and moved the reference by 1.25 periods less that error. The step itself acts at the third edge, where the error had already changed, so the error after the step read 3.6 ps (tt), 4.2 ps (ss) and 2.6 ps (ss with doubled wire) off 1.25 periods in the CI run. Without the start run it reads 2.2 ps (tt) and 2.4 ps (ss) off, and 2.1 and 2.3 ps with doubled wire. The bench now checks this error and fails beyond 10 ps. The trajectory differs from the old one by the difference of the two steps (5.8 ps at tt, 6.6 ps at ss), which decays to under 1 ps by the 11th cycle at tt and the 14th at ss and to under 0.1 ps for the last 29 (tt) and 24 (ss) cycles. Every sampler bit of both runs is unchanged, both lock at the same final code (477 at tt, 456 at ss), and `pfd_error_ps` reads −31.72 against −31.76 ps (tt) and −36.23 against −36.33 ps (ss). With doubled wire the runs against the CI run's gave the same bits, final codes (462 and 371) and last five errors, and `pfd_error_ps` −33.74 against −33.77 ps (tt) and −35.38 against −35.39 ps (ss). Their settling runs took 511 and 528 CPU-seconds and their preset searches 196 and 205, on a less loaded machine.
+The start run measured the error at its fifth reference edge and moved the reference by 1.25 periods less that error. The step itself acts at the third edge, where the error had already changed, so the error after the step read 3.6 ps (tt), 4.2 ps (ss) and 2.6 ps (ss with doubled wire) off 1.25 periods in the CI run. Without the start run it reads 2.2 ps (tt) and 2.4 ps (ss) off, and 2.1 and 2.3 ps with doubled wire. The bench now checks this error and fails beyond 10 ps. The trajectory differs from the old one by the difference of the two steps (5.8 ps at tt, 6.6 ps at ss), which decays to under 1 ps from the 11th sampled edge at tt and the 15th at ss, and to under 0.1 ps for the last 29 (tt) and 24 (ss) of the 48 edges. Every sampler bit of both runs is unchanged, both lock at the same final code (477 at tt, 456 at ss), and `pfd_error_ps` reads −31.72 against −31.76 ps (tt) and −36.23 against −36.33 ps (ss). With doubled wire the runs against the CI run's gave the same bits, final codes (462 and 371) and last five errors, and `pfd_error_ps` −33.74 against −33.77 ps (tt) and −35.38 against −35.39 ps (ss). Their settling runs took 511 and 528 CPU-seconds and their preset searches 196 and 205, on a less loaded machine.
 
 With these changes the preset search gave the same coarse, band and DAC codes and the same frequencies to the printed 0.1 MHz as the CI run at tt, ss and ff (wire 1), the same divider and window delays to 0.001 ps, and reference delays within 0.007 ps (tt and ss) and 0.021 ps (ff).
 
@@ -47,7 +47,7 @@ With these changes the preset search gave the same coarse, band and DAC codes an
 
 ## Run length
 
-The lock figure needs its last 32 cycles with the window bit set and the quadrature bit clear. In the CI run the quadrature bit last read 1 at cycle 9 (tt, both wire loads), 10 (ff) and 12 (ss, both wire loads), so the run must hold at least 42, 43 and 45 of its 49 sampled edges, that is 41 to 44 cycles. The 48 cycles leave three to four cycles of margin at ss. The error first enters the ±10 ps band of its settled swing at cycle 18 (tt), 25 (ss) and 24 (ss with doubled wire), and it then swings about ±8 ps with a period of about 20 cycles, so the last 32 cycles never hold a linear drift within 2 ps, whatever the length. A shorter run would need the swing removed first.
+The lock figure needs its last 32 sampled edges with the window bit set and the quadrature bit clear. In the CI run the quadrature bit last read 1 at the 9th sampled edge (tt, both wire loads), the 10th (ff) and the 12th (ss, both wire loads), so the run must give at least 41, 42 and 44 sampled edges. It gives 48, which leaves four edges of margin at ss. The error first enters the ±10 ps band of its settled swing at the 18th edge (tt), the 25th (ss) and the 24th (ss with doubled wire), and it then swings about ±8 ps with a period of about 20 reference cycles, so the last 32 never hold a linear drift within 2 ps, whatever the length. A shorter run would need the swing removed first.
 
 ## What remains
 
