@@ -53,4 +53,6 @@ The lock figure needs its last 32 sampled edges with the window bit set and the 
 
 The two parts together still take 13 to 15.5 CPU-minutes per corner on this machine, depending on its load, against 10, and the settling run alone takes 8.5 to 10.5. In the CI run's terms the changes take about 2 CPU-minutes off tt and ss and about 3 off ff, which leaves about 13 at tt and ss and 16 at ff. What is left is set by the blocks. The PFD costs 60 to 65% of every settling cycle (the dummy flip-flop that balances the early detector about 8%), and the divider, held in reset, 43% of every preset ring run (20.3 against 35.8 CPU-seconds for the tt deck at DAC code 472 with the divider replaced by its 0.18 fF input capacitance, for the accounting only). A lighter PFD and divider input load, or a settling run that ends once the error has settled, are the remaining levers.
 
+The settling run at ff_0p735v_m40c with wire 1 completed in the CI run, but it is not robust. With the new step it stops at 16.01 ns with "timestep too small", 149 ps after a reference edge. The old bench with its start run, given the fit of the new preset search, whose reference delay is 0.021 ps longer, moved the reference by −384.51 ps in place of −384.52 ps and stopped at 6.03 ns, where the CI run with doubled wire also stopped. The stop moves with any change of the step sequence (failure note "Loop runs stopped with timestep too small"), so the settling run at the fast corner needs its own fix before any of these runs can be compared there.
+
 The first count after the divider's release gives the steady delays with the present divider. A divider with another release behaviour must be checked against a run of three counts again.
