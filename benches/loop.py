@@ -25,8 +25,10 @@ SETTLE_CYCLES = int(os.environ.get("QCLK_SETTLE_CYCLES", "48"))
 CHECK_CYCLES = 10
 MAX_STEP = 4e-12
 # Gear damps the stiff internal nodes of the kit cells, which ring under trap, and it can be used
-# because the stand-in's ring is a phase integrator. Steps above 4 ps still stop the run.
-SETTLE_MAX_STEP = float(os.environ.get("QCLK_SETTLE_MAX_STEP", "4e-12"))
+# because the stand-in's ring is a phase integrator. Steps above 4 ps still stop the run, and at
+# the fast process the PFD's flip-flops need 2 ps: a longer step across their edges lets Newton
+# reach NaN, and every retry then starts from it.
+SETTLE_MAX_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 2e-12}
 SETTLE_METHOD = "method=gear maxord=2 klu"
 OUTPUTS = ([f"t{k}" for k in range(1, 64)] + [f"b{k}" for k in range(4)] + [f"band{k}" for k in range(5)]
            + "coarse0 coarse1 ratio0 ratio1 bias_en settle kick pump_en div_en lock lol cal_fail".split())
@@ -140,8 +142,17 @@ def settle_deck(corner, fit, edges, probes):
              "",
              f".ic v(xosc.phase)={lead:.6f}",
              *start_lines(fit, "", ("xbias", "xpump", "xrep", "xpfd", "xsami", "xsamq", "xsamw")),
-             *control(probes, stop, supply=False, max_step=SETTLE_MAX_STEP, method=SETTLE_METHOD)]
+             *control(probes, stop, supply=False, max_step=settle_max_step(corner), method=SETTLE_METHOD)]
     return "\n".join(lines), stop
+
+
+def settle_max_step(corner):
+    """Maximum step of the settling run at the corner's process, unless the environment sets one"""
+    if "QCLK_SETTLE_MAX_STEP" in os.environ:
+        return float(os.environ["QCLK_SETTLE_MAX_STEP"])
+    if corner.process not in SETTLE_MAX_STEP:
+        raise simlib.SimulationError(f"no settling run step for process {corner.process}")
+    return SETTLE_MAX_STEP[corner.process]
 
 
 def start_lines(fit, prefix, blocks):
