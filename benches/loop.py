@@ -25,9 +25,9 @@ SETTLE_CYCLES = int(os.environ.get("QCLK_SETTLE_CYCLES", "48"))
 CHECK_CYCLES = 10
 MAX_STEP = 4e-12
 # Gear damps the stiff internal nodes of the kit cells, which ring under trap, and it can be used
-# because the stand-in's ring is a phase integrator. Steps above 4 ps still stop the run, and at
-# the fast process the PFD's flip-flops need 2 ps: a longer step across their edges lets Newton
-# reach NaN, and every retry then starts from it.
+# because the stand-in's ring is a phase integrator. Steps above 4 ps still stop the run, and the
+# PFD's flip-flops need 2 ps at the fast process, because a longer step across their edges lets
+# Newton reach NaN and every retry then starts from it.
 SETTLE_MAX_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 2e-12}
 SETTLE_METHOD = "method=gear maxord=2 klu"
 OUTPUTS = ([f"t{k}" for k in range(1, 64)] + [f"b{k}" for k in range(4)] + [f"band{k}" for k in range(5)]
@@ -256,6 +256,11 @@ NODE_PROBES = {"vbp": "xtop.vbp", "vbpf": "xtop.vbpf", "vbn": "xtop.vbn", "vp": 
 NODE_LIMITS = {"vbp": 1e-3, "vbpf": 1e-3, "vbn": 1e-3, "vgon": 1e-3, "vring": 2e-3, "vp": 5e-3}
 PERIOD_LIMIT = 5e-4
 
+# Breakpoint spacing of the transistor run's PFD window by process, and the window around the
+# divider's output edge, which falls reference_delay plus tdiv after each reference edge
+PFD_BREAKPOINTS = {"ff": 2e-12}
+PFD_WINDOW = (-40e-12, 160e-12)
+
 # Nets of the gate run's deck by their names in the loop run
 GATE_NETS = {"vsource": "vring", "vpsource": "vp", "vp": "vp", "vring": "vring", "samplerclk": "xtop.refs",
              "divider_en": "div_en", "div_out": "div_out", "win": "xtop.win", "winb": "xtop.winb",
@@ -339,7 +344,7 @@ def loop_body(corner, reference_line):
                  + "clk0 clk90 clk180 clk270 i_bit q_bit w_bit early div_out vring vp qclk_analog".split(), "xtop")]
 
 
-def check_deck(corner, edges, stop, probes, start):
+def check_deck(corner, edges, stop, probes, start, breakpoints=()):
     """Whole loop on transistors, with the logic in co-simulation, started from the gate run's state"""
     reference_line = f"vrefsrc refsrc 0 PWL({reference(corner.vdd, edges)})"
     lines = [f"* qclk closed loop on transistors, {corner.name}",
@@ -353,10 +358,27 @@ def check_deck(corner, edges, stop, probes, start):
              *loop_body(corner, reference_line),
              "",
              *startstate.ic_lines(start),
+             *breakpoints,
              "* KLU in place of the default sparse solver, which took over 17 CPU-minutes on this deck",
              ".options klu",
              *held_start(control(probes, stop, supply=True))]
     return "\n".join(lines)
+
+
+def pfd_breakpoints(corner, fit, edges):
+    """Source with no load whose PWL corners keep the step short while the PFD fires
+
+    At the fast process a trapezoidal step of 2.5 ps or more across the early detector's flip-flops,
+    which sample UP against DN in lock, lets Newton reach NaN.
+    """
+    if corner.process not in PFD_BREAKPOINTS:
+        return []
+    spacing = PFD_BREAKPOINTS[corner.process]
+    count = round((PFD_WINDOW[1] - PFD_WINDOW[0]) / spacing)
+    times = [edge + fit.reference_delay + fit.tdiv + PFD_WINDOW[0] + index * spacing
+             for edge in edges for index in range(count + 1)]
+    return [f"* breakpoints every {spacing * 1e12:g} ps while the PFD fires",
+            wrap(["0", "0"] + [f"{time:.6e} 0" for time in times], "vsteps steps 0 PWL(") + " )"]
 
 
 def held_start(lines):
@@ -462,7 +484,8 @@ def transistor_check(corner, fit, code, cycles, offset=25e-12):
     first = static["aligned"] + offset - fit.reference_delay
     edges = [first + cycle / REF_HZ for cycle in range(cycles + 1)]
     stop = edges[-1] + 0.6 / REF_HZ
-    simlib.run(folder, "check", check_deck(corner, edges, stop, CHECK_PROBES, start), stop_time=stop)
+    deck = check_deck(corner, edges, stop, CHECK_PROBES, start, pfd_breakpoints(corner, fit, edges))
+    simlib.run(folder, "check", deck, stop_time=stop)
     print(f"loop: transistor run {(cpu_minutes() - used) * 60:.0f} CPU-seconds with the gate run", flush=True)
     time_axis, table = waves(folder, probes)
     ref, period, errors, bits = trajectory(corner, time_axis, table, "xtop.ph0", "xtop.ph180", "xtop.refs")
