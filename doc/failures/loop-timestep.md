@@ -41,6 +41,77 @@ The settling run integrates with gear (maxord 2), which damps the stiff nodes, k
 
 With these settings the 64-cycle settling runs at tt_0p70v_25c and ss_0p665v_125c (wire 1) completed and locked, in 17.7 and 17.8 CPU-minutes including the short start run. Against the same run at tt with a 2 ps maximum step (48 cycles, 22.5 CPU-minutes), the phase error of each cycle agreed within 0.42 ps until the 41st cycle, where the in-phase sampler decided a near-zero error the other way. Both runs locked, and the mean error over the last 32 cycles read 5.19 ps at 4 ps and 4.81 ps at 2 ps. A whole run with a tighter `chgtol` is not affordable (run 11). The tolerances that every bench deck shares are set once in `[spice] options` of `signoff/qclk.toml`, which signoff writes into the corner header that each deck includes, and `tools/devcorner.py` writes the same line into the headers for hand runs. A deck's own `.options` line overrides the header's value of the same option, so each deck names only its integration method.
 
+## Settling run at the fast corner with doubled wire
+
+### What was seen
+
+In the clean-clone CI run, the settling run at ff_0p735v_m40c with wire 2 stopped at 6.0332 ns with `Timestep too small; time = 6.03322e-09, timestep = 5e-24: cause unrecorded`, 169 ps after its third reference edge. The PFD's UP output was rising with DN low. The last accepted steps were 2.0 to 2.7 ps long and no node alternated in sign, so this was not the trapezoidal ringing of the typical corner's stop. The nodes that moved most in the last step belong to the PFD's UP driver and to the master latch of its flip-flop x14. The PFD has two DFFHQNx1 flip-flops after its outputs: x12 samples DN on the rising edge of UP to give `early`, and x14 samples UP on DN so that UP and DN carry equal loads.
+
+### Cut-down runs
+
+Runs 1 to 8 are copies of CI's deck stopped at 6.2 ns, with every node saved from 5.9 ns. To see what the failing attempts hold, add `set ngdebug` to the control block: ngspice then names any node whose value is NaN.
+
+| Run | Change | Result | CPU |
+|---|---|---|---|
+| 1 | none | stops at 6.03322 ns, as in CI | 35 s |
+| 2 | trap in place of gear | stops at 6.02131 ns, in the UP driver | 30 s |
+| 3 | trap, Sparse 1.3 in place of KLU | stops at 6.02131 ns | 35 s |
+| 4 | gear, Sparse 1.3 in place of KLU | reaches 6.2 ns | 40 s |
+| 5 | 2 ps maximum step | reaches 6.2 ns | 49 s |
+| 6 | `set ngdebug`, with gear, with trap, or with `itl4=10` | each stops where it did, and ngspice reports NaN on the first node of the matrix in every failing attempt | 35 s |
+| 7 | x12, x14 or both taken out of the PFD | reaches 6.2 ns | 25 to 28 s |
+| 8 | the pump's switch inputs tied to fixed levels | stops earlier, at 1.370 ns, with NaN | 13 s |
+
+Runs 9 and 10 use one DFFHQNx1 whose clock and data come from PWL sources through an INVx1 and an INVx2, with a 200 ps supply ramp, `uic`, KLU, `chgtol=1e-15` and the corner's header. Each set of edges has eight clock edges about 250 ps apart and four data edges within 15 ps of a clock edge, drawn from fixed seeds. The table gives the sets that stopped with the same message. Each run takes 1 to 3 CPU-seconds, and the four stops whose times were printed fall 2 to 18 ps after a clock edge, with the data edge within 12 ps of it.
+
+| Run | Corner | trap 4 ps | trap 3 ps | trap 2.5 ps | trap 2 ps | gear 4 ps | gear 3 ps | gear 2.5 ps | gear 2 ps |
+|---|---|---|---|---|---|---|---|---|---|
+| 9 | ff_0p735v_m40c | 8 of 10 | 7 of 10 | 5 of 30 | 1 of 30 | 8 of 10 | 4 of 10 | 16 of 30 | 0 of 30 |
+| 10 | tt_0p70v_25c | 8 of 30 | 0 of 10 | | 0 of 10 | 5 of 10 | 0 of 30 | | 0 of 10 |
+| 10 | ss_0p665v_125c | 0 of 20 | | | | 0 of 20 | 0 of 20 | | |
+
+A chain of three kit inverters stops in 8 of 10 sets with trap at 4 ps at ff, and in none at 3 ps or with gear. The flip-flop deck also shows NaN in the plain Newton iterations of its operating point at every corner, which gmin stepping then recovers.
+
+### Cause
+
+A Newton iteration on a step across a fast flip-flop edge returns NaN. The kit's BSIM-CMG model has no voltage limiting, and ngspice's OSDI devices take their starting voltages from the last iterate rather than from the predictor that the built-in devices use. After one failed attempt, every shorter step therefore starts from NaN and fails as well, down to the minimum step. An attempt that ends on the iteration limit records no node, hence "cause unrecorded".
+
+The trigger is a step that is long against the flip-flop's edge, or against its regeneration when the clock samples a data edge close to it. The internal nodes of the kit cells hold far less charge than `chgtol`, so the truncation-error control does not shorten the step there and only the maximum step bounds it. The edges are fastest at ff and −40 °C, which is why only that corner stopped in CI. Which cell and which edge meet the trigger depends on the step sequence, so taking out a cell (run 7) or changing the solver (run 4) hides the stop without removing its cause, and another change (run 8) brings it forward.
+
+### Fix
+
+The settling run takes a 2 ps maximum step at the fast process and keeps 4 ps at tt and ss, whose decks are unchanged. With gear and 2 ps the flip-flop deck did not stop in 30 sets at ff. In the whole loop bench at ff_0p735v_m40c with wire 2 (`signoff sim signoff/qclk.toml loop --corner ff_0p735v_m40c --at wire=2`), the settling run then reached its end at 121.49 ns and locked at code 541, with errors of 12.6 to 8.5 ps over its last five cycles and a standing PFD error of −33.91 ps. The short start run and the settling run took 20.0 CPU-minutes, against 10.3 at 4 ps in CI's run with wire 1. The transistor run of that bench, which did not yet have the breakpoints described below, stopped at 5.8996 ns, 191 ps after its third reference edge.
+
+## Transistor run at the fast corner
+
+### What was seen
+
+In the same CI run, the transistor run at ff_0p735v_m40c with wire 1 stopped at 3.3603 ns with the same message, 152 ps after its second reference edge, while UP and DN rose within 3 ps of each other (the loop in lock). Its log shows `singular matrix: check node n.xtop.xbias.nm2#di` six times before the stop, on a bias node far from any edge. The nodes that moved most belong to the DN driver and to the clock inputs of x12 and x14, which at that instant sample one PFD output against the other as it switches.
+
+### Cut-down runs
+
+Runs 11 to 14 are copies of CI's deck stopped at 3.5 ns, and their CPU includes the operating point.
+
+| Run | Change | Result | CPU |
+|---|---|---|---|
+| 11 | none | stops at 3.36026 ns, as in CI | 385 s |
+| 12 | `set ngdebug` | stops there. KLU's refactorisation reports the matrix singular (numerical rank 9279), and its full factorisation then gives a rank of 585 in every attempt | 325 s |
+| 13 | 2 ps maximum step | reaches 3.5 ns | 352 s |
+| 14 | 4 ps maximum step, with breakpoints every 2 ps from 23 to 223 ps after each reference edge | reaches 3.5 ns | 479 s |
+| 15 | the gate run at ff with wire 1 at 2 ps in place of 4 ps | ring at 3.202065 GHz against 3.200891 GHz (+0.037%) | 67 s |
+
+In the flip-flop deck of run 9 with trap and a 4 ps maximum step, breakpoints every 2 ps over the 60 ps after each clock source edge gave no stop in 30 sets, and so did the same with gear. Breakpoints every 3 ps gave none in 30, and every 4 ps one in 30.
+
+### Cause
+
+The cause is the one above. In lock, UP and DN rise together in every reference period, so x12 and x14 sample a data edge at their clock edge once a period, and a 4 ps trapezoidal step across that instant fails at ff. Here the failed attempt leaves a matrix that KLU finds singular, and since every retry starts from it, each later factorisation finds a rank of 585 and the warnings name whatever node that leaves without a pivot.
+
+### Fix
+
+At the fast process the transistor run carries a source with no load whose PWL corners fall every 2 ps from 40 ps before to 160 ps after the divider's output edge of each period (`reference_delay` plus `tdiv` after the reference edge). ngspice puts a time point on each corner and starts the step after it from a tenth of the spacing, so the step stays well below 2 ps while the PFD fires. A global 2 ps step would also pass (run 13), but it moves the ring's frequency by 0.037% (run 15) against a gate tolerance of 0.05%, and the preset runs that fit the behavioural ring use 4 ps. The window leaves the free-running cycles before the first reference edge, where the gate and start checks read the ring, at the 4 ps step of the gate run. At tt and ss the deck is unchanged.
+
 ## Still open
 
-The transistor run keeps the trapezoidal rule. The preset search at ff_0p735v_m40c still stops at its first point (band 31 at DAC mid-scale, the `preset_c1_b31` deck), at the operating point: gmin stepping reports a singular matrix inside a sampler held in reset, and the transient operating point names `xdrive_en.n_m0_d`. The relaxed tolerances, `rshunt`, KLU, `pivtol=1e-18`, larger `itl1`, `itl2`, `gminsteps` and `srcsteps`, and a sampler clock held high each failed the same way. A `uic` start passed, but the same start ran band 0 at 1.65 GHz against 5.13 GHz from the operating point, so it is no start for a frequency measurement.
+The transistor run keeps the trapezoidal rule. The flip-flop deck stops at tt with a 4 ps step too (run 10), and the typical runs keep that step, so they reach their end with little margin. If a typical run stops the same way, give its process an entry in the loop bench's `SETTLE_MAX_STEP` or `PFD_BREAKPOINTS`.
+
+The preset search at ff_0p735v_m40c once stopped at its first point (band 31 at DAC mid-scale, the `preset_c1_b31` deck), at the operating point: gmin stepping reported a singular matrix inside a sampler held in reset, and the transient operating point named `xdrive_en.n_m0_d`. The relaxed tolerances, `rshunt`, KLU, `pivtol=1e-18`, larger `itl1`, `itl2`, `gminsteps` and `srcsteps`, and a sampler clock held high each failed the same way. A `uic` start passed, but the same start ran band 0 at 1.65 GHz against 5.13 GHz from the operating point, so it is no start for a frequency measurement. In the clean-clone CI run the search ran through at both wire loads. The plain Newton iterations of the flip-flop deck's operating point reach NaN at every corner, which fits that stop.
