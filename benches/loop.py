@@ -23,7 +23,9 @@ TARGET_HZ = REF_HZ * (6 + RATIO)
 STEP_PERIODS = 1.25
 SETTLE_CYCLES = int(os.environ.get("QCLK_SETTLE_CYCLES", "48"))
 CHECK_CYCLES = 10
-MAX_STEP = 4e-12
+# Maximum step of the gate and transistor runs by process. At the fast process a trapezoidal step of
+# 2.5 ps or more across the edges of the kit flip-flops and the samplers' latches lets Newton reach NaN.
+MAX_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 2e-12}
 # Gear damps the stiff internal nodes of the kit cells, which ring under trap, and it can be used
 # because the stand-in's ring is a phase integrator. Steps above 4 ps still stop the run, and the
 # PFD's flip-flops need 2 ps at the fast process, because a longer step across their edges lets
@@ -67,7 +69,7 @@ def logic_model(folder, library):
         '.model qclk_logic_lib d_cosim simulation="./qclk_cosim.so" delay=1e-12\n')
 
 
-def control(probes, stop, supply, max_step=MAX_STEP, method="method=trap"):
+def control(probes, stop, supply, max_step, method="method=trap"):
     """Integration method and control block of the loop decks: a uic transient, its end time and
     the waves; the tolerances come with the corner header"""
     saved = " ".join(f"v({probe})" for probe in probes)
@@ -142,17 +144,18 @@ def settle_deck(corner, fit, edges, probes):
              "",
              f".ic v(xosc.phase)={lead:.6f}",
              *start_lines(fit, "", ("xbias", "xpump", "xrep", "xpfd", "xsami", "xsamq", "xsamw")),
-             *control(probes, stop, supply=False, max_step=settle_max_step(corner), method=SETTLE_METHOD)]
+             *control(probes, stop, supply=False, method=SETTLE_METHOD,
+                      max_step=maximum_step(corner, SETTLE_MAX_STEP, "QCLK_SETTLE_MAX_STEP"))]
     return "\n".join(lines), stop
 
 
-def settle_max_step(corner):
-    """Maximum step of the settling run at the corner's process, unless the environment sets one"""
-    if "QCLK_SETTLE_MAX_STEP" in os.environ:
-        return float(os.environ["QCLK_SETTLE_MAX_STEP"])
-    if corner.process not in SETTLE_MAX_STEP:
-        raise simlib.SimulationError(f"no settling run step for process {corner.process}")
-    return SETTLE_MAX_STEP[corner.process]
+def maximum_step(corner, steps, variable=None):
+    """Maximum step at the corner's process, unless the environment variable sets one"""
+    if variable and variable in os.environ:
+        return float(os.environ[variable])
+    if corner.process not in steps:
+        raise simlib.SimulationError(f"no maximum step for process {corner.process}")
+    return steps[corner.process]
 
 
 def start_lines(fit, prefix, blocks):
@@ -256,11 +259,6 @@ NODE_PROBES = {"vbp": "xtop.vbp", "vbpf": "xtop.vbpf", "vbn": "xtop.vbn", "vp": 
 NODE_LIMITS = {"vbp": 1e-3, "vbpf": 1e-3, "vbn": 1e-3, "vgon": 1e-3, "vring": 2e-3, "vp": 5e-3}
 PERIOD_LIMIT = 5e-4
 
-# Breakpoint spacing of the transistor run's PFD window by process, and the window around the
-# divider's output edge, which falls reference_delay plus tdiv after each reference edge
-PFD_BREAKPOINTS = {"ff": 2e-12}
-PFD_WINDOW = (-40e-12, 160e-12)
-
 # Nets of the gate run's deck by their names in the loop run
 GATE_NETS = {"vsource": "vring", "vpsource": "vp", "vp": "vp", "vring": "vring", "samplerclk": "xtop.refs",
              "divider_en": "div_en", "div_out": "div_out", "win": "xtop.win", "winb": "xtop.winb",
@@ -311,18 +309,18 @@ def gate_deck(corner, fit, code, kit, bias):
     for bit in range(5):
         lines[f"band{bit}"] = tuning.static((fit.band >> bit) & 1)
     code_nets = ["dac_on" if level else "dac_off" for level in presets.code_lines(code)]
+    step = f"{maximum_step(corner, MAX_STEP) * 1e12:g}p"
     text = tuning.deck(corner, kit, f"loop gate run at DAC code {code}", lines, GATE_STOP, "gate.txt",
                        initial=presets.ring_start(bias, fit.vring + fit.vring_per_code * (code - fit.dac)),
-                       code_nets=code_nets, probes=presets.PROBES, max_step=f"{MAX_STEP * 1e12:g}p",
-                       cell_loads=True)
+                       code_nets=code_nets, probes=presets.PROBES, max_step=step, cell_loads=True)
 
     # release the divider through a kit inverter, and save every node over the count
     held = "vdivider_en divider_en 0 0\n"
-    tran = f"tran {MAX_STEP * 1e12:g}p {GATE_STOP:.6g} 0 {MAX_STEP * 1e12:g}p\n"
+    tran = f"tran {step} {GATE_STOP:.6g} 0 {step}\n"
     if text.count(held) != 1 or text.count(tran) != 1 or text.count("wrdata gate.txt") != 1:
         raise simlib.SimulationError("gate run: the ring deck's divider enable or transient line has changed")
     text = text.replace(held, tuning.driver("divider_en", lambda index: index, [0.0, GATE_RELEASE], corner.vdd))
-    text = text.replace(tran, f"tran {MAX_STEP * 1e12:g}p {GATE_STOP:.6g} {GATE_COUNT:.6g} {MAX_STEP * 1e12:g}p\n")
+    text = text.replace(tran, f"tran {step} {GATE_STOP:.6g} {GATE_COUNT:.6g} {step}\n")
     return re.sub(r"^wrdata gate\.txt.*$", "write gate.raw", text, flags=re.M)
 
 
@@ -344,7 +342,7 @@ def loop_body(corner, reference_line):
                  + "clk0 clk90 clk180 clk270 i_bit q_bit w_bit early div_out vring vp qclk_analog".split(), "xtop")]
 
 
-def check_deck(corner, edges, stop, probes, start, breakpoints=()):
+def check_deck(corner, edges, stop, probes, start):
     """Whole loop on transistors, with the logic in co-simulation, started from the gate run's state"""
     reference_line = f"vrefsrc refsrc 0 PWL({reference(corner.vdd, edges)})"
     lines = [f"* qclk closed loop on transistors, {corner.name}",
@@ -358,27 +356,10 @@ def check_deck(corner, edges, stop, probes, start, breakpoints=()):
              *loop_body(corner, reference_line),
              "",
              *startstate.ic_lines(start),
-             *breakpoints,
              "* KLU in place of the default sparse solver, which took over 17 CPU-minutes on this deck",
              ".options klu",
-             *held_start(control(probes, stop, supply=True))]
+             *held_start(control(probes, stop, supply=True, max_step=maximum_step(corner, MAX_STEP)))]
     return "\n".join(lines)
-
-
-def pfd_breakpoints(corner, fit, edges):
-    """Source with no load whose PWL corners keep the step short while the PFD fires
-
-    At the fast process a trapezoidal step of 2.5 ps or more across the early detector's flip-flops,
-    which sample UP against DN in lock, lets Newton reach NaN.
-    """
-    if corner.process not in PFD_BREAKPOINTS:
-        return []
-    spacing = PFD_BREAKPOINTS[corner.process]
-    count = round((PFD_WINDOW[1] - PFD_WINDOW[0]) / spacing)
-    times = [edge + fit.reference_delay + fit.tdiv + PFD_WINDOW[0] + index * spacing
-             for edge in edges for index in range(count + 1)]
-    return [f"* breakpoints every {spacing * 1e12:g} ps while the PFD fires",
-            wrap(["0", "0"] + [f"{time:.6e} 0" for time in times], "vsteps steps 0 PWL(") + " )"]
 
 
 def held_start(lines):
@@ -484,8 +465,7 @@ def transistor_check(corner, fit, code, cycles, offset=25e-12):
     first = static["aligned"] + offset - fit.reference_delay
     edges = [first + cycle / REF_HZ for cycle in range(cycles + 1)]
     stop = edges[-1] + 0.6 / REF_HZ
-    deck = check_deck(corner, edges, stop, CHECK_PROBES, start, pfd_breakpoints(corner, fit, edges))
-    simlib.run(folder, "check", deck, stop_time=stop)
+    simlib.run(folder, "check", check_deck(corner, edges, stop, CHECK_PROBES, start), stop_time=stop)
     print(f"loop: transistor run {(cpu_minutes() - used) * 60:.0f} CPU-seconds with the gate run", flush=True)
     time_axis, table = waves(folder, probes)
     ref, period, errors, bits = trajectory(corner, time_axis, table, "xtop.ph0", "xtop.ph180", "xtop.refs")
