@@ -80,7 +80,7 @@ The trigger is a step that is long against the flip-flop's edge, or against its 
 
 ### Fix
 
-The settling run takes a 2 ps maximum step at the fast process and keeps 4 ps at tt and ss, whose decks are unchanged. With gear and 2 ps the flip-flop deck did not stop in 30 sets at ff. In the whole loop bench at ff_0p735v_m40c with wire 2 (`signoff sim signoff/qclk.toml loop --corner ff_0p735v_m40c --at wire=2`), the settling run then reached its end at 121.49 ns and locked at code 541, with errors of 12.6 to 8.5 ps over its last five cycles and a standing PFD error of −33.91 ps. The short start run and the settling run took 20.0 CPU-minutes, against 10.3 at 4 ps in CI's run with wire 1. The transistor run of that bench, which did not yet have the breakpoints described below, stopped at 5.8996 ns, 191 ps after its third reference edge.
+The settling run takes a 2 ps maximum step at the fast process and keeps 4 ps at tt and ss, whose decks are unchanged. With gear and 2 ps the flip-flop deck did not stop in 30 sets at ff. In the whole loop bench at ff_0p735v_m40c with wire 2 (`signoff sim signoff/qclk.toml loop --corner ff_0p735v_m40c --at wire=2`), the settling run then reached its end at 121.49 ns and locked at code 541, with errors of 12.6 to 8.5 ps over its last five cycles and a standing PFD error of −33.91 ps. With wire 1 the settling run at 2 ps locked at code 536 (errors of 4.1 to 12.7 ps over its last five cycles, PFD error −33.52 ps), where CI's run at 4 ps locked at code 532. The first five errors of the two runs agree within 0.1 ps, and they part where the loop dithers around its null. At 2 ps the short start run and the settling run took 14.7 to 20.0 CPU-minutes in the four whole runs, against 10.3 at 4 ps in CI's run with wire 1. CPU times of identical runs on this shared machine differed by up to a third. The bench gave no static phase error at either wire load, because the error of the last 32 cycles still drifted by 25.0 ps (wire 1) and 11.6 ps (wire 2).
 
 ## Transistor run at the fast corner
 
@@ -90,7 +90,7 @@ In the same CI run, the transistor run at ff_0p735v_m40c with wire 1 stopped at 
 
 ### Cut-down runs
 
-Runs 11 to 14 are copies of CI's deck stopped at 3.5 ns, and their CPU includes the operating point.
+Runs 11 to 14 are copies of CI's deck stopped at 3.5 ns, and their CPU includes the operating point. Runs 16 and 17 are the whole loop bench at the fast corner.
 
 | Run | Change | Result | CPU |
 |---|---|---|---|
@@ -99,19 +99,21 @@ Runs 11 to 14 are copies of CI's deck stopped at 3.5 ns, and their CPU includes 
 | 13 | 2 ps maximum step | reaches 3.5 ns | 352 s |
 | 14 | 4 ps maximum step, with breakpoints every 2 ps from 23 to 223 ps after each reference edge | reaches 3.5 ns | 479 s |
 | 15 | the gate run at ff with wire 1 at 2 ps in place of 4 ps | ring at 3.202065 GHz against 3.200891 GHz (+0.037%) | 67 s |
+| 16 | whole bench with wire 2, settling run at 2 ps, transistor run unchanged | transistor run stops at 5.8996 ns, 191 ps after its third reference edge | 37.5 min |
+| 17 | whole bench with wire 1, settling run at 2 ps, transistor run with the breakpoints of run 14 | transistor run stops at 1.99136 ns, 32 ps after the first falling reference edge, with `singular matrix` in the Q sampler | 33.2 min |
 
 In the flip-flop deck of run 9 with trap and a 4 ps maximum step, breakpoints every 2 ps over the 60 ps after each clock source edge gave no stop in 30 sets, and so did the same with gear. Breakpoints every 3 ps gave none in 30, and every 4 ps one in 30.
 
 ### Cause
 
-The cause is the one above. In lock, UP and DN rise together in every reference period, so x12 and x14 sample a data edge at their clock edge once a period, and a 4 ps trapezoidal step across that instant fails at ff. Here the failed attempt leaves a matrix that KLU finds singular, and since every retry starts from it, each later factorisation finds a rank of 585 and the warnings name whatever node that leaves without a pivot.
+The cause is the one above. In lock, UP and DN rise together in every reference period, so x12 and x14 sample a data edge at their clock edge once a period, and a 4 ps trapezoidal step across that instant fails at ff. Here the failed attempt leaves a matrix that KLU finds singular, and since every retry starts from it, each later factorisation finds a rank of 585 and the warnings name whatever node that leaves without a pivot. The PFD is not the only cell at risk. With its edges covered by breakpoints (run 17), the run stopped instead where the samplers' latches switch on the falling reference edge.
 
 ### Fix
 
-At the fast process the transistor run carries a source with no load whose PWL corners fall every 2 ps from 40 ps before to 160 ps after the divider's output edge of each period (`reference_delay` plus `tdiv` after the reference edge). ngspice puts a time point on each corner and starts the step after it from a tenth of the spacing, so the step stays well below 2 ps while the PFD fires. A global 2 ps step would also pass (run 13), but it moves the ring's frequency by 0.037% (run 15) against a gate tolerance of 0.05%, and the preset runs that fit the behavioural ring use 4 ps. The window leaves the free-running cycles before the first reference edge, where the gate and start checks read the ring, at the 4 ps step of the gate run. At tt and ss the deck is unchanged.
+At the fast process the gate run and the transistor run take a 2 ps maximum step, and at tt and ss their decks are unchanged. Both runs take the same step, so the gate measures the transistor ring as the transistor run sees it, and the start check compares like with like. A 2 ps step makes the transistor ring 0.037% faster than at 4 ps (run 15), and the preset runs that fit the behavioural ring keep 4 ps, so at ff the gate error carries that offset against its tolerance of 0.05%. In the whole loop bench at ff_0p735v_m40c with wire 1 and with wire 2 (`signoff sim signoff/qclk.toml loop --corner ff_0p735v_m40c --at wire=1`, then `--at wire=2`), every ngspice run then reached its end. The gate read +0.0356% and +0.0355%. The transistor runs counted 8 ring cycles in each of their 10 reference cycles, read 0.9542 and 0.9726 mW and spurs of −30.20 and −31.12 dBc, and took 996 and 1003 CPU-seconds with their gate runs. Like the transistor runs at tt and ss in the clean-clone CI run, they started 0.099% and 0.104% off the gate run's period, the DAC's gate line rose by 8.9 and 8.6 mV over the run and the phase error drifted to −156 ps, so `locked` reads 0 for the reasons recorded for the transistor run's start. The benches took 39.1 and 38.8 CPU-minutes against a budget of 18. Note that trap at 2 ps still stopped the flip-flop deck in one set of 30 (run 9), so this fix leaves a small margin.
 
 ## Still open
 
-The transistor run keeps the trapezoidal rule. The flip-flop deck stops at tt with a 4 ps step too (run 10), and the typical runs keep that step, so they reach their end with little margin. If a typical run stops the same way, give its process an entry in the loop bench's `SETTLE_MAX_STEP` or `PFD_BREAKPOINTS`.
+The transistor run keeps the trapezoidal rule. The flip-flop deck stops at tt with a 4 ps step too (run 10), and the typical runs keep that step, so they reach their end with little margin. If a typical run stops the same way, give its process a 2 ps entry in the loop bench's `SETTLE_MAX_STEP` or `MAX_STEP`.
 
 The preset search at ff_0p735v_m40c once stopped at its first point (band 31 at DAC mid-scale, the `preset_c1_b31` deck), at the operating point: gmin stepping reported a singular matrix inside a sampler held in reset, and the transient operating point named `xdrive_en.n_m0_d`. The relaxed tolerances, `rshunt`, KLU, `pivtol=1e-18`, larger `itl1`, `itl2`, `gminsteps` and `srcsteps`, and a sampler clock held high each failed the same way. A `uic` start passed, but the same start ran band 0 at 1.65 GHz against 5.13 GHz from the operating point, so it is no start for a frequency measurement. In the clean-clone CI run the search ran through at both wire loads. The plain Newton iterations of the flip-flop deck's operating point reach NaN at every corner, which fits that stop.
