@@ -110,7 +110,7 @@ The cause is the one above. In lock, UP and DN rise together in every reference 
 
 ### Fix
 
-At the fast process the gate run and the transistor run take a 2 ps maximum step, and at tt and ss their decks are unchanged. Both runs take the same step, so the gate measures the transistor ring as the transistor run sees it, and the start check compares like with like. A 2 ps step makes the transistor ring 0.037% faster than at 4 ps (run 15), and the preset runs that fit the behavioural ring keep 4 ps, so at ff the gate error carries that offset against its tolerance of 0.05%. In the whole loop bench at ff_0p735v_m40c with wire 1 and with wire 2 (`signoff sim signoff/qclk.toml loop --corner ff_0p735v_m40c --at wire=1`, then `--at wire=2`), every ngspice run then reached its end. The gate read +0.0356% and +0.0355%. The transistor runs counted 8 ring cycles in each of their 10 reference cycles, read 0.9542 and 0.9726 mW and spurs of −30.20 and −31.12 dBc, and took 996 and 1003 CPU-seconds with their gate runs. Like the transistor runs at tt and ss in the clean-clone CI run, they started 0.099% and 0.104% off the gate run's period, the DAC's gate line rose by 8.9 and 8.6 mV over the run and the phase error drifted to −156 ps, so `locked` reads 0 for the reasons recorded for the transistor run's start. The benches took 39.1 and 38.8 CPU-minutes against a budget of 18. Note that trap at 2 ps still stopped the flip-flop deck in one set of 30 (run 9), so this fix leaves a small margin.
+At the fast process the gate run and the transistor run take a 2 ps maximum step, and at tt and ss their decks are unchanged. Both runs take the same step, so the gate measures the transistor ring as the transistor run sees it, and the start check compares like with like. A 2 ps step makes the transistor ring 0.037% faster than at 4 ps (run 15), and the preset runs that fit the behavioural ring keep 4 ps, so at ff the gate error carries that offset against its tolerance of 0.05%. In the whole loop bench at ff_0p735v_m40c with wire 1 and with wire 2 (`signoff sim signoff/qclk.toml loop --corner ff_0p735v_m40c --at wire=1`, then `--at wire=2`), every ngspice run then reached its end. The gate read +0.0356% and +0.0355%. The transistor runs counted 8 ring cycles in each of their 10 reference cycles, read 0.9542 and 0.9726 mW and spurs of −30.20 and −31.12 dBc, and took 996 and 1003 CPU-seconds with their gate runs. As in the transistor runs at tt and ss of the clean-clone CI run, the DAC's gate line rose by 8.9 and 8.6 mV over the run and the phase error drifted to −156 and −136 ps. They also started 0.099% and 0.104% off the gate run's period (0.075% at tt in CI), so `locked` reads 0 for the reasons recorded for the transistor run's start. The benches took 39.1 and 38.8 CPU-minutes against a budget of 18. Note that trap at 2 ps still stopped the flip-flop deck in one set of 30 (run 9), so this fix leaves a small margin.
 
 ## Still open
 
