@@ -27,10 +27,14 @@ STEP_TOLERANCE = 10e-12
 STEP_EDGE = 2
 SETTLE_CYCLES = int(os.environ.get("QCLK_SETTLE_CYCLES", "48"))
 CHECK_CYCLES = 10
-MAX_STEP = 4e-12
+# Maximum step of the gate and transistor runs by process. At the fast process a trapezoidal step of
+# 2.5 ps or more across the edges of the kit flip-flops and the samplers' latches lets Newton reach NaN.
+MAX_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 2e-12}
 # Gear damps the stiff internal nodes of the kit cells, which ring under trap, and it can be used
-# because the stand-in's ring is a phase integrator. Steps above 4 ps still stop the run.
-SETTLE_MAX_STEP = float(os.environ.get("QCLK_SETTLE_MAX_STEP", "4e-12"))
+# because the stand-in's ring is a phase integrator. Steps above 4 ps still stop the run, and the
+# PFD's flip-flops need 2 ps at the fast process, because a longer step across their edges lets
+# Newton reach NaN and every retry then starts from it.
+SETTLE_MAX_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 2e-12}
 SETTLE_METHOD = "method=gear maxord=2 klu"
 OUTPUTS = ([f"t{k}" for k in range(1, 64)] + [f"b{k}" for k in range(4)] + [f"band{k}" for k in range(5)]
            + "coarse0 coarse1 ratio0 ratio1 bias_en settle kick pump_en div_en lock lol cal_fail".split())
@@ -69,7 +73,7 @@ def logic_model(folder, library):
         '.model qclk_logic_lib d_cosim simulation="./qclk_cosim.so" delay=1e-12\n')
 
 
-def control(probes, stop, supply, max_step=MAX_STEP, method="method=trap"):
+def control(probes, stop, supply, max_step, method="method=trap"):
     """Integration method and control block of the loop decks: a uic transient, its end time and
     the waves; the tolerances come with the corner header"""
     saved = " ".join(f"v({probe})" for probe in probes)
@@ -144,8 +148,18 @@ def settle_deck(corner, fit, edges, probes):
              "",
              f".ic v(xosc.phase)={lead:.6f}",
              *start_lines(fit, "", ("xbias", "xpump", "xrep", "xpfd", "xsami", "xsamq", "xsamw")),
-             *control(probes, stop, supply=False, max_step=SETTLE_MAX_STEP, method=SETTLE_METHOD)]
+             *control(probes, stop, supply=False, method=SETTLE_METHOD,
+                      max_step=maximum_step(corner, SETTLE_MAX_STEP, "QCLK_SETTLE_MAX_STEP"))]
     return "\n".join(lines), stop
+
+
+def maximum_step(corner, steps, variable=None):
+    """Maximum step at the corner's process, unless the environment variable sets one"""
+    if variable and variable in os.environ:
+        return float(os.environ[variable])
+    if corner.process not in steps:
+        raise simlib.SimulationError(f"no maximum step for process {corner.process}")
+    return steps[corner.process]
 
 
 def start_lines(fit, prefix, blocks):
@@ -315,18 +329,18 @@ def gate_deck(corner, fit, code, kit, bias):
     for bit in range(5):
         lines[f"band{bit}"] = tuning.static((fit.band >> bit) & 1)
     code_nets = ["dac_on" if level else "dac_off" for level in presets.code_lines(code)]
+    step = f"{maximum_step(corner, MAX_STEP) * 1e12:g}p"
     text = tuning.deck(corner, kit, f"loop gate run at DAC code {code}", lines, GATE_STOP, "gate.txt",
                        initial=presets.ring_start(bias, fit.vring + fit.vring_per_code * (code - fit.dac)),
-                       code_nets=code_nets, probes=presets.PROBES, max_step=f"{MAX_STEP * 1e12:g}p",
-                       cell_loads=True)
+                       code_nets=code_nets, probes=presets.PROBES, max_step=step, cell_loads=True)
 
     # release the divider through a kit inverter, and save every node over the count
     held = "vdivider_en divider_en 0 0\n"
-    tran = f"tran {MAX_STEP * 1e12:g}p {GATE_STOP:.6g} 0 {MAX_STEP * 1e12:g}p\n"
+    tran = f"tran {step} {GATE_STOP:.6g} 0 {step}\n"
     if text.count(held) != 1 or text.count(tran) != 1 or text.count("wrdata gate.txt") != 1:
         raise simlib.SimulationError("gate run: the ring deck's divider enable or transient line has changed")
     text = text.replace(held, tuning.driver("divider_en", lambda index: index, [0.0, GATE_RELEASE], corner.vdd))
-    text = text.replace(tran, f"tran {MAX_STEP * 1e12:g}p {GATE_STOP:.6g} {GATE_COUNT:.6g} {MAX_STEP * 1e12:g}p\n")
+    text = text.replace(tran, f"tran {step} {GATE_STOP:.6g} {GATE_COUNT:.6g} {step}\n")
     return re.sub(r"^wrdata gate\.txt.*$", "write gate.raw", text, flags=re.M)
 
 
@@ -366,7 +380,7 @@ def check_deck(corner, edges, stop, probes, start):
              "* Go straight to gmin stepping, because the direct solve with every node held never",
              "* converges and its 100 iterations cost more than the stepping itself",
              ".options klu noopiter",
-             *held_start(control(probes, stop, supply=True))]
+             *held_start(control(probes, stop, supply=True, max_step=maximum_step(corner, MAX_STEP)))]
     return "\n".join(lines)
 
 
