@@ -15,56 +15,118 @@ C {opin.sym} -600 -320 0 0 {name=p8 lab=div_out}
 C {opin.sym} -600 -280 0 0 {name=p9 lab=win}
 C {opin.sym} -600 -240 0 0 {name=p10 lab=winb}
 T {TSPC Johnson counter, 5 stages, feedback picked by ratio} -600 -700 0 0 0.4 0.4 {}
-T {level restore from ring swing} 0 -30 0 0 0.3 0.3 {}
-C {pfet_lvt.sym} 0 0 0 0 {name=M1 l=20n nfin=1}
-C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=r0b}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ck0}
-C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {1 fin, skewed: trip near mid ring swing} 30 45 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 260 0 0 0 {name=M2 l=20n nfin=2}
-C {lab_pin.sym} 280 -30 0 0 {name=l5 sig_type=std_logic lab=r0b}
-C {lab_pin.sym} 240 0 0 0 {name=l6 sig_type=std_logic lab=ck0}
-C {lab_pin.sym} 280 30 0 0 {name=l7 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 280 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {2 fins: strong pull-down, ring input} 290 45 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 520 0 0 0 {name=M3 l=20n nfin=6}
-C {lab_pin.sym} 540 30 0 0 {name=l9 sig_type=std_logic lab=clk0}
-C {lab_pin.sym} 500 0 0 0 {name=l10 sig_type=std_logic lab=r0b}
-C {lab_pin.sym} 540 -30 0 0 {name=l11 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 540 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {6 fins: clock of the TSPC flops} 550 45 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 780 0 0 0 {name=M4 l=20n nfin=6}
-C {lab_pin.sym} 800 -30 0 0 {name=l13 sig_type=std_logic lab=clk0}
-C {lab_pin.sym} 760 0 0 0 {name=l14 sig_type=std_logic lab=r0b}
-C {lab_pin.sym} 800 30 0 0 {name=l15 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 800 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {6 fins: clock of the TSPC flops} 810 45 0 0 0.2 0.2 {}
-T {level restore from ring swing} 0 190 0 0 0.3 0.3 {}
-C {pfet_lvt.sym} 0 220 0 0 {name=M5 l=20n nfin=1}
-C {lab_pin.sym} 20 250 0 0 {name=l17 sig_type=std_logic lab=r180b}
-C {lab_pin.sym} -20 220 0 0 {name=l18 sig_type=std_logic lab=ck180}
-C {lab_pin.sym} 20 190 0 0 {name=l19 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 220 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {1 fin, skewed: trip near mid ring swing} 30 265 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 260 220 0 0 {name=M6 l=20n nfin=2}
-C {lab_pin.sym} 280 190 0 0 {name=l21 sig_type=std_logic lab=r180b}
-C {lab_pin.sym} 240 220 0 0 {name=l22 sig_type=std_logic lab=ck180}
-C {lab_pin.sym} 280 250 0 0 {name=l23 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 280 220 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {2 fins: strong pull-down, ring input} 290 265 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 520 220 0 0 {name=M7 l=20n nfin=3}
-C {lab_pin.sym} 540 250 0 0 {name=l25 sig_type=std_logic lab=clk180}
-C {lab_pin.sym} 500 220 0 0 {name=l26 sig_type=std_logic lab=r180b}
-C {lab_pin.sym} 540 190 0 0 {name=l27 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 540 220 0 0 {name=l28 sig_type=std_logic lab=vdd}
-T {3 fins: clock of the TSPC flops} 550 265 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 780 220 0 0 {name=M8 l=20n nfin=3}
-C {lab_pin.sym} 800 190 0 0 {name=l29 sig_type=std_logic lab=clk180}
-C {lab_pin.sym} 760 220 0 0 {name=l30 sig_type=std_logic lab=r180b}
-C {lab_pin.sym} 800 250 0 0 {name=l31 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 800 220 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {3 fins: clock of the TSPC flops} 810 265 0 0 0.2 0.2 {}
+T {restore at the crossing of ck0 and ck180: o0 rises with ck0} 0 -1130 0 0 0.3 0.3 {}
+C {pfet_lvt.sym} 0 -1100 0 0 {name=M1 l=20n nfin=4}
+C {lab_pin.sym} 20 -1070 0 0 {name=l2001 sig_type=std_logic lab=t0}
+C {lab_pin.sym} -20 -1100 0 0 {name=l2002 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 -1130 0 0 {name=l2003 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -1100 0 0 {name=l2004 sig_type=std_logic lab=vdd}
+T {4 fins, gate on vss: tail current sets the slew of the output} 30 -1055 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 260 -1100 0 0 {name=M2 l=20n nfin=2}
+C {lab_pin.sym} 280 -1070 0 0 {name=l2005 sig_type=std_logic lab=n0}
+C {lab_pin.sym} 240 -1100 0 0 {name=l2006 sig_type=std_logic lab=ck0}
+C {lab_pin.sym} 280 -1130 0 0 {name=l2007 sig_type=std_logic lab=t0}
+C {lab_pin.sym} 280 -1100 0 0 {name=l2008 sig_type=std_logic lab=vdd}
+T {2 fins: PMOS pair suits the ring's low common mode} 290 -1055 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 520 -1100 0 0 {name=M96 l=20n nfin=2}
+C {lab_pin.sym} 540 -1070 0 0 {name=l2009 sig_type=std_logic lab=o0}
+C {lab_pin.sym} 500 -1100 0 0 {name=l2010 sig_type=std_logic lab=ck180}
+C {lab_pin.sym} 540 -1130 0 0 {name=l2011 sig_type=std_logic lab=t0}
+C {lab_pin.sym} 540 -1100 0 0 {name=l2012 sig_type=std_logic lab=vdd}
+T {2 fins: as the other half, so ck0 and ck180 load alike} 550 -1055 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 780 -1100 0 0 {name=M97 l=20n nfin=1}
+C {lab_pin.sym} 800 -1130 0 0 {name=l2013 sig_type=std_logic lab=n0}
+C {lab_pin.sym} 760 -1100 0 0 {name=l2014 sig_type=std_logic lab=n0}
+C {lab_pin.sym} 800 -1070 0 0 {name=l2015 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 -1100 0 0 {name=l2016 sig_type=std_logic lab=vss}
+T {1 fin: mirror diode} 810 -1055 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 1040 -1100 0 0 {name=M98 l=20n nfin=1}
+C {lab_pin.sym} 1060 -1130 0 0 {name=l2017 sig_type=std_logic lab=o0}
+C {lab_pin.sym} 1020 -1100 0 0 {name=l2018 sig_type=std_logic lab=n0}
+C {lab_pin.sym} 1060 -1070 0 0 {name=l2019 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 -1100 0 0 {name=l2020 sig_type=std_logic lab=vss}
+T {1 fin: mirror, output swings near rail to rail} 1070 -1055 0 0 0.2 0.2 {}
+T {restore and clock driver} 0 -910 0 0 0.3 0.3 {}
+C {pfet_lvt.sym} 0 -880 0 0 {name=M3 l=20n nfin=1}
+C {lab_pin.sym} 20 -850 0 0 {name=l2021 sig_type=std_logic lab=r0b}
+C {lab_pin.sym} -20 -880 0 0 {name=l2022 sig_type=std_logic lab=o0}
+C {lab_pin.sym} 20 -910 0 0 {name=l2023 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -880 0 0 {name=l2024 sig_type=std_logic lab=vdd}
+T {1 fin: sharpens o0 into the clock driver} 30 -835 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 260 -880 0 0 {name=M4 l=20n nfin=1}
+C {lab_pin.sym} 280 -910 0 0 {name=l2025 sig_type=std_logic lab=r0b}
+C {lab_pin.sym} 240 -880 0 0 {name=l2026 sig_type=std_logic lab=o0}
+C {lab_pin.sym} 280 -850 0 0 {name=l2027 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 -880 0 0 {name=l2028 sig_type=std_logic lab=vss}
+T {1 fin: sharpens o0 into the clock driver} 290 -835 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 520 -880 0 0 {name=M99 l=20n nfin=6}
+C {lab_pin.sym} 540 -850 0 0 {name=l2029 sig_type=std_logic lab=clk0}
+C {lab_pin.sym} 500 -880 0 0 {name=l2030 sig_type=std_logic lab=r0b}
+C {lab_pin.sym} 540 -910 0 0 {name=l2031 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 -880 0 0 {name=l2032 sig_type=std_logic lab=vdd}
+T {6 fins: clock of the TSPC flops} 550 -835 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 780 -880 0 0 {name=M100 l=20n nfin=6}
+C {lab_pin.sym} 800 -910 0 0 {name=l2033 sig_type=std_logic lab=clk0}
+C {lab_pin.sym} 760 -880 0 0 {name=l2034 sig_type=std_logic lab=r0b}
+C {lab_pin.sym} 800 -850 0 0 {name=l2035 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 -880 0 0 {name=l2036 sig_type=std_logic lab=vss}
+T {6 fins: clock of the TSPC flops} 810 -835 0 0 0.2 0.2 {}
+T {restore at the crossing, mirrored: o180 rises with ck180} 0 -690 0 0 0.3 0.3 {}
+C {pfet_lvt.sym} 0 -660 0 0 {name=M5 l=20n nfin=4}
+C {lab_pin.sym} 20 -630 0 0 {name=l2037 sig_type=std_logic lab=t180}
+C {lab_pin.sym} -20 -660 0 0 {name=l2038 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 -690 0 0 {name=l2039 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -660 0 0 {name=l2040 sig_type=std_logic lab=vdd}
+T {4 fins, gate on vss: tail current sets the slew of the output} 30 -615 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 260 -660 0 0 {name=M6 l=20n nfin=2}
+C {lab_pin.sym} 280 -630 0 0 {name=l2041 sig_type=std_logic lab=n180}
+C {lab_pin.sym} 240 -660 0 0 {name=l2042 sig_type=std_logic lab=ck180}
+C {lab_pin.sym} 280 -690 0 0 {name=l2043 sig_type=std_logic lab=t180}
+C {lab_pin.sym} 280 -660 0 0 {name=l2044 sig_type=std_logic lab=vdd}
+T {2 fins: PMOS pair suits the ring's low common mode} 290 -615 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 520 -660 0 0 {name=M101 l=20n nfin=2}
+C {lab_pin.sym} 540 -630 0 0 {name=l2045 sig_type=std_logic lab=o180}
+C {lab_pin.sym} 500 -660 0 0 {name=l2046 sig_type=std_logic lab=ck0}
+C {lab_pin.sym} 540 -690 0 0 {name=l2047 sig_type=std_logic lab=t180}
+C {lab_pin.sym} 540 -660 0 0 {name=l2048 sig_type=std_logic lab=vdd}
+T {2 fins: as the other half, so ck0 and ck180 load alike} 550 -615 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 780 -660 0 0 {name=M102 l=20n nfin=1}
+C {lab_pin.sym} 800 -690 0 0 {name=l2049 sig_type=std_logic lab=n180}
+C {lab_pin.sym} 760 -660 0 0 {name=l2050 sig_type=std_logic lab=n180}
+C {lab_pin.sym} 800 -630 0 0 {name=l2051 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 -660 0 0 {name=l2052 sig_type=std_logic lab=vss}
+T {1 fin: mirror diode} 810 -615 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 1040 -660 0 0 {name=M103 l=20n nfin=1}
+C {lab_pin.sym} 1060 -690 0 0 {name=l2053 sig_type=std_logic lab=o180}
+C {lab_pin.sym} 1020 -660 0 0 {name=l2054 sig_type=std_logic lab=n180}
+C {lab_pin.sym} 1060 -630 0 0 {name=l2055 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 -660 0 0 {name=l2056 sig_type=std_logic lab=vss}
+T {1 fin: mirror, output swings near rail to rail} 1070 -615 0 0 0.2 0.2 {}
+T {restore and clock driver} 0 -470 0 0 0.3 0.3 {}
+C {pfet_lvt.sym} 0 -440 0 0 {name=M7 l=20n nfin=1}
+C {lab_pin.sym} 20 -410 0 0 {name=l2057 sig_type=std_logic lab=r180b}
+C {lab_pin.sym} -20 -440 0 0 {name=l2058 sig_type=std_logic lab=o180}
+C {lab_pin.sym} 20 -470 0 0 {name=l2059 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -440 0 0 {name=l2060 sig_type=std_logic lab=vdd}
+T {1 fin: sharpens o180 into the clock driver} 30 -395 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 260 -440 0 0 {name=M8 l=20n nfin=1}
+C {lab_pin.sym} 280 -470 0 0 {name=l2061 sig_type=std_logic lab=r180b}
+C {lab_pin.sym} 240 -440 0 0 {name=l2062 sig_type=std_logic lab=o180}
+C {lab_pin.sym} 280 -410 0 0 {name=l2063 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 -440 0 0 {name=l2064 sig_type=std_logic lab=vss}
+T {1 fin: sharpens o180 into the clock driver} 290 -395 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 520 -440 0 0 {name=M104 l=20n nfin=3}
+C {lab_pin.sym} 540 -410 0 0 {name=l2065 sig_type=std_logic lab=clk180}
+C {lab_pin.sym} 500 -440 0 0 {name=l2066 sig_type=std_logic lab=r180b}
+C {lab_pin.sym} 540 -470 0 0 {name=l2067 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 -440 0 0 {name=l2068 sig_type=std_logic lab=vdd}
+T {3 fins: only the window flop} 550 -395 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 780 -440 0 0 {name=M105 l=20n nfin=3}
+C {lab_pin.sym} 800 -470 0 0 {name=l2069 sig_type=std_logic lab=clk180}
+C {lab_pin.sym} 760 -440 0 0 {name=l2070 sig_type=std_logic lab=r180b}
+C {lab_pin.sym} 800 -410 0 0 {name=l2071 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 -440 0 0 {name=l2072 sig_type=std_logic lab=vss}
+T {3 fins: only the window flop} 810 -395 0 0 0.2 0.2 {}
 T {count stage 1} 0 410 0 0 0.3 0.3 {}
 C {pfet_lvt.sym} 0 440 0 0 {name=M9 l=20n nfin=1}
 C {lab_pin.sym} 20 470 0 0 {name=l33 sig_type=std_logic lab=f1x}

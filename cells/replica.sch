@@ -9,51 +9,144 @@ C {iopin.sym} -600 -560 0 0 {name=p2 lab=vss}
 C {ipin.sym} -600 -520 0 0 {name=p3 lab=refs}
 C {iopin.sym} -600 -440 0 0 {name=p5 lab=vring}
 C {opin.sym} -600 -480 0 0 {name=p4 lab=ref_d}
-T {Copy of the divider output path from a ring-level edge: restore, clock load, output flop and driver} -600 -700 0 0 0.4 0.4 {}
-T {ring-level edge on vring, clocked by refs directly as the samplers' tails are} 0 -30 0 0 0.3 0.3 {}
-C {pfet_lvt.sym} 0 0 0 0 {name=M1 l=20n nfin=4}
-C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=rl}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=refs}
-C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=vring}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vring}
-T {4 fins on vring: with C1, a ring-level edge as slow as a ring node's at 3.2 GHz} 30 45 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 260 0 0 0 {name=M2 l=20n nfin=1}
-C {lab_pin.sym} 280 -30 0 0 {name=l5 sig_type=std_logic lab=rl}
-C {lab_pin.sym} 240 0 0 0 {name=l6 sig_type=std_logic lab=refs}
-C {lab_pin.sym} 280 30 0 0 {name=l7 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 280 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {1 fin: resets rl while refs is high} 290 45 0 0 0.2 0.2 {}
-T {1 fin: matches the ring-swing restore delay} 550 45 0 0 0.2 0.2 {}
-T {1 fin: matches the ring-swing restore delay} 810 45 0 0 0.2 0.2 {}
-C {cap.sym} 520 0 0 0 {name=C1 value=1.8f}
-C {lab_pin.sym} 520 -30 0 0 {name=l9 sig_type=std_logic lab=rl}
-C {lab_pin.sym} 520 30 0 0 {name=l10 sig_type=std_logic lab=vss}
-T {1.8f: sets the rl slope, and with it the replica delay (15 ps a fF at tt, 20 at ss), to centre the standing PFD error over tt, ss and ff} 540 -10 0 0 0.2 0.2 {}
-T {level restore from ring swing, as in the divider} 0 190 0 0 0.3 0.3 {}
-C {pfet_lvt.sym} 0 220 0 0 {name=M5 l=20n nfin=1}
-C {lab_pin.sym} 20 250 0 0 {name=l17 sig_type=std_logic lab=r0b}
-C {lab_pin.sym} -20 220 0 0 {name=l18 sig_type=std_logic lab=rl}
-C {lab_pin.sym} 20 190 0 0 {name=l19 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 220 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {1 fin, skewed: trip near mid ring swing} 30 265 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 260 220 0 0 {name=M6 l=20n nfin=2}
-C {lab_pin.sym} 280 190 0 0 {name=l21 sig_type=std_logic lab=r0b}
-C {lab_pin.sym} 240 220 0 0 {name=l22 sig_type=std_logic lab=rl}
-C {lab_pin.sym} 280 250 0 0 {name=l23 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 280 220 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {2 fins: strong pull-down, ring input} 290 265 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 520 220 0 0 {name=M7 l=20n nfin=6}
-C {lab_pin.sym} 540 250 0 0 {name=l25 sig_type=std_logic lab=clk0}
-C {lab_pin.sym} 500 220 0 0 {name=l26 sig_type=std_logic lab=r0b}
-C {lab_pin.sym} 540 190 0 0 {name=l27 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 540 220 0 0 {name=l28 sig_type=std_logic lab=vdd}
-T {6 fins: clock of the TSPC flops} 550 265 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 780 220 0 0 {name=M8 l=20n nfin=6}
-C {lab_pin.sym} 800 190 0 0 {name=l29 sig_type=std_logic lab=clk0}
-C {lab_pin.sym} 760 220 0 0 {name=l30 sig_type=std_logic lab=r0b}
-C {lab_pin.sym} 800 250 0 0 {name=l31 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 800 220 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {6 fins: clock of the TSPC flops} 810 265 0 0 0.2 0.2 {}
+T {Copy of the divider output path from a ring-level pair: restore, clock load, output flop and driver} -600 -700 0 0 0.4 0.4 {}
+T {ring-level pair from refs: rl rises and rlb falls as ck0 and ck180 do} 0 -1570 0 0 0.3 0.3 {}
+C {pfet_lvt.sym} 0 -1540 0 0 {name=M75 l=20n nfin=3}
+C {lab_pin.sym} 20 -1510 0 0 {name=l2073 sig_type=std_logic lab=refsb}
+C {lab_pin.sym} -20 -1540 0 0 {name=l2074 sig_type=std_logic lab=refs}
+C {lab_pin.sym} 20 -1570 0 0 {name=l2075 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -1540 0 0 {name=l2076 sig_type=std_logic lab=vdd}
+T {3 fins: refsb follows refs closely} 30 -1495 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 260 -1540 0 0 {name=M76 l=20n nfin=3}
+C {lab_pin.sym} 280 -1570 0 0 {name=l2077 sig_type=std_logic lab=refsb}
+C {lab_pin.sym} 240 -1540 0 0 {name=l2078 sig_type=std_logic lab=refs}
+C {lab_pin.sym} 280 -1510 0 0 {name=l2079 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 -1540 0 0 {name=l2080 sig_type=std_logic lab=vss}
+T {3 fins: refsb follows refs closely} 290 -1495 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 520 -1540 0 0 {name=M1 l=20n nfin=6}
+C {lab_pin.sym} 540 -1510 0 0 {name=l2081 sig_type=std_logic lab=rl}
+C {lab_pin.sym} 500 -1540 0 0 {name=l2082 sig_type=std_logic lab=refs}
+C {lab_pin.sym} 540 -1570 0 0 {name=l2083 sig_type=std_logic lab=vring}
+C {lab_pin.sym} 540 -1540 0 0 {name=l2084 sig_type=std_logic lab=vring}
+T {6 fins on vring: rl starts as refs falls} 550 -1495 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 780 -1540 0 0 {name=M2 l=20n nfin=2}
+C {lab_pin.sym} 800 -1570 0 0 {name=l2085 sig_type=std_logic lab=rl}
+C {lab_pin.sym} 760 -1540 0 0 {name=l2086 sig_type=std_logic lab=refs}
+C {lab_pin.sym} 800 -1510 0 0 {name=l2087 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 -1540 0 0 {name=l2088 sig_type=std_logic lab=vss}
+T {2 fins: holds rl low while refs is high} 810 -1495 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 1040 -1540 0 0 {name=M77 l=20n nfin=6}
+C {lab_pin.sym} 1060 -1510 0 0 {name=l2089 sig_type=std_logic lab=rlb}
+C {lab_pin.sym} 1020 -1540 0 0 {name=l2090 sig_type=std_logic lab=refsb}
+C {lab_pin.sym} 1060 -1570 0 0 {name=l2091 sig_type=std_logic lab=vring}
+C {lab_pin.sym} 1060 -1540 0 0 {name=l2092 sig_type=std_logic lab=vring}
+T {6 fins on vring: holds rlb at the ring's high level} 1070 -1495 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 1300 -1540 0 0 {name=M78 l=20n nfin=2}
+C {lab_pin.sym} 1320 -1570 0 0 {name=l2093 sig_type=std_logic lab=rlb}
+C {lab_pin.sym} 1280 -1540 0 0 {name=l2094 sig_type=std_logic lab=refsb}
+C {lab_pin.sym} 1320 -1510 0 0 {name=l2095 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 -1540 0 0 {name=l2096 sig_type=std_logic lab=vss}
+T {2 fins: rlb falls as rl rises, crossing near ring mid-swing} 1330 -1495 0 0 0.2 0.2 {}
+T {copy of the divider's restore, o0 rises with rl} 0 -1350 0 0 0.3 0.3 {}
+C {pfet_lvt.sym} 0 -1320 0 0 {name=M79 l=20n nfin=4}
+C {lab_pin.sym} 20 -1290 0 0 {name=l2097 sig_type=std_logic lab=t0}
+C {lab_pin.sym} -20 -1320 0 0 {name=l2098 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 -1350 0 0 {name=l2099 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -1320 0 0 {name=l2100 sig_type=std_logic lab=vdd}
+T {4 fins, gate on vss: tail current sets the slew of the output} 30 -1275 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 260 -1320 0 0 {name=M80 l=20n nfin=2}
+C {lab_pin.sym} 280 -1290 0 0 {name=l2101 sig_type=std_logic lab=n0}
+C {lab_pin.sym} 240 -1320 0 0 {name=l2102 sig_type=std_logic lab=rl}
+C {lab_pin.sym} 280 -1350 0 0 {name=l2103 sig_type=std_logic lab=t0}
+C {lab_pin.sym} 280 -1320 0 0 {name=l2104 sig_type=std_logic lab=vdd}
+T {2 fins: PMOS pair suits the ring's low common mode} 290 -1275 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 520 -1320 0 0 {name=M81 l=20n nfin=2}
+C {lab_pin.sym} 540 -1290 0 0 {name=l2105 sig_type=std_logic lab=o0}
+C {lab_pin.sym} 500 -1320 0 0 {name=l2106 sig_type=std_logic lab=rlb}
+C {lab_pin.sym} 540 -1350 0 0 {name=l2107 sig_type=std_logic lab=t0}
+C {lab_pin.sym} 540 -1320 0 0 {name=l2108 sig_type=std_logic lab=vdd}
+T {2 fins: as the other half, so ck0 and ck180 load alike} 550 -1275 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 780 -1320 0 0 {name=M82 l=20n nfin=1}
+C {lab_pin.sym} 800 -1350 0 0 {name=l2109 sig_type=std_logic lab=n0}
+C {lab_pin.sym} 760 -1320 0 0 {name=l2110 sig_type=std_logic lab=n0}
+C {lab_pin.sym} 800 -1290 0 0 {name=l2111 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 -1320 0 0 {name=l2112 sig_type=std_logic lab=vss}
+T {1 fin: mirror diode} 810 -1275 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 1040 -1320 0 0 {name=M83 l=20n nfin=1}
+C {lab_pin.sym} 1060 -1350 0 0 {name=l2113 sig_type=std_logic lab=o0}
+C {lab_pin.sym} 1020 -1320 0 0 {name=l2114 sig_type=std_logic lab=n0}
+C {lab_pin.sym} 1060 -1290 0 0 {name=l2115 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 -1320 0 0 {name=l2116 sig_type=std_logic lab=vss}
+T {1 fin: mirror, output swings near rail to rail} 1070 -1275 0 0 0.2 0.2 {}
+T {restore and clock driver, as in the divider} 0 -1130 0 0 0.3 0.3 {}
+C {pfet_lvt.sym} 0 -1100 0 0 {name=M5 l=20n nfin=1}
+C {lab_pin.sym} 20 -1070 0 0 {name=l2117 sig_type=std_logic lab=r0b}
+C {lab_pin.sym} -20 -1100 0 0 {name=l2118 sig_type=std_logic lab=o0}
+C {lab_pin.sym} 20 -1130 0 0 {name=l2119 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -1100 0 0 {name=l2120 sig_type=std_logic lab=vdd}
+T {1 fin: as in the divider} 30 -1055 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 260 -1100 0 0 {name=M6 l=20n nfin=1}
+C {lab_pin.sym} 280 -1130 0 0 {name=l2121 sig_type=std_logic lab=r0b}
+C {lab_pin.sym} 240 -1100 0 0 {name=l2122 sig_type=std_logic lab=o0}
+C {lab_pin.sym} 280 -1070 0 0 {name=l2123 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 -1100 0 0 {name=l2124 sig_type=std_logic lab=vss}
+T {1 fin: as in the divider} 290 -1055 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 520 -1100 0 0 {name=M7 l=20n nfin=6}
+C {lab_pin.sym} 540 -1070 0 0 {name=l2125 sig_type=std_logic lab=clk0}
+C {lab_pin.sym} 500 -1100 0 0 {name=l2126 sig_type=std_logic lab=r0b}
+C {lab_pin.sym} 540 -1130 0 0 {name=l2127 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 -1100 0 0 {name=l2128 sig_type=std_logic lab=vdd}
+T {6 fins: as in the divider} 550 -1055 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 780 -1100 0 0 {name=M8 l=20n nfin=6}
+C {lab_pin.sym} 800 -1130 0 0 {name=l2129 sig_type=std_logic lab=clk0}
+C {lab_pin.sym} 760 -1100 0 0 {name=l2130 sig_type=std_logic lab=r0b}
+C {lab_pin.sym} 800 -1070 0 0 {name=l2131 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 -1100 0 0 {name=l2132 sig_type=std_logic lab=vss}
+T {6 fins: as in the divider} 810 -1055 0 0 0.2 0.2 {}
+T {copy of the mirrored restore, so rl and rlb carry the ring nodes' load} 0 -910 0 0 0.3 0.3 {}
+C {pfet_lvt.sym} 0 -880 0 0 {name=M84 l=20n nfin=4}
+C {lab_pin.sym} 20 -850 0 0 {name=l2133 sig_type=std_logic lab=t180}
+C {lab_pin.sym} -20 -880 0 0 {name=l2134 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 -910 0 0 {name=l2135 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -880 0 0 {name=l2136 sig_type=std_logic lab=vdd}
+T {4 fins, gate on vss: tail current sets the slew of the output} 30 -835 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 260 -880 0 0 {name=M85 l=20n nfin=2}
+C {lab_pin.sym} 280 -850 0 0 {name=l2137 sig_type=std_logic lab=n180}
+C {lab_pin.sym} 240 -880 0 0 {name=l2138 sig_type=std_logic lab=rlb}
+C {lab_pin.sym} 280 -910 0 0 {name=l2139 sig_type=std_logic lab=t180}
+C {lab_pin.sym} 280 -880 0 0 {name=l2140 sig_type=std_logic lab=vdd}
+T {2 fins: PMOS pair suits the ring's low common mode} 290 -835 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 520 -880 0 0 {name=M86 l=20n nfin=2}
+C {lab_pin.sym} 540 -850 0 0 {name=l2141 sig_type=std_logic lab=o180}
+C {lab_pin.sym} 500 -880 0 0 {name=l2142 sig_type=std_logic lab=rl}
+C {lab_pin.sym} 540 -910 0 0 {name=l2143 sig_type=std_logic lab=t180}
+C {lab_pin.sym} 540 -880 0 0 {name=l2144 sig_type=std_logic lab=vdd}
+T {2 fins: as the other half, so ck0 and ck180 load alike} 550 -835 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 780 -880 0 0 {name=M87 l=20n nfin=1}
+C {lab_pin.sym} 800 -910 0 0 {name=l2145 sig_type=std_logic lab=n180}
+C {lab_pin.sym} 760 -880 0 0 {name=l2146 sig_type=std_logic lab=n180}
+C {lab_pin.sym} 800 -850 0 0 {name=l2147 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 -880 0 0 {name=l2148 sig_type=std_logic lab=vss}
+T {1 fin: mirror diode} 810 -835 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 1040 -880 0 0 {name=M88 l=20n nfin=1}
+C {lab_pin.sym} 1060 -910 0 0 {name=l2149 sig_type=std_logic lab=o180}
+C {lab_pin.sym} 1020 -880 0 0 {name=l2150 sig_type=std_logic lab=n180}
+C {lab_pin.sym} 1060 -850 0 0 {name=l2151 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 -880 0 0 {name=l2152 sig_type=std_logic lab=vss}
+T {1 fin: mirror, output swings near rail to rail} 1070 -835 0 0 0.2 0.2 {}
+T {restore load, as in the divider} 0 -690 0 0 0.3 0.3 {}
+C {pfet_lvt.sym} 0 -660 0 0 {name=M89 l=20n nfin=1}
+C {lab_pin.sym} 20 -630 0 0 {name=l2153 sig_type=std_logic lab=r180b}
+C {lab_pin.sym} -20 -660 0 0 {name=l2154 sig_type=std_logic lab=o180}
+C {lab_pin.sym} 20 -690 0 0 {name=l2155 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -660 0 0 {name=l2156 sig_type=std_logic lab=vdd}
+T {1 fin: as in the divider} 30 -615 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 260 -660 0 0 {name=M90 l=20n nfin=1}
+C {lab_pin.sym} 280 -690 0 0 {name=l2157 sig_type=std_logic lab=r180b}
+C {lab_pin.sym} 240 -660 0 0 {name=l2158 sig_type=std_logic lab=o180}
+C {lab_pin.sym} 280 -630 0 0 {name=l2159 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 -660 0 0 {name=l2160 sig_type=std_logic lab=vss}
+T {1 fin: as in the divider} 290 -615 0 0 0.2 0.2 {}
 T {dummy clock load 1} 0 410 0 0 0.3 0.3 {}
 C {pfet_lvt.sym} 0 440 0 0 {name=M9 l=20n nfin=1}
 C {lab_pin.sym} 20 470 0 0 {name=l33 sig_type=std_logic lab=g1x}
