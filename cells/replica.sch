@@ -9,44 +9,44 @@ C {iopin.sym} -600 -560 0 0 {name=p2 lab=vss}
 C {ipin.sym} -600 -520 0 0 {name=p3 lab=refs}
 C {iopin.sym} -600 -440 0 0 {name=p5 lab=vring}
 C {opin.sym} -600 -480 0 0 {name=p4 lab=ref_d}
-T {Copy of the divider output path from a ring-level pair: restore, clock load, output flop and driver} -600 -700 0 0 0.4 0.4 {}
+T {Copy of the divider output path from a ring-level pair: restore, part of the clock load, output flop and driver} -600 -700 0 0 0.4 0.4 {}
 T {ring-level pair from refs: rl rises and rlb falls as ck0 and ck180 do} 0 -1570 0 0 0.3 0.3 {}
-C {pfet_lvt.sym} 0 -1540 0 0 {name=M75 l=20n nfin=3}
+C {pfet_lvt.sym} 0 -1540 0 0 {name=M75 l=20n nfin=5}
 C {lab_pin.sym} 20 -1510 0 0 {name=l2073 sig_type=std_logic lab=refsb}
 C {lab_pin.sym} -20 -1540 0 0 {name=l2074 sig_type=std_logic lab=refs}
 C {lab_pin.sym} 20 -1570 0 0 {name=l2075 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -1540 0 0 {name=l2076 sig_type=std_logic lab=vdd}
-T {3 fins: refsb follows refs closely} 30 -1495 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 260 -1540 0 0 {name=M76 l=20n nfin=3}
+T {5 fins: refsb follows refs closely} 30 -1495 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 260 -1540 0 0 {name=M76 l=20n nfin=5}
 C {lab_pin.sym} 280 -1570 0 0 {name=l2077 sig_type=std_logic lab=refsb}
 C {lab_pin.sym} 240 -1540 0 0 {name=l2078 sig_type=std_logic lab=refs}
 C {lab_pin.sym} 280 -1510 0 0 {name=l2079 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 -1540 0 0 {name=l2080 sig_type=std_logic lab=vss}
-T {3 fins: refsb follows refs closely} 290 -1495 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 520 -1540 0 0 {name=M1 l=20n nfin=6}
+T {5 fins: refsb follows refs closely} 290 -1495 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 520 -1540 0 0 {name=M1 l=20n nfin=10}
 C {lab_pin.sym} 540 -1510 0 0 {name=l2081 sig_type=std_logic lab=rl}
 C {lab_pin.sym} 500 -1540 0 0 {name=l2082 sig_type=std_logic lab=refs}
 C {lab_pin.sym} 540 -1570 0 0 {name=l2083 sig_type=std_logic lab=vring}
 C {lab_pin.sym} 540 -1540 0 0 {name=l2084 sig_type=std_logic lab=vring}
-T {6 fins on vring: rl starts as refs falls} 550 -1495 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 780 -1540 0 0 {name=M2 l=20n nfin=2}
+T {10 fins on vring: rl starts as refs falls, which keeps the pair's delay short} 550 -1495 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 780 -1540 0 0 {name=M2 l=20n nfin=3}
 C {lab_pin.sym} 800 -1570 0 0 {name=l2085 sig_type=std_logic lab=rl}
 C {lab_pin.sym} 760 -1540 0 0 {name=l2086 sig_type=std_logic lab=refs}
 C {lab_pin.sym} 800 -1510 0 0 {name=l2087 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 -1540 0 0 {name=l2088 sig_type=std_logic lab=vss}
-T {2 fins: holds rl low while refs is high} 810 -1495 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 1040 -1540 0 0 {name=M77 l=20n nfin=6}
+T {3 fins: holds rl low while refs is high} 810 -1495 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 1040 -1540 0 0 {name=M77 l=20n nfin=10}
 C {lab_pin.sym} 1060 -1510 0 0 {name=l2089 sig_type=std_logic lab=rlb}
 C {lab_pin.sym} 1020 -1540 0 0 {name=l2090 sig_type=std_logic lab=refsb}
 C {lab_pin.sym} 1060 -1570 0 0 {name=l2091 sig_type=std_logic lab=vring}
 C {lab_pin.sym} 1060 -1540 0 0 {name=l2092 sig_type=std_logic lab=vring}
-T {6 fins on vring: holds rlb at the ring's high level} 1070 -1495 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 1300 -1540 0 0 {name=M78 l=20n nfin=2}
+T {10 fins on vring: as rl's pull-up} 1070 -1495 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 1300 -1540 0 0 {name=M78 l=20n nfin=3}
 C {lab_pin.sym} 1320 -1570 0 0 {name=l2093 sig_type=std_logic lab=rlb}
 C {lab_pin.sym} 1280 -1540 0 0 {name=l2094 sig_type=std_logic lab=refsb}
 C {lab_pin.sym} 1320 -1510 0 0 {name=l2095 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 -1540 0 0 {name=l2096 sig_type=std_logic lab=vss}
-T {2 fins: rlb falls as rl rises, crossing near ring mid-swing} 1330 -1495 0 0 0.2 0.2 {}
+T {3 fins: rlb falls as rl rises} 1330 -1495 0 0 0.2 0.2 {}
 T {copy of the divider's restore, o0 rises with rl} 0 -1350 0 0 0.3 0.3 {}
 C {pfet_lvt.sym} 0 -1320 0 0 {name=M79 l=20n nfin=4}
 C {lab_pin.sym} 20 -1290 0 0 {name=l2097 sig_type=std_logic lab=t0}
@@ -147,7 +147,7 @@ C {lab_pin.sym} 240 -660 0 0 {name=l2158 sig_type=std_logic lab=o180}
 C {lab_pin.sym} 280 -630 0 0 {name=l2159 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 -660 0 0 {name=l2160 sig_type=std_logic lab=vss}
 T {1 fin: as in the divider} 290 -615 0 0 0.2 0.2 {}
-T {dummy clock load 1} 0 410 0 0 0.3 0.3 {}
+T {dummy clock load 1 of 2: two flops in place of the divider's five, so that ref_d rises one divider delay after the sampler's decision} 0 410 0 0 0.3 0.3 {}
 C {pfet_lvt.sym} 0 440 0 0 {name=M9 l=20n nfin=1}
 C {lab_pin.sym} 20 470 0 0 {name=l33 sig_type=std_logic lab=g1x}
 C {lab_pin.sym} -20 440 0 0 {name=l34 sig_type=std_logic lab=vss}
@@ -281,207 +281,6 @@ C {lab_pin.sym} 1020 1100 0 0 {name=l118 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 1070 0 0 {name=l119 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 1100 0 0 {name=l120 sig_type=std_logic lab=vdd}
 T {1 fin: reset pull-up, off in use} 1070 1145 0 0 0.2 0.2 {}
-T {dummy clock load 3} 0 1290 0 0 0.3 0.3 {}
-C {pfet_lvt.sym} 0 1320 0 0 {name=M31 l=20n nfin=1}
-C {lab_pin.sym} 20 1350 0 0 {name=l121 sig_type=std_logic lab=g3x}
-C {lab_pin.sym} -20 1320 0 0 {name=l122 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1290 0 0 {name=l123 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 1320 0 0 {name=l124 sig_type=std_logic lab=vdd}
-T {1 fin: minimum, stage 1} 30 1365 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 260 1320 0 0 {name=M32 l=20n nfin=1}
-C {lab_pin.sym} 280 1350 0 0 {name=l125 sig_type=std_logic lab=g3a}
-C {lab_pin.sym} 240 1320 0 0 {name=l126 sig_type=std_logic lab=clk0}
-C {lab_pin.sym} 280 1290 0 0 {name=l127 sig_type=std_logic lab=g3x}
-C {lab_pin.sym} 280 1320 0 0 {name=l128 sig_type=std_logic lab=vdd}
-T {1 fin: minimum, stage 1} 290 1365 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 520 1320 0 0 {name=M33 l=20n nfin=1}
-C {lab_pin.sym} 540 1290 0 0 {name=l129 sig_type=std_logic lab=g3a}
-C {lab_pin.sym} 500 1320 0 0 {name=l130 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 540 1350 0 0 {name=l131 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 540 1320 0 0 {name=l132 sig_type=std_logic lab=vss}
-T {1 fin: minimum, stage 1} 550 1365 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 780 1320 0 0 {name=M34 l=20n nfin=1}
-C {lab_pin.sym} 800 1350 0 0 {name=l133 sig_type=std_logic lab=g3b}
-C {lab_pin.sym} 760 1320 0 0 {name=l134 sig_type=std_logic lab=clk0}
-C {lab_pin.sym} 800 1290 0 0 {name=l135 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 800 1320 0 0 {name=l136 sig_type=std_logic lab=vdd}
-T {1 fin: precharge} 810 1365 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 1040 1320 0 0 {name=M35 l=20n nfin=1}
-C {lab_pin.sym} 1060 1290 0 0 {name=l137 sig_type=std_logic lab=g3b}
-C {lab_pin.sym} 1020 1320 0 0 {name=l138 sig_type=std_logic lab=g3a}
-C {lab_pin.sym} 1060 1350 0 0 {name=l139 sig_type=std_logic lab=g3y}
-C {lab_pin.sym} 1060 1320 0 0 {name=l140 sig_type=std_logic lab=vss}
-T {1 fin: stage 2 stack} 1070 1365 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 1300 1320 0 0 {name=M36 l=20n nfin=1}
-C {lab_pin.sym} 1320 1290 0 0 {name=l141 sig_type=std_logic lab=g3y}
-C {lab_pin.sym} 1280 1320 0 0 {name=l142 sig_type=std_logic lab=clk0}
-C {lab_pin.sym} 1320 1350 0 0 {name=l143 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1320 1320 0 0 {name=l144 sig_type=std_logic lab=vss}
-T {1 fin: stage 2 stack} 1330 1365 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 0 1540 0 0 {name=M37 l=20n nfin=1}
-C {lab_pin.sym} 20 1570 0 0 {name=l145 sig_type=std_logic lab=gn3}
-C {lab_pin.sym} -20 1540 0 0 {name=l146 sig_type=std_logic lab=g3b}
-C {lab_pin.sym} 20 1510 0 0 {name=l147 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 1540 0 0 {name=l148 sig_type=std_logic lab=vdd}
-T {1 fin: output pull-up} 30 1585 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 260 1540 0 0 {name=M38 l=20n nfin=2}
-C {lab_pin.sym} 280 1510 0 0 {name=l149 sig_type=std_logic lab=gn3}
-C {lab_pin.sym} 240 1540 0 0 {name=l150 sig_type=std_logic lab=clk0}
-C {lab_pin.sym} 280 1570 0 0 {name=l151 sig_type=std_logic lab=g3z}
-C {lab_pin.sym} 280 1540 0 0 {name=l152 sig_type=std_logic lab=vss}
-T {2 fins: 3-high stack sets clk to q} 290 1585 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 520 1540 0 0 {name=M39 l=20n nfin=2}
-C {lab_pin.sym} 540 1510 0 0 {name=l153 sig_type=std_logic lab=g3z}
-C {lab_pin.sym} 500 1540 0 0 {name=l154 sig_type=std_logic lab=g3b}
-C {lab_pin.sym} 540 1570 0 0 {name=l155 sig_type=std_logic lab=g3w}
-C {lab_pin.sym} 540 1540 0 0 {name=l156 sig_type=std_logic lab=vss}
-T {2 fins: 3-high stack sets clk to q} 550 1585 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 780 1540 0 0 {name=M40 l=20n nfin=2}
-C {lab_pin.sym} 800 1510 0 0 {name=l157 sig_type=std_logic lab=g3w}
-C {lab_pin.sym} 760 1540 0 0 {name=l158 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 800 1570 0 0 {name=l159 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 800 1540 0 0 {name=l160 sig_type=std_logic lab=vss}
-T {2 fins: reset gate in the stack} 810 1585 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 1040 1540 0 0 {name=M41 l=20n nfin=1}
-C {lab_pin.sym} 1060 1570 0 0 {name=l161 sig_type=std_logic lab=gn3}
-C {lab_pin.sym} 1020 1540 0 0 {name=l162 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 1510 0 0 {name=l163 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1060 1540 0 0 {name=l164 sig_type=std_logic lab=vdd}
-T {1 fin: reset pull-up, off in use} 1070 1585 0 0 0.2 0.2 {}
-T {dummy clock load 4} 0 1730 0 0 0.3 0.3 {}
-C {pfet_lvt.sym} 0 1760 0 0 {name=M42 l=20n nfin=1}
-C {lab_pin.sym} 20 1790 0 0 {name=l165 sig_type=std_logic lab=g4x}
-C {lab_pin.sym} -20 1760 0 0 {name=l166 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1730 0 0 {name=l167 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 1760 0 0 {name=l168 sig_type=std_logic lab=vdd}
-T {1 fin: minimum, stage 1} 30 1805 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 260 1760 0 0 {name=M43 l=20n nfin=1}
-C {lab_pin.sym} 280 1790 0 0 {name=l169 sig_type=std_logic lab=g4a}
-C {lab_pin.sym} 240 1760 0 0 {name=l170 sig_type=std_logic lab=clk0}
-C {lab_pin.sym} 280 1730 0 0 {name=l171 sig_type=std_logic lab=g4x}
-C {lab_pin.sym} 280 1760 0 0 {name=l172 sig_type=std_logic lab=vdd}
-T {1 fin: minimum, stage 1} 290 1805 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 520 1760 0 0 {name=M44 l=20n nfin=1}
-C {lab_pin.sym} 540 1730 0 0 {name=l173 sig_type=std_logic lab=g4a}
-C {lab_pin.sym} 500 1760 0 0 {name=l174 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 540 1790 0 0 {name=l175 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 540 1760 0 0 {name=l176 sig_type=std_logic lab=vss}
-T {1 fin: minimum, stage 1} 550 1805 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 780 1760 0 0 {name=M45 l=20n nfin=1}
-C {lab_pin.sym} 800 1790 0 0 {name=l177 sig_type=std_logic lab=g4b}
-C {lab_pin.sym} 760 1760 0 0 {name=l178 sig_type=std_logic lab=clk0}
-C {lab_pin.sym} 800 1730 0 0 {name=l179 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 800 1760 0 0 {name=l180 sig_type=std_logic lab=vdd}
-T {1 fin: precharge} 810 1805 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 1040 1760 0 0 {name=M46 l=20n nfin=1}
-C {lab_pin.sym} 1060 1730 0 0 {name=l181 sig_type=std_logic lab=g4b}
-C {lab_pin.sym} 1020 1760 0 0 {name=l182 sig_type=std_logic lab=g4a}
-C {lab_pin.sym} 1060 1790 0 0 {name=l183 sig_type=std_logic lab=g4y}
-C {lab_pin.sym} 1060 1760 0 0 {name=l184 sig_type=std_logic lab=vss}
-T {1 fin: stage 2 stack} 1070 1805 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 1300 1760 0 0 {name=M47 l=20n nfin=1}
-C {lab_pin.sym} 1320 1730 0 0 {name=l185 sig_type=std_logic lab=g4y}
-C {lab_pin.sym} 1280 1760 0 0 {name=l186 sig_type=std_logic lab=clk0}
-C {lab_pin.sym} 1320 1790 0 0 {name=l187 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1320 1760 0 0 {name=l188 sig_type=std_logic lab=vss}
-T {1 fin: stage 2 stack} 1330 1805 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 0 1980 0 0 {name=M48 l=20n nfin=1}
-C {lab_pin.sym} 20 2010 0 0 {name=l189 sig_type=std_logic lab=gn4}
-C {lab_pin.sym} -20 1980 0 0 {name=l190 sig_type=std_logic lab=g4b}
-C {lab_pin.sym} 20 1950 0 0 {name=l191 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 1980 0 0 {name=l192 sig_type=std_logic lab=vdd}
-T {1 fin: output pull-up} 30 2025 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 260 1980 0 0 {name=M49 l=20n nfin=2}
-C {lab_pin.sym} 280 1950 0 0 {name=l193 sig_type=std_logic lab=gn4}
-C {lab_pin.sym} 240 1980 0 0 {name=l194 sig_type=std_logic lab=clk0}
-C {lab_pin.sym} 280 2010 0 0 {name=l195 sig_type=std_logic lab=g4z}
-C {lab_pin.sym} 280 1980 0 0 {name=l196 sig_type=std_logic lab=vss}
-T {2 fins: 3-high stack sets clk to q} 290 2025 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 520 1980 0 0 {name=M50 l=20n nfin=2}
-C {lab_pin.sym} 540 1950 0 0 {name=l197 sig_type=std_logic lab=g4z}
-C {lab_pin.sym} 500 1980 0 0 {name=l198 sig_type=std_logic lab=g4b}
-C {lab_pin.sym} 540 2010 0 0 {name=l199 sig_type=std_logic lab=g4w}
-C {lab_pin.sym} 540 1980 0 0 {name=l200 sig_type=std_logic lab=vss}
-T {2 fins: 3-high stack sets clk to q} 550 2025 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 780 1980 0 0 {name=M51 l=20n nfin=2}
-C {lab_pin.sym} 800 1950 0 0 {name=l201 sig_type=std_logic lab=g4w}
-C {lab_pin.sym} 760 1980 0 0 {name=l202 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 800 2010 0 0 {name=l203 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 800 1980 0 0 {name=l204 sig_type=std_logic lab=vss}
-T {2 fins: reset gate in the stack} 810 2025 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 1040 1980 0 0 {name=M52 l=20n nfin=1}
-C {lab_pin.sym} 1060 2010 0 0 {name=l205 sig_type=std_logic lab=gn4}
-C {lab_pin.sym} 1020 1980 0 0 {name=l206 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 1950 0 0 {name=l207 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1060 1980 0 0 {name=l208 sig_type=std_logic lab=vdd}
-T {1 fin: reset pull-up, off in use} 1070 2025 0 0 0.2 0.2 {}
-T {dummy clock load 5} 0 2170 0 0 0.3 0.3 {}
-C {pfet_lvt.sym} 0 2200 0 0 {name=M53 l=20n nfin=1}
-C {lab_pin.sym} 20 2230 0 0 {name=l209 sig_type=std_logic lab=g5x}
-C {lab_pin.sym} -20 2200 0 0 {name=l210 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 2170 0 0 {name=l211 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 2200 0 0 {name=l212 sig_type=std_logic lab=vdd}
-T {1 fin: minimum, stage 1} 30 2245 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 260 2200 0 0 {name=M54 l=20n nfin=1}
-C {lab_pin.sym} 280 2230 0 0 {name=l213 sig_type=std_logic lab=g5a}
-C {lab_pin.sym} 240 2200 0 0 {name=l214 sig_type=std_logic lab=clk0}
-C {lab_pin.sym} 280 2170 0 0 {name=l215 sig_type=std_logic lab=g5x}
-C {lab_pin.sym} 280 2200 0 0 {name=l216 sig_type=std_logic lab=vdd}
-T {1 fin: minimum, stage 1} 290 2245 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 520 2200 0 0 {name=M55 l=20n nfin=1}
-C {lab_pin.sym} 540 2170 0 0 {name=l217 sig_type=std_logic lab=g5a}
-C {lab_pin.sym} 500 2200 0 0 {name=l218 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 540 2230 0 0 {name=l219 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 540 2200 0 0 {name=l220 sig_type=std_logic lab=vss}
-T {1 fin: minimum, stage 1} 550 2245 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 780 2200 0 0 {name=M56 l=20n nfin=1}
-C {lab_pin.sym} 800 2230 0 0 {name=l221 sig_type=std_logic lab=g5b}
-C {lab_pin.sym} 760 2200 0 0 {name=l222 sig_type=std_logic lab=clk0}
-C {lab_pin.sym} 800 2170 0 0 {name=l223 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 800 2200 0 0 {name=l224 sig_type=std_logic lab=vdd}
-T {1 fin: precharge} 810 2245 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 1040 2200 0 0 {name=M57 l=20n nfin=1}
-C {lab_pin.sym} 1060 2170 0 0 {name=l225 sig_type=std_logic lab=g5b}
-C {lab_pin.sym} 1020 2200 0 0 {name=l226 sig_type=std_logic lab=g5a}
-C {lab_pin.sym} 1060 2230 0 0 {name=l227 sig_type=std_logic lab=g5y}
-C {lab_pin.sym} 1060 2200 0 0 {name=l228 sig_type=std_logic lab=vss}
-T {1 fin: stage 2 stack} 1070 2245 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 1300 2200 0 0 {name=M58 l=20n nfin=1}
-C {lab_pin.sym} 1320 2170 0 0 {name=l229 sig_type=std_logic lab=g5y}
-C {lab_pin.sym} 1280 2200 0 0 {name=l230 sig_type=std_logic lab=clk0}
-C {lab_pin.sym} 1320 2230 0 0 {name=l231 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1320 2200 0 0 {name=l232 sig_type=std_logic lab=vss}
-T {1 fin: stage 2 stack} 1330 2245 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 0 2420 0 0 {name=M59 l=20n nfin=1}
-C {lab_pin.sym} 20 2450 0 0 {name=l233 sig_type=std_logic lab=gn5}
-C {lab_pin.sym} -20 2420 0 0 {name=l234 sig_type=std_logic lab=g5b}
-C {lab_pin.sym} 20 2390 0 0 {name=l235 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 2420 0 0 {name=l236 sig_type=std_logic lab=vdd}
-T {1 fin: output pull-up} 30 2465 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 260 2420 0 0 {name=M60 l=20n nfin=2}
-C {lab_pin.sym} 280 2390 0 0 {name=l237 sig_type=std_logic lab=gn5}
-C {lab_pin.sym} 240 2420 0 0 {name=l238 sig_type=std_logic lab=clk0}
-C {lab_pin.sym} 280 2450 0 0 {name=l239 sig_type=std_logic lab=g5z}
-C {lab_pin.sym} 280 2420 0 0 {name=l240 sig_type=std_logic lab=vss}
-T {2 fins: 3-high stack sets clk to q} 290 2465 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 520 2420 0 0 {name=M61 l=20n nfin=2}
-C {lab_pin.sym} 540 2390 0 0 {name=l241 sig_type=std_logic lab=g5z}
-C {lab_pin.sym} 500 2420 0 0 {name=l242 sig_type=std_logic lab=g5b}
-C {lab_pin.sym} 540 2450 0 0 {name=l243 sig_type=std_logic lab=g5w}
-C {lab_pin.sym} 540 2420 0 0 {name=l244 sig_type=std_logic lab=vss}
-T {2 fins: 3-high stack sets clk to q} 550 2465 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 780 2420 0 0 {name=M62 l=20n nfin=2}
-C {lab_pin.sym} 800 2390 0 0 {name=l245 sig_type=std_logic lab=g5w}
-C {lab_pin.sym} 760 2420 0 0 {name=l246 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 800 2450 0 0 {name=l247 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 800 2420 0 0 {name=l248 sig_type=std_logic lab=vss}
-T {2 fins: reset gate in the stack} 810 2465 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 1040 2420 0 0 {name=M63 l=20n nfin=1}
-C {lab_pin.sym} 1060 2450 0 0 {name=l249 sig_type=std_logic lab=gn5}
-C {lab_pin.sym} 1020 2420 0 0 {name=l250 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 2390 0 0 {name=l251 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1060 2420 0 0 {name=l252 sig_type=std_logic lab=vdd}
-T {1 fin: reset pull-up, off in use} 1070 2465 0 0 0.2 0.2 {}
 T {output flop, D high, reset after ref falls} 0 2610 0 0 0.3 0.3 {}
 C {pfet_lvt.sym} 0 2640 0 0 {name=M64 l=20n nfin=1}
 C {lab_pin.sym} 20 2670 0 0 {name=l253 sig_type=std_logic lab=fox}
