@@ -211,7 +211,7 @@ def characterise(corner, target, ratio):
             code, at_code = better, static_run(corner, kit, bias, f"preset_code{better}", coarse, band, better,
                                                supply=supply(better))
 
-    timing = divider_timing(corner, at_code["f"], at_code["vring"], ratio)
+    timing = divider_timing(corner, at_code["f"], at_code["vring"], ratio, band)
     pool.shutdown()
     frequency = at_code["f"]
     fit = Fit(vdd=corner.vdd, coarse=coarse, band=band, dac=code, ratio=6 + ratio, frequency=frequency,
@@ -224,7 +224,7 @@ def characterise(corner, target, ratio):
     return fit
 
 
-def divider_timing(corner, frequency, vring, ratio):
+def divider_timing(corner, frequency, vring, ratio, band):
     """Divider output and window delays from ring-level clocks, and the reference's delay to the samplers"""
     period = 1 / frequency
     name = "divider_timing"
@@ -240,10 +240,17 @@ def divider_timing(corner, frequency, vring, ratio):
         f"vringsupply vring 0 {vring:.4f}",
         *ratio_lines,
         f"ven en 0 PWL(0 0 0.5n 0 0.51n {corner.vdd})",
-        f"vp0 p0 0 PULSE({corner.vdd} 0 {period / 4:.5e} {edge} {edge} {period / 2 - edge:.5e} {period:.5e})",
-        f"vp180 p180 0 PULSE({corner.vdd} 0 {3 * period / 4:.5e} {edge} {edge} {period / 2 - edge:.5e} {period:.5e})",
-        "xck0 0 vring p0 ck0 INVx1_ASAP7_75t_L",
-        "xck180 0 vring p180 ck180 INVx1_ASAP7_75t_L",
+        f"vp0 p00 0 PULSE(0 {corner.vdd} {period / 4:.5e} {edge} {edge} {period / 2 - edge:.5e} {period:.5e})",
+        f"vp180 p180p 0 PULSE(0 {corner.vdd} {3 * period / 4:.5e} {edge} {edge} {period / 2 - edge:.5e} {period:.5e})",
+        # three ring stages at the preset band, so that ck0 and ck180 cross at the ring's level and slope,
+        # since the divider's restore follows that level; a fourth stage loads them as the ring does
+        "xck0 0 vring p00 p0 INVx1_ASAP7_75t_L",
+        "xck180 0 vring p180p p180 INVx1_ASAP7_75t_L",
+        *[f"vband{bit} band{bit} 0 {corner.vdd if (band >> bit) & 1 else 0}" for bit in range(5)],
+        "xsa p0 p180 sa0 sa180 vring 0 band0 band1 band2 band3 band4 0 ring_stage",
+        "xsb sa0 sa180 sb0 sb180 vring 0 band0 band1 band2 band3 band4 0 ring_stage",
+        "xsc sb0 sb180 ck0 ck180 vring 0 band0 band1 band2 band3 band4 0 ring_stage",
+        "xsd ck0 ck180 sd0 sd180 vring 0 band0 band1 band2 band3 band4 0 ring_stage",
         "xdiv vdd 0 ck0 ck180 ratio0 ratio1 en div_out win winb divider",
         "xpfd vdd 0 div_out div_out up upb dn dnb early pfd",
         f"vrefsrc refsrc 0 PULSE(0 {corner.vdd} 1n 10p 10p 1.24n 2.5n)",
@@ -263,9 +270,10 @@ def divider_timing(corner, frequency, vring, ratio):
     simlib.run(corner.folder, name, text, stop_time=stop)
     time_axis, (ck0, ck180, divided, window, source, refs) = simlib.read_table(corner.folder / f"{name}.txt", 6)
     time_axis = numpy.asarray(time_axis)
-    half = vring / 2
-    rise0 = measure.crossings(time_axis, numpy.asarray(ck0), half, +1)
-    rise180 = measure.crossings(time_axis, numpy.asarray(ck180), half, +1)
+    # the divider switches where ck0 and ck180 cross
+    difference = numpy.asarray(ck0) - numpy.asarray(ck180)
+    rise0 = measure.crossings(time_axis, difference, 0.0, +1)
+    rise180 = measure.crossings(time_axis, -difference, 0.0, +1)
     out = measure.crossings(time_axis, numpy.asarray(divided), corner.vdd / 2, +1)
     win = measure.crossings(time_axis, numpy.asarray(window), corner.vdd / 2, +1)
     if len(out) < 2 or len(win) < 2:
