@@ -2,30 +2,41 @@ pfd null testbench
 * Run it in a folder holding the corner's header.spice, cells.spice and .spiceinit (make dev), a
 * kit.spice with the kit cells that the netlists call, and vring.spice with the ring's supply and
 * the pump's vbn at 3.2 GHz and the sampler's decision delay for the corner
-* (.param vring=... vbn=... decision=...).
+* (.param vring=... vbn=... decision=...). Override dvring or cring with a later .param to run
+* the ring low or its edges slow.
 .include header.spice
 .include cells.spice
 .include kit.spice
 .include vring.spice
 
-.param tring=312.5p tedge=30p cring=5f lag=0
+.param tring=312.5p tedge=30p cring=0 dvring=0 lag=0
 .csparam decision={decision}
 .csparam vddvalue={vdd}
 
 * supplies ramp up from zero, so the run needs no operating point
 vdd vdd 0 pwl(0 0 0.5n {vdd})
 vss vss 0 0
-vvr vring 0 pwl(0 0 0.5n {vring})
+vvr vring 0 pwl(0 0 0.5n {vring+dvring})
 vvbn vbn 0 pwl(0 0 0.5n {vbn})
 ven en 0 pwl(0 0 1n 0 1.01n {vdd})
 vr0 ratio0 0 0
 vr1 ratio1 0 pwl(0 0 0.5n {vdd})
 
-* ring phases 0 and 180 at 3.2 GHz through kit inverters on vring, loaded to the ring's slope
-vp0 p0 0 pulse({vdd} 0 0.2n {tedge} {tedge} {tring/2-tedge} {tring})
-vp180 p180 0 pulse(0 {vdd} 0.2n {tedge} {tedge} {tring/2-tedge} {tring})
-xc0 vss vring p0 ph0 INVx2_ASAP7_75t_L
-xc180 vss vring p180 ph180 INVx2_ASAP7_75t_L
+* Ring phases 0 and 180 at 3.2 GHz from a chain of three ring stages at band 15, so that ph0 and
+* ph180 cross at the ring's level and slope, with a fourth stage as their load. Kit inverters on
+* vring start the chain.
+vp0 p00 0 pulse(0 {vdd} 0.2n {tedge} {tedge} {tring/2-tedge} {tring})
+vp180 p180p 0 pulse({vdd} 0 0.2n {tedge} {tedge} {tring/2-tedge} {tring})
+xd0 vss vring p00 p0 INVx2_ASAP7_75t_L
+xd180 vss vring p180p p180 INVx2_ASAP7_75t_L
+vband0 band0 0 pwl(0 0 0.5n {vdd})
+vband1 band1 0 pwl(0 0 0.5n {vdd})
+vband2 band2 0 pwl(0 0 0.5n {vdd})
+vband3 band3 0 pwl(0 0 0.5n {vdd})
+xsa p0 p180 sa0 sa180 vring vss band0 band1 band2 band3 vss vss ring_stage
+xsb sa0 sa180 sb0 sb180 vring vss band0 band1 band2 band3 vss vss ring_stage
+xsc sb0 sb180 ph0 ph180 vring vss band0 band1 band2 band3 vss vss ring_stage
+xsd ph0 ph180 sd0 sd180 vring vss band0 band1 band2 band3 vss vss ring_stage
 cph0 ph0 0 {cring}
 cph180 ph180 0 {cring}
 
@@ -47,6 +58,14 @@ xpump vdd vss up upb dn dnb vdd vbn vp chargepump
 * wire load on the nets of this level
 cw_ph0 ph0 0 {cwire*wire}
 cw_ph180 ph180 0 {cwire*wire}
+cw_p0 p0 0 {cwire*wire}
+cw_p180 p180 0 {cwire*wire}
+cw_sa0 sa0 0 {cwire*wire}
+cw_sa180 sa180 0 {cwire*wire}
+cw_sb0 sb0 0 {cwire*wire}
+cw_sb180 sb180 0 {cwire*wire}
+cw_sd0 sd0 0 {cwire*wire}
+cw_sd180 sd180 0 {cwire*wire}
 cw_refs refs 0 {cwire*wire}
 cw_win win 0 {cwire*wire}
 cw_winb winb 0 {cwire*wire}
@@ -80,6 +99,12 @@ if tend < 5.19n
 end
 let vdiff = v(ph0) - v(ph180)
 meas tran tx0 when vdiff=0 rise=1 td=1n
+meas tran tlow when vdiff=-0.02 rise=1 td=1n
+meas tran thigh when vdiff=0.02 rise=1 td=1n
+meas tran level find v(ph0) at=$&tx0
+let slope_mv_ps = 40e-12/(thigh - tlow)
+echo "ring_slope_mv_ps = $&slope_mv_ps"
+echo "ring_crossing_level = $&level"
 meas tran tdiv when v(div_out)=$&vhalf rise=1 td=2.6n
 meas tran trefs when v(refs)=$&vhalf fall=1 td=1.5n
 let tc = tx0 + floor((tdiv - tx0)/tring)*tring
@@ -146,6 +171,12 @@ echo "ring_to_clock_ps = $&ring_to_clock_ps"
 echo "replica_delay_ps = $&replica_delay_ps"
 echo "replica_minus_divider_ps = $&replica_minus_divider_ps"
 echo "pfd_error_ps = $&pfd_error_ps"
+
+* The second run's refs edge lands about 1 ps from where the first run placed it, so the error
+* is also given with the ring moved onto the decision instant. The divider and replica delays do
+* not depend on that placement.
+let pfd_error_at_decision_ps = pfd_error_ps + 1e12*decision - ring_to_clock_ps
+echo "pfd_error_at_decision_ps = $&pfd_error_at_decision_ps"
 echo "failures = $&failures"
 .endc
 .end
