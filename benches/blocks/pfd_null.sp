@@ -2,14 +2,14 @@ pfd null testbench
 * Run it in a folder holding the corner's header.spice, cells.spice and .spiceinit (make dev), a
 * kit.spice with the kit cells that the netlists call, and vring.spice with the ring's supply and
 * the pump's vbn at 3.2 GHz and the sampler's decision delay for the corner
-* (.param vring=... vbn=... decision=...). Override dvring or cring with a later .param to run
-* the ring low or its edges slow.
+* (.param vring=... vbn=... decision=...), which may also set dvring or cring to run the ring low
+* or its edges slow.
 .include header.spice
 .include cells.spice
 .include kit.spice
-.include vring.spice
 
 .param tring=312.5p tedge=30p cring=0 dvring=0 lag=0
+.include vring.spice
 .csparam decision={decision}
 .csparam vddvalue={vdd}
 
