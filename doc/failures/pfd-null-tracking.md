@@ -2,22 +2,44 @@
 
 ## What failed
 
-With the replica clocked by `refs` through its ring-level stage, the standing PFD error (mean UP width less DN width, ring 0° crossing on the sampler's decision instant) could be held within 5 ps at tt and ss but not at ff, where it reads +5.0 ps with `vring` at 0.43 V and more with a lower `vring`. The replica's capacitor moves the error at every corner, at different rates, and no value centres all three.
+The loop's settling run read a standing PFD error (mean UP width less DN width over its last 32 cycles) of −31.8 ps at tt, −36.3 ps at ss and −34.1 ps at ff, and −33.8 and −35.4 ps with doubled wire, against a budget of 5 ps. With the replica clocked by `refs` through a ring-level stage, the null deck held the error within 5 ps at tt and ss but not at ff, where it read +5.0 ps with `vring` at 0.43 V and more with a lower `vring`. The replica's capacitor moved the error at every corner, at different rates, and no value centred all three.
 
 | Replica capacitor | tt | ss | ff, vring 0.43 V | ff, vring 0.40 V |
 |---|---|---|---|---|
 | 2.4 fF | −6.8 ps | −15.9 ps | | |
 | 1.55 fF | +6.2 ps | +1.1 ps | +7.7 ps | +14.2 ps |
-| 1.8 fF (kept) | +2.5 ps | −4.0 ps | +5.0 ps | not run |
+| 1.8 fF | +2.5 ps | −4.0 ps | +5.0 ps | not run |
 
 ## Cause
 
-The divider's restore inverter runs from vdd and trips well above half the ring swing, so its delay from the ring's 0° crossing depends on the ring's edge rate and on `vring` itself. In the null deck at tt it read 69.4 ps with the ring-like drive at 31 mV/ps and 81.4 ps at 23 mV/ps, and at ff it read 70.0 ps with `vring` at 0.43 V and 90.2 ps at 0.40 V. The replica's ring-level edge comes from a PMOS on `vring` switched by a vdd-level clock into a fixed capacitor. Its slope follows the process corner, whereas the ring's slope at 3.2 GHz is set by the frequency, so the replica can match the divider at one corner only. The same dependence moves the divider's delay with the band and with the output frequency (2.4 to 3.6 GHz), which the replica does not follow at all.
+The divider's restore inverter ran from vdd and tripped well above half the ring swing, so its delay from the ring's 0° crossing followed the ring's edge rate and `vring`. In the null deck at tt it read 69.4 ps with the ring-like drive at 31 mV/ps and 81.4 ps at 23 mV/ps, and at ff it read 70.0 ps with `vring` at 0.43 V and 90.2 ps at 0.40 V. The replica's ring-level edge came from a PMOS on `vring` into a fixed capacitor, whose slope follows the process corner, whereas the ring's slope at 3.2 GHz is set by the frequency.
 
-## Fix, not yet made
+## Fix
 
-The divider's restore stage should trip at the differential crossing of ph0 and ph180 (for example a small differential stage on both phases), so that its delay no longer depends on the edge rate or the ring level. The replica would then copy that stage, driven by a ring-level pair from `refs`. This changes the divider, its block deck and the window timing, and was not done here.
+The divider now restores each clock with a small differential stage on ph0 and ph180: a PMOS pair (2 fins a side) on a 4-fin tail whose gate is tied to vss, an NMOS mirror load, and a 1-fin inverter ahead of the clock driver. A PMOS pair suits the ring's crossing level of about 0.2 V. The stage switches at the crossing of the two phases. With a symmetric ring-like input at tt its delay to `clk0` was 25.6 ps at `vring` 0.43 and 0.40 V alike, and rose by 1.3 ps when the input slope fell by a third. A mirrored copy makes `clk180`. Each ring node now carries 0.27 fF of input load in place of 0.18 fF (charge drawn over one edge at tt, 3.2 GHz).
+
+The replica drives an exact copy of both stages from a ring-level pair made from `refs`: `rl` from an inverter on `vring` gated by `refs`, and `rlb` from a second one gated through a 5-fin inverter. That pair cannot cross less than a few picoseconds after `refs`, while the sampler decides 2 to 3 ps after it, so the replica would come late by the pair's delay. Two changes take that back. The pair's inverters are strong (10 fins up, 3 down), and the replica's clock driver carries two dummy flops in place of the divider's five.
+
+The stage's delay does depend on the crossing level, by about 4 ps per 100 mV near 0.25 V, because its tail is not a true current source. The ring crosses at 0.197 V at tt (preset ring run at code 479, 21.3 mV/ps), so the null deck and the divider fit now drive the divider from ring stages (failure note "Null deck drive unlike the ring").
+
+## Results
+
+`benches/blocks/pfd_null.sp`, wire 1, with the decision instant from a copy of the sampler deck driven by the same ring stages (3.15 ps at tt, 2.93 ps at ss, 2.26 ps at ff). The figure is the error with the ring's crossing moved onto that instant (`pfd_error_at_decision_ps`).
+
+| Corner | Case | Ring slope, crossing level | Divider delay | Replica delay | PFD error | CPU |
+|---|---|---|---|---|---|---|
+| tt_0p70v_25c | vring 0.429 V | 21.7 mV/ps, 0.214 V | 44.6 ps | 47.1 ps | +1.1 ps | 533 s |
+| ss_0p665v_125c | vring 0.425 V | 15.1 mV/ps, 0.216 V | 60.0 ps | 61.4 ps | +2.4 ps | 462 s |
+| ff_0p735v_m40c | vring 0.40 V | 22.8 mV/ps, 0.193 V | 35.1 ps | 38.3 ps | −1.2 ps | 491 s |
+
+In the loop bench's transistor run at tt (before the replica was centred), the divider's output followed the ring's 0° crossing by 44.0 to 44.3 ps in every cycle, while the ring moved by 150 ps against `refs`. The null deck read 44.6 ps for the same stage.
+
+## Tried and dropped
+
+- Ring-level inverters on `vring` ahead of the differential stage, so that the divider would carry the same kind of delay as the replica's pair: the inverters, driven at ring level, took 35 ps at tt and 10 ps more with `vring` 30 mV low.
+- Weaker pair inverters with a capacitor, to give the replica's copy the ring's slope: the pair then crossed 12 to 18 ps after `refs`, which no copy of the stage can take back.
+- A lighter clock load alone, or a stronger pair alone: each moved the error by 1 to 3 ps, and the lighter load moves ss twice as far as ff.
 
 ## Runs
 
-`benches/blocks/pfd_null.sp` at tt_0p70v_25c, ss_0p665v_125c and ff_0p735v_m40c, wire 1, with the `vring` and `vbn` of the loop bench's preset search at tt and ss and two estimates of `vring` at ff, where that search stops at its first point. Each run took 530 to 560 CPU-seconds.
+Cut-down decks of the stage and the replica's pair at tt_0p70v_25c, ss_0p665v_125c and ff_0p735v_m40c with `vring` 0.43 and 0.40 V (a few CPU-seconds each), `benches/blocks/pfd_null.sp` at the three corners, and the loop bench at tt_0p70v_25c with wire 1 (`signoff sim signoff/qclk.toml loop --corner tt_0p70v_25c --at wire=1`).

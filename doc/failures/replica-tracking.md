@@ -31,3 +31,7 @@ The divider's delay from the ring's 0° crossing depends strongly on the ring's 
 ### Runs
 
 `benches/blocks/pfd_null.sp` at tt_0p70v_25c for the divider delays, and a replica-only deck with the reference distribution and a PFD flop as load for the replica delays.
+
+## Replica on the divider's differential restore
+
+The ring-level edge and capacitor above could match the divider at one corner only, because the divider's restore inverter followed the ring's edge rate and level. The divider now restores at the crossing of ph0 and ph180, and the replica drives a copy of that stage from a ring-level pair made from `refs` (failure note "Standing PFD error over corners").
