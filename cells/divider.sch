@@ -103,18 +103,18 @@ C {lab_pin.sym} 1060 -630 0 0 {name=l2055 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 -660 0 0 {name=l2056 sig_type=std_logic lab=vss}
 T {1 fin: mirror, output swings near rail to rail} 1070 -615 0 0 0.2 0.2 {}
 T {restore and clock driver} 0 -470 0 0 0.3 0.3 {}
-C {pfet_lvt.sym} 0 -440 0 0 {name=M7 l=20n nfin=1}
+C {pfet_lvt.sym} 0 -440 0 0 {name=M7 l=20n nfin=2}
 C {lab_pin.sym} 20 -410 0 0 {name=l2057 sig_type=std_logic lab=r180b}
 C {lab_pin.sym} -20 -440 0 0 {name=l2058 sig_type=std_logic lab=o180}
 C {lab_pin.sym} 20 -470 0 0 {name=l2059 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -440 0 0 {name=l2060 sig_type=std_logic lab=vdd}
-T {1 fin: sharpens o180 into the clock driver} 30 -395 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 260 -440 0 0 {name=M8 l=20n nfin=1}
+T {2 fins: sharpens o180, 2 ps off the window delay at ss} 30 -395 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 260 -440 0 0 {name=M8 l=20n nfin=2}
 C {lab_pin.sym} 280 -470 0 0 {name=l2061 sig_type=std_logic lab=r180b}
 C {lab_pin.sym} 240 -440 0 0 {name=l2062 sig_type=std_logic lab=o180}
 C {lab_pin.sym} 280 -410 0 0 {name=l2063 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 -440 0 0 {name=l2064 sig_type=std_logic lab=vss}
-T {1 fin: sharpens o180 into the clock driver} 290 -395 0 0 0.2 0.2 {}
+T {2 fins: sharpens o180, 2 ps off the window delay at ss} 290 -395 0 0 0.2 0.2 {}
 C {pfet_lvt.sym} 520 -440 0 0 {name=M104 l=20n nfin=3}
 C {lab_pin.sym} 540 -410 0 0 {name=l2065 sig_type=std_logic lab=clk180}
 C {lab_pin.sym} 500 -440 0 0 {name=l2066 sig_type=std_logic lab=r180b}

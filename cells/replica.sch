@@ -135,18 +135,18 @@ C {lab_pin.sym} 1060 -850 0 0 {name=l2151 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 -880 0 0 {name=l2152 sig_type=std_logic lab=vss}
 T {1 fin: mirror, output swings near rail to rail} 1070 -835 0 0 0.2 0.2 {}
 T {restore load, as in the divider} 0 -690 0 0 0.3 0.3 {}
-C {pfet_lvt.sym} 0 -660 0 0 {name=M89 l=20n nfin=1}
+C {pfet_lvt.sym} 0 -660 0 0 {name=M89 l=20n nfin=2}
 C {lab_pin.sym} 20 -630 0 0 {name=l2153 sig_type=std_logic lab=r180b}
 C {lab_pin.sym} -20 -660 0 0 {name=l2154 sig_type=std_logic lab=o180}
 C {lab_pin.sym} 20 -690 0 0 {name=l2155 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -660 0 0 {name=l2156 sig_type=std_logic lab=vdd}
-T {1 fin: as in the divider} 30 -615 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 260 -660 0 0 {name=M90 l=20n nfin=1}
+T {2 fins: as in the divider} 30 -615 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 260 -660 0 0 {name=M90 l=20n nfin=2}
 C {lab_pin.sym} 280 -690 0 0 {name=l2157 sig_type=std_logic lab=r180b}
 C {lab_pin.sym} 240 -660 0 0 {name=l2158 sig_type=std_logic lab=o180}
 C {lab_pin.sym} 280 -630 0 0 {name=l2159 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 -660 0 0 {name=l2160 sig_type=std_logic lab=vss}
-T {1 fin: as in the divider} 290 -615 0 0 0.2 0.2 {}
+T {2 fins: as in the divider} 290 -615 0 0 0.2 0.2 {}
 T {dummy clock load 1 of 2: two flops in place of the divider's five, so that ref_d rises one divider delay after the sampler's decision} 0 410 0 0 0.3 0.3 {}
 C {pfet_lvt.sym} 0 440 0 0 {name=M9 l=20n nfin=1}
 C {lab_pin.sym} 20 470 0 0 {name=l33 sig_type=std_logic lab=g1x}
