@@ -24,15 +24,27 @@ The stage's delay does depend on the crossing level, by about 4 ps per 100 mV ne
 
 ## Results
 
-`benches/blocks/pfd_null.sp`, wire 1, with the decision instant from a copy of the sampler deck driven by the same ring stages (3.15 ps at tt, 2.93 ps at ss, 2.26 ps at ff). The figure is the error with the ring's crossing moved onto that instant (`pfd_error_at_decision_ps`).
+`benches/blocks/pfd_null.sp`, wire 1, with the decision instant from a copy of the sampler deck driven by the same ring stages (3.15 ps at tt, 2.93 ps at ss, 2.26 ps at ff). The figure is the error with the ring's crossing moved onto that instant (`pfd_error_at_decision_ps`). The runs with `vring` low keep the nominal decision instant, and their ring stages run on the lower `vring` too, so their edges are also 20 to 32% slower. The extra 4 fF slowed the edges by 20 to 22%, short of the 30% asked for. A later change to the inverter after the mirrored restore (1 to 2 fins, failure note "Window delay over its budget") does not touch the clock path of either null and was not run here. Wire 2 was not run.
 
 | Corner | Case | Ring slope, crossing level | Divider delay | Replica delay | PFD error | CPU |
 |---|---|---|---|---|---|---|
 | tt_0p70v_25c | vring 0.429 V | 21.7 mV/ps, 0.214 V | 44.6 ps | 47.1 ps | +1.1 ps | 533 s |
 | ss_0p665v_125c | vring 0.425 V | 15.1 mV/ps, 0.216 V | 60.0 ps | 61.4 ps | +2.4 ps | 462 s |
 | ff_0p735v_m40c | vring 0.40 V | 22.8 mV/ps, 0.193 V | 35.1 ps | 38.3 ps | −1.2 ps | 491 s |
+| tt_0p70v_25c | vring 30 mV low | 16.6 mV/ps, 0.200 V | 45.3 ps | 47.8 ps | +1.1 ps | 437 s |
+| ss_0p665v_125c | vring 30 mV low | 12.1 mV/ps, 0.206 V | 60.7 ps | 61.9 ps | +2.6 ps | 530 s |
+| ff_0p735v_m40c | vring 30 mV low | 15.4 mV/ps, 0.176 V | 35.3 ps | 39.2 ps | −2.0 ps | 476 s |
+| tt_0p70v_25c | 4 fF more on ph0 and ph180 | 17.3 mV/ps, 0.206 V | 45.2 ps | 47.1 ps | +1.8 ps | 477 s |
+| ff_0p735v_m40c | 4 fF more on ph0 and ph180 | 17.8 mV/ps, 0.183 V | 35.4 ps | 38.3 ps | −0.8 ps | 519 s |
 
-In the loop bench's transistor run at tt (before the replica was centred), the divider's output followed the ring's 0° crossing by 44.0 to 44.3 ps in every cycle, while the ring moved by 150 ps against `refs`. The null deck read 44.6 ps for the same stage.
+The loop bench at tt with wire 1 (`signoff sim signoff/qclk.toml loop --corner tt_0p70v_25c --at wire=1`) gave these figures, first with the replica before centring and then with the kept cells:
+
+| Run | `pfd_error_ps` | Settling run, last errors | Transistor run errors | CPU |
+|---|---|---|---|---|
+| replica before centring, first divider fit | −9.17 ps | 0.2, 2.2, 2.9, 2.7, 1.8 ps | +32.1 to −118.9 ps | 33.4 min |
+| kept cells and fit | −8.80 ps | 2.0, 2.6, 2.5, 1.8, 0.6 ps | +32.1 to −123.0 ps | 28.1 min |
+
+The settling run locks in both. In the transistor run the divider's output followed the ring's 0° crossing by 44.1 to 44.3 ps in every cycle, while the ring moved by 155 ps against `refs`, and the null deck reads 44.6 ps for the same stage. The ring's drift is therefore not the PFD's null. Over the ten cycles the DAC's gate line `vgon` rose 11.5 mV above its operating point and `vp` fell 9.6 mV, which slows the ring while the pump pulls the other way. The settling run's figure is still off because of its own deck (failure note "Null deck drive unlike the ring").
 
 ## Tried and dropped
 
