@@ -14,8 +14,8 @@ The divider fit of the preset search had the same single-inverter drive and took
 
 The null deck drives ph0 and ph180 from a chain of three ring stages at band 15, started by kit inverters on `vring`, with a fourth stage as their load. That gives 21.7 mV/ps and 0.214 V at tt, and the divider delay reads 44.6 ps. The divider fit uses the same chain at the preset band and measures from the crossing of ck0 and ck180. It now reads 45.5 ps at tt, and its deck costs 170 CPU-seconds in place of 115.
 
-The settling run still differs from the analog top in two ways that move its figure. Its behavioural ring crosses at half its swing with 26 mV/ps, and `refs` carries three samplers and the replica, where the analog top has five samplers. In the first run at tt the ring settled 2.2 ps ahead of `refs`, where the sampler deck places the decision 3.15 ps after it.
+The settling run still reads −8.8 ps at tt, and its deck differs from the analog top in two ways. Its behavioural ring crosses at half its swing with 26 mV/ps from ideal sources, and `refs` carries three samplers and the replica where the analog top has five samplers. There the ring settled 0.6 to 2.6 ps ahead of `refs`, where the sampler deck places the decision 3.15 ps after it, and that difference alone is worth about 5 ps of the figure. The sampler deck with `refs` loaded as in the settling run read 3.21 ps, so the load on `refs` is not the cause. The sources of the behavioural ring do not respond to the sampler's kickback, which ring nodes do, and that was not checked.
 
 ## Runs
 
-`benches/blocks/pfd_null.sp` at the three corners with each drive, a copy of `benches/blocks/sampler.sp` driven by the ring stages at the three corners (83 to 129 CPU-seconds each), the preset ring run at tt with its phases saved, and the loop bench at tt_0p70v_25c with wire 1.
+`benches/blocks/pfd_null.sp` at the three corners with each drive, a copy of `benches/blocks/sampler.sp` driven by the ring stages at the three corners and once at tt with the settling run's load on `refs` (83 to 129 CPU-seconds each), the preset ring run at tt with its phases saved, and the loop bench at tt_0p70v_25c with wire 1.
