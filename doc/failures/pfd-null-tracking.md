@@ -24,7 +24,7 @@ The stage's delay does depend on the crossing level, by about 4 ps per 100 mV ne
 
 ## Results
 
-`benches/blocks/pfd_null.sp`, wire 1, with the decision instant from a copy of the sampler deck driven by the same ring stages (3.15 ps at tt, 2.93 ps at ss, 2.26 ps at ff). The figure is the error with the ring's crossing moved onto that instant (`pfd_error_at_decision_ps`). The runs with `vring` low keep the nominal decision instant, and their ring stages run on the lower `vring` too, so their edges are also 20 to 32% slower. The extra 4 fF slowed the edges by 20 to 22%, short of the 30% asked for. A later change to the inverter after the mirrored restore (1 to 2 fins, failure note "Window delay over its budget") does not touch the clock path of either null and was not run here. Wire 2 was not run.
+`benches/blocks/pfd_null.sp`, wire 1, with the decision instant from a copy of the sampler deck driven by the same ring stages (3.15 ps at tt, 2.93 ps at ss, 2.26 ps at ff). The figure is the error with the ring's crossing moved onto that instant (`pfd_error_at_decision_ps`). The runs with `vring` low keep the nominal decision instant, and their ring stages run on the lower `vring` too, so their edges are also 20 to 32% slower. The extra 4 fF slowed the edges by 18 to 22%, short of 30%. A later change to the inverter after the mirrored restore (1 to 2 fins, failure note "Window delay over its budget") does not touch the clock path of either null and was not run here. Wire 2 was not run.
 
 | Corner | Case | Ring slope, crossing level | Divider delay | Replica delay | PFD error | CPU |
 |---|---|---|---|---|---|---|
@@ -35,6 +35,7 @@ The stage's delay does depend on the crossing level, by about 4 ps per 100 mV ne
 | ss_0p665v_125c | vring 30 mV low | 12.1 mV/ps, 0.206 V | 60.7 ps | 61.9 ps | +2.6 ps | 530 s |
 | ff_0p735v_m40c | vring 30 mV low | 15.4 mV/ps, 0.176 V | 35.3 ps | 39.2 ps | −2.0 ps | 476 s |
 | tt_0p70v_25c | 4 fF more on ph0 and ph180 | 17.3 mV/ps, 0.206 V | 45.2 ps | 47.1 ps | +1.8 ps | 477 s |
+| ss_0p665v_125c | 4 fF more on ph0 and ph180 | 12.3 mV/ps, 0.210 V | 60.8 ps | 61.4 ps | +3.4 ps | 516 s |
 | ff_0p735v_m40c | 4 fF more on ph0 and ph180 | 17.8 mV/ps, 0.183 V | 35.4 ps | 38.3 ps | −0.8 ps | 519 s |
 
 The loop bench at tt with wire 1 (`signoff sim signoff/qclk.toml loop --corner tt_0p70v_25c --at wire=1`) gave these figures, first with the replica before centring and then with the kept cells:
