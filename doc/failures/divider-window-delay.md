@@ -19,3 +19,5 @@ The second stage of the ck180 restore was cut to 3 fins. The window flop's stage
 ## With the differential restore
 
 The differential restore made the window delay 44.6 ps at ss (`benches/blocks/divider.sp`, 562 CPU-seconds), because the mirrored stage's output drove the 3-fin clock driver through a 1-fin inverter. That inverter is now 2 fins, and the window delay reads 42.4 ps at ss in the same deck cut down to 3.2 GHz and ratio code 0, so the budget of 39 ps is still missed by 3 ps. A 3-fin inverter read 42.6 ps. A 6-fin or 8-fin tail on the mirrored stage read 41.6 and 41.2 ps and was not taken, so that both stages stay alike. The divider's delay from the crossing at ss did not move with that inverter (60.5 ps), and it rose by 0.7 ps with `vring` 30 mV low and 1.8 ps with the ring's edge 30% slower (24.6, 20.6 and 17.1 mV/ps).
+
+With the kept cells at tt the whole deck passes (578 CPU-seconds): window delay 31.4 ps, divider delay 45.6 ps, which rose by 0.5 ps with `vring` 30 mV low and 1.2 ps with the ring's edge 30% slower (32.3, 26.5 and 22.7 mV/ps). The ss run above was made before the 2-fin inverter, and ff was not run.
