@@ -16,7 +16,7 @@ The divider's restore inverter ran from vdd and tripped well above half the ring
 
 ## Fix
 
-The divider now restores each clock with a small differential stage on ph0 and ph180: a PMOS pair (2 fins a side) on a 4-fin tail whose gate is tied to vss, an NMOS mirror load, and a 1-fin inverter ahead of the clock driver. A PMOS pair suits the ring's crossing level of about 0.2 V. The stage switches at the crossing of the two phases. With a symmetric ring-like input at tt its delay to `clk0` was 25.6 ps at `vring` 0.43 and 0.40 V alike, and rose by 1.3 ps when the input slope fell by a third. A mirrored copy makes `clk180`. Each ring node now carries 0.27 fF of input load in place of 0.18 fF (charge drawn over one edge at tt, 3.2 GHz).
+The divider now restores each clock with a small differential stage on ph0 and ph180: a PMOS pair (2 fins a side) on a 4-fin tail whose gate is tied to vss, an NMOS mirror load, and a 1-fin inverter ahead of the clock driver. A PMOS pair suits the ring's crossing level of about 0.2 V. The stage switches at the crossing of the two phases. With a symmetric ring-like input at tt its delay to `clk0` was 25.6 ps at `vring` 0.43 and 0.40 V alike, and rose by 1.3 ps when the input slope fell by a third. A mirrored copy, with a 2-fin inverter, makes `clk180`. Each ring node now carries 0.27 fF of input load in place of 0.18 fF (charge drawn over one edge at tt, 3.2 GHz).
 
 The replica drives an exact copy of both stages from a ring-level pair made from `refs`: `rl` from an inverter on `vring` gated by `refs`, and `rlb` from a second one gated through a 5-fin inverter. That pair cannot cross less than a few picoseconds after `refs`, while the sampler decides 2 to 3 ps after it, so the replica would come late by the pair's delay. Two changes take that back. The pair's inverters are strong (10 fins up, 3 down), and the replica's clock driver carries two dummy flops in place of the divider's five.
 
