@@ -21,7 +21,7 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/netlist/asap7sc7p5t_
 INVERTER = "INVx1_ASAP7_75t_L"
 CELLS = ("bias", "ring_stage", "ring_source", "idac", "outbuf")
 SAMPLER_LOAD = "0.55f"
-DIVIDER_LOAD = "0.18f"
+DIVIDER_LOAD = "0.27f"
 
 BANDS = 32
 COARSE = 4
@@ -158,7 +158,7 @@ def deck(corner, kit, title, lines, stop, data, initial=None, code_nets=None, pr
 
     # Sampler inputs (real and dummy) on every ring node and the divider's restore inverters on the
     # 0 and 180 degree nodes, as in the analog top. The band sweep takes their measured input
-    # capacitances (sampler 0.44 to 0.64 fF by phase, divider 0.18 fF, at tt), because the cells
+    # capacitances (sampler 0.44 to 0.64 fF by phase, divider 0.27 fF, at tt), because the cells
     # more than double the CPU of a run, which the sweep's budget does not allow. The loop's
     # preset runs carry the cells, and at tt they read 2.3% faster at 3.07 GHz and 2.9% faster
     # at 5.65 GHz than the same runs with these capacitors.

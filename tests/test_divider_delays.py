@@ -34,7 +34,7 @@ def waves(release_only=False, tdiv=47e-12, twin=31e-12, reference=23.5e-12):
 
 def test_known_delays():
     print("divider delays from synthetic waves")
-    timing = presets.divider_delays(*waves(), VRING, VDD)
+    timing = presets.divider_delays(*waves(), VDD)
     assert timing["tdiv"] == pytest.approx(47e-12, abs=0.05e-12)
     assert timing["twin"] == pytest.approx(31e-12, abs=0.05e-12)
     assert timing["reference"] == pytest.approx(23.5e-12, abs=0.05e-12)
@@ -42,16 +42,16 @@ def test_known_delays():
 
 def test_release_glitch_alone_fails():
     with pytest.raises(ValueError, match="no edge after its release"):
-        presets.divider_delays(*waves(release_only=True), VRING, VDD)
+        presets.divider_delays(*waves(release_only=True), VDD)
 
 
 def test_missing_reference_edge_fails():
     time, ck0, ck180, divided, window, source, refs = waves()
     with pytest.raises(ValueError):
-        presets.divider_delays(time, ck0, ck180, divided, window, source, np.full_like(refs, VDD), VRING, VDD)
+        presets.divider_delays(time, ck0, ck180, divided, window, source, np.full_like(refs, VDD), VDD)
 
 
 def test_garbled_wave_fails():
     time, *columns = waves()
     with pytest.raises(ValueError):
-        presets.divider_delays(time[:-5], *columns, VRING, VDD)
+        presets.divider_delays(time[:-5], *columns, VDD)
