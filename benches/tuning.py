@@ -156,7 +156,7 @@ def deck(corner, kit, title, lines, stop, data, initial=None, code_nets=None, pr
         text.append(f"xbuf_{phase} vdd vring 0 {phase} {partner} out_{phase} outbuf")
         text.append(f"cload_{phase} out_{phase} 0 20f")
 
-    # Sampler inputs (real and dummy) on every ring node and the divider's restore inverters on the
+    # Sampler inputs (real and dummy) on every ring node and the divider's input stages on the
     # 0 and 180 degree nodes, as in the analog top. The band sweep takes their measured input
     # capacitances (sampler 0.44 to 0.64 fF by phase, divider 0.27 fF, at tt), because the cells
     # more than double the CPU of a run, which the sweep's budget does not allow. The loop's
