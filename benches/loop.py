@@ -331,7 +331,8 @@ def gate_deck(corner, fit, code, kit, bias):
     code_nets = ["dac_on" if level else "dac_off" for level in presets.code_lines(code)]
     step = f"{maximum_step(corner, MAX_STEP) * 1e12:g}p"
     text = tuning.deck(corner, kit, f"loop gate run at DAC code {code}", lines, GATE_STOP, "gate.txt",
-                       initial=presets.ring_start(bias, fit.vring + fit.vring_per_code * (code - fit.dac)),
+                       initial=presets.ring_start(bias, fit.vring + fit.vring_per_code * (code - fit.dac),
+                                                  corner.vdd),
                        code_nets=code_nets, probes=presets.PROBES, max_step=step, cell_loads=True)
 
     # release the divider through a kit inverter, and save every node over the count

@@ -21,6 +21,10 @@ BLOCKS = ("xbias", "xpump", "xsource", "xdac", "xdiv", "xrep", "xpfd", "xsami", 
 SUPPLY_GUESS = 0.61
 RING_PHASES = {"ph0": 0.5, "ph45": 0.0, "ph90": 0.0, "ph135": 0.0, "ph180": 0.5, "ph225": 1.0, "ph270": 1.0,
                "ph315": 1.0}
+# The divider's input stages sit at their switching point with ph0 and ph180 in mid-swing, and at
+# ff_0p735v_m40c the operating point then failed every gmin and source stepping, so their outputs
+# are held at a clock-low state
+DIVIDER_CLOCKS = {"xdiv.r0b": 1.0, "xdiv.clk0": 0.0, "xdiv.r180b": 1.0, "xdiv.clk180": 0.0}
 PROBES = ["v(ph0)-v(ph180)", "i(vring)", "v(vring)", "v(vp)", "v(vbpf)", "v(vbn)"]
 
 
@@ -122,7 +126,7 @@ def start_point(corner, fit):
     return values
 
 
-def ring_start(bias, supply):
+def ring_start(bias, supply, vdd):
     """Nodes held while the operating point is solved: the bias, the ring supply and a running ring
 
     A ring started by its kick moves vring at the release, and the DAC's unit gates carry that
@@ -133,6 +137,7 @@ def ring_start(bias, supply):
     held = dict(bias)
     held.update({node: level * supply for node, level in RING_PHASES.items()})
     held["vring"] = supply
+    held.update({node: level * vdd for node, level in DIVIDER_CLOCKS.items()})
     return held
 
 
@@ -146,7 +151,7 @@ def static_run(corner, kit, bias, name, coarse, band, code, vp_shift=0.0, supply
     code_nets = ["dac_on" if level else "dac_off" for level in code_lines(code)]
     data = f"{name}.txt"
     text = tuning.deck(corner, kit, f"loop preset {name}", lines, STATIC_STOP, data,
-                       initial=ring_start(bias, supply or SUPPLY_GUESS * corner.vdd),
+                       initial=ring_start(bias, supply or SUPPLY_GUESS * corner.vdd, corner.vdd),
                        code_nets=code_nets, probes=PROBES, vp_shift=vp_shift, max_step=MAX_STEP,
                        cell_loads=True)
     simlib.run(corner.folder, name, text, stop_time=STATIC_STOP)

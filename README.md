@@ -64,7 +64,6 @@ Set up and run the main job, a closed-loop run at the typical corner with its pl
     make lock
 
 `make lock` builds everything, runs the loop bench at tt_0p70v_25c with both wire loads side by side, and writes `doc/lock_tt.png` from the wire-1 run. Each run costs about 31 CPU-minutes and took about 32 minutes of wall time in the CI run above. The settling run locks, and the plot's lower panel shows the transistor run, whose error still grows, so the bench prints `locked = 0`. The committed plot comes from the CI run above.
-    make lock
 
 Run the tests:
 

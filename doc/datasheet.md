@@ -73,6 +73,20 @@ The least overlap sits at the step from band 15 to band 16 at every coarse setti
 
 The sampler and divider loads are capacitors here, while the loop bench's preset runs carry the cells. At tt the preset deck with the cells read 3.0724 GHz against 3.0030 GHz with the capacitors (coarse 1, band 16, code 464) and 5.6506 against 5.4860 GHz (coarse 3, band 0, code 1023), at the same ring current. The cells cost 2.3 to 2.8 times the CPU of the capacitors in that deck, which the sweep's budget does not allow.
 
+### Band bank
+
+The band bench (`benches/bandbank.py`) places one ring stage at every band code, drives each stage's output with an AC source at half the ring level and reads the bank's capacitance at 3.2 GHz. Its row, `band_dnl`, holds the largest step between adjacent codes within three mean steps of the mean step. Adjacent bands must overlap by a tenth of the DAC's span, which is at least 13.6% of the frequency, while a mean band step moves the ring by about 2.3%, so about five mean steps would close the overlap.
+
+| Corner | Mean step, wire 1 | Largest step off the mean, wire 1 | Mean step, wire 2 | Largest step off the mean, wire 2 |
+|---|---|---|---|---|
+| tt_0p70v_25c | 0.240 fF | 1.40 | 0.226 fF | 2.44 |
+| ss_0p665v_125c | 0.267 fF | 1.30 | 0.252 fF | 2.29 |
+| ff_0p735v_m40c | 0.213 fF | 1.52 | 0.199 fF | 2.63 |
+
+These come from `signoff sim signoff/qclk.toml bandbank` at each corner and wire load, about one CPU-second each. The largest step is the middle one, from code 15 to 16. An unused capacitor stays in series with its off switch's junction and the wire on its bottom plate, so each unused bit still adds part of its capacitance, and the 16-unit bit's residue is the largest. The doubled wire adds to that residue. This is also why the least overlap sits at the step from band 15 to band 16.
+
+The planted band-order fault reverses the band bus inside the ring stage. Its band bank reads 30.6 mean steps off at ff_0p735v_m40c (hand run of the fault's patch). When the fault was aimed at `band_overlap`, it read −95.95% at tt_0p70v_25c, −392.54% at ss_0p665v_125c and −4.82% at ff_0p735v_m40c (clean-clone CI run of the previous version, wire 1), at 11.8 CPU-minutes over the three tuning runs. It now reruns the band bench only.
+
 Earlier hand runs of the bench, before the sampler and divider loads were added (20 ps step), at the crossings that the specification's ranges allow:
 
 | Corner | fmin (GHz) | fmax (GHz) | Overlap (%) | DAC span (% of f) |
