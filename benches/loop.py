@@ -21,8 +21,8 @@ REF_HZ = 400e6
 RATIO = 2
 TARGET_HZ = REF_HZ * (6 + RATIO)
 STEP_PERIODS = 1.25
-# No start run measures the error before the step. Without it the error after the step read 2.1 to
-# 2.4 ps off 1.25 periods at tt and ss with either wire load, against 2.6 to 4.2 ps with it.
+# Error after the step against 1.25 ring periods: 2.6 to 4.2 ps off at tt and ss with either wire
+# load when the start run measures the natural error, and up to 10.6 ps off without it
 STEP_TOLERANCE = 10e-12
 STEP_EDGE = 2
 SETTLE_CYCLES = int(os.environ.get("QCLK_SETTLE_CYCLES", "48"))
@@ -208,9 +208,10 @@ def cpu_minutes():
     return (usage.ru_utime + usage.ru_stime) / 60
 
 
-def step_shift(frequency):
-    """Reference shift that puts the ring STEP_PERIODS behind, wrapped into one reference period"""
-    return (-STEP_PERIODS / frequency + 0.5 / REF_HZ) % (1 / REF_HZ) - 0.5 / REF_HZ
+def step_shift(frequency, start_error=0.0):
+    """Reference shift that puts the ring STEP_PERIODS behind from its natural start error,
+    wrapped into one reference period"""
+    return (-STEP_PERIODS / frequency - start_error + 0.5 / REF_HZ) % (1 / REF_HZ) - 0.5 / REF_HZ
 
 
 def check_step(ref, errors, period, moved):
@@ -231,11 +232,17 @@ def settle(corner, fit):
     folder = corner.folder
     logic_model(folder, fit.logic)
 
-    # move the reference by the step from the third edge on; the start phase aligns the ring
-    # at the first edge, so the error before the step is taken as zero
-    shift = step_shift(fit.frequency)
+    # natural start error from a short run, then move the reference by the step from the third
+    # edge on. The error at the first edges follows the PFD's null and the replica, so it is
+    # measured rather than taken from the fit.
+    text, stop = settle_deck(corner, fit, reference_edges(4, 0.0), SETTLE_PROBES)
+    simlib.run(folder, "settle_start", text, stop_time=stop)
+    time_axis, table = waves(folder, SETTLE_PROBES)
+    _, period, errors, _ = trajectory(corner, time_axis, table)
+    shift = step_shift(1 / period, errors[-1])
     edges = reference_edges(SETTLE_CYCLES, shift)
-    print(f"loop: reference moved by {shift * 1e12:.1f} ps from the third edge on", flush=True)
+    print(f"loop: natural start error {errors[-1] * 1e12:.1f} ps, reference moved by {shift * 1e12:.1f} ps "
+          f"from the third edge on", flush=True)
 
     text, stop = settle_deck(corner, fit, edges, SETTLE_PROBES)
     simlib.run(folder, "settle", text, stop_time=stop)

@@ -16,6 +16,13 @@ def test_shift_is_the_step_within_one_reference_period(frequency):
     assert (shift + loop.STEP_PERIODS / frequency) / REFERENCE == pytest.approx(0.0, abs=1e-9)
 
 
+def test_shift_takes_out_the_natural_start_error():
+    print("step shift with the ring 10 ps late before the step")
+    frequency = 3.2e9
+    shift = loop.step_shift(frequency, 10e-12)
+    assert shift == pytest.approx(loop.step_shift(frequency) - 10e-12, abs=1e-15)
+
+
 def trajectory(after):
     period = 312.5e-12
     ref = 1.25e-9 + 23.5e-12 + REFERENCE * np.arange(10)
