@@ -199,10 +199,13 @@ change at a time. Each point is listed with what was done about it.
        static phase error row.
    * - CI costs about 350 CPU-minutes, over three hours on a 2-core machine.
      - A CI run on 2 cores does not land
-     - Identical parallel devices are merged in the decks that draw no mismatch. The tuning sweep
-       steps the DAC in eight groups and sizes its windows at the corner's speed. The settling run
-       is 48 cycles long on the phase-integrating stand-in. The loop bench is still over its share
-       (see the README).
+     - Identical parallel devices are merged, and nodes that only join two resistors are taken
+       out of the kit cells, in the decks that draw no mismatch. The tuning sweep steps the DAC in
+       eight groups and sizes its windows at the corner's speed. The settling run is 48 cycles long
+       on the phase-integrating stand-in. The transistor run's operating point goes straight to
+       gmin stepping with only the nodes that devices touch held. The band-order fault reruns a
+       one-second band bank bench in place of the tuning sweep. The loop bench is still over its
+       share at ff, where the runs need a 2 ps step (see the README).
      - ``.ci/run`` prints the CPU of every process and each bench run's share at its end.
    * - The tuning sweep reads up to 3.5% low near 5.5 GHz at its 15 ps step, and loads the ring with
        capacitors where the loop's preset runs use the cells.
@@ -258,9 +261,11 @@ Review of the revised plan
    * - The PFD and the in-phase sampler null at different instants, so the pump fires 14 to 25 ps
        in every locked cycle.
      - Spur and phase wander
-     - The replica is clocked from ``refs`` and carries a copy of the sampler's clock load and the
-       divider's input stage at ring level. Its null sits within 5 ps at tt and ss (both wire loads)
-       but not at ff (+5.0 ps), because the divider's restore inverter follows the ring's edge rate.
+     - The replica is clocked from ``refs`` and carries a copy of the sampler's clock load. The
+       divider's input now switches at the crossing of ph0 and ph180 in a small differential
+       stage, and the replica drives an exact copy of it from a ring-level pair. The null deck
+       reads −2.0 to +3.4 ps at tt, ss and ff (wire 1), also with vring 30 mV low and slower edges.
+       The settling run still reads −8.8 ps at tt and −10.9 ps at ss (not met).
      - The settling run prints the standing PFD error (``pfd_error_ps``) over its last 32 cycles,
        and the PFD null deck (``benches/blocks/pfd_null.sp``).
    * - The start-in-lock gate could pass a ring that is 0.5% off, 30 ps from the null.

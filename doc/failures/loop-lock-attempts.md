@@ -1,0 +1,18 @@
+# Lock on transistors: attempts
+
+The rows `lock_typical`, `lock` and `lock_wire2` need the settling run to lock and the ten-cycle transistor run, started in lock, to count eight ring cycles in every reference cycle and to correct its start offset of +25 ps (its error over the last three cycles must fall below half the first). `static_phase_error` needs the settling run's error to settle, with i_bit toggling and a drift of at most 2 ps over the last 32 cycles. Each attempt below was run through the loop bench.
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | Transistor run started with `uic` from the preset runs' node voltages | The ring started 5 to 9% slow, because the kit devices' internal nodes cannot take `.ic`. Not in lock (failure note "Transistor loop run started away from its lock state") |
+| 2 | Start from a static gate run at the code that the logic drives, with the operating point solved around that state | Gate within 0.021% at every corner, counts of 8 in every cycle. The error went from +31.8 to −110.8 ps at tt and from +33.0 to −146.2 ps at ss (clean-clone CI run of the previous version). The PFD nulled about 32 ps from the in-phase sampler's decision |
+| 3 | Divider input stage that switches at the crossing of ph0 and ph180, copied in the replica from a ring-level pair (failure note "Standing PFD error over corners") | The standing PFD error of the settling run fell from −31.8 to −8.8 ps at tt and from −36.3 to −10.9 ps at ss. The transistor run still counts 8 in every cycle, and its error still walks, from +32.1 to −123.0 ps at tt and from +33.7 to −149.2 ps at ss |
+
+In attempt 3 the transistor divider's output followed the ring's crossing by 44.1 to 44.3 ps in every cycle, as the null deck predicts (44.6 ps at tt), so the walk is no longer set by the PFD's null. Over the ten cycles the DAC's gate line rose by 11.5 mV and vp fell by 9.6 mV at tt. The logic steps the DAC code as the error grows, and every step moves charge onto the gate line, which recovers with a time constant of about 17 ns. The DAC that steers its current at the drains, so that no gate moves on a code change, is the next change (`idac-steering` in `signoff/pending`).
+
+The settled state of the settling run is not static. At every corner its error swings by about ±8 ps with a period of about 20 reference cycles, so the linear drift over the last 32 cycles reads 3 to 28 ps outside tt with normal wire. The swing is the integral path's limit cycle with the proportional path's standing pulse. It is to be compared with the loop model's noiseless run, which is not built yet.
+
+## Runs
+
+- Attempt 2: clean-clone CI run of the version before this note, every corner and wire load.
+- Attempt 3: `signoff sim signoff/qclk.toml loop --corner tt_0p70v_25c --at wire=1` and the same at ss_0p665v_125c, with the new divider and replica, and the clean-clone CI run of this version.
