@@ -170,7 +170,10 @@ change at a time. Each point is listed with what was done about it.
      - Cause found by cutting the deck down: the kit cells' extracted internal nodes hold charges
        far below chgtol, so the step grows across their edges and the trapezoidal rule rings on
        them. The ring stand-in now integrates its phase, so the settling run can use gear (maxord 2)
-       with KLU at a 4 ps step. The shared tolerances are set once in ``[spice] options``.
+       with KLU at a 4 ps step. At ff the runs take a 2 ps step, because a longer step across
+       the edges of the PFD's flip-flops and the samplers' latches, which resolve nearly balanced
+       inputs in lock, lets Newton reach NaN. The shared tolerances are set once in
+       ``[spice] options``.
      - Every loop and tuning run fails unless it reaches its end time, and CI's log prints each
        run's end. Failure note "Loop runs stopped with timestep too small".
    * - The transistor run starts from ``uic`` values that ngspice does not honour at the first point,
