@@ -38,19 +38,19 @@ Decision delay, aperture and offset from `benches/blocks/sampler.sp`, with a 3.2
 | tt_0p70v_25c, wire 2 | 0.429 | 2.49 ps (not met) | 4.8 ps | 3.6 mV, 0.15 ps | 216 s |
 | ss_0p665v_125c, wire 2 | 0.425 | 2.32 ps (not met) | 6.7 ps | 5.3 mV, 0.27 ps | 227 s |
 
-The ring's supply `vring` at 3.2 GHz comes from the loop bench's preset search at each corner. At ff that search stops at its first point, so `vring` is an estimate there (0.40 V here, 0.43 V in the null deck). The offset is converted to time with the measured input slope. The deck reads the sampler's input load as 0.41 to 0.61 fF while it evaluates and 0.13 to 0.15 fF in reset, on each ring node.
+The ring's supply `vring` at 3.2 GHz comes from the loop bench's preset search at each corner. At ff that search stops at its first point, so `vring` is an estimate there (0.40 V here, 0.43 V in the null deck). The offset is converted to time with the measured input slope. The deck reads the sampler's input load as 0.41 to 0.61 fF while it evaluates and 0.13 to 0.15 fF in reset, on each ring node. Driven by three ring stages in place of the kit inverters, as in the PFD null deck below, the decision delay reads 3.15, 2.93 and 2.26 ps at tt, ss and ff, over its 2 ps budget, because the ring's crossing sits at a lower level than the inverters' (the sampler deck itself still uses the inverters).
 
-PFD null from `benches/blocks/pfd_null.sp`, with the divider, in-phase sampler, replica, PFD and pump at 3.2 GHz (N = 8) and the ring's 0° crossing placed at the sampler's decision instant (1.9 ps after `refs` in the ss run with doubled wire, where the sampler deck later read 2.3 ps):
+PFD null from `benches/blocks/pfd_null.sp`, with the divider, in-phase sampler, replica, PFD and pump at 3.2 GHz (N = 8). Three ring stages at the preset band drive ph0 and ph180, with a fourth as their load, so that the pair crosses at the ring's level and slope (21.7 mV/ps at 0.214 V at tt, against 21.3 mV/ps at 0.197 V in the ring). The ring's 0° crossing is placed at the in-phase sampler's decision instant, which the sampler deck with the same ring-stage drive reads 3.15, 2.93 and 2.26 ps after `refs` at tt, ss and ff. The table gives the standing error, UP width less DN width, at wire 1:
 
-| Corner | Replica delay, refs to ref_d | ref_d − div_out | UP − DN width | CPU |
-|---|---|---|---|---|
-| tt_0p70v_25c | 76.9 ps | −1.8 ps | +2.5 ps | 548 s |
-| ss_0p665v_125c | 95.9 ps | +3.3 ps | −4.0 ps | 533 s |
-| ff_0p735v_m40c, vring 0.43 V (estimate) | 62.9 ps | −3.9 ps | +5.0 ps (not met) | 573 s |
-| tt_0p70v_25c, wire 2 | 84.0 ps | −1.7 ps | +2.4 ps | 525 s |
-| ss_0p665v_125c, wire 2 | 105.2 ps | +3.5 ps | −4.2 ps | 543 s |
+| Case | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+|---|---|---|---|
+| vring of the preset search | +1.1 ps (533 s) | +2.4 ps (462 s) | −1.2 ps (491 s) |
+| vring 30 mV low (edges 20 to 32% slower) | +1.1 ps (437 s) | +2.6 ps (530 s) | −2.0 ps (476 s) |
+| 4 fF more on ph0 and ph180 (edges 18 to 22% slower) | +1.8 ps (477 s) | +3.4 ps (516 s) | −0.8 ps (519 s) |
 
-The replica's capacitor (1.8 fF) was chosen to centre the error over the three corners. The band extremes and the ends of the frequency range were not run. They will not hold the null, because the divider's delay follows the ring's edge rate and level (its restore inverter trips well above half the ring swing) and the replica's ring-level edge does not. At ff the miss grows with a lower `vring` (+14.2 ps at 0.40 V with a 1.55 fF capacitor, against +7.7 ps at 0.43 V). The failure note on the standing PFD error over corners gives the figures and the fix, a restore stage on the divider that trips at the crossing of ph0 and ph180.
+The divider switches where ph0 and ph180 cross, in a small differential stage on each clock (a PMOS pair of 2 fins a side with an NMOS mirror, followed by an inverter), so its delay no longer follows the ring's edge rate. The replica drives an exact copy of both stages from a ring-level pair made from `refs`, and two dummy clock flops set its centring. The stage's delay moves by about 4 ps per 100 mV of the pair's crossing level. The runs with doubled wire, the band extremes and the ends of the frequency range were not run. The 2-fin inverter on the divider's 180° clock came after these runs, and does not touch the 0° path of either null.
+
+In the loop the settling run reads `pfd_error_ps` of −8.8 ps at tt and −10.9 ps at ss (hand runs of the loop bench, wire 1), so the null is not met there. The ring settles 0.6 to 2.6 ps ahead of `refs` in that run, while the sampler deck places the decision 3.15 ps after it, and that gap alone is worth about 5 ps of the error.
 
 The PFD's reset pulse (56 ps at tt, 78 ps at ss at zero lead) does not set the null, since UP and DN carry it alike, but every locked cycle turns both pump halves on for that long, so the pump's up and down mismatch adds charge that the replica cannot remove.
 
