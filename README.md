@@ -22,20 +22,21 @@ bias (beta multiplier, start-up, filtered vbpf for the ring currents) ─► cha
 
 ## Results
 
-The figures below come from one whole `.ci/run` on a clean clone of this version (`signoff run signoff/qclk.toml`, 2,489 s on 8 cores), all on transistors (the schematics) unless a row names the behavioural stand-ins. The datasheet (`doc/datasheet.md`) has the block figures and the hand runs behind them. What is not met yet stands in `signoff/pending` with its reason.
+The figures below come from one whole `.ci/run` on a clean clone of this version (`signoff run signoff/qclk.toml`, 2,740 s on 8 cores), all on transistors (the schematics) unless a row names the behavioural stand-ins. The datasheet (`doc/datasheet.md`) has the block figures and the hand runs behind them. What is not met yet stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt / ss / ff, wire 1 | tt / ss / ff, wire 2 |
 |---|---|---|---|
-| Range low (tuning bench) | ≤ 2.4 GHz | 1.621 / 1.398 / 1.846 GHz | 1.609 / 1.388 / 1.831 GHz |
-| Range high (tuning bench) | ≥ 3.6 GHz | 5.394 / 4.085 / 6.922 GHz | 5.131 / 3.925 / 6.654 GHz |
-| Band overlap (tuning bench) | ≥ 10% | 75.4 / 51.2 / 83.9% | 71.3 / 30.3 / 83.2% |
-| Settling run locked (stand-in ring and divider) | locks and holds | yes / yes / yes | yes / yes / stopped at 6.03 ns |
-| Transistor run: count, correction | 8 every cycle, error shrinks | 8, grows to −111 ps / 8, −146 ps / stopped at 3.36 ns | 8, −70 ps / 8, −135 ps / not reached |
+| Range low (tuning bench) | ≤ 2.4 GHz | 1.619 / 1.397 / 1.844 GHz | 1.607 / 1.387 / 1.828 GHz |
+| Range high (tuning bench) | ≥ 3.6 GHz | 5.342 / 4.105 / 6.988 GHz | 5.124 / 3.918 / 6.627 GHz |
+| Band overlap (tuning bench) | ≥ 10% | 78.3 / 49.1 / 83.1% | 69.1 / 32.0 / 78.7% |
+| Band bank, largest step off the mean (project row) | ≤ 3 steps | 1.40 / 1.30 / 1.52 | not a row (hand runs 2.44 / 2.29 / 2.63) |
+| Settling run locked (stand-in ring and divider) | locks and holds | yes / yes / yes | yes / yes / yes |
+| Transistor run: count, correction | 8 every cycle, error shrinks | 8, grows to −117 ps / 8, −154 ps / 8, −145 ps | 8, −138 ps / 8, −146 ps / 8, −157 ps |
 | `locked` (both runs) | 1 | 0 / 0 / 0 (not met) | 0 / 0 / 0 (not met) |
-| Static phase error | ≤ 6 ps | 1.77 ps / not settled / no figure | not settled / not settled / no figure |
-| Standing PFD error (`pfd_error_ps`, budget ±5 ps) | no row | −31.8 / −36.3 / −34.1 ps | −33.8 / −35.4 ps / no figure |
-| Power, transistor run | ≤ 20 mW at tt | 0.846 mW (met) | 0.863 mW (met) |
-| Reference spur (stretch) | ≤ −35 dBc | −33.8 / −29.2 dBc / no figure | −33.1 / −30.3 dBc / no figure |
+| Static phase error | ≤ 6 ps | not settled at any corner | not settled at any corner |
+| Standing PFD error (`pfd_error_ps`, budget ±5 ps) | no row | −7.6 / −13.3 / −9.6 ps | −6.7 / −13.3 / −10.7 ps |
+| Power, transistor run | ≤ 20 mW at tt | 0.892 mW (met) | 0.907 mW (met) |
+| Reference spur (stretch) | ≤ −35 dBc | −32.9 / −30.9 / −27.5 dBc | −33.0 / −32.1 / −27.7 dBc |
 | Quadrature, duty cycle | ≤ 5°, 50 ±2% | phases bench not built yet | |
 | Lock time, aligned edge, bandwidth, peaking, jitter, model agreement | see the specification | loop model not built yet | |
 | Logic bench, reset test, routing and slack | see the specification | not built yet | |
@@ -63,7 +64,7 @@ Set up and run the main job, a closed-loop run at the typical corner with its pl
     python3 -m pip install -r requirements.txt
     make lock
 
-`make lock` builds everything, runs the loop bench at tt_0p70v_25c with both wire loads side by side, and writes `doc/lock_tt.png` from the wire-1 run. Each run costs about 31 CPU-minutes and took about 32 minutes of wall time in the CI run above. The settling run locks, and the plot's lower panel shows the transistor run, whose error still grows, so the bench prints `locked = 0`. The committed plot comes from the CI run above.
+`make lock` builds everything, runs the loop bench at tt_0p70v_25c with both wire loads side by side, and writes `doc/lock_tt.png` from the wire-1 run. Each run costs about 26 CPU-minutes in the CI run above, and about 21 on a machine without other load (hand run of this version at tt with wire 1), with about as many minutes of wall time. The settling run locks, and the plot's lower panel shows the transistor run, whose error still grows, so the bench prints `locked = 0`. The committed plot comes from the CI run above.
 
 Run the tests:
 
@@ -73,17 +74,18 @@ CI runs `.ci/run`, which installs what it needs, builds everything with `make`, 
 
 ## Run times
 
-`.ci/run` prints the CPU of every process that it waited for, and each bench run's own share (the `cpu_min` figure that every bench prints), at its end. A clean-clone run before the last fix took 2,489 s on 8 cores and 205.8 CPU-minutes (the table), and the run of this version took 2,322 s and 194.2 CPU-minutes (tuning 29.4, loop 152.1, fault 11.8) with the same figures. The CPU varies with the load on the machine, and the loop bench stays over its share, so a 2-core machine is close to its 120 minutes.
+`.ci/run` prints the CPU of every process that it waited for, and each bench run's own share (the `cpu_min` figure that every bench prints), at its end. The clean-clone run of this version took 2,740 s on 8 cores and 213.0 CPU-minutes, over the 200 CPU-minute budget by 13.0. For its first 25 minutes three hand runs of the loop bench shared the machine, and each bench's CPU grows with the load (a typical loop run took 20.8 CPU-minutes alone against 26.1 in CI, and a tuning run 4.7 against 5.5). The loop bench is over its share mainly at ff, where its runs take a 2 ps step. A 2-core machine would not finish this CI within its 120 minutes.
 
 | Bench | Runs | CPU-minutes, this version | Budget |
 |---|---|---|---|
-| tuning | 6 | 29.0 (4.5 to 5.4 a run) | 30 |
-| loop: preset search, settling run, transistor run and checks | 6 | 162.4 (about 31 a run; ff 26.4 and ff wire 2 10.4, both stopped early) | 108 |
-| fault band order (tuning at tt, ss, ff) | 3 | 13.2 | with the faults, 19 |
-| install, build, tests, signoff | 1 | 1.2 | 3 |
-| whole CI | | 205.8 | 200 |
+| tuning | 6 | 34.3 (5.5 to 6.1 a run) | 30 |
+| loop: preset search, settling run, transistor run and checks | 6 | 177.6 (tt 26.1 and 26.4, ss 24.7 and 24.3, ff 38.6 and 37.5) | 108 |
+| band bank | 3 | 0.05 | |
+| fault band order (band bank at tt, ss, ff) | 3 | 0.04 | with the faults, 19 |
+| install, build, tests, signoff | 1 | 1.0 | 3 |
+| whole CI | | 213.0 | 200 |
 
-A loop run at tt spends about 6 CPU-minutes on its preset search, 10 on the settling run and its start run, and 14 on the transistor part (gate run and ten-cycle run). Merging identical parallel devices in the decks that draw no mismatch cut the preset deck at tt with doubled wire from 59.1 to 38.8 CPU-seconds at the same frequency (datasheet, Merged devices).
+A loop run at tt spends about 5 CPU-minutes on its preset search, 10 on the settling run and its start run, and 11 on the transistor part (gate run and ten-cycle run) in CI. At ff the settling run takes 18 and the transistor part 14, because of the 2 ps step. Merging identical parallel devices and taking out the nodes that only join two resistors, in the decks that draw no mismatch, cut the preset deck at tt with doubled wire from 53.7 to 24.6 CPU-seconds at the same frequency (datasheet, Merged devices). The levers tried and their figures are in the failure notes on the transistor run's start and on the CPU of the preset search and settling run.
 
 ## Layout of the repository
 

@@ -10,15 +10,16 @@ Figures from the clean-clone CI run of this version (transistors, schematic view
 
 | Row | Limit | Source | Status |
 |---|---|---|---|
-| Range low, high | ≤ 2.4 GHz, ≥ 3.6 GHz | tuning bench | met at tt, ss and ff, both wire loads (worst 1.846 GHz and 3.925 GHz) |
-| Band overlap | ≥ 10% | tuning bench | met, least 30.3% at ss with doubled wire |
+| Range low, high | ≤ 2.4 GHz, ≥ 3.6 GHz | tuning bench | met at tt, ss and ff, both wire loads (worst 1.844 GHz and 3.918 GHz) |
+| Band overlap | ≥ 10% | tuning bench | met, least 32.0% at ss with doubled wire |
+| Band bank steps (project row) | largest step within 3 mean steps of the mean | band bank bench | met, 1.30 to 1.52 |
 | Quadrature, duty cycle | ≤ 5°, 50 ±2% | phases bench | not built yet |
-| Lock on transistors | locks and holds | loop bench, two-run substitute | not met: the settling runs lock at every corner but ff with doubled wire, and the transistor runs count 8 every cycle, but their error grows over the ten cycles |
-| Static phase error | ≤ 6 ps | loop bench settling run | 1.77 ps at tt; not settled at ss and with doubled wire; no figure at ff |
-| Power at tt | ≤ 20 mW | loop bench transistor run | 0.846 mW, 0.863 mW with doubled wire |
+| Lock on transistors | locks and holds | loop bench, two-run substitute | not met: the settling runs lock at every corner and wire load, and the transistor runs count 8 every cycle, but their error walks from about +32 ps to −117 to −157 ps over the ten cycles |
+| Static phase error | ≤ 6 ps | loop bench settling run | no figure: not settled at any corner (drift 5.1 to 32.0 ps over the last 32 cycles) |
+| Power at tt | ≤ 20 mW | loop bench transistor run | 0.892 mW, 0.907 mW with doubled wire |
 | Model agreement | ≤ 20% | loop model | not built yet |
 | Lock time, aligned edge, bandwidth, peaking, random jitter | see the specification | loop model | not built yet |
-| Reference spur (stretch) | ≤ −35 dBc | loop bench transistor run | −33.8 dBc at tt, −29.2 dBc at ss; −33.1 and −30.3 dBc with doubled wire |
+| Reference spur (stretch) | ≤ −35 dBc | loop bench transistor run | −32.9 dBc at tt, −30.9 dBc at ss, −27.5 dBc at ff; −33.0, −32.1 and −27.7 dBc with doubled wire |
 
 ## Static phase error and the PFD null
 
@@ -66,6 +67,8 @@ Runs of the tuning bench through `signoff sim` (one sweep transient and one latc
 | ss_0p665v_125c, wire 2 | 1.388 | 3.925 | 30.4 | 0.640 | 13.6 | 154 uA | 330 s |
 | ff_0p735v_m40c | 1.846 | 6.870 | 83.9 | 0.729 | 41.6 | 226 uA | 395 s |
 | ff_0p735v_m40c, wire 2 | 1.831 | 6.653 | 82.2 | 0.719 | 41.7 | 227 uA | 377 s |
+
+The table comes from the version before the divider's differential input stage. With that stage the sweep loads ph0 and ph180 with 0.27 fF in place of 0.18 fF, and the clean-clone CI run of this version read fmin 1.619 / 1.397 / 1.844 GHz, fmax 5.342 / 4.105 / 6.988 GHz and overlap 78.3 / 49.1 / 83.1% at tt / ss / ff, and 1.607 / 1.387 / 1.828 GHz, 5.124 / 3.918 / 6.627 GHz and 69.1 / 32.0 / 78.7% with doubled wire, at 5.5 to 6.1 CPU-minutes a run on a loaded machine.
 
 The CPU figures were taken with the two wire loads of a corner run side by side on 8 cores shared with other work, where the previous bench took 651 and 627 CPU-seconds at tt. They are above the budget of 300 CPU-seconds per corner and wire load. Against a 2 ps run, the 15 ps step reads 0.3% low near 1.6 GHz and up to 2.1% low near 4.3 to 5 GHz, so fmax reads about 1.7% low.
 
