@@ -268,7 +268,7 @@ Review of the revised plan
        divider's input now switches at the crossing of ph0 and ph180 in a small differential
        stage, and the replica drives an exact copy of it from a ring-level pair. The null deck
        reads −2.0 to +3.4 ps at tt, ss and ff (wire 1), also with vring 30 mV low and slower edges.
-       The settling run still reads −8.8 ps at tt and −10.9 ps at ss (not met).
+       The settling run still reads −6.7 to −13.3 ps in the CI run (not met).
      - The settling run prints the standing PFD error (``pfd_error_ps``) over its last 32 cycles,
        and the PFD null deck (``benches/blocks/pfd_null.sp``).
    * - The start-in-lock gate could pass a ring that is 0.5% off, 30 ps from the null.
