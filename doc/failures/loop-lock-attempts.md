@@ -8,7 +8,7 @@ The rows `lock_typical`, `lock` and `lock_wire2` need the settling run to lock a
 | 2 | Start from a static gate run at the code that the logic drives, with the operating point solved around that state | Gate within 0.021% at every corner, counts of 8 in every cycle. The error went from +31.8 to −110.8 ps at tt and from +33.0 to −146.2 ps at ss (clean-clone CI run of the previous version). The PFD nulled about 32 ps from the in-phase sampler's decision |
 | 3 | Divider input stage that switches at the crossing of ph0 and ph180, copied in the replica from a ring-level pair (failure note "Standing PFD error over corners") | The standing PFD error of the settling run fell from −31.8 to −7.6 ps at tt, from −36.3 to −13.3 ps at ss and from −34.1 to −9.6 ps at ff. Every run now reaches its end, every settling run locks and every transistor run counts 8 in every cycle, but its error still walks, from +32.3 to −116.8 ps at tt, +33.7 to −153.5 ps at ss and +31.8 to −145.4 ps at ff (clean-clone CI run of this version) |
 
-In attempt 3 the transistor divider's output followed the ring's crossing by 44.1 to 44.3 ps in every cycle, as the null deck predicts (44.6 ps at tt), so the walk is no longer set by the PFD's null. Over the ten cycles the DAC's gate line rose by 11.5 mV and vp fell by 9.6 mV at tt. The logic steps the DAC code as the error grows, and every step moves charge onto the gate line, which recovers with a time constant of about 17 ns. The DAC that steers its current at the drains, so that no gate moves on a code change, is the next change (`idac-steering` in `signoff/pending`).
+In attempt 3 the transistor divider's output followed the ring's crossing by 44.1 to 44.3 ps in every cycle, as the null deck predicts (44.6 ps at tt), so the walk is no longer set by the PFD's null. Over the ten cycles the DAC's gate line rose by 11.5 mV and vp fell by 9.6 mV (hand run of the loop bench at tt, wire 1, with the new divider). The logic steps the DAC code as the error grows, and every step moves charge onto the gate line, which recovers with a time constant of about 17 ns. The DAC that steers its current at the drains, so that no gate moves on a code change, is the next change (`idac-steering` in `signoff/pending`).
 
 The settled state of the settling run is not static. At every corner its error swings by about ±8 ps with a period of about 20 reference cycles, so the linear drift over the last 32 cycles reads 5 to 32 ps, and no corner gives a settled figure in the CI run of this version (tt read 1.77 ps in the run before, when the window happened to fall on the swing's flat part). The swing is the integral path's limit cycle with the proportional path's standing pulse. It is to be compared with the loop model's noiseless run, which is not built yet.
 
