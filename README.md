@@ -74,18 +74,18 @@ CI runs `.ci/run`, which installs what it needs, builds everything with `make`, 
 
 ## Run times
 
-`.ci/run` prints the CPU of every process that it waited for, and each bench run's own share (the `cpu_min` figure that every bench prints), at its end. The clean-clone run of this version took 2,740 s on 8 cores and 213.0 CPU-minutes, over the 200 CPU-minute budget by 13.0. For its first 25 minutes three hand runs of the loop bench shared the machine, and each bench's CPU grows with the load (a typical loop run took 20.8 CPU-minutes alone against 26.1 in CI, and a tuning run 4.7 against 5.5). The loop bench is over its share mainly at ff, where its runs take a 2 ps step. A 2-core machine would not finish this CI within its 120 minutes.
+`.ci/run` prints the CPU of every process that it waited for, and each bench run's own share (the `cpu_min` figure that every bench prints), at its end. Two clean-clone runs of this version were made. The first (2,740 s on 8 cores, 213.0 CPU-minutes) shared the machine with three hand runs of the loop bench for its first 25 minutes. The second, with nothing else on the machine, took 2,644 s and 201.6 CPU-minutes, over the 200 CPU-minute budget by 1.6, with the same figures. Each bench's CPU grows with the load of CI's parallel runs (a typical loop run took 20.8 CPU-minutes alone against 24.4 in CI). The loop bench is over its share mainly at ff, where its runs take a 2 ps step. A 2-core machine would not finish this CI within its 120 minutes.
 
-| Bench | Runs | CPU-minutes, this version | Budget |
+| Bench | Runs | CPU-minutes, second run | Budget |
 |---|---|---|---|
-| tuning | 6 | 34.3 (5.5 to 6.1 a run) | 30 |
-| loop: preset search, settling run, transistor run and checks | 6 | 177.6 (tt 26.1 and 26.4, ss 24.7 and 24.3, ff 38.6 and 37.5) | 108 |
-| band bank | 3 | 0.05 | |
+| tuning | 6 | 31.8 (4.9 to 5.6 a run) | 30 |
+| loop: preset search, settling run, transistor run and checks | 6 | 168.7 (tt 24.4 and 25.2, ss 22.8 and 23.0, ff 36.3 and 36.9) | 108 |
+| band bank | 3 | 0.04 | |
 | fault band order (band bank at tt, ss, ff) | 3 | 0.04 | with the faults, 19 |
 | install, build, tests, signoff | 1 | 1.0 | 3 |
-| whole CI | | 213.0 | 200 |
+| whole CI | | 201.6 | 200 |
 
-A loop run at tt spends about 5 CPU-minutes on its preset search, 10 on the settling run and its start run, and 11 on the transistor part (gate run and ten-cycle run) in CI. At ff the settling run takes 18 and the transistor part 14, because of the 2 ps step. Merging identical parallel devices and taking out the nodes that only join two resistors, in the decks that draw no mismatch, cut the preset deck at tt with doubled wire from 53.7 to 24.6 CPU-seconds at the same frequency (datasheet, Merged devices). The levers tried and their figures are in the failure notes on the transistor run's start and on the CPU of the preset search and settling run.
+A loop run at tt spends about 5 CPU-minutes on its preset search, 10 on the settling run and its start run, and 10 on the transistor part (gate run and ten-cycle run) in CI. At ff the settling run takes 18 and the transistor part 14, because of the 2 ps step. Merging identical parallel devices and taking out the nodes that only join two resistors, in the decks that draw no mismatch, cut the preset deck at tt with doubled wire from 53.7 to 24.6 CPU-seconds at the same frequency (datasheet, Merged devices). The levers tried and their figures are in the failure notes on the transistor run's start and on the CPU of the preset search and settling run.
 
 ## Layout of the repository
 
