@@ -74,7 +74,7 @@ CI runs `.ci/run`, which installs what it needs, builds everything with `make`, 
 
 ## Run times
 
-`.ci/run` prints the CPU of every process that it waited for, and each bench run's own share (the `cpu_min` figure that every bench prints), at its end. Two clean-clone runs of this version were made. The first (2,740 s on 8 cores, 213.0 CPU-minutes) shared the machine with three hand runs of the loop bench for its first 25 minutes. The second, with nothing else on the machine, took 2,644 s and 201.6 CPU-minutes, over the 200 CPU-minute budget by 1.6, with the same figures. Each bench's CPU grows with the load of CI's parallel runs (a typical loop run took 20.8 CPU-minutes alone against 24.4 in CI). The loop bench is over its share mainly at ff, where its runs take a 2 ps step. A 2-core machine would not finish this CI within its 120 minutes.
+`.ci/run` prints the CPU of every process that it waited for, and each bench run's own share (the `cpu_min` figure that every bench prints), at its end. Two clean-clone runs of this version were made. The first (2,740 s on 8 cores, 213.0 CPU-minutes) shared the machine with three hand runs of the loop bench for its first 25 minutes. The second, with nothing else on the machine, took 2,535 s and 201.6 CPU-minutes, over the 200 CPU-minute budget by 1.6, with the same figures. Each bench's CPU grows with the load of CI's parallel runs (a typical loop run took 20.8 CPU-minutes alone against 24.4 in CI). The loop bench is over its share mainly at ff, where its runs take a 2 ps step. A 2-core machine would not finish this CI within its 120 minutes.
 
 | Bench | Runs | CPU-minutes, second run | Budget |
 |---|---|---|---|
