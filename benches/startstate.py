@@ -1,8 +1,12 @@
 """Start state of the transistor loop run"""
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import mergedevices  # noqa: E402
 
 
 def read_raw(path):
@@ -87,7 +91,7 @@ def subcircuits(texts):
     """Ports and element lines of each subcircuit, by lower-case name; the first definition wins"""
     cells, name, lines = {}, None, []
     for text in texts:
-        for line in re.sub(r"\n\+", " ", text).splitlines():
+        for line, _ in mergedevices.logical_lines(text):
             fields = re.split(r"\s\$", " " + line, maxsplit=1)[0].split()
             if not fields or fields[0].startswith("*"):
                 continue
