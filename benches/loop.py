@@ -107,7 +107,7 @@ def settle_deck(corner, fit, edges, probes):
     lead, release = start_phase(fit, edges)
     lines = [f"* qclk settling run, {corner.name}",
              corner.includes().rstrip(),
-             f".include {ROOT}/build/netlists/kit.spice",
+             f".include {corner.kit(ROOT / 'build/netlists/kit.spice')}",
              f".include {ROOT}/spice/behavioural/oscillator.spice",
              ".include logic_model.spice",
              f".include {ROOT}/spice/logic_cosim.spice",

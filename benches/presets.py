@@ -82,7 +82,7 @@ def current_blocks(corner, fit, code, vring):
 def block_run(corner, name, body, analysis):
     """Last point of a run of the given blocks, as node voltages"""
     text = "\n".join([f"* {name}, {corner.name}", corner.includes().rstrip(),
-                      f".include {ROOT}/build/netlists/kit.spice", "vsupply vdd 0 {vdd}", *body,
+                      f".include {corner.kit(ROOT / 'build/netlists/kit.spice')}", "vsupply vdd 0 {vdd}", *body,
                       ".control", "set filetype=ascii", analysis, f"write {name}.raw", ".endc", ".end", ""])
     simlib.run(corner.folder, name, text)
     values = {}
@@ -258,7 +258,7 @@ def divider_timing(corner, frequency, vring, ratio, band):
     text = "\n".join([
         f"* divider timing, {corner.name}",
         corner.includes().rstrip(),
-        f".include {ROOT}/build/netlists/kit.spice",
+        f".include {corner.kit(ROOT / 'build/netlists/kit.spice')}",
         "vsupply vdd 0 {vdd}",
         f"vringsupply vring 0 {vring:.4f}",
         *ratio_lines,

@@ -22,8 +22,10 @@ class Corner:
     """Corner of the current run, as signoff (or tools/devcorner.py env.sh) sets it
 
     With merged set, the decks include the cells with identical parallel devices merged and every
-    node that only joins two resistors taken out, which is the same circuit with no offsets drawn.
-    A bench that draws mismatch must leave it unset.
+    node that only joins two resistors taken out, which is the same circuit with no offsets drawn,
+    and the kit cells' extracted wiring networks shorted with their capacitance kept, which is not:
+    the failure note on the kit cells' wiring networks gives what that moves. A bench that draws
+    mismatch must leave it unset.
     """
 
     def __init__(self, environ=None, merged=False):
@@ -46,15 +48,16 @@ class Corner:
             except mergedevices.MergeError as error:
                 raise SimulationError(f"{self.netlist}: {error}") from None
             print(f"simlib: {self.devices[0]} devices of the cells merged into {self.devices[1]}, "
-                  f"{self.devices[2]} series nodes taken out", flush=True)
+                  f"{self.devices[2]} series nodes taken out, {self.devices[3]} wiring resistors of the kit "
+                  f"cells shorted", flush=True)
 
     def kit(self, path):
-        """A kit netlist as the decks include it: with merged cells, its series nodes taken out too"""
+        """A kit netlist as the decks include it: with merged cells, reduced as the cells are"""
         if not self.merged:
             return Path(path)
         target = self.folder / f"{Path(path).stem}_merged.spice"
         try:
-            text, _ = mergedevices.join_series(Path(path).read_text())
+            text = mergedevices.reduce(Path(path).read_text())[0]
         except mergedevices.MergeError as error:
             raise SimulationError(f"{path}: {error}") from None
         target.write_text(text)

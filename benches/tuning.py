@@ -82,6 +82,9 @@ def kit_include(corner):
     path = corner.folder / "kit.spice"
     # The OSDI BSIM-CMG takes no W, so drop the kit's drawn width and keep nfin
     text = re.sub(r"^(N\S*\s.*?)\s+W=\S+", r"\1", kitcells.extract(KIT.read_text(), names), flags=re.M | re.I)
+    if corner.merged:
+        # reduced as the cells are
+        text = mergedevices.reduce(text)[0]
     path.write_text(text)
     return path
 

@@ -99,7 +99,7 @@ def test_stray_ends_fails():
 def test_file_round_trip(tmp_path):
     source, target = tmp_path / "cells.spice", tmp_path / "merged.spice"
     source.write_text(PAIR)
-    assert mergedevices.merge_file(source, target) == (6, 3, 0)
+    assert mergedevices.merge_file(source, target) == (6, 3, 0, 0)
     assert target.read_text() == MERGED
 
 
@@ -117,7 +117,7 @@ def test_corner_includes_merged_cells_when_asked(tmp_path):
     assert str(tmp_path / "cells.spice") in simlib.Corner(environ).includes()
     corner = simlib.Corner(environ, merged=True)
     print(f"merged netlist: {corner.merged}")
-    assert corner.devices == (6, 3, 0)
+    assert corner.devices == (6, 3, 0, 0)
     assert str(corner.merged) in corner.includes()
     assert corner.merged.read_text() == MERGED
 
@@ -233,9 +233,64 @@ def test_series_join_fails_on_unclosed_subcircuit():
 
 def test_corner_takes_series_nodes_out_of_kit_cells(tmp_path):
     corner = simlib.Corner(corner_in(tmp_path, PAIR + LADDER), merged=True)
-    assert corner.devices == (7, 4, 2)
+    assert corner.devices == (7, 4, 2, 0)
     kit = tmp_path / "kit.spice"
     kit.write_text(LADDER)
     reduced = corner.kit(kit)
     assert reduced != kit and "r1 a b 60\n" in reduced.read_text()
     assert simlib.Corner(corner_in(tmp_path, PAIR)).kit(kit) == kit
+
+
+# A cell as the kit's extraction writes it: devices on the nets' terminal nodes, one resistor and
+# capacitor network per net, and coupling capacitors in the cell
+CELL = """.subckt PM_INV%A vss 22 10 16
+c1 1 vss 0.01f $X=0.07
+r1 22 1 10.0 $w=1e-08
++ $layer=M1
+r2 1 10 5
+r3 1 16 5
+c2 10 vss 0.02f
+.ends
+.subckt PM_INV%Y vss 9 3 4
+r1 9 3 20
+r2 9 4 20
+c1 3 vss 0.03f
+c2 4 vss 0.01f
+.ends
+.subckt INV VSS VDD A Y
+N0 N_M0_d N_M0_g VSS VSS nmos_lvt L=2e-08 nfin=1 $X=0.071
+N1 N_M1_d N_M0_g2 VDD VDD pmos_lvt L=2e-08 nfin=1
+N2 N_M1_d N_M0_g2 VDD VDD pmos_lvt L=2e-08 nfin=1
+x_PM_INV%A vss A N_M0_g N_M0_g2 PM_INV%A
+x_PM_INV%Y vss Y N_M0_d N_M1_d
++ PM_INV%Y
+cc_1 N_M0_d N_M0_g 0.005f
+.ends
+"""
+
+
+def test_wiring_networks_are_shorted_with_their_capacitance_kept():
+    print("shorting the wiring networks of an extracted inverter")
+    text, reduced, shorted = mergedevices.short_networks(CELL)
+    assert (reduced, shorted) == (1, 5)
+    assert "PM_INV" not in text and "r1" not in text.lower().split()
+    assert "N0 y a VSS VSS nmos_lvt L=2e-08 nfin=1 $X=0.071" not in text
+    assert "N0 y a vss vss nmos_lvt L=2e-08 nfin=1" in text
+    assert "N1 y a vdd vdd pmos_lvt L=2e-08 nfin=1" in text
+    # the net's own capacitors are summed onto the joined net, the coupling capacitor stays
+    assert "cwire0 a vss 3e-17" in text
+    assert "cwire1 vss y 4e-17" in text
+    assert "cc_1 y a 0.005f" in text
+    merged, before, after = mergedevices.merge(text)
+    assert (before, after) == (3, 2)
+
+
+def test_wiring_that_joins_two_ports_is_refused():
+    joined = CELL.replace("x_PM_INV%Y vss Y N_M0_d N_M1_d", "x_PM_INV%Y vss Y A N_M1_d")
+    with pytest.raises(mergedevices.MergeError, match="joins ports"):
+        mergedevices.short_networks(joined)
+
+
+def test_cells_without_networks_are_unchanged():
+    assert mergedevices.short_networks(PAIR) == (PAIR, 0, 0)
+    assert mergedevices.short_networks(LADDER) == (LADDER, 0, 0)

@@ -291,22 +291,181 @@ def join_series(text):
     return "\n".join(out) + "\n", removed
 
 
-def merge_file(source, target):
-    """Merge one netlist file into another; returns the device counts and the nodes taken out"""
-    text, before, after = merge(Path(source).read_text())
+def subcircuits(text):
+    """Name, ports, body lines and line span of every subcircuit, in order; nesting is refused"""
+    lines = logical_lines(text)
+    found, current = [], None
+    for index, (line, _) in enumerate(lines):
+        fields = line.split()
+        head = fields[0].lower() if fields else ""
+        if head == ".subckt":
+            if current:
+                raise MergeError(f"nested subcircuit: {line}")
+            current = [fields[1], [field for field in fields[2:] if "=" not in field], [], index]
+        elif head == ".ends":
+            if not current:
+                raise MergeError(f".ends outside a subcircuit: {line}")
+            found.append((current[0], current[1], current[2], (current[3], index)))
+            current = None
+        elif current and fields and not head.startswith("*"):
+            # drop the extraction's $ annotations
+            current[2].append(re.split(r"\s\$", " " + line, maxsplit=1)[0].strip())
+    if current:
+        raise MergeError("a subcircuit has no .ends")
+    return lines, found
+
+
+def short_networks(text):
+    """Netlist text with the extracted wiring networks of its cells shorted
+
+    A network is a subcircuit of resistors and capacitors alone, as the kit's extraction writes one
+    for each net of a cell. In every cell that calls networks, the networks are flattened into the
+    cell, each resistor of theirs joins its two nodes, and their capacitors stay between the joined
+    nodes, summed where they fall in parallel; a capacitor whose two nodes join is dropped. The
+    cell's own elements stay. This is not the same circuit: it leaves out the wiring resistance
+    (the kit's values reach about 110 ohm, with time constants under 0.01 ps) and keeps every
+    capacitance. Returns the text and the numbers of cells reduced and resistors shorted.
+    """
+    lines, cells = subcircuits(text)
+    networks = {}
+    for name, ports, body, _ in cells:
+        if body and all(line.split()[0][:1].lower() in ("r", "c") for line in body):
+            networks[name.lower()] = (ports, body)
+
+    replaced, dropped, flattened, reduced, shorted = {}, set(), set(), 0, 0
+    for name, ports, body, (start, end) in cells:
+        if name.lower() in networks:
+            continue
+        calls = [line for line in body if line.split()[0][:1].lower() == "x"
+                 and [field for field in line.split() if "=" not in field][-1].lower() in networks]
+        if not calls:
+            continue
+        flattened.update([field for field in call.split() if "=" not in field][-1].lower() for call in calls)
+        outer = [port.lower() for port in ports]
+        parent = {}
+
+        def find(node):
+            while parent.get(node, node) != node:
+                node = parent[node]
+            return node
+
+        own = set()
+        for line in body:
+            if line not in calls:
+                own.update(word.lower() for word in line.split()[1:] if "=" not in word)
+
+        def rank(node):
+            return (0 if node in outer else 1 if node in ("0", "gnd") else 2 if node in own else 3, node)
+
+        def join(first, second):
+            first, second = find(first), find(second)
+            if first == second:
+                return
+            if first in outer and second in outer:
+                raise MergeError(f"{name}: the wiring joins ports {first} and {second}")
+            keep, gone = sorted((first, second), key=rank)
+            parent[gone] = keep
+
+        capacitors = []
+        for call in calls:
+            fields = [field for field in call.split() if "=" not in field]
+            instance, nets, network = fields[0].lower(), [net.lower() for net in fields[1:-1]], fields[-1].lower()
+            inner, elements = networks[network]
+            if len(inner) != len(nets):
+                raise MergeError(f"{name}: {instance} gives {len(nets)} nets to {len(inner)} ports of {network}")
+            mapping = dict(zip((port.lower() for port in inner), nets))
+
+            def node(word, instance=instance, mapping=mapping):
+                word = word.lower()
+                if word in mapping:
+                    return mapping[word]
+                return word if word in ("0", "gnd") else re.sub(r"\W", "_", f"{instance}_{word}")
+
+            for element in elements:
+                fields = element.split()
+                if len(fields) != 4:
+                    raise MergeError(f"expected two nodes and a value in {network}: {element}")
+                if fields[0][:1].lower() == "r":
+                    join(node(fields[1]), node(fields[2]))
+                    shorted += 1
+                else:
+                    value = number(fields[3])
+                    if value is None:
+                        raise MergeError(f"unreadable capacitance in {network}: {element}")
+                    capacitors.append((node(fields[1]), node(fields[2]), value))
+
+        out = [lines[start][1]]
+        for line in body:
+            if line in calls:
+                continue
+            fields = line.split()
+            kind = fields[0][:1].lower()
+            if kind in ("m", "n", "r", "c", "x", "d"):
+                count = 4 if kind in ("m", "n") else 2 if kind in ("r", "c", "d") else None
+                if count is None:
+                    count = len([field for field in fields if "=" not in field]) - 2
+                fields = [fields[0]] + [find(word.lower()) for word in fields[1:1 + count]] + fields[1 + count:]
+            else:
+                raise MergeError(f"{name}: no rule to reduce: {line}")
+            out.append(" ".join(fields))
+        summed = {}
+        for first, second, value in capacitors:
+            first, second = find(first), find(second)
+            if first != second:
+                key = tuple(sorted((first, second)))
+                summed[key] = summed.get(key, 0.0) + value
+        out += [f"cwire{index} {first} {second} {value:.6g}" for index, ((first, second), value)
+                in enumerate(sorted(summed.items()))]
+        out.append(lines[end][1])
+        replaced[start] = "\n".join(out)
+        dropped.update(range(start + 1, end + 1))
+        reduced += 1
+
+    # drop the flattened networks that no cell calls any more
+    called = set()
+    for index, (line, _) in enumerate(lines):
+        fields = [field for field in line.split() if "=" not in field]
+        if fields and fields[0][:1].lower() == "x" and index not in dropped:
+            called.add(fields[-1].lower())
+    for index in replaced:
+        for line in replaced[index].splitlines():
+            fields = [field for field in line.split() if "=" not in field]
+            if fields and fields[0][:1].lower() == "x":
+                called.add(fields[-1].lower())
+    for name, _, _, (start, end) in cells:
+        if name.lower() in flattened and name.lower() not in called:
+            dropped.update(range(start, end + 1))
+    out = [replaced.get(index, original) for index, (_, original) in enumerate(lines)
+           if index in replaced or index not in dropped]
+    return "\n".join(out) + "\n", reduced, shorted
+
+
+def reduce(text):
+    """Wiring networks shorted, parallel devices merged and series nodes taken out; returns the
+    text, the device counts before and after, the nodes taken out and the resistors shorted"""
+    text, _, shorted = short_networks(text)
+    text, before, after = merge(text)
     text, joined = join_series(text)
+    return text, before, after, joined, shorted
+
+
+def merge_file(source, target):
+    """Reduce one netlist file into another; returns the device counts, the series nodes taken out
+    and the wiring resistors shorted"""
+    text, before, after, joined, shorted = reduce(Path(source).read_text())
     Path(target).write_text(text)
-    return before, after, joined
+    return before, after, joined, shorted
 
 
 def main():
     if len(sys.argv) != 3:
         sys.exit("usage: mergedevices.py NETLIST MERGED")
     try:
-        before, after, joined = merge_file(sys.argv[1], sys.argv[2])
+        before, after, joined, shorted = merge_file(sys.argv[1], sys.argv[2])
     except MergeError as error:
         sys.exit(f"mergedevices: {error}")
-    print(f"mergedevices: {before} devices into {after}, {joined} series nodes taken out, in {sys.argv[2]}")
+    print(f"mergedevices: {before} devices into {after}, {joined} series nodes taken out, {shorted} wiring "
+          f"resistors shorted, in {sys.argv[2]}")
 
 
 if __name__ == "__main__":
