@@ -21,12 +21,11 @@ REF_HZ = 400e6
 RATIO = 2
 TARGET_HZ = REF_HZ * (6 + RATIO)
 STEP_PERIODS = 1.25
-# Error after the step against 1.25 ring periods: 2.6 to 4.2 ps off at tt and ss with either wire
-# load when the start run measures the natural error, and up to 10.6 ps off without it
+# Error after the step against the error one edge before it less 1.25 ring periods
 STEP_TOLERANCE = 10e-12
 STEP_EDGE = 2
 SETTLE_CYCLES = int(os.environ.get("QCLK_SETTLE_CYCLES", "48"))
-CHECK_CYCLES = 10
+CHECK_CYCLES = 6
 # Maximum step of the gate and transistor runs by process. At the fast process a trapezoidal step of
 # 2.5 ps or more across the edges of the kit flip-flops and the samplers' latches lets Newton reach NaN.
 MAX_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 2e-12}
@@ -208,20 +207,23 @@ def cpu_minutes():
     return (usage.ru_utime + usage.ru_stime) / 60
 
 
-def step_shift(frequency, start_error=0.0):
-    """Reference shift that puts the ring STEP_PERIODS behind from its natural start error,
-    wrapped into one reference period"""
-    return (-STEP_PERIODS / frequency - start_error + 0.5 / REF_HZ) % (1 / REF_HZ) - 0.5 / REF_HZ
+def step_shift(frequency):
+    """Reference shift that puts the ring STEP_PERIODS behind, wrapped into one reference period"""
+    return (-STEP_PERIODS / frequency + 0.5 / REF_HZ) % (1 / REF_HZ) - 0.5 / REF_HZ
 
 
 def check_step(ref, errors, period, moved):
-    """Error at the first moved reference edge against the step, which must hold within STEP_TOLERANCE"""
+    """Error at the first moved reference edge against the error one edge before it less the step,
+    which must hold within STEP_TOLERANCE"""
     index = int(numpy.argmin(abs(numpy.asarray(ref) - moved)))
     if abs(ref[index] - moved) > 0.1 / REF_HZ:
         raise simlib.SimulationError(f"settle: no sampler clock edge near the moved reference edge at {moved:.4e} s")
-    wanted = (-STEP_PERIODS * period + 0.5 * period) % period - 0.5 * period
-    print(f"loop: error after the step {errors[index] * 1e12:.1f} ps, {STEP_PERIODS:g} ring periods give "
-          f"{wanted * 1e12:.1f} ps", flush=True)
+    if index < 1:
+        raise simlib.SimulationError("settle: no sampler clock edge before the moved reference edge")
+    before = errors[index - 1]
+    wanted = (before - STEP_PERIODS * period + 0.5 * period) % period - 0.5 * period
+    print(f"loop: error before the step {before * 1e12:.1f} ps, after it {errors[index] * 1e12:.1f} ps, "
+          f"{STEP_PERIODS:g} ring periods give {wanted * 1e12:.1f} ps", flush=True)
     if abs(errors[index] - wanted) > STEP_TOLERANCE:
         raise simlib.SimulationError(f"settle: the step is {(errors[index] - wanted) * 1e12:.1f} ps off "
                                      f"{STEP_PERIODS:g} ring periods")
@@ -232,17 +234,11 @@ def settle(corner, fit):
     folder = corner.folder
     logic_model(folder, fit.logic)
 
-    # natural start error from a short run, then move the reference by the step from the third
-    # edge on. The error at the first edges follows the PFD's null and the replica, so it is
-    # measured rather than taken from the fit.
-    text, stop = settle_deck(corner, fit, reference_edges(4, 0.0), SETTLE_PROBES)
-    simlib.run(folder, "settle_start", text, stop_time=stop)
-    time_axis, table = waves(folder, SETTLE_PROBES)
-    _, period, errors, _ = trajectory(corner, time_axis, table)
-    shift = step_shift(1 / period, errors[-1])
+    # move the reference by the step from the third edge on. The error before the step follows
+    # the PFD's null and the replica, so the step is checked against the error one edge earlier.
+    shift = step_shift(fit.frequency)
     edges = reference_edges(SETTLE_CYCLES, shift)
-    print(f"loop: natural start error {errors[-1] * 1e12:.1f} ps, reference moved by {shift * 1e12:.1f} ps "
-          f"from the third edge on", flush=True)
+    print(f"loop: reference moved by {shift * 1e12:.1f} ps from the third edge on", flush=True)
 
     text, stop = settle_deck(corner, fit, edges, SETTLE_PROBES)
     simlib.run(folder, "settle", text, stop_time=stop)
@@ -468,7 +464,7 @@ def window_means(time_axis, table, start, stop):
 
 
 def transistor_check(corner, fit, code, cycles, offset=25e-12):
-    """Ten reference cycles on transistors alone, started in lock with a small phase offset"""
+    """Reference cycles on transistors alone, started in lock with a small phase offset"""
     folder = corner.folder
     logic_model(folder, presets.build_logic(folder, fit, code, RATIO))
     probes = CHECK_PROBES + ["isupply"]

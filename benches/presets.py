@@ -174,19 +174,21 @@ def pick_band(low, high, target):
     return int(min(31, max(0, round((1 / target - 1 / high) / slope))))
 
 
-def pick_coarse(band_ends, target):
+def pick_coarse(band_end, target):
     """Coarse setting whose band 0 and band 31 runs bracket the target, and those runs
 
     The search starts at coarse 1 and steps towards the target, since each coarse step raises
-    both ends of the band range. band_ends(coarse) gives the runs of band 0 and band 31.
+    both ends of the band range. band_end(coarse, band) gives the run of one band. The slowest
+    band runs first, so a setting whose slowest band is already too fast costs one run.
     """
     coarse, tried = 1, set()
     while True:
-        fast, slow = band_ends(coarse)
-        if slow["f"] <= target <= fast["f"]:
+        slow = band_end(coarse, 31)
+        fast = band_end(coarse, 0) if target >= slow["f"] else None
+        if fast is not None and target <= fast["f"]:
             return coarse, (fast, slow)
         tried.add(coarse)
-        coarse += 1 if target > fast["f"] else -1
+        coarse += -1 if fast is None else 1
         if coarse in tried or not 0 <= coarse <= 3:
             raise simlib.SimulationError(f"no coarse setting brackets {target / 1e9:.2f} GHz at DAC mid-scale")
 
@@ -198,11 +200,10 @@ def characterise(corner, target, ratio):
     pool = ThreadPoolExecutor(max_workers=int(os.environ.get("TUNING_JOBS", "4")))
 
     # coarse setting whose bands bracket the target at mid-scale
-    def band_ends(coarse):
-        return tuple(pool.map(lambda band: static_run(corner, kit, bias, f"preset_c{coarse}_b{band}", coarse, band,
-                                                      512), (0, 31)))
+    def band_end(coarse, band):
+        return static_run(corner, kit, bias, f"preset_c{coarse}_b{band}", coarse, band, 512)
 
-    coarse, (fast, slow) = pick_coarse(band_ends, target)
+    coarse, (fast, slow) = pick_coarse(band_end, target)
     band = pick_band(slow["f"], fast["f"], target)
 
     # DAC code from two codes in the band, then the fit at that code

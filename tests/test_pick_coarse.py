@@ -11,18 +11,18 @@ TYPICAL = {0: (3.60, 2.20), 1: (4.15, 2.57), 2: (4.70, 2.90), 3: (5.30, 3.20)}
 
 
 def ends(table, visited):
-    def band_ends(coarse):
-        visited.append(coarse)
+    def band_end(coarse, band):
+        visited.append((coarse, band))
         fast, slow = table[coarse]
-        return {"f": fast * 1e9}, {"f": slow * 1e9}
-    return band_ends
+        return {"f": (fast if band == 0 else slow) * 1e9}
+    return band_end
 
 
 @pytest.mark.parametrize("table, target, expected, path", [
-    (TYPICAL, 3.2e9, 1, [1]),
-    (FAST, 3.2e9, 0, [1, 0]),
-    (SLOW, 3.5e9, 2, [1, 2]),
-    (SLOW, 3.8e9, 3, [1, 2, 3]),
+    (TYPICAL, 3.2e9, 1, [(1, 31), (1, 0)]),
+    (FAST, 3.2e9, 0, [(1, 31), (0, 31), (0, 0)]),
+    (SLOW, 3.5e9, 2, [(1, 31), (1, 0), (2, 31), (2, 0)]),
+    (SLOW, 3.8e9, 3, [(1, 31), (1, 0), (2, 31), (2, 0), (3, 31), (3, 0)]),
 ])
 def test_steps_towards_the_target(table, target, expected, path):
     print(f"coarse search for {target / 1e9:.1f} GHz")
