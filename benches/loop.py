@@ -25,16 +25,15 @@ STEP_PERIODS = 1.25
 STEP_TOLERANCE = 10e-12
 STEP_EDGE = 2
 SETTLE_CYCLES = int(os.environ.get("QCLK_SETTLE_CYCLES", "48"))
-CHECK_CYCLES = 6
+CHECK_CYCLES = 10
 # Maximum step of the gate and transistor runs by process. At the fast process a trapezoidal step of
 # 2.5 ps or more across the edges of the kit flip-flops and the samplers' latches lets Newton reach NaN.
 MAX_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 2e-12}
-# Gear damps the stiff internal nodes of the kit cells, which ring under trap, and it can be used
-# because the stand-in's ring is a phase integrator. Steps above 4 ps still stop the run, and the
-# PFD's flip-flops need 2 ps at the fast process, because a longer step across their edges lets
-# Newton reach NaN and every retry then starts from it.
+# Steps above 4 ps stop the run, and the PFD's flip-flops need 2 ps at the fast process, because a
+# longer step across their edges lets Newton reach NaN and every retry then starts from it. Gear
+# damped the kit cells' stiff wiring nodes, which rang under trap, until those were shorted.
 SETTLE_MAX_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 2e-12}
-SETTLE_METHOD = "method=gear maxord=2 klu"
+SETTLE_METHOD = "method=trap klu"
 OUTPUTS = ([f"t{k}" for k in range(1, 64)] + [f"b{k}" for k in range(4)] + [f"band{k}" for k in range(5)]
            + "coarse0 coarse1 ratio0 ratio1 bias_en settle kick pump_en div_en lock lol cal_fail".split())
 CODE = [f"t{k}" for k in range(1, 64)] + [f"b{k}" for k in range(4)]

@@ -34,6 +34,18 @@ The start run measured the error at its fifth reference edge and moved the refer
 
 With these changes the preset search gave the same coarse, band and DAC codes and the same frequencies to the printed 0.1 MHz as the CI run at tt, ss and ff (wire 1), the same divider and window delays to 0.001 ps, and reference delays within 0.007 ps (tt and ss) and 0.021 ps (ff).
 
+## Start run replaced by the error before the step
+
+The divider's differential input and the replica's new null moved the natural start error to about 10 ps, so the step without the start run read 10.6 ps off 1.25 periods and the start run came back. It is now left out for good. The reference moves by exactly 1.25 ring periods at the fit's frequency, and the bench checks the error at the first moved edge against the error one edge before it less 1.25 periods, within 10 ps. The run therefore starts its acquisition from 1.25 periods less the natural error (−67.8 ps after the step at tt, −68.8 ps at ss and −70.8 ps at ff, against −78 ps). In the whole bench with wire 1 (`signoff sim signoff/qclk.toml loop --corner CORNER --at wire=1 -j 1`) the step read 0.3 ps (tt), 0.0 ps (ss) and 0.8 ps (ff) off, every settling run locked, and the start run's 0.6 to 1.5 CPU-minutes per corner were saved.
+
+## Coarse search from the slowest band
+
+The coarse search ran band 0 and band 31 of a setting in parallel. It now runs band 31 first and runs band 0 only when band 31 is not already faster than the target, so at ff, where coarse 1's slowest band reads 3.33 GHz, the search skips coarse 1's band 0 (one ring run, about 35 CPU-seconds, at both wire loads). The coarse, band and code found are unchanged at tt, ss and ff.
+
+## Transistor run kept at ten cycles
+
+A six-cycle transistor run would save about 40% of the transistor part, but the reference spur is read from the transistor run's record after its first reference edge, and the spur measurement needs ten reference periods to keep the sidebands clear of the carrier's window lobe. With six cycles the bench at tt and ss printed `no spur figure`, so the run keeps its ten cycles.
+
 ## Attempts that did not work
 
 | Attempt | Run | Result |
