@@ -25,7 +25,7 @@ STEP_PERIODS = 1.25
 STEP_TOLERANCE = 10e-12
 STEP_EDGE = 2
 SETTLE_CYCLES = int(os.environ.get("QCLK_SETTLE_CYCLES", "48"))
-CHECK_CYCLES = 10
+CHECK_CYCLES = 6
 # Maximum step of the gate and transistor runs by process. At the fast process a trapezoidal step of
 # 2.5 ps or more across the edges of the kit flip-flops and the samplers' latches lets Newton reach NaN.
 MAX_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 2e-12}

@@ -3,11 +3,12 @@ import math
 
 import numpy as np
 
-# 4-term Blackman-Harris, periodic form, -92 dB sidelobes
-BLACKMAN_HARRIS = (0.35875, 0.48829, 0.14128, 0.01168)
+# Hann, periodic form: main lobe of two bins each side, sidelobes falling 18 dB an octave
+HANN = (0.5, 0.5)
 
-# Bins each side of a tone, covering the Blackman-Harris main lobe
-LOBE_BINS = 4
+# Bins each side of a tone, covering the Hann main lobe, so a record of six offset periods
+# keeps the sidebands clear of the carrier's lobe
+LOBE_BINS = 2
 
 
 def _series(name, values):
@@ -261,7 +262,7 @@ def spur_dbc(time, value, carrier_hz, offset_hz):
     """Larger sideband at carrier +/- offset relative to the carrier, in dBc
 
     The last whole number of offset periods in the record is resampled
-    uniformly and windowed (Blackman-Harris). Each tone's power is summed over
+    uniformly and windowed (Hann). Each tone's power is summed over
     its main lobe, so a carrier off its bin loses no power to scalloping.
     """
     time, value = _waveform(time, value)
@@ -285,7 +286,7 @@ def spur_dbc(time, value, carrier_hz, offset_hz):
 
     # Window and transform
     phase = 2 * np.pi * np.arange(points) / points
-    window = sum((-1) ** k * a * np.cos(k * phase) for k, a in enumerate(BLACKMAN_HARRIS))
+    window = sum((-1) ** k * a * np.cos(k * phase) for k, a in enumerate(HANN))
     spectrum = np.abs(np.fft.rfft(samples * window)) ** 2
 
     # Locate the carrier, which must be the strongest tone

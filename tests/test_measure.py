@@ -267,3 +267,13 @@ def test_bad_scalar_raises(argument):
         measure.phase_error(GOOD, GOOD[2:4], argument)
     with pytest.raises(ValueError):
         measure.power(GOOD, GOOD, argument, 0, 1e-9)
+
+
+def test_spur_from_six_reference_periods():
+    print("spur of a -40 dBc sideband over six reference periods, carrier off its bin")
+    time = sampled(6.6 / F_REF)
+    carrier = F_RING * 1.002
+    value = np.sin(2 * np.pi * carrier * time) + 0.01 * np.sin(2 * np.pi * (carrier + F_REF) * time)
+    assert measure.spur_dbc(time, value, F_RING, F_REF) == pytest.approx(-40.0, abs=0.5)
+    with pytest.raises(ValueError, match="needs 6 periods"):
+        measure.spur_dbc(time[time < 5.9 / F_REF], value[time < 5.9 / F_REF], F_RING, F_REF)

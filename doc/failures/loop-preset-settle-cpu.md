@@ -42,9 +42,22 @@ The divider's differential input and the replica's new null moved the natural st
 
 The coarse search ran band 0 and band 31 of a setting in parallel. It now runs band 31 first and runs band 0 only when band 31 is not already faster than the target, so at ff, where coarse 1's slowest band reads 3.33 GHz, the search skips coarse 1's band 0 (one ring run, about 35 CPU-seconds, at both wire loads). The coarse, band and code found are unchanged at tt, ss and ff.
 
-## Transistor run kept at ten cycles
+## Transistor run of six cycles
 
-A six-cycle transistor run would save about 40% of the transistor part, but the reference spur is read from the transistor run's record after its first reference edge, and the spur measurement needs ten reference periods to keep the sidebands clear of the carrier's window lobe. With six cycles the bench at tt and ss printed `no spur figure`, so the run keeps its ten cycles.
+The transistor run now counts six reference cycles in place of ten, which saves about 40% of its transient. Its checks read the same: eight ring cycles in every counted cycle, the mean error of the last three cycles within half the start offset (a loop that removes the plan's least fraction of 0.19 per cycle reads 0.35 of the offset there), the nodes and the period at the first and last counted cycles, and the power over the last four cycles.
+
+The reference spur is read from the same record after its first reference edge. The Blackman-Harris window spread each tone over four bins either side, so the record needed ten reference periods before a sideband cleared the carrier's lobe, and a six-cycle run printed `no spur figure`. The spur is now taken with a Hann window, whose main lobe spans two bins either side, so six periods suffice. On the waves of the clean-clone CI run's transistor runs (ten cycles) the two windows over the whole record read:
+
+| Run | Blackman-Harris, 10 periods | Hann, 10 periods | Hann, first 6 periods |
+|---|---|---|---|
+| tt_0p70v_25c, wire 1 | −32.91 dBc | −32.67 dBc | −30.19 dBc |
+| tt_0p70v_25c, wire 2 | −32.95 dBc | −31.62 dBc | −30.82 dBc |
+| ss_0p665v_125c, wire 1 | −30.92 dBc | −30.71 dBc | −28.53 dBc |
+| ss_0p665v_125c, wire 2 | −32.11 dBc | −31.87 dBc | −29.59 dBc |
+| ff_0p735v_m40c, wire 1 | −27.48 dBc | −27.05 dBc | −26.61 dBc |
+| ff_0p735v_m40c, wire 2 | −27.65 dBc | −26.92 dBc | −27.06 dBc |
+
+The window alone moves the figure by at most 1.3 dB. The first six cycles read up to 2.7 dB higher, because the transistor run's error still walks away from its start and does so fastest in its first cycles. The stretch row is missed with either record.
 
 ## Attempts that did not work
 
