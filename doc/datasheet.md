@@ -104,16 +104,16 @@ At fast and hot the lowest frequency misses the range by 83 MHz: the lowest coar
 
 Decks that draw no mismatch (the tuning bench and the loop bench's preset, settling and transistor decks) take the cells with identical parallel devices merged into one device with their fins summed (`tools/mergedevices.py`). The tuning and preset decks also merge the DAC's units that share a code net. A deck that draws offsets (`delvtrand`) never takes the merged cells.
 
-The merged cells, and the kit cells of the transistor run, also lose every node of the extracted networks that joins exactly two resistors and nothing else. The two resistors become one with their values summed, which is the same network. In the transistor run this cuts the equations from 10,041 to 6,997.
+The kit cells in these decks also have their extracted wiring networks shorted. Each resistor of a cell's wiring joins its two nodes and the wiring capacitance stays on the joined nets, which is not the same circuit: at tt the reference buffer's delay to the samplers reads 23.10 ps against 23.54 ps with the extracted cells, and the divider's delays move by 0.03 ps (failure note "Kit cells' wiring networks in the loop and tuning decks"). The fingers of a kit cell then share their nodes and merge too. Any node left that joins exactly two resistors and nothing else is taken out, with the two resistors summed into one. The transistor run carries 2,941 equations, against 10,041 with the extracted cells as drawn.
 
 | Deck | Devices as drawn | Merged |
 |---|---|---|
-| loop preset deck (ring, sources, DAC, buffers, samplers, divider) | 1,017 | 536 |
+| loop preset deck (ring, sources, DAC, buffers, samplers, divider) | 1,017 | 522 |
 | tuning sweep | 654 | 325 |
-| transistor run, analog top | 1,321 | 983 |
-| settling run, transistor blocks | 450 | 341 |
+| transistor run, analog top | 1,321 | 922 |
+| settling run, transistor blocks | 450 | 294 |
 
-The preset deck at tt_0p70v_25c with doubled wire (coarse 1, band 16, code 464, `benches/merge_ring.py`) read 2.99015 GHz both ways and 184.105 against 184.104 uA, and took 53.7 CPU-seconds as drawn against 24.6 with the devices merged and the series nodes taken out.
+Before the wiring networks were shorted, the preset deck at tt_0p70v_25c with doubled wire (coarse 1, band 16, code 464, `benches/merge_ring.py`) read 2.99015 GHz both ways and 184.105 against 184.104 uA, and took 53.7 CPU-seconds as drawn against 24.6 with the devices merged and the series nodes taken out.
 
 ## Blocks
 
