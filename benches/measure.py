@@ -366,3 +366,35 @@ def quadrature_error_deg(edges0, edges90, period):
     partner = _nearest(edges90, targets, period, "quarter-period target")
     error = _wrap(partner - targets, period)
     return float(np.mean(error) / period * 360)
+
+
+def settling_time(time, value, tolerance, final_window):
+    """Time after which value stays within tolerance of its final value, and that final value
+
+    The final value is the mean over the last final_window seconds, and a waveform that still
+    moves by more than a quarter of the tolerance there has not settled.
+    """
+    time, value = _waveform(time, value)
+    tolerance = _number("tolerance", tolerance, positive=True)
+    final_window = _number("final_window", final_window, positive=True)
+    if final_window >= time[-1] - time[0]:
+        raise ValueError("the final window covers the whole waveform")
+
+    # Take the final value from the tail
+    tail = value[time >= time[-1] - final_window]
+    if tail.size < 2:
+        raise ValueError("the final window holds fewer than two samples")
+    final = float(np.mean(tail))
+    if np.ptp(tail) > tolerance / 4:
+        raise ValueError(f"the waveform still moves by {np.ptp(tail):.3g} in its final window, it has not settled")
+
+    # Interpolate the last entry into the band
+    deviation = value - final
+    outside = np.flatnonzero(np.abs(deviation) > tolerance)
+    if outside.size == 0:
+        return float(time[0]), final
+    last = outside[-1]
+    before, after = deviation[last], deviation[last + 1]
+    target = math.copysign(tolerance, before)
+    moment = time[last] + (target - before) / (after - before) * (time[last + 1] - time[last])
+    return float(moment), final

@@ -200,6 +200,64 @@ def test_quadrature_error_sign(skew_deg):
     assert measure.quadrature_error_deg(edges0, edges90, T_RING) == pytest.approx(skew_deg, abs=1e-6)
 
 
+
+NS = 1e-9
+
+
+def test_settling_time_of_rising_exponential():
+    print("settling of a 0.4 V rise with a 10 ns time constant into 1 mV")
+    time = sampled(400 * NS, 0.1 * NS)
+    value = 0.4 * (1 - np.exp(-time / (10 * NS)))
+    moment, final = measure.settling_time(time, value, 1e-3, 50 * NS)
+    assert final == pytest.approx(0.4, abs=1e-9)
+    assert moment == pytest.approx(10 * NS * math.log(400), rel=1e-3)
+
+
+def test_settling_time_of_falling_exponential():
+    print("settling of a 0.2 V fall onto 0.3 V with a 20 ns time constant")
+    time = sampled(400 * NS, 0.1 * NS)
+    value = 0.3 + 0.2 * np.exp(-time / (20 * NS))
+    moment, final = measure.settling_time(time, value, 1e-3, 50 * NS)
+    assert final == pytest.approx(0.3, abs=1e-7)
+    assert moment == pytest.approx(20 * NS * math.log(200), rel=1e-3)
+
+
+def test_settling_time_of_ramp_is_its_last_exit():
+    print("settling of a ramp that ends at 100 ns after an overshoot")
+    time = np.linspace(0, 300 * NS, 3001)
+    value = np.interp(time, [0, 50 * NS, 100 * NS, 300 * NS], [0.0, 0.52, 0.5, 0.5])
+    moment, final = measure.settling_time(time, value, 1e-3, 50 * NS)
+    assert final == pytest.approx(0.5, abs=1e-12)
+    assert moment == pytest.approx(97.5 * NS, rel=1e-6)
+
+
+def test_settling_time_within_band_from_the_start():
+    print("settling of a line already within its band")
+    time = sampled(100 * NS, 0.1 * NS)
+    moment, final = measure.settling_time(time, 0.45 + 1e-4 * np.exp(-time / NS), 1e-3, 20 * NS)
+    assert moment == time[0]
+    assert final == pytest.approx(0.45, abs=1e-9)
+
+
+@pytest.mark.parametrize("shape", ["slow exponential", "ramp", "ringing"])
+def test_settling_time_of_unsettled_waveform_raises(shape):
+    print(f"settling of a {shape} that never settles")
+    time = sampled(400 * NS, 0.1 * NS)
+    value = {"slow exponential": 0.4 * (1 - np.exp(-time / (200 * NS))),
+             "ramp": 1e6 * time,
+             "ringing": 0.4 + 5e-3 * np.sin(2 * np.pi * time / (7 * NS))}[shape]
+    with pytest.raises(ValueError, match="not settled"):
+        measure.settling_time(time, value, 1e-3, 50 * NS)
+
+
+@pytest.mark.parametrize("tolerance, window", [(0.0, 50 * NS), (-1e-3, 50 * NS), (1e-3, 400 * NS),
+                                               (1e-3, 0.0), (math.nan, 50 * NS)])
+def test_settling_time_bad_scalar_raises(tolerance, window):
+    time = sampled(400 * NS, 0.1 * NS)
+    with pytest.raises(ValueError):
+        measure.settling_time(time, np.full(time.size, 0.4), tolerance, window)
+
+
 GOOD = np.linspace(0, 1e-9, 11)
 GARBLED = {
     "empty": [],
@@ -225,11 +283,13 @@ CALLS = {
     "quadrature_error_deg": lambda bad: measure.quadrature_error_deg(bad, GOOD, 1e-10),
     "pfd_error up": lambda bad: measure.pfd_error(GOOD, bad, GOOD * 0, 0.35, GOOD[2:4], 1e-10, 1),
     "pfd_error dn": lambda bad: measure.pfd_error(GOOD, GOOD * 0, bad, 0.35, GOOD[2:4], 1e-10, 1),
+    "settling_time time": lambda bad: measure.settling_time(bad, GOOD * 0, 1e-3, 0.3e-9),
+    "settling_time value": lambda bad: measure.settling_time(GOOD, bad, 1e-3, 0.3e-9),
 }
 UNSORTED = GOOD[[0, 2, 1, 3, 4, 5, 6, 7, 8, 9, 10]]
 UNSORTED_CALLS = {name: CALLS[name] for name in
                   ("crossings time", "frequency", "phase_error ring", "phase_error ref", "power time",
-                   "spur_dbc", "quadrature_error_deg")}
+                   "spur_dbc", "quadrature_error_deg", "settling_time time")}
 SHORT = GOOD[:-1]
 UNEQUAL_CALLS = {
     "crossings": lambda: measure.crossings(GOOD, SHORT, 0.5e-9, +1),
@@ -239,6 +299,7 @@ UNEQUAL_CALLS = {
     "spur_dbc": lambda: measure.spur_dbc(GOOD, SHORT, F_RING, F_REF),
     "overlap_pct": lambda: measure.overlap_pct(GOOD, SHORT + 1),
     "duty_cycle": lambda: measure.duty_cycle(SHORT, GOOD, 0.5e-9),
+    "settling_time": lambda: measure.settling_time(GOOD, SHORT, 1e-3, 0.3e-9),
 }
 
 
