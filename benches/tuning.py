@@ -27,14 +27,13 @@ BANDS = 32
 COARSE = 4
 
 # Sweep timing in s
-# The kick is held until the bias core has started, since a ring released on a starved bias
-# falls into its latched state. ss_0p665v_125c is the slowest of the CI corners: vbpf is still
-# 0.94 mV off its final value at 120 ns and 0.57 mV at 150 ns, against 0.23 mV at 90 ns at tt
-# and none at ff. The run fails if vbn or vbpf are more than 1 mV off at the release. Each
-# band gets SETTLE to recover from the capacitor switching, then a counting window of
-# COUNT_PERIODS periods. The windows follow the corner's own speed, which the latched-start
-# run measures at coarse 1, band 0 and DAC zero.
-KICK_RELEASE = float(os.environ.get("TUNING_BIAS_WAIT", "130e-9"))
+# The sweep starts from the operating point of the enabled bias with the kick held, and releases
+# the kick after KICK_RELEASE. The run fails if vbn or vbpf at the release are more than 1 mV off
+# their values at the end of the sweep or at the end of the bias start run, since a self-biased
+# core also has a state without current. Each band gets SETTLE to recover from the capacitor
+# switching, then a counting window of COUNT_PERIODS periods. The windows follow the corner's own
+# speed, which the latched-start run measures at coarse 1, band 0 and DAC zero.
+KICK_RELEASE = 1e-9
 SETTLE = 0.15e-9
 SWITCH_SETTLE = 1.5e-9
 COUNT_PERIODS = 1.5
@@ -42,6 +41,15 @@ SPEED_LIMITS = (0.5, 2.0)
 EDGE = 10e-12
 BIAS_TOLERANCE = 1e-3
 SWITCH_TOLERANCE = 2e-3
+
+# Bias start run: the bias from en low with the sweep's loads and the ring held at its level.
+# The sweep used to hold the kick for 120 ns after en while the bias started (failure note
+# "Tuning sweep started before the bias core"), so vbn and vbpf must be within 1 mV by then.
+EN_EDGE = 0.2e-9
+BIAS_START_LIMIT = 120e-9
+BIAS_START_STOP = 400e-9
+BIAS_FINAL_WINDOW = 50e-9
+BIAS_START_STEP = "20p"
 
 # Frequencies in GHz of bands 0 and 31 at tt, by coarse setting and DAC end, for the windows
 TT_ENDS = {(0, 0): (2.80, 1.68), (0, 1): (4.03, 2.47), (1, 0): (3.68, 2.24), (1, 1): (4.63, 2.89),
@@ -128,9 +136,44 @@ def dac_instance(corner, code_nets=None):
     return [subckt.rstrip(), f"xdac {' '.join(nets)} idac_tied"]
 
 
+def ring_loads(cell_loads=False):
+    """Buffers, sampler and divider inputs and wire load on the ring nodes"""
+    lines = []
+
+    # Load every ring node with buffers into 20 fF, as the top level does
+    for index, phase in enumerate(PHASES):
+        partner = PHASES[(index + 4) % 8]
+        lines.append(f"xbuf_{phase} vdd vring 0 {phase} {partner} out_{phase} outbuf")
+        lines.append(f"cload_{phase} out_{phase} 0 20f")
+
+    # Sampler inputs (real and dummy) on every ring node and the divider's input stages on the
+    # 0 and 180 degree nodes, as in the analog top. The band sweep takes their measured input
+    # capacitances (sampler 0.44 to 0.64 fF by phase, divider 0.27 fF, at tt), because the cells
+    # more than double the CPU of a run, which the sweep's budget does not allow. The loop's
+    # preset runs carry the cells, and at tt they read 2.3% faster at 3.07 GHz and 2.9% faster
+    # at 5.65 GHz than the same runs with these capacitors.
+    if cell_loads:
+        lines += ["vsamplerclk samplerclk 0 {vdd}", "vdivider_en divider_en 0 0", "vratio0 ratio0 0 0",
+                  "vratio1 ratio1 0 {vdd}",
+                  "xsami vdd 0 samplerclk ph0 ph180 qi qib sampler",
+                  "xsamq vdd 0 samplerclk ph90 ph270 qq qqb sampler",
+                  "xsam45 vdd 0 samplerclk ph45 ph225 q45 qb45 sampler",
+                  "xsam135 vdd 0 samplerclk ph135 ph315 q135 qb135 sampler",
+                  "xdiv vdd 0 ph0 ph180 ratio0 ratio1 divider_en div_out win winb divider"]
+    else:
+        lines += [f"csampler_{phase} {phase} 0 {SAMPLER_LOAD}" for phase in PHASES]
+        lines += [f"cdivider_{phase} {phase} 0 {DIVIDER_LOAD}" for phase in ("ph0", "ph180")]
+    lines += [f"cw_{phase} {phase} 0 {{cwire*wire}}" for phase in PHASES]
+    return lines
+
+
 def deck(corner, kit, title, lines, stop, data, initial=None, code_nets=None, probes=None, vp_shift=0.0,
-         max_step=None, cell_loads=False):
-    """Bench around the ring: bias, sources, DAC, proportional reference, buffers and loads"""
+         max_step=None, cell_loads=False, ring_level=None):
+    """Bench around the ring: bias, sources, DAC, proportional reference, buffers and loads
+
+    With ring_level set, a source holds the ring supply node at that level in place of the ring,
+    its buffers and loads.
+    """
     vdd = corner.vdd
     text = [f"* {title}", corner.includes().rstrip(), f".include {kit}", f".include {ROOT / 'spice/ring.spice'}",
             ".options method=trap", f"vdd vdd 0 {vdd}"]
@@ -144,8 +187,11 @@ def deck(corner, kit, title, lines, stop, data, initial=None, code_nets=None, pr
              f"vshift vpsource vp {vp_shift:.4g}",
              "xsource vdd vsource vbpf vpsource coarse0 coarse1 ring_source",
              *dac_instance(corner, code_nets),
-             "vring vsource vring 0",
-             "xring " + " ".join(PHASES) + " vring 0 band0 band1 band2 band3 band4 kick ring"]
+             "vring vsource vring 0"]
+    if ring_level is None:
+        text.append("xring " + " ".join(PHASES) + " vring 0 band0 band1 band2 band3 band4 kick ring")
+    else:
+        text.append(f"vringhold vring 0 {ring_level:.4g}")
 
     # Hold vp where the pump's reference device holds it: 4 units carrying 40 uA
     for index in range(4):
@@ -153,30 +199,8 @@ def deck(corner, kit, title, lines, stop, data, initial=None, code_nets=None, pr
         text.append(f"nsink{index} vp vbn 0 0 nmos_lvt l=40n nfin=2")
     text.append("cvp vp 0 1p")
 
-    # Load every ring node with buffers into 20 fF, as the top level does
-    for index, phase in enumerate(PHASES):
-        partner = PHASES[(index + 4) % 8]
-        text.append(f"xbuf_{phase} vdd vring 0 {phase} {partner} out_{phase} outbuf")
-        text.append(f"cload_{phase} out_{phase} 0 20f")
-
-    # Sampler inputs (real and dummy) on every ring node and the divider's input stages on the
-    # 0 and 180 degree nodes, as in the analog top. The band sweep takes their measured input
-    # capacitances (sampler 0.44 to 0.64 fF by phase, divider 0.27 fF, at tt), because the cells
-    # more than double the CPU of a run, which the sweep's budget does not allow. The loop's
-    # preset runs carry the cells, and at tt they read 2.3% faster at 3.07 GHz and 2.9% faster
-    # at 5.65 GHz than the same runs with these capacitors.
-    if cell_loads:
-        text += ["vsamplerclk samplerclk 0 {vdd}", "vdivider_en divider_en 0 0", "vratio0 ratio0 0 0",
-                 "vratio1 ratio1 0 {vdd}",
-                 "xsami vdd 0 samplerclk ph0 ph180 qi qib sampler",
-                 "xsamq vdd 0 samplerclk ph90 ph270 qq qqb sampler",
-                 "xsam45 vdd 0 samplerclk ph45 ph225 q45 qb45 sampler",
-                 "xsam135 vdd 0 samplerclk ph135 ph315 q135 qb135 sampler",
-                 "xdiv vdd 0 ph0 ph180 ratio0 ratio1 divider_en div_out win winb divider"]
-    else:
-        text += [f"csampler_{phase} {phase} 0 {SAMPLER_LOAD}" for phase in PHASES]
-        text += [f"cdivider_{phase} {phase} 0 {DIVIDER_LOAD}" for phase in ("ph0", "ph180")]
-    text += [f"cw_{phase} {phase} 0 {{cwire*wire}}" for phase in PHASES]
+    if ring_level is None:
+        text += ring_loads(cell_loads)
 
     if initial:
         text.append(".ic " + " ".join(f"v({node})={value:.4g}" for node, value in initial.items()))
@@ -209,14 +233,6 @@ def edges_of(time, difference):
 
 def static(level):
     return (lambda index: level), [0.0]
-
-
-def enable_lines(kick_release=None):
-    """Enable ramp with the filter bypassed, and the kick held until the bias has started"""
-    kick_release = KICK_RELEASE if kick_release is None else kick_release
-    return {"en": ((lambda index: index), [0.0, 0.2e-9]),
-            "settle": static(1),
-            "kick": ((lambda index: 1 - index), [0.0, kick_release])}
 
 
 def schedule(speed=1.0):
@@ -255,7 +271,7 @@ def sweep(corner, kit, speed):
     switches = [0.0] + [each[0]["start"] - SWITCH_SETTLE for each in passes[1:]]
 
     # Drive the lines: coarse and DAC change at the pass switches, the bands at every step
-    lines = enable_lines()
+    lines = {"en": static(1), "settle": static(1), "kick": ((lambda index: 1 - index), [0.0, KICK_RELEASE])}
     for bit in range(2):
         lines[f"coarse{bit}"] = ((lambda index, bit=bit: PASSES[index][0] >> bit & 1), switches)
     for group in range(DAC_GROUPS):
@@ -275,14 +291,16 @@ def sweep(corner, kit, speed):
                                          probes=probes), stop_time=stop)
     time, (difference, current, vring, vbn, vbpf) = read(corner.folder / data, len(probes))
 
-    # Check that the bias had started at the kick release and that no switch moved it
+    # Check that the bias held still from the kick release and that no switch moved it
+    start = {"vring": float(vring[0])}
     for label, value in (("vbn", vbn), ("vbpf", vbpf)):
         final = window_mean(time, value, steps[-1])
         released = level_at(time, value, KICK_RELEASE)
+        start[label] = released
         print(f"tuning: {label} {released:.4f} V at the kick release, {final:.4f} V at the end", flush=True)
         if abs(released - final) > BIAS_TOLERANCE:
             raise simlib.SimulationError(f"{name}: {label} is {(released - final) * 1e3:.1f} mV off its final "
-                                         f"value at the kick release, the bias has not started")
+                                         f"value at the kick release")
         for each in passes:
             moved = window_mean(time, value, each[0]) - final
             if abs(moved) > SWITCH_TOLERANCE:
@@ -301,7 +319,33 @@ def sweep(corner, kit, speed):
         results[step["coarse"], step["band"], step["full"]] = {"f": measure.frequency(edges) / 2,
                                                                "i": float(np.mean(current[inside])),
                                                                "vring": float(np.mean(vring[inside]))}
-    return results
+    return results, start
+
+
+def bias_start(corner, kit, level):
+    """Start the bias from en low with the ring held at level; time from en to within 1 mV, final values"""
+    name = "bias_start"
+    lines = {"en": ((lambda index: index), [0.0, EN_EDGE]), "settle": static(1), "coarse0": static(0),
+             "coarse1": static(0), "dac": static(1)}
+    data = f"{name}.txt"
+    probes = ["v(vbn)", "v(vbpf)"]
+    print(f"tuning: running {name} to {BIAS_START_STOP * 1e9:.0f} ns, ring held at {level:.4f} V", flush=True)
+    simlib.run(corner.folder, name, deck(corner, kit, f"tuning {name}", lines, BIAS_START_STOP, data,
+                                         probes=probes, max_step=BIAS_START_STEP, ring_level=level),
+               stop_time=BIAS_START_STOP)
+    time, (vbn, vbpf) = read(corner.folder / data, len(probes))
+
+    # Time each bias line into its 1 mV band
+    moments, finals = [], {}
+    for label, value in (("vbn", vbn), ("vbpf", vbpf)):
+        try:
+            moment, finals[label] = measure.settling_time(time, value, BIAS_TOLERANCE, BIAS_FINAL_WINDOW)
+        except ValueError as error:
+            raise simlib.SimulationError(f"{name}: {label}: {error}") from None
+        print(f"tuning: {label} within 1 mV of {finals[label]:.4f} V from {(moment - EN_EDGE) * 1e9:.1f} ns "
+              f"after en", flush=True)
+        moments.append(moment)
+    return max(moments) - EN_EDGE, finals
 
 
 def latch(corner, kit):
@@ -339,7 +383,16 @@ def main():
 
     # Run the latched start first, since its speed sets the sweep's windows
     before, after, speed = latch(corner, kit)
-    results = sweep(corner, kit, speed)
+    results, start = sweep(corner, kit, speed)
+    started, finals = bias_start(corner, kit, start["vring"])
+
+    # Check that the sweep's operating point holds the running bias and not the state without current
+    for label, final in finals.items():
+        off = start[label] - final
+        print(f"tuning: {label} {start[label]:.4f} V in the sweep, {final:.4f} V after the bias start", flush=True)
+        if abs(off) > BIAS_TOLERANCE:
+            raise simlib.SimulationError(f"sweep: {label} is {off * 1e3:.1f} mV off the started bias at the kick "
+                                         f"release, the operating point missed the running state")
 
     def column(coarse, full):
         return [results[coarse, band, full]["f"] for band in range(BANDS)]
@@ -377,8 +430,14 @@ def main():
     print(f"headroom_mv = {headroom * 1e3:.1f}")
     print(f"latch_free = {1 if after.size >= 4 else 0}")
     print(f"latch_edges_before_kick = {before}")
+    print(f"bias_start_ns = {started * 1e9:.1f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"tuning: ngspice CPU time {usage.ru_utime + usage.ru_stime:.0f} s", flush=True)
+
+    # Fail on a bias slower than the hold that the sweep used to give it
+    if started > BIAS_START_LIMIT:
+        raise simlib.SimulationError(f"bias_start: vbn and vbpf reach their 1 mV band {started * 1e9:.1f} ns after "
+                                     f"en, later than {BIAS_START_LIMIT * 1e9:.0f} ns")
 
 
 if __name__ == "__main__":
