@@ -49,7 +49,7 @@ EN_EDGE = 0.2e-9
 BIAS_START_LIMIT = 120e-9
 BIAS_START_STOP = 400e-9
 BIAS_FINAL_WINDOW = 50e-9
-BIAS_START_STEP = "20p"
+BIAS_START_STEP = "50p"
 
 # Frequencies in GHz of bands 0 and 31 at tt, by coarse setting and DAC end, for the windows
 TT_ENDS = {(0, 0): (2.80, 1.68), (0, 1): (4.03, 2.47), (1, 0): (3.68, 2.24), (1, 1): (4.63, 2.89),
