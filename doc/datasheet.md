@@ -59,6 +59,8 @@ The PFD's reset pulse (56 ps at tt, 78 ps at ss at zero lead) does not set the n
 
 Runs of the tuning bench through `signoff sim` (one sweep transient and one latched-start run a corner and wire load, 15 ps maximum step, identical parallel devices merged), with the ring nodes loaded by the output buffers, the samplers' and divider's input capacitances and the wire. Each sweep reached its end time.
 
+The sweep starts from the operating point of the enabled bias and releases the kick at 1 ns. A separate 400 ns deck starts the bias from en low with the sweep's loads and the ring held at its level, and the bench fails unless vbn and vbpf are within 1 mV of their final values 120 ns after en and match the sweep's operating point within 1 mV. That time (`bias_start_ns`) read 72.3 ns at tt, 111.4 ns at ss and 39.1 ns at ff (wire 1, and 111.4 ns at ss with doubled wire). A single band's reading moves by up to 2% with where the 15 ps time grid falls against the ring's edges, and fmax and the overlap each rest on one or two bands (failure note "Tuning sweep started before the bias core").
+
 | Corner | fmin (GHz) | fmax (GHz) | Overlap (%) | alpha | DAC span (% of f) | Ring current at 3.2 GHz | CPU |
 |---|---|---|---|---|---|---|---|
 | tt_0p70v_25c | 1.621 | 5.395 | 76.1 | 0.687 | 24.4 | 184 uA | 319 s |
