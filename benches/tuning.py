@@ -342,6 +342,9 @@ def bias_start(corner, kit, level):
             moment, finals[label] = measure.settling_time(time, value, BIAS_TOLERANCE, BIAS_FINAL_WINDOW)
         except ValueError as error:
             raise simlib.SimulationError(f"{name}: {label}: {error}") from None
+        if abs(finals[label] - value[0]) <= BIAS_TOLERANCE:
+            raise simlib.SimulationError(f"{name}: {label} stayed at {value[0]:.4f} V after en, the bias did not "
+                                         f"start")
         print(f"tuning: {label} within 1 mV of {finals[label]:.4f} V from {(moment - EN_EDGE) * 1e9:.1f} ns "
               f"after en", flush=True)
         moments.append(moment)
