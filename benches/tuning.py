@@ -43,8 +43,8 @@ BIAS_TOLERANCE = 1e-3
 SWITCH_TOLERANCE = 2e-3
 
 # Bias start run: the bias from en low with the sweep's loads and the ring held at its level.
-# The sweep used to hold the kick for 120 ns after en while the bias started (failure note
-# "Tuning sweep started before the bias core"), so vbn and vbpf must be within 1 mV by then.
+# vbn and vbpf must be within 1 mV of their final values 120 ns after en, the start time that
+# the failure note "Tuning sweep started before the bias core" gives the bias.
 EN_EDGE = 0.2e-9
 BIAS_START_LIMIT = 120e-9
 BIAS_START_STOP = 400e-9

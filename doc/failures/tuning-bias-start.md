@@ -16,9 +16,9 @@ The bench now fails when vbn or vbpf at the release differ by more than 1 mV fro
 
 ## Start from the operating point
 
-The hold took 8,682 of the sweep's 22,415 time points at tt, about 39% of its CPU, because the ring is held at the same maximum step as it runs, and the tuning bench took 5.1 to 5.6 CPU-minutes a run in CI against 5. The sweep now starts from the operating point of the enabled bias. en and settle are high from time zero, the kick is released at 1 ns, and the first band is counted at 2.65 ns.
+The hold took 8,682 of the sweep's 22,415 time points at tt, about 39% of its CPU, because the ring is held at the same maximum step as it runs, and the tuning bench took 5.1 to 5.6 CPU-minutes a run in CI against 5. The sweep now starts from the operating point of the enabled bias. en and settle are high from time zero, the kick is released at 1 ns, and the first band is counted at 2.65 ns. The hold and its `TUNING_BIAS_WAIT` setting are gone, and the sweep at tt with wire 1 takes 13,798 time points.
 
-A self-biased core also has a state without current, so the bench shows that the operating point found the running bias. It runs the bias start on its own in a short deck (`bias_start`, 400 ns at a 50 ps step, about 9 CPU-seconds). The deck starts the bias cell from en low with the loads it has in the sweep: the ring source and the DAC at full scale on coarse 0, and the pump's reference units on vp. A source holds vring at the level that the sweep's operating point gives it with the kick held, in place of the ring. The bench fails when vbn or vbpf is not within 1 mV of its final value 120 ns after en, the hold that the sweep used to give the bias, and when the sweep's vbn or vbpf at the kick release is more than 1 mV off the final values of the start deck. The existing checks against the end of the sweep and at every pass are kept. The bench prints the time at which both lines are within 1 mV as `bias_start_ns`.
+A self-biased core also has a state without current, so the bench shows that the operating point found the running bias. It runs the bias start on its own in a short deck (`bias_start`, 400 ns at a 50 ps step, about 9 CPU-seconds). The deck starts the bias cell from en low with the loads it has in the sweep: the ring source and the DAC at full scale on coarse 0, and the pump's reference units on vp. A source holds vring at the level that the sweep's operating point gives it with the kick held, in place of the ring. The bench fails when vbn or vbpf is not within 1 mV of its final value 120 ns after en, the hold of the fix above (the sweep later held the kick for 130 ns), and when the sweep's vbn or vbpf at the kick release is more than 1 mV off the final values of the start deck. The existing checks against the end of the sweep and at every pass are kept. The bench prints the time at which both lines are within 1 mV as `bias_start_ns`.
 
 | Run | `bias_start_ns` | vbn, sweep and start deck | vbpf, sweep and start deck |
 |---|---|---|---|
