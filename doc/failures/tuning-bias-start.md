@@ -23,9 +23,11 @@ A self-biased core also has a state without current, so the bench shows that the
 | Run | `bias_start_ns` | vbn, sweep and start deck | vbpf, sweep and start deck |
 |---|---|---|---|
 | tt_0p70v_25c, wire 1 | 72.3 | 0.3680 V, 0.3680 V | 0.2885 V, 0.2885 V |
+| tt_0p70v_25c, wire 2 | 72.3 | 0.3680 V, 0.3680 V | 0.2885 V, 0.2885 V |
 | ss_0p665v_125c, wire 1 | 111.4 | 0.3755 V, 0.3755 V | 0.2392 V, 0.2392 V |
 | ss_0p665v_125c, wire 2 | 111.4 | 0.3755 V, 0.3755 V | 0.2392 V, 0.2392 V |
 | ff_0p735v_m40c, wire 1 | 39.1 | 0.3570 V, 0.3570 V | 0.3337 V, 0.3337 V |
+| ff_0p735v_m40c, wire 2 | 39.1 | 0.3570 V, 0.3570 V | 0.3337 V, 0.3337 V |
 
 In the start deck at ss with doubled wire, vbn rose from 0 V and vbpf fell from the supply after en, so the values that the sweep starts from are those of a started core. The margin to 120 ns is 8.6 ns at ss. The settling times read the same at a 20 ps step.
 
@@ -36,13 +38,15 @@ The runs are `TUNING_JOBS=1 signoff sim signoff/qclk.toml tuning --corner CORNER
 | Run | fmin_ghz | fmax_ghz | overlap_pct | CPU-minutes |
 |---|---|---|---|---|
 | tt_0p70v_25c, wire 1, before | 1.6189 | 5.3531 | 78.67 | 6.07 |
-| tt_0p70v_25c, wire 1, after | 1.6191 | 5.3324 | 78.10 | 4.46 |
+| tt_0p70v_25c, wire 1, after | 1.6191 | 5.3324 | 78.10 | 2.87 |
 | tt_0p70v_25c, wire 1, before with a 125 ns hold | 1.6192 | 5.3194 | 76.52 | 4.97 |
 | ff_0p735v_m40c, wire 1, before | 1.8438 | 6.9940 | 85.79 | 6.39 |
-| ff_0p735v_m40c, wire 1, after | 1.8438 | 6.8487 | 86.95 | 4.18 |
+| ff_0p735v_m40c, wire 1, after | 1.8438 | 6.8487 | 86.95 | 4.42 |
 | ff_0p735v_m40c, wire 1, before with a 125 ns hold | 1.8438 | 6.8782 | 86.04 | 4.53 |
 | ss_0p665v_125c, wire 2, before | 1.3867 | 3.9184 | 32.58 | 4.87 |
-| ss_0p665v_125c, wire 2, after | 1.3867 | 3.9216 | 32.02 | 3.97 |
+| ss_0p665v_125c, wire 2, after | 1.3867 | 3.9216 | 32.02 | 3.75 |
+
+The bench after the change also read 1.6067, 5.1243 and 62.88 at tt with doubled wire (3.61 CPU-minutes), 1.3965, 4.0903 and 51.83 at ss with wire 1 (3.42) and 1.8280, 6.6656 and 79.54 at ff with doubled wire (3.98). The CPU of a run moves by about 1.5 CPU-minutes with the other work on the machine (tt with wire 1 after the change took 4.46 and 2.87 in two runs).
 
 fmin holds within 0.02%. fmax and the overlap move by more than 0.1%, for two reasons.
 
