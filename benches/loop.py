@@ -24,7 +24,9 @@ STEP_PERIODS = 1.25
 # Error after the step against the error one edge before it less 1.25 ring periods
 STEP_TOLERANCE = 10e-12
 STEP_EDGE = 2
-SETTLE_CYCLES = int(os.environ.get("QCLK_SETTLE_CYCLES", "48"))
+# The lock figure reads the last 32 cycles, and the quadrature and window bits settled by the 8th
+# (tt), 9th (ff) and 11th (ss) sampled edge in the clean-clone CI runs, so 46 leaves three spare
+SETTLE_CYCLES = int(os.environ.get("QCLK_SETTLE_CYCLES", "46"))
 CHECK_CYCLES = 6
 # Maximum step of the gate and transistor runs by process. At the fast process a trapezoidal step of
 # 2.5 ps or more across the edges of the kit flip-flops and the samplers' latches lets Newton reach NaN.

@@ -142,7 +142,11 @@ def ring_start(bias, supply, vdd):
 
 
 def static_run(corner, kit, bias, name, coarse, band, code, vp_shift=0.0, supply=None):
-    """Ring with its sources at fixed codes, started running from the bias point; frequency and bias points"""
+    """Ring with its sources at fixed codes, started running from the bias point; frequency and bias points
+
+    The direct solve of the operating point fails on these decks at every corner, so it goes straight
+    to gmin stepping.
+    """
     lines = {"en": tuning.static(1), "settle": tuning.static(1), "kick": tuning.static(0),
              "coarse0": tuning.static(coarse & 1), "coarse1": tuning.static(coarse >> 1),
              "dac_on": tuning.static(1), "dac_off": tuning.static(0)}
@@ -153,7 +157,7 @@ def static_run(corner, kit, bias, name, coarse, band, code, vp_shift=0.0, supply
     text = tuning.deck(corner, kit, f"loop preset {name}", lines, STATIC_STOP, data,
                        initial=ring_start(bias, supply or SUPPLY_GUESS * corner.vdd, corner.vdd),
                        code_nets=code_nets, probes=PROBES, vp_shift=vp_shift, max_step=MAX_STEP,
-                       cell_loads=True)
+                       cell_loads=True, direct=False)
     simlib.run(corner.folder, name, text, stop_time=STATIC_STOP)
     time_axis, columns = simlib.read_table(corner.folder / data, len(PROBES))
     time_axis = numpy.asarray(time_axis)

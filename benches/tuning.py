@@ -168,15 +168,15 @@ def ring_loads(cell_loads=False):
 
 
 def deck(corner, kit, title, lines, stop, data, initial=None, code_nets=None, probes=None, vp_shift=0.0,
-         max_step=None, cell_loads=False, ring_level=None):
+         max_step=None, cell_loads=False, ring_level=None, direct=True):
     """Bench around the ring: bias, sources, DAC, proportional reference, buffers and loads
 
     With ring_level set, a source holds the ring supply node at that level in place of the ring,
-    its buffers and loads.
+    its buffers and loads. With direct unset, the operating point goes straight to gmin stepping.
     """
     vdd = corner.vdd
     text = [f"* {title}", corner.includes().rstrip(), f".include {kit}", f".include {ROOT / 'spice/ring.spice'}",
-            ".options method=trap", f"vdd vdd 0 {vdd}"]
+            ".options method=trap" + ("" if direct else " noopiter"), f"vdd vdd 0 {vdd}"]
 
     # Drive the logic lines
     for name, (level_of, times) in lines.items():

@@ -202,13 +202,14 @@ change at a time. Each point is listed with what was done about it.
        static phase error row.
    * - CI costs about 350 CPU-minutes, over three hours on a 2-core machine.
      - A CI run on 2 cores does not land
-     - Identical parallel devices are merged, and nodes that only join two resistors are taken
-       out of the kit cells, in the decks that draw no mismatch. The tuning sweep steps the DAC in
-       eight groups and sizes its windows at the corner's speed. The settling run is 48 cycles long
-       on the phase-integrating stand-in. The transistor run's operating point goes straight to
-       gmin stepping with only the nodes that devices touch held. The band-order fault reruns a
-       one-second band bank bench in place of the tuning sweep. The loop bench is still over its
-       share at ff, where the runs need a 2 ps step (see the README).
+     - Identical parallel devices are merged, and the kit cells' extracted wiring networks are
+       shorted with their capacitance kept, in the decks that draw no mismatch. The tuning sweep
+       starts from the enabled bias's operating point, with the bias start-up in a short deck of
+       its own, steps the DAC in eight groups and sizes its windows at the corner's speed. The
+       settling run is 46 cycles long on the phase-integrating stand-in, with no start run. The
+       transistor run counts six cycles, and its operating point goes straight to gmin stepping
+       with only the nodes that devices touch held. The band-order fault reruns a one-second band
+       bank bench in place of the tuning sweep. The README gives each bench's CPU in CI.
      - ``.ci/run`` prints the CPU of every process and each bench run's share at its end.
    * - The tuning sweep reads up to 3.5% low near 5.5 GHz at its 15 ps step, and loads the ring with
        capacitors where the loop's preset runs use the cells.

@@ -59,6 +59,18 @@ The reference spur is read from the same record after its first reference edge. 
 
 The window alone moves the figure by at most 1.3 dB. The first six cycles read up to 2.7 dB higher, because the transistor run's error still walks away from its start and does so fastest in its first cycles. The stretch row is missed with either record.
 
+## Preset runs straight to gmin stepping
+
+The direct solve of a preset ring run's operating point fails at every corner and ngspice then falls back to dynamic gmin stepping, so the preset runs now skip the direct solve (`noopiter`), as the transistor run does. The tt deck at code 479 of the clean-clone CI run took 18.4 and 15.9 against 23.1 and 20.0 CPU-seconds in back-to-back runs, the ff deck at code 518 24.6 against 27.0, and the ss deck with doubled wire at code 279 22.4 against 24.3. At tt the frequency agreed within 0.01 ppm and the mean current, vring, vp, vbpf and vbn within 2 nV or 2 pA.
+
+## Run length after the step
+
+In both clean-clone CI runs the quadrature and window bits last read outside at the 8th sampled edge (tt), 9th (ff) and 11th (ss), at both wire loads, so the lock figure's 32 cycles need 40, 41 and 43 edges. The settling run now gives 46 in place of 48, which leaves three spare at ss.
+
+## CPU of identical runs
+
+The CPU time of one deck moves a good deal from run to run on this machine. Eight copies of the tt preset deck run together took 25.0 to 28.5 CPU-seconds each, four together 26.7 to 28.9, and the same deck alone 28.0, where it had taken 20.0 to 23.1 alone an hour earlier. The CI figures of the benches carry that spread.
+
 ## Attempts that did not work
 
 | Attempt | Run | Result |
