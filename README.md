@@ -22,21 +22,21 @@ bias (beta multiplier, start-up, filtered vbpf for the ring currents) ─► cha
 
 ## Results
 
-The figures below come from one whole `.ci/run` on a clean clone of this version (`signoff run signoff/qclk.toml`, 2,740 s on 8 cores), all on transistors (the schematics) unless a row names the behavioural stand-ins. The datasheet (`doc/datasheet.md`) has the block figures and the hand runs behind them. What is not met yet stands in `signoff/pending` with its reason.
+The figures below come from one whole `.ci/run` on a clean clone of this version (`signoff run signoff/qclk.toml`, 1,686 s on 8 cores), all on transistors (the schematics) unless a row names the behavioural stand-ins. The datasheet (`doc/datasheet.md`) has the block figures and the hand runs behind them. What is not met yet stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt / ss / ff, wire 1 | tt / ss / ff, wire 2 |
 |---|---|---|---|
 | Range low (tuning bench) | ≤ 2.4 GHz | 1.619 / 1.397 / 1.844 GHz | 1.607 / 1.387 / 1.828 GHz |
-| Range high (tuning bench) | ≥ 3.6 GHz | 5.342 / 4.105 / 6.988 GHz | 5.124 / 3.918 / 6.627 GHz |
-| Band overlap (tuning bench) | ≥ 10% | 78.3 / 49.1 / 83.1% | 69.1 / 32.0 / 78.7% |
+| Range high (tuning bench) | ≥ 3.6 GHz | 5.332 / 4.090 / 6.849 GHz | 5.124 / 3.922 / 6.666 GHz |
+| Band overlap (tuning bench) | ≥ 10% | 78.1 / 51.8 / 87.0% | 62.9 / 32.0 / 79.5% |
 | Band bank, largest step off the mean (project row) | ≤ 3 steps | 1.40 / 1.30 / 1.52 | not a row (hand runs 2.44 / 2.29 / 2.63) |
 | Settling run locked (stand-in ring and divider) | locks and holds | yes / yes / yes | yes / yes / yes |
-| Transistor run: count, correction | 8 every cycle, error shrinks | 8, grows to −117 ps / 8, −154 ps / 8, −145 ps | 8, −138 ps / 8, −146 ps / 8, −157 ps |
+| Transistor run: count, correction | 8 every cycle, error shrinks | 8, grows to −86 ps / 8, −108 ps / 8, −122 ps | 8, −91 ps / 8, −97 ps / 8, −123 ps |
 | `locked` (both runs) | 1 | 0 / 0 / 0 (not met) | 0 / 0 / 0 (not met) |
 | Static phase error | ≤ 6 ps | not settled at any corner | not settled at any corner |
-| Standing PFD error (`pfd_error_ps`, budget ±5 ps) | no row | −7.6 / −13.3 / −9.6 ps | −6.7 / −13.3 / −10.7 ps |
-| Power, transistor run | ≤ 20 mW at tt | 0.892 mW (met) | 0.907 mW (met) |
-| Reference spur (stretch) | ≤ −35 dBc | −32.9 / −30.9 / −27.5 dBc | −33.0 / −32.1 / −27.7 dBc |
+| Standing PFD error (`pfd_error_ps`, budget ±5 ps) | no row | −6.0 / −9.8 / −8.8 ps | −7.1 / −11.8 / −11.1 ps |
+| Power, transistor run | ≤ 20 mW at tt | 0.890 mW (met) | 0.905 mW (met) |
+| Reference spur (stretch, over the transistor run's six cycles) | ≤ −35 dBc | −30.1 / −28.6 / −26.6 dBc | −30.6 / −29.5 / −26.9 dBc |
 | Quadrature, duty cycle | ≤ 5°, 50 ±2% | phases bench not built yet | |
 | Lock time, aligned edge, bandwidth, peaking, jitter, model agreement | see the specification | loop model not built yet | |
 | Logic bench, reset test, routing and slack | see the specification | not built yet | |
@@ -64,7 +64,7 @@ Set up and run the main job, a closed-loop run at the typical corner with its pl
     python3 -m pip install -r requirements.txt
     make lock
 
-`make lock` builds everything, runs the loop bench at tt_0p70v_25c with both wire loads side by side, and writes `doc/lock_tt.png` from the wire-1 run. Each run costs about 26 CPU-minutes in the CI run above, and about 21 on a machine without other load (hand run of this version at tt with wire 1), with about as many minutes of wall time. The settling run locks, and the plot's lower panel shows the transistor run, whose error still grows, so the bench prints `locked = 0`. The committed plot comes from the CI run above.
+`make lock` builds everything, runs the loop bench at tt_0p70v_25c with both wire loads side by side, and writes `doc/lock_tt.png` from the wire-1 run. Each run costs about 15.5 CPU-minutes in the CI run above, and 14.2 in a hand run at tt with wire 1 beside four other runs, with about as many minutes of wall time. The settling run locks, and the plot's lower panel shows the transistor run, whose error still grows, so the bench prints `locked = 0`. The committed plot comes from the CI run above.
 
 Run the tests:
 
@@ -74,18 +74,18 @@ CI runs `.ci/run`, which installs what it needs, builds everything with `make`, 
 
 ## Run times
 
-`.ci/run` prints the CPU of every process that it waited for, and each bench run's own share (the `cpu_min` figure that every bench prints), at its end. Two clean-clone runs of this version were made. The first (2,740 s on 8 cores, 213.0 CPU-minutes) shared the machine with three hand runs of the loop bench for its first 25 minutes. The second, with nothing else on the machine, took 2,535 s and 201.6 CPU-minutes, over the 200 CPU-minute budget by 1.6, with the same figures. Each bench's CPU grows with the load of CI's parallel runs (a typical loop run took 20.8 CPU-minutes alone against 24.4 in CI). The loop bench is over its share mainly at ff, where its runs take a 2 ps step. A 2-core machine would not finish this CI within its 120 minutes.
+`.ci/run` prints the CPU of every process that it waited for, and each bench run's own share (the `cpu_min` figure that every bench prints), at its end. The clean-clone run of this version took 1,686 s on 8 cores and 134.7 CPU-minutes, within the 200 CPU-minute budget, so a 2-core machine would finish it in a little over an hour. The same deck's CPU time moves by up to 40% from run to run on this machine (failure note "Preset search and settling run over their CPU share"), and the loop bench's 107.3 CPU-minutes leave 0.7 of its share. A clean-clone run of the version before the last two levers (no direct operating-point solve in the preset runs, a 46-cycle settling run) took 144.4 CPU-minutes, with the loop bench at 114.6.
 
-| Bench | Runs | CPU-minutes, second run | Budget |
+| Bench | Runs | CPU-minutes | Budget |
 |---|---|---|---|
-| tuning | 6 | 31.8 (4.9 to 5.6 a run) | 30 |
-| loop: preset search, settling run, transistor run and checks | 6 | 168.7 (tt 24.4 and 25.2, ss 22.8 and 23.0, ff 36.3 and 36.9) | 108 |
+| tuning | 6 | 26.3 (4.2 to 4.8 a run) | 30 |
+| loop: preset search, settling run, transistor run and checks | 6 | 107.3 (tt 15.5 and 15.5, ss 14.7 and 15.1, ff 23.4 and 23.2) | 108 |
 | band bank | 3 | 0.04 | |
 | fault band order (band bank at tt, ss, ff) | 3 | 0.04 | with the faults, 19 |
-| install, build, tests, signoff | 1 | 1.0 | 3 |
-| whole CI | | 201.6 | 200 |
+| install, build, tests, signoff | 1 | 0.9 | 3 |
+| whole CI | | 134.7 | 200 |
 
-A loop run at tt spends about 5 CPU-minutes on its preset search, 10 on the settling run and its start run, and 10 on the transistor part (gate run and ten-cycle run) in CI. At ff the settling run takes 18 and the transistor part 14, because of the 2 ps step. Merging identical parallel devices and taking out the nodes that only join two resistors, in the decks that draw no mismatch, cut the preset deck at tt with doubled wire from 53.7 to 24.6 CPU-seconds at the same frequency (datasheet, Merged devices). The levers tried and their figures are in the failure notes on the transistor run's start and on the CPU of the preset search and settling run.
+A loop run at tt spends about 3.9 CPU-minutes on its preset search, 5.5 on the settling run and 5.7 on the transistor part (gate run and six-cycle run) in CI. At ff the settling run takes 10.4 and the transistor part 8.0, because of the 2 ps step, so the ff runs take 23 CPU-minutes where tt and ss take 15. The levers that brought the loop bench from 168.7 CPU-minutes to this figure, with the runs behind each, are in the failure notes "Kit cells' wiring networks in the loop and tuning decks" and "Preset search and settling run over their CPU share". The tuning sweep starts from the bias's operating point, with the bias start-up in a short deck of its own (failure note "Tuning sweep started before the bias core").
 
 ## Layout of the repository
 

@@ -10,16 +10,16 @@ Figures from the clean-clone CI run of this version (transistors, schematic view
 
 | Row | Limit | Source | Status |
 |---|---|---|---|
-| Range low, high | ≤ 2.4 GHz, ≥ 3.6 GHz | tuning bench | met at tt, ss and ff, both wire loads (worst 1.844 GHz and 3.918 GHz) |
+| Range low, high | ≤ 2.4 GHz, ≥ 3.6 GHz | tuning bench | met at tt, ss and ff, both wire loads (worst 1.844 GHz and 3.922 GHz) |
 | Band overlap | ≥ 10% | tuning bench | met, least 32.0% at ss with doubled wire |
 | Band bank steps (project row) | largest step within 3 mean steps of the mean | band bank bench | met, 1.30 to 1.52 |
 | Quadrature, duty cycle | ≤ 5°, 50 ±2% | phases bench | not built yet |
-| Lock on transistors | locks and holds | loop bench, two-run substitute | not met: the settling runs lock at every corner and wire load, and the transistor runs count 8 every cycle, but their error walks from about +32 ps to −117 to −157 ps over the ten cycles |
-| Static phase error | ≤ 6 ps | loop bench settling run | no figure: not settled at any corner (drift 5.1 to 32.0 ps over the last 32 cycles) |
-| Power at tt | ≤ 20 mW | loop bench transistor run | 0.892 mW, 0.907 mW with doubled wire |
+| Lock on transistors | locks and holds | loop bench, two-run substitute | not met: the settling runs lock at every corner and wire load, and the transistor runs count 8 every cycle, but their error walks from about +32 ps to −86 to −123 ps over the six cycles |
+| Static phase error | ≤ 6 ps | loop bench settling run | no figure: not settled at any corner (drift 5.2 to 31.5 ps over the last 32 cycles) |
+| Power at tt | ≤ 20 mW | loop bench transistor run | 0.890 mW, 0.905 mW with doubled wire |
 | Model agreement | ≤ 20% | loop model | not built yet |
 | Lock time, aligned edge, bandwidth, peaking, random jitter | see the specification | loop model | not built yet |
-| Reference spur (stretch) | ≤ −35 dBc | loop bench transistor run | −32.9 dBc at tt, −30.9 dBc at ss, −27.5 dBc at ff; −33.0, −32.1 and −27.7 dBc with doubled wire |
+| Reference spur (stretch) | ≤ −35 dBc | loop bench transistor run | −30.1 dBc at tt, −28.6 dBc at ss, −26.6 dBc at ff; −30.6, −29.5 and −26.9 dBc with doubled wire (six reference cycles, Hann window) |
 
 ## Static phase error and the PFD null
 
@@ -51,7 +51,7 @@ PFD null from `benches/blocks/pfd_null.sp`, with the divider, in-phase sampler, 
 
 The divider switches where ph0 and ph180 cross, in a small differential stage on each clock (a PMOS pair of 2 fins a side with an NMOS mirror, followed by an inverter), so its delay no longer follows the ring's edge rate. The replica drives an exact copy of both stages from a ring-level pair made from `refs`, and two dummy clock flops set its centring. The stage's delay moves by about 4 ps per 100 mV of the pair's crossing level. The runs with doubled wire, the band extremes and the ends of the frequency range were not run. The 2-fin inverter on the divider's 180° clock came after these runs, and does not touch the 0° path of either null.
 
-In the loop the settling run reads `pfd_error_ps` of −8.8 ps at tt and −10.9 ps at ss (hand runs of the loop bench, wire 1), so the null is not met there. The ring settles 0.6 to 2.6 ps ahead of `refs` in that run, while the sampler deck places the decision 3.15 ps after it, and that gap alone is worth about 5 ps of the error.
+In the loop the settling run reads `pfd_error_ps` of −6.0 ps at tt, −9.8 ps at ss and −8.8 ps at ff, and −7.1, −11.8 and −11.1 ps with doubled wire (clean-clone CI run), so the null is not met there. The ring settles 0.6 to 2.6 ps ahead of `refs` in that run, while the sampler deck places the decision 3.15 ps after it, and that gap alone is worth about 5 ps of the error.
 
 The PFD's reset pulse (56 ps at tt, 78 ps at ss at zero lead) does not set the null, since UP and DN carry it alike, but every locked cycle turns both pump halves on for that long, so the pump's up and down mismatch adds charge that the replica cannot remove.
 
@@ -70,7 +70,7 @@ The sweep starts from the operating point of the enabled bias and releases the k
 | ff_0p735v_m40c | 1.846 | 6.870 | 83.9 | 0.729 | 41.6 | 226 uA | 395 s |
 | ff_0p735v_m40c, wire 2 | 1.831 | 6.653 | 82.2 | 0.719 | 41.7 | 227 uA | 377 s |
 
-The table comes from the version before the divider's differential input stage. With that stage the sweep loads ph0 and ph180 with 0.27 fF in place of 0.18 fF, and the clean-clone CI run of this version read fmin 1.619 / 1.397 / 1.844 GHz, fmax 5.342 / 4.105 / 6.988 GHz and overlap 78.3 / 49.1 / 83.1% at tt / ss / ff, and 1.607 / 1.387 / 1.828 GHz, 5.124 / 3.918 / 6.627 GHz and 69.1 / 32.0 / 78.7% with doubled wire, at 5.5 to 6.1 CPU-minutes a run on a loaded machine.
+The table comes from the version before the divider's differential input stage. With that stage the sweep loads ph0 and ph180 with 0.27 fF in place of 0.18 fF, and the clean-clone CI run of this version, with the sweep started from the bias's operating point and the kit cells' wiring shorted, read fmin 1.619 / 1.397 / 1.844 GHz, fmax 5.332 / 4.090 / 6.849 GHz and overlap 78.1 / 51.8 / 87.0% at tt / ss / ff, and 1.607 / 1.387 / 1.828 GHz, 5.124 / 3.922 / 6.666 GHz and 62.9 / 32.0 / 79.5% with doubled wire, at 4.2 to 4.8 CPU-minutes a run.
 
 The CPU figures were taken with the two wire loads of a corner run side by side on 8 cores shared with other work, where the previous bench took 651 and 627 CPU-seconds at tt. They are above the budget of 300 CPU-seconds per corner and wire load. Against a 2 ps run, the 15 ps step reads 0.3% low near 1.6 GHz and up to 2.1% low near 4.3 to 5 GHz, so fmax reads about 1.7% low.
 
