@@ -1,6 +1,6 @@
 # Lock on transistors: attempts
 
-The rows `lock_typical`, `lock` and `lock_wire2` need the settling run to lock and the ten-cycle transistor run, started in lock, to count eight ring cycles in every reference cycle and to correct its start offset of +25 ps (its error over the last three cycles must fall below half the first). `static_phase_error` needs the settling run's error to settle, with i_bit toggling and a drift of at most 2 ps over the last 32 cycles. Each attempt below was run through the loop bench.
+The rows `lock_typical`, `lock` and `lock_wire2` need the settling run to lock and the transistor run (ten cycles, six since the spur is taken through a Hann window), started in lock, to count eight ring cycles in every reference cycle and to correct its start offset of +25 ps (its error over the last three cycles must fall below half the first). `static_phase_error` needs the settling run's error to settle, with i_bit toggling and a drift of at most 2 ps over the last 32 cycles. Each attempt below was run through the loop bench.
 
 | Attempt | Change | Result |
 |---|---|---|
@@ -11,6 +11,8 @@ The rows `lock_typical`, `lock` and `lock_wire2` need the settling run to lock a
 In attempt 3 the transistor divider's output followed the ring's crossing by 44.1 to 44.3 ps in every cycle, as the null deck predicts (44.6 ps at tt), so the walk is no longer set by the PFD's null. Over the ten cycles the DAC's gate line rose by 11.5 mV and vp fell by 9.6 mV (hand run of the loop bench at tt, wire 1, with the new divider). The logic steps the DAC code as the error grows, and every step moves charge onto the gate line, which recovers with a time constant of about 17 ns. The DAC that steers its current at the drains, so that no gate moves on a code change, is the next change (`idac-steering` in `signoff/pending`).
 
 The settled state of the settling run is not static. At every corner its error swings by about ±8 ps with a period of about 20 reference cycles, so the linear drift over the last 32 cycles reads 5 to 32 ps, and no corner gives a settled figure in the CI run of this version (tt read 1.77 ps in the run before, when the window happened to fall on the swing's flat part). The swing is the integral path's limit cycle with the proportional path's standing pulse. It is to be compared with the loop model's noiseless run, which is not built yet.
+
+The CPU levers that followed (kit cells' wiring shorted, no start run, six-cycle transistor run) did not change the outcome. In their clean-clone CI run the transistor run's error went from +32.1 to −85.5 ps at tt, from +33.5 to −107.8 ps at ss and from +31.6 to −122.2 ps at ff over six cycles, and from +32.1 to −91.0, +33.5 to −96.9 and +31.6 to −122.5 ps with doubled wire. Every settling run locked, and the drift over the last 32 cycles read 5.2 to 31.5 ps.
 
 ## Runs
 
