@@ -40,7 +40,7 @@ class Corner:
             raise SimulationError(f"corner variable {missing} is not set") from None
         self.folder = Path(environ.get("SIGNOFF_DIR") or Path("build/runs") / self.name)
         self.folder.mkdir(parents=True, exist_ok=True)
-        self.merged, self.devices = None, None
+        self.merged, self.devices, self.kits = None, None, {}
         if merged:
             self.merged = (self.folder / MERGED).resolve()
             try:
@@ -55,13 +55,15 @@ class Corner:
         """A kit netlist as the decks include it: with merged cells, reduced as the cells are"""
         if not self.merged:
             return Path(path)
-        target = self.folder / f"{Path(path).stem}_merged.spice"
-        try:
-            text = mergedevices.reduce(Path(path).read_text())[0]
-        except mergedevices.MergeError as error:
-            raise SimulationError(f"{path}: {error}") from None
-        target.write_text(text)
-        return target.resolve()
+        if path not in self.kits:
+            target = self.folder / f"{Path(path).stem}_merged.spice"
+            try:
+                text = mergedevices.reduce(Path(path).read_text())[0]
+            except mergedevices.MergeError as error:
+                raise SimulationError(f"{path}: {error}") from None
+            target.write_text(text)
+            self.kits[path] = target.resolve()
+        return self.kits[path]
 
     def __getattr__(self, key):
         if key in PARAMS:

@@ -89,27 +89,11 @@ def ic_lines(voltages, per_line=30):
 
 def subcircuits(texts):
     """Ports and element lines of each subcircuit, by lower-case name; the first definition wins"""
-    cells, name, lines = {}, None, []
+    cells = {}
     for text in texts:
-        for line, _ in mergedevices.logical_lines(text):
-            fields = re.split(r"\s\$", " " + line, maxsplit=1)[0].split()
-            if not fields or fields[0].startswith("*"):
-                continue
-            head = fields[0].lower()
-            if head == ".subckt":
-                if name is not None:
-                    raise ValueError(f"nested subcircuit {fields[1]}")
-                name, lines = fields[1].lower(), []
-                ports = [field.lower() for field in fields[2:] if "=" not in field]
-            elif head == ".ends":
-                if name is None:
-                    raise ValueError(".ends outside a subcircuit")
-                cells.setdefault(name, (ports, lines))
-                name = None
-            elif name is not None and not head.startswith("."):
-                lines.append([field.lower() for field in fields])
-    if name is not None:
-        raise ValueError(f"subcircuit {name} has no .ends")
+        for name, ports, body, _ in mergedevices.subcircuits(text)[1]:
+            lines = [line.lower().split() for _, line in body if not line.startswith(".")]
+            cells.setdefault(name.lower(), ([port.lower() for port in ports], lines))
     return cells
 
 

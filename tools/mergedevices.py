@@ -224,40 +224,21 @@ def join_series(text):
     ground and any node named by another element stay. Returns the text and the number of nodes
     taken out.
     """
-    lines = logical_lines(text)
-    scopes, current, ports = [], [], set()
-    for index, (line, _) in enumerate(lines):
-        fields = line.split()
-        head = fields[0].lower() if fields else ""
-        if head == ".subckt":
-            if current:
-                raise MergeError(f"nested subcircuit: {line}")
-            current = [index]
-            ports = {field.lower() for field in fields[2:] if "=" not in field}
-        elif head == ".ends":
-            if not current:
-                raise MergeError(f".ends outside a subcircuit: {line}")
-            scopes.append((current, ports))
-            current = []
-        elif current:
-            current.append(index)
-    if current:
-        raise MergeError("a subcircuit has no .ends")
+    lines, cells = subcircuits(text)
 
     replaced, dropped, removed = {}, set(), 0
-    for members, ports in scopes:
+    for _, ports, body, _ in cells:
+        ports = {port.lower() for port in ports}
+
         # Count every use of each word, so a node named by anything but two resistors stays
         uses, resistors = {}, {}
-        for index in members[1:]:
-            line = lines[index][0]
-            if not line.strip() or line.lstrip().startswith("*"):
-                continue
+        for index, line in body:
             parsed = resistor(line)
             if parsed:
                 resistors[index] = [parsed[0], list(parsed[1]), parsed[2]]
                 words = parsed[1]
             else:
-                words = re.split(r"\s\$", " " + line, maxsplit=1)[0].lower().split()
+                words = line.lower().split()
                 if words[0][:1] in "mnxcrdqvil":
                     words = [word for word in words if "=" not in word]
                 else:
@@ -292,11 +273,16 @@ def join_series(text):
 
 
 def subcircuits(text):
-    """Name, ports, body lines and line span of every subcircuit, in order; nesting is refused"""
+    """Logical lines, and the name, ports, body and line span of every subcircuit in order
+
+    Each body line comes with its index among the logical lines, its extraction's $ annotations
+    and comment lines dropped. Nesting is refused.
+    """
     lines = logical_lines(text)
     found, current = [], None
     for index, (line, _) in enumerate(lines):
-        fields = line.split()
+        body = re.split(r"\s\$", " " + line, maxsplit=1)[0].strip()
+        fields = body.split()
         head = fields[0].lower() if fields else ""
         if head == ".subckt":
             if current:
@@ -308,8 +294,7 @@ def subcircuits(text):
             found.append((current[0], current[1], current[2], (current[3], index)))
             current = None
         elif current and fields and not head.startswith("*"):
-            # drop the extraction's $ annotations
-            current[2].append(re.split(r"\s\$", " " + line, maxsplit=1)[0].strip())
+            current[2].append((index, body))
     if current:
         raise MergeError("a subcircuit has no .ends")
     return lines, found
@@ -329,13 +314,14 @@ def short_networks(text):
     lines, cells = subcircuits(text)
     networks = {}
     for name, ports, body, _ in cells:
-        if body and all(line.split()[0][:1].lower() in ("r", "c") for line in body):
-            networks[name.lower()] = (ports, body)
+        if body and all(line.split()[0][:1].lower() in ("r", "c") for _, line in body):
+            networks[name.lower()] = (ports, [line for _, line in body])
 
     replaced, dropped, flattened, reduced, shorted = {}, set(), set(), 0, 0
     for name, ports, body, (start, end) in cells:
         if name.lower() in networks:
             continue
+        body = [line for _, line in body]
         calls = [line for line in body if line.split()[0][:1].lower() == "x"
                  and [field for field in line.split() if "=" not in field][-1].lower() in networks]
         if not calls:
