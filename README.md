@@ -22,7 +22,7 @@ bias (beta multiplier, start-up, filtered vbpf for the ring currents) ─► cha
 
 ## Results
 
-The figures below come from one whole `.ci/run` on a clean clone of this version (`signoff run signoff/qclk.toml`, 1,686 s on 8 cores), all on transistors (the schematics) unless a row names the behavioural stand-ins. The datasheet (`doc/datasheet.md`) has the block figures and the hand runs behind them. What is not met yet stands in `signoff/pending` with its reason.
+The figures below come from one whole `.ci/run` on a clean clone of this version (`signoff run signoff/qclk.toml`, 1,622 s on 8 cores), all on transistors (the schematics) unless a row names the behavioural stand-ins. The datasheet (`doc/datasheet.md`) has the block figures and the hand runs behind them. What is not met yet stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt / ss / ff, wire 1 | tt / ss / ff, wire 2 |
 |---|---|---|---|
@@ -64,7 +64,7 @@ Set up and run the main job, a closed-loop run at the typical corner with its pl
     python3 -m pip install -r requirements.txt
     make lock
 
-`make lock` builds everything, runs the loop bench at tt_0p70v_25c with both wire loads side by side, and writes `doc/lock_tt.png` from the wire-1 run. Each run costs about 15.5 CPU-minutes in the CI run above, and 14.2 in a hand run at tt with wire 1 beside four other runs, with about as many minutes of wall time. The settling run locks, and the plot's lower panel shows the transistor run, whose error still grows, so the bench prints `locked = 0`. The committed plot comes from the CI run above.
+`make lock` builds everything, runs the loop bench at tt_0p70v_25c with both wire loads side by side, and writes `doc/lock_tt.png` from the wire-1 run. Each run costs about 15 CPU-minutes in the CI run above, and 14.2 in a hand run at tt with wire 1 beside four other runs, with about as many minutes of wall time. The settling run locks, and the plot's lower panel shows the transistor run, whose error still grows, so the bench prints `locked = 0`. The committed plot comes from the CI run above.
 
 Run the tests:
 
@@ -74,18 +74,18 @@ CI runs `.ci/run`, which installs what it needs, builds everything with `make`, 
 
 ## Run times
 
-`.ci/run` prints the CPU of every process that it waited for, and each bench run's own share (the `cpu_min` figure that every bench prints), at its end. The clean-clone run of this version took 1,686 s on 8 cores and 134.7 CPU-minutes, within the 200 CPU-minute budget, so a 2-core machine would finish it in a little over an hour. The same deck's CPU time moves by up to 40% from run to run on this machine (failure note "Preset search and settling run over their CPU share"), and the loop bench's 107.3 CPU-minutes leave 0.7 of its share. A clean-clone run of the version before the last two levers (no direct operating-point solve in the preset runs, a 46-cycle settling run) took 144.4 CPU-minutes, with the loop bench at 114.6.
+`.ci/run` prints the CPU of every process that it waited for, and each bench run's own share (the `cpu_min` figure that every bench prints), at its end. The clean-clone run of this version took 1,622 s on 8 cores and 128.8 CPU-minutes, within the 200 CPU-minute budget, so a 2-core machine would finish it in a little over an hour. The same deck's CPU time moves by up to 40% from run to run on this machine (failure note "Preset search and settling run over their CPU share"). A clean-clone run of the version before one refactor of the netlist reduction, with the same figures to the last printed digit, took 134.7 CPU-minutes with the loop bench at 107.3, and one before the last two levers (no direct operating-point solve in the preset runs, a 46-cycle settling run) took 144.4 with the loop bench at 114.6.
 
 | Bench | Runs | CPU-minutes | Budget |
 |---|---|---|---|
-| tuning | 6 | 26.3 (4.2 to 4.8 a run) | 30 |
-| loop: preset search, settling run, transistor run and checks | 6 | 107.3 (tt 15.5 and 15.5, ss 14.7 and 15.1, ff 23.4 and 23.2) | 108 |
-| band bank | 3 | 0.04 | |
-| fault band order (band bank at tt, ss, ff) | 3 | 0.04 | with the faults, 19 |
+| tuning | 6 | 25.5 (4.1 to 4.5 a run) | 30 |
+| loop: preset search, settling run, transistor run and checks | 6 | 102.3 (tt 15.0 and 14.5, ss 13.8 and 14.2, ff 22.7 and 22.3) | 108 |
+| band bank | 3 | 0.05 | |
+| fault band order (band bank at tt, ss, ff) | 3 | 0.05 | with the faults, 19 |
 | install, build, tests, signoff | 1 | 0.9 | 3 |
-| whole CI | | 134.7 | 200 |
+| whole CI | | 128.8 | 200 |
 
-A loop run at tt spends about 3.9 CPU-minutes on its preset search, 5.5 on the settling run and 5.7 on the transistor part (gate run and six-cycle run) in CI. At ff the settling run takes 10.4 and the transistor part 8.0, because of the 2 ps step, so the ff runs take 23 CPU-minutes where tt and ss take 15. The levers that brought the loop bench from 168.7 CPU-minutes to this figure, with the runs behind each, are in the failure notes "Kit cells' wiring networks in the loop and tuning decks" and "Preset search and settling run over their CPU share". The tuning sweep starts from the bias's operating point, with the bias start-up in a short deck of its own (failure note "Tuning sweep started before the bias core").
+A loop run at tt spends about 3.8 CPU-minutes on its preset search, 5.3 on the settling run and 5.6 on the transistor part (gate run and six-cycle run) in CI. At ff the settling run takes 9.6 and the transistor part 8.3, because of the 2 ps step, so the ff runs take 22 to 23 CPU-minutes where tt and ss take 14 to 15. The levers that brought the loop bench from 168.7 CPU-minutes to this figure, with the runs behind each, are in the failure notes "Kit cells' wiring networks in the loop and tuning decks" and "Preset search and settling run over their CPU share". The tuning sweep starts from the bias's operating point, with the bias start-up in a short deck of its own (failure note "Tuning sweep started before the bias core").
 
 ## Layout of the repository
 
