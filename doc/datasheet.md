@@ -70,7 +70,7 @@ The sweep starts from the operating point of the enabled bias and releases the k
 | ff_0p735v_m40c | 1.846 | 6.870 | 83.9 | 0.729 | 41.6 | 226 uA | 395 s |
 | ff_0p735v_m40c, wire 2 | 1.831 | 6.653 | 82.2 | 0.719 | 41.7 | 227 uA | 377 s |
 
-The table comes from the version before the divider's differential input stage. With that stage the sweep loads ph0 and ph180 with 0.27 fF in place of 0.18 fF, and the clean-clone CI run of this version, with the sweep started from the bias's operating point and the kit cells' wiring shorted, read fmin 1.619 / 1.397 / 1.844 GHz, fmax 5.332 / 4.090 / 6.849 GHz and overlap 78.1 / 51.8 / 87.0% at tt / ss / ff, and 1.607 / 1.387 / 1.828 GHz, 5.124 / 3.922 / 6.666 GHz and 62.9 / 32.0 / 79.5% with doubled wire, at 4.2 to 4.8 CPU-minutes a run.
+The table comes from the version before the divider's differential input stage. With that stage the sweep loads ph0 and ph180 with 0.27 fF in place of 0.18 fF, and the clean-clone CI run of this version, with the sweep started from the bias's operating point and the kit cells' wiring shorted, read fmin 1.619 / 1.397 / 1.844 GHz, fmax 5.332 / 4.090 / 6.849 GHz and overlap 78.1 / 51.8 / 87.0% at tt / ss / ff, and 1.607 / 1.387 / 1.828 GHz, 5.124 / 3.922 / 6.666 GHz and 62.9 / 32.0 / 79.5% with doubled wire, at 4.1 to 4.5 CPU-minutes a run.
 
 The CPU figures were taken with the two wire loads of a corner run side by side on 8 cores shared with other work, where the previous bench took 651 and 627 CPU-seconds at tt. They are above the budget of 300 CPU-seconds per corner and wire load. Against a 2 ps run, the 15 ps step reads 0.3% low near 1.6 GHz and up to 2.1% low near 4.3 to 5 GHz, so fmax reads about 1.7% low.
 
