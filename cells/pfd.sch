@@ -88,14 +88,14 @@ C {lab_pin.sym} 60 460 0 0 {name=l47 sig_type=std_logic lab=rstn}
 C {lab_pin.sym} 0 400 0 0 {name=l48 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 540 0 0 {name=l49 sig_type=std_logic lab=vss}
 T {x1: drives both set pins} -35 545 0 0 0.2 0.2 {}
-T {early/late flop, clocked by up, reads dn} 0 630 0 0 0.3 0.3 {}
+T {early/late flop, clocked by up, reads dn through a hold buffer} 0 630 0 0 0.3 0.3 {}
 C {DFFHQNx1.sym} 0 660 0 0 {name=x12}
 C {lab_pin.sym} -60 680 0 0 {name=l50 sig_type=std_logic lab=up}
-C {lab_pin.sym} -60 700 0 0 {name=l51 sig_type=std_logic lab=dn}
+C {lab_pin.sym} -60 700 0 0 {name=l51 sig_type=std_logic lab=dnd}
 C {lab_pin.sym} 60 680 0 0 {name=l52 sig_type=std_logic lab=earlyn}
 C {lab_pin.sym} 0 620 0 0 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 760 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {early: dn already high} -35 810 0 0 0.2 0.2 {}
+T {early: dn high at least the offset before up} -35 810 0 0 0.2 0.2 {}
 C {INVx1.sym} 260 660 0 0 {name=x13}
 C {lab_pin.sym} 200 680 0 0 {name=l55 sig_type=std_logic lab=earlyn}
 C {lab_pin.sym} 320 680 0 0 {name=l56 sig_type=std_logic lab=early}
@@ -104,8 +104,33 @@ C {lab_pin.sym} 260 740 0 0 {name=l58 sig_type=std_logic lab=vss}
 T {early driver} 225 765 0 0 0.2 0.2 {}
 C {DFFHQNx1.sym} 520 660 0 0 {name=x14}
 C {lab_pin.sym} 460 680 0 0 {name=l59 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 460 700 0 0 {name=l60 sig_type=std_logic lab=up}
+C {lab_pin.sym} 460 700 0 0 {name=l60 sig_type=std_logic lab=upd}
 C {lab_pin.sym} 580 680 0 0 {name=l61 sig_type=std_logic lab=dummyn}
 C {lab_pin.sym} 520 620 0 0 {name=l62 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 520 760 0 0 {name=l63 sig_type=std_logic lab=vss}
 T {dummy: same load on up and dn} 485 810 0 0 0.2 0.2 {}
+T {data delay: in lock up and dn rise together, so the flop must never sample dn at its own clock edge} 0 870 0 0 0.3 0.3 {}
+C {HB1xp67.sym} 0 900 0 0 {name=x15}
+C {lab_pin.sym} -60 920 0 0 {name=l64 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 60 920 0 0 {name=l65 sig_type=std_logic lab=dnd}
+C {lab_pin.sym} 0 860 0 0 {name=l66 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 980 0 0 {name=l67 sig_type=std_logic lab=vss}
+T {HB1xp67 with an INVxp67 load: offset 17 to 32 ps over corners, which spread it 1.9:1 from ff to ss, so the load sets both margins near 2 ps} -35 1005 0 0 0.2 0.2 {}
+C {HB1xp67.sym} 520 900 0 0 {name=x16}
+C {lab_pin.sym} 460 920 0 0 {name=l68 sig_type=std_logic lab=up}
+C {lab_pin.sym} 580 920 0 0 {name=l69 sig_type=std_logic lab=upd}
+C {lab_pin.sym} 520 860 0 0 {name=l70 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 520 980 0 0 {name=l71 sig_type=std_logic lab=vss}
+T {same delay cell and load on up, so both lines carry the same load} 485 1005 0 0 0.2 0.2 {}
+C {INVxp67.sym} 260 900 0 0 {name=x17}
+C {lab_pin.sym} 200 920 0 0 {name=l72 sig_type=std_logic lab=dnd}
+C {lab_pin.sym} 320 920 0 0 {name=l73 sig_type=std_logic lab=dnd_load}
+C {lab_pin.sym} 260 860 0 0 {name=l74 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 260 980 0 0 {name=l75 sig_type=std_logic lab=vss}
+T {xp67: sized load, without it ff sits 0.3 ps above 15 ps} 225 1005 0 0 0.2 0.2 {}
+C {INVxp67.sym} 780 900 0 0 {name=x18}
+C {lab_pin.sym} 720 920 0 0 {name=l76 sig_type=std_logic lab=upd}
+C {lab_pin.sym} 840 920 0 0 {name=l77 sig_type=std_logic lab=upd_load}
+C {lab_pin.sym} 780 860 0 0 {name=l78 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 980 0 0 {name=l79 sig_type=std_logic lab=vss}
+T {xp67: as on dnd} 745 1005 0 0 0.2 0.2 {}

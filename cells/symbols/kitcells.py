@@ -7,7 +7,8 @@ import sys
 from pathlib import Path
 
 CELLS = ["INVx1", "INVx2", "INVx3", "INVx4", "INVxp67", "BUFx2", "BUFx4", "NAND2xp5", "NAND2x1",
-         "AND2x2", "NOR2xp33", "XOR2xp5", "DFFHQNx1", "DFFASRHQNx1", "TIEHIx1", "TIELOx1"]
+         "AND2x2", "NOR2xp33", "XOR2xp5", "DFFHQNx1", "DFFASRHQNx1", "TIEHIx1", "TIELOx1",
+         "HB1xp67"]
 
 
 def pins(kit, cell):
