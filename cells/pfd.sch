@@ -115,7 +115,7 @@ C {lab_pin.sym} -60 920 0 0 {name=l64 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 60 920 0 0 {name=l65 sig_type=std_logic lab=dnd}
 C {lab_pin.sym} 0 860 0 0 {name=l66 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 980 0 0 {name=l67 sig_type=std_logic lab=vss}
-T {HB1xp67 with an INVxp67 load: offset 17 to 32 ps over corners, which spread it 1.9:1 from ff to ss, so the load sets both margins near 2 ps} -35 1005 0 0 0.2 0.2 {}
+T {HB1xp67 with an INVxp67 load: offset 17.0 ps at ff to 32.7 ps at ss (34.2 with doubled wire), inside 15 to 35 ps. Corners spread it 1.9:1, and the load sets both margins near 2 ps} -35 1005 0 0 0.2 0.2 {}
 C {HB1xp67.sym} 520 900 0 0 {name=x16}
 C {lab_pin.sym} 460 920 0 0 {name=l68 sig_type=std_logic lab=up}
 C {lab_pin.sym} 580 920 0 0 {name=l69 sig_type=std_logic lab=upd}

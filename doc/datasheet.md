@@ -128,10 +128,28 @@ Figures from each block's own deck in `benches/blocks/`, run by hand at the corn
 | idac | DNL at 3 sigma near mid-scale, 30 seeds | 1.95 LSB | 1.50 LSB | 2.22 LSB |
 | chargepump | Icp up / dn | 50 / 49 uA | 46 / 46 uA | 54 / 53 uA |
 | chargepump | loop gain g at I_ring 330 uA, alpha 1 | 0.256 | 0.221 | 0.290 |
-| pfd | reset pulse at zero lead | 56 ps | 78 ps | 42 ps |
+| pfd | reset pulse at zero lead | 56 ps | 78 ps | 41 ps |
+| pfd | early flop offset | 23.3 ps | 32.7 ps | 17.0 ps |
 | divider | output delay, window delay d | 46 / 33 ps | 59 / 42 ps | 37 / 26 ps |
 | replica | standing PFD error (UP − DN) in the null deck | +2.5 ps | −4.0 ps | +5.0 ps |
 | sampler | decision delay, aperture, offset rms (5 seeds) | 1.90, 3.8, 0.20 ps | 1.33, 5.0, 0.33 ps | 1.32, 2.7, 0.26 ps |
 | outbuf | duty error, delay, power per buffer | 0.77%, 84 ps, 84 uW | −0.60%, 110 ps, 72 uW | 0.69%, 60 ps, 91 uW |
 
-The budgets missed at block level are the PFD reset pulse (25 to 40 ps), the window delay at ss (39 ps), the DAC's DNL at ff and slow and cold (2 LSB), and the output buffer's duty error with skewed inputs (1.52% at tt against 1.2%). Each has a note in `doc/failures/`.
+The budgets missed at block level are the PFD reset pulse (25 to 40 ps) and its net pulse near zero lead (within 20% of the lead), the window delay at ss (39 ps), the DAC's DNL at ff and slow and cold (2 LSB), and the output buffer's duty error with skewed inputs (1.52% at tt against 1.2%). Each has a note in `doc/failures/`.
+
+### PFD
+
+The early/late flop reads `dn` through a hold buffer (HB1xp67) loaded by an INVxp67, so it decides only when div leads ref_d by the offset below, and in lock it reads 0 in every cycle. The logic takes `early` only beyond a quarter ring period, where a 1 means that the ring is early. The dummy flop on `dn` reads `up` through the same cells, so both lines carry the same load.
+
+The offset must lie between 15 ps, above the flop's aperture, and 35 ps, below T/8 at 3.6 GHz. Figures come from `benches/blocks/pfd.sp` (400 MHz reference, ref_d and div through kit inverters, pump switches as 0.5 fF loads), one run per corner and wire load. The offset is found by a search over the lead to 0.3 ps. In lock the deck runs 11 cycles with leads of 0, ±1, ±3, ±5, ±8 and ±10 ps, and reads `early` at mid-cycle and just before the next edge. The wide run alternates the sign of the lead over ±69.4 and ±104.2 ps (T/4 at 3.6 and 2.4 GHz) and ±139, ±208, ±625, ±1000 and ±1200 ps.
+
+| Corner | Wire | Offset | `early` in lock | `early` at +69.4 / −69.4 ps | `early` at +104.2 / −104.2 ps | Larger leads | Reset pulse | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 1 | 23.3 ps | 0 in all 11 | 1 / 0 | 1 / 0 | right in all 10 | 56.2 ps | 1006 s |
+| ss_0p665v_125c | 1 | 32.7 ps | 0 in all 11 | 1 / 0 | 1 / 0 | right in all 10 | 78.1 ps | 656 s |
+| ff_0p735v_m40c | 1 | 17.0 ps | 0 in all 11 | 1 / 0 | 1 / 0 | right in all 10 | 41.4 ps | 666 s |
+| tt_0p70v_25c | 2 | 24.2 ps | 0 in all 11 | 1 / 0 | 1 / 0 | right in all 10 | 57.7 ps | 948 s |
+| ss_0p665v_125c | 2 | 34.2 ps | 0 in all 11 | 1 / 0 | 1 / 0 | right in all 10 | 80.2 ps | 987 s |
+| ff_0p735v_m40c | 2 | 17.7 ps | 0 in all 11 | 1 / 0 | 1 / 0 | right in all 10 | 42.5 ps | 648 s |
+
+The offsets spread 1.9:1 from ff to ss, as every gate delay does, so the margins are 2.0 ps at ff with wire 1 and 0.8 ps at ss with doubled wire. In the lock cycles `dnd` rises at least 2.7 ps (ff) to 15.8 ps (ss, wire 2) after `up` (`lock_margin_ps`). The reset pulse misses its 25 to 40 ps budget everywhere, and the net pulse is 1.2 to 1.3 times the lead within ±10 ps, against a 20% check. The deck prints both as failures (failure notes "PFD reset pulse too long" and "PFD net pulse over its check near zero lead"). The early flop's design and its time-step runs are in the failure note "Early flop resolving a balanced input in lock".
