@@ -8,7 +8,7 @@ The PFD's block deck holds the net pulse (DN width less UP width) within 20% of 
 
 The two pulses stop ending together. At tt both are 56.1 ps wide at zero lead. When DN leads by 10 ps, UP is 51.2 ps wide and DN 64.0 ps, so DN ends 2.8 ps after UP, and the reset ends UP 4.9 ps sooner after its edge. Both flops take the same SETN line from one NAND2, so the flop that was clocked first answers it later, or its clock-to-output delay differs with the other flop's state. The runs do not separate the two, and no run of the reset path alone was made.
 
-Beyond about 10 ps the excess changes slowly: +9.4 ps at a 104 ps lead and −3.7 ps at −104 ps (tt), which is within the check.
+Beyond 10 ps the error is within the check but not small. For positive leads of 69.4 to 139 ps it reads between −2.4 and +14.6 ps, and where it peaks depends on the corner (+9.4 ps at 104.2 ps at tt, +14.6 ps at 104.2 ps at ss, +12.0 ps at 139 ps at ff). At 208 ps and beyond it is within 1.5 ps, and for negative leads within 5.9 ps either way. These come from the wide run of every corner and wire load, in which `early` changes in every cycle, and no run held a steady lead there.
 
 ## Effect
 
@@ -20,4 +20,4 @@ None yet. The check is kept at 20%, and the deck reports these leads as failures
 
 ## Runs
 
-`benches/blocks/pfd.sp` at tt_0p70v_25c and ff_0p735v_m40c (663 and 666 CPU-seconds), and the deck as it was before the early flop's delay at tt_0p70v_25c (294 CPU-seconds, 1 GHz reference).
+`benches/blocks/pfd.sp` at every corner and wire load (failure note "Early flop resolving a balanced input in lock"), and the deck as it was before the early flop's delay at tt_0p70v_25c (294 CPU-seconds, 1 GHz reference).
