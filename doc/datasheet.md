@@ -152,4 +152,4 @@ The offset must lie between 15 ps, above the flop's aperture, and 35 ps, below T
 | ss_0p665v_125c | 2 | 34.2 ps | 0 in all 11 | 1 / 0 | 1 / 0 | right in all 10 | 80.2 ps | 987 s |
 | ff_0p735v_m40c | 2 | 17.7 ps | 0 in all 11 | 1 / 0 | 1 / 0 | right in all 10 | 42.5 ps | 648 s |
 
-The offsets spread 1.9:1 from ff to ss, as every gate delay does, so the margins are 2.0 ps at ff with wire 1 and 0.8 ps at ss with doubled wire. In the lock cycles `dnd` rises at least 2.7 ps (ff) to 15.8 ps (ss, wire 2) after `up` (`lock_margin_ps`). The reset pulse misses its 25 to 40 ps budget everywhere, and the net pulse is 1.2 to 1.3 times the lead within ±10 ps, against a 20% check. The deck prints both as failures (failure notes "PFD reset pulse too long" and "PFD net pulse over its check near zero lead"). The early flop's design and its time-step runs are in the failure note "Early flop resolving a balanced input in lock".
+The offsets spread 1.9:1 from ff to ss, as every gate delay does, so the margins are 2.0 ps at ff with wire 1 and 0.8 ps at ss with doubled wire. The load is sized to favour the low end, because a standing PFD error (up to 11.8 ps in the settling runs) is a lead toward the offset. At the crossings slow and cold (ss models, −40 °C) and fast and hot at 0.665 V (ff models, 125 °C) the offset reads 28.0 and 22.3 ps. In the lock cycles `dnd` rises at least 2.7 ps (ff) to 15.8 ps (ss, wire 2) after `up` (`lock_margin_ps`). The reset pulse misses its 25 to 40 ps budget everywhere, and the net pulse is 1.2 to 1.3 times the lead within ±10 ps, against a 20% check. The deck prints both as failures (failure notes "PFD reset pulse too long" and "PFD net pulse over its check near zero lead"). The early flop's design and its time-step runs are in the failure note "Early flop resolving a balanced input in lock".

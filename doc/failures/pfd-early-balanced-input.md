@@ -12,7 +12,7 @@ A flop that compares the two edges directly decides at zero lead, and that is wh
 
 Each flop now reads its data through a hold buffer (HB1xp67) loaded by an INVxp67: x15 and x17 delay `dn` into `dnd` for x12, and x16 and x18 delay `up` into `upd` for x14, so both lines still carry the same load. `early` rises only when div leads ref_d by more than the offset, and in lock it reads 0. The logic steps the DAC down on `early` = 1 (ring early), and takes it only on cycles where the window flop reads outside or Q reads 1, that is for |t| > T/4, so its polarity is unchanged.
 
-The offset must stay above the flop's aperture (15 ps) and below T/8 at 3.6 GHz (35 ps). Every gate delay in the path spreads about 1.9:1 from ff to ss, so no choice leaves more than about 2.3 ps on each side. The hold buffer alone gave 15.3 ps at ff, 20.9 ps at tt and 28.9 ps at ss, and with an INVx1 as its load ff moved to 18.0 ps. The INVxp67 puts both margins near 2 ps.
+The offset must stay above the flop's aperture (15 ps) and below T/8 at 3.6 GHz (35 ps). Every gate delay in the path spreads about 1.9:1 from ff to ss, so no choice leaves more than about 2.3 ps on each side. The hold buffer alone gave 15.3 ps at ff, 20.9 ps at tt and 28.9 ps at ss, and with an INVx1 as its load ff moved to 18.0 ps. With an INVxp33 as the load the search read 16.4 ps at ff and 32.7 ps at ss with doubled wire. The INVxp67 is kept because it leaves more margin at the low end, which protects lock. The settling runs have read a standing PFD error of up to 11.8 ps, a lead of div toward the offset, and such a cycle must stay clear of the flop's aperture. An offset a little above 35 ps would still read right at T/4.
 
 ## Results
 
@@ -49,7 +49,8 @@ So the early flop was one of two causes on the PFD's side, and a 4 ps step still
 
 ## Runs
 
-- `benches/blocks/pfd.sp` with the hold buffer alone, its search at tt_0p70v_25c, ss_0p665v_125c and ff_0p735v_m40c, and at ff with an INVx1 as the load (about 160 CPU-seconds a search).
+- `benches/blocks/pfd.sp` with the hold buffer alone, its search at tt_0p70v_25c, ss_0p665v_125c and ff_0p735v_m40c, at ff with an INVx1 as the load, and with an INVxp33 as the load at ff_0p735v_m40c and at ss_0p665v_125c with wire 2 (130 to 213 CPU-seconds a search).
+- The search of the cell as committed at the crossings slow and cold (ss models, −40 °C, 0.665 V) and fast and hot at low supply (ff models, 125 °C, 0.665 V), which read 28.0 and 22.3 ps (131 CPU-seconds each).
 - `benches/blocks/pfd.sp` with the cell as committed, at the three corners with wire 1 and wire 2 (table above).
 - `benches/blocks/pfd_step.sp` at ff_0p735v_m40c and tt_0p70v_25c on the cell as committed and on a copy of the cell before the change, at ss_0p665v_125c on the cell as committed, at ff also with a 3 ps and a 2 ps maximum step and with the kit cells' wiring shorted by `tools/mergedevices.py` (table above).
 - A copy of the step deck for set 9 at ff that saved the PFD's nodes up to its stop.
