@@ -215,6 +215,10 @@ repeat 2
       let tdnd = -1
       meas tran tup when v(up)=$&half rise=1 td=$&from
       meas tran tdnd when v(xpfd.dnd)=$&half rise=1 td=$&from
+      if tup lt 0 | tdnd lt 0
+        echo "ERROR: up or dnd edge not found at lead $&lead ps"
+        let failures = failures + 1
+      end
       let margin = tdnd - tup
       if margin lt lockmargin
         let lockmargin = margin

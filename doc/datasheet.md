@@ -147,7 +147,7 @@ The offset must lie between 15 ps, above the flop's aperture, and 35 ps, below T
 |---|---|---|---|---|---|---|---|---|
 | tt_0p70v_25c | 1 | 23.3 ps | 0 in all 11 | 1 / 0 | 1 / 0 | right in all 10 | 56.2 ps | 1006 s |
 | ss_0p665v_125c | 1 | 32.7 ps | 0 in all 11 | 1 / 0 | 1 / 0 | right in all 10 | 78.1 ps | 656 s |
-| ff_0p735v_m40c | 1 | 17.0 ps | 0 in all 11 | 1 / 0 | 1 / 0 | right in all 10 | 41.4 ps | 666 s |
+| ff_0p735v_m40c | 1 | 17.0 ps | 0 in all 11 | 1 / 0 | 1 / 0 | right in all 10 | 41.4 ps | 807 s |
 | tt_0p70v_25c | 2 | 24.2 ps | 0 in all 11 | 1 / 0 | 1 / 0 | right in all 10 | 57.7 ps | 948 s |
 | ss_0p665v_125c | 2 | 34.2 ps | 0 in all 11 | 1 / 0 | 1 / 0 | right in all 10 | 80.2 ps | 987 s |
 | ff_0p735v_m40c | 2 | 17.7 ps | 0 in all 11 | 1 / 0 | 1 / 0 | right in all 10 | 42.5 ps | 648 s |

@@ -22,7 +22,7 @@ The offset must stay above the flop's aperture (15 ps) and below T/8 at 3.6 GHz 
 |---|---|---|---|---|---|
 | tt_0p70v_25c | 1 | 23.3 ps | 13.3 ps | 56.2 ps | 1006 s |
 | ss_0p665v_125c | 1 | 32.7 ps | 22.7 ps | 78.1 ps | 656 s |
-| ff_0p735v_m40c | 1 | 17.0 ps | 7.0 ps | 41.4 ps | 666 s |
+| ff_0p735v_m40c | 1 | 17.0 ps | 7.0 ps | 41.4 ps | 807 s |
 | tt_0p70v_25c | 2 | 24.2 ps | 14.2 ps | 57.7 ps | 948 s |
 | ss_0p665v_125c | 2 | 34.2 ps | 24.2 ps | 80.2 ps | 987 s |
 | ff_0p735v_m40c | 2 | 17.7 ps | 7.7 ps | 42.5 ps | 648 s |
@@ -42,15 +42,20 @@ The reset pulse still misses its 25 to 40 ps budget at every corner and wire loa
 | with the delay | extracted | 3 ps | 10 of 20 | all at 101 to 107 ps | 489 s |
 | with the delay | extracted | 2 ps | none of 20 | | 885 s |
 | with the delay | wiring shorted, as in the loop decks | 4 ps | 20 of 20 | all at 100 to 106 ps | 70 s |
+| with the delay | wiring shorted, as in the loop decks | 3 ps | 17 of 20 | all at 101 to 104 ps | 174 s |
+| with the delay, gear (maxord 2) in place of trap | extracted | 4 ps | 16 of 20 | all at 100 to 106 ps | 256 s |
 
-Every stop reads `Timestep too small` with a step of 5e-24 s. UP and DN rise about 65 ps after the source edge, so the stops at 66 to 71 ps are the early and dummy flops resolving their balanced inputs, and the delay removes all of them. The stops at 100 to 105 ps come at the end of the reset pulse. In a run of set 9 that saved the PFD's nodes, `rstn` was rising through 0.34 V at the stop, so the set had already taken a QN low, while UP and DN were still high and `dnd` and `upd` had settled about 10 ps earlier. That edge is in the two DFFASRHQNx1 flops and the NAND2 of the reset, not in the early flop.
+Every stop reads `Timestep too small` with a step of 5e-24 s. UP and DN rise about 65 ps after the source edge, so the stops at 66 to 71 ps are the early and dummy flops resolving their balanced inputs, and the delay removes all of them. The stops at 100 to 107 ps come at the end of the reset pulse. In a run of set 9 that saved the PFD's nodes, `rstn` was rising through 0.34 V at the stop, so the set had already taken a QN low, while UP and DN were still high and `dnd` and `upd` had settled about 10 ps earlier. That edge is in the two DFFASRHQNx1 flops and the NAND2 of the reset, not in the early flop.
 
-So the early flop was one of two causes on the PFD's side, and a 4 ps step still does not run through at ff. The end of the reset pulse stops the simulator as well, which fits the note on the loop's time step, where a chain of three kit inverters also stopped with trap at 4 ps at ff. At tt_0p70v_25c the cell with the delay reached its end in all 20 sets at 4 ps (504 CPU-seconds), and so did the cell before the change (423 CPU-seconds). At ss_0p665v_125c the cell with the delay reached its end in all 20 sets at 4 ps (602 CPU-seconds). The loop's own step is set in the loop bench, and at ff it must stay at 2 ps until the end of the reset pulse is dealt with.
+The kit flop alone shows the same. A deck like the flip-flop deck of the loop's time step note, at ff, with one DFFHQNx1 whose clock and data come through kit inverters, eight data edges within ±5 ps of its clock's rising edges and 20 sets at trap and 4 ps, stopped in all 20 sets with the data straight at D: 9 times 9 to 15 ps after a rising clock edge and 11 times at a falling one. With the data through the hold buffer and its load, it stopped in all 20 sets as well, 19 times at a falling clock edge and once on the delayed data edge, but never at a rising clock edge. The inverters, hold buffer and load without the flop stopped in 5 of 20 sets, and with a 2 ps step neither version of the flop deck stopped. Each of these runs took about 20 CPU-seconds.
+
+So the early flop was one of two causes on the PFD's side, and a 4 ps step still does not run through at ff, with trap or gear, with the kit cells as extracted or with their wiring shorted. Of the steps tried, only 2 ps (trap, extracted cells) ran through every set. The end of the reset pulse stops the simulator as well, which fits the note on the loop's time step, where a chain of three kit inverters also stopped with trap at 4 ps at ff. At tt_0p70v_25c the cell with the delay reached its end in all 20 sets at 4 ps (504 CPU-seconds), and so did the cell before the change (423 CPU-seconds). At ss_0p665v_125c the cell with the delay reached its end in all 20 sets at 4 ps (602 CPU-seconds). The loop's own step is set in the loop bench, and at ff it must stay at 2 ps until the end of the reset pulse is dealt with.
 
 ## Runs
 
 - `benches/blocks/pfd.sp` with the hold buffer alone, its search at tt_0p70v_25c, ss_0p665v_125c and ff_0p735v_m40c, at ff with an INVx1 as the load, and with an INVxp33 as the load at ff_0p735v_m40c and at ss_0p665v_125c with wire 2 (130 to 213 CPU-seconds a search).
 - The search of the cell as committed at the crossings slow and cold (ss models, −40 °C, 0.665 V) and fast and hot at low supply (ff models, 125 °C, 0.665 V), which read 28.0 and 22.3 ps (131 CPU-seconds each).
 - `benches/blocks/pfd.sp` with the cell as committed, at the three corners with wire 1 and wire 2 (table above).
-- `benches/blocks/pfd_step.sp` at ff_0p735v_m40c and tt_0p70v_25c on the cell as committed and on a copy of the cell before the change, at ss_0p665v_125c on the cell as committed, at ff also with a 3 ps and a 2 ps maximum step and with the kit cells' wiring shorted by `tools/mergedevices.py` (table above).
+- `benches/blocks/pfd_step.sp` at ff_0p735v_m40c and tt_0p70v_25c on the cell as committed and on a copy of the cell before the change, at ss_0p665v_125c on the cell as committed, at ff also with a 3 ps and a 2 ps maximum step, with gear, and with the kit cells' wiring shorted by `tools/mergedevices.py` at 4 and 3 ps (table above).
 - A copy of the step deck for set 9 at ff that saved the PFD's nodes up to its stop.
+- The single-flop deck described above at ff_0p735v_m40c, with the data straight at D and through the hold buffer, without the flop, and at 2 ps.
