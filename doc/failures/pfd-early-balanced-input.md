@@ -29,6 +29,8 @@ The offset must stay above the flop's aperture (15 ps) and below T/8 at 3.6 GHz 
 
 The tightest margins are 2.0 ps at ff with wire 1 and 0.8 ps at ss with doubled wire, where doubling the wire adds 1.5 ps. Near the decision the flop's clock-to-output delay grows: at ff it reads 31.4 ps at a 45 ps lead, 32.3 ps at 20 ps and 40.1 ps at 17.2 ps, and at ss 59.9, 65.9 and 81.7 ps at 45, 35 and 32.8 ps. It stays within 10% of its value at 45 ps from about 2.5 ps above the decision at every corner, so the aperture is a few picoseconds, well inside 15 ps. The search only sees the side that captures 1.
 
+The delay cells load `up` and `dn` alike, so the PFD's null does not move. `benches/blocks/pfd_null.sp` at tt_0p70v_25c (vring 0.429 V, the decision 3.15 ps after `refs`, and vbn taken as 0.25 V) read `pfd_error_at_decision_ps` of +1.283 ps with the delay and +1.289 ps with the cell before the change (672 and 581 CPU-seconds). The null deck was not run at ss or ff.
+
 The reset pulse still misses its 25 to 40 ps budget at every corner and wire load, with 41.4 ps at best (failure note "PFD reset pulse too long"), and reads within 0.6 ps of its figures before this change. The net pulse near zero lead misses its own check at every corner, as it did before this change (failure note "PFD net pulse over its check near zero lead").
 
 ## Time step at the fast corner
@@ -58,4 +60,5 @@ So the early flop was one of two causes on the PFD's side, and a 4 ps step still
 - `benches/blocks/pfd.sp` with the cell as committed, at the three corners with wire 1 and wire 2 (table above).
 - `benches/blocks/pfd_step.sp` at ff_0p735v_m40c and tt_0p70v_25c on the cell as committed and on a copy of the cell before the change, at ss_0p665v_125c on the cell as committed, at ff also with a 3 ps and a 2 ps maximum step, with gear, and with the kit cells' wiring shorted by `tools/mergedevices.py` at 4 and 3 ps (table above).
 - A copy of the step deck for set 9 at ff that saved the PFD's nodes up to its stop.
+- `benches/blocks/pfd_null.sp` at tt_0p70v_25c on both cells.
 - The single-flop deck described above at ff_0p735v_m40c, with the data straight at D and through the hold buffer, without the flop, and at 2 ps.
