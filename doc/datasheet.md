@@ -139,7 +139,7 @@ The budgets missed at block level are the PFD reset pulse (25 to 40 ps) and its 
 
 ### PFD
 
-The early/late flop reads `dn` through a hold buffer (HB1xp67) loaded by an INVxp67, so it decides only when div leads ref_d by the offset below, and in lock it reads 0 in every cycle. The logic takes `early` only beyond a quarter ring period, where a 1 means that the ring is early. The dummy flop on `dn` reads `up` through the same cells, so both lines carry the same load.
+The early/late flop reads `dn` through a hold buffer (HB1xp67) loaded by an INVxp67, so it decides only when div leads ref_d by the offset below, and in lock it reads 0 in every cycle. The logic takes `early` only beyond a quarter ring period, where a 1 means that the ring is early. The dummy flop, clocked by `dn`, reads `up` through the same cells, so both lines carry the same load.
 
 The offset must lie between 15 ps, above the flop's aperture, and 35 ps, below T/8 at 3.6 GHz. Figures come from `benches/blocks/pfd.sp` (400 MHz reference, ref_d and div through kit inverters, pump switches as 0.5 fF loads), one run per corner and wire load. The offset is found by a search over the lead to 0.3 ps. In lock the deck runs 11 cycles with leads of 0, ±1, ±3, ±5, ±8 and ±10 ps, and reads `early` at mid-cycle and just before the next edge. The wide run alternates the sign of the lead over ±69.4 and ±104.2 ps (T/4 at 3.6 and 2.4 GHz) and ±139, ±208, ±625, ±1000 and ±1200 ps.
 
@@ -152,4 +152,4 @@ The offset must lie between 15 ps, above the flop's aperture, and 35 ps, below T
 | ss_0p665v_125c | 2 | 34.2 ps | 0 in all 11 | 1 / 0 | 1 / 0 | right in all 10 | 80.2 ps | 987 s |
 | ff_0p735v_m40c | 2 | 17.7 ps | 0 in all 11 | 1 / 0 | 1 / 0 | right in all 10 | 42.5 ps | 648 s |
 
-The offsets spread 1.9:1 from ff to ss, as every gate delay does, so the margins are 2.0 ps at ff with wire 1 and 0.8 ps at ss with doubled wire. The load is sized to favour the low end, because a standing PFD error (up to 11.8 ps in the settling runs) is a lead toward the offset. At the crossings slow and cold (ss models, −40 °C) and fast and hot at 0.665 V (ff models, 125 °C) the offset reads 28.0 and 22.3 ps. In the lock cycles `dnd` rises at least 2.7 ps (ff) to 15.8 ps (ss, wire 2) after `up` (`lock_margin_ps`). The reset pulse misses its 25 to 40 ps budget everywhere, and the net pulse is 1.2 to 1.3 times the lead within ±10 ps, against a 20% check. The deck prints both as failures (failure notes "PFD reset pulse too long" and "PFD net pulse over its check near zero lead"). The early flop's design and its time-step runs are in the failure note "Early flop resolving a balanced input in lock".
+The offsets spread 1.9:1 from ff to ss, as every gate delay does, so the margins are 2.0 ps at ff with wire 1 and 0.8 ps at ss with doubled wire. The load is sized to favour the low end, because a standing PFD error (up to 11.8 ps in the settling runs) is a lead toward the offset. At the crossings slow and cold (ss models, −40 °C) and fast and hot at 0.665 V (ff models, 125 °C) the offset reads 28.0 and 22.3 ps. In the lock cycles `dnd` rises after `up` by at least 2.7 ps at ff and up to 15.8 ps at ss with doubled wire (`lock_margin_ps`, the least over the 11 cycles). The reset pulse misses its 25 to 40 ps budget everywhere, and the net pulse is 1.2 to 1.3 times the lead within ±10 ps, against a 20% check. The deck prints both as failures (failure notes "PFD reset pulse too long" and "PFD net pulse over its check near zero lead"). The early flop's design and its time-step runs are in the failure note "Early flop resolving a balanced input in lock".
