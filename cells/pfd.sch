@@ -115,7 +115,7 @@ C {lab_pin.sym} -60 920 0 0 {name=l64 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 60 920 0 0 {name=l65 sig_type=std_logic lab=dnd}
 C {lab_pin.sym} 0 860 0 0 {name=l66 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 980 0 0 {name=l67 sig_type=std_logic lab=vss}
-T {HB1xp67 with an INVxp67 load: offset 17.0 ps at ff to 32.7 ps at ss (34.2 with doubled wire), inside 15 to 35 ps. Corners spread it 1.9:1, and the load sets both margins near 2 ps} -35 1005 0 0 0.2 0.2 {}
+T {HB1xp67 with an INVxp67 load: offset 17.0 ps at ff to 32.7 ps at ss (34.2 with doubled wire), inside 15 to 35 ps. Corners spread it 1.9:1} -35 1005 0 0 0.2 0.2 {}
 C {HB1xp67.sym} 520 900 0 0 {name=x16}
 C {lab_pin.sym} 460 920 0 0 {name=l68 sig_type=std_logic lab=up}
 C {lab_pin.sym} 580 920 0 0 {name=l69 sig_type=std_logic lab=upd}
@@ -127,7 +127,7 @@ C {lab_pin.sym} 200 920 0 0 {name=l72 sig_type=std_logic lab=dnd}
 C {lab_pin.sym} 320 920 0 0 {name=l73 sig_type=std_logic lab=dnd_load}
 C {lab_pin.sym} 260 860 0 0 {name=l74 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 980 0 0 {name=l75 sig_type=std_logic lab=vss}
-T {xp67: sized load, without it ff sits 0.3 ps above 15 ps} 225 1005 0 0 0.2 0.2 {}
+T {xp67: sized load. Without it ff sits 0.3 ps above 15 ps, and xp33 leaves 1.4 ps. The low end gets the larger margin because a standing PFD error is a lead toward the offset} 225 1005 0 0 0.2 0.2 {}
 C {INVxp67.sym} 780 900 0 0 {name=x18}
 C {lab_pin.sym} 720 920 0 0 {name=l76 sig_type=std_logic lab=upd}
 C {lab_pin.sym} 840 920 0 0 {name=l77 sig_type=std_logic lab=upd_load}
