@@ -4,7 +4,7 @@ PYTHON ?= python3
 KIT := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_L.sp
 CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
-SYMBOLS := $(wildcard cells/symbols/*.sym)
+SYMBOLS := $(wildcard cells/symbols/*.sym cells/units/*.sym cells/units/*.sch)
 CORNER ?= tt_0p70v_25c
 
 .PHONY: all netlists dev check lock clean

@@ -262,7 +262,7 @@ def settle(corner, fit):
 
 
 CHECK_PROBES = ["xtop.ph0", "xtop.ph180", "xtop.refs", "i_bit", "q_bit", "w_bit", "div_out", "clk0", "vp", "vring",
-                "xtop.vbp", "xtop.vbpf", "xtop.vbn", "xtop.xdac.vgon", "t1"]
+                "xtop.vbp", "xtop.vbpf", "xtop.vbn", "xtop.xdac.gate", "t1"]
 THERM = [f"t{k}" for k in range(1, 64)]
 LSB = [f"b{k}" for k in range(4)]
 BAND = [f"band{k}" for k in range(5)]
@@ -277,10 +277,10 @@ GATE_RELEASE = 1.0e-9
 GATE_TOLERANCE = 5e-4
 LEAD = 0.7e-9
 NODE_PROBES = {"vbp": "xtop.vbp", "vbpf": "xtop.vbpf", "vbn": "xtop.vbn", "vp": "vp", "vring": "vring",
-               "vgon": "xtop.xdac.vgon"}
+               "dac_gate": "xtop.xdac.gate"}
 # Limits of the start check, against the operating point of the current blocks. vp carries the
 # pump's corrections in the counted cycles, so it is held to the ripple of one 25 ps correction.
-NODE_LIMITS = {"vbp": 1e-3, "vbpf": 1e-3, "vbn": 1e-3, "vgon": 1e-3, "vring": 2e-3, "vp": 5e-3}
+NODE_LIMITS = {"vbp": 1e-3, "vbpf": 1e-3, "vbn": 1e-3, "dac_gate": 1e-3, "vring": 2e-3, "vp": 5e-3}
 PERIOD_LIMIT = 5e-4
 
 # Nets of the gate run's deck by their names in the loop run
@@ -434,7 +434,7 @@ def gate(corner, fit, code):
     inside = (time_axis >= ring[0]) & (time_axis <= ring[-1])
     mean = {name: float(numpy.mean(wave(probe)[inside])) for name, probe in
             (("vbp", "vbp"), ("vbpf", "vbpf"), ("vbn", "vbn"), ("vp", "vp"), ("vring", "vring"),
-             ("vgon", "xdac.vgon"))}
+             ("dac_gate", "xdac.gate"))}
     parameters = fit.oscillator()
     behavioural = parameters["f0"] * (1 + parameters["kdac"] * (code - parameters["code0"])
                                       + parameters["kvp"] * (mean["vp"] - parameters["vp0"]))
@@ -476,7 +476,7 @@ def transistor_check(corner, fit, code, cycles, offset=25e-12):
     print(f"loop: gate run {(cpu_minutes() - used) * 60:.0f} CPU-seconds", flush=True)
     point = presets.current_point(corner, fit, code, static["mean"]["vring"])
     reference_values = {name: point[name] for name in ("vbp", "vbpf", "vbn", "vp")}
-    reference_values.update(vgon=point["xdac.vgon"], vring=static["mean"]["vring"])
+    reference_values.update(dac_gate=point["xdac.gate"], vring=static["mean"]["vring"])
     print(startstate.table(startstate.compare(reference_values, static["mean"], NODE_LIMITS),
                            "loop: gate run means against the operating point of the current blocks"), flush=True)
 

@@ -96,7 +96,7 @@ def block_run(corner, name, body, analysis):
 def current_point(corner, fit, code, vring):
     """Operating point of the current blocks at a DAC code and ring supply"""
     values = block_run(corner, f"point_d{code}", current_blocks(corner, fit, code, vring), "op")
-    missing = [name for name in ("vbp", "vbpf", "vbn", "vp", "xdac.vgon") if name not in values]
+    missing = [name for name in ("vbp", "vbpf", "vbn", "vp", "xdac.gate") if name not in values]
     if missing:
         raise simlib.SimulationError(f"point_d{code}: no operating point for {', '.join(missing)}")
     return values
@@ -129,10 +129,9 @@ def start_point(corner, fit):
 def ring_start(bias, supply, vdd):
     """Nodes held while the operating point is solved: the bias, the ring supply and a running ring
 
-    A ring started by its kick moves vring at the release, and the DAC's unit gates carry that
-    step onto its gate line, which then needs about 17 ns to recover (4 to 5 mV and 0.1 to 0.2% of
-    frequency at 2.5 ns). With the phases held in mid-swing and vring at its running level, the
-    ring runs from the first point and the gate line starts within about 1 mV of its operating point.
+    A ring started by its kick moves vring at the release, and the DAC's regulators then need tens
+    of ns to follow. With the phases held in mid-swing and vring at its running level, the ring runs
+    from the first point.
     """
     held = dict(bias)
     held.update({node: level * supply for node, level in RING_PHASES.items()})

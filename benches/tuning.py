@@ -55,16 +55,14 @@ BIAS_START_STEP = "50p"
 TT_ENDS = {(0, 0): (2.80, 1.68), (0, 1): (4.03, 2.47), (1, 0): (3.68, 2.24), (1, 1): (4.63, 2.89),
            (2, 0): (4.32, 2.68), (2, 1): (5.19, 3.23), (3, 0): (4.97, 3.07), (3, 1): (5.58, 3.54)}
 
-# The DAC steps from full scale to zero in groups of code lines, each on its own driver. Its
-# unit gates couple into vring, and one step of every unit at once lifted vring by 160 mV at
-# ff_0p735v_m40c, where the sweep then stopped with a time step too small.
+# The DAC steps from full scale to zero in groups of code lines, each on its own driver, as a
+# logic output drives a few lines at most
 DAC_GROUPS = 8
 DAC_STAGGER = 0.1e-9
+DAC_FIXED = {"vdd": "vdd", "vss": "0", "vring": "vsource", "vbpf": "vbpf", "coarse0": "coarse0", "coarse1": "coarse1"}
 
-# Every coarse setting at DAC full scale, then at zero, in one transient. The DAC steps only
-# from full scale to zero, because the opposite step dumps the unit gates onto the DAC's own
-# gate line, which then needs tens of ns to recover. The run starts at coarse 0, since the
-# operating point at coarse 3 failed to converge at slow and cold.
+# Every coarse setting at DAC full scale, then at zero, in one transient. The run starts at
+# coarse 0, since the operating point at coarse 3 failed to converge at slow and cold.
 PASSES = [(0, 1), (1, 1), (2, 1), (3, 1), (3, 0), (2, 0), (1, 0), (0, 0)]
 
 # Keep the step at 15 ps. At 40 ps every run stopped at the kick release with a time step too
@@ -108,20 +106,29 @@ def driver(name, level_of, times, vdd):
     return f"vdrive_{name} {name}_src 0 pwl({pwl})\nxdrive_{name} 0 vdd {name}_src {name} {INVERTER}\n"
 
 
-def dac_code_ports(corner):
-    """The DAC's code ports, in order"""
+def dac_port_names(corner):
+    """The DAC's ports, in order"""
     text = re.sub(r"\n\+", " ", corner.netlist.read_text())
     match = re.search(r"^\s*\.subckt\s+idac\s+(.*)$", text, re.M | re.I)
-    return [port for port in match.group(1).split() if port.lower() not in ("vdd", "vss", "vring", "vbpf")]
+    if not match:
+        raise simlib.SimulationError("the netlist defines no idac")
+    return [port for port in match.group(1).split() if "=" not in port]
+
+
+def dac_code_ports(corner):
+    """The DAC's code ports, in order"""
+    return [port for port in dac_port_names(corner) if port.lower() not in DAC_FIXED]
 
 
 def dac_ports(corner, code_nets=None):
-    """Nets on the DAC's ports, by port name; the code lines all on net dac unless code_nets names them"""
-    text = re.sub(r"\n\+", " ", corner.netlist.read_text())
-    match = re.search(r"^\s*\.subckt\s+idac\s+(.*)$", text, re.M | re.I)
-    nets = {"vdd": "vdd", "vss": "0", "vring": "vsource", "vbpf": "vbpf"}
+    """Nets on the DAC's ports, by port name; the code lines all on net dac unless code_nets names them
+
+    The DAC's reference follows the coarse setting as the fixed slice does, so its coarse ports sit
+    on the coarse lines.
+    """
     code = iter(code_nets or [])
-    return " ".join(nets.get(port.lower()) or (next(code) if code_nets else "dac") for port in match.group(1).split())
+    return " ".join(DAC_FIXED.get(port.lower()) or (next(code) if code_nets else "dac")
+                    for port in dac_port_names(corner))
 
 
 def dac_instance(corner, code_nets=None):

@@ -163,7 +163,8 @@ def test_units_on_one_code_net_become_one_unit():
                                   "M2 out g1 vdd vdd pmos_lvt l=3u nfin=4",
                                   "M7 g3 t1 vdd vdd pmos_lvt l=100n nfin=1",
                                   "M8 out g3 vdd vdd pmos_lvt l=8u nfin=1"]
-    assert subckt.count(" g1 0 ") == 2
+    assert subckt.count(" g1 0 ") == 1
+    assert " g1 0 {(cwire*wire)*2}" in subckt
 
 
 def test_units_on_own_code_nets_stay_apart():

@@ -162,21 +162,89 @@ def collapse(records, fixed):
     return bool(joined)
 
 
+def definitions(text):
+    """Ports, parameter defaults and body lines of every subcircuit in text, by lower-case name"""
+    lines, cells = subcircuits(text)
+    found = {}
+    for name, ports, body, (start, _) in cells:
+        header = re.split(r"\s\$", " " + lines[start][0], maxsplit=1)[0].split()
+        defaults = dict(field.lower().split("=", 1) for field in header[2:] if "=" in field)
+        found[name.lower()] = ([port.lower() for port in ports], defaults, [line for _, line in body])
+    return found
+
+
+def substitute(line, params):
+    """Element line with the subcircuit's parameters replaced by their values inside {} expressions"""
+    def inside(match):
+        expression = match.group(1)
+        for key, value in params.items():
+            expression = re.sub(rf"\b{re.escape(key)}\b", value, expression, flags=re.I)
+        return "{" + expression + "}"
+    return re.sub(r"\{([^}]*)\}", inside, line)
+
+
+def flatten(records, cells, depth=0):
+    """Records with every instance of a subcircuit defined in cells expanded into its elements
+
+    An expanded element is named after its own name and its instance, and the instance's internal
+    nets after the instance and the net, so expanded instances that are parallel branches can still
+    be joined by collapse.
+    """
+    if depth > 8:
+        raise MergeError("subcircuits nested too deep to flatten")
+    out = []
+    for kind, element, nodes, value in records:
+        called = value[0] if kind == "x" else None
+        if called not in cells:
+            out.append([kind, element, nodes, value])
+            continue
+        ports, defaults, body = cells[called]
+        if len(ports) != len(nodes):
+            raise MergeError(f"{element} gives {len(nodes)} nets to {len(ports)} ports of {called}")
+        params = dict(defaults)
+        params.update(field.split("=", 1) for field in value[1:])
+        mapping = dict(zip(ports, nodes))
+        inner = elements([substitute(line, params) for line in body])
+        for record in inner:
+            record[1] = f"{record[1]}_{element}"
+            record[2] = [mapping.get(node) or (node if node in ("0", "gnd") else f"{element}_{node}".lower())
+                         for node in record[2]]
+        out += flatten(inner, cells, depth + 1)
+    return out
+
+
+def parallel(records):
+    """Resistors and capacitors between the same two nets, of one value, as one element"""
+    groups, order = {}, []
+    for record in records:
+        kind, _, nodes, value = record
+        key = (kind, tuple(sorted(nodes)), value) if kind in ("r", "c") else id(record)
+        if key not in groups:
+            groups[key] = []
+            order.append(key)
+        groups[key].append(record)
+    out = []
+    for key in order:
+        members = groups[key]
+        first = members[0]
+        if len(members) > 1:
+            expression = first[3][0].strip("{}")
+            scaled = f"{{({expression})/{len(members)}}}" if first[0] == "r" else f"{{({expression})*{len(members)}}}"
+            first = [first[0], first[1], first[2], (scaled,)]
+        out.append(first)
+    return out
+
+
 def specialise(text, cell, nets, name):
     """Subcircuit cell with the ports that share a net joined into one, and its parallel branches merged
 
-    nets gives the net of each port of one instance. Returns the new subcircuit and the nets of its ports.
+    nets gives the net of each port of one instance. Instances of subcircuits that text defines are
+    flattened first. Returns the new subcircuit and the nets of its ports.
     """
-    lines = [line for line, _ in logical_lines(text)]
-    starts = [index for index, line in enumerate(lines)
-              if line.split()[:2] and line.split()[0].lower() == ".subckt" and line.split()[1].lower() == cell.lower()]
-    if len(starts) != 1:
-        raise MergeError(f"{len(starts)} definitions of {cell}")
-    start = starts[0]
-    end = next((index for index in range(start + 1, len(lines)) if lines[index].lower().startswith(".ends")), None)
-    if end is None:
-        raise MergeError(f"{cell} has no .ends")
-    ports = [port.lower() for port in lines[start].split()[2:]]
+    cells = definitions(text)
+    if cell.lower() not in cells:
+        raise MergeError(f"no definition of {cell}")
+    ports, _, body = cells[cell.lower()]
     if len(ports) != len(nets):
         raise MergeError(f"{cell} has {len(ports)} ports, the instance gives {len(nets)} nets")
 
@@ -185,7 +253,7 @@ def specialise(text, cell, nets, name):
     for port, net in zip(ports, nets):
         first.setdefault(net, port)
     rename = {port: first[net] for port, net in zip(ports, nets)}
-    records = elements(lines[start + 1:end])
+    records = flatten(elements(body), cells)
     for record in records:
         record[2] = [rename.get(node, node) for node in record[2]]
     kept = list(dict.fromkeys(rename.values()))
@@ -194,7 +262,7 @@ def specialise(text, cell, nets, name):
     while collapse(records, set(kept) | {"0"}):
         pass
     body = []
-    for kind, element, nodes, value in records:
+    for kind, element, nodes, value in parallel(records):
         if kind in ("m", "n"):
             params = " ".join(f"{key}={setting}" for key, setting in value[1:])
             body.append(f"{element} {' '.join(nodes)} {value[0]} {params}")
