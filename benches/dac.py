@@ -4,7 +4,6 @@ import os
 import random
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -286,8 +285,7 @@ def mismatch(corner, vring, coarse, nominal):
     copies = [drawn_copy(records, "idac_drawn", ports, random.Random(SEED_BASE + run), corner.vt_sigma)
               for run in range(runs)]
     print(f"dac: {runs} mismatch runs of {devices} devices, each with its own offset", flush=True)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        even, odd = pool.map(lambda state: state_runs(corner, vring, coarse, state, copies, resistors, nominal), (0, 1))
+    even, odd = (state_runs(corner, vring, coarse, state, copies, resistors, nominal) for state in (0, 1))
 
     # Each cell is on in one state and on the dump in the other; its conductance is its current
     # over the drop from top to the node it is steered to
