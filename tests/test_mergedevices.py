@@ -173,6 +173,49 @@ def test_units_on_own_code_nets_stay_apart():
     assert len(devices_of(subckt)) == 6
 
 
+STEERED = """.subckt cell top out dump code vdd vss r=84k
+R1 top mid {r*rspread}
+N1 out codeb mid vdd pmos_lvt l=20n nfin=4
+N2 dump code mid vdd pmos_lvt l=20n nfin=4
+N3 codeb code vdd vdd pmos_lvt l=20n nfin=1
+N4 codeb code vss vss nmos_lvt l=20n nfin=1
+Cwire0 mid 0 {cwire*wire}
+.ends cell
+.subckt dac vdd vss out t1 t2 t3 b0
+N1 top gate vdd vdd pmos_lvt l=40n nfin=16
+xunit_1 top out dump t1 vdd vss cell r=84k
+xunit_2 top out dump t2 vdd vss cell r=84k
+xunit_3 top out dump t3 vdd vss cell r=84k
+xbin0 top out dump b0 vdd vss cell r=1389k
+.ends dac
+"""
+
+
+def test_cells_on_one_code_net_flatten_into_one_cell():
+    print("three unit cells on one net, a binary cell on its own")
+    subckt, nets = mergedevices.specialise(STEERED, "dac", ["vdd", "0", "ring", "on", "on", "on", "off"], "dac_tied")
+    assert nets == ["vdd", "0", "ring", "on", "off"]
+    devices = devices_of(subckt)
+    assert len(devices) == 9
+    assert "N1_xunit_1 out xunit_1_codeb xunit_1_mid vdd pmos_lvt l=20n nfin=12" in devices
+    assert "N1_xbin0 out xbin0_codeb xbin0_mid vdd pmos_lvt l=20n nfin=4" in devices
+    assert "R1_xunit_1 top xunit_1_mid {(84k*rspread)/3}" in subckt
+    assert "R1_xbin0 top xbin0_mid {1389k*rspread}" in subckt
+    assert "Cwire0_xunit_1 xunit_1_mid 0 {(cwire*wire)*3}" in subckt
+
+
+def test_cells_on_own_code_nets_flatten_apart():
+    subckt, _ = mergedevices.specialise(STEERED, "dac", ["vdd", "0", "ring", "a", "b", "c", "d"], "dac_own")
+    assert len(devices_of(subckt)) == 17
+    assert subckt.count("{84k*rspread}") == 3
+
+
+def test_flattening_fails_on_a_port_count_mismatch():
+    broken = STEERED.replace("xbin0 top out dump b0 vdd vss cell", "xbin0 top out dump b0 vdd cell")
+    with pytest.raises(mergedevices.MergeError, match="ports"):
+        mergedevices.specialise(broken, "dac", ["vdd", "0", "ring", "a", "b", "c", "d"], "dac_own")
+
+
 def test_cross_coupled_nets_never_join():
     latch = (".subckt latch vdd inp inn\nM1 outm inp vdd vdd pmos_lvt l=20n nfin=1\n"
              "M2 outp inn vdd vdd pmos_lvt l=20n nfin=1\nM3 outm outp 0 0 nmos_lvt l=20n nfin=1\n"

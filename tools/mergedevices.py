@@ -183,20 +183,48 @@ def substitute(line, params):
     return re.sub(r"\{([^}]*)\}", inside, line)
 
 
+def scaled(record, count):
+    """An element record standing for count identical elements in parallel"""
+    kind, element, nodes, value = record
+    if count == 1:
+        return record
+    if kind in ("m", "n"):
+        params = dict(value[1:])
+        fins = number(params.get("nfin", ""))
+        if fins is None or fins != int(fins):
+            raise MergeError(f"{element}: cannot merge {count} parallel copies without a whole nfin")
+        params["nfin"] = str(int(fins) * count)
+        return [kind, element, nodes, (value[0],) + tuple(sorted(params.items()))]
+    if kind in ("r", "c"):
+        expression = value[0].strip("{}")
+        return [kind, element, nodes, (f"{{({expression}){'/' if kind == 'r' else '*'}{count}}}",)]
+    raise MergeError(f"{element}: no rule to merge parallel copies of a {kind} element")
+
+
 def flatten(records, cells, depth=0):
     """Records with every instance of a subcircuit defined in cells expanded into its elements
 
+    Instances of one subcircuit with the same nets and parameters are parallel copies, so only one
+    is expanded, with its devices' fins and its capacitors multiplied and its resistors divided.
     An expanded element is named after its own name and its instance, and the instance's internal
-    nets after the instance and the net, so expanded instances that are parallel branches can still
-    be joined by collapse.
+    nets after the instance and the net.
     """
     if depth > 8:
         raise MergeError("subcircuits nested too deep to flatten")
+    counts, first = {}, {}
+    for index, (kind, _, nodes, value) in enumerate(records):
+        if kind == "x" and value[0] in cells:
+            key = (value, tuple(nodes))
+            counts[key] = counts.get(key, 0) + 1
+            first.setdefault(key, index)
     out = []
-    for kind, element, nodes, value in records:
+    for index, (kind, element, nodes, value) in enumerate(records):
         called = value[0] if kind == "x" else None
         if called not in cells:
             out.append([kind, element, nodes, value])
+            continue
+        key = (value, tuple(nodes))
+        if first[key] != index:
             continue
         ports, defaults, body = cells[called]
         if len(ports) != len(nodes):
@@ -209,7 +237,7 @@ def flatten(records, cells, depth=0):
             record[1] = f"{record[1]}_{element}"
             record[2] = [mapping.get(node) or (node if node in ("0", "gnd") else f"{element}_{node}".lower())
                          for node in record[2]]
-        out += flatten(inner, cells, depth + 1)
+        out += [scaled(record, counts[key]) for record in flatten(inner, cells, depth + 1)]
     return out
 
 
@@ -253,9 +281,10 @@ def specialise(text, cell, nets, name):
     for port, net in zip(ports, nets):
         first.setdefault(net, port)
     rename = {port: first[net] for port, net in zip(ports, nets)}
-    records = flatten(elements(body), cells)
+    records = elements(body)
     for record in records:
         record[2] = [rename.get(node, node) for node in record[2]]
+    records = flatten(records, cells)
     kept = list(dict.fromkeys(rename.values()))
 
     # Join parallel branches until none is left, then merge the devices that now share nodes
