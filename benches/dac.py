@@ -220,7 +220,7 @@ def dac_elements(text):
     cells = mergedevices.definitions(text)
     if "idac" not in cells:
         raise simlib.SimulationError("the netlist defines no idac")
-    records = mergedevices.flatten(mergedevices.elements(cells["idac"][2]), cells)
+    records = mergedevices.flatten(mergedevices.elements(cells["idac"][2]), cells, copies=False)
     names = {record[1].lower() for record in records}
     resistors = [f"r1_xunit_{unit}" for unit in range(1, dacmeasure.UNITS + 1)]
     resistors += [f"r1_xbin{bit}" for bit in range(dacmeasure.BINARY)]
@@ -305,7 +305,7 @@ def mismatch(corner, vring, coarse, nominal):
 def merged_devices(corner):
     """Device count of the DAC as the merged loop decks carry it"""
     cells = mergedevices.definitions(Path(corner.merged).read_text())
-    records = mergedevices.flatten(mergedevices.elements(cells["idac"][2]), cells)
+    records = mergedevices.flatten(mergedevices.elements(cells["idac"][2]), cells, copies=False)
     return sum(1 for record in records if record[0] in ("m", "n"))
 
 

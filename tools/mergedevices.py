@@ -201,20 +201,20 @@ def scaled(record, count):
     raise MergeError(f"{element}: no rule to merge parallel copies of a {kind} element")
 
 
-def flatten(records, cells, depth=0):
+def flatten(records, cells, depth=0, copies=True):
     """Records with every instance of a subcircuit defined in cells expanded into its elements
 
-    Instances of one subcircuit with the same nets and parameters are parallel copies, so only one
-    is expanded, with its devices' fins and its capacitors multiplied and its resistors divided.
-    An expanded element is named after its own name and its instance, and the instance's internal
-    nets after the instance and the net.
+    With copies set, instances of one subcircuit with the same nets and parameters are parallel
+    copies, so only one is expanded, with its devices' fins and its capacitors multiplied and its
+    resistors divided. An expanded element is named after its own name and its instance, and the
+    instance's internal nets after the instance and the net.
     """
     if depth > 8:
         raise MergeError("subcircuits nested too deep to flatten")
     counts, first = {}, {}
     for index, (kind, _, nodes, value) in enumerate(records):
         if kind == "x" and value[0] in cells:
-            key = (value, tuple(nodes))
+            key = (value, tuple(nodes)) if copies else index
             counts[key] = counts.get(key, 0) + 1
             first.setdefault(key, index)
     out = []
@@ -223,7 +223,7 @@ def flatten(records, cells, depth=0):
         if called not in cells:
             out.append([kind, element, nodes, value])
             continue
-        key = (value, tuple(nodes))
+        key = (value, tuple(nodes)) if copies else index
         if first[key] != index:
             continue
         ports, defaults, body = cells[called]
@@ -237,7 +237,7 @@ def flatten(records, cells, depth=0):
             record[1] = f"{record[1]}_{element}"
             record[2] = [mapping.get(node) or (node if node in ("0", "gnd") else f"{element}_{node}".lower())
                          for node in record[2]]
-        out += [scaled(record, counts[key]) for record in flatten(inner, cells, depth + 1)]
+        out += [scaled(record, counts[key]) for record in flatten(inner, cells, depth + 1, copies)]
     return out
 
 
