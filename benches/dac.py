@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Integral DAC bench"""
-import os
 import random
 import re
 import sys
@@ -18,13 +17,13 @@ import tuning  # noqa: E402
 
 TARGET_HZ = 3.2e9
 
-# Coarse setting and band whose DAC range holds 3.2 GHz at each process (tuning runs of this DAC,
-# wire 1); the run fails if the ring does not reach the target there
+# Coarse setting and band whose DAC range holds 3.2 GHz at each process, with both wire loads;
+# the run fails if the ring does not reach the target there
 SETTINGS = {"tt": (1, 12), "ss": (2, 8), "ff": (0, 2)}
 
-# Ring run: kick released at 0.5 ns, DAC at zero, then at full scale from 3 ns. Each window holds
-# about four periods, and a 15 ps step reads the ratio of the two frequencies, which alone sets
-# the share, within 0.1%.
+# Ring run: kick released at 0.5 ns, DAC at zero, then at full scale from 2.6 ns. Each window
+# holds about four periods. A 15 ps step reads the share 2.2% low against a 5 ps step at tt, and
+# costs a third of it.
 KICK_RELEASE = 0.5e-9
 ZERO_WINDOW = (1.4e-9, 2.6e-9)
 FULL_WINDOW = (3.5e-9, 4.7e-9)
@@ -51,7 +50,8 @@ SEED_BASE = 7100
 def code_lines(code):
     """Levels of the 63 unit lines and the 4 binary lines for a code"""
     units, low = divmod(code, 16)
-    return [1 if index < units else 0 for index in range(dacmeasure.UNITS)] + [(low >> bit) & 1 for bit in range(4)]
+    return ([1 if index < units else 0 for index in range(dacmeasure.UNITS)]
+            + [(low >> bit) & 1 for bit in range(dacmeasure.BINARY)])
 
 
 def dac_line(corner, vring="vring"):
@@ -128,24 +128,25 @@ def settle_deck(corner, kit, vring, coarse):
 
 def element_names():
     """The DAC's cells in the order of its code lines"""
-    return [f"xunit_{unit}" for unit in range(1, dacmeasure.UNITS + 1)] + [f"xbin{bit}" for bit in range(dacmeasure.BINARY)]
+    return ([f"xunit_{unit}" for unit in range(1, dacmeasure.UNITS + 1)]
+            + [f"xbin{bit}" for bit in range(dacmeasure.BINARY)])
 
 
 def nodeset_for(nominal, levels, vdd, prefix="xdac"):
     """Node voltages of the nominal operating point with each cell's inverter output set for the given
-    line levels, named under prefix; nested nodes of a flattened copy are joined with _"""
+    line levels, the DAC's nodes named under prefix"""
     flip = {f"xdac.{cell}.codeb": 0.0 if level else vdd for cell, level in zip(element_names(), levels)}
     values = {}
     for node, value in nominal.items():
         value = flip.get(node, value)
         if node.startswith("xdac."):
-            inner = node[5:]
-            node = f"{prefix}.{inner}" if prefix == "xdac" else f"{prefix}.{inner.replace('.', '_')}"
+            node = f"{prefix}.{node[5:]}"
         values[node] = value
     return values
 
 
 def nodeset_lines(values):
+    """.nodeset cards holding the given node voltages"""
     items = [f"v({node})={value:.6g}" for node, value in sorted(values.items())]
     return [".nodeset " + " ".join(items[start:start + 40]) for start in range(0, len(items), 40)]
 
@@ -174,8 +175,8 @@ def dc_levels(corner, vring, coarse, codes, nominal):
         text = [f"* dac operating point at code {code}, {corner.name}", corner.includes().rstrip(),
                 *supplies(corner, vring, coarse)]
         text += [f"v{line} {line} 0 {corner.vdd if level else 0}" for line, level in zip(lines, code_lines(code))]
-        text += [f"xdac {nets} idac", *nodeset_lines(nodeset_for(nominal, code_lines(code), corner.vdd)), TIGHT, ".control", "op",
-                 "print i(vring)", ".endc", ".end", ""]
+        text += [f"xdac {nets} idac", *nodeset_lines(nodeset_for(nominal, code_lines(code), corner.vdd)), TIGHT,
+                 ".control", "op", "print i(vring)", ".endc", ".end", ""]
         _, log = simlib.run(corner.folder, f"level{code}", "\n".join(text))
         match = re.search(r"^i\(vring\)\s*=\s*(\S+)", log, re.M)
         if not match:
@@ -204,7 +205,8 @@ def settling(corner, kit, vring, coarse, levels):
         stop = SEQUENCE[index + 1][0] if index + 1 < len(SEQUENCE) else SETTLE_STOP
         inside = (time >= start - 0.3e-9) & (time <= stop)
         try:
-            moment, step = dacmeasure.step_settling(time[inside], current[inside], start, expected, lsb, levels[code])
+            moment, step = dacmeasure.step_settling(time[inside], current[inside], start, expected, lsb,
+                                                    levels[code])
         except ValueError as error:
             raise simlib.SimulationError(f"settle: step to code {code}: {error}") from None
         kind = "carry" if {code, code - expected} == {511, 512} else KINDS[expected]
@@ -236,7 +238,8 @@ def drawn_copy(records, name, ports, draw, sigma):
     for kind, element, nodes, value in records:
         if kind in ("m", "n"):
             params = " ".join(f"{key}={setting}" for key, setting in value[1:])
-            lines.append(f"{element} {' '.join(nodes)} {value[0]} {params} delvtrand={sigma * draw.gauss(0.0, 1.0):.6g}")
+            offset = sigma * draw.gauss(0.0, 1.0)
+            lines.append(f"{element} {' '.join(nodes)} {value[0]} {params} delvtrand={offset:.6g}")
         elif kind == "x":
             lines.append(" ".join([element, *nodes, *value]))
         else:
@@ -254,7 +257,8 @@ def mismatch_deck(corner, vring, coarse, state, copy, resistors, nominal):
 
     # Start from the nominal operating point, since a solve from nothing goes through gmin
     # stepping and costs forty times as many iterations
-    text += copy + [f"xrun {nets} {copy[0].split()[1]}", *nodeset_lines(nodeset_for(nominal, levels, corner.vdd, "xrun"))]
+    text += copy + [f"xrun {nets} {copy[0].split()[1]}"]
+    text += nodeset_lines(nodeset_for(nominal, levels, corner.vdd, "xrun"))
     text += [TIGHT, ".control", "op", "print v(xrun.top) v(xrun.dump)"]
     text += [f"print @r.xrun.{resistor}[i]" for resistor in resistors]
     return "\n".join(text + [".endc", ".end", ""])
@@ -262,10 +266,12 @@ def mismatch_deck(corner, vring, coarse, state, copy, resistors, nominal):
 
 def state_runs(corner, vring, coarse, state, copies, resistors, nominal):
     """Element currents, top and dump of every mismatch run in one state"""
+    print(f"dac: mismatch runs with the {'odd' if state else 'even'} cells on vring", flush=True)
     runs = []
     for run, copy in enumerate(copies):
         name = f"mismatch{state}_{run}"
-        _, log = simlib.run(corner.folder, name, mismatch_deck(corner, vring, coarse, state, copy, resistors, nominal))
+        _, log = simlib.run(corner.folder, name, mismatch_deck(corner, vring, coarse, state, copy, resistors,
+                                                               nominal))
         values = dict(re.findall(r"^(\S+) = (\S+)$", log, re.M))
         try:
             top, dump = float(values["v(xrun.top)"]), float(values["v(xrun.dump)"])

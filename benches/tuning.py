@@ -55,8 +55,8 @@ BIAS_START_STEP = "50p"
 TT_ENDS = {(0, 0): (2.80, 1.68), (0, 1): (4.03, 2.47), (1, 0): (3.68, 2.24), (1, 1): (4.63, 2.89),
            (2, 0): (4.32, 2.68), (2, 1): (5.19, 3.23), (3, 0): (4.97, 3.07), (3, 1): (5.58, 3.54)}
 
-# The DAC steps from full scale to zero in groups of code lines, each on its own driver, as a
-# logic output drives a few lines at most
+# The DAC steps from full scale to zero in groups of code lines, each group on its own kit
+# inverter, so that no driver carries all of the lines
 DAC_GROUPS = 8
 DAC_STAGGER = 0.1e-9
 DAC_FIXED = {"vdd": "vdd", "vss": "0", "vring": "vsource", "vbpf": "vbpf", "coarse0": "coarse0", "coarse1": "coarse1"}

@@ -102,6 +102,60 @@ Earlier hand runs of the bench, before the sampler and divider loads were added 
 
 At fast and hot the lowest frequency misses the range by 83 MHz: the lowest coarse setting needs to be slower (x0.65 or less) or the band bank larger. Its overlap read 0% because at 6.2 GHz the 20 ps step leaves 8 points a period and the two DAC ends read alike. Coarse 0 to 2 overlap by 67 to 85% there. The miss is listed in `signoff/pending` as `crossing-fast-hot-range`.
 
+## Integral DAC
+
+The integral DAC divides one regulated current among 67 resistor cells and steers each cell's share either into vring or into a dump node held at vring's level, so a code change moves no gate of a current source. Every cell is the same subcell (`cells/units/idac_unit.sch`): a resistor from the shared top node and two PMOS switches at its bottom, one to vring and one to the dump, with a minimum inverter for the first. The 63 unit cells of 16 LSB are placed as one instance array (`xunit[1:63]`), and the binary cells of 1, 2, 4 and 8 LSB are the same cell with 16, 8, 4 and 2 times the unit's 87 kΩ, less the 3 kΩ of its switch.
+
+A main PMOS source of 512 fins feeds the top node. A replica source of 1/16 of its size feeds four unit cells into a sink of the DAC's own reference current, and a five-transistor amplifier sets the shared gate line so that the replica's bottom sits at vring. The main source then carries 16 times the reference at the replica's drop, whatever headroom is left above vring, and a cell's current follows that reference and the ratio of the resistors, not vdd − vring. The reference is mirrored from vbpf in steps of 8:13:18:23 over the coarse settings, a little steeper than the fixed slice, because the ring gains less from each LSB at ss and coarse 3 (failure note "DAC LSB below its window at ss, coarse 3"). A PMOS follower, biased at about 95 µA and driven by a two-stage amplifier from the difference between dump and vring, holds the dump node, and 10 pF on the dump takes the switching charge of a carry (failure note "DAC carry settling held up by the dump node").
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | |
+| vring | output | current into the ring's supply |
+| vbpf | input | filtered bias of the ring currents |
+| coarse0, coarse1 | input | coarse setting, which scales the reference as the fixed slice is scaled |
+| t1 to t63 | input | unit cells in thermometer order; a high line steers its cell into vring |
+| b0 to b3 | input | binary cells of 1, 2, 4 and 8 LSB |
+
+### The dac bench
+
+You run the bench with `signoff sim signoff/qclk.toml dac --corner CORNER` (`benches/dac.py`, both wire loads unless you add `--at wire=1`). It makes three measurements.
+
+- The LSB as a share of the ring's frequency, ln(f_full / f_zero) / 1023, from one ring run with its loads, the DAC at zero and then at full scale. The run is at the coarse setting and band whose DAC range holds 3.2 GHz at each process (coarse 1 band 12 at tt, coarse 2 band 8 at ss, coarse 0 band 2 at ff), and the bench fails if the ring does not reach 3.2 GHz there. The run steps at 15 ps, which reads the share 2.2% low against a 5 ps run at tt.
+- Settling of the DAC alone, with vring held at the ring's mean level from the ring run and every code line driven by its own kit inverter: the carry from code 511 to 512 and back, a one-LSB step from 512 to 513 and back, and full scale from 0 to 1023 and back. Each step is timed into 0.1 LSB of the operating point of its new code.
+- The DNL of every code step from 30 mismatch runs, in which each of the DAC's 456 devices carries its own offset (`delvtrand`, sigma `vt_sigma`, fixed seeds). With vring held and the dump held by its own loop, each run solves two steering states (the even cells on, then the odd ones), and each cell's conductance on vring and on the dump gives the divider's output at every code. The row takes the worst |mean| + 3 sigma over the 1023 code steps.
+
+Figures of `signoff sim signoff/qclk.toml dac --corner CORNER` at each corner, both wire loads (final runs of this version):
+
+| Corner, wire | f at DAC zero to full scale | LSB share | Span | Settling: one LSB, carry, full scale | DNL 3σ: worst (code), mid-scale carry | LSB spread (σ) | Gate line | Dump − vring | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1 | 2.817 to 3.410 GHz | 0.01867% | 21.04% | 0.115, 0.129, 0.163 ns | 0.229 LSB (735), 0.149 LSB | 11.8% | 0.492 V | 0.088 mV | 0.65 min |
+| tt, 2 | 2.748 to 3.330 GHz | 0.01875% | 21.15% | 0.127, 0.141, 0.178 ns | 0.229 LSB (735), 0.149 LSB | 11.8% | 0.492 V | 0.087 mV | 0.65 min |
+| ss, 1 | 2.946 to 3.427 GHz | 0.01478% | 16.32% | 0.124, 0.142, 0.167 ns | 0.179 LSB (735), 0.137 LSB | 10.9% | 0.506 V | 0.175 mV | 0.53 min |
+| ss, 2 | 2.852 to 3.318 GHz | 0.01480% | 16.35% | 0.134, 0.156, 0.181 ns | 0.179 LSB (735), 0.137 LSB | 10.9% | 0.506 V | 0.177 mV | 0.56 min |
+| ff, 1 | 2.778 to 3.423 GHz | 0.02042% | 23.23% | 0.112, 0.180, 0.172 ns | 0.638 LSB (735), 0.327 LSB | 17.3% | 0.500 V | 0.097 mV | 0.65 min |
+| ff, 2 | 2.675 to 3.292 GHz | 0.02032% | 23.10% | 0.115, 0.181, 0.180 ns | 0.637 LSB (735), 0.326 LSB | 17.3% | 0.500 V | 0.099 mV | 0.66 min |
+
+The LSB is 51.7 nA at tt (coarse 1), 65.3 nA at ss (coarse 2) and 34.3 nA at ff (coarse 0). The DNL and the LSB do not depend on the wire load, since both come from operating points.
+
+Note that the specification's resistors carry no mismatch, so the DNL above comes from the cells' switches and from their systematic errors alone. A resistor that matched to 1% in each unit would add about 0.16 LSB rms at each unary carry (hand estimate, not simulated). The LSB itself spreads by 10.9 to 17.3% (one sigma) over the mismatch runs, because the reference mirror, the replica and the main source run in weak inversion. At 3 sigma that is more than the 2:1 window allows, and no row holds it.
+
+Every step settles in 0.2 ns in these runs. Held for 80 ns at tt, the steps stay within 0.07 LSB of their operating points from 0.5 ns on, with a tail of about 15 ns from the dump's hold loop (failure note "DAC carry settling held up by the dump node").
+
+LSB share and span at every coarse setting (hand runs of the loop bench's static ring deck, `presets.static_run`, with the sampler and divider cells as loads, band 8, DAC at zero and full scale, wire 1):
+
+| Corner | Coarse 0 | Coarse 1 | Coarse 2 | Coarse 3 |
+|---|---|---|---|---|
+| tt_0p70v_25c | 0.0191%, 21.6% | 0.0193%, 21.8% | 0.0192%, 21.6% | 0.0178%, 20.0% |
+| ss_0p665v_125c | 0.0181%, 20.3% | 0.0173%, 19.4% | 0.0157%, 17.4% | 0.0129%, 14.1% |
+| ff_0p735v_m40c | 0.0204%, 23.2% | 0.0207%, 23.6% | 0.0209%, 23.9% | 0.0204%, 23.2% |
+
+The share stays within 0.0129 to 0.0210% and the span at or above 14.1% (ss, coarse 3). These runs step at 4 ps, so they read the share 2 to 3% above the bench's 15 ps ring run.
+
+The merged loop decks carry the DAC as 315 devices (63 units and four binary and four replica cells of 4 devices each, and 31 in the regulator, the reference and the dump's hold), against 205 for the previous DAC, and 456 devices as drawn. The tuning and preset decks tie the cells that share a code net into one, which leaves 81 devices in the tuning sweep's eight code groups. The bias start deck of the tuning bench does not check the DAC's own start, which a hand run put at 200 ns to within 0.03% at tt and 300 ns to within 0.09% at ss (failure note "DAC gate line slow to start").
+
+The tuning bench at tt with wire 1 and this DAC (`signoff sim signoff/qclk.toml tuning --corner tt_0p70v_25c --at wire=1`) read fmin 1.610 GHz, fmax 5.598 GHz and a least overlap of 79.5%, with the DAC spanning 20.4% of the frequency at coarse 1, band 10, and the bias started in 77.1 ns, at 4.71 CPU-minutes against 4.1 to 4.5 for the clean-clone CI run of the previous version.
+
 ## Merged devices
 
 Decks that draw no mismatch (the tuning bench and the loop bench's preset, settling and transistor decks) take the cells with identical parallel devices merged into one device with their fins summed (`tools/mergedevices.py`). The tuning and preset decks also merge the DAC's units that share a code net. A deck that draws offsets (`delvtrand`) never takes the merged cells.
@@ -119,13 +173,11 @@ Before the wiring networks were shorted, the preset deck at tt_0p70v_25c with do
 
 ## Blocks
 
-Figures from each block's own deck in `benches/blocks/`, run by hand at the corners named.
+Figures from each block's own deck in `benches/blocks/`, run by hand at the corners named. The integral DAC has a bench of its own (Integral DAC, above).
 
 | Block | Figure | tt | ss | ff |
 |---|---|---|---|---|
 | bias | vbpf settling with the bypass, to 1% | 71 ns | 82 ns | 42 ns |
-| idac | full scale at 200 mV headroom | 65 uA | | |
-| idac | DNL at 3 sigma near mid-scale, 30 seeds | 1.95 LSB | 1.50 LSB | 2.22 LSB |
 | chargepump | Icp up / dn | 50 / 49 uA | 46 / 46 uA | 54 / 53 uA |
 | chargepump | loop gain g at I_ring 330 uA, alpha 1 | 0.256 | 0.221 | 0.290 |
 | pfd | reset pulse at zero lead | 56 ps | 78 ps | 42 ps |
@@ -134,4 +186,4 @@ Figures from each block's own deck in `benches/blocks/`, run by hand at the corn
 | sampler | decision delay, aperture, offset rms (5 seeds) | 1.90, 3.8, 0.20 ps | 1.33, 5.0, 0.33 ps | 1.32, 2.7, 0.26 ps |
 | outbuf | duty error, delay, power per buffer | 0.77%, 84 ps, 84 uW | −0.60%, 110 ps, 72 uW | 0.69%, 60 ps, 91 uW |
 
-The budgets missed at block level are the PFD reset pulse (25 to 40 ps), the window delay at ss (39 ps), the DAC's DNL at ff and slow and cold (2 LSB), and the output buffer's duty error with skewed inputs (1.52% at tt against 1.2%). Each has a note in `doc/failures/`.
+The budgets missed at block level are the PFD reset pulse (25 to 40 ps), the window delay at ss (39 ps), and the output buffer's duty error with skewed inputs (1.52% at tt against 1.2%). Each has a note in `doc/failures/`.
