@@ -138,23 +138,34 @@ Figures of `signoff sim signoff/qclk.toml dac --corner CORNER` at each corner, b
 
 The LSB is 51.7 nA at tt (coarse 1), 65.3 nA at ss (coarse 2) and 34.3 nA at ff (coarse 0). The DNL and the LSB do not depend on the wire load, since both come from operating points.
 
-Note that the specification's resistors carry no mismatch, so the DNL above comes from the cells' switches and from their systematic errors alone. A resistor that matched to 1% in each unit would add about 0.16 LSB rms at each unary carry (hand estimate, not simulated). The LSB itself spreads by 10.9 to 17.3% (one sigma) over the mismatch runs, because the reference mirror, the replica and the main source run in weak inversion. At 3 sigma that is more than the 2:1 window allows, and no row holds it.
+Note that the specification's resistors carry no mismatch, so the DNL above comes from the cells' switches and from their systematic errors alone. Resistors that matched to 1% in each cell would add about 0.18 LSB rms at each unary carry (hand estimate, not simulated). The LSB itself spreads by 10.9 to 17.3% (one sigma) over the mismatch runs, because the reference mirror, the replica and the main source run in weak inversion. At 3 sigma that is more than the 2:1 window allows, and no row holds it.
 
-Every step settles in 0.2 ns in these runs. Held for 80 ns at tt, the steps stay within 0.07 LSB of their operating points from 0.5 ns on, with a tail of about 15 ns from the dump's hold loop (failure note "DAC carry settling held up by the dump node").
+Every step settles in 0.2 ns in these runs. With each code held for 60 ns at tt (hand run of the bench's settling deck), the steps stay within 0.066 LSB of their operating points from 0.2 ns on, with a tail of about 15 ns from the dump's hold loop (failure note "DAC carry settling held up by the dump node").
+
+The crossings that the specification's ranges allow, through `signoff sim signoff/qclk.toml dac --corner CORNER --at temp=T --at vdd=V --at wire=1`:
+
+| Crossing | f at DAC zero to full scale | LSB share | Span | Settling: one LSB, carry, full scale | DNL 3σ: worst, mid-scale carry | LSB spread | CPU |
+|---|---|---|---|---|---|---|---|
+| slow and cold (ss models, −40 °C) | 2.490 to 3.074 GHz | 0.02060% | 23.46% | 0.115, 0.136, 0.126 ns | 0.197 LSB, 0.119 LSB | 15.0% | 0.78 min |
+| fast and hot at low supply (ff models, 125 °C, 0.665 V) | 3.524 to 4.167 GHz | 0.01639% | 18.25% | 0.117, 0.118, 0.170 ns | 0.387 LSB, 0.293 LSB | 9.9% | 0.82 min |
+
+Both runs exit with a failure after printing their figures, because the coarse setting and band of their process do not reach 3.2 GHz at the crossing. The shares are taken at the frequencies given.
+
+Note that at mid-scale the divider presents about 0.2 mS to vring above 30 MHz, and −5 µS below 3 MHz, where its regulators hold the top node and the dump to vring (AC analysis of the DAC at code 512, tt, coarse 1). The effect of that on the proportional path's gain has not been run.
 
 LSB share and span at every coarse setting (hand runs of the loop bench's static ring deck, `presets.static_run`, with the sampler and divider cells as loads, band 8, DAC at zero and full scale, wire 1):
 
 | Corner | Coarse 0 | Coarse 1 | Coarse 2 | Coarse 3 |
 |---|---|---|---|---|
-| tt_0p70v_25c | 0.0191%, 21.6% | 0.0193%, 21.8% | 0.0192%, 21.6% | 0.0178%, 20.0% |
-| ss_0p665v_125c | 0.0181%, 20.3% | 0.0173%, 19.4% | 0.0157%, 17.4% | 0.0129%, 14.1% |
-| ff_0p735v_m40c | 0.0204%, 23.2% | 0.0207%, 23.6% | 0.0209%, 23.9% | 0.0204%, 23.2% |
+| tt_0p70v_25c | 0.0190%, 21.4% | 0.0191%, 21.6% | 0.0189%, 21.3% | 0.0176%, 19.7% |
+| ss_0p665v_125c | 0.0178%, 20.0% | 0.0171%, 19.1% | 0.0153%, 16.9% | 0.0127%, 13.9% |
+| ff_0p735v_m40c | 0.0202%, 23.0% | 0.0205%, 23.4% | 0.0207%, 23.6% | 0.0202%, 22.9% |
 
-The share stays within 0.0129 to 0.0210% and the span at or above 14.1% (ss, coarse 3). These runs step at 4 ps, so they read the share 2 to 3% above the bench's 15 ps ring run.
+The share stays within 0.0127 to 0.0207% and the span at or above 13.9% (ss, coarse 3). These runs step at 4 ps, so they read the share 2 to 3% above the bench's 15 ps ring run.
 
-The merged loop decks carry the DAC as 315 devices (63 units and four binary and four replica cells of 4 devices each, and 31 in the regulator, the reference and the dump's hold), against 205 for the previous DAC, and 456 devices as drawn. The tuning and preset decks tie the cells that share a code net into one, which leaves 81 devices in the tuning sweep's eight code groups. The bias start deck of the tuning bench does not check the DAC's own start, which a hand run put at 200 ns to within 0.03% at tt and 300 ns to within 0.09% at ss (failure note "DAC gate line slow to start").
+The merged loop decks carry the DAC as 315 devices (63 units and four binary and four replica cells of 4 devices each, and 31 in the regulator, the reference and the dump's hold), against 205 for the previous DAC, and 456 devices as drawn. The tuning and preset decks tie the cells that share a code net into one, which leaves 81 devices in the tuning sweep's eight code groups. The bias start deck of the tuning bench does not check the DAC's own start, which hand runs from en put at 120 ns to within 0.02% at tt and 200 ns to within 0.05% at ss (code 512, vring held; failure note "DAC gate line slow to start"). With the DAC in place, the bias start deck itself read 74.8 ns at tt (tuning run above), 114.2 ns at ss and 41.0 ns at ff (hand runs of that deck, wire 1), against 72.3, 111.4 and 39.1 ns with the previous DAC, because the reference adds gate load to vbpf.
 
-The tuning bench at tt with wire 1 and this DAC (`signoff sim signoff/qclk.toml tuning --corner tt_0p70v_25c --at wire=1`) read fmin 1.610 GHz, fmax 5.598 GHz and a least overlap of 79.5%, with the DAC spanning 20.4% of the frequency at coarse 1, band 10, and the bias started in 77.1 ns, at 4.71 CPU-minutes against 4.1 to 4.5 for the clean-clone CI run of the previous version.
+The tuning bench at tt with wire 1 and this DAC (`signoff sim signoff/qclk.toml tuning --corner tt_0p70v_25c --at wire=1`) read fmin 1.614 GHz, fmax 5.585 GHz and a least overlap of 72.4% (78.1% with the previous DAC, whose span was wider at tt), with the DAC spanning 19.6% of the frequency at coarse 1, band 10, alpha 0.678, and the bias started in 74.8 ns. The run took 2.92 CPU-minutes, against 4.1 to 4.5 for the clean-clone CI run of the previous version. An earlier run of this bench with a draft of this DAC took 4.71 CPU-minutes on a busier machine, so the CPU figure moves with the load.
 
 ## Merged devices
 

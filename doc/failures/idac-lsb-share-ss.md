@@ -10,4 +10,4 @@ At ss the ring's supply sits highest at coarse 3 (0.47 to 0.50 V), so the fixed 
 
 ## Fix
 
-The reference steps are now 8:13:18:23, a little steeper than the fixed slice's, and the main source has 512 fins in place of 128, so it keeps its current with less headroom. The datasheet gives the shares that follow at every corner and coarse setting.
+The reference steps are now 8:13:18:23, a little steeper than the fixed slice's, and the main source has 512 fins in place of 128, so it keeps its current with less headroom. The same hand runs then read 0.0127% at ss, coarse 3 (span 13.9%), and 0.0176 to 0.0207% at tt and ff, and the datasheet has every corner and coarse setting. The margin at ss, coarse 3 is 6%.

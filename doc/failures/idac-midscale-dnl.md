@@ -18,4 +18,4 @@ The cold crossings are worse, because the on level rises when cold and the cells
 
 ## The steered DAC
 
-The steered DAC divides a regulated current among resistor cells, and a cell's share follows its resistance and its two switches. The specification's resistors are ideal and carry no mismatch, so the DNL under the mismatch model now comes from the switches alone (about 3 kΩ in series with a unit's 84 kΩ), and from the cells' systematic errors (the switch's on resistance varies with vring and corner against the binary cells' trimmed resistors). The dac bench takes the 3-sigma DNL over every code step from 30 mismatch runs, in which each of the DAC's 438 devices carries its own offset, and reads 0.2 to 0.6 LSB at wire 1 (datasheet, Integral DAC). Note that a real resistor matching to 1% in each unit would add about 0.16 LSB rms at each unary carry, a hand estimate that no bench checks. The slow and cold crossing was not rerun.
+The steered DAC divides a regulated current among resistor cells, and a cell's share follows its resistance and its two switches. The specification's resistors are ideal and carry no mismatch, so the DNL under the mismatch model now comes from the switches alone (about 3 kΩ in series with a unit's 84 kΩ), and from the cells' systematic errors (the switch's on resistance varies with vring and corner against the binary cells' trimmed resistors). The dac bench takes the 3-sigma DNL over every code step from 30 mismatch runs, in which each of the DAC's 456 devices carries its own offset, and reads 0.18 to 0.64 LSB (datasheet, Integral DAC). Note that real resistors matching to 1% in each cell would add about 0.18 LSB rms at each unary carry (the unit and the binary cells together), a hand estimate that no bench checks. The slow and cold crossing was not rerun.

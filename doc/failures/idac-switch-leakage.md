@@ -16,4 +16,4 @@ Both switch devices are now l=100n, which cuts the leakage and makes the two pat
 
 ## The steered DAC
 
-The steered DAC has no on-level line. Each cell's two switches sit between its resistor's bottom and either vring or the dump node, which the hold loop keeps within 0.2 mV of vring, so an off switch has almost no voltage across it and its leakage cannot shift the other cells. The gate line of the main source and its replica carries only gates and does not change with the code. The mid-scale carry at ss, 125 °C reads within 0.15 LSB of one LSB with no mismatch (dac bench, datasheet).
+The steered DAC has no on-level line. Each cell's two switches sit between its resistor's bottom and either vring or the dump node, which the hold loop keeps within 0.2 mV of vring, so an off switch has almost no voltage across it and its leakage cannot shift the other cells. The gate line of the main source and its replica carries only gates and does not change with the code. The mid-scale carry at ss, 125 °C, coarse 2, is 0.94 LSB with no mismatch, from the cells' currents at the operating point with vring held at 0.46 V (hand run).
