@@ -13,6 +13,8 @@ Figures from the clean-clone CI run of this version (transistors, schematic view
 | Range low, high | ≤ 2.4 GHz, ≥ 3.6 GHz | tuning bench | met at tt, ss and ff, both wire loads (worst 1.844 GHz and 3.922 GHz) |
 | Band overlap | ≥ 10% | tuning bench | met, least 32.0% at ss with doubled wire |
 | Band bank steps (project row) | largest step within 3 mean steps of the mean | band bank bench | met, 1.30 to 1.52 |
+| Integral DAC DNL (project row) | ≤ 2 LSB at 3 sigma | dac bench | met, 0.18 to 0.64 LSB (signoff sim runs, not yet in a CI run; Integral DAC) |
+| Integral DAC one-LSB settling (project row) | ≤ 2.5 ns into 0.1 LSB | dac bench | met, 0.11 to 0.13 ns (signoff sim runs, not yet in a CI run) |
 | Quadrature, duty cycle | ≤ 5°, 50 ±2% | phases bench | not built yet |
 | Lock on transistors | locks and holds | loop bench, two-run substitute | not met: the settling runs lock at every corner and wire load, and the transistor runs count 8 every cycle, but their error walks from about +32 ps to −86 to −123 ps over the six cycles |
 | Static phase error | ≤ 6 ps | loop bench settling run | no figure: not settled at any corner (drift 5.2 to 31.5 ps over the last 32 cycles) |
@@ -104,7 +106,7 @@ At fast and hot the lowest frequency misses the range by 83 MHz: the lowest coar
 
 ## Integral DAC
 
-The integral DAC divides one regulated current among 67 resistor cells and steers each cell's share either into vring or into a dump node held at vring's level, so a code change moves no gate of a current source. Every cell is the same subcell (`cells/units/idac_unit.sch`): a resistor from the shared top node and two PMOS switches at its bottom, one to vring and one to the dump, with a minimum inverter for the first. The 63 unit cells of 16 LSB are placed as one instance array (`xunit[1:63]`), and the binary cells of 1, 2, 4 and 8 LSB are the same cell with 16, 8, 4 and 2 times the unit's 87 kΩ, less the 3 kΩ of its switch.
+The integral DAC divides one regulated current among 67 resistor cells and steers each cell's share either into vring or into a dump node held at vring's level, so a code change moves no gate of a current source. Every cell is the same subcell (`cells/units/idac_unit.sch`): a resistor from the shared top node and two PMOS switches at its bottom, one to vring and one to the dump, with a minimum inverter for the first. The 63 unit cells of 16 LSB are placed as one instance array (`xunit[1:63]`), and the binary cells of 1, 2, 4 and 8 LSB are the same cell with 1389, 693, 345 and 171 kΩ: 16, 8, 4 and 2 times a unit's 84 kΩ and its switch's 3 kΩ, less their own switch.
 
 A main PMOS source of 512 fins feeds the top node. A replica source of 1/16 of its size feeds four unit cells into a sink of the DAC's own reference current, and a five-transistor amplifier sets the shared gate line so that the replica's bottom sits at vring. The main source then carries 16 times the reference at the replica's drop, whatever headroom is left above vring, and a cell's current follows that reference and the ratio of the resistors, not vdd − vring. The reference is mirrored from vbpf in steps of 8:13:18:23 over the coarse settings, a little steeper than the fixed slice, because the ring gains less from each LSB at ss and coarse 3 (failure note "DAC LSB below its window at ss, coarse 3"). A PMOS follower, biased at about 95 µA and driven by a two-stage amplifier from the difference between dump and vring, holds the dump node, and 10 pF on the dump takes the switching charge of a carry (failure note "DAC carry settling held up by the dump node").
 

@@ -10,4 +10,4 @@ The replica stage is a gain stage of its own (its drain node sits between two cu
 
 ## Fix
 
-The regulator is now a single five-transistor stage whose output is the gate line, with 4 pF from the gate line to vdd as the dominant pole. The main source has 512 fins, so the gate line stays between 0.43 and 0.53 V at every corner, inside that stage's output range. Loop-break AC analysis of that regulator (an earlier main source of 128 fins): phase margin 70° at tt coarse 1, 47° at ff coarse 0, unity gain at 29 to 47 MHz. The hold amplifier on the dump node keeps two stages, because its loop has no extra gain stage, with its Miller zero cancelled by 15 kΩ, near 1/gm of its second stage.
+The regulator is now a single five-transistor stage whose output is the gate line, with 4 pF from the gate line to vdd as the dominant pole. The main source has 512 fins, so the gate line stays between 0.41 and 0.54 V over the corners and the crossings run (dac bench, datasheet), inside that stage's output range. Loop-break AC analysis of that regulator (an earlier main source of 128 fins): phase margin 70° at tt coarse 1, 47° at ff coarse 0, unity gain at 29 to 47 MHz. The hold amplifier on the dump node keeps two stages, because its loop has no extra gain stage, with its Miller zero cancelled by 15 kΩ, near 1/gm of its second stage.

@@ -1,6 +1,6 @@
 # DAC mid-scale step wrong when hot
 
-This note concerns the DAC that switched its unit gates, which the steered DAC has replaced (see the end of the note).
+This note concerns the DAC that switched its unit gates, which the steered DAC has replaced (see the end of the note), and its block deck `benches/blocks/idac.sp`, which the dac bench has replaced.
 
 ## What failed
 
