@@ -129,9 +129,9 @@ def start_point(corner, fit):
 def ring_start(bias, supply, vdd):
     """Nodes held while the operating point is solved: the bias, the ring supply and a running ring
 
-    A ring started by its kick moves vring at the release, and the DAC's regulators then need tens
-    of ns to follow. With the phases held in mid-swing and vring at its running level, the ring runs
-    from the first point.
+    A ring started by its kick moves vring at the release, which the DAC's regulators, with loops
+    near 30 MHz, then follow. With the phases held in mid-swing and vring at its running level, the
+    ring runs from the first point.
     """
     held = dict(bias)
     held.update({node: level * supply for node, level in RING_PHASES.items()})
