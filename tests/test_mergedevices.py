@@ -197,11 +197,11 @@ def test_cells_on_one_code_net_flatten_into_one_cell():
     assert nets == ["vdd", "0", "ring", "on", "off"]
     devices = devices_of(subckt)
     assert len(devices) == 9
-    assert "N1_xunit_1 out xunit_1_codeb xunit_1_mid vdd pmos_lvt l=20n nfin=12" in devices
-    assert "N1_xbin0 out xbin0_codeb xbin0_mid vdd pmos_lvt l=20n nfin=4" in devices
-    assert "R1_xunit_1 top xunit_1_mid {(84k*rspread)/3}" in subckt
-    assert "R1_xbin0 top xbin0_mid {1389k*rspread}" in subckt
-    assert "Cwire0_xunit_1 xunit_1_mid 0 {(cwire*wire)*3}" in subckt
+    assert "N1_xunit_1 out xunit_1.codeb xunit_1.mid vdd pmos_lvt l=20n nfin=12" in devices
+    assert "N1_xbin0 out xbin0.codeb xbin0.mid vdd pmos_lvt l=20n nfin=4" in devices
+    assert "R1_xunit_1 top xunit_1.mid {(84k*rspread)/3}" in subckt
+    assert "R1_xbin0 top xbin0.mid {1389k*rspread}" in subckt
+    assert "Cwire0_xunit_1 xunit_1.mid 0 {(cwire*wire)*3}" in subckt
 
 
 def test_cells_on_own_code_nets_flatten_apart():

@@ -206,8 +206,9 @@ def flatten(records, cells, depth=0, copies=True):
 
     With copies set, instances of one subcircuit with the same nets and parameters are parallel
     copies, so only one is expanded, with its devices' fins and its capacitors multiplied and its
-    resistors divided. An expanded element is named after its own name and its instance, and the
-    instance's internal nets after the instance and the net.
+    resistors divided. An expanded element is named after its own name and its instance, and an
+    internal net of the instance as ngspice names it in the hierarchy, instance.net, so that node
+    voltages carry over between flattened and hierarchical decks.
     """
     if depth > 8:
         raise MergeError("subcircuits nested too deep to flatten")
@@ -235,7 +236,7 @@ def flatten(records, cells, depth=0, copies=True):
         inner = elements([substitute(line, params) for line in body])
         for record in inner:
             record[1] = f"{record[1]}_{element}"
-            record[2] = [mapping.get(node) or (node if node in ("0", "gnd") else f"{element}_{node}".lower())
+            record[2] = [mapping.get(node) or (node if node in ("0", "gnd") else f"{element}.{node}".lower())
                          for node in record[2]]
         out += [scaled(record, counts[key]) for record in flatten(inner, cells, depth + 1, copies)]
     return out
