@@ -163,13 +163,57 @@ def test_units_on_one_code_net_become_one_unit():
                                   "M2 out g1 vdd vdd pmos_lvt l=3u nfin=4",
                                   "M7 g3 t1 vdd vdd pmos_lvt l=100n nfin=1",
                                   "M8 out g3 vdd vdd pmos_lvt l=8u nfin=1"]
-    assert subckt.count(" g1 0 ") == 2
+    assert subckt.count(" g1 0 ") == 1
+    assert " g1 0 {(cwire*wire)*2}" in subckt
 
 
 def test_units_on_own_code_nets_stay_apart():
     subckt, nets = mergedevices.specialise(UNITS, "units", ["vdd", "ring", "a", "b", "c"], "units_own")
     assert nets == ["vdd", "ring", "a", "b", "c"]
     assert len(devices_of(subckt)) == 6
+
+
+STEERED = """.subckt cell top out dump code vdd vss r=84k
+R1 top mid {r*rspread}
+N1 out codeb mid vdd pmos_lvt l=20n nfin=4
+N2 dump code mid vdd pmos_lvt l=20n nfin=4
+N3 codeb code vdd vdd pmos_lvt l=20n nfin=1
+N4 codeb code vss vss nmos_lvt l=20n nfin=1
+Cwire0 mid 0 {cwire*wire}
+.ends cell
+.subckt dac vdd vss out t1 t2 t3 b0
+N1 top gate vdd vdd pmos_lvt l=40n nfin=16
+xunit_1 top out dump t1 vdd vss cell r=84k
+xunit_2 top out dump t2 vdd vss cell r=84k
+xunit_3 top out dump t3 vdd vss cell r=84k
+xbin0 top out dump b0 vdd vss cell r=1389k
+.ends dac
+"""
+
+
+def test_cells_on_one_code_net_flatten_into_one_cell():
+    print("three unit cells on one net, a binary cell on its own")
+    subckt, nets = mergedevices.specialise(STEERED, "dac", ["vdd", "0", "ring", "on", "on", "on", "off"], "dac_tied")
+    assert nets == ["vdd", "0", "ring", "on", "off"]
+    devices = devices_of(subckt)
+    assert len(devices) == 9
+    assert "N1_xunit_1 out xunit_1.codeb xunit_1.mid vdd pmos_lvt l=20n nfin=12" in devices
+    assert "N1_xbin0 out xbin0.codeb xbin0.mid vdd pmos_lvt l=20n nfin=4" in devices
+    assert "R1_xunit_1 top xunit_1.mid {(84k*rspread)/3}" in subckt
+    assert "R1_xbin0 top xbin0.mid {1389k*rspread}" in subckt
+    assert "Cwire0_xunit_1 xunit_1.mid 0 {(cwire*wire)*3}" in subckt
+
+
+def test_cells_on_own_code_nets_flatten_apart():
+    subckt, _ = mergedevices.specialise(STEERED, "dac", ["vdd", "0", "ring", "a", "b", "c", "d"], "dac_own")
+    assert len(devices_of(subckt)) == 17
+    assert subckt.count("{84k*rspread}") == 3
+
+
+def test_flattening_fails_on_a_port_count_mismatch():
+    broken = STEERED.replace("xbin0 top out dump b0 vdd vss cell", "xbin0 top out dump b0 vdd cell")
+    with pytest.raises(mergedevices.MergeError, match="ports"):
+        mergedevices.specialise(broken, "dac", ["vdd", "0", "ring", "a", "b", "c", "d"], "dac_own")
 
 
 def test_cross_coupled_nets_never_join():

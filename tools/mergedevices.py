@@ -162,21 +162,118 @@ def collapse(records, fixed):
     return bool(joined)
 
 
+def definitions(text):
+    """Ports, parameter defaults and body lines of every subcircuit in text, by lower-case name"""
+    lines, cells = subcircuits(text)
+    found = {}
+    for name, ports, body, (start, _) in cells:
+        header = re.split(r"\s\$", " " + lines[start][0], maxsplit=1)[0].split()
+        defaults = dict(field.lower().split("=", 1) for field in header[2:] if "=" in field)
+        found[name.lower()] = ([port.lower() for port in ports], defaults, [line for _, line in body])
+    return found
+
+
+def substitute(line, params):
+    """Element line with the subcircuit's parameters replaced by their values inside {} expressions"""
+    def inside(match):
+        expression = match.group(1)
+        for key, value in params.items():
+            expression = re.sub(rf"\b{re.escape(key)}\b", value, expression, flags=re.I)
+        return "{" + expression + "}"
+    return re.sub(r"\{([^}]*)\}", inside, line)
+
+
+def scaled(record, count):
+    """An element record standing for count identical elements in parallel"""
+    kind, element, nodes, value = record
+    if count == 1:
+        return record
+    if kind in ("m", "n"):
+        params = dict(value[1:])
+        fins = number(params.get("nfin", ""))
+        if fins is None or fins != int(fins):
+            raise MergeError(f"{element}: cannot merge {count} parallel copies without a whole nfin")
+        params["nfin"] = str(int(fins) * count)
+        return [kind, element, nodes, (value[0],) + tuple(sorted(params.items()))]
+    if kind in ("r", "c"):
+        expression = value[0].strip("{}")
+        return [kind, element, nodes, (f"{{({expression}){'/' if kind == 'r' else '*'}{count}}}",)]
+    raise MergeError(f"{element}: no rule to merge parallel copies of a {kind} element")
+
+
+def flatten(records, cells, depth=0, copies=True):
+    """Records with every instance of a subcircuit defined in cells expanded into its elements
+
+    With copies set, instances of one subcircuit with the same nets and parameters are parallel
+    copies, so only one is expanded, with its devices' fins and its capacitors multiplied and its
+    resistors divided. An expanded element is named after its own name and its instance, and an
+    internal net of the instance as ngspice names it in the hierarchy, instance.net, so that node
+    voltages carry over between flattened and hierarchical decks.
+    """
+    if depth > 8:
+        raise MergeError("subcircuits nested too deep to flatten")
+    counts, first = {}, {}
+    for index, (kind, _, nodes, value) in enumerate(records):
+        if kind == "x" and value[0] in cells:
+            key = (value, tuple(nodes)) if copies else index
+            counts[key] = counts.get(key, 0) + 1
+            first.setdefault(key, index)
+    out = []
+    for index, (kind, element, nodes, value) in enumerate(records):
+        called = value[0] if kind == "x" else None
+        if called not in cells:
+            out.append([kind, element, nodes, value])
+            continue
+        key = (value, tuple(nodes)) if copies else index
+        if first[key] != index:
+            continue
+        ports, defaults, body = cells[called]
+        if len(ports) != len(nodes):
+            raise MergeError(f"{element} gives {len(nodes)} nets to {len(ports)} ports of {called}")
+        params = dict(defaults)
+        params.update(field.split("=", 1) for field in value[1:])
+        mapping = dict(zip(ports, nodes))
+        inner = elements([substitute(line, params) for line in body])
+        for record in inner:
+            record[1] = f"{record[1]}_{element}"
+            record[2] = [mapping.get(node) or (node if node in ("0", "gnd") else f"{element}.{node}".lower())
+                         for node in record[2]]
+        out += [scaled(record, counts[key]) for record in flatten(inner, cells, depth + 1, copies)]
+    return out
+
+
+def parallel(records):
+    """Resistors and capacitors between the same two nets, of one value, as one element"""
+    groups, order = {}, []
+    for record in records:
+        kind, _, nodes, value = record
+        key = (kind, tuple(sorted(nodes)), value) if kind in ("r", "c") else id(record)
+        if key not in groups:
+            groups[key] = []
+            order.append(key)
+        groups[key].append(record)
+    out = []
+    for key in order:
+        members = groups[key]
+        first = members[0]
+        if len(members) > 1:
+            expression = first[3][0].strip("{}")
+            scaled = f"{{({expression})/{len(members)}}}" if first[0] == "r" else f"{{({expression})*{len(members)}}}"
+            first = [first[0], first[1], first[2], (scaled,)]
+        out.append(first)
+    return out
+
+
 def specialise(text, cell, nets, name):
     """Subcircuit cell with the ports that share a net joined into one, and its parallel branches merged
 
-    nets gives the net of each port of one instance. Returns the new subcircuit and the nets of its ports.
+    nets gives the net of each port of one instance. Instances of subcircuits that text defines are
+    flattened first. Returns the new subcircuit and the nets of its ports.
     """
-    lines = [line for line, _ in logical_lines(text)]
-    starts = [index for index, line in enumerate(lines)
-              if line.split()[:2] and line.split()[0].lower() == ".subckt" and line.split()[1].lower() == cell.lower()]
-    if len(starts) != 1:
-        raise MergeError(f"{len(starts)} definitions of {cell}")
-    start = starts[0]
-    end = next((index for index in range(start + 1, len(lines)) if lines[index].lower().startswith(".ends")), None)
-    if end is None:
-        raise MergeError(f"{cell} has no .ends")
-    ports = [port.lower() for port in lines[start].split()[2:]]
+    cells = definitions(text)
+    if cell.lower() not in cells:
+        raise MergeError(f"no definition of {cell}")
+    ports, _, body = cells[cell.lower()]
     if len(ports) != len(nets):
         raise MergeError(f"{cell} has {len(ports)} ports, the instance gives {len(nets)} nets")
 
@@ -185,16 +282,17 @@ def specialise(text, cell, nets, name):
     for port, net in zip(ports, nets):
         first.setdefault(net, port)
     rename = {port: first[net] for port, net in zip(ports, nets)}
-    records = elements(lines[start + 1:end])
+    records = elements(body)
     for record in records:
         record[2] = [rename.get(node, node) for node in record[2]]
+    records = flatten(records, cells)
     kept = list(dict.fromkeys(rename.values()))
 
     # Join parallel branches until none is left, then merge the devices that now share nodes
     while collapse(records, set(kept) | {"0"}):
         pass
     body = []
-    for kind, element, nodes, value in records:
+    for kind, element, nodes, value in parallel(records):
         if kind in ("m", "n"):
             params = " ".join(f"{key}={setting}" for key, setting in value[1:])
             body.append(f"{element} {' '.join(nodes)} {value[0]} {params}")
