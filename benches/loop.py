@@ -143,11 +143,18 @@ def settle_deck(corner, fit, edges, probes):
              "xsami vdd 0 refs ph0 ph180 i_bit i_bitb sampler",
              "xsamq vdd 0 refs ph90 ph270 q_bit q_bitb sampler",
              "xsamw vdd 0 refs win winb w_bit w_bitb sampler",
+             "xsam45 vdd 0 refs ph45 ph225 dq45 dqb45 sampler",
+             "xsam135 vdd 0 refs ph135 ph315 dq135 dqb135 sampler",
+             f"xrefsb 0 vdd refs refsb {tuning.ANTIPHASE_INVERTER}",
+             *[f"xanti{angle} vdd 0 refsb {plus} {minus} anti{angle} anti{angle}b sampler"
+               for angle, plus, minus in tuning.ANTIPHASE],
              *[f"cw_{net} {net} 0 {{cwire*wire}}" for net in
-               ("vbp", "vbpf", "vbn", "vp", "up", "upb", "dn", "dnb", "ref_d", "refs", "i_bitb", "q_bitb", "w_bitb")],
+               ("vbp", "vbpf", "vbn", "vp", "up", "upb", "dn", "dnb", "ref_d", "refs", "refsb", "i_bitb", "q_bitb",
+                "w_bitb", "dq45", "dqb45", "dq135", "dqb135",
+                *(f"anti{angle}{side}" for angle, _, _ in tuning.ANTIPHASE for side in ("", "b")))],
              "",
              f".ic v(xosc.phase)={lead:.6f}",
-             *start_lines(fit, "", ("xbias", "xpump", "xrep", "xpfd", "xsami", "xsamq", "xsamw")),
+             *start_lines(fit, "", ("xbias", "xpump", "xrep", "xpfd", *presets.SAMPLERS)),
              *control(probes, stop, supply=False, method=SETTLE_METHOD,
                       max_step=maximum_step(corner, SETTLE_MAX_STEP, "QCLK_SETTLE_MAX_STEP"))]
     return "\n".join(lines), stop
@@ -285,16 +292,19 @@ PERIOD_LIMIT = 5e-4
 
 # Nets of the gate run's deck by their names in the loop run
 GATE_NETS = {"vsource": "vring", "vpsource": "vp", "vp": "vp", "vring": "vring", "samplerclk": "xtop.refs",
+             "samplerclkb": "xtop.refsb",
              "divider_en": "div_en", "div_out": "div_out", "win": "xtop.win", "winb": "xtop.winb",
              "ratio0": "ratio0", "ratio1": "ratio1", "qi": "i_bit", "qib": "xtop.i_bitb", "qq": "q_bit",
              "qqb": "xtop.q_bitb", "q45": "xtop.dq45", "qb45": "xtop.dqb45", "q135": "xtop.dq135",
              "qb135": "xtop.dqb135", "vbp": "xtop.vbp", "vbpf": "xtop.vbpf", "vbn": "xtop.vbn"}
 GATE_NETS.update({f"ph{angle}": f"xtop.ph{angle}" for angle in range(0, 360, 45)})
+GATE_NETS.update({f"anti{angle}{side}": f"xtop.anti{angle}{side}" for angle, _, _ in tuning.ANTIPHASE for side in ("", "b")})
 GATE_NETS.update({f"out_ph{angle}": f"clk{angle}" if angle % 90 == 0 else f"xtop.dum{angle}"
                   for angle in range(0, 360, 45)})
 GATE_BLOCKS = {"xbias": "xtop.xbias", "xsource": "xtop.xsource", "xdac": "xtop.xdac", "xring": "xtop.xring",
                "xsami": "xtop.xsami", "xsamq": "xtop.xsamq", "xsam45": "xtop.xsam45", "xsam135": "xtop.xsam135",
-               "xdiv": "xtop.xdiv"}
+               "xdiv": "xtop.xdiv", "xsamplerclkb": "xtop.xrefsb"}
+GATE_BLOCKS.update({f"xanti{angle}": f"xtop.xanti{angle}" for angle, _, _ in tuning.ANTIPHASE})
 GATE_BLOCKS.update({f"xbuf_ph{angle}": f"xtop.xbuf{angle}" for angle in range(0, 360, 45)})
 # Nets of the blocks' rest run by their names in the loop run
 REST_NETS = {"ref_d": "xtop.ref_d", "pup": "xtop.up", "pupb": "xtop.upb", "pdn": "xtop.dn", "pdnb": "xtop.dnb",
@@ -514,6 +524,15 @@ def transistor_check(corner, fit, code, cycles, offset=25e-12):
           flush=True)
     numpy.savetxt(folder / "check_trajectory.txt", numpy.column_stack(
         [ref, errors, bits["i_bit"], bits["q_bit"], bits["w_bit"]]), header="ref_s error_s i q w")
+
+    # Print every ring period with the level of refs, so that a step at its edges shows
+    periods, levels = measure.period_record(ring, time_axis, table["xtop.refs"], corner.vdd / 2)
+    state = {1: "high", 0: "low", -1: "switching"}
+    for begin, length, level in zip(ring[:-1], periods, levels):
+        print(f"loop: ring period from {begin * 1e9:.4f} ns, {length * 1e12:.2f} ps, refs {state[level]}", flush=True)
+    for level, label in ((1, "high"), (0, "low")):
+        if numpy.any(levels == level):
+            print(f"period_refs_{label}_ps = {numpy.mean(periods[levels == level]) * 1e12:.3f}")
 
     # start and end against the operating point: the free-running ring before the first reference
     # edge, and the last counted cycle

@@ -399,3 +399,71 @@ def settling_time(time, value, tolerance, final_window):
     target = math.copysign(tolerance, before)
     moment = time[last] + (target - before) / (after - before) * (time[last + 1] - time[last])
     return float(moment), final
+
+
+def _steady(name, edges):
+    """Return edges as a strictly increasing series whose spacings lie within 20% of their median"""
+    edges = _increasing(name, edges)
+    spacing = np.diff(edges)
+    if spacing.size < 2:
+        return edges
+    median = float(np.median(spacing))
+    odd = np.flatnonzero(np.abs(spacing - median) > 0.2 * median)
+    if odd.size:
+        raise ValueError(f"{name} spacing of {spacing[odd[0]]:.4g} s after {edges[odd[0]]:.6g} s is off the "
+                         f"median {median:.4g} s, an edge is missing or extra")
+    return edges
+
+
+def ring_wander(ring_edges, clock_edges):
+    """Ring phase against an ideal clock at the ring's mean frequency over whole clock cycles
+
+    The ideal clock is the least-squares line through the ring edges that fall inside the whole
+    cycles. Returns its period, those edges, their lag behind the ideal clock in s (positive when
+    the edge comes late) and, for every whole cycle, the peak to peak of the lag of its edges.
+    """
+    ring_edges = _steady("ring_edges", ring_edges)
+    clock_edges = _steady("clock_edges", clock_edges)
+    if clock_edges.size < 2:
+        raise ValueError("ring wander needs at least one whole clock cycle")
+    if clock_edges[0] < ring_edges[0] or clock_edges[-1] > ring_edges[-1]:
+        raise ValueError("the clock edges must lie inside the ring's record")
+
+    # Number the ring edges inside the whole cycles, each cycle holding at least three
+    inside = (ring_edges >= clock_edges[0]) & (ring_edges < clock_edges[-1])
+    cycle = np.searchsorted(clock_edges, ring_edges[inside], side="right") - 1
+    counts = np.bincount(cycle, minlength=clock_edges.size - 1)
+    if counts.min() < 3:
+        raise ValueError(f"clock cycle {int(np.argmin(counts)) + 1} holds {counts.min()} ring edges, fewer than three")
+    edges = ring_edges[inside]
+    number = np.flatnonzero(inside).astype(float)
+
+    # Fit the ideal clock and take the lag's spread in each cycle
+    period, offset = np.polyfit(number, edges, 1)
+    lag = edges - (offset + period * number)
+    spans = [float(np.ptp(lag[cycle == index])) for index in range(clock_edges.size - 1)]
+    return float(period), edges, lag, spans
+
+
+def period_record(ring_edges, time, clock, level):
+    """Every ring period with the clock's level during it
+
+    Returns the periods in s and, for each, 1 when the clock stays above level for the whole
+    period, 0 when it stays below and -1 when it crosses level inside the period.
+    """
+    ring_edges = _increasing("ring_edges", ring_edges)
+    if ring_edges.size < 2:
+        raise ValueError("a period record needs at least two ring edges")
+    time, clock = _waveform(time, clock)
+    level = _number("level", level)
+    if ring_edges[0] < time[0] or ring_edges[-1] > time[-1]:
+        raise ValueError("the ring edges lie outside the clock's record")
+
+    # Classify each period by the clock at its ends and any crossing inside
+    turns = np.sort(np.concatenate((crossings(time, clock, level, +1), crossings(time, clock, level, -1))))
+    high = np.interp(ring_edges, time, clock) >= level
+    levels = []
+    for begin, end, above_begin, above_end in zip(ring_edges[:-1], ring_edges[1:], high[:-1], high[1:]):
+        crossed = np.any((turns > begin) & (turns < end)) or above_begin != above_end
+        levels.append(-1 if crossed else int(above_begin))
+    return np.diff(ring_edges), np.array(levels, dtype=int)

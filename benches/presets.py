@@ -17,7 +17,8 @@ STATIC_STOP = 4.0e-9
 COUNT_FROM = 2.5e-9
 MAX_STEP = "4p"
 FIRST_EDGE = 1e-9
-BLOCKS = ("xbias", "xpump", "xsource", "xdac", "xdiv", "xrep", "xpfd", "xsami", "xsamq", "xsamw")
+SAMPLERS = ("xsami", "xsamq", "xsamw", "xsam45", "xsam135", *(f"xanti{angle}" for angle, _, _ in tuning.ANTIPHASE))
+BLOCKS = ("xbias", "xpump", "xsource", "xdac", "xdiv", "xrep", "xpfd", *SAMPLERS)
 SUPPLY_GUESS = 0.61
 RING_PHASES = {"ph0": 0.5, "ph45": 0.0, "ph90": 0.0, "ph135": 0.0, "ph180": 0.5, "ph225": 1.0, "ph270": 1.0,
                "ph315": 1.0}
@@ -112,7 +113,10 @@ def start_point(corner, fit):
         "xpfd vdd 0 ref_d div_out pup pupb pdn pdnb early pfd",
         "xsami vdd 0 vdd high low i_bit i_bitb sampler",
         "xsamq vdd 0 vdd high low q_bit q_bitb sampler",
-        "xsamw vdd 0 vdd win winb w_bit w_bitb sampler"]
+        "xsamw vdd 0 vdd win winb w_bit w_bitb sampler",
+        "xsam45 vdd 0 vdd high low dq45 dqb45 sampler",
+        "xsam135 vdd 0 vdd high low dq135 dqb135 sampler",
+        *[f"xanti{angle} vdd 0 low high low anti{angle} anti{angle}b sampler" for angle, _, _ in tuning.ANTIPHASE]]
     values = {}
 
     # the current blocks from their operating point, the dynamic logic after 300 ps held at rest
@@ -138,6 +142,7 @@ def ring_start(bias, supply, vdd):
     held.update({node: level * supply for node, level in RING_PHASES.items()})
     held["vring"] = supply
     held.update({node: level * vdd for node, level in DIVIDER_CLOCKS.items()})
+    held.update({node: level * vdd for node, level in tuning.ANTIPHASE_LATCHES.items()})
     return held
 
 
@@ -286,8 +291,13 @@ def divider_timing(corner, frequency, vring, ratio, band):
         "xrefin2 0 vdd refn ref INVx2_ASAP7_75t_L",
         "xrefs 0 vdd ref refs INVx8_ASAP7_75t_L",
         "xsami vdd 0 refs ck0 ck180 qi qib sampler",
-        "xsamq vdd 0 refs ck0 ck180 qq qqb sampler",
+        "xsamq vdd 0 refs sd0 sd180 qq qqb sampler",
         "xsamw vdd 0 refs win winb qw qwb sampler",
+        "xsam45 vdd 0 refs sd0 sd180 q45 qb45 sampler",
+        "xsam135 vdd 0 refs sd0 sd180 q135 qb135 sampler",
+        f"xrefsb 0 vdd refs refsb {tuning.ANTIPHASE_INVERTER}",
+        "xanti0 vdd 0 refsb ck0 ck180 a0 a0b sampler",
+        *[f"xanti{angle} vdd 0 refsb sd0 sd180 a{angle} a{angle}b sampler" for angle in (45, 90, 135)],
         ".options method=trap",
         ".control",
         f"tran 1p {stop:.5e} 0 2p uic",

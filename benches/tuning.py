@@ -19,8 +19,15 @@ import simlib  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/netlist/asap7sc7p5t_28_L.sp"
 INVERTER = "INVx1_ASAP7_75t_L"
-CELLS = ("bias", "ring_stage", "ring_source", "idac", "outbuf")
-SAMPLER_LOAD = "0.55f"
+CELLS = ("bias", "ring_stage", "ring_source", "idac", "outbuf", "sampler")
+ANTIPHASE_INVERTER = "INVx8_ASAP7_75t_L"
+ANTIPHASE = ((0, "ph0", "ph180"), (90, "ph90", "ph270"), (45, "ph45", "ph225"), (135, "ph135", "ph315"))
+
+# The antiphase samplers evaluate while the samplers' clock is high, and where a run holds a ring
+# node pair at one level their inputs are balanced, so their latches are held resolved for the
+# operating point
+ANTIPHASE_LATCHES = {f"xanti{angle}.{node}": level for angle, _, _ in ANTIPHASE
+                     for node, level in (("outp", 1.0), ("outm", 0.0))}
 DIVIDER_LOAD = "0.27f"
 
 BANDS = 32
@@ -78,14 +85,15 @@ PHASES = ["ph0", "ph45", "ph90", "ph135", "ph180", "ph225", "ph270", "ph315"]
 LATCHED = {"ph0": 1, "ph180": 1, "ph225": 0, "ph45": 0, "ph90": 1, "ph270": 1, "ph315": 0, "ph135": 0}
 
 
-def kit_include(corner):
-    """Write the kit cells that the netlist calls and does not define, plus the bench inverter"""
+def kit_include(corner, extra=()):
+    """Write the kit cells that the netlist calls and does not define, the bench and antiphase
+    clock inverters, and any extra cells"""
     text = corner.netlist.read_text()
     defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
     missing = [cell for cell in CELLS if cell not in defined]
     if missing:
         raise simlib.SimulationError(f"the netlist defines no {', '.join(missing)}")
-    names = kitcells.called([corner.netlist]) | {INVERTER}
+    names = kitcells.called([corner.netlist]) | {INVERTER, ANTIPHASE_INVERTER, *extra}
     names = {name for name in names if name.lower() not in defined}
     path = corner.folder / "kit.spice"
     # The OSDI BSIM-CMG takes no W, so drop the kit's drawn width and keep nfin
@@ -136,8 +144,20 @@ def dac_instance(corner, code_nets=None):
     return [subckt.rstrip(), f"xdac {' '.join(nets)} idac_tied"]
 
 
+def sampler_lines(clock):
+    """The analog top's samplers on the ring nodes and their antiphase partners, clocked from the given net"""
+    lines = [f"xsamplerclkb 0 vdd {clock} samplerclkb {ANTIPHASE_INVERTER}", "cw_samplerclkb samplerclkb 0 {cwire*wire}"]
+    for name, plus, minus, outputs in (("xsami", "ph0", "ph180", "qi qib"), ("xsamq", "ph90", "ph270", "qq qqb"),
+                                       ("xsam45", "ph45", "ph225", "q45 qb45"),
+                                       ("xsam135", "ph135", "ph315", "q135 qb135")):
+        lines.append(f"{name} vdd 0 {clock} {plus} {minus} {outputs} sampler")
+    for angle, plus, minus in ANTIPHASE:
+        lines.append(f"xanti{angle} vdd 0 samplerclkb {plus} {minus} anti{angle} anti{angle}b sampler")
+    return lines
+
+
 def ring_loads(cell_loads=False):
-    """Buffers, sampler and divider inputs and wire load on the ring nodes"""
+    """Buffers, samplers, divider inputs and wire load on the ring nodes"""
     lines = []
 
     # Load every ring node with buffers into 20 fF, as the top level does
@@ -146,22 +166,18 @@ def ring_loads(cell_loads=False):
         lines.append(f"xbuf_{phase} vdd vring 0 {phase} {partner} out_{phase} outbuf")
         lines.append(f"cload_{phase} out_{phase} 0 20f")
 
-    # Sampler inputs (real and dummy) on every ring node and the divider's input stages on the
-    # 0 and 180 degree nodes, as in the analog top. The band sweep takes their measured input
-    # capacitances (sampler 0.44 to 0.64 fF by phase, divider 0.27 fF, at tt), because the cells
-    # more than double the CPU of a run, which the sweep's budget does not allow. The loop's
-    # preset runs carry the cells, and at tt they read 2.3% faster at 3.07 GHz and 2.9% faster
-    # at 5.65 GHz than the same runs with these capacitors.
+    # Samplers with their clock held high, one of the loop's two states. The antiphase pairs load
+    # the ring alike in both, and the wander bench prints the ring's period with the clock held
+    # low, held high and running to show it.
+    lines += ["vsamplerclk samplerclk 0 {vdd}", *sampler_lines("samplerclk")]
+
+    # The divider's input stages on the 0 and 180 degree nodes. The band sweep takes their
+    # measured input capacitance (0.27 fF at tt), because the divider's flops follow the ring
+    # and would cost the sweep more CPU than its budget allows.
     if cell_loads:
-        lines += ["vsamplerclk samplerclk 0 {vdd}", "vdivider_en divider_en 0 0", "vratio0 ratio0 0 0",
-                  "vratio1 ratio1 0 {vdd}",
-                  "xsami vdd 0 samplerclk ph0 ph180 qi qib sampler",
-                  "xsamq vdd 0 samplerclk ph90 ph270 qq qqb sampler",
-                  "xsam45 vdd 0 samplerclk ph45 ph225 q45 qb45 sampler",
-                  "xsam135 vdd 0 samplerclk ph135 ph315 q135 qb135 sampler",
+        lines += ["vdivider_en divider_en 0 0", "vratio0 ratio0 0 0", "vratio1 ratio1 0 {vdd}",
                   "xdiv vdd 0 ph0 ph180 ratio0 ratio1 divider_en div_out win winb divider"]
     else:
-        lines += [f"csampler_{phase} {phase} 0 {SAMPLER_LOAD}" for phase in PHASES]
         lines += [f"cdivider_{phase} {phase} 0 {DIVIDER_LOAD}" for phase in ("ph0", "ph180")]
     lines += [f"cw_{phase} {phase} 0 {{cwire*wire}}" for phase in PHASES]
     return lines
@@ -357,6 +373,7 @@ def latch(corner, kit):
     high = 0.5
     initial = {node: high * level for node, level in LATCHED.items()}
     initial["vring"] = high
+    initial.update({node: level * corner.vdd for node, level in ANTIPHASE_LATCHES.items()})
     lines = {"en": static(1), "settle": static(1), "coarse0": static(1), "coarse1": static(0), "dac": static(0),
              "kick": ((lambda index: index % 2), [0.0, 1.0e-9, 1.5e-9])}
     for bit in range(5):

@@ -1,6 +1,6 @@
 * qclk analog top
 * Every analog block of the loop: bias, ring with its sources and integral DAC, output buffers,
-* divider, replica, PFD, charge pump and the three samplers. Logic-level controls come from the
+* divider, replica, PFD, charge pump and the samplers. Logic-level controls come from the
 * logic's kit-inverter drivers; ref is the reference after its own kit-inverter driver.
 
 .subckt qclk_analog vdd vss ref en settle kick pump_en div_en coarse0 coarse1
@@ -37,6 +37,7 @@ xbuf315 vdd vring vss ph315 ph135 dum315 outbuf
 
 * reference distribution to the samplers and the replica; refs falls on the rising edge of ref
 xrefs vss vdd ref refs INVx8_ASAP7_75t_L
+xrefsb vss vdd refs refsb INVx8_ASAP7_75t_L
 
 * samplers: I on 0/180, Q on 90/270, W on the divider's window
 xsami vdd vss refs ph0 ph180 i_bit i_bitb sampler
@@ -46,6 +47,13 @@ xsamw vdd vss refs win winb w_bit w_bitb sampler
 * dummy samplers on the odd ring nodes
 xsam45 vdd vss refs ph45 ph225 dq45 dqb45 sampler
 xsam135 vdd vss refs ph135 ph315 dq135 dqb135 sampler
+
+* A sampler loads its inputs more while it evaluates, so every ring node pair also carries one
+* clocked in antiphase, and one of the two always evaluates
+xanti0 vdd vss refsb ph0 ph180 anti0 anti0b sampler
+xanti90 vdd vss refsb ph90 ph270 anti90 anti90b sampler
+xanti45 vdd vss refsb ph45 ph225 anti45 anti45b sampler
+xanti135 vdd vss refsb ph135 ph315 anti135 anti135b sampler
 
 * divider, replica and proportional path
 xdiv vdd vss ph0 ph180 ratio0 ratio1 div_en div_out win winb divider
@@ -66,6 +74,7 @@ cw_ph225 ph225 vss {cwire*wire}
 cw_ph270 ph270 vss {cwire*wire}
 cw_ph315 ph315 vss {cwire*wire}
 cw_refs refs vss {cwire*wire}
+cw_refsb refsb vss {cwire*wire}
 cw_win win vss {cwire*wire}
 cw_winb winb vss {cwire*wire}
 cw_ref_d ref_d vss {cwire*wire}
@@ -84,4 +93,12 @@ cw_dq45 dq45 vss {cwire*wire}
 cw_dqb45 dqb45 vss {cwire*wire}
 cw_dq135 dq135 vss {cwire*wire}
 cw_dqb135 dqb135 vss {cwire*wire}
+cw_anti0 anti0 vss {cwire*wire}
+cw_anti0b anti0b vss {cwire*wire}
+cw_anti90 anti90 vss {cwire*wire}
+cw_anti90b anti90b vss {cwire*wire}
+cw_anti45 anti45 vss {cwire*wire}
+cw_anti45b anti45b vss {cwire*wire}
+cw_anti135 anti135 vss {cwire*wire}
+cw_anti135b anti135b vss {cwire*wire}
 .ends qclk_analog

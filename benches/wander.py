@@ -1,0 +1,146 @@
+#!/usr/bin/env python3
+"""Ring phase wander bench"""
+import sys
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import presets  # noqa: E402
+import simlib  # noqa: E402
+import tuning  # noqa: E402
+
+# Codes that put the ring near 3.2 GHz at tt with the samplers as drawn
+COARSE = 1
+BAND = 13
+CODE = 505
+
+REF_HZ = 400e6
+EDGE = 10e-12
+
+# The run starts with the samplers' clock high and counts its period from HIGH_COUNT. The
+# reference then clocks the samplers for CYCLES whole cycles from FIRST_EDGE and stops high, so
+# that their clock is held low from the last edge, where the last period count starts HOLD_SETTLE
+# later and runs for HOLD_COUNT.
+HIGH_COUNT = (1.4e-9, 2.6e-9)
+FIRST_EDGE = 2.7e-9
+CYCLES = 2
+HOLD_SETTLE = 0.3e-9
+HOLD_COUNT = 1.2e-9
+DIVIDER_RELEASE = 1.0e-9
+
+# Maximum step by process, as in the loop's gate run. At the fast process a longer step across
+# the samplers' latch edges lets Newton reach NaN.
+MAX_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 2e-12}
+
+PROBES = ["v(ph0)-v(ph180)", "v(samplerclk)", "v(vring)"]
+REFERENCE_CELLS = ("INVx2_ASAP7_75t_L",)
+
+
+def reference_source(vdd, edges):
+    """Reference source with a rising edge at each given time, high for half a period, held high after the last"""
+    half = 0.5 / REF_HZ
+    points = [(0.0, 0.0)]
+    for index, start in enumerate(edges):
+        points += [(start, 0.0), (start + EDGE, vdd)]
+        if index < len(edges) - 1:
+            points += [(start + half, vdd), (start + half + EDGE, 0.0)]
+    return " ".join(f"{time:.6e} {level:.4g}" for time, level in points)
+
+
+def deck(corner, kit, bias, edges, stop):
+    """Ring with its sources, DAC, buffers, samplers, divider and replica, the samplers clocked from the reference"""
+    lines = {"en": tuning.static(1), "settle": tuning.static(0), "kick": tuning.static(0),
+             "coarse0": tuning.static(COARSE & 1), "coarse1": tuning.static(COARSE >> 1),
+             "dac_on": tuning.static(1), "dac_off": tuning.static(0)}
+    for bit in range(5):
+        lines[f"band{bit}"] = tuning.static((BAND >> bit) & 1)
+    code_nets = ["dac_on" if level else "dac_off" for level in presets.code_lines(CODE)]
+    if corner.process not in MAX_STEP:
+        raise simlib.SimulationError(f"no maximum step for process {corner.process}")
+    step = f"{MAX_STEP[corner.process] * 1e12:g}p"
+
+    # The replica's output flop leaves its output floating while its clock is low, and at
+    # ff_0p735v_m40c the operating point failed on it, so that node is held high
+    initial = presets.ring_start(bias, presets.SUPPLY_GUESS * corner.vdd, corner.vdd)
+    initial["xrep.qno"] = corner.vdd
+    text = tuning.deck(corner, kit, f"ring wander at coarse {COARSE}, band {BAND}, DAC code {CODE}", lines, stop,
+                       "wander.txt", initial=initial, code_nets=code_nets, probes=PROBES, max_step=step,
+                       cell_loads=True, direct=False)
+
+    # Clock the samplers through the analog top's reference buffers, and release the divider
+    held_clock = "vsamplerclk samplerclk 0 {vdd}\n"
+    held_divider = "vdivider_en divider_en 0 0\n"
+    if text.count(held_clock) != 1 or text.count(held_divider) != 1:
+        raise simlib.SimulationError("the ring deck's sampler clock or divider enable line has changed")
+    reference = "\n".join([
+        f"vrefsrc refsrc 0 pwl({reference_source(corner.vdd, edges)})",
+        "xrefin1 0 vdd refsrc refn INVx1_ASAP7_75t_L",
+        "xrefin2 0 vdd refn ref INVx2_ASAP7_75t_L",
+        "xrefs 0 vdd ref samplerclk INVx8_ASAP7_75t_L",
+        "xsamw vdd 0 samplerclk win winb w_bit w_bitb sampler",
+        "xrep vdd 0 samplerclk vring ref_d replica",
+        *[f"cw_{net} {net} 0 {{cwire*wire}}" for net in ("samplerclk", "win", "winb", "w_bitb", "ref_d")], ""])
+    text = text.replace(held_clock, reference)
+    return text.replace(held_divider, tuning.driver("divider_en", lambda index: index, [0.0, DIVIDER_RELEASE],
+                                                    corner.vdd))
+
+
+def mean_period(edges, start, stop, label):
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 3:
+        raise simlib.SimulationError(f"fewer than three ring edges with the samplers' clock {label}")
+    return 1 / measure.frequency(inside)
+
+
+def main():
+    corner = simlib.Corner(merged=True)
+    kit = tuning.kit_include(corner, REFERENCE_CELLS)
+    bias = presets.bias_point(corner)
+    edges = [FIRST_EDGE + cycle / REF_HZ for cycle in range(CYCLES + 1)]
+    stop = edges[-1] + HOLD_SETTLE + HOLD_COUNT
+    print(f"wander: {corner.name}, wire {corner.wire:g}: coarse {COARSE}, band {BAND}, DAC {CODE}, "
+          f"{CYCLES} reference cycles, run to {stop * 1e9:.2f} ns", flush=True)
+    simlib.run(corner.folder, "wander", deck(corner, kit, bias, edges, stop), stop_time=stop)
+    time_axis, (difference, clock, vring) = tuning.read(corner.folder / "wander.txt", len(PROBES))
+
+    # Ring edges and the samplers' clock edges
+    ring = measure.edge_times(time_axis, difference, numpy.zeros_like(difference), +1)
+    falling = measure.crossings(time_axis, clock, corner.vdd / 2, -1)
+    falling = falling[falling > edges[0]]
+    if falling.size != CYCLES + 1:
+        raise simlib.SimulationError(f"the samplers' clock fell {falling.size} times, not {CYCLES + 1}")
+
+    # Phase against the ideal clock, cycle by cycle
+    try:
+        period, inside, lag, spans = measure.ring_wander(ring, falling)
+    except ValueError as error:
+        raise simlib.SimulationError(f"wander: {error}") from None
+    cycle = numpy.searchsorted(falling, inside, side="right")
+    for index, span in enumerate(spans):
+        print(f"wander: cycle {index + 1}, lag behind the ideal clock (ps) "
+              f"{numpy.round(lag[cycle == index + 1] * 1e12, 2).tolist()}, {span * 1e12:.2f} ps peak to peak",
+              flush=True)
+    print(f"wander: ring periods (ps) {numpy.round(numpy.diff(ring) * 1e12, 2).tolist()}", flush=True)
+
+    # Periods with the clock held, before and after the clocked cycles
+    high = mean_period(ring, *HIGH_COUNT, "held high")
+    low = mean_period(ring, falling[-1] + HOLD_SETTLE, stop, "held low")
+    print(f"wander: vring {numpy.mean(vring[time_axis > HIGH_COUNT[0]]):.4f} V", flush=True)
+
+    print(f"ring_frequency_ghz = {1 / period / 1e9:.4f}")
+    print(f"ring_period_ps = {period * 1e12:.3f}")
+    print(f"ring_period_clock_low_ps = {low * 1e12:.3f}")
+    print(f"ring_period_clock_high_ps = {high * 1e12:.3f}")
+    print(f"ring_wander_ps = {max(spans) * 1e12:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (simlib.SimulationError, ValueError) as error:
+        print(f"wander: {error}", file=sys.stderr)
+        sys.exit(1)
+    finally:
+        simlib.report_cpu()
