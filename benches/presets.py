@@ -142,7 +142,6 @@ def ring_start(bias, supply, vdd):
     held.update({node: level * supply for node, level in RING_PHASES.items()})
     held["vring"] = supply
     held.update({node: level * vdd for node, level in DIVIDER_CLOCKS.items()})
-    held.update({node: level * vdd for node, level in tuning.ANTIPHASE_LATCHES.items()})
     return held
 
 

@@ -22,12 +22,8 @@ INVERTER = "INVx1_ASAP7_75t_L"
 CELLS = ("bias", "ring_stage", "ring_source", "idac", "outbuf", "sampler")
 ANTIPHASE_INVERTER = "INVx8_ASAP7_75t_L"
 ANTIPHASE = ((0, "ph0", "ph180"), (90, "ph90", "ph270"), (45, "ph45", "ph225"), (135, "ph135", "ph315"))
-
-# The antiphase samplers evaluate while the samplers' clock is high, and where a run holds a ring
-# node pair at one level their inputs are balanced, so their latches are held resolved for the
-# operating point
-ANTIPHASE_LATCHES = {f"xanti{angle}.{node}": level for angle, _, _ in ANTIPHASE
-                     for node, level in (("outp", 1.0), ("outm", 0.0))}
+SAMPLERS = (("xsami", "ph0", "ph180", "qi", "qib"), ("xsamq", "ph90", "ph270", "qq", "qqb"),
+            ("xsam45", "ph45", "ph225", "q45", "qb45"), ("xsam135", "ph135", "ph315", "q135", "qb135"))
 DIVIDER_LOAD = "0.27f"
 
 BANDS = 32
@@ -147,13 +143,16 @@ def dac_instance(corner, code_nets=None):
 def sampler_lines(clock):
     """The analog top's samplers on the ring nodes and their antiphase partners, clocked from the given net"""
     lines = [f"xsamplerclkb 0 vdd {clock} samplerclkb {ANTIPHASE_INVERTER}", "cw_samplerclkb samplerclkb 0 {cwire*wire}"]
-    for name, plus, minus, outputs in (("xsami", "ph0", "ph180", "qi qib"), ("xsamq", "ph90", "ph270", "qq qqb"),
-                                       ("xsam45", "ph45", "ph225", "q45 qb45"),
-                                       ("xsam135", "ph135", "ph315", "q135 qb135")):
-        lines.append(f"{name} vdd 0 {clock} {plus} {minus} {outputs} sampler")
-    for angle, plus, minus in ANTIPHASE:
-        lines.append(f"xanti{angle} vdd 0 samplerclkb {plus} {minus} anti{angle} anti{angle}b sampler")
-    return lines
+    lines += [f"{name} vdd 0 {clock} {plus} {minus} {q} {qb} sampler" for name, plus, minus, q, qb in SAMPLERS]
+    lines += [f"xanti{angle} vdd 0 samplerclkb {plus} {minus} anti{angle} anti{angle}b sampler"
+              for angle, plus, minus in ANTIPHASE]
+
+    # Hold the latches resolved for the operating point: the output latches of the samplers in
+    # reset, and the sense latches of those evaluating, whose inputs can sit at one level. At their
+    # balanced point they regenerate within a few ps, which a 15 ps step cannot follow.
+    held = [f"v({q})={{vdd}} v({qb})=0" for _, _, _, q, qb in SAMPLERS]
+    held += [f"v(xanti{angle}.outp)={{vdd}} v(xanti{angle}.outm)=0" for angle, _, _ in ANTIPHASE]
+    return lines + [".ic " + " ".join(held)]
 
 
 def ring_loads(cell_loads=False):
@@ -373,7 +372,6 @@ def latch(corner, kit):
     high = 0.5
     initial = {node: high * level for node, level in LATCHED.items()}
     initial["vring"] = high
-    initial.update({node: level * corner.vdd for node, level in ANTIPHASE_LATCHES.items()})
     lines = {"en": static(1), "settle": static(1), "coarse0": static(1), "coarse1": static(0), "dac": static(0),
              "kick": ((lambda index: index % 2), [0.0, 1.0e-9, 1.5e-9])}
     for bit in range(5):

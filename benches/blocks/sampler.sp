@@ -91,6 +91,13 @@ let vringv = vringvalue
 let vhalf = vddv/2
 let vcm = vringv/2
 let failures = 0
+let centre = 0
+let base = 0
+let base180 = 0
+let shiftp = 0
+let shiftn = 0
+let pa = 0
+let na = 0
 let xslope = 0
 let offlo = 0
 let offhi = 0
