@@ -415,34 +415,41 @@ def _steady(name, edges):
     return edges
 
 
-def ring_wander(ring_edges, clock_edges):
+def ring_wander(edges, clock_edges, classes=1):
     """Ring phase against an ideal clock at the ring's mean frequency over whole clock cycles
 
-    The ideal clock is the least-squares line through the ring edges that fall inside the whole
-    cycles. Returns its period, those edges, their lag behind the ideal clock in s (positive when
-    the edge comes late) and, for every whole cycle, the peak to peak of the lag of its edges.
+    edges holds the ring's crossings in time order, classes of them to a ring period, such as
+    the rising and falling crossings of all four phase pairs (8). The ideal clock is the
+    least-squares fit through the crossings inside the whole cycles, with a fixed offset for each
+    class, so static skew between the phases is not counted. Returns the ring's period, those
+    crossings, their lag behind the ideal clock in s (positive when the crossing comes late) and,
+    for every whole cycle, the peak to peak of the lag of its crossings.
     """
-    ring_edges = _steady("ring_edges", ring_edges)
+    edges = _steady("edges", edges)
     clock_edges = _steady("clock_edges", clock_edges)
+    classes = _count("classes", classes)
     if clock_edges.size < 2:
         raise ValueError("ring wander needs at least one whole clock cycle")
-    if clock_edges[0] < ring_edges[0] or clock_edges[-1] > ring_edges[-1]:
+    if clock_edges[0] < edges[0] or clock_edges[-1] > edges[-1]:
         raise ValueError("the clock edges must lie inside the ring's record")
 
-    # Number the ring edges inside the whole cycles, each cycle holding at least three
-    inside = (ring_edges >= clock_edges[0]) & (ring_edges < clock_edges[-1])
-    cycle = np.searchsorted(clock_edges, ring_edges[inside], side="right") - 1
+    # Number the crossings inside the whole cycles, each cycle holding at least three periods
+    inside = (edges >= clock_edges[0]) & (edges < clock_edges[-1])
+    cycle = np.searchsorted(clock_edges, edges[inside], side="right") - 1
     counts = np.bincount(cycle, minlength=clock_edges.size - 1)
-    if counts.min() < 3:
-        raise ValueError(f"clock cycle {int(np.argmin(counts)) + 1} holds {counts.min()} ring edges, fewer than three")
-    edges = ring_edges[inside]
-    number = np.flatnonzero(inside).astype(float)
+    if counts.min() < 3 * classes:
+        raise ValueError(f"clock cycle {int(np.argmin(counts)) + 1} holds {counts.min()} crossings, fewer than "
+                         f"three ring periods")
+    number = np.flatnonzero(inside)
+    times = edges[inside]
 
-    # Fit the ideal clock and take the lag's spread in each cycle
-    period, offset = np.polyfit(number, edges, 1)
-    lag = edges - (offset + period * number)
+    # Fit the ideal clock with an offset for each class, and take the lag's spread in each cycle
+    columns = [np.ones(number.size), number.astype(float)]
+    columns += [(number % classes == index).astype(float) for index in range(1, classes)]
+    fit = np.linalg.lstsq(np.column_stack(columns), times, rcond=None)[0]
+    lag = times - np.column_stack(columns) @ fit
     spans = [float(np.ptp(lag[cycle == index])) for index in range(clock_edges.size - 1)]
-    return float(period), edges, lag, spans
+    return float(fit[1] * classes), times, lag, spans
 
 
 def period_record(ring_edges, time, clock, level):

@@ -34,7 +34,8 @@ DIVIDER_RELEASE = 1.0e-9
 # the samplers' latch edges lets Newton reach NaN.
 MAX_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 2e-12}
 
-PROBES = ["v(ph0)-v(ph180)", "v(samplerclk)", "v(vring)"]
+PAIRS = ["v(ph0)-v(ph180)", "v(ph45)-v(ph225)", "v(ph90)-v(ph270)", "v(ph135)-v(ph315)"]
+PROBES = PAIRS + ["v(samplerclk)", "v(vring)"]
 REFERENCE_CELLS = ("INVx2_ASAP7_75t_L",)
 
 
@@ -103,10 +104,14 @@ def main():
     print(f"wander: {corner.name}, wire {corner.wire:g}: coarse {COARSE}, band {BAND}, DAC {CODE}, "
           f"{CYCLES} reference cycles, run to {stop * 1e9:.2f} ns", flush=True)
     simlib.run(corner.folder, "wander", deck(corner, kit, bias, edges, stop), stop_time=stop)
-    time_axis, (difference, clock, vring) = tuning.read(corner.folder / "wander.txt", len(PROBES))
+    time_axis, columns = tuning.read(corner.folder / "wander.txt", len(PROBES))
+    pairs, clock, vring = columns[:len(PAIRS)], columns[-2], columns[-1]
 
-    # Ring edges and the samplers' clock edges
-    ring = measure.edge_times(time_axis, difference, numpy.zeros_like(difference), +1)
+    # Every crossing of the four phase pairs, eight a ring period, and the samplers' clock edges
+    zero = numpy.zeros_like(time_axis)
+    ring = measure.edge_times(time_axis, pairs[0], zero, +1)
+    crossings = numpy.sort(numpy.concatenate([measure.edge_times(time_axis, pair, zero, direction)
+                                              for pair in pairs for direction in (+1, -1)]))
     falling = measure.crossings(time_axis, clock, corner.vdd / 2, -1)
     falling = falling[falling > edges[0]]
     if falling.size != CYCLES + 1:
@@ -114,7 +119,7 @@ def main():
 
     # Phase against the ideal clock, cycle by cycle
     try:
-        period, inside, lag, spans = measure.ring_wander(ring, falling)
+        period, inside, lag, spans = measure.ring_wander(crossings, falling, classes=2 * len(PAIRS))
     except ValueError as error:
         raise simlib.SimulationError(f"wander: {error}") from None
     cycle = numpy.searchsorted(falling, inside, side="right")
@@ -122,7 +127,7 @@ def main():
         print(f"wander: cycle {index + 1}, lag behind the ideal clock (ps) "
               f"{numpy.round(lag[cycle == index + 1] * 1e12, 2).tolist()}, {span * 1e12:.2f} ps peak to peak",
               flush=True)
-    print(f"wander: ring periods (ps) {numpy.round(numpy.diff(ring) * 1e12, 2).tolist()}", flush=True)
+    print(f"wander: ring periods at ph0 (ps) {numpy.round(numpy.diff(ring) * 1e12, 2).tolist()}", flush=True)
 
     # Periods with the clock held, before and after the clocked cycles
     high = mean_period(ring, *HIGH_COUNT, "held high")

@@ -13,6 +13,7 @@ C {opin.sym} -400 -200 0 0 {name=p6 lab=q}
 C {opin.sym} -400 -160 0 0 {name=p7 lab=qb}
 T {PMOS input pair: ring nodes sit near 0.25 V} -400 -480 0 0 0.3 0.3 {}
 T {clk low evaluates: the tail gate is the clock pin, so no inverter delay sits before the decision} -400 -520 0 0 0.3 0.3 {}
+T {inputs load the ring more while evaluating, so each ring node pair also carries one clocked in antiphase} -400 -560 0 0 0.3 0.3 {}
 C {pfet_lvt.sym} 0 -400 0 0 {name=M1 l=20n nfin=36}
 C {lab_pin.sym} 20 -370 0 0 {name=l5 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 -400 0 0 {name=l6 sig_type=std_logic lab=clk}

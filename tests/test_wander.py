@@ -62,6 +62,33 @@ def test_spans_follow_their_cycles_in_both_orders(depths, worst):
     assert spans[worst] == pytest.approx(4 * 0.01 * T_RING, rel=0.1)
 
 
+SKEW = np.array([0.0, 2.1, -1.3, 0.6, 3.0, -2.4, 1.1, -0.8]) * PS
+
+
+def eight_phases(amplitude, skew=SKEW, cycles=4):
+    """Crossings of all four phase pairs, rising and falling, with a static skew for each and a
+    phase that swings by amplitude as a cosine over each reference cycle"""
+    number = np.arange(8 * 8 * (cycles + 2))
+    times = number * T_RING / 8
+    times = times + skew[number % 8] + amplitude * np.cos(2 * np.pi * times / T_REF)
+    return times, (np.arange(cycles + 1) + 1) * T_REF - 0.1 * PS
+
+
+def test_static_skew_between_phases_is_not_wander():
+    print("eight phase crossings with static skew only")
+    period, _, lag, spans = measure.ring_wander(*eight_phases(0.0), classes=8)
+    assert period == pytest.approx(T_RING, rel=1e-9)
+    assert max(spans) < 1e-16
+    assert min(measure.ring_wander(*eight_phases(0.0))[3]) > 4 * PS
+
+
+@pytest.mark.parametrize("amplitude", [0.4 * PS, 0.8 * PS])
+def test_cosine_wander_over_eight_phases(amplitude):
+    print(f"eight phase crossings swinging by {amplitude / PS:.1f} ps")
+    spans = measure.ring_wander(*eight_phases(amplitude), classes=8)[3]
+    assert spans == pytest.approx([2 * amplitude] * 4, rel=0.03)
+
+
 RING, CLOCK = modulated([0.01] * 3)
 BROKEN = {
     "missing ring": (None, CLOCK),
@@ -74,11 +101,14 @@ BROKEN = {
     "one clock edge": (RING, CLOCK[:1]),
     "clock outside the ring": (RING, CLOCK + 3e-9),
     "clock too fast": (RING, np.arange(12) * 2 * T_RING),
+    "classes not a count": (RING, CLOCK, 0),
+    "more classes than crossings": (RING, CLOCK, 8),
 }
 
 
 @pytest.mark.parametrize("case", BROKEN, ids=str)
 def test_broken_input_fails(case):
+    print(f"ring wander with {case}")
     with pytest.raises(ValueError):
         measure.ring_wander(*BROKEN[case])
 
