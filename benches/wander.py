@@ -23,11 +23,11 @@ EDGE = 10e-12
 # reference then clocks the samplers for CYCLES whole cycles from FIRST_EDGE and stops high, so
 # that their clock is held low from the last edge, where the last period count starts HOLD_SETTLE
 # later and runs for HOLD_COUNT.
-HIGH_COUNT = (1.4e-9, 2.6e-9)
+HIGH_COUNT = (1.2e-9, 2.6e-9)
 FIRST_EDGE = 2.7e-9
 CYCLES = 2
 HOLD_SETTLE = 0.3e-9
-HOLD_COUNT = 1.2e-9
+HOLD_COUNT = 1.5e-9
 DIVIDER_RELEASE = 1.0e-9
 
 # Maximum step by process, as in the loop's gate run. At the fast process a longer step across
