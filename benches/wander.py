@@ -30,6 +30,11 @@ HOLD_SETTLE = 0.3e-9
 HOLD_COUNT = 1.5e-9
 DIVIDER_RELEASE = 1.0e-9
 
+# End the run off the output grid. With the stop on a whole number of 4 ps steps, runs ending at
+# 9.3, 9.4 and 9.5 ns took a last step below the smallest step and stopped there with "timestep
+# too small", while 9.5004 ns ran to its end.
+STOP_OFFSET = 0.4e-12
+
 # Maximum step by process, as in the loop's gate run. At the fast process a longer step across
 # the samplers' latch edges lets Newton reach NaN.
 MAX_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 2e-12}
@@ -100,7 +105,7 @@ def main():
     kit = tuning.kit_include(corner, REFERENCE_CELLS)
     bias = presets.bias_point(corner)
     edges = [FIRST_EDGE + cycle / REF_HZ for cycle in range(CYCLES + 1)]
-    stop = edges[-1] + HOLD_SETTLE + HOLD_COUNT
+    stop = edges[-1] + HOLD_SETTLE + HOLD_COUNT + STOP_OFFSET
     print(f"wander: {corner.name}, wire {corner.wire:g}: coarse {COARSE}, band {BAND}, DAC {CODE}, "
           f"{CYCLES} reference cycles, run to {stop * 1e9:.2f} ns", flush=True)
     simlib.run(corner.folder, "wander", deck(corner, kit, bias, edges, stop), stop_time=stop)
