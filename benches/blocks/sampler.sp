@@ -83,6 +83,11 @@ cw_qb qb 0 {cwire*wire}
 cw_qa qa 0 {cwire*wire}
 cw_qab qab 0 {cwire*wire}
 
+* The output latch of the sampler under test sits at its balanced point in an operating point
+* taken in reset, where the transient's operating point then failed at ff_0p735v_m40c, so it
+* starts resolved
+.ic v(q)={vdd} v(qb)=0
+
 .options method=trap
 .control
 set noaskquit
@@ -91,6 +96,7 @@ let vringv = vringvalue
 let vhalf = vddv/2
 let vcm = vringv/2
 let failures = 0
+let tend = 0
 let centre = 0
 let base = 0
 let base180 = 0
@@ -106,7 +112,13 @@ let hi = 0
 let qlo = 0
 
 * find the lag that puts the 0 degree crossing on the clock pin's crossing
+let tend = 0
 tran 1p 1.1n 0 1p
+let tend = time[length(time)-1]
+if tend < 1.09n
+  echo "ERROR: a 1.1 ns run stopped early"
+  let failures = failures + 1
+end
 meas tran tclk when v(refs)=$&vhalf fall=1
 let tfrom = tclk - 156p
 let vdiff = v(ph0) - v(ph180)
@@ -125,6 +137,7 @@ repeat 11
   let t1 = 0.2n + lags[j]
   alter @vdp[pulse] = [ 0 $&vddv $&t1 30p 30p 126.25p 312.5p ]
   alter @vdn[pulse] = [ $&vddv 0 $&t1 30p 30p 126.25p 312.5p ]
+  let tend = 0
   tran 1p 1.1n 0 1p
   let tend = time[length(time)-1]
   let tclk = -1
@@ -177,7 +190,13 @@ repeat 5
   let t1 = 0.2n + mid
   alter @vdp[pulse] = [ 0 $&vddv $&t1 30p 30p 126.25p 312.5p ]
   alter @vdn[pulse] = [ $&vddv 0 $&t1 30p 30p 126.25p 312.5p ]
+  let tend = 0
   tran 1p 1.1n 0 1p
+  let tend = time[length(time)-1]
+  if tend < 1.09n
+    echo "ERROR: a 1.1 ns run stopped early"
+    let failures = failures + 1
+  end
   meas tran tclk when v(refs)=$&vhalf fall=1
   let tfrom = tclk - 156p
   let vdiff = v(ph0) - v(ph180)
@@ -225,6 +244,7 @@ alter @vna[pulse] = [ $&na $&na 0 1p 1p 1n 2n ]
 * node over the 150 ps after each edge of refs, and over the half cycle that follows it
 alter @vp[pulse] = [ $&pa $&pa 0 1p 1p 1n 2n ]
 alter @vn[pulse] = [ $&na $&na 0 1p 1p 1n 2n ]
+let tend = 0
 tran 1p 3.1n 0 1p
 let tend = time[length(time)-1]
 if tend < 3.09n
@@ -269,7 +289,13 @@ let fractions[1] = 0.5
 let fractions[2] = 0.9
 let tstep = vector(3)
 let tck0 = 0
+let tend = 0
 tran 1p 1.1n 0 1p
+let tend = time[length(time)-1]
+if tend < 1.09n
+  echo "ERROR: a 1.1 ns run stopped early"
+  let failures = failures + 1
+end
 meas tran tclk when v(refs)=$&vhalf fall=1
 let tck0 = tclk
 destroy all
@@ -286,16 +312,16 @@ repeat 3
     let n2 = shiftn - amp*(1 - f)/2
     alter @vp[pulse] = [ $&p1 $&p2 $&mid 1p 1p 5n 10n ]
     alter @vn[pulse] = [ $&n1 $&n2 $&mid 1p 1p 5n 10n ]
+    let tend = 0
     tran 1p 1.1n 0 1p
-    meas tran qa find v(q) at=1.05n
     let tend = time[length(time)-1]
-    set qv = $&qa
-    set te = $&tend
-    destroy all
-    if $te < 1.09n
-      echo "ERROR: aperture run stopped early"
+    if tend < 1.09n
+      echo "ERROR: a 1.1 ns run stopped early"
       let failures = failures + 1
     end
+    meas tran qa find v(q) at=1.05n
+    set qv = $&qa
+    destroy all
     if $qv > 0.35
       let lo = mid
     else
@@ -317,9 +343,13 @@ let vhin = shiftn + 0.5m
 let vlon = shiftn - 0.5m
 alter @vp[pulse] = [ $&vhi $&vlo 1.75n 1p 1p 2.5n 5n ]
 alter @vn[pulse] = [ $&vlon $&vhin 1.75n 1p 1p 2.5n 5n ]
+let tend = 0
 tran 1p 6n
 let tend = time[length(time)-1]
-echo "tend_resolve = $&tend"
+if tend < 5.99n
+  echo "ERROR: a 6 ns run stopped early"
+  let failures = failures + 1
+end
 meas tran tclk2 when v(refs)=$&vhalf fall=2
 meas tran tclk3 when v(refs)=$&vhalf fall=3
 meas tran tqfall when v(q)=$&vhalf fall=1 td=$&tclk2
@@ -342,6 +372,7 @@ alter @vp[pulse] = [ $&vbottom $&vtop 0.6n 50p 50p 1.2n 5n ]
 alter @vpa[pulse] = [ $&vbottom $&vtop 0.6n 50p 50p 1.2n 5n ]
 alter @vn[pulse] = [ $&shiftn $&shiftn 0 1p 1p 1n 2n ]
 alter @vna[pulse] = [ $&shiftn $&shiftn 0 1p 1p 1n 2n ]
+let tend = 0
 tran 1p 3n
 let tend = time[length(time)-1]
 if tend < 2.99n
@@ -385,7 +416,13 @@ repeat $&seeds
     let n1 = shiftn - mid/2
     alter @vp[pulse] = [ $&p1 $&p1 0 1p 1p 5n 10n ]
     alter @vn[pulse] = [ $&n1 $&n1 0 1p 1p 5n 10n ]
+    let tend = 0
     tran 1p 1.1n 0 1p
+    let tend = time[length(time)-1]
+    if tend < 1.09n
+      echo "ERROR: a 1.1 ns run stopped early"
+      let failures = failures + 1
+    end
     meas tran qa find v(q) at=1.05n
     set qv = $&qa
     destroy all
