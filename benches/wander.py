@@ -100,16 +100,9 @@ def mean_period(edges, start, stop, label):
     return 1 / measure.frequency(inside)
 
 
-def main():
-    corner = simlib.Corner(merged=True)
-    kit = tuning.kit_include(corner, REFERENCE_CELLS)
-    bias = presets.bias_point(corner)
-    edges = [FIRST_EDGE + cycle / REF_HZ for cycle in range(CYCLES + 1)]
-    stop = edges[-1] + HOLD_SETTLE + HOLD_COUNT + STOP_OFFSET
-    print(f"wander: {corner.name}, wire {corner.wire:g}: coarse {COARSE}, band {BAND}, DAC {CODE}, "
-          f"{CYCLES} reference cycles, run to {stop * 1e9:.2f} ns", flush=True)
-    simlib.run(corner.folder, "wander", deck(corner, kit, bias, edges, stop), stop_time=stop)
-    time_axis, columns = tuning.read(corner.folder / "wander.txt", len(PROBES))
+def analyse(folder, vdd, edges, stop):
+    """Wander, mean period and held periods of a finished run, printing the lag of every cycle"""
+    time_axis, columns = tuning.read(Path(folder) / "wander.txt", len(PROBES))
     pairs, clock, vring = columns[:len(PAIRS)], columns[-2], columns[-1]
 
     # Every crossing of the four phase pairs, eight a ring period, and the samplers' clock edges
@@ -117,7 +110,7 @@ def main():
     ring = measure.edge_times(time_axis, pairs[0], zero, +1)
     crossings = numpy.sort(numpy.concatenate([measure.edge_times(time_axis, pair, zero, direction)
                                               for pair in pairs for direction in (+1, -1)]))
-    falling = measure.crossings(time_axis, clock, corner.vdd / 2, -1)
+    falling = measure.crossings(time_axis, clock, vdd / 2, -1)
     falling = falling[falling > edges[0]]
     if falling.size != CYCLES + 1:
         raise simlib.SimulationError(f"the samplers' clock fell {falling.size} times, not {CYCLES + 1}")
@@ -133,17 +126,26 @@ def main():
               f"{numpy.round(lag[cycle == index + 1] * 1e12, 2).tolist()}, {span * 1e12:.2f} ps peak to peak",
               flush=True)
     print(f"wander: ring periods at ph0 (ps) {numpy.round(numpy.diff(ring) * 1e12, 2).tolist()}", flush=True)
-
-    # Periods with the clock held, before and after the clocked cycles
-    high = mean_period(ring, *HIGH_COUNT, "held high")
-    low = mean_period(ring, falling[-1] + HOLD_SETTLE, stop, "held low")
     print(f"wander: vring {numpy.mean(vring[time_axis > HIGH_COUNT[0]]):.4f} V", flush=True)
 
-    print(f"ring_frequency_ghz = {1 / period / 1e9:.4f}")
-    print(f"ring_period_ps = {period * 1e12:.3f}")
-    print(f"ring_period_clock_low_ps = {low * 1e12:.3f}")
-    print(f"ring_period_clock_high_ps = {high * 1e12:.3f}")
-    print(f"ring_wander_ps = {max(spans) * 1e12:.3f}")
+    # Periods with the clock held, before and after the clocked cycles
+    return {"ring_frequency_ghz": 1 / period / 1e9, "ring_period_ps": period * 1e12,
+            "ring_period_clock_low_ps": mean_period(ring, falling[-1] + HOLD_SETTLE, stop, "held low") * 1e12,
+            "ring_period_clock_high_ps": mean_period(ring, *HIGH_COUNT, "held high") * 1e12,
+            "ring_wander_ps": max(spans) * 1e12}
+
+
+def main():
+    corner = simlib.Corner(merged=True)
+    kit = tuning.kit_include(corner, REFERENCE_CELLS)
+    bias = presets.bias_point(corner)
+    edges = [FIRST_EDGE + cycle / REF_HZ for cycle in range(CYCLES + 1)]
+    stop = edges[-1] + HOLD_SETTLE + HOLD_COUNT + STOP_OFFSET
+    print(f"wander: {corner.name}, wire {corner.wire:g}: coarse {COARSE}, band {BAND}, DAC {CODE}, "
+          f"{CYCLES} reference cycles, run to {stop * 1e9:.2f} ns", flush=True)
+    simlib.run(corner.folder, "wander", deck(corner, kit, bias, edges, stop), stop_time=stop)
+    for name, value in analyse(corner.folder, corner.vdd, edges, stop).items():
+        print(f"{name} = {value:.4f}" if name == "ring_frequency_ghz" else f"{name} = {value:.3f}")
 
 
 if __name__ == "__main__":
