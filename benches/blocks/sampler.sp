@@ -83,10 +83,10 @@ cw_qb qb 0 {cwire*wire}
 cw_qa qa 0 {cwire*wire}
 cw_qab qab 0 {cwire*wire}
 
-* The output latch of the sampler under test sits at its balanced point in an operating point
-* taken in reset, where the transient's operating point then failed at ff_0p735v_m40c, so it
-* starts resolved
-.ic v(q)={vdd} v(qb)=0
+* The output latch of the sampler under test is balanced in an operating point taken in reset,
+* and there the operating point failed at ff_0p735v_m40c. Holding it with .ic made other runs
+* fail there, so it only gets a starting guess.
+.nodeset v(q)={vdd} v(qb)=0
 
 .options method=trap
 .control

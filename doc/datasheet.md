@@ -29,19 +29,9 @@ In lock the integral path holds the ring's 0° crossing on the in-phase sampler'
 
 The PFD must null at the same instant, or the pump fires a pulse in every locked cycle. The replica is therefore clocked by `refs` and drives a copy of the divider's input stage from a ring-level edge, so that `ref_d` rises one divider delay after the decision instant. The loop bench prints the standing PFD error, the mean UP width less the DN width over the settling run's last 32 cycles, as `pfd_error_ps`. Its budget is 5 ps in magnitude. No row of the specification reads it.
 
-Decision delay, aperture and offset from `benches/blocks/sampler.sp`, with a 3.2 GHz ring-like input from kit inverters on `vring` (5 fF load, 18 to 23 mV/ps differential at the crossing, against 21 mV/ps for the ring at tt):
+The sampler's decision delay and offset, and what they add to this error, are in the section "Samplers".
 
-| Corner | vring (V) | Decision delay | Aperture | Offset rms (5 seeds) | CPU |
-|---|---|---|---|---|---|
-| tt_0p70v_25c | 0.429 | 1.90 ps | 3.8 ps | 4.7 mV, 0.20 ps | 255 s |
-| ss_0p665v_125c | 0.425 | 1.33 ps | 5.0 ps | 6.6 mV, 0.33 ps | 231 s |
-| ff_0p735v_m40c | 0.40 (estimate) | 1.32 ps | 2.7 ps | 4.7 mV, 0.26 ps | 239 s |
-| tt_0p70v_25c, wire 2 | 0.429 | 2.49 ps (not met) | 4.8 ps | 3.6 mV, 0.15 ps | 216 s |
-| ss_0p665v_125c, wire 2 | 0.425 | 2.32 ps (not met) | 6.7 ps | 5.3 mV, 0.27 ps | 227 s |
-
-The ring's supply `vring` at 3.2 GHz comes from the loop bench's preset search at each corner. At ff that search stops at its first point, so `vring` is an estimate there (0.40 V here, 0.43 V in the null deck). The offset is converted to time with the measured input slope. The deck reads the sampler's input load as 0.41 to 0.61 fF while it evaluates and 0.13 to 0.15 fF in reset, on each ring node. Driven by three ring stages in place of the kit inverters, as in the PFD null deck below, the decision delay reads 3.15, 2.93 and 2.26 ps at tt, ss and ff, over its 2 ps budget, because the ring's crossing sits at a lower level than the inverters' (the sampler deck itself still uses the inverters).
-
-PFD null from `benches/blocks/pfd_null.sp`, with the divider, in-phase sampler, replica, PFD and pump at 3.2 GHz (N = 8). Three ring stages at the preset band drive ph0 and ph180, with a fourth as their load, so that the pair crosses at the ring's level and slope (21.7 mV/ps at 0.214 V at tt, against 21.3 mV/ps at 0.197 V in the ring). The ring's 0° crossing is placed at the in-phase sampler's decision instant, which the sampler deck with the same ring-stage drive reads 3.15, 2.93 and 2.26 ps after `refs` at tt, ss and ff. The table gives the standing error, UP width less DN width, at wire 1:
+PFD null from `benches/blocks/pfd_null.sp`, with the divider, in-phase sampler, replica, PFD and pump at 3.2 GHz (N = 8). Three ring stages at the preset band drive ph0 and ph180, with a fourth as their load, so that the pair crosses at the ring's level and slope (21.7 mV/ps at 0.214 V at tt, against 21.3 mV/ps at 0.197 V in the ring). The ring's 0° crossing is placed at the in-phase sampler's decision instant, which the sampler deck with the same ring-stage drive read 3.15, 2.93 and 2.26 ps after `refs` at tt, ss and ff before the antiphase samplers were added. The table gives the standing error, UP width less DN width, at wire 1:
 
 | Case | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|
