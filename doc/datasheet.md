@@ -45,6 +45,63 @@ In the loop the settling run reads `pfd_error_ps` of −6.0 ps at tt, −9.8 ps 
 
 The PFD's reset pulse (56 ps at tt, 78 ps at ss at zero lead) does not set the null, since UP and DN carry it alike, but every locked cycle turns both pump halves on for that long, so the pump's up and down mismatch adds charge that the replica cannot remove.
 
+## Samplers
+
+Five samplers are clocked by `refs`: the in-phase sampler I on ph0 and ph180, the quadrature sampler Q on ph90 and ph270, the window sampler W on `win` and `winb`, and dummies on the two odd pairs. Each is a PMOS-input sense amplifier with an SR output latch (`cells/sampler.sch`). It evaluates while its clock is low and holds its decision through reset.
+
+A sampler loads its inputs more while it evaluates (0.48 fF against 0.14 fF at tt), so every ring node pair also carries a sampler of the same cell clocked from `refsb`, which an INVx8 makes from `refs`. Its outputs are left open. One sampler of each pair always evaluates, so the ring's load does not follow the reference (failure note "Ring slowed while the samplers evaluate"). W has no partner, because its inputs come from the divider.
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | |
+| clk | input | evaluates while low, resets while high |
+| inp, inn | input | differential input, decides q high when inp is above inn |
+| q, qb | output | decision, held until the next evaluation |
+
+### Block deck
+
+`benches/blocks/sampler.sp` drives ph0 and ph180 at 3.2 GHz from three ring stages at band 15, loaded by a fourth stage, two output buffers into 20 fF and the divider's input capacitance, so that they cross at the ring's level and slope. The sampler under test and its antiphase partner sit on those nodes, and `refs` and `refsb` carry the clock pins of the other samplers as capacitors. The deck draws one 15 mV threshold offset per device of the sampler under test over 30 fixed seeds and converts the offset to time with the measured input slope. It counts every transient that stops before its end, and each run below counted none. `vring` is the loop's value at 3.2 GHz (0.429 V at tt, 0.425 V at ss and an estimated 0.40 V at ff).
+
+| Run | Decision delay | Input slope | Aperture | Offset rms, 30 seeds | Clock to q at 1 mV, fall / rise | CPU |
+|---|---|---|---|---|---|---|
+| tt_0p70v_25c | {tt_dec} ps | {tt_slope} mV/ps | {tt_ap} ps | {tt_om} mV, {tt_op} ps | {tt_tcq} ps | {tt_cpu} min |
+| ss_0p665v_125c | {ss_dec} ps | {ss_slope} mV/ps | {ss_ap} ps | {ss_om} mV, {ss_op} ps | {ss_tcq} ps | {ss_cpu} min |
+| ff_0p735v_m40c | {ff_dec} ps | {ff_slope} mV/ps | {ff_ap} ps | {ff_om} mV, {ff_op} ps | {ff_tcq} ps | {ff_cpu} min |
+| tt_0p70v_25c, wire 2 | {w2_dec} ps | {w2_slope} mV/ps | {w2_ap} ps | {w2_om} mV, {w2_op} ps | {w2_tcq} ps | {w2_cpu} min |
+
+The budgets are an aperture of at most 10 ps, an offset of at most 1 ps rms and a decision within 2 ps of the clock pin. Aperture and offset are met. The decision delay is not met at any corner. It adds directly to the static phase error, which with the 3σ offset comes to {tt_spe} ps at tt and {w2_spe} ps at tt with doubled wire, against the 6 ps limit. Before the antiphase partners the same drive read 3.15, 2.93 and 2.26 ps at tt, ss and ff (failure note "Null deck drive unlike the ring"), so the partners did not move it. A device that pulls the tail low in reset, tried for the wander, moved it 0.13 ps later.
+
+Each ring node's load and the charge it receives at the edges of `refs`, from the same runs:
+
+| Run | Input load, evaluating / reset | Pair, I evaluating / I in reset | Charge at evaluation / reset | Pair, at the falling / rising edge of refs |
+|---|---|---|---|---|
+| tt_0p70v_25c | {tt_ce} / {tt_cr} fF | {tt_pe} / {tt_pr} fF | {tt_ke} / {tt_kr} fC | {tt_pf} / {tt_pra} fC |
+| ss_0p665v_125c | {ss_ce} / {ss_cr} fF | {ss_pe} / {ss_pr} fF | {ss_ke} / {ss_kr} fC | {ss_pf} / {ss_pra} fC |
+| ff_0p735v_m40c | {ff_ce} / {ff_cr} fF | {ff_pe} / {ff_pr} fF | {ff_ke} / {ff_kr} fC | {ff_pf} / {ff_pra} fC |
+| tt_0p70v_25c, wire 2 | {w2_ce} / {w2_cr} fF | {w2_pe} / {w2_pr} fF | {w2_ke} / {w2_kr} fC | {w2_pf} / {w2_pra} fC |
+
+The input load is read from the charge on a ramp of one ring swing 60 ps after an edge of `refs`, and the charge over the 150 ps after each edge with the inputs 40 mV apart around mid-swing. A positive charge is pushed into the ring node.
+
+### Ring wander
+
+`benches/wander.py` (signoff bench `wander`, rows `ring_wander` and `ring_wander_wire2`) runs the ring with its bias, ring source, DAC at a held code, the eight output buffers into 20 fF, the samplers with their partners, the divider and the replica as in the analog top, with vp held as the tuning bench holds it. A 400 MHz reference clocks the samplers through the analog top's kit inverters (INVx1, INVx2 and the INVx8 that makes `refs`). The codes are fixed at coarse 1, band 13 and DAC 505, which put the ring at 3.20 GHz at tt. The bench fits one ideal clock, with a fixed offset for each crossing, through all eight crossings of the four phase pairs over two whole reference cycles, and gives the larger peak to peak of their lag over a cycle as `ring_wander_ps`. It also gives the ring's period with the samplers' clock held high before the clocked cycles and held low after them.
+
+| Run | Frequency | Period, clocked | Period, clock held low | Period, clock held high | Wander (limit 1 ps) | CPU |
+|---|---|---|---|---|---|---|
+{wander_rows}
+
+The row is met at tt with wire 1 only. The held periods agree within 0.06% at every corner and wire load, which shows that the load of the pairs does not depend on the clock's state. That is why the tuning sweep, the loop's preset runs and its gate run hold the samplers' clock high. The clocked ring runs 0.09 to 0.11% slower than the held one, because the period that holds each edge of `refs` is longer. Most of that step comes from the replica, whose ring-level inverters draw their switching charge from `vring` (failure note "Replica draws its switching charge from the ring's supply"). With the replica's supply pin on a source of its own at the level of `vring`, the same deck reads {apart}.
+
+### In the loop
+
+The loop bench's transistor run prints every ring period with the level of `refs` during it. At tt with wire 1 (`signoff sim signoff/qclk.toml loop --corner tt_0p70v_25c --at wire=1`, 17.5 CPU-minutes) the mean period reads 313.11 ps while `refs` is high and 313.02 ps while it is low, where the earlier samplers gave 312.9 ps and 316 to 319.5 ps. The periods that hold an edge of `refs` are 1.0 to 2.5 ps longer than the rest. The error goes from +30.2 ps through 21.7, 11.2, 3.1, −2.9 and −7.2 to −10.2 ps over the six cycles, with a count of 8 in every cycle, and the reference spur reads −47.7 dBc (−30.1 dBc before). The gate run matches the behavioural ring within 0.0001%, but the ring's period before the first reference edge is 0.0645% off the gate run's against a limit of 0.05%, so the bench prints `locked = 0`. The error settles near −10 ps because the clocked ring is about 0.1% slower than the gate run, which holds the samplers' clock.
+
+The settling run now carries all nine samplers and the INVx8 of `refsb` on `refs`, so `refs` sees its real load there. That raised the settling run's CPU at tt from 5.3 to 7.5 minutes.
+
+### Tuning sweep
+
+The tuning sweep carries the samplers and their partners as cells, with their clock held high, in place of 0.55 fF capacitors. The divider's input stages stay capacitors. {tuning}
+
 ## Tuning
 
 Runs of the tuning bench through `signoff sim` (one sweep transient and one latched-start run a corner and wire load, 15 ps maximum step, identical parallel devices merged), with the ring nodes loaded by the output buffers, the samplers' and divider's input capacitances and the wire. Each sweep reached its end time.

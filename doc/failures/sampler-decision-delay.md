@@ -38,3 +38,7 @@ Cut-down copies of the sampler deck's decision sweep at tt_0p70v_25c and ss_0p66
 ## Simulator note
 
 Dummy samplers whose two inputs were tied to one node resolve a perfectly balanced input. In the first version of the deck, four of them made each 1.1 ns run take 30 to 70 CPU-seconds in place of 3, and with `reltol=1e-4` the run stopped with "timestep too small" at the node of a series input source. Dummy samplers now always see an unbalanced input, and the other samplers on `refs` are capacitors in the sampler deck.
+
+## With the ring-stage drive and the antiphase partners
+
+The sampler deck now drives its inputs from three ring stages, as the PFD null deck does, and carries the antiphase partner on the same nodes. There the decision comes 3.09 ps after the clock pin at tt, 2.26 ps at ff and 4.08 ps at tt with doubled wire, so the 2 ps budget is missed at every corner (datasheet, section "Samplers", for the runs and ss). The ring crosses lower and more slowly than the inverters did, so the input pair integrates a smaller difference for longer. The partner did not move the figure (3.15 ps at tt before it). The budget stays open, and the static phase error carries the excess: decision delay plus three times the offset comes to 4.4 ps at tt and 5.3 ps at tt with doubled wire, against the 6 ps limit.
