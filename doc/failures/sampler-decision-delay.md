@@ -41,4 +41,4 @@ Dummy samplers whose two inputs were tied to one node resolve a perfectly balanc
 
 ## With the ring-stage drive and the antiphase partners
 
-The sampler deck now drives its inputs from three ring stages, as the PFD null deck does, and carries the antiphase partner on the same nodes. There the decision comes 3.09 ps after the clock pin at tt, 2.26 ps at ff and 4.08 ps at tt with doubled wire, so the 2 ps budget is missed at every corner (datasheet, section "Samplers", for the runs and ss). The ring crosses lower and more slowly than the inverters did, so the input pair integrates a smaller difference for longer. The partner did not move the figure (3.15 ps at tt before it). The budget stays open, and the static phase error carries the excess: decision delay plus three times the offset comes to 4.4 ps at tt and 5.3 ps at tt with doubled wire, against the 6 ps limit.
+The sampler deck now drives its inputs from three ring stages, as the PFD null deck does, and carries the antiphase partner on the same nodes. There the decision comes 3.09 ps after the clock pin at tt, 2.26 ps at ff and 4.08 ps at tt with doubled wire, so the 2 ps budget is missed at every corner (datasheet, section "Samplers", for the runs and ss). The partner did not move the figure (3.15 ps at tt before it). The budget stays open, and the static phase error carries the excess: decision delay plus three times the offset comes to 4.4 ps at tt and 5.3 ps at tt with doubled wire, against the 6 ps limit.
