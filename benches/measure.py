@@ -399,3 +399,78 @@ def settling_time(time, value, tolerance, final_window):
     target = math.copysign(tolerance, before)
     moment = time[last] + (target - before) / (after - before) * (time[last + 1] - time[last])
     return float(moment), final
+
+
+def _steady(name, edges):
+    """Return edges as a strictly increasing series whose spacings lie within 20% of their median"""
+    edges = _increasing(name, edges)
+    spacing = np.diff(edges)
+    if spacing.size < 2:
+        return edges
+    median = float(np.median(spacing))
+    odd = np.flatnonzero(np.abs(spacing - median) > 0.2 * median)
+    if odd.size:
+        raise ValueError(f"{name} spacing of {spacing[odd[0]]:.4g} s after {edges[odd[0]]:.6g} s is off the "
+                         f"median {median:.4g} s, an edge is missing or extra")
+    return edges
+
+
+def ring_wander(edges, clock_edges, classes=1):
+    """Ring phase against an ideal clock at the ring's mean frequency over whole clock cycles
+
+    edges holds the ring's crossings in time order, classes of them to a ring period, such as
+    the rising and falling crossings of all four phase pairs (8). The ideal clock is the
+    least-squares fit through the crossings inside the whole cycles, with a fixed offset for each
+    class, so static skew between the phases is not counted. Returns the ring's period, those
+    crossings, their lag behind the ideal clock in s (positive when the crossing comes late) and,
+    for every whole cycle, the peak to peak of the lag of its crossings.
+    """
+    edges = _steady("edges", edges)
+    clock_edges = _steady("clock_edges", clock_edges)
+    classes = _count("classes", classes)
+    if clock_edges.size < 2:
+        raise ValueError("ring wander needs at least one whole clock cycle")
+    if clock_edges[0] < edges[0] or clock_edges[-1] > edges[-1]:
+        raise ValueError("the clock edges must lie inside the ring's record")
+
+    # Number the crossings inside the whole cycles, each cycle holding at least three periods
+    inside = (edges >= clock_edges[0]) & (edges < clock_edges[-1])
+    cycle = np.searchsorted(clock_edges, edges[inside], side="right") - 1
+    counts = np.bincount(cycle, minlength=clock_edges.size - 1)
+    if counts.min() < 3 * classes:
+        raise ValueError(f"clock cycle {int(np.argmin(counts)) + 1} holds {counts.min()} crossings, fewer than "
+                         f"three ring periods")
+    number = np.flatnonzero(inside)
+    times = edges[inside]
+
+    # Fit the ideal clock with an offset for each class, and take the lag's spread in each cycle
+    columns = [np.ones(number.size), number.astype(float)]
+    columns += [(number % classes == index).astype(float) for index in range(1, classes)]
+    fit = np.linalg.lstsq(np.column_stack(columns), times, rcond=None)[0]
+    lag = times - np.column_stack(columns) @ fit
+    spans = [float(np.ptp(lag[cycle == index])) for index in range(clock_edges.size - 1)]
+    return float(fit[1] * classes), times, lag, spans
+
+
+def period_record(ring_edges, time, clock, level):
+    """Every ring period with the clock's level during it
+
+    Returns the periods in s and, for each, 1 when the clock stays above level for the whole
+    period, 0 when it stays below and -1 when it crosses level inside the period.
+    """
+    ring_edges = _increasing("ring_edges", ring_edges)
+    if ring_edges.size < 2:
+        raise ValueError("a period record needs at least two ring edges")
+    time, clock = _waveform(time, clock)
+    level = _number("level", level)
+    if ring_edges[0] < time[0] or ring_edges[-1] > time[-1]:
+        raise ValueError("the ring edges lie outside the clock's record")
+
+    # Classify each period by the clock at its ends and any crossing inside
+    turns = np.sort(np.concatenate((crossings(time, clock, level, +1), crossings(time, clock, level, -1))))
+    high = np.interp(ring_edges, time, clock) >= level
+    levels = []
+    for begin, end, above_begin, above_end in zip(ring_edges[:-1], ring_edges[1:], high[:-1], high[1:]):
+        crossed = np.any((turns > begin) & (turns < end)) or above_begin != above_end
+        levels.append(-1 if crossed else int(above_begin))
+    return np.diff(ring_edges), np.array(levels, dtype=int)
