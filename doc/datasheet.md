@@ -60,25 +60,25 @@ A sampler loads its inputs more while it evaluates (0.48 fF against 0.14 fF at t
 
 ### Block deck
 
-`benches/blocks/sampler.sp` drives ph0 and ph180 at 3.2 GHz from three ring stages at band 15, loaded by a fourth stage, two output buffers into 20 fF and the divider's input capacitance, so that they cross at the ring's level and slope. The sampler under test and its antiphase partner sit on those nodes, and `refs` and `refsb` carry the clock pins of the other samplers as capacitors. The deck draws one 15 mV threshold offset per device of the sampler under test over 30 fixed seeds and converts the offset to time with the measured input slope. It counts every transient that stops before its end, and each run below counted none. `vring` is the loop's value at 3.2 GHz (0.429 V at tt, 0.425 V at ss and an estimated 0.40 V at ff).
+`benches/blocks/sampler.sp` drives ph0 and ph180 at 3.2 GHz from three ring stages at band 15, loaded by a fourth stage, two output buffers into 20 fF and the divider's input capacitance, so that they cross at the ring's level and slope. The sampler under test and its antiphase partner sit on those nodes, and `refs` and `refsb` carry the clock pins of the other samplers as capacitors. The deck draws one 15 mV threshold offset per device of the sampler under test over 30 fixed seeds and converts the offset to time with the measured input slope. It counts every transient that stops before its end. The runs below counted none, except one operating point of the offset search at ff (seed 16), which then kept the previous decision. That seed alone, run again, read 13.25 mV against 13.75 mV, which moves the rms by 0.03 mV. `vring` is 0.429 V at tt, 0.425 V at ss and 0.40 V at ff, the ring's supply at 3.2 GHz from the earlier preset searches (an estimate at ff). The loop bench's gate run now reads 0.430 V at tt.
 
 | Run | Decision delay | Input slope | Aperture | Offset rms, 30 seeds | Clock to q at 1 mV, fall / rise | CPU |
 |---|---|---|---|---|---|---|
-| tt_0p70v_25c | {tt_dec} ps | {tt_slope} mV/ps | {tt_ap} ps | {tt_om} mV, {tt_op} ps | {tt_tcq} ps | {tt_cpu} min |
-| ss_0p665v_125c | {ss_dec} ps | {ss_slope} mV/ps | {ss_ap} ps | {ss_om} mV, {ss_op} ps | {ss_tcq} ps | {ss_cpu} min |
-| ff_0p735v_m40c | {ff_dec} ps | {ff_slope} mV/ps | {ff_ap} ps | {ff_om} mV, {ff_op} ps | {ff_tcq} ps | {ff_cpu} min |
-| tt_0p70v_25c, wire 2 | {w2_dec} ps | {w2_slope} mV/ps | {w2_ap} ps | {w2_om} mV, {w2_op} ps | {w2_tcq} ps | {w2_cpu} min |
+| tt_0p70v_25c | 3.09 ps | 20.6 mV/ps | 3.8 ps | 8.9 mV, 0.43 ps | 34 / 55 ps | 47 min |
+| ss_0p665v_125c | 2.50 ps | 14.3 mV/ps | 6.4 ps | 10.4 mV, 0.72 ps | 46 / 75 ps | 51 min |
+| ff_0p735v_m40c | 2.26 ps | 21.5 mV/ps | 2.2 ps | 9.2 mV, 0.43 ps | 25 / 41 ps | 52 min |
+| tt_0p70v_25c, wire 2 | 4.08 ps | 20.2 mV/ps | 4.8 ps | 8.3 mV, 0.41 ps | 39 / 62 ps | 49 min |
 
-The budgets are an aperture of at most 10 ps, an offset of at most 1 ps rms and a decision within 2 ps of the clock pin. Aperture and offset are met. The decision delay is not met at any corner. It adds directly to the static phase error, which with the 3σ offset comes to {tt_spe} ps at tt and {w2_spe} ps at tt with doubled wire, against the 6 ps limit. Before the antiphase partners the same drive read 3.15, 2.93 and 2.26 ps at tt, ss and ff (failure note "Null deck drive unlike the ring"), so the partners did not move it. A device that pulls the tail low in reset, tried for the wander, moved it 0.13 ps later.
+The budgets are an aperture of at most 10 ps, an offset of at most 1 ps rms and a decision within 2 ps of the clock pin. Aperture and offset are met. The decision delay is not met at any corner. It adds directly to the static phase error, which with the 3σ offset comes to 4.4 ps at tt and 5.3 ps at tt with doubled wire, against the 6 ps limit. Before the antiphase partners the same drive read 3.15, 2.93 and 2.26 ps at tt, ss and ff (failure note "Null deck drive unlike the ring"), so the partners did not move it. A device that pulls the tail low in reset, tried for the wander, moved it 0.13 ps later.
 
 Each ring node's load and the charge it receives at the edges of `refs`, from the same runs:
 
 | Run | Input load, evaluating / reset | Pair, I evaluating / I in reset | Charge at evaluation / reset | Pair, at the falling / rising edge of refs |
 |---|---|---|---|---|
-| tt_0p70v_25c | {tt_ce} / {tt_cr} fF | {tt_pe} / {tt_pr} fF | {tt_ke} / {tt_kr} fC | {tt_pf} / {tt_pra} fC |
-| ss_0p665v_125c | {ss_ce} / {ss_cr} fF | {ss_pe} / {ss_pr} fF | {ss_ke} / {ss_kr} fC | {ss_pf} / {ss_pra} fC |
-| ff_0p735v_m40c | {ff_ce} / {ff_cr} fF | {ff_pe} / {ff_pr} fF | {ff_ke} / {ff_kr} fC | {ff_pf} / {ff_pra} fC |
-| tt_0p70v_25c, wire 2 | {w2_ce} / {w2_cr} fF | {w2_pe} / {w2_pr} fF | {w2_ke} / {w2_kr} fC | {w2_pf} / {w2_pra} fC |
+| tt_0p70v_25c | 0.48 / 0.14 fF | 0.66 / 0.62 fF | +0.167 / −0.158 fC | +0.009 / +0.016 fC |
+| ss_0p665v_125c | 0.41 / 0.12 fF | 0.60 / 0.53 fF | +0.146 / −0.146 fC | +0.001 / +0.003 fC |
+| ff_0p735v_m40c | 0.62 / 0.15 fF | 0.80 / 0.76 fF | +0.216 / −0.193 fC | +0.022 / −0.008 fC |
+| tt_0p70v_25c, wire 2 | 0.48 / 0.14 fF | 0.66 / 0.62 fF | +0.170 / −0.158 fC | +0.012 / +0.010 fC |
 
 The input load is read from the charge on a ramp of one ring swing 60 ps after an edge of `refs`, and the charge over the 150 ps after each edge with the inputs 40 mV apart around mid-swing. A positive charge is pushed into the ring node.
 
@@ -104,7 +104,7 @@ The tuning sweep carries the samplers and their partners as cells, with their cl
 
 ## Tuning
 
-Runs of the tuning bench through `signoff sim` (one sweep transient and one latched-start run a corner and wire load, 15 ps maximum step, identical parallel devices merged), with the ring nodes loaded by the output buffers, the samplers' and divider's input capacitances and the wire. Each sweep reached its end time.
+Runs of the tuning bench through `signoff sim` (one sweep transient and one latched-start run a corner and wire load, 15 ps maximum step, identical parallel devices merged), with the ring nodes loaded by the output buffers, the samplers' and divider's input capacitances and the wire. Each sweep reached its end time. The sweep now carries the samplers as cells (section "Samplers"), and the runs below come from before that change.
 
 The sweep starts from the operating point of the enabled bias and releases the kick at 1 ns. A separate 400 ns deck starts the bias from en low with the sweep's loads and the ring held at its level, and the bench fails unless vbn and vbpf are within 1 mV of their final values 120 ns after en and match the sweep's operating point within 1 mV. That time (`bias_start_ns`) read 72.3 ns at tt, 111.4 ns at ss and 39.1 ns at ff (wire 1, and 111.4 ns at ss with doubled wire). A single band's reading moves by up to 2% with where the 15 ps time grid falls against the ring's edges, and fmax and the overlap each rest on one or two bands (failure note "Tuning sweep started before the bias core").
 
@@ -123,7 +123,7 @@ The CPU figures were taken with the two wire loads of a corner run side by side 
 
 The least overlap sits at the step from band 15 to band 16 at every coarse setting. At ss with doubled wire the DAC spans only 13.6% of the frequency there, so 1% of error in one window moves the overlap by about 14 points. The previous bench read 33.2% there against 30.4% now (hand run of it at this corner, 601 CPU-seconds).
 
-The sampler and divider loads are capacitors here, while the loop bench's preset runs carry the cells. At tt the preset deck with the cells read 3.0724 GHz against 3.0030 GHz with the capacitors (coarse 1, band 16, code 464) and 5.6506 against 5.4860 GHz (coarse 3, band 0, code 1023), at the same ring current. The cells cost 2.3 to 2.8 times the CPU of the capacitors in that deck, which the sweep's budget does not allow.
+In these runs the sampler and divider loads were capacitors, while the loop bench's preset runs carry the cells. At tt the preset deck with the cells read 3.0724 GHz against 3.0030 GHz with the capacitors (coarse 1, band 16, code 464) and 5.6506 against 5.4860 GHz (coarse 3, band 0, code 1023), at the same ring current. The cells cost 2.3 to 2.8 times the CPU of the capacitors in that deck. The sweep with the sampler cells costs about what it did with capacitors (section "Samplers"), so that cost lies with the divider, whose flops follow the ring, and the divider stays a capacitor in the sweep.
 
 ### Band bank
 
