@@ -94,6 +94,22 @@ def block_run(corner, name, body, analysis):
     return values
 
 
+# Nodes of the replica that its operating point must give: the output flop and the supply regulator
+REPLICA_NODES = ("qno", "vlocal", "pgate", "mirror", "tail")
+REGULATOR_NODES = ("vlocal", "pgate", "mirror", "tail")
+
+
+def replica_point(corner, level):
+    """Every node of the replica (as xrep) at its own operating point, with refs high and vring at level"""
+    body = [f"vlevel vring 0 {level:.5f}", "vclock refs 0 {vdd}", "xrep vdd 0 refs vring ref_d replica"]
+    values = {node: value for node, value in block_run(corner, "replica_point", body, "op").items()
+              if re.fullmatch(r"xrep\.\w+", node)}
+    missing = [node for node in REPLICA_NODES if f"xrep.{node}" not in values]
+    if missing:
+        raise simlib.SimulationError(f"replica point: no value for {', '.join(missing)}")
+    return values
+
+
 def current_point(corner, fit, code, vring):
     """Operating point of the current blocks at a DAC code and ring supply"""
     values = block_run(corner, f"point_d{code}", current_blocks(corner, fit, code, vring), "op")
@@ -105,11 +121,14 @@ def current_point(corner, fit, code, vring):
 
 def start_point(corner, fit):
     """Operating points of the blocks at the preset codes, as initial voltages for the settling run"""
+    regulator = replica_point(corner, fit.vring)
     rest = [
         "vratio0 ratio0 0 0", "vratio1 ratio1 0 {vdd}", "vdiven div_en 0 0", "vlow low 0 0",
         f"vhigh high 0 {fit.vring:.5f}",
         "xdiv vdd 0 low high ratio0 ratio1 div_en div_out win winb divider",
         "xrep vdd 0 vdd high ref_d replica",
+        # the replica's supply regulator starts at its operating point, not at zero
+        ".ic " + " ".join(f"v(xrep.{node})={regulator[f'xrep.{node}']:.5f}" for node in REGULATOR_NODES),
         "xpfd vdd 0 ref_d div_out pup pupb pdn pdnb early pfd",
         "xsami vdd 0 vdd high low i_bit i_bitb sampler",
         "xsamq vdd 0 vdd high low q_bit q_bitb sampler",

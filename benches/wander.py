@@ -39,6 +39,15 @@ STOP_OFFSET = 0.4e-12
 # the samplers' latch edges lets Newton reach NaN.
 MAX_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 2e-12}
 
+# Ring supply at these codes by process, from earlier runs of this deck, as the run's starting level.
+# vring settles over several nanoseconds on its decoupling, so a run started 30 mV off (the tuning
+# deck's guess of 0.61 vdd at ff) drifts through the whole record and its period changes by 3%.
+START_LEVEL = {"tt": 0.425, "ss": 0.430, "ff": 0.413}
+# The run is void if the ring's supply sits further than this from its starting level in the count
+# with the clock held high (a start 2 mV off at ff still moved the period by 0.2% through the run),
+# or moves further than this between the two held counts
+DRIFT_LIMIT = 1e-3
+
 PAIRS = ["v(ph0)-v(ph180)", "v(ph45)-v(ph225)", "v(ph90)-v(ph270)", "v(ph135)-v(ph315)"]
 PROBES = PAIRS + ["v(samplerclk)", "v(vring)"]
 REFERENCE_CELLS = ("INVx2_ASAP7_75t_L",)
@@ -67,10 +76,13 @@ def deck(corner, kit, bias, edges, stop):
         raise simlib.SimulationError(f"no maximum step for process {corner.process}")
     step = f"{MAX_STEP[corner.process] * 1e12:g}p"
 
-    # The replica's output flop leaves its output floating while its clock is low, and at
-    # ff_0p735v_m40c the operating point failed on it, so that node is held high
-    initial = presets.ring_start(bias, presets.SUPPLY_GUESS * corner.vdd, corner.vdd)
-    initial["xrep.qno"] = corner.vdd
+    if corner.process not in START_LEVEL:
+        raise simlib.SimulationError(f"no starting ring level for process {corner.process}")
+    initial = presets.ring_start(bias, START_LEVEL[corner.process], corner.vdd)
+    # At ff_0p735v_m40c the deck's operating point failed every gmin and source stepping with the
+    # replica's nodes free (its copy of the divider's input stages, its supply regulator and its
+    # output flop, whose output floats while its clock is low), and converged with them held.
+    initial.update(presets.replica_point(corner, START_LEVEL[corner.process]))
     text = tuning.deck(corner, kit, f"ring wander at coarse {COARSE}, band {BAND}, DAC code {CODE}", lines, stop,
                        "wander.txt", initial=initial, code_nets=code_nets, probes=PROBES, max_step=step,
                        cell_loads=True, direct=False)
@@ -100,7 +112,7 @@ def mean_period(edges, start, stop, label):
     return 1 / measure.frequency(inside)
 
 
-def analyse(folder, vdd, edges, stop):
+def analyse(folder, vdd, edges, stop, start_level):
     """Wander, mean period and held periods of a finished run, printing the lag of every cycle"""
     time_axis, columns = tuning.read(Path(folder) / "wander.txt", len(PROBES))
     pairs, clock, vring = columns[:len(PAIRS)], columns[-2], columns[-1]
@@ -128,6 +140,22 @@ def analyse(folder, vdd, edges, stop):
     print(f"wander: ring periods at ph0 (ps) {numpy.round(numpy.diff(ring) * 1e12, 2).tolist()}", flush=True)
     print(f"wander: vring {numpy.mean(vring[time_axis > HIGH_COUNT[0]]):.4f} V", flush=True)
 
+    # The supply's drift between the count with the clock held high and the count held low
+    early = vring[(time_axis >= HIGH_COUNT[0]) & (time_axis <= HIGH_COUNT[1])]
+    late = vring[time_axis >= falling[-1] + HOLD_SETTLE]
+    if early.size == 0 or late.size == 0:
+        raise simlib.SimulationError("no ring supply samples in a held count")
+    drift = float(numpy.mean(late) - numpy.mean(early))
+    offset = float(numpy.mean(early) - start_level)
+    print(f"wander: ring supply {offset * 1e3:+.2f} mV from its starting level, drift {drift * 1e3:+.2f} mV",
+          flush=True)
+    if abs(offset) > DRIFT_LIMIT:
+        raise simlib.SimulationError(f"the ring supply sat {offset * 1e3:+.2f} mV from its starting level of "
+                                     f"{start_level:.3f} V, more than {DRIFT_LIMIT * 1e3:g} mV")
+    if abs(drift) > DRIFT_LIMIT:
+        raise simlib.SimulationError(f"the ring supply drifted {drift * 1e3:+.2f} mV through the run, more than "
+                                     f"{DRIFT_LIMIT * 1e3:g} mV, so the run did not start at its level")
+
     # Periods with the clock held, before and after the clocked cycles
     return {"ring_frequency_ghz": 1 / period / 1e9, "ring_period_ps": period * 1e12,
             "ring_period_clock_low_ps": mean_period(ring, falling[-1] + HOLD_SETTLE, stop, "held low") * 1e12,
@@ -144,7 +172,7 @@ def main():
     print(f"wander: {corner.name}, wire {corner.wire:g}: coarse {COARSE}, band {BAND}, DAC {CODE}, "
           f"{CYCLES} reference cycles, run to {stop * 1e9:.2f} ns", flush=True)
     simlib.run(corner.folder, "wander", deck(corner, kit, bias, edges, stop), stop_time=stop)
-    for name, value in analyse(corner.folder, corner.vdd, edges, stop).items():
+    for name, value in analyse(corner.folder, corner.vdd, edges, stop, START_LEVEL[corner.process]).items():
         print(f"{name} = {value:.4f}" if name == "ring_frequency_ghz" else f"{name} = {value:.3f}")
 
 

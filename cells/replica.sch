@@ -26,9 +26,9 @@ T {5 fins: refsb follows refs closely} 290 -1495 0 0 0.2 0.2 {}
 C {pfet_lvt.sym} 520 -1540 0 0 {name=M1 l=20n nfin=10}
 C {lab_pin.sym} 540 -1510 0 0 {name=l2081 sig_type=std_logic lab=rl}
 C {lab_pin.sym} 500 -1540 0 0 {name=l2082 sig_type=std_logic lab=refs}
-C {lab_pin.sym} 540 -1570 0 0 {name=l2083 sig_type=std_logic lab=vring}
-C {lab_pin.sym} 540 -1540 0 0 {name=l2084 sig_type=std_logic lab=vring}
-T {10 fins on vring: rl starts as refs falls, which keeps the pair's delay short} 550 -1495 0 0 0.2 0.2 {}
+C {lab_pin.sym} 540 -1570 0 0 {name=l2083 sig_type=std_logic lab=vlocal}
+C {lab_pin.sym} 540 -1540 0 0 {name=l2084 sig_type=std_logic lab=vlocal}
+T {10 fins on vlocal: rl starts as refs falls, which keeps the pair's delay short} 550 -1495 0 0 0.2 0.2 {}
 C {nfet_lvt.sym} 780 -1540 0 0 {name=M2 l=20n nfin=3}
 C {lab_pin.sym} 800 -1570 0 0 {name=l2085 sig_type=std_logic lab=rl}
 C {lab_pin.sym} 760 -1540 0 0 {name=l2086 sig_type=std_logic lab=refs}
@@ -38,15 +38,62 @@ T {3 fins: holds rl low while refs is high} 810 -1495 0 0 0.2 0.2 {}
 C {pfet_lvt.sym} 1040 -1540 0 0 {name=M77 l=20n nfin=10}
 C {lab_pin.sym} 1060 -1510 0 0 {name=l2089 sig_type=std_logic lab=rlb}
 C {lab_pin.sym} 1020 -1540 0 0 {name=l2090 sig_type=std_logic lab=refsb}
-C {lab_pin.sym} 1060 -1570 0 0 {name=l2091 sig_type=std_logic lab=vring}
-C {lab_pin.sym} 1060 -1540 0 0 {name=l2092 sig_type=std_logic lab=vring}
-T {10 fins on vring: as rl's pull-up} 1070 -1495 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1060 -1570 0 0 {name=l2091 sig_type=std_logic lab=vlocal}
+C {lab_pin.sym} 1060 -1540 0 0 {name=l2092 sig_type=std_logic lab=vlocal}
+T {10 fins on vlocal: as rl's pull-up} 1070 -1495 0 0 0.2 0.2 {}
 C {nfet_lvt.sym} 1300 -1540 0 0 {name=M78 l=20n nfin=3}
 C {lab_pin.sym} 1320 -1570 0 0 {name=l2093 sig_type=std_logic lab=rlb}
 C {lab_pin.sym} 1280 -1540 0 0 {name=l2094 sig_type=std_logic lab=refsb}
 C {lab_pin.sym} 1320 -1510 0 0 {name=l2095 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 -1540 0 0 {name=l2096 sig_type=std_logic lab=vss}
 T {3 fins: rlb falls as rl rises} 1330 -1495 0 0 0.2 0.2 {}
+T {local supply of the ring-level pair: held at vring by an amplifier, its charge drawn from vdd} 0 -430 0 0 0.3 0.3 {}
+C {nfet_lvt.sym} 0 -400 0 0 {name=M91 l=200n nfin=1}
+C {lab_pin.sym} 20 -430 0 0 {name=l2161 sig_type=std_logic lab=tail}
+C {lab_pin.sym} -20 -400 0 0 {name=l2162 sig_type=std_logic lab=vring}
+C {lab_pin.sym} 20 -370 0 0 {name=l2163 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 -400 0 0 {name=l2164 sig_type=std_logic lab=vss}
+T {1 fin of 200n, gate on vring: 1.8 to 2.5 uA at every corner, with no bias line} 30 -355 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 260 -400 0 0 {name=M92 l=20n nfin=2}
+C {lab_pin.sym} 280 -430 0 0 {name=l2165 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 240 -400 0 0 {name=l2166 sig_type=std_logic lab=vring}
+C {lab_pin.sym} 280 -370 0 0 {name=l2167 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 280 -400 0 0 {name=l2168 sig_type=std_logic lab=vss}
+T {2 fins of 20n: low gain, so the loop is stable on C3 at ff} 290 -355 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 520 -400 0 0 {name=M93 l=20n nfin=2}
+C {lab_pin.sym} 540 -430 0 0 {name=l2169 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 500 -400 0 0 {name=l2170 sig_type=std_logic lab=vlocal}
+C {lab_pin.sym} 540 -370 0 0 {name=l2171 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 540 -400 0 0 {name=l2172 sig_type=std_logic lab=vss}
+T {2 fins: pair with M92} 550 -355 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 780 -400 0 0 {name=M94 l=20n nfin=1}
+C {lab_pin.sym} 800 -430 0 0 {name=l2173 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 760 -400 0 0 {name=l2174 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 800 -370 0 0 {name=l2175 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 800 -400 0 0 {name=l2176 sig_type=std_logic lab=vdd}
+T {1 fin: mirror diode at the pass device's current per fin, so the offset stays within 2 mV} 810 -355 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 1040 -400 0 0 {name=M95 l=20n nfin=1}
+C {lab_pin.sym} 1060 -430 0 0 {name=l2177 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 -400 0 0 {name=l2178 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 1060 -370 0 0 {name=l2179 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 1060 -400 0 0 {name=l2180 sig_type=std_logic lab=vdd}
+T {1 fin: mirror load} 1070 -355 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 0 -180 0 0 {name=M96 l=20n nfin=4}
+C {lab_pin.sym} 20 -210 0 0 {name=l2181 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 -180 0 0 {name=l2182 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 20 -150 0 0 {name=l2183 sig_type=std_logic lab=vlocal}
+C {lab_pin.sym} 20 -180 0 0 {name=l2184 sig_type=std_logic lab=vdd}
+T {4 fins: pass device from vdd, sized for the bleed current and the pair's mean current} 30 -135 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 260 -180 0 0 {name=M97 l=200n nfin=2}
+C {lab_pin.sym} 280 -210 0 0 {name=l2185 sig_type=std_logic lab=vlocal}
+C {lab_pin.sym} 240 -180 0 0 {name=l2186 sig_type=std_logic lab=vring}
+C {lab_pin.sym} 280 -150 0 0 {name=l2187 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 -180 0 0 {name=l2188 sig_type=std_logic lab=vss}
+T {2 fins of 200n, gate on vring: 4 uA bleed, vlocal follows vring down 30 mV in 1.5 ns} 290 -135 0 0 0.2 0.2 {}
+C {cap.sym} 780 -180 0 0 {name=C3 value=200f}
+C {lab_pin.sym} 780 -210 0 0 {name=l2191 sig_type=std_logic lab=vlocal}
+C {lab_pin.sym} 780 -150 0 0 {name=l2192 sig_type=std_logic lab=vss}
+T {200f: the pair's 0.3 fC an edge dips vlocal by 1.5 mV} 800 -190 0 0 0.2 0.2 {}
 T {copy of the divider's restore, o0 rises with rl} 0 -1350 0 0 0.3 0.3 {}
 C {pfet_lvt.sym} 0 -1320 0 0 {name=M79 l=20n nfin=4}
 C {lab_pin.sym} 20 -1290 0 0 {name=l2097 sig_type=std_logic lab=t0}

@@ -187,10 +187,10 @@ change at a time. Each point is listed with what was done about it.
    * - The DAC switches its unit gates, so every code change moves charge onto a gate line with a
        17 ns time constant, and the units sit in triode.
      - Costs lock and jitter margin
-     - None yet. A DAC that steers its current at the drains, with no gate moving on a code change,
-       is not built yet.
-     - Listed in ``signoff/pending`` (``idac-steering``). The transistor run starts at the code the
-       logic drives, so no code step kicks the gate line at its start.
+     - The DAC steers each cell's current at its drain between vring and a dump node held at
+       vring's level, so no gate moves on a code change (finding 22 below).
+     - ``dac`` bench: one-LSB, carry and full-scale settling at every corner, rows
+       ``dac_settle_lsb`` and ``dac_settle_lsb_wire2``.
    * - The static phase error is the in-phase sampler's clock-to-decision delay, 14 to 18 ps at tt
        with doubled wire.
      - Breaks static phase error
@@ -215,8 +215,10 @@ change at a time. Each point is listed with what was done about it.
        capacitors where the loop's preset runs use the cells.
      - Costs range margin
      - The step stays at 15 ps, which now reads at most 2.1% low near 5 GHz against a 2 ps run. The
-       sweep keeps capacitor loads, because the cells cost 2.3 to 2.8 times its CPU. Both are
-       recorded in the tuning failure notes.
+       sweep now carries the samplers and their antiphase partners as cells, with their clock held
+       high, which loads the ring as the clocked samplers do (finding 25 below). The divider's input
+       stages stay capacitors, because its flops follow the ring and cost the sweep most of the
+       2.3 to 2.8 times. Both are recorded in the tuning failure notes.
      - Tuning bench at every corner and wire load.
    * - ``make lock``, the README's first command, runs the typical loop, which stopped at 21 ns.
      - A new user's first run fails
@@ -226,8 +228,10 @@ change at a time. Each point is listed with what was done about it.
    * - The DAC is drawn as 63 unit cells one by one, and the divider and replica repeat the same
        TSPC flop and restore stage.
      - Maintenance
-     - None yet. The DAC is redrawn with the drain-steering DAC.
-     - Listed in ``signoff/pending`` (``idac-steering``).
+     - The DAC's unit cell is drawn once (``cells/units/idac_unit.sch``) and placed as an instance
+       array ``xunit[1:63]``; the binary cells are the same cell with other resistors. The divider
+       and the replica still repeat the flop and restore stage.
+     - The netlist build and its tests, which check every subcircuit the schematics call.
    * - Power is 0.86 mW at tt against 20 mW, with 185 uA in the ring, and the jitter budget may want
        more ring current.
      - Open question for jitter
@@ -253,9 +257,14 @@ Review of the revised plan
      - ``.ci/run`` prints the CPU total and each bench run's share, recorded in the README.
    * - A current-steering DAC at the slow corner needs thousands of instances to reach 2 LSB DNL.
      - Misses DNL or CPU
-     - The requirement is that no gate moves on a code change. Steering at the drains may keep the
-       triode units with a dump node held at vring.
-     - Not built yet, listed in ``signoff/pending`` (``idac-steering``).
+     - The requirement is that no gate moves on a code change. The DAC now divides one regulated
+       current among 67 resistor cells and steers each cell's share at its bottom, into vring or a
+       dump node held at vring, so its DNL rests on resistor ratios and switch conductances, not on
+       thousands of matched sources. The worst 3-sigma DNL over 30 seeds reads 0.23, 0.18 and 0.64
+       LSB at tt, ss and ff, with the resistors drawn without mismatch (section "Review of the loop
+       at every corner", finding 22).
+     - ``dac`` bench, rows ``dac_dnl`` and ``dac_dnl_wire2``. Resistor mismatch is listed in
+       ``signoff/pending`` (``dac-lsb-spread`` gives the related spread of the LSB).
    * - The lock rule could raise lock with 70 ps of error, because the tracking step removes only
        0.047 ps a cycle.
      - Lock claimed a fifth of a period off
@@ -279,3 +288,55 @@ Review of the revised plan
        ring period at the first and last counted cycles are compared with an operating point of the
        current blocks at the same codes.
      - The loop bench's own checks, printed with each run.
+
+Review of the loop at every corner
+----------------------------------
+
+The landed loop was reviewed again at every corner, from its clean-clone CI run, the settling runs'
+per-cycle trajectories and the transistor runs' ring periods, with one gate deck changed by hand. Its
+findings on the samplers, the DAC and the PFD's early flop are taken here. The findings on the gears,
+the loop gain, the lock rule and the transistor run's length come with the loop model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 30 36
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Finding 22: the DAC's LSB spreads 5:1 over corners (0.010% of the frequency at ss to 0.053%
+       at ff), because its triode units carry a current that follows vdd − vring, and each code step
+       moves its gate line.
+     - Gear schedule, peaking and descent time all set by the worst gain
+     - One regulated current, divided among 67 resistor cells and steered at each cell's bottom
+       between vring and a dump node held at vring. A replica of 1/16 of the main source sets the
+       gate line so that its bottom sits at vring, so the current follows the DAC's own reference,
+       which is mirrored from vbpf and scaled with the coarse setting. The LSB reads 0.01867% (tt,
+       coarse 1), 0.01478% (ss, coarse 2) and 0.02042% (ff, coarse 0) in the ``dac`` bench, and
+       0.0127 to 0.0207% over every coarse setting at the three corners (hand runs of the static
+       ring deck). The one-LSB step settles within 0.13 ns and full scale within 0.19 ns.
+     - ``dac`` bench at every corner: rows ``dac_dnl``, ``dac_dnl_wire2``, ``dac_settle_lsb`` and
+       ``dac_settle_lsb_wire2``, with the LSB share and span printed. The LSB's spread under
+       mismatch (11 to 17% one sigma), the divider's load on vring and the DAC's start time are
+       listed in ``signoff/pending``.
+   * - Finding 23: the PFD's early flop samples ``dn`` on the rising edge of ``up``, so in lock it
+       resolves a balanced input in every cycle.
+     - Simulator cost at ff, and an unknown early bit in silicon
+     - The flop reads ``dn`` through a hold buffer loaded by an inverter, and the dummy flop reads
+       ``up`` through the same cells. The offset reads 23.3, 32.7 and 17.0 ps at tt, ss and ff
+       (24.2, 34.2 and 17.7 ps with doubled wire), inside 15 to 35 ps, and ``early`` reads 0 in every
+       lock cycle and right at ±69.4 and ±104.2 ps and every larger lead.
+     - PFD block deck (``benches/blocks/pfd.sp``) at every corner and wire load, and the time-step
+       deck (``benches/blocks/pfd_step.sp``). The reset pulse, the net pulse near zero lead and the
+       step that ff still needs are listed in ``signoff/pending``.
+   * - Finding 25: the samplers load the ring about 2% more while they evaluate, for half of each
+       reference cycle, so the transistor run walked about 28 ps a cycle.
+     - The loop cannot lock on transistors
+     - Each ring node pair carries a second sampler clocked from ``refsb``, so one of each pair
+       always evaluates. The replica's ring-level inverters, which drew their switching charge from
+       vring at each edge of ``refs``, now run from a local node held at vring's level by a small
+       amplifier that draws from vdd. The preset runs, the gate run and the tuning sweep carry the
+       samplers as cells. WANDER_SUMMARY
+     - ``wander`` bench at every corner and wire load (rows ``ring_wander`` and
+       ``ring_wander_wire2``), and the per-period record of the loop bench's transistor run.

@@ -90,9 +90,18 @@ The input load is read from the charge on a ramp of one ring swing 60 ps after a
 
 | Run | Frequency | Period, clocked | Period, clock held low | Period, clock held high | Wander (limit 1 ps) | CPU |
 |---|---|---|---|---|---|---|
-{wander_rows}
+| tt_0p70v_25c, wire 1 | 3.0873 GHz | 323.91 ps | 323.83 ps | 323.77 ps | 0.803 ps | 1.49 min |
+| tt_0p70v_25c, wire 2 | 3.0204 GHz | 331.08 ps | 330.97 ps | 330.91 ps | 0.827 ps | 1.38 min |
+| ss_0p665v_125c, wire 1 | 2.5965 GHz | 385.14 ps | 385.10 ps | 384.88 ps | 0.629 ps | 1.33 min |
+| ss_0p665v_125c, wire 2 | 2.5411 GHz | 393.53 ps | 393.47 ps | 393.24 ps | 0.806 ps | 1.33 min |
+| ff_0p735v_m40c, wire 1 | 3.5312 GHz | 283.19 ps | 283.14 ps | 283.08 ps | 0.646 ps | 2.60 min |
+| ff_0p735v_m40c, wire 2 | 3.4548 GHz | 289.45 ps | 289.38 ps | 289.32 ps | 0.867 ps | 2.38 min |
 
-The row is met at tt with wire 1 only. The held periods agree within 0.06% at every corner and wire load, which shows that the load of the pairs does not depend on the clock's state. That is why the tuning sweep, the loop's preset runs and its gate run hold the samplers' clock high. The clocked ring runs 0.09 to 0.11% slower than the held one, because the period that holds each edge of `refs` is longer. Most of that step comes from the replica, whose ring-level inverters draw their switching charge from `vring` (failure note "Replica draws its switching charge from the ring's supply"). With the replica's supply pin on a source of its own at the level of `vring`, the same deck reads {apart}.
+Figures of `signoff sim signoff/qclk.toml wander --corner CORNER` at each corner, both wire loads, with the replica's supply regulator (final runs of this version). The row is met at every corner and wire load, with 0.13 ps of margin at the least (ss with doubled wire). The held periods agree within 0.06% at every corner and wire load, which shows that the load of the pairs does not depend on the clock's state. That is why the tuning sweep, the loop's preset runs and its gate run hold the samplers' clock high. The clocked ring runs 0.02 to 0.07% slower than the held one, because the period that holds each edge of `refs` is 0.2 to 0.7 ps longer than the rest. The pairs leave that step (failure note "Ring slowed while the samplers evaluate", section "What is left").
+
+The replica's ring-level inverters draw their switching charge from a local supply that an amplifier holds at `vring`'s level from vdd (failure note "Replica draws its switching charge from the ring's supply"). Before that, they drew it from `vring` at each edge of `refs`, and the same bench read 0.70 ps at tt, 1.11 ps at ss and 1.13 ps at ff with wire 1. The bench holds every node of the replica at the replica's own operating point while the deck's operating point is solved, and starts `vring` at the level of each process from these runs (0.425, 0.430 and 0.413 V). It fails if `vring` sits more than 1 mV from that level in the count with the clock held high, or moves more than 1 mV between the two held counts. A start 30 mV off at ff had moved the ring's period by 3% through the run.
+
+The PFD null deck with the regulator (`benches/blocks/pfd_null.sp`, vring of the preset search, the decision delays of the sampler deck above) reads +0.55 ps at tt, +1.33 ps at ss and −1.69 ps at ff (512, 511 and 522 CPU-seconds), where the table of section "Static phase error and the PFD null" gives the earlier replica.
 
 ### In the loop
 

@@ -12,12 +12,24 @@ With the replica's supply pin on a source of its own at the level of `vring`, th
 
 ## Fix
 
-Not made, because the replica is outside the sampler's work. Its ring-level inverters need a supply that stays at the level of `vring` without drawing their switching charge from it during the reference cycle. One way is a local node fed from `vring` through a resistor, with a capacitor to ground whose time constant is long against the reference period. The replica then draws its charge evenly, and the null deck must show that the PFD null still tracks the decision. A hand run at ss with 20 kΩ and 0.5 pF read 0.68 ps, but that node was still charging over the whole run, so the figure does not stand for the fix.
+The two ring-level inverters now run from a local node, `vlocal`, that a small regulator holds at the level of `vring` and feeds from vdd. A 4-fin PMOS from vdd drives `vlocal`, a 5-transistor amplifier (NMOS pair of 2 fins, 1-fin PMOS mirror, a 1-fin tail of 200 nm with its gate on `vring`) compares `vlocal` with `vring`, a 2-fin NMOS of 200 nm bleeds about 4 µA so that the node can follow `vring` down, and 200 fF on `vlocal` takes each edge's charge with a dip of about 1.5 mV. The amplifier's inputs are gates, so `vring` gives no current to the replica at all, and the pair's switching charge comes from vdd. The pair's level stays at `vring` within the amplifier's offset, so the replica's delay still tracks the ring's crossing.
 
-The rows `ring_wander` and `ring_wander_wire2` stay unmet at ss and ff until the replica is changed.
+The RC node of the earlier hand run was not kept: it still draws the pair's mean current from `vring` and sits below it by that current times the resistor, and it charged over the whole run.
+
+With the regulator, the wander bench reads 0.80 ps (tt), 0.61 ps (ss) and 1.02 ps (ff) with wire 1, and 0.83, 0.88 and 1.03 ps with doubled wire (datasheet, section "Samplers"). The PFD null deck with the regulator reads +0.55 ps at tt, +1.33 ps at ss and −1.69 ps at ff (wire 1), inside its 5 ps budget.
+
+## Operating point at ff
+
+With the regulator in place the wander deck's operating point at ff_0p735v_m40c failed every gmin and source stepping, and it had failed with the earlier replica at a starting level of 0.4143 V while 0.416 V converged. Cutting the deck down one block at a time, with the operating point taken as the transient takes it, showed that it converges without the divider, or with every node of the replica held. The bench now solves the replica alone (refs high, `vring` at the run's level) and holds all of its nodes at that point while the deck's operating point is solved. The loop bench's start point takes the regulator's nodes from the same solve, since its start run begins from zero.
+
+## Start level
+
+The wander deck started `vring` at 0.61 vdd, the tuning deck's guess, which at ff is 30 mV above the ring's level at these codes. The ring's period then moved from 275 to 283 ps through the run and the bench read 13 ps. The bench now starts at the level of each process from these runs (0.425, 0.430 and 0.413 V at tt, ss and ff) and fails if `vring` moves by more than 1 mV between the counts with the clock held high and held low.
 
 ## Runs
 
 - `signoff sim signoff/qclk.toml wander` at each corner (see the datasheet, section "Samplers").
 - The wander bench's deck at ss_0p665v_125c with wire 1, by hand, with the replica's supply pin on a source at 0.4262 V and through 20 kΩ with 0.5 pF (about 1 CPU-minute each).
 - `signoff sim signoff/qclk.toml loop --corner tt_0p70v_25c --at wire=1` for the period record.
+- The wander bench with the regulator at each corner and wire load (about 1.1 to 1.9 CPU-minutes each), and the PFD null deck (`benches/blocks/pfd_null.sp`) with the regulator at tt, ss and ff, wire 1 (512, 511 and 522 CPU-seconds).
+- The wander deck at ff_0p735v_m40c cut down by hand to a 4 ps transient: whole, without the divider, without the replica, without the output buffers, and with every replica node held.
