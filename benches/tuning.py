@@ -156,9 +156,13 @@ def sampler_lines(clock):
 
     # Hold the latches resolved for the operating point: the output latches of the samplers in
     # reset, and the sense latches of those evaluating, whose inputs can sit at one level. At their
-    # balanced point they regenerate within a few ps, which a 15 ps step cannot follow.
+    # balanced point they regenerate within a few ps, which a 15 ps step cannot follow. The
+    # evaluating partners' output latches are held too, in the state their sense latch sets (q high
+    # with outp high): with those free, the operating point at ff_0p735v_m40c failed every gmin
+    # and source stepping in the preset and tuning decks.
     held = [f"v({q})={{vdd}} v({qb})=0" for _, _, _, q, qb in SAMPLERS]
-    held += [f"v(xanti{angle}.outp)={{vdd}} v(xanti{angle}.outm)=0" for angle, _, _ in ANTIPHASE]
+    held += [f"v(xanti{angle}.outp)={{vdd}} v(xanti{angle}.outm)=0 v(anti{angle})={{vdd}} v(anti{angle}b)=0"
+             for angle, _, _ in ANTIPHASE]
     return lines + [".ic " + " ".join(held)]
 
 

@@ -45,7 +45,7 @@ The planted band-order fault is caught: with the band bank's bit order reversed,
 
 The closed loop runs as the specification's two-run substitute, because the whole loop on transistors costs about 33 CPU-seconds per simulated nanosecond. The settling run keeps the bias, pump, replica, PFD, samplers and logic on transistors and in co-simulation, with a behavioural ring and divider fitted at the corner (`spice/behavioural/oscillator.spice`). The stand-in integrates the ring's phase, so no state has to follow the ring's waveform. The loop and tuning decks take the kit cells with their extracted wiring resistors shorted and their wiring capacitance kept, which moves the reference buffer's delay by 0.44 ps and cuts the settling run's CPU by about a third (failure note "Kit cells' wiring networks in the loop and tuning decks"). At ff the runs take a 2 ps step, because the PFD's flip-flops and the samplers' latches resolve nearly balanced inputs in lock and a longer step across their edges lets Newton reach NaN (failure note "Loop runs stopped with timestep too small"). The settling run runs 46 reference cycles, with the reference moved by 1.25 ring periods at its third edge. The transistor run then starts the whole loop from the state of a static ring run at the code that the logic drives, with its operating point solved around that state, gates on the ring's frequency against the stand-in's within 0.05%, and runs six reference cycles (failure note "Transistor loop run started away from its lock state").
 
-The divider switches at the crossing of ph0 and ph180, and the replica copies that stage, so the PFD's null in its block deck sits within 3.4 ps of the in-phase sampler's decision at every corner. The transistor run counts right at every corner, but its error still walks away from the start offset over its six cycles, while the logic steps the DAC code and each step lifts the DAC's gate line (failure note "Lock on transistors: attempts"). The DAC that steers its current at the drains is the planned fix.
+The divider switches at the crossing of ph0 and ph180, and the replica copies that stage, so the PFD's null in its block deck sits within 3.4 ps of the in-phase sampler's decision at every corner. Each ring node pair carries a second sampler clocked in antiphase, so the samplers load the ring alike in both halves of the reference cycle, and the DAC steers its current at its cells' bottoms, so no gate moves on a code change. The transistor run's error at tt now shrinks from its start offset over its six cycles, but its start check still fails (failure note "Lock on transistors: attempts"). The gears and the lock rule come with the loop model.
 
 ## Getting started
 

@@ -105,9 +105,9 @@ The PFD null deck with the regulator (`benches/blocks/pfd_null.sp`, vring of the
 
 ### In the loop
 
-The loop bench's transistor run prints every ring period with the level of `refs` during it. At tt with wire 1 (`signoff sim signoff/qclk.toml loop --corner tt_0p70v_25c --at wire=1`, 17.5 CPU-minutes) the mean period reads 313.11 ps while `refs` is high and 313.02 ps while it is low, where the earlier samplers gave 312.9 ps and 316 to 319.5 ps. The periods that hold an edge of `refs` are 1.0 to 2.5 ps longer than the rest. The error goes from +30.2 ps through 21.7, 11.2, 3.1, −2.9 and −7.2 to −10.2 ps over the six cycles, with a count of 8 in every cycle, and the reference spur reads −47.7 dBc (−30.1 dBc before). The gate run matches the behavioural ring within 0.0001%, but the ring's period before the first reference edge is 0.0645% off the gate run's against a limit of 0.05%, so the bench prints `locked = 0`. The error settles near −10 ps because the clocked ring is about 0.1% slower than the gate run, which holds the samplers' clock.
+The loop bench's transistor run prints every ring period with the level of `refs` during it. At tt with wire 1 and the replica's regulator (`signoff sim signoff/qclk.toml loop --corner tt_0p70v_25c --at wire=1`, 20.7 CPU-minutes) the mean period reads 313.03 ps while `refs` is high and 313.09 ps while it is low, where the first samplers gave 312.9 ps and 316 to 319.5 ps. The error goes from +30.3 ps through 23.7, 14.7, 7.4, 1.8 and −2.2 to −4.9 ps over the six cycles, with a count of 8 in every cycle, and the reference spur reads −49.8 dBc (−30.1 dBc with the first samplers). The period that holds the falling edge of `refs` is 1.2 to 1.8 ps longer than the periods before it in the first three cycles, 0.9 and 0.5 ps in the next two and within 0.1 ps of them in the last two, so it follows the phase error and not the clock. It is the pump's correction at each reference edge, which decays over the next three periods. The gate run matches the behavioural ring within 0.0082%, but the ring's period before the first reference edge is 0.0664% off the gate run's against a limit of 0.05%, with vring 1.34 mV below the operating point of the current blocks there, so the bench prints `locked = 0`. The cause of that start offset is not isolated yet. The settling run of the same bench locked, with errors of −2.1 to 1.1 ps over its last five cycles and a standing PFD error of −7.44 ps.
 
-The settling run now carries all nine samplers and the INVx8 of `refsb` on `refs`, so `refs` sees its real load there. That raised the settling run's CPU at tt from 5.3 to 7.5 minutes.
+The settling run carries all nine samplers and the INVx8 of `refsb` on `refs`, so `refs` sees its real load there.
 
 ### Tuning sweep
 
@@ -252,11 +252,11 @@ Figures from each block's own deck in `benches/blocks/`, run by hand at the corn
 | pfd | reset pulse at zero lead | 56 ps | 78 ps | 41 ps |
 | pfd | early flop offset | 23.3 ps | 32.7 ps | 17.0 ps |
 | divider | output delay, window delay d | 46 / 33 ps | 59 / 42 ps | 37 / 26 ps |
-| replica | standing PFD error (UP − DN) in the null deck | +2.5 ps | −4.0 ps | +5.0 ps |
-| sampler | decision delay, aperture, offset rms (5 seeds) | 1.90, 3.8, 0.20 ps | 1.33, 5.0, 0.33 ps | 1.32, 2.7, 0.26 ps |
+| replica | standing PFD error (UP − DN) in the null deck, with its supply regulator | +0.55 ps | +1.33 ps | −1.69 ps |
+| sampler | decision delay with a ring-stage drive, aperture, offset rms (30 seeds) | 3.09, 3.8, 0.43 ps | 2.50, 6.4, 0.72 ps | 2.26, 2.2, 0.43 ps |
 | outbuf | duty error, delay, power per buffer | 0.77%, 84 ps, 84 uW | −0.60%, 110 ps, 72 uW | 0.69%, 60 ps, 91 uW |
 
-The budgets missed at block level are the PFD reset pulse (25 to 40 ps) and its net pulse near zero lead (within 20% of the lead), the window delay at ss (39 ps), and the output buffer's duty error with skewed inputs (1.52% at tt against 1.2%). Each has a note in `doc/failures/`.
+The budgets missed at block level are the PFD reset pulse (25 to 40 ps) and its net pulse near zero lead (within 20% of the lead), the sampler's decision delay (2 ps), the window delay at ss (39 ps), and the output buffer's duty error with skewed inputs (1.52% at tt against 1.2%). Each has a note in `doc/failures/`.
 
 ### PFD
 

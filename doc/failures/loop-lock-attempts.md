@@ -14,7 +14,12 @@ The settled state of the settling run is not static. At every corner its error s
 
 The CPU levers that followed (kit cells' wiring shorted, no start run, six-cycle transistor run) did not change the outcome. In their clean-clone CI run the transistor run's error went from +32.1 to −85.5 ps at tt, from +33.5 to −107.8 ps at ss and from +31.6 to −122.2 ps at ff over six cycles, and from +32.1 to −91.0, +33.5 to −96.9 and +31.6 to −122.5 ps with doubled wire. Every settling run locked, and the drift over the last 32 cycles read 5.2 to 31.5 ps.
 
+## Correction: the walk came from the samplers
+
+The cause given under attempt 3 was wrong. In the clean-clone CI run after the CPU levers, the DAC's gate line moved by 0.2 mV at most through the transistor run at every corner, while the ring's period was about 313 ps with `refs` high and 316.6 to 319.5 ps with it low, because the samplers loaded the ring about 2% more while they evaluated (design review, section "Review of the loop at every corner", finding 25; failure note "Ring slowed while the samplers evaluate"). The limit cycle described above is the acquisition gear's (finding 17). With antiphase samplers, the replica's regulator and the drain-steering DAC, the transistor run at tt with wire 1 goes from +30.3 to −4.9 ps over its six cycles with its period the same in both halves of the reference cycle (datasheet, section "Samplers"), and it now fails on its start check instead.
+
 ## Runs
 
 - Attempt 2: clean-clone CI run of the version before this note, every corner and wire load.
 - Attempt 3: the clean-clone CI run of this version, every corner and wire load, and hand runs of the loop bench at tt and ss with wire 1.
+- Correction: the clean-clone CI run of the version before the samplers, DAC and early flop were rebuilt (read in the review of the loop at every corner), and `signoff sim signoff/qclk.toml loop --corner tt_0p70v_25c --at wire=1` after them.

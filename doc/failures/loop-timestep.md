@@ -117,3 +117,7 @@ At the fast process the gate run and the transistor run take a 2 ps maximum step
 The transistor run keeps the trapezoidal rule. The flip-flop deck stops at tt with a 4 ps step too (run 10), and the typical runs keep that step, so they reach their end with little margin. If a typical run stops the same way, give its process a 2 ps entry in the loop bench's `SETTLE_MAX_STEP` or `MAX_STEP`.
 
 The preset search at ff_0p735v_m40c once stopped at its first point (band 31 at DAC mid-scale, the `preset_c1_b31` deck), at the operating point: gmin stepping reported a singular matrix inside a sampler held in reset, and the transient operating point named `xdrive_en.n_m0_d`. The relaxed tolerances, `rshunt`, KLU, `pivtol=1e-18`, larger `itl1`, `itl2`, `gminsteps` and `srcsteps`, and a sampler clock held high each failed the same way. A `uic` start passed, but the same start ran band 0 at 1.65 GHz against 5.13 GHz from the operating point, so it is no start for a frequency measurement. In the clean-clone CI run the search ran through at both wire loads. The plain Newton iterations of the flip-flop deck's operating point reach NaN at every corner, which fits that stop.
+
+## Since
+
+The loop bench's settling run now integrates with trap and KLU (`SETTLE_METHOD`), a change made together with shorting the kit cells' wiring networks (failure note "Kit cells' wiring networks in the loop and tuning decks"). No run recorded in these notes compares trap and gear on the settling deck after that change.

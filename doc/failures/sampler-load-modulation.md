@@ -21,7 +21,7 @@ The ring's period with the samplers' clock held and clocked, from hand runs of t
 
 The pairs load the ring more, so the loop's preset search now puts the ring at band 13 in place of band 16 at tt. The reference also reaches the samplers later, 26.6 ps after its source in place of 23.1 ps, because `refs` now drives the INVx8 of `refsb`, and the divider fit of the preset search now carries the dummy samplers on `refs` as well. The figures of the final design are in the datasheet (section "Samplers").
 
-In the loop bench's transistor run at tt with wire 1 the ring's mean period reads 313.11 ps while `refs` is high and 313.02 ps while it is low, and the reference spur reads −47.7 dBc in place of −30.1 dBc.
+In the loop bench's transistor run at tt with wire 1 the ring's mean period read 313.11 ps while `refs` was high and 313.02 ps while it was low, and the reference spur −47.7 dBc in place of −30.1 dBc, before the replica's regulator. With the regulator the same run reads 313.03 and 313.09 ps and −49.8 dBc (datasheet, section "Samplers").
 
 ## What is left
 

@@ -13,3 +13,7 @@ The kick itself is a property of the DAC, which switches its unit gates. It goes
 ## Fix
 
 The bench now drives the code lines in 8 groups, each through its own kit inverter, and steps the groups 0.1 ns apart. At ff_0p735v_m40c vring now rises from 0.485 V to at most 0.538 V, at tt from 0.489 V to 0.551 V, and the sweep at ff_0p735v_m40c reached its end time with the tolerances unchanged (hand run with the kick released at 90 ns: fmin 1.846 GHz, fmax 6.912 GHz, overlap 84.9%). Both wire loads at every CI corner then reached their end times through `signoff sim` (datasheet, Tuning).
+
+## Since
+
+The DAC has since been redrawn. No gate moves on a code step, since each cell's current is steered at its bottom between vring and a dump node held at vring's level (datasheet, section "Integral DAC"). The sweep at ff has not been run for this stop with the new DAC; it runs in CI.
