@@ -292,7 +292,7 @@ PERIOD_LIMIT = 5e-4
 
 # Nets of the gate run's deck by their names in the loop run
 GATE_NETS = {"vsource": "vring", "vpsource": "vp", "vp": "vp", "vring": "vring", "samplerclk": "xtop.refs",
-             "samplerclkb": "xtop.refsb",
+             "samplerclkb": "xtop.refsb", "partnerclk": "xtop.refs",
              "divider_en": "div_en", "div_out": "div_out", "win": "xtop.win", "winb": "xtop.winb",
              "ratio0": "ratio0", "ratio1": "ratio1", "qi": "i_bit", "qib": "xtop.i_bitb", "qq": "q_bit",
              "qqb": "xtop.q_bitb", "q45": "xtop.dq45", "qb45": "xtop.dqb45", "q135": "xtop.dq135",

@@ -147,9 +147,20 @@ def dac_instance(corner, code_nets=None):
     return [subckt.rstrip(), f"xdac {' '.join(nets)} idac_tied"]
 
 
-def sampler_lines(clock):
-    """The analog top's samplers on the ring nodes and their antiphase partners, clocked from the given net"""
-    lines = [f"xsamplerclkb 0 vdd {clock} samplerclkb {ANTIPHASE_INVERTER}", "cw_samplerclkb samplerclkb 0 {cwire*wire}"]
+# In the decks that hold the samplers' clock high, the antiphase partners' inverter is driven from
+# a source of its own that starts low, so the partners sit in reset for the operating point as the
+# other samplers do, and rises at PARTNER_RELEASE, when they start to evaluate and stay evaluating.
+PARTNER_RELEASE = 10e-12
+
+
+def sampler_lines(clock, partner_input=None):
+    """The analog top's samplers on the ring nodes and their antiphase partners, clocked from the given net
+
+    The partners' clock is the inverse of partner_input, which is the samplers' clock unless given.
+    """
+    partner_input = partner_input or clock
+    lines = [f"xsamplerclkb 0 vdd {partner_input} samplerclkb {ANTIPHASE_INVERTER}",
+             "cw_samplerclkb samplerclkb 0 {cwire*wire}"]
     lines += [f"{name} vdd 0 {clock} {plus} {minus} {q} {qb} sampler" for name, plus, minus, q, qb in SAMPLERS]
     lines += [f"xanti{angle} vdd 0 samplerclkb {plus} {minus} anti{angle} anti{angle}b sampler"
               for angle, plus, minus in ANTIPHASE]
@@ -157,17 +168,24 @@ def sampler_lines(clock):
     # Hold the latches resolved for the operating point: the output latches of the samplers in
     # reset, and the sense latches of those evaluating, whose inputs can sit at one level. At their
     # balanced point they regenerate within a few ps, which a 15 ps step cannot follow. The
-    # evaluating partners' output latches are held too, in the state their sense latch sets (q high
-    # with outp high): with those free, the operating point at ff_0p735v_m40c failed every gmin
-    # and source stepping in the preset and tuning decks.
+    # partners' output latches are held in the state that their sense latch sets (q high with outp
+    # high). With the partners evaluating from the operating point, it failed every gmin and source
+    # stepping at ff_0p735v_m40c in the preset, gate and tuning decks (failure note "Operating point
+    # at ff with the antiphase samplers"), so where the partners' clock is released they start in
+    # reset, with their sense latch's outputs low.
     held = [f"v({q})={{vdd}} v({qb})=0" for _, _, _, q, qb in SAMPLERS]
-    held += [f"v(xanti{angle}.outp)={{vdd}} v(xanti{angle}.outm)=0 v(anti{angle})={{vdd}} v(anti{angle}b)=0"
+    sense = "0" if partner_input != clock else "{vdd}"
+    held += [f"v(xanti{angle}.outp)={sense} v(xanti{angle}.outm)=0 v(anti{angle})={{vdd}} v(anti{angle}b)=0"
              for angle, _, _ in ANTIPHASE]
     return lines + [".ic " + " ".join(held)]
 
 
-def ring_loads(cell_loads=False):
-    """Buffers, samplers, divider inputs and wire load on the ring nodes"""
+def ring_loads(cell_loads=False, clocked=False):
+    """Buffers, samplers, divider inputs and wire load on the ring nodes
+
+    With clocked, the samplers' clock line is left for the caller to replace, and the partners
+    follow it; otherwise it is held high and the partners are released at PARTNER_RELEASE.
+    """
     lines = []
 
     # Load every ring node with buffers into 20 fF, as the top level does
@@ -179,7 +197,12 @@ def ring_loads(cell_loads=False):
     # Samplers with their clock held high, one of the loop's two states. The antiphase pairs load
     # the ring alike in both, and the wander bench prints the ring's period with the clock held
     # low, held high and running to show it.
-    lines += ["vsamplerclk samplerclk 0 {vdd}", *sampler_lines("samplerclk")]
+    if clocked:
+        lines += ["vsamplerclk samplerclk 0 {vdd}", *sampler_lines("samplerclk")]
+    else:
+        release = f"{PARTNER_RELEASE:.4g} 0 {PARTNER_RELEASE + 10e-12:.4g} {{vdd}}"
+        lines += ["vsamplerclk samplerclk 0 {vdd}", f"vpartnerclk partnerclk 0 pwl(0 0 {release})",
+                  *sampler_lines("samplerclk", "partnerclk")]
 
     # The divider's input stages on the 0 and 180 degree nodes. The band sweep takes their
     # measured input capacitance (0.27 fF at tt), because the divider's flops follow the ring
@@ -194,7 +217,7 @@ def ring_loads(cell_loads=False):
 
 
 def deck(corner, kit, title, lines, stop, data, initial=None, code_nets=None, probes=None, vp_shift=0.0,
-         max_step=None, cell_loads=False, ring_level=None, direct=True):
+         max_step=None, cell_loads=False, ring_level=None, direct=True, clocked=False):
     """Bench around the ring: bias, sources, DAC, proportional reference, buffers and loads
 
     With ring_level set, a source holds the ring supply node at that level in place of the ring,
@@ -226,7 +249,7 @@ def deck(corner, kit, title, lines, stop, data, initial=None, code_nets=None, pr
     text.append("cvp vp 0 1p")
 
     if ring_level is None:
-        text += ring_loads(cell_loads)
+        text += ring_loads(cell_loads, clocked)
 
     if initial:
         text.append(".ic " + " ".join(f"v({node})={value:.4g}" for node, value in initial.items()))

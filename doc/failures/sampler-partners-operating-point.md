@@ -23,10 +23,14 @@ The output latch is a pair of NOR gates on the sense latch's outputs. Held or no
 
 ## Fix
 
-The decks now hold the partners' output latches as well (`anti`, `antib` high and low, the state that `outp` high sets), in `tuning.sampler_lines`, which the tuning, preset and wander decks share. The preset run above then converged, and the loop, tuning and wander benches at ff were rerun (datasheet, sections "Samplers" and "Tuning").
+First, the decks held the partners' output latches as well, in the state that `outp` high sets. The preset run above then converged, but the loop bench's gate run at ff (coarse 1, band 22, code 636, vring started at 0.416 V) failed the same way, after a settling run that locked.
+
+The decks that hold the samplers' clock high (tuning sweep and latched start, preset runs, gate run) now drive the partners' INVx8 from a source of its own that starts low and rises 10 ps into the run (`tuning.PARTNER_RELEASE`). For the operating point the partners sit in reset like the other samplers, with their sense latch's outputs held low and their output latches held, and 10 ps later they start to evaluate and stay evaluating, as they do with the clock held. In the loop's transistor run that inverter is driven by `refs` itself, which the gate run's state maps it to. With that change the failing preset deck and the failing gate deck both solved their operating points and ran past the release (30 ps transients by hand). The wander bench clocks the samplers and keeps the partners on the INVx8 of `refs`, with their sense latches held evaluating, which converged at every corner.
 
 ## Runs
 
 - `signoff sim signoff/qclk.toml loop --corner ff_0p735v_m40c --at wire=1`, which stopped at its first preset run.
 - The tuning bench at ff_0p735v_m40c, wire 1, run before this note, which stopped at its latched-start deck.
 - Eight copies of the failing preset deck with an 8 ps transient, about 1 CPU-minute each.
+- `signoff sim signoff/qclk.toml loop --corner ff_0p735v_m40c --at wire=1` with the output latches held, which stopped at its gate run.
+- The failing preset deck and gate deck with the partners released at 10 ps, 30 ps transients.
