@@ -146,15 +146,16 @@ def settle_deck(corner, fit, edges, probes):
              "xsam45 vdd 0 refs ph45 ph225 dq45 dqb45 sampler",
              "xsam135 vdd 0 refs ph135 ph315 dq135 dqb135 sampler",
              f"xrefsb 0 vdd refs refsb {tuning.ANTIPHASE_INVERTER}",
-             *[f"xanti{angle} vdd 0 refsb {plus} {minus} anti{angle} anti{angle}b sampler"
-               for angle, plus, minus in tuning.ANTIPHASE],
+             # The stand-in's phases are ideal sources, so the antiphase partners load only refsb here,
+             # as their clock pins' capacitance; the transistor run carries them as cells
+             f"cpartners refsb 0 {len(tuning.ANTIPHASE) * PARTNER_CLOCK_PIN:.4g}",
              *[f"cw_{net} {net} 0 {{cwire*wire}}" for net in
                ("vbp", "vbpf", "vbn", "vp", "up", "upb", "dn", "dnb", "ref_d", "refs", "refsb", "i_bitb", "q_bitb",
-                "w_bitb", "dq45", "dqb45", "dq135", "dqb135",
-                *(f"anti{angle}{side}" for angle, _, _ in tuning.ANTIPHASE for side in ("", "b")))],
+                "w_bitb", "dq45", "dqb45", "dq135", "dqb135")],
              "",
              f".ic v(xosc.phase)={lead:.6f}",
-             *start_lines(fit, "", ("xbias", "xpump", "xrep", "xpfd", *presets.SAMPLERS)),
+             *start_lines(fit, "", ("xbias", "xpump", "xrep", "xpfd",
+                                    *(name for name in presets.SAMPLERS if not name.startswith("xanti")))),
              *control(probes, stop, supply=False, method=SETTLE_METHOD,
                       max_step=maximum_step(corner, SETTLE_MAX_STEP, "QCLK_SETTLE_MAX_STEP"))]
     return "\n".join(lines), stop
@@ -178,6 +179,9 @@ def start_lines(fit, prefix, blocks):
     text.append(f"v(vdd)={fit.vdd:.4f}")
     return [wrap(text[index:index + 40], ".ic") for index in range(0, len(text), 40)]
 
+
+# A sampler's clock pin as a capacitor (2.3 fF at tt, as the PFD null deck takes it)
+PARTNER_CLOCK_PIN = 2.3e-15
 
 SETTLE_PROBES = ["ph0", "ph180", "refs", "i_bit", "q_bit", "w_bit", "code", "vp", "up", "dn"]
 
@@ -344,10 +348,13 @@ def gate_deck(corner, fit, code, kit, bias):
         lines[f"band{bit}"] = tuning.static((fit.band >> bit) & 1)
     code_nets = ["dac_on" if level else "dac_off" for level in presets.code_lines(code)]
     step = f"{maximum_step(corner, MAX_STEP) * 1e12:g}p"
+    level = fit.vring + fit.vring_per_code * (code - fit.dac)
+    start = presets.ring_start(bias, level, corner.vdd)
+    start.update(presets.dac_point(corner, "gate", fit.coarse, code, level))
     text = tuning.deck(corner, kit, f"loop gate run at DAC code {code}", lines, GATE_STOP, "gate.txt",
-                       initial=presets.ring_start(bias, fit.vring + fit.vring_per_code * (code - fit.dac),
-                                                  corner.vdd),
-                       code_nets=code_nets, probes=presets.PROBES, max_step=step, cell_loads=True)
+                       initial=start,
+                       code_nets=code_nets, probes=presets.PROBES, max_step=step, cell_loads=True,
+                       release_partners=True)
 
     # release the divider through a kit inverter, and save every node over the count
     held = "vdivider_en divider_en 0 0\n"

@@ -110,6 +110,31 @@ def replica_point(corner, level):
     return values
 
 
+# The DAC's regulators: the replica loop's amplifier and gate line, the main source's top node, the
+# dump node's hold amplifier and follower, and the reference mirror
+DAC_NODES = ("ad", "atail", "gate", "dump", "hd", "ho", "hz", "hold", "htail", "nb", "nref", "top", "reptop", "rep")
+
+
+class _Coarse:
+    def __init__(self, coarse):
+        self.coarse = coarse
+
+
+def dac_point(corner, name, coarse, code, level):
+    """The DAC's regulator nodes (as xdac) at the operating point of the current blocks, vring at level
+
+    With these nodes free, the preset runs' operating point at ff_0p735v_m40c failed every gmin
+    and source stepping at some bands (failure note "Operating point at ff with the antiphase
+    samplers"); the run holds them at the current blocks' own operating point.
+    """
+    values = block_run(corner, f"{name}_dac", current_blocks(corner, _Coarse(coarse), code, level), "op")
+    held = {f"xdac.{node}": values[f"xdac.{node}"] for node in DAC_NODES if f"xdac.{node}" in values}
+    missing = [node for node in DAC_NODES if f"xdac.{node}" not in held]
+    if missing:
+        raise simlib.SimulationError(f"{name}: no operating point of the DAC for {', '.join(missing)}")
+    return held
+
+
 def current_point(corner, fit, code, vring):
     """Operating point of the current blocks at a DAC code and ring supply"""
     values = block_run(corner, f"point_d{code}", current_blocks(corner, fit, code, vring), "op")
@@ -176,10 +201,13 @@ def static_run(corner, kit, bias, name, coarse, band, code, vp_shift=0.0, supply
         lines[f"band{bit}"] = tuning.static((band >> bit) & 1)
     code_nets = ["dac_on" if level else "dac_off" for level in code_lines(code)]
     data = f"{name}.txt"
+    level = supply or SUPPLY_GUESS * corner.vdd
+    start = ring_start(bias, level, corner.vdd)
+    start.update(dac_point(corner, name, coarse, code, level))
     text = tuning.deck(corner, kit, f"loop preset {name}", lines, STATIC_STOP, data,
-                       initial=ring_start(bias, supply or SUPPLY_GUESS * corner.vdd, corner.vdd),
+                       initial=start,
                        code_nets=code_nets, probes=PROBES, vp_shift=vp_shift, max_step=MAX_STEP,
-                       cell_loads=True, direct=False)
+                       cell_loads=True, direct=False, release_partners=True)
     simlib.run(corner.folder, name, text, stop_time=STATIC_STOP)
     time_axis, columns = simlib.read_table(corner.folder / data, len(PROBES))
     time_axis = numpy.asarray(time_axis)

@@ -147,9 +147,12 @@ def dac_instance(corner, code_nets=None):
     return [subckt.rstrip(), f"xdac {' '.join(nets)} idac_tied"]
 
 
-# In the decks that hold the samplers' clock high, the antiphase partners' inverter is driven from
-# a source of its own that starts low, so the partners sit in reset for the operating point as the
-# other samplers do, and rises at PARTNER_RELEASE, when they start to evaluate and stay evaluating.
+# In the loop's preset and gate decks, which start the ring running and hold the samplers' clock
+# high, the antiphase partners' inverter is driven from a source of its own that starts low, so the
+# partners sit in reset for the operating point as the other samplers do, and rises at
+# PARTNER_RELEASE, when they start to evaluate and stay evaluating. The tuning decks keep the
+# partners evaluating from the operating point, because their latched start holds each ring pair at
+# one level, where a released partner would regenerate within one 15 ps step and stop the run.
 PARTNER_RELEASE = 10e-12
 
 
@@ -170,8 +173,8 @@ def sampler_lines(clock, partner_input=None):
     # balanced point they regenerate within a few ps, which a 15 ps step cannot follow. The
     # partners' output latches are held in the state that their sense latch sets (q high with outp
     # high). With the partners evaluating from the operating point, it failed every gmin and source
-    # stepping at ff_0p735v_m40c in the preset, gate and tuning decks (failure note "Operating point
-    # at ff with the antiphase samplers"), so where the partners' clock is released they start in
+    # stepping at ff_0p735v_m40c in the preset and gate decks (failure note "Operating point at ff
+    # with the antiphase samplers"), so there the partners' clock is released and they start in
     # reset, with their sense latch's outputs low.
     held = [f"v({q})={{vdd}} v({qb})=0" for _, _, _, q, qb in SAMPLERS]
     sense = "0" if partner_input != clock else "{vdd}"
@@ -180,11 +183,12 @@ def sampler_lines(clock, partner_input=None):
     return lines + [".ic " + " ".join(held)]
 
 
-def ring_loads(cell_loads=False, clocked=False):
+def ring_loads(cell_loads=False, release_partners=False):
     """Buffers, samplers, divider inputs and wire load on the ring nodes
 
-    With clocked, the samplers' clock line is left for the caller to replace, and the partners
-    follow it; otherwise it is held high and the partners are released at PARTNER_RELEASE.
+    The samplers' clock is held high by a source that a caller may replace, and the partners
+    follow it, unless release_partners drives them from a source that releases them at
+    PARTNER_RELEASE.
     """
     lines = []
 
@@ -197,10 +201,13 @@ def ring_loads(cell_loads=False, clocked=False):
     # Samplers with their clock held high, one of the loop's two states. The antiphase pairs load
     # the ring alike in both, and the wander bench prints the ring's period with the clock held
     # low, held high and running to show it.
-    if clocked:
+    if not release_partners:
         lines += ["vsamplerclk samplerclk 0 {vdd}", *sampler_lines("samplerclk")]
     else:
-        release = f"{PARTNER_RELEASE:.4g} 0 {PARTNER_RELEASE + 10e-12:.4g} {{vdd}}"
+        # Breakpoints every 2 ps over the 60 ps after the release keep the step short while the
+        # partners regenerate; a 4 ps step across it stopped the run at ff
+        after = [PARTNER_RELEASE + 10e-12 + 2e-12 * index for index in range(31)]
+        release = f"{PARTNER_RELEASE:.4g} 0 " + " ".join(f"{time:.4g} {{vdd}}" for time in after)
         lines += ["vsamplerclk samplerclk 0 {vdd}", f"vpartnerclk partnerclk 0 pwl(0 0 {release})",
                   *sampler_lines("samplerclk", "partnerclk")]
 
@@ -217,7 +224,7 @@ def ring_loads(cell_loads=False, clocked=False):
 
 
 def deck(corner, kit, title, lines, stop, data, initial=None, code_nets=None, probes=None, vp_shift=0.0,
-         max_step=None, cell_loads=False, ring_level=None, direct=True, clocked=False):
+         max_step=None, cell_loads=False, ring_level=None, direct=True, release_partners=False):
     """Bench around the ring: bias, sources, DAC, proportional reference, buffers and loads
 
     With ring_level set, a source holds the ring supply node at that level in place of the ring,
@@ -249,7 +256,7 @@ def deck(corner, kit, title, lines, stop, data, initial=None, code_nets=None, pr
     text.append("cvp vp 0 1p")
 
     if ring_level is None:
-        text += ring_loads(cell_loads, clocked)
+        text += ring_loads(cell_loads, release_partners)
 
     if initial:
         text.append(".ic " + " ".join(f"v({node})={value:.4g}" for node, value in initial.items()))

@@ -23,7 +23,8 @@ def top_instances():
 
 
 def load_lines():
-    return [line.split() for line in tuning.ring_loads(cell_loads=True) if line[:1] in "xX"]
+    # as the gate run draws them, with the partners released from a source of their own
+    return [line.split() for line in tuning.ring_loads(cell_loads=True, release_partners=True) if line[:1] in "xX"]
 
 
 def test_every_ring_load_maps_to_an_instance_of_the_top():

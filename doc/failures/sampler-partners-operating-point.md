@@ -19,13 +19,15 @@ The preset and tuning decks hold the samplers' latches for the operating point: 
 | partners' tail and input drains held as well | fails |
 | partners' output latches held, in the state their sense latch sets | converges |
 
-The output latch is a pair of NOR gates on the sense latch's outputs. Held or not, its state follows from `outp` and `outm`, but left free it gives Newton two more nodes to move at the start of the stepping, and at ff that was enough to lose it. Which change tips a deck this close to failing is not a cause that the runs can separate further.
+The runs do not isolate one cause. The deck's operating point at ff is close to failing, and taking the partners out, holding their output latches, or holding the DAC's regulator nodes each made one deck or another solve (below). The partners are the change that brought the failures: the preset and tuning decks at ff solved before they were added.
 
 ## Fix
 
-First, the decks held the partners' output latches as well, in the state that `outp` high sets. The preset run above then converged, but the loop bench's gate run at ff (coarse 1, band 22, code 636, vring started at 0.416 V) failed the same way, after a settling run that locked.
+The fix took three tries, each checked on copies of the failing decks cut to a short transient.
 
-The decks that hold the samplers' clock high (tuning sweep and latched start, preset runs, gate run) now drive the partners' INVx8 from a source of its own that starts low and rises 10 ps into the run (`tuning.PARTNER_RELEASE`). For the operating point the partners sit in reset like the other samplers, with their sense latch's outputs held low and their output latches held, and 10 ps later they start to evaluate and stay evaluating, as they do with the clock held. In the loop's transistor run that inverter is driven by `refs` itself, which the gate run's state maps it to. With that change the failing preset deck and the failing gate deck both solved their operating points and ran past the release (30 ps transients by hand). The wander bench clocks the samplers and keeps the partners on the INVx8 of `refs`, with their sense latches held evaluating, which converged at every corner.
+1. The decks held the partners' output latches as well, in the state that `outp` high sets. The preset run above then converged, but the loop bench's gate run at ff (coarse 1, band 22, code 636, vring started at 0.416 V) failed the same way, after a settling run that locked.
+2. The partners' INVx8 was driven from a source of its own that starts low and rises 10 ps into the run (`tuning.PARTNER_RELEASE`), so that for the operating point the partners sit in reset like the other samplers. The failing preset and gate decks then solved, but the preset run at band 0 failed its operating point, and with the DAC's regulator nodes held it solved and then stopped with "timestep too small" at 22.8 ps, as the partners regenerated across a 4 ps step. The tuning bench's latched start at tt also stopped at 74.8 ps: its ring starts with each pair at one level, so a released partner stays balanced until it regenerates within a step.
+3. Kept: in the loop's preset and gate decks the partners are released at 10 ps, with breakpoints every 2 ps over the 60 ps after the release, and the DAC's regulator nodes (its replica loop, main source, dump hold and reference) are held at the operating point of the current blocks at the deck's code and starting level (`presets.dac_point`). The band 0 preset deck then solved and ran through the release. The tuning decks keep the partners evaluating from the operating point with their output latches held (try 1), which ran at tt, ss and ff. The wander bench clocks the partners from `refs`, as in the loop, with the same holds. In the loop's transistor run the partners' inverter is driven by `refs`, which the gate run's state maps it to.
 
 ## Runs
 
@@ -33,4 +35,6 @@ The decks that hold the samplers' clock high (tuning sweep and latched start, pr
 - The tuning bench at ff_0p735v_m40c, wire 1, run before this note, which stopped at its latched-start deck.
 - Eight copies of the failing preset deck with an 8 ps transient, about 1 CPU-minute each.
 - `signoff sim signoff/qclk.toml loop --corner ff_0p735v_m40c --at wire=1` with the output latches held, which stopped at its gate run.
-- The failing preset deck and gate deck with the partners released at 10 ps, 30 ps transients.
+- The failing preset deck and gate deck with the partners released at 10 ps, 30 ps transients; the band 0 preset deck with the release, with the DAC's nodes held, and with both and the breakpoints (30 to 120 ps transients).
+- The tuning bench at tt_0p70v_25c, wire 1, with the release (stopped at 74.8 ps), and at tt and ss (wire 1) and ff (both wires) with try 1.
+- `signoff sim signoff/qclk.toml loop --corner ff_0p735v_m40c` with try 3, both wire loads.
