@@ -107,7 +107,7 @@ The PFD null deck with the regulator (`benches/blocks/pfd_null.sp`, vring of the
 
 The loop bench's transistor run prints every ring period with the level of `refs` during it. At tt with wire 1 and the replica's regulator (`signoff sim signoff/qclk.toml loop --corner tt_0p70v_25c --at wire=1`, 20.7 CPU-minutes) the mean period reads 313.03 ps while `refs` is high and 313.09 ps while it is low, where the first samplers gave 312.9 ps and 316 to 319.5 ps. The error goes from +30.3 ps through 23.7, 14.7, 7.4, 1.8 and −2.2 to −4.9 ps over the six cycles, with a count of 8 in every cycle, and the reference spur reads −49.8 dBc (−30.1 dBc with the first samplers). The period that holds the falling edge of `refs` is 1.2 to 1.8 ps longer than the periods before it in the first three cycles, 0.9 and 0.5 ps in the next two and within 0.1 ps of them in the last two, so it follows the phase error and not the clock. It is the pump's correction at each reference edge, which decays over the next three periods. The gate run matches the behavioural ring within 0.0082%, but the ring's period before the first reference edge is 0.0664% off the gate run's against a limit of 0.05%, with vring 1.34 mV below the operating point of the current blocks there, so the bench prints `locked = 0`. The cause of that start offset is not isolated yet. The settling run of the same bench locked, with errors of −2.1 to 1.1 ps over its last five cycles and a standing PFD error of −7.44 ps.
 
-The settling run carries all nine samplers and the INVx8 of `refsb` on `refs`, so `refs` sees its real load there.
+The settling run carries the five samplers on `refs` as cells and the INVx8 that makes `refsb`, so `refs` sees its real load there. The antiphase partners load only `refsb` there, as 2.3 fF each (their clock pins), because the stand-in's phases are ideal sources that no sampler load moves. With the partners as cells the settling run at tt took 9.4 CPU-minutes, and with the capacitors 4.2, with the same codes (lock at 454) and a trajectory within 1.3 ps (hand runs of the loop bench at tt with wire 1, the first beside other runs).
 
 ### Tuning sweep
 

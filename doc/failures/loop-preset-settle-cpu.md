@@ -93,3 +93,8 @@ The two parts together still take 13 to 15.5 CPU-minutes per corner on this mach
 The settling run at ff_0p735v_m40c with wire 1 completed in the CI run, but it is not robust. With the new step it stops at 16.01 ns with "timestep too small", 149 ps after a reference edge. The old bench with its start run, given the fit of the new preset search, whose reference delay is 0.021 ps longer, moved the reference by −384.51 ps in place of −384.52 ps and stopped at 6.03 ns, where the CI run with doubled wire also stopped. The stop moves with any change of the step sequence (failure note "Loop runs stopped with timestep too small"), so the settling run at the fast corner needs its own fix before any of these runs can be compared there.
 
 The first count after the divider's release gives the steady delays with the present divider. A divider with another release behaviour must be checked against a run of three counts again.
+
+## Antiphase samplers in the settling run
+
+With the antiphase samplers added as cells to the settling run, the run at tt took 9.4 CPU-minutes and at ff 15.9, against 5.3 and 9.6 before (hand runs of the loop bench, wire 1, beside other runs). The stand-in's phases are ideal sources, so the partners' load on them does nothing there, and their only effect on the run is the load on `refsb`, which the INVx8 from `refs` drives. The settling run now carries them as 2.3 fF capacitors on `refsb`, a sampler's clock pin as the PFD null deck takes it. The tt run then took 4.2 CPU-minutes, locked at the same code (454), and its first five errors moved by at most 1.3 ps (−70.3, 13.2, 82.1, 136.8 and −132.1 ps against −69.7, 13.0, 81.3, 135.7 and −133.4 ps). The transistor run and every deck that fits or checks the ring keep the partners as cells.
+
