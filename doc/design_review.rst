@@ -337,8 +337,9 @@ the loop gain, the lock rule and the transistor run's length come with the loop 
        always evaluates. The replica's ring-level inverters, which drew their switching charge from
        vring at each edge of ``refs``, now run from a local node held at vring's level by a small
        amplifier that draws from vdd. The preset runs, the gate run and the tuning sweep carry the
-       samplers as cells. The ``wander`` bench reads 0.80, 0.63 and 0.65 ps
-       peak to peak at tt, ss and ff, and 0.83, 0.81 and 0.87 ps with doubled wire, against 1 ps.
+       samplers as cells. The ``wander`` bench reads 0.80, 0.61 and 0.65 ps
+       peak to peak at tt, ss and ff, and 0.83, 0.83 and 0.87 ps with doubled wire, against 1 ps
+       (clean-clone CI run).
        In the loop bench's transistor run at tt (wire 1) the ring's mean period is 313.03 ps with
        ``refs`` high and 313.09 ps with it low, and what is left at the edges of ``refs`` follows
        the phase error, which is the pump's correction.

@@ -22,21 +22,26 @@ bias (beta multiplier, start-up, filtered vbpf for the ring currents) ─► cha
 
 ## Results
 
-The figures below come from one whole `.ci/run` on a clean clone of this version (`signoff run signoff/qclk.toml`, 1,622 s on 8 cores), all on transistors (the schematics) unless a row names the behavioural stand-ins. The datasheet (`doc/datasheet.md`) has the block figures and the hand runs behind them. What is not met yet stands in `signoff/pending` with its reason.
+The figures below come from one whole `.ci/run` on a clean clone of this version (`signoff run signoff/qclk.toml`, 2,290 s on 8 cores), all on transistors (the schematics) unless a row names the behavioural stand-ins. The datasheet (`doc/datasheet.md`) has the block figures and the hand runs behind them. What is not met yet stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt / ss / ff, wire 1 | tt / ss / ff, wire 2 |
 |---|---|---|---|
-| Range low (tuning bench) | ≤ 2.4 GHz | 1.619 / 1.397 / 1.844 GHz | 1.607 / 1.387 / 1.828 GHz |
-| Range high (tuning bench) | ≥ 3.6 GHz | 5.332 / 4.090 / 6.849 GHz | 5.124 / 3.922 / 6.666 GHz |
-| Band overlap (tuning bench) | ≥ 10% | 78.1 / 51.8 / 87.0% | 62.9 / 32.0 / 79.5% |
+| Range low (tuning bench) | ≤ 2.4 GHz | 1.604 / 1.392 / 1.809 GHz | 1.592 / 1.382 / 1.795 GHz |
+| Range high (tuning bench) | ≥ 3.6 GHz | 5.538 / 4.347 / 6.559 GHz | 5.303 / 4.163 / 6.287 GHz |
+| Band overlap (tuning bench) | ≥ 10% | 78.5 / 68.8 / 81.8% | 72.4 / 60.6 / 75.9% |
 | Band bank, largest step off the mean (project row) | ≤ 3 steps | 1.40 / 1.30 / 1.52 | not a row (hand runs 2.44 / 2.29 / 2.63) |
+| Integral DAC DNL, 3 sigma over 30 seeds (project row, dac bench) | ≤ 2 LSB | 0.229 / 0.179 / 0.636 LSB | 0.229 / 0.179 / 0.637 LSB |
+| Integral DAC one-LSB settling into 0.1 LSB (project row, dac bench) | ≤ 2.5 ns | 0.116 / 0.124 / 0.111 ns | 0.127 / 0.134 / 0.115 ns |
+| Ring phase wander over a reference cycle, samplers clocked (project row, wander bench) | ≤ 1 ps | 0.803 / 0.613 / 0.646 ps | 0.827 / 0.827 / 0.867 ps |
 | Settling run locked (stand-in ring and divider) | locks and holds | yes / yes / yes | yes / yes / yes |
-| Transistor run: count, correction | 8 every cycle, error shrinks | 8, grows to −86 ps / 8, −108 ps / 8, −122 ps | 8, −91 ps / 8, −97 ps / 8, −123 ps |
-| `locked` (both runs) | 1 | 0 / 0 / 0 (not met) | 0 / 0 / 0 (not met) |
+| Transistor run: count, error over six cycles | 8 every cycle, error shrinks | 8, +30.3 to −4.8 ps / 8, +30.7 to −14.5 ps / 8, +29.5 to −10.7 ps | 8, +30.5 to −1.8 ps / 8, +30.7 to −14.3 ps / 8, +29.5 to −13.0 ps |
+| Transistor run's start against the gate run's period | within 0.05% | 0.063 / 0.001 / 0.187% | 0.052 / 0.004 / 0.190% |
+| `locked` (both runs) | 1 | 0 / 1 / 0 (not met) | 0 / 1 / 0 (not met) |
+| Ring period with `refs` high / low, transistor run | no row | 313.03 / 313.10, 313.29 / 313.33, 313.30 / 312.98 ps | 312.88 / 313.05, 313.27 / 313.34, 313.40 / 312.95 ps |
 | Static phase error | ≤ 6 ps | not settled at any corner | not settled at any corner |
-| Standing PFD error (`pfd_error_ps`, budget ±5 ps) | no row | −6.0 / −9.8 / −8.8 ps | −7.1 / −11.8 / −11.1 ps |
-| Power, transistor run | ≤ 20 mW at tt | 0.890 mW (met) | 0.905 mW (met) |
-| Reference spur (stretch, over the transistor run's six cycles) | ≤ −35 dBc | −30.1 / −28.6 / −26.6 dBc | −30.6 / −29.5 / −26.9 dBc |
+| Standing PFD error (`pfd_error_ps`, budget ±5 ps) | no row | −7.8 / −18.2 / −8.1 ps | −9.9 / −9.4 / −7.2 ps |
+| Power, transistor run | ≤ 20 mW at tt | 0.960 mW (met) | 0.976 mW (met) |
+| Reference spur (stretch, over the transistor run's six cycles) | ≤ −35 dBc | −49.7 / −49.4 / −44.1 dBc | −49.1 / −50.0 / −42.3 dBc |
 | Quadrature, duty cycle | ≤ 5°, 50 ±2% | phases bench not built yet | |
 | Lock time, aligned edge, bandwidth, peaking, jitter, model agreement | see the specification | loop model not built yet | |
 | Logic bench, reset test, routing and slack | see the specification | not built yet | |
@@ -64,7 +69,7 @@ Set up and run the main job, a closed-loop run at the typical corner with its pl
     python3 -m pip install -r requirements.txt
     make lock
 
-`make lock` builds everything, runs the loop bench at tt_0p70v_25c with both wire loads side by side, and writes `doc/lock_tt.png` from the wire-1 run. Each run costs about 15 CPU-minutes in the CI run above, and 14.2 in a hand run at tt with wire 1 beside four other runs, with about as many minutes of wall time. The settling run locks, and the plot's lower panel shows the transistor run, whose error still grows, so the bench prints `locked = 0`. The committed plot comes from the CI run above.
+`make lock` builds everything, runs the loop bench at tt_0p70v_25c with both wire loads side by side, and writes `doc/lock_tt.png` from the wire-1 run. Each run costs about 18 CPU-minutes in the CI run above, and 12.0 in a hand run at tt with wire 1 with little else on the machine, with about as many minutes of wall time. The settling run locks, and the plot's lower panel shows the transistor run, whose error shrinks from +30 to −5 ps over its six cycles, but whose start is 0.063% off the gate run's period against 0.05%, so the bench prints `locked = 0`. The committed plot comes from the CI run above.
 
 Run the tests:
 
@@ -74,18 +79,20 @@ CI runs `.ci/run`, which installs what it needs, builds everything with `make`, 
 
 ## Run times
 
-`.ci/run` prints the CPU of every process that it waited for, and each bench run's own share (the `cpu_min` figure that every bench prints), at its end. The clean-clone run of this version took 1,622 s on 8 cores and 128.8 CPU-minutes, within the 200 CPU-minute budget, so a 2-core machine would finish it in a little over an hour. The same deck's CPU time moves by up to 40% from run to run on this machine (failure note "Preset search and settling run over their CPU share"). A clean-clone run of the version before one refactor of the netlist reduction, with the same figures to the last printed digit, took 134.7 CPU-minutes with the loop bench at 107.3, and one before the last two levers (no direct operating-point solve in the preset runs, a 46-cycle settling run) took 144.4 with the loop bench at 114.6.
+`.ci/run` prints the CPU of every process that it waited for, and each bench run's own share (the `cpu_min` figure that every bench prints), at its end. The clean-clone run of this version took 2,290 s on 8 cores and 198.96 CPU-minutes, just within the 200 CPU-minute budget, so a 2-core machine would need about 100 minutes of wall time against CI's 120. An earlier clean-clone run of the same code, except that its dac bench stopped at once (about 4.8 CPU-minutes less), took 173.5 CPU-minutes with the same figures to the last printed digit, so the same runs move by about 13% between CI runs here, and the margin is thin. The same deck's CPU time moves by up to 40% from run to run on this machine, and more when every core is busy (failure note "Preset search and settling run over their CPU share"): the tuning bench took 4.3 to 4.5 CPU-minutes a run alone at tt and ss and 6.9 to 7.9 in CI.
 
-| Bench | Runs | CPU-minutes | Budget |
+| Bench | Runs | CPU-minutes | Plan's share |
 |---|---|---|---|
-| tuning | 6 | 25.5 (4.1 to 4.5 a run) | 30 |
-| loop: preset search, settling run, transistor run and checks | 6 | 102.3 (tt 15.0 and 14.5, ss 13.8 and 14.2, ff 22.7 and 22.3) | 108 |
-| band bank | 3 | 0.05 | |
-| fault band order (band bank at tt, ss, ff) | 3 | 0.05 | with the faults, 19 |
-| install, build, tests, signoff | 1 | 0.9 | 3 |
-| whole CI | | 128.8 | 200 |
+| tuning | 6 | 44.4 (6.9 to 7.9 a run) | 24 (4 a run) |
+| loop: preset search, settling run, transistor run and checks | 6 | 137.0 (tt 19.7 and 20.1, ss 18.4 and 20.6, ff 29.0 and 29.3) | 120 (20 a run) |
+| dac | 6 | 4.8 (0.71 to 0.89 a run) | 6 |
+| wander | 6 | 11.5 (1.5 to 2.9 a run) | none |
+| band bank | 3 | 0.04 | |
+| fault band order (band bank at tt, ss, ff) | 3 | 0.04 | with the faults, 12 |
+| install, build, tests, signoff | 1 | 1.1 | 3 |
+| whole CI | | 198.96 | 196 with every bench of the plan |
 
-A loop run at tt spends about 3.8 CPU-minutes on its preset search, 5.3 on the settling run and 5.6 on the transistor part (gate run and six-cycle run) in CI. At ff the settling run takes 9.6 and the transistor part 8.3, because of the 2 ps step, so the ff runs take 22 to 23 CPU-minutes where tt and ss take 14 to 15. The levers that brought the loop bench from 168.7 CPU-minutes to this figure, with the runs behind each, are in the failure notes "Kit cells' wiring networks in the loop and tuning decks" and "Preset search and settling run over their CPU share". The tuning sweep starts from the bias's operating point, with the bias start-up in a short deck of its own (failure note "Tuning sweep started before the bias core").
+The tuning bench is over its share in the plan's CPU table (architecture, Verification), the loop bench's ff runs are over 20 a run, and the wander and dac benches have no line there. The benches not built yet (phases 18, model 6, logic 3, flow 10 and their faults) do not fit beside today's costs, so the table must be re-costed before they land. A loop run at tt spends about 4.9 CPU-minutes on its preset search, 7.2 on the settling run and 7.3 on the transistor part (gate run and six-cycle run) in CI. At ff the settling run takes 12.9 and the transistor part 10.4, because of the 2 ps step. The settling run carries the antiphase samplers as capacitors on `refsb`, which took it from 9.4 to 4.2 CPU-minutes at tt in hand runs (failure note "Preset search and settling run over their CPU share"). The levers that brought the loop bench from 168.7 CPU-minutes before, with the runs behind each, are in the failure notes "Kit cells' wiring networks in the loop and tuning decks" and "Preset search and settling run over their CPU share". The tuning sweep starts from the bias's operating point, with the bias start-up in a short deck of its own (failure note "Tuning sweep started before the bias core").
 
 ## Layout of the repository
 

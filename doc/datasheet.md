@@ -10,18 +10,19 @@ Figures from the clean-clone CI run of this version (transistors, schematic view
 
 | Row | Limit | Source | Status |
 |---|---|---|---|
-| Range low, high | ≤ 2.4 GHz, ≥ 3.6 GHz | tuning bench | met at tt, ss and ff, both wire loads (worst 1.844 GHz and 3.922 GHz) |
-| Band overlap | ≥ 10% | tuning bench | met, least 32.0% at ss with doubled wire |
+| Range low, high | ≤ 2.4 GHz, ≥ 3.6 GHz | tuning bench | met at tt, ss and ff, both wire loads (worst 1.809 GHz and 4.163 GHz) |
+| Band overlap | ≥ 10% | tuning bench | met, least 60.6% at ss with doubled wire |
 | Band bank steps (project row) | largest step within 3 mean steps of the mean | band bank bench | met, 1.30 to 1.52 |
-| Integral DAC DNL (project row) | ≤ 2 LSB at 3 sigma | dac bench | met, 0.18 to 0.64 LSB (signoff sim runs, not yet in a CI run; Integral DAC) |
-| Integral DAC one-LSB settling (project row) | ≤ 2.5 ns into 0.1 LSB | dac bench | met, 0.11 to 0.13 ns (signoff sim runs, not yet in a CI run) |
+| Integral DAC DNL (project row) | ≤ 2 LSB at 3 sigma | dac bench | met, 0.179 to 0.637 LSB |
+| Integral DAC one-LSB settling (project row) | ≤ 2.5 ns into 0.1 LSB | dac bench | met, 0.111 to 0.134 ns |
+| Ring phase wander (project row) | ≤ 1 ps peak to peak over a reference cycle | wander bench | met, 0.613 to 0.867 ps |
 | Quadrature, duty cycle | ≤ 5°, 50 ±2% | phases bench | not built yet |
-| Lock on transistors | locks and holds | loop bench, two-run substitute | not met: the settling runs lock at every corner and wire load, and the transistor runs count 8 every cycle, but their error walks from about +32 ps to −86 to −123 ps over the six cycles |
-| Static phase error | ≤ 6 ps | loop bench settling run | no figure: not settled at any corner (drift 5.2 to 31.5 ps over the last 32 cycles) |
-| Power at tt | ≤ 20 mW | loop bench transistor run | 0.890 mW, 0.905 mW with doubled wire |
+| Lock on transistors | locks and holds | loop bench, two-run substitute | met at ss with both wire loads, not met at tt and ff: every settling run locks and every transistor run counts 8 in every cycle with its error shrinking from about +30 ps, but at tt and ff the run starts 0.052 to 0.190% off the gate run's period against 0.05% |
+| Static phase error | ≤ 6 ps | loop bench settling run | no figure: not settled at any corner (drift 4.9 to 27.8 ps over the last 32 cycles) |
+| Power at tt | ≤ 20 mW | loop bench transistor run | 0.960 mW, 0.976 mW with doubled wire |
 | Model agreement | ≤ 20% | loop model | not built yet |
 | Lock time, aligned edge, bandwidth, peaking, random jitter | see the specification | loop model | not built yet |
-| Reference spur (stretch) | ≤ −35 dBc | loop bench transistor run | −30.1 dBc at tt, −28.6 dBc at ss, −26.6 dBc at ff; −30.6, −29.5 and −26.9 dBc with doubled wire (six reference cycles, Hann window) |
+| Reference spur (stretch) | ≤ −35 dBc | loop bench transistor run | met: −49.7 dBc at tt, −49.4 dBc at ss, −44.1 dBc at ff; −49.1, −50.0 and −42.3 dBc with doubled wire (six reference cycles, Hann window) |
 
 ## Static phase error and the PFD null
 
@@ -43,7 +44,7 @@ PFD null from `benches/blocks/pfd_null.sp`, with the divider, in-phase sampler, 
 
 The divider switches where ph0 and ph180 cross, in a small differential stage on each clock (a PMOS pair of 2 fins a side with an NMOS mirror, followed by an inverter), so its delay no longer follows the ring's edge rate. The replica drives an exact copy of both stages from a ring-level pair made from `refs`, and two dummy clock flops set its centring. The stage's delay moves by about 4 ps per 100 mV of the pair's crossing level. The runs with doubled wire, the band extremes and the ends of the frequency range were not run. The 2-fin inverter on the divider's 180° clock came after these runs, and does not touch the 0° path of either null.
 
-In the loop the settling run reads `pfd_error_ps` of −6.0 ps at tt, −9.8 ps at ss and −8.8 ps at ff, and −7.1, −11.8 and −11.1 ps with doubled wire (clean-clone CI run), so the null is not met there. The ring settles 0.6 to 2.6 ps ahead of `refs` in that run, while the sampler deck places the decision 3.15 ps after it, and that gap alone is worth about 5 ps of the error.
+In the loop the settling run reads `pfd_error_ps` of −7.8 ps at tt, −18.2 ps at ss and −8.1 ps at ff, and −9.9, −9.4 and −7.2 ps with doubled wire (clean-clone CI run of this version, with the antiphase samplers and the replica's regulator), so the null is not met there. The settling run ends in the acquisition gear's limit cycle (design review, finding 17), so its standing error is read on a loop that has not settled; the loop model's gears come next. In the run before the antiphase samplers it read −6.0, −9.8 and −8.8 ps (wire 1).
 
 The PFD's reset pulse (56 ps at tt, 78 ps at ss at zero lead) does not set the null, since UP and DN carry it alike, but every locked cycle turns both pump halves on for that long, so the pump's up and down mismatch adds charge that the replica cannot remove.
 
@@ -90,14 +91,14 @@ The input load is read from the charge on a ramp of one ring swing 60 ps after a
 
 | Run | Frequency | Period, clocked | Period, clock held low | Period, clock held high | Wander (limit 1 ps) | CPU |
 |---|---|---|---|---|---|---|
-| tt_0p70v_25c, wire 1 | 3.0873 GHz | 323.91 ps | 323.83 ps | 323.77 ps | 0.803 ps | 1.49 min |
-| tt_0p70v_25c, wire 2 | 3.0204 GHz | 331.08 ps | 330.97 ps | 330.91 ps | 0.827 ps | 1.38 min |
-| ss_0p665v_125c, wire 1 | 2.5965 GHz | 385.14 ps | 385.10 ps | 384.88 ps | 0.629 ps | 1.33 min |
-| ss_0p665v_125c, wire 2 | 2.5411 GHz | 393.53 ps | 393.47 ps | 393.24 ps | 0.806 ps | 1.33 min |
-| ff_0p735v_m40c, wire 1 | 3.5312 GHz | 283.19 ps | 283.14 ps | 283.08 ps | 0.646 ps | 2.60 min |
-| ff_0p735v_m40c, wire 2 | 3.4548 GHz | 289.45 ps | 289.38 ps | 289.32 ps | 0.867 ps | 2.38 min |
+| tt_0p70v_25c, wire 1 | 3.0873 GHz | 323.91 ps | 323.83 ps | 323.77 ps | 0.803 ps | 1.56 min |
+| tt_0p70v_25c, wire 2 | 3.0204 GHz | 331.08 ps | 330.97 ps | 330.91 ps | 0.827 ps | 1.57 min |
+| ss_0p665v_125c, wire 1 | 2.5961 GHz | 385.19 ps | 385.14 ps | 384.94 ps | 0.613 ps | 1.47 min |
+| ss_0p665v_125c, wire 2 | 2.5407 GHz | 393.59 ps | 393.51 ps | 393.30 ps | 0.827 ps | 1.57 min |
+| ff_0p735v_m40c, wire 1 | 3.5312 GHz | 283.19 ps | 283.14 ps | 283.08 ps | 0.646 ps | 2.49 min |
+| ff_0p735v_m40c, wire 2 | 3.4548 GHz | 289.45 ps | 289.38 ps | 289.32 ps | 0.867 ps | 2.87 min |
 
-Figures of `signoff sim signoff/qclk.toml wander --corner CORNER` at each corner, both wire loads, with the replica's supply regulator (final runs of this version). The row is met at every corner and wire load, with 0.13 ps of margin at the least (ss with doubled wire). The held periods agree within 0.06% at every corner and wire load, which shows that the load of the pairs does not depend on the clock's state. That is why the tuning sweep, the loop's preset runs and its gate run hold the samplers' clock high. The clocked ring runs 0.02 to 0.07% slower than the held one, because the period that holds each edge of `refs` is 0.2 to 0.7 ps longer than the rest. The pairs leave that step (failure note "Ring slowed while the samplers evaluate", section "What is left").
+Figures of the clean-clone CI run of this version, with the replica's supply regulator, the six runs side by side. The row is met at every corner and wire load, with 0.13 ps of margin at the least (ff with doubled wire). Runs of `signoff sim signoff/qclk.toml wander --corner CORNER` read the same at tt and ff, and 0.629 and 0.806 ps at ss with a starting level of 0.429 V in place of 0.430 V. The held periods agree within 0.06% at every corner and wire load, which shows that the load of the pairs does not depend on the clock's state. That is why the tuning sweep, the loop's preset runs and its gate run hold the samplers' clock high. The clocked ring runs 0.02 to 0.07% slower than the held one, because the period that holds each edge of `refs` is 0.2 to 0.7 ps longer than the rest. The pairs leave that step (failure note "Ring slowed while the samplers evaluate", section "What is left").
 
 The replica's ring-level inverters draw their switching charge from a local supply that an amplifier holds at `vring`'s level from vdd (failure note "Replica draws its switching charge from the ring's supply"). Before that, they drew it from `vring` at each edge of `refs`, and the same bench read 0.70 ps at tt, 1.11 ps at ss and 1.13 ps at ff with wire 1. The bench holds every node of the replica at the replica's own operating point while the deck's operating point is solved, and starts `vring` at the level of each process from these runs (0.425, 0.430 and 0.413 V). It fails if `vring` sits more than 1 mV from that level in the count with the clock held high, or moves more than 1 mV between the two held counts. A start 30 mV off at ff had moved the ring's period by 3% through the run.
 
@@ -111,11 +112,11 @@ The settling run carries the five samplers on `refs` as cells and the INVx8 that
 
 ### Tuning sweep
 
-The tuning sweep carries the samplers and their partners as cells, with their clock held high, in place of 0.55 fF capacitors. The divider's input stages stay capacitors. {tuning}
+The tuning sweep carries the samplers and their partners as cells, with their clock held high, in place of 0.55 fF capacitors. The divider's input stages stay capacitors. In the clean-clone CI run of this version the sweep read fmin 1.604 / 1.392 / 1.809 GHz, fmax 5.538 / 4.347 / 6.559 GHz and a least overlap of 78.5 / 68.8 / 81.8% at tt / ss / ff, and 1.592 / 1.382 / 1.795 GHz, 5.303 / 4.163 / 6.287 GHz and 72.4 / 60.6 / 75.9% with doubled wire, at 6.9 to 7.9 CPU-minutes a run with the other benches side by side, where the previous CI run took 4.1 to 4.5. Hand runs of the tuning bench with wire 1 alone took 4.52 CPU-minutes at tt and 4.33 at ss. The partners evaluate from the operating point with their latches held (failure note "Operating point at ff with the antiphase samplers").
 
 ## Tuning
 
-Runs of the tuning bench through `signoff sim` (one sweep transient and one latched-start run a corner and wire load, 15 ps maximum step, identical parallel devices merged), with the ring nodes loaded by the output buffers, the samplers' and divider's input capacitances and the wire. Each sweep reached its end time. The sweep now carries the samplers as cells (section "Samplers"), and the runs below come from before that change.
+Runs of the tuning bench through `signoff sim` (one sweep transient and one latched-start run a corner and wire load, 15 ps maximum step, identical parallel devices merged), with the ring nodes loaded by the output buffers, the samplers' and divider's input capacitances and the wire. Each sweep reached its end time. The sweep now carries the samplers as cells, and the figures of this version are in section "Samplers", "Tuning sweep"; the runs below come from before that change.
 
 The sweep starts from the operating point of the enabled bias and releases the kick at 1 ns. A separate 400 ns deck starts the bias from en low with the sweep's loads and the ring held at its level, and the bench fails unless vbn and vbpf are within 1 mV of their final values 120 ns after en and match the sweep's operating point within 1 mV. That time (`bias_start_ns`) read 72.3 ns at tt, 111.4 ns at ss and 39.1 ns at ff (wire 1, and 111.4 ns at ss with doubled wire). A single band's reading moves by up to 2% with where the 15 ps time grid falls against the ring's edges, and fmax and the overlap each rest on one or two bands (failure note "Tuning sweep started before the bias core").
 
@@ -183,16 +184,18 @@ You run the bench with `signoff sim signoff/qclk.toml dac --corner CORNER` (`ben
 - Settling of the DAC alone, with vring held at the ring's mean level from the ring run and every code line driven by its own kit inverter: the carry from code 511 to 512 and back, a one-LSB step from 512 to 513 and back, and full scale from 0 to 1023 and back. Each step is timed into 0.1 LSB of the operating point of its new code.
 - The DNL of every code step from 30 mismatch runs, in which each of the DAC's 456 devices carries its own offset (`delvtrand`, sigma `vt_sigma`, fixed seeds). With vring held and the dump held by its own loop, each run solves two steering states (the even cells on, then the odd ones), and each cell's conductance on vring and on the dump gives the divider's output at every code. The row takes the worst |mean| + 3 sigma over the 1023 code steps.
 
-Figures of `signoff sim signoff/qclk.toml dac --corner CORNER` at each corner, both wire loads (final runs of this version):
+Figures of the clean-clone CI run of this version, both wire loads (the ring run carries the samplers and their partners as cells):
 
 | Corner, wire | f at DAC zero to full scale | LSB share | Span | Settling: one LSB, carry, full scale | DNL 3σ: worst (code), mid-scale carry | LSB spread (σ) | Gate line | Dump − vring | CPU |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 1 | 2.817 to 3.410 GHz | 0.01867% | 21.04% | 0.115, 0.129, 0.163 ns | 0.229 LSB (735), 0.149 LSB | 11.8% | 0.492 V | 0.088 mV | 0.65 min |
-| tt, 2 | 2.748 to 3.330 GHz | 0.01875% | 21.15% | 0.127, 0.141, 0.178 ns | 0.229 LSB (735), 0.149 LSB | 11.8% | 0.492 V | 0.087 mV | 0.65 min |
-| ss, 1 | 2.946 to 3.427 GHz | 0.01478% | 16.32% | 0.124, 0.142, 0.167 ns | 0.179 LSB (735), 0.137 LSB | 10.9% | 0.506 V | 0.175 mV | 0.53 min |
-| ss, 2 | 2.852 to 3.318 GHz | 0.01480% | 16.35% | 0.134, 0.156, 0.181 ns | 0.179 LSB (735), 0.137 LSB | 10.9% | 0.506 V | 0.177 mV | 0.56 min |
-| ff, 1 | 2.778 to 3.423 GHz | 0.02042% | 23.23% | 0.112, 0.180, 0.172 ns | 0.638 LSB (735), 0.327 LSB | 17.3% | 0.500 V | 0.097 mV | 0.65 min |
-| ff, 2 | 2.675 to 3.292 GHz | 0.02032% | 23.10% | 0.115, 0.181, 0.180 ns | 0.637 LSB (735), 0.326 LSB | 17.3% | 0.500 V | 0.099 mV | 0.66 min |
+| tt, 1 | 2.797 to 3.387 GHz | 0.01872% | 21.10% | 0.116, 0.129, 0.160 ns | 0.229 LSB (735), 0.148 LSB | 11.8% | 0.492 V | 0.082 mV | 0.89 min |
+| tt, 2 | 2.728 to 3.305 GHz | 0.01877% | 21.17% | 0.127, 0.141, 0.182 ns | 0.229 LSB (735), 0.149 LSB | 11.8% | 0.492 V | 0.081 mV | 0.82 min |
+| ss, 1 | 2.942 to 3.423 GHz | 0.01481% | 16.36% | 0.124, 0.142, 0.167 ns | 0.179 LSB (735), 0.137 LSB | 10.9% | 0.506 V | 0.175 mV | 0.75 min |
+| ss, 2 | 2.847 to 3.314 GHz | 0.01484% | 16.39% | 0.134, 0.156, 0.184 ns | 0.179 LSB (735), 0.137 LSB | 10.9% | 0.506 V | 0.169 mV | 0.71 min |
+| ff, 1 | 2.732 to 3.356 GHz | 0.02013% | 22.87% | 0.111, 0.183, 0.174 ns | 0.636 LSB (735), 0.326 LSB | 17.3% | 0.500 V | 0.097 mV | 0.81 min |
+| ff, 2 | 2.623 to 3.226 GHz | 0.02025% | 23.01% | 0.115, 0.186, 0.181 ns | 0.637 LSB (735), 0.326 LSB | 17.3% | 0.500 V | 0.098 mV | 0.81 min |
+
+The runs of `signoff sim signoff/qclk.toml dac --corner CORNER` before the sampler cells were in the ring run read the DNL within 0.002 LSB and the settling within 0.005 ns of these, and LSB shares of 0.01867%, 0.01478% and 0.02042% at tt, ss and ff (wire 1). The bench's CPU in CI is 4.79 CPU-minutes.
 
 The LSB is 51.7 nA at tt (coarse 1), 65.3 nA at ss (coarse 2) and 34.3 nA at ff (coarse 0). The DNL and the LSB do not depend on the wire load, since both come from operating points.
 

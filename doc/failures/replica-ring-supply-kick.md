@@ -16,7 +16,7 @@ The two ring-level inverters now run from a local node, `vlocal`, that a small r
 
 The RC node of the earlier hand run was not kept: it still draws the pair's mean current from `vring` and sits below it by that current times the resistor, and it charged over the whole run.
 
-With the regulator, the wander bench reads 0.80 ps (tt), 0.61 ps (ss) and 1.02 ps (ff) with wire 1, and 0.83, 0.88 and 1.03 ps with doubled wire (datasheet, section "Samplers"). The PFD null deck with the regulator reads +0.55 ps at tt, +1.33 ps at ss and −1.69 ps at ff (wire 1), inside its 5 ps budget.
+With the regulator, the wander bench reads 0.80 ps (tt), 0.61 ps (ss) and 0.65 ps (ff) with wire 1, and 0.83, 0.83 and 0.87 ps with doubled wire (clean-clone CI run; datasheet, section "Samplers"). The first runs at ff read 1.02 and 1.03 ps, because they started `vring` 2 mV above its level (section "Start level" below). The PFD null deck with the regulator reads +0.55 ps at tt, +1.33 ps at ss and −1.69 ps at ff (wire 1), inside its 5 ps budget.
 
 ## Operating point at ff
 
@@ -24,7 +24,7 @@ With the regulator in place the wander deck's operating point at ff_0p735v_m40c 
 
 ## Start level
 
-The wander deck started `vring` at 0.61 vdd, the tuning deck's guess, which at ff is 30 mV above the ring's level at these codes. The ring's period then moved from 275 to 283 ps through the run and the bench read 13 ps. The bench now starts at the level of each process from these runs (0.425, 0.430 and 0.413 V at tt, ss and ff) and fails if `vring` moves by more than 1 mV between the counts with the clock held high and held low.
+The wander deck started `vring` at 0.61 vdd, the tuning deck's guess, which at ff is 30 mV above the ring's level at these codes. The ring's period then moved from 275 to 283 ps through the run and the bench read 13 ps. A start 2 mV high at ff still moved the period by 0.2% through the run and read 1.02 ps where a start at the level reads 0.65 ps. The bench now starts at the level of each process from these runs (0.425, 0.430 and 0.413 V at tt, ss and ff) and fails if `vring` sits more than 1 mV from that level in the count with the clock held high, or moves more than 1 mV between the counts with the clock held high and held low.
 
 ## Runs
 
