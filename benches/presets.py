@@ -63,7 +63,7 @@ def bias_point(corner):
     return values
 
 
-def current_blocks(corner, fit, code, vring):
+def current_blocks(corner, coarse, code, vring):
     """Bias, pump, ring source and DAC at a code, with vring held and the pump quiet"""
     lines = [f"vcode{index} code{index} 0 {corner.vdd if level else 0}"
              for index, level in enumerate(code_lines(code))]
@@ -71,8 +71,8 @@ def current_blocks(corner, fit, code, vring):
     return [
         "ven en 0 {vdd}", "vsettle settle 0 {vdd}", f"vring vring 0 {vring:.5f}",
         "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
-        f"vcoarse0 coarse0 0 {corner.vdd if fit.coarse & 1 else 0}",
-        f"vcoarse1 coarse1 0 {corner.vdd if fit.coarse & 2 else 0}",
+        f"vcoarse0 coarse0 0 {corner.vdd if coarse & 1 else 0}",
+        f"vcoarse1 coarse1 0 {corner.vdd if coarse & 2 else 0}",
         *lines,
         "xbias vdd 0 en settle vbp vbpf vbn bias",
         "xpump vdd 0 up upb dn dnb en vbn vp chargepump",
@@ -115,11 +115,6 @@ def replica_point(corner, level):
 DAC_NODES = ("ad", "atail", "gate", "dump", "hd", "ho", "hz", "hold", "htail", "nb", "nref", "top", "reptop", "rep")
 
 
-class _Coarse:
-    def __init__(self, coarse):
-        self.coarse = coarse
-
-
 def dac_point(corner, name, coarse, code, level):
     """The DAC's regulator nodes (as xdac) at the operating point of the current blocks, vring at level
 
@@ -127,7 +122,7 @@ def dac_point(corner, name, coarse, code, level):
     and source stepping at some bands (failure note "Operating point at ff with the antiphase
     samplers"); the run holds them at the current blocks' own operating point.
     """
-    values = block_run(corner, f"{name}_dac", current_blocks(corner, _Coarse(coarse), code, level), "op")
+    values = block_run(corner, f"{name}_dac", current_blocks(corner, coarse, code, level), "op")
     held = {f"xdac.{node}": values[f"xdac.{node}"] for node in DAC_NODES if f"xdac.{node}" in values}
     missing = [node for node in DAC_NODES if f"xdac.{node}" not in held]
     if missing:
@@ -137,7 +132,7 @@ def dac_point(corner, name, coarse, code, level):
 
 def current_point(corner, fit, code, vring):
     """Operating point of the current blocks at a DAC code and ring supply"""
-    values = block_run(corner, f"point_d{code}", current_blocks(corner, fit, code, vring), "op")
+    values = block_run(corner, f"point_d{code}", current_blocks(corner, fit.coarse, code, vring), "op")
     missing = [name for name in ("vbp", "vbpf", "vbn", "vp", "xdac.gate") if name not in values]
     if missing:
         raise simlib.SimulationError(f"point_d{code}: no operating point for {', '.join(missing)}")
@@ -164,7 +159,7 @@ def start_point(corner, fit):
     values = {}
 
     # the current blocks from their operating point, the dynamic logic after 300 ps held at rest
-    for name, body, analysis in (("start_currents", current_blocks(corner, fit, fit.dac, fit.vring), "op"),
+    for name, body, analysis in (("start_currents", current_blocks(corner, fit.coarse, fit.dac, fit.vring), "op"),
                                  ("start_rest", rest, "tran 1p 300p 0 2p uic")):
         for node, value in block_run(corner, name, body, analysis).items():
             if node.split(".")[0] in BLOCKS or node in ("vp", "vbp", "vbpf", "vbn"):
