@@ -22,7 +22,7 @@ bias (beta multiplier, start-up, filtered vbpf for the ring currents) ─► cha
 
 ## Results
 
-The figures below come from one whole `.ci/run` on a clean clone of this version (`signoff run signoff/qclk.toml`, 2,290 s on 8 cores), all on transistors (the schematics) unless a row names the behavioural stand-ins. The datasheet (`doc/datasheet.md`) has the block figures and the hand runs behind them. What is not met yet stands in `signoff/pending` with its reason.
+The figures below come from one whole `.ci/run` on a clean clone of this version (main at 4241294; the commits after it change documents, a bench helper's signature and tests only) (`signoff run signoff/qclk.toml`, 2,290 s on 8 cores), all on transistors (the schematics) unless a row names the behavioural stand-ins. The datasheet (`doc/datasheet.md`) has the block figures and the hand runs behind them. What is not met yet stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt / ss / ff, wire 1 | tt / ss / ff, wire 2 |
 |---|---|---|---|
