@@ -53,13 +53,13 @@ C {lab_pin.sym} 20 -430 0 0 {name=l2161 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 -400 0 0 {name=l2162 sig_type=std_logic lab=vring}
 C {lab_pin.sym} 20 -370 0 0 {name=l2163 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -400 0 0 {name=l2164 sig_type=std_logic lab=vss}
-T {1 fin of 200n, gate on vring: 1.8 to 2.5 uA at every corner, with no bias line} 30 -355 0 0 0.2 0.2 {}
+T {1 fin of 200n, gate on vring: tail of 1.9 / 2.5 / 3.5 uA at ss / tt / ff (vring 0.43 V), with no bias line} 30 -355 0 0 0.2 0.2 {}
 C {nfet_lvt.sym} 260 -400 0 0 {name=M92 l=20n nfin=2}
 C {lab_pin.sym} 280 -430 0 0 {name=l2165 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 240 -400 0 0 {name=l2166 sig_type=std_logic lab=vring}
 C {lab_pin.sym} 280 -370 0 0 {name=l2167 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 280 -400 0 0 {name=l2168 sig_type=std_logic lab=vss}
-T {2 fins of 20n: low gain, so the loop is stable on C3 at ff} 290 -355 0 0 0.2 0.2 {}
+T {2 fins of 20n: low gain, so a 30 mV drop of vring settles on C3 with at most 3.4 mV of undershoot (ff)} 290 -355 0 0 0.2 0.2 {}
 C {nfet_lvt.sym} 520 -400 0 0 {name=M93 l=20n nfin=2}
 C {lab_pin.sym} 540 -430 0 0 {name=l2169 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 500 -400 0 0 {name=l2170 sig_type=std_logic lab=vlocal}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 800 -430 0 0 {name=l2173 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 760 -400 0 0 {name=l2174 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 800 -370 0 0 {name=l2175 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 800 -400 0 0 {name=l2176 sig_type=std_logic lab=vdd}
-T {1 fin: mirror diode at the pass device's current per fin, so the offset stays within 2 mV} 810 -355 0 0 0.2 0.2 {}
+T {1 fin: mirror diode at the pass device's current per fin; vlocal sits 0.25 to 0.34 mV below vring at the three corners} 810 -355 0 0 0.2 0.2 {}
 C {pfet_lvt.sym} 1040 -400 0 0 {name=M95 l=20n nfin=1}
 C {lab_pin.sym} 1060 -430 0 0 {name=l2177 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 -400 0 0 {name=l2178 sig_type=std_logic lab=mirror}
@@ -89,7 +89,7 @@ C {lab_pin.sym} 280 -210 0 0 {name=l2185 sig_type=std_logic lab=vlocal}
 C {lab_pin.sym} 240 -180 0 0 {name=l2186 sig_type=std_logic lab=vring}
 C {lab_pin.sym} 280 -150 0 0 {name=l2187 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 -180 0 0 {name=l2188 sig_type=std_logic lab=vss}
-T {2 fins of 200n, gate on vring: 4 uA bleed, vlocal follows vring down 30 mV in 1.5 ns} 290 -135 0 0 0.2 0.2 {}
+T {2 fins of 200n, gate on vring: bleed of 4.2 / 5.5 / 7.9 uA at ss / tt / ff, so vlocal comes within 3 mV of a 30 mV drop of vring in 2.0 / 1.4 / 0.9 ns} 290 -135 0 0 0.2 0.2 {}
 C {cap.sym} 780 -180 0 0 {name=C3 value=200f}
 C {lab_pin.sym} 780 -210 0 0 {name=l2191 sig_type=std_logic lab=vlocal}
 C {lab_pin.sym} 780 -150 0 0 {name=l2192 sig_type=std_logic lab=vss}

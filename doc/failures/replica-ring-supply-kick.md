@@ -12,7 +12,7 @@ With the replica's supply pin on a source of its own at the level of `vring`, th
 
 ## Fix
 
-The two ring-level inverters now run from a local node, `vlocal`, that a small regulator holds at the level of `vring` and feeds from vdd. A 4-fin PMOS from vdd drives `vlocal`, a 5-transistor amplifier (NMOS pair of 2 fins, 1-fin PMOS mirror, a 1-fin tail of 200 nm with its gate on `vring`) compares `vlocal` with `vring`, a 2-fin NMOS of 200 nm bleeds about 4 µA so that the node can follow `vring` down, and 200 fF on `vlocal` takes each edge's charge with a dip of about 1.5 mV. The amplifier's inputs are gates, so `vring` gives no current to the replica at all, and the pair's switching charge comes from vdd. The pair's level stays at `vring` within the amplifier's offset, so the replica's delay still tracks the ring's crossing.
+The two ring-level inverters now run from a local node, `vlocal`, that a small regulator holds at the level of `vring` and feeds from vdd. A 4-fin PMOS from vdd drives `vlocal`, a 5-transistor amplifier (NMOS pair of 2 fins, 1-fin PMOS mirror, a 1-fin tail of 200 nm with its gate on `vring`) compares `vlocal` with `vring`, a 2-fin NMOS of 200 nm bleeds 4.2 to 7.9 µA (ss to ff) so that the node can follow `vring` down, within 3 mV of a 30 mV drop in 0.9 to 2.0 ns (hand transient of the replica alone), and 200 fF on `vlocal` takes each edge's charge with a dip of about 1.5 mV. The amplifier's inputs are gates, so `vring` gives no current to the replica at all, and the pair's switching charge comes from vdd. The pair's level stays at `vring` within the amplifier's offset, so the replica's delay still tracks the ring's crossing.
 
 The RC node of the earlier hand run was not kept: it still draws the pair's mean current from `vring` and sits below it by that current times the resistor, and it charged over the whole run.
 
