@@ -19,16 +19,23 @@ def main():
     parser.add_argument("--cycles", type=int, default=1200)
     parser.add_argument("--noise-ps", type=float, default=2.0)
     parser.add_argument("--seed", type=int, default=17)
+    parser.add_argument("--ratio", type=int, default=8, help="ring periods per reference period")
+    parser.add_argument("--case", action="append", metavar="G,K_PS",
+                        help="a loop gain and a DAC gain in ps per LSB per cycle, in place of the built-in cases")
     options = parser.parse_args()
+    cases = CASES
+    if options.case:
+        cases = [("given", *(float(value) for value in case.split(","))) for case in options.case]
+    period = 2.5e-9 / options.ratio
 
     print("| Schedule | Case | g | k (ps) | Descent (cycles) | Lock-rise mean, noiseless (ps) | "
           "Lock-rise mean, noise (ps) | Largest error at lock rise (ps) | Not locked |")
     print("|---|---|---|---|---|---|---|---|---|")
     for schedule in options.schedules:
-        for label, gain, dac_gain in CASES:
+        for label, gain, dac_gain in cases:
             started = time.process_time()
             params = LoopParameters(loop_gain=gain, dac_gain_s=dac_gain * 1e-12, latency_cycles=2,
-                                    ring_period_s=312.5e-12, ratio=8, window_delay_s=39e-12,
+                                    ring_period_s=period, ratio=options.ratio, window_delay_s=period / 8,
                                     early_offset_s=35e-12, acquire_gear=6, track_gear=0)
             quiet = sweep(params, 512.37, phases=options.phases, cycles=options.cycles, schedule=schedule)
             noisy = sweep(params, 512.37, phases=options.phases, cycles=options.cycles, schedule=schedule,

@@ -228,6 +228,56 @@ The merged loop decks carry the DAC as 315 devices (63 units and four binary and
 
 The tuning bench at tt with wire 1 and this DAC (`signoff sim signoff/qclk.toml tuning --corner tt_0p70v_25c --at wire=1`) read fmin 1.614 GHz, fmax 5.585 GHz and a least overlap of 72.4% (78.1% with the previous DAC, whose span was wider at tt), with the DAC spanning 19.6% of the frequency at coarse 1, band 10, alpha 0.678, and the bias started in 74.8 ns. The run took 2.92 CPU-minutes, against 4.1 to 4.5 for the clean-clone CI run of the previous version. An earlier run of this bench with a draft of this DAC took 4.71 CPU-minutes on a busier machine, so the CPU figure moves with the load.
 
+## Loop model
+
+The loop model (`model/`) follows the loop one reference cycle at a time. The proportional path removes a fraction g of the phase error e in each cycle, and the integral path adds k for each LSB that the DAC's code stands off the lock code:
+
+e[n+1] = e[n] − g·e[n] + k·(code[n] + INL[code[n]] − code_0)
+
+e is the time from the ring's 0° edge to the samplers' clock edge, positive when the ring is early, and it wraps into the reference period. The samplers and the early flop read e as the analog top wires them (`i_bit` from ph0 against ph180, `q_bit` from ph90 against ph270, W from the divider's window retimed on 180°, `early` from the PFD's early flop with its offset). The accumulator, sigma-delta, gears and sequencer repeat `rtl/qclk_logic.sv` cycle for cycle, and the code reaches the DAC two cycles after its sample. `tests/test_logic_model.py` runs the RTL in Icarus against the model on the same bits.
+
+### Gear schedule
+
+Acquisition starts at the acquisition gear (6, one DAC LSB a cycle). A sign change of `i_bit` counts only between two aligned cycles (W inside and `q_bit` 0). The first one after the acquisition gear is taken only arms the descent, and each later one drops the gear by one. The change taken at gear 1 enters TRACK at the tracking gear (0), where lock cycles are counted, and lock rises after 64 aligned cycles in a row. A cycle that is not aligned during acquisition returns it to the acquisition gear. The gear never drops on a timer. The failure note "Gear schedule of the integral path" gives the schedules that were tried.
+
+`python3 -m model` sweeps 64 start phases across the reference period and start codes 40 LSB either side of the lock code, with two cycles of latency, the window delay at T/8 and the early offset at 35 ps. The descent is counted from the first aligned edge to the cycle from which |e| stays under 2 ps. The lock-rise figures take 2 ps rms of Gaussian noise on every sampler (seed 17).
+
+| g | k (ps per LSB per cycle) | Descent | Mean error over the 32 cycles before lock | Largest \|e\| at lock rise |
+|---|---|---|---|---|
+| 0.19 | 0.30 | 97 cycles | 3.45 ps | 3.19 ps |
+| 0.19 | 0.60 | 118 cycles | 5.20 ps | 4.40 ps |
+| 0.33 | 0.30 | 65 cycles | 2.75 ps | 2.40 ps |
+| 0.33 | 0.60 | 72 cycles | 3.07 ps | 2.55 ps |
+| 0.264 | 0.47 | 85 cycles | 2.73 ps | 2.27 ps |
+| 0.173 | 0.37 | 110 cycles | 4.68 ps | 4.32 ps |
+
+The last two rows take the first loop's settling-run fits of g at tt and at ss with doubled wire, with k from the present DAC.
+
+### Model bench
+
+`benches/model.py` characterises the blocks at the corner and runs the model on the result. The pump's currents (both halves at the reference point) and the effective resistance on vp, R_eff = R + 1/gm_ref, come from the pump's own deck `benches/blocks/chargepump.sp`. A ring run with the bias, sources, DAC, loads and the pump's reference device, at code 512, steps the proportional slice's gate by −10 mV and then the code by 64 LSB, and a fit of ln f over a quadratic drift gives d ln f / d vp and the LSB share. A pump pulse of width e puts I_cp·e·R_eff volt-seconds on vp, so
+
+g = I_cp · R_eff · |d ln f / d vp|, k = LSB share × T_ref,
+
+with I_cp the mean of the two halves. The bandwidth and peaking come from the sampled closed loop H = G/(1 + G), G = (g + K z^(1−L)/(z − 1))/(z − 1), with L = 2. The tracking gear's bang-bang step is linearised with the 2 ps rms sampler noise, K = k·2^gear/64·√(2/π)/σ. The noise is used rather than the noiseless limit cycle, whose amplitude at the tracking gear is well under 1 ps and would give a gain many times what the loop sees with any jitter. A smaller σ gives a larger K and more peaking, so 2 ps is the conservative end of the jitter budget at the sampler. For g/(z − 1 + g) alone the −3 dB point is at cos ω = 1 − g²/(2(1 − g)).
+
+Figures from `signoff sim signoff/qclk.toml model --corner C` (transistors, schematic view, merged devices):
+
+| Corner | Wire | Setting, ring at code 512 | I_cp up / dn | R_eff | d ln f / d vp | LSB share | g | k | Bandwidth | Peaking | Descent | Lock-rise mean, largest \|e\| | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 1 | coarse 1, band 9, 3.142 GHz | 49.99 / 49.37 µA | 4.120 kΩ | 1.203 /V | 0.01817% | 0.2462 | 0.454 ps | 18.53 MHz | 0.33 dB | 94 cycles | 3.70, 3.21 ps | 0.48 min |
+| tt_0p70v_25c | 2 | coarse 1, band 9, 3.052 GHz | 49.99 / 49.37 µA | 4.120 kΩ | 1.251 /V | 0.01839% | 0.2561 | 0.460 ps | 19.36 MHz | 0.31 dB | 85 cycles | 3.05, 2.56 ps | 0.46 min |
+| ss_0p665v_125c | 1 | coarse 2, band 7, 3.239 GHz | 46.03 / 45.67 µA | 5.515 kΩ | 0.564 /V | 0.01535% | 0.1426 | 0.384 ps | 10.67 MHz | 0.74 dB | 147 cycles | 5.92, 5.17 ps | 0.44 min |
+| ss_0p665v_125c | 2 | coarse 2, band 7, 3.156 GHz | 46.03 / 45.67 µA | 5.515 kΩ | 0.532 /V | 0.01474% | 0.1344 | 0.369 ps | 10.10 MHz | 0.79 dB | 148 cycles | 6.98, 6.32 ps | 0.42 min |
+| ff_0p735v_m40c | 1 | coarse 1, band 14, 3.328 GHz | 54.03 / 52.76 µA | 3.085 kΩ | 1.962 /V | 0.02077% | 0.3231 | 0.519 ps | 25.36 MHz | 0.23 dB | 75 cycles | 3.10, 2.60 ps | 0.55 min |
+| ff_0p735v_m40c | 2 | coarse 1, band 14, 3.264 GHz | 54.03 / 52.76 µA | 3.085 kΩ | 1.843 /V | 0.01816% | 0.3035 | 0.454 ps | 23.51 MHz | 0.23 dB | 77 cycles | 2.59, 2.31 ps | 0.54 min |
+
+The bandwidth row is missed at ss, where g is 0.13 to 0.14 against the plan's 0.19 to 0.33, and with doubled wire the lock rises with a 32-cycle mean of 6.98 ps against 6 ps. The failure note "Loop gain below its budget at ss" gives the cause. At tt the bench's figures agree with the first loop's settling-run fit (g 0.2644 and k 0.473 ps at band 12, against 0.264, and the dac bench's LSB share of 0.0187%). The LSB shares agree with the dac bench within 3% at every corner with wire 1.
+
+The planted pump-mirror fault (`tests/faults/pump_mirror.patch`) leaves the pump with 0.41 to 0.43 of its current. Hand runs of the model bench on a patched copy read 20.95 / 20.43 µA, g 0.1026 and 8.40 MHz at tt_0p70v_25c with wire 1, 22.48 / 21.63 µA, g 0.1335 and 10.40 MHz at ff_0p735v_m40c with wire 1, and 19.83 / 19.42 µA, g 0.0575 and 5.89 MHz at ss_0p665v_125c with doubled wire.
+
+At 2.4 and 3.6 GHz (N = 6 and 9, window delay T/8) the model, given the bench's g and k at tt and ff with wire 1 and at ss with doubled wire, gives descents of 85 and 94, 76 and 75, and 148 and 147 cycles, and lock-rise means of 3.70 and 4.44, 3.10 and 3.10, and 6.99 and 6.99 ps (`python3 -m model --schedules armed --ratio 6 --case 0.2462,0.4542 --case 0.1344,0.3686 --case 0.3231,0.5193`, and `--ratio 9`).
+
 ## Merged devices
 
 Decks that draw no mismatch (the tuning bench and the loop bench's preset, settling and transistor decks) take the cells with identical parallel devices merged into one device with their fins summed (`tools/mergedevices.py`). The tuning and preset decks also merge the DAC's units that share a code net. A deck that draws offsets (`delvtrand`) never takes the merged cells.
