@@ -53,8 +53,7 @@ NOISE = 2e-12
 
 # The window delay and the early flop's offset are not characterised here. Both act only where q_bit
 # reads 1, so neither moves the descent or the lock rise within their budgets (d up to T/8, offset
-# 15 to 35 ps); the sweep takes the far end of each.
-HANDOVER = [(RING_PERIOD / 8, 35e-12)]
+# 15 to 35 ps); the parameters take the far end of each.
 PHASES, OFFSETS, SWEEP_CYCLES = 64, (-40, 40), 600
 # A lock code between DAC codes, so the sigma-delta works
 CODE_ZERO = 512.37
@@ -179,16 +178,12 @@ def ring(corner, kit, coarse, band):
     return result
 
 
-def characterise(corner, window_delay=0.0, early_offset=15e-12):
-    """Loop parameters of the corner from the pump's deck and a ring run of the bench's own"""
-    process = corner.process.lower()
-    if process not in SETTINGS:
-        raise simlib.SimulationError(f"no coarse setting and band for process {corner.process}")
-    coarse, band = SETTINGS[process]
-    kit = tuning.kit_include(corner)
-    currents = pump(corner)
-    frequencies = ring(corner, kit, coarse, band)
-
+def loop_parameters(currents, frequencies, window_delay=RING_PERIOD / 8, early_offset=35e-12):
+    """Loop parameters and their sources from the pump's figures and the ring run's steps"""
+    missing = [name for name in ("icp_up_ref", "icp_dn_ref", "reff", "r_series") if name not in currents]
+    missing += [name for name in ("frequency", "vp_step", "code_step", "vring") if name not in frequencies]
+    if missing:
+        raise simlib.SimulationError(f"no {', '.join(missing)} to build the loop parameters from")
     off = frequencies["frequency"] / (REFERENCE_HZ * RATIO) - 1
     if abs(off) > NEAR_TARGET:
         raise simlib.SimulationError(f"ring: {frequencies['frequency'] / 1e9:.4f} GHz at code 512 is "
@@ -210,38 +205,45 @@ def characterise(corner, window_delay=0.0, early_offset=15e-12):
                             currents["r_series"], abs(gain_vp), share, frequencies["frequency"], frequencies["vring"])
 
 
-def handover_sweeps(params, noise=0.0):
-    """Worst descent and lock rise over the window delay and early offset budgets"""
-    worst = None
-    for delay, offset in HANDOVER:
-        case = LoopParameters(**{**params.__dict__, "window_delay_s": delay, "early_offset_s": offset})
-        result = sweep(case, CODE_ZERO, phases=PHASES, offsets=OFFSETS, cycles=SWEEP_CYCLES, noise_s=noise, seed=17)
-        label = "with noise" if noise else "noiseless"
-        print(f"model: d {delay * 1e12:.1f} ps, early offset {offset * 1e12:.0f} ps, {label}: descent "
-              f"{result.descent_cycles} cycles, lock rise mean {result.lock_rise_mean_s * 1e12:.2f} ps, "
-              f"|e| {result.lock_rise_error_s * 1e12:.2f} ps, {result.late_lock} of {result.runs} runs not locked",
-              flush=True)
-        if worst is None:
-            worst = result
-        else:
-            worst.descent_cycles = max(worst.descent_cycles, result.descent_cycles)
-            worst.lock_rise_mean_s = max(worst.lock_rise_mean_s, result.lock_rise_mean_s)
-            worst.lock_rise_error_s = max(worst.lock_rise_error_s, result.lock_rise_error_s)
-            worst.late_lock += result.late_lock
-    return worst
+def measure_blocks(corner):
+    """Pump deck and ring run at the corner, and the loop parameters built from them"""
+    process = corner.process.lower()
+    if process not in SETTINGS:
+        raise simlib.SimulationError(f"no coarse setting and band for process {corner.process}")
+    coarse, band = SETTINGS[process]
+    kit = tuning.kit_include(corner)
+    currents = pump(corner)
+    frequencies = ring(corner, kit, coarse, band)
+    return loop_parameters(currents, frequencies)
+
+
+def characterise(corner):
+    """Loop parameters of the corner, for the loop bench"""
+    return measure_blocks(corner).params
+
+
+def handover_sweep(params, noise=0.0):
+    """Worst descent and lock rise over start phases and code offsets"""
+    result = sweep(params, CODE_ZERO, phases=PHASES, offsets=OFFSETS, cycles=SWEEP_CYCLES, noise_s=noise, seed=17)
+    label = "with noise" if noise else "noiseless"
+    print(f"model: d {params.window_delay_s * 1e12:.1f} ps, early offset {params.early_offset_s * 1e12:.0f} ps, "
+          f"{label}: descent {result.descent_cycles} cycles, lock rise mean {result.lock_rise_mean_s * 1e12:.2f} ps, "
+          f"|e| {result.lock_rise_error_s * 1e12:.2f} ps, {result.late_lock} of {result.runs} runs not locked",
+          flush=True)
+    return result
 
 
 def main():
     corner = simlib.Corner(merged=True)
-    found = characterise(corner)
+    found = measure_blocks(corner)
     params = found.params
     integral = integral_gain(params, NOISE)
     print(f"model: g {params.loop_gain:.4f}, k {params.dac_gain_s * 1e12:.4f} ps per LSB per cycle, "
           f"tracking gear's linearised gain {integral:.5f} per cycle (g^2/16 = {params.loop_gain ** 2 / 16:.5f})",
           flush=True)
 
-    noiseless = handover_sweeps(params)
-    noisy = handover_sweeps(params, NOISE)
+    noiseless = handover_sweep(params)
+    noisy = handover_sweep(params, NOISE)
     if noiseless.descent_cycles > DESCENT_BUDGET:
         print(f"model: descent of {noiseless.descent_cycles} cycles is over its {DESCENT_BUDGET} budget", flush=True)
     if max(noiseless.lock_rise_error_s, noisy.lock_rise_error_s) > LOCK_ERROR_LIMIT:

@@ -124,3 +124,29 @@ def test_dnl_moves_the_ring():
     plain = simulate(params(loop_gain=1.0), 0.0, 470.0, 481, 3, gear_manual=True)
     bent = simulate(params(loop_gain=1.0, dnl_lsb=table), 0.0, 470.0, 481, 3, gear_manual=True)
     assert bent.errors[1] - plain.errors[1] == pytest.approx(0.5 * 0.5e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [(30, 90), (90, 30)])
+def test_sweep_keeps_the_worst_run(monkeypatch, order):
+    import importlib
+
+    from model.loop import Trajectory
+
+    # the package's sweep function hides the module of the same name
+    sweeping = importlib.import_module("model.sweep")
+
+    # each stand-in run settles at its own cycle and locks 70 cycles later with a mean error of 1 ps per 30 cycles
+    settles = iter(order)
+
+    def stand_in(params, phase, code_zero, start, cycles, **options):
+        settled = next(settles)
+        errors = np.full(cycles, 5e-12)
+        errors[settled:] = settled / 30 * 1e-12 / 2
+        return Trajectory(errors, np.zeros(cycles, dtype=int), [], np.zeros(cycles, dtype=int),
+                          np.ones(cycles, dtype=bool), np.zeros((cycles, 4), dtype=int), settled + 70, 0)
+
+    monkeypatch.setattr(sweeping, "simulate", stand_in)
+    result = sweeping.sweep(params(), 480.3, phases=2, offsets=(40,), cycles=300)
+    assert result.descent_cycles == 90
+    assert result.lock_rise_mean_s == pytest.approx(1.5e-12)
+    assert result.descent_case[0] == pytest.approx((order.index(90) + 0.5) / 2 * 2.5e-9 - 1.25e-9)
