@@ -252,6 +252,7 @@ def main():
     print(f"icp_up_ua = {found.icp_up * 1e6:.3f}")
     print(f"icp_dn_ua = {found.icp_dn * 1e6:.3f}")
     print(f"r_eff_kohm = {found.r_effective / 1e3:.4f}")
+    print(f"r_series_kohm = {found.r_series / 1e3:.4f}")
     print(f"gain_vp_per_v = {found.gain_vp:.4f}")
     print(f"lsb_share_pct = {found.lsb_share * 100:.5f}")
     print(f"ring_ghz = {found.frequency / 1e9:.4f}")
