@@ -272,7 +272,7 @@ Figures from `signoff sim signoff/qclk.toml model --corner C` (transistors, sche
 | ff_0p735v_m40c | 1 | coarse 1, band 14, 3.328 GHz | 54.03 / 52.76 µA | 3.085 kΩ | 1.962 /V | 0.02077% | 0.3231 | 0.519 ps | 25.36 MHz | 0.23 dB | 75 cycles | 3.10, 2.60 ps | 0.55 min |
 | ff_0p735v_m40c | 2 | coarse 1, band 14, 3.264 GHz | 54.03 / 52.76 µA | 3.085 kΩ | 1.843 /V | 0.01816% | 0.3035 | 0.454 ps | 23.51 MHz | 0.23 dB | 77 cycles | 2.59, 2.31 ps | 0.54 min |
 
-The bandwidth row is missed at ss, where g is 0.13 to 0.14 against the plan's 0.19 to 0.33, and with doubled wire the lock rises with a 32-cycle mean of 6.98 ps against 6 ps. The failure note "Loop gain below its budget at ss" gives the cause. At tt the bench's figures agree with the first loop's settling-run fit (g 0.2644 and k 0.473 ps at band 12, against 0.264, and the dac bench's LSB share of 0.0187%). The LSB shares agree with the dac bench within 3% at every corner with wire 1.
+R's own part of R_eff is 1.701, 2.041 and 1.361 kΩ at tt, ss and ff (`r_series_kohm`), which is the corner's resistor spread on the drawn 1.7 kΩ. The bandwidth row is missed at ss, where g is 0.13 to 0.14 against the plan's 0.19 to 0.33, and with doubled wire the lock rises with a 32-cycle mean of 6.98 ps against 6 ps. The failure note "Loop gain below its budget at ss" gives the cause. At tt the bench's figures agree with the first loop's settling-run fit (g 0.2644 and k 0.473 ps at band 12, against 0.264, and the dac bench's LSB share of 0.0187%). The LSB shares agree with the dac bench within 3% at every corner with wire 1.
 
 The planted pump-mirror fault (`tests/faults/pump_mirror.patch`) leaves the pump with 0.41 to 0.43 of its current. Hand runs of the model bench on a patched copy read 20.95 / 20.43 µA, g 0.1026 and 8.40 MHz at tt_0p70v_25c with wire 1, 22.48 / 21.63 µA, g 0.1335 and 10.40 MHz at ff_0p735v_m40c with wire 1, and 19.83 / 19.42 µA, g 0.0575 and 5.89 MHz at ss_0p665v_125c with doubled wire.
 
