@@ -42,7 +42,7 @@ class Trajectory:
 
 
 def simulate(params, start_error_s, code_zero, start_code, cycles, schedule="armed", gear_manual=False,
-             noise_s=0.0, seed=None):
+             noise_s=0.0, seed=None, locked=False, null_s=0.0):
     """Run the loop from acquisition for a number of reference cycles
 
     e[n+1] = e[n] - g e[n] + k (code[n] + INL[code[n]] - code_zero), wrapped into the reference
@@ -50,7 +50,9 @@ def simulate(params, start_error_s, code_zero, start_code, cycles, schedule="arm
     takes the samplers on the falling edge, steps the accumulator on the next rising edge and
     registers the code on the one after, which is two cycles. lock_cycle is the first cycle whose
     sample sees lock asserted in the sequencer. noise_s adds a Gaussian draw to the
-    error that each sampler and the early flop see.
+    error that each sampler and the early flop see. locked starts the logic in lock at the
+    tracking gear, as the logic's PRESET_LOCKED build does. null_s moves the proportional
+    path's null away from the sampler's, so the pump acts on e - null_s.
     """
     if cycles < 1:
         raise ValueError(f"cycles must be at least 1, got {cycles}")
@@ -60,6 +62,8 @@ def simulate(params, start_error_s, code_zero, start_code, cycles, schedule="arm
         raise ValueError(f"start_code {start_code} lies outside the DAC")
     random = np.random.default_rng(seed)
     logic = LoopLogic(params.acquire_gear, params.track_gear, int(start_code), schedule, gear_manual)
+    if locked:
+        logic.state, logic.gear_now = LOCK, params.track_gear
     inl = params.inl_lsb
     gain, dac_gain = params.loop_gain, params.dac_gain_s
     reference = params.reference_period_s
@@ -91,7 +95,7 @@ def simulate(params, start_error_s, code_zero, start_code, cycles, schedule="arm
         registered = logic.clock(bits)
         if before != LOCK and logic.state == LOCK and lock_cycle is None:
             lock_cycle = cycle + 1
-        error = wrap(error - gain * error + dac_gain * (applied + inl[applied] - code_zero), reference)
+        error = wrap(error - gain * (error - null_s) + dac_gain * (applied + inl[applied] - code_zero), reference)
 
         # one cycle of latency drives the DAC from the accumulator itself
         if params.latency_cycles == 1:

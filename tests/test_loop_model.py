@@ -150,3 +150,22 @@ def test_sweep_keeps_the_worst_run(monkeypatch, order):
     assert result.descent_cycles == 90
     assert result.lock_rise_mean_s == pytest.approx(1.5e-12)
     assert result.descent_case[0] == pytest.approx((order.index(90) + 0.5) / 2 * 2.5e-9 - 1.25e-9)
+
+
+def test_locked_start_decays_to_the_null_at_the_tracking_gear():
+    # g = 0.25 from +25 ps with the pump's null at -3 ps: e[n] = -3 + 28 * 0.75^n ps, plus what
+    # the code's one-LSB dither adds through k = 0.5 ps
+    run = simulate(params(), 25e-12, 480.0, 480, 10, locked=True, null_s=-3e-12)
+    assert run.states[0] == "LOCK"
+    assert np.all(run.gears == 0)
+    assert np.ptp(run.codes) <= 1
+    dither = [sum(0.5e-12 * (run.codes[m] - 480) * 0.75 ** (n - 1 - m) for m in range(n)) for n in range(10)]
+    expected = -3e-12 + 28e-12 * 0.75 ** np.arange(10) + np.asarray(dither)
+    assert np.max(abs(run.errors - expected)) < 0.01e-12
+    assert run.errors[-1] == pytest.approx(-3e-12 + 28e-12 * 0.75 ** 9, abs=2.1e-12)
+
+
+def test_locked_start_with_the_null_on_the_other_side():
+    run = simulate(params(), -20e-12, 480.0, 480, 10, locked=True, null_s=4e-12)
+    assert run.errors[-1] == pytest.approx(4e-12 - 24e-12 * 0.75 ** 9, abs=2.1e-12)
+    assert run.errors[-1] > 0
