@@ -9,7 +9,8 @@ module qclk_cosim #(
     parameter int PRESET_BAND   = 16,
     parameter int PRESET_COARSE = 1,
     parameter int PRESET_DAC    = 512,
-    parameter int PRESET_RATIO  = 2
+    parameter int PRESET_RATIO  = 2,
+    parameter int PRESET_LOCKED = 0
 ) (
     input  logic [5:0]  in_bits,
     output logic [27:0] out_therm_high,
@@ -52,7 +53,8 @@ module qclk_cosim #(
       .PRESET_BAND  (5'(PRESET_BAND)),
       .PRESET_COARSE(2'(PRESET_COARSE)),
       .PRESET_DAC   (10'(PRESET_DAC)),
-      .PRESET_RATIO (2'(PRESET_RATIO))
+      .PRESET_RATIO (2'(PRESET_RATIO)),
+      .PRESET_LOCKED(1'(PRESET_LOCKED))
   ) logic_core (
       .clk, .rst_n, .i_bit, .q_bit, .w_bit, .early, .div_clk,
       .reg_we(1'b0), .reg_addr(3'd0), .reg_wdata(8'd0), .reg_rdata,

@@ -10,7 +10,8 @@ module qclk_logic #(
     parameter logic [1:0] PRESET_COARSE = 2'd1,
     parameter logic [9:0] PRESET_DAC    = 10'd512,
     parameter logic [1:0] PRESET_RATIO  = 2'd2,
-    parameter int         SETTLE_CYCLES = 64
+    parameter int         SETTLE_CYCLES = 64,
+    parameter logic       PRESET_LOCKED = 1'b0
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -44,9 +45,9 @@ module qclk_logic #(
   localparam int LOCK_CYCLES = 64;
   localparam int RAIL_CYCLES = 64;
   localparam int ACQUIRE_LIMIT = 4096;
-  localparam int SIGN_CHANGES = 4;
   localparam int SEARCH_RETRIES = 3;
   localparam logic PRESET_RUN = PRESET_ENABLE && PRESET_MANUAL && PRESET_QUICK;
+  localparam logic PRESET_LOCK = PRESET_RUN && PRESET_LOCKED;
 
   localparam logic [2:0] ADDR_CTRL = 3'd0;
   localparam logic [2:0] ADDR_RATIO = 3'd1;
@@ -202,9 +203,13 @@ module qclk_logic #(
   logic [12:0] acquire_timer;
   logic [6:0]  lock_count;
   logic [6:0]  rail_count;
-  logic [2:0]  sign_count;
   logic [1:0]  retries;
   logic        last_i;
+  logic        last_aligned;
+  logic        sign_change;
+  logic        descent_armed;
+  logic        gear_last;
+  logic [3:0]  gear_now;
   logic        outside_once;
   logic        at_rail;
   logic        too_fast, too_slow;
@@ -235,7 +240,7 @@ module qclk_logic #(
 
   always_ff @(posedge clk or negedge rst_sync_n)
     if (!rst_sync_n) begin
-      state         <= PRESET_RUN ? ACQUIRE : IDLE;
+      state         <= PRESET_LOCK ? LOCK : PRESET_RUN ? ACQUIRE : IDLE;
       step_timer    <= '0;
       search_bit    <= '0;
       count_start   <= '0;
@@ -243,7 +248,6 @@ module qclk_logic #(
       acquire_timer <= '0;
       lock_count    <= '0;
       rail_count    <= '0;
-      sign_count    <= '0;
       retries       <= '0;
       last_i        <= 1'b0;
       outside_once  <= 1'b0;
@@ -262,7 +266,6 @@ module qclk_logic #(
         settle_timer  <= '0;
         step_timer    <= '0;
         acquire_timer <= '0;
-        sign_count    <= '0;
         lock_count    <= '0;
         rail_count    <= '0;
         retries       <= '0;
@@ -336,7 +339,6 @@ module qclk_logic #(
               else begin
                 retries       <= retries + 2'd1;
                 acquire_timer <= '0;
-                sign_count    <= '0;
                 step_timer    <= '0;
                 state         <= COARSE;
                 search_bit    <= 3'd1;
@@ -345,13 +347,11 @@ module qclk_logic #(
               end
             end
 
-            // Count sign changes of i_bit at the aligned edge
+            // Go to tracking on a sign change taken in the last gear above it
             if (aligned) last_i <= i_neg;
-            if (state == ACQUIRE && aligned && i_neg != last_i) begin
-              if (sign_count == 3'(SIGN_CHANGES - 1)) begin
-                state      <= TRACK;
-                lock_count <= '0;
-              end else sign_count <= sign_count + 3'd1;
+            if (state == ACQUIRE && sign_change && descent_armed && gear_last) begin
+              state      <= TRACK;
+              lock_count <= '0;
             end
 
             // Count aligned cycles towards lock
@@ -367,7 +367,6 @@ module qclk_logic #(
             if (state == LOCK && !w_neg && outside_once) begin
               lol           <= 1'b1;
               state         <= ACQUIRE;
-              sign_count    <= '0;
               acquire_timer <= '0;
             end
           end
@@ -385,7 +384,8 @@ module qclk_logic #(
   assign acc_run = state == ACQUIRE || state == TRACK || state == LOCK;
 
   always_comb begin
-    if (gear_manual || state == ACQUIRE || q_neg) gear = gear_acquire;
+    if (gear_manual || q_neg) gear = gear_acquire;
+    else if (state == ACQUIRE) gear = gear_now;
     else gear = gear_track;
     step = 17'd1 << gear;
     if (step_down) begin
@@ -401,6 +401,31 @@ module qclk_logic #(
     if (!rst_sync_n) acc <= {PRESET_DAC, 6'd0};
     else if (restart || !acc_run) acc <= {dac_preset, 6'd0};
     else acc <= acc_next;
+
+  // Drop the gear on sign changes of i_bit
+  // A sign change counts only between two aligned cycles, and the first one
+  // after the acquisition gear is taken only arms the descent. From a large
+  // start phase the proportional path alone carries the error through zero
+  // once while the code is still far from lock, and a gear dropped there
+  // leaves the code to walk the rest of the way at half the rate or less.
+  assign sign_change = aligned && last_aligned && i_neg != last_i;
+  assign gear_last   = {1'b0, gear_now} <= {1'b0, gear_track} + 5'd1;
+
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) begin
+      last_aligned  <= 1'b0;
+      descent_armed <= 1'b0;
+      gear_now      <= 4'd6;
+    end else begin
+      last_aligned <= acc_run && aligned;
+      if (state != ACQUIRE || !aligned) begin
+        descent_armed <= 1'b0;
+        gear_now      <= gear_acquire;
+      end else if (sign_change) begin
+        descent_armed <= 1'b1;
+        if (descent_armed && !gear_last) gear_now <= gear_now - 4'd1;
+      end
+    end
 
   // Sigma-delta on the fraction
   logic [5:0]  sd_acc;
@@ -436,7 +461,7 @@ module qclk_logic #(
       kick      <= !PRESET_RUN;
       pump_en   <= PRESET_RUN;
       div_en    <= PRESET_RUN;
-      lock      <= 1'b0;
+      lock      <= PRESET_LOCK;
     end else begin
       for (int k = 0; k < 63; k++) dac_therm[k] <= code[9:4] > 6'(k);
       dac_lsb <= code[3:0];
