@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Closed-loop bench"""
+import math
 import os
 import re
 import resource
@@ -24,10 +25,11 @@ STEP_PERIODS = 1.25
 # Error after the step against the error one edge before it less 1.25 ring periods
 STEP_TOLERANCE = 10e-12
 STEP_EDGE = 2
-# The lock figure reads the last 32 cycles, and the quadrature and window bits settled by the 8th
-# (tt), 9th (ff) and 11th (ss) sampled edge in the clean-clone CI runs, so 46 leaves three spare
-SETTLE_CYCLES = int(os.environ.get("QCLK_SETTLE_CYCLES", "46"))
-CHECK_CYCLES = 6
+# Settling run length in reference cycles by process and wire load, from the loop model's descent
+# to the tracking gear; the run fails its lock figure if it has not locked by then
+SETTLE_CYCLES = {("tt", 1): 100, ("tt", 2): 100, ("ss", 1): 100, ("ss", 2): 100, ("ff", 1): 100, ("ff", 2): 100}
+SETTLE_DEFAULT = 100
+CHECK_CYCLES = 10
 # Maximum step of the gate and transistor runs by process. At the fast process a trapezoidal step of
 # 2.5 ps or more across the edges of the kit flip-flops and the samplers' latches lets Newton reach NaN.
 MAX_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 2e-12}
@@ -36,6 +38,13 @@ MAX_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 2e-12}
 # damped the kit cells' stiff wiring nodes, which rang under trap, until those were shorted.
 SETTLE_MAX_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 2e-12}
 SETTLE_METHOD = "method=trap klu"
+# Between the reference and divider edges the settling run steps up to SETTLE_QUIET_STEP, and the
+# step pacer holds it near SETTLE_MAX_STEP from just before each edge until its flops and latches
+# have settled. Windows in seconds from the reference source's edges and the stand-in's divider
+# edges: rising, falling.
+SETTLE_QUIET_STEP = 20e-12
+REFERENCE_WINDOWS = (((-30e-12, 80e-12), (110e-12, 340e-12)), ((-20e-12, 70e-12), (110e-12, 240e-12)))
+DIVIDER_WINDOWS = (((-40e-12, 200e-12),), ((-20e-12, 100e-12),))
 OUTPUTS = ([f"t{k}" for k in range(1, 64)] + [f"b{k}" for k in range(4)] + [f"band{k}" for k in range(5)]
            + "coarse0 coarse1 ratio0 ratio1 bias_en settle kick pump_en div_en lock lol cal_fail".split())
 CODE = [f"t{k}" for k in range(1, 64)] + [f"b{k}" for k in range(4)]
@@ -143,22 +152,89 @@ def settle_deck(corner, fit, edges, probes):
              "xsami vdd 0 refs ph0 ph180 i_bit i_bitb sampler",
              "xsamq vdd 0 refs ph90 ph270 q_bit q_bitb sampler",
              "xsamw vdd 0 refs win winb w_bit w_bitb sampler",
-             "xsam45 vdd 0 refs ph45 ph225 dq45 dqb45 sampler",
-             "xsam135 vdd 0 refs ph135 ph315 dq135 dqb135 sampler",
              f"xrefsb 0 vdd refs refsb {tuning.ANTIPHASE_INVERTER}",
-             # The stand-in's phases are ideal sources, so the antiphase partners load only refsb here,
-             # as their clock pins' capacitance; the transistor run carries them as cells
+             # The stand-in's phases are ideal sources, so the samplers that only load the ring (the
+             # 45 and 135 degree pair and the antiphase partners) load only their clock lines here, as
+             # their clock pins' capacitance; the transistor run carries them as cells
+             f"cdummies refs 0 {len(DUMMY_SAMPLERS) * PARTNER_CLOCK_PIN:.4g}",
              f"cpartners refsb 0 {len(tuning.ANTIPHASE) * PARTNER_CLOCK_PIN:.4g}",
              *[f"cw_{net} {net} 0 {{cwire*wire}}" for net in
                ("vbp", "vbpf", "vbn", "vp", "up", "upb", "dn", "dnb", "ref_d", "refs", "refsb", "i_bitb", "q_bitb",
-                "w_bitb", "dq45", "dqb45", "dq135", "dqb135")],
+                "w_bitb")],
+             "",
+             *pacer_lines(fit, edges, maximum_step(corner, SETTLE_MAX_STEP, "QCLK_SETTLE_MAX_STEP")),
              "",
              f".ic v(xosc.phase)={lead:.6f}",
              *start_lines(fit, "", ("xbias", "xpump", "xrep", "xpfd",
-                                    *(name for name in presets.SAMPLERS if not name.startswith("xanti")))),
-             *control(probes, stop, supply=False, method=SETTLE_METHOD,
-                      max_step=maximum_step(corner, SETTLE_MAX_STEP, "QCLK_SETTLE_MAX_STEP"))]
+                                    *(name for name in presets.SAMPLERS
+                                      if not name.startswith("xanti") and name not in DUMMY_SAMPLERS))),
+             *control(probes, stop, supply=False, method=SETTLE_METHOD, max_step=SETTLE_QUIET_STEP)]
     return "\n".join(lines), stop
+
+
+DUMMY_SAMPLERS = ("xsam45", "xsam135")
+
+# Pacer: a fifth of a radian of its sine a step, 0.29 V on 1 fF, four phases
+PACER_PHASES = 4
+PACER_CYCLES_PER_STEP = 0.1
+PACER_VOLTS = 0.29
+PACER_FARADS = 1e-15
+
+
+def window(angle, half_width):
+    """Smooth window, 1 where cos(angle) is near 1 and about 0 beyond half_width radians"""
+    scale = 2 / (1 - math.cos(half_width))
+    return f"(1 + tanh({scale:.6g} * ({angle} - {math.cos(half_width):.9f}))) / 2"
+
+
+def pacer_lines(fit, edges, step):
+    """Sources that hold the step near the given one around the reference and divider edges
+
+    ngspice has no maximum step that varies in time, so the pacer works through the truncation
+    error. Each phase drives a sine through a capacitor whose charge stays below chgtol, so its
+    error tolerance is the fixed floor reltol * chgtol / step and the step it allows depends only
+    on the sine's third derivative. Four phases keep the largest of those derivatives within 8%,
+    so the step stays steady and few points are rejected. Breakpoints would not do, because
+    ngspice restarts at a tenth of the step after each one.
+    """
+    period = 1 / REF_HZ
+    if any(abs(later - earlier - period) > 1e-15 for earlier, later in zip(edges[STEP_EDGE:], edges[STEP_EDGE + 1:])):
+        raise simlib.SimulationError("settle: the reference edges after the step are not periodic")
+    switch = edges[STEP_EDGE] - 0.3e-9
+    if switch <= edges[STEP_EDGE - 1] + REFERENCE_WINDOWS[1][-1][1] + period / 2:
+        raise simlib.SimulationError("settle: the step edge comes too early for the pacer's windows")
+
+    # reference windows, phased on the first edge before the step and on the step edge after it
+    terms = []
+    for spans, offset in zip(REFERENCE_WINDOWS, (0.0, period / 2)):
+        for lead, lag in spans:
+            half = math.pi * (lag - lead) / period
+            angles = [f"cos({2 * math.pi / period:.9e} * (time - {start + offset + (lead + lag) / 2:.9e}))"
+                      for start in (edges[0], edges[STEP_EDGE])]
+            terms.append(f"(time < {switch:.9e} ? {window(angles[0], half)} : {window(angles[1], half)})")
+
+    # divider windows from the stand-in's own phase, whose aligned edges lead div_out by tdiv
+    for spans, offset in zip(DIVIDER_WINDOWS, (0.0, fit.ratio / 2)):
+        for lead, lag in spans:
+            centre = fit.frequency * (fit.tdiv + (lead + lag) / 2) + offset
+            cycles = f"({fit.frequency:.9e} * time + v(xosc.phase) - {centre:.9f})"
+            terms.append(window(f"cos({2 * math.pi / fit.ratio:.9f} * {cycles})",
+                                math.pi * fit.frequency * (lag - lead) / fit.ratio))
+
+    envelope = " * ".join(f"(1 - {term})" for term in terms)
+    rate = 2 * math.pi * PACER_CYCLES_PER_STEP / step
+    return ["* step pacer, no load on the circuit",
+            f".func pacer_window() {{1 - {envelope}}}",
+            *[f"bpacer{index} pacer{index} 0 V={{{PACER_VOLTS} * pacer_window() * sin({rate:.9e} * time + "
+              f"{math.pi * index / PACER_PHASES:.6f})}}" for index in range(PACER_PHASES)],
+            *[f"cpacer{index} pacer{index} 0 {PACER_FARADS:g}" for index in range(PACER_PHASES)]]
+
+
+def settle_cycles(corner):
+    """Settling run length at the corner's process and wire load, unless QCLK_SETTLE_CYCLES sets one"""
+    if "QCLK_SETTLE_CYCLES" in os.environ:
+        return int(os.environ["QCLK_SETTLE_CYCLES"])
+    return SETTLE_CYCLES.get((corner.process, int(round(corner.wire))), SETTLE_DEFAULT)
 
 
 def maximum_step(corner, steps, variable=None):
@@ -183,7 +259,7 @@ def start_lines(fit, prefix, blocks):
 # A sampler's clock pin as a capacitor (2.3 fF at tt, as the PFD null deck takes it)
 PARTNER_CLOCK_PIN = 2.3e-15
 
-SETTLE_PROBES = ["ph0", "ph180", "refs", "i_bit", "q_bit", "w_bit", "code", "vp", "up", "dn"]
+SETTLE_PROBES = ["ph0", "ph180", "refs", "i_bit", "q_bit", "w_bit", "code", "vp", "up", "dn", "xosc.phase"]
 
 
 def waves(folder, probes):
@@ -200,10 +276,12 @@ def sample_bits(time_axis, value, ref_edges, vdd):
     return (numpy.interp(at, time_axis, value) > vdd / 2).astype(int)
 
 
-def trajectory(corner, time_axis, table, plus="ph0", minus="ph180", clock="refs"):
-    """Phase error at the sampler and the sampler bits, one entry per reference edge"""
+def trajectory(corner, time_axis, table, plus="ph0", minus="ph180", clock="refs", ring=None):
+    """Phase error at the sampler and the sampler bits, one entry per reference edge; ring edges
+    from the crossings of plus and minus unless given"""
     vdd = corner.vdd
-    ring = measure.edge_times(time_axis, table[plus], table[minus], +1)
+    if ring is None:
+        ring = measure.edge_times(time_axis, table[plus], table[minus], +1)
     # the samplers evaluate on the falling edge of their clock
     ref = measure.crossings(time_axis, table[clock], vdd / 2, -1)
     ref = ref[(ref > ring[0]) & (ref < ring[-1])]
@@ -249,31 +327,59 @@ def settle(corner, fit):
     # move the reference by the step from the third edge on. The error before the step follows
     # the PFD's null and the replica, so the step is checked against the error one edge earlier.
     shift = step_shift(fit.frequency)
-    edges = reference_edges(SETTLE_CYCLES, shift)
-    print(f"loop: reference moved by {shift * 1e12:.1f} ps from the third edge on", flush=True)
+    cycles = settle_cycles(corner)
+    edges = reference_edges(cycles, shift)
+    print(f"loop: settling run of {cycles} reference cycles, reference moved by {shift * 1e12:.1f} ps from "
+          f"the third edge on", flush=True)
 
     text, stop = settle_deck(corner, fit, edges, SETTLE_PROBES)
+    used = cpu_minutes()
     simlib.run(folder, "settle", text, stop_time=stop)
+    print(f"loop: settling run {(cpu_minutes() - used) * 60:.0f} CPU-seconds, "
+          f"{(cpu_minutes() - used) * 60 / cycles:.2f} a reference cycle", flush=True)
+    print(f"settle_cpu_s_per_cycle = {(cpu_minutes() - used) * 60 / cycles:.3f}")
     time_axis, table = waves(folder, SETTLE_PROBES)
-    ref, period, errors, bits = trajectory(corner, time_axis, table)
+
+    # Take the ring's edges from the stand-in's own phase, since between the pacer's windows the
+    # record is too sparse to place a crossing of ph0 and ph180 within a tenth of a picosecond
+    ring = measure.integer_crossings(time_axis, fit.frequency * time_axis + table["xosc.phase"])
+    ref, period, errors, bits = trajectory(corner, time_axis, table, ring=ring)
+    codes = edge_codes(time_axis, table["code"], ref)
     numpy.savetxt(folder / "settle_trajectory.txt", numpy.column_stack(
-        [ref, errors, bits["i_bit"], bits["q_bit"], bits["w_bit"]]), header="ref_s error_s i q w")
+        [ref, errors, bits["i_bit"], bits["q_bit"], bits["w_bit"], codes]), header="ref_s error_s i q w code",
+        fmt=["%.12e", "%.6e", "%d", "%d", "%d", "%d"])
     check_step(ref, errors, period, edges[STEP_EDGE] + fit.reference_delay)
-    code = numpy.interp(ref[-1], time_axis, table["code"])
+    code = codes[-1]
     print(f"loop: settling run, errors (ps) start {numpy.round(errors[2:7] * 1e12, 1).tolist()}, "
-          f"end {numpy.round(errors[-5:] * 1e12, 1).tolist()}, final code {code:.0f}", flush=True)
+          f"end {numpy.round(errors[-5:] * 1e12, 1).tolist()}, final code {code}", flush=True)
 
     # standing PFD error, reference periods centred on the samplers' clock edges
     try:
         pfd = measure.pfd_error(time_axis, table["up"], table["dn"], corner.vdd / 2, ref, 1 / REF_HZ)
-        print(f"pfd_error_ps = {pfd * 1e12:.2f}", flush=True)
+        print(f"settle_pfd_error_ps = {pfd * 1e12:.2f}", flush=True)
     except ValueError as error:
-        print(f"loop: no PFD error figure: {error}", flush=True)
+        print(f"loop: no PFD error figure from the settling run: {error}", flush=True)
     return period, errors, bits, code
 
 
+# The logic takes its decisions at the reference edge and sets the code within a few picoseconds,
+# so the code that drives the ring over the cycle after an edge is read a fifth of a period later
+CODE_DELAY = 0.2 / REF_HZ
+
+
+def edge_codes(time_axis, code, ref):
+    """DAC code set by the logic at each reference edge, as a whole number"""
+    values = numpy.interp(numpy.asarray(ref) + CODE_DELAY, time_axis, code)
+    if numpy.any(numpy.asarray(ref) + CODE_DELAY > time_axis[-1]):
+        raise simlib.SimulationError("settle: the record ends before the code after the last reference edge")
+    whole = numpy.round(values)
+    if numpy.any(abs(values - whole) > 0.05):
+        raise simlib.SimulationError("settle: the code line is between codes after a reference edge")
+    return whole.astype(int)
+
+
 CHECK_PROBES = ["xtop.ph0", "xtop.ph180", "xtop.refs", "i_bit", "q_bit", "w_bit", "div_out", "clk0", "vp", "vring",
-                "xtop.vbp", "xtop.vbpf", "xtop.vbn", "xtop.xdac.gate", "t1"]
+                "xtop.vbp", "xtop.vbpf", "xtop.vbn", "xtop.xdac.gate", "t1", "xtop.up", "xtop.dn"]
 THERM = [f"t{k}" for k in range(1, 64)]
 LSB = [f"b{k}" for k in range(4)]
 BAND = [f"band{k}" for k in range(5)]
@@ -384,6 +490,37 @@ def loop_body(corner, reference_line):
                  + "clk0 clk90 clk180 clk270 i_bit q_bit w_bit early div_out vring vp qclk_analog".split(), "xtop")]
 
 
+# The co-simulated logic gives its outputs only once its input bridges first fire, about 1 ps into
+# the transient, and reads 0 in the operating point. Every line that is high at the lock code
+# would then fall for a few picoseconds as the operating point's hold is released, and that kick
+# moved vring, vbn and vp for the whole first cycle (failure note "Transistor run's start offset
+# from the logic lines"). The transistor run therefore ORs each such line with a start signal that
+# is high at the operating point and falls 5 ps in, by when the logic drives the same level.
+START_HOLD = 5e-12
+
+
+def logic_start(levels, vdd):
+    """The logic's netlist with each line that is high at the start held high until START_HOLD"""
+    text = (ROOT / "spice/logic_cosim.spice").read_text()
+    names = [{"en": "bias_en"}.get(line, line) for line, level in levels.items() if level]
+    begin = text.index("adac [")
+    end = text.index("] [", begin)
+    vector = text[begin:end]
+    for name in names:
+        vector, count = re.subn(rf"(?<![\w])d_{name}(?![\w])", f"s_{name}", vector)
+        if count != 1:
+            raise simlib.SimulationError(f"logic start: no single bridge input for {name}")
+    gates = ["* hold the lines that are high at the start until the logic drives them",
+             f"vstart start vss PWL(0 {vdd:.4f} {START_HOLD:.3e} {vdd:.4f} {START_HOLD + 1e-12:.3e} 0)",
+             "astart [start] [d_start] qclk_start_adc",
+             f".model qclk_start_adc adc_bridge(in_low={0.3 * vdd:.4f} in_high={0.7 * vdd:.4f})",
+             *[f"astart_{name} [d_{name} d_start] s_{name} qclk_start_or" for name in names],
+             ".model qclk_start_or d_or(rise_delay=1e-13 fall_delay=1e-13)"]
+    text = text[:begin] + vector + text[end:]
+    close = text.index(".ends qclk_logic_spice")
+    return text[:close] + "\n".join(gates) + "\n" + text[close:]
+
+
 def check_deck(corner, edges, stop, probes, start):
     """Whole loop on transistors, with the logic in co-simulation, started from the gate run's state"""
     reference_line = f"vrefsrc refsrc 0 PWL({reference(corner.vdd, edges)})"
@@ -474,6 +611,15 @@ def gate(corner, fit, code):
             "aligned": aligned[0] - begin, "period": 1 / frequency}
 
 
+def whole_periods(time_axis, centres, period):
+    """Reference periods centred on the given edges that lie wholly inside the record"""
+    centres = numpy.asarray(centres)
+    inside = (centres - period / 2 >= time_axis[0]) & (centres + period / 2 <= time_axis[-1])
+    if not numpy.any(inside):
+        raise ValueError("no whole reference period in the record")
+    return int(numpy.sum(inside))
+
+
 def window_means(time_axis, table, start, stop):
     inside = (time_axis >= start) & (time_axis <= stop)
     if inside.sum() < 10:
@@ -484,7 +630,7 @@ def window_means(time_axis, table, start, stop):
 def transistor_check(corner, fit, code, cycles, offset=25e-12):
     """Reference cycles on transistors alone, started in lock with a small phase offset"""
     folder = corner.folder
-    logic_model(folder, presets.build_logic(folder, fit, code, RATIO))
+    logic_model(folder, presets.build_logic(folder, fit, code, RATIO, locked=True))
     probes = CHECK_PROBES + ["isupply"]
     used = cpu_minutes()
 
@@ -560,6 +706,16 @@ def transistor_check(corner, fit, code, cycles, offset=25e-12):
         if label == "first":
             start_ok = all(row[-1] for row in rows) and abs(period_error) <= PERIOD_LIMIT
     print(f"loop: transistor part {(cpu_minutes() - used) * 60:.0f} CPU-seconds", flush=True)
+
+    # standing PFD error over every reference period of the record
+    try:
+        whole = whole_periods(time_axis, ref, 1 / REF_HZ)
+        pfd = measure.pfd_error(time_axis, table["xtop.up"], table["xtop.dn"], corner.vdd / 2, ref, 1 / REF_HZ,
+                                cycles=whole)
+        print(f"loop: standing PFD error over the transistor run's last {whole} reference periods", flush=True)
+        print(f"pfd_error_ps = {pfd * 1e12:.2f}", flush=True)
+    except ValueError as error:
+        print(f"loop: no PFD error figure from the transistor run: {error}", flush=True)
 
     window = (ref[-5], ref[-1])
     power = measure.power(time_axis, -table["isupply"], corner.vdd, *window)

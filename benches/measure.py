@@ -474,3 +474,61 @@ def period_record(ring_edges, time, clock, level):
         crossed = np.any((turns > begin) & (turns < end)) or above_begin != above_end
         levels.append(-1 if crossed else int(above_begin))
     return np.diff(ring_edges), np.array(levels, dtype=int)
+
+
+def integer_crossings(time, cycles):
+    """Times where a rising cycle count passes each whole number, linearly interpolated
+
+    The count is a ring's phase in cycles, such as a behavioural ring's f0 * time plus its phase
+    node. Between two samples it moves by far less than a cycle, so a linear interpolation holds
+    where one of the ring's voltages would need a dense record.
+    """
+    time, cycles = _waveform(time, cycles)
+    if np.any(np.diff(cycles) <= 0):
+        raise ValueError("the cycle count does not rise at every sample")
+    if np.any(np.diff(cycles) >= 0.5):
+        raise ValueError("the cycle count moves by half a cycle or more between samples")
+    wholes = np.arange(math.floor(cycles[0]) + 1, math.ceil(cycles[-1]))
+    if wholes.size == 0:
+        raise ValueError("the cycle count passes no whole number")
+    return np.interp(wholes, cycles, time)
+
+
+def fit_steepness(time, difference, edges, steps=(0.5, 8.0)):
+    """Steepness and amplitude of a ring's differential waveform, A * tanh(steep * sin(2 pi x))
+
+    x runs from 0 to 1 between successive rising zero crossings in edges, so each ring cycle
+    keeps its own period. Returns (steep, amplitude) of the least-squares fit over the cycles
+    between the first and last edge.
+    """
+    time, difference = _waveform(time, difference)
+    edges = _increasing("edges", edges)
+    if edges.size < 3:
+        raise ValueError("a steepness fit needs at least three ring edges")
+    low, high = (_number("steps", value, positive=True) for value in steps)
+    inside = (time >= edges[0]) & (time <= edges[-1])
+    if inside.sum() < 20 * (edges.size - 1):
+        raise ValueError("fewer than 20 samples a ring cycle for the steepness fit")
+    cycle = np.interp(time[inside], edges, np.arange(edges.size))
+    sine = np.sin(2 * np.pi * cycle)
+    value = difference[inside]
+
+    # amplitude in closed form at each steepness, then a finer scan around the best
+    def residual(steep):
+        shape = np.tanh(steep * sine)
+        amplitude = float(np.dot(shape, value) / np.dot(shape, shape))
+        return float(np.sum((value - amplitude * shape) ** 2)), amplitude
+
+    grid = np.linspace(low, high, 151)
+    best = grid[int(np.argmin([residual(steep)[0] for steep in grid]))]
+    step = grid[1] - grid[0]
+    fine = np.linspace(max(low, best - step), min(high, best + step), 201)
+    steep = float(fine[int(np.argmin([residual(value)[0] for value in fine]))])
+    if steep in (low, high):
+        raise ValueError(f"the steepness fit reached the end of its range at {steep:g}")
+    error, amplitude = residual(steep)
+    if amplitude <= 0:
+        raise ValueError("the waveform falls where its edges say it rises")
+    if error > 0.05 * float(np.sum(value ** 2)):
+        raise ValueError("the waveform is not a tanh of a sine: more than 5% of its energy is left")
+    return steep, amplitude

@@ -1,4 +1,5 @@
 """Preset codes and block fits for the loop bench"""
+import math
 import os
 import re
 import subprocess
@@ -37,7 +38,9 @@ class Fit:
 
     def oscillator(self):
         return {"f0": self.frequency, "code0": self.dac, "kdac": self.kdac, "kvp": self.kvp, "vp0": self.vp0,
-                "swing": self.vring, "steep": 3, "ratio": self.ratio, "tdiv": self.tdiv, "twin": self.twin}
+                "swing": self.vring, "steep": self.steep, "rsource": self.rsource, "csource": self.csource,
+                "ratio": self.ratio,
+                "tdiv": self.tdiv, "twin": self.twin}
 
 
 def code_lines(code):
@@ -212,6 +215,10 @@ def static_run(corner, kit, bias, name, coarse, band, code, vp_shift=0.0, supply
     if len(edges) < 3:
         raise simlib.SimulationError(f"{name}: the ring does not run")
     result = {"f": measure.frequency(edges)}
+    try:
+        result["steep"], result["amplitude"] = measure.fit_steepness(time_axis[keep], values[0], edges)
+    except ValueError as error:
+        raise simlib.SimulationError(f"{name}: no steepness fit: {error}") from None
     result.update({key: float(numpy.mean(value)) for key, value in zip(("i", "vring", "vp", "vbpf", "vbn"), values[1:])})
     print(f"loop: {name}: coarse {coarse}, band {band}, code {code}: {result['f'] / 1e9:.4f} GHz", flush=True)
     return result
@@ -285,14 +292,57 @@ def characterise(corner, target, ratio):
     timing = divider_timing(corner, at_code["f"], at_code["vring"], ratio, band)
     pool.shutdown()
     frequency = at_code["f"]
+    resistance, current = stage_resistance(corner, at_code["vring"], band, at_code["steep"])
+
+    # node capacitance from the stage's current as its outputs cross and the fitted slope there
+    slope = at_code["vring"] / 2 * at_code["steep"] * 2 * math.pi * frequency
+    capacitance = abs(current) / slope
+    print(f"loop: stand-in steepness {at_code['steep']:.3f} (differential amplitude {at_code['amplitude']:.4f} V), "
+          f"source resistance {resistance:.0f} ohm across {capacitance * 1e15:.2f} fF", flush=True)
+    print(f"standin_steepness = {at_code['steep']:.4f}")
+    print(f"standin_source_ohm = {resistance:.1f}")
+    print(f"standin_node_ff = {capacitance * 1e15:.3f}")
     fit = Fit(vdd=corner.vdd, coarse=coarse, band=band, dac=code, ratio=6 + ratio, frequency=frequency,
                kdac=step / frequency, kvp=kvp,
                vp0=at_code["vp"], vring=at_code["vring"],
                vring_per_code=(high["vring"] - low["vring"]) / 512, vbpf=at_code["vbpf"], vbn=at_code["vbn"],
                tdiv=timing["tdiv"], twin=timing["twin"], reference_delay=timing["reference"],
+               steep=at_code["steep"], rsource=resistance, csource=capacitance,
                logic=build_logic_path(corner.folder, coarse, band, code, ratio))
     fit.start = start_point(corner, fit)
     return fit
+
+
+def stage_resistance(corner, vring, band, steep):
+    """Small-signal output resistance of a ring stage as its outputs cross, the stand-in phases'
+    source resistance
+
+    In the ring a stage's inputs lag its outputs by 135 degrees, so as outp and outn cross at
+    half the ring supply the inputs sit where the stand-in's own waveform puts them 135 degrees
+    earlier. outp is swept 10 mV either side of the crossing with outn held there.
+    """
+    middle = vring / 2
+    inputs = [vring / 2 * (1 + math.tanh(steep * math.sin(angle))) for angle in (-0.75 * math.pi, 0.25 * math.pi)]
+    text = "\n".join([
+        f"* ring stage output resistance, {corner.name}", corner.includes().rstrip(),
+        f".include {corner.kit(ROOT / 'build/netlists/kit.spice')}",
+        f"vringsupply vring 0 {vring:.5f}", f"vinp inp 0 {inputs[0]:.5f}", f"vinn inn 0 {inputs[1]:.5f}",
+        f"voutn outn 0 {middle:.5f}", f"voutp outp 0 {middle:.5f}",
+        *[f"vband{bit} band{bit} 0 {corner.vdd if (band >> bit) & 1 else 0}" for bit in range(5)],
+        "xstage inp inn outp outn vring 0 band0 band1 band2 band3 band4 0 ring_stage",
+        ".control", f"dc voutp {middle - 0.01:.5f} {middle + 0.01:.5f} 0.01",
+        "let low = i(voutp)[0]", "let middle = i(voutp)[1]", "let high = i(voutp)[2]",
+        'echo "current_low = $&low"', 'echo "current_middle = $&middle"', 'echo "current_high = $&high"',
+        ".endc", ".end", ""])
+    measures, _ = simlib.run(corner.folder, "stage_resistance", text)
+    missing = [name for name in ("current_low", "current_middle", "current_high") if name not in measures]
+    if missing:
+        raise simlib.SimulationError(f"stage_resistance: no value for {', '.join(missing)}")
+    slope = (measures["current_high"] - measures["current_low"]) / 0.02
+    # the held source takes the stage's current, so it takes less as outp rises towards the stage's own level
+    if slope >= 0:
+        raise simlib.SimulationError(f"stage_resistance: the stage's output conductance is not positive ({-slope:.3g} S)")
+    return -1 / slope, measures["current_middle"]
 
 
 def divider_timing(corner, frequency, vring, ratio, band):
@@ -384,19 +434,25 @@ def divider_delays(time_axis, ck0, ck180, divided, window, source, refs, vdd):
     return {"tdiv": out[-1] - clock0[-1], "twin": win[-1] - clock180[-1], "reference": ref_sampler[-1] - before[-1]}
 
 
-def build_logic_path(folder, coarse, band, code, ratio):
-    """Co-simulation library with the preset codes as its reset values, built in the run folder"""
-    folder = Path(folder) / f"logic_b{band}_c{coarse}_d{code}_r{ratio}"
+def build_logic_path(folder, coarse, band, code, ratio, locked=False):
+    """Co-simulation library with the preset codes as its reset values, built in the run folder
+
+    With locked set, the logic leaves reset in LOCK at the tracking gear with its accumulator at
+    the preset code, as the transistor run starts.
+    """
+    folder = Path(folder) / f"logic_b{band}_c{coarse}_d{code}_r{ratio}_l{int(locked)}"
     library = folder / "qclk_cosim.so"
     if not library.exists():
-        print(f"loop: building the logic with band {band}, coarse {coarse}, DAC {code}", flush=True)
+        print(f"loop: building the logic with band {band}, coarse {coarse}, DAC {code}"
+              f"{', reset into lock' if locked else ''}", flush=True)
         subprocess.run(["make", "-s", "-C", str(ROOT), "logic-preset", f"PRESET_BAND={band}",
                         f"PRESET_COARSE={coarse}", f"PRESET_DAC={code}", f"PRESET_RATIO={ratio}",
-                        f"LOGIC_PRESET_DIR={folder.resolve()}"], check=True, stdout=subprocess.DEVNULL)
+                        f"PRESET_LOCKED={int(locked)}", f"LOGIC_PRESET_DIR={folder.resolve()}"],
+                       check=True, stdout=subprocess.DEVNULL)
     if not library.exists():
         raise simlib.SimulationError(f"no logic library in {folder}")
     return library
 
 
-def build_logic(folder, fit, code, ratio):
-    return build_logic_path(folder, fit.coarse, fit.band, code, ratio)
+def build_logic(folder, fit, code, ratio, locked=False):
+    return build_logic_path(folder, fit.coarse, fit.band, code, ratio, locked)
