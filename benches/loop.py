@@ -33,15 +33,16 @@ CHECK_CYCLES = 10
 # Maximum step of the gate and transistor runs by process. At the fast process a trapezoidal step of
 # 2.5 ps or more across the edges of the kit flip-flops and the samplers' latches lets Newton reach NaN.
 MAX_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 2e-12}
-# Steps above 4 ps stop the run, and the PFD's flip-flops need 2 ps at the fast process, because a
-# longer step across their edges lets Newton reach NaN and every retry then starts from it. Gear
-# damped the kit cells' stiff wiring nodes, which rang under trap, until those were shorted.
-SETTLE_MAX_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 2e-12}
+# Step of the settling run across the edges of the PFD's flip-flops and the samplers' latches. A
+# longer step there lets Newton reach NaN and every retry then starts from it: 4 ps stops at tt
+# (the pacer's 4.1 ps did at 23.6 ns) and 2.5 ps at ff. The pacer lands about 3% above its target.
+SETTLE_MAX_STEP = {"tt": 3.3e-12, "ss": 3.3e-12, "ff": 1.9e-12}
 SETTLE_METHOD = "method=trap klu"
 # Between the reference and divider edges the settling run steps up to SETTLE_QUIET_STEP, and the
 # step pacer holds it near SETTLE_MAX_STEP from just before each edge until its flops and latches
-# have settled. Windows in seconds from the reference source's edges and the stand-in's divider
-# edges: rising, falling.
+# have settled: the samplers' decision and the PFD's edges after a rising reference edge, the
+# samplers' reset and the replica's falling output after a falling one. Windows in seconds from
+# the reference source's edges and the stand-in's divider edges: rising, falling.
 SETTLE_QUIET_STEP = 20e-12
 REFERENCE_WINDOWS = (((-30e-12, 80e-12), (110e-12, 340e-12)), ((-20e-12, 70e-12), (110e-12, 240e-12)))
 DIVIDER_WINDOWS = (((-40e-12, 200e-12),), ((-20e-12, 100e-12),))
@@ -156,7 +157,7 @@ def settle_deck(corner, fit, edges, probes):
              # The stand-in's phases are ideal sources, so the samplers that only load the ring (the
              # 45 and 135 degree pair and the antiphase partners) load only their clock lines here, as
              # their clock pins' capacitance; the transistor run carries them as cells
-             f"cdummies refs 0 {len(DUMMY_SAMPLERS) * PARTNER_CLOCK_PIN:.4g}",
+             f"cdummies refs 0 {len(DUMMY_SAMPLERS) * DUMMY_CLOCK_PIN:.4g}",
              f"cpartners refsb 0 {len(tuning.ANTIPHASE) * PARTNER_CLOCK_PIN:.4g}",
              *[f"cw_{net} {net} 0 {{cwire*wire}}" for net in
                ("vbp", "vbpf", "vbn", "vp", "up", "upb", "dn", "dnb", "ref_d", "refs", "refsb", "i_bitb", "q_bitb",
@@ -173,6 +174,9 @@ def settle_deck(corner, fit, edges, probes):
 
 
 DUMMY_SAMPLERS = ("xsam45", "xsam135")
+# An idle sampler's clock pin on refs, fitted so that the samplers' clock edge moves by less than
+# 0.1 ps against the two cells at tt and ff
+DUMMY_CLOCK_PIN = 1.77e-15
 
 # Pacer: a fifth of a radian of its sine a step, 0.29 V on 1 fF, four phases
 PACER_PHASES = 4
@@ -522,7 +526,8 @@ def logic_start(levels, vdd):
 
 
 def check_deck(corner, edges, stop, probes, start):
-    """Whole loop on transistors, with the logic in co-simulation, started from the gate run's state"""
+    """Whole loop on transistors, with the logic in co-simulation, started from the gate run's state;
+    the run folder holds the logic's netlist with its start hold"""
     reference_line = f"vrefsrc refsrc 0 PWL({reference(corner.vdd, edges)})"
     lines = [f"* qclk closed loop on transistors, {corner.name}",
              corner.includes().rstrip(),
@@ -530,7 +535,7 @@ def check_deck(corner, edges, stop, probes, start):
              f".include {ROOT}/spice/ring.spice",
              f".include {ROOT}/spice/qclk_analog.spice",
              ".include logic_model.spice",
-             f".include {ROOT}/spice/logic_cosim.spice",
+             ".include logic_start.spice",
              "",
              *loop_body(corner, reference_line),
              "",
@@ -636,7 +641,9 @@ def transistor_check(corner, fit, code, cycles, offset=25e-12):
 
     # gate run, then the operating point of the current blocks at the lock code
     static = gate(corner, fit, code)
-    print(f"loop: gate run {(cpu_minutes() - used) * 60:.0f} CPU-seconds", flush=True)
+    gate_cpu = (cpu_minutes() - used) * 60
+    print(f"loop: gate run {gate_cpu:.0f} CPU-seconds", flush=True)
+    print(f"gate_cpu_s = {gate_cpu:.1f}")
     point = presets.current_point(corner, fit, code, static["mean"]["vring"])
     reference_values = {name: point[name] for name in ("vbp", "vbpf", "vbn", "vp")}
     reference_values.update(dac_gate=point["xdac.gate"], vring=static["mean"]["vring"])
@@ -660,12 +667,19 @@ def transistor_check(corner, fit, code, cycles, offset=25e-12):
     print(f"loop: {len(held)} of {len(start)} start nodes held, the rest only touch resistors and capacitors",
           flush=True)
 
+    # logic lines held at their lock levels through the logic's first picoseconds
+    levels = line_levels(fit, code)
+    levels["lock"] = 1
+    (folder / "logic_start.spice").write_text(logic_start(levels, corner.vdd))
+
     # reference edges on the terminal counts, the ring early by the offset
     first = static["aligned"] + offset - fit.reference_delay
     edges = [first + cycle / REF_HZ for cycle in range(cycles + 1)]
     stop = edges[-1] + 0.6 / REF_HZ
+    before = cpu_minutes()
     simlib.run(folder, "check", check_deck(corner, edges, stop, CHECK_PROBES, held), stop_time=stop)
     print(f"loop: transistor run {(cpu_minutes() - used) * 60:.0f} CPU-seconds with the gate run", flush=True)
+    print(f"transistor_cpu_s = {(cpu_minutes() - before) * 60:.1f}")
     time_axis, table = waves(folder, probes)
     ref, period, errors, bits = trajectory(corner, time_axis, table, "xtop.ph0", "xtop.ph180", "xtop.refs")
     ring = measure.edge_times(time_axis, table["xtop.ph0"], table["xtop.ph180"], +1)
@@ -735,6 +749,7 @@ def main():
     fit = presets.characterise(corner, TARGET_HZ, RATIO)
     print(f"loop: preset coarse {fit.coarse}, band {fit.band}, DAC {fit.dac} "
           f"({fit.frequency / 1e9:.4f} GHz), {cpu_minutes():.1f} CPU minutes so far", flush=True)
+    print(f"presets_cpu_min = {cpu_minutes():.2f}")
 
     period, errors, bits, code = settle(corner, fit)
     locked = measure.locked(bits["w_bit"], bits["q_bit"], errors, period)
