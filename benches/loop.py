@@ -25,8 +25,8 @@ STEP_PERIODS = 1.25
 # Error after the step against the error one edge before it less 1.25 ring periods
 STEP_TOLERANCE = 10e-12
 STEP_EDGE = 2
-# Settling run length in reference cycles by process and wire load, from the loop model's descent
-# to the tracking gear; the run fails its lock figure if it has not locked by then
+# Settling run length in reference cycles by process and wire load, 100 until the loop model's
+# descent to the tracking gear gives each; the run fails its lock figure if it has not locked by then
 SETTLE_CYCLES = {("tt", 1): 100, ("tt", 2): 100, ("ss", 1): 100, ("ss", 2): 100, ("ff", 1): 100, ("ff", 2): 100}
 SETTLE_DEFAULT = 100
 CHECK_CYCLES = 10
@@ -178,7 +178,7 @@ DUMMY_SAMPLERS = ("xsam45", "xsam135")
 # 0.1 ps against the two cells at tt and ff
 DUMMY_CLOCK_PIN = 1.77e-15
 
-# Pacer: a fifth of a radian of its sine a step, 0.29 V on 1 fF, four phases
+# Pacer: a tenth of its sine's cycle a step, 0.29 V on 1 fF, four phases
 PACER_PHASES = 4
 PACER_CYCLES_PER_STEP = 0.1
 PACER_VOLTS = 0.29

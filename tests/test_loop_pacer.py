@@ -1,0 +1,137 @@
+"""Settling run's pacer, length and code column, and the transistor run's logic start"""
+import math
+import re
+
+import numpy as np
+import pytest
+
+import loop
+import simlib
+
+PERIOD = 1 / loop.REF_HZ
+
+
+class Fit:
+    frequency = 3.2e9
+    ratio = 8
+    tdiv = 45e-12
+    band = 10
+    coarse = 1
+
+
+class Corner:
+    def __init__(self, process, wire):
+        self.process, self.wire = process, wire
+
+
+@pytest.mark.parametrize("half", [0.2, 0.5, 1.0])
+def test_window_is_one_inside_and_zero_outside(half):
+    print(f"window of half width {half} rad")
+    functions = {"cos": math.cos, "tanh": math.tanh}
+    inside = eval(loop.window("cos(0.0)", half), functions)
+    edge = eval(loop.window(f"cos({half})", half), functions)
+    outside = eval(loop.window(f"cos({2 * half})", half), functions)
+    assert inside > 0.95 and edge == pytest.approx(0.5, abs=1e-6) and outside < 1e-3
+
+
+def test_pacer_covers_the_edges_after_the_step():
+    edges = loop.reference_edges(6, loop.step_shift(Fit.frequency))
+    lines = loop.pacer_lines(Fit, edges, 3.3e-12)
+    window = next(line for line in lines if line.startswith(".func pacer_window()"))
+    expression = window[window.index("{") + 1:window.rindex("}")]
+    rising = edges[4]
+    print(f"pacer window around the rising edge at {rising * 1e9:.3f} ns")
+
+    # inside the windows of a rising reference edge and far from every edge
+    assert pacer_value(expression, rising + 20e-12) > 0.95
+    assert pacer_value(expression, rising + 200e-12) > 0.95
+    assert pacer_value(expression, rising + 0.8e-9) < 1e-3
+    assert pacer_value(expression, rising - 0.6e-9) < 1e-3
+
+
+def pacer_value(expression, time):
+    """The pacer's window at one time, the stand-in's phase far from any divider edge"""
+    text = expression.replace("v(xosc.phase)", "0.5").replace("(time < ", "select(time < ")
+    text = text.replace(" ? ", ", ").replace(" : ", ", ").replace("time", repr(time))
+    return eval(text, {"cos": math.cos, "tanh": math.tanh, "select": lambda test, yes, no: yes if test else no})
+
+
+def test_pacer_rejects_edges_that_are_not_periodic():
+    edges = loop.reference_edges(6, loop.step_shift(Fit.frequency))
+    edges[4] += 1e-12
+    with pytest.raises(simlib.SimulationError, match="not periodic"):
+        loop.pacer_lines(Fit, edges, 3.3e-12)
+
+
+def test_settling_length_by_corner(monkeypatch):
+    monkeypatch.delenv("QCLK_SETTLE_CYCLES", raising=False)
+    monkeypatch.setitem(loop.SETTLE_CYCLES, ("ss", 2), 130)
+    print("ss with doubled wire set to 130 cycles, ff with wire 1 left at its entry")
+    assert loop.settle_cycles(Corner("ss", 2.0)) == 130
+    assert loop.settle_cycles(Corner("ff", 1.0)) == loop.SETTLE_CYCLES[("ff", 1)]
+    monkeypatch.delitem(loop.SETTLE_CYCLES, ("tt", 1))
+    assert loop.settle_cycles(Corner("tt", 1.0)) == loop.SETTLE_DEFAULT
+    monkeypatch.setenv("QCLK_SETTLE_CYCLES", "12")
+    assert loop.settle_cycles(Corner("ss", 2.0)) == 12
+
+
+def code_record(codes):
+    """Code line stepping 1 ps after each edge, with a 1 ps ramp"""
+    ref = 1.3e-9 + PERIOD * np.arange(len(codes))
+    time = [0.0]
+    value = [float(codes[0])]
+    for edge, before, after in zip(ref, [codes[0]] + list(codes[:-1]), codes):
+        time += [edge + 1e-12, edge + 2e-12]
+        value += [float(before), float(after)]
+    time.append(ref[-1] + 0.6 * PERIOD)
+    value.append(float(codes[-1]))
+    return np.asarray(time), np.asarray(value), ref
+
+
+def test_codes_after_each_edge():
+    codes = [479, 480, 481, 480, 478]
+    time, value, ref = code_record(codes)
+    print(f"codes {codes}")
+    assert loop.edge_codes(time, value, ref).tolist() == codes
+
+
+def test_code_record_ending_too_soon_fails():
+    time, value, ref = code_record([479, 480, 481])
+    keep = time < ref[-1] + 0.1 * PERIOD
+    with pytest.raises(simlib.SimulationError, match="ends before"):
+        loop.edge_codes(time[keep], value[keep], ref)
+
+
+def test_code_between_codes_fails():
+    time, value, ref = code_record([479, 480, 481])
+    value = value + 0.3
+    with pytest.raises(simlib.SimulationError, match="between codes"):
+        loop.edge_codes(time, value, ref)
+
+
+def test_whole_periods_in_a_record():
+    time = np.linspace(0.0, 10 * PERIOD, 1001)
+    centres = 0.7e-9 + PERIOD * np.arange(10)
+    print("ten reference edges from 0.7 ns in a record of ten periods")
+    assert loop.whole_periods(time, centres, PERIOD) == 9
+    with pytest.raises(ValueError):
+        loop.whole_periods(time[:100], centres, PERIOD)
+
+
+def test_logic_start_holds_only_the_high_lines():
+    levels = loop.line_levels(Fit, 454)
+    levels["lock"] = 1
+    text = loop.logic_start(levels, 0.7)
+    bridge = text[text.index("adac ["):text.index("] [", text.index("adac ["))]
+    print("lock code 454: 28 thermometer lines, b1, b2 and the enables high")
+    words = set(bridge.split())
+    assert {"s_t28", "d_t29", "s_bias_en", "s_pump_en", "d_settle", "s_lock", "d_lol"} <= words
+    assert "s_t29" not in words and "d_t28" not in words
+    assert "astart_t28 [d_t28 d_start] s_t28 qclk_start_or" in text
+    assert "astart_lock [d_lock d_start] s_lock qclk_start_or" in text
+    assert text.index("vstart start vss PWL(") < text.index(".ends qclk_logic_spice")
+
+
+def test_logic_start_with_an_unknown_line_fails():
+    with pytest.raises(simlib.SimulationError, match="no single bridge input"):
+        loop.logic_start({"t1": 1, "nosuchline": 1}, 0.7)
