@@ -44,7 +44,7 @@ SETTLE_METHOD = "method=trap klu"
 # samplers' reset and the replica's falling output after a falling one. Windows in seconds from
 # the reference source's edges and the stand-in's divider edges: rising, falling.
 SETTLE_QUIET_STEP = 20e-12
-REFERENCE_WINDOWS = (((-30e-12, 80e-12), (110e-12, 340e-12)), ((-20e-12, 70e-12), (110e-12, 240e-12)))
+REFERENCE_WINDOWS = (((-30e-12, 340e-12),), ((-20e-12, 240e-12),))
 DIVIDER_WINDOWS = (((-40e-12, 200e-12),), ((-20e-12, 100e-12),))
 OUTPUTS = ([f"t{k}" for k in range(1, 64)] + [f"b{k}" for k in range(4)] + [f"band{k}" for k in range(5)]
            + "coarse0 coarse1 ratio0 ratio1 bias_en settle kick pump_en div_en lock lol cal_fail".split())
@@ -153,30 +153,27 @@ def settle_deck(corner, fit, edges, probes):
              "xsami vdd 0 refs ph0 ph180 i_bit i_bitb sampler",
              "xsamq vdd 0 refs ph90 ph270 q_bit q_bitb sampler",
              "xsamw vdd 0 refs win winb w_bit w_bitb sampler",
+             # The 45 and 135 degree samplers stay cells: as their clock pins' capacitance they moved
+             # the replica's edge, and with it UP, by 1 ps at ff (failure note "Settling run too
+             # costly for a 100-cycle length")
+             "xsam45 vdd 0 refs ph45 ph225 dq45 dqb45 sampler",
+             "xsam135 vdd 0 refs ph135 ph315 dq135 dqb135 sampler",
              f"xrefsb 0 vdd refs refsb {tuning.ANTIPHASE_INVERTER}",
-             # The stand-in's phases are ideal sources, so the samplers that only load the ring (the
-             # 45 and 135 degree pair and the antiphase partners) load only their clock lines here, as
-             # their clock pins' capacitance; the transistor run carries them as cells
-             f"cdummies refs 0 {len(DUMMY_SAMPLERS) * DUMMY_CLOCK_PIN:.4g}",
+             # The stand-in's phases are ideal sources, so the antiphase partners load only refsb here,
+             # as their clock pins' capacitance; the transistor run carries them as cells
              f"cpartners refsb 0 {len(tuning.ANTIPHASE) * PARTNER_CLOCK_PIN:.4g}",
              *[f"cw_{net} {net} 0 {{cwire*wire}}" for net in
                ("vbp", "vbpf", "vbn", "vp", "up", "upb", "dn", "dnb", "ref_d", "refs", "refsb", "i_bitb", "q_bitb",
-                "w_bitb")],
+                "w_bitb", "dq45", "dqb45", "dq135", "dqb135")],
              "",
              *pacer_lines(fit, edges, maximum_step(corner, SETTLE_MAX_STEP, "QCLK_SETTLE_MAX_STEP")),
              "",
              f".ic v(xosc.phase)={lead:.6f}",
              *start_lines(fit, "", ("xbias", "xpump", "xrep", "xpfd",
-                                    *(name for name in presets.SAMPLERS
-                                      if not name.startswith("xanti") and name not in DUMMY_SAMPLERS))),
+                                    *(name for name in presets.SAMPLERS if not name.startswith("xanti")))),
              *control(probes, stop, supply=False, method=SETTLE_METHOD, max_step=SETTLE_QUIET_STEP)]
     return "\n".join(lines), stop
 
-
-DUMMY_SAMPLERS = ("xsam45", "xsam135")
-# An idle sampler's clock pin on refs, fitted so that the samplers' clock edge moves by less than
-# 0.1 ps against the two cells at tt and ff
-DUMMY_CLOCK_PIN = 1.77e-15
 
 # Pacer: a tenth of its sine's cycle a step, 0.29 V on 1 fF, four phases
 PACER_PHASES = 4

@@ -43,8 +43,9 @@ def test_pacer_covers_the_edges_after_the_step():
     print(f"pacer window around the rising edge at {rising * 1e9:.3f} ns")
 
     # inside the windows of a rising reference edge and far from every edge
-    assert pacer_value(expression, rising + 20e-12) > 0.95
-    assert pacer_value(expression, rising + 200e-12) > 0.95
+    assert pacer_value(expression, rising + 20e-12) > 0.8
+    assert pacer_value(expression, rising + 150e-12) > 0.95
+    assert pacer_value(expression, rising + 1.25e-9 + 100e-12) > 0.95
     assert pacer_value(expression, rising + 0.8e-9) < 1e-3
     assert pacer_value(expression, rising - 0.6e-9) < 1e-3
 
