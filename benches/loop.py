@@ -718,13 +718,21 @@ def transistor_check(corner, fit, code, cycles, offset=25e-12):
             start_ok = all(row[-1] for row in rows) and abs(period_error) <= PERIOD_LIMIT
     print(f"loop: transistor part {(cpu_minutes() - used) * 60:.0f} CPU-seconds", flush=True)
 
-    # standing PFD error over every reference period of the record
+    # standing PFD error over every reference period of the record, and the PFD's null against
+    # the sampler's from the same periods, which the start offset's decay does not bias
     try:
         whole = whole_periods(time_axis, ref, 1 / REF_HZ)
         pfd = measure.pfd_error(time_axis, table["xtop.up"], table["xtop.dn"], corner.vdd / 2, ref, 1 / REF_HZ,
                                 cycles=whole)
         print(f"loop: standing PFD error over the transistor run's last {whole} reference periods", flush=True)
         print(f"pfd_error_ps = {pfd * 1e12:.2f}", flush=True)
+        widths = [measure.pfd_error(time_axis, table["xtop.up"], table["xtop.dn"], corner.vdd / 2, [centre],
+                                    1 / REF_HZ, cycles=1) for centre in ref[-whole:]]
+        print(f"loop: UP less DN (ps) {numpy.round(numpy.asarray(widths) * 1e12, 2).tolist()}", flush=True)
+        null, slope = measure.pfd_null(errors[-whole:], widths)
+        print(f"loop: the PFD balances at a sampler error of {null * 1e12:.2f} ps, UP less DN moving "
+              f"{slope:.2f} ps a picosecond of error", flush=True)
+        print(f"pfd_null_ps = {null * 1e12:.2f}", flush=True)
     except ValueError as error:
         print(f"loop: no PFD error figure from the transistor run: {error}", flush=True)
 

@@ -532,3 +532,26 @@ def fit_steepness(time, difference, edges, steps=(0.5, 8.0)):
     if error > 0.05 * float(np.sum(value ** 2)):
         raise ValueError("the waveform is not a tanh of a sine: more than 5% of its energy is left")
     return steep, amplitude
+
+
+def pfd_null(errors, widths):
+    """Sampler error at which the PFD's UP and DN widths balance, and the slope of the widths
+
+    errors are the phase errors at the in-phase sampler and widths the UP less DN widths of the
+    same reference cycles. A straight line is fitted to the pairs, and the error where it crosses
+    zero is the PFD's null against the sampler's, so a run that still moves from its start offset
+    gives it as well as a settled one.
+    """
+    errors = _series("errors", errors)
+    widths = _series("widths", widths)
+    if errors.size != widths.size:
+        raise ValueError(f"errors has {errors.size} cycles but widths has {widths.size}")
+    if errors.size < 3:
+        raise ValueError("the PFD null needs at least three cycles")
+    if np.ptp(errors) < 1e-12:
+        raise ValueError("the errors span less than 1 ps, too little to fit the PFD's null")
+    slope, offset = np.polyfit(errors, widths, 1)
+    # ring early (positive error) means div_out first, so DN is the wider pulse
+    if slope >= 0:
+        raise ValueError(f"UP less DN rises with the sampler error (slope {slope:.3g}), so a sign is swapped")
+    return float(-offset / slope), float(slope)

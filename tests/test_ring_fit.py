@@ -91,3 +91,30 @@ def test_steepness_rejects_bad_input(fault):
         value = None
     with pytest.raises(ValueError):
         measure.fit_steepness(time, value, edges)
+
+
+def test_pfd_null_known_answer():
+    print("widths of -(error + 2.5 ps), then of -0.8 * (error - 4 ps)")
+    errors = np.array([30.8, 24.4, 15.1, 7.8, 2.2, -1.9, -4.7, -6.8]) * 1e-12
+    null, slope = measure.pfd_null(errors, -(errors + 2.5e-12))
+    assert null == pytest.approx(-2.5e-12, abs=1e-15) and slope == pytest.approx(-1.0)
+    null, slope = measure.pfd_null(errors, -0.8 * (errors - 4e-12))
+    assert null == pytest.approx(4e-12, abs=1e-15) and slope == pytest.approx(-0.8)
+
+
+@pytest.mark.parametrize("fault", ["swapped", "flat", "short", "unequal", "nan"])
+def test_pfd_null_rejects_bad_input(fault):
+    errors = np.array([30.8, 24.4, 15.1, 7.8, 2.2]) * 1e-12
+    widths = -(errors + 2.5e-12)
+    if fault == "swapped":
+        widths = -widths
+    elif fault == "flat":
+        errors = np.full(5, 3e-12)
+    elif fault == "short":
+        errors, widths = errors[:2], widths[:2]
+    elif fault == "unequal":
+        widths = widths[:4]
+    else:
+        widths[2] = np.nan
+    with pytest.raises(ValueError):
+        measure.pfd_null(errors, widths)
