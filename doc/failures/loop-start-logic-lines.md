@@ -36,3 +36,5 @@ Runs of CI's tt transistor deck (`check.sp` of `loop/tt_0p70v_25c`, its own star
 | g3 | lines held high for 5 ps | 0.700 V | 0.00 mV | 0.42385 V | 312.74, 312.75 ps | 36 s |
 
 The gate run of the same bench read the ring at 3.19734 GHz, a period of 312.76 ps, so with the hold the free-running ring is within 0.007% of it, against 0.063% before.
+
+In the whole loop bench at tt with wire 1 (`signoff sim signoff/qclk.toml loop --corner tt_0p70v_25c --at wire=1`), the transistor run's first counted cycle then read every bias node within 0.07 mV of the operating point of the current blocks and `start_period_error_pct = 0.0004`, against 0.0628 in CI's run, and the bench printed `locked = 1`.
