@@ -34,7 +34,7 @@ Every run is a copy of CI's settling deck at the corner, wire 1, one thread, on 
 |---|---|---|---|---|
 | CI's deck, 4 ps (2 ps at ff) | 80 to 98 s | 379 s, 8.1 s a cycle | 154 to 161 s | 673 s, 14.4 s a cycle |
 | CI's deck, 2 ps (1 ps at ff) | 153 s | | 301 s | |
-| pacer, 3.3 ps (1.9 ps at ff) | 69 s | TT_FULL_NEW | 89 s | FF_FULL_NEW |
+| pacer, 3.3 ps (1.9 ps at ff) | 69 s | 278 s, 6.0 s a cycle | 89 s | 372 s, 8.0 s a cycle |
 | pacer with the 45 and 135 degree samplers as capacitors | 48 to 57 s | 197 s, 4.2 s a cycle | 74 s | 246 s, 5.3 s a cycle (2 ps) |
 
 Other levers, each measured on the 14 ns or 26 ns tt deck:
@@ -58,4 +58,4 @@ The phase error at each of the eleven sampler clock edges of the 26 ns runs, fro
 
 ## What is left
 
-The settling run costs about half of what it did a cycle at tt, not the third that the budget needs. What remains is the windows: about 0.6 ns of every 2.5 ns reference period in lock, and up to 1 ns while the reference and divider edges are apart, stepped at 3.3 ps. The step there cannot be longer, because 4.1 ps already stopped the run at tt.
+On the whole 46-cycle decks the settling run costs 0.74 (tt) and 0.55 (ff) of what it did a cycle, run beside three or four other ngspice runs, not the third that the budget needs. The 45 and 135 degree samplers as capacitors would take tt to about half, at the cost of the drift above. What remains is the windows: about 0.6 ns of every 2.5 ns reference period in lock, and up to 1 ns while the reference and divider edges are apart, stepped at 3.3 ps. The step there cannot be longer, because 4.1 ps already stopped the run at tt.
