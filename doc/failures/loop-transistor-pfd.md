@@ -17,6 +17,15 @@ The run starts the ring 25 ps early, so that the bench can check the correction'
 
 The run also starts vp at the pump's quiet level, the operating point of the current blocks, while in lock the PFD's reset pulse and the pump's mismatch hold vp about 1 mV lower. The settling run locked at a mean code of 451.8, where the stand-in runs 0.12% slow with vp at its quiet level, and the transistor ring at the lock code 452 ran 3.19597 GHz in the gate run. Over the ten periods vp fell by 1.36 mV and the period at the last counted cycle read 0.115% shorter than the gate run's, so the proportional path spends the run moving vp and UP stays wider.
 
+The same holds at every corner run (`signoff sim signoff/qclk.toml loop --corner CORNER --at wire=W`, the null at ss and ff with wire 1 fitted afterwards to the same runs' waves with `measure.pfd_null`):
+
+| Run | `pfd_error_ps` | PFD null against the sampler | `settle_pfd_error_ps` | vp over the run | Last period against the gate run |
+|---|---|---|---|---|---|
+| tt, wire 1 | −6.70 | −4.62 ps | −1.40 | −1.36 mV | −0.115% |
+| tt, wire 2 | −8.45 | −5.85 ps | −1.36 | | −0.117% |
+| ss, wire 1 | −8.86 | −4.54 ps | −2.64 | −2.37 mV | +0.075% |
+| ff, wire 1 | −9.63 | −5.02 ps | −1.39 | | −0.095% |
+
 ## Fix
 
 The bench prints, beside `pfd_error_ps`, the PFD's null against the sampler's (`pfd_null_ps`) and UP less DN of each period. The PFD's null of −4.6 ps against the sampler is the replica's and divider's timing, a block figure. Starting vp at its locked level needs the gate run at the same vp and is not done.
