@@ -19,12 +19,12 @@ The run also starts vp at the pump's quiet level, the operating point of the cur
 
 The same holds at every corner run (`signoff sim signoff/qclk.toml loop --corner CORNER --at wire=W`, the null at ss and ff with wire 1 fitted afterwards to the same runs' waves with `measure.pfd_null`):
 
-| Run | `pfd_error_ps` | PFD null against the sampler | `settle_pfd_error_ps` | vp over the run | Last period against the gate run |
+| Run | `pfd_error_ps` | PFD null against the sampler | `settle_pfd_error_ps` | vp at the last counted cycle against its quiet level | Last period against the gate run |
 |---|---|---|---|---|---|
 | tt, wire 1 | −6.70 | −4.62 ps | −1.40 | −1.36 mV | −0.115% |
-| tt, wire 2 | −8.45 | −5.85 ps | −1.36 | | −0.117% |
+| tt, wire 2 | −8.45 | −5.85 ps | −1.36 | −1.35 mV | −0.117% |
 | ss, wire 1 | −8.86 | −4.54 ps | −2.64 | −2.37 mV | +0.075% |
-| ff, wire 1 | −9.63 | −5.02 ps | −1.39 | | −0.095% |
+| ff, wire 1 | −9.63 | −5.02 ps | −1.39 | −0.61 mV | −0.095% |
 
 ## Fix
 
