@@ -56,6 +56,19 @@ The phase error at each of the eleven sampler clock edges of the 26 ns runs, fro
 | CI's deck at the old step | | 0.49 ps | | 0.23 ps |
 | paced run | 0.28 ps | 0.31 ps | 0.13 ps | 0.10 ps |
 
+## In the bench
+
+The whole loop bench (`signoff sim signoff/qclk.toml loop --corner CORNER --at wire=W`, 100-cycle settling runs, up to four ngspice runs at once on the machine) read:
+
+| Run | Settling run | A cycle | Step check | Locked | End errors |
+|---|---|---|---|---|---|
+| tt, wire 1 | 509 CPU-s | 5.09 s | −69.2 against −68.3 ps | 1 | −2.4 to −2.7 ps |
+| tt, wire 2 | 461 CPU-s | 4.61 s | −66.0 against −66.0 ps | 1 | −3.8 to −4.2 ps |
+| ss, wire 1 | 529 CPU-s | 5.29 s | −66.6 against −67.8 ps | 1 | −1.3 to −1.8 ps |
+| ff, wire 1 | 754 CPU-s | 7.54 s | −67.2 against −67.0 ps | 1 | −1.7 to −2.1 ps |
+
+CI's 46-cycle runs had taken 7.2 CPU-minutes at tt (9.4 s a cycle) and 13.6 at ff (17.7 s a cycle) beside the rest of CI.
+
 ## What is left
 
 On the whole 46-cycle decks the settling run costs 0.74 (tt) and 0.55 (ff) of what it did a cycle, run beside three or four other ngspice runs, not the third that the budget needs. The 45 and 135 degree samplers as capacitors would take tt to about half, at the cost of the drift above. What remains is the windows: about 0.6 ns of every 2.5 ns reference period in lock, and up to 1 ns while the reference and divider edges are apart, stepped at 3.3 ps. The step there cannot be longer, because 4.1 ps already stopped the run at tt.
