@@ -66,6 +66,8 @@ The whole loop bench (`signoff sim signoff/qclk.toml loop --corner CORNER --at w
 | tt, wire 2 | 461 CPU-s | 4.61 s | −66.0 against −66.0 ps | 1 | −3.8 to −4.2 ps |
 | ss, wire 1 | 529 CPU-s | 5.29 s | −66.6 against −67.8 ps | 1 | −1.3 to −1.8 ps |
 | ff, wire 1 | 754 CPU-s | 7.54 s | −67.2 against −67.0 ps | 1 | −1.7 to −2.1 ps |
+| ss, wire 2 | 414 CPU-s | 4.14 s | −71.2 against −70.1 ps | 1 | −4.0 to −4.8 ps |
+| ff, wire 2 | 652 CPU-s | 6.52 s | −66.2 against −65.7 ps | 1 | −2.4 to −2.8 ps |
 
 CI's 46-cycle runs had taken 7.2 CPU-minutes at tt (9.4 s a cycle) and 13.6 at ff (17.7 s a cycle) beside the rest of CI.
 

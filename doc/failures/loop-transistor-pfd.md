@@ -25,6 +25,7 @@ The same holds at every corner run (`signoff sim signoff/qclk.toml loop --corner
 | tt, wire 2 | −8.45 | −5.85 ps | −1.36 | −1.35 mV | −0.117% |
 | ss, wire 1 | −8.86 | −4.54 ps | −2.64 | −2.37 mV | +0.075% |
 | ff, wire 1 | −9.63 | −5.02 ps | −1.39 | −0.61 mV | −0.095% |
+| ss, wire 2 | −11.42 | −6.36 ps | −2.74 | −2.21 mV | +0.069% |
 
 ## Fix
 
