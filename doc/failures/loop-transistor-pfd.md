@@ -26,6 +26,7 @@ The same holds at every corner run (`signoff sim signoff/qclk.toml loop --corner
 | ss, wire 1 | −8.86 | −4.54 ps | −2.64 | −2.37 mV | +0.075% |
 | ff, wire 1 | −9.63 | −5.02 ps | −1.39 | −0.61 mV | −0.095% |
 | ss, wire 2 | −11.42 | −6.36 ps | −2.74 | −2.21 mV | +0.069% |
+| ff, wire 2 | −9.39 | −5.64 ps | −1.70 | −0.71 mV | −0.111% |
 
 ## Fix
 
