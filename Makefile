@@ -37,7 +37,8 @@ clean:
 	rm -rf build
 
 # typical-corner closed-loop run and its plot
-LOCK_RUN := build/signoff/qclk.sim.loop/spec/loop/tt_0p70v_25c
+LOCK_RUN := build/signoff/lock/spec/loop/tt_0p70v_25c_wire_1.0
 lock: all
-	signoff sim signoff/qclk.toml loop --corner tt_0p70v_25c
+	signoff sim signoff/qclk.toml loop --corner tt_0p70v_25c --at wire=1 --out build/signoff/lock
 	$(PYTHON) benches/plot_lock.py $(LOCK_RUN) doc/lock_tt.png
+	@grep -E '^locked = ' $(LOCK_RUN)/command.log

@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
 """Closed-loop bench"""
+import dataclasses
+import importlib.util
 import math
 import os
 import re
@@ -10,7 +12,13 @@ from pathlib import Path
 
 import numpy
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+# The loop model package first, since benches/ holds the model bench under the same name
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import simulate  # noqa: E402
+
+sys.path.insert(1, str(Path(__file__).resolve().parent))
+import agreement  # noqa: E402
+import compare  # noqa: E402
 import measure  # noqa: E402
 import presets  # noqa: E402
 import simlib  # noqa: E402
@@ -25,10 +33,9 @@ STEP_PERIODS = 1.25
 # Error after the step against the error one edge before it less 1.25 ring periods
 STEP_TOLERANCE = 10e-12
 STEP_EDGE = 2
-# Settling run length in reference cycles by process and wire load, 100 until the loop model's
-# descent to the tracking gear gives each; the run fails its lock figure if it has not locked by then
-SETTLE_CYCLES = {("tt", 1): 100, ("tt", 2): 100, ("ss", 1): 100, ("ss", 2): 100, ("ff", 1): 100, ("ff", 2): 100}
-SETTLE_DEFAULT = 100
+# Settling run beyond the loop model's descent, and the longest descent taken
+SETTLE_MARGIN = 16
+SETTLE_LIMIT = 400
 CHECK_CYCLES = 10
 # Maximum step of the gate and transistor runs by process. At the fast process a trapezoidal step of
 # 2.5 ps or more across the edges of the kit flip-flops and the samplers' latches lets Newton reach NaN.
@@ -231,11 +238,31 @@ def pacer_lines(fit, edges, step):
             *[f"cpacer{index} pacer{index} 0 {PACER_FARADS:g}" for index in range(PACER_PHASES)]]
 
 
-def settle_cycles(corner):
-    """Settling run length at the corner's process and wire load, unless QCLK_SETTLE_CYCLES sets one"""
+def settle_cycles(params, fit):
+    """Settling run length from the loop model's descent after the run's own step, unless
+    QCLK_SETTLE_CYCLES sets one
+
+    The model starts at the preset code, the stand-in's on-frequency code, with the reference moved
+    by the step. The run lasts until |e| stays under 2 ps in the model, and SETTLE_MARGIN cycles
+    more, so the lock figure's last 32 cycles follow the descent.
+    """
+    step = -STEP_PERIODS / fit.frequency
+    run = simulate(params, step, on_frequency_code(fit), fit.dac, SETTLE_LIMIT)
+    outside = numpy.flatnonzero(abs(run.errors) >= compare.SETTLED_S)
+    if outside.size and outside[-1] >= SETTLE_LIMIT - 32:
+        raise simlib.SimulationError(f"model: no descent within {SETTLE_LIMIT} cycles of the step")
+    descent = int(outside[-1]) + 1 if outside.size else 0
+    cycles = STEP_EDGE + descent + SETTLE_MARGIN
+    print(f"loop: model descent {descent} cycles after the step, settling run of {cycles} cycles", flush=True)
+    print(f"settle_descent_cycles = {descent}")
     if "QCLK_SETTLE_CYCLES" in os.environ:
         return int(os.environ["QCLK_SETTLE_CYCLES"])
-    return SETTLE_CYCLES.get((corner.process, int(round(corner.wire))), SETTLE_DEFAULT)
+    return max(cycles, STEP_EDGE + 40)
+
+
+def on_frequency_code(fit):
+    """Code at which the stand-in runs at the target with vp at its quiet level"""
+    return fit.dac + (TARGET_HZ / fit.frequency - 1) / fit.kdac
 
 
 def maximum_step(corner, steps, variable=None):
@@ -320,7 +347,7 @@ def check_step(ref, errors, period, moved):
                                      f"{STEP_PERIODS:g} ring periods")
 
 
-def settle(corner, fit):
+def settle(corner, fit, cycles):
     """Settling run from preset codes with a phase error of 1.25 ring periods"""
     folder = corner.folder
     logic_model(folder, fit.logic)
@@ -328,7 +355,6 @@ def settle(corner, fit):
     # move the reference by the step from the third edge on. The error before the step follows
     # the PFD's null and the replica, so the step is checked against the error one edge earlier.
     shift = step_shift(fit.frequency)
-    cycles = settle_cycles(corner)
     edges = reference_edges(cycles, shift)
     print(f"loop: settling run of {cycles} reference cycles, reference moved by {shift * 1e12:.1f} ps from "
           f"the third edge on", flush=True)
@@ -360,7 +386,13 @@ def settle(corner, fit):
         print(f"settle_pfd_error_ps = {pfd * 1e12:.2f}", flush=True)
     except ValueError as error:
         print(f"loop: no PFD error figure from the settling run: {error}", flush=True)
-    return period, errors, bits, code
+
+    # vp where lock holds it, over the last 32 cycles
+    inside = time_axis >= ref[-32]
+    vp_lock = float(numpy.mean(table["vp"][inside]))
+    print(f"loop: vp over the last 32 cycles {vp_lock:.5f} V, {(vp_lock - fit.vp0) * 1e3:+.2f} mV from its quiet "
+          f"level", flush=True)
+    return period, errors, bits, code, codes, vp_lock
 
 
 # The logic takes its decisions at the reference edge and sets the code within a few picoseconds,
@@ -446,7 +478,7 @@ def line_levels(fit, code):
     return levels
 
 
-def gate_deck(corner, fit, code, kit, bias):
+def gate_deck(corner, fit, code, kit, bias, vp_shift=0.0):
     """The preset runs' ring deck at the lock code with its divider released, saving every node"""
     lines = {"en": tuning.static(1), "settle": tuning.static(0), "kick": tuning.static(0),
              "coarse0": tuning.static(fit.coarse & 1), "coarse1": tuning.static(fit.coarse >> 1),
@@ -461,7 +493,7 @@ def gate_deck(corner, fit, code, kit, bias):
     text = tuning.deck(corner, kit, f"loop gate run at DAC code {code}", lines, GATE_STOP, "gate.txt",
                        initial=start,
                        code_nets=code_nets, probes=presets.PROBES, max_step=step, cell_loads=True,
-                       release_partners=True)
+                       release_partners=True, vp_shift=vp_shift)
 
     # release the divider through a kit inverter, and save every node over the count
     held = "vdivider_en divider_en 0 0\n"
@@ -541,8 +573,22 @@ def check_deck(corner, edges, stop, probes, start):
              "* Go straight to gmin stepping, because the direct solve with every node held never",
              "* converges and its 100 iterations cost more than the stepping itself",
              ".options klu noopiter",
-             *held_start(control(probes, stop, supply=True, max_step=maximum_step(corner, MAX_STEP)))]
+             *usual_tolerance(held_start(control(probes, stop, supply=True,
+                                                 max_step=maximum_step(corner, MAX_STEP))))]
     return "\n".join(lines)
+
+
+def usual_tolerance(lines):
+    """The transistor run's control block at the truncation-error tolerance of the gate run
+
+    ngspice drops trtol from 7 to 1 in a deck with XSPICE devices, which took a third more CPU in
+    the transistor run with a fifth of its points rejected, and left the gate run, which has none,
+    at 7. The control variable xtrtol keeps 7.
+    """
+    tran = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    if len(tran) != 1:
+        raise simlib.SimulationError("the transistor run's control block has no single transient")
+    return lines[:tran[0]] + ["set xtrtol=7"] + lines[tran[0]:]
 
 
 def held_start(lines):
@@ -562,16 +608,20 @@ def held_start(lines):
 class Check:
     """Outcome of the transistor run"""
 
-    def __init__(self, count_ok, sign_ok, errors, power, spur, gate_ok, start_ok):
+    def __init__(self, count_ok, sign_ok, errors, power, spur, gate_ok, start_ok, frequency):
         self.count_ok, self.sign_ok, self.errors, self.power, self.spur = count_ok, sign_ok, errors, power, spur
-        self.gate_ok, self.start_ok = gate_ok, start_ok
+        self.gate_ok, self.start_ok, self.frequency = gate_ok, start_ok, frequency
 
 
-def gate(corner, fit, code):
-    """Transistor ring at the lock code against the behavioural ring, and the loop run's start state"""
+def gate(corner, fit, code, vp_shift=0.0):
+    """Transistor ring at the lock code against the behavioural ring, and the loop run's start state
+
+    vp_shift moves the proportional slice's gate from the pump's quiet level to where lock holds it.
+    """
     folder = corner.folder
     kit = tuning.kit_include(corner)
-    simlib.run(folder, "gate", gate_deck(corner, fit, code, kit, presets.bias_point(corner)), stop_time=GATE_STOP)
+    simlib.run(folder, "gate", gate_deck(corner, fit, code, kit, presets.bias_point(corner), vp_shift),
+               stop_time=GATE_STOP)
     names, kinds, values = startstate.read_raw(folder / "gate.raw")
     time_axis = startstate.column(names, values, "time")
     keep = numpy.concatenate(([True], numpy.diff(time_axis) > 0))
@@ -593,7 +643,7 @@ def gate(corner, fit, code):
              ("dac_gate", "xdac.gate"))}
     parameters = fit.oscillator()
     behavioural = parameters["f0"] * (1 + parameters["kdac"] * (code - parameters["code0"])
-                                      + parameters["kvp"] * (mean["vp"] - parameters["vp0"]))
+                                      + parameters["kvp"] * (mean["vp"] + vp_shift - parameters["vp0"]))
     error = frequency / behavioural - 1
     print(f"loop: gate run at code {code}: transistor ring {frequency / 1e9:.5f} GHz, behavioural ring "
           f"{behavioural / 1e9:.5f} GHz, error {error * 100:+.4f}% (limit {GATE_TOLERANCE * 100:.2f}%), drift over "
@@ -605,7 +655,9 @@ def gate(corner, fit, code):
     if not aligned:
         raise simlib.SimulationError("gate: no terminal count late enough in the run for the start state")
     index = startstate.start_index(time_axis, wave("div_out"), corner.vdd, GATE_COUNT, aligned[0] - LEAD)
-    start = rename(startstate.voltages_at(names, kinds, values, index), GATE_NETS, GATE_BLOCKS)
+    voltages = startstate.voltages_at(names, kinds, values, index)
+    start = rename(voltages, GATE_NETS, GATE_BLOCKS)
+    start["vp"] = voltages["vpsource"]
     begin = time_axis[index]
     print(f"loop: start state at {begin * 1e9:.4f} ns of the gate run, {len(start)} nodes, aligned edge "
           f"{(aligned[0] - begin) * 1e12:.1f} ps later", flush=True)
@@ -629,15 +681,16 @@ def window_means(time_axis, table, start, stop):
     return {name: float(numpy.mean(table[probe][inside])) for name, probe in NODE_PROBES.items()}
 
 
-def transistor_check(corner, fit, code, cycles, offset=25e-12):
-    """Reference cycles on transistors alone, started in lock with a small phase offset"""
+def transistor_check(corner, fit, code, cycles, offset=25e-12, vp_shift=0.0):
+    """Reference cycles on transistors alone, started in lock with a small phase offset, vp at the
+    level where the settling run held it"""
     folder = corner.folder
     logic_model(folder, presets.build_logic(folder, fit, code, RATIO, locked=True))
     probes = CHECK_PROBES + ["isupply"]
     used = cpu_minutes()
 
     # gate run, then the operating point of the current blocks at the lock code
-    static = gate(corner, fit, code)
+    static = gate(corner, fit, code, vp_shift)
     gate_cpu = (cpu_minutes() - used) * 60
     print(f"loop: gate run {gate_cpu:.0f} CPU-seconds", flush=True)
     print(f"gate_cpu_s = {gate_cpu:.1f}")
@@ -650,6 +703,10 @@ def transistor_check(corner, fit, code, cycles, offset=25e-12):
     # hold the lines, the gate run's blocks, the rest of the logic-level blocks and the pump
     start = {name: value for name, value in point.items() if name.startswith("xpump.")}
     start = {f"xtop.{name}": value for name, value in start.items() if "#" not in name}
+    # The pump's reference sits behind a small resistor, so it moves with vp
+    if "xtop.xpump.vref" not in start:
+        raise simlib.SimulationError("check: no pump reference node in the operating point")
+    start["xtop.xpump.vref"] += vp_shift
     start.update(rename(fit.start, REST_NETS, REST_BLOCKS))
     start.update(static["start"])
     start.update({line: level * corner.vdd for line, level in line_levels(fit, code).items()})
@@ -744,23 +801,76 @@ def transistor_check(corner, fit, code, cycles, offset=25e-12):
     except ValueError as error:
         print(f"loop: no spur figure: {error}", flush=True)
         spur = None
-    return Check(count_ok, sign_ok, errors, power, spur, static["ok"], start_ok)
+    return Check(count_ok, sign_ok, errors, power, spur, static["ok"], start_ok, static["f"])
+
+
+def model_bench():
+    """The model bench's script, loaded by path because the loop model package has its name"""
+    spec = importlib.util.spec_from_file_location("model_bench", Path(__file__).with_name("model.py"))
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def write_trajectories(path, columns, header):
+    numpy.savetxt(path, numpy.column_stack(columns), header=header, fmt="%.6e")
+
+
+def settled_tail(params, fit, errors, codes):
+    """Mean of the settling run's last 32 errors, where the model's own run settles within 0.3 ps
+
+    The model runs on from the settling run's last code for ten times the run's length; its tail
+    counts as settled when the mean of the same 32 cycles lies within 0.3 ps of its long-run mean.
+    """
+    cycles = len(errors) - STEP_EDGE
+    longer = simulate(params, errors[STEP_EDGE], on_frequency_code(fit), int(codes[STEP_EDGE]), 10 * cycles)
+    tail = float(numpy.mean(longer.errors[cycles - 32:cycles]))
+    settled = float(numpy.mean(longer.errors[-256:]))
+    print(f"loop: model's mean over the run's last 32 cycles {tail * 1e12:.2f} ps, long-run mean "
+          f"{settled * 1e12:.2f} ps", flush=True)
+    return abs(tail - settled) <= 0.3e-12
 
 
 def main():
     corner = simlib.Corner(merged=True)
-    print(f"loop: {corner.name}, wire {corner.wire:g}: characterising the blocks for {TARGET_HZ / 1e9:.1f} GHz",
-          flush=True)
+    print(f"loop: {corner.name}, wire {corner.wire:g}: loop model parameters from the blocks", flush=True)
+    params = model_bench().characterise(corner)
+    print(f"loop: characterising the blocks for {TARGET_HZ / 1e9:.1f} GHz", flush=True)
     fit = presets.characterise(corner, TARGET_HZ, RATIO)
     print(f"loop: preset coarse {fit.coarse}, band {fit.band}, DAC {fit.dac} "
           f"({fit.frequency / 1e9:.4f} GHz), {cpu_minutes():.1f} CPU minutes so far", flush=True)
     print(f"presets_cpu_min = {cpu_minutes():.2f}")
 
-    period, errors, bits, code = settle(corner, fit)
+    # the model takes the window delay from this bench's divider run
+    params = dataclasses.replace(params, window_delay_s=fit.twin)
+    print(f"loop: model g {params.loop_gain:.4f}, k {params.dac_gain_s * 1e12:.4f} ps per LSB per cycle, "
+          f"window delay {params.window_delay_s * 1e12:.1f} ps", flush=True)
+    print(f"model_loop_gain = {params.loop_gain:.4f}")
+
+    # settling run, and the model beside it from the run's own step
+    period, errors, bits, code, codes, vp_lock = settle(corner, fit, settle_cycles(params, fit))
     locked = measure.locked(bits["w_bit"], bits["q_bit"], errors, period)
     print(f"loop: settling run locked = {int(locked)}, {cpu_minutes():.1f} CPU minutes so far", flush=True)
+    unwrapped = numpy.unwrap(errors * 2 * math.pi / period) * period / (2 * math.pi)
+    unwrapped += round((errors[STEP_EDGE - 1] - STEP_PERIODS * period - unwrapped[STEP_EDGE]) / period) * period
+    modelled, measured, rms, relative = compare.settle_comparison(params, unwrapped, codes, STEP_EDGE,
+                                                                  on_frequency_code(fit))
+    write_trajectories(corner.folder / "model_settle_trajectory.txt",
+                       [numpy.arange(len(modelled)) + STEP_EDGE, measured, modelled], "cycle run_s model_s")
+    print(f"loop: settling run against the model from its step, error (ps) every 8th cycle: run "
+          f"{numpy.round(measured[::8] * 1e12, 1).tolist()}, model {numpy.round(modelled[::8] * 1e12, 1).tolist()}",
+          flush=True)
+    print(f"settle_model_rms_ps = {rms * 1e12:.3f}")
+    print(f"settle_model_rms_pct = {relative * 100:.2f}")
+    print(f"settle_loop_gain = {agreement.loop_gain(measured[:compare.settling_interval(measured)]):.4f}")
+    if settled_tail(params, fit, unwrapped, codes):
+        print(f"settle_tail_ps = {abs(measure.static_phase_error(errors)) * 1e12:.3f}")
+    else:
+        print("loop: the model's tail is not settled within 0.3 ps at the run's end, so the settling run's tail "
+              "mean is not given")
 
-    check = transistor_check(corner, fit, int(round(code)), CHECK_CYCLES)
+    # ten cycles on transistors from the settling run's code and vp
+    check = transistor_check(corner, fit, int(round(code)), CHECK_CYCLES, vp_shift=vp_lock - fit.vp0)
     print(f"loop: transistor run, count {'right' if check.count_ok else 'WRONG'}, correction "
           f"{'right' if check.sign_ok else 'WRONG'}, {cpu_minutes():.1f} CPU minutes so far", flush=True)
 
@@ -772,13 +882,27 @@ def main():
     if reasons:
         print(f"loop: not locked: {'; '.join(reasons)}")
     print(f"locked = {int(not reasons)}")
-    tail = bits["i_bit"][-32:]
-    drift = abs(numpy.polyfit(numpy.arange(32), errors[-32:], 1)[0]) * 32
-    if tail.min() == tail.max() or drift > 2e-12:
-        print(f"loop: static phase error not settled (i_bit {'toggles' if tail.min() != tail.max() else 'stuck'}, "
-              f"drift {drift * 1e12:.1f} ps over 32 cycles), so no figure is given")
-    else:
-        print(f"static_phase_error_ps = {abs(measure.static_phase_error(errors)) * 1e12:.3f}")
+
+    # static phase error, the settled value of the transistor run
+    settled, ratio, residual = agreement.settled_fit(check.errors)
+    print(f"loop: transistor run settles at {settled * 1e12:.2f} ps, decaying by {ratio:.3f} a cycle, fit "
+          f"residual {residual * 1e12:.3f} ps rms", flush=True)
+    print(f"static_phase_error_ps = {abs(settled) * 1e12:.3f}")
+    print(f"static_fit_residual_ps = {residual * 1e12:.3f}")
+
+    # model against the transistor run from the same start, drifting as the gate run's ring
+    reference = 1 / REF_HZ
+    drift = (check.frequency * reference - (6 + RATIO)) / check.frequency
+    code_zero = int(round(code)) - drift / params.dac_gain_s
+    modelled, total, rms, gain = compare.check_comparison(params, check.errors, int(round(code)), code_zero, 0.0)
+    write_trajectories(corner.folder / "model_check_trajectory.txt",
+                       [numpy.arange(len(modelled)), check.errors, modelled], "cycle run_s model_s")
+    print(f"loop: transistor run against the model, error (ps): run {numpy.round(check.errors * 1e12, 1).tolist()}, "
+          f"model {numpy.round(modelled * 1e12, 1).tolist()}; drift {drift * 1e12:+.2f} ps a cycle", flush=True)
+    print(f"loop: RMS difference {rms:.1f}% of the start offset, per-cycle gain {agreement.loop_gain(check.errors):.4f} "
+          f"on transistors against {agreement.loop_gain(modelled):.4f} in the model ({gain:.1f}%)", flush=True)
+    print(f"model_error_pct = {total:.2f}")
+
     print(f"power_mw = {check.power * 1e3:.4f}")
     if check.spur is not None:
         print(f"spur_dbc = {check.spur:.2f}")
