@@ -249,10 +249,11 @@ def deck(corner, kit, title, lines, stop, data, initial=None, code_nets=None, pr
     else:
         text.append(f"vringhold vring 0 {ring_level:.4g}")
 
-    # Hold vp where the pump's reference device holds it: 4 units carrying 40 uA
+    # Hold vp where the pump's reference device holds it: 4 units carrying 25 uA
     for index in range(4):
-        text.append(f"nref{index} vp vp vdd vdd pmos_lvt l=40n nfin=2")
-        text.append(f"nsink{index} vp vbn 0 0 nmos_lvt l=40n nfin=2")
+        text.append(f"nref{index} vp vp vdd vdd pmos_lvt l=40n nfin=6")
+    for index in range(5):
+        text.append(f"nsink{index} vp vbn 0 0 nmos_lvt l=40n nfin=1")
     text.append("cvp vp 0 1p")
 
     if ring_level is None:

@@ -62,12 +62,12 @@ C {lab_pin.sym} 1180 -300 2 0 {name=l30 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1220 -330 0 0 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 -300 0 0 {name=l32 sig_type=std_logic lab=vdd}
 T {copies the unit current down} 1260 -280 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 1200 200 0 0 {name=M9 l=60n nfin=12}
+C {nfet_lvt.sym} 1200 200 0 0 {name=M9 l=60n nfin=13}
 C {lab_pin.sym} 1220 170 0 0 {name=l33 sig_type=std_logic lab=nlong}
 C {lab_pin.sym} 1180 200 2 0 {name=l34 sig_type=std_logic lab=nlong}
 C {lab_pin.sym} 1220 230 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 200 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {sink unit as diode: ratio kept} 1260 220 0 0 0.2 0.2 {}
+T {13 fins: sinks carry 12/13 of the unit, which the sources lose to vref near 0.4 V} 1260 220 0 0 0.2 0.2 {}
 C {nfet_lvt.sym} 1500 400 0 0 {name=M10 l=60n nfin=12}
 C {lab_pin.sym} 1520 370 0 0 {name=l37 sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 1480 400 2 0 {name=l38 sig_type=std_logic lab=nlong}
@@ -140,13 +140,13 @@ C {lab_pin.sym} 3280 400 2 0 {name=l82 sig_type=std_logic lab=upb}
 C {lab_pin.sym} 3320 430 0 0 {name=l83 sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 3320 400 0 0 {name=l84 sig_type=std_logic lab=vss}
 T {matches the up switch} 3360 420 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 3000 0 0 0 {name=M22 l=20n nfin=8}
+C {pfet_lvt.sym} 3000 0 0 0 {name=M22 l=20n nfin=16}
 C {lab_pin.sym} 3020 30 0 0 {name=l85 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 2980 0 2 0 {name=l86 sig_type=std_logic lab=dnb}
 C {lab_pin.sym} 3020 -30 0 0 {name=l87 sig_type=std_logic lab=ptail}
 C {lab_pin.sym} 3020 0 0 0 {name=l88 sig_type=std_logic lab=vdd}
-T {8 fins: keeps the tail out of triode} 3060 20 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 3300 0 0 0 {name=M23 l=20n nfin=8}
+T {16 fins: halves the drop, so the source tail keeps its headroom below vref near 0.4 V} 3060 20 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 3300 0 0 0 {name=M23 l=20n nfin=16}
 C {lab_pin.sym} 3320 30 0 0 {name=l89 sig_type=std_logic lab=dummy}
 C {lab_pin.sym} 3280 0 2 0 {name=l90 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 3320 -30 0 0 {name=l91 sig_type=std_logic lab=ptail}
@@ -157,82 +157,88 @@ C {lab_pin.sym} 3720 370 0 0 {name=l93 sig_type=std_logic lab=dummy}
 C {lab_pin.sym} 3680 400 2 0 {name=l94 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 3720 430 0 0 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3720 400 0 0 {name=l96 sig_type=std_logic lab=vss}
-T {2 units: 20 uA, same density as vref} 3760 420 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 3700 0 0 0 {name=M25 l=40n nfin=2}
+T {2 units: 20 uA into the dummy diodes} 3760 420 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 3700 0 0 0 {name=M25 l=40n nfin=10}
 C {lab_pin.sym} 3720 30 0 0 {name=l97 sig_type=std_logic lab=dummy}
 C {lab_pin.sym} 3680 0 2 0 {name=l98 sig_type=std_logic lab=dummy}
 C {lab_pin.sym} 3720 -30 0 0 {name=l99 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3720 0 0 0 {name=l100 sig_type=std_logic lab=vdd}
-T {2 units: dummy sits at vref} 3760 20 0 0 0.2 0.2 {}
+T {10 fins: 1 uA a fin holds dummy within a few mV of vref} 3760 20 0 0 0.2 0.2 {}
 C {nfet_lvt.sym} 4000 400 0 0 {name=M26 l=40n nfin=2}
 C {lab_pin.sym} 4020 370 0 0 {name=l101 sig_type=std_logic lab=dummy}
 C {lab_pin.sym} 3980 400 2 0 {name=l102 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 4020 430 0 0 {name=l103 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4020 400 0 0 {name=l104 sig_type=std_logic lab=vss}
-T {2 units: 20 uA, same density as vref} 4060 420 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 4000 0 0 0 {name=M27 l=40n nfin=2}
+T {2 units: 20 uA into the dummy diodes} 4060 420 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 4000 0 0 0 {name=M27 l=40n nfin=10}
 C {lab_pin.sym} 4020 30 0 0 {name=l105 sig_type=std_logic lab=dummy}
 C {lab_pin.sym} 3980 0 2 0 {name=l106 sig_type=std_logic lab=dummy}
 C {lab_pin.sym} 4020 -30 0 0 {name=l107 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4020 0 0 0 {name=l108 sig_type=std_logic lab=vdd}
-T {2 units: dummy sits at vref} 4060 20 0 0 0.2 0.2 {}
+T {10 fins: 1 uA a fin holds dummy within a few mV of vref} 4060 20 0 0 0.2 0.2 {}
 C {cap.sym} 4400 200 0 0 {name=C1 value=100f}
 C {lab_pin.sym} 4400 170 0 0 {name=l109 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4400 230 0 0 {name=l110 sig_type=std_logic lab=dummy}
 T {holds dummy during pulses} 4460 220 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 4700 400 0 0 {name=M28 l=40n nfin=2}
+C {nfet_lvt.sym} 4700 400 0 0 {name=M28 l=40n nfin=1}
 C {lab_pin.sym} 4720 370 0 0 {name=l111 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 4680 400 2 0 {name=l112 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 4720 430 0 0 {name=l113 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4720 400 0 0 {name=l114 sig_type=std_logic lab=vss}
-T {4 units: 40 uA reference sink} 4760 420 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 4700 0 0 0 {name=M29 l=40n nfin=2}
+T {1 fin: 5 uA, five make the 25 uA reference} 4760 420 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 4700 0 0 0 {name=M29 l=40n nfin=6}
 C {lab_pin.sym} 4720 30 0 0 {name=l115 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 4680 0 2 0 {name=l116 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 4720 -30 0 0 {name=l117 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4720 0 0 0 {name=l118 sig_type=std_logic lab=vdd}
-T {4 units: matches the proportional slice} 4760 20 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 5000 400 0 0 {name=M30 l=40n nfin=2}
+T {slice unit, 4 of them at 25 uA: 1 uA a fin keeps the slice saturated at ss} 4760 20 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 5000 400 0 0 {name=M30 l=40n nfin=1}
 C {lab_pin.sym} 5020 370 0 0 {name=l119 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 4980 400 2 0 {name=l120 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 5020 430 0 0 {name=l121 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5020 400 0 0 {name=l122 sig_type=std_logic lab=vss}
-T {4 units: 40 uA reference sink} 5060 420 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 5000 0 0 0 {name=M31 l=40n nfin=2}
+T {1 fin: 5 uA, five make the 25 uA reference} 5060 420 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 5000 0 0 0 {name=M31 l=40n nfin=6}
 C {lab_pin.sym} 5020 30 0 0 {name=l123 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 4980 0 2 0 {name=l124 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 5020 -30 0 0 {name=l125 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5020 0 0 0 {name=l126 sig_type=std_logic lab=vdd}
-T {4 units: matches the proportional slice} 5060 20 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 5300 400 0 0 {name=M32 l=40n nfin=2}
+T {slice unit, 4 of them at 25 uA: 1 uA a fin keeps the slice saturated at ss} 5060 20 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 5300 400 0 0 {name=M32 l=40n nfin=1}
 C {lab_pin.sym} 5320 370 0 0 {name=l127 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 5280 400 2 0 {name=l128 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 5320 430 0 0 {name=l129 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5320 400 0 0 {name=l130 sig_type=std_logic lab=vss}
-T {4 units: 40 uA reference sink} 5360 420 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 5300 0 0 0 {name=M33 l=40n nfin=2}
+T {1 fin: 5 uA, five make the 25 uA reference} 5360 420 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 5300 0 0 0 {name=M33 l=40n nfin=6}
 C {lab_pin.sym} 5320 30 0 0 {name=l131 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 5280 0 2 0 {name=l132 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 5320 -30 0 0 {name=l133 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5320 0 0 0 {name=l134 sig_type=std_logic lab=vdd}
-T {4 units: matches the proportional slice} 5360 20 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 5600 400 0 0 {name=M34 l=40n nfin=2}
+T {slice unit, 4 of them at 25 uA: 1 uA a fin keeps the slice saturated at ss} 5360 20 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 5600 400 0 0 {name=M34 l=40n nfin=1}
 C {lab_pin.sym} 5620 370 0 0 {name=l135 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 5580 400 2 0 {name=l136 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 5620 430 0 0 {name=l137 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5620 400 0 0 {name=l138 sig_type=std_logic lab=vss}
-T {4 units: 40 uA reference sink} 5660 420 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 5600 0 0 0 {name=M35 l=40n nfin=2}
+T {1 fin: 5 uA, five make the 25 uA reference} 5660 420 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 5600 0 0 0 {name=M35 l=40n nfin=6}
 C {lab_pin.sym} 5620 30 0 0 {name=l139 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 5580 0 2 0 {name=l140 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 5620 -30 0 0 {name=l141 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5620 0 0 0 {name=l142 sig_type=std_logic lab=vdd}
-T {4 units: matches the proportional slice} 5660 20 0 0 0.2 0.2 {}
-C {res.sym} 6000 200 0 0 {name=R1 value=1.7k}
+T {slice unit, 4 of them at 25 uA: 1 uA a fin keeps the slice saturated at ss} 5660 20 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 5900 400 0 0 {name=M36 l=40n nfin=1}
+C {lab_pin.sym} 5920 370 0 0 {name=l147 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 5880 400 2 0 {name=l148 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 5920 430 0 0 {name=l149 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5920 400 0 0 {name=l150 sig_type=std_logic lab=vss}
+T {1 fin: 5 uA, five make the 25 uA reference} 5960 420 0 0 0.2 0.2 {}
+C {res.sym} 6000 200 0 0 {name=R1 value=180}
 C {lab_pin.sym} 6000 170 0 0 {name=l143 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 6000 230 0 0 {name=l144 sig_type=std_logic lab=vref}
-T {sets g near 0.25 with 1/gm_ref} 6060 220 0 0 0.2 0.2 {}
+T {small: gm_ref R spreads 1.4:1 over corners, while 1/gm_ref cancels the slice's gm} 6060 220 0 0 0.2 0.2 {}
 C {cap.sym} 6300 200 0 0 {name=C2 value=150f}
 C {lab_pin.sym} 6300 170 0 0 {name=l145 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 6300 230 0 0 {name=l146 sig_type=std_logic lab=vp}
-T {pole above 108 MHz at ss} 6360 220 0 0 0.2 0.2 {}
+T {pole near 300 MHz at ss, over 6 times the loop bandwidth} 6360 220 0 0 0.2 0.2 {}

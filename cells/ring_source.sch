@@ -130,129 +130,111 @@ C {lab_pin.sym} 5680 -200 0 0 {name=l78 sig_type=std_logic lab=gf1}
 C {lab_pin.sym} 5720 -170 0 0 {name=l79 sig_type=std_logic lab=vring}
 C {lab_pin.sym} 5720 -200 0 0 {name=l80 sig_type=std_logic lab=vdd}
 T {10 uA unit mirrored from vbpf, coarse1 group: +x0.67} 5730 -160 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 6000 -200 0 0 {name=M21 l=40n nfin=1}
+C {pfet_lvt.sym} 6000 -200 0 0 {name=M21 l=40n nfin=6}
 C {lab_pin.sym} 6020 -230 0 0 {name=l81 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5980 -200 0 0 {name=l82 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 6020 -170 0 0 {name=l83 sig_type=std_logic lab=vring}
 C {lab_pin.sym} 6020 -200 0 0 {name=l84 sig_type=std_logic lab=vdd}
-T {5 uA unit mirrored from vp, proportional, always on: 5 of 8 fins} 6030 -160 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 6300 -200 0 0 {name=M22 l=40n nfin=1}
+T {proportional unit at vref's density of 1 uA a fin, always on: saturated with 0.21 V at ss} 6030 -160 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 6300 -200 0 0 {name=M22 l=40n nfin=6}
 C {lab_pin.sym} 6320 -230 0 0 {name=l85 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 6280 -200 0 0 {name=l86 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 6320 -170 0 0 {name=l87 sig_type=std_logic lab=vring}
 C {lab_pin.sym} 6320 -200 0 0 {name=l88 sig_type=std_logic lab=vdd}
-T {5 uA unit mirrored from vp, proportional, always on: 5 of 8 fins} 6330 -160 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 6600 -200 0 0 {name=M23 l=40n nfin=1}
+T {proportional unit at vref's density of 1 uA a fin, always on: saturated with 0.21 V at ss} 6330 -160 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 6600 -200 0 0 {name=M23 l=40n nfin=6}
 C {lab_pin.sym} 6620 -230 0 0 {name=l89 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 6580 -200 0 0 {name=l90 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 6620 -170 0 0 {name=l91 sig_type=std_logic lab=vring}
 C {lab_pin.sym} 6620 -200 0 0 {name=l92 sig_type=std_logic lab=vdd}
-T {5 uA unit mirrored from vp, proportional, always on: 5 of 8 fins} 6630 -160 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 6900 -200 0 0 {name=M24 l=40n nfin=1}
+T {proportional unit at vref's density of 1 uA a fin, always on: saturated with 0.21 V at ss} 6630 -160 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 6900 -200 0 0 {name=M24 l=40n nfin=6}
 C {lab_pin.sym} 6920 -230 0 0 {name=l93 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 6880 -200 0 0 {name=l94 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 6920 -170 0 0 {name=l95 sig_type=std_logic lab=vring}
 C {lab_pin.sym} 6920 -200 0 0 {name=l96 sig_type=std_logic lab=vdd}
-T {5 uA unit mirrored from vp, proportional, always on: 5 of 8 fins} 6930 -160 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 7200 -200 0 0 {name=M25 l=40n nfin=1}
+T {proportional unit at vref's density of 1 uA a fin, always on: saturated with 0.21 V at ss} 6930 -160 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 7200 -200 0 0 {name=M25 l=40n nfin=6}
 C {lab_pin.sym} 7220 -230 0 0 {name=l97 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 7180 -200 0 0 {name=l98 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 7180 -200 0 0 {name=l98 sig_type=std_logic lab=gp0}
 C {lab_pin.sym} 7220 -170 0 0 {name=l99 sig_type=std_logic lab=vring}
 C {lab_pin.sym} 7220 -200 0 0 {name=l100 sig_type=std_logic lab=vdd}
-T {5 uA unit mirrored from vp, proportional, always on: 5 of 8 fins} 7230 -160 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 7500 -200 0 0 {name=M26 l=40n nfin=1}
+T {proportional unit, coarse0 group: +x0.33 as the fixed slice} 7230 -160 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 7500 -200 0 0 {name=M26 l=40n nfin=6}
 C {lab_pin.sym} 7520 -230 0 0 {name=l101 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 7480 -200 0 0 {name=l102 sig_type=std_logic lab=gp0}
 C {lab_pin.sym} 7520 -170 0 0 {name=l103 sig_type=std_logic lab=vring}
 C {lab_pin.sym} 7520 -200 0 0 {name=l104 sig_type=std_logic lab=vdd}
-T {5 uA unit mirrored from vp, proportional, coarse0 group} 7530 -160 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 7800 -200 0 0 {name=M27 l=40n nfin=1}
+T {proportional unit, coarse0 group: +x0.33 as the fixed slice} 7530 -160 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 7800 -200 0 0 {name=M27 l=40n nfin=6}
 C {lab_pin.sym} 7820 -230 0 0 {name=l105 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 7780 -200 0 0 {name=l106 sig_type=std_logic lab=gp0}
+C {lab_pin.sym} 7780 -200 0 0 {name=l106 sig_type=std_logic lab=gp1}
 C {lab_pin.sym} 7820 -170 0 0 {name=l107 sig_type=std_logic lab=vring}
 C {lab_pin.sym} 7820 -200 0 0 {name=l108 sig_type=std_logic lab=vdd}
-T {5 uA unit mirrored from vp, proportional, coarse0 group} 7830 -160 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 8100 -200 0 0 {name=M28 l=40n nfin=1}
+T {proportional unit, coarse1 group: +x0.67 as the fixed slice} 7830 -160 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 8100 -200 0 0 {name=M28 l=40n nfin=6}
 C {lab_pin.sym} 8120 -230 0 0 {name=l109 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 8080 -200 0 0 {name=l110 sig_type=std_logic lab=gp0}
+C {lab_pin.sym} 8080 -200 0 0 {name=l110 sig_type=std_logic lab=gp1}
 C {lab_pin.sym} 8120 -170 0 0 {name=l111 sig_type=std_logic lab=vring}
 C {lab_pin.sym} 8120 -200 0 0 {name=l112 sig_type=std_logic lab=vdd}
-T {5 uA unit mirrored from vp, proportional, coarse0 group} 8130 -160 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 8400 -200 0 0 {name=M29 l=40n nfin=1}
+T {proportional unit, coarse1 group: +x0.67 as the fixed slice} 8130 -160 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 8400 -200 0 0 {name=M29 l=40n nfin=6}
 C {lab_pin.sym} 8420 -230 0 0 {name=l113 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 8380 -200 0 0 {name=l114 sig_type=std_logic lab=gp1}
 C {lab_pin.sym} 8420 -170 0 0 {name=l115 sig_type=std_logic lab=vring}
 C {lab_pin.sym} 8420 -200 0 0 {name=l116 sig_type=std_logic lab=vdd}
-T {5 uA unit mirrored from vp, proportional, coarse1 group} 8430 -160 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 8700 -200 0 0 {name=M30 l=40n nfin=1}
+T {proportional unit, coarse1 group: +x0.67 as the fixed slice} 8430 -160 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 8700 -200 0 0 {name=M30 l=40n nfin=6}
 C {lab_pin.sym} 8720 -230 0 0 {name=l117 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 8680 -200 0 0 {name=l118 sig_type=std_logic lab=gp1}
 C {lab_pin.sym} 8720 -170 0 0 {name=l119 sig_type=std_logic lab=vring}
 C {lab_pin.sym} 8720 -200 0 0 {name=l120 sig_type=std_logic lab=vdd}
-T {5 uA unit mirrored from vp, proportional, coarse1 group} 8730 -160 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 9000 -200 0 0 {name=M31 l=40n nfin=1}
-C {lab_pin.sym} 9020 -230 0 0 {name=l121 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 8980 -200 0 0 {name=l122 sig_type=std_logic lab=gp1}
-C {lab_pin.sym} 9020 -170 0 0 {name=l123 sig_type=std_logic lab=vring}
-C {lab_pin.sym} 9020 -200 0 0 {name=l124 sig_type=std_logic lab=vdd}
-T {5 uA unit mirrored from vp, proportional, coarse1 group} 9030 -160 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 9300 -200 0 0 {name=M32 l=40n nfin=1}
-C {lab_pin.sym} 9320 -230 0 0 {name=l125 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 9280 -200 0 0 {name=l126 sig_type=std_logic lab=gp1}
-C {lab_pin.sym} 9320 -170 0 0 {name=l127 sig_type=std_logic lab=vring}
-C {lab_pin.sym} 9320 -200 0 0 {name=l128 sig_type=std_logic lab=vdd}
-T {5 uA unit mirrored from vp, proportional, coarse1 group} 9330 -160 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 9600 -200 0 0 {name=M33 l=40n nfin=1}
-C {lab_pin.sym} 9620 -230 0 0 {name=l129 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 9580 -200 0 0 {name=l130 sig_type=std_logic lab=gp1}
-C {lab_pin.sym} 9620 -170 0 0 {name=l131 sig_type=std_logic lab=vring}
-C {lab_pin.sym} 9620 -200 0 0 {name=l132 sig_type=std_logic lab=vdd}
-T {5 uA unit mirrored from vp, proportional, coarse1 group} 9630 -160 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 0 300 0 0 {name=M34 l=20n nfin=1}
-C {lab_pin.sym} 20 270 0 0 {name=l133 sig_type=std_logic lab=gf0}
-C {lab_pin.sym} -20 300 0 0 {name=l134 sig_type=std_logic lab=coarse0}
-C {lab_pin.sym} 20 330 0 0 {name=l135 sig_type=std_logic lab=vbpf}
-C {lab_pin.sym} 20 300 0 0 {name=l136 sig_type=std_logic lab=vbpf}
+T {proportional unit, coarse1 group: +x0.67 as the fixed slice} 8730 -160 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 0 300 0 0 {name=M31 l=20n nfin=1}
+C {lab_pin.sym} 20 270 0 0 {name=l121 sig_type=std_logic lab=gf0}
+C {lab_pin.sym} -20 300 0 0 {name=l122 sig_type=std_logic lab=coarse0}
+C {lab_pin.sym} 20 330 0 0 {name=l123 sig_type=std_logic lab=vbpf}
+C {lab_pin.sym} 20 300 0 0 {name=l124 sig_type=std_logic lab=vbpf}
 T {1 fin: passes vbpf to the group gates while coarse0 is high, no dc current} 30 340 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 300 300 0 0 {name=M35 l=20n nfin=1}
-C {lab_pin.sym} 320 270 0 0 {name=l137 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 280 300 0 0 {name=l138 sig_type=std_logic lab=coarse0}
-C {lab_pin.sym} 320 330 0 0 {name=l139 sig_type=std_logic lab=gf0}
-C {lab_pin.sym} 320 300 0 0 {name=l140 sig_type=std_logic lab=vdd}
+C {pfet_lvt.sym} 300 300 0 0 {name=M32 l=20n nfin=1}
+C {lab_pin.sym} 320 270 0 0 {name=l125 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 280 300 0 0 {name=l126 sig_type=std_logic lab=coarse0}
+C {lab_pin.sym} 320 330 0 0 {name=l127 sig_type=std_logic lab=gf0}
+C {lab_pin.sym} 320 300 0 0 {name=l128 sig_type=std_logic lab=vdd}
 T {1 fin: parks the group gates at vdd while coarse0 is low} 330 340 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 700 300 0 0 {name=M36 l=20n nfin=1}
-C {lab_pin.sym} 720 270 0 0 {name=l141 sig_type=std_logic lab=gf1}
-C {lab_pin.sym} 680 300 0 0 {name=l142 sig_type=std_logic lab=coarse1}
-C {lab_pin.sym} 720 330 0 0 {name=l143 sig_type=std_logic lab=vbpf}
-C {lab_pin.sym} 720 300 0 0 {name=l144 sig_type=std_logic lab=vbpf}
+C {nfet_lvt.sym} 700 300 0 0 {name=M33 l=20n nfin=1}
+C {lab_pin.sym} 720 270 0 0 {name=l129 sig_type=std_logic lab=gf1}
+C {lab_pin.sym} 680 300 0 0 {name=l130 sig_type=std_logic lab=coarse1}
+C {lab_pin.sym} 720 330 0 0 {name=l131 sig_type=std_logic lab=vbpf}
+C {lab_pin.sym} 720 300 0 0 {name=l132 sig_type=std_logic lab=vbpf}
 T {1 fin: passes vbpf to the group gates while coarse1 is high, no dc current} 730 340 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 1000 300 0 0 {name=M37 l=20n nfin=1}
-C {lab_pin.sym} 1020 270 0 0 {name=l145 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 980 300 0 0 {name=l146 sig_type=std_logic lab=coarse1}
-C {lab_pin.sym} 1020 330 0 0 {name=l147 sig_type=std_logic lab=gf1}
-C {lab_pin.sym} 1020 300 0 0 {name=l148 sig_type=std_logic lab=vdd}
+C {pfet_lvt.sym} 1000 300 0 0 {name=M34 l=20n nfin=1}
+C {lab_pin.sym} 1020 270 0 0 {name=l133 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 300 0 0 {name=l134 sig_type=std_logic lab=coarse1}
+C {lab_pin.sym} 1020 330 0 0 {name=l135 sig_type=std_logic lab=gf1}
+C {lab_pin.sym} 1020 300 0 0 {name=l136 sig_type=std_logic lab=vdd}
 T {1 fin: parks the group gates at vdd while coarse1 is low} 1030 340 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 1400 300 0 0 {name=M38 l=20n nfin=1}
-C {lab_pin.sym} 1420 270 0 0 {name=l149 sig_type=std_logic lab=gp0}
-C {lab_pin.sym} 1380 300 0 0 {name=l150 sig_type=std_logic lab=coarse0}
-C {lab_pin.sym} 1420 330 0 0 {name=l151 sig_type=std_logic lab=vp}
-C {lab_pin.sym} 1420 300 0 0 {name=l152 sig_type=std_logic lab=vp}
+C {nfet_lvt.sym} 1400 300 0 0 {name=M35 l=20n nfin=1}
+C {lab_pin.sym} 1420 270 0 0 {name=l137 sig_type=std_logic lab=gp0}
+C {lab_pin.sym} 1380 300 0 0 {name=l138 sig_type=std_logic lab=coarse0}
+C {lab_pin.sym} 1420 330 0 0 {name=l139 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 1420 300 0 0 {name=l140 sig_type=std_logic lab=vp}
 T {1 fin: passes vp to the group gates while coarse0 is high, no dc current} 1430 340 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 1700 300 0 0 {name=M39 l=20n nfin=1}
-C {lab_pin.sym} 1720 270 0 0 {name=l153 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1680 300 0 0 {name=l154 sig_type=std_logic lab=coarse0}
-C {lab_pin.sym} 1720 330 0 0 {name=l155 sig_type=std_logic lab=gp0}
-C {lab_pin.sym} 1720 300 0 0 {name=l156 sig_type=std_logic lab=vdd}
+C {pfet_lvt.sym} 1700 300 0 0 {name=M36 l=20n nfin=1}
+C {lab_pin.sym} 1720 270 0 0 {name=l141 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1680 300 0 0 {name=l142 sig_type=std_logic lab=coarse0}
+C {lab_pin.sym} 1720 330 0 0 {name=l143 sig_type=std_logic lab=gp0}
+C {lab_pin.sym} 1720 300 0 0 {name=l144 sig_type=std_logic lab=vdd}
 T {1 fin: parks the group gates at vdd while coarse0 is low} 1730 340 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 2100 300 0 0 {name=M40 l=20n nfin=1}
-C {lab_pin.sym} 2120 270 0 0 {name=l157 sig_type=std_logic lab=gp1}
-C {lab_pin.sym} 2080 300 0 0 {name=l158 sig_type=std_logic lab=coarse1}
-C {lab_pin.sym} 2120 330 0 0 {name=l159 sig_type=std_logic lab=vp}
-C {lab_pin.sym} 2120 300 0 0 {name=l160 sig_type=std_logic lab=vp}
+C {nfet_lvt.sym} 2100 300 0 0 {name=M37 l=20n nfin=1}
+C {lab_pin.sym} 2120 270 0 0 {name=l145 sig_type=std_logic lab=gp1}
+C {lab_pin.sym} 2080 300 0 0 {name=l146 sig_type=std_logic lab=coarse1}
+C {lab_pin.sym} 2120 330 0 0 {name=l147 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 2120 300 0 0 {name=l148 sig_type=std_logic lab=vp}
 T {1 fin: passes vp to the group gates while coarse1 is high, no dc current} 2130 340 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 2400 300 0 0 {name=M41 l=20n nfin=1}
-C {lab_pin.sym} 2420 270 0 0 {name=l161 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2380 300 0 0 {name=l162 sig_type=std_logic lab=coarse1}
-C {lab_pin.sym} 2420 330 0 0 {name=l163 sig_type=std_logic lab=gp1}
-C {lab_pin.sym} 2420 300 0 0 {name=l164 sig_type=std_logic lab=vdd}
+C {pfet_lvt.sym} 2400 300 0 0 {name=M38 l=20n nfin=1}
+C {lab_pin.sym} 2420 270 0 0 {name=l149 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2380 300 0 0 {name=l150 sig_type=std_logic lab=coarse1}
+C {lab_pin.sym} 2420 330 0 0 {name=l151 sig_type=std_logic lab=gp1}
+C {lab_pin.sym} 2420 300 0 0 {name=l152 sig_type=std_logic lab=vdd}
 T {1 fin: parks the group gates at vdd while coarse1 is low} 2430 340 0 0 0.2 0.2 {}

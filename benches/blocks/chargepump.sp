@@ -19,7 +19,7 @@ xcp vdd vss up upb dn dnb en vbn vp chargepump
 
 * proportional slice of ring_source as the load on vp
 vring ring 0 0.5
-nslice ring vp vdd vdd pmos_lvt l=40n nfin=8
+nslice ring vp vdd vdd pmos_lvt l=40n nfin=36
 
 * force vp, with an ac current for the pole
 vforce force 0 dc 0.3
@@ -95,10 +95,11 @@ meas dc ileak_both_max max ileak_both from=$vlo_at to=$vhi_at
 meas dc ileak_off_max max ileak_off from=$vlo_at to=$vhi_at
 meas dc ileak_off_min min ileak_off from=$vlo_at to=$vhi_at
 
-* loop gain at the assumed ring current of 330 uA, alpha 1
+* loop gain at the assumed ring current of 330 uA, alpha 1, with the slice at coarse 1 (36 fins
+* against the reference's 24)
 let gmref = 1/$rdiode_v
 let icp = 0.5 * (icp_up_ref + icp_dn_ref)
-let loop_gain = gmref * icp * $reff_v / 330e-6
+let loop_gain = 1.5 * gmref * icp * $reff_v / 330e-6
 let r_series = $reff_v - $rdiode_v
 echo "gm_ref = $&gmref"
 echo "r_series = $&r_series"
