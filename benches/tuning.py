@@ -249,12 +249,14 @@ def deck(corner, kit, title, lines, stop, data, initial=None, code_nets=None, pr
     else:
         text.append(f"vringhold vring 0 {ring_level:.4g}")
 
-    # Hold vp where the pump's reference device holds it: 4 units carrying 25 uA
+    # Hold vp where the pump's reference device holds it: 4 units carrying 25 uA. Start its solve
+    # near that level (0.40 to 0.42 V), because from zero the sweep's operating point at ff failed
+    # every gmin and source stepping.
     for index in range(4):
         text.append(f"nref{index} vp vp vdd vdd pmos_lvt l=40n nfin=6")
     for index in range(5):
         text.append(f"nsink{index} vp vbn 0 0 nmos_lvt l=40n nfin=1")
-    text.append("cvp vp 0 1p")
+    text += ["cvp vp 0 1p", ".nodeset v(vp)={0.58*vdd}"]
 
     if ring_level is None:
         text += ring_loads(cell_loads, release_partners)

@@ -237,7 +237,7 @@ T {1 fin: 5 uA, five make the 25 uA reference} 5960 420 0 0 0.2 0.2 {}
 C {res.sym} 6000 200 0 0 {name=R1 value=180}
 C {lab_pin.sym} 6000 170 0 0 {name=l143 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 6000 230 0 0 {name=l144 sig_type=std_logic lab=vref}
-T {small: gm_ref R spreads 1.4:1 over corners, while 1/gm_ref cancels the slice's gm} 6060 220 0 0 0.2 0.2 {}
+T {small: gm_ref R spreads 1.3:1 over corners, while 1/gm_ref cancels the slice's gm} 6060 220 0 0 0.2 0.2 {}
 C {cap.sym} 6300 200 0 0 {name=C2 value=150f}
 C {lab_pin.sym} 6300 170 0 0 {name=l145 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 6300 230 0 0 {name=l146 sig_type=std_logic lab=vp}

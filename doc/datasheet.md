@@ -265,18 +265,42 @@ Figures from `signoff sim signoff/qclk.toml model --corner C` (transistors, sche
 
 | Corner | Wire | Setting, ring at code 512 | I_cp up / dn | R_eff | d ln f / d vp | LSB share | g | k | Bandwidth | Peaking | Descent | Lock-rise mean, largest \|e\| | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_0p70v_25c | 1 | coarse 1, band 9, 3.142 GHz | 49.99 / 49.37 µA | 4.120 kΩ | 1.203 /V | 0.01817% | 0.2462 | 0.454 ps | 18.53 MHz | 0.33 dB | 94 cycles | 3.70, 3.21 ps | 0.48 min |
-| tt_0p70v_25c | 2 | coarse 1, band 9, 3.052 GHz | 49.99 / 49.37 µA | 4.120 kΩ | 1.251 /V | 0.01839% | 0.2561 | 0.460 ps | 19.36 MHz | 0.31 dB | 85 cycles | 3.05, 2.56 ps | 0.46 min |
-| ss_0p665v_125c | 1 | coarse 2, band 7, 3.239 GHz | 46.03 / 45.67 µA | 5.515 kΩ | 0.564 /V | 0.01535% | 0.1426 | 0.384 ps | 10.67 MHz | 0.74 dB | 147 cycles | 5.92, 5.17 ps | 0.44 min |
-| ss_0p665v_125c | 2 | coarse 2, band 7, 3.156 GHz | 46.03 / 45.67 µA | 5.515 kΩ | 0.532 /V | 0.01474% | 0.1344 | 0.369 ps | 10.10 MHz | 0.79 dB | 148 cycles | 6.98, 6.32 ps | 0.42 min |
-| ff_0p735v_m40c | 1 | coarse 1, band 14, 3.328 GHz | 54.03 / 52.76 µA | 3.085 kΩ | 1.962 /V | 0.02077% | 0.3231 | 0.519 ps | 25.36 MHz | 0.23 dB | 75 cycles | 3.10, 2.60 ps | 0.55 min |
-| ff_0p735v_m40c | 2 | coarse 1, band 14, 3.264 GHz | 54.03 / 52.76 µA | 3.085 kΩ | 1.843 /V | 0.01816% | 0.3035 | 0.454 ps | 23.51 MHz | 0.23 dB | 77 cycles | 2.59, 2.31 ps | 0.54 min |
+| tt_0p70v_25c | 1 | coarse 1, band 9, 3.149 GHz | 47.40 / 49.00 µA | 2.255 kΩ | 2.464 /V | 0.01872% | 0.2678 | 0.468 ps | 20.35 MHz | 0.29 dB | 82 cycles | 2.68, 2.23 ps | 0.41 min |
+| tt_0p70v_25c | 2 | coarse 1, band 9, 3.058 GHz | 47.40 / 49.00 µA | 2.255 kΩ | 2.467 /V | 0.01875% | 0.2681 | 0.469 ps | 20.38 MHz | 0.29 dB | 82 cycles | 2.68, 2.23 ps | 0.34 min |
+| ss_0p665v_125c | 1 | coarse 2, band 7, 3.304 GHz | 44.49 / 44.74 µA | 3.200 kΩ | 1.413 /V | 0.01502% | 0.2018 | 0.376 ps | 14.91 MHz | 0.40 dB | 103 cycles | 4.05, 3.76 ps | 0.39 min |
+| ss_0p665v_125c | 2 | coarse 2, band 7, 3.218 GHz | 44.49 / 44.74 µA | 3.200 kΩ | 1.422 /V | 0.01453% | 0.2030 | 0.363 ps | 14.99 MHz | 0.38 dB | 103 cycles | 4.39, 4.05 ps | 0.33 min |
+| ff_0p735v_m40c | 1 | coarse 1, band 14, 3.318 GHz | 50.84 / 52.46 µA | 1.653 kΩ | 3.628 /V | 0.02034% | 0.3098 | 0.509 ps | 24.11 MHz | 0.24 dB | 76 cycles | 2.65, 2.31 ps | 0.35 min |
+| ff_0p735v_m40c | 2 | coarse 1, band 14, 3.254 GHz | 50.84 / 52.46 µA | 1.653 kΩ | 3.557 /V | 0.02072% | 0.3037 | 0.518 ps | 23.56 MHz | 0.26 dB | 77 cycles | 2.39, 2.09 ps | 0.40 min |
 
-R's own part of R_eff is 1.701, 2.041 and 1.361 kΩ at tt, ss and ff (`r_series_kohm`), which is the corner's resistor spread on the drawn 1.7 kΩ. The bandwidth row is missed at ss, where g is 0.13 to 0.14 against the plan's 0.19 to 0.33, and with doubled wire the lock rises with a 32-cycle mean of 6.98 ps against 6 ps. The failure note "Loop gain below its budget at ss" gives the cause. At tt the bench's figures agree with the first loop's settling-run fit (g 0.2644 and k 0.473 ps at band 12, against 0.264, and the dac bench's LSB share of 0.0187%). The LSB shares agree with the dac bench within 3% at every corner with wire 1.
+g lies within 0.2018 (ss, wire 1) and 0.3098 (ff, wire 1), inside the plan's 0.19 to 0.33 at every corner and wire load with about 6% to spare at each end, and the bandwidth within 14.9 and 24.1 MHz. R's own part of R_eff is 0.181, 0.217 and 0.145 kΩ at tt, ss and ff (`r_series_kohm`), the corner's resistor spread on the drawn 180 Ω. The spread of 1.54:1 that is left comes from the ring and the fixed slice, not from the pump (section "Proportional path" below, and the failure note "Loop gain below its budget at ss"). The LSB shares agree with the dac bench within 3% at every corner with wire 1.
 
-The planted pump-mirror fault (`tests/faults/pump_mirror.patch`) leaves the pump with 0.41 to 0.43 of its current. Hand runs of the model bench on a patched copy read 20.95 / 20.43 µA, g 0.1026 and 8.40 MHz at tt_0p70v_25c with wire 1, 22.48 / 21.63 µA, g 0.1335 and 10.40 MHz at ff_0p735v_m40c with wire 1, and 19.83 / 19.42 µA, g 0.0575 and 5.89 MHz at ss_0p665v_125c with doubled wire.
+The planted pump-mirror fault (`tests/faults/pump_mirror.patch`) leaves the pump with 0.41 to 0.43 of its current. Hand runs of the model bench on a patched copy read 19.86 / 20.16 µA, g 0.1112 and 8.92 MHz at tt_0p70v_25c with wire 1, 21.18 / 21.39 µA, g 0.1276 and 10.01 MHz at ff_0p735v_m40c with wire 1, and 19.03 / 18.96 µA, g 0.0864 and 7.21 MHz at ss_0p665v_125c with doubled wire.
 
-At 2.4 and 3.6 GHz (N = 6 and 9, window delay T/8) the model, given the bench's g and k at tt and ff with wire 1 and at ss with doubled wire, gives descents of 85 and 94, 76 and 75, and 148 and 147 cycles, and lock-rise means of 3.70 and 4.44, 3.10 and 3.10, and 6.99 and 6.99 ps (`python3 -m model --schedules armed --ratio 6 --case 0.2462,0.4542 --case 0.1344,0.3686 --case 0.3231,0.5193`, and `--ratio 9`).
+At 2.4 and 3.6 GHz (N = 6 and 9, window delay T/8) the model, given the bench's g and k at tt and ff with wire 1 and at ss with both wire loads, gives descents of 82 and 90 cycles at tt, 97 and 103 at ss, and 77 and 86 at ff, and lock-rise means of at most 2.78 ps at tt, 4.39 ps at ss (doubled wire, N = 6) and 2.65 ps at ff (`python3 -m model --schedules armed --ratio 6 --case 0.2678,0.4679 --case 0.2018,0.3756 --case 0.2030,0.3633 --case 0.3098,0.5085`, and `--ratio 9`).
+
+### Proportional path
+
+The pump drives `vp` through R (180 Ω) into its reference diode, `vref`, and 150 fF from `vp` to vdd takes each pulse. The reference is four 6-fin PMOS diodes (l = 40 nm) carrying 25 µA from five 1-fin sinks on vbn, about 1 µA a fin. The proportional slice in `ring_source` is built from the same 6-fin unit at the same density, four units always on, two with coarse0 and four with coarse1. That is the fixed slice's 2:1:2 split, so the slice follows the coarse setting in the fixed slice's ratio, and at coarse 1 it is 36 fins and 37.5 µA, 1.5 times the reference.
+
+At this density the slice stays saturated with the 0.2 V that it has at ss. Its gm is then close to n gm_ref at every corner, with n the slice's ratio to the reference (1.5 at coarse 1, 2 at coarse 2), and R_eff times the slice's gm is nearly n (1 + gm_ref R). R is kept small because gm_ref R spreads 1.3:1 over corners (0.07 at ss, 0.09 at tt and 0.10 at ff), while the 1/gm_ref part cancels against the slice. The loop gain then goes as n I_cp / I_ring times the ring's d ln f / d ln I (α) and the share F of a slice current step that reaches the ring rather than the sources' output conductance.
+
+Figures from `benches/blocks/ring_source.sp` (bias, pump idle, sources and DAC at code 512, vring held at the model bench's level) and `benches/blocks/chargepump.sp`, each run by hand at its corner, with F and α taken with the vring step of the model bench's ring run (wire 1):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| vring held, coarse | 0.4204 V, 1 | 0.4606 V, 2 | 0.4089 V, 1 |
+| vref | 0.403 V | 0.403 V | 0.418 V |
+| Current into the ring | 178.6 µA | 209.4 µA | 191.2 µA |
+| Slice gm at its gate | 707 µS | 610 µS | 993 µS |
+| Slice gm against its ratio times gm_ref | 0.98 | 0.91 | 1.00 |
+| Output conductance of the sources, all / without the slice | 84 / 71 µS | 288 / 253 µS | 51 / 40 µS |
+| vring step for the −10 mV step of vp (model bench's ring run) | 3.76 mV | 3.41 mV | 3.89 mV |
+| F, α | 0.955, 0.651 | 0.839, 0.578 | 0.980, 0.713 |
+| UP / DN mismatch within vref ± 50 mV | −5.2 to −1.3% | −3.5 to +3.5% | −4.9 to −1.6% |
+| UP / DN mismatch within vref ± 100 mV | −7.3 to +1.5% | −6.5 to +11.0% | −6.9 to +0.2% |
+| Pole of vp | 461 MHz | 296 MHz | 696 MHz |
+
+α times F is 0.622, 0.485 and 0.698 at tt, ss and ff, which is 1.44:1 of the 1.54:1 spread of g. The fixed slice runs at the bias unit's 5 µA a fin and sits near triode at ss, which sets most of the output conductance there. At ss the source half of the pump runs short of headroom above vref + 50 mV, where the mismatch reaches 11.0% at vref + 100 mV.
 
 ## Merged devices
 
@@ -300,8 +324,8 @@ Figures from each block's own deck in `benches/blocks/`, run by hand at the corn
 | Block | Figure | tt | ss | ff |
 |---|---|---|---|---|
 | bias | vbpf settling with the bypass, to 1% | 71 ns | 82 ns | 42 ns |
-| chargepump | Icp up / dn | 50 / 49 uA | 46 / 46 uA | 54 / 53 uA |
-| chargepump | loop gain g at I_ring 330 uA, alpha 1 | 0.256 | 0.221 | 0.290 |
+| chargepump | Icp up / dn | 47 / 49 uA | 44 / 45 uA | 51 / 52 uA |
+| chargepump | loop gain g at I_ring 330 uA, alpha 1, slice at coarse 1 | 0.238 | 0.218 | 0.257 |
 | pfd | reset pulse at zero lead | 56 ps | 78 ps | 41 ps |
 | pfd | early flop offset | 23.3 ps | 32.7 ps | 17.0 ps |
 | divider | output delay, window delay d | 46 / 33 ps | 59 / 42 ps | 37 / 26 ps |
