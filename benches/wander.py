@@ -42,7 +42,7 @@ MAX_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 2e-12}
 # Ring supply at these codes by process, from earlier runs of this deck, as the run's starting level.
 # vring settles over several nanoseconds on its decoupling, so a run started 30 mV off (the tuning
 # deck's guess of 0.61 vdd at ff) drifts through the whole record and its period changes by 3%.
-START_LEVEL = {"tt": 0.425, "ss": 0.430, "ff": 0.413}
+START_LEVEL = {"tt": 0.425, "ss": 0.432, "ff": 0.413}
 # The run is void if the ring's supply sits further than this from its starting level in the count
 # with the clock held high (a start 2 mV off at ff still moved the period by 0.2% through the run),
 # or moves further than this between the two held counts
