@@ -49,6 +49,14 @@ Tuning bench at wire 1, `signoff sim signoff/qclk.toml tuning --corner C --at wi
 | ss_0p665v_125c | 1.420 GHz (1.392) | 4.404 GHz (4.347) | 71.2% (68.8) |
 | ff_0p735v_m40c | 1.825 GHz (1.809) | 6.602 GHz (6.559) | 79.4% (81.8) |
 
+## Other benches after the change
+
+The tuning decks, the wander bench and the loop bench's preset decks hold vp with the copy of the reference in `benches/tuning.py`, and the loop bench's runs carry the pump itself, so each was run once after the change.
+
+- The wander bench (`signoff sim signoff/qclk.toml wander --corner C --at wire=W`, 1.2 to 2.8 CPU-minutes a run) failed at ss at first, because the ring now sits at 0.4322 V there at the bench's fixed code and the bench voids a run that starts more than 1 mV off its level. Its starting level at ss is now 0.432 V. It then reads 0.734 ps at tt, 0.930 ps at ss and 0.962 ps at ff with wire 1, and 0.897 ps at ss and 0.694 ps at ff with doubled wire, against 1 ps. The base version read 0.613 ps at ss and 0.646 ps at ff with wire 1 in hand runs. In both the worst point is the first crossing after the samplers' clock falls in the second cycle: at ss the base version lags −0.39 and −0.30 ps at the first two crossings there and the new one −0.74 and −0.02 ps, and at ff −0.47 and −0.14 ps against −0.76 and −0.09 ps. The kick is about as large, but it now falls on one crossing. At the bench's fixed code the ring runs 1.2% faster at ss and 0.22% slower at ff than before, so its crossings land elsewhere against the clock's edge. That is the likely cause, but it is not isolated.
+- The loop bench at tt with wire 1 (`signoff sim signoff/qclk.toml loop --corner tt_0p70v_25c --at wire=1`, 15.9 CPU-minutes) still locks in its settling run, and its transistor run counts 8 in every cycle with the error going from +30.1 to −3.8 ps over six cycles (+30.3 to −4.8 ps before). Its start reads 0.0841% off the gate run's period against 0.05% (0.063% before), so it still prints `locked = 0`, as `signoff/pending` has it. The spur reads −45.1 dBc (−49.7 dBc before) and the standing PFD error −5.81 ps.
+- The dac bench at ff and ss with wire 1 reads a DNL of 0.627 and 0.170 LSB and a one-LSB settling of 0.111 and 0.124 ns (0.95 and 0.81 CPU-minutes).
+
 ## What is left
 
 After the fix, α · F reads 0.622 at tt, 0.485 at ss and 0.698 at ff (F 0.955, 0.839 and 0.980), which is 1.44:1 of the 1.54:1 that g spreads. Nothing in the pump or the slice can take that out. A still lower density would raise s at ss from 0.91 to about 0.95 at 0.6 µA a fin (hand DC run of the device pair), but lifts vref by another 30 mV into the source half's headroom. F at ss is set by the fixed slice's output conductance (253 of the 288 µS there), which would fall with the bias unit behind vbpf at about 1 µA a fin rather than 5. α is the ring's own.
