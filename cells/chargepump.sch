@@ -67,7 +67,7 @@ C {lab_pin.sym} 1220 170 0 0 {name=l33 sig_type=std_logic lab=nlong}
 C {lab_pin.sym} 1180 200 2 0 {name=l34 sig_type=std_logic lab=nlong}
 C {lab_pin.sym} 1220 230 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 200 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {13 fins: sinks carry 12/13 of the unit, which the sources lose to vref near 0.4 V} 1260 220 0 0 0.2 0.2 {}
+T {13 fins: sinks carry 12/13 of the unit, as the sources lose about that with vref near 0.4 V} 1260 220 0 0 0.2 0.2 {}
 C {nfet_lvt.sym} 1500 400 0 0 {name=M10 l=60n nfin=12}
 C {lab_pin.sym} 1520 370 0 0 {name=l37 sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 1480 400 2 0 {name=l38 sig_type=std_logic lab=nlong}
@@ -145,7 +145,7 @@ C {lab_pin.sym} 3020 30 0 0 {name=l85 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 2980 0 2 0 {name=l86 sig_type=std_logic lab=dnb}
 C {lab_pin.sym} 3020 -30 0 0 {name=l87 sig_type=std_logic lab=ptail}
 C {lab_pin.sym} 3020 0 0 0 {name=l88 sig_type=std_logic lab=vdd}
-T {16 fins: halves the drop, so the source tail keeps its headroom below vref near 0.4 V} 3060 20 0 0 0.2 0.2 {}
+T {16 fins: halves the drop, so the source tail keeps its headroom with vref near 0.4 V} 3060 20 0 0 0.2 0.2 {}
 C {pfet_lvt.sym} 3300 0 0 0 {name=M23 l=20n nfin=16}
 C {lab_pin.sym} 3320 30 0 0 {name=l89 sig_type=std_logic lab=dummy}
 C {lab_pin.sym} 3280 0 2 0 {name=l90 sig_type=std_logic lab=dn}

@@ -20,7 +20,7 @@ Other coarse settings at ss did not help the first path: coarse 1, band 2 read g
 
 ## Fix
 
-- The reference is 25 µA from five 1-fin sinks on vbn into four 6-fin PMOS diodes (l = 40 nm), about 1 µA a fin. vref rises from 0.29 V to 0.40 V (0.42 V at ff).
+- The reference is 25 µA from five 1-fin sinks on vbn into four 6-fin PMOS diodes (l = 40 nm), about 1 µA a fin. vref rises from 0.29 to 0.40 V at tt, from 0.26 to 0.40 V at ss and from 0.33 to 0.42 V at ff.
 - The slice is built from the same 6-fin unit at the same density, four units always on, two on coarse0 and four on coarse1, which is the fixed slice's 2:1:2 split. At coarse 1 it is 36 fins and 37.5 µA (40 µA before), so n is 1.5, and 2 at coarse 2. It now stays saturated at ss, with s 0.91 at ss, 0.98 at tt and 1.00 at ff.
 - R is 180 Ω, so gm_ref · R is 0.07 to 0.10 and 1/gm_ref carries R_eff (2.26, 3.20 and 1.65 kΩ at tt, ss and ff). The shunt capacitor stays at 150 fF, and the pole of vp moves to 461, 296 and 696 MHz.
 - The higher vref takes headroom from the pump's source half. Its steering switches are 16 fins (8 before), and the sink mirror's diode has 13 fins, so the sinks carry 12/13 of the unit current. UP against DN then reads −5.2 to −1.3% (tt), −3.5 to +3.5% (ss) and −4.9 to −1.6% (ff) within vref ± 50 mV. Without the trim the sinks ran 4 to 7% above the sources at vref and 11% within ±50 mV at ss.
