@@ -34,7 +34,7 @@ STEP_PERIODS = 1.25
 STEP_TOLERANCE = 10e-12
 STEP_EDGE = 2
 # Settling run beyond the loop model's descent, and the longest descent taken
-SETTLE_MARGIN = 16
+SETTLE_MARGIN = 8
 SETTLE_LIMIT = 400
 CHECK_CYCLES = 10
 # Maximum step of the gate and transistor runs by process. At the fast process a trapezoidal step of
@@ -392,7 +392,7 @@ def settle(corner, fit, cycles):
     vp_lock = float(numpy.mean(table["vp"][inside]))
     print(f"loop: vp over the last 32 cycles {vp_lock:.5f} V, {(vp_lock - fit.vp0) * 1e3:+.2f} mV from its quiet "
           f"level", flush=True)
-    return period, errors, bits, code, codes, vp_lock
+    return period, errors, bits, code, codes
 
 
 # The logic takes its decisions at the reference edge and sets the code within a few picoseconds,
@@ -478,7 +478,7 @@ def line_levels(fit, code):
     return levels
 
 
-def gate_deck(corner, fit, code, kit, bias, vp_shift=0.0):
+def gate_deck(corner, fit, code, kit, bias):
     """The preset runs' ring deck at the lock code with its divider released, saving every node"""
     lines = {"en": tuning.static(1), "settle": tuning.static(0), "kick": tuning.static(0),
              "coarse0": tuning.static(fit.coarse & 1), "coarse1": tuning.static(fit.coarse >> 1),
@@ -493,7 +493,7 @@ def gate_deck(corner, fit, code, kit, bias, vp_shift=0.0):
     text = tuning.deck(corner, kit, f"loop gate run at DAC code {code}", lines, GATE_STOP, "gate.txt",
                        initial=start,
                        code_nets=code_nets, probes=presets.PROBES, max_step=step, cell_loads=True,
-                       release_partners=True, vp_shift=vp_shift)
+                       release_partners=True)
 
     # release the divider through a kit inverter, and save every node over the count
     held = "vdivider_en divider_en 0 0\n"
@@ -613,15 +613,11 @@ class Check:
         self.gate_ok, self.start_ok, self.frequency = gate_ok, start_ok, frequency
 
 
-def gate(corner, fit, code, vp_shift=0.0):
-    """Transistor ring at the lock code against the behavioural ring, and the loop run's start state
-
-    vp_shift moves the proportional slice's gate from the pump's quiet level to where lock holds it.
-    """
+def gate(corner, fit, code):
+    """Transistor ring at the lock code against the behavioural ring, and the loop run's start state"""
     folder = corner.folder
     kit = tuning.kit_include(corner)
-    simlib.run(folder, "gate", gate_deck(corner, fit, code, kit, presets.bias_point(corner), vp_shift),
-               stop_time=GATE_STOP)
+    simlib.run(folder, "gate", gate_deck(corner, fit, code, kit, presets.bias_point(corner)), stop_time=GATE_STOP)
     names, kinds, values = startstate.read_raw(folder / "gate.raw")
     time_axis = startstate.column(names, values, "time")
     keep = numpy.concatenate(([True], numpy.diff(time_axis) > 0))
@@ -643,7 +639,7 @@ def gate(corner, fit, code, vp_shift=0.0):
              ("dac_gate", "xdac.gate"))}
     parameters = fit.oscillator()
     behavioural = parameters["f0"] * (1 + parameters["kdac"] * (code - parameters["code0"])
-                                      + parameters["kvp"] * (mean["vp"] + vp_shift - parameters["vp0"]))
+                                      + parameters["kvp"] * (mean["vp"] - parameters["vp0"]))
     error = frequency / behavioural - 1
     print(f"loop: gate run at code {code}: transistor ring {frequency / 1e9:.5f} GHz, behavioural ring "
           f"{behavioural / 1e9:.5f} GHz, error {error * 100:+.4f}% (limit {GATE_TOLERANCE * 100:.2f}%), drift over "
@@ -655,9 +651,7 @@ def gate(corner, fit, code, vp_shift=0.0):
     if not aligned:
         raise simlib.SimulationError("gate: no terminal count late enough in the run for the start state")
     index = startstate.start_index(time_axis, wave("div_out"), corner.vdd, GATE_COUNT, aligned[0] - LEAD)
-    voltages = startstate.voltages_at(names, kinds, values, index)
-    start = rename(voltages, GATE_NETS, GATE_BLOCKS)
-    start["vp"] = voltages["vpsource"]
+    start = rename(startstate.voltages_at(names, kinds, values, index), GATE_NETS, GATE_BLOCKS)
     begin = time_axis[index]
     print(f"loop: start state at {begin * 1e9:.4f} ns of the gate run, {len(start)} nodes, aligned edge "
           f"{(aligned[0] - begin) * 1e12:.1f} ps later", flush=True)
@@ -681,16 +675,15 @@ def window_means(time_axis, table, start, stop):
     return {name: float(numpy.mean(table[probe][inside])) for name, probe in NODE_PROBES.items()}
 
 
-def transistor_check(corner, fit, code, cycles, offset=25e-12, vp_shift=0.0):
-    """Reference cycles on transistors alone, started in lock with a small phase offset, vp at the
-    level where the settling run held it"""
+def transistor_check(corner, fit, code, cycles, offset=25e-12):
+    """Reference cycles on transistors alone, started in lock with a small phase offset"""
     folder = corner.folder
     logic_model(folder, presets.build_logic(folder, fit, code, RATIO, locked=True))
     probes = CHECK_PROBES + ["isupply"]
     used = cpu_minutes()
 
     # gate run, then the operating point of the current blocks at the lock code
-    static = gate(corner, fit, code, vp_shift)
+    static = gate(corner, fit, code)
     gate_cpu = (cpu_minutes() - used) * 60
     print(f"loop: gate run {gate_cpu:.0f} CPU-seconds", flush=True)
     print(f"gate_cpu_s = {gate_cpu:.1f}")
@@ -703,10 +696,6 @@ def transistor_check(corner, fit, code, cycles, offset=25e-12, vp_shift=0.0):
     # hold the lines, the gate run's blocks, the rest of the logic-level blocks and the pump
     start = {name: value for name, value in point.items() if name.startswith("xpump.")}
     start = {f"xtop.{name}": value for name, value in start.items() if "#" not in name}
-    # The pump's reference sits behind a small resistor, so it moves with vp
-    if "xtop.xpump.vref" not in start:
-        raise simlib.SimulationError("check: no pump reference node in the operating point")
-    start["xtop.xpump.vref"] += vp_shift
     start.update(rename(fit.start, REST_NETS, REST_BLOCKS))
     start.update(static["start"])
     start.update({line: level * corner.vdd for line, level in line_levels(fit, code).items()})
@@ -848,7 +837,7 @@ def main():
     print(f"model_loop_gain = {params.loop_gain:.4f}")
 
     # settling run, and the model beside it from the run's own step
-    period, errors, bits, code, codes, vp_lock = settle(corner, fit, settle_cycles(params, fit))
+    period, errors, bits, code, codes = settle(corner, fit, settle_cycles(params, fit))
     locked = measure.locked(bits["w_bit"], bits["q_bit"], errors, period)
     print(f"loop: settling run locked = {int(locked)}, {cpu_minutes():.1f} CPU minutes so far", flush=True)
     unwrapped = numpy.unwrap(errors * 2 * math.pi / period) * period / (2 * math.pi)
@@ -869,8 +858,8 @@ def main():
         print("loop: the model's tail is not settled within 0.3 ps at the run's end, so the settling run's tail "
               "mean is not given")
 
-    # ten cycles on transistors from the settling run's code and vp
-    check = transistor_check(corner, fit, int(round(code)), CHECK_CYCLES, vp_shift=vp_lock - fit.vp0)
+    # ten cycles on transistors from the settling run's code
+    check = transistor_check(corner, fit, int(round(code)), CHECK_CYCLES)
     print(f"loop: transistor run, count {'right' if check.count_ok else 'WRONG'}, correction "
           f"{'right' if check.sign_ok else 'WRONG'}, {cpu_minutes():.1f} CPU minutes so far", flush=True)
 

@@ -64,16 +64,25 @@ def test_pacer_rejects_edges_that_are_not_periodic():
         loop.pacer_lines(Fit, edges, 3.3e-12)
 
 
-def test_settling_length_by_corner(monkeypatch):
+class StandIn:
+    frequency = 3.2e9
+    dac = 480
+    kdac = 1.8e-4
+
+
+def loop_parameters(gain):
+    from model import LoopParameters
+    return LoopParameters(loop_gain=gain, dac_gain_s=0.45e-12, latency_cycles=2, ring_period_s=312.5e-12, ratio=8,
+                          window_delay_s=30e-12, early_offset_s=35e-12, acquire_gear=6, track_gear=0)
+
+
+def test_settling_length_follows_the_model(monkeypatch):
     monkeypatch.delenv("QCLK_SETTLE_CYCLES", raising=False)
-    monkeypatch.setitem(loop.SETTLE_CYCLES, ("ss", 2), 130)
-    print("ss with doubled wire set to 130 cycles, ff with wire 1 left at its entry")
-    assert loop.settle_cycles(Corner("ss", 2.0)) == 130
-    assert loop.settle_cycles(Corner("ff", 1.0)) == loop.SETTLE_CYCLES[("ff", 1)]
-    monkeypatch.delitem(loop.SETTLE_CYCLES, ("tt", 1))
-    assert loop.settle_cycles(Corner("tt", 1.0)) == loop.SETTLE_DEFAULT
+    slow, fast = loop.settle_cycles(loop_parameters(0.15), StandIn), loop.settle_cycles(loop_parameters(0.30), StandIn)
+    print(f"settling run of {slow} cycles at g 0.15 and {fast} at g 0.30")
+    assert slow > fast >= loop.STEP_EDGE + 40
     monkeypatch.setenv("QCLK_SETTLE_CYCLES", "12")
-    assert loop.settle_cycles(Corner("ss", 2.0)) == 12
+    assert loop.settle_cycles(loop_parameters(0.25), StandIn) == 12
 
 
 def code_record(codes):
