@@ -294,8 +294,8 @@ Review of the loop at every corner
 
 The landed loop was reviewed again at every corner, from its clean-clone CI run, the settling runs'
 per-cycle trajectories and the transistor runs' ring periods, with one gate deck changed by hand. Its
-findings on the samplers, the DAC and the PFD's early flop are taken here. The findings on the gears,
-the loop gain, the lock rule and the transistor run's length come with the loop model.
+findings on the samplers, the DAC and the PFD's early flop came first, and those on the gears, the loop
+gain, the lock rule and the transistor run's length came with the loop model (``model/``).
 
 .. list-table::
    :header-rows: 1
@@ -345,3 +345,73 @@ the loop gain, the lock rule and the transistor run's length come with the loop 
        the phase error, which is the pump's correction.
      - ``wander`` bench at every corner and wire load (rows ``ring_wander`` and
        ``ring_wander_wire2``), and the per-period record of the loop bench's transistor run.
+   * - Finding 17: the settling run never left the acquisition gear. The logic shifted from gear 6
+       to gear 0 after four sign changes of i_bit, which came at cycle 41 of 46 at tt, so the run
+       ended in that gear's limit cycle of about 8 ps.
+     - No static phase error at any corner
+     - The gear drops one step at each sign change of i_bit between two aligned cycles, after a
+       first change that only arms the descent, down to the tracking gear. The schedule was chosen
+       on the loop model, which repeats the RTL cycle for cycle (failure note "Gear schedule of the
+       integral path"). The settling runs now reach the tracking gear and lock at every corner.
+     - Model bench rows ``gear_descent`` and ``gear_descent_wire2`` (76 to 103 cycles against
+       160), ``tests/test_logic_model.py`` (RTL in Icarus against the model), and the loop bench's
+       settling runs with the model's trajectory beside them.
+   * - Finding 18: the loop gain g read 0.173 at ss with doubled wire, and the model bench then read
+       0.134 there against 0.323 at ff, 2.4:1 against the 1.74:1 of the plan's window. The
+       proportional slice sat near triode with 0.21 V across it at ss.
+     - Bandwidth at ss on or below 12 MHz
+     - The pump's reference and the proportional slice run at about 1 uA a fin, so the slice stays
+       saturated at ss and follows its reference. The slice is switched with coarse in the fixed
+       slice's 2:1:2 ratio, and R is 180 ohm. g reads 0.2018 to 0.3098 at every corner and wire load
+       (failure note "Loop gain below its budget at ss").
+     - Model bench rows ``bandwidth`` and ``bandwidth_wire2`` (14.9 to 24.1 MHz) with g printed at
+       each corner, and ``benches/blocks/ring_source.sp``.
+   * - Finding 19: the descent takes about 140 cycles, not 64, and a descent on a timer reaches gear
+       0 still wound up.
+     - Settling length, CPU and lock time
+     - No timer. The model prints the descent at the corner's g and k over 64 start phases and
+       +/-40 LSB offsets with two cycles of latency, and the plan's g and k corners are in the
+       datasheet (65 to 118 cycles).
+     - Model bench rows ``gear_descent`` and ``gear_descent_wire2``, and ``python3 -m model``.
+   * - Finding 20: a settling run that ends on the tracking gear has no bound, and its tail mean is
+       biased.
+     - CPU and a biased static phase error
+     - The settling run's length is the model's descent after the run's own step plus 8 cycles (52 to
+       78 cycles), and ``locked`` reads 0 if it has not locked by then. The static phase error is
+       the settled value fitted to the ten-cycle transistor run, and the settling run's tail mean is
+       printed only where the model's own tail lies within 0.3 ps of its long-run mean.
+     - Loop bench (``settle_descent_cycles``, ``static_phase_error_ps``, ``static_fit_residual_ps``,
+       ``settle_tail_ps``). The static phase error rows are not met (``signoff/pending``).
+   * - Finding 21: lock could rise with 45 to 88 ps of error at gear 5.
+     - Lock claimed far from lock
+     - Lock cycles are counted only in TRACK, at the tracking gear.
+     - Model bench rows ``lock_rise_error`` and ``lock_rise_max`` (and their doubled-wire twins),
+       at most 4.4 ps with 2 ps rms of sampler noise against 6 ps. The logic-bench case comes with
+       the logic bench (pending).
+   * - Finding 24: the transistor run had six cycles, not the specification's ten.
+     - Rows judged on a run the specification does not name
+     - Ten cycles, started in lock at the tracking gear (``PRESET_LOCKED``) at the code that the
+       logic drives. The logic's outputs read 0 for their first picoseconds in co-simulation, which
+       kicked vring and the bias and put the earlier runs 0.05 to 0.19% off the gate run, so each
+       line that is high at the lock code is held high for 5 ps on the logic side of its bridge
+       (failure note "Transistor run's start offset from the logic lines"). The run keeps SPICE's
+       usual truncation-error tolerance, which ngspice otherwise drops with XSPICE devices.
+     - Loop bench (``start_period_error_pct``, counts and errors of each cycle).
+   * - Review point 5: the standing PFD error was read on the stand-in, whose phases were ideal
+       sources of steepness 3.
+     - A standing error that does not describe the loop
+     - The transistor run prints its own standing error and the sampler error at which the PFD
+       balances, fitted cycle by cycle. The stand-in's steepness and source resistance are fitted
+       to the ring's own waveform and stage at the corner. The PFD balances 4.3 to 6.4 ps before the
+       sampler's null on transistors (not met, ``loop-pfd-null`` in ``signoff/pending``).
+     - Loop bench (``pfd_error_ps``, ``pfd_null_ps``, ``settle_pfd_error_ps``, ``standin_steepness``,
+       ``standin_source_ohm``).
+   * - Review point 6: the sampler's decision delay, the window delay at ss and the buffers' duty
+       error miss their block budgets.
+     - Static phase error and row margins
+     - The decision delay stays listed (``sampler-decision-delay``). The window delay enters the
+       model as measured by the loop bench's divider run (29.0 ps at tt, 39.0 ps at ss, 22.1 ps at
+       ff). The buffers' duty error comes with the phases bench.
+     - ``signoff/pending`` (``sampler-decision-delay``, ``bench-phases``), and the loop bench's
+       divider run.
+
