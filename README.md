@@ -101,6 +101,7 @@ The tuning bench is over its share in the plan's CPU table (architecture, Verifi
 | cells/ | one xschem schematic per leaf block, the project's symbols, netlist finishing |
 | spice/ | the ring, the analog top, the logic's co-simulation wrapper and the behavioural stand-ins |
 | rtl/ | the logic in SystemVerilog (see `rtl/README.md`) |
+| model/ | the per-cycle loop model in Python (`python3 -m model` prints the gear schedule's figures) |
 | benches/ | bench scripts for signoff, block decks and the measurement code |
 | signoff/ | the configuration, the locked limits and the open items |
 | tests/ | pytest for the measurement code, test inputs and planted faults |
