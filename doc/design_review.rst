@@ -376,8 +376,8 @@ gain, the lock rule and the transistor run's length came with the loop model (``
    * - Finding 20: a settling run that ends on the tracking gear has no bound, and its tail mean is
        biased.
      - CPU and a biased static phase error
-     - The settling run's length is the model's descent after the run's own step plus 8 cycles (52 to
-       78 cycles), and ``locked`` reads 0 if it has not locked by then. The static phase error is
+     - The settling run lasts the two cycles before its step, the model's descent after it and 8
+       cycles more (54 to 76 cycles), and ``locked`` reads 0 if it has not locked by then. The static phase error is
        the settled value fitted to the ten-cycle transistor run, and the settling run's tail mean is
        printed only where the model's own tail lies within 0.3 ps of its long-run mean.
      - Loop bench (``settle_descent_cycles``, ``static_phase_error_ps``, ``static_fit_residual_ps``,

@@ -10,23 +10,24 @@ Figures from the clean-clone CI run of this version (transistors, schematic view
 
 | Row | Limit | Source | Status |
 |---|---|---|---|
-| Range low, high | ≤ 2.4 GHz, ≥ 3.6 GHz | tuning bench | met at tt, ss and ff, both wire loads (worst 1.809 GHz and 4.163 GHz) |
-| Band overlap | ≥ 10% | tuning bench | met, least 60.6% at ss with doubled wire |
+| Range low, high | ≤ 2.4 GHz, ≥ 3.6 GHz | tuning bench | met at tt, ss and ff, both wire loads (worst 1.825 GHz and 4.226 GHz) |
+| Band overlap | ≥ 10% | tuning bench | met, least 59.8% at ss with doubled wire |
 | Band bank steps (project row) | largest step within 3 mean steps of the mean | band bank bench | met, 1.30 to 1.52 |
-| Integral DAC DNL (project row) | ≤ 2 LSB at 3 sigma | dac bench | met, 0.179 to 0.637 LSB |
-| Integral DAC one-LSB settling (project row) | ≤ 2.5 ns into 0.1 LSB | dac bench | met, 0.111 to 0.134 ns |
-| Ring phase wander (project row) | ≤ 1 ps peak to peak over a reference cycle | wander bench | met, 0.613 to 0.867 ps |
+| Integral DAC DNL (project row) | ≤ 2 LSB at 3 sigma | dac bench | met, 0.170 to 0.628 LSB |
+| Integral DAC one-LSB settling (project row) | ≤ 2.5 ns into 0.1 LSB | dac bench | met, 0.111 to 0.133 ns |
+| Ring phase wander (project row) | ≤ 1 ps peak to peak over a reference cycle | wander bench | met, 0.694 to 0.962 ps |
 | Quadrature, duty cycle | ≤ 5°, 50 ±2% | phases bench | not built yet |
-| Lock on transistors | locks and holds | loop bench, two-run substitute | met at ss with both wire loads, not met at tt and ff: every settling run locks and every transistor run counts 8 in every cycle with its error shrinking from about +30 ps, but at tt and ff the run starts 0.052 to 0.190% off the gate run's period against 0.05% |
-| Static phase error | ≤ 6 ps | loop bench settling run | no figure: not settled at any corner (drift 4.9 to 27.8 ps over the last 32 cycles) |
-| Power at tt | ≤ 20 mW | loop bench transistor run | 0.960 mW, 0.976 mW with doubled wire |
-| Model agreement | ≤ 20% | loop model | not built yet |
-| Lock time, aligned edge, bandwidth, peaking, random jitter | see the specification | loop model | not built yet |
-| Reference spur (stretch) | ≤ −35 dBc | loop bench transistor run | met: −49.7 dBc at tt, −49.4 dBc at ss, −44.1 dBc at ff; −49.1, −50.0 and −42.3 dBc with doubled wire (six reference cycles, Hann window) |
+| Lock on transistors | locks and holds | loop bench, two-run substitute | met at every corner with wire 1 and at tt and ff with doubled wire; at ss with doubled wire the transistor run drifts and fails its correction check |
+| Static phase error | ≤ 6 ps | loop bench, settled value of the ten-cycle transistor run | not met: 6.7 to 33.2 ps (section "Closed loop") |
+| Power at tt | ≤ 20 mW | loop bench transistor run | 0.950 mW, 0.967 mW with doubled wire |
+| Bandwidth, peaking | 12 to 30 MHz, ≤ 2 dB | model bench | met: 14.9 to 24.1 MHz, 0.24 to 0.40 dB |
+| Model agreement | ≤ 20% | loop bench, model against the ten-cycle run | not met: 24.7 to 79.1% |
+| Lock time, aligned edge, random jitter | see the specification | real-number SV model, noise budget | not built yet |
+| Reference spur (stretch) | ≤ −35 dBc | loop bench transistor run | met: −46.9 dBc at tt, −46.0 dBc at ss, −49.1 dBc at ff; −46.6, −45.6 and −49.0 dBc with doubled wire (ten reference cycles, Hann window) |
 
 ## Static phase error and the PFD null
 
-The static phase error is taken from the rising zero crossing of ph0 − ph180 to the falling 50% crossing of `refs`, the samplers' clock node, and is positive when the ring's edge comes first. The samplers evaluate while `refs` is low, so its falling edge follows the rising edge of the reference. The loop bench reads the error between the same two nodes (`trajectory` in `benches/loop.py`) and gives the mean over the last 32 reference cycles.
+The static phase error is taken from the rising zero crossing of ph0 − ph180 to the falling 50% crossing of `refs`, the samplers' clock node, and is positive when the ring's edge comes first. The samplers evaluate while `refs` is low, so its falling edge follows the rising edge of the reference. The loop bench reads the error between the same two nodes (`trajectory` in `benches/loop.py`), and the row takes the settled value fitted to the ten-cycle transistor run (section "Closed loop").
 
 In lock the integral path holds the ring's 0° crossing on the in-phase sampler's decision instant, so the error is that sampler's decision delay plus its offset. Their budgets are 2 ps and 1.5 ps (3σ), added linearly to 3.5 ps against the 6 ps limit.
 
@@ -44,7 +45,7 @@ PFD null from `benches/blocks/pfd_null.sp`, with the divider, in-phase sampler, 
 
 The divider switches where ph0 and ph180 cross, in a small differential stage on each clock (a PMOS pair of 2 fins a side with an NMOS mirror, followed by an inverter), so its delay no longer follows the ring's edge rate. The replica drives an exact copy of both stages from a ring-level pair made from `refs`, and two dummy clock flops set its centring. The stage's delay moves by about 4 ps per 100 mV of the pair's crossing level. The runs with doubled wire, the band extremes and the ends of the frequency range were not run. The 2-fin inverter on the divider's 180° clock came after these runs, and does not touch the 0° path of either null.
 
-In the loop the settling run reads `pfd_error_ps` of −7.8 ps at tt, −18.2 ps at ss and −8.1 ps at ff, and −9.9, −9.4 and −7.2 ps with doubled wire (clean-clone CI run of this version, with the antiphase samplers and the replica's regulator), so the null is not met there. The settling run ends in the acquisition gear's limit cycle (design review, finding 17), so its standing error is read on a loop that has not settled; the loop model's gears come next. In the run before the antiphase samplers it read −6.0, −9.8 and −8.8 ps (wire 1).
+In the loop the settling runs read a standing PFD error (`settle_pfd_error_ps`) of −0.4 to −2.4 ps over their last 32 cycles, now that they reach the tracking gear, against −6.0 to −18.2 ps in the versions that ended in the acquisition gear. The ten-cycle transistor runs fit the PFD's balance against the sampler cycle by cycle (`pfd_null_ps`) at −4.3 to −5.9 ps, which misses the 5 ps budget with doubled wire at ss and ff (clean-clone CI run of this version; section "Closed loop").
 
 The PFD's reset pulse (56 ps at tt, 78 ps at ss at zero lead) does not set the null, since UP and DN carry it alike, but every locked cycle turns both pump halves on for that long, so the pump's up and down mismatch adds charge that the replica cannot remove.
 
@@ -106,7 +107,7 @@ The PFD null deck with the regulator (`benches/blocks/pfd_null.sp`, vring of the
 
 ### In the loop
 
-The loop bench's transistor run prints every ring period with the level of `refs` during it. At tt with wire 1 and the replica's regulator (`signoff sim signoff/qclk.toml loop --corner tt_0p70v_25c --at wire=1`, 20.7 CPU-minutes) the mean period reads 313.03 ps while `refs` is high and 313.09 ps while it is low, where the first samplers gave 312.9 ps and 316 to 319.5 ps. The error goes from +30.3 ps through 23.7, 14.7, 7.4, 1.8 and −2.2 to −4.9 ps over the six cycles, with a count of 8 in every cycle, and the reference spur reads −49.8 dBc (−30.1 dBc with the first samplers). The period that holds the falling edge of `refs` is 1.2 to 1.8 ps longer than the periods before it in the first three cycles, 0.9 and 0.5 ps in the next two and within 0.1 ps of them in the last two, so it follows the phase error and not the clock. It is the pump's correction at each reference edge, which decays over the next three periods. The gate run matches the behavioural ring within 0.0082%, but the ring's period before the first reference edge is 0.0664% off the gate run's against a limit of 0.05%, with vring 1.34 mV below the operating point of the current blocks there, so the bench prints `locked = 0`. The cause of that start offset is not isolated yet. The settling run of the same bench locked, with errors of −2.1 to 1.1 ps over its last five cycles and a standing PFD error of −7.44 ps.
+The loop bench's transistor run prints every ring period with the level of `refs` during it. At tt with wire 1 and the replica's regulator (`signoff sim signoff/qclk.toml loop --corner tt_0p70v_25c --at wire=1`, 20.7 CPU-minutes) the mean period reads 313.03 ps while `refs` is high and 313.09 ps while it is low, where the first samplers gave 312.9 ps and 316 to 319.5 ps. The error goes from +30.3 ps through 23.7, 14.7, 7.4, 1.8 and −2.2 to −4.9 ps over the six cycles, with a count of 8 in every cycle, and the reference spur reads −49.8 dBc (−30.1 dBc with the first samplers). The period that holds the falling edge of `refs` is 1.2 to 1.8 ps longer than the periods before it in the first three cycles, 0.9 and 0.5 ps in the next two and within 0.1 ps of them in the last two, so it follows the phase error and not the clock. It is the pump's correction at each reference edge, which decays over the next three periods. The gate run matches the behavioural ring within 0.0082%, but the ring's period before the first reference edge is 0.0664% off the gate run's against a limit of 0.05%, with vring 1.34 mV below the operating point of the current blocks there, so the bench prints `locked = 0`. The settling run of the same bench locked, with errors of −2.1 to 1.1 ps over its last five cycles and a standing PFD error of −7.44 ps. The start offset came from the logic's outputs, which read 0 for their first picoseconds in co-simulation, and the ten-cycle runs of this version start within 0.02% of the gate run (failure note "Transistor run's start offset from the logic lines", section "Closed loop").
 
 The settling run carries the five samplers on `refs` as cells and the INVx8 that makes `refsb`, so `refs` sees its real load there. The antiphase partners load only `refsb` there, as 2.3 fF each (their clock pins), because the stand-in's phases are ideal sources that no sampler load moves. With the partners as cells the settling run at tt took 9.4 CPU-minutes, and with the capacitors 4.2, with the same codes (lock at 454) and a trajectory within 1.3 ps (hand runs of the loop bench at tt with wire 1, the first beside other runs).
 
@@ -301,6 +302,36 @@ Figures from `benches/blocks/ring_source.sp` (bias, pump idle, sources and DAC a
 | Pole of vp | 461 MHz | 296 MHz | 696 MHz |
 
 α times F is 0.622, 0.485 and 0.698 at tt, ss and ff, which is 1.44:1 of the 1.54:1 spread of g. The fixed slice runs at the bias unit's 5 µA a fin and sits near triode at ss, which sets most of the output conductance there. At ss the source half of the pump runs short of headroom above vref + 50 mV, where the mismatch reaches 11.0% at vref + 100 mV.
+
+## Closed loop
+
+The loop bench (`benches/loop.py`) runs the specification's two-run substitute at every corner and wire load. It first takes the loop model's parameters from the model bench's own block runs, then searches the preset codes and fits the stand-in ring and divider, then runs the settling run and the ten-cycle transistor run, and puts the model beside both.
+
+The settling run keeps the bias, pump, replica, PFD, samplers and logic on transistors and in co-simulation, with the stand-in ring and divider. Its phases take the steepness fitted to the ring's own ph0 − ph180 at the lock code (2.31 to 2.83) and a source resistance fitted to a ring stage's output at its crossing (5.5 to 8.8 kΩ). The reference moves by 1.25 ring periods at its third edge, and the run lasts the two cycles before the step, the model's descent after it and 8 cycles more. The step is held near 3.3 ps (1.9 ps at ff) in windows around every reference and divider edge, and is 20 ps between them (failure note "Settling run too costly for a 100-cycle length"). The transistor run starts from the gate run's state at the settling run's final code, in lock at the tracking gear, 25 ps early, and runs ten reference cycles.
+
+Figures of the clean-clone CI run of this version (transistors, schematic view, stand-in ring and divider in the settling run):
+
+| Figure | tt | ss | ff | tt, wire 2 | ss, wire 2 | ff, wire 2 |
+|---|---|---|---|---|---|---|
+| Model's g, k (ps per LSB per cycle) | 0.268, 0.468 | 0.202, 0.376 | 0.310, 0.509 | 0.268, 0.469 | 0.203, 0.363 | 0.304, 0.518 |
+| Model's descent after the step, settling run's length | 52, 62 cycles | 66, 76 | 44, 54 | 54, 64 | 64, 74 | 50, 60 |
+| Settling run locked, standing PFD error | yes, −0.37 ps | yes, −2.13 ps | yes, −2.44 ps | yes, −0.81 ps | yes, −2.21 ps | yes, −0.80 ps |
+| Settling run against the model, RMS over the settling interval | 3.2% of the step | 1.4% | 5.3% | 3.2% | 1.6% | 4.3% |
+| Settling run's per-cycle gain over its settling interval | 0.214 | 0.187 | 0.223 | 0.215 | 0.184 | 0.225 |
+| Gate run against the stand-in | −0.003% | −0.028% | +0.030% | −0.005% | −0.028% | +0.034% |
+| Transistor run: start period against the gate run | −0.008% | −0.020% | −0.003% | −0.007% | −0.015% | −0.004% |
+| Transistor run: error over ten cycles, count 8 in every cycle | +30.9 to −8.6 ps | +30.8 to −17.7 ps | +30.7 to −4.0 ps | +31.0 to −10.0 ps | +30.9 to −18.8 ps | +30.8 to −5.2 ps |
+| Transistor run's settled value (static phase error), fit residual | −12.6, 1.2 ps | −33.2, 1.0 ps | −6.7, 1.1 ps | −14.3, 1.1 ps | −31.9, 1.0 ps | −7.9, 1.1 ps |
+| PFD's balance against the sampler, standing PFD error over the run | −4.5, −6.5 ps | −4.3, −4.1 ps | −4.8, −9.2 ps | −5.7, −6.9 ps | −5.9, −4.4 ps | −5.4, −8.9 ps |
+| Per-cycle gain, transistor run against the model | 0.210, 0.270 | 0.114, 0.204 | 0.245, 0.313 | 0.208, 0.271 | 0.128, 0.205 | 0.246, 0.307 |
+| Model error (larger of RMS part and gain part) | 28.7% | 79.1% | 27.8% | 29.9% | 60.4% | 24.7% |
+| `locked` | 1 | 1 | 1 | 1 | 0 | 1 |
+| Power, reference spur | 0.950 mW, −46.9 dBc | 0.822 mW, −46.0 dBc | 1.100 mW, −49.1 dBc | 0.967 mW, −46.6 dBc | 0.865 mW, −45.6 dBc | 1.119 mW, −49.0 dBc |
+| CPU-minutes, whole run | 18.2 | 16.7 | 23.0 | 17.7 | 18.4 | 23.3 |
+
+The model follows the settling run's pull-in and descent to within a few percent of the step, and the transistor run's shape, but its per-cycle gain reads 28 to 79% above the transistor run's. Its g takes the pump's DC current, R_eff and the ring's static response to vp, and a short pump pulse or the slice's current step at the loop's speed evidently delivers less than that. Over ten cycles only the proportional path acts, so the transistor run settles where the PFD balances plus the start code's drift over g, not where the integral path would hold it. At ss the run still drifts at its end. The static phase error and model agreement rows are therefore not met (failure note "Static phase error and model agreement on the ten-cycle transistor run"). The settling run's tail mean is printed only where the model's own tail lies within 0.3 ps of its long-run mean, which it did at no corner, because the tracking gear's dither moves the model's 32-cycle mean by 0.4 to 0.6 ps.
+
+`doc/lock_tt.png` shows both runs at tt with wire 1 with the model's trajectories over them.
 
 ## Merged devices
 
