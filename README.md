@@ -22,35 +22,40 @@ bias (beta multiplier, start-up, filtered vbpf for the ring currents) ─► cha
 
 ## Results
 
-The figures below come from one whole `.ci/run` on a clean clone of this version (main at 4241294; the commits after it change documents, a bench helper's signature and tests only) (`signoff run signoff/qclk.toml`, 2,290 s on 8 cores), all on transistors (the schematics) unless a row names the behavioural stand-ins. The datasheet (`doc/datasheet.md`) has the block figures and the hand runs behind them. What is not met yet stands in `signoff/pending` with its reason.
+The figures below come from a whole `.ci/run` on a clean clone of this version (`signoff run signoff/qclk.toml`, 2,234 s on 8 cores; an earlier clean-clone run of the same circuits and benches printed the same figures), all on transistors (the schematics) unless a row names the behavioural stand-ins or the loop model. The datasheet (`doc/datasheet.md`) has the block figures and the hand runs behind them. What is not met yet stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt / ss / ff, wire 1 | tt / ss / ff, wire 2 |
 |---|---|---|---|
-| Range low (tuning bench) | ≤ 2.4 GHz | 1.604 / 1.392 / 1.809 GHz | 1.592 / 1.382 / 1.795 GHz |
-| Range high (tuning bench) | ≥ 3.6 GHz | 5.538 / 4.347 / 6.559 GHz | 5.303 / 4.163 / 6.287 GHz |
-| Band overlap (tuning bench) | ≥ 10% | 78.5 / 68.8 / 81.8% | 72.4 / 60.6 / 75.9% |
+| Range low (tuning bench) | ≤ 2.4 GHz | 1.624 / 1.420 / 1.825 GHz | 1.612 / 1.410 / 1.810 GHz |
+| Range high (tuning bench) | ≥ 3.6 GHz | 5.589 / 4.404 / 6.602 GHz | 5.326 / 4.226 / 6.230 GHz |
+| Band overlap (tuning bench) | ≥ 10% | 74.8 / 71.2 / 79.4% | 68.4 / 59.8 / 75.8% |
 | Band bank, largest step off the mean (project row) | ≤ 3 steps | 1.40 / 1.30 / 1.52 | not a row (hand runs 2.44 / 2.29 / 2.63) |
-| Integral DAC DNL, 3 sigma over 30 seeds (project row, dac bench) | ≤ 2 LSB | 0.229 / 0.179 / 0.636 LSB | 0.229 / 0.179 / 0.637 LSB |
-| Integral DAC one-LSB settling into 0.1 LSB (project row, dac bench) | ≤ 2.5 ns | 0.116 / 0.124 / 0.111 ns | 0.127 / 0.134 / 0.115 ns |
-| Ring phase wander over a reference cycle, samplers clocked (project row, wander bench) | ≤ 1 ps | 0.803 / 0.613 / 0.646 ps | 0.827 / 0.827 / 0.867 ps |
-| Settling run locked (stand-in ring and divider) | locks and holds | yes / yes / yes | yes / yes / yes |
-| Transistor run: count, error over six cycles | 8 every cycle, error shrinks | 8, +30.3 to −4.8 ps / 8, +30.7 to −14.5 ps / 8, +29.5 to −10.7 ps | 8, +30.5 to −1.8 ps / 8, +30.7 to −14.3 ps / 8, +29.5 to −13.0 ps |
-| Transistor run's start against the gate run's period | within 0.05% | 0.063 / 0.001 / 0.187% | 0.052 / 0.004 / 0.190% |
-| `locked` (both runs) | 1 | 0 / 1 / 0 (not met) | 0 / 1 / 0 (not met) |
-| Ring period with `refs` high / low, transistor run | no row | 313.03 / 313.10, 313.29 / 313.33, 313.30 / 312.98 ps | 312.88 / 313.05, 313.27 / 313.34, 313.40 / 312.95 ps |
-| Static phase error | ≤ 6 ps | not settled at any corner | not settled at any corner |
-| Standing PFD error (`pfd_error_ps`, budget ±5 ps) | no row | −7.8 / −18.2 / −8.1 ps | −9.9 / −9.4 / −7.2 ps |
-| Power, transistor run | ≤ 20 mW at tt | 0.960 mW (met) | 0.976 mW (met) |
-| Reference spur (stretch, over the transistor run's six cycles) | ≤ −35 dBc | −49.7 / −49.4 / −44.1 dBc | −49.1 / −50.0 / −42.3 dBc |
+| Integral DAC DNL, 3 sigma over 30 seeds (project row, dac bench) | ≤ 2 LSB | 0.228 / 0.170 / 0.627 LSB | 0.228 / 0.170 / 0.628 LSB |
+| Integral DAC one-LSB settling into 0.1 LSB (project row, dac bench) | ≤ 2.5 ns | 0.115 / 0.124 / 0.111 ns | 0.127 / 0.133 / 0.117 ns |
+| Ring phase wander over a reference cycle, samplers clocked (project row, wander bench) | ≤ 1 ps | 0.734 / 0.930 / 0.962 ps | 0.773 / 0.897 / 0.694 ps |
+| Bandwidth (model bench) | 12 to 30 MHz | 20.35 / 14.91 / 24.11 MHz | 20.38 / 14.99 / 23.56 MHz |
+| Peaking (model bench) | ≤ 2 dB | 0.29 / 0.40 / 0.24 dB | 0.29 / 0.38 / 0.26 dB |
+| Loop gain g per reference cycle (model bench) | no row, plan 0.19 to 0.33 | 0.268 / 0.202 / 0.310 | 0.268 / 0.203 / 0.304 |
+| Gear descent to \|e\| < 2 ps, worst of 64 phases and ±40 LSB (project row, model bench) | ≤ 160 cycles | 82 / 103 / 76 | 82 / 103 / 77 |
+| Mean error over the 32 cycles before lock rises, 2 ps sampler noise (project row, model bench) | ≤ 6 ps | 2.68 / 4.05 / 2.65 ps | 2.68 / 4.39 / 2.39 ps |
+| Settling run locked (stand-in ring and divider), length | locks and holds | yes, 62 / yes, 76 / yes, 54 cycles | yes, 64 / yes, 74 / yes, 60 cycles |
+| Transistor run: count, error over ten cycles | 8 every cycle, error shrinks to half | 8, +30.9 to −8.6 ps / 8, +30.8 to −17.7 ps / 8, +30.7 to −4.0 ps | 8, +31.0 to −10.0 ps / 8, +30.9 to −18.8 ps / 8, +30.8 to −5.2 ps |
+| Transistor run's start against the gate run's period | within 0.05% | −0.008 / −0.020 / −0.003% | −0.007 / −0.015 / −0.004% |
+| `locked` (both runs) | 1 | 1 / 1 / 1 | 1 / 0 / 1 (not met at ss) |
+| Static phase error, settled value of the transistor run | ≤ 6 ps | 12.6 / 33.2 / 6.7 ps (not met) | 14.3 / 31.9 / 7.9 ps (not met) |
+| PFD's balance against the sampler, transistor run (budget ±5 ps) | no row | −4.5 / −4.3 / −4.8 ps | −5.7 / −5.9 / −5.4 ps |
+| Model agreement with the transistor run | ≤ 20% | 28.7 / 79.1 / 27.8% (not met) | 29.9 / 60.4 / 24.7% (not met) |
+| Power, transistor run | ≤ 20 mW at tt | 0.950 mW (met) | 0.967 mW (met) |
+| Reference spur (stretch, over the transistor run's ten cycles) | ≤ −35 dBc | −46.9 / −46.0 / −49.1 dBc | −46.6 / −45.6 / −49.0 dBc |
 | Quadrature, duty cycle | ≤ 5°, 50 ±2% | phases bench not built yet | |
-| Lock time, aligned edge, bandwidth, peaking, jitter, model agreement | see the specification | loop model not built yet | |
+| Lock time, aligned edge, random jitter | see the specification | real-number SV model and noise budget not built yet | |
 | Logic bench, reset test, routing and slack | see the specification | not built yet | |
 
-The planted band-order fault is caught: with the band bank's bit order reversed, the band bank bench reads its largest step 30.6 mean steps off the mean (row `band_dnl`, limit 3), against 1.3 to 2.6 for the bank as drawn.
+The planted faults are caught. With the band bank's bit order reversed, the band bank bench reads its largest step 30.6 mean steps off the mean (row `band_dnl`, limit 3), against 1.3 to 2.6 for the bank as drawn. With the charge pump's mirror ratio slipped, the pump carries 0.41 to 0.43 of its current and the model bench's bandwidth falls below 12 MHz (row `bandwidth`).
 
-The closed loop runs as the specification's two-run substitute, because the whole loop on transistors costs about 33 CPU-seconds per simulated nanosecond. The settling run keeps the bias, pump, replica, PFD, samplers and logic on transistors and in co-simulation, with a behavioural ring and divider fitted at the corner (`spice/behavioural/oscillator.spice`). The stand-in integrates the ring's phase, so no state has to follow the ring's waveform. The loop and tuning decks take the kit cells with their extracted wiring resistors shorted and their wiring capacitance kept, which moves the reference buffer's delay by 0.44 ps and cuts the settling run's CPU by about a third (failure note "Kit cells' wiring networks in the loop and tuning decks"). At ff the runs take a 2 ps step, because the PFD's flip-flops and the samplers' latches resolve nearly balanced inputs in lock and a longer step across their edges lets Newton reach NaN (failure note "Loop runs stopped with timestep too small"). The settling run runs 46 reference cycles, with the reference moved by 1.25 ring periods at its third edge. The transistor run then starts the whole loop from the state of a static ring run at the code that the logic drives, with its operating point solved around that state, gates on the ring's frequency against the stand-in's within 0.05%, and runs six reference cycles (failure note "Transistor loop run started away from its lock state").
+The closed loop runs as the specification's two-run substitute, because the whole loop on transistors costs about 33 CPU-seconds per simulated nanosecond. The settling run keeps the bias, pump, replica, PFD, samplers and logic on transistors and in co-simulation, with a behavioural ring and divider fitted at the corner (`spice/behavioural/oscillator.spice`). The stand-in integrates the ring's phase, so no state has to follow the ring's waveform. The loop and tuning decks take the kit cells with their extracted wiring resistors shorted and their wiring capacitance kept, which moves the reference buffer's delay by 0.44 ps and cuts the settling run's CPU by about a third (failure note "Kit cells' wiring networks in the loop and tuning decks"). At ff the transistor run takes a 2 ps step, because the PFD's flip-flops and the samplers' latches resolve nearly balanced inputs in lock and a longer step across their edges lets Newton reach NaN (failure note "Loop runs stopped with timestep too small"). The settling run holds a short step only in windows around the reference and divider edges (failure note "Settling run too costly for a 100-cycle length"). The reference moves by 1.25 ring periods at its third edge, and the run lasts as long as the loop model's descent from that step at the corner, plus 8 cycles. The transistor run then starts the whole loop from the state of a static ring run at the code that the logic drives, in lock at the tracking gear, with its operating point solved around that state, gates on the ring's frequency against the stand-in's within 0.05%, and runs ten reference cycles (failure note "Transistor loop run started away from its lock state").
 
-The divider switches at the crossing of ph0 and ph180, and the replica copies that stage, so the PFD's null in its block deck sits within 3.4 ps of the in-phase sampler's decision at every corner. Each ring node pair carries a second sampler clocked in antiphase, so the samplers load the ring alike in both halves of the reference cycle, and the DAC steers its current at its cells' bottoms, so no gate moves on a code change. The transistor run's error at tt now shrinks from its start offset over its six cycles, but its start check still fails (failure note "Lock on transistors: attempts"). The gears and the lock rule come with the loop model.
+The divider switches at the crossing of ph0 and ph180, and the replica copies that stage, so the PFD's null in its block deck sits within 3.4 ps of the in-phase sampler's decision at every corner. Each ring node pair carries a second sampler clocked in antiphase, so the samplers load the ring alike in both halves of the reference cycle, and the DAC steers its current at its cells' bottoms, so no gate moves on a code change. The loop model (`model/`) follows the loop one reference cycle at a time, with the logic's accumulator, sigma-delta, gears and handover, and takes its parameters from the model bench's own block runs at the corner (datasheet, section "Loop model"). The gear schedule was chosen on it: the gear drops one step at each sign change of i_bit between aligned cycles, and lock is counted only at the tracking gear. The loop bench puts the model beside its settling run and its transistor run (datasheet, section "Closed loop").
 
 ## Getting started
 
@@ -69,7 +74,7 @@ Set up and run the main job, a closed-loop run at the typical corner with its pl
     python3 -m pip install -r requirements.txt
     make lock
 
-`make lock` builds everything, runs the loop bench at tt_0p70v_25c with both wire loads side by side, and writes `doc/lock_tt.png` from the wire-1 run. Each run costs about 18 CPU-minutes in the CI run above, and 12.0 in a hand run at tt with wire 1 with little else on the machine, with about as many minutes of wall time. The settling run locks, and the plot's lower panel shows the transistor run, whose error shrinks from +30 to −5 ps over its six cycles, but whose start is 0.063% off the gate run's period against 0.05%, so the bench prints `locked = 0`. The committed plot comes from the CI run above.
+`make lock` builds everything, runs the loop bench at tt_0p70v_25c with wire 1, writes `doc/lock_tt.png` and ends with the bench's `locked = 1`. The run costs about 18 CPU-minutes, with about as many minutes of wall time. The plot's upper panel shows the settling run from its step with the loop model beside it, and its lower panel the ten-cycle transistor run with the model started from the same offset. The committed plot comes from the CI run above.
 
 Run the tests:
 
@@ -79,20 +84,21 @@ CI runs `.ci/run`, which installs what it needs, builds everything with `make`, 
 
 ## Run times
 
-`.ci/run` prints the CPU of every process that it waited for, and each bench run's own share (the `cpu_min` figure that every bench prints), at its end. The clean-clone run of this version took 2,290 s on 8 cores and 198.96 CPU-minutes, just within the 200 CPU-minute budget, so a 2-core machine would need about 100 minutes of wall time against CI's 120. An earlier clean-clone run of the same code, except that its dac bench stopped at once (about 4.8 CPU-minutes less), took 173.5 CPU-minutes with the same figures to the last printed digit, so the same runs move by about 13% between CI runs here, and the margin is thin. The same deck's CPU time moves by up to 40% from run to run on this machine, and more when every core is busy (failure note "Preset search and settling run over their CPU share"): the tuning bench took 4.3 to 4.5 CPU-minutes a run alone at tt and ss and 6.9 to 7.9 in CI.
+`.ci/run` prints the CPU of every process that it waited for, and each bench run's own share (the `cpu_min` figure that every bench prints), at its end. Two clean-clone runs of this version's circuits and benches took 1,838 s and 171.9 CPU-minutes, and 2,234 s and 202.9 CPU-minutes, on 8 cores with nothing else running. Every bench took 10 to 20% more CPU in the second run. The second run is 2.9 CPU-minutes over the 200 CPU-minute budget, and its loop bench is 19.4 over its share of 120, so the budget does not hold with margin (`ci-cpu` in `signoff/pending`). At these totals a 2-core machine would need 90 to 105 minutes of wall time against CI's 120. The same deck's CPU time moves by up to 40% from run to run on this machine, and more when every core is busy (failure note "Preset search and settling run over their CPU share").
 
-| Bench | Runs | CPU-minutes | Plan's share |
-|---|---|---|---|
-| tuning | 6 | 44.4 (6.9 to 7.9 a run) | 24 (4 a run) |
-| loop: preset search, settling run, transistor run and checks | 6 | 137.0 (tt 19.7 and 20.1, ss 18.4 and 20.6, ff 29.0 and 29.3) | 120 (20 a run) |
-| dac | 6 | 4.8 (0.71 to 0.89 a run) | 6 |
-| wander | 6 | 11.5 (1.5 to 2.9 a run) | none |
-| band bank | 3 | 0.04 | |
-| fault band order (band bank at tt, ss, ff) | 3 | 0.04 | with the faults, 12 |
-| install, build, tests, signoff | 1 | 1.1 | 3 |
-| whole CI | | 198.96 | 196 with every bench of the plan |
+| Bench | Runs | CPU-minutes, first run | CPU-minutes, second run | Plan's share |
+|---|---|---|---|---|
+| tuning | 6 | 36.9 (5.8 to 6.3 a run) | 42.9 (6.9 to 7.8 a run) | 24 (4 a run) |
+| loop: model parameters, preset search, settling run, transistor run and checks | 6 | 117.2 (tt 18.2 and 17.7, ss 16.7 and 18.4, ff 23.0 and 23.3) | 139.4 (tt 20.8 and 21.1, ss 19.7 and 21.9, ff 27.6 and 28.4) | 120 (20 a run) |
+| model | 6 | 2.1 (0.29 to 0.42 a run) | 2.6 | 6 |
+| dac | 6 | 4.2 (0.60 to 0.83 a run) | 4.3 | none |
+| wander | 6 | 9.4 (1.0 to 2.3 a run) | 11.2 | none |
+| band bank | 3 | 0.04 | 0.05 | |
+| faults: band order (band bank), pump mirror (model bench), at tt, ss, ff | 3 + 3 | 0.04 + 1.07 | 0.04 + 1.33 | 12 |
+| install, build, tests, signoff | 1 | 1.0 | 1.1 | 3 |
+| whole CI | | 171.9 | 202.9 | 196 with every bench of the plan |
 
-The tuning bench is over its share in the plan's CPU table (architecture, Verification), the loop bench's ff runs are over 20 a run, and the wander and dac benches have no line there. The benches not built yet (phases 18, model 6, logic 3, flow 10 and their faults) do not fit beside today's costs, so the table must be re-costed before they land. A loop run at tt spends about 4.9 CPU-minutes on its preset search, 7.2 on the settling run and 7.3 on the transistor part (gate run and six-cycle run) in CI. At ff the settling run takes 12.9 and the transistor part 10.4, because of the 2 ps step. The settling run carries the antiphase samplers as capacitors on `refsb`, which took it from 9.4 to 4.2 CPU-minutes at tt in hand runs (failure note "Preset search and settling run over their CPU share"). The levers that brought the loop bench from 168.7 CPU-minutes before, with the runs behind each, are in the failure notes "Kit cells' wiring networks in the loop and tuning decks" and "Preset search and settling run over their CPU share". The tuning sweep starts from the bias's operating point, with the bias start-up in a short deck of its own (failure note "Tuning sweep started before the bias core").
+In the first run a loop run at tt spent about 0.4 CPU-minutes on the model's block runs, 4.7 on its preset search, 5.4 on the settling run (62 cycles at 5.2 CPU-seconds a cycle), 0.8 on the gate run and 6.4 on the ten-cycle transistor run. At ff the settling run took 6.8 CPU-seconds a cycle and the transistor run 10.8 CPU-minutes, because of the 2 ps step. The settling run holds a 3.3 ps step (1.9 ps at ff) only in windows around the reference and divider edges and 20 ps between them, which cut its cost a cycle by about a quarter at tt and nearly half at ff (failure note "Settling run too costly for a 100-cycle length"). The transistor run keeps SPICE's usual truncation-error tolerance, which ngspice drops when a deck holds XSPICE devices, and that took a third off it at tt. The tuning bench is still over its share in the plan's CPU table (architecture, Verification), the loop bench's ff runs are over 20 a run, and the wander and dac benches have no line there. The benches not built yet (phases 18, logic 3, flow 10 and their faults) do not fit beside today's costs, so the table must be re-costed before they land.
 
 ## Layout of the repository
 
