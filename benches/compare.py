@@ -2,9 +2,7 @@
 import numpy as np
 
 import agreement
-from model import simulate
-
-SETTLED_S = 2e-12
+from model import settled_from, simulate
 
 
 def settle_model(params, errors, codes, step_index, code_zero):
@@ -20,13 +18,9 @@ def settle_model(params, errors, codes, step_index, code_zero):
     return run.errors
 
 
-def settling_interval(errors, settled=SETTLED_S):
-    """Cycles up to the first one from which |e| stays within settled, or the whole run"""
-    errors = np.asarray(errors, dtype=float)
-    outside = np.flatnonzero(abs(errors) > settled)
-    if outside.size == 0:
-        return 1
-    return min(int(outside[-1]) + 2, errors.size)
+def settling_interval(errors):
+    """Cycles up to the first one from which |e| stays under 2 ps, or the whole run"""
+    return max(min(settled_from(errors) + 1, len(errors)), 1)
 
 
 def settle_comparison(params, errors, codes, step_index, code_zero):

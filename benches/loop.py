@@ -14,7 +14,7 @@ import numpy
 
 # The loop model package first, since benches/ holds the model bench under the same name
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import simulate  # noqa: E402
+from model import settled_from, simulate  # noqa: E402
 
 sys.path.insert(1, str(Path(__file__).resolve().parent))
 import agreement  # noqa: E402
@@ -248,10 +248,9 @@ def settle_cycles(params, fit):
     """
     step = -STEP_PERIODS / fit.frequency
     run = simulate(params, step, on_frequency_code(fit), fit.dac, SETTLE_LIMIT)
-    outside = numpy.flatnonzero(abs(run.errors) >= compare.SETTLED_S)
-    if outside.size and outside[-1] >= SETTLE_LIMIT - 32:
+    descent = settled_from(run.errors)
+    if descent > SETTLE_LIMIT - 32:
         raise simlib.SimulationError(f"model: no descent within {SETTLE_LIMIT} cycles of the step")
-    descent = int(outside[-1]) + 1 if outside.size else 0
     cycles = STEP_EDGE + descent + SETTLE_MARGIN
     print(f"loop: model descent {descent} cycles after the step, settling run of {cycles} cycles", flush=True)
     print(f"settle_descent_cycles = {descent}")

@@ -21,13 +21,18 @@ class SweepResult:
     runs: int
 
 
+def settled_from(errors, settled=SETTLED_S):
+    """First cycle from which |e| stays under settled, or the length of errors if it never does"""
+    outside = np.nonzero(np.abs(np.asarray(errors)) >= settled)[0]
+    return int(outside[-1]) + 1 if outside.size else 0
+
+
 def descent(trajectory):
     """Cycles from the first aligned edge to the cycle from which |e| stays under 2 ps, or None"""
-    outside = np.nonzero(np.abs(trajectory.errors) >= SETTLED_S)[0]
-    if trajectory.first_aligned is None or outside.size and outside[-1] == trajectory.errors.size - 1:
+    settled = settled_from(trajectory.errors)
+    if trajectory.first_aligned is None or settled == trajectory.errors.size:
         return None
-    settled = outside[-1] + 1 if outside.size else 0
-    return int(max(settled - trajectory.first_aligned, 0))
+    return max(settled - trajectory.first_aligned, 0)
 
 
 def sweep(params, code_zero, phases=64, offsets=(-40, 40), cycles=1200, noise_s=0.0, seed=1,

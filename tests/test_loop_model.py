@@ -169,3 +169,10 @@ def test_locked_start_with_the_null_on_the_other_side():
     run = simulate(params(), -20e-12, 480.0, 480, 10, locked=True, null_s=4e-12)
     assert run.errors[-1] == pytest.approx(4e-12 - 24e-12 * 0.75 ** 9, abs=2.1e-12)
     assert run.errors[-1] > 0
+
+
+def test_settled_from_counts_the_last_excursion():
+    from model import settled_from
+    assert settled_from(np.array([30, -5, 1, 2.5, 1.9, -0.5]) * 1e-12) == 4
+    assert settled_from(np.array([1, -1.5, 0.5]) * 1e-12) == 0
+    assert settled_from(np.array([1, -1.5, 3.0]) * 1e-12) == 3
