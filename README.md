@@ -22,7 +22,7 @@ bias (beta multiplier, start-up, filtered vbpf for the ring currents) ─► cha
 
 ## Results
 
-The figures below come from a whole `.ci/run` on a clean clone of this version (`signoff run signoff/qclk.toml`, 2,234 s on 8 cores; an earlier clean-clone run of the same circuits and benches printed the same figures), all on transistors (the schematics) unless a row names the behavioural stand-ins or the loop model. The datasheet (`doc/datasheet.md`) has the block figures and the hand runs behind them. What is not met yet stands in `signoff/pending` with its reason.
+The figures below come from a whole `.ci/run` on a clean clone of main at b2a9b14 (`signoff run signoff/qclk.toml`, 2,234 s on 8 cores; an earlier clean-clone run of the same circuits and benches printed the same figures). The commits after it change documents, and move one rule that three scripts shared (the cycle from which the error stays under 2 ps) into one function without changing it. All figures are on transistors (the schematics) unless a row names the behavioural stand-ins or the loop model. The datasheet (`doc/datasheet.md`) has the block figures and the hand runs behind them. What is not met yet stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt / ss / ff, wire 1 | tt / ss / ff, wire 2 |
 |---|---|---|---|

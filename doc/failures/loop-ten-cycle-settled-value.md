@@ -6,7 +6,7 @@ The static phase error is the settled value of a fit e[n] = e∞ + a·rⁿ to th
 
 ## Cause
 
-Over ten cycles the integral path at the tracking gear moves the code by at most one LSB, so the run settles where the proportional path alone holds the ring on frequency, e∞ = e_PFD + d/g. Here e_PFD is the sampler error at which the PFD balances, which the run fits cycle by cycle (`pfd_null_ps`, −4.3 to −4.8 ps at wire 1), and d is the ring's drift a cycle at the start code with vp at the pump's quiet level. In the settling run the loop locked with vp 0.3 to 0.45 mV below its quiet level (it reads `vp over the last 32 cycles`), because the pump carries a standing current there, so at the same code and the quiet vp the ring runs 0.07 to 0.11% slow, and d/g adds −6 to −9 ps. The start gate holds the transistor ring within 0.05% of the stand-in, which alone allows up to ±6 ps of d/g at g = 0.2. At ss a drift of vbpf over the run (0.6 mV) adds to d and has not been explained.
+Over ten cycles the integral path at the tracking gear moves the code by at most one LSB, so the run settles where the proportional path alone holds the ring on frequency, e∞ = e_PFD + d/g. Here e_PFD is the sampler error at which the PFD balances, which the run fits cycle by cycle (`pfd_null_ps`, −4.3 to −4.8 ps at wire 1), and d is the ring's drift a cycle at the start code with vp at the pump's quiet level. In the settling run the loop locked with vp 0.3 to 0.45 mV below its quiet level (it reads `vp over the last 32 cycles`), because the pump carries a standing current there, so at the same code and the quiet vp the ring runs 0.07 to 0.11% slow, and d/g adds −6 to −9 ps. The start gate holds the transistor ring within 0.05% of the stand-in, which alone allows up to ±6 ps of d/g at g = 0.2. At ss vbpf rises at a steady 0.065 mV a cycle through the whole run (CI run, both wire loads), which adds to d; why it starts away from its filter's settled level there is not isolated.
 
 The loop model's g is the product of the pump's DC current, the effective resistance on vp and the ring's static response to vp, all from block runs. The transistor run's own per-cycle gain, fitted with a constant term, reads 0.72 to 0.80 of it at tt and ff (attempts 3 and 4), and the settling run's gain over its settling interval, with the same pump and PFD but the stand-in ring, reads 0.72 to 0.93 of it. The part of a short pump pulse that reaches vp, or the part of the slice's current step that the DAC and the sources take at the loop's speed (`dac-vring-load`), is not in the model. Neither has been separated.
 
