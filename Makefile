@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice)
 SYMBOLS := $(wildcard cells/symbols/*.sym cells/units/*.sym cells/units/*.sch)
 CORNER ?= tt_0p70v_25c
 
-.PHONY: all netlists dev check lock clean
+.PHONY: all netlists dev check lock lock-plot clean
 
 include rtl/rtl.mk
 
@@ -36,9 +36,11 @@ check:
 clean:
 	rm -rf build
 
-# typical-corner closed-loop run and its plot
-LOCK_RUN := build/signoff/lock/spec/loop/tt_0p70v_25c_wire_1.0
+# typical-corner closed-loop run, its progress and its plot under build/
 lock: all
-	signoff sim signoff/qclk.toml loop --corner tt_0p70v_25c --at wire=1 --out build/signoff/lock
+	$(PYTHON) tools/lock_run.py --corner tt_0p70v_25c --wire 1 --out build/signoff/lock --plot build/lock_tt.png
+
+# committed lock plot from a run folder, the lock run's unless LOCK_RUN names another
+LOCK_RUN ?= build/signoff/lock/spec/loop/tt_0p70v_25c_wire_1.0
+lock-plot:
 	$(PYTHON) benches/plot_lock.py $(LOCK_RUN) doc/lock_tt.png
-	@grep -E '^locked = ' $(LOCK_RUN)/command.log
