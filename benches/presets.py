@@ -2,6 +2,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -16,8 +17,9 @@ ROOT = Path(__file__).resolve().parent.parent
 REF_HZ = 400e6
 STATIC_STOP = 4.0e-9
 COUNT_FROM = 2.5e-9
-MAX_STEP = "4p"
-FIRST_EDGE = 1e-9
+# Maximum step of the ring runs by process, as the loop's gate and transistor runs take it. At the
+# fast process a 4 ps trapezoidal step across the running divider's flip-flops lets Newton reach NaN.
+MAX_STEP = {"tt": "4p", "ss": "4p", "ff": "3p"}
 SAMPLERS = ("xsami", "xsamq", "xsamw", "xsam45", "xsam135", *(f"xanti{angle}" for angle, _, _ in tuning.ANTIPHASE))
 BLOCKS = ("xbias", "xpump", "xsource", "xdac", "xdiv", "xrep", "xpfd", *SAMPLERS)
 SUPPLY_GUESS = 0.61
@@ -28,6 +30,33 @@ RING_PHASES = {"ph0": 0.5, "ph45": 0.0, "ph90": 0.0, "ph135": 0.0, "ph180": 0.5,
 # are held at a clock-low state
 DIVIDER_CLOCKS = {"xdiv.r0b": 1.0, "xdiv.clk0": 0.0, "xdiv.r180b": 1.0, "xdiv.clk180": 0.0}
 PROBES = ["v(ph0)-v(ph180)", "i(vring)", "v(vring)", "v(vp)", "v(vbpf)", "v(vbn)"]
+DIVIDER_PROBES = ["v(div_out)", "v(win)"]
+
+# Preset search. The first run sits SECANT_CODES below the code that put the ring on 3.2 GHz with
+# the drawn wire in the band search that this search replaced, at that coarse setting and band.
+# Each run starts vring at the level that the ring held there (a sample mean, as the fit keeps
+# it), moved by VRING_PER_CODE a code. The first run's
+# frequency, the preset deck's LSB share near that code and the band step place the code; the
+# band stays unless that code falls within CODE_MARGIN of either end of the DAC. A fit run more
+# than LANDING off the target takes one more run at the code that its own DAC gain gives.
+START = {"tt": (1, 11, 504), "ss": (1, 1, 363), "ff": (1, 22, 658)}
+START_LEVEL = {"tt": 0.4256, "ss": 0.4275, "ff": 0.4163}
+LSB_SHARE = {"tt": 1.74e-4, "ss": 1.62e-4, "ff": 1.84e-4}
+BAND_STEP = 0.016
+SECANT_CODES = 48
+CODE_MARGIN = 160
+LANDING = 2e-3
+VRING_PER_CODE = 2.5e-5
+VP_SHIFT = -0.01
+# The short run with vp moved counts from PROBE_COUNT to PROBE_STOP, and the fit run over that
+# window too for the vp gain, so that the ring's slow drift after its start falls out. The other
+# runs count from COUNT_FROM to STATIC_STOP, as the gate run does.
+PROBE_COUNT = 0.8e-9
+PROBE_STOP = 2.0e-9
+DIVIDER_RELEASE = 0.5e-9
+RELEASE_SKIP = 0.5e-9
+REFERENCE_EDGE = 0.4e-9
+REFERENCE_SPAN = 0.1e-9
 
 
 class Fit:
@@ -186,11 +215,14 @@ def ring_start(bias, supply, vdd):
     return held
 
 
-def static_run(corner, kit, bias, name, coarse, band, code, vp_shift=0.0, supply=None):
+def static_run(corner, kit, bias, name, coarse, band, code, vp_shift=0.0, supply=None, stop=STATIC_STOP,
+               count_from=COUNT_FROM, divider=None):
     """Ring with its sources at fixed codes, started running from the bias point; frequency and bias points
 
     The direct solve of the operating point fails on these decks at every corner, so it goes straight
-    to gmin stepping.
+    to gmin stepping. With divider given (the PFD's rest state), the divider is released at
+    DIVIDER_RELEASE into the PFD and the window sampler, and the result carries its delays from the
+    first count.
     """
     lines = {"en": tuning.static(1), "settle": tuning.static(1), "kick": tuning.static(0),
              "coarse0": tuning.static(coarse & 1), "coarse1": tuning.static(coarse >> 1),
@@ -202,97 +234,193 @@ def static_run(corner, kit, bias, name, coarse, band, code, vp_shift=0.0, supply
     level = supply or SUPPLY_GUESS * corner.vdd
     start = ring_start(bias, level, corner.vdd)
     start.update(dac_point(corner, name, coarse, code, level))
-    text = tuning.deck(corner, kit, f"loop preset {name}", lines, STATIC_STOP, data,
+    probes = PROBES + (DIVIDER_PROBES if divider is not None else [])
+    text = tuning.deck(corner, kit, f"loop preset {name}", lines, stop, data,
                        initial=start,
-                       code_nets=code_nets, probes=PROBES, vp_shift=vp_shift, max_step=MAX_STEP,
+                       code_nets=code_nets, probes=probes, vp_shift=vp_shift, max_step=step(corner),
                        cell_loads=True, direct=False, release_partners=True)
-    simlib.run(corner.folder, name, text, stop_time=STATIC_STOP)
-    time_axis, columns = simlib.read_table(corner.folder / data, len(PROBES))
+    if divider is not None:
+        text = release_divider(text, corner, divider)
+    simlib.run(corner.folder, name, text, stop_time=stop)
+    time_axis, columns = simlib.read_table(corner.folder / data, len(probes))
     time_axis = numpy.asarray(time_axis)
-    keep = numpy.concatenate(([True], numpy.diff(time_axis) > 0)) & (time_axis > COUNT_FROM)
-    values = [numpy.asarray(column)[keep] for column in columns]
+    unique = numpy.concatenate(([True], numpy.diff(time_axis) > 0))
+    columns = [numpy.asarray(column)[unique] for column in columns]
+    time_axis = time_axis[unique]
+    keep = time_axis > count_from
+    values = [column[keep] for column in columns[:len(PROBES)]]
     edges = measure.edge_times(time_axis[keep], values[0], numpy.zeros_like(values[0]), +1)
     if len(edges) < 3:
         raise simlib.SimulationError(f"{name}: the ring does not run")
     result = {"f": measure.frequency(edges)}
+    result["f_probe"] = probe_frequency(time_axis, columns[0], name)
     try:
         result["steep"], result["amplitude"] = measure.fit_steepness(time_axis[keep], values[0], edges)
     except ValueError as error:
         raise simlib.SimulationError(f"{name}: no steepness fit: {error}") from None
     result.update({key: float(numpy.mean(value)) for key, value in zip(("i", "vring", "vp", "vbpf", "vbn"), values[1:])})
+    if divider is not None:
+        try:
+            result.update(ring_divider_delays(time_axis, columns[0], *columns[len(PROBES):], DIVIDER_RELEASE,
+                                              corner.vdd))
+        except ValueError as error:
+            raise simlib.SimulationError(f"{name}: {error}") from None
     print(f"loop: {name}: coarse {coarse}, band {band}, code {code}: {result['f'] / 1e9:.4f} GHz", flush=True)
     return result
 
 
-def pick_band(low, high, target):
-    """Band whose frequency is nearest the target, with 1/f taken as linear in the band code"""
-    slope = (1 / low - 1 / high) / 31
-    return int(min(31, max(0, round((1 / target - 1 / high) / slope))))
+def step(corner):
+    if corner.process not in MAX_STEP:
+        raise simlib.SimulationError(f"no maximum step for process {corner.process}")
+    return MAX_STEP[corner.process]
 
 
-def pick_coarse(band_end, target):
-    """Coarse setting whose band 0 and band 31 runs bracket the target, and those runs
+def probe_frequency(time_axis, difference, name):
+    """Ring frequency over the probe window, which every preset run holds"""
+    inside = (time_axis > PROBE_COUNT) & (time_axis <= PROBE_STOP)
+    edges = measure.edge_times(time_axis[inside], difference[inside], numpy.zeros(int(inside.sum())), +1)
+    if len(edges) < 3:
+        raise simlib.SimulationError(f"{name}: fewer than three ring edges in the probe window")
+    return measure.frequency(edges)
 
-    The search starts at coarse 1 and steps towards the target, since each coarse step raises
-    both ends of the band range. band_end(coarse, band) gives the run of one band. The slowest
-    band runs first, so a setting whose slowest band is already too fast costs one run.
+
+def release_divider(text, corner, rest):
+    """The preset deck with its divider released at DIVIDER_RELEASE and loaded by the PFD and the
+    window sampler, as in the loop
+
+    The PFD's flip-flops have no defined state in the operating point, which then fails every gmin
+    stepping and costs a source stepping as long as the run, so the PFD starts held at rest.
     """
-    coarse, tried = 1, set()
-    while True:
-        slow = band_end(coarse, 31)
-        fast = band_end(coarse, 0) if target >= slow["f"] else None
-        if fast is not None and target <= fast["f"]:
-            return coarse, (fast, slow)
-        tried.add(coarse)
-        coarse += -1 if fast is None else 1
-        if coarse in tried or not 0 <= coarse <= 3:
-            raise simlib.SimulationError(f"no coarse setting brackets {target / 1e9:.2f} GHz at DAC mid-scale")
+    held = "vdivider_en divider_en 0 0\n"
+    if text.count(held) != 1:
+        raise simlib.SimulationError("preset run: the ring deck's divider enable line has changed")
+    loads = ["vrefd refd_src 0 {vdd}", "xrefd 0 vdd refd_src ref_d INVx1_ASAP7_75t_L",
+             "xpfd vdd 0 ref_d div_out pup pupb pdn pdnb early pfd",
+             "xsamw vdd 0 samplerclk win winb w_bit w_bitb sampler",
+             *[f"cw_{net} {net} 0 {{cwire*wire}}" for net in ("win", "winb", "ref_d")],
+             ".ic v(w_bit)={vdd} v(w_bitb)=0",
+             *[wrap_ic(list(rest.items())[index:index + 40]) for index in range(0, len(rest), 40)]]
+    release = tuning.driver("divider_en", lambda index: index, [0.0, DIVIDER_RELEASE], corner.vdd)
+    return text.replace(held, release + "\n".join(loads) + "\n")
+
+
+def wrap_ic(items):
+    return ".ic " + "\n+ ".join(f"v({node})={value:.5f}" for node, value in items)
+
+
+def pfd_rest(corner):
+    """The PFD's nodes at rest, with its inputs low as in a preset run before the divider's first count"""
+    body = ["vrefd refd_src 0 {vdd}", "xrefd 0 vdd refd_src ref_d INVx1_ASAP7_75t_L",
+            "vdivsrc div_src 0 {vdd}", "xdivout 0 vdd div_src div_out INVx1_ASAP7_75t_L",
+            "xpfd vdd 0 ref_d div_out pup pupb pdn pdnb early pfd"]
+    values = {node: value for node, value in block_run(corner, "pfd_rest", body, "tran 1p 300p 0 2p uic").items()
+              if "#" not in node and (node.startswith("xpfd.") or node in ("pup", "pupb", "pdn", "pdnb", "early"))}
+    if not any(node.startswith("xpfd.") for node in values):
+        raise simlib.SimulationError("pfd_rest: no node of the PFD in the run")
+    return values
+
+
+def ring_divider_delays(time_axis, difference, divided, window, release, vdd):
+    """Divider and window delays of the last count after the release, from the ring's own crossings
+
+    div_out rises after a rising crossing of ph0 over ph180, and win after one of ph180 over ph0.
+    Edges within half a nanosecond of the release are its glitches, not a count.
+    """
+    time_axis = numpy.asarray(time_axis, dtype=float)
+    difference = numpy.asarray(difference, dtype=float)
+    rise0 = measure.crossings(time_axis, difference, 0.0, +1)
+    rise180 = measure.crossings(time_axis, -difference, 0.0, +1)
+    out = measure.crossings(time_axis, divided, vdd / 2, +1)
+    win = measure.crossings(time_axis, window, vdd / 2, +1)
+    out, win = out[out > release + RELEASE_SKIP], win[win > release + RELEASE_SKIP]
+    if not len(out) or not len(win):
+        raise ValueError("the divider gave no edge after its release")
+    clock0, clock180 = rise0[rise0 < out[-1]], rise180[rise180 < win[-1]]
+    if not len(clock0) or not len(clock180):
+        raise ValueError("no ring crossing before the divider's edges")
+    return {"tdiv": float(out[-1] - clock0[-1]), "twin": float(win[-1] - clock180[-1])}
+
+
+def place(frequency, band, code, target, share, band_step=BAND_STEP):
+    """Band and code for the target from one ring run at (band, code)
+
+    The code moves ln f by share a code and a band step by band_step (one band up is slower). The
+    band stays if its code for the target lies CODE_MARGIN or more inside the DAC's range, and
+    otherwise moves to the band whose code lies nearest mid-scale.
+    """
+    if frequency <= 0 or share <= 0 or band_step <= 0:
+        raise ValueError(f"frequency {frequency}, LSB share {share} and band step {band_step} must be positive")
+    wanted = code + math.log(target / frequency) / share
+    if not CODE_MARGIN <= wanted <= 1023 - CODE_MARGIN:
+        faster = round((wanted - 512) * share / band_step)
+        band, wanted = band - faster, wanted - faster * band_step / share
+    if not 0 <= band <= 31:
+        raise simlib.SimulationError(f"the target needs band {band}, outside the bank at this coarse setting")
+    if not 0 <= round(wanted) <= 1023:
+        raise simlib.SimulationError(f"the target needs DAC code {wanted:.0f}, outside the DAC")
+    return band, int(round(wanted))
 
 
 def characterise(corner, target, ratio):
-    """Coarse, band and DAC code for the target from the corner's own ring runs, and the stand-ins' fit"""
+    """Coarse, band and DAC code for the target from the corner's own ring runs, and the stand-ins' fit
+
+    A run below the process's usual code places the band and code. The fit run at that code and a
+    short run with vp moved give the stand-in, and the first run, or one more run SECANT_CODES
+    below when the band has moved, gives the DAC's local gain over the same count.
+    """
+    used = cpu_minutes()
+    if corner.process not in START:
+        raise simlib.SimulationError(f"no preset start for process {corner.process}")
     kit = tuning.kit_include(corner)
     bias = bias_point(corner)
+    coarse, band, usual = START[corner.process]
+    share = LSB_SHARE[corner.process]
     pool = ThreadPoolExecutor(max_workers=int(os.environ.get("TUNING_JOBS", "4")))
+    rest = pfd_rest(corner)
 
-    # coarse setting whose bands bracket the target at mid-scale
-    def band_end(coarse, band):
-        return static_run(corner, kit, bias, f"preset_c{coarse}_b{band}", coarse, band, 512)
+    def run(job):
+        name, band, code, full, vp_shift = job
+        level = START_LEVEL[corner.process] + VRING_PER_CODE * (code - usual)
+        return static_run(corner, kit, bias, name, coarse, band, code, vp_shift=vp_shift, supply=level,
+                          stop=STATIC_STOP if full else PROBE_STOP,
+                          count_from=COUNT_FROM if full else PROBE_COUNT, divider=rest if full else None)
 
-    coarse, (fast, slow) = pick_coarse(band_end, target)
-    band = pick_band(slow["f"], fast["f"], target)
+    # place the band and code from a run below the usual code
+    low_code = usual - SECANT_CODES
+    first = run((f"preset_b{band}_d{low_code}", band, low_code, True, 0.0))
+    chosen, code = place(first["f_probe"], band, low_code, target, share)
+    if chosen != band:
+        print(f"loop: the target lies in band {chosen}, not {band}", flush=True)
 
-    # DAC code from two codes in the band, then the fit at that code
-    guess = (slow["vring"] + fast["vring"]) / 2
-    low, high = pool.map(lambda code: static_run(corner, kit, bias, f"preset_d{code}", coarse, band, code,
-                                                 supply=guess), (256, 768))
+    # fit run, vp moved, and a second code on the band unless the first run gives it. Each starts
+    # at the level of its code, since the frequency over the short window moves with the start level.
+    jobs = {"fit": (f"preset_code{code}", chosen, code, True, 0.0),
+            "vp": (f"preset_vp{code}", chosen, code, False, VP_SHIFT)}
+    partner = code - SECANT_CODES if code >= SECANT_CODES else code + SECANT_CODES
+    if chosen != band or abs(code - low_code) < SECANT_CODES // 2:
+        jobs["partner"] = (f"preset_d{partner}", chosen, partner, True, 0.0)
+    runs = dict(zip(jobs, pool.map(run, jobs.values())))
+    other, other_code = (runs["partner"], partner) if "partner" in runs else (first, low_code)
+    kdac = (runs["fit"]["f"] - other["f"]) / (code - other_code) / runs["fit"]["f"]
+    kvp = (runs["vp"]["f_probe"] - runs["fit"]["f_probe"]) / runs["fit"]["f_probe"] / VP_SHIFT
+    if kdac <= 0 or kvp >= 0:
+        raise simlib.SimulationError(f"DAC gain {kdac:.3e} a code and vp gain {kvp:.3f} a volt have the wrong sign")
 
-    def supply(code):
-        return low["vring"] + (high["vring"] - low["vring"]) * (code - 256) / 512
-
-    step = (high["f"] - low["f"]) / 512
-    code = int(min(1023, max(0, round(512 + (target - (low["f"] + high["f"]) / 2) / step))))
-    shift = -0.01
-    at_code, shifted = pool.map(lambda arguments: static_run(corner, kit, bias, *arguments),
-                                ((f"preset_code{code}", coarse, band, code, 0.0, supply(code)),
-                                 (f"preset_vp{code}", coarse, band, code, shift, supply(code))))
-
-    kvp = (shifted["f"] - at_code["f"]) / at_code["f"] / shift
-
-    # one secant step more, since the DAC is not linear over its range
-    nearer = high if abs(high["f"] - target) < abs(low["f"] - target) else low
-    previous = 768 if nearer is high else 256
-    if at_code["f"] != nearer["f"] and abs(at_code["f"] / target - 1) > 1e-3:
-        local = (at_code["f"] - nearer["f"]) / (code - previous)
-        better = int(min(1023, max(0, round(code + (target - at_code["f"]) / local))))
-        if better != code:
-            code, at_code = better, static_run(corner, kit, bias, f"preset_code{better}", coarse, band, better,
-                                               supply=supply(better))
-
-    timing = divider_timing(corner, at_code["f"], at_code["vring"], ratio, band)
+    # one more fit run where the first landed far off the target
+    if abs(runs["fit"]["f"] / target - 1) > LANDING:
+        code = int(round(code + (target / runs["fit"]["f"] - 1) / kdac))
+        if not 0 <= code <= 1023:
+            raise simlib.SimulationError(f"the target needs DAC code {code}, outside the DAC")
+        runs["fit"] = run((f"preset_code{code}", chosen, code, True, 0.0))
     pool.shutdown()
+    at_code = runs["fit"]
+    print(f"loop: DAC gain {kdac * 100:.5f}% a code, vp gain {kvp * 100:.2f}% a volt", flush=True)
+
+    reference = reference_delay(corner, at_code["f"], at_code["vring"], chosen)
+    print(f"loop: divider delay {at_code['tdiv'] * 1e12:.1f} ps, window delay {at_code['twin'] * 1e12:.1f} ps, "
+          f"reference to samplers {reference * 1e12:.1f} ps", flush=True)
     frequency = at_code["f"]
-    resistance, current = stage_resistance(corner, at_code["vring"], band, at_code["steep"])
+    resistance, current = stage_resistance(corner, at_code["vring"], chosen, at_code["steep"])
 
     # node capacitance from the stage's current as its outputs cross and the fitted slope there
     slope = at_code["vring"] / 2 * at_code["steep"] * 2 * math.pi * frequency
@@ -302,15 +430,21 @@ def characterise(corner, target, ratio):
     print(f"standin_steepness = {at_code['steep']:.4f}")
     print(f"standin_source_ohm = {resistance:.1f}")
     print(f"standin_node_ff = {capacitance * 1e15:.3f}")
-    fit = Fit(vdd=corner.vdd, coarse=coarse, band=band, dac=code, ratio=6 + ratio, frequency=frequency,
-               kdac=step / frequency, kvp=kvp,
-               vp0=at_code["vp"], vring=at_code["vring"],
-               vring_per_code=(high["vring"] - low["vring"]) / 512, vbpf=at_code["vbpf"], vbn=at_code["vbn"],
-               tdiv=timing["tdiv"], twin=timing["twin"], reference_delay=timing["reference"],
-               steep=at_code["steep"], rsource=resistance, csource=capacitance,
-               logic=build_logic_path(corner.folder, coarse, band, code, ratio))
+    fit = Fit(vdd=corner.vdd, coarse=coarse, band=chosen, dac=code, ratio=6 + ratio, frequency=frequency,
+              kdac=kdac, kvp=kvp, vp0=at_code["vp"], vring=at_code["vring"],
+              vring_per_code=(runs["fit"]["vring"] - other["vring"]) / (code - other_code),
+              vbpf=at_code["vbpf"], vbn=at_code["vbn"],
+              tdiv=at_code["tdiv"], twin=at_code["twin"], reference_delay=reference,
+              steep=at_code["steep"], rsource=resistance, csource=capacitance,
+              logic=build_logic_path(corner.folder, coarse, chosen, code, ratio))
     fit.start = start_point(corner, fit)
+    print(f"preset_search_cpu_min = {cpu_minutes() - used:.2f}")
     return fit
+
+
+def cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
 
 
 def stage_resistance(corner, vring, band, steep):
@@ -345,28 +479,21 @@ def stage_resistance(corner, vring, band, steep):
     return -1 / slope, measures["current_middle"]
 
 
-def divider_timing(corner, frequency, vring, ratio, band):
-    """Divider output and window delays from ring-level clocks, and the reference's delay to the samplers"""
+def reference_delay(corner, frequency, vring, band):
+    """Delay of the reference from its source to the samplers' clock, with the samplers on ring-level clocks"""
     period = 1 / frequency
-    name = "divider_timing"
+    name = "reference_delay"
     edge = 15e-12
-    ratio_lines = [f"vratio0 ratio0 0 {corner.vdd if ratio & 1 else 0}",
-                   f"vratio1 ratio1 0 {corner.vdd if ratio & 2 else 0}"]
-    # The first count after the release already gives the steady delays (within 0.07 ps of the
-    # third at every corner), so the run ends one divided cycle after the first reference edge
-    stop = FIRST_EDGE + (6 + ratio) * period
+    stop = REFERENCE_EDGE + REFERENCE_SPAN
     text = "\n".join([
-        f"* divider timing, {corner.name}",
+        f"* reference delay, {corner.name}",
         corner.includes().rstrip(),
         f".include {corner.kit(ROOT / 'build/netlists/kit.spice')}",
         "vsupply vdd 0 {vdd}",
         f"vringsupply vring 0 {vring:.4f}",
-        *ratio_lines,
-        f"ven en 0 PWL(0 0 0.5n 0 0.51n {corner.vdd})",
         f"vp0 p00 0 PULSE(0 {corner.vdd} {period / 4:.5e} {edge} {edge} {period / 2 - edge:.5e} {period:.5e})",
         f"vp180 p180p 0 PULSE(0 {corner.vdd} {3 * period / 4:.5e} {edge} {edge} {period / 2 - edge:.5e} {period:.5e})",
-        # three ring stages at the preset band, so that ck0 and ck180 cross at the ring's level and slope,
-        # since the divider's restore follows that level; a fourth stage loads them as the ring does
+        # ring stages at the preset band give the samplers' inputs the ring's level and slope
         "xck0 0 vring p00 p0 INVx1_ASAP7_75t_L",
         "xck180 0 vring p180p p180 INVx1_ASAP7_75t_L",
         *[f"vband{bit} band{bit} 0 {corner.vdd if (band >> bit) & 1 else 0}" for bit in range(5)],
@@ -374,9 +501,10 @@ def divider_timing(corner, frequency, vring, ratio, band):
         "xsb sa0 sa180 sb0 sb180 vring 0 band0 band1 band2 band3 band4 0 ring_stage",
         "xsc sb0 sb180 ck0 ck180 vring 0 band0 band1 band2 band3 band4 0 ring_stage",
         "xsd ck0 ck180 sd0 sd180 vring 0 band0 band1 band2 band3 band4 0 ring_stage",
-        "xdiv vdd 0 ck0 ck180 ratio0 ratio1 en div_out win winb divider",
-        "xpfd vdd 0 div_out div_out up upb dn dnb early pfd",
-        f"vrefsrc refsrc 0 PULSE(0 {corner.vdd} {FIRST_EDGE:.4g} 10p 10p 1.24n 2.5n)",
+        # the window sampler's inputs as the divider holds them between its counts
+        "vwinsrc winsrc 0 {vdd}", "xwin 0 vdd winsrc win INVx1_ASAP7_75t_L",
+        "xwinb 0 vdd win winb INVx1_ASAP7_75t_L",
+        f"vrefsrc refsrc 0 PULSE(0 {corner.vdd} {REFERENCE_EDGE:.4g} 10p 10p 1.24n 2.5n)",
         "xrefin1 0 vdd refsrc refn INVx1_ASAP7_75t_L",
         "xrefin2 0 vdd refn ref INVx2_ASAP7_75t_L",
         "xrefs 0 vdd ref refs INVx8_ASAP7_75t_L",
@@ -393,45 +521,26 @@ def divider_timing(corner, frequency, vring, ratio, band):
         f"tran 1p {stop:.5e} 0 2p uic",
         "let tend = time[length(time) - 1]",
         'echo "tend = $&tend"',
-        "wrdata divider_timing.txt v(ck0) v(ck180) v(div_out) v(win) v(refsrc) v(refs)",
+        f"wrdata {name}.txt v(refsrc) v(refs)",
         ".endc", ".end", ""])
     simlib.run(corner.folder, name, text, stop_time=stop)
-    time_axis, columns = simlib.read_table(corner.folder / f"{name}.txt", 6)
+    time_axis, columns = simlib.read_table(corner.folder / f"{name}.txt", 2)
     try:
-        timing = divider_delays(time_axis, *columns, corner.vdd)
+        return reference_delays(time_axis, *columns, corner.vdd)
     except ValueError as error:
         raise simlib.SimulationError(f"{name}: {error}") from None
-    tdiv, twin, reference = timing["tdiv"], timing["twin"], timing["reference"]
-    print(f"loop: divider delay {tdiv * 1e12:.1f} ps, window delay {twin * 1e12:.1f} ps, "
-          f"reference to samplers {reference * 1e12:.1f} ps", flush=True)
-    return timing
 
 
-def divider_delays(time_axis, ck0, ck180, divided, window, source, refs, vdd):
-    """Last divider and window delays after FIRST_EDGE from the crossings of their ring clocks, and
-    the reference's delay from its source to the samplers' clock"""
-    time_axis = numpy.asarray(time_axis, dtype=float)
-
-    # the divider switches where ck0 and ck180 cross
-    difference = numpy.asarray(ck0, dtype=float) - numpy.asarray(ck180, dtype=float)
-    rise0 = measure.crossings(time_axis, difference, 0.0, +1)
-    rise180 = measure.crossings(time_axis, -difference, 0.0, +1)
-
-    # skip the divider's edges at its release
-    out = measure.crossings(time_axis, divided, vdd / 2, +1)
-    win = measure.crossings(time_axis, window, vdd / 2, +1)
-    out, win = out[out > FIRST_EDGE], win[win > FIRST_EDGE]
-    if not len(out) or not len(win):
-        raise ValueError("the divider gave no edge after its release")
-    clock0, clock180 = rise0[rise0 < out[-1]], rise180[rise180 < win[-1]]
+def reference_delays(time_axis, source, refs, vdd):
+    """Time from the reference source's rising edge to the samplers' falling clock after it"""
     ref_source = measure.crossings(time_axis, source, vdd / 2, +1)
     ref_sampler = measure.crossings(time_axis, refs, vdd / 2, -1)
-    if not len(clock0) or not len(clock180) or not len(ref_sampler):
-        raise ValueError("no clock edge before the divider's edges or no reference edge at the samplers")
-    before = ref_source[ref_source < ref_sampler[-1]]
-    if not len(before):
-        raise ValueError("no reference source edge before its edge at the samplers")
-    return {"tdiv": out[-1] - clock0[-1], "twin": win[-1] - clock180[-1], "reference": ref_sampler[-1] - before[-1]}
+    if not len(ref_source):
+        raise ValueError("no rising edge of the reference source")
+    after = ref_sampler[ref_sampler > ref_source[-1]]
+    if not len(after):
+        raise ValueError("no reference edge at the samplers after its source edge")
+    return float(after[0] - ref_source[-1])
 
 
 def build_logic_path(folder, coarse, band, code, ratio, locked=False):
