@@ -37,9 +37,14 @@ STEP_EDGE = 2
 SETTLE_MARGIN = 8
 SETTLE_LIMIT = 400
 CHECK_CYCLES = 10
-# Maximum step of the gate and transistor runs by process. At the fast process a trapezoidal step of
-# 2.5 ps or more across the edges of the kit flip-flops and the samplers' latches lets Newton reach NaN.
-MAX_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 2e-12}
+# Maximum step of the gate and transistor runs by process, as the preset runs take it. At the fast
+# process a trapezoidal step of 4 ps across the running divider's flip-flops lets Newton reach NaN,
+# and so does one of 2.5 ps or more across the edges of the PFD's flip-flops and the samplers'
+# latches, so the transistor run there holds CHECK_PACER_STEP around every reference edge.
+MAX_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 3e-12}
+CHECK_PACER_STEP = {"ff": 1.8e-12}
+# Truncation-error tolerance of the transistor run, SPICE's usual one
+CHECK_TRTOL = 7
 # Step of the settling run across the edges of the PFD's flip-flops and the samplers' latches. A
 # longer step there lets Newton reach NaN and every retry then starts from it: 4 ps stops at tt
 # (the pacer's 4.1 ps did at 23.6 ns) and 2.5 ps at ff. The pacer lands about 3% above its target.
@@ -182,11 +187,14 @@ def settle_deck(corner, fit, edges, probes):
     return "\n".join(lines), stop
 
 
-# Pacer: a tenth of its sine's cycle a step, 0.29 V on 1 fF, four phases
+# Pacer: a tenth of its sine's cycle a step, 0.29 V on 1 fF, four phases, at a truncation-error
+# tolerance (trtol) of 1
 PACER_PHASES = 4
 PACER_CYCLES_PER_STEP = 0.1
 PACER_VOLTS = 0.29
 PACER_FARADS = 1e-15
+# Largest factor on the sine's amplitude, which keeps its charge below chgtol
+PACER_GAIN = 3.0
 
 
 def window(angle, half_width):
@@ -196,7 +204,7 @@ def window(angle, half_width):
 
 
 def pacer_lines(fit, edges, step):
-    """Sources that hold the step near the given one around the reference and divider edges
+    """Sources that hold the settling run's step near the given one around the reference and divider edges
 
     ngspice has no maximum step that varies in time, so the pacer works through the truncation
     error. Each phase drives a sine through a capacitor whose charge stays below chgtol, so its
@@ -228,12 +236,38 @@ def pacer_lines(fit, edges, step):
             cycles = f"({fit.frequency:.9e} * time + v(xosc.phase) - {centre:.9f})"
             terms.append(window(f"cos({2 * math.pi / fit.ratio:.9f} * {cycles})",
                                 math.pi * fit.frequency * (lag - lead) / fit.ratio))
+    return pacer_sources(terms, step)
 
+
+def reference_pacer_lines(edges, step, trtol):
+    """Pacer of the transistor run: the step near the given one around every reference edge
+
+    The run's edges are periodic from the first, and in lock the divider's edges fall inside the
+    reference windows.
+    """
+    period = 1 / REF_HZ
+    if any(abs(later - earlier - period) > 1e-15 for earlier, later in zip(edges, edges[1:])):
+        raise simlib.SimulationError("check: the reference edges are not periodic")
+    terms = []
+    for spans, offset in zip(REFERENCE_WINDOWS, (0.0, period / 2)):
+        for lead, lag in spans:
+            angle = f"cos({2 * math.pi / period:.9e} * (time - {edges[0] + offset + (lead + lag) / 2:.9e}))"
+            terms.append(window(angle, math.pi * (lag - lead) / period))
+    return pacer_sources(terms, step, trtol)
+
+
+def pacer_sources(terms, step, trtol=1.0):
+    """The pacer's window function and its four sines, for the truncation-error tolerance of the deck
+
+    The step that a sine allows grows as the cube root of trtol over its third derivative, so a
+    larger trtol takes a larger amplitude, up to PACER_GAIN, and the rest as a faster sine.
+    """
+    gain = min(trtol, PACER_GAIN)
+    rate = 2 * math.pi * PACER_CYCLES_PER_STEP * (trtol / gain) ** (1 / 3) / step
     envelope = " * ".join(f"(1 - {term})" for term in terms)
-    rate = 2 * math.pi * PACER_CYCLES_PER_STEP / step
     return ["* step pacer, no load on the circuit",
             f".func pacer_window() {{1 - {envelope}}}",
-            *[f"bpacer{index} pacer{index} 0 V={{{PACER_VOLTS} * pacer_window() * sin({rate:.9e} * time + "
+            *[f"bpacer{index} pacer{index} 0 V={{{PACER_VOLTS * gain:.4g} * pacer_window() * sin({rate:.9e} * time + "
               f"{math.pi * index / PACER_PHASES:.6f})}}" for index in range(PACER_PHASES)],
             *[f"cpacer{index} pacer{index} 0 {PACER_FARADS:g}" for index in range(PACER_PHASES)]]
 
@@ -568,6 +602,7 @@ def check_deck(corner, edges, stop, probes, start):
              *loop_body(corner, reference_line),
              "",
              *startstate.ic_lines(start),
+             *check_pacer(corner, edges),
              "* KLU in place of the default sparse solver, which took over 17 CPU-minutes on this deck",
              "* Go straight to gmin stepping, because the direct solve with every node held never",
              "* converges and its 100 iterations cost more than the stepping itself",
@@ -575,6 +610,13 @@ def check_deck(corner, edges, stop, probes, start):
              *usual_tolerance(held_start(control(probes, stop, supply=True,
                                                  max_step=maximum_step(corner, MAX_STEP))))]
     return "\n".join(lines)
+
+
+def check_pacer(corner, edges):
+    """The transistor run's pacer at a process that needs one"""
+    if corner.process not in CHECK_PACER_STEP:
+        return []
+    return reference_pacer_lines(edges, CHECK_PACER_STEP[corner.process], CHECK_TRTOL)
 
 
 def usual_tolerance(lines):
@@ -587,7 +629,7 @@ def usual_tolerance(lines):
     tran = [index for index, line in enumerate(lines) if line.startswith("tran ")]
     if len(tran) != 1:
         raise simlib.SimulationError("the transistor run's control block has no single transient")
-    return lines[:tran[0]] + ["set xtrtol=7"] + lines[tran[0]:]
+    return lines[:tran[0]] + [f"set xtrtol={CHECK_TRTOL}"] + lines[tran[0]:]
 
 
 def held_start(lines):

@@ -145,3 +145,40 @@ def test_logic_start_holds_only_the_high_lines():
 def test_logic_start_with_an_unknown_line_fails():
     with pytest.raises(simlib.SimulationError, match="no single bridge input"):
         loop.logic_start({"t1": 1, "nosuchline": 1}, 0.7)
+
+
+def test_transistor_pacer_covers_every_reference_edge():
+    edges = [0.7e-9 + index * PERIOD for index in range(11)]
+    lines = loop.reference_pacer_lines(edges, 1.8e-12, 7.0)
+    window = next(line for line in lines if line.startswith(".func pacer_window()"))
+    expression = window[window.index("{") + 1:window.rindex("}")]
+    print("transistor run's pacer around the edges from 0.7 ns")
+    for edge in (edges[0], edges[6]):
+        assert pacer_value(expression, edge + 20e-12) > 0.8
+        assert pacer_value(expression, edge + 150e-12) > 0.95
+        assert pacer_value(expression, edge + PERIOD / 2 + 100e-12) > 0.95
+        assert pacer_value(expression, edge + 0.8e-9) < 1e-3
+
+
+def test_pacer_at_a_larger_tolerance_is_faster_and_larger():
+    edges = [0.7e-9 + index * PERIOD for index in range(4)]
+    plain = loop.reference_pacer_lines(edges, 1.8e-12, 1.0)
+    usual = loop.reference_pacer_lines(edges, 1.8e-12, 7.0)
+
+    def sine(lines):
+        line = next(line for line in lines if line.startswith("bpacer0 "))
+        amplitude, rate = re.search(r"V=\{(\S+) \* pacer_window\(\) \* sin\((\S+) \* time", line).groups()
+        return float(amplitude), float(rate)
+
+    (low_amplitude, low_rate), (high_amplitude, high_rate) = sine(plain), sine(usual)
+    print(f"trtol 1: {low_amplitude} V at {low_rate:.3e} rad/s, trtol 7: {high_amplitude} V at {high_rate:.3e} rad/s")
+    assert high_amplitude == pytest.approx(3 * low_amplitude)
+    assert high_rate == pytest.approx(low_rate * (7 / 3) ** (1 / 3))
+    assert low_amplitude * loop.PACER_FARADS < 1e-15 and high_amplitude * loop.PACER_FARADS < 1e-15
+
+
+def test_transistor_pacer_rejects_edges_that_are_not_periodic():
+    edges = [0.7e-9 + index * PERIOD for index in range(5)]
+    edges[3] += 2e-12
+    with pytest.raises(simlib.SimulationError, match="not periodic"):
+        loop.reference_pacer_lines(edges, 1.8e-12, 7.0)
