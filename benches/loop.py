@@ -20,6 +20,7 @@ sys.path.insert(1, str(Path(__file__).resolve().parent))
 import agreement  # noqa: E402
 import compare  # noqa: E402
 import measure  # noqa: E402
+import pacer  # noqa: E402
 import presets  # noqa: E402
 import simlib  # noqa: E402
 import startstate  # noqa: E402
@@ -187,32 +188,8 @@ def settle_deck(corner, fit, edges, probes):
     return "\n".join(lines), stop
 
 
-# Pacer: a tenth of its sine's cycle a step, 0.29 V on 1 fF, four phases, at a truncation-error
-# tolerance (trtol) of 1
-PACER_PHASES = 4
-PACER_CYCLES_PER_STEP = 0.1
-PACER_VOLTS = 0.29
-PACER_FARADS = 1e-15
-# Largest factor on the sine's amplitude, which keeps its charge below chgtol
-PACER_GAIN = 3.0
-
-
-def window(angle, half_width):
-    """Smooth window, 1 where cos(angle) is near 1 and about 0 beyond half_width radians"""
-    scale = 2 / (1 - math.cos(half_width))
-    return f"(1 + tanh({scale:.6g} * ({angle} - {math.cos(half_width):.9f}))) / 2"
-
-
 def pacer_lines(fit, edges, step):
-    """Sources that hold the settling run's step near the given one around the reference and divider edges
-
-    ngspice has no maximum step that varies in time, so the pacer works through the truncation
-    error. Each phase drives a sine through a capacitor whose charge stays below chgtol, so its
-    error tolerance is the fixed floor reltol * chgtol / step and the step it allows depends only
-    on the sine's third derivative. Four phases keep the largest of those derivatives within 8%,
-    so the step stays steady and few points are rejected. Breakpoints would not do, because
-    ngspice restarts at a tenth of the step after each one.
-    """
+    """Sources that hold the settling run's step near the given one around the reference and divider edges"""
     period = 1 / REF_HZ
     if any(abs(later - earlier - period) > 1e-15 for earlier, later in zip(edges[STEP_EDGE:], edges[STEP_EDGE + 1:])):
         raise simlib.SimulationError("settle: the reference edges after the step are not periodic")
@@ -227,16 +204,16 @@ def pacer_lines(fit, edges, step):
             half = math.pi * (lag - lead) / period
             angles = [f"cos({2 * math.pi / period:.9e} * (time - {start + offset + (lead + lag) / 2:.9e}))"
                       for start in (edges[0], edges[STEP_EDGE])]
-            terms.append(f"(time < {switch:.9e} ? {window(angles[0], half)} : {window(angles[1], half)})")
+            terms.append(f"(time < {switch:.9e} ? {pacer.window(angles[0], half)} : {pacer.window(angles[1], half)})")
 
     # divider windows from the stand-in's own phase, whose aligned edges lead div_out by tdiv
     for spans, offset in zip(DIVIDER_WINDOWS, (0.0, fit.ratio / 2)):
         for lead, lag in spans:
             centre = fit.frequency * (fit.tdiv + (lead + lag) / 2) + offset
             cycles = f"({fit.frequency:.9e} * time + v(xosc.phase) - {centre:.9f})"
-            terms.append(window(f"cos({2 * math.pi / fit.ratio:.9f} * {cycles})",
+            terms.append(pacer.window(f"cos({2 * math.pi / fit.ratio:.9f} * {cycles})",
                                 math.pi * fit.frequency * (lag - lead) / fit.ratio))
-    return pacer_sources(terms, step)
+    return pacer.sources(terms, step)
 
 
 def reference_pacer_lines(edges, step, trtol):
@@ -252,24 +229,8 @@ def reference_pacer_lines(edges, step, trtol):
     for spans, offset in zip(REFERENCE_WINDOWS, (0.0, period / 2)):
         for lead, lag in spans:
             angle = f"cos({2 * math.pi / period:.9e} * (time - {edges[0] + offset + (lead + lag) / 2:.9e}))"
-            terms.append(window(angle, math.pi * (lag - lead) / period))
-    return pacer_sources(terms, step, trtol)
-
-
-def pacer_sources(terms, step, trtol=1.0):
-    """The pacer's window function and its four sines, for the truncation-error tolerance of the deck
-
-    The step that a sine allows grows as the cube root of trtol over its third derivative, so a
-    larger trtol takes a larger amplitude, up to PACER_GAIN, and the rest as a faster sine.
-    """
-    gain = min(trtol, PACER_GAIN)
-    rate = 2 * math.pi * PACER_CYCLES_PER_STEP * (trtol / gain) ** (1 / 3) / step
-    envelope = " * ".join(f"(1 - {term})" for term in terms)
-    return ["* step pacer, no load on the circuit",
-            f".func pacer_window() {{1 - {envelope}}}",
-            *[f"bpacer{index} pacer{index} 0 V={{{PACER_VOLTS * gain:.4g} * pacer_window() * sin({rate:.9e} * time + "
-              f"{math.pi * index / PACER_PHASES:.6f})}}" for index in range(PACER_PHASES)],
-            *[f"cpacer{index} pacer{index} 0 {PACER_FARADS:g}" for index in range(PACER_PHASES)]]
+            terms.append(pacer.window(angle, math.pi * (lag - lead) / period))
+    return pacer.sources(terms, step, trtol)
 
 
 def settle_cycles(params, fit):

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 import loop
+import pacer
 import simlib
 
 PERIOD = 1 / loop.REF_HZ
@@ -28,9 +29,9 @@ class Corner:
 def test_window_is_one_inside_and_zero_outside(half):
     print(f"window of half width {half} rad")
     functions = {"cos": math.cos, "tanh": math.tanh}
-    inside = eval(loop.window("cos(0.0)", half), functions)
-    edge = eval(loop.window(f"cos({half})", half), functions)
-    outside = eval(loop.window(f"cos({2 * half})", half), functions)
+    inside = eval(pacer.window("cos(0.0)", half), functions)
+    edge = eval(pacer.window(f"cos({half})", half), functions)
+    outside = eval(pacer.window(f"cos({2 * half})", half), functions)
     assert inside > 0.95 and edge == pytest.approx(0.5, abs=1e-6) and outside < 1e-3
 
 
@@ -174,7 +175,7 @@ def test_pacer_at_a_larger_tolerance_is_faster_and_larger():
     print(f"trtol 1: {low_amplitude} V at {low_rate:.3e} rad/s, trtol 7: {high_amplitude} V at {high_rate:.3e} rad/s")
     assert high_amplitude == pytest.approx(3 * low_amplitude)
     assert high_rate == pytest.approx(low_rate * (7 / 3) ** (1 / 3))
-    assert low_amplitude * loop.PACER_FARADS < 1e-15 and high_amplitude * loop.PACER_FARADS < 1e-15
+    assert low_amplitude * pacer.FARADS < 1e-15 and high_amplitude * pacer.FARADS < 1e-15
 
 
 def test_transistor_pacer_rejects_edges_that_are_not_periodic():
