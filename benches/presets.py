@@ -48,9 +48,9 @@ CODE_MARGIN = 160
 LANDING = 2e-3
 VRING_PER_CODE = 2.5e-5
 VP_SHIFT = -0.01
-# The short run with vp moved counts from PROBE_COUNT to PROBE_STOP, and the fit run over that
-# window too for the vp gain, so that the ring's slow drift after its start falls out. The other
-# runs count from COUNT_FROM to STATIC_STOP, as the gate run does.
+# The short runs count from PROBE_COUNT to PROBE_STOP, and the fit run over that window too for
+# the vp and DAC gains, so that the ring's slow drift after its start falls out of both. The fit
+# run counts its frequency from COUNT_FROM to STATIC_STOP, as the gate run does.
 PROBE_COUNT = 0.8e-9
 PROBE_STOP = 2.0e-9
 DIVIDER_RELEASE = 0.5e-9
@@ -253,7 +253,7 @@ def static_run(corner, kit, bias, name, coarse, band, code, vp_shift=0.0, supply
     if len(edges) < 3:
         raise simlib.SimulationError(f"{name}: the ring does not run")
     result = {"f": measure.frequency(edges)}
-    result["f_probe"] = probe_frequency(time_axis, columns[0], name)
+    result["f_probe"], result["vring_probe"] = probe_window(time_axis, columns[0], columns[2], name)
     try:
         result["steep"], result["amplitude"] = measure.fit_steepness(time_axis[keep], values[0], edges)
     except ValueError as error:
@@ -275,13 +275,13 @@ def step(corner):
     return MAX_STEP[corner.process]
 
 
-def probe_frequency(time_axis, difference, name):
-    """Ring frequency over the probe window, which every preset run holds"""
+def probe_window(time_axis, difference, vring, name):
+    """Ring frequency and mean vring over the probe window, which every preset run holds"""
     inside = (time_axis > PROBE_COUNT) & (time_axis <= PROBE_STOP)
     edges = measure.edge_times(time_axis[inside], difference[inside], numpy.zeros(int(inside.sum())), +1)
     if len(edges) < 3:
         raise simlib.SimulationError(f"{name}: fewer than three ring edges in the probe window")
-    return measure.frequency(edges)
+    return measure.frequency(edges), float(numpy.mean(vring[inside]))
 
 
 def release_divider(text, corner, rest):
@@ -364,9 +364,9 @@ def place(frequency, band, code, target, share, band_step=BAND_STEP):
 def characterise(corner, target, ratio):
     """Coarse, band and DAC code for the target from the corner's own ring runs, and the stand-ins' fit
 
-    A run below the process's usual code places the band and code. The fit run at that code and a
-    short run with vp moved give the stand-in, and the first run, or one more run SECANT_CODES
-    below when the band has moved, gives the DAC's local gain over the same count.
+    A short run below the process's usual code places the band and code. The fit run at that code
+    and a short run with vp moved give the stand-in, and the first run, or one more short run
+    SECANT_CODES below when the band has moved, gives the DAC's local gain.
     """
     used = cpu_minutes()
     if corner.process not in START:
@@ -385,9 +385,9 @@ def characterise(corner, target, ratio):
                           stop=STATIC_STOP if full else PROBE_STOP,
                           count_from=COUNT_FROM if full else PROBE_COUNT, divider=rest if full else None)
 
-    # place the band and code from a run below the usual code
+    # place the band and code from a short run below the usual code
     low_code = usual - SECANT_CODES
-    first = run((f"preset_b{band}_d{low_code}", band, low_code, True, 0.0))
+    first = run((f"preset_b{band}_d{low_code}", band, low_code, False, 0.0))
     chosen, code = place(first["f_probe"], band, low_code, target, share)
     if chosen != band:
         print(f"loop: the target lies in band {chosen}, not {band}", flush=True)
@@ -398,10 +398,10 @@ def characterise(corner, target, ratio):
             "vp": (f"preset_vp{code}", chosen, code, False, VP_SHIFT)}
     partner = code - SECANT_CODES if code >= SECANT_CODES else code + SECANT_CODES
     if chosen != band or abs(code - low_code) < SECANT_CODES // 2:
-        jobs["partner"] = (f"preset_d{partner}", chosen, partner, True, 0.0)
+        jobs["partner"] = (f"preset_d{partner}", chosen, partner, False, 0.0)
     runs = dict(zip(jobs, pool.map(run, jobs.values())))
     other, other_code = (runs["partner"], partner) if "partner" in runs else (first, low_code)
-    kdac = (runs["fit"]["f"] - other["f"]) / (code - other_code) / runs["fit"]["f"]
+    kdac = (runs["fit"]["f_probe"] - other["f_probe"]) / (code - other_code) / runs["fit"]["f_probe"]
     kvp = (runs["vp"]["f_probe"] - runs["fit"]["f_probe"]) / runs["fit"]["f_probe"] / VP_SHIFT
     if kdac <= 0 or kvp >= 0:
         raise simlib.SimulationError(f"DAC gain {kdac:.3e} a code and vp gain {kvp:.3f} a volt have the wrong sign")
@@ -432,7 +432,7 @@ def characterise(corner, target, ratio):
     print(f"standin_node_ff = {capacitance * 1e15:.3f}")
     fit = Fit(vdd=corner.vdd, coarse=coarse, band=chosen, dac=code, ratio=6 + ratio, frequency=frequency,
               kdac=kdac, kvp=kvp, vp0=at_code["vp"], vring=at_code["vring"],
-              vring_per_code=(runs["fit"]["vring"] - other["vring"]) / (code - other_code),
+              vring_per_code=(runs["fit"]["vring_probe"] - other["vring_probe"]) / (code - other_code),
               vbpf=at_code["vbpf"], vbn=at_code["vbn"],
               tdiv=at_code["tdiv"], twin=at_code["twin"], reference_delay=reference,
               steep=at_code["steep"], rsource=resistance, csource=capacitance,
