@@ -34,12 +34,16 @@ COARSE = 4
 # the kick after KICK_RELEASE. The run fails if vbn or vbpf at the release are more than 1 mV off
 # their values at the end of the sweep or at the end of the bias start run, since a self-biased
 # core also has a state without current. Each band gets SETTLE to recover from the capacitor
-# switching, then a counting window of COUNT_PERIODS periods. The windows follow the corner's own
-# speed, which the latched-start run measures at coarse 1, band 0 and DAC zero.
+# switching, then a counting window of COUNT_PERIODS periods. The four phase pairs cross every
+# eighth of a period, so a window of three quarters of a period holds a half period of at least
+# two of them, and the rest is margin for the windows' own estimate of the period. The windows
+# follow the corner's own speed, which the latched-start run measures at coarse 1, band 0 and DAC
+# zero.
 KICK_RELEASE = 1e-9
 SETTLE = 0.15e-9
 SWITCH_SETTLE = 1.5e-9
-COUNT_PERIODS = 1.5
+FULL_SETTLE = 3.5e-9
+COUNT_PERIODS = 0.9
 SPEED_LIMITS = (0.5, 2.0)
 EDGE = 10e-12
 BIAS_TOLERANCE = 1e-3
@@ -52,11 +56,15 @@ EN_EDGE = 0.2e-9
 BIAS_START_LIMIT = 120e-9
 BIAS_START_STOP = 400e-9
 BIAS_FINAL_WINDOW = 50e-9
-BIAS_START_STEP = "50p"
+# The bias moves over tens of nanoseconds, and its truncation error sets the step where it moves
+# faster: at tt with the drawn wire a 200 ps maximum step gave both settling times within 0.02 ns
+# of a 50 ps one
+BIAS_START_STEP = "200p"
 
-# Frequencies in GHz of bands 0 and 31 at tt, by coarse setting and DAC end, for the windows
-TT_ENDS = {(0, 0): (2.80, 1.68), (0, 1): (4.03, 2.47), (1, 0): (3.68, 2.24), (1, 1): (4.63, 2.89),
-           (2, 0): (4.32, 2.68), (2, 1): (5.19, 3.23), (3, 0): (4.97, 3.07), (3, 1): (5.58, 3.54)}
+# Frequencies in GHz of bands 0 and 31 at tt, by coarse setting and DAC end, for the windows, as
+# this bench read them at tt with the drawn wire
+TT_ENDS = {(0, 0): (2.62, 1.62), (0, 1): (3.16, 1.98), (1, 0): (3.41, 2.16), (1, 1): (4.13, 2.48),
+           (2, 0): (4.16, 2.61), (2, 1): (4.75, 3.17), (3, 0): (4.68, 3.00), (3, 1): (5.59, 3.51)}
 
 # The DAC steps from full scale to zero in groups of code lines, each group on its own kit
 # inverter, so that no driver carries all of the lines
@@ -64,9 +72,11 @@ DAC_GROUPS = 8
 DAC_STAGGER = 0.1e-9
 DAC_FIXED = {"vdd": "vdd", "vss": "0", "vring": "vsource", "vbpf": "vbpf", "coarse0": "coarse0", "coarse1": "coarse1"}
 
-# Every coarse setting at DAC full scale, then at zero, in one transient. The run starts at
-# coarse 0, since the operating point at coarse 3 failed to converge at slow and cold.
-PASSES = [(0, 1), (1, 1), (2, 1), (3, 1), (3, 0), (2, 0), (1, 0), (0, 0)]
+# Every coarse setting at both DAC ends in one transient, from coarse 0 at full scale, since the
+# operating point at coarse 3 failed to converge at slow and cold. The DAC is at zero whenever
+# the coarse setting changes, because at full scale its replica loop then took about 15 ns to
+# recover and the ring's frequency with it, while a step of the DAC alone settles within 3 ns.
+PASSES = [(0, 1), (0, 0), (1, 0), (1, 1), (2, 0), (2, 1), (3, 0), (3, 1)]
 
 # Keep the step at 15 ps. At 40 ps every run stopped at the kick release with a time step too
 # small. Against a 2 ps run, 15 ps reads 0.3% low near 1.6 GHz and up to 2.1% low near 4.3 to
@@ -76,6 +86,7 @@ MAX_STEP = os.environ.get("TUNING_MAX_STEP", "15p")
 
 # Phase nodes, and the stage outputs set by the latched run: 1 0 1 0 on both rails
 PHASES = ["ph0", "ph45", "ph90", "ph135", "ph180", "ph225", "ph270", "ph315"]
+PAIRS = ["v(ph0)-v(ph180)", "v(ph45)-v(ph225)", "v(ph90)-v(ph270)", "v(ph135)-v(ph315)"]
 LATCHED = {"ph0": 1, "ph180": 1, "ph225": 0, "ph45": 0, "ph90": 1, "ph270": 1, "ph315": 0, "ph135": 0}
 
 
@@ -290,8 +301,29 @@ def edges_of(time, difference):
                                    measure.edge_times(time, difference, zero, -1))))
 
 
+def pair_frequency(crossings, start, stop):
+    """Frequency from the half periods of the phase pairs inside a window, and the span they cover
+
+    crossings holds each pair's zero crossings, rising and falling in time order, so that
+    successive crossings of one pair are half a period apart.
+    """
+    spans, first, last = [], stop, start
+    for pair in crossings:
+        inside = pair[(pair > start) & (pair < stop)]
+        if inside.size >= 2:
+            spans.extend(np.diff(inside))
+            first, last = min(first, inside[0]), max(last, inside[-1])
+    if len(spans) < 2:
+        raise ValueError(f"{len(spans)} half periods in the window")
+    return 1 / (2 * float(np.mean(spans))), first, last
+
+
 def static(level):
     return (lambda index: level), [0.0]
+
+
+def pass_settle(full):
+    return FULL_SETTLE if full else SWITCH_SETTLE
 
 
 def schedule(speed=1.0):
@@ -301,7 +333,7 @@ def schedule(speed=1.0):
     """
     steps, time = [], KICK_RELEASE
     for index, (coarse, full) in enumerate(PASSES):
-        time += SWITCH_SETTLE
+        time += pass_settle(full)
         bands = range(BANDS) if index % 2 == 0 else reversed(range(BANDS))
         fast, slow = TT_ENDS[coarse, full]
         for band in bands:
@@ -327,7 +359,7 @@ def sweep(corner, kit, speed):
     name = "sweep"
     steps = schedule(speed)
     passes = [[step for step in steps if (step["coarse"], step["full"]) == key] for key in PASSES]
-    switches = [0.0] + [each[0]["start"] - SWITCH_SETTLE for each in passes[1:]]
+    switches = [0.0] + [each[0]["start"] - pass_settle(each[0]["full"]) for each in passes[1:]]
 
     # Drive the lines: coarse and DAC change at the pass switches, the bands at every step
     lines = {"en": static(1), "settle": static(1), "kick": ((lambda index: 1 - index), [0.0, KICK_RELEASE])}
@@ -342,13 +374,14 @@ def sweep(corner, kit, speed):
 
     stop = steps[-1]["stop"]
     data = f"{name}.txt"
-    probes = ["v(ph0)-v(ph180)", "i(vring)", "v(vring)", "v(vbn)", "v(vbpf)"]
+    probes = [*PAIRS, "i(vring)", "v(vring)", "v(vbn)", "v(vbpf)"]
     print(f"tuning: running {name} to {stop * 1e9:.0f} ns, kick released at {KICK_RELEASE * 1e9:.0f} ns", flush=True)
     ports = len(dac_code_ports(corner))
     code_nets = [f"dac{index * DAC_GROUPS // ports}" for index in range(ports)]
     simlib.run(corner.folder, name, deck(corner, kit, f"tuning {name}", lines, stop, data, code_nets=code_nets,
                                          probes=probes), stop_time=stop)
-    time, (difference, current, vring, vbn, vbpf) = read(corner.folder / data, len(probes))
+    time, columns = read(corner.folder / data, len(probes))
+    pairs, (current, vring, vbn, vbpf) = columns[:len(PAIRS)], columns[len(PAIRS):]
 
     # Check that the bias held still from the kick release and that no switch moved it
     start = {"vring": float(vring[0])}
@@ -366,16 +399,17 @@ def sweep(corner, kit, speed):
                 raise simlib.SimulationError(f"{name}: {label} is {moved * 1e3:.1f} mV off at the start of coarse "
                                              f"{each[0]['coarse']}, DAC {'full' if each[0]['full'] else 'zero'}")
 
-    # Count half periods, since a window near 2 GHz holds only one or two of them
-    all_edges = edges_of(time, difference)
+    # Half periods of every phase pair inside each window
+    crossings = [edges_of(time, pair) for pair in pairs]
     results = {}
     for step in steps:
-        edges = all_edges[(all_edges > step["count"]) & (all_edges < step["stop"])]
-        if edges.size < 2:
-            raise simlib.SimulationError(f"{name}: coarse {step['coarse']} band {step['band']} gave {edges.size} "
-                                         f"edges, the ring does not run")
-        inside = (time > edges[0]) & (time < edges[-1])
-        results[step["coarse"], step["band"], step["full"]] = {"f": measure.frequency(edges) / 2,
+        try:
+            frequency, first, last = pair_frequency(crossings, step["count"], step["stop"])
+        except ValueError as error:
+            raise simlib.SimulationError(f"{name}: coarse {step['coarse']} band {step['band']}: {error}, the ring "
+                                         f"does not run") from None
+        inside = (time > first) & (time < last)
+        results[step["coarse"], step["band"], step["full"]] = {"f": frequency,
                                                                "i": float(np.mean(current[inside])),
                                                                "vring": float(np.mean(vring[inside]))}
     return results, start
