@@ -27,7 +27,7 @@ HIGH_COUNT = (1.2e-9, 2.6e-9)
 FIRST_EDGE = 2.7e-9
 CYCLES = 2
 HOLD_SETTLE = 0.3e-9
-HOLD_COUNT = 1.5e-9
+HOLD_COUNT = 1.2e-9
 DIVIDER_RELEASE = 1.0e-9
 
 # End the run off the output grid. With the stop on a whole number of 4 ps steps, runs ending at
