@@ -40,6 +40,9 @@ DIVIDER_PROBES = ["v(div_out)", "v(win)"]
 # band stays unless that code falls within CODE_MARGIN of either end of the DAC. A fit run more
 # than LANDING off the target takes one more run at the code that its own DAC gain gives.
 START = {"tt": (1, 11, 504), "ss": (1, 1, 363), "ff": (1, 22, 658)}
+# Code for 3.2 GHz at those settings with the wire doubled (hand runs of this search), which the
+# first run's code follows in proportion to the wire load
+START_WIRE2 = {"tt": 631, "ss": 633, "ff": 738}
 START_LEVEL = {"tt": 0.4256, "ss": 0.4275, "ff": 0.4163}
 LSB_SHARE = {"tt": 1.74e-4, "ss": 1.62e-4, "ff": 1.84e-4}
 BAND_STEP = 0.016
@@ -374,6 +377,7 @@ def characterise(corner, target, ratio):
     kit = tuning.kit_include(corner)
     bias = bias_point(corner)
     coarse, band, usual = START[corner.process]
+    wired = int(round(usual + (corner.wire - 1) * (START_WIRE2[corner.process] - usual)))
     share = LSB_SHARE[corner.process]
     pool = ThreadPoolExecutor(max_workers=int(os.environ.get("TUNING_JOBS", "4")))
     rest = pfd_rest(corner)
@@ -386,7 +390,7 @@ def characterise(corner, target, ratio):
                           count_from=COUNT_FROM if full else PROBE_COUNT, divider=rest if full else None)
 
     # place the band and code from a short run below the usual code
-    low_code = usual - SECANT_CODES
+    low_code = wired - SECANT_CODES
     first = run((f"preset_b{band}_d{low_code}", band, low_code, False, 0.0))
     chosen, code = place(first["f_probe"], band, low_code, target, share)
     if chosen != band:
