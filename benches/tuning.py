@@ -35,15 +35,14 @@ COARSE = 4
 # their values at the end of the sweep or at the end of the bias start run, since a self-biased
 # core also has a state without current. Each band gets SETTLE to recover from the capacitor
 # switching, then a counting window of COUNT_PERIODS periods. The four phase pairs cross every
-# eighth of a period, so a window of three quarters of a period holds a half period of at least
-# two of them, and the rest is margin for the windows' own estimate of the period. The windows
-# follow the corner's own speed, which the latched-start run measures at coarse 1, band 0 and DAC
-# zero.
+# eighth of a period, so a window of 1.125 periods holds one whole period of crossings, and the
+# rest is margin for the windows' own estimate of the period. The windows follow the corner's own
+# speed, which the latched-start run measures at coarse 1, band 0 and DAC zero.
 KICK_RELEASE = 1e-9
 SETTLE = 0.15e-9
 SWITCH_SETTLE = 1.5e-9
 FULL_SETTLE = 3.5e-9
-COUNT_PERIODS = 0.9
+COUNT_PERIODS = 1.3
 SPEED_LIMITS = (0.5, 2.0)
 EDGE = 10e-12
 BIAS_TOLERANCE = 1e-3
@@ -302,20 +301,17 @@ def edges_of(time, difference):
 
 
 def pair_frequency(crossings, start, stop):
-    """Frequency from the half periods of the phase pairs inside a window, and the span they cover
+    """Frequency from the whole periods of the phase pairs inside a window, and the span they cover
 
-    crossings holds each pair's zero crossings, rising and falling in time order, so that
-    successive crossings of one pair are half a period apart.
+    crossings holds each pair's zero crossings, rising and falling. Eight successive crossings of
+    the four pairs take one period, every stage's rising and falling delay once, so the estimate
+    does not depend on a pair's rising half period differing from its falling one.
     """
-    spans, first, last = [], stop, start
-    for pair in crossings:
-        inside = pair[(pair > start) & (pair < stop)]
-        if inside.size >= 2:
-            spans.extend(np.diff(inside))
-            first, last = min(first, inside[0]), max(last, inside[-1])
-    if len(spans) < 2:
-        raise ValueError(f"{len(spans)} half periods in the window")
-    return 1 / (2 * float(np.mean(spans))), first, last
+    inside = np.sort(np.concatenate([pair[(pair > start) & (pair < stop)] for pair in crossings]))
+    if inside.size < 2 * len(crossings) + 1:
+        raise ValueError(f"{inside.size} crossings in the window, fewer than a whole period")
+    periods = inside[2 * len(crossings):] - inside[:-2 * len(crossings)]
+    return 1 / float(np.mean(periods)), float(inside[0]), float(inside[-1])
 
 
 def static(level):
@@ -399,7 +395,7 @@ def sweep(corner, kit, speed):
                 raise simlib.SimulationError(f"{name}: {label} is {moved * 1e3:.1f} mV off at the start of coarse "
                                              f"{each[0]['coarse']}, DAC {'full' if each[0]['full'] else 'zero'}")
 
-    # Half periods of every phase pair inside each window
+    # Whole periods of the phase pairs' crossings inside each window
     crossings = [edges_of(time, pair) for pair in pairs]
     results = {}
     for step in steps:
