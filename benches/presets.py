@@ -34,11 +34,11 @@ DIVIDER_PROBES = ["v(div_out)", "v(win)"]
 
 # Preset search. The first run sits SECANT_CODES below the code that put the ring on 3.2 GHz with
 # the drawn wire in the band search that this search replaced, at that coarse setting and band.
-# Each run starts vring at the level that the ring held there (a sample mean, as the fit keeps
-# it), moved by VRING_PER_CODE a code. The first run's
-# frequency, the preset deck's LSB share near that code and the band step place the code; the
-# band stays unless that code falls within CODE_MARGIN of either end of the DAC. A fit run more
-# than LANDING off the target takes one more run at the code that its own DAC gain gives.
+# Its frequency, the preset deck's LSB share near that code and the band step place the code. The
+# band moves only if that code falls within CODE_MARGIN of either end of the DAC, and a fit run
+# more than LANDING off the target takes one more run at the code that its own DAC gain gives.
+# Each run starts vring at the level that the ring held at the usual code (a sample mean, as the
+# fit keeps it), moved by VRING_PER_CODE a code.
 START = {"tt": (1, 11, 504), "ss": (1, 1, 363), "ff": (1, 22, 658)}
 # Code for 3.2 GHz at those settings with the wire doubled (hand runs of this search), which the
 # first run's code follows in proportion to the wire load
