@@ -17,11 +17,6 @@ def window(angle, half_width):
     return f"(1 + tanh({scale:.6g} * ({angle} - {math.cos(half_width):.9f}))) / 2"
 
 
-def after(start, rise):
-    """Smooth step from 0 to 1 over about rise seconds, centred on start"""
-    return f"(1 + tanh({4 / rise:.6e} * (time - {start:.9e}))) / 2"
-
-
 def sources(terms, step, trtol=1.0):
     """Sources that hold the step near the given one wherever any of the terms is near 1
 
