@@ -53,7 +53,7 @@ The figures below come from a whole `.ci/run` on a clean clone of main at b2a9b1
 
 The planted faults are caught. With the band bank's bit order reversed, the band bank bench reads its largest step 30.6 mean steps off the mean (row `band_dnl`, limit 3), against 1.3 to 2.6 for the bank as drawn. With the charge pump's mirror ratio slipped, the pump carries 0.41 to 0.43 of its current and the model bench's bandwidth falls below 12 MHz (row `bandwidth`).
 
-The closed loop runs as the specification's two-run substitute, because the whole loop on transistors costs about 33 CPU-seconds per simulated nanosecond. The settling run keeps the bias, pump, replica, PFD, samplers and logic on transistors and in co-simulation, with a behavioural ring and divider fitted at the corner (`spice/behavioural/oscillator.spice`). The stand-in integrates the ring's phase, so no state has to follow the ring's waveform. The loop and tuning decks take the kit cells with their extracted wiring resistors shorted and their wiring capacitance kept, which moves the reference buffer's delay by 0.44 ps and cuts the settling run's CPU by about a third (failure note "Kit cells' wiring networks in the loop and tuning decks"). At ff the transistor run takes a 2 ps step, because the PFD's flip-flops and the samplers' latches resolve nearly balanced inputs in lock and a longer step across their edges lets Newton reach NaN (failure note "Loop runs stopped with timestep too small"). The settling run holds a short step only in windows around the reference and divider edges (failure note "Settling run too costly for a 100-cycle length"). The reference moves by 1.25 ring periods at its third edge, and the run lasts as long as the loop model's descent from that step at the corner, plus 8 cycles. The transistor run then starts the whole loop from the state of a static ring run at the code that the logic drives, in lock at the tracking gear, with its operating point solved around that state, gates on the ring's frequency against the stand-in's within 0.05%, and runs ten reference cycles (failure note "Transistor loop run started away from its lock state").
+The closed loop runs as the specification's two-run substitute, because the whole loop on transistors costs about 33 CPU-seconds per simulated nanosecond. The settling run keeps the bias, pump, replica, PFD, samplers and logic on transistors and in co-simulation, with a behavioural ring and divider fitted at the corner (`spice/behavioural/oscillator.spice`). The stand-in integrates the ring's phase, so no state has to follow the ring's waveform. The loop and tuning decks take the kit cells with their extracted wiring resistors shorted and their wiring capacitance kept, which moves the reference buffer's delay by 0.44 ps and cuts the settling run's CPU by about a third (failure note "Kit cells' wiring networks in the loop and tuning decks"). At ff the preset, gate and transistor runs take a 3 ps step, because a 4 ps step across the running divider's flip-flops lets Newton reach NaN, and the transistor run holds about 1.9 ps around every reference edge, where the PFD's flip-flops and the samplers' latches resolve nearly balanced inputs in lock (failure note "Loop runs stopped with timestep too small"). The settling run holds a short step only in windows around the reference and divider edges (failure note "Settling run too costly for a 100-cycle length"). The reference moves by 1.25 ring periods at its third edge, and the run lasts as long as the loop model's descent from that step at the corner, plus 8 cycles. The transistor run then starts the whole loop from the state of a static ring run at the code that the logic drives, in lock at the tracking gear, with its operating point solved around that state, gates on the ring's frequency against the stand-in's within 0.05%, and runs ten reference cycles (failure note "Transistor loop run started away from its lock state").
 
 The divider switches at the crossing of ph0 and ph180, and the replica copies that stage, so the PFD's null in its block deck sits within 3.4 ps of the in-phase sampler's decision at every corner. Each ring node pair carries a second sampler clocked in antiphase, so the samplers load the ring alike in both halves of the reference cycle, and the DAC steers its current at its cells' bottoms, so no gate moves on a code change. The loop model (`model/`) follows the loop one reference cycle at a time, with the logic's accumulator, sigma-delta, gears and handover, and takes its parameters from the model bench's own block runs at the corner (datasheet, section "Loop model"). The gear schedule was chosen on it: the gear drops one step at each sign change of i_bit between aligned cycles, and lock is counted only at the tracking gear. The loop bench puts the model beside its settling run and its transistor run (datasheet, section "Closed loop").
 
@@ -99,6 +99,22 @@ CI runs `.ci/run`, which installs what it needs, builds everything with `make`, 
 | whole CI | | 171.9 | 202.9 | 196 with every bench of the plan |
 
 In the first run a loop run at tt spent about 0.4 CPU-minutes on the model's block runs, 4.7 on its preset search, 5.4 on the settling run (62 cycles at 5.2 CPU-seconds a cycle), 0.8 on the gate run and 6.4 on the ten-cycle transistor run. At ff the settling run took 6.8 CPU-seconds a cycle and the transistor run 10.8 CPU-minutes, because of the 2 ps step. The settling run holds a 3.3 ps step (1.9 ps at ff) only in windows around the reference and divider edges and 20 ps between them, which cut its cost a cycle by about a quarter at tt and nearly half at ff (failure note "Settling run too costly for a 100-cycle length"). The transistor run keeps SPICE's usual truncation-error tolerance, which ngspice drops when a deck holds XSPICE devices, and that took a third off it at tt. The tuning bench is still over its share in the plan's CPU table (architecture, Verification), the loop bench's ff runs are over 20 a run, and the wander and dac benches have no line there. The benches not built yet (phases 18, logic 3, flow 10 and their faults) do not fit beside today's costs, so the table must be re-costed before they land.
+
+### Hand runs of the CPU cuts
+
+The runs below are hand runs of this branch against its first commit (aaaec52), each `signoff sim signoff/qclk.toml BENCH --corner CORNER --at wire=1 -j 1` with `TUNING_JOBS=1`, on this machine while 5 to 10 other ngspice runs shared it. The CPU of one deck moved by up to a third with that load, so the pairs that ran side by side, at the load given, are the fairest comparison. The loop bench's parts are the figures that it prints (`preset_search_cpu_min` is the search alone, `presets_cpu_min` adds the model's block runs).
+
+| Bench, corner, wire 1 | Before: CPU-minutes (load) | After: CPU-minutes (load) | Parts, before and after | Figures, before and after |
+|---|---|---|---|---|
+| loop, tt | 14.25 (6) | 12.04 (6), side by side; 12.19 (8) with the final search | search and model 4.44 and 1.69; settling run 4.03 and 4.12 CPU-s a cycle over 62 cycles; gate 32 and 36 s; transistor run 290 and 322 s | locked 1 and 1; final code 498 and 498; static phase error 12.645 and 12.647 ps; model error 28.71 and 28.62%; power 0.9504 and 0.9504 mW; spur −46.93 and −46.93 dBc; gate error −0.0029 and −0.0086% |
+| loop, ss | 14.31 (7 to 8) | 13.44 (4 to 10) | search and model 3.72 and 1.91; settling run 3.86 and 4.02 CPU-s a cycle over 76 cycles; gate 34 and 37 s; transistor run 292 and 332 s | locked 1 and 1; final code 361 and 362; static phase error 33.19 and 31.99 ps; model error 79.14 and 86.29%; power 0.8219 and 0.8219 mW; spur −45.97 and −46.90 dBc; gate error −0.0283 and −0.0275% |
+| loop, ff | 19.53 (7 to 8) | 15.40 (8 to 10) | search and model 3.67 and 2.37; settling run 5.76 CPU-s a cycle over 54 cycles and 5.43 over 59; gate 54 and 49 s; transistor run 566 and 388 s | locked 1 and 1; final code 651 and 650; static phase error 6.73 and 8.64 ps; model error 27.82 and 24.83%; power 1.1001 and 1.1003 mW; spur −49.05 and −48.28 dBc; gate error +0.0303 and −0.0081% |
+| tuning, tt | 5.25 (6 to 8) | 4.98 (6 to 8), side by side | sweep 179 ns and 13,865 points, and 170 ns and 13,561 points; bias start 8,017 and 2,020 points | fmin 1.6235 and 1.6284 GHz; fmax 5.5893 and 5.6023 GHz; overlap 74.83 and 78.28% |
+| tuning, ss | 4.41 (1 to 6) | 5.75 (7 to 8) | sweep 198 ns and 15,097 points, and 186 ns and 14,654 points | fmin 1.4200 and 1.4230 GHz; fmax 4.4037 and 4.4206 GHz; overlap 71.17 and 71.47% |
+| tuning, ff | 4.51 (1 to 6) | 5.52 (8) | sweep 167 ns and 13,088 points, and 160 ns and 12,849 points | fmin 1.8252 and 1.8330 GHz; fmax 6.6018 and 6.5723 GHz; overlap 79.38 and 81.60% |
+| wander, tt / ss / ff | 1.43 / 1.28 / 1.87 (8) | 1.13 / 1.04 / 1.73 (7 to 8) | run of 9.5 ns and of 9.2 ns | ring wander 0.734 / 0.930 / 0.962 ps before and after |
+
+With the machine loaded, the loop bench now takes about 12 CPU-minutes a run at tt and ss and 15 at ff, where it took 14 and 19.5. The preset search takes 1.5 to 2.1 CPU-minutes (failure note "Preset search over its CPU share") and the transistor run at ff two thirds of its former CPU (failure note "Loop runs stopped with timestep too small"). The ss run's model error moves by 7 points, and the ff run's static phase error by 1.9 ps. Both follow the transistor run's start code, and at ff the settling run ended one code lower. The settling run is unchanged (failure note "Settling run too costly for a 100-cycle length", section "Cost a cycle, second pass"). The tuning bench now measures every full-scale pass after the DAC has recovered and counts whole periods, and its CPU is within a few percent of what it was (5% less at tt side by side; the ss and ff runs before ran on a quieter machine) (failure note "Tuning sweep over its CPU share, and full-scale passes read before the DAC recovered"). The wander bench runs 3% shorter (failure note "Wander bench over its CPU share"). Scaled to the clean-clone CI run at aaaec52, the built benches would take about 185 CPU-minutes against the 132 that the plan leaves them, with the loop bench at about 119 against 96, so `ci-cpu` stays open.
 
 ## Layout of the repository
 

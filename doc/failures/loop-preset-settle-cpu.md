@@ -98,3 +98,7 @@ The first count after the divider's release gives the steady delays with the pre
 
 With the antiphase samplers added as cells to the settling run, the run at tt took 9.4 CPU-minutes and at ff 15.9, against 5.3 and 9.6 before (hand runs of the loop bench, wire 1, beside other runs). The stand-in's phases are ideal sources, so the partners' load on them does nothing there, and their only effect on the run is the load on `refsb`, which the INVx8 from `refs` drives. The settling run now carries them as 2.3 fF capacitors on `refsb`, a sampler's clock pin as the PFD null deck takes it. The tt run then took 4.2 CPU-minutes, locked at the same code (454), and its first five errors moved by at most 1.3 ps (−70.3, 13.2, 82.1, 136.8 and −132.1 ps against −69.7, 13.0, 81.3, 135.7 and −133.4 ps). The transistor run and every deck that fits or checks the ring keep the partners as cells.
 
+
+## Since
+
+The coarse and band search and the divider timing deck gave way to a search from each process's usual band and code, with the divider's delays taken from the fit run's own ring (failure note "Preset search over its CPU share").

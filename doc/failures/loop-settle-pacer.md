@@ -74,3 +74,15 @@ CI's 46-cycle runs had taken 7.2 CPU-minutes at tt (9.4 s a cycle) and 13.6 at f
 ## What is left
 
 On the whole 46-cycle decks the settling run costs 0.74 (tt) and 0.55 (ff) of what it did a cycle, run beside three or four other ngspice runs, not the third that the budget needs. The 45 and 135 degree samplers as capacitors would take tt to about half, at the cost of the drift above. What remains is the windows: about 0.6 ns of every 2.5 ns reference period in lock, and up to 1 ns while the reference and divider edges are apart, stepped at 3.3 ps. The step there cannot be longer, because 4.1 ps already stopped the run at tt.
+
+## Cost a cycle, second pass
+
+Copies of the settling deck of hand runs of the loop bench (wire 1), cut at 40 ns, 16 reference cycles from the step:
+
+| Attempt | Run | Result |
+|---|---|---|
+| Quiet step of 30 or 40 ps in place of 20 ps | tt, the three runs side by side | 62.9 and 81.3 against 63.1 CPU-seconds: the points between the windows fall from 63 to 46 and 42 a cycle, but each takes more Newton iterations |
+| The truncation-error tolerance of 7 that the transistor run keeps (`set xtrtol=7`), with the pacer's sines scaled to hold the same step | ff | the steps between the windows grow from 13.6 to 20 ps, and the run stops at 7.478 ns, 368 ps after a falling reference edge and outside every reference window; the tighter tolerance had kept the step short across that edge |
+| Rising reference window ending 250 ps after the edge in place of 340 ps at ff, where UP and DN have fallen 155 ps after the edge in lock | ff | 8,774 against 9,091 points (3.5% fewer), because in acquisition the divider windows cover much of the same time; not taken for so small a saving |
+
+The settling run therefore keeps its windows, steps and length. Per cycle it read 4.04 CPU-seconds at tt in the old and the new bench side by side, and 5.27 at ff.

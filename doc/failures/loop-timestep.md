@@ -121,3 +121,18 @@ The preset search at ff_0p735v_m40c once stopped at its first point (band 31 at 
 ## Since
 
 The loop bench's settling run now integrates with trap and KLU (`SETTLE_METHOD`), a change made together with shorting the kit cells' wiring networks (failure note "Kit cells' wiring networks in the loop and tuning decks"). No run recorded in these notes compares trap and gear on the settling deck after that change.
+
+## Fast corner at 3 ps with a paced transistor run
+
+The transistor run at ff took 8.3 CPU-minutes at its 2 ps step (hand run of the whole bench, wire 1), against 4.8 at tt at 4 ps. Cut-down copies of that deck, stopped at 8.5 ns, with the step held short only near the reference edges by the settling run's pacer (`reference_pacer_lines` in `benches/loop.py`, scaled for the run's truncation-error tolerance of 7):
+
+| Run | Change | Result | CPU |
+|---|---|---|---|
+| 18 | none, 2 ps | reaches 8.5 ns, 4,309 points | 160 s |
+| 19 | 3 ps, no pacer | stops at 0.733 ns, 27 ps after the first reference edge, as the samplers decide | 25 s |
+| 20 | 4 ps, pacer at 1.9 ps from 30 ps before to 340 ps after each rising reference edge and from 20 ps before to 240 ps after each falling one | stops at 0.243 ns, before the first reference edge, while the divider counts | 18 s |
+| 21 | 3 ps, pacer as in run 20 | reaches 8.5 ns, 3,247 points, 2.0 ps inside the windows and 3.0 ps outside | 124 s |
+
+A 4 ps step also stopped the preset search's fit run at ff at 1.41 ns once its divider ran (failure note "Preset search over its CPU share"), so at ff the preset, gate and transistor runs all take 3 ps, and the transistor run's pacer aims at 1.8 ps, which lands near 1.9 ps. The preset fit and the gate now take the same step, so the gate error at ff fell from +0.030% to −0.007%. In the whole bench at ff with wire 1 the transistor run took 370 against 497 CPU-seconds and the gate run 38 against 54, every ngspice run reached its end, and the transistor run counted 8 in every cycle with errors from +30.7 to −6.0 ps (2 ps run: +30.7 to −4.0 ps in the same hand run of the old bench, which read a static phase error of 6.73 ps against 8.64 ps now).
+
+The wander bench keeps 2 ps at ff. Its samplers are clocked, and the same pacer with a 3 ps step elsewhere stopped its run at 2.7265 ns, 27 ps after the first reference edge, with the pacer aimed at 1.9 ps. A step that changes within a clocked cycle would also move the ring's phase with the step, which is the quantity that bench measures.
