@@ -106,7 +106,7 @@ The runs below are hand runs of this branch against its first commit (aaaec52), 
 
 | Bench, corner, wire 1 | Before: CPU-minutes (load) | After: CPU-minutes (load) | Parts, before and after | Figures, before and after |
 |---|---|---|---|---|
-| loop, tt | 14.25 (6) | 12.04 (6), side by side; 12.19 (8) with the final search | search and model 4.44 and 1.69; settling run 4.03 and 4.12 CPU-s a cycle over 62 cycles; gate 32 and 36 s; transistor run 290 and 322 s | locked 1 and 1; final code 498 and 498; static phase error 12.645 and 12.647 ps; model error 28.71 and 28.62%; power 0.9504 and 0.9504 mW; spur −46.93 and −46.93 dBc; gate error −0.0029 and −0.0086% |
+| loop, tt | 14.25 (6) and 15.45 (7 to 8) | 12.04 (6), side by side with the first; 12.19 (8) with the final search | search and model 4.44 and 1.69; settling run 4.03 and 4.12 CPU-s a cycle over 62 cycles; gate 32 and 36 s; transistor run 290 and 322 s | locked 1 and 1; final code 498 and 498; static phase error 12.645 and 12.647 ps; model error 28.71 and 28.62%; power 0.9504 and 0.9504 mW; spur −46.93 and −46.93 dBc; gate error −0.0029 and −0.0086% |
 | loop, ss | 14.31 (7 to 8) | 13.44 (4 to 10) | search and model 3.72 and 1.91; settling run 3.86 and 4.02 CPU-s a cycle over 76 cycles; gate 34 and 37 s; transistor run 292 and 332 s | locked 1 and 1; final code 361 and 362; static phase error 33.19 and 31.99 ps; model error 79.14 and 86.29%; power 0.8219 and 0.8219 mW; spur −45.97 and −46.90 dBc; gate error −0.0283 and −0.0275% |
 | loop, ff | 19.53 (7 to 8) | 15.40 (8 to 10) | search and model 3.67 and 2.37; settling run 5.76 CPU-s a cycle over 54 cycles and 5.43 over 59; gate 54 and 49 s; transistor run 566 and 388 s | locked 1 and 1; final code 651 and 650; static phase error 6.73 and 8.64 ps; model error 27.82 and 24.83%; power 1.1001 and 1.1003 mW; spur −49.05 and −48.28 dBc; gate error +0.0303 and −0.0081% |
 | tuning, tt | 5.25 (6 to 8) | 4.98 (6 to 8), side by side | sweep 179 ns and 13,865 points, and 170 ns and 13,561 points; bias start 8,017 and 2,020 points | fmin 1.6235 and 1.6284 GHz; fmax 5.5893 and 5.6023 GHz; overlap 74.83 and 78.28% |

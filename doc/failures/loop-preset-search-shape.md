@@ -37,4 +37,4 @@ The divider's delays now come from the ring that the transistor run uses, in pla
 
 The search at tt took 1.50 CPU-minutes against 4.19 for the band search, run side by side on a machine carrying 6 to 7 ngspice runs. With the first run short, the searches inside the whole bench took 1.50 (tt), 1.67 (ss) and 2.10 (ff) CPU-minutes with the machine at a load of 5 to 10. The logic library's build takes about 13 of those CPU-seconds, the operating points of the three ring runs about 15.
 
-With the wire doubled the first run landed the code 0.16 to 0.26% off the target at 645 (tt), 633 (ss) and 750 (ff), and tt and ff took the extra fit run, at codes 631 and 738 (2.55 CPU-minutes at tt). The first run's code now follows the wire load from those codes (`START_WIRE2`).
+With the wire doubled the first run landed the code 0.16 to 0.26% off the target at 645 (tt), 633 (ss) and 750 (ff), and tt and ff took the extra fit run, at codes 631 and 738 (2.55 CPU-minutes at tt). The first run's code now follows the wire load from those codes (`START_WIRE2`), and the search at tt with the wire doubled then landed at code 634 (3.2019 GHz) with no extra run, in 1.39 CPU-minutes.
