@@ -10,7 +10,9 @@ module qclk_cosim #(
     parameter int PRESET_COARSE = 1,
     parameter int PRESET_DAC    = 512,
     parameter int PRESET_RATIO  = 2,
-    parameter int PRESET_LOCKED = 0
+    parameter int PRESET_LOCKED = 0,
+    parameter int PRESET_FRACTION = 0,
+    parameter int PRESET_SIGMA  = 0
 ) (
     input  logic [5:0]  in_bits,
     output logic [27:0] out_therm_high,
@@ -28,9 +30,13 @@ module qclk_cosim #(
 
   assign {clk, i_bit, q_bit, w_bit, early, div_clk} = in_bits;
 
-  // Hold reset for the first four reference cycles
+  // Hold reset for the first four reference cycles, or none from a locked preset
   // The netlist has no reset pin. The reset is asserted by an edge at time
   // zero, so the outputs show their preset values from the first evaluation.
+  // A locked preset continues a running loop, so its reset ends at the first
+  // edge and the accumulator steps from the fourth, after the synchroniser.
+  localparam logic [2:0] POR_CYCLES = PRESET_LOCKED != 0 ? 3'd0 : 3'd4;
+
   /* verilator lint_off PROCASSINIT */
   logic [2:0] por_count = 3'd0;
   logic rst_n = 1'b1;
@@ -43,7 +49,7 @@ module qclk_cosim #(
   end
 
   always_ff @(posedge clk)
-    if (!por_count[2]) por_count <= por_count + 3'd1;
+    if (por_count < POR_CYCLES) por_count <= por_count + 3'd1;
     else rst_n <= 1'b1;
 
   qclk_logic #(
@@ -54,7 +60,9 @@ module qclk_cosim #(
       .PRESET_COARSE(2'(PRESET_COARSE)),
       .PRESET_DAC   (10'(PRESET_DAC)),
       .PRESET_RATIO (2'(PRESET_RATIO)),
-      .PRESET_LOCKED(1'(PRESET_LOCKED))
+      .PRESET_LOCKED(1'(PRESET_LOCKED)),
+      .PRESET_FRACTION(6'(PRESET_FRACTION)),
+      .PRESET_SIGMA (6'(PRESET_SIGMA))
   ) logic_core (
       .clk, .rst_n, .i_bit, .q_bit, .w_bit, .early, .div_clk,
       .reg_we(1'b0), .reg_addr(3'd0), .reg_wdata(8'd0), .reg_rdata,

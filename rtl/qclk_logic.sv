@@ -11,7 +11,9 @@ module qclk_logic #(
     parameter logic [9:0] PRESET_DAC    = 10'd512,
     parameter logic [1:0] PRESET_RATIO  = 2'd2,
     parameter int         SETTLE_CYCLES = 64,
-    parameter logic       PRESET_LOCKED = 1'b0
+    parameter logic       PRESET_LOCKED = 1'b0,
+    parameter logic [5:0] PRESET_FRACTION = 6'd0,
+    parameter logic [5:0] PRESET_SIGMA  = 6'd0
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -398,7 +400,7 @@ module qclk_logic #(
   end
 
   always_ff @(posedge clk or negedge rst_sync_n)
-    if (!rst_sync_n) acc <= {PRESET_DAC, 6'd0};
+    if (!rst_sync_n) acc <= {PRESET_DAC, PRESET_FRACTION};
     else if (restart || !acc_run) acc <= {dac_preset, 6'd0};
     else acc <= acc_next;
 
@@ -444,7 +446,7 @@ module qclk_logic #(
     endcase
 
   always_ff @(posedge clk or negedge rst_sync_n)
-    if (!rst_sync_n) sd_acc <= '0;
+    if (!rst_sync_n) sd_acc <= PRESET_SIGMA;
     else if (acc_run) sd_acc <= sd_sum[5:0];
     else sd_acc <= '0;
 

@@ -14,13 +14,14 @@ STATES = {"ACQUIRE": 5, "TRACK": 6, "LOCK": 7}
 START_CODE = 480
 
 
-def run_rtl(folder, bits, locked=0):
+def run_rtl(folder, bits, locked=0, fraction=0, sigma=0):
     """Codes, state and lock after every rising edge of the RTL fed with the bits"""
     if shutil.which("iverilog") is None:
         pytest.fail("iverilog is not installed")
     lines = [str(len(bits))] + [" ".join(str(int(value)) for value in row) for row in bits]
     (folder / "bits.txt").write_text("\n".join(lines) + "\n")
-    subprocess.run(["iverilog", "-g2012", f"-Pgear_tb.LOCKED={locked}", "-o", "tb", str(ROOT / "rtl/qclk_logic.sv"),
+    subprocess.run(["iverilog", "-g2012", f"-Pgear_tb.LOCKED={locked}",
+                    f"-Pgear_tb.FRACTION={fraction}", f"-Pgear_tb.SIGMA={sigma}", "-o", "tb", str(ROOT / "rtl/qclk_logic.sv"),
                     str(ROOT / "tests/rtl/gear_tb.sv")], cwd=folder, check=True, capture_output=True)
     subprocess.run(["vvp", "-n", "tb"], cwd=folder, check=True, capture_output=True)
     rows = np.loadtxt(folder / "codes.txt", dtype=int, ndmin=2)
@@ -76,3 +77,17 @@ def test_preset_locked_starts_in_lock_at_the_tracking_gear(tmp_path):
     print(f"codes {rtl[0, 0]} .. {rtl[64, 0]} .. {rtl[-1, 0]}")
     assert np.all(rtl[:, 1] == 7) and np.all(rtl[:, 2] == 1)
     assert rtl[0, 0] == 480 and rtl[65, 0] == 481 and rtl[-1, 0] == 479
+
+
+@pytest.mark.parametrize("fraction, sigma", [(37, 50), (50, 37), (1, 0)])
+def test_preset_fraction_and_sigma_delta_state_follow_the_model(tmp_path, fraction, sigma):
+    # i_bit alternates, so the fraction stays within one LSB of its preset
+    bits = np.column_stack([np.arange(128) % 2, np.zeros(128), np.ones(128), np.zeros(128)]).astype(int)
+    rtl = run_rtl(tmp_path, bits, locked=1, fraction=fraction, sigma=sigma)
+    logic = LoopLogic(6, 0, START_CODE)
+    logic.state, logic.gear_now = "LOCK", 0
+    logic.acc, logic.sd_acc = (START_CODE << 6) + fraction, sigma
+    model = [logic.clock(Bits(*row)) for row in bits]
+    print(f"fraction {fraction}, sigma {sigma}: codes {list(rtl[:8, 0])}, mean {rtl[:, 0].mean():.3f}")
+    assert list(rtl[:, 0]) == model
+    assert rtl[:, 0].mean() == pytest.approx(START_CODE + fraction / 64, abs=0.06)

@@ -2,7 +2,8 @@
 
 `timescale 1ps / 1ps
 
-module gear_tb #(parameter logic LOCKED = 1'b0);
+module gear_tb #(parameter logic LOCKED = 1'b0, parameter logic [5:0] FRACTION = 6'd0,
+                 parameter logic [5:0] SIGMA = 6'd0);
   logic clk = 1'b0, rst_n = 1'b1;
   logic i_bit = 1'b0, q_bit = 1'b0, w_bit = 1'b0, early = 1'b0;
   logic [62:0] dac_therm;
@@ -15,7 +16,7 @@ module gear_tb #(parameter logic LOCKED = 1'b0);
   integer bits [0:3];
 
   qclk_logic #(.PRESET_ENABLE(1'b1), .PRESET_MANUAL(1'b1), .PRESET_QUICK(1'b1), .PRESET_DAC(10'd480),
-              .PRESET_LOCKED(LOCKED)) dut (
+              .PRESET_LOCKED(LOCKED), .PRESET_FRACTION(FRACTION), .PRESET_SIGMA(SIGMA)) dut (
       .clk, .rst_n, .i_bit, .q_bit, .w_bit, .early, .div_clk(1'b0),
       .reg_we(1'b0), .reg_addr(3'd6), .reg_wdata(8'd0), .reg_rdata,
       .dac_therm, .dac_lsb, .band, .coarse, .ratio,
