@@ -196,24 +196,24 @@ C {lab_pin.sym} -20 300 0 0 {name=l122 sig_type=std_logic lab=coarse0}
 C {lab_pin.sym} 20 330 0 0 {name=l123 sig_type=std_logic lab=vbpf}
 C {lab_pin.sym} 20 300 0 0 {name=l124 sig_type=std_logic lab=vbpf}
 T {1 fin: passes vbpf to the group gates while coarse0 is high, no dc current} 30 340 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 300 300 0 0 {name=M32 l=20n nfin=1}
+C {pfet_lvt.sym} 300 300 0 0 {name=M32 l=1u nfin=1}
 C {lab_pin.sym} 320 270 0 0 {name=l125 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 300 0 0 {name=l126 sig_type=std_logic lab=coarse0}
 C {lab_pin.sym} 320 330 0 0 {name=l127 sig_type=std_logic lab=gf0}
 C {lab_pin.sym} 320 300 0 0 {name=l128 sig_type=std_logic lab=vdd}
-T {1 fin: parks the group gates at vdd while coarse0 is low} 330 340 0 0 0.2 0.2 {}
+T {1 fin, 1 um long: parks the group gates at vdd while coarse0 is low, and leaks 0.1 nA into vbpf at ss while high (5 nA at 20 nm)} 330 340 0 0 0.2 0.2 {}
 C {nfet_lvt.sym} 700 300 0 0 {name=M33 l=20n nfin=1}
 C {lab_pin.sym} 720 270 0 0 {name=l129 sig_type=std_logic lab=gf1}
 C {lab_pin.sym} 680 300 0 0 {name=l130 sig_type=std_logic lab=coarse1}
 C {lab_pin.sym} 720 330 0 0 {name=l131 sig_type=std_logic lab=vbpf}
 C {lab_pin.sym} 720 300 0 0 {name=l132 sig_type=std_logic lab=vbpf}
 T {1 fin: passes vbpf to the group gates while coarse1 is high, no dc current} 730 340 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 1000 300 0 0 {name=M34 l=20n nfin=1}
+C {pfet_lvt.sym} 1000 300 0 0 {name=M34 l=1u nfin=1}
 C {lab_pin.sym} 1020 270 0 0 {name=l133 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 300 0 0 {name=l134 sig_type=std_logic lab=coarse1}
 C {lab_pin.sym} 1020 330 0 0 {name=l135 sig_type=std_logic lab=gf1}
 C {lab_pin.sym} 1020 300 0 0 {name=l136 sig_type=std_logic lab=vdd}
-T {1 fin: parks the group gates at vdd while coarse1 is low} 1030 340 0 0 0.2 0.2 {}
+T {1 fin, 1 um long: parks the group gates at vdd while coarse1 is low, and leaks 0.1 nA into vbpf at ss while high (5 nA at 20 nm)} 1030 340 0 0 0.2 0.2 {}
 C {nfet_lvt.sym} 1400 300 0 0 {name=M35 l=20n nfin=1}
 C {lab_pin.sym} 1420 270 0 0 {name=l137 sig_type=std_logic lab=gp0}
 C {lab_pin.sym} 1380 300 0 0 {name=l138 sig_type=std_logic lab=coarse0}
