@@ -35,8 +35,6 @@ module qclk_cosim #(
   // zero, so the outputs show their preset values from the first evaluation.
   // A locked preset continues a running loop, so its reset ends at the first
   // edge and the accumulator steps from the fourth, after the synchroniser.
-  localparam logic [2:0] POR_CYCLES = PRESET_LOCKED != 0 ? 3'd0 : 3'd4;
-
   /* verilator lint_off PROCASSINIT */
   logic [2:0] por_count = 3'd0;
   logic rst_n = 1'b1;
@@ -49,7 +47,7 @@ module qclk_cosim #(
   end
 
   always_ff @(posedge clk)
-    if (por_count < POR_CYCLES) por_count <= por_count + 3'd1;
+    if (PRESET_LOCKED == 0 && !por_count[2]) por_count <= por_count + 3'd1;
     else rst_n <= 1'b1;
 
   qclk_logic #(
