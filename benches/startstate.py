@@ -183,3 +183,31 @@ def table(rows, title):
         lines.append(f"{name:<12}{reference:>12.5f}{measured:>12.5f}{difference * 1e3:>10.2f}{limit * 1e3:>10.2f}"
                      f"  {'yes' if within else 'NO'}")
     return "\n".join(lines)
+
+
+def pulse_rises(time, value, level, edges, window):
+    """Delay from each edge to the first rise of value through level within window after it"""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if time.size != value.size or time.size < 2:
+        raise ValueError("time and value differ in length or hold too few points")
+    if not np.all(np.isfinite(value)):
+        raise ValueError("the waveform holds a value that is not finite")
+    above = value >= level
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    rises = time[index] + (level - value[index]) / (value[index + 1] - value[index]) * (time[index + 1] - time[index])
+    delays = []
+    for edge in np.asarray(edges, dtype=float):
+        after = rises[(rises > edge) & (rises <= edge + window)]
+        if not after.size:
+            raise ValueError(f"no rise within {window * 1e12:.0f} ps of the edge at {edge:.4e} s")
+        delays.append(after[0] - edge)
+    return np.asarray(delays)
+
+
+def first_cycle_offset(delays):
+    """Largest distance of the first delay from each later one, signed as the first less the later"""
+    delays = np.asarray(delays, dtype=float)
+    if delays.ndim != 1 or delays.size < 2 or not np.all(np.isfinite(delays)):
+        raise ValueError("needs at least two finite delays")
+    differences = delays[0] - delays[1:]
+    return float(differences[int(np.argmax(abs(differences)))])

@@ -133,3 +133,48 @@ def test_passive_nodes_fail_on_missing_or_unclosed_cells():
         startstate.passive_nodes([CELLS.replace(".ends gate\n", "")], "top", "")
     with pytest.raises(ValueError):
         startstate.passive_nodes([CELLS.replace("mid gate\n", "mid gates\n")], "top", "")
+
+
+def pulses(starts, width=50e-12, step=1e-12, stop=2e-9, high=0.7):
+    time = np.arange(0.0, stop, step)
+    value = np.zeros_like(time)
+    for start in starts:
+        value[(time >= start) & (time < start + width)] = high
+    return time, value
+
+
+def test_pulse_rises_after_each_edge():
+    time, value = pulses([0.3205e-9, 0.8195e-9, 1.5205e-9])
+    delays = startstate.pulse_rises(time, value, 0.35, [0.2e-9, 0.7e-9, 1.4e-9], 0.3e-9)
+    assert delays * 1e12 == pytest.approx([121.0, 120.0, 121.0], abs=0.6)
+
+
+def test_pulse_rises_take_the_first_rise_only():
+    time, value = pulses([0.25e-9, 0.45e-9])
+    delays = startstate.pulse_rises(time, value, 0.35, [0.2e-9], 0.4e-9)
+    assert delays[0] * 1e12 == pytest.approx(50.0, abs=0.6)
+
+
+def test_missing_or_garbled_pulse_fails():
+    time, value = pulses([0.3e-9])
+    with pytest.raises(ValueError):
+        startstate.pulse_rises(time, value, 0.35, [0.2e-9, 1.0e-9], 0.3e-9)
+    value[5] = np.nan
+    with pytest.raises(ValueError):
+        startstate.pulse_rises(time, value, 0.35, [0.2e-9], 0.3e-9)
+    with pytest.raises(ValueError):
+        startstate.pulse_rises(time[:-1], value, 0.35, [0.2e-9], 0.3e-9)
+
+
+@pytest.mark.parametrize("delays, expected", [([102.2, 119.4, 119.7, 119.5], -17.5),
+                                              ([119.7, 119.4, 102.2], 17.5),
+                                              ([120.0, 119.0, 121.5], -1.5)])
+def test_first_cycle_offset_is_the_worst_in_either_order(delays, expected):
+    assert startstate.first_cycle_offset(np.asarray(delays) * 1e-12) * 1e12 == pytest.approx(expected)
+
+
+def test_first_cycle_offset_needs_two_delays():
+    with pytest.raises(ValueError):
+        startstate.first_cycle_offset([1e-10])
+    with pytest.raises(ValueError):
+        startstate.first_cycle_offset([1e-10, float("nan")])
