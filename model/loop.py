@@ -42,7 +42,7 @@ class Trajectory:
 
 
 def simulate(params, start_error_s, code_zero, start_code, cycles, schedule="armed", gear_manual=False,
-             noise_s=0.0, seed=None, locked=False, null_s=0.0):
+             noise_s=0.0, seed=None, locked=False, null_s=0.0, fraction=0, sigma=0, hold_cycles=0):
     """Run the loop from acquisition for a number of reference cycles
 
     e[n+1] = e[n] - g e[n] + k (code[n] + INL[code[n]] - code_zero), wrapped into the reference
@@ -52,7 +52,9 @@ def simulate(params, start_error_s, code_zero, start_code, cycles, schedule="arm
     sample sees lock asserted in the sequencer. noise_s adds a Gaussian draw to the
     error that each sampler and the early flop see. locked starts the logic in lock at the
     tracking gear, as the logic's PRESET_LOCKED build does. null_s moves the proportional
-    path's null away from the sampler's, so the pump acts on e - null_s.
+    path's null away from the sampler's, so the pump acts on e - null_s. fraction and sigma start
+    the accumulator's fraction and the sigma-delta's state, and the logic is not clocked over the
+    first hold_cycles cycles, as while the RTL's reset is released.
     """
     if cycles < 1:
         raise ValueError(f"cycles must be at least 1, got {cycles}")
@@ -60,10 +62,14 @@ def simulate(params, start_error_s, code_zero, start_code, cycles, schedule="arm
         raise ValueError(f"noise_s must not be negative, got {noise_s}")
     if not 0 <= start_code <= 1023:
         raise ValueError(f"start_code {start_code} lies outside the DAC")
+    if not (0 <= fraction < 64 and 0 <= sigma < 64 and hold_cycles >= 0):
+        raise ValueError(f"fraction {fraction} and sigma {sigma} must lie in 0 to 63, hold_cycles "
+                         f"{hold_cycles} must not be negative")
     random = np.random.default_rng(seed)
     logic = LoopLogic(params.acquire_gear, params.track_gear, int(start_code), schedule, gear_manual)
     if locked:
         logic.state, logic.gear_now = LOCK, params.track_gear
+    logic.acc, logic.sd_acc = (int(start_code) << 6) + int(fraction), int(sigma)
     inl = params.inl_lsb
     gain, dac_gain = params.loop_gain, params.dac_gain_s
     reference = params.reference_period_s
@@ -92,14 +98,14 @@ def simulate(params, start_error_s, code_zero, start_code, cycles, schedule="arm
             first_aligned = cycle
         gears[cycle] = logic.gear(bits.q_bit)
         before = logic.state
-        registered = logic.clock(bits)
+        registered = logic.clock(bits) if cycle >= hold_cycles else applied
         if before != LOCK and logic.state == LOCK and lock_cycle is None:
             lock_cycle = cycle + 1
         error = wrap(error - gain * (error - null_s) + dac_gain * (applied + inl[applied] - code_zero), reference)
 
         # one cycle of latency drives the DAC from the accumulator itself
         if params.latency_cycles == 1:
-            applied = logic.code()
+            applied = logic.code() if cycle >= hold_cycles else applied
         else:
             pending.append(registered)
             applied = pending.popleft()
