@@ -4,10 +4,12 @@ import dataclasses
 import importlib.util
 import math
 import os
+import pickle
 import re
 import resource
 import shutil
 import sys
+import types
 from pathlib import Path
 
 import numpy
@@ -286,7 +288,7 @@ def start_lines(fit, prefix, blocks):
 # A sampler's clock pin as a capacitor (2.3 fF at tt, as the PFD null deck takes it)
 PARTNER_CLOCK_PIN = 2.3e-15
 
-SETTLE_PROBES = ["ph0", "ph180", "refs", "i_bit", "q_bit", "w_bit", "code", "vp", "up", "dn", "xosc.phase"]
+SETTLE_PROBES = ["ph0", "ph180", "refs", "i_bit", "q_bit", "w_bit", "early", "code", "vp", "up", "dn", "xosc.phase"]
 
 
 def waves(folder, probes):
@@ -346,6 +348,47 @@ def check_step(ref, errors, period, moved):
                                      f"{STEP_PERIODS:g} ring periods")
 
 
+# Development hook: with QCLK_REUSE naming a folder, the model parameters, the presets and the
+# settling run are taken from a run that saved them there, so the transistor part can be rerun
+# alone. Unset, as in CI, every step runs.
+def reused(corner, name, compute):
+    """compute(), or its result saved by an earlier development run of the same corner"""
+    folder = os.environ.get("QCLK_REUSE")
+    if not folder:
+        return compute()
+    path = Path(folder) / f"{name}_{corner.name}_wire{corner.wire:g}.pickle"
+    if path.exists():
+        print(f"loop: {name} taken from {path} (QCLK_REUSE)", flush=True)
+        return pickle.loads(path.read_bytes())
+    result = compute()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_bytes(pickle.dumps(result))
+    return result
+
+
+def reuse_run(folder, name, deck, stop, outputs):
+    """Run a deck, or copy its outputs from the QCLK_REUSE folder when it holds them for the same deck"""
+    saved = os.environ.get("QCLK_REUSE")
+    if not saved:
+        simlib.run(folder, name, deck, stop_time=stop)
+        return
+    own = deck
+    for path in {str(Path(folder)), str(Path(folder).resolve())}:
+        own = own.replace(path, "FOLDER")
+    corner = os.environ.get("SIGNOFF_CORNER", "") + "_wire" + os.environ.get("SIGNOFF_WIRE", "")
+    source = Path(saved) / f"{name}_{corner}"
+    if (source / "deck.sp").exists() and (source / "deck.sp").read_text() == own:
+        for output in outputs:
+            shutil.copy(source / output, Path(folder) / output)
+        print(f"loop: {name} run taken from {source} (QCLK_REUSE)", flush=True)
+        return
+    simlib.run(folder, name, deck, stop_time=stop)
+    source.mkdir(parents=True, exist_ok=True)
+    (source / "deck.sp").write_text(own)
+    for output in outputs:
+        shutil.copy(Path(folder) / output, source / output)
+
+
 def settle(corner, fit, cycles):
     """Settling run from preset codes with a phase error of 1.25 ring periods"""
     folder = corner.folder
@@ -360,7 +403,7 @@ def settle(corner, fit, cycles):
 
     text, stop = settle_deck(corner, fit, edges, SETTLE_PROBES)
     used = cpu_minutes()
-    simlib.run(folder, "settle", text, stop_time=stop)
+    reuse_run(folder, "settle", text, stop, ("waves.txt",))
     print(f"loop: settling run {(cpu_minutes() - used) * 60:.0f} CPU-seconds, "
           f"{(cpu_minutes() - used) * 60 / cycles:.2f} a reference cycle", flush=True)
     print(f"settle_cpu_s_per_cycle = {(cpu_minutes() - used) * 60 / cycles:.3f}")
@@ -370,6 +413,7 @@ def settle(corner, fit, cycles):
     # record is too sparse to place a crossing of ph0 and ph180 within a tenth of a picosecond
     ring = measure.integer_crossings(time_axis, fit.frequency * time_axis + table["xosc.phase"])
     ref, period, errors, bits = trajectory(corner, time_axis, table, ring=ring)
+    bits["early"] = sample_early(time_axis, table["early"], ref, corner.vdd)
     codes = edge_codes(time_axis, table["code"], ref)
     numpy.savetxt(folder / "settle_trajectory.txt", numpy.column_stack(
         [ref, errors, bits["i_bit"], bits["q_bit"], bits["w_bit"], codes]), header="ref_s error_s i q w code",
@@ -399,6 +443,12 @@ def settle(corner, fit, cycles):
 CODE_DELAY = 0.2 / REF_HZ
 
 
+def sample_early(time_axis, early, ref, vdd):
+    """The PFD's early bit just before each reference edge, where the logic takes it"""
+    at = numpy.asarray(ref) - 0.05 / REF_HZ
+    return (numpy.interp(at, time_axis, early) > vdd / 2).astype(int)
+
+
 def edge_codes(time_axis, code, ref):
     """DAC code set by the logic at each reference edge, as a whole number"""
     values = numpy.interp(numpy.asarray(ref) + CODE_DELAY, time_axis, code)
@@ -410,8 +460,15 @@ def edge_codes(time_axis, code, ref):
     return whole.astype(int)
 
 
-CHECK_PROBES = ["xtop.ph0", "xtop.ph180", "xtop.refs", "i_bit", "q_bit", "w_bit", "div_out", "clk0", "vp", "vring",
-                "xtop.vbp", "xtop.vbpf", "xtop.vbn", "xtop.xdac.gate", "t1", "xtop.up", "xtop.dn"]
+CHECK_PROBES = ["xtop.ph0", "xtop.ph180", "xtop.refs", "i_bit", "q_bit", "w_bit", "early", "code", "div_out", "clk0",
+                "vp", "vring", "xtop.vbp", "xtop.vbpf", "xtop.vbn", "xtop.xdac.gate", "t1", "xtop.up", "xtop.dn"]
+# DN may rise before refs while the ring is early, so its rise is looked for from this lead
+PULSE_LEAD = 0.2 / REF_HZ
+FIRST_PULSE_LIMIT = 2e-12
+# The locked logic's reset ends at the first edge, and its accumulator steps from the fourth
+LOCKED_FIRST_STEP = 3
+# The logic built from acquisition steps from the eighth edge
+SETTLE_FIRST_STEP = 7
 THERM = [f"t{k}" for k in range(1, 64)]
 LSB = [f"b{k}" for k in range(4)]
 BAND = [f"band{k}" for k in range(5)]
@@ -567,6 +624,10 @@ def check_deck(corner, edges, stop, probes, start):
              "",
              *loop_body(corner, reference_line),
              "",
+             "* DAC code read from the logic's lines, no load on them",
+             wrap(f"( {' + '.join(f'{weight} * v({line})' for weight, line in zip([16] * 63 + [1, 2, 4, 8], CODE))} ) "
+                  f"/ {corner.vdd:.4f}".split(" "), "bcode code 0 V="),
+             "",
              *startstate.ic_lines(start),
              "* KLU in place of the default sparse solver, which took over 17 CPU-minutes on this deck",
              "* Go straight to gmin stepping, because the direct solve with every node held never",
@@ -674,10 +735,15 @@ def window_means(time_axis, table, start, stop):
     return {name: float(numpy.mean(table[probe][inside])) for name, probe in NODE_PROBES.items()}
 
 
-def transistor_check(corner, fit, code, cycles, offset=25e-12):
-    """Reference cycles on transistors alone, started in lock with a small phase offset"""
+def transistor_check(corner, fit, lock, cycles, offset=25e-12):
+    """Reference cycles on transistors alone, started in lock from the settling run's accumulator
+    and sigma-delta state, one uncounted reference edge at the lock phase and then a phase offset"""
     folder = corner.folder
-    logic_model(folder, presets.build_logic(folder, fit, code, RATIO, locked=True))
+    code, fraction = lock.acc >> 6, lock.acc & 63
+    print(f"loop: transistor run from code {code} with fraction {fraction}/64 and sigma-delta state {lock.sigma}",
+          flush=True)
+    logic_model(folder, presets.build_logic_path(folder, fit.coarse, fit.band, code, RATIO, locked=True,
+                                                 fraction=fraction, sigma=lock.sigma))
     probes = CHECK_PROBES + ["isupply"]
     used = cpu_minutes()
 
@@ -714,25 +780,54 @@ def transistor_check(corner, fit, code, cycles, offset=25e-12):
     levels["lock"] = 1
     (folder / "logic_start.spice").write_text(logic_start(levels, corner.vdd))
 
-    # reference edges on the terminal counts, the ring early by the offset
-    first = static["aligned"] + offset - fit.reference_delay
-    edges = [first + cycle / REF_HZ for cycle in range(cycles + 1)]
+    # Reference edges on the terminal counts. The first one, at the lock phase, is not counted: the
+    # replica, PFD and pump start from an operating point, and their first pulse came 13 to 23 ps
+    # early. The counted edges then come late by the offset, so the ring starts early by it.
+    first = static["aligned"] - fit.reference_delay
+    edges = [first] + [first + offset + cycle / REF_HZ for cycle in range(1, cycles + 2)]
     stop = edges[-1] + 0.6 / REF_HZ
     before = cpu_minutes()
     simlib.run(folder, "check", check_deck(corner, edges, stop, CHECK_PROBES, held), stop_time=stop)
     print(f"loop: transistor run {(cpu_minutes() - used) * 60:.0f} CPU-seconds with the gate run", flush=True)
     print(f"transistor_cpu_s = {(cpu_minutes() - before) * 60:.1f}")
     time_axis, table = waves(folder, probes)
-    ref, period, errors, bits = trajectory(corner, time_axis, table, "xtop.ph0", "xtop.ph180", "xtop.refs")
+    ref, period, every_error, bits = trajectory(corner, time_axis, table, "xtop.ph0", "xtop.ph180", "xtop.refs")
+    if len(ref) != cycles + 2:
+        raise simlib.SimulationError(f"check: {len(ref)} sampler clock edges in the record, not {cycles + 2}")
+    errors = every_error[1:]
     ring = measure.edge_times(time_axis, table["xtop.ph0"], table["xtop.ph180"], +1)
     divided = measure.crossings(time_axis, table["div_out"], corner.vdd / 2, +1)
     counts = [int(numpy.sum((ring > a) & (ring <= b))) for a, b in zip(divided[:-1], divided[1:])]
     count_ok = len(counts) >= cycles - 1 and all(count == 6 + RATIO for count in counts)
     sign_ok = bool(abs(errors[-3:]).mean() < 0.5 * abs(errors[0]))
-    print(f"loop: transistor run, cycles counted {counts}, errors (ps) {numpy.round(errors * 1e12, 1).tolist()}",
-          flush=True)
+    print(f"loop: transistor run, cycles counted {counts}, error at the uncounted edge "
+          f"{every_error[0] * 1e12:.1f} ps, counted errors (ps) {numpy.round(errors * 1e12, 1).tolist()}", flush=True)
+    bits["early"] = sample_early(time_axis, table["early"], ref, corner.vdd)
+    codes = edge_codes(time_axis, table["code"], ref)
     numpy.savetxt(folder / "check_trajectory.txt", numpy.column_stack(
-        [ref, errors, bits["i_bit"], bits["q_bit"], bits["w_bit"]]), header="ref_s error_s i q w")
+        [ref, every_error, bits["i_bit"], bits["q_bit"], bits["w_bit"], bits["early"], codes]),
+        header="ref_s error_s i q w early code", fmt=["%.12e", "%.6e", "%d", "%d", "%d", "%d", "%d"])
+
+    # pump pulses against refs at every edge, the first being uncounted; DN also against the
+    # ring's edge, since it follows the divider
+    window = 0.5 / REF_HZ
+    try:
+        up = startstate.pulse_rises(time_axis, table["xtop.up"], corner.vdd / 2, ref, window)
+        dn = startstate.pulse_rises(time_axis, table["xtop.dn"], corner.vdd / 2, ref - PULSE_LEAD, window) - PULSE_LEAD
+    except ValueError as error:
+        raise simlib.SimulationError(f"check: {error}") from None
+    after_ring = dn + every_error
+    print(f"loop: UP rises after refs (ps), uncounted edge first: {numpy.round(up * 1e12, 2).tolist()}", flush=True)
+    print(f"loop: DN rises after refs (ps), uncounted edge first: {numpy.round(dn * 1e12, 2).tolist()}", flush=True)
+    print(f"loop: DN rises after the ring's aligned edge (ps): {numpy.round(after_ring * 1e12, 2).tolist()}",
+          flush=True)
+    up_first, dn_first = startstate.first_cycle_offset(up[1:]), startstate.first_cycle_offset(after_ring[1:])
+    pulse_ok = max(abs(up_first), abs(dn_first)) <= FIRST_PULSE_LIMIT
+    print(f"loop: first counted pulse against the later ones: UP {up_first * 1e12:+.2f} ps, DN after the ring "
+          f"{dn_first * 1e12:+.2f} ps, limit {FIRST_PULSE_LIMIT * 1e12:.0f} ps, "
+          f"{'within' if pulse_ok else 'NOT within'}", flush=True)
+    print(f"first_up_offset_ps = {up_first * 1e12:.2f}")
+    print(f"first_dn_offset_ps = {dn_first * 1e12:.2f}")
 
     # Print every ring period with the level of refs, so that a step at its edges shows
     periods, levels = measure.period_record(ring, time_axis, table["xtop.refs"], corner.vdd / 2)
@@ -752,7 +847,7 @@ def transistor_check(corner, fit, code, cycles, offset=25e-12):
     last = ring[(ring >= ref[-2]) & (ring <= ref[-1])]
     end_period = float(numpy.mean(numpy.diff(last)))
     start_ok = True
-    for label, (begin, end), ring_period in (("first", (0.0, ref[0]), start_period),
+    for label, (begin, end), ring_period in (("first", (ref[1], ref[2]), start_period),
                                              ("last", (ref[-2], ref[-1]), end_period)):
         rows = startstate.compare(reference_values, window_means(time_axis, table, begin, end), NODE_LIMITS)
         print(startstate.table(rows, f"loop: {label} counted cycle against the operating point of the current "
@@ -763,10 +858,11 @@ def transistor_check(corner, fit, code, cycles, offset=25e-12):
             start_ok = all(row[-1] for row in rows) and abs(period_error) <= PERIOD_LIMIT
     print(f"loop: transistor part {(cpu_minutes() - used) * 60:.0f} CPU-seconds", flush=True)
 
+    null = None
     # standing PFD error over every reference period of the record, and the PFD's null against
     # the sampler's from the same periods, which the start offset's decay does not bias
     try:
-        whole = whole_periods(time_axis, ref, 1 / REF_HZ)
+        whole = whole_periods(time_axis, ref[1:], 1 / REF_HZ)
         pfd = measure.pfd_error(time_axis, table["xtop.up"], table["xtop.dn"], corner.vdd / 2, ref, 1 / REF_HZ,
                                 cycles=whole)
         print(f"loop: standing PFD error over the transistor run's last {whole} reference periods", flush=True)
@@ -789,7 +885,14 @@ def transistor_check(corner, fit, code, cycles, offset=25e-12):
     except ValueError as error:
         print(f"loop: no spur figure: {error}", flush=True)
         spur = None
-    return Check(count_ok, sign_ok, errors, power, spur, static["ok"], start_ok, static["f"])
+    check = Check(count_ok, sign_ok, errors, power, spur, static["ok"], start_ok, static["f"])
+    check.pulse_ok, check.codes, check.bits, check.null = pulse_ok, codes, bits, null
+    return check
+
+
+def bit_rows(bits):
+    """Sampler and early bits of each reference edge as rows of (i, q, w, early)"""
+    return numpy.column_stack([bits[name] for name in ("i_bit", "q_bit", "w_bit", "early")])
 
 
 def model_bench():
@@ -822,9 +925,9 @@ def settled_tail(params, fit, errors, codes):
 def main():
     corner = simlib.Corner(merged=True)
     print(f"loop: {corner.name}, wire {corner.wire:g}: loop model parameters from the blocks", flush=True)
-    params = model_bench().characterise(corner)
+    params = reused(corner, "model", lambda: model_bench().characterise(corner))
     print(f"loop: characterising the blocks for {TARGET_HZ / 1e9:.1f} GHz", flush=True)
-    fit = presets.characterise(corner, TARGET_HZ, RATIO)
+    fit = reused(corner, "presets", lambda: presets.characterise(corner, TARGET_HZ, RATIO))
     print(f"loop: preset coarse {fit.coarse}, band {fit.band}, DAC {fit.dac} "
           f"({fit.frequency / 1e9:.4f} GHz), {cpu_minutes():.1f} CPU minutes so far", flush=True)
     print(f"presets_cpu_min = {cpu_minutes():.2f}")
@@ -857,14 +960,20 @@ def main():
         print("loop: the model's tail is not settled within 0.3 ps at the run's end, so the settling run's tail "
               "mean is not given")
 
-    # ten cycles on transistors from the settling run's code
-    check = transistor_check(corner, fit, int(round(code)), CHECK_CYCLES)
+    # ten cycles on transistors from the settling run's accumulator and sigma-delta state, which the
+    # logic replayed from the run's own bits must give at every edge
+    lock = types.SimpleNamespace()
+    lock.acc, lock.sigma = compare.lock_state(params, fit.dac, bit_rows(bits), codes, SETTLE_FIRST_STEP)
+    print(f"loop: the logic replayed from the settling run's bits gives its {len(codes)} codes, and ends with "
+          f"the accumulator at {lock.acc / 64:.4f} and the sigma-delta at {lock.sigma}", flush=True)
+    check = transistor_check(corner, fit, lock, CHECK_CYCLES)
     print(f"loop: transistor run, count {'right' if check.count_ok else 'WRONG'}, correction "
           f"{'right' if check.sign_ok else 'WRONG'}, {cpu_minutes():.1f} CPU minutes so far", flush=True)
 
     reasons = [reason for reason, ok in (("settling run not locked", locked),
                                          ("transistor ring off the behavioural ring at the lock code", check.gate_ok),
                                          ("transistor run's start off its operating point", check.start_ok),
+                                         ("first counted pump pulse off the later ones", check.pulse_ok),
                                          ("divider count wrong", check.count_ok),
                                          ("correction of the wrong sign or too small", check.sign_ok)) if not ok]
     if reasons:
@@ -878,17 +987,29 @@ def main():
     print(f"static_phase_error_ps = {abs(settled) * 1e12:.3f}")
     print(f"static_fit_residual_ps = {residual * 1e12:.3f}")
 
-    # model against the transistor run from the same start, drifting as the gate run's ring
-    reference = 1 / REF_HZ
-    drift = (check.frequency * reference - (6 + RATIO)) / check.frequency
-    code_zero = int(round(code)) - drift / params.dac_gain_s
-    modelled, total, rms, gain = compare.check_comparison(params, check.errors, int(round(code)), code_zero, 0.0)
+    # model against the transistor run from its first counted cycle, with the logic's start state,
+    # the gate run's frequency at the integer code and the PFD's null from the run
+    code = lock.acc >> 6
+    drift = (check.frequency / REF_HZ - (6 + RATIO)) / check.frequency
+    code_zero = code - drift / params.dac_gain_s
+    if check.null is None:
+        raise simlib.SimulationError("check: no PFD null from the transistor run for the model")
+    compare.locked_replay(params, lock.acc, lock.sigma, bit_rows(check.bits), check.codes, LOCKED_FIRST_STEP)
+    print(f"loop: the logic replayed from the transistor run's bits gives its codes "
+          f"{check.codes.tolist()}", flush=True)
+    modelled, total, rms, gain = compare.check_comparison(params, check.errors, lock.acc, lock.sigma, code_zero,
+                                                          check.null, LOCKED_FIRST_STEP - 2)
     write_trajectories(corner.folder / "model_check_trajectory.txt",
                        [numpy.arange(len(modelled)), check.errors, modelled], "cycle run_s model_s")
+    interval = max(compare.settling_interval(check.errors - check.null), 4)
     print(f"loop: transistor run against the model, error (ps): run {numpy.round(check.errors * 1e12, 1).tolist()}, "
-          f"model {numpy.round(modelled * 1e12, 1).tolist()}; drift {drift * 1e12:+.2f} ps a cycle", flush=True)
-    print(f"loop: RMS difference {rms:.1f}% of the start offset, per-cycle gain {agreement.loop_gain(check.errors):.4f} "
-          f"on transistors against {agreement.loop_gain(modelled):.4f} in the model ({gain:.1f}%)", flush=True)
+          f"model {numpy.round(modelled * 1e12, 1).tolist()}; drift {drift * 1e12:+.2f} ps a cycle at code {code}, "
+          f"PFD null {check.null * 1e12:+.2f} ps", flush=True)
+    print(f"loop: over the first {interval} cycles the RMS difference is {rms:.1f}% of the start offset, and the "
+          f"per-cycle gain {agreement.loop_gain(check.errors[:interval]):.4f} on transistors against "
+          f"{agreement.loop_gain(modelled[:interval]):.4f} in the model ({gain:.1f}%)", flush=True)
+    print(f"check_loop_gain = {agreement.loop_gain(check.errors[:interval]):.4f}")
+    print(f"check_model_loop_gain = {agreement.loop_gain(modelled[:interval]):.4f}")
     print(f"model_error_pct = {total:.2f}")
 
     print(f"power_mw = {check.power * 1e3:.4f}")

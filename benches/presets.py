@@ -434,20 +434,21 @@ def divider_delays(time_axis, ck0, ck180, divided, window, source, refs, vdd):
     return {"tdiv": out[-1] - clock0[-1], "twin": win[-1] - clock180[-1], "reference": ref_sampler[-1] - before[-1]}
 
 
-def build_logic_path(folder, coarse, band, code, ratio, locked=False):
+def build_logic_path(folder, coarse, band, code, ratio, locked=False, fraction=0, sigma=0):
     """Co-simulation library with the preset codes as its reset values, built in the run folder
 
     With locked set, the logic leaves reset in LOCK at the tracking gear with its accumulator at
-    the preset code, as the transistor run starts.
+    the preset code and fraction and its sigma-delta at sigma, as the transistor run starts.
     """
-    folder = Path(folder) / f"logic_b{band}_c{coarse}_d{code}_r{ratio}_l{int(locked)}"
+    folder = Path(folder) / f"logic_b{band}_c{coarse}_d{code}_r{ratio}_l{int(locked)}_f{fraction}_s{sigma}"
     library = folder / "qclk_cosim.so"
     if not library.exists():
         print(f"loop: building the logic with band {band}, coarse {coarse}, DAC {code}"
               f"{', reset into lock' if locked else ''}", flush=True)
         subprocess.run(["make", "-s", "-C", str(ROOT), "logic-preset", f"PRESET_BAND={band}",
                         f"PRESET_COARSE={coarse}", f"PRESET_DAC={code}", f"PRESET_RATIO={ratio}",
-                        f"PRESET_LOCKED={int(locked)}", f"LOGIC_PRESET_DIR={folder.resolve()}"],
+                        f"PRESET_LOCKED={int(locked)}", f"PRESET_FRACTION={fraction}", f"PRESET_SIGMA={sigma}",
+                        f"LOGIC_PRESET_DIR={folder.resolve()}"],
                        check=True, stdout=subprocess.DEVNULL)
     if not library.exists():
         raise simlib.SimulationError(f"no logic library in {folder}")
