@@ -45,11 +45,12 @@ With `band_manual` set, enable goes from the bias settle straight to acquisition
 | Target | Result |
 |---|---|
 | `make logic` | `build/logic/qclk_cosim.so` and `build/logic/model.spice` (registers at their reset values, logic disabled) |
-| `make logic-preset PRESET_BAND=12 PRESET_COARSE=1 PRESET_DAC=600 PRESET_RATIO=2` | `build/logic/preset_b12_c1_d600_r2_l0/`, enabled with the band set by hand and the settle skipped, so the loop starts in acquisition at those codes |
+| `make logic-preset PRESET_BAND=12 PRESET_COARSE=1 PRESET_DAC=600 PRESET_RATIO=2` | `build/logic/preset_b12_c1_d600_r2_l0_f0_s0/`, enabled with the band set by hand and the settle skipped, so the loop starts in acquisition at those codes |
 | `make logic-preset ... PRESET_LOCKED=1` | as above, but reset puts the logic in LOCK at the tracking gear with the accumulator at the preset code and `lock` asserted |
+| `make logic-preset ... PRESET_LOCKED=1 PRESET_FRACTION=37 PRESET_SIGMA=50` | as above, with the accumulator's 6-bit fraction and the sigma-delta's state preset too, so that a run continues a locked loop's code sequence |
 
 A deck includes the chosen `model.spice`, the kit's `INVx1_ASAP7_75t_L`, and `spice/logic_cosim.spice`, then places `qclk_logic_spice`. Its ports are `vdd vss clk i_bit q_bit w_bit early div_clk` followed by `t1`…`t63`, `b0`…`b3`, `band0`…`band4`, `coarse0 coarse1 ratio0 ratio1 bias_en settle kick pump_en div_en lock lol cal_fail`. Inputs switch at vdd/2. Each output is a bridge at the complement level driving one kit inverter, so every line reaches the analog blocks with a real edge.
 
-`d_cosim` does not evaluate the model at the operating point, so every output line reads 0 there and takes its reset or preset value within 5 ps of the start of the transient. A deck that needs the preset codes in its operating point must give them as initial conditions. The accumulator starts to step at the seventh reference edge, after the power-on reset and its synchroniser.
+`d_cosim` does not evaluate the model at the operating point, so every output line reads 0 there and takes its reset or preset value within 5 ps of the start of the transient. A deck that needs the preset codes in its operating point must give them as initial conditions. The accumulator starts to step at the eighth reference edge, after the four-cycle power-on reset and its synchroniser. A locked preset ends its reset at the first edge, so its accumulator steps from the fourth.
 
 The 84 output inverters dominate the cost of the co-simulation. A 50 ns run with the logic alone at the typical corner and a 2 ps maximum step took 3.3 s of CPU per simulated ns, against 0.15 s per ns without the inverters. Plan the loop run's length with this in mind.
