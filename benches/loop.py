@@ -624,9 +624,9 @@ def check_deck(corner, edges, stop, probes, start):
              "",
              *loop_body(corner, reference_line),
              "",
-             "* DAC code read from the logic's lines, no load on them",
-             wrap(f"( {' + '.join(f'{weight} * v({line})' for weight, line in zip([16] * 63 + [1, 2, 4, 8], CODE))} ) "
-                  f"/ {corner.vdd:.4f}".split(" "), "bcode code 0 V="),
+             "* DAC code read from the logic's lines at half the supply, no load on them",
+             wrap(" + ".join(f"{weight} * u(v({line}) - {corner.vdd / 2:.4f})"
+                             for weight, line in zip([16] * 63 + [1, 2, 4, 8], CODE)).split(" "), "bcode code 0 V="),
              "",
              *startstate.ic_lines(start),
              "* KLU in place of the default sparse solver, which took over 17 CPU-minutes on this deck",

@@ -1,5 +1,6 @@
 """Start of the behavioural ring in the settling run"""
 import math
+import re
 
 import pytest
 
@@ -58,3 +59,11 @@ def test_loop_run_solves_its_start(tmp_path, monkeypatch):
     assert not deck[tran].endswith("uic")
     assert any(line.startswith(".include") and "kit_merged.spice" in line for line in deck)
     assert "r1 a b 5" in (tmp_path / "run/kit_merged.spice").read_text()
+    # the code source weighs each line's bit at half the supply
+    start = next(index for index, line in enumerate(deck) if line.startswith("bcode code 0 V="))
+    source = " ".join(line.lstrip("+ ") for line in deck[start:start + 40] if line.startswith(("bcode", "+")))
+    terms = re.findall(r"(\d+) \* u\(v\((\w+)\) - ([0-9.]+)\)", source)
+    print(f"code source: {len(terms)} terms, first {terms[0]}, last {terms[-1]}")
+    assert len(terms) == 67 and all(float(level) == pytest.approx(0.35) for _, _, level in terms)
+    assert sum(int(weight) for weight, _, _ in terms) == 1023
+    assert ("16", "t63", "0.3500") in terms and ("8", "b3", "0.3500") in terms
