@@ -88,6 +88,12 @@ C {lab_pin.sym} 1380 0 2 0 {name=l48 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1420 -30 0 0 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 0 0 0 {name=l50 sig_type=std_logic lab=vdd}
 T {disable: vbp to vdd} 1460 20 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 1700 0 0 0 {name=M13 l=20n nfin=2}
+C {lab_pin.sym} 1720 30 0 0 {name=l51 sig_type=std_logic lab=vbpf}
+C {lab_pin.sym} 1680 0 2 0 {name=l52 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1720 -30 0 0 {name=l53 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1720 0 0 0 {name=l54 sig_type=std_logic lab=vdd}
+T {disable: vbpf to vbp, which M12 pulls to vdd. From vdd it leaked 10 nA into vbpf at ss while off.} 1760 20 0 0 0.2 0.2 {}
 C {nfet_lvt.sym} 1400 200 0 0 {name=M14 l=20n nfin=1}
 C {lab_pin.sym} 1420 170 0 0 {name=l55 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1380 200 2 0 {name=l56 sig_type=std_logic lab=enb}
@@ -106,40 +112,15 @@ C {lab_pin.sym} 2080 200 2 0 {name=l64 sig_type=std_logic lab=en}
 C {lab_pin.sym} 2120 230 0 0 {name=l65 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 200 0 0 {name=l66 sig_type=std_logic lab=vss}
 T {minimum inverter} 2160 220 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 1700 0 0 0 {name=M21 l=20n nfin=1}
-C {lab_pin.sym} 1720 30 0 0 {name=l87 sig_type=std_logic lab=bypassn}
-C {lab_pin.sym} 1680 0 2 0 {name=l88 sig_type=std_logic lab=settle}
-C {lab_pin.sym} 1720 -30 0 0 {name=l89 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1720 0 0 0 {name=l90 sig_type=std_logic lab=vdd}
-T {minimum nor of settle and enb, upper pmos} 1760 20 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 1700 100 0 0 {name=M22 l=20n nfin=1}
-C {lab_pin.sym} 1720 130 0 0 {name=l91 sig_type=std_logic lab=bypassb}
-C {lab_pin.sym} 1680 100 2 0 {name=l92 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 1720 70 0 0 {name=l93 sig_type=std_logic lab=bypassn}
-C {lab_pin.sym} 1720 100 0 0 {name=l94 sig_type=std_logic lab=vdd}
-T {minimum nor, lower pmos} 1760 120 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 1700 300 0 0 {name=M23 l=20n nfin=1}
-C {lab_pin.sym} 1720 270 0 0 {name=l95 sig_type=std_logic lab=bypassb}
-C {lab_pin.sym} 1680 300 2 0 {name=l96 sig_type=std_logic lab=settle}
-C {lab_pin.sym} 1720 330 0 0 {name=l97 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1720 300 0 0 {name=l98 sig_type=std_logic lab=vss}
-T {minimum nor, nmos on settle} 1760 320 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 1700 450 0 0 {name=M24 l=20n nfin=1}
-C {lab_pin.sym} 1720 420 0 0 {name=l99 sig_type=std_logic lab=bypassb}
-C {lab_pin.sym} 1680 450 2 0 {name=l100 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 1720 480 0 0 {name=l101 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1720 450 0 0 {name=l102 sig_type=std_logic lab=vss}
-T {minimum nor, nmos on enb} 1760 470 0 0 0.2 0.2 {}
-T {The bypass also closes while disabled, so vbp's pull-up parks vbpf at vdd. A pull-up of its own on vbpf leaked 10 nA at ss across the filter resistor.} 1700 -120 0 0 0.2 0.2 {}
 C {pfet_lvt.sym} 2400 0 0 0 {name=M17 l=20n nfin=1}
-C {lab_pin.sym} 2420 30 0 0 {name=l67 sig_type=std_logic lab=bypass}
-C {lab_pin.sym} 2380 0 2 0 {name=l68 sig_type=std_logic lab=bypassb}
+C {lab_pin.sym} 2420 30 0 0 {name=l67 sig_type=std_logic lab=settleb}
+C {lab_pin.sym} 2380 0 2 0 {name=l68 sig_type=std_logic lab=settle}
 C {lab_pin.sym} 2420 -30 0 0 {name=l69 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2420 0 0 0 {name=l70 sig_type=std_logic lab=vdd}
 T {minimum inverter} 2460 20 0 0 0.2 0.2 {}
 C {nfet_lvt.sym} 2400 200 0 0 {name=M18 l=20n nfin=1}
-C {lab_pin.sym} 2420 170 0 0 {name=l71 sig_type=std_logic lab=bypass}
-C {lab_pin.sym} 2380 200 2 0 {name=l72 sig_type=std_logic lab=bypassb}
+C {lab_pin.sym} 2420 170 0 0 {name=l71 sig_type=std_logic lab=settleb}
+C {lab_pin.sym} 2380 200 2 0 {name=l72 sig_type=std_logic lab=settle}
 C {lab_pin.sym} 2420 230 0 0 {name=l73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 200 0 0 {name=l74 sig_type=std_logic lab=vss}
 T {minimum inverter} 2460 220 0 0 0.2 0.2 {}
@@ -153,13 +134,13 @@ C {lab_pin.sym} 2800 230 0 0 {name=l78 sig_type=std_logic lab=vbpf}
 T {to vdd so vbpf follows the pmos sources} 2860 220 0 0 0.2 0.2 {}
 C {nfet_lvt.sym} 3100 0 0 0 {name=M19 l=20n nfin=4}
 C {lab_pin.sym} 3120 -30 0 0 {name=l79 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 3080 0 2 0 {name=l80 sig_type=std_logic lab=bypass}
+C {lab_pin.sym} 3080 0 2 0 {name=l80 sig_type=std_logic lab=settle}
 C {lab_pin.sym} 3120 30 0 0 {name=l81 sig_type=std_logic lab=vbpf}
 C {lab_pin.sym} 3120 0 0 0 {name=l82 sig_type=std_logic lab=vss}
 T {4 fins: bypass well under 10 kohm} 3160 20 0 0 0.2 0.2 {}
 C {pfet_lvt.sym} 3100 200 0 0 {name=M20 l=20n nfin=4}
 C {lab_pin.sym} 3120 230 0 0 {name=l83 sig_type=std_logic lab=vbpf}
-C {lab_pin.sym} 3080 200 2 0 {name=l84 sig_type=std_logic lab=bypassb}
+C {lab_pin.sym} 3080 200 2 0 {name=l84 sig_type=std_logic lab=settleb}
 C {lab_pin.sym} 3120 170 0 0 {name=l85 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 3120 200 0 0 {name=l86 sig_type=std_logic lab=vdd}
 T {4 fins: bypass near vbp} 3160 220 0 0 0.2 0.2 {}
