@@ -474,12 +474,22 @@ LSB = [f"b{k}" for k in range(4)]
 BAND = [f"band{k}" for k in range(5)]
 TOP_LINES = THERM + LSB + BAND + "coarse0 coarse1 ratio0 ratio1 en settle kick pump_en div_en lock lol cal_fail".split()
 
-# Gate run: the preset runs' ring deck at the lock code, started running and counted from 2.5 ns,
-# with its divider released at 1 ns. The loop run then starts from the gate run's state LEAD before
-# an aligned ring edge, so that the ring's free-running period is measured before the pump acts.
-GATE_COUNT = 2.5e-9
-GATE_STOP = 5.8e-9
+# Gate run: the preset runs' ring deck at the lock code, started running, with its divider released
+# at 1 ns. A reference clocks the samplers from GATE_CLOCK for two cycles, the second of which is
+# counted, and then stays low with their clock high, as the loop run starts. The ring is counted
+# again from GATE_HELD, and the loop run starts from the gate run's state LEAD before an aligned
+# ring edge after that, so that the ring's free-running period is measured before the pump acts.
+GATE_CLOCK = 1.25e-9
+GATE_CLOCK_CYCLES = 2
+GATE_COUNT = GATE_CLOCK + 1 / REF_HZ
+GATE_HELD = GATE_CLOCK + (GATE_CLOCK_CYCLES - 0.5) / REF_HZ + 0.3e-9
+GATE_STOP = GATE_HELD + 0.7e-9 + 1 / REF_HZ + 0.1e-9
 GATE_RELEASE = 1.0e-9
+# The partners' clock follows the samplers' through a kit AND gate released at GATE_PARTNERS, because
+# the gate deck's operating point needs the partners in reset (failure note "Operating point at ff
+# with the antiphase samplers")
+GATE_PARTNERS = 10e-12
+GATE_CELLS = ("INVx2_ASAP7_75t_L", "AND2x2_ASAP7_75t_L")
 GATE_TOLERANCE = 5e-4
 LEAD = 0.7e-9
 NODE_PROBES = {"vbp": "xtop.vbp", "vbpf": "xtop.vbpf", "vbn": "xtop.vbn", "vp": "vp", "vring": "vring",
@@ -551,12 +561,26 @@ def gate_deck(corner, fit, code, kit, bias):
                        code_nets=code_nets, probes=presets.PROBES, max_step=step, cell_loads=True,
                        release_partners=True)
 
-    # release the divider through a kit inverter, and save every node over the count
+    # release the divider through a kit inverter, clock the samplers and their partners through the
+    # analog top's reference inverters, and save every node from the counted cycle on
     held = "vdivider_en divider_en 0 0\n"
     tran = f"tran {step} {GATE_STOP:.6g} 0 {step}\n"
-    if text.count(held) != 1 or text.count(tran) != 1 or text.count("wrdata gate.txt") != 1:
-        raise simlib.SimulationError("gate run: the ring deck's divider enable or transient line has changed")
+    clock = "vsamplerclk samplerclk 0 {vdd}\n"
+    partners = [line for line in text.splitlines() if line.startswith("vpartnerclk partnerclk 0 pwl(")]
+    if (text.count(held) != 1 or text.count(tran) != 1 or text.count("wrdata gate.txt") != 1
+            or text.count(clock) != 1 or len(partners) != 1):
+        raise simlib.SimulationError("gate run: the ring deck's divider enable, sampler clock or transient line "
+                                     "has changed")
     text = text.replace(held, tuning.driver("divider_en", lambda index: index, [0.0, GATE_RELEASE], corner.vdd))
+    edges = [GATE_CLOCK + cycle / REF_HZ for cycle in range(GATE_CLOCK_CYCLES)]
+    text = text.replace(clock, "\n".join([
+        f"vrefsrc refsrc 0 PWL({reference(corner.vdd, edges)})",
+        "xrefin1 0 vdd refsrc refn INVx1_ASAP7_75t_L",
+        "xrefin2 0 vdd refn ref INVx2_ASAP7_75t_L",
+        "xrefs 0 vdd ref samplerclk INVx8_ASAP7_75t_L",
+        f"vpartnerrelease partnerrelease 0 pwl(0 0 {GATE_PARTNERS:.3g} 0 {GATE_PARTNERS + 10e-12:.3g} {{vdd}})",
+        "xpartners 0 vdd partnerrelease samplerclk partnerclk AND2x2_ASAP7_75t_L", ""]))
+    text = text.replace(partners[0] + "\n", "")
     text = text.replace(tran, f"tran {step} {GATE_STOP:.6g} {GATE_COUNT:.6g} {step}\n")
     return re.sub(r"^wrdata gate\.txt.*$", "write gate.raw", text, flags=re.M)
 
@@ -674,9 +698,10 @@ class Check:
 
 
 def gate(corner, fit, code):
-    """Transistor ring at the lock code against the behavioural ring, and the loop run's start state"""
+    """Transistor ring at the lock code against the behavioural ring with the samplers' clock held
+    high, the ring's frequency with the samplers clocked, and the loop run's start state"""
     folder = corner.folder
-    kit = tuning.kit_include(corner)
+    kit = tuning.kit_include(corner, GATE_CELLS)
     simlib.run(folder, "gate", gate_deck(corner, fit, code, kit, presets.bias_point(corner)), stop_time=GATE_STOP)
     names, kinds, values = startstate.read_raw(folder / "gate.raw")
     time_axis = startstate.column(names, values, "time")
@@ -690,10 +715,17 @@ def gate(corner, fit, code):
     divided = measure.crossings(time_axis, wave("div_out"), corner.vdd / 2, +1)
     if len(ring) < 6 or not len(divided):
         raise simlib.SimulationError("gate: the ring or the divider does not run")
-    frequency = measure.frequency(ring)
-    half = len(ring) // 2
-    drift = measure.frequency(ring[half - 1:]) / measure.frequency(ring[:half + 1]) - 1
-    inside = (time_axis >= ring[0]) & (time_axis <= ring[-1])
+
+    # one whole clocked reference cycle at the samplers, then the held count
+    clocked_edges = ring[(ring >= GATE_COUNT + fit.reference_delay)
+                         & (ring <= GATE_COUNT + fit.reference_delay + 1 / REF_HZ)]
+    held_edges = ring[ring >= GATE_HELD]
+    if len(clocked_edges) < 6 or len(held_edges) < 6:
+        raise simlib.SimulationError("gate: too few ring edges in the clocked or the held count")
+    clocked, frequency = measure.frequency(clocked_edges), measure.frequency(held_edges)
+    half = len(held_edges) // 2
+    drift = measure.frequency(held_edges[half - 1:]) / measure.frequency(held_edges[:half + 1]) - 1
+    inside = (time_axis >= held_edges[0]) & (time_axis <= held_edges[-1])
     mean = {name: float(numpy.mean(wave(probe)[inside])) for name, probe in
             (("vbp", "vbp"), ("vbpf", "vbpf"), ("vbn", "vbn"), ("vp", "vp"), ("vring", "vring"),
              ("dac_gate", "xdac.gate"))}
@@ -701,22 +733,25 @@ def gate(corner, fit, code):
     behavioural = parameters["f0"] * (1 + parameters["kdac"] * (code - parameters["code0"])
                                       + parameters["kvp"] * (mean["vp"] - parameters["vp0"]))
     error = frequency / behavioural - 1
-    print(f"loop: gate run at code {code}: transistor ring {frequency / 1e9:.5f} GHz, behavioural ring "
-          f"{behavioural / 1e9:.5f} GHz, error {error * 100:+.4f}% (limit {GATE_TOLERANCE * 100:.2f}%), drift over "
-          f"the count {drift * 100:+.4f}%", flush=True)
+    print(f"loop: gate run at code {code}: transistor ring {frequency / 1e9:.5f} GHz with the samplers' clock held "
+          f"high, behavioural ring {behavioural / 1e9:.5f} GHz, error {error * 100:+.4f}% (limit "
+          f"{GATE_TOLERANCE * 100:.2f}%), drift over the count {drift * 100:+.4f}%", flush=True)
+    print(f"loop: gate run with the samplers clocked over one reference cycle: {clocked / 1e9:.5f} GHz, "
+          f"{(clocked / frequency - 1) * 100:+.4f}% against the held clock", flush=True)
     print(f"gate_error_pct = {error * 100:.4f}")
+    print(f"gate_clocked_pct = {(clocked / frequency - 1) * 100:.4f}")
 
     # start LEAD before the aligned ring edge of a terminal count, with the divider low
-    aligned = [ring[ring < each][-1] for each in divided if ring[0] < each and ring[ring < each][-1] - LEAD >= GATE_COUNT]
+    aligned = [ring[ring < each][-1] for each in divided if ring[0] < each and ring[ring < each][-1] - LEAD >= GATE_HELD]
     if not aligned:
         raise simlib.SimulationError("gate: no terminal count late enough in the run for the start state")
-    index = startstate.start_index(time_axis, wave("div_out"), corner.vdd, GATE_COUNT, aligned[0] - LEAD)
+    index = startstate.start_index(time_axis, wave("div_out"), corner.vdd, GATE_HELD, aligned[0] - LEAD)
     start = rename(startstate.voltages_at(names, kinds, values, index), GATE_NETS, GATE_BLOCKS)
     begin = time_axis[index]
     print(f"loop: start state at {begin * 1e9:.4f} ns of the gate run, {len(start)} nodes, aligned edge "
           f"{(aligned[0] - begin) * 1e12:.1f} ps later", flush=True)
-    return {"f": frequency, "ok": abs(error) <= GATE_TOLERANCE, "error": error, "mean": mean, "start": start,
-            "aligned": aligned[0] - begin, "period": 1 / frequency}
+    return {"f": frequency, "clocked": clocked, "ok": abs(error) <= GATE_TOLERANCE, "error": error, "mean": mean,
+            "start": start, "aligned": aligned[0] - begin, "period": 1 / frequency}
 
 
 def whole_periods(time_axis, centres, period):
@@ -885,7 +920,7 @@ def transistor_check(corner, fit, lock, cycles, offset=25e-12):
     except ValueError as error:
         print(f"loop: no spur figure: {error}", flush=True)
         spur = None
-    check = Check(count_ok, sign_ok, errors, power, spur, static["ok"], start_ok, static["f"])
+    check = Check(count_ok, sign_ok, errors, power, spur, static["ok"], start_ok, static["clocked"])
     check.pulse_ok, check.codes, check.bits, check.null = pulse_ok, codes, bits, null
     return check
 
