@@ -53,7 +53,7 @@ The figures below come from a whole `.ci/run` on a clean clone of main at b2a9b1
 
 The planted faults are caught. With the band bank's bit order reversed, the band bank bench reads its largest step 30.6 mean steps off the mean (row `band_dnl`, limit 3), against 1.3 to 2.6 for the bank as drawn. With the charge pump's mirror ratio slipped, the pump carries 0.41 to 0.43 of its current and the model bench's bandwidth falls below 12 MHz (row `bandwidth`).
 
-The closed loop runs as the specification's two-run substitute, because the whole loop on transistors costs about 33 CPU-seconds per simulated nanosecond. The settling run keeps the bias, pump, replica, PFD, samplers and logic on transistors and in co-simulation, with a behavioural ring and divider fitted at the corner (`spice/behavioural/oscillator.spice`). The stand-in integrates the ring's phase, so no state has to follow the ring's waveform. The loop and tuning decks take the kit cells with their extracted wiring resistors shorted and their wiring capacitance kept, which moves the reference buffer's delay by 0.44 ps and cuts the settling run's CPU by about a third (failure note "Kit cells' wiring networks in the loop and tuning decks"). At ff the transistor run takes a 2 ps step, because the PFD's flip-flops and the samplers' latches resolve nearly balanced inputs in lock and a longer step across their edges lets Newton reach NaN (failure note "Loop runs stopped with timestep too small"). The settling run holds a short step only in windows around the reference and divider edges (failure note "Settling run too costly for a 100-cycle length"). The reference moves by 1.25 ring periods at its third edge, and the run lasts as long as the loop model's descent from that step at the corner, plus 8 cycles. The transistor run then starts the whole loop from the state of a static ring run at the code that the logic drives, in lock at the tracking gear, with its operating point solved around that state, gates on the ring's frequency against the stand-in's within 0.05%, and runs ten reference cycles (failure note "Transistor loop run started away from its lock state").
+The closed loop runs as the specification's two-run substitute, because the whole loop on transistors costs about 33 CPU-seconds per simulated nanosecond. The settling run keeps the bias, pump, replica, PFD, samplers and logic on transistors and in co-simulation, with a behavioural ring and divider fitted at the corner (`spice/behavioural/oscillator.spice`). The stand-in integrates the ring's phase, so no state has to follow the ring's waveform. The loop and tuning decks take the kit cells with their extracted wiring resistors shorted and their wiring capacitance kept, which moves the reference buffer's delay by 0.44 ps and cuts the settling run's CPU by about a third (failure note "Kit cells' wiring networks in the loop and tuning decks"). At ff the transistor run takes a 2 ps step, because the PFD's flip-flops and the samplers' latches resolve nearly balanced inputs in lock and a longer step across their edges lets Newton reach NaN (failure note "Loop runs stopped with timestep too small"). The settling run holds a short step only in windows around the reference and divider edges (failure note "Settling run too costly for a 100-cycle length"). The reference moves by 1.25 ring periods at its third edge, and the run lasts as long as the loop model's descent from that step at the corner, plus 8 cycles. The transistor run then starts the whole loop from the state of a static ring run at the code that the logic drives, in lock at the tracking gear with the settling run's accumulator fraction and sigma-delta state, with its operating point solved around that state, gates on the ring's frequency against the stand-in's within 0.05%, and runs one uncounted reference edge and ten counted cycles (failure note "Transistor loop run started away from its lock state").
 
 The divider switches at the crossing of ph0 and ph180, and the replica copies that stage, so the PFD's null in its block deck sits within 3.4 ps of the in-phase sampler's decision at every corner. Each ring node pair carries a second sampler clocked in antiphase, so the samplers load the ring alike in both halves of the reference cycle, and the DAC steers its current at its cells' bottoms, so no gate moves on a code change. The loop model (`model/`) follows the loop one reference cycle at a time, with the logic's accumulator, sigma-delta, gears and handover, and takes its parameters from the model bench's own block runs at the corner (datasheet, section "Loop model"). The gear schedule was chosen on it: the gear drops one step at each sign change of i_bit between aligned cycles, and lock is counted only at the tracking gear. The loop bench puts the model beside its settling run and its transistor run (datasheet, section "Closed loop").
 
@@ -74,7 +74,7 @@ Set up and run the main job, a closed-loop run at the typical corner with its pl
     python3 -m pip install -r requirements.txt
     make lock
 
-`make lock` builds everything, runs the loop bench at tt_0p70v_25c with wire 1, writes `doc/lock_tt.png` and ends with the bench's `locked = 1`. The run costs about 18 CPU-minutes, with about as many minutes of wall time. The plot's upper panel shows the settling run from its step with the loop model beside it, and its lower panel the ten-cycle transistor run with the model started from the same offset. The committed plot comes from the CI run above.
+`make lock` builds everything, runs the loop bench at tt_0p70v_25c with wire 1, writes `doc/lock_tt.png` and ends with the bench's `locked = 1`. The run costs about 18 CPU-minutes, with about as many minutes of wall time. The plot's upper panel shows the settling run from its step with the loop model beside it, and its lower panel the ten-cycle transistor run with the model started from the same offset. The committed plot comes from a hand run of this version's loop bench at tt with wire 1 (datasheet, section "Closed loop"), not from the CI run above.
 
 Run the tests:
 

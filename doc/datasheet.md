@@ -6,7 +6,7 @@ The sign-off figures of a CI run are in `build/signoff/qclk/` (`spec/table.md` a
 
 ## Rows of the specification
 
-Figures from the clean-clone CI run of this version (transistors, schematic view, wire 1 and wire 2).
+Figures from the clean-clone CI run of the previous version (transistors, schematic view, wire 1 and wire 2), except the closed-loop rows, which come from hand runs of the loop bench on this version.
 
 | Row | Limit | Source | Status |
 |---|---|---|---|
@@ -15,15 +15,15 @@ Figures from the clean-clone CI run of this version (transistors, schematic view
 | Band bank steps (project row) | largest step within 3 mean steps of the mean | band bank bench | met, 1.30 to 1.52 |
 | Integral DAC DNL (project row) | ≤ 2 LSB at 3 sigma | dac bench | met, 0.170 to 0.628 LSB |
 | Integral DAC one-LSB settling (project row) | ≤ 2.5 ns into 0.1 LSB | dac bench | met, 0.111 to 0.133 ns |
-| Ring phase wander (project row) | ≤ 1 ps peak to peak over a reference cycle | wander bench | met, 0.694 to 0.962 ps |
+| Ring phase wander (project row) | ≤ 1 ps peak to peak over a reference cycle | wander bench | met, 0.694 to 0.962 ps; after the bias filter change 0.732, 0.974 and 0.962 ps at tt, ss and ff with wire 1 (hand runs) |
 | Quadrature, duty cycle | ≤ 5°, 50 ±2% | phases bench | not built yet |
-| Lock on transistors | locks and holds | loop bench, two-run substitute | met at every corner with wire 1 and at tt and ff with doubled wire; at ss with doubled wire the transistor run drifts and fails its correction check |
-| Static phase error | ≤ 6 ps | loop bench, settled value of the ten-cycle transistor run | not met: 6.7 to 33.2 ps (section "Closed loop") |
+| Lock on transistors | locks and holds | loop bench, two-run substitute | met at every corner with both wire loads (hand runs, section "Closed loop") |
+| Static phase error | ≤ 6 ps | loop bench, settled value of the ten-cycle transistor run | not met: 5.8 ps at ff with wire 1, 6.4 to 12.0 ps elsewhere (hand runs, section "Closed loop") |
 | Power at tt | ≤ 20 mW | loop bench transistor run | 0.950 mW, 0.967 mW with doubled wire |
 | Bandwidth, peaking | 12 to 30 MHz, ≤ 2 dB | model bench | met: 14.9 to 24.1 MHz, 0.24 to 0.40 dB |
-| Model agreement | ≤ 20% | loop bench, model against the ten-cycle run | not met: 24.7 to 79.1% |
+| Model agreement | ≤ 20% | loop bench, model against the ten-cycle run | met: 2.8 to 18.0% (hand runs, section "Closed loop") |
 | Lock time, aligned edge, random jitter | see the specification | real-number SV model, noise budget | not built yet |
-| Reference spur (stretch) | ≤ −35 dBc | loop bench transistor run | met: −46.9 dBc at tt, −46.0 dBc at ss, −49.1 dBc at ff; −46.6, −45.6 and −49.0 dBc with doubled wire (ten reference cycles, Hann window) |
+| Reference spur (stretch) | ≤ −35 dBc | loop bench transistor run | met: −46.6 dBc at tt, −48.7 dBc at ss, −47.8 dBc at ff; −46.1, −48.7 and −47.6 dBc with doubled wire (eleven reference cycles, Hann window, hand runs) |
 
 ## Static phase error and the PFD null
 
@@ -45,7 +45,7 @@ PFD null from `benches/blocks/pfd_null.sp`, with the divider, in-phase sampler, 
 
 The divider switches where ph0 and ph180 cross, in a small differential stage on each clock (a PMOS pair of 2 fins a side with an NMOS mirror, followed by an inverter), so its delay no longer follows the ring's edge rate. The replica drives an exact copy of both stages from a ring-level pair made from `refs`, and two dummy clock flops set its centring. The stage's delay moves by about 4 ps per 100 mV of the pair's crossing level. The runs with doubled wire, the band extremes and the ends of the frequency range were not run. The 2-fin inverter on the divider's 180° clock came after these runs, and does not touch the 0° path of either null.
 
-In the loop the settling runs read a standing PFD error (`settle_pfd_error_ps`) of −0.4 to −2.4 ps over their last 32 cycles, now that they reach the tracking gear, against −6.0 to −18.2 ps in the versions that ended in the acquisition gear. The ten-cycle transistor runs fit the PFD's balance against the sampler cycle by cycle (`pfd_null_ps`) at −4.3 to −5.9 ps, which misses the 5 ps budget with doubled wire at ss and ff (clean-clone CI run of this version; section "Closed loop").
+In the loop the settling runs read a standing PFD error (`settle_pfd_error_ps`) of −0.3 to −2.6 ps over their last 32 cycles, now that they reach the tracking gear, against −6.0 to −18.2 ps in the versions that ended in the acquisition gear. The ten-cycle transistor runs fit the PFD's balance against the sampler cycle by cycle (`pfd_null_ps`) at −4.2 to −4.8 ps with wire 1 and −5.6 to −6.0 ps with doubled wire, which misses the 5 ps budget with doubled wire at every corner (hand runs of the loop bench, section "Closed loop").
 
 The PFD's reset pulse (56 ps at tt, 78 ps at ss at zero lead) does not set the null, since UP and DN carry it alike, but every locked cycle turns both pump halves on for that long, so the pump's up and down mismatch adds charge that the replica cannot remove.
 
@@ -307,31 +307,51 @@ Figures from `benches/blocks/ring_source.sp` (bias, pump idle, sources and DAC a
 
 The loop bench (`benches/loop.py`) runs the specification's two-run substitute at every corner and wire load. It first takes the loop model's parameters from the model bench's own block runs, then searches the preset codes and fits the stand-in ring and divider, then runs the settling run and the ten-cycle transistor run, and puts the model beside both.
 
-The settling run keeps the bias, pump, replica, PFD, samplers and logic on transistors and in co-simulation, with the stand-in ring and divider. Its phases take the steepness fitted to the ring's own ph0 − ph180 at the lock code (2.31 to 2.83) and a source resistance fitted to a ring stage's output at its crossing (5.5 to 8.8 kΩ). The reference moves by 1.25 ring periods at its third edge, and the run lasts the two cycles before the step, the model's descent after it and 8 cycles more. The step is held near 3.3 ps (1.9 ps at ff) in windows around every reference and divider edge, and is 20 ps between them (failure note "Settling run too costly for a 100-cycle length"). The transistor run starts from the gate run's state at the settling run's final code, in lock at the tracking gear, 25 ps early, and runs ten reference cycles.
+The settling run keeps the bias, pump, replica, PFD, samplers and logic on transistors and in co-simulation, with the stand-in ring and divider. Its phases take the steepness fitted to the ring's own ph0 − ph180 at the lock code (2.31 to 2.83) and a source resistance fitted to a ring stage's output at its crossing (5.5 to 8.8 kΩ). The reference moves by 1.25 ring periods at its third edge, and the run lasts the two cycles before the step, the model's descent after it and 8 cycles more. The step is held near 3.3 ps (1.9 ps at ff) in windows around every reference and divider edge, and is 20 ps between them (failure note "Settling run too costly for a 100-cycle length").
 
-Figures of the clean-clone CI run of this version (transistors, schematic view, stand-in ring and divider in the settling run):
+### Transistor run
+
+The transistor run continues the settling run's lock on transistors. The bench replays the logic's integral path from the settling run's own sampler and early bits, and the replay must give every code that the run's logic drove. Its state at the last edge, the accumulator with its 6-bit fraction and the sigma-delta's state, is built into the logic as its reset values (`PRESET_FRACTION`, `PRESET_SIGMA`), with the logic in lock at the tracking gear. A locked preset leaves reset at the first reference edge, so the code steps from the fourth.
+
+The gate run is the preset runs' ring deck at the accumulator's integer code. It clocks the samplers and their partners through the analog top's reference inverters for two reference cycles and counts the second, and then counts the ring with the samplers' clock held high, as the loop run starts. The held count is compared with the stand-in ring, which was fitted with the clock held high, within 0.05%. The loop run starts from the gate run's state 0.7 ns before an aligned ring edge of the held part, and its free-running period before the first reference edge must match the held count within 0.05%.
+
+The first reference edge reaches the samplers at the lock phase and is not counted. The replica, PFD and pump start from an operating point, and at that edge UP rises 13 to 23 ps earlier than at every later one. The reference then moves by 25 ps before the first counted edge, so the ten counted cycles start with the ring 25 ps early. The bench prints the rise of UP after `refs` and of DN after the ring's aligned edge at every edge, and the first counted cycle's must lie within 2 ps of every later one's, or the run is not taken as locked. vp has a pole of 0.34 ns, so it carries no state from one reference cycle to the next. The uncounted edge gives it the pump's running pulse before the count, and a start away from its quiet level would only move the ring's free-running period before the first edge.
+
+The loop model starts from the first counted error in lock at the same accumulator and sigma-delta state, holds the code over the logic's reset as the RTL does, and checks its code record against the run's. It takes the ring's frequency at the integer code with the samplers clocked from the gate run, and the PFD's null against the sampler from the transistor run's own UP and DN widths. The per-cycle gain is fitted over the counted cycles up to the one from which the error stays within 2 ps of the PFD's null, and at least four.
+
+### Figures
+
+Hand runs of the loop bench on this version (`signoff sim signoff/qclk.toml loop --corner CORNER --at wire=W -j 1`, transistors, schematic view, stand-in ring and divider in the settling run):
 
 | Figure | tt | ss | ff | tt, wire 2 | ss, wire 2 | ff, wire 2 |
 |---|---|---|---|---|---|---|
-| Model's g, k (ps per LSB per cycle) | 0.268, 0.468 | 0.202, 0.376 | 0.310, 0.509 | 0.268, 0.469 | 0.203, 0.363 | 0.304, 0.518 |
-| Model's descent after the step, settling run's length | 52, 62 cycles | 66, 76 | 44, 54 | 54, 64 | 64, 74 | 50, 60 |
-| Settling run locked, standing PFD error | yes, −0.37 ps | yes, −2.13 ps | yes, −2.44 ps | yes, −0.81 ps | yes, −2.21 ps | yes, −0.80 ps |
-| Settling run against the model, RMS over the settling interval | 3.2% of the step | 1.4% | 5.3% | 3.2% | 1.6% | 4.3% |
-| Settling run's per-cycle gain over its settling interval | 0.214 | 0.187 | 0.223 | 0.215 | 0.184 | 0.225 |
-| Gate run against the stand-in | −0.003% | −0.028% | +0.030% | −0.005% | −0.028% | +0.034% |
-| Transistor run: start period against the gate run | −0.008% | −0.020% | −0.003% | −0.007% | −0.015% | −0.004% |
-| Transistor run: error over ten cycles, count 8 in every cycle | +30.9 to −8.6 ps | +30.8 to −17.7 ps | +30.7 to −4.0 ps | +31.0 to −10.0 ps | +30.9 to −18.8 ps | +30.8 to −5.2 ps |
-| Transistor run's settled value (static phase error), fit residual | −12.6, 1.2 ps | −33.2, 1.0 ps | −6.7, 1.1 ps | −14.3, 1.1 ps | −31.9, 1.0 ps | −7.9, 1.1 ps |
-| PFD's balance against the sampler, standing PFD error over the run | −4.5, −6.5 ps | −4.3, −4.1 ps | −4.8, −9.2 ps | −5.7, −6.9 ps | −5.9, −4.4 ps | −5.4, −8.9 ps |
-| Per-cycle gain, transistor run against the model | 0.210, 0.270 | 0.114, 0.204 | 0.245, 0.313 | 0.208, 0.271 | 0.128, 0.205 | 0.246, 0.307 |
-| Model error (larger of RMS part and gain part) | 28.7% | 79.1% | 27.8% | 29.9% | 60.4% | 24.7% |
-| `locked` | 1 | 1 | 1 | 1 | 0 | 1 |
-| Power, reference spur | 0.950 mW, −46.9 dBc | 0.822 mW, −46.0 dBc | 1.100 mW, −49.1 dBc | 0.967 mW, −46.6 dBc | 0.865 mW, −45.6 dBc | 1.119 mW, −49.0 dBc |
-| CPU-minutes, whole run | 18.2 | 16.7 | 23.0 | 17.7 | 18.4 | 23.3 |
+| Model's g, k (ps per LSB per cycle) | 0.268, 0.467 | 0.197, 0.360 | 0.310, 0.509 | 0.269, 0.471 | 0.199, 0.365 | 0.304, 0.518 |
+| Model's descent after the step, settling run's length | 52, 62 cycles | 68, 78 | 44, 54 | 54, 64 | 65, 75 | 50, 60 |
+| Settling run locked, standing PFD error | yes, −0.30 ps | yes, −2.62 ps | yes, −2.55 ps | yes, −0.50 ps | yes, −2.38 ps | yes, −0.83 ps |
+| Settling run's vp over its last 32 cycles, against its quiet level | −0.40 mV | −0.41 mV | −0.19 mV | −0.44 mV | −0.46 mV | −0.35 mV |
+| Settling run against the model, RMS over the settling interval | 3.2% of the step | 1.2% | 5.3% | 3.3% | 1.3% | 4.3% |
+| Settling run's per-cycle gain over its settling interval | 0.213 | 0.186 | 0.223 | 0.215 | 0.185 | 0.225 |
+| Lock state: accumulator, sigma-delta | 498 + 0/64, 16 | 356 + 34/64, 20 | 650 + 48/64, 0 | 508 + 0/64, 40 | 245 + 40/64, 40 | 652 + 16/64, 40 |
+| Gate run, clock held, against the stand-in | −0.009% | −0.022% | +0.025% | −0.013% | −0.023% | +0.027% |
+| Gate run, samplers clocked, against the held clock | +0.012% | +0.014% | +0.012% | +0.009% | +0.007% | +0.010% |
+| Transistor run: start period against the gate run | −0.003% | −0.002% | −0.002% | −0.002% | −0.004% | −0.002% |
+| UP after `refs`: uncounted edge, counted edges | 102.2, 119.3 to 119.8 ps | 136.6, 158.8 to 159.2 ps | 78.5, 91.6 to 92.1 ps | 112.7, 129.0 to 129.3 ps | 151.0, 172.6 to 172.9 ps | 85.8, 98.2 to 98.7 ps |
+| First counted cycle against the later ones: UP, DN after the ring's edge | +0.50, −1.19 ps | +0.36, −1.59 ps | +0.50, −0.73 ps | +0.37, −1.31 ps | +0.29, −1.53 ps | +0.45, −0.72 ps |
+| Transistor run: error over the counted cycles, count 8 in every cycle | +31.7 to −8.2 ps | +32.5 to −8.2 ps | +31.0 to −4.6 ps | +31.1 to −9.6 ps | +31.9 to −9.4 ps | +30.9 to −5.0 ps |
+| vbpf at the first and last counted cycles, against the operating point | 0.00, +0.01 mV | +0.01, +0.03 mV | +0.04, +0.04 mV | 0.00, +0.01 mV | +0.01, +0.03 mV | +0.04, +0.04 mV |
+| Drift at the integer code, samplers clocked; PFD's null against the sampler | −1.95 ps a cycle, −4.61 ps | −2.08, −4.24 ps | −1.05, −4.82 ps | −2.26, −5.69 ps | −2.48, −6.02 ps | −0.90, −5.57 ps |
+| Per-cycle gain, transistor run against the model | 0.289, 0.268 | 0.247, 0.203 | 0.301, 0.321 | 0.284, 0.269 | 0.248, 0.204 | 0.298, 0.306 |
+| Model error: RMS part, gain part | 2.1%, 7.2% | 4.1%, 18.0% | 1.1%, 6.6% | 3.1%, 5.6% | 3.5%, 18.0% | 1.4%, 2.8% |
+| Transistor run's settled value (static phase error), fit residual | −10.0, 0.42 ps | −10.7, 0.16 ps | −5.8, 0.51 ps | −11.6, 0.40 ps | −12.0, 0.17 ps | −6.4, 0.48 ps |
+| `locked` | 1 | 1 | 1 | 1 | 1 | 1 |
+| Power, reference spur | 0.950 mW, −46.6 dBc | 0.823 mW, −48.7 dBc | 1.100 mW, −47.8 dBc | 0.967 mW, −46.1 dBc | 0.866 mW, −48.7 dBc | 1.119 mW, −47.6 dBc |
+| CPU: gate run, transistor run, whole bench | 48 s, 344 s, 14.8 min | 45 s, 323 s, 14.5 min | 81 s, 583 s, 19.9 min | 54 s, 334 s, 15.7 min | 56 s, 325 s, 17.9 min | 103 s, 541 s, 21.9 min |
 
-The model follows the settling run's pull-in and descent to within a few percent of the step, and the transistor run's shape, but its per-cycle gain reads 28 to 79% above the transistor run's. Its g takes the pump's DC current, R_eff and the ring's static response to vp, and a short pump pulse or the slice's current step at the loop's speed evidently delivers less than that. Over ten cycles only the proportional path acts, so the transistor run settles where the PFD balances plus the start code's drift over g, not where the integral path would hold it. At ss the run still drifts at its end. The static phase error and model agreement rows are therefore not met (failure note "Static phase error and model agreement on the ten-cycle transistor run"). The settling run's tail mean is printed only where the model's own tail lies within 0.3 ps of its long-run mean, which it did at no corner, because the tracking gear's dither moves the model's 32-cycle mean by 0.4 to 0.6 ps.
+The model follows the settling run's pull-in and descent to within a few percent of the step, and the transistor run from its first counted cycle within 1.1 to 4.1% of the start offset. The per-cycle gain fitted to the transistor run reads 2.8 to 18.0% off the model's, so the model agreement rows are met at every corner and wire load, and at ss the model's g is the lower one by 18%. The UP edge of every counted cycle lies within 0.5 ps of the others, and vbpf moves by at most 0.03 mV over the run.
 
-`doc/lock_tt.png` shows both runs at tt with wire 1 with the model's trajectories over them.
+Over ten cycles the integral path moves the code by at most one LSB, so the transistor run settles where the PFD's null and the drift at the integer code over g put it, −5.8 to −12.0 ps, not where the settling run's integral path held the loop. The settling run's lock holds the code where its stand-in, with vp 0.19 to 0.46 mV below its quiet level, runs on frequency, and its standing PFD error reads −0.3 to −2.6 ps. In the transistor run the PFD balances at −4.2 to −6.0 ps of sampler error, so at the same code its proportional path needs a larger error to hold the same vp. The static phase error rows are therefore met only at ff with wire 1 (failure note "Static phase error and model agreement on the ten-cycle transistor run"). The settling run's tail mean is printed only where the model's own tail lies within 0.3 ps of its long-run mean, which it did at no corner, because the tracking gear's dither moves the model's 32-cycle mean by 0.4 to 0.6 ps.
+
+`doc/lock_tt.png` shows both runs at tt with wire 1 with the model's trajectories over them (the hand run in the table above).
 
 ## Merged devices
 
@@ -354,7 +374,7 @@ Figures from each block's own deck in `benches/blocks/`, run by hand at the corn
 
 | Block | Figure | tt | ss | ff |
 |---|---|---|---|---|
-| bias | vbpf settling with the bypass, to 1% | 71 ns | 82 ns | 42 ns |
+| bias | vbpf settling with the bypass, to 1% | 72 ns | 105 ns | 42 ns |
 | chargepump | Icp up / dn | 47 / 49 uA | 44 / 45 uA | 51 / 52 uA |
 | chargepump | loop gain g at I_ring 330 uA, alpha 1, slice at coarse 1 | 0.238 | 0.218 | 0.257 |
 | pfd | reset pulse at zero lead | 56 ps | 78 ps | 41 ps |
@@ -363,6 +383,8 @@ Figures from each block's own deck in `benches/blocks/`, run by hand at the corn
 | replica | standing PFD error (UP − DN) in the null deck, with its supply regulator | +0.55 ps | +1.33 ps | −1.69 ps |
 | sampler | decision delay with a ring-stage drive, aperture, offset rms (30 seeds) | 3.09, 3.8, 0.43 ps | 2.50, 6.4, 0.72 ps | 2.26, 2.2, 0.43 ps |
 | outbuf | duty error, delay, power per buffer | 0.77%, 84 ps, 84 uW | −0.60%, 110 ps, 72 uW | 0.69%, 60 ps, 91 uW |
+
+The bias row comes from hand runs of `benches/blocks/bias.sp` on this version's cell, which at ff needs a 5 ps maximum step to pass the disable edge. The previous cell read 82 ns at ss only because the deck takes its final value after the bypass has opened, where the old cell's vbpf had drifted with leakage (failure note "Filtered bias pulled up by leakage at the slow corner").
 
 The budgets missed at block level are the PFD reset pulse (25 to 40 ps) and its net pulse near zero lead (within 20% of the lead), the sampler's decision delay (2 ps), the window delay at ss (39 ps), and the output buffer's duty error with skewed inputs (1.52% at tt against 1.2%). Each has a note in `doc/failures/`.
 

@@ -83,3 +83,33 @@ Restoring `trtol` to its default of 7 (`set xtrtol=7`), which the gate run's rin
 With `trtol` at 1 the time points average 3.5 ps against the 4 ps maximum step, one in six is rejected, and each takes 3.7 Newton iterations, 11.6 ms of device load apiece. The transient's cost is therefore set by the step control and by the load of the 1,131 devices, and no option tried lowers it without stopping the run or moving the ring.
 
 The logic's output delay was also set to 1 fs in place of 1 ps to shorten the dip of its lines at the start. The run's figures did not change in any digit, so the dip is not set by that delay.
+
+## First pump pulse and lock state
+
+The design review (findings 27 to 29) read the clean-clone CI run's transistor runs edge by edge. UP rose 102.2 ps after the first `refs` edge at tt and 119.4 to 119.7 ps after the next three (ss 136.6 against 159.0 ps, ff 78.8 against 91.7 ps), because the replica, PFD and pump started from an operating point and not from their running state, so the first pump pulse carried about half its charge. The run also started at the integer part of the settling run's code, with neither the accumulator's fraction nor the sigma-delta's state, and the gate run, which gives the model the ring's frequency at that code, held the samplers' clock high, while in the loop it runs.
+
+### Changes
+
+- One reference edge at the lock phase precedes the counted cycles and is not counted. The reference then moves by the 25 ps start offset before the first counted edge. The bench prints the rise of UP after `refs` and of DN after the ring's aligned edge at every edge, and the first counted cycle's must lie within 2 ps of every later one's.
+- The logic's integral path is replayed from the settling run's own bits (`compare.lock_state`), and the replay must give every code of the run. The accumulator's fraction and the sigma-delta's state at its end are built into the transistor run's logic (`PRESET_FRACTION`, `PRESET_SIGMA`), whose locked preset leaves reset at the first edge. The run records its code, and the replay from its own bits must give that too.
+- The gate run clocks the samplers and their partners for two reference cycles and counts the second, and the model takes its drift from that count. The stand-in comparison and the start period still use a count with the clock held high, which is the state the loop run starts from.
+- vbpf's leakage across the filter was cut in the circuit (failure note "Filtered bias pulled up by leakage at the slow corner"), and the run starts it at the bypassed level, within 0.03 to 0.11 mV of its running level at tt and ff and 0.28 mV at ss.
+
+vp is not started away from its quiet level. Its pole is 0.34 ns, so a start at the settling run's locked level returns to the quiet level within the lead and only moves the ring's free-running period, which failed the start gate at ff in attempt 3 of the failure note "Static phase error and model agreement on the ten-cycle transistor run". The uncounted edge gives vp the pump's running pulse before the count.
+
+### Result
+
+Hand runs of the loop bench at every corner and wire load (datasheet, section "Closed loop"):
+
+| Run | UP after `refs`: uncounted edge, counted edges | First counted cycle: UP, DN after the ring | Start and end period against the gate run | vbpf at the first and last counted cycles against the operating point | Gate run, transistor run |
+|---|---|---|---|---|---|
+| tt, wire 1 | 102.2, 119.3 to 119.8 ps | +0.50, −1.19 ps | −0.003%, −0.089% | 0.00, +0.01 mV | 48 s, 344 s |
+| ss, wire 1 | 136.6, 158.8 to 159.2 ps | +0.36, −1.59 ps | −0.002%, −0.076% | +0.01, +0.03 mV | 45 s, 323 s |
+| ff, wire 1 | 78.5, 91.6 to 92.1 ps | +0.50, −0.73 ps | −0.002%, −0.057% | +0.04, +0.04 mV | 81 s, 583 s |
+| tt, wire 2 | 112.7, 129.0 to 129.3 ps | +0.37, −1.31 ps | −0.002%, −0.100% | 0.00, +0.01 mV | 54 s, 334 s |
+| ss, wire 2 | 151.0, 172.6 to 172.9 ps | +0.29, −1.53 ps | −0.004%, −0.088% | +0.01, +0.03 mV | 56 s, 325 s |
+| ff, wire 2 | 85.8, 98.2 to 98.7 ps | +0.45, −0.72 ps | −0.002%, −0.044% | +0.04, +0.04 mV | 103 s, 541 s |
+
+The uncounted edge still shows the short pulse, and every counted edge lies within 0.5 ps of the others. DN after the ring's aligned edge moves by about 1.5 ps as the error crosses zero, which follows the PFD's response to the sign of the lead, so the first counted cycle reads 0.7 to 1.6 ps below the later ones. The end period is shorter than the gate run's because the proportional path holds vp below its quiet level at the run's end. The replay of the logic from each run's own bits gave every code of both runs. The stand-in comparison of the gate run read −0.009 to +0.027%, and the samplers' clock moved the ring by +0.007 to +0.014% against its held count.
+
+The uncounted edge adds 2.5 ns to a run of 29.7 ns, which at the transistor runs' measured rate is about 29 CPU-seconds at tt, 27 at ss and 49 at ff. The longer gate run (8.6 ns in place of 5.8 ns) took 48, 45 and 81 CPU-seconds at tt, ss and ff with wire 1, against 30, 29 and 49 in the baseline hand runs of the previous version on the same machine. A start from a saved running state would cost no extra cycle, but its state would have to come from a transistor run at the same phase and code, which the bench does not have.
