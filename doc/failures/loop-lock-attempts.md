@@ -29,5 +29,6 @@ The cause given under attempt 3 was wrong. In the clean-clone CI run after the C
 | Attempt | Change | Result |
 |---|---|---|
 | 4 | Gear schedule designed on the loop model, ten-cycle transistor run started in lock at the tracking gear with the logic's lines held high for its first 5 ps, proportional path centred over corners (clean-clone CI run of this version) | Every settling run locks. The transistor run counts 8 in every cycle at every corner and starts within 0.02% of the gate run. `locked` reads 1 at tt, ss and ff with wire 1 and at tt and ff with doubled wire. At ss with doubled wire the error goes from +30.9 to −18.8 ps and still falls 2.2 ps a cycle, so the last three cycles miss half the first error |
+| 5 | One uncounted reference edge before the counted cycles, the settling run's accumulator fraction and sigma-delta state in the logic's preset, the gate run's drift with the samplers clocked, and vbpf's leakage cut in the bias cell and the ring source (hand runs of the loop bench at every corner and wire load) | `locked` reads 1 at every corner and wire load. At ss with doubled wire the error goes from +31.9 to −9.4 ps, and its last three cycles (8.6 ps in the mean) pass the check against half the first error (16.0 ps). vbpf moves by 0.02 mV over the run in place of 0.62 mV (failure notes "Filtered bias pulled up by leakage at the slow corner" and "Transistor loop run started away from its lock state") |
 
 The drift at ss is also in the run with wire 1 (+30.8 to −17.7 ps), which passes the check by 0.1 ps. In the CI run at ss, with either wire load, vbpf rises at a steady 0.065 mV a cycle from the first cycle to the last, 0.62 mV in all, while vbp holds within 0.03 mV, vring within 0.8 mV (period means of the run's waveforms), and the DAC's gate line moves by 0.1 mV between the first and last counted cycles. The filtered bias therefore starts away from the level that its filter settles to, and drifts towards it on the filter's own slow time constant. At tt vbpf moves by 0.03 mV over the run. Why the start state misses that level at ss alone is not isolated. The settled value of these runs is the subject of the failure note "Static phase error and model agreement on the ten-cycle transistor run".

@@ -93,7 +93,7 @@ The design review (findings 27 to 29) read the clean-clone CI run's transistor r
 - One reference edge at the lock phase precedes the counted cycles and is not counted. The reference then moves by the 25 ps start offset before the first counted edge. The bench prints the rise of UP after `refs` and of DN after the ring's aligned edge at every edge, and the first counted cycle's must lie within 2 ps of every later one's.
 - The logic's integral path is replayed from the settling run's own bits (`compare.lock_state`), and the replay must give every code of the run. The accumulator's fraction and the sigma-delta's state at its end are built into the transistor run's logic (`PRESET_FRACTION`, `PRESET_SIGMA`), whose locked preset leaves reset at the first edge. The run records its code, and the replay from its own bits must give that too.
 - The gate run clocks the samplers and their partners for two reference cycles and counts the second, and the model takes its drift from that count. The stand-in comparison and the start period still use a count with the clock held high, which is the state the loop run starts from.
-- vbpf's leakage across the filter was cut in the circuit (failure note "Filtered bias pulled up by leakage at the slow corner"), and the run starts it at the bypassed level, within 0.03 to 0.11 mV of its running level at tt and ff and 0.28 mV at ss.
+- vbpf's leakage across the filter was cut in the circuit (failure note "Filtered bias pulled up by leakage at the slow corner"), and the run starts it at the bypassed level, within 0.04 to 0.11 mV of its running level at ff and tt and 0.28 mV at ss.
 
 vp is not started away from its quiet level. Its pole is 0.34 ns, so a start at the settling run's locked level returns to the quiet level within the lead and only moves the ring's free-running period, which failed the start gate at ff in attempt 3 of the failure note "Static phase error and model agreement on the ten-cycle transistor run". The uncounted edge gives vp the pump's running pulse before the count.
 
