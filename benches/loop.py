@@ -4,10 +4,12 @@ import dataclasses
 import importlib.util
 import math
 import os
+import pickle
 import re
 import resource
 import shutil
 import sys
+import types
 from pathlib import Path
 
 import numpy
@@ -281,7 +283,7 @@ def start_lines(fit, prefix, blocks):
 # A sampler's clock pin as a capacitor (2.3 fF at tt, as the PFD null deck takes it)
 PARTNER_CLOCK_PIN = 2.3e-15
 
-SETTLE_PROBES = ["ph0", "ph180", "refs", "i_bit", "q_bit", "w_bit", "code", "vp", "up", "dn", "xosc.phase"]
+SETTLE_PROBES = ["ph0", "ph180", "refs", "i_bit", "q_bit", "w_bit", "early", "code", "vp", "up", "dn", "xosc.phase"]
 
 
 def waves(folder, probes):
@@ -341,6 +343,47 @@ def check_step(ref, errors, period, moved):
                                      f"{STEP_PERIODS:g} ring periods")
 
 
+# Development hook: with QCLK_REUSE naming a folder, the model parameters, the presets and the
+# settling run are taken from a run that saved them there, so the transistor part can be rerun
+# alone. Unset, as in CI, every step runs.
+def reused(corner, name, compute):
+    """compute(), or its result saved by an earlier development run of the same corner"""
+    folder = os.environ.get("QCLK_REUSE")
+    if not folder:
+        return compute()
+    path = Path(folder) / f"{name}_{corner.name}_wire{corner.wire:g}.pickle"
+    if path.exists():
+        print(f"loop: {name} taken from {path} (QCLK_REUSE)", flush=True)
+        return pickle.loads(path.read_bytes())
+    result = compute()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_bytes(pickle.dumps(result))
+    return result
+
+
+def reuse_run(folder, name, deck, stop, outputs):
+    """Run a deck, or copy its outputs from the QCLK_REUSE folder when it holds them for the same deck"""
+    saved = os.environ.get("QCLK_REUSE")
+    if not saved:
+        simlib.run(folder, name, deck, stop_time=stop)
+        return
+    own = deck
+    for path in {str(Path(folder)), str(Path(folder).resolve())}:
+        own = own.replace(path, "FOLDER")
+    corner = os.environ.get("SIGNOFF_CORNER", "") + "_wire" + os.environ.get("SIGNOFF_WIRE", "")
+    source = Path(saved) / f"{name}_{corner}"
+    if (source / "deck.sp").exists() and (source / "deck.sp").read_text() == own:
+        for output in outputs:
+            shutil.copy(source / output, Path(folder) / output)
+        print(f"loop: {name} run taken from {source} (QCLK_REUSE)", flush=True)
+        return
+    simlib.run(folder, name, deck, stop_time=stop)
+    source.mkdir(parents=True, exist_ok=True)
+    (source / "deck.sp").write_text(own)
+    for output in outputs:
+        shutil.copy(Path(folder) / output, source / output)
+
+
 def settle(corner, fit, cycles):
     """Settling run from preset codes with a phase error of 1.25 ring periods"""
     folder = corner.folder
@@ -355,7 +398,7 @@ def settle(corner, fit, cycles):
 
     text, stop = settle_deck(corner, fit, edges, SETTLE_PROBES)
     used = cpu_minutes()
-    simlib.run(folder, "settle", text, stop_time=stop)
+    reuse_run(folder, "settle", text, stop, ("waves.txt",))
     print(f"loop: settling run {(cpu_minutes() - used) * 60:.0f} CPU-seconds, "
           f"{(cpu_minutes() - used) * 60 / cycles:.2f} a reference cycle", flush=True)
     print(f"settle_cpu_s_per_cycle = {(cpu_minutes() - used) * 60 / cycles:.3f}")
@@ -365,6 +408,7 @@ def settle(corner, fit, cycles):
     # record is too sparse to place a crossing of ph0 and ph180 within a tenth of a picosecond
     ring = measure.integer_crossings(time_axis, fit.frequency * time_axis + table["xosc.phase"])
     ref, period, errors, bits = trajectory(corner, time_axis, table, ring=ring)
+    bits["early"] = sample_early(time_axis, table["early"], ref, corner.vdd)
     codes = edge_codes(time_axis, table["code"], ref)
     numpy.savetxt(folder / "settle_trajectory.txt", numpy.column_stack(
         [ref, errors, bits["i_bit"], bits["q_bit"], bits["w_bit"], codes]), header="ref_s error_s i q w code",
@@ -394,6 +438,12 @@ def settle(corner, fit, cycles):
 CODE_DELAY = 0.2 / REF_HZ
 
 
+def sample_early(time_axis, early, ref, vdd):
+    """The PFD's early bit just before each reference edge, where the logic takes it"""
+    at = numpy.asarray(ref) - 0.05 / REF_HZ
+    return (numpy.interp(at, time_axis, early) > vdd / 2).astype(int)
+
+
 def edge_codes(time_axis, code, ref):
     """DAC code set by the logic at each reference edge, as a whole number"""
     values = numpy.interp(numpy.asarray(ref) + CODE_DELAY, time_axis, code)
@@ -405,19 +455,36 @@ def edge_codes(time_axis, code, ref):
     return whole.astype(int)
 
 
-CHECK_PROBES = ["xtop.ph0", "xtop.ph180", "xtop.refs", "i_bit", "q_bit", "w_bit", "div_out", "clk0", "vp", "vring",
-                "xtop.vbp", "xtop.vbpf", "xtop.vbn", "xtop.xdac.gate", "t1", "xtop.up", "xtop.dn"]
+CHECK_PROBES = ["xtop.ph0", "xtop.ph180", "xtop.refs", "i_bit", "q_bit", "w_bit", "early", "code", "div_out", "clk0",
+                "vp", "vring", "xtop.vbp", "xtop.vbpf", "xtop.vbn", "xtop.xdac.gate", "t1", "xtop.up", "xtop.dn"]
+# DN may rise before refs while the ring is early, so its rise is looked for from this lead
+PULSE_LEAD = 0.2 / REF_HZ
+FIRST_PULSE_LIMIT = 2e-12
+# The locked logic's reset ends at the first edge, and its accumulator steps from the fourth
+LOCKED_FIRST_STEP = 3
+# The logic built from acquisition steps from the eighth edge
+SETTLE_FIRST_STEP = 7
 THERM = [f"t{k}" for k in range(1, 64)]
 LSB = [f"b{k}" for k in range(4)]
 BAND = [f"band{k}" for k in range(5)]
 TOP_LINES = THERM + LSB + BAND + "coarse0 coarse1 ratio0 ratio1 en settle kick pump_en div_en lock lol cal_fail".split()
 
-# Gate run: the preset runs' ring deck at the lock code, started running and counted from 2.5 ns,
-# with its divider released at 1 ns. The loop run then starts from the gate run's state LEAD before
-# an aligned ring edge, so that the ring's free-running period is measured before the pump acts.
-GATE_COUNT = 2.5e-9
-GATE_STOP = 5.8e-9
+# Gate run: the preset runs' ring deck at the lock code, started running, with its divider released
+# at 1 ns. A reference clocks the samplers from GATE_CLOCK for two cycles, the second of which is
+# counted, and then stays low with their clock high, as the loop run starts. The ring is counted
+# again from GATE_HELD, and the loop run starts from the gate run's state LEAD before an aligned
+# ring edge after that, so that the ring's free-running period is measured before the pump acts.
+GATE_CLOCK = 1.25e-9
+GATE_CLOCK_CYCLES = 2
+GATE_COUNT = GATE_CLOCK + 1 / REF_HZ
+GATE_HELD = GATE_CLOCK + (GATE_CLOCK_CYCLES - 0.5) / REF_HZ + 0.3e-9
+GATE_STOP = GATE_HELD + 0.7e-9 + 1 / REF_HZ + 0.1e-9
 GATE_RELEASE = 1.0e-9
+# The partners' clock follows the samplers' through a kit AND gate released at GATE_PARTNERS, because
+# the gate deck's operating point needs the partners in reset (failure note "Operating point at ff
+# with the antiphase samplers")
+GATE_PARTNERS = 10e-12
+GATE_CELLS = ("INVx2_ASAP7_75t_L", "AND2x2_ASAP7_75t_L")
 GATE_TOLERANCE = 5e-4
 LEAD = 0.7e-9
 NODE_PROBES = {"vbp": "xtop.vbp", "vbpf": "xtop.vbpf", "vbn": "xtop.vbn", "vp": "vp", "vring": "vring",
@@ -489,12 +556,26 @@ def gate_deck(corner, fit, code, kit, bias):
                        code_nets=code_nets, probes=presets.PROBES, max_step=step, cell_loads=True,
                        release_partners=True)
 
-    # release the divider through a kit inverter, and save every node over the count
+    # release the divider through a kit inverter, clock the samplers and their partners through the
+    # analog top's reference inverters, and save every node from the counted cycle on
     held = "vdivider_en divider_en 0 0\n"
     tran = f"tran {step} {GATE_STOP:.6g} 0 {step}\n"
-    if text.count(held) != 1 or text.count(tran) != 1 or text.count("wrdata gate.txt") != 1:
-        raise simlib.SimulationError("gate run: the ring deck's divider enable or transient line has changed")
+    clock = "vsamplerclk samplerclk 0 {vdd}\n"
+    partners = [line for line in text.splitlines() if line.startswith("vpartnerclk partnerclk 0 pwl(")]
+    if (text.count(held) != 1 or text.count(tran) != 1 or text.count("wrdata gate.txt") != 1
+            or text.count(clock) != 1 or len(partners) != 1):
+        raise simlib.SimulationError("gate run: the ring deck's divider enable, sampler clock or transient line "
+                                     "has changed")
     text = text.replace(held, tuning.driver("divider_en", lambda index: index, [0.0, GATE_RELEASE], corner.vdd))
+    edges = [GATE_CLOCK + cycle / REF_HZ for cycle in range(GATE_CLOCK_CYCLES)]
+    text = text.replace(clock, "\n".join([
+        f"vrefsrc refsrc 0 PWL({reference(corner.vdd, edges)})",
+        "xrefin1 0 vdd refsrc refn INVx1_ASAP7_75t_L",
+        "xrefin2 0 vdd refn ref INVx2_ASAP7_75t_L",
+        "xrefs 0 vdd ref samplerclk INVx8_ASAP7_75t_L",
+        f"vpartnerrelease partnerrelease 0 pwl(0 0 {GATE_PARTNERS:.3g} 0 {GATE_PARTNERS + 10e-12:.3g} {{vdd}})",
+        "xpartners 0 vdd partnerrelease samplerclk partnerclk AND2x2_ASAP7_75t_L", ""]))
+    text = text.replace(partners[0] + "\n", "")
     text = text.replace(tran, f"tran {step} {GATE_STOP:.6g} {GATE_COUNT:.6g} {step}\n")
     return re.sub(r"^wrdata gate\.txt.*$", "write gate.raw", text, flags=re.M)
 
@@ -562,6 +643,10 @@ def check_deck(corner, edges, stop, probes, start):
              "",
              *loop_body(corner, reference_line),
              "",
+             "* DAC code read from the logic's lines at half the supply, no load on them",
+             wrap(" + ".join(f"{weight} * u(v({line}) - {corner.vdd / 2:.4f})"
+                             for weight, line in zip([16] * 63 + [1, 2, 4, 8], CODE)).split(" "), "bcode code 0 V="),
+             "",
              *startstate.ic_lines(start),
              *check_pacer(corner, edges),
              "* KLU in place of the default sparse solver, which took over 17 CPU-minutes on this deck",
@@ -616,9 +701,10 @@ class Check:
 
 
 def gate(corner, fit, code):
-    """Transistor ring at the lock code against the behavioural ring, and the loop run's start state"""
+    """Transistor ring at the lock code against the behavioural ring with the samplers' clock held
+    high, the ring's frequency with the samplers clocked, and the loop run's start state"""
     folder = corner.folder
-    kit = tuning.kit_include(corner)
+    kit = tuning.kit_include(corner, GATE_CELLS)
     simlib.run(folder, "gate", gate_deck(corner, fit, code, kit, presets.bias_point(corner)), stop_time=GATE_STOP)
     names, kinds, values = startstate.read_raw(folder / "gate.raw")
     time_axis = startstate.column(names, values, "time")
@@ -632,10 +718,17 @@ def gate(corner, fit, code):
     divided = measure.crossings(time_axis, wave("div_out"), corner.vdd / 2, +1)
     if len(ring) < 6 or not len(divided):
         raise simlib.SimulationError("gate: the ring or the divider does not run")
-    frequency = measure.frequency(ring)
-    half = len(ring) // 2
-    drift = measure.frequency(ring[half - 1:]) / measure.frequency(ring[:half + 1]) - 1
-    inside = (time_axis >= ring[0]) & (time_axis <= ring[-1])
+
+    # one whole clocked reference cycle at the samplers, then the held count
+    clocked_edges = ring[(ring >= GATE_COUNT + fit.reference_delay)
+                         & (ring <= GATE_COUNT + fit.reference_delay + 1 / REF_HZ)]
+    held_edges = ring[ring >= GATE_HELD]
+    if len(clocked_edges) < 6 or len(held_edges) < 6:
+        raise simlib.SimulationError("gate: too few ring edges in the clocked or the held count")
+    clocked, frequency = measure.frequency(clocked_edges), measure.frequency(held_edges)
+    half = len(held_edges) // 2
+    drift = measure.frequency(held_edges[half - 1:]) / measure.frequency(held_edges[:half + 1]) - 1
+    inside = (time_axis >= held_edges[0]) & (time_axis <= held_edges[-1])
     mean = {name: float(numpy.mean(wave(probe)[inside])) for name, probe in
             (("vbp", "vbp"), ("vbpf", "vbpf"), ("vbn", "vbn"), ("vp", "vp"), ("vring", "vring"),
              ("dac_gate", "xdac.gate"))}
@@ -643,22 +736,25 @@ def gate(corner, fit, code):
     behavioural = parameters["f0"] * (1 + parameters["kdac"] * (code - parameters["code0"])
                                       + parameters["kvp"] * (mean["vp"] - parameters["vp0"]))
     error = frequency / behavioural - 1
-    print(f"loop: gate run at code {code}: transistor ring {frequency / 1e9:.5f} GHz, behavioural ring "
-          f"{behavioural / 1e9:.5f} GHz, error {error * 100:+.4f}% (limit {GATE_TOLERANCE * 100:.2f}%), drift over "
-          f"the count {drift * 100:+.4f}%", flush=True)
+    print(f"loop: gate run at code {code}: transistor ring {frequency / 1e9:.5f} GHz with the samplers' clock held "
+          f"high, behavioural ring {behavioural / 1e9:.5f} GHz, error {error * 100:+.4f}% (limit "
+          f"{GATE_TOLERANCE * 100:.2f}%), drift over the count {drift * 100:+.4f}%", flush=True)
+    print(f"loop: gate run with the samplers clocked over one reference cycle: {clocked / 1e9:.5f} GHz, "
+          f"{(clocked / frequency - 1) * 100:+.4f}% against the held clock", flush=True)
     print(f"gate_error_pct = {error * 100:.4f}")
+    print(f"gate_clocked_pct = {(clocked / frequency - 1) * 100:.4f}")
 
     # start LEAD before the aligned ring edge of a terminal count, with the divider low
-    aligned = [ring[ring < each][-1] for each in divided if ring[0] < each and ring[ring < each][-1] - LEAD >= GATE_COUNT]
+    aligned = [ring[ring < each][-1] for each in divided if ring[0] < each and ring[ring < each][-1] - LEAD >= GATE_HELD]
     if not aligned:
         raise simlib.SimulationError("gate: no terminal count late enough in the run for the start state")
-    index = startstate.start_index(time_axis, wave("div_out"), corner.vdd, GATE_COUNT, aligned[0] - LEAD)
+    index = startstate.start_index(time_axis, wave("div_out"), corner.vdd, GATE_HELD, aligned[0] - LEAD)
     start = rename(startstate.voltages_at(names, kinds, values, index), GATE_NETS, GATE_BLOCKS)
     begin = time_axis[index]
     print(f"loop: start state at {begin * 1e9:.4f} ns of the gate run, {len(start)} nodes, aligned edge "
           f"{(aligned[0] - begin) * 1e12:.1f} ps later", flush=True)
-    return {"f": frequency, "ok": abs(error) <= GATE_TOLERANCE, "error": error, "mean": mean, "start": start,
-            "aligned": aligned[0] - begin, "period": 1 / frequency}
+    return {"f": frequency, "clocked": clocked, "ok": abs(error) <= GATE_TOLERANCE, "error": error, "mean": mean,
+            "start": start, "aligned": aligned[0] - begin, "period": 1 / frequency}
 
 
 def whole_periods(time_axis, centres, period):
@@ -677,10 +773,15 @@ def window_means(time_axis, table, start, stop):
     return {name: float(numpy.mean(table[probe][inside])) for name, probe in NODE_PROBES.items()}
 
 
-def transistor_check(corner, fit, code, cycles, offset=25e-12):
-    """Reference cycles on transistors alone, started in lock with a small phase offset"""
+def transistor_check(corner, fit, lock, cycles, offset=25e-12):
+    """Reference cycles on transistors alone, started in lock from the settling run's accumulator
+    and sigma-delta state, one uncounted reference edge at the lock phase and then a phase offset"""
     folder = corner.folder
-    logic_model(folder, presets.build_logic(folder, fit, code, RATIO, locked=True))
+    code, fraction = lock.acc >> 6, lock.acc & 63
+    print(f"loop: transistor run from code {code} with fraction {fraction}/64 and sigma-delta state {lock.sigma}",
+          flush=True)
+    logic_model(folder, presets.build_logic_path(folder, fit.coarse, fit.band, code, RATIO, locked=True,
+                                                 fraction=fraction, sigma=lock.sigma))
     probes = CHECK_PROBES + ["isupply"]
     used = cpu_minutes()
 
@@ -717,25 +818,54 @@ def transistor_check(corner, fit, code, cycles, offset=25e-12):
     levels["lock"] = 1
     (folder / "logic_start.spice").write_text(logic_start(levels, corner.vdd))
 
-    # reference edges on the terminal counts, the ring early by the offset
-    first = static["aligned"] + offset - fit.reference_delay
-    edges = [first + cycle / REF_HZ for cycle in range(cycles + 1)]
+    # Reference edges on the terminal counts. The first one, at the lock phase, is not counted: the
+    # replica, PFD and pump start from an operating point, and their first pulse came 13 to 23 ps
+    # early. The counted edges then come late by the offset, so the ring starts early by it.
+    first = static["aligned"] - fit.reference_delay
+    edges = [first] + [first + offset + cycle / REF_HZ for cycle in range(1, cycles + 2)]
     stop = edges[-1] + 0.6 / REF_HZ
     before = cpu_minutes()
     simlib.run(folder, "check", check_deck(corner, edges, stop, CHECK_PROBES, held), stop_time=stop)
     print(f"loop: transistor run {(cpu_minutes() - used) * 60:.0f} CPU-seconds with the gate run", flush=True)
     print(f"transistor_cpu_s = {(cpu_minutes() - before) * 60:.1f}")
     time_axis, table = waves(folder, probes)
-    ref, period, errors, bits = trajectory(corner, time_axis, table, "xtop.ph0", "xtop.ph180", "xtop.refs")
+    ref, period, every_error, bits = trajectory(corner, time_axis, table, "xtop.ph0", "xtop.ph180", "xtop.refs")
+    if len(ref) != cycles + 2:
+        raise simlib.SimulationError(f"check: {len(ref)} sampler clock edges in the record, not {cycles + 2}")
+    errors = every_error[1:]
     ring = measure.edge_times(time_axis, table["xtop.ph0"], table["xtop.ph180"], +1)
     divided = measure.crossings(time_axis, table["div_out"], corner.vdd / 2, +1)
     counts = [int(numpy.sum((ring > a) & (ring <= b))) for a, b in zip(divided[:-1], divided[1:])]
     count_ok = len(counts) >= cycles - 1 and all(count == 6 + RATIO for count in counts)
     sign_ok = bool(abs(errors[-3:]).mean() < 0.5 * abs(errors[0]))
-    print(f"loop: transistor run, cycles counted {counts}, errors (ps) {numpy.round(errors * 1e12, 1).tolist()}",
-          flush=True)
+    print(f"loop: transistor run, cycles counted {counts}, error at the uncounted edge "
+          f"{every_error[0] * 1e12:.1f} ps, counted errors (ps) {numpy.round(errors * 1e12, 1).tolist()}", flush=True)
+    bits["early"] = sample_early(time_axis, table["early"], ref, corner.vdd)
+    codes = edge_codes(time_axis, table["code"], ref)
     numpy.savetxt(folder / "check_trajectory.txt", numpy.column_stack(
-        [ref, errors, bits["i_bit"], bits["q_bit"], bits["w_bit"]]), header="ref_s error_s i q w")
+        [ref, every_error, bits["i_bit"], bits["q_bit"], bits["w_bit"], bits["early"], codes]),
+        header="ref_s error_s i q w early code", fmt=["%.12e", "%.6e", "%d", "%d", "%d", "%d", "%d"])
+
+    # pump pulses against refs at every edge, the first being uncounted; DN also against the
+    # ring's edge, since it follows the divider
+    window = 0.5 / REF_HZ
+    try:
+        up = startstate.pulse_rises(time_axis, table["xtop.up"], corner.vdd / 2, ref, window)
+        dn = startstate.pulse_rises(time_axis, table["xtop.dn"], corner.vdd / 2, ref - PULSE_LEAD, window) - PULSE_LEAD
+    except ValueError as error:
+        raise simlib.SimulationError(f"check: {error}") from None
+    after_ring = dn + every_error
+    print(f"loop: UP rises after refs (ps), uncounted edge first: {numpy.round(up * 1e12, 2).tolist()}", flush=True)
+    print(f"loop: DN rises after refs (ps), uncounted edge first: {numpy.round(dn * 1e12, 2).tolist()}", flush=True)
+    print(f"loop: DN rises after the ring's aligned edge (ps): {numpy.round(after_ring * 1e12, 2).tolist()}",
+          flush=True)
+    up_first, dn_first = startstate.first_cycle_offset(up[1:]), startstate.first_cycle_offset(after_ring[1:])
+    pulse_ok = max(abs(up_first), abs(dn_first)) <= FIRST_PULSE_LIMIT
+    print(f"loop: first counted pulse against the later ones: UP {up_first * 1e12:+.2f} ps, DN after the ring "
+          f"{dn_first * 1e12:+.2f} ps, limit {FIRST_PULSE_LIMIT * 1e12:.0f} ps, "
+          f"{'within' if pulse_ok else 'NOT within'}", flush=True)
+    print(f"first_up_offset_ps = {up_first * 1e12:.2f}")
+    print(f"first_dn_offset_ps = {dn_first * 1e12:.2f}")
 
     # Print every ring period with the level of refs, so that a step at its edges shows
     periods, levels = measure.period_record(ring, time_axis, table["xtop.refs"], corner.vdd / 2)
@@ -755,7 +885,7 @@ def transistor_check(corner, fit, code, cycles, offset=25e-12):
     last = ring[(ring >= ref[-2]) & (ring <= ref[-1])]
     end_period = float(numpy.mean(numpy.diff(last)))
     start_ok = True
-    for label, (begin, end), ring_period in (("first", (0.0, ref[0]), start_period),
+    for label, (begin, end), ring_period in (("first", (ref[1], ref[2]), start_period),
                                              ("last", (ref[-2], ref[-1]), end_period)):
         rows = startstate.compare(reference_values, window_means(time_axis, table, begin, end), NODE_LIMITS)
         print(startstate.table(rows, f"loop: {label} counted cycle against the operating point of the current "
@@ -766,10 +896,11 @@ def transistor_check(corner, fit, code, cycles, offset=25e-12):
             start_ok = all(row[-1] for row in rows) and abs(period_error) <= PERIOD_LIMIT
     print(f"loop: transistor part {(cpu_minutes() - used) * 60:.0f} CPU-seconds", flush=True)
 
+    null = None
     # standing PFD error over every reference period of the record, and the PFD's null against
     # the sampler's from the same periods, which the start offset's decay does not bias
     try:
-        whole = whole_periods(time_axis, ref, 1 / REF_HZ)
+        whole = whole_periods(time_axis, ref[1:], 1 / REF_HZ)
         pfd = measure.pfd_error(time_axis, table["xtop.up"], table["xtop.dn"], corner.vdd / 2, ref, 1 / REF_HZ,
                                 cycles=whole)
         print(f"loop: standing PFD error over the transistor run's last {whole} reference periods", flush=True)
@@ -792,7 +923,14 @@ def transistor_check(corner, fit, code, cycles, offset=25e-12):
     except ValueError as error:
         print(f"loop: no spur figure: {error}", flush=True)
         spur = None
-    return Check(count_ok, sign_ok, errors, power, spur, static["ok"], start_ok, static["f"])
+    check = Check(count_ok, sign_ok, errors, power, spur, static["ok"], start_ok, static["clocked"])
+    check.pulse_ok, check.codes, check.bits, check.null = pulse_ok, codes, bits, null
+    return check
+
+
+def bit_rows(bits):
+    """Sampler and early bits of each reference edge as rows of (i, q, w, early)"""
+    return numpy.column_stack([bits[name] for name in ("i_bit", "q_bit", "w_bit", "early")])
 
 
 def model_bench():
@@ -825,9 +963,9 @@ def settled_tail(params, fit, errors, codes):
 def main():
     corner = simlib.Corner(merged=True)
     print(f"loop: {corner.name}, wire {corner.wire:g}: loop model parameters from the blocks", flush=True)
-    params = model_bench().characterise(corner)
+    params = reused(corner, "model", lambda: model_bench().characterise(corner))
     print(f"loop: characterising the blocks for {TARGET_HZ / 1e9:.1f} GHz", flush=True)
-    fit = presets.characterise(corner, TARGET_HZ, RATIO)
+    fit = reused(corner, "presets", lambda: presets.characterise(corner, TARGET_HZ, RATIO))
     print(f"loop: preset coarse {fit.coarse}, band {fit.band}, DAC {fit.dac} "
           f"({fit.frequency / 1e9:.4f} GHz), {cpu_minutes():.1f} CPU minutes so far", flush=True)
     print(f"presets_cpu_min = {cpu_minutes():.2f}")
@@ -860,14 +998,20 @@ def main():
         print("loop: the model's tail is not settled within 0.3 ps at the run's end, so the settling run's tail "
               "mean is not given")
 
-    # ten cycles on transistors from the settling run's code
-    check = transistor_check(corner, fit, int(round(code)), CHECK_CYCLES)
+    # ten cycles on transistors from the settling run's accumulator and sigma-delta state, which the
+    # logic replayed from the run's own bits must give at every edge
+    lock = types.SimpleNamespace()
+    lock.acc, lock.sigma = compare.lock_state(params, fit.dac, bit_rows(bits), codes, SETTLE_FIRST_STEP)
+    print(f"loop: the logic replayed from the settling run's bits gives its {len(codes)} codes, and ends with "
+          f"the accumulator at {lock.acc / 64:.4f} and the sigma-delta at {lock.sigma}", flush=True)
+    check = transistor_check(corner, fit, lock, CHECK_CYCLES)
     print(f"loop: transistor run, count {'right' if check.count_ok else 'WRONG'}, correction "
           f"{'right' if check.sign_ok else 'WRONG'}, {cpu_minutes():.1f} CPU minutes so far", flush=True)
 
     reasons = [reason for reason, ok in (("settling run not locked", locked),
                                          ("transistor ring off the behavioural ring at the lock code", check.gate_ok),
                                          ("transistor run's start off its operating point", check.start_ok),
+                                         ("first counted pump pulse off the later ones", check.pulse_ok),
                                          ("divider count wrong", check.count_ok),
                                          ("correction of the wrong sign or too small", check.sign_ok)) if not ok]
     if reasons:
@@ -881,17 +1025,29 @@ def main():
     print(f"static_phase_error_ps = {abs(settled) * 1e12:.3f}")
     print(f"static_fit_residual_ps = {residual * 1e12:.3f}")
 
-    # model against the transistor run from the same start, drifting as the gate run's ring
-    reference = 1 / REF_HZ
-    drift = (check.frequency * reference - (6 + RATIO)) / check.frequency
-    code_zero = int(round(code)) - drift / params.dac_gain_s
-    modelled, total, rms, gain = compare.check_comparison(params, check.errors, int(round(code)), code_zero, 0.0)
+    # model against the transistor run from its first counted cycle, with the logic's start state,
+    # the gate run's frequency at the integer code and the PFD's null from the run
+    code = lock.acc >> 6
+    drift = (check.frequency / REF_HZ - (6 + RATIO)) / check.frequency
+    code_zero = code - drift / params.dac_gain_s
+    if check.null is None:
+        raise simlib.SimulationError("check: no PFD null from the transistor run for the model")
+    compare.locked_replay(params, lock.acc, lock.sigma, bit_rows(check.bits), check.codes, LOCKED_FIRST_STEP)
+    print(f"loop: the logic replayed from the transistor run's bits gives its codes "
+          f"{check.codes.tolist()}", flush=True)
+    modelled, total, rms, gain = compare.check_comparison(params, check.errors, lock.acc, lock.sigma, code_zero,
+                                                          check.null, LOCKED_FIRST_STEP - 2)
     write_trajectories(corner.folder / "model_check_trajectory.txt",
                        [numpy.arange(len(modelled)), check.errors, modelled], "cycle run_s model_s")
+    interval = max(compare.settling_interval(check.errors - check.null), 4)
     print(f"loop: transistor run against the model, error (ps): run {numpy.round(check.errors * 1e12, 1).tolist()}, "
-          f"model {numpy.round(modelled * 1e12, 1).tolist()}; drift {drift * 1e12:+.2f} ps a cycle", flush=True)
-    print(f"loop: RMS difference {rms:.1f}% of the start offset, per-cycle gain {agreement.loop_gain(check.errors):.4f} "
-          f"on transistors against {agreement.loop_gain(modelled):.4f} in the model ({gain:.1f}%)", flush=True)
+          f"model {numpy.round(modelled * 1e12, 1).tolist()}; drift {drift * 1e12:+.2f} ps a cycle at code {code}, "
+          f"PFD null {check.null * 1e12:+.2f} ps", flush=True)
+    print(f"loop: over the first {interval} cycles the RMS difference is {rms:.1f}% of the start offset, and the "
+          f"per-cycle gain {agreement.loop_gain(check.errors[:interval]):.4f} on transistors against "
+          f"{agreement.loop_gain(modelled[:interval]):.4f} in the model ({gain:.1f}%)", flush=True)
+    print(f"check_loop_gain = {agreement.loop_gain(check.errors[:interval]):.4f}")
+    print(f"check_model_loop_gain = {agreement.loop_gain(modelled[:interval]):.4f}")
     print(f"model_error_pct = {total:.2f}")
 
     print(f"power_mw = {check.power * 1e3:.4f}")

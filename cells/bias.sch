@@ -91,9 +91,9 @@ T {disable: vbp to vdd} 1460 20 0 0 0.2 0.2 {}
 C {pfet_lvt.sym} 1700 0 0 0 {name=M13 l=20n nfin=2}
 C {lab_pin.sym} 1720 30 0 0 {name=l51 sig_type=std_logic lab=vbpf}
 C {lab_pin.sym} 1680 0 2 0 {name=l52 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1720 -30 0 0 {name=l53 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1720 -30 0 0 {name=l53 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1720 0 0 0 {name=l54 sig_type=std_logic lab=vdd}
-T {disable: vbpf to vdd} 1760 20 0 0 0.2 0.2 {}
+T {disable: vbpf to vbp, which M12 pulls to vdd. From vdd it leaked 10 nA into vbpf at ss while off.} 1760 20 0 0 0.2 0.2 {}
 C {nfet_lvt.sym} 1400 200 0 0 {name=M14 l=20n nfin=1}
 C {lab_pin.sym} 1420 170 0 0 {name=l55 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1380 200 2 0 {name=l56 sig_type=std_logic lab=enb}
