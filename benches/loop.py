@@ -21,6 +21,7 @@ import agreement  # noqa: E402
 import compare  # noqa: E402
 import measure  # noqa: E402
 import presets  # noqa: E402
+import sampler_phase  # noqa: E402
 import simlib  # noqa: E402
 import startstate  # noqa: E402
 import tuning  # noqa: E402
@@ -607,9 +608,9 @@ def held_start(lines):
 class Check:
     """Outcome of the transistor run"""
 
-    def __init__(self, count_ok, sign_ok, errors, power, spur, gate_ok, start_ok, frequency):
+    def __init__(self, count_ok, sign_ok, errors, power, spur, gate_ok, start_ok, frequency, pfd_null=None):
         self.count_ok, self.sign_ok, self.errors, self.power, self.spur = count_ok, sign_ok, errors, power, spur
-        self.gate_ok, self.start_ok, self.frequency = gate_ok, start_ok, frequency
+        self.gate_ok, self.start_ok, self.frequency, self.pfd_null = gate_ok, start_ok, frequency, pfd_null
 
 
 def gate(corner, fit, code):
@@ -765,6 +766,7 @@ def transistor_check(corner, fit, code, cycles, offset=25e-12):
 
     # standing PFD error over every reference period of the record, and the PFD's null against
     # the sampler's from the same periods, which the start offset's decay does not bias
+    null = None
     try:
         whole = whole_periods(time_axis, ref, 1 / REF_HZ)
         pfd = measure.pfd_error(time_axis, table["xtop.up"], table["xtop.dn"], corner.vdd / 2, ref, 1 / REF_HZ,
@@ -789,7 +791,7 @@ def transistor_check(corner, fit, code, cycles, offset=25e-12):
     except ValueError as error:
         print(f"loop: no spur figure: {error}", flush=True)
         spur = None
-    return Check(count_ok, sign_ok, errors, power, spur, static["ok"], start_ok, static["f"])
+    return Check(count_ok, sign_ok, errors, power, spur, static["ok"], start_ok, static["f"], null)
 
 
 def model_bench():
@@ -851,8 +853,10 @@ def main():
     print(f"settle_model_rms_ps = {rms * 1e12:.3f}")
     print(f"settle_model_rms_pct = {relative * 100:.2f}")
     print(f"settle_loop_gain = {agreement.loop_gain(measured[:compare.settling_interval(measured)]):.4f}")
+    tail = None
     if settled_tail(params, fit, unwrapped, codes):
-        print(f"settle_tail_ps = {abs(measure.static_phase_error(errors)) * 1e12:.3f}")
+        tail = measure.static_phase_error(errors)
+        print(f"settle_tail_ps = {abs(tail) * 1e12:.3f}")
     else:
         print("loop: the model's tail is not settled within 0.3 ps at the run's end, so the settling run's tail "
               "mean is not given")
@@ -871,12 +875,19 @@ def main():
         print(f"loop: not locked: {'; '.join(reasons)}")
     print(f"locked = {int(not reasons)}")
 
-    # static phase error, the settled value of the transistor run
+    # The ten-cycle run settles where the proportional path alone balances its start, which is
+    # for diagnosis only: over ten cycles the integral path moves the code by one LSB at most
     settled, ratio, residual = agreement.settled_fit(check.errors)
     print(f"loop: transistor run settles at {settled * 1e12:.2f} ps, decaying by {ratio:.3f} a cycle, fit "
-          f"residual {residual * 1e12:.3f} ps rms", flush=True)
-    print(f"static_phase_error_ps = {abs(settled) * 1e12:.3f}")
-    print(f"static_fit_residual_ps = {residual * 1e12:.3f}")
+          f"residual {residual * 1e12:.3f} ps rms: the proportional path's null", flush=True)
+    print(f"proportional_null_ps = {settled * 1e12:.3f}")
+    print(f"proportional_fit_residual_ps = {residual * 1e12:.3f}")
+
+    # static phase error at the in-phase sampler's decision instant, with the settling run's tail beside it
+    static = sampler_phase.report(corner, fit, params, on_frequency_code(fit), check.pfd_null)
+    if static is not None and tail is not None:
+        print(f"loop: settling run's tail mean {tail * 1e12:+.2f} ps against a mean offset of {static[0] * 1e12:+.2f} ps "
+              f"at the sampler", flush=True)
 
     # model against the transistor run from the same start, drifting as the gate run's ring
     reference = 1 / REF_HZ
