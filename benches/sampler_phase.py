@@ -33,9 +33,11 @@ CHAIN_GUESS = 3 / 8 / RING_HZ + 18.5e-12
 REFERENCE_DELAY_GUESS = 33e-12
 AFTER_DECISION = 60e-12
 
-# Offset run: the seeded samplers reset from the operating point and evaluate once
-OFFSET_EDGE_AT = 20e-12
-OFFSET_STOP = OFFSET_EDGE_AT + REFERENCE_DELAY_GUESS + 45e-12
+# Offset run: the seeded samplers evaluate from the operating point, reset at OFFSET_RESET_AT and
+# evaluate again half a reference period later
+OFFSET_RESET_AT = 60e-12
+OFFSET_EVALUATE_AT = OFFSET_RESET_AT + HALF_PERIOD
+OFFSET_STOP = OFFSET_EVALUATE_AT + 45e-12
 GROUP = 5
 CLOCK_PIN = 2.3e-15
 REPLICA_PIN = 0.5e-15
@@ -45,11 +47,13 @@ PARTNERS = 4
 DECISION_STEP = 0.5e-12
 OFFSET_STEP = 1e-12
 COARSE_STEP = 5e-12
+OFFSET_COARSE_STEP = 25e-12
 # The partner's decision needs a short step only for Newton to follow its regeneration
-DECISION_WINDOWS = ((RESET_AT - 10e-12, RESET_AT + 90e-12, 1e-12),
-                    (EVALUATE_AT - 15e-12, EVALUATE_AT + 45e-12, DECISION_STEP),
-                    (EVALUATE_AT + 45e-12, EVALUATE_AT + AFTER_DECISION + 10e-12, 1e-12))
-OFFSET_WINDOWS = ((OFFSET_EDGE_AT + REFERENCE_DELAY_GUESS - 15e-12, OFFSET_STOP + 10e-12, OFFSET_STEP),)
+DECISION_WINDOWS = ((RESET_AT - 10e-12, RESET_AT + 60e-12, 2e-12),
+                    (EVALUATE_AT - 8e-12, EVALUATE_AT + 40e-12, DECISION_STEP),
+                    (EVALUATE_AT + 40e-12, EVALUATE_AT + AFTER_DECISION + 10e-12, 1e-12))
+OFFSET_WINDOWS = ((OFFSET_RESET_AT - 10e-12, OFFSET_RESET_AT + 50e-12, 4e-12),
+                  (OFFSET_EVALUATE_AT - 8e-12, OFFSET_STOP + 5e-12, OFFSET_STEP))
 
 # Searches, lag in seconds and offset in volts
 LAG_GUESS = 3e-12
@@ -58,7 +62,7 @@ LAG_LIMIT = 20e-12
 LAG_TOLERANCE = 0.25e-12
 OFFSET_REACH = 12e-3
 OFFSET_LIMIT = 80e-3
-OFFSET_TOLERANCE = 2e-3
+OFFSET_TOLERANCE = 3e-3
 MAX_RUNS = 8
 
 # Latch readout from the clock edge on, and the share of vdd up to which it is taken as linear
@@ -289,8 +293,8 @@ def staircase(windows, coarse):
         stairs.append((start, stop, step))
         wider = 2 * step
         while wider < 2 * coarse:
-            stairs.append((start - 10 * wider, start + 2 * wider, wider))
-            start -= 10 * wider
+            stairs.append((start - 4 * wider, start + wider, wider))
+            start -= 4 * wider
             wider *= 2
     return stairs
 
@@ -332,20 +336,27 @@ def includes(corner):
     return [f".include {corner.header}", f".include {corner.netlist}", f".include {KIT}"]
 
 
-def control(stop, probes, data, step):
+def control(stop, probes, data, step, uic=False):
     return [".control",
-            f"tran 0.1p {stop:.6e} 0 {step:.3e}",
+            f"tran 0.1p {stop:.6e} 0 {step:.3e}" + (" uic" if uic else ""),
             "let tend = time[length(time) - 1]",
             'echo "tend = $&tend"',
             f"wrdata {data} {' '.join(probes)}",
             ".endc", ".end", ""]
 
 
-def decision_deck(corner, fit, start, divider=False):
+def reference_source(vdd, falling, rising, delay):
+    """PWL reference that puts refs's rising edge at falling and its falling edge at rising, given
+    the delay from the source to refs"""
+    high = f"{vdd:.4g}"
+    return (f"vrefsrc refsrc 0 PWL(0 {high} {falling - delay:.6e} {high} {falling - delay + 10e-12:.6e} 0 "
+            f"{rising - delay:.6e} 0 {rising - delay + 10e-12:.6e} {high})")
+
+
+def decision_deck(corner, fit, start, delay=REFERENCE_DELAY_GUESS, divider=False):
     """The in-phase sampler and its partner on ring nodes driven by ring stages at the lock band"""
     period = 1 / RING_HZ
     high = f"{corner.vdd:.4g}"
-    falling, rising = RESET_AT - REFERENCE_DELAY_GUESS, EVALUATE_AT - REFERENCE_DELAY_GUESS
     stop = EVALUATE_AT + AFTER_DECISION
     pulse = f"{start:.6e} {DRIVE_EDGE:.3e} {DRIVE_EDGE:.3e} {period / 2 - DRIVE_EDGE:.6e} {period:.6e}"
     lines = [f"* sampler decision run, {corner.name}", *includes(corner),
@@ -373,8 +384,7 @@ def decision_deck(corner, fit, start, divider=False):
     lines += [
         "",
         "* reference through the analog top's kit inverters, refs rising at RESET_AT and falling at EVALUATE_AT",
-        f"vrefsrc refsrc 0 PWL(0 {high} {falling:.6e} {high} {falling + 10e-12:.6e} 0 {rising:.6e} 0 "
-        f"{rising + 10e-12:.6e} {high})",
+        reference_source(corner.vdd, RESET_AT, EVALUATE_AT, delay),
         "xrefin1 0 vdd refsrc refn INVx1_ASAP7_75t_L", "xrefin2 0 vdd refn ref INVx2_ASAP7_75t_L",
         "xrefs 0 vdd ref refs INVx8_ASAP7_75t_L", "xrefsb 0 vdd refs refsb INVx8_ASAP7_75t_L",
         "",
@@ -399,7 +409,7 @@ def decision_deck(corner, fit, start, divider=False):
     return "\n".join(lines), stop
 
 
-def offset_deck(corner, fit, level, inputs, cells):
+def offset_deck(corner, fit, level, inputs, cells, delay=REFERENCE_DELAY_GUESS):
     """Seeded samplers on static inputs behind the ring stage's source resistance and node
     capacitance, clocked in groups of five through the analog top's kit inverters"""
     count = len(inputs)
@@ -407,8 +417,8 @@ def offset_deck(corner, fit, level, inputs, cells):
     lines = [f"* sampler offset run, {corner.name}", *includes(corner), *cells,
              "vsupply vdd 0 {vdd}",
              "",
-             "* reference: refs falls once",
-             f"vrefsrc refsrc 0 PWL(0 0 {OFFSET_EDGE_AT:.4e} 0 {OFFSET_EDGE_AT + 10e-12:.4e} {corner.vdd:.4g})"]
+             "* reference: refs rises at OFFSET_RESET_AT and falls at OFFSET_EVALUATE_AT",
+             reference_source(corner.vdd, OFFSET_RESET_AT, OFFSET_EVALUATE_AT, delay)]
 
     # Load each group's refs as the analog top loads it: five clock pins, the replica and refsb's inverter
     for group in range(groups):
@@ -422,7 +432,6 @@ def offset_deck(corner, fit, level, inputs, cells):
                   f"cw_refs{group} refs{group} 0 {{cwire*wire}}", f"cw_refsb{group} refsb{group} 0 {{cwire*wire}}"]
 
     lines += ["", "* static inputs behind the ring stage's resistance and node capacitance"]
-    held = []
     for index, difference in enumerate(inputs):
         lines += [f"vplus{index} sourcep{index} 0 {level + difference / 2:.7f}",
                   f"vminus{index} sourcen{index} 0 {level - difference / 2:.7f}",
@@ -431,11 +440,24 @@ def offset_deck(corner, fit, level, inputs, cells):
                   f"cplus{index} inp{index} 0 {fit.csource:.5g}", f"cminus{index} inn{index} 0 {fit.csource:.5g}",
                   f"cw_inp{index} inp{index} 0 {{cwire*wire}}", f"cw_inn{index} inn{index} 0 {{cwire*wire}}",
                   f"xs{index} vdd 0 refs{index // GROUP} inp{index} inn{index} q{index} qb{index} seeded{index}"]
-        held.append(f"v(q{index})={{vdd}} v(qb{index})=0")
+
+    # Start the run from these levels with no operating point: every sampler evaluating and
+    # decided high, its inputs at their sources and the clock chains in that state. The operating
+    # point of these decks failed every stepping at ff_0p735v_m40c, in reset and while evaluating.
+    # The other nodes settle in the 60 ps before the reset, and the run checks the latches there.
+    held = [f"v(refsrc)={corner.vdd:.4g}"]
+    for group in range(groups):
+        held += [f"v(refn{group})=0", f"v(ref{group})={{vdd}}", f"v(refs{group})=0", f"v(refsb{group})={{vdd}}"]
+    for index, difference in enumerate(inputs):
+        plus, minus = level + difference / 2, level - difference / 2
+        held += [f"v(sourcep{index})={plus:.7f}", f"v(inp{index})={plus:.7f}", f"v(sourcen{index})={minus:.7f}",
+                 f"v(inn{index})={minus:.7f}", *[f"v(xs{index}.{node})={{vdd}}" for node in ("tail", "dinp", "dinn", "outp")],
+                 f"v(xs{index}.outm)=0", f"v(q{index})={{vdd}}", f"v(qb{index})=0"]
     probes = [f"v(refs{group})" for group in range(groups)]
     probes += [f"v(xs{index}.outp) v(xs{index}.outm)" for index in range(count)]
-    lines += [wrap(held, ".nodeset"), "", *pacer_lines(OFFSET_WINDOWS, COARSE_STEP), "",
-              ".options method=trap klu chgtol=1e-15", *control(OFFSET_STOP, probes, "offsets.txt", COARSE_STEP)]
+    lines += [wrap(held, ".ic"), "", *pacer_lines(OFFSET_WINDOWS, OFFSET_COARSE_STEP), "",
+              ".options method=trap klu chgtol=1e-15",
+              *control(OFFSET_STOP, probes, "offsets.txt", OFFSET_COARSE_STEP, uic=True)]
     return "\n".join(lines)
 
 
@@ -497,12 +519,13 @@ def read_waves(path, columns):
 
 def decision_delay(corner, fit, divider=False):
     """Lag of the ring's 0 degree crossing after the clock pin at which the sampler decides half
-    one way and half the other, and the input slope and level at that crossing"""
+    one way and half the other, the input slope and level at that crossing, the delay from the
+    reference source to refs, and the runs taken"""
     folder = Path(corner.folder)
     period = 1 / RING_HZ
     search = Boundary(1, LAG_GUESS, LAG_REACH, LAG_LIMIT, LAG_TOLERANCE, positive_above=False,
                       linear=LINEAR_SHARE * corner.vdd)
-    chain, crossings_seen, runs = CHAIN_GUESS, [], 0
+    chain, delay, seen, runs = CHAIN_GUESS, REFERENCE_DELAY_GUESS, [], 0
     while not search.all_done():
         if runs == MAX_RUNS:
             raise simlib.SimulationError(f"sampler decision: no bracket of {LAG_TOLERANCE * 1e12:.2f} ps after "
@@ -511,30 +534,32 @@ def decision_delay(corner, fit, divider=False):
         # drive the chain so that the crossing lands the wanted lag after the clock edge
         target = search.next_values()[0]
         start = (EVALUATE_AT + target - chain - DRIVE_EARLIEST) % period + DRIVE_EARLIEST
-        deck, stop = decision_deck(corner, fit, start, divider)
+        deck, stop = decision_deck(corner, fit, start, delay, divider)
         simlib.run(folder, "sampler_decision", deck, stop_time=stop)
         time_axis, (plus, minus, clock, outp, outm) = read_waves(folder / "decision.txt", 5)
-        check_step(time_axis, EVALUATE_AT - 10e-12, EVALUATE_AT + 40e-12, DECISION_STEP, "sampler decision run")
         try:
             edge, readout, decision = latch_readout(time_axis, clock, outp, outm, corner.vdd, EVALUATE_AT + 40e-12)
             crossing, slope, level = ring_crossing(time_axis, plus, minus, edge)
+            check_step(time_axis, EVALUATE_AT - 5e-12, EVALUATE_AT + 35e-12, DECISION_STEP, "sampler decision run")
         except ValueError as error:
             raise simlib.SimulationError(f"sampler decision run: {error}") from None
         lag = crossing - edge
-        chain += lag - target
-        crossings_seen.append((lag, slope, level))
+        seen.append((lag, slope, level))
         search.record([lag], [decision], [readout])
         runs += 1
-
-        # a first run that missed its lag by more than a step aims the next at the guess again
-        search.hints = [LAG_GUESS] if runs == 1 and abs(lag - target) > LAG_REACH else None
         print(f"sampler_phase: decision run {runs}, crossing {lag * 1e12:+.3f} ps after the clock pin, latch "
               f"{readout[int(round(20e-12 / READ_STEP))]:+.3f} V 20 ps after it, decision {decision:+d}", flush=True)
 
+        # put the next clock edge on EVALUATE_AT, and a first run that missed its lag by more than
+        # a step aims the next at the guess again
+        chain = (crossing - start) % period
+        delay += edge - EVALUATE_AT
+        search.hints = [LAG_GUESS] if runs == 1 and abs(lag - target) > LAG_REACH else None
+
     # slope and level from the run nearest the boundary
-    delay = search.estimate(0)
-    _, slope, level = min(crossings_seen, key=lambda seen: abs(seen[0] - delay))
-    return delay, slope, level, runs
+    boundary = search.estimate(0)
+    _, slope, level = min(seen, key=lambda item: abs(item[0] - boundary))
+    return boundary, slope, level, delay, runs
 
 
 def seeded_cells(corner, seeds):
@@ -570,7 +595,7 @@ def predicted_offsets(search, draws, pairs):
     return design @ coefficients
 
 
-def input_offsets(corner, fit, level):
+def input_offsets(corner, fit, level, delay):
     """Input offset of the nominal sampler and of one seeded sampler per mismatch seed, in volts"""
     folder = Path(corner.folder)
     seeds = list(range(1, int(corner.mismatch_runs) + 1))
@@ -588,9 +613,15 @@ def input_offsets(corner, fit, level):
             raise simlib.SimulationError(f"sampler offsets: {left} samplers without a bracket of "
                                          f"{OFFSET_TOLERANCE * 1e3:.1f} mV after {MAX_RUNS} runs")
         inputs = search.next_values()
-        simlib.run(folder, "sampler_offsets", offset_deck(corner, fit, level, inputs, cells), stop_time=OFFSET_STOP)
+        simlib.run(folder, "sampler_offsets", offset_deck(corner, fit, level, inputs, cells, delay),
+                   stop_time=OFFSET_STOP)
         time_axis, columns = read_waves(folder / "offsets.txt", groups + 2 * count)
-        check_step(time_axis, OFFSET_WINDOWS[0][0] + 5e-12, OFFSET_STOP, OFFSET_STEP, "sampler offset run")
+        check_step(time_axis, OFFSET_EVALUATE_AT - 5e-12, OFFSET_STOP, OFFSET_STEP, "sampler offset run")
+        before = numpy.searchsorted(time_axis, OFFSET_RESET_AT - 10e-12)
+        unsettled = [index for index in range(count)
+                     if columns[groups + 2 * index][before] - columns[groups + 2 * index + 1][before] < corner.vdd / 2]
+        if unsettled:
+            raise simlib.SimulationError(f"sampler offset run: samplers {unsettled} had not settled high before the reset")
         decisions, readouts = [], []
         for index in range(count):
             outp, outm = columns[groups + 2 * index], columns[groups + 2 * index + 1]
@@ -653,14 +684,14 @@ def report(corner, fit, params, code_zero, pfd_null_s):
     """Measure the parts of the static phase error and print them with their combination as figures"""
     used = simlib.cpu_minutes()
     print(f"sampler_phase: decision of the in-phase sampler at band {fit.band}, vring {fit.vring:.4f} V", flush=True)
-    delay, slope, level, runs = decision_delay(corner, fit)
+    delay, slope, level, reference, runs = decision_delay(corner, fit)
     print(f"sampler_phase: decides half one way {delay * 1e12:.3f} ps after its clock pin ({runs} runs), input "
           f"slope {slope * 1e-9:.2f} mV/ps at {level:.4f} V", flush=True)
     print(f"sampler_decision_delay_ps = {delay * 1e12:.3f}")
     print(f"sampler_slope_mv_per_ps = {slope * 1e-9:.3f}")
     print(f"sampler_crossing_level_v = {level:.4f}")
 
-    offsets, runs = input_offsets(corner, fit, level)
+    offsets, runs = input_offsets(corner, fit, level, reference)
     spread = offset_spread(offsets)
     print(f"sampler_phase: offsets (mV) {numpy.round(offsets * 1e3, 2).tolist()}, nominal first ({runs} runs)",
           flush=True)

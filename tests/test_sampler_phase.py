@@ -249,7 +249,7 @@ def test_pacer_windows_cover_only_their_spans():
             return eval(expression.replace("time", repr(time)), {"tanh": math.tanh})
 
         print(f"window {start / PS:.1f} to {stop / PS:.1f} ps at {step / PS} ps")
-        assert value((start + stop) / 2) > 0.99
+        assert value((start + stop) / 2) > (0.99 if step == 0.5 * PS else 0.8)
         assert value(start - 20 * step) < 1e-4 and value(stop + 20 * step) < 1e-4
     rates = [float(rate) for rate in re.findall(r"sin\((\S+) \* time \+ 0.000000\)", lines[len(windows) + 1])]
     assert rates == pytest.approx([2 * math.pi * 0.2 / step for _, _, step in stairs])
@@ -300,3 +300,33 @@ def test_offset_deck_clocks_each_sampler_in_groups_of_five():
     # the second group has two samplers, so three clock pins stand in as capacitors
     assert re.search(r"^cpins1 refs1 0 (\S+)", deck, re.M).group(1) == "7.4e-15"
     assert "vplus0 sourcep0 0 0.2150000" in deck and "vminus0 sourcen0 0 0.2250000" in deck
+
+
+def test_mirror_pairs_match_each_device_group_with_its_image():
+    sampler = sampler_phase.cell_text(NETLIST, "sampler")
+    pairs = sampler_phase.mirror_pairs(sampler)
+    print(f"mirror pairs {pairs}")
+    # NM10 (dinp inp) mirrors NM20 (dinn inn); the tail NM1 and the lone NM72 have no image
+    assert [sorted((left, right)) for left, right in pairs] == [[[1], [2]]]
+    text = NETLIST.replace("NM72 dinp clk vss vss nmos_lvt l=20n nfin=1",
+                           "NM72 dinp clk vss vss nmos_lvt l=20n nfin=1\nNM73 dinn clk vss vss nmos_lvt l=20n nfin=1")
+    pairs = sampler_phase.mirror_pairs(sampler_phase.cell_text(text, "sampler"))
+    assert sorted(sorted((left, right)) for left, right in pairs) == [[[1], [2]], [[3], [4]]]
+
+
+def test_predicted_offsets_follow_a_linear_sampler():
+    rng = np.random.default_rng(11)
+    draws = rng.normal(0.0, 0.015, (31, 4))
+    draws[0] = 0.0
+    truth = 0.125 * (draws[:, 0] - draws[:, 1]) - 0.06 * (draws[:, 2] - draws[:, 3])
+    search = sampler_phase.Boundary(31, 0.0, 12 * MV, 80 * MV, 2 * MV, True, linear=0.4 * VDD)
+    assert sampler_phase.predicted_offsets(search, draws, [([0], [1]), ([2], [3])]) is None
+
+    # bracket every sampler within 4 mV of its offset, unevenly
+    for item in range(31):
+        for value in (truth[item] - 3 * MV, truth[item] + 1 * MV):
+            search.points[item].append((value, 1 if value > truth[item] else -1, np.zeros(4)))
+    predicted = sampler_phase.predicted_offsets(search, draws, [([0], [1]), ([2], [3])])
+    error = np.sqrt(np.mean((predicted - truth) ** 2))
+    print(f"prediction error {error / MV:.3f} mV rms against offsets of {np.sqrt(np.mean(truth ** 2)) / MV:.2f} mV")
+    assert error < 1.5 * MV
