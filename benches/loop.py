@@ -883,8 +883,15 @@ def main():
     print(f"proportional_null_ps = {settled * 1e12:.3f}")
     print(f"proportional_fit_residual_ps = {residual * 1e12:.3f}")
 
-    # static phase error at the in-phase sampler's decision instant, with the settling run's tail beside it
-    static = sampler_phase.report(corner, fit, params, on_frequency_code(fit), check.pfd_null)
+    # Static phase error at the in-phase sampler's decision instant, with the settling run's tail
+    # beside it. A failed run there leaves the row without its figure, and the bench prints the
+    # rest before it stops with the error.
+    failed = None
+    try:
+        static = sampler_phase.report(corner, fit, params, on_frequency_code(fit), check.pfd_null)
+    except (simlib.SimulationError, ValueError) as error:
+        print(f"loop: no static phase error: {error}", flush=True)
+        failed, static = error, None
     if static is not None and tail is not None:
         print(f"loop: settling run's tail mean {tail * 1e12:+.2f} ps against a mean offset of {static[0] * 1e12:+.2f} ps "
               f"at the sampler", flush=True)
@@ -906,6 +913,8 @@ def main():
     if check.spur is not None:
         print(f"spur_dbc = {check.spur:.2f}")
     print(f"loop: {cpu_minutes():.1f} CPU minutes in ngspice for this corner")
+    if failed is not None:
+        raise failed
 
 
 if __name__ == "__main__":

@@ -23,17 +23,18 @@ HALF_PERIOD = 0.5 / REF_HZ
 KIT = ROOT / "build/netlists/kit.spice"
 
 # Decision run: the sampler under test evaluates from the operating point, resets at RESET_AT
-# while its partner evaluates the running ring, and evaluates again half a reference period later
-RESET_AT = 0.35e-9
+# while its partner evaluates the running ring, and evaluates again half a reference period later.
+# RESET_AT leaves the chain running for 80 ps at the latest drive start.
+RESET_AT = 0.55e-9
 EVALUATE_AT = RESET_AT + HALF_PERIOD
 DRIVE_EDGE = 30e-12
 DRIVE_EARLIEST = 20e-12
 # Drive to 0 degree crossing: three stages of 45 degrees, the drive inverter and half its edge
 CHAIN_GUESS = 3 / 8 / RING_HZ + 18.5e-12
-REFERENCE_DELAY_GUESS = 33e-12
-AFTER_DECISION = 60e-12
+REFERENCE_DELAY_GUESS = 38e-12
+AFTER_DECISION = 50e-12
 
-# Offset run: the seeded samplers evaluate from the operating point, reset at OFFSET_RESET_AT and
+# Offset run: the seeded samplers start evaluating, reset at OFFSET_RESET_AT and
 # evaluate again half a reference period later
 OFFSET_RESET_AT = 60e-12
 OFFSET_EVALUATE_AT = OFFSET_RESET_AT + HALF_PERIOD
@@ -46,10 +47,13 @@ PARTNERS = 4
 # Time step inside the windows around each decision, and elsewhere
 DECISION_STEP = 0.5e-12
 OFFSET_STEP = 1e-12
-COARSE_STEP = 5e-12
+# Longest step outside the windows by process: at ff a 10 ps step across the drive's edges let
+# Newton fail in the decision run
+COARSE_STEP = {"tt": 10e-12, "ss": 10e-12, "ff": 5e-12}
 OFFSET_COARSE_STEP = 25e-12
-# The partner's decision needs a short step only for Newton to follow its regeneration
-DECISION_WINDOWS = ((RESET_AT - 10e-12, RESET_AT + 60e-12, 2e-12),
+# The partner's decision needs a short step only for Newton to follow its regeneration: with
+# 2 ps the run stopped there at ff_0p735v_m40c
+DECISION_WINDOWS = ((RESET_AT - 10e-12, RESET_AT + 60e-12, 1e-12),
                     (EVALUATE_AT - 8e-12, EVALUATE_AT + 40e-12, DECISION_STEP),
                     (EVALUATE_AT + 40e-12, EVALUATE_AT + AFTER_DECISION + 10e-12, 1e-12))
 OFFSET_WINDOWS = ((OFFSET_RESET_AT - 10e-12, OFFSET_RESET_AT + 50e-12, 4e-12),
@@ -345,6 +349,12 @@ def control(stop, probes, data, step, uic=False):
             ".endc", ".end", ""]
 
 
+def coarse_step(corner):
+    if corner.process not in COARSE_STEP:
+        raise simlib.SimulationError(f"no coarse step for process {corner.process}")
+    return COARSE_STEP[corner.process]
+
+
 def reference_source(vdd, falling, rising, delay):
     """PWL reference that puts refs's rising edge at falling and its falling edge at rising, given
     the delay from the source to refs"""
@@ -401,11 +411,11 @@ def decision_deck(corner, fit, start, delay=REFERENCE_DELAY_GUESS, divider=False
         # starts decided low; its latches start there and the partner's output latch either way
         ".nodeset v(xsami.outm)={vdd} v(xsami.outp)=0 v(i_bitb)={vdd} v(i_bit)=0 v(anti0)={vdd} v(anti0b)=0",
         "",
-        *pacer_lines(DECISION_WINDOWS, COARSE_STEP),
+        *pacer_lines(DECISION_WINDOWS, coarse_step(corner)),
         "",
         ".options method=trap chgtol=1e-15",
         *control(stop, ["v(ph0)", "v(ph180)", "v(refs)", "v(xsami.outp)", "v(xsami.outm)"], "decision.txt",
-                 COARSE_STEP)]
+                 coarse_step(corner))]
     return "\n".join(lines), stop
 
 

@@ -19,7 +19,7 @@ C {lab_pin.sym} 20 -370 0 0 {name=l5 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 -400 0 0 {name=l6 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 20 -430 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -400 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {36 fins: the tail node sits near 0 V in reset and must reach the inputs plus a threshold before the pair conducts, which sets the decision delay (6 fins gave 4.2 ps at tt)} 30 -360 0 0 0.2 0.2 {}
+T {36 fins: the tail must reach the inputs plus a threshold before the pair conducts, which sets the decision delay (6 fins gave 4.2 ps at tt)} 30 -360 0 0 0.2 0.2 {}
 C {pfet_lvt.sym} 0 -200 0 0 {name=M10 l=20n nfin=1}
 C {lab_pin.sym} 20 -170 0 0 {name=l9 sig_type=std_logic lab=dinp}
 C {lab_pin.sym} -20 -200 0 0 {name=l10 sig_type=std_logic lab=inp}
@@ -250,3 +250,9 @@ C {lab_pin.sym} 580 1000 0 0 {name=l166 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 620 1030 0 0 {name=l167 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 1000 0 0 {name=l168 sig_type=std_logic lab=vss}
 T {1 fin: reset within half a cycle, light clock load} 630 1040 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 800 1000 0 0 {name=M74 l=20n nfin=2}
+C {lab_pin.sym} 820 970 0 0 {name=l179 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 1000 0 0 {name=l180 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 820 1030 0 0 {name=l181 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 820 1000 0 0 {name=l182 sig_type=std_logic lab=vss}
+T {2 fins, follower from vdd: holds the tail near clk less a threshold in reset, where it sank to 0.1 V, so the pair conducts as soon as clk falls (decision 0.9 ps sooner at tt and 1.4 ps at ss, doubled wire)} 830 1040 0 0 0.2 0.2 {}

@@ -268,6 +268,7 @@ def test_staircase_brings_the_step_down_in_stages():
 
 class Corner:
     name = "tt_0p70v_25c"
+    process = "tt"
     vdd = VDD
     header = "header.spice"
     netlist = "cells.spice"
