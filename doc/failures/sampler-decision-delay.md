@@ -42,3 +42,39 @@ Dummy samplers whose two inputs were tied to one node resolve a perfectly balanc
 ## With the ring-stage drive and the antiphase partners
 
 The sampler deck now drives its inputs from three ring stages, as the PFD null deck does, and carries the antiphase partner on the same nodes. There the decision comes 3.09 ps after the clock pin at tt, 2.26 ps at ff and 4.08 ps at tt with doubled wire, so the 2 ps budget is missed at every corner (datasheet, section "Samplers", for the runs and ss). The partner did not move the figure (3.15 ps at tt before it). The budget stays open, and the static phase error carries the excess: decision delay plus three times the offset comes to 4.4 ps at tt and 5.3 ps at tt with doubled wire, against the 6 ps limit.
+
+## Tail held in reset
+
+The loop bench now measures the static phase error at its corner (datasheet, section "Static phase error and the PFD null"). With the cell above it read 5.86 ps at tt and 6.50 ps at ss with doubled wire, where the decision came 3.96 and 4.35 ps after the clock pin. The row failed at ss and held less than 10% margin at tt.
+
+The waveforms at tt with doubled wire show why. In reset the input pair drains the floating tail into `dinp` and `dinn`, which the reset devices hold at ground, and the tail sinks to 0.1 V over the 1.25 ns. When the clock falls the tail only reaches the pair's threshold 1 ps after the clock pin, and `dinp` and `dinn` start to rise 1.5 to 2 ps after it.
+
+Each variant below was tried in the loop bench's decision run (the part alone, preset figures of that corner's preset search, 0.5 ps steps). The step test is the block deck's (`benches/blocks/sampler.sp`, tt, wire 1), which gives the width between 10% and 90% of the sampling weight and where those points lie against the clock pin.
+
+| Sampler | Decision, tt, wire 2 | Decision, ss, wire 2 | Aperture | 10% and 50% of the weight |
+|---|---|---|---|---|
+| as before | 3.93 ps | 4.35 ps | 3.75 ps | +0.55 ps, +2.11 ps |
+| resets of `dinp` and `dinn` at 40 nm | 3.92 ps | | | |
+| 48-fin tail | 3.53 ps | | | |
+| 1-fin NMOS follower from vdd to the tail, gate on the clock | 3.18 ps | | | |
+| 2-fin follower (kept) | 3.07 ps | 2.96 ps | 4.06 ps | −0.55 ps, +1.48 ps |
+| 4-fin follower | 2.99 ps | | | |
+| 1-fin follower and 48-fin tail | 2.82 ps | | | |
+| 2-fin follower, resets of `dinp` and `dinn` at 2 fins | 3.30 ps | | 4.06 ps | −0.08 ps, +1.80 ps |
+
+The follower holds the tail near the clock less a threshold through reset (0.43 V at tt with both inputs at mid-swing, operating point), so the pair conducts as soon as the clock falls. The 48-fin tail was not taken, because it adds 30% to the clock pin's load. With the follower the clock pin draws the same charge as before (2.15 fF against 2.16 to 2.20 fF, a 50 ps edge at tt), since the tail swings less.
+
+The follower has costs, which were measured and accepted:
+
+- In reset the pair conducts into `dinp` and `dinn`, which the 1-fin resets then hold up to 50 mV above ground. The decision therefore takes in the last few picoseconds before the clock edge, and 10% of the sampling weight now lies 0.55 ps before it. The earlier rule (at most 10% before the edge) was set against floating `dinp` and `dinn`, which take up the input over the whole reset phase; here they stay held, so the memory is a few picoseconds. Stronger resets put the 10% point back at the edge but gave 0.23 ps of the gain away.
+- Each sampler draws up to 18 µA more from vdd in reset when one input sits low, and 2.6 µA with both at mid-swing (operating point, tt).
+- Each input loads its ring node with 0.21 fF in reset in place of 0.14 fF, so a pair presents 0.69 fF in both halves of the reference cycle in place of 0.66 and 0.62 fF. The ring at ff with doubled wire runs 0.6% slower in the wander bench, and its wander fell from 0.87 to 0.56 ps.
+- The decision comes 0.9 to 1.4 ps sooner, so in lock the ring sits that much further from the PFD's null (`pfd_null_ps`, 4.3 to 5.9 ps before the clock pin in the CI run), and the standing PFD error grows by the same amount.
+
+## Runs with the follower
+
+- The loop bench's decision run by hand (`python3 benches/sampler_phase.py` and a driver of its decision search alone), with each variant's netlist, at tt_0p70v_25c and ss_0p665v_125c with doubled wire.
+- Cut-down copies of `benches/blocks/sampler.sp` (its centring run, static levels and step test) at tt_0p70v_25c, wire 1, for the cell as before, the 2-fin follower and the follower with 2-fin resets, 3.2 CPU-minutes each.
+- `benches/blocks/sampler.sp` whole at tt_0p70v_25c, wire 1, with the follower (datasheet, section "Samplers").
+- A sampler alone with a 50 ps clock edge (clock pin charge) and at its operating point in reset (supply current, tail level), tt.
+- `signoff sim signoff/qclk.toml wander --corner ff_0p735v_m40c --at wire=2` and `--corner tt_0p70v_25c --at wire=1` with the follower.
