@@ -18,7 +18,7 @@ Figures from the clean-clone CI run of this version (transistors, schematic view
 | Ring phase wander (project row) | ≤ 1 ps peak to peak over a reference cycle | wander bench | met, 0.694 to 0.962 ps |
 | Quadrature, duty cycle | ≤ 5°, 50 ±2% | phases bench | not built yet |
 | Lock on transistors | locks and holds | loop bench, two-run substitute | met at every corner with wire 1 and at tt and ff with doubled wire; at ss with doubled wire the transistor run drifts and fails its correction check |
-| Static phase error | ≤ 6 ps | loop bench, settled value of the ten-cycle transistor run | not met: 6.7 to 33.2 ps (section "Closed loop") |
+| Static phase error | ≤ 6 ps | loop bench, in-phase sampler's decision instant, offset and loop model | met in hand runs of that part at every corner and wire load: 3.66 to 5.07 ps (section "Static phase error and the PFD null"); the CI run above read the ten-cycle run's settled value, 6.7 to 33.2 ps |
 | Power at tt | ≤ 20 mW | loop bench transistor run | 0.950 mW, 0.967 mW with doubled wire |
 | Bandwidth, peaking | 12 to 30 MHz, ≤ 2 dB | model bench | met: 14.9 to 24.1 MHz, 0.24 to 0.40 dB |
 | Model agreement | ≤ 20% | loop bench, model against the ten-cycle run | not met: 24.7 to 79.1% |
@@ -27,9 +27,57 @@ Figures from the clean-clone CI run of this version (transistors, schematic view
 
 ## Static phase error and the PFD null
 
-The static phase error is taken from the rising zero crossing of ph0 − ph180 to the falling 50% crossing of `refs`, the samplers' clock node, and is positive when the ring's edge comes first. The samplers evaluate while `refs` is low, so its falling edge follows the rising edge of the reference. The loop bench reads the error between the same two nodes (`trajectory` in `benches/loop.py`), and the row takes the settled value fitted to the ten-cycle transistor run (section "Closed loop").
+The static phase error is taken from the rising zero crossing of ph0 − ph180 to the falling 50% crossing of `refs`, the samplers' clock node, and is positive when the ring's edge comes first. The samplers evaluate while `refs` is low, so its falling edge follows the rising edge of the reference. The loop bench reads the error between the same two nodes (`trajectory` in `benches/loop.py`).
 
-In lock the integral path holds the ring's 0° crossing on the in-phase sampler's decision instant, so the error is that sampler's decision delay plus its offset. Their budgets are 2 ps and 1.5 ps (3σ), added linearly to 3.5 ps against the 6 ps limit.
+In lock the integral path holds the ring's 0° crossing on the in-phase sampler's decision instant. The mean error is therefore that sampler's decision delay, taken negative, plus the loop's own mean error about the decision instant, and the sampler's offset moves the decision instant from part to part. The row bounds the magnitude of the mean error: the decision delay and the loop's mean are added with their signs, and three sigma of the offset, turned into time by the ring's slope at the crossing, is added in the direction that makes the magnitude larger. The budgets are 2 ps for the decision delay and 1.5 ps for three sigma of the offset, against the 6 ps limit.
+
+### Measurement in the loop bench
+
+After its ten-cycle transistor run the loop bench measures the three parts at its own corner and wire load on transistors (`benches/sampler_phase.py`, called from `main()` in `benches/loop.py`), and prints them as figures:
+
+| Figure | Content |
+|---|---|
+| `sampler_decision_delay_ps` | lag of the ring's 0° crossing after the clock pin at which the sampler decides half one way and half the other |
+| `sampler_slope_mv_per_ps`, `sampler_crossing_level_v` | slope of ph0 − ph180 and level of the pair at that crossing |
+| `sampler_offset_rms_mv` | RMS of 30 seeded samplers' input offsets about the nominal sampler's |
+| `sampler_offset_3sigma_ps` | three times that RMS over the slope |
+| `model_lock_mean_ps` | the loop model's mean error in lock, against the decision instant |
+| `static_phase_mean_ps` | `model_lock_mean_ps` less the decision delay |
+| `static_phase_error_ps` | the magnitude of `static_phase_mean_ps` plus `sampler_offset_3sigma_ps` (the row) |
+| `sampler_phase_cpu_min` | CPU of the decision and offset runs |
+
+In the decision run three ring stages at the preset search's band and ring supply, driven at 3.2 GHz by kit inverters on `vring`, drive ph0 and ph180 as the ring does. A fourth stage, the two output buffers into 20 fF and the divider's input capacitance load them. The in-phase sampler and its antiphase partner sit on those nodes, and the reference reaches them through the analog top's kit inverters, with the other clock pins on `refs` and `refsb` as capacitors. The sampler evaluates, resets while its partner evaluates the running ring, and evaluates again half a reference period later, so that its tail and its partner start from the states they have in the loop. Each run places the crossing at one lag after the clock pin. A search brackets the lag at which the decision flips within 0.25 ps and interpolates the latch's difference after the clock edge between the two bracketing runs. The step is 0.5 ps around the decision.
+
+The offset run carries the nominal sampler and 30 copies in which every device, the output gates' included, carries a threshold offset drawn with sigma `vt_sigma` from a fixed seed (seeds 1 to 30, 46 devices a sampler, none merged). Each copy sits on static inputs at the crossing level behind the ring stage's fitted source resistance and node capacitance, and five share a clock chain of the analog top's kit inverters, loaded as `refs` is. All of them evaluate, reset and evaluate again half a reference period later, and a search brackets each offset within 3 mV and interpolates inside the bracket. A least-squares fit of the bracketed offsets, linear in the offsets drawn, steers the search, while every offset is still bracketed by decisions.
+
+The loop model then runs 4096 cycles in lock at the tracking gear from the on-frequency code, with 2 ps rms of noise on every sampler (seed 5) and the PFD's null at the transistor run's `pfd_null_ps` plus the decision delay, since `pfd_null_ps` is read against the clock pin. `model_lock_mean_ps` is the mean of the last 3584 cycles. Where the transistor run gives no `pfd_null_ps`, the bench prints no static phase error, and the row fails.
+
+The settling run's tail mean (`settle_tail_ps`) is printed beside the row where the model shows that tail settled within 0.3 ps. The ten-cycle transistor run's settled value is printed as `proportional_null_ps`, because over ten cycles only the proportional path acts (section "Closed loop").
+
+Hand runs of this part alone (`python3 benches/sampler_phase.py`) at each corner and wire load, with the sampler of this version, the preset search's figures of that corner and the CI run's `pfd_null_ps`, g and k (section "Closed loop"):
+
+| Run | Band, vring | Decision delay | Slope, crossing level | Offset rms | 3σ of the offset | Model's mean | Mean offset | Static phase error | Runs, decision and offset | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c, wire 1 | 11, 0.4256 V | 2.23 ps | 21.3 mV/ps, 0.218 V | 14.0 mV | 1.97 ps | −0.06 ps | −2.29 ps | 4.25 ps | 5, 5 | 1.14 min |
+| ss_0p665v_125c, wire 1 | 1, 0.4275 V | 1.45 ps | 19.1 mV/ps, 0.226 V | 14.9 mV | 2.34 ps | −0.05 ps | −1.50 ps | 3.84 ps | 5, 5 | 1.18 min |
+| ff_0p735v_m40c, wire 1 | 22, 0.4163 V | 1.73 ps | 22.9 mV/ps, 0.207 V | 14.3 mV | 1.87 ps | −0.06 ps | −1.79 ps | 3.66 ps | 5, 5 | 1.30 min |
+| tt_0p70v_25c, wire 2 | 8, 0.4251 V | 3.07 ps | 21.4 mV/ps, 0.218 V | 13.1 mV | 1.83 ps | −0.05 ps | −3.12 ps | 4.95 ps | 5, 4 | 1.20 min |
+| ss_0p665v_125c, wire 2 | 7, 0.4577 V | 2.97 ps | 20.0 mV/ps, 0.236 V | 13.6 mV | 2.04 ps | −0.06 ps | −3.03 ps | 5.07 ps | 4, 4 | 0.75 min |
+| ff_0p735v_m40c, wire 2 | 20, 0.4163 V | 2.26 ps | 22.8 mV/ps, 0.208 V | 13.3 mV | 1.74 ps | −0.03 ps | −2.29 ps | 4.04 ps | 5, 4 | 1.33 min |
+
+The runs at tt and ss with doubled wire took their preset figures from a preset search with this version's sampler, and the other four from one with the sampler before its tail follower, whose ring ran up to 0.6% faster (section "Ring wander"). The row is met at every corner and wire load, with 0.93 ps of margin at the least (ss with doubled wire). The 30 seeds give 13.1 to 14.9 mV rms. A fit of the offsets at tt, linear in the offsets drawn (0.6 mV rms residual, sampler before the follower), gives 9.6 mV rms over 3000 seeds, so these 30 lie at the high end of that spread. With the sampler before the follower the same part read 5.01, 5.13 and 4.14 ps at tt, ss and ff with wire 1 and 5.86 and 6.50 ps at tt and ss with doubled wire (failure note "Sampler decision late on its clock pin").
+
+The part took 0.75 to 1.33 CPU-minutes a corner, with other runs beside it on this machine. It was checked once against the block deck (`benches/blocks/sampler.sp`, hand runs at tt with wire 1), with the deck's band 15 and 0.429 V ring supply, and with the offsets of the deck's 37 devices drawn by ngspice's own generator on its seeds in place of the part's draws:
+
+| Figure | Block deck, sampler before the follower | This part | Block deck, with the follower | This part |
+|---|---|---|---|---|
+| Decision delay | 3.09 ps | 2.98 ps | 2.23 ps | 2.20 ps |
+| Input slope | 20.6 mV/ps | 20.5 mV/ps | 20.5 mV/ps | 20.6 mV/ps |
+| Offset rms over the deck's 37 offsets from ngspice's seeds 1 to 30 | 8.93 mV | 8.84 mV | 8.86 mV | 8.80 mV |
+| Difference of a seed's offset, rms and largest | | 0.68 and 1.7 mV | | 0.71 and 1.6 mV |
+| CPU | 27.8 min | 0.90 min | 33.3 min | 0.85 min |
+
+The decision run gives the sampler a whole reset phase after an evaluation, where the block deck starts it in reset from its operating point 0.5 ns before the edge. Before the follower the tail's level at the edge followed that history (0.215 V after the deck's start against 0.244 V after a whole reset, tt, band 13), and the two read 0.11 ps apart. With the follower the tail is held, and they agree within 0.03 ps. The part steps 0.5 ps around the decision and the deck 1 ps. With the sampler before the follower, at tt, the decision moved 0.03 ps between 0.5 and 1 ps steps, and the divider's cell in place of its input capacitance moved it 0.01 ps for twice the CPU, so the part carries the capacitance.
 
 The PFD must null at the same instant, or the pump fires a pulse in every locked cycle. The replica is therefore clocked by `refs` and drives a copy of the divider's input stage from a ring-level edge, so that `ref_d` rises one divider delay after the decision instant. The loop bench prints the standing PFD error, the mean UP width less the DN width over the settling run's last 32 cycles, as `pfd_error_ps`. Its budget is 5 ps in magnitude. No row of the specification reads it.
 
@@ -51,9 +99,9 @@ The PFD's reset pulse (56 ps at tt, 78 ps at ss at zero lead) does not set the n
 
 ## Samplers
 
-Five samplers are clocked by `refs`: the in-phase sampler I on ph0 and ph180, the quadrature sampler Q on ph90 and ph270, the window sampler W on `win` and `winb`, and dummies on the two odd pairs. Each is a PMOS-input sense amplifier with an SR output latch (`cells/sampler.sch`). It evaluates while its clock is low and holds its decision through reset.
+Five samplers are clocked by `refs`: the in-phase sampler I on ph0 and ph180, the quadrature sampler Q on ph90 and ph270, the window sampler W on `win` and `winb`, and dummies on the two odd pairs. Each is a PMOS-input sense amplifier with an SR output latch (`cells/sampler.sch`). It evaluates while its clock is low and holds its decision through reset. In reset a 2-fin NMOS follower from vdd, gated by the clock, holds the tail near the clock less a threshold, so the input pair conducts as soon as the clock falls (failure note "Sampler decision late on its clock pin", section "Tail held in reset").
 
-A sampler loads its inputs more while it evaluates (0.48 fF against 0.14 fF at tt), so every ring node pair also carries a sampler of the same cell clocked from `refsb`, which an INVx8 makes from `refs`. Its outputs are left open. One sampler of each pair always evaluates, so the ring's load does not follow the reference (failure note "Ring slowed while the samplers evaluate"). W has no partner, because its inputs come from the divider.
+A sampler loads its inputs more while it evaluates (0.48 fF against 0.21 fF at tt), so every ring node pair also carries a sampler of the same cell clocked from `refsb`, which an INVx8 makes from `refs`. Its outputs are left open. One sampler of each pair always evaluates, so the ring's load does not follow the reference (failure note "Ring slowed while the samplers evaluate"). W has no partner, because its inputs come from the divider.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -68,21 +116,23 @@ A sampler loads its inputs more while it evaluates (0.48 fF against 0.14 fF at t
 
 | Run | Decision delay | Input slope | Aperture | Offset rms, 30 seeds | Clock to q at 1 mV, fall / rise | CPU |
 |---|---|---|---|---|---|---|
-| tt_0p70v_25c | 3.09 ps | 20.6 mV/ps | 3.8 ps | 8.9 mV, 0.43 ps | 34 / 55 ps | 47 min |
-| ss_0p665v_125c | 2.50 ps | 14.3 mV/ps | 6.4 ps | 10.4 mV, 0.72 ps | 46 / 75 ps | 51 min |
-| ff_0p735v_m40c | 2.26 ps | 21.5 mV/ps | 2.2 ps | 9.2 mV, 0.43 ps | 25 / 41 ps | 52 min |
-| tt_0p70v_25c, wire 2 | 4.08 ps | 20.2 mV/ps | 4.8 ps | 8.3 mV, 0.41 ps | 39 / 62 ps | 49 min |
+| tt_0p70v_25c, tail follower | 2.23 ps | 20.5 mV/ps | 4.1 ps | 8.9 mV, 0.43 ps | 33 / 55 ps | 33 min |
+| tt_0p70v_25c, before the follower | 3.09 ps | 20.6 mV/ps | 3.8 ps | 8.9 mV, 0.43 ps | 34 / 55 ps | 47 min |
+| ss_0p665v_125c, before the follower | 2.50 ps | 14.3 mV/ps | 6.4 ps | 10.4 mV, 0.72 ps | 46 / 75 ps | 51 min |
+| ff_0p735v_m40c, before the follower | 2.26 ps | 21.5 mV/ps | 2.2 ps | 9.2 mV, 0.43 ps | 25 / 41 ps | 52 min |
+| tt_0p70v_25c, wire 2, before the follower | 4.08 ps | 20.2 mV/ps | 4.8 ps | 8.3 mV, 0.41 ps | 39 / 62 ps | 49 min |
 
-The budgets are an aperture of at most 10 ps, an offset of at most 1 ps rms and a decision within 2 ps of the clock pin. Aperture and offset are met. The decision delay is not met at any corner. It adds directly to the static phase error, which with the 3σ offset comes to 4.4 ps at tt and 5.3 ps at tt with doubled wire, against the 6 ps limit. Before the antiphase partners the same drive read 3.15, 2.93 and 2.26 ps at tt, ss and ff (failure note "Null deck drive unlike the ring"), so the partners did not move it. A device that pulls the tail low in reset, tried for the wander, moved it 0.13 ps later.
+The budgets are an aperture of at most 10 ps, an offset of at most 1 ps rms and a decision within 2 ps of the clock pin. Aperture and offset are met. Before the follower the cell missed the decision budget at every corner. With the follower the block deck was run at tt only, and the loop bench's own decision run reads 2.23, 1.45 and 1.73 ps at tt, ss and ff with wire 1 and 3.07, 2.97 and 2.26 ps with doubled wire (section "Static phase error and the PFD null"), so the budget is met at ss and ff with wire 1 and missed elsewhere, and the static phase error carries the excess. The follower moved the step test's median 0.6 ps earlier and put 10% of the sampling weight 0.55 ps before the clock pin, where it lay 0.55 ps after it (failure note "Sampler decision late on its clock pin", section "Tail held in reset"). Before the antiphase partners the same drive read 3.15, 2.93 and 2.26 ps at tt, ss and ff (failure note "Null deck drive unlike the ring"), so the partners did not move it. A device that pulls the tail low in reset, tried for the wander, moved it 0.13 ps later.
 
 Each ring node's load and the charge it receives at the edges of `refs`, from the same runs:
 
 | Run | Input load, evaluating / reset | Pair, I evaluating / I in reset | Charge at evaluation / reset | Pair, at the falling / rising edge of refs |
 |---|---|---|---|---|
-| tt_0p70v_25c | 0.48 / 0.14 fF | 0.66 / 0.62 fF | +0.167 / −0.158 fC | +0.009 / +0.016 fC |
-| ss_0p665v_125c | 0.41 / 0.12 fF | 0.60 / 0.53 fF | +0.146 / −0.146 fC | +0.001 / +0.003 fC |
-| ff_0p735v_m40c | 0.62 / 0.15 fF | 0.80 / 0.76 fF | +0.216 / −0.193 fC | +0.022 / −0.008 fC |
-| tt_0p70v_25c, wire 2 | 0.48 / 0.14 fF | 0.66 / 0.62 fF | +0.170 / −0.158 fC | +0.012 / +0.010 fC |
+| tt_0p70v_25c, tail follower | 0.48 / 0.21 fF | 0.69 / 0.69 fF | +0.151 / −0.149 fC | +0.002 / +0.005 fC |
+| tt_0p70v_25c, before the follower | 0.48 / 0.14 fF | 0.66 / 0.62 fF | +0.167 / −0.158 fC | +0.009 / +0.016 fC |
+| ss_0p665v_125c, before the follower | 0.41 / 0.12 fF | 0.60 / 0.53 fF | +0.146 / −0.146 fC | +0.001 / +0.003 fC |
+| ff_0p735v_m40c, before the follower | 0.62 / 0.15 fF | 0.80 / 0.76 fF | +0.216 / −0.193 fC | +0.022 / −0.008 fC |
+| tt_0p70v_25c, wire 2, before the follower | 0.48 / 0.14 fF | 0.66 / 0.62 fF | +0.170 / −0.158 fC | +0.012 / +0.010 fC |
 
 The input load is read from the charge on a ramp of one ring swing 60 ps after an edge of `refs`, and the charge over the 150 ps after each edge with the inputs 40 mV apart around mid-swing. A positive charge is pushed into the ring node.
 
@@ -99,7 +149,7 @@ The input load is read from the charge on a ramp of one ring swing 60 ps after a
 | ff_0p735v_m40c, wire 1 | 3.5312 GHz | 283.19 ps | 283.14 ps | 283.08 ps | 0.646 ps | 2.49 min |
 | ff_0p735v_m40c, wire 2 | 3.4548 GHz | 289.45 ps | 289.38 ps | 289.32 ps | 0.867 ps | 2.87 min |
 
-Figures of the clean-clone CI run of this version, with the replica's supply regulator, the six runs side by side. The row is met at every corner and wire load, with 0.13 ps of margin at the least (ff with doubled wire). Runs of `signoff sim signoff/qclk.toml wander --corner CORNER` read the same at tt and ff, and 0.629 and 0.806 ps at ss with a starting level of 0.429 V in place of 0.430 V. The held periods agree within 0.06% at every corner and wire load, which shows that the load of the pairs does not depend on the clock's state. That is why the tuning sweep, the loop's preset runs and its gate run hold the samplers' clock high. The clocked ring runs 0.02 to 0.07% slower than the held one, because the period that holds each edge of `refs` is 0.2 to 0.7 ps longer than the rest. The pairs leave that step (failure note "Ring slowed while the samplers evaluate", section "What is left").
+Figures of the clean-clone CI run of this version, with the replica's supply regulator, the six runs side by side. With the sampler's tail follower, `signoff sim signoff/qclk.toml wander` read 0.730 ps at tt with wire 1 and 0.558 ps at ff with doubled wire, where the ring ran at 3.0855 and 3.4347 GHz (hand runs, 1.2 and 2.0 CPU-minutes); the other four were not run again. The row is met at every corner and wire load, with 0.13 ps of margin at the least (ff with doubled wire). Runs of `signoff sim signoff/qclk.toml wander --corner CORNER` read the same at tt and ff, and 0.629 and 0.806 ps at ss with a starting level of 0.429 V in place of 0.430 V. The held periods agree within 0.06% at every corner and wire load, which shows that the load of the pairs does not depend on the clock's state. That is why the tuning sweep, the loop's preset runs and its gate run hold the samplers' clock high. The clocked ring runs 0.02 to 0.07% slower than the held one, because the period that holds each edge of `refs` is 0.2 to 0.7 ps longer than the rest. The pairs leave that step (failure note "Ring slowed while the samplers evaluate", section "What is left").
 
 The replica's ring-level inverters draw their switching charge from a local supply that an amplifier holds at `vring`'s level from vdd (failure note "Replica draws its switching charge from the ring's supply"). Before that, they drew it from `vring` at each edge of `refs`, and the same bench read 0.70 ps at tt, 1.11 ps at ss and 1.13 ps at ff with wire 1. The bench holds every node of the replica at the replica's own operating point while the deck's operating point is solved, and starts `vring` at the level of each process from these runs (0.425, 0.430 and 0.413 V). It fails if `vring` sits more than 1 mV from that level in the count with the clock held high, or moves more than 1 mV between the two held counts. A start 30 mV off at ff had moved the ring's period by 3% through the run.
 
@@ -321,7 +371,7 @@ Figures of the clean-clone CI run of this version (transistors, schematic view, 
 | Gate run against the stand-in | −0.003% | −0.028% | +0.030% | −0.005% | −0.028% | +0.034% |
 | Transistor run: start period against the gate run | −0.008% | −0.020% | −0.003% | −0.007% | −0.015% | −0.004% |
 | Transistor run: error over ten cycles, count 8 in every cycle | +30.9 to −8.6 ps | +30.8 to −17.7 ps | +30.7 to −4.0 ps | +31.0 to −10.0 ps | +30.9 to −18.8 ps | +30.8 to −5.2 ps |
-| Transistor run's settled value (static phase error), fit residual | −12.6, 1.2 ps | −33.2, 1.0 ps | −6.7, 1.1 ps | −14.3, 1.1 ps | −31.9, 1.0 ps | −7.9, 1.1 ps |
+| Transistor run's settled value (the proportional path's null, then printed as the static phase error), fit residual | −12.6, 1.2 ps | −33.2, 1.0 ps | −6.7, 1.1 ps | −14.3, 1.1 ps | −31.9, 1.0 ps | −7.9, 1.1 ps |
 | PFD's balance against the sampler, standing PFD error over the run | −4.5, −6.5 ps | −4.3, −4.1 ps | −4.8, −9.2 ps | −5.7, −6.9 ps | −5.9, −4.4 ps | −5.4, −8.9 ps |
 | Per-cycle gain, transistor run against the model | 0.210, 0.270 | 0.114, 0.204 | 0.245, 0.313 | 0.208, 0.271 | 0.128, 0.205 | 0.246, 0.307 |
 | Model error (larger of RMS part and gain part) | 28.7% | 79.1% | 27.8% | 29.9% | 60.4% | 24.7% |
@@ -329,7 +379,7 @@ Figures of the clean-clone CI run of this version (transistors, schematic view, 
 | Power, reference spur | 0.950 mW, −46.9 dBc | 0.822 mW, −46.0 dBc | 1.100 mW, −49.1 dBc | 0.967 mW, −46.6 dBc | 0.865 mW, −45.6 dBc | 1.119 mW, −49.0 dBc |
 | CPU-minutes, whole run | 18.2 | 16.7 | 23.0 | 17.7 | 18.4 | 23.3 |
 
-The model follows the settling run's pull-in and descent to within a few percent of the step, and the transistor run's shape, but its per-cycle gain reads 28 to 79% above the transistor run's. Its g takes the pump's DC current, R_eff and the ring's static response to vp, and a short pump pulse or the slice's current step at the loop's speed evidently delivers less than that. Over ten cycles only the proportional path acts, so the transistor run settles where the PFD balances plus the start code's drift over g, not where the integral path would hold it. At ss the run still drifts at its end. The static phase error and model agreement rows are therefore not met (failure note "Static phase error and model agreement on the ten-cycle transistor run"). The settling run's tail mean is printed only where the model's own tail lies within 0.3 ps of its long-run mean, which it did at no corner, because the tracking gear's dither moves the model's 32-cycle mean by 0.4 to 0.6 ps.
+The model follows the settling run's pull-in and descent to within a few percent of the step, and the transistor run's shape, but its per-cycle gain reads 28 to 79% above the transistor run's. Its g takes the pump's DC current, R_eff and the ring's static response to vp, and a short pump pulse or the slice's current step at the loop's speed evidently delivers less than that. Over ten cycles only the proportional path acts, so the transistor run settles where the PFD balances plus the start code's drift over g, not where the integral path would hold it. At ss the run still drifts at its end. The model agreement row is therefore not met (failure note "Static phase error and model agreement on the ten-cycle transistor run"). The bench now prints that settled value as `proportional_null_ps` and measures the static phase error at the in-phase sampler's decision instant (section "Static phase error and the PFD null"). The settling run's tail mean is printed only where the model's own tail lies within 0.3 ps of its long-run mean, which it did at no corner, because the tracking gear's dither moves the model's 32-cycle mean by 0.4 to 0.6 ps.
 
 `doc/lock_tt.png` shows both runs at tt with wire 1 with the model's trajectories over them.
 

@@ -18,6 +18,7 @@ The loop model's g is the product of the pump's DC current, the effective resist
 | 2 | Ten-cycle run from the gate run's state at the settling run's code, vp at the pump's quiet level (loop bench hand runs at wire 1 before the proportional path change) | Errors end at −9.5 ps (tt), −16.5 ps (ss) and −3.9 ps (ff), still falling; no fit was made in that version |
 | 3 | As 2, with vp and the pump's reference started at the settling run's locked level and the gate run's slice gate moved with them (hand runs at wire 1, this version's cells) | e∞ = −12.0 ps (tt), −35.0 ps (ss), −6.8 ps (ff), fit residual 1.05 to 1.10 ps. vp returned to its quiet level within the run's lead, so the start period moved 0.04 to 0.07% from the gate run's (the ff run failed the start gate). Model error 38.7, 77.2 and 29.9% |
 | 4 | As 2 with this version's cells (clean-clone CI run) | e∞ = −12.6, −33.2 and −6.7 ps at tt, ss and ff, and −14.3, −31.9 and −7.9 ps with doubled wire, fit residual 0.99 to 1.22 ps. The start period lies within 0.008 to 0.020% of the gate run's. Model error 28.7, 79.1 and 27.8% (29.9, 60.4 and 24.7% with doubled wire), where the RMS part is 7.9 to 19.8% of the start offset and the per-cycle gain reads 0.210, 0.114 and 0.245 against the model's 0.270, 0.204 and 0.313 |
+| 5 | The static phase error row no longer reads this run. The loop bench measures the in-phase sampler's decision delay, three sigma of its offset over 30 seeds and the loop model's mean in lock, and prints the settled value as `proportional_null_ps` (hand runs of that part at every corner and wire load, datasheet, section "Static phase error and the PFD null") | 4.14 to 6.50 ps with the sampler as it was, the most at ss with doubled wire, so the sampler's tail is now held in reset (failure note "Sampler decision late on its clock pin"); then 3.66 to SSW2 ps. Model agreement is unchanged |
 
 Attempt 3 was taken out again. A start code that holds the fraction of the accumulator, or a start state at the settling run's locked vp that the pump itself holds, are the next candidates, and the model needs the pump's charge per picosecond of PFD lead from a dynamic run of the PFD and pump.
 
