@@ -64,6 +64,8 @@ Each variant below was tried in the loop bench's decision run (the part alone, p
 
 The follower holds the tail near the clock less a threshold through reset (0.43 V at tt with both inputs at mid-swing, operating point), so the pair conducts as soon as the clock falls. The 48-fin tail was not taken, because it adds 30% to the clock pin's load. With the follower the clock pin draws the same charge as before (2.15 fF against 2.16 to 2.20 fF, a 50 ps edge at tt), since the tail swings less.
 
+With the follower the loop bench's part reads a decision delay of 2.23, 1.45 and 1.73 ps at tt, ss and ff with wire 1 and 3.07, 2.97 and 2.26 ps with doubled wire, and a static phase error of 3.66 to 5.07 ps, so the row holds 0.93 ps of margin at the least (datasheet, section "Static phase error and the PFD null"). The 2 ps budget of the decision is still missed at tt and with doubled wire. The block deck at tt with wire 1 reads 2.23 ps in place of 3.09 ps.
+
 The follower has costs, which were measured and accepted:
 
 - In reset the pair conducts into `dinp` and `dinn`, which the 1-fin resets then hold up to 50 mV above ground. The decision therefore takes in the last few picoseconds before the clock edge, and 10% of the sampling weight now lies 0.55 ps before it. The earlier rule (at most 10% before the edge) was set against floating `dinp` and `dinn`, which take up the input over the whole reset phase; here they stay held, so the memory is a few picoseconds. Stronger resets put the 10% point back at the edge but gave 0.23 ps of the gain away.
