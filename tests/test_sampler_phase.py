@@ -331,3 +331,22 @@ def test_predicted_offsets_follow_a_linear_sampler():
     error = np.sqrt(np.mean((predicted - truth) ** 2))
     print(f"prediction error {error / MV:.3f} mV rms against offsets of {np.sqrt(np.mean(truth ** 2)) / MV:.2f} mV")
     assert error < 1.5 * MV
+
+
+def test_step_check_fails_a_step_the_pacer_did_not_hold():
+    print("median step against the pacer's 0.5 ps")
+    sampler_phase.check_step(np.arange(0.0, 100e-12, 0.55e-12), 10e-12, 90e-12, 0.5 * PS, "run")
+    with pytest.raises(simlib.SimulationError, match="time step"):
+        sampler_phase.check_step(np.arange(0.0, 100e-12, 1e-12), 10e-12, 90e-12, 0.5 * PS, "run")
+    with pytest.raises(simlib.SimulationError):
+        sampler_phase.check_step(np.array([0.0, 50e-12]), 10e-12, 90e-12, 0.5 * PS, "run")
+
+
+def test_reference_source_puts_the_edges_of_refs_where_asked():
+    line = sampler_phase.reference_source(0.7, 550e-12, 1.8e-9, 33.5e-12)
+    times = [float(value) for value in line[line.index("(") + 1:-1].split()[0::2]]
+    levels = [float(value) for value in line[line.index("(") + 1:-1].split()[1::2]]
+    print(line)
+    # the source falls a reference delay before refs rises, and rises a delay before refs falls
+    assert times[1] == pytest.approx(550e-12 - 33.5e-12) and levels[1:3] == [0.7, 0.0]
+    assert times[3] == pytest.approx(1.8e-9 - 33.5e-12) and levels[3:5] == [0.0, 0.7]
