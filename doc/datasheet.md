@@ -18,7 +18,7 @@ Figures from the clean-clone CI run of this version (transistors, schematic view
 | Ring phase wander (project row) | ≤ 1 ps peak to peak over a reference cycle | wander bench | met, 0.694 to 0.962 ps |
 | Quadrature, duty cycle | ≤ 5°, 50 ±2% | phases bench | not built yet |
 | Lock on transistors | locks and holds | loop bench, two-run substitute | met at every corner with wire 1 and at tt and ff with doubled wire; at ss with doubled wire the transistor run drifts and fails its correction check |
-| Static phase error | ≤ 6 ps | loop bench, in-phase sampler's decision instant, offset and loop model | met in hand runs of that part at every corner and wire load: 3.66 to 5.07 ps (section "Static phase error and the PFD null"); the CI run above read the ten-cycle run's settled value, 6.7 to 33.2 ps |
+| Static phase error | ≤ 6 ps | loop bench, in-phase sampler's decision instant, offset and loop model | met in hand runs of that part at every corner and wire load, 3.66 to 5.07 ps, and 4.24 ps in a hand run of the whole loop bench at tt (section "Static phase error and the PFD null"); the CI run above read the ten-cycle run's settled value, 6.7 to 33.2 ps |
 | Power at tt | ≤ 20 mW | loop bench transistor run | 0.950 mW, 0.967 mW with doubled wire |
 | Bandwidth, peaking | 12 to 30 MHz, ≤ 2 dB | model bench | met: 14.9 to 24.1 MHz, 0.24 to 0.40 dB |
 | Model agreement | ≤ 20% | loop bench, model against the ten-cycle run | not met: 24.7 to 79.1% |
@@ -66,6 +66,8 @@ Hand runs of this part alone (`python3 benches/sampler_phase.py`) at each corner
 | ff_0p735v_m40c, wire 2 | 20, 0.4163 V | 2.26 ps | 22.8 mV/ps, 0.208 V | 13.3 mV | 1.74 ps | −0.03 ps | −2.29 ps | 4.04 ps | 5, 4 | 1.33 min |
 
 The runs at tt and ss with doubled wire took their preset figures from a preset search with this version's sampler, and the other four from one with the sampler before its tail follower, whose ring ran up to 0.6% faster (section "Ring wander"). The row is met at every corner and wire load, with 0.93 ps of margin at the least (ss with doubled wire). The 30 seeds give 13.1 to 14.9 mV rms. A fit of the offsets at tt, linear in the offsets drawn (0.6 mV rms residual, sampler before the follower), gives 9.6 mV rms over 3000 seeds, so these 30 lie at the high end of that spread. With the sampler before the follower the same part read 5.01, 5.13 and 4.14 ps at tt, ss and ff with wire 1 and 5.86 and 6.50 ps at tt and ss with doubled wire (failure note "Sampler decision late on its clock pin").
+
+The whole loop bench at tt with wire 1 (`signoff sim signoff/qclk.toml loop --corner tt_0p70v_25c --at wire=1`, hand run, 14.2 CPU-minutes) printed the part in place, after its own preset search at band 10 and the transistor run's `pfd_null_ps` of −4.63 ps: a decision delay of 2.22 ps at 21.4 mV/ps, 14.0 mV rms of offset (1.96 ps), a model mean of −0.05 ps and a static phase error of 4.24 ps, in 0.87 CPU-minutes. Its settling run ended at −2.4 to −3.1 ps over its last five cycles, beside a mean offset of −2.28 ps; its tail mean was not printed, because the model's tail did not settle within 0.3 ps. The same run printed `proportional_null_ps` = −11.38 ps and a power of 1.000 mW, against 0.950 mW in the CI run before the follower.
 
 The part took 0.75 to 1.33 CPU-minutes a corner, with other runs beside it on this machine. It was checked once against the block deck (`benches/blocks/sampler.sp`, hand runs at tt with wire 1), with the deck's band 15 and 0.429 V ring supply, and with the offsets of the deck's 37 devices drawn by ngspice's own generator on its seeds in place of the part's draws:
 
