@@ -24,6 +24,7 @@ import compare  # noqa: E402
 import measure  # noqa: E402
 import pacer  # noqa: E402
 import presets  # noqa: E402
+import sampler_phase  # noqa: E402
 import simlib  # noqa: E402
 import startstate  # noqa: E402
 import tuning  # noqa: E402
@@ -896,9 +897,9 @@ def transistor_check(corner, fit, lock, cycles, offset=25e-12):
             start_ok = all(row[-1] for row in rows) and abs(period_error) <= PERIOD_LIMIT
     print(f"loop: transistor part {(cpu_minutes() - used) * 60:.0f} CPU-seconds", flush=True)
 
-    null = None
     # standing PFD error over every reference period of the record, and the PFD's null against
     # the sampler's from the same periods, which the start offset's decay does not bias
+    null = None
     try:
         whole = whole_periods(time_axis, ref[1:], 1 / REF_HZ)
         pfd = measure.pfd_error(time_axis, table["xtop.up"], table["xtop.dn"], corner.vdd / 2, ref, 1 / REF_HZ,
@@ -992,8 +993,10 @@ def main():
     print(f"settle_model_rms_ps = {rms * 1e12:.3f}")
     print(f"settle_model_rms_pct = {relative * 100:.2f}")
     print(f"settle_loop_gain = {agreement.loop_gain(measured[:compare.settling_interval(measured)]):.4f}")
+    tail = None
     if settled_tail(params, fit, unwrapped, codes):
-        print(f"settle_tail_ps = {abs(measure.static_phase_error(errors)) * 1e12:.3f}")
+        tail = measure.static_phase_error(errors)
+        print(f"settle_tail_ps = {abs(tail) * 1e12:.3f}")
     else:
         print("loop: the model's tail is not settled within 0.3 ps at the run's end, so the settling run's tail "
               "mean is not given")
@@ -1018,12 +1021,26 @@ def main():
         print(f"loop: not locked: {'; '.join(reasons)}")
     print(f"locked = {int(not reasons)}")
 
-    # static phase error, the settled value of the transistor run
+    # The ten-cycle run settles where the proportional path alone balances its start, which is
+    # for diagnosis only: over ten cycles the integral path moves the code by one LSB at most
     settled, ratio, residual = agreement.settled_fit(check.errors)
     print(f"loop: transistor run settles at {settled * 1e12:.2f} ps, decaying by {ratio:.3f} a cycle, fit "
-          f"residual {residual * 1e12:.3f} ps rms", flush=True)
-    print(f"static_phase_error_ps = {abs(settled) * 1e12:.3f}")
-    print(f"static_fit_residual_ps = {residual * 1e12:.3f}")
+          f"residual {residual * 1e12:.3f} ps rms: the proportional path's null", flush=True)
+    print(f"proportional_null_ps = {settled * 1e12:.3f}")
+    print(f"proportional_fit_residual_ps = {residual * 1e12:.3f}")
+
+    # Static phase error at the in-phase sampler's decision instant, with the settling run's tail
+    # beside it. A failed run there leaves the row without its figure, and the bench prints the
+    # rest before it stops with the error.
+    failed = None
+    try:
+        static = sampler_phase.report(corner, fit, params, on_frequency_code(fit), check.null)
+    except (simlib.SimulationError, ValueError) as error:
+        print(f"loop: no static phase error: {error}", flush=True)
+        failed, static = error, None
+    if static is not None and tail is not None:
+        print(f"loop: settling run's tail mean {tail * 1e12:+.2f} ps against a mean offset of {static[0] * 1e12:+.2f} ps "
+              f"at the sampler", flush=True)
 
     # model against the transistor run from its first counted cycle, with the logic's start state,
     # the gate run's frequency at the integer code and the PFD's null from the run
@@ -1054,6 +1071,8 @@ def main():
     if check.spur is not None:
         print(f"spur_dbc = {check.spur:.2f}")
     print(f"loop: {cpu_minutes():.1f} CPU minutes in ngspice for this corner")
+    if failed is not None:
+        raise failed
 
 
 if __name__ == "__main__":
