@@ -17,7 +17,12 @@ def window(angle, half_width):
     return f"(1 + tanh({scale:.6g} * ({angle} - {math.cos(half_width):.9f}))) / 2"
 
 
-def sources(terms, step, trtol=1.0):
+def span(start, stop, edge):
+    """Smooth window in time, 1 from start to stop, with tanh edges of the given time constant"""
+    return f"(tanh((time - {start:.9e}) / {edge:.3e}) - tanh((time - {stop:.9e}) / {edge:.3e})) / 2"
+
+
+def sources(terms, step, trtol=1.0, chgtol=1e-15):
     """Sources that hold the step near the given one wherever any of the terms is near 1
 
     ngspice has no maximum step that varies in time, so the pacer works through the truncation
@@ -27,7 +32,8 @@ def sources(terms, step, trtol=1.0):
     so the step stays steady and few points are rejected. Breakpoints would not do, because
     ngspice restarts at a tenth of the step after each one. The step that a sine allows grows as
     the cube root of trtol over its third derivative, so a larger trtol takes a larger amplitude,
-    up to GAIN, and the rest as a faster sine.
+    up to GAIN, and the rest as a faster sine. The capacitors scale with the deck's chgtol, which
+    sets the floor.
     """
     gain = min(trtol, GAIN)
     rate = 2 * math.pi * CYCLES_PER_STEP * (trtol / gain) ** (1 / 3) / step
@@ -36,4 +42,4 @@ def sources(terms, step, trtol=1.0):
             f".func pacer_window() {{1 - {envelope}}}",
             *[f"bpacer{index} pacer{index} 0 V={{{VOLTS * gain:.4g} * pacer_window() * sin({rate:.9e} * time + "
               f"{math.pi * index / PHASES:.6f})}}" for index in range(PHASES)],
-            *[f"cpacer{index} pacer{index} 0 {FARADS:g}" for index in range(PHASES)]]
+            *[f"cpacer{index} pacer{index} 0 {FARADS * chgtol / 1e-15:g}" for index in range(PHASES)]]
