@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Ring phase wander bench"""
+import re
 import sys
 from pathlib import Path
 
@@ -7,6 +8,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import pacer  # noqa: E402
 import presets  # noqa: E402
 import simlib  # noqa: E402
 import tuning  # noqa: E402
@@ -19,34 +21,61 @@ CODE = 505
 REF_HZ = 400e6
 EDGE = 10e-12
 
-# The run starts with the samplers' clock high and counts its period from HIGH_COUNT. The
-# reference then clocks the samplers for CYCLES whole cycles from FIRST_EDGE and stops high, so
-# that their clock is held low from the last edge, where the last period count starts HOLD_SETTLE
-# later and runs for HOLD_COUNT.
-HIGH_COUNT = (1.2e-9, 2.6e-9)
-FIRST_EDGE = 2.7e-9
+# The run starts with the ring running and the samplers' clock high, releases the divider at
+# DIVIDER_RELEASE and counts the ring's period over HIGH_COUNT. The reference then clocks the
+# samplers for CYCLES whole cycles from FIRST_EDGE and stops high, so that their clock is held low
+# from the last edge, where the last period count starts HOLD_SETTLE later and runs for
+# HOLD_COUNT. Each count takes whole periods of the four phase pairs' crossings, so it must hold
+# 1.125 periods (0.43 ns at ss). Started at its running state, the ring's period at tt moves by
+# 0.003% a nanosecond from 0.3 ns on, where it moved 0.02% a nanosecond over the first 2 ns of a
+# run started from the operating point's band bank.
+DIVIDER_RELEASE = 0.15e-9
+HIGH_COUNT = (0.35e-9, 0.8e-9)
+FIRST_EDGE = 0.85e-9
 CYCLES = 2
-HOLD_SETTLE = 0.3e-9
-HOLD_COUNT = 1.2e-9
-DIVIDER_RELEASE = 1.0e-9
+HOLD_SETTLE = 0.2e-9
+HOLD_COUNT = 0.45e-9
 
 # End the run off the output grid. With the stop on a whole number of 4 ps steps, runs ending at
 # 9.3, 9.4 and 9.5 ns took a last step below the smallest step and stopped there with "timestep
 # too small", while 9.5004 ns ran to its end.
 STOP_OFFSET = 0.4e-12
 
-# Maximum step by process, as in the loop's gate run. At the fast process a longer step across
-# the samplers' latch edges lets Newton reach NaN.
-MAX_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 2e-12}
+# Maximum step by process. At the fast process the samplers' latches need a step of 2 ps or less
+# as they resolve: at 4 ps the run stopped with NaN at the first clock edge, and at 3 ps once in
+# two runs. There a step pacer holds EDGE_STEP over EDGE_WINDOW after every edge of the reference
+# source, both rising and falling, and MAX_STEP holds the rest. The pacer lands about 3% above
+# its target.
+MAX_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 3e-12}
+EDGE_STEP = {"ff": 1.8e-12}
+EDGE_WINDOW = (-10e-12, 110e-12)
+PACER_EDGE = 3e-12
+TRTOL = 7.0
+CHGTOL = 1e-14
 
-# Ring supply at these codes by process, from earlier runs of this deck, as the run's starting level.
+# Ring supply at these codes by process, from runs of this deck with the drawn wire, as the run's
+# starting level.
 # vring settles over several nanoseconds on its decoupling, so a run started 30 mV off (the tuning
 # deck's guess of 0.61 vdd at ff) drifts through the whole record and its period changes by 3%.
-START_LEVEL = {"tt": 0.425, "ss": 0.432, "ff": 0.413}
+START_LEVEL = {"tt": 0.4255, "ss": 0.4325, "ff": 0.4127}
 # The run is void if the ring's supply sits further than this from its starting level in the count
 # with the clock held high (a start 2 mV off at ff still moved the period by 0.2% through the run),
 # or moves further than this between the two held counts
 DRIFT_LIMIT = 1e-3
+
+# Band bank nodes behind an off switch float on their capacitor and follow their stage output by
+# a ratio below 1. The operating point leaves them near 0 V whatever the output's held level, while
+# a running ring keeps each one's lowest point near 0 V. An output held high at the operating point
+# so drives its off nodes about 0.1 V negative when it first falls, and they recharge through the
+# off switch over tens of nanoseconds. At tt that moved them 50 mV over 10 ns and the ring's period
+# by 0.03% over its first 2 ns. The run therefore starts every off node at its ratio times the held
+# output, with the ratios from a ramp of one stage's outputs at the run's band. At ss the nodes
+# still sink by about 3 mV a nanosecond from there, which the leakage at 125 C allows, and the
+# period moved 0.005% over the run.
+RING = Path(__file__).resolve().parents[1] / "spice/ring.spice"
+RATIO_RAMP = (50e-12, 100e-12)
+RATIO_STOP = 200e-12
+BITS = 5
 
 PAIRS = ["v(ph0)-v(ph180)", "v(ph45)-v(ph225)", "v(ph90)-v(ph270)", "v(ph135)-v(ph315)"]
 PROBES = PAIRS + ["v(samplerclk)", "v(vring)"]
@@ -64,6 +93,79 @@ def reference_source(vdd, edges):
     return " ".join(f"{time:.6e} {level:.4g}" for time, level in points)
 
 
+def stage_outputs(path=RING):
+    """Each ring stage's instance name with its two outputs, from the ring's netlist"""
+    stages = []
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if fields and re.fullmatch(r"xstage\d+", fields[0], re.I):
+            if len(fields) < 5:
+                raise simlib.SimulationError(f"ring stage line too short: {line}")
+            stages.append((fields[0].lower(), fields[3], fields[4]))
+    if not stages:
+        raise simlib.SimulationError(f"{path}: no ring stages")
+    return stages
+
+
+def band_ratios(corner, band, supply):
+    """Share of a stage output's rise that each off band node follows, by band bit
+
+    One stage with its outputs ramped from 0 V to the ring supply by sources, its band lines at
+    the band and the off nodes starting where the operating point puts them.
+    """
+    off = [bit for bit in range(BITS) if not (band >> bit) & 1]
+    lines = [f"* band node ratios, band {band}", corner.includes().rstrip(), "vsupply vdd 0 {vdd}",
+             f"vvring vring 0 {supply:.5f}", f"vin in 0 {supply / 2:.5f}",
+             f"vout outp 0 pwl(0 0 {RATIO_RAMP[0]:g} 0 {RATIO_RAMP[1]:g} {supply:.5f})",
+             f"vbar outn 0 pwl(0 0 {RATIO_RAMP[0]:g} 0 {RATIO_RAMP[1]:g} {supply:.5f})",
+             *[f"vband{bit} band{bit} 0 {0 if bit in off else corner.vdd}" for bit in range(BITS)],
+             "xstage in in outp outn vring 0 " + " ".join(f"band{bit}" for bit in range(BITS)) + " 0 ring_stage",
+             ".options method=trap", ".control", f"tran 1p {RATIO_STOP:g}",
+             "let tend = time[length(time) - 1]", 'echo "tend = $&tend"']
+    for bit in off:
+        for side in "pn":
+            lines += [f"meas tran {side}{bit}_low find v(xstage.{side}{bit}) at={RATIO_RAMP[0]:g}",
+                      f"meas tran {side}{bit}_high find v(xstage.{side}{bit}) at={RATIO_STOP:g}"]
+    lines += [".endc", ".end", ""]
+    measures, _ = simlib.run(corner.folder, "band_ratios", "\n".join(lines), stop_time=RATIO_STOP)
+    ratios = {}
+    for bit in off:
+        for side in "pn":
+            try:
+                ratio = (measures[f"{side}{bit}_high"] - measures[f"{side}{bit}_low"]) / supply
+            except KeyError as missing:
+                raise simlib.SimulationError(f"band_ratios: no measure {missing}") from None
+            if not 0.2 < ratio < 1.0:
+                raise simlib.SimulationError(f"band_ratios: off node {side}{bit} follows {ratio:.3f} of its output")
+            ratios[side, bit] = ratio
+    print("wander: off band nodes follow " + ", ".join(f"{side}{bit} {ratio:.3f}"
+                                                      for (side, bit), ratio in sorted(ratios.items())), flush=True)
+    return ratios
+
+
+def band_node_start(ratios, held):
+    """Starting levels of the off band nodes of every stage, from the held stage outputs"""
+    start = {}
+    for stage, outp, outn in stage_outputs():
+        for (side, bit), ratio in ratios.items():
+            output = outp if side == "p" else outn
+            if output not in held:
+                raise simlib.SimulationError(f"no held level for the ring node {output}")
+            start[f"xring.{stage}.{side}{bit}"] = ratio * held[output]
+    return start
+
+
+def edge_pacer(process, edges):
+    """Step pacer over the window after every rising and falling edge of the reference source, at the
+    processes that need one"""
+    if process not in EDGE_STEP:
+        return []
+    half = 0.5 / REF_HZ
+    moments = [moment for edge in edges for moment in (edge, edge + half)][:2 * len(edges) - 1]
+    terms = [pacer.span(moment + EDGE_WINDOW[0], moment + EDGE_WINDOW[1], PACER_EDGE) for moment in moments]
+    return pacer.sources(terms, EDGE_STEP[process], trtol=TRTOL, chgtol=CHGTOL)
+
+
 def deck(corner, kit, bias, edges, stop):
     """Ring with its sources, DAC, buffers, samplers, divider and replica, the samplers clocked from the reference"""
     lines = {"en": tuning.static(1), "settle": tuning.static(0), "kick": tuning.static(0),
@@ -79,13 +181,14 @@ def deck(corner, kit, bias, edges, stop):
     if corner.process not in START_LEVEL:
         raise simlib.SimulationError(f"no starting ring level for process {corner.process}")
     initial = presets.ring_start(bias, START_LEVEL[corner.process], corner.vdd)
+    initial.update(band_node_start(band_ratios(corner, BAND, START_LEVEL[corner.process]), initial))
     # At ff_0p735v_m40c the deck's operating point failed every gmin and source stepping with the
     # replica's nodes free (its copy of the divider's input stages, its supply regulator and its
     # output flop, whose output floats while its clock is low), and converged with them held.
     initial.update(presets.replica_point(corner, START_LEVEL[corner.process]))
     text = tuning.deck(corner, kit, f"ring wander at coarse {COARSE}, band {BAND}, DAC code {CODE}", lines, stop,
                        "wander.txt", initial=initial, code_nets=code_nets, probes=PROBES, max_step=step,
-                       cell_loads=True, direct=False)
+                       cell_loads=True, direct=False, extra=edge_pacer(corner.process, edges))
 
     # Clock the samplers through the analog top's reference buffers, and release the divider
     held_clock = "vsamplerclk samplerclk 0 {vdd}\n"
@@ -105,11 +208,22 @@ def deck(corner, kit, bias, edges, stop):
                                                     corner.vdd))
 
 
-def mean_period(edges, start, stop, label):
-    inside = edges[(edges >= start) & (edges <= stop)]
-    if inside.size < 3:
-        raise simlib.SimulationError(f"fewer than three ring edges with the samplers' clock {label}")
-    return 1 / measure.frequency(inside)
+def held_count(crossings, start, stop, label):
+    """Period over the whole periods of the phase pairs' crossings inside a count, and their span"""
+    classes = 2 * len(PAIRS)
+    inside = crossings[(crossings > start) & (crossings < stop)]
+    whole = (inside.size - 1) // classes * classes
+    if whole < classes:
+        raise simlib.SimulationError(f"fewer than one whole ring period with the samplers' clock {label}")
+    return (inside[whole] - inside[0]) * classes / whole, float(inside[0]), float(inside[whole])
+
+
+def span_mean(time_axis, value, span):
+    """Time average of a waveform over a span"""
+    inside = (time_axis >= span[0]) & (time_axis <= span[1])
+    if numpy.count_nonzero(inside) < 2:
+        raise simlib.SimulationError("too few samples in a held count")
+    return float(numpy.trapezoid(value[inside], time_axis[inside]) / numpy.ptp(time_axis[inside]))
 
 
 def analyse(folder, vdd, edges, stop, start_level):
@@ -140,13 +254,14 @@ def analyse(folder, vdd, edges, stop, start_level):
     print(f"wander: ring periods at ph0 (ps) {numpy.round(numpy.diff(ring) * 1e12, 2).tolist()}", flush=True)
     print(f"wander: vring {numpy.mean(vring[time_axis > HIGH_COUNT[0]]):.4f} V", flush=True)
 
-    # The supply's drift between the count with the clock held high and the count held low
-    early = vring[(time_axis >= HIGH_COUNT[0]) & (time_axis <= HIGH_COUNT[1])]
-    late = vring[time_axis >= falling[-1] + HOLD_SETTLE]
-    if early.size == 0 or late.size == 0:
-        raise simlib.SimulationError("no ring supply samples in a held count")
-    drift = float(numpy.mean(late) - numpy.mean(early))
-    offset = float(numpy.mean(early) - start_level)
+    # Held counts before and after the clocked cycles, over whole ring periods
+    high_period, *high = held_count(crossings, *HIGH_COUNT, "held high")
+    low_period, *low = held_count(crossings, falling[-1] + HOLD_SETTLE, stop, "held low")
+
+    # The supply's drift between the held counts, and its offset from the starting level
+    early, late = span_mean(time_axis, vring, high), span_mean(time_axis, vring, low)
+    drift = late - early
+    offset = early - start_level
     print(f"wander: ring supply {offset * 1e3:+.2f} mV from its starting level, drift {drift * 1e3:+.2f} mV",
           flush=True)
     if abs(offset) > DRIFT_LIMIT:
@@ -156,10 +271,8 @@ def analyse(folder, vdd, edges, stop, start_level):
         raise simlib.SimulationError(f"the ring supply drifted {drift * 1e3:+.2f} mV through the run, more than "
                                      f"{DRIFT_LIMIT * 1e3:g} mV, so the run did not start at its level")
 
-    # Periods with the clock held, before and after the clocked cycles
     return {"ring_frequency_ghz": 1 / period / 1e9, "ring_period_ps": period * 1e12,
-            "ring_period_clock_low_ps": mean_period(ring, falling[-1] + HOLD_SETTLE, stop, "held low") * 1e12,
-            "ring_period_clock_high_ps": mean_period(ring, *HIGH_COUNT, "held high") * 1e12,
+            "ring_period_clock_low_ps": low_period * 1e12, "ring_period_clock_high_ps": high_period * 1e12,
             "ring_wander_ps": max(spans) * 1e12}
 
 
