@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import kitcells  # noqa: E402
 import mergedevices  # noqa: E402
 import measure  # noqa: E402
+import pacer  # noqa: E402
 import simlib  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -33,17 +34,23 @@ COARSE = 4
 # The sweep starts from the operating point of the enabled bias with the kick held, and releases
 # the kick after KICK_RELEASE. The run fails if vbn or vbpf at the release are more than 1 mV off
 # their values at the end of the sweep or at the end of the bias start run, since a self-biased
-# core also has a state without current. Each band gets SETTLE to recover from the capacitor
-# switching, then a counting window of COUNT_PERIODS periods. The four phase pairs cross every
-# eighth of a period, so a window of 1.125 periods holds one whole period of crossings, and the
-# rest is margin for the windows' own estimate of the period. The windows follow the corner's own
-# speed, which the latched-start run measures at coarse 1, band 0 and DAC zero.
-KICK_RELEASE = 1e-9
-SETTLE = 0.15e-9
-SWITCH_SETTLE = 1.5e-9
+# core also has a state without current. Each band gets a settling time after its switch, then a
+# counting window of COUNT_PERIODS periods. The four phase pairs cross every eighth of a period, so
+# a window of 1.125 periods holds one whole period of crossings, and the rest is margin for the
+# windows' own estimate of the period, a straight line in period between the band ends. With the
+# drawn wire the bands read down to 3.1% slower than that line (band 16 at ff), and the rest of
+# the margin is for the wire load. The windows follow the corner's own speed, which the
+# latched-start run measures at coarse 1, band 0 and DAC zero.
+KICK_RELEASE = 0.5e-9
+SWITCH_SETTLE = 1.0e-9
 FULL_SETTLE = 3.5e-9
-COUNT_PERIODS = 1.3
+COUNT_PERIODS = 1.2
 SPEED_LIMITS = (0.5, 2.0)
+
+# Settling after a band switch by the highest band bit that it flips. A whole period counted from
+# these times read within 0.06% of one counted 1 ns later on average at tt and ss, where a fixed
+# 150 ps left the flips of bits 3 and 4 (bands 7 to 8, 15 to 16 and 23 to 24) 0.2 to 0.8% low.
+SETTLE_BY_BIT = (75e-12, 125e-12, 175e-12, 200e-12, 300e-12)
 EDGE = 10e-12
 BIAS_TOLERANCE = 1e-3
 SWITCH_TOLERANCE = 2e-3
@@ -60,10 +67,14 @@ BIAS_FINAL_WINDOW = 50e-9
 # of a 50 ps one
 BIAS_START_STEP = "200p"
 
-# Frequencies in GHz of bands 0 and 31 at tt, by coarse setting and DAC end, for the windows, as
-# this bench read them at tt with the drawn wire
-TT_ENDS = {(0, 0): (2.62, 1.62), (0, 1): (3.16, 1.98), (1, 0): (3.41, 2.16), (1, 1): (4.13, 2.48),
-           (2, 0): (4.16, 2.61), (2, 1): (4.75, 3.17), (3, 0): (4.68, 3.00), (3, 1): (5.59, 3.51)}
+# Frequencies in GHz of bands 0 and 31 by process, coarse setting and DAC end, for the windows, as
+# this bench read them with the drawn wire
+ENDS = {"tt": {(0, 0): (2.61, 1.62), (0, 1): (3.15, 1.97), (1, 0): (3.42, 2.15), (1, 1): (4.12, 2.63),
+               (2, 0): (4.10, 2.60), (2, 1): (4.93, 3.16), (3, 0): (4.69, 2.99), (3, 1): (5.60, 3.60)},
+        "ss": {(0, 0): (2.36, 1.42), (0, 1): (2.81, 1.70), (1, 0): (2.99, 1.82), (1, 1): (3.55, 2.17),
+               (2, 0): (3.48, 2.13), (2, 1): (4.06, 2.49), (3, 0): (3.89, 2.39), (3, 1): (4.41, 2.72)},
+        "ff": {(0, 0): (2.82, 1.83), (0, 1): (3.46, 2.26), (1, 0): (3.75, 2.48), (1, 1): (4.63, 3.08),
+               (2, 0): (4.59, 3.04), (2, 1): (5.62, 3.77), (3, 0): (5.26, 3.55), (3, 1): (6.51, 4.38)}}
 
 # The DAC steps from full scale to zero in groups of code lines, each group on its own kit
 # inverter, so that no driver carries all of the lines
@@ -82,6 +93,18 @@ PASSES = [(0, 1), (0, 0), (1, 0), (1, 1), (2, 0), (2, 1), (3, 0), (3, 1)]
 # 5 GHz, and 10 ps halves that for 1.4 times the CPU (failure note "Tuning bench over its CPU
 # budget", Second pass).
 MAX_STEP = os.environ.get("TUNING_MAX_STEP", "15p")
+
+# At ff the sweep stopped twice with NaN in the pass at coarse 3 and DAC full scale (6.6 GHz, 10
+# steps of 15 ps a period), 0.27 and 0.30 ns after a band switch, and ran to its end with a 12 ps
+# or 10 ps maximum step. A step pacer therefore holds STEPS_PER_PERIOD steps a period of the
+# fastest band over any pass that would get fewer, at the deck's truncation-error tolerance
+# (ngspice's default trtol and chgtol, with no XSPICE device in the deck). A pass that needs a
+# step within 5% of the maximum is left alone, since the pacer lands about 3% above its target.
+STEPS_PER_PERIOD = 12
+PACED_BELOW = 0.95
+PACER_EDGE = 20e-12
+TRTOL = 7.0
+CHGTOL = 1e-14
 
 # Phase nodes, and the stage outputs set by the latched run: 1 0 1 0 on both rails
 PHASES = ["ph0", "ph45", "ph90", "ph135", "ph180", "ph225", "ph270", "ph315"]
@@ -234,11 +257,12 @@ def ring_loads(cell_loads=False, release_partners=False):
 
 
 def deck(corner, kit, title, lines, stop, data, initial=None, code_nets=None, probes=None, vp_shift=0.0,
-         max_step=None, cell_loads=False, ring_level=None, direct=True, release_partners=False):
+         max_step=None, cell_loads=False, ring_level=None, direct=True, release_partners=False, extra=()):
     """Bench around the ring: bias, sources, DAC, proportional reference, buffers and loads
 
     With ring_level set, a source holds the ring supply node at that level in place of the ring,
     its buffers and loads. With direct unset, the operating point goes straight to gmin stepping.
+    Extra lines, such as a step pacer, follow the drivers.
     """
     vdd = corner.vdd
     text = [f"* {title}", corner.includes().rstrip(), f".include {kit}", f".include {ROOT / 'spice/ring.spice'}",
@@ -247,6 +271,7 @@ def deck(corner, kit, title, lines, stop, data, initial=None, code_nets=None, pr
     # Drive the logic lines
     for name, (level_of, times) in lines.items():
         text.append(driver(name, level_of, times, vdd).rstrip())
+    text += list(extra)
 
     # Bias, ring currents and ring
     text += ["xbias vdd 0 en settle vbp vbpf vbn bias",
@@ -322,23 +347,52 @@ def pass_settle(full):
     return FULL_SETTLE if full else SWITCH_SETTLE
 
 
-def schedule(speed=1.0):
-    """Band steps of the sweep, each with its counting window, for a ring speed relative to tt
+def band_settle(before, after):
+    """Settling after a band switch, by the highest bit that it flips"""
+    flipped = before ^ after
+    if not 0 < flipped < 1 << len(SETTLE_BY_BIT):
+        raise ValueError(f"no band switch from {before} to {after}")
+    return SETTLE_BY_BIT[flipped.bit_length() - 1]
+
+
+def schedule(ends, speed=1.0):
+    """Band steps of the sweep, each with its counting window, from a process's band ends and the ring's speed
+    relative to them
 
     Bands run up and down in turn, so the band stays put across each coarse or DAC switch.
     """
-    steps, time = [], KICK_RELEASE
+    steps, time, band = [], KICK_RELEASE, None
     for index, (coarse, full) in enumerate(PASSES):
         time += pass_settle(full)
         bands = range(BANDS) if index % 2 == 0 else reversed(range(BANDS))
-        fast, slow = TT_ENDS[coarse, full]
-        for band in bands:
+        fast, slow = ends[coarse, full]
+        for step, next_band in enumerate(bands):
+            settle = band_settle(band, next_band) if step else 0.0
+            band = next_band
             period = (1 / fast + (1 / slow - 1 / fast) * band / (BANDS - 1)) * 1e-9 / speed
-            count = SETTLE + COUNT_PERIODS * period
-            steps.append({"coarse": coarse, "full": full, "band": band, "start": time, "count": time + SETTLE,
-                          "stop": time + count})
-            time += count
+            steps.append({"coarse": coarse, "full": full, "band": band, "period": period, "start": time,
+                          "count": time + settle, "stop": time + settle + COUNT_PERIODS * period})
+            time = steps[-1]["stop"]
     return steps
+
+
+def process_ends(corner):
+    if corner.process not in ENDS:
+        raise simlib.SimulationError(f"no band ends for process {corner.process}")
+    return ENDS[corner.process]
+
+
+def pass_pacer(passes, switches):
+    """Step pacer over the passes whose fastest band needs a step below PACED_BELOW of MAX_STEP for
+    STEPS_PER_PERIOD steps a period, and the step that it holds there, the shortest that any of them needs"""
+    maximum = float(re.fullmatch(r"([0-9.]+)p", MAX_STEP).group(1)) * 1e-12
+    paced = [(begin, each) for begin, each in zip(switches, passes)
+             if min(step["period"] for step in each) / STEPS_PER_PERIOD < PACED_BELOW * maximum]
+    if not paced:
+        return [], None
+    held = min(step["period"] for _, each in paced for step in each) / STEPS_PER_PERIOD
+    terms = [pacer.span(begin, each[-1]["stop"] + PACER_EDGE, PACER_EDGE) for begin, each in paced]
+    return pacer.sources(terms, held, trtol=TRTOL, chgtol=CHGTOL), held
 
 
 def level_at(time, value, moment):
@@ -353,7 +407,7 @@ def window_mean(time, value, step):
 def sweep(corner, kit, speed):
     """One transient from the enable ramp through every coarse setting, band and DAC end"""
     name = "sweep"
-    steps = schedule(speed)
+    steps = schedule(process_ends(corner), speed)
     passes = [[step for step in steps if (step["coarse"], step["full"]) == key] for key in PASSES]
     switches = [0.0] + [each[0]["start"] - pass_settle(each[0]["full"]) for each in passes[1:]]
 
@@ -369,13 +423,17 @@ def sweep(corner, kit, speed):
         lines[f"band{bit}"] = ((lambda index, bit=bit: steps[index - 1]["band"] >> bit & 1 if index else 0), times)
 
     stop = steps[-1]["stop"]
+    extra, held = pass_pacer(passes, switches)
+    if held:
+        print(f"tuning: step held at {held * 1e12:.1f} ps in the passes faster than {STEPS_PER_PERIOD} steps a period",
+              flush=True)
     data = f"{name}.txt"
     probes = [*PAIRS, "i(vring)", "v(vring)", "v(vbn)", "v(vbpf)"]
-    print(f"tuning: running {name} to {stop * 1e9:.0f} ns, kick released at {KICK_RELEASE * 1e9:.0f} ns", flush=True)
+    print(f"tuning: running {name} to {stop * 1e9:.0f} ns, kick released at {KICK_RELEASE * 1e9:.1f} ns", flush=True)
     ports = len(dac_code_ports(corner))
     code_nets = [f"dac{index * DAC_GROUPS // ports}" for index in range(ports)]
     simlib.run(corner.folder, name, deck(corner, kit, f"tuning {name}", lines, stop, data, code_nets=code_nets,
-                                         probes=probes), stop_time=stop)
+                                         probes=probes, extra=extra), stop_time=stop)
     time, columns = read(corner.folder / data, len(probes))
     pairs, (current, vring, vbn, vbpf) = columns[:len(PAIRS)], columns[len(PAIRS):]
 
@@ -460,12 +518,12 @@ def latch(corner, kit):
     after = edges[edges > 2.5e-9]
     print(f"tuning: latch run, {before} edges before the kick, {after.size} in the last 1.5 ns", flush=True)
 
-    # Speed against tt for the sweep's windows; a ring that does not run gets the longest windows
+    # Speed against the process table for the windows; a ring that does not run gets the longest windows
     speed = SPEED_LIMITS[0]
     if after.size >= 4:
-        speed = measure.frequency(after) / 2 / (TT_ENDS[1, 0][0] * 1e9)
+        speed = measure.frequency(after) / 2 / (process_ends(corner)[1, 0][0] * 1e9)
         speed = min(max(speed, SPEED_LIMITS[0]), SPEED_LIMITS[1])
-    print(f"tuning: ring speed {speed:.3f} of tt for the windows", flush=True)
+    print(f"tuning: ring speed {speed:.3f} of the {corner.process} table for the windows", flush=True)
     return before, after, speed
 
 
