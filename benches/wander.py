@@ -26,15 +26,16 @@ EDGE = 10e-12
 # samplers for CYCLES whole cycles from FIRST_EDGE and stops high, so that their clock is held low
 # from the last edge, where the last period count starts HOLD_SETTLE later and runs for
 # HOLD_COUNT. Each count takes whole periods of the four phase pairs' crossings, so it must hold
-# 1.125 periods (0.43 ns at ss). Started at its running state, the ring's period at tt moves by
-# 0.003% a nanosecond from 0.3 ns on, where it moved 0.02% a nanosecond over the first 2 ns of a
-# run started from the operating point's band bank.
+# 1.125 periods, 0.45 ns at ss with the wire doubled, and the held-low count starts from the
+# samplers' clock, 26 ps after the reference edge. Started at its running state, the ring's period
+# at tt moves by 0.003% a nanosecond from 0.3 ns on, where it moved 0.02% a nanosecond over the
+# first 2 ns of a run started from the operating point's band bank.
 DIVIDER_RELEASE = 0.15e-9
-HIGH_COUNT = (0.35e-9, 0.8e-9)
+HIGH_COUNT = (0.3e-9, 0.85e-9)
 FIRST_EDGE = 0.85e-9
 CYCLES = 2
 HOLD_SETTLE = 0.2e-9
-HOLD_COUNT = 0.45e-9
+HOLD_COUNT = 0.55e-9
 
 # End the run off the output grid. With the stop on a whole number of 4 ps steps, runs ending at
 # 9.3, 9.4 and 9.5 ns took a last step below the smallest step and stopped there with "timestep
