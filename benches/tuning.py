@@ -48,8 +48,9 @@ COUNT_PERIODS = 1.2
 SPEED_LIMITS = (0.5, 2.0)
 
 # Settling after a band switch by the highest band bit that it flips. A whole period counted from
-# these times read within 0.06% of one counted 1 ns later on average at tt and ss, where a fixed
-# 150 ps left the flips of bits 3 and 4 (bands 7 to 8, 15 to 16 and 23 to 24) 0.2 to 0.8% low.
+# these times after a flip of bits 0 to 3 read within 0.07% of one counted 1 ns later on average
+# at tt and ss, where a fixed 150 ps left the flips of bits 3 and 4 (bands 7 to 8, 15 to 16 and 23
+# to 24) 0.2 to 0.8% low. Bit 4 still read 0.24% low at ss from 200 ps, the longest time tried.
 SETTLE_BY_BIT = (75e-12, 125e-12, 175e-12, 200e-12, 300e-12)
 EDGE = 10e-12
 BIAS_TOLERANCE = 1e-3
@@ -385,7 +386,10 @@ def process_ends(corner):
 def pass_pacer(passes, switches):
     """Step pacer over the passes whose fastest band needs a step below PACED_BELOW of MAX_STEP for
     STEPS_PER_PERIOD steps a period, and the step that it holds there, the shortest that any of them needs"""
-    maximum = float(re.fullmatch(r"([0-9.]+)p", MAX_STEP).group(1)) * 1e-12
+    match = re.fullmatch(r"([0-9.]+)p", MAX_STEP)
+    if not match:
+        raise simlib.SimulationError(f"maximum step {MAX_STEP} is not in ps")
+    maximum = float(match.group(1)) * 1e-12
     paced = [(begin, each) for begin, each in zip(switches, passes)
              if min(step["period"] for step in each) / STEPS_PER_PERIOD < PACED_BELOW * maximum]
     if not paced:
