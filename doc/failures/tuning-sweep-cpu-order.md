@@ -47,3 +47,62 @@ The old bench itself, with the band settling at 155 ps in place of 150 ps at tt,
 ## What is left
 
 The sweep's points fell by 2 to 3% and the bias start's by three quarters, so the bench's CPU is within a few percent of what it was, above the plan's 3 a run. Its 256 windows need 150 ps of settling and a whole period each, a fifth of the points follow the band switches' breakpoints, and the samplers and output buffers on the ring cost more than the ring. A window sized from each corner's own band ends would save about another tenth of the sweep.
+
+## Second pass
+
+### What was seen
+
+At this branch's first commit (80957f5), with the sampler's tail follower, the bias cell and the ring source as they are now, the bench took 4.66 CPU-minutes at tt and 4.37 at ss with wire 1, and at ff it stopped at 159.26 ns with NaN (failure note "Tuning sweep stopped with NaN at the fast corner"). These were hand runs, three side by side with 3 to 5 other ngspice runs on the machine.
+
+### Where the CPU goes
+
+A sweep deck with its bands held still (tt, 12 ns) took 4.6 Newton iterations a point at a 15 ps step, 4.2 at 10 ps and 6.4 at 20 ps, so a nanosecond of the running ring costs about 315 iterations at 15 ps, 430 at 10 ps and 325 at 20 ps. The step cannot buy CPU in either direction. Ten times the corner's reltol cut the iterations by 7% and a hundred times its vntol by 5%, so the count is not held up by the tolerances either (diagnostic runs only). Device evaluation takes 91 to 94% of the time (ngspice's `rusage`). The sweep's CPU therefore follows its simulated time, at about 1.6 CPU-seconds a nanosecond at tt, plus the points that ngspice spends after each breakpoint.
+
+### Fix
+
+| Lever | Effect |
+|---|---|
+| Band ends by process (tt, ss, ff, from this bench's runs with wire 1) in place of tt's scaled by the latched run's speed, and windows of 1.2 periods in place of 1.3 | with tt's table the bands read 0.876 to 1.124 of their estimate over the three corners, and now 0.971 to 1.014 with wire 1; a window held at least 1.165 periods |
+| Settling after a band switch by the highest band bit that it flips: 75, 125, 175, 200 and 300 ps for bits 0 to 4, in place of 150 ps for every switch | see below |
+| 1 ns after a coarse switch or a step down at DAC zero in place of 1.5 ns, and the kick released at 0.5 ns in place of 1 ns | the first note found both settled within 0.5 and 1 ns |
+| A step pacer holding 12 steps a period in the pass at coarse 3 and DAC full scale at ff | the ff sweep reaches its end (failure note "Tuning sweep stopped with NaN at the fast corner") |
+
+The settling times come from a sweep piece with 300 ps of settling and 2.3-period windows (hand runs at tt and ss, the first 32 switches). A whole period counted from a given time after each switch was compared with the window's last whole period:
+
+| Highest bit flipped, switches | Mean and worst error from 75 ps | from 150 ps | from 200 ps |
+|---|---|---|---|
+| bit 0, 16 and 14 | −0.025/0.16%, −0.053/0.13% | −0.015/0.18%, −0.023/0.07% | −0.007/0.11%, −0.013/0.06% |
+| bit 1, 8 and 7 | −0.07/0.12%, −0.14/0.20% | −0.010/0.08%, −0.051/0.09% | +0.022/0.11%, −0.031/0.10% |
+| bit 2, 4 and 4 | −0.30/0.31%, −0.32/0.48% | −0.04/0.10%, −0.08/0.13% | −0.005/0.05%, −0.028/0.09% |
+| bit 3, 2 and 2 | −0.95/1.0%, −1.18/1.21% | −0.04/0.09%, −0.17/0.17% | +0.025/0.14%, −0.073/0.17% |
+| bit 4, 1 and 1 | −2.3%, −2.0% | −0.26%, −0.75% | +0.03%, −0.24% |
+
+A single period reads with about 0.1% of noise at the 15 ps step. The fixed 150 ps left the switches of bits 3 and 4 (bands 7 to 8, 15 to 16 and 23 to 24) 0.2 to 0.8% low. The new times read bits 0 to 3 within 0.07% on average. Bit 4 was measured up to 200 ps only, where it still read 0.24% low at ss, so it gets 300 ps. The sweep now runs 150, 169 and 137 ns at tt, ss and ff in place of 171, 187 and 160 ns, in 12,180 and 13,461 points at tt and ss in place of 13,574 and 14,639.
+
+### Readings before and after
+
+Hand runs (`signoff sim signoff/qclk.toml tuning --corner CORNER --at wire=W -j 1`, `TUNING_JOBS=1`), three side by side each time, the first commit before and b1f5b24 after:
+
+| Corner, wire | CPU-minutes | fmin (GHz) | fmax (GHz) | overlap (%) |
+|---|---|---|---|---|
+| tt_0p70v_25c, 1 | 4.66, 4.14 | 1.6238, 1.6238 | 5.5861, 5.5921 | 76.22, 77.97 |
+| ss_0p665v_125c, 1 | 4.37, 4.10 | 1.4199, 1.4200 | 4.4150, 4.3986 | 72.02, 71.11 |
+| ff_0p735v_m40c, 1 | 4.79 to the stop at 159 ns, 4.34 | none, 1.8268 | none, 6.5319 | none, 80.34 |
+| tt_0p70v_25c, 2 | 4.79, 4.11 | 1.6117, 1.6117 | 5.3510, 5.3451 | 70.88, 73.95 |
+| ss_0p665v_125c, 2 | 4.76, 4.22 | 1.4100, 1.4101 | 4.2156, 4.2288 | 62.98, 62.28 |
+| ff_0p735v_m40c, 2 | 4.99, 4.27 | 1.8125, 1.8124 | 6.2617, 6.2039 | 73.51, 75.81 |
+
+Band by band, the 255 windows that both runs read at tt moved by −0.07% on average and 0.28% rms (up to 1.7% in single windows), and at ss by −0.09% and 0.17% rms (up to 0.9%). The first note saw 0.29% rms between two runs that differed only by 5 ps of settling, so that is the spread of a single window at this step. fmax at ss with wire 1 sits 0.1% below the 4.4037 to 4.4206 GHz of the earlier runs. fmax rests on one window. At ff with wire 2, windows placed from the printed, rounded speed (0.964), which moves the last ones by a few tens of ps, read the same waveform's fmax as 6.2476 GHz against the bench's 6.2039 GHz, so a fast window's one or two whole periods read with up to 0.7% of spread.
+
+### Attempts that did not work
+
+| Attempt | Run | Result |
+|---|---|---|
+| Band lines driven from sources with tanh edges, which set no breakpoints | tt, sweep piece to 40 ns | stopped at 28.85 ns with NaN, 96 ps after a band switch, as in the first note; up to there 10% fewer points than with PWL edges |
+| tanh edges and a step pacer holding 3 ps from 5 ps before to 35 ps after each band switch | tt, 40 ns, side by side with the PWL deck | reached its end with 3,197 points and 14,241 iterations against 3,057 and 13,429, and 71.7 against 55.0 CPU-seconds: the pacer's points outnumber those of the breakpoints, and a source expression with 256 terms costs about 1 ms an iteration |
+| tanh edges and a pacer holding 6 ps from 5 ps before to 25 ps after each switch | tt, 40 ns | stopped at 17.24 ns with NaN |
+| KLU in place of Sparse | the ff deck that stopped | stopped at the same point |
+
+### What is left
+
+The bench's CPU follows its simulated time. Its 256 windows need at least 1.125 periods each (about 95 ns at tt), the settling after the switches about 29 ns and the DAC and coarse switches 18 ns, so a sweep on these lines cannot go far below 140 ns at tt, or about 3.9 CPU-minutes a run with the machine loaded. The plan's 3 CPU-minutes a run would need a sweep of about 100 ns, which the windows alone fill.
