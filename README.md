@@ -109,12 +109,33 @@ The runs below are hand runs of this branch against its first commit (aaaec52), 
 | loop, tt | 14.25 (6) and 15.45 (7 to 8) | 12.04 (6), side by side with the first; 12.19 (8) with the final search | search and model 4.44 and 1.69; settling run 4.03 and 4.12 CPU-s a cycle over 62 cycles; gate 32 and 36 s; transistor run 290 and 322 s | locked 1 and 1; final code 498 and 498; static phase error 12.645 and 12.647 ps; model error 28.71 and 28.62%; power 0.9504 and 0.9504 mW; spur −46.93 and −46.93 dBc; gate error −0.0029 and −0.0086% |
 | loop, ss | 14.31 (7 to 8) | 13.44 (4 to 10) | search and model 3.72 and 1.91; settling run 3.86 and 4.02 CPU-s a cycle over 76 cycles; gate 34 and 37 s; transistor run 292 and 332 s | locked 1 and 1; final code 361 and 362; static phase error 33.19 and 31.99 ps; model error 79.14 and 86.29%; power 0.8219 and 0.8219 mW; spur −45.97 and −46.90 dBc; gate error −0.0283 and −0.0275% |
 | loop, ff | 19.53 (7 to 8) | 15.40 (8 to 10) | search and model 3.67 and 2.37; settling run 5.76 CPU-s a cycle over 54 cycles and 5.43 over 59; gate 54 and 49 s; transistor run 566 and 388 s | locked 1 and 1; final code 651 and 650; static phase error 6.73 and 8.64 ps; model error 27.82 and 24.83%; power 1.1001 and 1.1003 mW; spur −49.05 and −48.28 dBc; gate error +0.0303 and −0.0081% |
-| tuning, tt | 5.25 (6 to 8) | 4.98 (6 to 8), side by side | sweep 179 ns and 13,865 points, and 170 ns and 13,561 points; bias start 8,017 and 2,020 points | fmin 1.6235 and 1.6284 GHz; fmax 5.5893 and 5.6023 GHz; overlap 74.83 and 78.28% |
-| tuning, ss | 4.41 (1 to 6) | 5.75 (7 to 8) | sweep 198 ns and 15,097 points, and 186 ns and 14,654 points | fmin 1.4200 and 1.4230 GHz; fmax 4.4037 and 4.4206 GHz; overlap 71.17 and 71.47% |
-| tuning, ff | 4.51 (1 to 6) | 5.52 (8) | sweep 167 ns and 13,088 points, and 160 ns and 12,849 points | fmin 1.8252 and 1.8330 GHz; fmax 6.6018 and 6.5723 GHz; overlap 79.38 and 81.60% |
-| wander, tt / ss / ff | 1.43 / 1.28 / 1.87 (8) | 1.13 / 1.04 / 1.73 (7 to 8) | run of 9.5 ns and of 9.2 ns | ring wander 0.734 / 0.930 / 0.962 ps before and after |
 
-With the machine loaded, the loop bench now takes about 12 CPU-minutes a run at tt and ss and 15 at ff, where it took 14 and 19.5. The preset search takes 1.5 to 2.1 CPU-minutes (failure note "Preset search over its CPU share") and the transistor run at ff two thirds of its former CPU (failure note "Loop runs stopped with timestep too small"). The ss run's model error moves by 7 points, and the ff run's static phase error by 1.9 ps. Both follow the transistor run's start code, and at ff the settling run ended one code lower. The settling run is unchanged (failure note "Settling run too costly for a 100-cycle length", section "Cost a cycle, second pass"). The tuning bench now measures every full-scale pass after the DAC has recovered and counts whole periods, and its CPU is within a few percent of what it was (5% less at tt side by side; the ss and ff runs before ran on a quieter machine) (failure note "Tuning sweep over its CPU share, and full-scale passes read before the DAC recovered"). The wander bench runs 3% shorter (failure note "Wander bench over its CPU share"). Scaled to the clean-clone CI run at aaaec52, the built benches would take about 185 CPU-minutes against the 132 that the plan leaves them, with the loop bench at about 119 against 96, so `ci-cpu` stays open.
+With the machine loaded, the loop bench now takes about 12 CPU-minutes a run at tt and ss and 15 at ff, where it took 14 and 19.5. The preset search takes 1.5 to 2.1 CPU-minutes (failure note "Preset search over its CPU share") and the transistor run at ff two thirds of its former CPU (failure note "Loop runs stopped with timestep too small"). The ss run's model error moves by 7 points, and the ff run's static phase error by 1.9 ps. Both follow the transistor run's start code, and at ff the settling run ended one code lower. The settling run is unchanged (failure note "Settling run too costly for a 100-cycle length", section "Cost a cycle, second pass"). The tuning and wander benches are in the next section. Scaled to the clean-clone CI run at aaaec52, the built benches would take about 185 CPU-minutes against the 132 that the plan leaves them, with the loop bench at about 119 against 96, so `ci-cpu` stays open.
+
+### Hand runs of the tuning and wander cuts
+
+The runs below are hand runs of the commit before these cuts (80957f5) and of the cuts (tuning at b1f5b24, wander at 0cf8868), each `signoff sim signoff/qclk.toml BENCH --corner CORNER --at wire=W -j 1` with `TUNING_JOBS=1`. Three of them ran side by side at a time, beside 3 to 5 ngspice runs of another bench. The dac bench shares only the tuning bench's deck and drivers, which the cuts leave as they were, and it read the same figures to the last digit.
+
+| Bench, corner, wire | CPU-minutes, before and after | Figures, before and after |
+|---|---|---|
+| tuning, tt, 1 | 4.66, 4.14 | fmin 1.6238 and 1.6238 GHz, fmax 5.5861 and 5.5921 GHz, overlap 76.22 and 77.97% |
+| tuning, ss, 1 | 4.37, 4.10 | fmin 1.4199 and 1.4200 GHz, fmax 4.4150 and 4.3986 GHz, overlap 72.02 and 71.11% |
+| tuning, ff, 1 | 4.79 to a stop with NaN at 159.26 ns, 4.34 | none before; fmin 1.8268 GHz, fmax 6.5319 GHz, overlap 80.34% |
+| tuning, tt, 2 | 4.79, 4.11 | fmin 1.6117 and 1.6117 GHz, fmax 5.3510 and 5.3451 GHz, overlap 70.88 and 73.95% |
+| tuning, ss, 2 | 4.76, 4.22 | fmin 1.4100 and 1.4101 GHz, fmax 4.2156 and 4.2288 GHz, overlap 62.98 and 62.28% |
+| tuning, ff, 2 | 4.99, 4.27 | fmin 1.8125 and 1.8124 GHz, fmax 6.2617 and 6.2039 GHz, overlap 73.51 and 75.81% |
+| wander, tt, 1 | 1.03, 0.76 | ring_wander 0.735 and 0.688 ps |
+| wander, ss, 1 | 0.85, 0.70 | ring_wander 0.738 and 0.620 ps |
+| wander, ff, 1 | 1.60, 1.22 | ring_wander 0.660 and 0.641 ps |
+| wander, tt, 2 | 1.10, 0.72 | ring_wander 0.732 and 0.752 ps |
+| wander, ss, 2 | 0.98, 0.70 | ring_wander 0.709 and 0.709 ps |
+| wander, ff, 2 | 1.68, 1.28 | ring_wander 0.558 and 0.473 ps |
+| dac, tt / ss / ff, 1 | 0.47 / 0.40 / 0.43, 0.47 / 0.50 / 0.49 | dac_dnl 0.227 / 0.169 / 0.627 LSB and dac_settle_lsb 0.115 / 0.124 / 0.111 ns, the same before and after |
+| dac, tt / ss / ff, 2 | not run before, 0.48 / 0.50 / 0.58 | dac_dnl 0.228 / 0.169 / 0.627 LSB, dac_settle_lsb 0.126 / 0.133 / 0.117 ns |
+
+The tuning bench takes 4.1 to 4.3 CPU-minutes a run with the machine loaded, 10 to 15% less than before, and now reaches its end at ff, where it stopped with NaN before (failure note "Tuning sweep stopped with NaN at the fast corner"). Its sweep is 12 to 15% shorter: band ends by process, settling by the band bit that a switch flips, and shorter waits after switches at DAC zero (failure note "Tuning sweep over its CPU share, and full-scale passes read before the DAC recovered", section "Second pass"). Its CPU follows the simulated time at any step from 10 to 20 ps, so a sweep that counts whole periods of every window cannot reach the plan's 3 CPU-minutes a run. Single windows read with about 0.3% of noise at the 15 ps step, and fmin, fmax and the overlap moved within that.
+
+The wander bench takes 0.70 to 0.76 CPU-minutes a run at tt and ss and 1.2 to 1.3 at ff, where the samplers' decisions need a step of 2 ps or less. It now starts the band bank's off nodes at their running level, so the ring no longer drifts for its first nanoseconds, and its run is 6.6 ns long in place of 9.2 ns (failure note "Wander bench over its CPU share", section "Second pass"). Its figure depends on where the ring's crossings fall against the samplers' clock edges, which the open-loop ring sets by the time from its start to the first edge. At tt, moving the first edge by 10 and 20 ps read 0.530 and 0.846 ps against 0.698 ps, so the figures before and after are samples of the same spread.
 
 ## Layout of the repository
 
