@@ -222,17 +222,27 @@ def pacer_lines(fit, edges, step):
 def reference_pacer_lines(edges, step, trtol):
     """Pacer of the transistor run: the step near the given one around every reference edge
 
-    The run's edges are periodic from the first, and in lock the divider's edges fall inside the
-    reference windows.
+    The counted edges are periodic, and the uncounted first edge leads them by the start offset,
+    so the windows follow the first edge until a switch halfway between its falling window and the
+    second edge's rising one. In lock the divider's edges fall inside the reference windows.
     """
     period = 1 / REF_HZ
-    if any(abs(later - earlier - period) > 1e-15 for earlier, later in zip(edges, edges[1:])):
-        raise simlib.SimulationError("check: the reference edges are not periodic")
+    counted = edges[1:]
+    if not counted or any(abs(later - earlier - period) > 1e-15 for earlier, later in zip(counted, counted[1:])):
+        raise simlib.SimulationError("check: the reference edges after the first are not periodic")
+    first_end = edges[0] + period / 2 + REFERENCE_WINDOWS[1][-1][1]
+    second_start = counted[0] + REFERENCE_WINDOWS[0][0][0]
+    if first_end >= second_start:
+        raise simlib.SimulationError("check: the first reference edge is too close to the second for the pacer's "
+                                     "windows")
+    switch = (first_end + second_start) / 2
     terms = []
     for spans, offset in zip(REFERENCE_WINDOWS, (0.0, period / 2)):
         for lead, lag in spans:
-            angle = f"cos({2 * math.pi / period:.9e} * (time - {edges[0] + offset + (lead + lag) / 2:.9e}))"
-            terms.append(pacer.window(angle, math.pi * (lag - lead) / period))
+            half = math.pi * (lag - lead) / period
+            angles = [f"cos({2 * math.pi / period:.9e} * (time - {start + offset + (lead + lag) / 2:.9e}))"
+                      for start in (edges[0], counted[0])]
+            terms.append(f"(time < {switch:.9e} ? {pacer.window(angles[0], half)} : {pacer.window(angles[1], half)})")
     return pacer.sources(terms, step, trtol)
 
 

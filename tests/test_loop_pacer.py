@@ -148,17 +148,47 @@ def test_logic_start_with_an_unknown_line_fails():
         loop.logic_start({"t1": 1, "nosuchline": 1}, 0.7)
 
 
+def pacer_expression(lines):
+    window = next(line for line in lines if line.startswith(".func pacer_window()"))
+    return window[window.index("{") + 1:window.rindex("}")]
+
+
+def run_edges(offset, cycles=10):
+    """Reference edges of the transistor run: the uncounted first edge, then periodic ones late by offset"""
+    first = 0.7e-9
+    return [first] + [first + offset + index * PERIOD for index in range(1, cycles + 2)]
+
+
 def test_transistor_pacer_covers_every_reference_edge():
     edges = [0.7e-9 + index * PERIOD for index in range(11)]
-    lines = loop.reference_pacer_lines(edges, 1.8e-12, 7.0)
-    window = next(line for line in lines if line.startswith(".func pacer_window()"))
-    expression = window[window.index("{") + 1:window.rindex("}")]
+    expression = pacer_expression(loop.reference_pacer_lines(edges, 1.8e-12, 7.0))
     print("transistor run's pacer around the edges from 0.7 ns")
     for edge in (edges[0], edges[6]):
         assert pacer_value(expression, edge + 20e-12) > 0.8
         assert pacer_value(expression, edge + 150e-12) > 0.95
         assert pacer_value(expression, edge + PERIOD / 2 + 100e-12) > 0.95
         assert pacer_value(expression, edge + 0.8e-9) < 1e-3
+
+
+@pytest.mark.parametrize("offset", [25e-12, -25e-12])
+def test_transistor_pacer_follows_the_uncounted_edge_and_the_counted_ones(offset):
+    edges = run_edges(offset)
+    expression = pacer_expression(loop.reference_pacer_lines(edges, 1.8e-12, 7.0))
+    print(f"uncounted edge at 0.7 ns, counted edges {offset * 1e12:+.0f} ps off its period")
+    for edge in (edges[0], edges[1], edges[7]):
+        assert pacer_value(expression, edge - 10e-12) > 0.5
+        assert pacer_value(expression, edge + 150e-12) > 0.95
+        assert pacer_value(expression, edge + 320e-12) > 0.5
+        assert pacer_value(expression, edge + PERIOD / 2 + 100e-12) > 0.95
+        assert pacer_value(expression, edge + PERIOD / 2 + 230e-12) > 0.5
+        assert pacer_value(expression, edge + 0.8e-9) < 1e-3
+        assert pacer_value(expression, edge - 0.6e-9) < 1e-3
+
+
+def test_transistor_pacer_rejects_a_first_edge_too_close_to_the_second():
+    edges = run_edges(-1.1e-9)
+    with pytest.raises(simlib.SimulationError, match="too close"):
+        loop.reference_pacer_lines(edges, 1.8e-12, 7.0)
 
 
 def test_pacer_at_a_larger_tolerance_is_faster_and_larger():
