@@ -38,7 +38,9 @@ DIVIDER_PROBES = ["v(div_out)", "v(win)"]
 # band moves only if that code falls within CODE_MARGIN of either end of the DAC, and a fit run
 # more than LANDING off the target takes one more run at the code that its own DAC gain gives.
 # Each run starts vring at the level that the ring held at the usual code (a sample mean, as the
-# fit keeps it), moved by VRING_PER_CODE a code.
+# fit keeps it), moved by VRING_PER_CODE a code. A run that starts more than START_TOLERANCE off
+# its running level is run again from that level, because the DAC's regulators then drift the ring
+# through the count (a start 2.7 mV low read the fit 0.12% slow at ss with the wire doubled).
 START = {"tt": (1, 11, 504), "ss": (1, 1, 363), "ff": (1, 22, 658)}
 # Code for 3.2 GHz at those settings with the wire doubled (hand runs of this search), which the
 # first run's code follows in proportion to the wire load
@@ -49,7 +51,9 @@ BAND_STEP = 0.016
 SECANT_CODES = 48
 CODE_MARGIN = 160
 LANDING = 2e-3
-VRING_PER_CODE = 2.5e-5
+# Ring supply a code by process (hand runs of the loop bench, both wire loads, first run against fit run)
+VRING_PER_CODE = {"tt": 2.9e-5, "ss": 3.5e-5, "ff": 2.4e-5}
+START_TOLERANCE = 1e-3
 VP_SHIFT = -0.01
 # The short runs count from PROBE_COUNT to PROBE_STOP, and the fit run over that window too for
 # the vp and DAC gains, so that the ring's slow drift after its start falls out of both. The fit
@@ -364,6 +368,22 @@ def place(frequency, band, code, target, share, band_step=BAND_STEP):
     return band, int(round(wanted))
 
 
+def start_level(process, code, usual):
+    """Ring supply at which a preset run at the given code starts"""
+    return START_LEVEL[process] + VRING_PER_CODE[process] * (code - usual)
+
+
+def from_running_level(run_at, level, name, moved_vp):
+    """run_at(level, name), run again from its running level where it started more than
+    START_TOLERANCE off it; a moved vp moves that level by design, so such a run is not repeated"""
+    result = run_at(level, name)
+    if moved_vp or abs(result["vring_probe"] - level) <= START_TOLERANCE:
+        return result
+    print(f"loop: {name} started vring at {level:.4f} V against {result['vring_probe']:.4f} V running, "
+          f"run again from there", flush=True)
+    return run_at(result["vring_probe"], f"{name}_again")
+
+
 def characterise(corner, target, ratio):
     """Coarse, band and DAC code for the target from the corner's own ring runs, and the stand-ins' fit
 
@@ -384,10 +404,11 @@ def characterise(corner, target, ratio):
 
     def run(job):
         name, band, code, full, vp_shift = job
-        level = START_LEVEL[corner.process] + VRING_PER_CODE * (code - usual)
-        return static_run(corner, kit, bias, name, coarse, band, code, vp_shift=vp_shift, supply=level,
-                          stop=STATIC_STOP if full else PROBE_STOP,
-                          count_from=COUNT_FROM if full else PROBE_COUNT, divider=rest if full else None)
+        settings = dict(vp_shift=vp_shift, stop=STATIC_STOP if full else PROBE_STOP,
+                        count_from=COUNT_FROM if full else PROBE_COUNT, divider=rest if full else None)
+        return from_running_level(
+            lambda level, label: static_run(corner, kit, bias, label, coarse, band, code, supply=level, **settings),
+            start_level(corner.process, code, usual), name, bool(vp_shift))
 
     # place the band and code from a short run below the usual code
     low_code = wired - SECANT_CODES

@@ -37,3 +37,44 @@ def test_band_outside_the_bank_fails():
 def test_wrong_sign_of_share_fails():
     with pytest.raises(ValueError):
         presets.place(TARGET, 11, 512, TARGET, -SHARE, STEP)
+
+
+class Runs:
+    """Ring runs whose running level is fixed, recorded by start level and name"""
+
+    def __init__(self, running):
+        self.running, self.calls = running, []
+
+    def __call__(self, level, name):
+        self.calls.append((round(level, 6), name))
+        return {"vring_probe": self.running, "f": 3.2e9}
+
+
+@pytest.mark.parametrize("running", [0.4345 + 2.7e-3, 0.4345 - 2.7e-3])
+def test_run_started_off_its_level_runs_again_from_it(running):
+    runs = Runs(running)
+    presets.from_running_level(runs, 0.4345, "preset_code643", moved_vp=False)
+    print(f"started at 0.4345 V, running at {running:.4f} V: {runs.calls}")
+    assert runs.calls == [(0.4345, "preset_code643"), (round(running, 6), "preset_code643_again")]
+
+
+def test_run_started_near_its_level_runs_once():
+    runs = Runs(0.4345 + 0.5e-3)
+    presets.from_running_level(runs, 0.4345, "preset_code643", moved_vp=False)
+    assert runs.calls == [(0.4345, "preset_code643")]
+
+
+def test_run_with_vp_moved_runs_once():
+    runs = Runs(0.4345 + 3.5e-3)
+    presets.from_running_level(runs, 0.4345, "preset_vp643", moved_vp=True)
+    assert runs.calls == [(0.4345, "preset_vp643")]
+
+
+def test_start_level_follows_the_code_at_each_process():
+    levels = {process: presets.start_level(process, presets.START[process][2] + 100, presets.START[process][2])
+              for process in ("tt", "ss", "ff")}
+    print(f"levels 100 codes above the usual code: {levels}")
+    assert levels["ss"] - presets.START_LEVEL["ss"] == pytest.approx(3.5e-3)
+    assert levels["ff"] - presets.START_LEVEL["ff"] == pytest.approx(2.4e-3)
+    with pytest.raises(KeyError):
+        presets.start_level("sf", 500, 504)
