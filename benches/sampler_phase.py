@@ -16,6 +16,7 @@ from model import LoopParameters, simulate  # noqa: E402
 
 sys.path.insert(1, str(Path(__file__).resolve().parent))
 import simlib  # noqa: E402
+import startstate  # noqa: E402
 
 REF_HZ = 400e6
 RING_HZ = 3.2e9
@@ -340,12 +341,14 @@ def includes(corner):
     return [f".include {corner.header}", f".include {corner.netlist}", f".include {KIT}"]
 
 
-def control(stop, probes, data, step, uic=False):
+def control(stop, probes, data, step, uic=False, record=None):
+    """Control block; with record named, every vector of the run is also written there"""
     return [".control",
             f"tran 0.1p {stop:.6e} 0 {step:.3e}" + (" uic" if uic else ""),
             "let tend = time[length(time) - 1]",
             'echo "tend = $&tend"',
             f"wrdata {data} {' '.join(probes)}",
+            *([f"write {record}"] if record else []),
             ".endc", ".end", ""]
 
 
@@ -363,8 +366,13 @@ def reference_source(vdd, falling, rising, delay):
             f"{rising - delay:.6e} 0 {rising - delay + 10e-12:.6e} {high})")
 
 
-def decision_deck(corner, fit, start, delay=REFERENCE_DELAY_GUESS, divider=False):
-    """The in-phase sampler and its partner on ring nodes driven by ring stages at the lock band"""
+def decision_deck(corner, fit, start, delay=REFERENCE_DELAY_GUESS, divider=False, start_point=None):
+    """The in-phase sampler and its partner on ring nodes driven by ring stages at the lock band
+
+    Without start_point the run writes every vector to decision.raw, and its first point is the
+    operating point. Every run has the same one, because the drive and the reference sit at their
+    first levels at time zero, so later runs take it as their nodeset.
+    """
     period = 1 / RING_HZ
     high = f"{corner.vdd:.4g}"
     stop = EVALUATE_AT + AFTER_DECISION
@@ -409,14 +417,31 @@ def decision_deck(corner, fit, start, delay=REFERENCE_DELAY_GUESS, divider=False
         "",
         # The drive holds ph0 below ph180 at the operating point, so the sampler under test
         # starts decided low; its latches start there and the partner's output latch either way
-        ".nodeset v(xsami.outm)={vdd} v(xsami.outp)=0 v(i_bitb)={vdd} v(i_bit)=0 v(anti0)={vdd} v(anti0b)=0",
+        *(nodeset_lines(start_point) if start_point else
+          [".nodeset v(xsami.outm)={vdd} v(xsami.outp)=0 v(i_bitb)={vdd} v(i_bit)=0 v(anti0)={vdd} v(anti0b)=0"]),
         "",
         *pacer_lines(DECISION_WINDOWS, coarse_step(corner)),
         "",
         ".options method=trap chgtol=1e-15",
         *control(stop, ["v(ph0)", "v(ph180)", "v(refs)", "v(xsami.outp)", "v(xsami.outm)"], "decision.txt",
-                 coarse_step(corner))]
+                 coarse_step(corner), record=None if start_point else "decision.raw")]
     return "\n".join(lines), stop
+
+
+def nodeset_lines(voltages, per_line=30):
+    """.nodeset cards for the given node voltages, leaving out the devices' internal nodes"""
+    items = [f"v({node})={value:.7g}" for node, value in sorted(voltages.items()) if "#" not in node]
+    if not items:
+        raise ValueError("no node voltages for the nodeset")
+    return [".nodeset " + " ".join(items[start:start + per_line]) for start in range(0, len(items), per_line)]
+
+
+def first_point(path):
+    """Node voltages at the first point of a run's raw file, its operating point"""
+    names, kinds, values = startstate.read_raw(path)
+    if startstate.column(names, values, "time")[0] != 0.0:
+        raise ValueError(f"{path}: the record does not start at time zero")
+    return startstate.voltages_at(names, kinds, values, 0)
 
 
 def offset_deck(corner, fit, level, inputs, cells, delay=REFERENCE_DELAY_GUESS):
@@ -535,7 +560,7 @@ def decision_delay(corner, fit, divider=False):
     period = 1 / RING_HZ
     search = Boundary(1, LAG_GUESS, LAG_REACH, LAG_LIMIT, LAG_TOLERANCE, positive_above=False,
                       linear=LINEAR_SHARE * corner.vdd)
-    chain, delay, seen, runs = CHAIN_GUESS, REFERENCE_DELAY_GUESS, [], 0
+    chain, delay, seen, runs, point = CHAIN_GUESS, REFERENCE_DELAY_GUESS, [], 0, None
     while not search.all_done():
         if runs == MAX_RUNS:
             raise simlib.SimulationError(f"sampler decision: no bracket of {LAG_TOLERANCE * 1e12:.2f} ps after "
@@ -544,8 +569,13 @@ def decision_delay(corner, fit, divider=False):
         # drive the chain so that the crossing lands the wanted lag after the clock edge
         target = search.next_values()[0]
         start = (EVALUATE_AT + target - chain - DRIVE_EARLIEST) % period + DRIVE_EARLIEST
-        deck, stop = decision_deck(corner, fit, start, delay, divider)
+        deck, stop = decision_deck(corner, fit, start, delay, divider, point)
         simlib.run(folder, "sampler_decision", deck, stop_time=stop)
+        if point is None:
+            try:
+                point = first_point(folder / "decision.raw")
+            except ValueError as error:
+                raise simlib.SimulationError(f"sampler decision run: {error}") from None
         time_axis, (plus, minus, clock, outp, outm) = read_waves(folder / "decision.txt", 5)
         try:
             edge, readout, decision = latch_readout(time_axis, clock, outp, outm, corner.vdd, EVALUATE_AT + 40e-12)

@@ -350,3 +350,48 @@ def test_reference_source_puts_the_edges_of_refs_where_asked():
     # the source falls a reference delay before refs rises, and rises a delay before refs falls
     assert times[1] == pytest.approx(550e-12 - 33.5e-12) and levels[1:3] == [0.7, 0.0]
     assert times[3] == pytest.approx(1.8e-9 - 33.5e-12) and levels[3:5] == [0.0, 0.7]
+
+
+def raw_file(path, times, columns):
+    """Binary raw file of a transient with the given node voltages"""
+    names = ["time", *[f"v({name})" for name in columns], "vsupply#branch"]
+    kinds = ["time", *["voltage"] * len(columns), "current"]
+    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+              f"No. Points: {len(times)}", "Variables:",
+              *[f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(zip(names, kinds))], "Binary:"]
+    data = np.column_stack([times, *columns.values(), np.zeros(len(times))])
+    path.write_bytes(("\n".join(header) + "\n").encode() + data.astype("<f8").tobytes())
+
+
+def test_first_point_is_the_operating_point(tmp_path):
+    raw_file(tmp_path / "decision.raw", [0.0, 1e-12], {"ph0": [0.10, 0.20], "xsami.outm": [0.7, 0.6],
+                                                       "xsami.nm1#di": [0.3, 0.3]})
+    point = sampler_phase.first_point(tmp_path / "decision.raw")
+    print(f"first point {point}")
+    assert point["ph0"] == pytest.approx(0.10) and point["xsami.outm"] == pytest.approx(0.7)
+
+
+def test_record_not_starting_at_zero_fails(tmp_path):
+    raw_file(tmp_path / "decision.raw", [1e-12, 2e-12], {"ph0": [0.10, 0.20]})
+    with pytest.raises(ValueError, match="time zero"):
+        sampler_phase.first_point(tmp_path / "decision.raw")
+
+
+def test_nodeset_leaves_out_internal_nodes_and_wraps():
+    voltages = {f"n{index:02d}": index / 100 for index in range(35)}
+    voltages["xsami.nm1#di"] = 0.3
+    lines = sampler_phase.nodeset_lines(voltages)
+    print(lines[1])
+    assert len(lines) == 2 and all(line.startswith(".nodeset ") for line in lines)
+    assert "v(n34)=0.34" in lines[1] and "#" not in "".join(lines)
+    with pytest.raises(ValueError):
+        sampler_phase.nodeset_lines({"xsami.nm1#di": 0.3})
+
+
+def test_later_decision_runs_start_from_the_first_runs_point():
+    first, _ = sampler_phase.decision_deck(Corner, Fit, 100e-12)
+    later, _ = sampler_phase.decision_deck(Corner, Fit, 120e-12, start_point={"ph0": 0.1, "xsami.outm": 0.7})
+    print("the first run writes its record and sets the latches; a later one takes the whole point")
+    assert "write decision.raw" in first and "v(xsami.outp)=0" in first
+    assert "write decision.raw" not in later and ".nodeset v(ph0)=0.1 v(xsami.outm)=0.7" in later
+    assert "v(anti0b)=0" not in later
