@@ -58,9 +58,14 @@ SETTLE_METHOD = "method=trap klu"
 # step pacer holds it near SETTLE_MAX_STEP from just before each edge until its flops and latches
 # have settled: the samplers' decision and the PFD's edges after a rising reference edge, the
 # samplers' reset and the replica's falling output after a falling one. Windows in seconds from
-# the reference source's edges and the stand-in's divider edges: rising, falling.
+# the reference source's edges and the stand-in's divider edges: rising, falling. In lock every
+# node switched faster than 5 mV/ps up to 236, 322 and 203 ps after a rising source edge at tt, ss
+# and ff, and up to 189, 237 and 144 ps after a falling one (settling runs' last five cycles, wire
+# 1), so each reference window ends about 60 ps later, or where it ended before.
 SETTLE_QUIET_STEP = 20e-12
-REFERENCE_WINDOWS = (((-30e-12, 340e-12),), ((-20e-12, 240e-12),))
+REFERENCE_WINDOWS = {"tt": (((-30e-12, 300e-12),), ((-20e-12, 240e-12),)),
+                     "ss": (((-30e-12, 340e-12),), ((-20e-12, 240e-12),)),
+                     "ff": (((-30e-12, 260e-12),), ((-20e-12, 200e-12),))}
 DIVIDER_WINDOWS = (((-40e-12, 200e-12),), ((-20e-12, 100e-12),))
 OUTPUTS = ([f"t{k}" for k in range(1, 64)] + [f"b{k}" for k in range(4)] + [f"band{k}" for k in range(5)]
            + "coarse0 coarse1 ratio0 ratio1 bias_en settle kick pump_en div_en lock lol cal_fail".split())
@@ -182,7 +187,8 @@ def settle_deck(corner, fit, edges, probes):
                ("vbp", "vbpf", "vbn", "vp", "up", "upb", "dn", "dnb", "ref_d", "refs", "refsb", "i_bitb", "q_bitb",
                 "w_bitb", "dq45", "dqb45", "dq135", "dqb135")],
              "",
-             *pacer_lines(fit, edges, maximum_step(corner, SETTLE_MAX_STEP, "QCLK_SETTLE_MAX_STEP")),
+             *pacer_lines(fit, edges, maximum_step(corner, SETTLE_MAX_STEP, "QCLK_SETTLE_MAX_STEP"),
+                          process_windows(corner)),
              "",
              f".ic v(xosc.phase)={lead:.6f}",
              *start_lines(fit, "", ("xbias", "xpump", "xrep", "xpfd",
@@ -191,18 +197,26 @@ def settle_deck(corner, fit, edges, probes):
     return "\n".join(lines), stop
 
 
-def pacer_lines(fit, edges, step):
-    """Sources that hold the settling run's step near the given one around the reference and divider edges"""
+def process_windows(corner):
+    """Reference windows of the pacers at the corner's process"""
+    if corner.process not in REFERENCE_WINDOWS:
+        raise simlib.SimulationError(f"no pacer windows for process {corner.process}")
+    return REFERENCE_WINDOWS[corner.process]
+
+
+def pacer_lines(fit, edges, step, windows):
+    """Sources that hold the settling run's step near the given one around the reference and divider
+    edges, with the given reference windows"""
     period = 1 / REF_HZ
     if any(abs(later - earlier - period) > 1e-15 for earlier, later in zip(edges[STEP_EDGE:], edges[STEP_EDGE + 1:])):
         raise simlib.SimulationError("settle: the reference edges after the step are not periodic")
     switch = edges[STEP_EDGE] - 0.3e-9
-    if switch <= edges[STEP_EDGE - 1] + REFERENCE_WINDOWS[1][-1][1] + period / 2:
+    if switch <= edges[STEP_EDGE - 1] + windows[1][-1][1] + period / 2:
         raise simlib.SimulationError("settle: the step edge comes too early for the pacer's windows")
 
     # reference windows, phased on the first edge before the step and on the step edge after it
     terms = []
-    for spans, offset in zip(REFERENCE_WINDOWS, (0.0, period / 2)):
+    for spans, offset in zip(windows, (0.0, period / 2)):
         for lead, lag in spans:
             half = math.pi * (lag - lead) / period
             angles = [f"cos({2 * math.pi / period:.9e} * (time - {start + offset + (lead + lag) / 2:.9e}))"
@@ -219,8 +233,9 @@ def pacer_lines(fit, edges, step):
     return pacer.sources(terms, step)
 
 
-def reference_pacer_lines(edges, step, trtol):
-    """Pacer of the transistor run: the step near the given one around every reference edge
+def reference_pacer_lines(edges, step, trtol, windows):
+    """Pacer of the transistor run: the step near the given one around every reference edge, in the
+    given windows
 
     The counted edges are periodic, and the uncounted first edge leads them by the start offset,
     so the windows follow the first edge until a switch halfway between its falling window and the
@@ -230,14 +245,14 @@ def reference_pacer_lines(edges, step, trtol):
     counted = edges[1:]
     if not counted or any(abs(later - earlier - period) > 1e-15 for earlier, later in zip(counted, counted[1:])):
         raise simlib.SimulationError("check: the reference edges after the first are not periodic")
-    first_end = edges[0] + period / 2 + REFERENCE_WINDOWS[1][-1][1]
-    second_start = counted[0] + REFERENCE_WINDOWS[0][0][0]
+    first_end = edges[0] + period / 2 + windows[1][-1][1]
+    second_start = counted[0] + windows[0][0][0]
     if first_end >= second_start:
         raise simlib.SimulationError("check: the first reference edge is too close to the second for the pacer's "
                                      "windows")
     switch = (first_end + second_start) / 2
     terms = []
-    for spans, offset in zip(REFERENCE_WINDOWS, (0.0, period / 2)):
+    for spans, offset in zip(windows, (0.0, period / 2)):
         for lead, lag in spans:
             half = math.pi * (lag - lead) / period
             angles = [f"cos({2 * math.pi / period:.9e} * (time - {start + offset + (lead + lag) / 2:.9e}))"
@@ -673,7 +688,7 @@ def check_pacer(corner, edges):
     """The transistor run's pacer at a process that needs one"""
     if corner.process not in CHECK_PACER_STEP:
         return []
-    return reference_pacer_lines(edges, CHECK_PACER_STEP[corner.process], CHECK_TRTOL)
+    return reference_pacer_lines(edges, CHECK_PACER_STEP[corner.process], CHECK_TRTOL, process_windows(corner))
 
 
 def usual_tolerance(lines):

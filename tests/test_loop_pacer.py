@@ -10,6 +10,7 @@ import pacer
 import simlib
 
 PERIOD = 1 / loop.REF_HZ
+WIDEST = loop.REFERENCE_WINDOWS["ss"]
 
 
 class Fit:
@@ -37,7 +38,7 @@ def test_window_is_one_inside_and_zero_outside(half):
 
 def test_pacer_covers_the_edges_after_the_step():
     edges = loop.reference_edges(6, loop.step_shift(Fit.frequency))
-    lines = loop.pacer_lines(Fit, edges, 3.3e-12)
+    lines = loop.pacer_lines(Fit, edges, 3.3e-12, WIDEST)
     window = next(line for line in lines if line.startswith(".func pacer_window()"))
     expression = window[window.index("{") + 1:window.rindex("}")]
     rising = edges[4]
@@ -51,9 +52,9 @@ def test_pacer_covers_the_edges_after_the_step():
     assert pacer_value(expression, rising - 0.6e-9) < 1e-3
 
 
-def pacer_value(expression, time):
-    """The pacer's window at one time, the stand-in's phase far from any divider edge"""
-    text = expression.replace("v(xosc.phase)", "0.5").replace("(time < ", "select(time < ")
+def pacer_value(expression, time, phase=0.5):
+    """The pacer's window at one time, at the stand-in's phase"""
+    text = expression.replace("v(xosc.phase)", repr(phase)).replace("(time < ", "select(time < ")
     text = text.replace(" ? ", ", ").replace(" : ", ", ").replace("time", repr(time))
     return eval(text, {"cos": math.cos, "tanh": math.tanh, "select": lambda test, yes, no: yes if test else no})
 
@@ -62,7 +63,7 @@ def test_pacer_rejects_edges_that_are_not_periodic():
     edges = loop.reference_edges(6, loop.step_shift(Fit.frequency))
     edges[4] += 1e-12
     with pytest.raises(simlib.SimulationError, match="not periodic"):
-        loop.pacer_lines(Fit, edges, 3.3e-12)
+        loop.pacer_lines(Fit, edges, 3.3e-12, WIDEST)
 
 
 class StandIn:
@@ -161,7 +162,7 @@ def run_edges(offset, cycles=10):
 
 def test_transistor_pacer_covers_every_reference_edge():
     edges = [0.7e-9 + index * PERIOD for index in range(11)]
-    expression = pacer_expression(loop.reference_pacer_lines(edges, 1.8e-12, 7.0))
+    expression = pacer_expression(loop.reference_pacer_lines(edges, 1.8e-12, 7.0, WIDEST))
     print("transistor run's pacer around the edges from 0.7 ns")
     for edge in (edges[0], edges[6]):
         assert pacer_value(expression, edge + 20e-12) > 0.8
@@ -173,7 +174,7 @@ def test_transistor_pacer_covers_every_reference_edge():
 @pytest.mark.parametrize("offset", [25e-12, -25e-12])
 def test_transistor_pacer_follows_the_uncounted_edge_and_the_counted_ones(offset):
     edges = run_edges(offset)
-    expression = pacer_expression(loop.reference_pacer_lines(edges, 1.8e-12, 7.0))
+    expression = pacer_expression(loop.reference_pacer_lines(edges, 1.8e-12, 7.0, WIDEST))
     print(f"uncounted edge at 0.7 ns, counted edges {offset * 1e12:+.0f} ps off its period")
     for edge in (edges[0], edges[1], edges[7]):
         assert pacer_value(expression, edge - 10e-12) > 0.5
@@ -188,13 +189,13 @@ def test_transistor_pacer_follows_the_uncounted_edge_and_the_counted_ones(offset
 def test_transistor_pacer_rejects_a_first_edge_too_close_to_the_second():
     edges = run_edges(-1.1e-9)
     with pytest.raises(simlib.SimulationError, match="too close"):
-        loop.reference_pacer_lines(edges, 1.8e-12, 7.0)
+        loop.reference_pacer_lines(edges, 1.8e-12, 7.0, WIDEST)
 
 
 def test_pacer_at_a_larger_tolerance_is_faster_and_larger():
     edges = [0.7e-9 + index * PERIOD for index in range(4)]
-    plain = loop.reference_pacer_lines(edges, 1.8e-12, 1.0)
-    usual = loop.reference_pacer_lines(edges, 1.8e-12, 7.0)
+    plain = loop.reference_pacer_lines(edges, 1.8e-12, 1.0, WIDEST)
+    usual = loop.reference_pacer_lines(edges, 1.8e-12, 7.0, WIDEST)
 
     def sine(lines):
         line = next(line for line in lines if line.startswith("bpacer0 "))
@@ -212,4 +213,35 @@ def test_transistor_pacer_rejects_edges_that_are_not_periodic():
     edges = [0.7e-9 + index * PERIOD for index in range(5)]
     edges[3] += 2e-12
     with pytest.raises(simlib.SimulationError, match="not periodic"):
-        loop.reference_pacer_lines(edges, 1.8e-12, 7.0)
+        loop.reference_pacer_lines(edges, 1.8e-12, 7.0, WIDEST)
+
+
+@pytest.mark.parametrize("process, rising, falling", [("tt", 300e-12, 240e-12), ("ss", 340e-12, 240e-12),
+                                                      ("ff", 260e-12, 200e-12)])
+def test_transistor_pacer_windows_end_by_process(process, rising, falling):
+    edges = run_edges(25e-12)
+    windows = loop.process_windows(Corner(process, 1))
+    expression = pacer_expression(loop.reference_pacer_lines(edges, 1.8e-12, 7.0, windows))
+    print(f"{process}: rising window to {rising * 1e12:.0f} ps, falling to {falling * 1e12:.0f} ps")
+    for edge in (edges[0], edges[4]):
+        assert pacer_value(expression, edge + rising - 60e-12) > 0.85
+        assert pacer_value(expression, edge + rising + 40e-12) < 0.2
+        assert pacer_value(expression, edge + PERIOD / 2 + falling - 60e-12) > 0.85
+        assert pacer_value(expression, edge + PERIOD / 2 + falling + 40e-12) < 0.2
+
+
+def test_settling_pacer_takes_the_windows_given():
+    edges = loop.reference_edges(6, loop.step_shift(Fit.frequency))
+    short = pacer_expression(loop.pacer_lines(Fit, edges, 3.3e-12, loop.REFERENCE_WINDOWS["ff"]))
+    long = pacer_expression(loop.pacer_lines(Fit, edges, 3.3e-12, WIDEST))
+    late = edges[4] + 310e-12
+    # the stand-in's phase two ring cycles past a divided cycle's start, far from the divider's windows
+    phase = (2.0 - Fit.frequency * late) % Fit.ratio
+    values = [pacer_value(expression, late, phase) for expression in (short, long)]
+    print(f"310 ps after a rising edge: {values[0]:.3f} (ff), {values[1]:.3f} (ss)")
+    assert values[0] < 0.05 < 0.5 < values[1]
+
+
+def test_unknown_process_has_no_windows():
+    with pytest.raises(simlib.SimulationError, match="no pacer windows"):
+        loop.process_windows(Corner("sf", 1))
