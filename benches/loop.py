@@ -37,8 +37,9 @@ STEP_PERIODS = 1.25
 # Error after the step against the error one edge before it less 1.25 ring periods
 STEP_TOLERANCE = 10e-12
 STEP_EDGE = 2
-# Settling run beyond the loop model's descent, and the longest descent taken
-SETTLE_MARGIN = 8
+# Settling run beyond the loop model's descent, and the longest descent taken. At 4 cycles past the
+# descent the loop holds the tracking gear's dither as at 8, whose codes wander by one or two LSB.
+SETTLE_MARGIN = 4
 SETTLE_LIMIT = 400
 CHECK_CYCLES = 10
 # Maximum step of the gate and transistor runs by process, as the preset runs take it. At the fast
