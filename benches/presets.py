@@ -40,7 +40,7 @@ DIVIDER_PROBES = ["v(div_out)", "v(win)"]
 # Each run starts vring at the level that the ring held at the usual code (a sample mean, as the
 # fit keeps it), moved by VRING_PER_CODE a code. A run that starts more than START_TOLERANCE off
 # its running level is run again from that level, because the DAC's regulators then drift the ring
-# through the count (a start 2.7 mV low read the fit 0.12% slow at ss with the wire doubled).
+# through the count (a start 2.8 mV low read the fit 0.12% slow at ss with the wire doubled).
 START = {"tt": (1, 11, 504), "ss": (1, 1, 363), "ff": (1, 22, 658)}
 # Code for 3.2 GHz at those settings with the wire doubled (hand runs of this search), which the
 # first run's code follows in proportion to the wire load
