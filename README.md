@@ -53,7 +53,7 @@ The figures below come from a whole `.ci/run` on a clean clone of main at b2a9b1
 
 The planted faults are caught. With the band bank's bit order reversed, the band bank bench reads its largest step 30.6 mean steps off the mean (row `band_dnl`, limit 3), against 1.3 to 2.6 for the bank as drawn. With the charge pump's mirror ratio slipped, the pump carries 0.41 to 0.43 of its current and the model bench's bandwidth falls below 12 MHz (row `bandwidth`).
 
-The closed loop runs as the specification's two-run substitute, because the whole loop on transistors costs about 33 CPU-seconds per simulated nanosecond. The settling run keeps the bias, pump, replica, PFD, samplers and logic on transistors and in co-simulation, with a behavioural ring and divider fitted at the corner (`spice/behavioural/oscillator.spice`). The stand-in integrates the ring's phase, so no state has to follow the ring's waveform. The loop and tuning decks take the kit cells with their extracted wiring resistors shorted and their wiring capacitance kept, which moves the reference buffer's delay by 0.44 ps and cuts the settling run's CPU by about a third (failure note "Kit cells' wiring networks in the loop and tuning decks"). At ff the preset, gate and transistor runs take a 3 ps step, because a 4 ps step across the running divider's flip-flops lets Newton reach NaN, and the transistor run holds about 1.9 ps around every reference edge, where the PFD's flip-flops and the samplers' latches resolve nearly balanced inputs in lock (failure note "Loop runs stopped with timestep too small"). The settling run holds a short step only in windows around the reference and divider edges (failure note "Settling run too costly for a 100-cycle length"). The reference moves by 1.25 ring periods at its third edge, and the run lasts as long as the loop model's descent from that step at the corner, plus 8 cycles. The transistor run then starts the whole loop from the state of a static ring run at the code that the logic drives, in lock at the tracking gear with the settling run's accumulator fraction and sigma-delta state, with its operating point solved around that state, gates on the ring's frequency against the stand-in's within 0.05%, and runs one uncounted reference edge and ten counted cycles (failure note "Transistor loop run started away from its lock state").
+The closed loop runs as the specification's two-run substitute, because the whole loop on transistors costs about 33 CPU-seconds per simulated nanosecond. The settling run keeps the bias, pump, replica, PFD, samplers and logic on transistors and in co-simulation, with a behavioural ring and divider fitted at the corner (`spice/behavioural/oscillator.spice`). The stand-in integrates the ring's phase, so no state has to follow the ring's waveform. The loop and tuning decks take the kit cells with their extracted wiring resistors shorted and their wiring capacitance kept, which moves the reference buffer's delay by 0.44 ps and cuts the settling run's CPU by about a third (failure note "Kit cells' wiring networks in the loop and tuning decks"). At ff the preset, gate and transistor runs take a 3 ps step, because a 4 ps step across the running divider's flip-flops lets Newton reach NaN, and the transistor run holds about 1.9 ps around every reference edge, where the PFD's flip-flops and the samplers' latches resolve nearly balanced inputs in lock (failure note "Loop runs stopped with timestep too small"). The settling run holds a short step only in windows around the reference and divider edges (failure note "Settling run too costly for a 100-cycle length"). The reference moves by 1.25 ring periods at its third edge, and the run lasts as long as the loop model's descent from that step at the corner, plus 4 cycles. The transistor run then starts the whole loop from the state of a static ring run at the code that the logic drives, in lock at the tracking gear with the settling run's accumulator fraction and sigma-delta state, with its operating point solved around that state, gates on the ring's frequency against the stand-in's within 0.05%, and runs one uncounted reference edge and ten counted cycles (failure note "Transistor loop run started away from its lock state").
 
 The divider switches at the crossing of ph0 and ph180, and the replica copies that stage, so the PFD's null in its block deck sits within 3.4 ps of the in-phase sampler's decision at every corner. Each ring node pair carries a second sampler clocked in antiphase, so the samplers load the ring alike in both halves of the reference cycle, and the DAC steers its current at its cells' bottoms, so no gate moves on a code change. The loop model (`model/`) follows the loop one reference cycle at a time, with the logic's accumulator, sigma-delta, gears and handover, and takes its parameters from the model bench's own block runs at the corner (datasheet, section "Loop model"). The gear schedule was chosen on it: the gear drops one step at each sign change of i_bit between aligned cycles, and lock is counted only at the tracking gear. The loop bench puts the model beside its settling run and its transistor run (datasheet, section "Closed loop").
 
@@ -115,6 +115,30 @@ The runs below are hand runs of this branch against its first commit (aaaec52), 
 | wander, tt / ss / ff | 1.43 / 1.28 / 1.87 (8) | 1.13 / 1.04 / 1.73 (7 to 8) | run of 9.5 ns and of 9.2 ns | ring wander 0.734 / 0.930 / 0.962 ps before and after |
 
 With the machine loaded, the loop bench now takes about 12 CPU-minutes a run at tt and ss and 15 at ff, where it took 14 and 19.5. The preset search takes 1.5 to 2.1 CPU-minutes (failure note "Preset search over its CPU share") and the transistor run at ff two thirds of its former CPU (failure note "Loop runs stopped with timestep too small"). The ss run's model error moves by 7 points, and the ff run's static phase error by 1.9 ps. Both follow the transistor run's start code, and at ff the settling run ended one code lower. The settling run is unchanged (failure note "Settling run too costly for a 100-cycle length", section "Cost a cycle, second pass"). The tuning bench now measures every full-scale pass after the DAC has recovered and counts whole periods, and its CPU is within a few percent of what it was (5% less at tt side by side; the ss and ff runs before ran on a quieter machine) (failure note "Tuning sweep over its CPU share, and full-scale passes read before the DAC recovered"). The wander bench runs 3% shorter (failure note "Wander bench over its CPU share"). Scaled to the clean-clone CI run at aaaec52, the built benches would take about 185 CPU-minutes against the 132 that the plan leaves them, with the loop bench at about 119 against 96, so `ci-cpu` stays open.
+
+### Loop bench after the merge
+
+The merged design was run first at every corner and wire load, and two faults were mended before any CPU work: the ff transistor run's pacer refused the uncounted first edge (failure note "Transistor run's pacer refused the uncounted edge at ff"), and at ss with doubled wire the preset fit drifted from its start level, so the gate run failed (failure note "Preset fit drifting from its start level at ss with doubled wire"). Three cuts followed (failure note "Loop bench over 13 CPU-minutes a run after the merge"): every sampler decision run after the first starts from the first run's operating point, the pacer's reference windows end by process (300 ps after a rising edge at tt, 260 ps at ff, and 200 ps after a falling edge at ff), and the settling run ends 4 cycles past the model's descent in place of 8.
+
+Hand runs (`signoff sim signoff/qclk.toml loop --corner CORNER --at wire=W -j 1` with `TUNING_JOBS=1`), the mended merge at bca895d and this version side by side with the same load on the machine:
+
+| Bench, corner, wire 1 | Before | After | Parts, before and after | Figures, before and after |
+|---|---|---|---|---|
+| loop, tt | 13.19 | 12.89 | settling run 3.73 and 3.70 CPU-s a cycle over 65 and 61 cycles; sampler part 1.05 and 0.97 min; transistor run 307 and 308 s | locked 1 and 1; static phase error 4.21 and 4.23 ps; model error 4.14 and 3.64%; power 0.999 and 0.999 mW; spur −48.0 and −47.5 dBc |
+| loop, ff | 18.15 | 17.05 | settling run 6.30 and 5.78 CPU-s a cycle over 60 and 56 cycles; sampler part 1.26 and 1.22 min; transistor run 455 and 449 s | locked 1 and 1; static phase error 3.66 and 3.66 ps; model error 7.17 and 8.54%; power 1.172 and 1.171 mW; spur −47.6 and −47.7 dBc |
+
+Every corner and wire load, before (the merged design at 80957f5 at tt and ss, with the pacer mended at ff and the start level mended at ss with doubled wire) and after, four to seven other runs on the machine:
+
+| Corner, wire | CPU-minutes, before and after | Static phase error | Model error | Power, spur | `locked` |
+|---|---|---|---|---|---|
+| tt, 1 | 13.01, 13.17 | 4.23, 4.23 ps | 4.14, 3.64% | 0.999, 0.999 mW; −47.4, −47.5 dBc | 1, 1 |
+| ss, 1 | 12.97, 12.95 | 3.85, 3.85 ps | 13.82, 9.41% | 0.860, 0.860 mW; −49.1, −48.5 dBc | 1, 1 |
+| ff, 1 | 18.19, 16.49 | 3.66, 3.66 ps | 8.95, 8.54% | 1.171, 1.171 mW; −47.7, −47.7 dBc | 1, 1 |
+| tt, 2 | 12.25, 12.14 | 4.97, 4.97 ps | 6.95, 4.59% | 1.013, 1.013 mW; −47.9, −47.6 dBc | 1, 1 |
+| ss, 2 | 13.25, 13.34 | 4.98, 4.97 ps | 6.91, 5.58% | 0.868, 0.868 mW; −49.7, −49.8 dBc | 1, 1 |
+| ff, 2 | 18.33, 16.15 | 4.03, 4.07 ps | 12.26, 8.84% | 1.188, 1.188 mW; −47.9, −47.6 dBc | 1, 1 |
+
+Side by side the cuts took 0.30 CPU-minutes off the run at tt and 1.10 at ff. Across the six runs the two columns differ by less than the 10% that the machine's load moves a run, except at ff. The loop bench now takes about 13 CPU-minutes a run at tt and ss and 16 to 17 at ff. The fast corner's transistor run (435 to 455 CPU-s) and settling run (5.4 to 5.8 CPU-s a cycle) are held to their steps by the kit's flip-flops (failure note "Loop runs stopped with timestep too small"), so ff stays over 13.
 
 ## Layout of the repository
 

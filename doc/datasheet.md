@@ -359,7 +359,7 @@ Figures from `benches/blocks/ring_source.sp` (bias, pump idle, sources and DAC a
 
 The loop bench (`benches/loop.py`) runs the specification's two-run substitute at every corner and wire load. It first takes the loop model's parameters from the model bench's own block runs, then searches the preset codes and fits the stand-in ring and divider, then runs the settling run and the ten-cycle transistor run, and puts the model beside both.
 
-The settling run keeps the bias, pump, replica, PFD, samplers and logic on transistors and in co-simulation, with the stand-in ring and divider. Its phases take the steepness fitted to the ring's own ph0 − ph180 at the lock code (2.31 to 2.83) and a source resistance fitted to a ring stage's output at its crossing (5.5 to 8.8 kΩ). The reference moves by 1.25 ring periods at its third edge, and the run lasts the two cycles before the step, the model's descent after it and 8 cycles more. The step is held near 3.3 ps (1.9 ps at ff) in windows around every reference and divider edge, and is 20 ps between them (failure note "Settling run too costly for a 100-cycle length").
+The settling run keeps the bias, pump, replica, PFD, samplers and logic on transistors and in co-simulation, with the stand-in ring and divider. Its phases take the steepness fitted to the ring's own ph0 − ph180 at the lock code (2.31 to 2.83) and a source resistance fitted to a ring stage's output at its crossing (5.5 to 8.8 kΩ). The reference moves by 1.25 ring periods at its third edge, and the run lasts the two cycles before the step, the model's descent after it and 4 cycles more. The step is held near 3.3 ps (1.9 ps at ff) in windows around every reference and divider edge, and is 20 ps between them (failure note "Settling run too costly for a 100-cycle length").
 
 ### Transistor run
 
@@ -373,35 +373,38 @@ The loop model starts from the first counted error in lock at the same accumulat
 
 ### Figures
 
-Hand runs of the loop bench on this version (`signoff sim signoff/qclk.toml loop --corner CORNER --at wire=W -j 1`, transistors, schematic view, stand-in ring and divider in the settling run):
+Hand runs of the loop bench on this version (`signoff sim signoff/qclk.toml loop --corner CORNER --at wire=W -j 1` with `TUNING_JOBS=1`, transistors, schematic view, stand-in ring and divider in the settling run, four to seven other runs on the machine):
 
 | Figure | tt | ss | ff | tt, wire 2 | ss, wire 2 | ff, wire 2 |
 |---|---|---|---|---|---|---|
-| Model's g, k (ps per LSB per cycle) | 0.268, 0.467 | 0.197, 0.360 | 0.310, 0.509 | 0.269, 0.471 | 0.199, 0.365 | 0.304, 0.518 |
-| Model's descent after the step, settling run's length | 52, 62 cycles | 68, 78 | 44, 54 | 54, 64 | 65, 75 | 50, 60 |
-| Settling run locked, standing PFD error | yes, −0.30 ps | yes, −2.62 ps | yes, −2.55 ps | yes, −0.50 ps | yes, −2.38 ps | yes, −0.83 ps |
-| Settling run's vp over its last 32 cycles, against its quiet level | −0.40 mV | −0.41 mV | −0.19 mV | −0.44 mV | −0.46 mV | −0.35 mV |
-| Settling run against the model, RMS over the settling interval | 3.2% of the step | 1.2% | 5.3% | 3.3% | 1.3% | 4.3% |
-| Settling run's per-cycle gain over its settling interval | 0.213 | 0.186 | 0.223 | 0.215 | 0.185 | 0.225 |
-| Lock state: accumulator, sigma-delta | 498 + 0/64, 16 | 356 + 34/64, 20 | 650 + 48/64, 0 | 508 + 0/64, 40 | 245 + 40/64, 40 | 652 + 16/64, 40 |
-| Gate run, clock held, against the stand-in | −0.009% | −0.022% | +0.025% | −0.013% | −0.023% | +0.027% |
-| Gate run, samplers clocked, against the held clock | +0.012% | +0.014% | +0.012% | +0.009% | +0.007% | +0.010% |
-| Transistor run: start period against the gate run | −0.003% | −0.002% | −0.002% | −0.002% | −0.004% | −0.002% |
-| UP after `refs`: uncounted edge, counted edges | 102.2, 119.3 to 119.8 ps | 136.6, 158.8 to 159.2 ps | 78.5, 91.6 to 92.1 ps | 112.7, 129.0 to 129.3 ps | 151.0, 172.6 to 172.9 ps | 85.8, 98.2 to 98.7 ps |
-| First counted cycle against the later ones: UP, DN after the ring's edge | +0.50, −1.19 ps | +0.36, −1.59 ps | +0.50, −0.73 ps | +0.37, −1.31 ps | +0.29, −1.53 ps | +0.45, −0.72 ps |
-| Transistor run: error over the counted cycles, count 8 in every cycle | +31.7 to −8.2 ps | +32.5 to −8.2 ps | +31.0 to −4.6 ps | +31.1 to −9.6 ps | +31.9 to −9.4 ps | +30.9 to −5.0 ps |
+| Model's g, k (ps per LSB per cycle) | 0.274, 0.462 | 0.200, 0.358 | 0.311, 0.486 | 0.274, 0.486 | 0.198, 0.356 | 0.311, 0.483 |
+| Model's descent after the step, settling run's length | 55, 61 cycles | 65, 71 | 50, 56 | 53, 59 | 67, 73 | 50, 56 |
+| Settling run locked, standing PFD error | yes, −3.25 ps | yes, −5.24 ps | yes, −4.22 ps | yes, −4.58 ps | yes, −6.00 ps | yes, −4.41 ps |
+| Settling run's vp over its last 32 cycles, against its quiet level | −0.21 mV | −0.25 mV | −0.06 mV | −0.19 mV | −0.24 mV | −0.10 mV |
+| Settling run against the model, RMS over the settling interval | 3.7% of the step | 1.3% | 5.6% | 4.3% | 2.3% | 5.1% |
+| Settling run's per-cycle gain over its settling interval | 0.215 | 0.188 | 0.220 | 0.206 | 0.170 | 0.220 |
+| Lock state: accumulator, sigma-delta | 516 + 48/64, 40 | 383 + 40/64, 56 | 667 + 16/64, 32 | 644 + 0/64, 48 | 634 + 16/64, 32 | 751 + 16/64, 16 |
+| Gate run, clock held, against the stand-in | −0.013% | −0.012% | −0.016% | −0.017% | −0.006% | −0.021% |
+| Gate run, samplers clocked, against the held clock | +0.011% | +0.015% | +0.010% | +0.009% | +0.009% | +0.007% |
+| Transistor run: start period against the gate run | −0.001% | −0.003% | −0.004% | −0.001% | −0.004% | −0.009% |
+| UP after `refs`: uncounted edge, counted edges | 102.2, 119.3 to 119.8 ps | 136.6, 158.9 to 159.2 ps | 78.3, 91.4 to 91.9 ps | 112.6, 128.8 to 129.3 ps | 151.2, 172.8 to 173.1 ps | 85.6, 98.0 to 98.5 ps |
+| First counted cycle against the later ones: UP, DN after the ring's edge | +0.48, −1.14 ps | +0.34, −1.33 ps | +0.49, −0.72 ps | +0.42, −1.24 ps | +0.31, −1.36 ps | +0.47, −0.74 ps |
+| Transistor run: error over the counted cycles, count 8 in every cycle | +31.9 to −6.5 ps | +33.7 to −5.0 ps | +31.2 to −4.4 ps | +31.6 to −7.9 ps | +33.1 to −5.5 ps | +30.5 to −6.2 ps |
 | vbpf at the first and last counted cycles, against the operating point | 0.00, +0.01 mV | +0.01, +0.03 mV | +0.04, +0.04 mV | 0.00, +0.01 mV | +0.01, +0.03 mV | +0.04, +0.04 mV |
-| Drift at the integer code, samplers clocked; PFD's null against the sampler | −1.95 ps a cycle, −4.61 ps | −2.08, −4.24 ps | −1.05, −4.82 ps | −2.26, −5.69 ps | −2.48, −6.02 ps | −0.90, −5.57 ps |
-| Per-cycle gain, transistor run against the model | 0.289, 0.268 | 0.247, 0.203 | 0.301, 0.321 | 0.284, 0.269 | 0.248, 0.204 | 0.298, 0.306 |
-| Model error: RMS part, gain part | 2.1%, 7.2% | 4.1%, 18.0% | 1.1%, 6.6% | 3.1%, 5.6% | 3.5%, 18.0% | 1.4%, 2.8% |
-| Transistor run's settled value (the proportional path's null), fit residual | −10.0, 0.42 ps | −10.7, 0.16 ps | −5.8, 0.51 ps | −11.6, 0.40 ps | −12.0, 0.17 ps | −6.4, 0.48 ps |
+| Drift at the integer code, samplers clocked; PFD's null against the sampler | −1.86 ps a cycle, −4.69 ps | −1.23, −4.57 ps | −1.15, −4.76 ps | −1.84, −5.76 ps | −1.24, −6.53 ps | −1.87, −5.32 ps |
+| Per-cycle gain, transistor run against the model | 0.275, 0.285 | 0.228, 0.206 | 0.292, 0.317 | 0.271, 0.274 | 0.211, 0.199 | 0.293, 0.319 |
+| Model error: RMS part, gain part | 0.7%, 3.6% | 3.6%, 9.4% | 2.2%, 8.5% | 4.6%, 1.1% | 1.8%, 5.6% | 5.1%, 8.8% |
+| Transistor run's settled value (the proportional path's null), fit residual | −8.3, 0.39 ps | −8.6, 0.31 ps | −6.0, 0.48 ps | −10.1, 0.34 ps | −9.4, 0.19 ps | −7.9, 0.49 ps |
+| Static phase error | 4.23 ps | 3.85 ps | 3.66 ps | 4.97 ps | 4.97 ps | 4.07 ps |
 | `locked` | 1 | 1 | 1 | 1 | 1 | 1 |
-| Power, reference spur | 0.950 mW, −46.6 dBc | 0.823 mW, −48.7 dBc | 1.100 mW, −47.8 dBc | 0.967 mW, −46.1 dBc | 0.866 mW, −48.7 dBc | 1.119 mW, −47.6 dBc |
-| CPU: gate run, transistor run, whole bench | 48 s, 344 s, 14.8 min | 45 s, 323 s, 14.5 min | 81 s, 583 s, 19.9 min | 54 s, 334 s, 15.7 min | 56 s, 325 s, 17.9 min | 103 s, 541 s, 21.9 min |
+| Power, reference spur | 0.999 mW, −47.5 dBc | 0.860 mW, −48.5 dBc | 1.171 mW, −47.7 dBc | 1.013 mW, −47.6 dBc | 0.868 mW, −49.8 dBc | 1.188 mW, −47.6 dBc |
+| CPU: preset search with the model's block runs, settling run a cycle, gate run, transistor run, sampler part, whole bench | 1.74 min, 4.08 s, 45 s, 308 s, 1.16 min, 13.2 min | 1.80 min, 3.49 s, 41 s, 309 s, 0.91 min, 13.0 min | 1.72 min, 5.49 s, 54 s, 435 s, 1.23 min, 16.5 min | 1.86 min, 3.74 s, 44 s, 293 s, 0.71 min, 12.1 min | 1.33 min, 3.87 s, 48 s, 294 s, 1.20 min, 13.3 min | 1.76 min, 5.40 s, 55 s, 436 s, 0.86 min, 16.2 min |
 
-The model follows the settling run's pull-in and descent to within a few percent of the step, and the transistor run from its first counted cycle within 1.1 to 4.1% of the start offset. The per-cycle gain fitted to the transistor run reads 2.8 to 18.0% off the model's, so the model agreement rows are met at every corner and wire load, and at ss the model's g is the lower one by 18%. The UP edge of every counted cycle lies within 0.5 ps of the others, and vbpf moves by at most 0.03 mV over the run.
+The model follows the settling run's pull-in and descent to within a few percent of the step, and the transistor run from its first counted cycle within 0.7 to 5.1% of the start offset. The per-cycle gain fitted to the transistor run reads 1.1 to 9.4% off the model's, so the model agreement rows are met at every corner and wire load. The UP edge of every counted cycle lies within 0.5 ps of the others, and vbpf moves by at most 0.03 mV over the run.
 
-Over ten cycles the integral path moves the code by at most one LSB, so the transistor run settles where the PFD's null and the drift at the integer code over g put it, −5.8 to −12.0 ps, not where the settling run's integral path held the loop. The settling run's lock holds the code where its stand-in, with vp 0.19 to 0.46 mV below its quiet level, runs on frequency, and its standing PFD error reads −0.3 to −2.6 ps. In the transistor run the PFD balances at −4.2 to −6.0 ps of sampler error, so at the same code its proportional path needs a larger error to hold the same vp. That settled value is printed as `proportional_null_ps` for diagnosis, and the static phase error is measured at the in-phase sampler's decision instant (section "Static phase error and the PFD null"; failure note "Static phase error and model agreement on the ten-cycle transistor run"). The settling run's tail mean is printed only where the model's own tail lies within 0.3 ps of its long-run mean, which it did at no corner, because the tracking gear's dither moves the model's 32-cycle mean by 0.4 to 0.6 ps.
+Over ten cycles the integral path moves the code by at most one LSB, so the transistor run settles where the PFD's null and the drift at the integer code over g put it, −6.0 to −10.1 ps, not where the settling run's integral path held the loop. The settling run's lock holds the code where its stand-in, with vp 0.06 to 0.25 mV below its quiet level, runs on frequency, and its standing PFD error reads −3.3 to −6.0 ps. In the transistor run the PFD balances at −4.6 to −6.5 ps of sampler error, so at the same code its proportional path needs a larger error to hold the same vp. That settled value is printed as `proportional_null_ps` for diagnosis, and the static phase error is measured at the in-phase sampler's decision instant (section "Static phase error and the PFD null"; failure note "Static phase error and model agreement on the ten-cycle transistor run"). The settling run's tail mean was printed at tt and ff with wire 1 and at ff with wire 2 (1.87, 0.62 and 1.16 ps in magnitude), where the model's own tail lay within 0.3 ps of its long-run mean, and at the other three it was not.
+
+The runs before this version's CPU cuts, on the merged design with its two faults mended (failure notes "Transistor run's pacer refused the uncounted edge at ff" and "Preset fit drifting from its start level at ss with doubled wire"), read the same `locked`, static phase errors within 0.04 ps, model errors of 4.1 to 13.8%, the same powers to 0.001 mW and spurs within 0.6 dB (README, section "Run times").
 
 `doc/lock_tt.png` shows both runs at tt with wire 1 with the model's trajectories over them (the hand run in the table above).
 
