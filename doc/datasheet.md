@@ -18,12 +18,12 @@ Figures from the clean-clone CI run of the previous version (transistors, schema
 | Ring phase wander (project row) | ≤ 1 ps peak to peak over a reference cycle | wander bench | met, 0.694 to 0.962 ps; after the bias filter change 0.732, 0.974 and 0.962 ps at tt, ss and ff with wire 1 (hand runs) |
 | Quadrature, duty cycle | ≤ 5°, 50 ±2% | phases bench | not built yet |
 | Lock on transistors | locks and holds | loop bench, two-run substitute | met at every corner with both wire loads (hand runs, section "Closed loop") |
-| Static phase error | ≤ 6 ps | loop bench, in-phase sampler's decision instant, offset and loop model | met in hand runs of that part at every corner and wire load, 3.66 to 5.07 ps, and 4.24 ps in a hand run of the whole loop bench at tt (section "Static phase error and the PFD null") |
-| Power at tt | ≤ 20 mW | loop bench transistor run | 0.950 mW, 0.967 mW with doubled wire |
+| Static phase error | ≤ 6 ps | loop bench, in-phase sampler's decision instant, offset and loop model | met: 3.66 to 4.97 ps in hand runs of the whole loop bench at every corner and wire load (sections "Static phase error and the PFD null" and "Closed loop") |
+| Power at tt | ≤ 20 mW | loop bench transistor run | 0.999 mW, 1.013 mW with doubled wire (hand runs, section "Closed loop") |
 | Bandwidth, peaking | 12 to 30 MHz, ≤ 2 dB | model bench | met: 14.9 to 24.1 MHz, 0.24 to 0.40 dB |
-| Model agreement | ≤ 20% | loop bench, model against the ten-cycle run | met: 2.8 to 18.0% (hand runs, section "Closed loop") |
+| Model agreement | ≤ 20% | loop bench, model against the ten-cycle run | met: 3.6 to 9.4% (hand runs, section "Closed loop") |
 | Lock time, aligned edge, random jitter | see the specification | real-number SV model, noise budget | not built yet |
-| Reference spur (stretch) | ≤ −35 dBc | loop bench transistor run | met: −46.6 dBc at tt, −48.7 dBc at ss, −47.8 dBc at ff; −46.1, −48.7 and −47.6 dBc with doubled wire (eleven reference cycles, Hann window, hand runs) |
+| Reference spur (stretch) | ≤ −35 dBc | loop bench transistor run | met: −47.5 dBc at tt, −48.5 dBc at ss, −47.7 dBc at ff; −47.6, −49.8 and −47.6 dBc with doubled wire (eleven reference cycles, Hann window, hand runs, section "Closed loop") |
 
 ## Static phase error and the PFD null
 
@@ -95,7 +95,7 @@ PFD null from `benches/blocks/pfd_null.sp`, with the divider, in-phase sampler, 
 
 The divider switches where ph0 and ph180 cross, in a small differential stage on each clock (a PMOS pair of 2 fins a side with an NMOS mirror, followed by an inverter), so its delay no longer follows the ring's edge rate. The replica drives an exact copy of both stages from a ring-level pair made from `refs`, and two dummy clock flops set its centring. The stage's delay moves by about 4 ps per 100 mV of the pair's crossing level. The runs with doubled wire, the band extremes and the ends of the frequency range were not run. The 2-fin inverter on the divider's 180° clock came after these runs, and does not touch the 0° path of either null.
 
-In the loop the settling runs read a standing PFD error (`settle_pfd_error_ps`) of −0.3 to −2.6 ps over their last 32 cycles, now that they reach the tracking gear, against −6.0 to −18.2 ps in the versions that ended in the acquisition gear. The ten-cycle transistor runs fit the PFD's balance against the sampler cycle by cycle (`pfd_null_ps`) at −4.2 to −4.8 ps with wire 1 and −5.6 to −6.0 ps with doubled wire, which misses the 5 ps budget with doubled wire at every corner (hand runs of the loop bench, section "Closed loop").
+In the loop the settling runs read a standing PFD error (`settle_pfd_error_ps`) of −3.3 to −6.0 ps over their last 32 cycles at the tracking gear, against −6.0 to −18.2 ps in the versions that ended in the acquisition gear. The ten-cycle transistor runs fit the PFD's balance against the sampler cycle by cycle (`pfd_null_ps`) at −4.6 to −4.8 ps with wire 1 and −5.3 to −6.5 ps with doubled wire, which misses the 5 ps budget with doubled wire at every corner (hand runs of the loop bench, section "Closed loop").
 
 The PFD's reset pulse (56 ps at tt, 78 ps at ss at zero lead) does not set the null, since UP and DN carry it alike, but every locked cycle turns both pump halves on for that long, so the pump's up and down mismatch adds charge that the replica cannot remove.
 
