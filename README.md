@@ -74,7 +74,7 @@ Set up and run the main job, a closed-loop run at the typical corner with its pl
     python3 -m pip install -r requirements.txt
     make lock
 
-`make lock` builds everything, runs the loop bench at tt_0p70v_25c with wire 1, writes `doc/lock_tt.png` and ends with the bench's `locked = 1`. The run costs about 18 CPU-minutes, with about as many minutes of wall time. The plot's upper panel shows the settling run from its step with the loop model beside it, and its lower panel the ten-cycle transistor run with the model started from the same offset. The committed plot comes from a hand run of this version's loop bench at tt with wire 1 (datasheet, section "Closed loop"), not from the CI run above.
+`make lock` builds everything, runs the loop bench at tt_0p70v_25c with wire 1, writes `doc/lock_tt.png` and ends with the bench's `locked = 1`. The run costs about 13 CPU-minutes, with about as many minutes of wall time. The plot's upper panel shows the settling run from its step with the loop model beside it, and its lower panel the ten-cycle transistor run with the model started from the same offset. The committed plot comes from a hand run of this version's loop bench at tt with wire 1 (datasheet, section "Closed loop"), not from the CI run above.
 
 Run the tests:
 
