@@ -348,6 +348,11 @@ def cpu_minutes():
     return (usage.ru_utime + usage.ru_stime) / 60
 
 
+def progress(text):
+    """One line a stage, with the CPU of every run so far, for the log's reader and make lock"""
+    print(f"loop: {text}, {cpu_minutes():.1f} CPU-minutes so far", flush=True)
+
+
 def step_shift(frequency):
     """Reference shift that puts the ring STEP_PERIODS behind, wrapped into one reference period"""
     return (-STEP_PERIODS / frequency + 0.5 / REF_HZ) % (1 / REF_HZ) - 0.5 / REF_HZ
@@ -816,6 +821,7 @@ def transistor_check(corner, fit, lock, cycles, offset=25e-12):
     static = gate(corner, fit, code)
     gate_cpu = (cpu_minutes() - used) * 60
     print(f"loop: gate run {gate_cpu:.0f} CPU-seconds", flush=True)
+    progress("gate run done, transistor run next")
     print(f"gate_cpu_s = {gate_cpu:.1f}")
     point = presets.current_point(corner, fit, code, static["mean"]["vring"])
     reference_values = {name: point[name] for name in ("vbp", "vbpf", "vbn", "vp")}
@@ -991,10 +997,11 @@ def main():
     corner = simlib.Corner(merged=True)
     print(f"loop: {corner.name}, wire {corner.wire:g}: loop model parameters from the blocks", flush=True)
     params = reused(corner, "model", lambda: model_bench().characterise(corner))
+    progress("model parameters done, preset search next")
     print(f"loop: characterising the blocks for {TARGET_HZ / 1e9:.1f} GHz", flush=True)
     fit = reused(corner, "presets", lambda: presets.characterise(corner, TARGET_HZ, RATIO))
-    print(f"loop: preset coarse {fit.coarse}, band {fit.band}, DAC {fit.dac} "
-          f"({fit.frequency / 1e9:.4f} GHz), {cpu_minutes():.1f} CPU minutes so far", flush=True)
+    progress(f"preset search done: coarse {fit.coarse}, band {fit.band}, DAC {fit.dac} "
+             f"({fit.frequency / 1e9:.4f} GHz)")
     print(f"presets_cpu_min = {cpu_minutes():.2f}")
 
     # the model takes the window delay from this bench's divider run
@@ -1004,9 +1011,11 @@ def main():
     print(f"model_loop_gain = {params.loop_gain:.4f}")
 
     # settling run, and the model beside it from the run's own step
-    period, errors, bits, code, codes = settle(corner, fit, settle_cycles(params, fit))
+    cycles = settle_cycles(params, fit)
+    progress(f"settling run of {cycles} cycles next")
+    period, errors, bits, code, codes = settle(corner, fit, cycles)
     locked = measure.locked(bits["w_bit"], bits["q_bit"], errors, period)
-    print(f"loop: settling run locked = {int(locked)}, {cpu_minutes():.1f} CPU minutes so far", flush=True)
+    progress(f"settling run done, locked = {int(locked)}, gate run next")
     unwrapped = numpy.unwrap(errors * 2 * math.pi / period) * period / (2 * math.pi)
     unwrapped += round((errors[STEP_EDGE - 1] - STEP_PERIODS * period - unwrapped[STEP_EDGE]) / period) * period
     modelled, measured, rms, relative = compare.settle_comparison(params, unwrapped, codes, STEP_EDGE,
@@ -1034,8 +1043,8 @@ def main():
     print(f"loop: the logic replayed from the settling run's bits gives its {len(codes)} codes, and ends with "
           f"the accumulator at {lock.acc / 64:.4f} and the sigma-delta at {lock.sigma}", flush=True)
     check = transistor_check(corner, fit, lock, CHECK_CYCLES)
-    print(f"loop: transistor run, count {'right' if check.count_ok else 'WRONG'}, correction "
-          f"{'right' if check.sign_ok else 'WRONG'}, {cpu_minutes():.1f} CPU minutes so far", flush=True)
+    progress(f"transistor run done, count {'right' if check.count_ok else 'WRONG'}, correction "
+             f"{'right' if check.sign_ok else 'WRONG'}, sampler's static phase next")
 
     reasons = [reason for reason, ok in (("settling run not locked", locked),
                                          ("transistor ring off the behavioural ring at the lock code", check.gate_ok),
@@ -1064,6 +1073,7 @@ def main():
     except (simlib.SimulationError, ValueError) as error:
         print(f"loop: no static phase error: {error}", flush=True)
         failed, static = error, None
+    progress("sampler's static phase done")
     if static is not None and tail is not None:
         print(f"loop: settling run's tail mean {tail * 1e12:+.2f} ps against a mean offset of {static[0] * 1e12:+.2f} ps "
               f"at the sampler", flush=True)
