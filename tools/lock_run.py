@@ -60,6 +60,7 @@ def main():
     out = ROOT / args.out
     run = out / "spec" / "loop" / f"{args.corner}_wire_{float(args.wire):.1f}"
     transcript = out.parent / f"{out.name}_signoff.txt"
+    transcript.parent.mkdir(parents=True, exist_ok=True)
     command = ["signoff", "sim", "signoff/qclk.toml", "loop", "--corner", args.corner, "--at", f"wire={args.wire}",
                "--out", args.out]
     print(f"lock: {' '.join(command)}", flush=True)
