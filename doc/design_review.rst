@@ -415,3 +415,69 @@ gain, the lock rule and the transistor run's length came with the loop model (``
      - ``signoff/pending`` (``sampler-decision-delay``, ``bench-phases``), and the loop bench's
        divider run.
 
+
+Review of lock on transistors and the loop model
+------------------------------------------------
+
+The loop that locked on transistors was reviewed again from a clean-clone CI run, with the transistor
+runs' pump edges, ring periods and node levels read edge by edge. The points below were taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 30 36
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Finding 26: the static phase error was the settled value of the ten-cycle transistor run,
+       where only the proportional path acts, so it read the PFD's null plus the start's drift over
+       g (6.7 to 33.2 ps).
+     - Two rows red on a figure that is not the specification's quantity
+     - The loop bench measures the in-phase sampler's decision instant against its clock pin with
+       ring stages at the lock band, its partner and loads in place, adds three sigma of its offset
+       over 30 seeded copies turned into time by the measured slope, and the loop model's mean error
+       in lock with the run's PFD null and 2 ps rms of sampler noise. The part costs about 1 CPU-minute
+       and was checked once against the sampler's block deck at tt. The sampler's tail is now held in
+       reset by a follower, which brings the decision 0.9 to 1.4 ps sooner. The ten-cycle settled
+       value is printed as the proportional path's null.
+     - Loop bench (``static_phase_error_ps`` with ``sampler_decision_delay_ps``,
+       ``sampler_offset_3sigma_ps``, ``model_lock_mean_ps``; ``proportional_null_ps``).
+   * - Finding 27: the transistor run's first pump pulse came 13 to 23 ps short, because the replica,
+       PFD and pump started from an operating point, and the one-tap fit over all ten cycles read the
+       model's gain 28.7 to 79.1% wrong.
+     - A model that is right reported wrong
+     - One uncounted reference edge at the lock phase before the counted cycles. The bench prints the
+       rise of UP and DN after each edge and fails the run if the first counted cycle's lies more than
+       2 ps from the later ones'. The gain and the comparison start from the first counted cycle.
+     - Loop bench (UP and DN edges per cycle, ``model_error_pct``, ``check_loop_gain``).
+   * - Finding 28: the transistor run started at the integer code with vp at its quiet level, away
+       from the locked loop's frequency, and the gate run held the samplers still.
+     - Settled value 8 to 29 ps off the loop's, correction check failed at ss with doubled wire
+     - The logic's preset carries the settling run's accumulator fraction and sigma-delta state,
+       replayed from the run's own bits, and the same replay must give the transistor run's codes. The
+       gate run clocks the samplers and gives the model the drift that it still measures.
+     - Loop bench (start and end period against the gate run, ``lock_wire2``).
+   * - Finding 29: vbpf rose 0.065 mV a cycle at ss in the transistor run.
+     - No settled correction at ss, and a bias that moves with leakage
+     - The running ring moves vbpf by less than 0.03 mV. The drift was the filter relaxing from the
+       bypassed level against about 15 nA of leakage at 125 °C, which held vbpf 9.3 mV high. The
+       bias cell's disable pull-up now takes its source from vbp and the ring source's gate pull-ups are
+       1 um long, so vbpf sits 0.04 to 0.39 mV above vbp. The rest is the DAC reference's gate leakage.
+     - Loop bench node table at the first and last counted cycles; ``bias-filter-offset`` in
+       ``signoff/pending`` for the residual offset, with the filter's resizing left to the noise budget.
+   * - CPU: the built benches took 171.9 to 211.3 CPU-minutes, with the phases, noise, lock from
+       enable, logic and flow benches still to come.
+     - CI cannot land within 120 minutes on two cores
+     - The preset search starts from the process's usual band and code (three ring runs), the ff loop
+       decks take 3 ps with a short step held only around the reference edges, the settling run ends 4
+       cycles past the model's descent, the tuning sweep's settling follows the band bit that flips,
+       and the wander bench starts the band bank's off nodes at their running level.
+     - ``.ci/run``'s CPU report against the plan's table (README, section "Run times").
+   * - ``make lock`` on a fresh clone ran 16.7 minutes silently and stopped at the first missed row
+       with no plot.
+     - The main job failed a new user
+     - ``make lock`` follows the bench's log, prints one line a stage with the CPU so far, reports
+       every row, met or missed, and writes its plot under ``build/``. ``make lock-plot`` refreshes
+       the committed plot.
+     - ``tests/test_lock_run.py``, and a run on a fresh clone.

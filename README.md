@@ -74,7 +74,7 @@ Set up and run the main job, a closed-loop run at the typical corner with its pl
     python3 -m pip install -r requirements.txt
     make lock
 
-`make lock` builds everything, runs the loop bench at tt_0p70v_25c with wire 1, writes `doc/lock_tt.png` and ends with the bench's `locked = 1`. The run costs about 13 CPU-minutes, with about as many minutes of wall time. The plot's upper panel shows the settling run from its step with the loop model beside it, and its lower panel the ten-cycle transistor run with the model started from the same offset. The committed plot comes from a hand run of this version's loop bench at tt with wire 1 (datasheet, section "Closed loop"), not from the CI run above.
+`make lock` builds everything and runs the loop bench at tt_0p70v_25c with wire 1 through `signoff sim`. While it runs it prints one line a stage (model parameters, preset search, settling run, gate run, transistor run, the sampler's static phase) with the CPU used so far, and the bench's whole log is in `build/signoff/lock/spec/loop/tt_0p70v_25c_wire_1.0/command.log`. At its end it prints signoff's verdict on every row of the bench, met or missed with its figure, writes the plot to `build/lock_tt.png` and prints the bench's `locked` line. A missed row does not stop it; a run that ends without a `locked` line fails. The run costs about 13 CPU-minutes, with about as many minutes of wall time. The plot's upper panel shows the settling run from its step with the loop model beside it, and its lower panel the ten-cycle transistor run with the model started from the same state. `make lock-plot` draws the plot into `doc/lock_tt.png` from the lock run's folder, or from the run folder that `LOCK_RUN` names. The committed plot comes from a hand run of this version's loop bench at tt with wire 1 (datasheet, section "Closed loop"), not from the CI run above.
 
 Run the tests:
 
