@@ -82,6 +82,9 @@ def main():
     rows = row_lines(verdict)
     for line in rows:
         print(f"lock: {line}", flush=True)
+    if rows:
+        print(f"lock: signoff sim judges every row of the loop bench on this one run at wire={args.wire}; "
+              "`signoff run` judges the rows named _wire2 on runs with the wire loads doubled", flush=True)
     log = run / "command.log"
     if not log.exists():
         print(verdict)
