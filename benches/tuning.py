@@ -189,15 +189,56 @@ def dac_instance(corner, code_nets=None):
 # one level, where a released partner would regenerate within one 15 ps step and stop the run.
 PARTNER_RELEASE = 10e-12
 
+# With its clock held, a sampler's output latch (two NOR2xp33 on outm and outp) holds q and qb and
+# moves no node that the ring drives, but it cost the sweep about a quarter of its CPU (20 ns runs
+# at tt). Decks with the clock held may therefore take the sampler without its latch, with the
+# latch's input capacitance in its place: 0.30 fF on each NOR2xp33 A input at vss and 0.24 fF at
+# vdd (AC at 1 GHz, tt), and outm and outp sit at a rail while the clock is held.
+HELD_SAMPLER = "sampler_held"
+LATCH_CELL = "NOR2xp33_ASAP7_75t_L"
+LATCH_INPUT_CAP = "0.3f"
 
-def sampler_lines(clock, partner_input=None):
+
+def held_sampler(netlist_text):
+    """The sampler cell without its output latch, for decks that hold the samplers' clock
+
+    Each NOR2xp33 of the latch leaves a capacitor on its input from the sense latch. The cell must
+    hold exactly two of them, so a change to the cell fails here and not in a figure.
+    """
+    match = re.search(r"^\s*\.subckt\s+sampler\s+(.*?)$(.*?)^\s*\.ends", netlist_text, re.M | re.I | re.S)
+    if not match:
+        raise simlib.SimulationError("the netlist defines no sampler")
+    ports = match.group(1).split()
+    if ports[:5] != ["vdd", "vss", "clk", "inp", "inn"]:
+        raise simlib.SimulationError(f"sampler ports {' '.join(ports)} are not vdd vss clk inp inn q qb")
+    body, latch = [], []
+    for line in match.group(2).strip().splitlines():
+        fields = line.split()
+        if fields and fields[-1] == LATCH_CELL:
+            # kit cell pins: VSS VDD A B Y
+            latch.append(f"clatch{len(latch)} {fields[3]} 0 {LATCH_INPUT_CAP}")
+        else:
+            body.append(line)
+    if len(latch) != 2:
+        raise simlib.SimulationError(f"the sampler holds {len(latch)} {LATCH_CELL}, where its output latch has 2")
+    return "\n".join([f".subckt {HELD_SAMPLER} vdd vss clk inp inn", *body, *latch, f".ends {HELD_SAMPLER}", ""])
+
+
+def sampler_lines(clock, partner_input=None, held=False):
     """The analog top's samplers on the ring nodes and their antiphase partners, clocked from the given net
 
     The partners' clock is the inverse of partner_input, which is the samplers' clock unless given.
+    With held set, the clock stays put and every sampler is the cell without its output latch.
     """
     partner_input = partner_input or clock
     lines = [f"xsamplerclkb 0 vdd {partner_input} samplerclkb {ANTIPHASE_INVERTER}",
              "cw_samplerclkb samplerclkb 0 {cwire*wire}"]
+    if held:
+        lines += [f"{name} vdd 0 {clock} {plus} {minus} {HELD_SAMPLER}" for name, plus, minus, _, _ in SAMPLERS]
+        lines += [f"xanti{angle} vdd 0 samplerclkb {plus} {minus} {HELD_SAMPLER}" for angle, plus, minus in ANTIPHASE]
+        sense = "0" if partner_input != clock else "{vdd}"
+        return lines + [".ic " + " ".join(f"v(xanti{angle}.outp)={sense} v(xanti{angle}.outm)=0"
+                                          for angle, _, _ in ANTIPHASE)]
     lines += [f"{name} vdd 0 {clock} {plus} {minus} {q} {qb} sampler" for name, plus, minus, q, qb in SAMPLERS]
     lines += [f"xanti{angle} vdd 0 samplerclkb {plus} {minus} anti{angle} anti{angle}b sampler"
               for angle, plus, minus in ANTIPHASE]
@@ -217,7 +258,7 @@ def sampler_lines(clock, partner_input=None):
     return lines + [".ic " + " ".join(held)]
 
 
-def ring_loads(cell_loads=False, release_partners=False):
+def ring_loads(cell_loads=False, release_partners=False, held=False):
     """Buffers, samplers, divider inputs and wire load on the ring nodes
 
     The samplers' clock is held high by a source that a caller may replace, and the partners
@@ -236,7 +277,7 @@ def ring_loads(cell_loads=False, release_partners=False):
     # the ring alike in both, and the wander bench prints the ring's period with the clock held
     # low, held high and running to show it.
     if not release_partners:
-        lines += ["vsamplerclk samplerclk 0 {vdd}", *sampler_lines("samplerclk")]
+        lines += ["vsamplerclk samplerclk 0 {vdd}", *sampler_lines("samplerclk", held=held)]
     else:
         # Breakpoints every 2 ps over the 60 ps after the release keep the step short while the
         # partners regenerate; a 4 ps step across it stopped the run at ff
@@ -258,16 +299,24 @@ def ring_loads(cell_loads=False, release_partners=False):
 
 
 def deck(corner, kit, title, lines, stop, data, initial=None, code_nets=None, probes=None, vp_shift=0.0,
-         max_step=None, cell_loads=False, ring_level=None, direct=True, release_partners=False, extra=()):
+         max_step=None, cell_loads=False, ring_level=None, direct=True, release_partners=False, extra=(),
+         held=False, saved=False, klu=False):
     """Bench around the ring: bias, sources, DAC, proportional reference, buffers and loads
 
     With ring_level set, a source holds the ring supply node at that level in place of the ring,
     its buffers and loads. With direct unset, the operating point goes straight to gmin stepping.
-    Extra lines, such as a step pacer, follow the drivers.
+    Extra lines, such as a step pacer, follow the drivers. With held set, the samplers are the cell
+    without its output latch (held_sampler), since their clock stays high and the partners' clock
+    stays low, or falls once at PARTNER_RELEASE with release_partners. With saved set, the run keeps
+    only the vectors that the probes read. With klu set, ngspice solves with KLU in place of Sparse
+    1.3, which took 10 to 15% off the sweep's CPU; the bias start deck at ff failed its operating
+    point with KLU, so each deck takes it only where its runs passed with it.
     """
     vdd = corner.vdd
     text = [f"* {title}", corner.includes().rstrip(), f".include {kit}", f".include {ROOT / 'spice/ring.spice'}",
-            ".options method=trap" + ("" if direct else " noopiter"), f"vdd vdd 0 {vdd}"]
+            ".options method=trap" + (" klu" if klu else "") + ("" if direct else " noopiter"), f"vdd vdd 0 {vdd}"]
+    if held:
+        text.append(held_sampler((corner.merged or corner.netlist).read_text()))
 
     # Drive the logic lines
     for name, (level_of, times) in lines.items():
@@ -295,7 +344,7 @@ def deck(corner, kit, title, lines, stop, data, initial=None, code_nets=None, pr
     text += ["cvp vp 0 1p", ".nodeset v(vp)={0.58*vdd}"]
 
     if ring_level is None:
-        text += ring_loads(cell_loads, release_partners)
+        text += ring_loads(cell_loads, release_partners, held)
 
     if initial:
         text.append(".ic " + " ".join(f"v({node})={value:.4g}" for node, value in initial.items()))
@@ -305,7 +354,10 @@ def deck(corner, kit, title, lines, stop, data, initial=None, code_nets=None, pr
         text = mergedevices.merge("\n".join(text))[0].splitlines()
     step = max_step or MAX_STEP
     probes = probes or ["v(ph0)-v(ph180)", "i(vring)", "v(vring)"]
-    text += [".control", f"tran {step} {stop:.6g} 0 {step}",
+    text += [".control"]
+    if saved:
+        text.append("save " + " ".join(dict.fromkeys(re.findall(r"[vi]\([^()]*\)", " ".join(probes)))))
+    text += [f"tran {step} {stop:.6g} 0 {step}",
              "let tend = time[length(time) - 1]", 'echo "tend = $&tend"',
              f"wrdata {data} {' '.join(probes)}", ".endc", ".end", ""]
     return "\n".join(text)
@@ -437,7 +489,8 @@ def sweep(corner, kit, speed):
     ports = len(dac_code_ports(corner))
     code_nets = [f"dac{index * DAC_GROUPS // ports}" for index in range(ports)]
     simlib.run(corner.folder, name, deck(corner, kit, f"tuning {name}", lines, stop, data, code_nets=code_nets,
-                                         probes=probes, extra=extra), stop_time=stop)
+                                         probes=probes, extra=extra, held=True, saved=True, klu=True),
+               stop_time=stop)
     time, columns = read(corner.folder / data, len(probes))
     pairs, (current, vring, vbn, vbpf) = columns[:len(PAIRS)], columns[len(PAIRS):]
 
@@ -482,7 +535,7 @@ def bias_start(corner, kit, level):
     probes = ["v(vbn)", "v(vbpf)"]
     print(f"tuning: running {name} to {BIAS_START_STOP * 1e9:.0f} ns, ring held at {level:.4f} V", flush=True)
     simlib.run(corner.folder, name, deck(corner, kit, f"tuning {name}", lines, BIAS_START_STOP, data,
-                                         probes=probes, max_step=BIAS_START_STEP, ring_level=level),
+                                         probes=probes, max_step=BIAS_START_STEP, ring_level=level, saved=True),
                stop_time=BIAS_START_STOP)
     time, (vbn, vbpf) = read(corner.folder / data, len(probes))
 
@@ -515,7 +568,8 @@ def latch(corner, kit):
     stop = 4.0e-9
     data = f"{name}.txt"
     print("tuning: running latch", flush=True)
-    simlib.run(corner.folder, name, deck(corner, kit, "tuning latch", lines, stop, data, initial), stop_time=stop)
+    simlib.run(corner.folder, name, deck(corner, kit, "tuning latch", lines, stop, data, initial, held=True,
+                                         saved=True, klu=True), stop_time=stop)
     time, (difference, _, _) = read(corner.folder / data)
     edges = edges_of(time, difference)
     before = int(np.sum(edges < 1.0e-9))

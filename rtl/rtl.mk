@@ -15,6 +15,9 @@ LOGIC_PRESET_FLAGS := -GPRESET_ENABLE=1 -GPRESET_MANUAL=1 -GPRESET_QUICK=1 \
 	-GPRESET_BAND=$(PRESET_BAND) -GPRESET_COARSE=$(PRESET_COARSE) \
 	-GPRESET_DAC=$(PRESET_DAC) -GPRESET_RATIO=$(PRESET_RATIO) -GPRESET_LOCKED=$(PRESET_LOCKED) \
 	-GPRESET_FRACTION=$(PRESET_FRACTION) -GPRESET_SIGMA=$(PRESET_SIGMA)
+# Each loop run builds two preset libraries and calls them only at the logic's input events, so
+# they are compiled without optimisation: 8.8 against 12.6 CPU-seconds a build (hand runs)
+LOGIC_PRESET_CFLAGS := --CFLAGS -O0
 
 .PHONY: logic logic-preset logic-lint
 
@@ -45,7 +48,7 @@ $(LOGIC_DIR)/qclk_cosim.so: $(LOGIC_SOURCES) rtl/rtl.mk
 logic-preset: $(LOGIC_PRESET_DIR)/qclk_cosim.so
 
 $(LOGIC_PRESET_DIR)/qclk_cosim.so: $(LOGIC_SOURCES) rtl/rtl.mk
-	$(call logic_build,$(LOGIC_PRESET_DIR),$(LOGIC_PRESET_FLAGS))
+	$(call logic_build,$(LOGIC_PRESET_DIR),$(LOGIC_PRESET_FLAGS) $(LOGIC_PRESET_CFLAGS))
 
 logic-lint:
 	verilator --lint-only -Wall --top-module qclk_cosim $(LOGIC_SOURCES)
