@@ -88,7 +88,7 @@ def ring_run(corner, kit, coarse, band):
     stop = FULL_WINDOW[1]
     print(f"dac: ring run at coarse {coarse}, band {band}, DAC zero then full scale", flush=True)
     text = tuning.deck(corner, kit, "dac ring run", lines, stop, f"{name}.txt", code_nets=code_nets, probes=probes,
-                       max_step=RING_STEP)
+                       max_step=RING_STEP, held=True, saved=True)
     simlib.run(corner.folder, name, text, stop_time=stop)
     time, (difference, vring) = tuning.read(corner.folder / f"{name}.txt", len(probes))
     edges = tuning.edges_of(time, difference)

@@ -586,7 +586,7 @@ def gate_deck(corner, fit, code, kit, bias):
     text = tuning.deck(corner, kit, f"loop gate run at DAC code {code}", lines, GATE_STOP, "gate.txt",
                        initial=start,
                        code_nets=code_nets, probes=presets.PROBES, max_step=step, cell_loads=True,
-                       release_partners=True)
+                       release_partners=True, klu=True)
 
     # release the divider through a kit inverter, clock the samplers and their partners through the
     # analog top's reference inverters, and save every node from the counted cycle on

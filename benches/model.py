@@ -140,7 +140,7 @@ def ring(corner, kit, coarse, band):
         lines[f"band{bit}"] = tuning.static((band >> bit) & 1)
     probes = ["v(ph0)-v(ph180)", "v(vring)"]
     text = tuning.deck(corner, kit, "model ring run", lines, STOP, "ring.txt", code_nets=code_nets, probes=probes,
-                       max_step=RING_STEP)
+                       max_step=RING_STEP, held=True, saved=True, klu=True)
 
     # step the proportional slice's gate over its segment only
     shift = "vshift vpsource vp 0"

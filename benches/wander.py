@@ -189,7 +189,7 @@ def deck(corner, kit, bias, edges, stop):
     initial.update(presets.replica_point(corner, START_LEVEL[corner.process]))
     text = tuning.deck(corner, kit, f"ring wander at coarse {COARSE}, band {BAND}, DAC code {CODE}", lines, stop,
                        "wander.txt", initial=initial, code_nets=code_nets, probes=PROBES, max_step=step,
-                       cell_loads=True, direct=False, extra=edge_pacer(corner.process, edges))
+                       cell_loads=True, direct=False, extra=edge_pacer(corner.process, edges), saved=True, klu=True)
 
     # Clock the samplers through the analog top's reference buffers, and release the divider
     held_clock = "vsamplerclk samplerclk 0 {vdd}\n"

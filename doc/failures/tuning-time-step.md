@@ -44,3 +44,23 @@ The step stays at 15 ps. A short sweep at tt (kick released at 40 ns, ten bands 
 The error is nearly the same for neighbouring bands, so it moves fmax by about 1.7% and the overlap far less. The whole bench at ss_0p665v_125c with doubled wire and `TUNING_MAX_STEP=5p` read fmin 1.390 GHz, fmax 3.982 GHz and overlap 31.9% in 775 CPU-seconds, against 1.388 GHz, 3.925 GHz and 30.4% at 15 ps. A 10 ps step would halve it for about 1.4 times the CPU, which the budget does not allow.
 
 Runs of the bench through `signoff sim` (both wire loads of a corner side by side, on a machine with 8 cores shared by 12 ngspice runs) took 319 and 320 CPU-seconds at tt, 342 and 330 at ss, against 651 and 627 for the previous bench at tt under the same load. The budget of 300 CPU-seconds is not met on this loaded machine.
+
+## Third pass
+
+The clean-clone CI run at fab3dd4 took 4.98 to 5.56 CPU-minutes a tuning run (31.5 for the six), against the plan's 3 a run, while hand runs of the same bench on a quieter machine took 4.1 to 4.3. Ngspice's own accounting (`rusage all`) of a 20 ns cut of the tt sweep, run alone, put the samplers and their partners at about 37% of the deck's CPU and the output buffers at about 25%.
+
+With their clock held, the samplers' output latches (two NOR2xp33 each) hold q and qb and move no node that the ring drives. The sweep and the latched-start run now take the sampler without its latch (`tuning.held_sampler`), with 0.30 fF on each latch input in its place: the NOR2xp33 A input reads 0.30 fF at vss and 0.24 fF at vdd (AC at 1 GHz, tt), and outm and outp sit at a rail while the clock is held. Those two decks also solve with KLU in place of Sparse 1.3 and keep only the vectors that they read. Cuts of the sweep to 20 ns at tt, each run alone:
+
+| Deck | CPU-seconds |
+|---|---|
+| as before | 27.4, 29.0 |
+| samplers as 0.5 fF capacitors (not taken) | 17.1 |
+| output buffers as 0.3 fF capacitors (not taken, they are the top level's load) | 20.6 |
+| with KLU | 25.2, 26.5 |
+| samplers without their output latch | 22.0 |
+
+The whole bench at tt with wire 1, run alone, took 3.09 CPU-minutes against 3.75 before (5.0, 2.6 and 213.2 CPU-seconds in the latch, bias start and sweep decks, run one by one from the CI run's folder). It printed the same figures to the last digit: fmin 1.6238 GHz, fmax 5.5921 GHz, overlap 77.97%, alpha 0.6840. Over all 256 windows its frequencies differ from the CI run's by +0.0007% on average, 0.018% rms and 0.11% at the largest, against a 15 ps step that reads 0.3 to 2.1% low (section "Second pass"). With four runs on the machine, ff read fmin 1.8268 GHz, fmax 6.5312 GHz and overlap 80.34% in 3.45 CPU-minutes (CI run 1.8268, 6.5319, 80.34 in 5.56), and ss 1.4200, 4.3989 and 71.10 in 3.25 (CI run 1.4200, 4.3986, 71.11 in 5.38).
+
+KLU failed the bias start deck's operating point at ff (singular matrix at the DAC's internal nodes with en low, then "Transient op failed"), so the bias start keeps Sparse 1.3; the deck costs 2.6 CPU-seconds. The other decks that take `tuning.deck` (the dac, model and wander benches, the loop's gate run) keep Sparse 1.3 and the whole cell, since their runs with KLU at ss and ff were not made, and the gate and wander runs clock the samplers.
+
+The machine's load moves each run's CPU more than any of these cuts. Thirty nanoseconds of the sweep took 35 CPU-seconds alone, 48 on average as four copies ran side by side and 55 as eight did, so a deck costs about 1.5 times as much CPU in a CI run, which keeps every core busy, as alone. Keeping only the read vectors took the eight-copy case from 54.9 to 51.5 CPU-seconds on average, and nothing measurable alone.
