@@ -224,6 +224,44 @@ def held_sampler(netlist_text):
     return "\n".join([f".subckt {HELD_SAMPLER} vdd vss clk inp inn", *body, *latch, f".ends {HELD_SAMPLER}", ""])
 
 
+# The output buffers' second stage (its inverters on mid and midb, their cross-coupled pair and 20 fF
+# on the dummy side) reaches the ring only through the first stage's Miller capacitance, and it cost
+# the sweep about a sixth of its CPU (30 ns runs at tt). The sweep takes the first stage with 0.58 fF
+# on mid and midb in place of the second: the charge that a 20 ps swing of mid moves into the second
+# stage as drawn, with out and dummy switching into their loads, rising and falling alike (tt).
+RING_BUFFER = "outbuf_ring"
+BUFFER_STAGE_LOAD = "0.58f"
+BUFFER_SECOND_STAGE = {"out", "dummy"}
+
+
+def ring_buffer(netlist_text):
+    """The output buffer's first stage with its second stage's load, for the tuning sweep
+
+    Every device on out or dummy goes, and the cell must hold exactly 8 transistors and 2 capacitors
+    there, so a change to the cell fails here and not in a figure.
+    """
+    match = re.search(r"^\s*\.subckt\s+outbuf\s+(.*?)$(.*?)^\s*\.ends", netlist_text, re.M | re.I | re.S)
+    if not match:
+        raise simlib.SimulationError("the netlist defines no outbuf")
+    if match.group(1).split() != ["vdd", "vring", "vss", "in", "inb", "out"]:
+        raise simlib.SimulationError(f"outbuf ports {match.group(1)} are not vdd vring vss in inb out")
+    body, dropped = [], {"n": 0, "c": 0}
+    for line in match.group(2).strip().splitlines():
+        fields = line.split()
+        kind = fields[0][0].lower() if fields else ""
+        nodes = fields[1:5] if kind == "n" else fields[1:3]
+        if kind in dropped and BUFFER_SECOND_STAGE & set(nodes):
+            dropped[kind] += 1
+        else:
+            body.append(line)
+    if dropped != {"n": 8, "c": 2}:
+        raise simlib.SimulationError(f"the outbuf's second stage holds {dropped['n']} transistors and {dropped['c']} "
+                                     f"capacitors, where it has 8 and 2")
+    loads = [f"cstage2_{node} {node} 0 {BUFFER_STAGE_LOAD}" for node in ("mid", "midb")]
+    return "\n".join([f".subckt {RING_BUFFER} vdd vring vss in inb out", *body, *loads, f".ends {RING_BUFFER}",
+                      ""])
+
+
 def sampler_lines(clock, partner_input=None, held=False):
     """The analog top's samplers on the ring nodes and their antiphase partners, clocked from the given net
 
@@ -258,7 +296,7 @@ def sampler_lines(clock, partner_input=None, held=False):
     return lines + [".ic " + " ".join(held)]
 
 
-def ring_loads(cell_loads=False, release_partners=False, held=False):
+def ring_loads(cell_loads=False, release_partners=False, held=False, first_stage=False):
     """Buffers, samplers, divider inputs and wire load on the ring nodes
 
     The samplers' clock is held high by a source that a caller may replace, and the partners
@@ -270,8 +308,11 @@ def ring_loads(cell_loads=False, release_partners=False, held=False):
     # Load every ring node with buffers into 20 fF, as the top level does
     for index, phase in enumerate(PHASES):
         partner = PHASES[(index + 4) % 8]
-        lines.append(f"xbuf_{phase} vdd vring 0 {phase} {partner} out_{phase} outbuf")
-        lines.append(f"cload_{phase} out_{phase} 0 20f")
+        if first_stage:
+            lines.append(f"xbuf_{phase} vdd vring 0 {phase} {partner} out_{phase} {RING_BUFFER}")
+        else:
+            lines.append(f"xbuf_{phase} vdd vring 0 {phase} {partner} out_{phase} outbuf")
+            lines.append(f"cload_{phase} out_{phase} 0 20f")
 
     # Samplers with their clock held high, one of the loop's two states. The antiphase pairs load
     # the ring alike in both, and the wander bench prints the ring's period with the clock held
@@ -300,7 +341,7 @@ def ring_loads(cell_loads=False, release_partners=False, held=False):
 
 def deck(corner, kit, title, lines, stop, data, initial=None, code_nets=None, probes=None, vp_shift=0.0,
          max_step=None, cell_loads=False, ring_level=None, direct=True, release_partners=False, extra=(),
-         held=False, saved=False, klu=False):
+         held=False, saved=False, klu=False, first_stage=False):
     """Bench around the ring: bias, sources, DAC, proportional reference, buffers and loads
 
     With ring_level set, a source holds the ring supply node at that level in place of the ring,
@@ -310,13 +351,16 @@ def deck(corner, kit, title, lines, stop, data, initial=None, code_nets=None, pr
     stays low, or falls once at PARTNER_RELEASE with release_partners. With saved set, the run keeps
     only the vectors that the probes read. With klu set, ngspice solves with KLU in place of Sparse
     1.3, which took 10 to 15% off the sweep's CPU; the bias start deck at ff failed its operating
-    point with KLU, so each deck takes it only where its runs passed with it.
+    point with KLU, so each deck takes it only where its runs passed with it. With first_stage set,
+    the output buffers are their first stage with the second stage's load (ring_buffer).
     """
     vdd = corner.vdd
     text = [f"* {title}", corner.includes().rstrip(), f".include {kit}", f".include {ROOT / 'spice/ring.spice'}",
             ".options method=trap" + (" klu" if klu else "") + ("" if direct else " noopiter"), f"vdd vdd 0 {vdd}"]
     if held:
         text.append(held_sampler((corner.merged or corner.netlist).read_text()))
+    if first_stage:
+        text.append(ring_buffer((corner.merged or corner.netlist).read_text()))
 
     # Drive the logic lines
     for name, (level_of, times) in lines.items():
@@ -344,7 +388,7 @@ def deck(corner, kit, title, lines, stop, data, initial=None, code_nets=None, pr
     text += ["cvp vp 0 1p", ".nodeset v(vp)={0.58*vdd}"]
 
     if ring_level is None:
-        text += ring_loads(cell_loads, release_partners, held)
+        text += ring_loads(cell_loads, release_partners, held, first_stage)
 
     if initial:
         text.append(".ic " + " ".join(f"v({node})={value:.4g}" for node, value in initial.items()))
@@ -489,7 +533,8 @@ def sweep(corner, kit, speed):
     ports = len(dac_code_ports(corner))
     code_nets = [f"dac{index * DAC_GROUPS // ports}" for index in range(ports)]
     simlib.run(corner.folder, name, deck(corner, kit, f"tuning {name}", lines, stop, data, code_nets=code_nets,
-                                         probes=probes, extra=extra, held=True, saved=True, klu=True),
+                                         probes=probes, extra=extra, held=True, saved=True, klu=True,
+                                         first_stage=True),
                stop_time=stop)
     time, columns = read(corner.folder / data, len(probes))
     pairs, (current, vring, vbn, vbpf) = columns[:len(PAIRS)], columns[len(PAIRS):]

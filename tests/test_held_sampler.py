@@ -1,4 +1,4 @@
-"""The sampler without its output latch, for the decks that hold the samplers' clock"""
+"""The sampler without its output latch and the buffer's first stage, for the tuning and preset decks"""
 import pytest
 
 import simlib
@@ -47,3 +47,38 @@ def test_held_samplers_carry_no_output_nets():
     # the partners' sense latches start resolved, and no output latch is named
     ic = [line for line in lines if line.startswith(".ic")]
     assert len(ic) == 1 and "xanti0.outp" in ic[0] and "v(qi)" not in ic[0]
+
+
+BUFFER = """.subckt outbuf vdd vring vss in inb out
+NM1 mid in vdd vdd pmos_lvt l=20n nfin=2
+NM2 mid in vss vss nmos_lvt l=20n nfin=2
+NM3 midb inb vdd vdd pmos_lvt l=20n nfin=2
+NM4 midb inb vss vss nmos_lvt l=20n nfin=2
+NM5 mid midb vdd vdd pmos_lvt l=40n nfin=1
+NM9 out mid vdd vdd pmos_lvt l=20n nfin=6
+NM10 out mid vss vss nmos_lvt l=20n nfin=4
+NM11 dummy midb vdd vdd pmos_lvt l=20n nfin=6
+NM12 dummy midb vss vss nmos_lvt l=20n nfin=4
+NM13 out dummy vdd vdd pmos_lvt l=20n nfin=2
+NM14 out dummy vss vss nmos_lvt l=20n nfin=2
+NM15 dummy out vdd vdd pmos_lvt l=20n nfin=2
+NM16 dummy out vss vss nmos_lvt l=20n nfin=2
+C1 dummy vss {20f*cspread}
+Cwire0 mid 0 {cwire*wire}
+Cwire2 dummy 0 {cwire*wire}
+.ends outbuf
+"""
+
+
+def test_ring_buffer_keeps_the_first_stage_and_loads_it_as_the_second_did():
+    lines = tuning.ring_buffer(BUFFER).splitlines()
+    assert lines[0] == ".subckt outbuf_ring vdd vring vss in inb out" and lines[-1] == ".ends outbuf_ring"
+    for device in ("NM1 ", "NM2 ", "NM3 ", "NM4 ", "NM5 ", "Cwire0 "):
+        assert sum(line.startswith(device) for line in lines) == 1
+    assert not any(line.split()[0] in ("NM9", "NM12", "NM16", "C1", "Cwire2") for line in lines[1:-1])
+    assert "cstage2_mid mid 0 0.58f" in lines and "cstage2_midb midb 0 0.58f" in lines
+
+
+def test_a_buffer_with_another_second_stage_fails():
+    with pytest.raises(simlib.SimulationError, match="7 transistors"):
+        tuning.ring_buffer(BUFFER.replace("NM16 dummy out vss vss nmos_lvt l=20n nfin=2\n", ""))

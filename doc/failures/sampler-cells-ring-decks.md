@@ -18,3 +18,5 @@ The stops at ff with a 4 ps step are the ones that led the loop's decks to a 2 p
 
 - `signoff sim signoff/qclk.toml tuning --corner tt_0p70v_25c --at wire=1` before and after the holds. With them it ran to its end in 4.30 CPU-minutes.
 - The wander deck at ff_0p735v_m40c by hand, with a 4 ps step (divider running and held, trapezoidal and Gear, gmin 1e-12 and 1e-11) and with a 2 ps step, which ran to its end in 2.3 CPU-minutes.
+
+Decks that take the sampler without its output latch while the clock is held (failure note "Tuning bench over its CPU budget", section "Third pass") have no output latch to hold, and hold only the partners' sense latches.

@@ -61,6 +61,14 @@ With their clock held, the samplers' output latches (two NOR2xp33 each) hold q a
 
 The whole bench at tt with wire 1, run alone, took 3.09 CPU-minutes against 3.75 before (5.0, 2.6 and 213.2 CPU-seconds in the latch, bias start and sweep decks, run one by one from the CI run's folder). It printed the same figures to the last digit: fmin 1.6238 GHz, fmax 5.5921 GHz, overlap 77.97%, alpha 0.6840. Over all 256 windows its frequencies differ from the CI run's by +0.0007% on average, 0.018% rms and 0.11% at the largest, against a 15 ps step that reads 0.3 to 2.1% low (section "Second pass"). With four runs on the machine, ff read fmin 1.8268 GHz, fmax 6.5312 GHz and overlap 80.34% in 3.45 CPU-minutes (CI run 1.8268, 6.5319, 80.34 in 5.56), and ss 1.4200, 4.3989 and 71.10 in 3.25 (CI run 1.4200, 4.3986, 71.11 in 5.38).
 
-KLU failed the bias start deck's operating point at ff (singular matrix at the DAC's internal nodes with en low, then "Transient op failed"), so the bias start keeps Sparse 1.3; the deck costs 2.6 CPU-seconds. The other decks that take `tuning.deck` (the dac, model and wander benches, the loop's gate run) keep Sparse 1.3 and the whole cell, since their runs with KLU at ss and ff were not made, and the gate and wander runs clock the samplers.
+KLU failed the bias start deck's operating point at ff (singular matrix at the DAC's internal nodes with en low, then "Transient op failed"), so the bias start keeps Sparse 1.3; the deck costs 2.6 CPU-seconds. The other decks that take `tuning.deck` take each lever only where their runs at tt, ss and ff with wire 1 passed with it and printed the same figures as the CI run at b7a12fa:
+
+| Deck | Held sampler | KLU | Only the read vectors | Runs |
+|---|---|---|---|---|
+| loop's preset runs | yes | yes | yes | failure note "Preset search over its CPU share", section "Held samplers and KLU" |
+| model bench's ring run (also in the loop bench) | yes | yes | yes | model bench, same figures to the last digit, 0.22 to 0.24 CPU-minutes with six runs on the machine against 0.30 to 0.36 in the CI run |
+| dac bench's ring run | yes | no: the operating point failed at ff with KLU, as the bias start's did | yes | dac bench, same figures to the last digit, 0.37 to 0.38 CPU-minutes with three runs on the machine against 0.54 to 0.70 |
+| wander bench | no, it clocks the samplers | yes | yes | ring_wander 0.688, 0.620 and 0.641 ps at tt, ss and ff as in the CI run, 0.56 to 0.83 CPU-minutes with three runs on the machine against 0.79 to 1.30 |
+| loop's gate run | no, it clocks the samplers and saves every node for the transistor run's start | yes | no | loop bench at ss and ff: gate errors −0.0118 and −0.0157% as in the CI run, 37.7 and 49.4 CPU-seconds with two runs on the machine against 61.1 and 67.9; model error 9.42 against 9.41% at ss and 8.53 against 8.54% at ff, every other row the same |
 
 The machine's load moves each run's CPU more than any of these cuts. Thirty nanoseconds of the sweep took 35 CPU-seconds alone, 48 on average as four copies ran side by side and 55 as eight did, so a deck costs about 1.5 times as much CPU in a CI run, which keeps every core busy, as alone. Keeping only the read vectors took the eight-copy case from 54.9 to 51.5 CPU-seconds on average, and nothing measurable alone.
