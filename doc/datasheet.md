@@ -6,24 +6,24 @@ The sign-off figures of a CI run are in `build/signoff/qclk/` (`spec/table.md` a
 
 ## Rows of the specification
 
-Figures from the clean-clone CI run of the previous version (transistors, schematic view, wire 1 and wire 2), except the closed-loop rows, which come from hand runs of the loop bench on this version.
+Figures from the clean-clone CI run of this version at 3298fa0 (transistors, schematic view, wire 1 and wire 2).
 
 | Row | Limit | Source | Status |
 |---|---|---|---|
-| Range low, high | ≤ 2.4 GHz, ≥ 3.6 GHz | tuning bench | met at tt, ss and ff, both wire loads (worst 1.825 GHz and 4.226 GHz) |
-| Band overlap | ≥ 10% | tuning bench | met, least 59.8% at ss with doubled wire |
+| Range low, high | ≤ 2.4 GHz, ≥ 3.6 GHz | tuning bench | met at tt, ss and ff, both wire loads (worst 1.827 GHz and 4.224 GHz) |
+| Band overlap | ≥ 10% | tuning bench | met, least 62.2% at ss with doubled wire |
 | Band bank steps (project row) | largest step within 3 mean steps of the mean | band bank bench | met, 1.30 to 1.52 |
-| Integral DAC DNL (project row) | ≤ 2 LSB at 3 sigma | dac bench | met, 0.170 to 0.628 LSB |
+| Integral DAC DNL (project row) | ≤ 2 LSB at 3 sigma | dac bench | met, 0.169 to 0.627 LSB |
 | Integral DAC one-LSB settling (project row) | ≤ 2.5 ns into 0.1 LSB | dac bench | met, 0.111 to 0.133 ns |
-| Ring phase wander (project row) | ≤ 1 ps peak to peak over a reference cycle | wander bench | met, 0.694 to 0.962 ps; after the bias filter change 0.732, 0.974 and 0.962 ps at tt, ss and ff with wire 1 (hand runs) |
+| Ring phase wander (project row) | ≤ 1 ps peak to peak over a reference cycle | wander bench | met, 0.473 to 0.752 ps |
 | Quadrature, duty cycle | ≤ 5°, 50 ±2% | phases bench | not built yet |
-| Lock on transistors | locks and holds | loop bench, two-run substitute | met at every corner with both wire loads (hand runs, section "Closed loop") |
-| Static phase error | ≤ 6 ps | loop bench, in-phase sampler's decision instant, offset and loop model | met: 3.66 to 4.97 ps in hand runs of the whole loop bench at every corner and wire load (sections "Static phase error and the PFD null" and "Closed loop") |
-| Power at tt | ≤ 20 mW | loop bench transistor run | 0.999 mW, 1.013 mW with doubled wire (hand runs, section "Closed loop") |
-| Bandwidth, peaking | 12 to 30 MHz, ≤ 2 dB | model bench | met: 14.9 to 24.1 MHz, 0.24 to 0.40 dB |
-| Model agreement | ≤ 20% | loop bench, model against the ten-cycle run | met: 3.6 to 9.4% (hand runs, section "Closed loop") |
+| Lock on transistors | locks and holds | loop bench, two-run substitute | met at every corner with both wire loads (section "Closed loop") |
+| Static phase error | ≤ 6 ps | loop bench, in-phase sampler's decision instant, offset and loop model | met: 3.66 to 4.97 ps at every corner and wire load (sections "Static phase error and the PFD null" and "Closed loop") |
+| Power at tt | ≤ 20 mW | loop bench transistor run | 0.999 mW, 1.013 mW with doubled wire |
+| Bandwidth, peaking | 12 to 30 MHz, ≤ 2 dB | model bench | met: 14.6 to 24.2 MHz, 0.23 to 0.39 dB |
+| Model agreement | ≤ 20% | loop bench, model against the ten-cycle run | met: 3.6 to 9.4% (section "Closed loop") |
 | Lock time, aligned edge, random jitter | see the specification | real-number SV model, noise budget | not built yet |
-| Reference spur (stretch) | ≤ −35 dBc | loop bench transistor run | met: −47.5 dBc at tt, −48.5 dBc at ss, −47.7 dBc at ff; −47.6, −49.8 and −47.6 dBc with doubled wire (eleven reference cycles, Hann window, hand runs, section "Closed loop") |
+| Reference spur (stretch) | ≤ −35 dBc | loop bench transistor run | met: −47.53 dBc at tt, −48.48 dBc at ss, −47.73 dBc at ff; −47.57, −49.84 and −47.65 dBc with doubled wire (eleven reference cycles, Hann window, section "Closed loop") |
 
 ## Static phase error and the PFD null
 
@@ -66,6 +66,8 @@ Hand runs of this part alone (`python3 benches/sampler_phase.py`) at each corner
 | ff_0p735v_m40c, wire 2 | 20, 0.4163 V | 2.26 ps | 22.8 mV/ps, 0.208 V | 13.3 mV | 1.74 ps | −0.03 ps | −2.29 ps | 4.04 ps | 5, 4 | 1.33 min |
 
 The runs at tt and ss with doubled wire took their preset figures from a preset search with this version's sampler, and the other four from one with the sampler before its tail follower, whose ring ran up to 0.6% faster (section "Ring wander"). The row is met at every corner and wire load, with 0.93 ps of margin at the least (ss with doubled wire). The 30 seeds give 13.1 to 14.9 mV rms. A fit of the offsets at tt, linear in the offsets drawn (0.6 mV rms residual, sampler before the follower), gives 9.6 mV rms over 3000 seeds, so these 30 lie at the high end of that spread. With the sampler before the follower the same part read 5.01, 5.13 and 4.14 ps at tt, ss and ff with wire 1 and 5.86 and 6.50 ps at tt and ss with doubled wire (failure note "Sampler decision late on its clock pin").
+
+In the clean-clone CI run at 3298fa0 the part read, at tt, ss and ff with wire 1 and then with doubled wire: decision delays of 2.22, 1.47 and 1.74 ps and 3.11, 2.80 and 2.27 ps; offset rms over the 30 seeds of 13.96, 14.92 and 14.26 mV and 12.99, 13.82 and 13.22 mV (1.95, 2.32 and 1.86 ps and 1.81, 2.12 and 1.73 ps at three sigma); the model's mean in lock −0.05 to −0.07 ps; and static phase errors of 4.23, 3.85 and 3.66 ps and 4.97, 4.97 and 4.07 ps. The settling run's tail mean was printed at tt and ff with wire 1 and at ff with doubled wire (1.87, 0.62 and 1.16 ps in magnitude), and at the other three the model's tail did not settle within 0.3 ps. The clean-clone run at 472465b printed the same figures.
 
 The whole loop bench at tt with wire 1 (`signoff sim signoff/qclk.toml loop --corner tt_0p70v_25c --at wire=1`, hand run, 14.2 CPU-minutes) printed the part in place, after its own preset search at band 10 and the transistor run's `pfd_null_ps` of −4.63 ps: a decision delay of 2.22 ps at 21.4 mV/ps, 14.0 mV rms of offset (1.96 ps), a model mean of −0.05 ps and a static phase error of 4.24 ps, in 0.87 CPU-minutes. Its settling run ended at −2.4 to −3.1 ps over its last five cycles, beside a mean offset of −2.28 ps; its tail mean was not printed, because the model's tail did not settle within 0.3 ps. The same run printed `proportional_null_ps` = −11.38 ps and a power of 1.000 mW, against 0.950 mW in the CI run before the follower.
 
@@ -165,7 +167,7 @@ The settling run carries the five samplers on `refs` as cells and the INVx8 that
 
 ### Tuning sweep
 
-The tuning sweep carries the samplers and their partners as cells, with their clock held high, in place of 0.55 fF capacitors. The divider's input stages stay capacitors. In the clean-clone CI run of this version the sweep read fmin 1.604 / 1.392 / 1.809 GHz, fmax 5.538 / 4.347 / 6.559 GHz and a least overlap of 78.5 / 68.8 / 81.8% at tt / ss / ff, and 1.592 / 1.382 / 1.795 GHz, 5.303 / 4.163 / 6.287 GHz and 72.4 / 60.6 / 75.9% with doubled wire, at 6.9 to 7.9 CPU-minutes a run with the other benches side by side, where the previous CI run took 4.1 to 4.5. Hand runs of the tuning bench with wire 1 alone took 4.52 CPU-minutes at tt and 4.33 at ss. The partners evaluate from the operating point with their latches held (failure note "Operating point at ff with the antiphase samplers").
+The tuning sweep carries the samplers and their partners as cells, with their clock held high, in place of 0.55 fF capacitors. Since this version it takes them without their output latches, which move no ring node while the clock is held, with the latches' input capacitance in their place, and the output buffers as their first stage with the second stage's load (failure note "Tuning bench over its CPU budget", section "Third pass"). The divider's input stages stay capacitors. In the clean-clone CI run of this version the sweep read fmin 1.604 / 1.392 / 1.809 GHz, fmax 5.538 / 4.347 / 6.559 GHz and a least overlap of 78.5 / 68.8 / 81.8% at tt / ss / ff, and 1.592 / 1.382 / 1.795 GHz, 5.303 / 4.163 / 6.287 GHz and 72.4 / 60.6 / 75.9% with doubled wire, at 6.9 to 7.9 CPU-minutes a run with the other benches side by side, where the previous CI run took 4.1 to 4.5. Hand runs of the tuning bench with wire 1 alone took 4.52 CPU-minutes at tt and 4.33 at ss. The partners evaluate from the operating point with their latches held (failure note "Operating point at ff with the antiphase samplers").
 
 ## Tuning
 
@@ -373,7 +375,7 @@ The loop model starts from the first counted error in lock at the same accumulat
 
 ### Figures
 
-Hand runs of the loop bench on this version (`signoff sim signoff/qclk.toml loop --corner CORNER --at wire=W -j 1` with `TUNING_JOBS=1`, transistors, schematic view, stand-in ring and divider in the settling run, four to seven other runs on the machine):
+Hand runs of the loop bench on this version (`signoff sim signoff/qclk.toml loop --corner CORNER --at wire=W -j 1` with `TUNING_JOBS=1`, transistors, schematic view, stand-in ring and divider in the settling run, four to seven other runs on the machine). The clean-clone CI runs at 472465b and 3298fa0 printed the same figures in every row but the last, and their CPU is in the README, section "Run times":
 
 | Figure | tt | ss | ff | tt, wire 2 | ss, wire 2 | ff, wire 2 |
 |---|---|---|---|---|---|---|
@@ -406,7 +408,7 @@ Over ten cycles the integral path moves the code by at most one LSB, so the tran
 
 The runs before this version's CPU cuts, on the merged design with its two faults mended (failure notes "Transistor run's pacer refused the uncounted edge at ff" and "Preset fit drifting from its start level at ss with doubled wire"), read the same `locked`, static phase errors within 0.04 ps, model errors of 4.1 to 13.8%, the same powers to 0.001 mW and spurs within 0.6 dB (README, section "Run times").
 
-`doc/lock_tt.png` shows both runs at tt with wire 1 with the model's trajectories over them (the hand run in the table above).
+`doc/lock_tt.png` shows both runs at tt with wire 1 with the model's trajectories over them (the clean-clone CI run at 3298fa0, whose figures are those of the table above).
 
 ## Merged devices
 

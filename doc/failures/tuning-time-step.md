@@ -72,3 +72,9 @@ KLU failed the bias start deck's operating point at ff (singular matrix at the D
 | loop's gate run | no, it clocks the samplers and saves every node for the transistor run's start | yes | no | loop bench at ss and ff: gate errors −0.0118 and −0.0157% as in the CI run, 37.7 and 49.4 CPU-seconds with two runs on the machine against 61.1 and 67.9; model error 9.42 against 9.41% at ss and 8.53 against 8.54% at ff, every other row the same |
 
 The machine's load moves each run's CPU more than any of these cuts. Thirty nanoseconds of the sweep took 35 CPU-seconds alone, 48 on average as four copies ran side by side and 55 as eight did, so a deck costs about 1.5 times as much CPU in a CI run, which keeps every core busy, as alone. Keeping only the read vectors took the eight-copy case from 54.9 to 51.5 CPU-seconds on average, and nothing measurable alone.
+
+### Output buffers' second stage
+
+The clean-clone CI runs at b7a12fa and 472465b still took 24.7 and 26.6 CPU-minutes for the six tuning runs (3.9 to 5.1 a run), and the whole CI run 133.8 and 135.2 against the 132 that the plan leaves the built benches. The output buffers' second stage (the inverters on mid and midb, their cross-coupled pair and 20 fF on the dummy side, 8 transistors a buffer) reaches the ring only through the first stage's Miller capacitance. The sweep now takes each buffer's first stage with 0.58 fF on mid and on midb (`tuning.ring_buffer`): the charge that a 20 ps swing of mid moves into the second stage as drawn, with out and dummy switching into their loads, is 0.581 fF times the swing, rising and falling (tt). In a 30 ns cut of the sweep at tt, run alone, 0.6 fF in place of the second stage took the deck from 32.4 to 26.5 CPU-seconds. The latched-start run keeps the whole buffer.
+
+The whole bench at tt with wire 1, alone on the machine, took 2.55 CPU-minutes against 3.09 with the whole buffer. Over its 256 windows the frequencies read +0.022% against the whole buffer on average, with 0.23% rms and 1.28% at the largest. The mean is the buffer's own effect; the scatter is the 15 ps grid's, which the ring's changed waveform now falls on differently (section "Second pass": single windows read with about 0.3% of noise at this step). fmin read 1.6239 against 1.6238 GHz, fmax 5.5914 against 5.5921 GHz and the overlap 78.48 against 77.97%. With four runs on the machine, ss read fmin 1.4202 and 1.4102 GHz, fmax 4.4031 and 4.2235 GHz and overlap 71.26 and 62.20% with wire 1 and 2 (CI run at 472465b: 1.4200 and 1.4101, 4.3989 and 4.2287, 71.10 and 62.28), and ff 1.8268 and 1.8124 GHz, 6.5732 and 6.3137 GHz, 80.31 and 75.80% (CI run: 1.8268 and 1.8124, 6.5312 and 6.2105, 80.34 and 75.81), in 2.69 to 2.88 CPU-minutes a run. fmax at ff rests on one window above 6 GHz, where the step is held at 12.7 ps (12 steps a period), and it moved by 0.6 and 1.7%, as it moved by 0.9% with the second pass's cuts (README, section "Run times").
