@@ -245,8 +245,7 @@ def static_run(corner, kit, bias, name, coarse, band, code, vp_shift=0.0, supply
     text = tuning.deck(corner, kit, f"loop preset {name}", lines, stop, data,
                        initial=start,
                        code_nets=code_nets, probes=probes, vp_shift=vp_shift, max_step=step(corner),
-                       cell_loads=True, direct=False, release_partners=True, held=True, saved=True,
-                       klu=True)
+                       cell_loads=True, direct=False, release_partners=True, saved=True, klu=True)
     if divider is not None:
         text = release_divider(text, corner, divider)
     simlib.run(corner.folder, name, text, stop_time=stop)

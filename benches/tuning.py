@@ -199,22 +199,28 @@ LATCH_CELL = "NOR2xp33_ASAP7_75t_L"
 LATCH_INPUT_CAP = "0.3f"
 
 
+def cell_body(netlist_text, name):
+    """Ports and body lines of one subcircuit of the netlist, as the device merge reads them"""
+    cells = [cell for cell in mergedevices.subcircuits(netlist_text)[1] if cell[0].lower() == name]
+    if len(cells) != 1:
+        raise simlib.SimulationError(f"the netlist defines {len(cells)} {name}, where it needs one")
+    _, ports, body, _ = cells[0]
+    return ports, [line for _, line in body]
+
+
 def held_sampler(netlist_text):
     """The sampler cell without its output latch, for decks that hold the samplers' clock
 
     Each NOR2xp33 of the latch leaves a capacitor on its input from the sense latch. The cell must
     hold exactly two of them, so a change to the cell fails here and not in a figure.
     """
-    match = re.search(r"^\s*\.subckt\s+sampler\s+(.*?)$(.*?)^\s*\.ends", netlist_text, re.M | re.I | re.S)
-    if not match:
-        raise simlib.SimulationError("the netlist defines no sampler")
-    ports = match.group(1).split()
+    ports, lines = cell_body(netlist_text, "sampler")
     if ports[:5] != ["vdd", "vss", "clk", "inp", "inn"]:
         raise simlib.SimulationError(f"sampler ports {' '.join(ports)} are not vdd vss clk inp inn q qb")
     body, latch = [], []
-    for line in match.group(2).strip().splitlines():
+    for line in lines:
         fields = line.split()
-        if fields and fields[-1] == LATCH_CELL:
+        if fields[-1] == LATCH_CELL:
             # kit cell pins: VSS VDD A B Y
             latch.append(f"clatch{len(latch)} {fields[3]} 0 {LATCH_INPUT_CAP}")
         else:
@@ -240,15 +246,13 @@ def ring_buffer(netlist_text):
     Every device on out or dummy goes, and the cell must hold exactly 8 transistors and 2 capacitors
     there, so a change to the cell fails here and not in a figure.
     """
-    match = re.search(r"^\s*\.subckt\s+outbuf\s+(.*?)$(.*?)^\s*\.ends", netlist_text, re.M | re.I | re.S)
-    if not match:
-        raise simlib.SimulationError("the netlist defines no outbuf")
-    if match.group(1).split() != ["vdd", "vring", "vss", "in", "inb", "out"]:
-        raise simlib.SimulationError(f"outbuf ports {match.group(1)} are not vdd vring vss in inb out")
+    ports, lines = cell_body(netlist_text, "outbuf")
+    if ports != ["vdd", "vring", "vss", "in", "inb", "out"]:
+        raise simlib.SimulationError(f"outbuf ports {' '.join(ports)} are not vdd vring vss in inb out")
     body, dropped = [], {"n": 0, "c": 0}
-    for line in match.group(2).strip().splitlines():
+    for line in lines:
         fields = line.split()
-        kind = fields[0][0].lower() if fields else ""
+        kind = fields[0][0].lower()
         nodes = fields[1:5] if kind == "n" else fields[1:3]
         if kind in dropped and BUFFER_SECOND_STAGE & set(nodes):
             dropped[kind] += 1
@@ -348,7 +352,7 @@ def deck(corner, kit, title, lines, stop, data, initial=None, code_nets=None, pr
     its buffers and loads. With direct unset, the operating point goes straight to gmin stepping.
     Extra lines, such as a step pacer, follow the drivers. With held set, the samplers are the cell
     without its output latch (held_sampler), since their clock stays high and the partners' clock
-    stays low, or falls once at PARTNER_RELEASE with release_partners. With saved set, the run keeps
+    stays low; it cannot go with release_partners. With saved set, the run keeps
     only the vectors that the probes read. With klu set, ngspice solves with KLU in place of Sparse
     1.3, which took 10 to 15% off the sweep's CPU; the bias start deck at ff failed its operating
     point with KLU, so each deck takes it only where its runs passed with it. With first_stage set,
@@ -358,6 +362,9 @@ def deck(corner, kit, title, lines, stop, data, initial=None, code_nets=None, pr
     text = [f"* {title}", corner.includes().rstrip(), f".include {kit}", f".include {ROOT / 'spice/ring.spice'}",
             ".options method=trap" + (" klu" if klu else "") + ("" if direct else " noopiter"), f"vdd vdd 0 {vdd}"]
     if held:
+        if release_partners:
+            # the partners' released clock is drawn with the whole cell (ring_loads)
+            raise simlib.SimulationError("held samplers keep their clock, so the partners cannot be released")
         text.append(held_sampler((corner.merged or corner.netlist).read_text()))
     if first_stage:
         text.append(ring_buffer((corner.merged or corner.netlist).read_text()))

@@ -473,11 +473,11 @@ runs' pump edges, ring periods and node levels read edge by edge. The points bel
        decks take 3 ps with a short step held only around the reference edges, the settling run ends 4
        cycles past the model's descent, the tuning sweep's settling follows the band bit that flips,
        and the wander bench starts the band bank's off nodes at their running level. Decks that hold
-       the samplers' clock (the tuning sweep, the preset runs, the model's and dac's ring runs) take
+       the samplers' clock (the tuning sweep, the model's and dac's ring runs) take
        the sampler without its output latch, the tuning sweep takes the output buffers' first stage
        with the second stage's load, and decks solve with KLU where their runs at every corner passed
        with it (failure note "Tuning bench over its CPU budget", section "Third pass").
-     - ``.ci/run``'s CPU report against the plan's table (README, section "Run times"). Not met: four
+     - ``.ci/run``'s CPU report against the plan's table (README, section "Run times"). Not met: five
        clean-clone runs printed 133.8 to 146.1 CPU-minutes against 132, and ``ci-cpu`` stays in
        ``signoff/pending``.
    * - ``make lock`` on a fresh clone ran 16.7 minutes silently and stopped at the first missed row

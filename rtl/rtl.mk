@@ -16,7 +16,7 @@ LOGIC_PRESET_FLAGS := -GPRESET_ENABLE=1 -GPRESET_MANUAL=1 -GPRESET_QUICK=1 \
 	-GPRESET_DAC=$(PRESET_DAC) -GPRESET_RATIO=$(PRESET_RATIO) -GPRESET_LOCKED=$(PRESET_LOCKED) \
 	-GPRESET_FRACTION=$(PRESET_FRACTION) -GPRESET_SIGMA=$(PRESET_SIGMA)
 # Each loop run builds two preset libraries and calls them only at the logic's input events, so
-# they are compiled without optimisation: 8.8 against 12.6 CPU-seconds a build (hand runs)
+# they are compiled without optimisation: 8.8 against 12.6 CPU-seconds of vlnggen a build (hand runs)
 LOGIC_PRESET_CFLAGS := --CFLAGS -O0
 
 .PHONY: logic logic-preset logic-lint

@@ -34,7 +34,7 @@ def test_latch_gives_way_to_its_input_capacitance():
 def test_a_cell_without_its_two_latch_gates_fails():
     with pytest.raises(simlib.SimulationError, match="holds 1"):
         tuning.held_sampler(CELL.replace("x3 vss vdd outp q qb NOR2xp33_ASAP7_75t_L\n", ""))
-    with pytest.raises(simlib.SimulationError, match="defines no sampler"):
+    with pytest.raises(simlib.SimulationError, match="defines 0 sampler"):
         tuning.held_sampler(CELL.replace("sampler", "latch"))
 
 
@@ -82,3 +82,19 @@ def test_ring_buffer_keeps_the_first_stage_and_loads_it_as_the_second_did():
 def test_a_buffer_with_another_second_stage_fails():
     with pytest.raises(simlib.SimulationError, match="7 transistors"):
         tuning.ring_buffer(BUFFER.replace("NM16 dummy out vss vss nmos_lvt l=20n nfin=2\n", ""))
+
+
+class _Corner:
+    """Just enough of a corner for tuning.deck to reach its checks"""
+    vdd = 0.7
+    merged = None
+    netlist = None
+
+    def includes(self):
+        return ".include header.spice\n"
+
+
+def test_held_samplers_refuse_released_partners():
+    # the released partners are drawn with the whole cell, so a held deck must not pretend otherwise
+    with pytest.raises(simlib.SimulationError, match="cannot be released"):
+        tuning.deck(_Corner(), "kit.spice", "test", {}, 1e-9, "out.txt", held=True, release_partners=True)

@@ -102,17 +102,17 @@ CI runs `.ci/run`, which installs what it needs, builds everything with `make`, 
 | whole CI | | 132 for the benches built | 141.99 | 133.80 | 135.20 | 146.11 |
 | wall time | | | 1,412 s | 1,351 s | 1,427 s | 1,482 s |
 
-The last two versions differ only in the tuning bench's sweep: the loop, model, dac and wander benches printed the same figures to the last digit in both runs, and the loop bench took 96.82 and 109.78 CPU-minutes for the same work, 13% apart. The same 30 ns cut of the tuning sweep took 35 CPU-seconds alone on this machine, 48 on average as four copies ran side by side and 55 as eight did, so a CI run, which keeps every core busy, pays about 1.5 times a deck's own CPU, and the machine's other tenants move it by 10% or more from run to run (failure note "Tuning bench over its CPU budget", section "Third pass"). The built benches are therefore not within 132 with any margin: `ci-cpu` stays in `signoff/pending`. What this issue took off, measured alone or side by side on the same load:
+A fifth run, at 0ea3b73, which changed documents only, printed the same figures and 135.55 CPU-minutes (loop 101.37, tuning 22.21). The versions at 472465b and 3298fa0 differ only in the tuning bench's sweep: the loop, model, dac and wander benches printed the same figures to the last digit in both runs, and the loop bench took 96.82 and 109.78 CPU-minutes for the same work, 13% apart. The same 30 ns cut of the tuning sweep took 35 CPU-seconds alone on this machine, 48 on average as four copies ran side by side and 55 as eight did, so a CI run, which keeps every core busy, pays about 1.5 times a deck's own CPU, and the machine's other tenants move it by 10% or more from run to run (failure note "Tuning bench over its CPU budget", section "Third pass"). The built benches are therefore not within 132 with any margin: `ci-cpu` stays in `signoff/pending`. What this issue took off, measured alone or side by side on the same load:
 
 | Cut | Bench | Figure kept | CPU |
 |---|---|---|---|
 | sampler without its output latch where the clock is held, KLU, only the read vectors | tuning | rows the same to the last digit at tt, within 0.01% at ss and ff | 3.75 to 3.09 CPU-minutes at tt, alone |
 | output buffers' first stage with the second stage's load | tuning | windows +0.022% on average at tt; fmax at ff moved 0.6 and 1.7% (one window above 6 GHz) | 3.09 to 2.55 at tt, alone |
-| the same three levers in the preset runs | loop | every row the same at tt, ss and ff | ring runs 71.5 to 47.8 CPU-seconds at tt, alone |
+| KLU and read vectors in the preset runs (the whole sampler cell, since their partners' clock is released) | loop | every row the same at tt, ss and ff | ring runs 71.5 to 47.8 CPU-seconds at tt, alone |
 | KLU in the gate run | loop | gate errors the same, model error within 0.01 points | 38 and 49 CPU-seconds at ss and ff with two runs on the machine, against 61 and 68 in the CI run at b7a12fa |
 | held sampler, KLU and read vectors in the model's ring run; held sampler and read vectors in the dac's | model, dac | figures the same to the last digit | 0.22 to 0.24 (model) and 0.37 to 0.38 (dac) CPU-minutes a run with three to six runs on the machine, against 0.30 to 0.36 and 0.54 to 0.70 in the CI run at b7a12fa; the CI totals above do not show the dac's cut |
 | KLU and read vectors | wander | figures the same to the last digit | 0.56 to 0.83 CPU-minutes a run with three runs on the machine, against 0.79 to 1.30 in the CI run at b7a12fa; the CI totals above do not show it |
-| preset logic libraries compiled without optimisation | loop | the same library | 12.6 to about 10 CPU-seconds a build, two a run |
+| preset logic libraries compiled without optimisation | loop | the same library | 12.6 to 8.8 CPU-seconds of `vlnggen` a build, two a run |
 
 The tuning bench still takes more than its 3 a run in CI, and the fast corner's loop runs more than 16, where the transistor run (418 to 555 CPU-seconds in the last two CI runs) and the settling run (7.1 to 7.7 CPU-seconds a cycle) are held to short steps by the kit's flip-flops (failure note "Loop runs stopped with timestep too small"). By the load figures above, a 2-core machine, with less of the load's penalty, would need about 55 to 75 minutes of wall time for these totals against CI's 120; no 2-core run was made.
 

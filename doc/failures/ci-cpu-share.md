@@ -9,9 +9,9 @@ The plan's table (architecture, Verification) leaves the benches built so far 13
 | Attempt | Cuts | Clean-clone CI run | Built benches, CPU-minutes |
 |---|---|---|---|
 | 1 | preset search from the process's usual band and code, ff loop decks at 3 ps with a short step only around the reference edges, settling run 4 cycles past the model's descent, tuning sweep settling by the band bit that flips and shorter waits at DAC zero, wander bench started with the band bank's off nodes at their running level (failure notes "Preset search over its CPU share", "Loop runs stopped with timestep too small", "Loop bench over 13 CPU-minutes a run after the merge", "Tuning sweep over its CPU share, and full-scale passes read before the DAC recovered", "Wander bench over its CPU share") | fab3dd4 | 141.99 |
-| 2 | the tuning sweep and the preset runs take the sampler without its output latch while its clock is held, solve with KLU and keep only the read vectors; the preset logic libraries compile without optimisation (failure note "Tuning bench over its CPU budget", section "Third pass") | b7a12fa | 133.80 |
+| 2 | the tuning sweep takes the sampler without its output latch while its clock is held; the sweep and the preset runs solve with KLU and keep only the read vectors; the preset logic libraries compile without optimisation (failure note "Tuning bench over its CPU budget", section "Third pass") | b7a12fa | 133.80 |
 | 3 | the held sampler and read vectors in the model's and the dac's ring runs, with KLU in the model's; KLU and read vectors in the wander bench; KLU in the gate run | 472465b | 135.20 |
-| 4 | the tuning sweep takes the output buffers' first stage with the second stage's load (same note, section "Output buffers' second stage") | 3298fa0 | 146.11 |
+| 4 | the tuning sweep takes the output buffers' first stage with the second stage's load (same note, section "Output buffers' second stage") | 3298fa0, and 0ea3b73 with documents only | 146.11, 135.55 |
 
 Every cut kept its figures: the loop, model, dac and wander benches printed the same figures to the last digit in the runs at 472465b and 3298fa0, and the tuning bench's rows moved within the 15 ps step's window noise.
 

@@ -39,8 +39,8 @@ The search at tt took 1.50 CPU-minutes against 4.19 for the band search, run sid
 
 With the wire doubled the first run landed the code 0.16 to 0.26% off the target at 645 (tt), 633 (ss) and 750 (ff), and tt and ff took the extra fit run, at codes 631 and 738 (2.55 CPU-minutes at tt). The first run's code now follows the wire load from those codes (`START_WIRE2`), and the search at tt with the wire doubled then landed at code 634 (3.2019 GHz) with no extra run, in 1.39 CPU-minutes.
 
-## Held samplers and KLU
+## KLU and read vectors
 
-In the clean-clone CI run at fab3dd4 the search took 1.66 to 2.08 CPU-minutes a run, with every core of the machine busy. Its three ring runs hold the samplers' clock high, and the partners' clock falls once at 10 ps and then holds, so the samplers' output latches move no node that the ring drives. The ring runs now take the sampler without its output latch, solve with KLU and keep only the vectors that they read, as the tuning sweep does (failure note "Tuning bench over its CPU budget", section "Third pass"). The gate and transistor runs keep the whole cell, since they clock the samplers.
+In the clean-clone CI run at fab3dd4 the search took 1.66 to 2.08 CPU-minutes a run, with every core of the machine busy. The ring runs now solve with KLU and keep only the vectors that they read, as the tuning sweep does (failure note "Tuning bench over its CPU budget", section "Third pass"). They keep the whole sampler cell. The change also asked them for the sampler without its output latch, but the partners' released clock is drawn with the whole cell (`tuning.ring_loads`), so those runs defined the reduced cell and never used it; every figure below comes from KLU and the read vectors alone. `tuning.deck` now refuses the reduced sampler with released partners. The gate and transistor runs keep the whole cell, since they clock the samplers.
 
-Run one by one on an idle machine from the tt folders of the two CI runs, the three ring runs took 14.8, 25.7 and 31.0 CPU-seconds before (code 456, vp run, fit run at code 526) and 12.3, 11.1 and 24.4 after. With four or five runs on the machine the search took 1.36 (tt), 1.20 (ss) and 1.40 (ff) CPU-minutes with wire 1, and the loop bench printed the same figures as the CI run before the change: static phase error 3.852 and 3.660 ps, model error 9.41 and 8.54% at ss and ff, 4.232 ps and 3.64% at tt. In the clean-clone CI run at b7a12fa the search took 1.46 to 1.82 CPU-minutes, so under a full machine it still misses 1.5 at five of six runs. The logic library's build, about 10 CPU-seconds alone since it is compiled without optimisation (12.6 with it), is part of that figure.
+Run one by one on an idle machine from the tt folders of the two CI runs, the three ring runs took 14.8, 25.7 and 31.0 CPU-seconds before (code 456, vp run, fit run at code 526) and 12.3, 11.1 and 24.4 after. With four or five runs on the machine the search took 1.36 (tt), 1.20 (ss) and 1.40 (ff) CPU-minutes with wire 1, and the loop bench printed the same figures as the CI run before the change: static phase error 3.852 and 3.660 ps, model error 9.41 and 8.54% at ss and ff, 4.232 ps and 3.64% at tt. In the clean-clone CI run at b7a12fa the search took 1.46 to 1.82 CPU-minutes, so under a full machine it still misses 1.5 at five of six runs. The logic library's build, 8.8 CPU-seconds of ngspice's `vlnggen` alone since it is compiled without optimisation (12.6 with it), is part of that figure.

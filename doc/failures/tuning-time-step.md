@@ -65,7 +65,7 @@ KLU failed the bias start deck's operating point at ff (singular matrix at the D
 
 | Deck | Held sampler | KLU | Only the read vectors | Runs |
 |---|---|---|---|---|
-| loop's preset runs | yes | yes | yes | failure note "Preset search over its CPU share", section "Held samplers and KLU" |
+| loop's preset runs | no: their partners' clock is released, which `tuning.deck` takes only with the whole cell | yes | yes | failure note "Preset search over its CPU share", section "KLU and read vectors" |
 | model bench's ring run (also in the loop bench) | yes | yes | yes | model bench, same figures to the last digit, 0.22 to 0.24 CPU-minutes with six runs on the machine against 0.30 to 0.36 in the CI run |
 | dac bench's ring run | yes | no: the operating point failed at ff with KLU, as the bias start's did | yes | dac bench, same figures to the last digit, 0.37 to 0.38 CPU-minutes with three runs on the machine against 0.54 to 0.70 |
 | wander bench | no, it clocks the samplers | yes | yes | ring_wander 0.688, 0.620 and 0.641 ps at tt, ss and ff as in the CI run, 0.56 to 0.83 CPU-minutes with three runs on the machine against 0.79 to 1.30 |
