@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice)
 SYMBOLS := $(wildcard cells/symbols/*.sym cells/units/*.sym cells/units/*.sch)
 CORNER ?= tt_0p70v_25c
 
-.PHONY: all netlists dev check lock lock-plot clean
+.PHONY: all netlists dev check lock lock-plot noise-plot clean
 
 include rtl/rtl.mk
 
@@ -44,3 +44,8 @@ lock: all
 LOCK_RUN ?= build/signoff/lock/spec/loop/tt_0p70v_25c_wire_1.0
 lock-plot:
 	$(PYTHON) benches/plot_lock.py $(LOCK_RUN) doc/lock_tt.png
+
+# committed phase noise plot from a model bench run folder, the slow corner's with wire 1 unless NOISE_RUN names another
+NOISE_RUN ?= build/signoff/qclk/spec/model/ss_0p665v_125c_wire_1.0
+noise-plot:
+	$(PYTHON) benches/plot_noise.py $(NOISE_RUN) doc/phase_noise_ss.png

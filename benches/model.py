@@ -12,10 +12,11 @@ import numpy as np
 # where "model" is this script
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model import LoopParameters, bandwidth_hz, integral_gain, peaking_db, sweep  # noqa: E402
+from model import LoopParameters, bandwidth_hz, integral_gain, noise, peaking_db, sweep  # noqa: E402
 
 sys.path.insert(1, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import noisebudget  # noqa: E402
 import simlib  # noqa: E402
 import tuning  # noqa: E402
 
@@ -249,6 +250,15 @@ def main():
     if max(noiseless.lock_rise_error_s, noisy.lock_rise_error_s) > LOCK_ERROR_LIMIT:
         print("model: lock rose with |e| above 6 ps", flush=True)
 
+    coarse, band = SETTINGS[corner.process.lower()]
+    noisy_parts = noisebudget.budget(corner, tuning.kit_include(corner), coarse, band, found, params, integral,
+                                     CODE_ZERO)
+    parts = noisy_parts["parts"]
+    total = noise.combine(parts)
+    largest = max(parts, key=parts.get)
+    print(f"model: random jitter {total * 1e12:.3f} ps rms from 1 to 200 MHz, the largest part {largest} "
+          f"at {parts[largest] * 1e12:.3f} ps", flush=True)
+
     print(f"icp_up_ua = {found.icp_up * 1e6:.3f}")
     print(f"icp_dn_ua = {found.icp_dn * 1e6:.3f}")
     print(f"r_eff_kohm = {found.r_effective / 1e3:.4f}")
@@ -265,6 +275,15 @@ def main():
     print(f"lock_rise_error_ps = {noisy.lock_rise_mean_s * 1e12:.3f}")
     print(f"lock_rise_max_ps = {max(noiseless.lock_rise_error_s, noisy.lock_rise_error_s) * 1e12:.3f}")
     print(f"lock_missed = {noiseless.late_lock + noisy.late_lock}")
+    print(f"rj_ps = {total * 1e12:.4f}")
+    for name, value in parts.items():
+        print(f"{'dither' if name == 'dither' else 'rj_' + name}_ps = {value * 1e12:.4f}")
+    print(f"sigma_delta_ps = {noisy_parts['sigma_delta'] * 1e12:.4f}")
+    print(f"slice_reference_own_ps = {noisy_parts['slice_own'] * 1e12:.4f}")
+    print(f"ring_thermal_bound_ps = {noisy_parts['bound'] * 1e12:.4f}")
+    print(f"ring_power_mw = {noisy_parts['power'] * 1e3:.4f}")
+    print(f"ring_l1mhz_dbc = {noisy_parts['free_ring_dbc']:.2f}")
+    print(f"gain_vbpf_per_v = {noisy_parts['gain_vbpf']:.4f}")
 
 
 if __name__ == "__main__":
