@@ -1,7 +1,6 @@
 """Noise budget runs"""
 import json
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -48,6 +47,9 @@ REFERENCE_FLOOR_DBC = -150.0
 
 # Tracking gear in lock, noiseless: cycles dropped before the dither is read and cycles read
 DITHER_SKIP, DITHER_CYCLES = 1024, 8192
+
+# Largest spread of the kicked run's lead between two kicks, as a share of the largest step
+SPREAD_LIMIT = 0.1
 
 
 def noise_control(analyses, operating=(), referred=()):
@@ -121,7 +123,7 @@ def isf_run(corner, kit, coarse, band, frequency):
                            stop, f"{name}.txt", code_nets=dac_code_nets(corner), probes=probes, max_step=f"{step:.4g}",
                            held=True, saved=True, klu=True, extra=extra)
 
-        # step vbpf at the sources' and DAC's gates, behind the bias and its bypass
+        # Step vbpf at the sources' and DAC's gates, behind the bias and its bypass
         if bias not in text:
             raise simlib.SimulationError("isf: the deck has no bias line to step vbpf behind")
         level = f"pwl(0 0 {vbpf_at:.9g} 0 {vbpf_at + width:.9g} {-VBPF_STEP:.4g})" if kicked else "0"
@@ -134,16 +136,19 @@ def isf_run(corner, kit, coarse, band, frequency):
         time, values = tuning.read(corner.folder / f"{name}.txt", len(probes))
         zero = np.zeros_like(values[0])
         crossings = [measure.edge_times(time, values[0], zero, sign) for sign in (+1, -1)]
-        runs[name] = (time, values, [edges[edges > KICK_RELEASE + 2 * period] for edges in crossings])
+        runs[name] = (time, values, [edges[edges > KICK_RELEASE] for edges in crossings])
 
     phases, steps, ramp, spread = noise.kick_steps(runs["isf"][2], runs["isf_reference"][2], kicks + step,
                                                    SETTLE_PERIODS * period, ramp_at=vbpf_at)
+    if spread > SPREAD_LIMIT * np.max(np.abs(steps)):
+        raise simlib.SimulationError(f"isf: the lead spreads {spread * 1e15:.2f} fs between kicks, against steps of "
+                                     f"{np.max(np.abs(steps)) * 1e15:.1f} fs, so the kicks did not settle")
     sensitivity = steps / KICK_CHARGE
     gain_vbpf = -ramp / VBPF_STEP
     print(f"noise: kick steps {steps.min() * 1e15:+.1f} to {steps.max() * 1e15:+.1f} fs, largest spread of a "
           f"settled lead {spread * 1e15:.2f} fs, d ln f / d vbpf {gain_vbpf:+.3f} per V", flush=True)
 
-    # bias points over the reference run's last whole period
+    # Take the bias points over the reference run's last whole period
     time, (_, ph0, ph180, ph135, ph315, vring, current), (rising, _) = runs["isf_reference"]
     if rising.size < 3:
         raise simlib.SimulationError("isf: the reference run has no whole period")
@@ -239,7 +244,8 @@ def current_circuit(corner, vring, coarse, held=None, pump="off"):
                  f"vbnhold vbnquiet 0 dc {held['vbn']:.6g}", "xpump vdd 0 up upb dn dnb pump_en vbnquiet vpquiet chargepump"]
     text += ["xsource vdd vringsource vbpf vp coarse0 coarse1 ring_source", *tuning.dac_instance(corner, dac_code_nets(corner)),
              f"vholdsource vringsource 0 {vring:.6g}", f"vholddac vsource 0 {vring:.6g}",
-             "hsource isource 0 vholdsource 1", "hdac idac 0 vholddac 1"]
+             "hsource isource 0 vholdsource 1", "hdac idac 0 vholddac 1",
+             "hsourcepart itotal idacpart vholdsource 1", "hdacpart idacpart 0 vholddac 1"]
     return text
 
 
@@ -247,7 +253,8 @@ def current_noise(corner, kit, vring, coarse):
     """Noise of vbpf, vp and the ring's currents, in lock with the filter in"""
     base = ["* noise of the bias and ring currents", f".include {kit}"]
     text = base + current_circuit(corner, vring, coarse)
-    text.append(noise_control([("vbpf", "v(vbpf)", "vdd", NOISE_SWEEP), ("vp", "v(vp)", "vdd", NOISE_SWEEP)],
+    text.append(noise_control([("vbpf", "v(vbpf)", "vdd", NOISE_SWEEP), ("vp", "v(vp)", "vdd", NOISE_SWEEP),
+                               ("total", "v(itotal)", "vdd", NOISE_SWEEP)],
                               [("vbpf", "vbpf"), ("vp", "vp"), ("vbn", "vbn")]))
     print("noise: bias and pump reference with the filter in, ring supply held at "
           f"{vring:.4f} V", flush=True)
@@ -255,19 +262,22 @@ def current_noise(corner, kit, vring, coarse):
     if measures.get("noise_done") != 1 or any(f"{net}_op" not in measures for net in ("vbpf", "vp", "vbn")):
         raise simlib.SimulationError("currents: the noise analyses did not finish")
     held = {net: measures[f"{net}_op"] for net in ("vbpf", "vp", "vbn")}
-    result = {"held": held, "vbpf": spectrum(corner.folder, "vbpf"), "vp": spectrum(corner.folder, "vp")}
+    result = {"held": held, "vbpf": spectrum(corner.folder, "vbpf"), "vp": spectrum(corner.folder, "vp"),
+              "total": spectrum(corner.folder, "total")}
 
-    # the sources' and DAC's own noise with their gate lines held quiet, and the pump's reference
-    # branch with vbn held quiet
+    # Hold the gate lines quiet for the sources' and DAC's own noise, and vbn for the pump's
+    # reference branch
     text = ["* noise of the ring sources and DAC", f".include {kit}"] + current_circuit(corner, vring, coarse, held)
     text.append(noise_control([("source", "v(isource)", "vphold", NOISE_SWEEP),
                                ("dac", "v(idac)", "vbpfhold", NOISE_SWEEP),
-                               ("vp_own", "v(vpquiet)", "vdd", NOISE_SWEEP)], referred=("source", "dac")))
+                               ("source_vbpf", "v(isource)", "vbpfhold", NOISE_SWEEP),
+                               ("vp_own", "v(vpquiet)", "vdd", NOISE_SWEEP)], referred=("source", "dac", "source_vbpf")))
     measures, _ = simlib.run(corner.folder, "sources", "\n".join(text))
     if measures.get("noise_done") != 1:
         raise simlib.SimulationError("sources: the noise analyses did not finish")
     result["source"] = spectrum(corner.folder, "source", gain=True)
     result["dac"] = spectrum(corner.folder, "dac", gain=True)
+    result["source_vbpf"] = spectrum(corner.folder, "source_vbpf", gain=True)
     result["vp_own"] = spectrum(corner.folder, "vp_own")
     return result
 
@@ -289,6 +299,7 @@ def pump_noise(corner, kit, vp):
         if measures.get("noise_done") != 1:
             raise simlib.SimulationError(f"pump_{state}: the noise analysis did not finish")
         densities[state] = spectrum(corner.folder, f"pump_{state}")
+
     # Below the band the reference branch's flicker can read higher with both halves off, so only
     # the band must show the switched currents' share
     frequency, on = densities["on"]
@@ -316,17 +327,19 @@ def budget(corner, kit, coarse, band, found, params, integral, code_zero):
     frequency = noise.grid()
 
     isf = isf_run(corner, kit, coarse, band, found.frequency)
-    names, white, flicker = device_points(corner, isf["waveforms"])
+    _, white, flicker = device_points(corner, isf["waveforms"])
     instants = np.arange(INSTANTS) / INSTANTS
     sensitivity = noise.on_instants(isf["phases"], isf["sensitivity"], instants)
     ring, white_rate, flicker_rate = noise.ring_timing_density(frequency, sensitivity, white, flicker, NODES)
     currents = current_noise(corner, kit, isf["vring"], coarse)
     pump_frequency, pump_density = pump_noise(corner, kit, currents["held"]["vp"])
 
-    # the ring's fractional frequency per ampere on its supply, from d ln f / d vp and the slice's gm
+    # Convert ring current to frequency by d ln f / d vp over the slice's gm, since a current at the
+    # held ring supply acts as the slice's own current does
     source_frequency, source_density, slice_gm = currents["source"]
     per_ampere = found.gain_vp / float(np.median(slice_gm))
     _, dac_density, dac_gm = currents["dac"]
+    gain_vbpf_dc = -per_ampere * float(np.median(currents["source_vbpf"][2]) + np.median(dac_gm))
 
     def fractional(spectrum_, gain):
         return noise.timing_from_fractional(frequency, gain ** 2 * noise.resample(*spectrum_, frequency))
@@ -344,11 +357,12 @@ def budget(corner, kit, coarse, band, found, params, integral, code_zero):
     }
     parts = {name: noise.rms_s(frequency, density, shaping) for name, (density, shaping) in densities.items()}
     slice_own = noise.rms_s(frequency, fractional(currents["vp_own"], found.gain_vp), high)
+    together = noise.rms_s(frequency, fractional(currents["total"], per_ampere), high)
     errors = dither(params, code_zero)
     parts["dither"] = noise.sequence_rms_s(errors, reference_hz)
     sigma_delta = noise.rms_s(frequency, noise.sigma_delta_density(frequency, params.dac_gain_s, reference_hz), high)
 
-    # thermal limit of an inverter ring at the ring's own power, for comparison
+    # Compare with the thermal limit of an inverter ring at the ring's power
     power = corner.vdd * abs(isf["ring_current"])
     bound = noise.rms_s(frequency, noise.thermal_bound_density(frequency, power, corner.temp + 273.15,
                                                                found.frequency), high)
@@ -358,10 +372,10 @@ def budget(corner, kit, coarse, band, found, params, integral, code_zero):
           f"white {white_rate:.3e} /Hz, flicker {flicker_rate:.3e}, thermal bound {bound * 1e12:.2f} ps "
           f"high-passed", flush=True)
     print(f"noise: d ln f / d I {per_ampere:.1f} per A (slice gm {np.median(slice_gm) * 1e3:.3f} mS), "
-          f"DAC gm from vbpf {np.median(dac_gm) * 1e3:.3f} mS, held vbpf {currents['held']['vbpf']:.4f} V, "
-          f"vp {currents['held']['vp']:.4f} V", flush=True)
+          f"d ln f / d vbpf {gain_vbpf_dc:+.3f} per V from the gm of sources and DAC, held vbpf "
+          f"{currents['held']['vbpf']:.4f} V, vp {currents['held']['vp']:.4f} V", flush=True)
 
-    # spectra for the plot, with each source's phase noise at the output
+    # Write the spectra for the plot, each source's phase noise at the output
     record = {"corner": corner.name, "wire": corner.wire, "carrier_hz": found.frequency,
               "frequency_hz": frequency.tolist(),
               "sources": {name: noise.phase_noise_dbc(frequency, density * shaping, found.frequency).tolist()
@@ -370,5 +384,6 @@ def budget(corner, kit, coarse, band, found, params, integral, code_zero):
               "rms_ps": {name: value * 1e12 for name, value in parts.items()},
               "sensitivity": {"phases": isf["phases"].tolist(), "s_per_c": isf["sensitivity"].tolist()}}
     (corner.folder / "phase_noise.json").write_text(json.dumps(record))
-    return {"parts": parts, "sigma_delta": sigma_delta, "slice_own": slice_own, "bound": bound, "power": power, "gain_vbpf": isf["gain_vbpf"],
-            "per_ampere": per_ampere, "free_ring_dbc": free_ring, "spread": isf["spread"]}
+    return {"parts": parts, "sigma_delta": sigma_delta, "slice_own": slice_own, "together": together, "bound": bound,
+            "power": power, "gain_vbpf": isf["gain_vbpf"], "gain_vbpf_dc": gain_vbpf_dc, "per_ampere": per_ampere,
+            "free_ring_dbc": free_ring, "spread": isf["spread"]}

@@ -33,7 +33,7 @@ def main():
 
     print(f"plot_noise: {record['corner']} wire {record['wire']:g}, carrier {record['carrier_hz'] / 1e9:.4f} GHz",
           flush=True)
-    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=90)
+    figure, axes = plt.subplots(figsize=(8.4, 4.0), dpi=80)
     axes.semilogx(frequency, record["free_ring"], "k:", label="ring free-running")
     for name, label in LABELS.items():
         rms = record["rms_ps"][name]
@@ -46,7 +46,7 @@ def main():
     axes.set_title(f"Phase noise estimate, {record['corner']}, wire {record['wire']:g}", fontsize=10)
     axes.set_ylim(-160, -70)
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=7, loc="lower left")
+    axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0))
     figure.tight_layout()
     figure.savefig(sys.argv[2])
     print(f"plot_noise: wrote {sys.argv[2]}", flush=True)

@@ -122,7 +122,7 @@ def kick_steps(kicked, reference, kicks, settle_s, ramp_at=None):
     if end <= kicks[-1] + settle_s:
         raise NoiseError("the ramp must start after the last kick has settled")
 
-    # lead before the first kick, then after each one
+    # Average the lead before the first kick and after each one
     bounds = [(-np.inf, kicks[0])] + [(kick + settle_s, following) for kick, following in
                                       zip(kicks, list(kicks[1:]) + [end])]
     levels, spread = [], 0.0
@@ -141,7 +141,7 @@ def kick_steps(kicked, reference, kicks, settle_s, ramp_at=None):
             raise NoiseError("fewer than three crossings after the ramp's start")
         ramp = float(np.polyfit(base[after] - ramp_at, lead[after], 1)[0])
 
-    # phase of each kick in the reference's period
+    # Place each kick in the reference's period
     rising = np.asarray(reference[0], dtype=float)
     phases = np.empty(kicks.size)
     for position, kick in enumerate(kicks):
