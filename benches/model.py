@@ -284,8 +284,9 @@ def main():
     print(f"ring_thermal_bound_ps = {noisy_parts['bound'] * 1e12:.4f}")
     print(f"ring_power_mw = {noisy_parts['power'] * 1e3:.4f}")
     print(f"ring_l1mhz_dbc = {noisy_parts['free_ring_dbc']:.2f}")
-    print(f"gain_vbpf_per_v = {noisy_parts['gain_vbpf']:.4f}")
+    print(f"gain_vbpf_step_per_v = {noisy_parts['gain_vbpf']:.4f}")
     print(f"gain_vbpf_dc_per_v = {noisy_parts['gain_vbpf_dc']:.4f}")
+    print(f"gain_vbpf_sources_per_v = {noisy_parts['gain_vbpf_fast']:.4f}")
     print(f"isf_spread_fs = {noisy_parts['spread'] * 1e15:.3f}")
 
 

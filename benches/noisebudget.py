@@ -146,7 +146,7 @@ def isf_run(corner, kit, coarse, band, frequency):
     sensitivity = steps / KICK_CHARGE
     gain_vbpf = -ramp / VBPF_STEP
     print(f"noise: kick steps {steps.min() * 1e15:+.1f} to {steps.max() * 1e15:+.1f} fs, largest spread of a "
-          f"settled lead {spread * 1e15:.2f} fs, d ln f / d vbpf {gain_vbpf:+.3f} per V", flush=True)
+          f"settled lead {spread * 1e15:.2f} fs, d ln f / d vbpf {gain_vbpf:+.3f} per V from the 1 mV step", flush=True)
 
     # Take the bias points over the reference run's last whole period
     time, (_, ph0, ph180, ph135, ph315, vring, current), (rising, _) = runs["isf_reference"]
@@ -338,8 +338,14 @@ def budget(corner, kit, coarse, band, found, params, integral, code_zero):
     # held ring supply acts as the slice's own current does
     source_frequency, source_density, slice_gm = currents["source"]
     per_ampere = found.gain_vp / float(np.median(slice_gm))
-    _, dac_density, dac_gm = currents["dac"]
-    gain_vbpf_dc = -per_ampere * float(np.median(currents["source_vbpf"][2]) + np.median(dac_gm))
+    _, dac_density, _ = currents["dac"]
+
+    # The DAC's reference mirror follows vbpf only up to about 10 MHz, which a 1 ns step cannot show,
+    # so vbpf's sensitivity is taken from the gm of sources and DAC at each frequency. The step
+    # checks the sources' part.
+    vbpf_gm = {name: noise.resample(currents[name][0], currents[name][2], frequency) for name in ("source_vbpf", "dac")}
+    vbpf_gain = per_ampere * (vbpf_gm["source_vbpf"] + vbpf_gm["dac"])
+    gain_vbpf_dc, gain_vbpf_fast = -float(vbpf_gain[0]), -per_ampere * float(vbpf_gm["source_vbpf"][0])
 
     def fractional(spectrum_, gain):
         return noise.timing_from_fractional(frequency, gain ** 2 * noise.resample(*spectrum_, frequency))
@@ -348,7 +354,7 @@ def budget(corner, kit, coarse, band, found, params, integral, code_zero):
     low = noise.reference_side(params, frequency, integral)
     densities = {
         "ring": (ring, high),
-        "bias": (fractional(currents["vbpf"], isf["gain_vbpf"]), high),
+        "bias": (fractional(currents["vbpf"], vbpf_gain), high),
         "slice_reference": (fractional(currents["vp"], found.gain_vp), high),
         "sources": (fractional((source_frequency, source_density + dac_density), per_ampere), high),
         "pump": (noise.pump_density(noise.resample(pump_frequency, pump_density, frequency), RESET_PULSE[process],
@@ -372,7 +378,8 @@ def budget(corner, kit, coarse, band, found, params, integral, code_zero):
           f"white {white_rate:.3e} /Hz, flicker {flicker_rate:.3e}, thermal bound {bound * 1e12:.2f} ps "
           f"high-passed", flush=True)
     print(f"noise: d ln f / d I {per_ampere:.1f} per A (slice gm {np.median(slice_gm) * 1e3:.3f} mS), "
-          f"d ln f / d vbpf {gain_vbpf_dc:+.3f} per V from the gm of sources and DAC, held vbpf "
+          f"d ln f / d vbpf {gain_vbpf_dc:+.3f} per V from the gm of sources and DAC at 1 MHz, "
+          f"{gain_vbpf_fast:+.3f} from the sources alone, held vbpf "
           f"{currents['held']['vbpf']:.4f} V, vp {currents['held']['vp']:.4f} V", flush=True)
 
     # Write the spectra for the plot, each source's phase noise at the output
@@ -385,5 +392,6 @@ def budget(corner, kit, coarse, band, found, params, integral, code_zero):
               "sensitivity": {"phases": isf["phases"].tolist(), "s_per_c": isf["sensitivity"].tolist()}}
     (corner.folder / "phase_noise.json").write_text(json.dumps(record))
     return {"parts": parts, "sigma_delta": sigma_delta, "slice_own": slice_own, "together": together, "bound": bound,
-            "power": power, "gain_vbpf": isf["gain_vbpf"], "gain_vbpf_dc": gain_vbpf_dc, "per_ampere": per_ampere,
+            "power": power, "gain_vbpf": isf["gain_vbpf"], "gain_vbpf_dc": gain_vbpf_dc,
+            "gain_vbpf_fast": gain_vbpf_fast, "per_ampere": per_ampere,
             "free_ring_dbc": free_ring, "spread": isf["spread"]}
