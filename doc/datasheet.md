@@ -22,7 +22,8 @@ Figures from the clean-clone CI run of this version at 3298fa0 (transistors, sch
 | Power at tt | ≤ 20 mW | loop bench transistor run | 0.999 mW, 1.013 mW with doubled wire |
 | Bandwidth, peaking | 12 to 30 MHz, ≤ 2 dB | model bench | met: 14.6 to 24.2 MHz, 0.23 to 0.39 dB |
 | Model agreement | ≤ 20% | loop bench, model against the ten-cycle run | met: 3.6 to 9.4% (section "Closed loop") |
-| Lock time, aligned edge, random jitter | see the specification | real-number SV model, noise budget | not built yet |
+| Lock time, aligned edge | see the specification | real-number SV model | not built yet |
+| Random jitter | ≤ 5 ps rms, 1 to 200 MHz | model bench, noise budget (an estimate) | met at ss (3.72 ps); missed at tt (5.09 ps) and ff (5.89 ps), both wire loads (hand runs, section "Random jitter") |
 | Reference spur (stretch) | ≤ −35 dBc | loop bench transistor run | met: −47.53 dBc at tt, −48.48 dBc at ss, −47.73 dBc at ff; −47.57, −49.84 and −47.65 dBc with doubled wire (eleven reference cycles, Hann window, section "Closed loop") |
 
 ## Static phase error and the PFD null
@@ -356,6 +357,71 @@ Figures from `benches/blocks/ring_source.sp` (bias, pump idle, sources and DAC a
 | Pole of vp | 461 MHz | 296 MHz | 696 MHz |
 
 α times F is 0.622, 0.485 and 0.698 at tt, ss and ff, which is 1.44:1 of the 1.54:1 spread of g. The fixed slice runs at the bias unit's 5 µA a fin and sits near triode at ss, which sets most of the output conductance there. At ss the source half of the pump runs short of headroom above vref + 50 mV, where the mismatch reaches 11.0% at vref + 100 mV.
+
+## Random jitter
+
+Random jitter is an estimate from simulated sensitivities and device noise, not a simulation of noise in time, because ngspice has no periodic noise analysis and its devices are silent in a transient. The model bench takes the ring's sensitivity and each source's noise from transistor runs at its corner (`benches/noisebudget.py`, arithmetic in `model/noise.py`). Each source is shaped by the loop's sampled response H at the same corner, with the g and linearised K of section "Model bench", and integrated from 1 to 200 MHz. Sources that act at the ring are shaped by |1 − H|² and sources at the PFD's input by |H|². `rj_ps` is the root sum of squares of the parts below, the integral dither included.
+
+| Part | Figure | How it is estimated | Shaping |
+|---|---|---|---|
+| Ring devices | `rj_ring_ps` | Impulse sensitivity and device noise, combined as below | high-pass |
+| Bias after its filter, resistor included | `rj_bias_ps` | `.noise` of v(vbpf) with the bias, pump, ring sources and DAC as netlisted, in lock (filter in, both pump halves off, code 512) with the ring supply held at the ring run's level, times d ln f / d vbpf | high-pass |
+| Proportional slice's reference | `rj_slice_reference_ps` | `.noise` of v(vp) in the same deck (the pump's sinks, diode and R, and vbn), times the ring run's d ln f / d vp | high-pass |
+| Ring sources and DAC | `rj_sources_ps` | Current noise of `ring_source` and the DAC into the held ring supply, with vbpf and vp held quiet, times d ln f / d I | high-pass |
+| Pump switching | `rj_pump_ps` | Current noise into vp held at its level with both halves on, less that with both off, over the PFD's reset pulse, read as a timing error of that charge over I_cp | low-pass |
+| Reference | `rj_reference_ps` | −150 dBc/Hz white at 400 MHz | low-pass |
+| Integral dither | `dither_ps` | The loop model's noiseless run in lock at the tracking gear (8192 cycles after 1024), the error's spectrum within the band | as run |
+
+The dither is deterministic and is not random jitter. It is added to `rj_ps` as the integral dither line of the jitter budget (architecture, Budgets), and it holds the sigma-delta's quantisation. `sigma_delta_ps` gives that quantisation alone, as white timing noise of k²/12 a cycle shaped by |1 − H|², and it is not added again.
+
+### Ring
+
+The impulse sensitivity comes from two transients of the model's ring deck at its lock codes near 3.2 GHz (coarse 1 band 9 at tt, coarse 2 band 7 at ss, coarse 1 band 14 at ff, code 512), at 200 steps a period. The first puts 24 kicks of 0.1 fC (a 3 ps triangle of current) on ph0 from 1.5 ns on, 1.25 periods and 1/24 of a period apart, so that they walk once through the period. The second is the same deck without kicks. Crossing by crossing, the kicked run's lead over the unkicked one changes by each kick's step, read from 0.6 of a period after the kick, and the step over the charge is the sensitivity s(x) in s/C at the kick's phase x, taken from the rising crossing of ph0 − ph180. Reading against the unkicked run removes the ring's drift, which no fit followed closely enough (failure note "Noise budget: kicks fitted against the ring's drift"). The lead stays within 4 to 7 fs between kicks, against steps up to 570 fs, and the bench fails above a tenth of the largest step.
+
+The device noise is taken at 24 instants of one period of the unkicked run. Every device of `ring_stage` with a terminal on outp (five, as netlisted) is placed alone with its terminals held at that instant's levels of ph0, ph180, ph135, ph315 and vring, and `.noise` gives its drain current noise from 1 kHz to 1 GHz, split into W + K/f. A device whose noise that form misses by more than 5% fails the bench. The ring's timing noise density is
+
+S(f) = 8 (Σ_d mean(s² W_d) + Σ_d mean(s √K_d)² / f) / (2πf)²,
+
+summed over the devices d on one node, with the means taken over the period and 8 nodes alike. White noise is weighted by the mean square of the sensitivity, and each device's flicker by the square of its mean, because its slow noise is modulated by its own conduction over the period. This is the impulse sensitivity model (Γ_rms for white noise and Γ_dc for flicker) with each device's noise modulation inside Γ.
+
+As a check, the bench prints the thermal limit of an inverter ring at the ring's own power, L = 7.33 kT/P (f0/f)², shaped by the same |1 − H|² (`ring_thermal_bound_ps`). The ring draws 0.122, 0.135 and 0.140 mW at tt, ss and ff, which gives 1.11, 1.41 and 0.87 ps, and the estimate of the ring's devices lies 0.4 to 1.0 ps above it, the FinFETs' excess thermal noise and flicker.
+
+### Ring currents
+
+The bias, pump reference, sources and DAC are run in one `.noise` deck with the ring supply held, since every source there acts as a current into the ring. A current into the held supply moves the ring as the proportional slice's own current does, so d ln f / d I is the ring run's d ln f / d vp over the slice's gm from the same deck (the quiet-gate deck's gain from vp to the sources' output). For vbpf the sensitivity is that figure times the gm of sources and DAC from vbpf at each frequency, because the DAC's reference mirror follows vbpf only up to about 10 MHz. The kicked run ends with a 1 mV step of vbpf held for four periods, and its slope (`gain_vbpf_step_per_v`) reads within 4% (ss), 9% (tt) and 12% (ff) of the sources' part of that gm (`gain_vbpf_sources_per_v`), which is what a 1 ns step can show. `ring_currents_together_ps` integrates all four with their correlations kept, and it lies within 2.5% of the root sum of squares of the bias, reference and sources parts (3.26 against 3.24 ps at ss, 4.79 against 4.71 at tt, 5.68 against 5.56 at ff, wire 1).
+
+The pump's on time is the PFD's reset pulse from its block runs with the wire doubled: 57.7, 80.2 and 42.5 ps at tt, ss and ff (section "PFD"). The bench does not characterise the PFD.
+
+### Figures
+
+From `signoff sim signoff/qclk.toml model --corner C --at wire=W -j 1`, hand runs on branch issue26-noise at ed81e24, two at a time on this machine (transistors, schematic view, merged devices). All figures are ps rms from 1 to 200 MHz.
+
+| Corner | Wire | Ring | Bias | Slice's reference | Sources and DAC | Pump | Reference | Dither | `rj_ps` | Largest | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 1 | 1.87 | 2.33 | 3.06 | 2.72 | 0.39 | 0.10 | 0.15 | 5.09 | slice's reference | 1.55 min |
+| tt_0p70v_25c | 2 | 1.84 | 2.33 | 3.06 | 2.76 | 0.40 | 0.10 | 0.16 | 5.09 | slice's reference | 1.53 min |
+| ss_0p665v_125c | 1 | 1.77 | 1.37 | 2.13 | 2.02 | 0.46 | 0.08 | 0.11 | 3.72 | slice's reference | 1.49 min |
+| ss_0p665v_125c | 2 | 1.78 | 1.37 | 2.12 | 2.01 | 0.45 | 0.08 | 0.11 | 3.72 | slice's reference | 1.49 min |
+| ff_0p735v_m40c | 1 | 1.88 | 3.33 | 3.44 | 2.83 | 0.34 | 0.11 | 0.17 | 5.89 | slice's reference | 1.50 min |
+| ff_0p735v_m40c | 2 | 1.80 | 3.33 | 3.44 | 2.87 | 0.34 | 0.11 | 0.16 | 5.88 | slice's reference | 1.50 min |
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Free-running ring L(1 MHz), wire 1 | −81.5 dBc/Hz | −82.7 dBc/Hz | −80.5 dBc/Hz |
+| d ln f / d I | 3611 /A | 2317 /A | 3731 /A |
+| d ln f / d vbpf at 1 MHz, sources' part, 1 mV step | −4.85, −3.89, −3.54 /V | −2.20, −1.77, −1.69 /V | −7.53, −6.05, −5.31 /V |
+| Slice's reference with vbn held quiet (`slice_reference_own_ps`) | 0.79 ps | 0.71 ps | 0.81 ps |
+| Sigma-delta quantisation alone (`sigma_delta_ps`) | 0.14 ps | 0.11 ps | 0.15 ps |
+
+The limit of 5 ps is met at ss with both wire loads and missed at tt (by 0.09 ps) and at ff (by 0.89 ps). At every corner the noise of the ring's supply current sets the figure, and the ring's own devices (1.8 to 1.9 ps) stay within their 2.0 ps line. The proportional slice's reference is the largest part. Its vp follows the pump's five sinks on vbn, which is not filtered, and with vbn held quiet the same branch gives 0.71 to 0.81 ps. The bias part follows v(vbpf), 50 to 52 nV/√Hz at 1 MHz and 5.5 to 6.2 nV/√Hz at 10 MHz at every corner, which falls as one over frequency above the filter's pole, and it is largest at ff, where vbpf's sensitivity is highest. Of the sources and DAC, the DAC's own noise, most of it below its 10 MHz pole, is about 0.85 of the rms at tt and ff, and the sources' own noise about 0.8 at ss (the two spectra of the wire 1 runs, each shaped by a 15 MHz high-pass, by hand). The failure note "Noise budget: ring supply current over its lines" gives the causes and what is open.
+
+The estimate leaves out the divider and the PFD (the plan's 0.5 ps line), the band-bank switches' noise through their capacitors, and the noise that the ring's own devices put on its supply. These are open in `signoff/pending`.
+
+### Phase noise plot
+
+![Phase noise by source at ss with wire 1](phase_noise_ss.png)
+
+The plot shows each source's phase noise at the output and the ring's free-running phase noise at ss with wire 1. It was drawn from the run folder of the ss hand run above with `make noise-plot NOISE_RUN=build/noise/final_ss_w1/spec/model/ss_0p665v_125c_wire_1.0`. `make noise-plot` alone reads `build/signoff/qclk/spec/model/ss_0p665v_125c_wire_1.0`, which `signoff sim signoff/qclk.toml model --corner ss_0p665v_125c --at wire=1` writes.
 
 ## Closed loop
 
