@@ -19,8 +19,8 @@ import tuning  # noqa: E402
 # Impulse sensitivity runs at 200 steps a period, one with charge kicks and one without. After the
 # ring has run for FIRST_KICK, KICKS kicks of KICK_CHARGE on ph0 follow each other SPACING periods
 # plus 1/KICKS of a period apart, so that they walk once through the period, and vbpf then steps by
-# 1 mV for VBPF_PERIODS periods. A kick's shift settles within 0.3 ps of a period (ss, a 10 ns pair
-# of runs with one kick), so the lead is read from SETTLE_PERIODS after each kick.
+# 1 mV for VBPF_PERIODS periods. A kick's shift settles within one period (ss, a 10 ns pair of runs
+# with one kick), so the lead is read from SETTLE_PERIODS after each kick.
 STEPS_PER_PERIOD = 200
 KICK_RELEASE = 0.5e-9
 FIRST_KICK = 1.5e-9
@@ -158,7 +158,7 @@ def isf_run(corner, kit, coarse, band, frequency):
     waveforms = {node: np.interp(instants, time, values) for node, values in levels.items()}
     late = time > stop - 10 * period
     return {"phases": phases, "sensitivity": sensitivity, "spread": spread, "gain_vbpf": gain_vbpf,
-            "period": float(length), "waveforms": waveforms,
+            "waveforms": waveforms,
             "ring_current": float(np.mean(current[late])), "vring": float(np.mean(vring[late]))}
 
 
@@ -166,7 +166,7 @@ def isf_run(corner, kit, coarse, band, frequency):
 
 def stage_devices(corner):
     """Devices of the ring stage with a terminal on its outp, with their terminals on the ring's nets"""
-    ports, lines = tuning.cell_body(corner.netlist.read_text(), "ring_stage")
+    _, lines = tuning.cell_body(corner.netlist.read_text(), "ring_stage")
     devices = []
     for line in lines:
         fields = line.split()
@@ -241,8 +241,10 @@ def current_circuit(corner, vring, coarse, held=None, pump="off"):
                  "cw_vbp vbp 0 {cwire*wire}", "cw_vbpf vbpf 0 {cwire*wire}", "cw_vbn vbn 0 {cwire*wire}"]
     else:
         text += [f"vbpfhold vbpf 0 dc {held['vbpf']:.6g} ac 1", f"vphold vp 0 dc {held['vp']:.6g} ac 1",
-                 f"vbnhold vbnquiet 0 dc {held['vbn']:.6g}", "xpump vdd 0 up upb dn dnb pump_en vbnquiet vpquiet chargepump"]
-    text += ["xsource vdd vringsource vbpf vp coarse0 coarse1 ring_source", *tuning.dac_instance(corner, dac_code_nets(corner)),
+                 f"vbnhold vbnquiet 0 dc {held['vbn']:.6g}",
+                 "xpump vdd 0 up upb dn dnb pump_en vbnquiet vpquiet chargepump"]
+    text += ["xsource vdd vringsource vbpf vp coarse0 coarse1 ring_source",
+             *tuning.dac_instance(corner, dac_code_nets(corner)),
              f"vholdsource vringsource 0 {vring:.6g}", f"vholddac vsource 0 {vring:.6g}",
              "hsource isource 0 vholdsource 1", "hdac idac 0 vholddac 1",
              "hsourcepart itotal idacpart vholdsource 1", "hdacpart idacpart 0 vholddac 1"]
@@ -271,7 +273,8 @@ def current_noise(corner, kit, vring, coarse):
     text.append(noise_control([("source", "v(isource)", "vphold", NOISE_SWEEP),
                                ("dac", "v(idac)", "vbpfhold", NOISE_SWEEP),
                                ("source_vbpf", "v(isource)", "vbpfhold", NOISE_SWEEP),
-                               ("vp_own", "v(vpquiet)", "vdd", NOISE_SWEEP)], referred=("source", "dac", "source_vbpf")))
+                               ("vp_own", "v(vpquiet)", "vdd", NOISE_SWEEP)],
+                              referred=("source", "dac", "source_vbpf")))
     measures, _ = simlib.run(corner.folder, "sources", "\n".join(text))
     if measures.get("noise_done") != 1:
         raise simlib.SimulationError("sources: the noise analyses did not finish")
@@ -306,7 +309,8 @@ def pump_noise(corner, kit, vp):
     _, off = densities["off"]
     band = (frequency >= noise.LOWER_HZ * 0.999) & (frequency <= noise.UPPER_HZ * 1.001)
     if np.any(on[band] <= off[band]):
-        raise simlib.SimulationError("pump: within the band the noise with both halves on is not above that with both off")
+        raise simlib.SimulationError("pump: within the band the noise with both halves on is not above that with "
+                                     "both off")
     return frequency, np.maximum(on - off, on * 1e-6)
 
 

@@ -1,5 +1,6 @@
 """Random jitter arithmetic"""
 import math
+import types
 
 import numpy as np
 import pytest
@@ -209,3 +210,57 @@ def test_combine_is_a_root_sum_of_squares():
         noise.combine({"a": 3e-12, "b": float("nan")})
     with pytest.raises(noise.NoiseError):
         noise.combine({})
+
+
+# Bench parts that read netlists and spectra
+
+STAGE = """.subckt ring_stage inp inn outp outn vring vss band0 band1 band2 band3 band4 kick
+NM1 outp inp vring vring pmos_lvt l=40n nfin=24
+NM2 outp inp vss vss nmos_lvt l=40n nfin=24
+NM3 outn inn vring vring pmos_lvt l=40n nfin=24
+NM6 outp outn vss vss nmos_lvt l=40n nfin=6
+NM9 outp kick vss vss nmos_lvt l=20n nfin=32
+C1 outp vss 5f
+.ends ring_stage
+"""
+
+
+def stage_corner(tmp_path, text):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    return types.SimpleNamespace(netlist=path)
+
+
+def test_stage_devices_are_those_on_outp(tmp_path):
+    import noisebudget
+    devices = noisebudget.stage_devices(stage_corner(tmp_path, STAGE))
+    assert [name for name, _, _ in devices] == ["NM1", "NM2", "NM6", "NM9"]
+    assert devices[0][1] == ["outp", "inp", "vring", "vring"]
+    assert devices[0][2] == "pmos_lvt l=40n nfin=24"
+
+
+def test_stage_device_on_an_internal_node_fails(tmp_path):
+    import noisebudget
+    import simlib
+    text = STAGE.replace("NM9 outp kick vss", "NM9 outp kickb vss")
+    with pytest.raises(simlib.SimulationError, match="kickb"):
+        noisebudget.stage_devices(stage_corner(tmp_path, text))
+
+
+def test_spectrum_reads_power_and_gain_and_refuses_bad_files(tmp_path):
+    import noisebudget
+    import simlib
+    (tmp_path / "good.txt").write_text(" 1e3 2e-9\n 1e6 1e-9\n")
+    (tmp_path / "good_in.txt").write_text(" 1e3 4e-6\n 1e6 2e-6\n")
+    frequency, power, gain = noisebudget.spectrum(tmp_path, "good", gain=True)
+    assert list(frequency) == [1e3, 1e6]
+    assert power == pytest.approx([4e-18, 1e-18])
+    assert gain == pytest.approx([5e-4, 5e-4])
+    with pytest.raises(simlib.SimulationError, match="no spectrum"):
+        noisebudget.spectrum(tmp_path, "missing")
+    (tmp_path / "zero.txt").write_text(" 1e3 0\n 1e6 1e-9\n")
+    with pytest.raises(simlib.SimulationError, match="not positive"):
+        noisebudget.spectrum(tmp_path, "zero")
+    (tmp_path / "short.txt").write_text(" 1e3\n")
+    with pytest.raises(simlib.SimulationError):
+        noisebudget.spectrum(tmp_path, "short")
