@@ -394,7 +394,7 @@ The pump's on time is the PFD's reset pulse from its block runs with the wire do
 
 ### Figures
 
-From `signoff sim signoff/qclk.toml model --corner C --at wire=W -j 1`, hand runs on branch issue26-noise at ed81e24, two at a time on this machine (transistors, schematic view, merged devices). All figures are ps rms from 1 to 200 MHz.
+From `signoff sim signoff/qclk.toml model --corner C --at wire=W -j 1`, hand runs on branch issue26-noise at ed81e24, two at a time on this machine (transistors, schematic view, merged devices). All figures are ps rms from 1 to 200 MHz. The bench prints each part under the name in the first table, so you can read them in a run's `command.log`, and its progress lines give the sensitivities behind them. Reruns at f8af2f6, whose changes to the bench are comments and tests, printed the same figures to the last digit at ss and ff with wire 1 (1.55 and 1.59 CPU-minutes). The CPU is the whole model bench's, of which the two impulse sensitivity runs take about 1.3 minutes and the noise decks a few seconds.
 
 | Corner | Wire | Ring | Bias | Slice's reference | Sources and DAC | Pump | Reference | Dither | `rj_ps` | Largest | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -421,7 +421,7 @@ The estimate leaves out the divider and the PFD (the plan's 0.5 ps line), the ba
 
 ![Phase noise by source at ss with wire 1](phase_noise_ss.png)
 
-The plot shows each source's phase noise at the output and the ring's free-running phase noise at ss with wire 1. It was drawn from the run folder of the ss hand run above with `make noise-plot NOISE_RUN=build/noise/final_ss_w1/spec/model/ss_0p665v_125c_wire_1.0`. `make noise-plot` alone reads `build/signoff/qclk/spec/model/ss_0p665v_125c_wire_1.0`, which `signoff sim signoff/qclk.toml model --corner ss_0p665v_125c --at wire=1` writes.
+The plot shows each source's phase noise at the output and the ring's free-running phase noise at ss with wire 1. It was drawn from the run folder of the ss hand run above with `make noise-plot NOISE_RUN=build/noise/final_ss_w1/spec/model/ss_0p665v_125c_wire_1.0`. To redraw it from your own run, run `signoff sim signoff/qclk.toml model --corner ss_0p665v_125c --at wire=1`, which writes `build/signoff/qclk/spec/model/ss_0p665v_125c_wire_1.0`, and then `make noise-plot`, which reads that folder unless you name another in `NOISE_RUN`.
 
 ## Closed loop
 
