@@ -3,9 +3,15 @@
 import sys
 from pathlib import Path
 
+import math
+import re
+from types import SimpleNamespace
+
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model.response import closed_loop  # noqa: E402
 import presets  # noqa: E402
 import simlib  # noqa: E402
 import tuning  # noqa: E402
@@ -15,6 +21,15 @@ import wander  # noqa: E402
 START_STEP = 1e-3
 # Slopes are fitted from here to the end of the record, after the ring's own start
 FIT_FROM = 1.0e-9
+# Step of a bias line for the ring's sensitivity, and the bias cell's line as the step's deck names it
+LINE_STEP = 1e-3
+BIAS_LINE = "xbias vdd 0 en settle vbp vbpf vbn bias"
+
+# Loop gain per reference cycle by process, from the model bench (clean-clone CI run at 3298fa0,
+# wire 1), which sets the loop's high-pass on the ring's own noise
+LOOP_GAIN = {"tt": 0.274, "ss": 0.200, "ff": 0.311}
+REF_HZ = 400e6
+NOISE_DECK = Path(__file__).resolve().parent / "blocks/bias_noise.sp"
 
 
 def equilibrium(time, upper, lower, begin=FIT_FROM):
@@ -63,8 +78,120 @@ def ring_run(corner, kit, bias, name, edges, stop):
     return numpy.asarray(time_axis), numpy.asarray(vbpf)
 
 
+def stepped(lines, line, shift):
+    """A deck's lines with the consumers of one bias line moved by shift from the bias cell's output"""
+    ports = {"vbpf": "vbpf_cell", "vbn": "vbn_cell"}
+    if lines.count(BIAS_LINE) != 1:
+        raise simlib.SimulationError("the deck has no single bias instance")
+    cell = BIAS_LINE.replace(f" {line} ", f" {ports[line]} ")
+    lines = list(lines)
+    lines[lines.index(BIAS_LINE)] = f"{cell}\nvstep_{line} {line} {ports[line]} {shift:.6g}"
+    return lines
+
+
+def sensitivity(corner):
+    """d ln f / dV of the ring for a step of vbpf and of vbn, static runs at the preset's first codes"""
+    coarse, band, code = presets.START[corner.process]
+    level = presets.START_LEVEL[corner.process]
+    kit = tuning.kit_include(corner)
+    bias = presets.bias_point(corner)
+    deck, blocks = tuning.deck, presets.current_blocks
+    frequencies = {}
+    try:
+        for line, shift in (("none", 0.0), ("vbpf", LINE_STEP), ("vbn", LINE_STEP)):
+            held = dict(bias)
+            if line != "none":
+                held[line] += shift
+                presets.current_blocks = lambda *args: stepped(blocks(*args), line, shift)
+                tuning.deck = lambda *args, **kwargs: "\n".join(stepped(deck(*args, **kwargs).split("\n"), line,
+                                                                          shift))
+            result = presets.static_run(corner, kit, held, f"sense_{line}", coarse, band, code, supply=level)
+            frequencies[line] = result["f"]
+            presets.current_blocks, tuning.deck = blocks, deck
+    finally:
+        presets.current_blocks, tuning.deck = blocks, deck
+    gains = {}
+    for line in ("vbpf", "vbn"):
+        gain = (frequencies[line] / frequencies["none"] - 1) / LINE_STEP
+        print(f"bias_filter: {corner.name}, coarse {coarse}, band {band}, code {code}: "
+              f"{frequencies['none'] / 1e9:.5f} GHz, {frequencies[line] / 1e9:.5f} GHz with {line} 1 mV up",
+              flush=True)
+        print(f"dlnf_d{line} = {gain:.4f}")
+        gains[line] = gain
+    return gains
+
+
+def high_passed_jitter(frequency, density, gain, loop_gain):
+    """rms timing jitter in seconds of a ring whose ln f moves by gain per unit of a line, from the
+    line's single-sided noise density, after the loop's high-pass 1 - H"""
+    frequency = numpy.asarray(frequency, dtype=float)
+    density = numpy.asarray(density, dtype=float)
+    if frequency.shape != density.shape or frequency.size < 2 or numpy.any(numpy.diff(frequency) <= 0):
+        raise ValueError("the noise spectrum is garbled")
+    params = SimpleNamespace(loop_gain=loop_gain, reference_period_s=1 / REF_HZ, latency_cycles=2)
+    high_pass = numpy.abs(1 - closed_loop(params, frequency)) ** 2
+    timing = (gain * density / (2 * math.pi * frequency)) ** 2 * high_pass
+    return math.sqrt(numpy.trapezoid(timing * frequency, numpy.log(frequency)))
+
+
+def noise_rows(log):
+    """The noise deck's table at its named frequencies, one dict a row, keyed by its heading's names"""
+    headings = re.findall(r"^noise_table:(.*)$", log, re.M)
+    if len(headings) != 1:
+        raise ValueError("the noise deck printed no single table heading")
+    columns = headings[0].split()
+    rows = []
+    for line in re.findall(r"^noise_row:(.*)$", log, re.M):
+        fields = line.split()
+        if len(fields) != len(columns):
+            raise ValueError(f"noise row with {len(fields)} fields against {len(columns)} columns: {line.strip()}")
+        rows.append(dict(zip(columns, map(float, fields))))
+    if not rows:
+        raise ValueError("the noise deck printed no rows")
+    return columns, rows
+
+
+def noise(corner, gains):
+    """The bias noise deck at the corner, its table, and the jitter of each line after the loop's high-pass"""
+    folder = corner.folder / "noise"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(f".include {corner.header}\n")
+    (folder / "cells.spice").write_text(f".include {corner.netlist}\n")
+    measures, log = simlib.run(folder, "bias_noise", NOISE_DECK.read_text())
+    columns, rows = noise_rows(log)
+    for key in ("iring_dc", "gain_vbpf", "gain_vp"):
+        if key not in measures:
+            raise ValueError(f"the noise deck printed no {key}")
+    print("bias_filter: noise densities, V/rtHz on the lines and A/rtHz into vring", flush=True)
+    print("  " + " ".join(f"{name:>13}" for name in columns), flush=True)
+    for row in rows:
+        print("  " + " ".join(f"{row[name]:13.4e}" for name in columns), flush=True)
+
+    # ring gains of the vp line and of the ring current, scaled from the vbpf line's
+    per_amp = gains["vbpf"] / measures["gain_vbpf"]
+    line_gains = {"vbpf": gains["vbpf"], "vbpf_filter": gains["vbpf"], "vbn": gains["vbn"],
+                  "vbn_filter": gains["vbn"], "vp": per_amp * measures["gain_vp"],
+                  "iring": per_amp * -1}
+    print(f"dlnf_dvp = {line_gains['vp']:.4f}")
+    loop_gain = LOOP_GAIN[corner.process]
+    spectra = {}
+    for name, count in (("vbpf", 2), ("vbn", 2), ("vp", 1), ("iring", 1)):
+        time_axis, values = simlib.read_table(folder / f"bias_noise_{name}.txt", count)
+        spectra[name] = (numpy.asarray(time_axis), numpy.asarray(values[0]))
+        if count == 2:
+            spectra[f"{name}_filter"] = (numpy.asarray(time_axis), numpy.asarray(values[1]))
+    for name, (frequency, density) in spectra.items():
+        jitter = high_passed_jitter(frequency, density, abs(line_gains[name]), loop_gain)
+        print(f"jitter_{name}_ps = {jitter * 1e12:.4f}")
+
+
 def main():
     corner = simlib.Corner(merged=True)
+    if sys.argv[1:2] in (["sensitivity"], ["noise"]):
+        gains = sensitivity(corner)
+        if sys.argv[1] == "noise":
+            noise(corner, gains)
+        return
     kit = tuning.kit_include(corner, wander.REFERENCE_CELLS)
     bypassed, filtered = point(corner, True), point(corner, False)
     print(f"bias_filter: {corner.name}, wire {corner.wire:g}, coarse {wander.COARSE}, DAC {wander.CODE}: vbp "

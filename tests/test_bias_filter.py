@@ -38,3 +38,53 @@ def test_swapped_or_garbled_runs_fail():
         bias_filter.equilibrium(TIME, upper[:-1], lower)
     with pytest.raises(ValueError):
         bias_filter.equilibrium(TIME, upper, lower, begin=9.49e-9)
+
+
+def test_jitter_of_a_falling_density_without_the_loop():
+    print("jitter of a 1/f density with the loop's high-pass taken out")
+    frequency = np.logspace(6, np.log10(200e6), 47)
+    density = 1e-8 * 1e6 / frequency
+    gain = 3.0
+    found = bias_filter.high_passed_jitter(frequency, density, gain, 1e-9)
+    scale = (gain * 1e-2 / (2 * np.pi)) ** 2
+    expected = np.sqrt(scale * (1 / 1e6 ** 3 - 1 / 200e6 ** 3) / 3)
+    assert abs(found / expected - 1) < 0.01
+
+
+def test_jitter_falls_with_the_loop():
+    print("the loop's high-pass takes most of a low-frequency density away")
+    frequency = np.logspace(6, np.log10(200e6), 47)
+    density = 1e-8 * 1e6 / frequency
+    open_loop = bias_filter.high_passed_jitter(frequency, density, 3.0, 1e-9)
+    closed = bias_filter.high_passed_jitter(frequency, density, 3.0, 0.25)
+    assert closed < 0.2 * open_loop
+
+
+def test_jitter_refuses_a_garbled_spectrum():
+    print("a spectrum out of order or with a missing point is refused")
+    with pytest.raises(ValueError):
+        bias_filter.high_passed_jitter([2e6, 1e6], [1e-9, 1e-9], 1.0, 0.25)
+    with pytest.raises(ValueError):
+        bias_filter.high_passed_jitter([1e6, 2e6], [1e-9], 1.0, 0.25)
+
+
+NOISE_LOG = """iring_dc = 0.000178
+noise_table: f_hz vbpf_v vp_v
+noise_row: 1e6 7.0E-09 1.0E-08
+noise_row: 5e6 1.4E-09 6.5E-09
+"""
+
+
+def test_noise_table_read_by_its_heading():
+    print("noise table read by the names of its heading")
+    columns, rows = bias_filter.noise_rows(NOISE_LOG)
+    assert columns == ["f_hz", "vbpf_v", "vp_v"]
+    assert rows[1]["vp_v"] == 6.5e-9
+
+
+def test_noise_table_with_a_short_row_fails():
+    print("a noise row short of a column fails")
+    with pytest.raises(ValueError):
+        bias_filter.noise_rows(NOISE_LOG + "noise_row: 20e6 3.0E-10\n")
+    with pytest.raises(ValueError):
+        bias_filter.noise_rows("iring_dc = 0.000178\n")
