@@ -93,7 +93,7 @@ C {lab_pin.sym} 1720 30 0 0 {name=l51 sig_type=std_logic lab=vbpf}
 C {lab_pin.sym} 1680 0 2 0 {name=l52 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1720 -30 0 0 {name=l53 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1720 0 0 0 {name=l54 sig_type=std_logic lab=vdd}
-T {disable: vbpf to vbp, which M12 pulls to vdd. From vdd it leaked 10 nA into vbpf at ss while off. 4 fins lift the 5 pF in a few ns.} 1760 20 0 0 0.2 0.2 {}
+T {disable: vbpf to vbp, which M12 pulls to vdd. From vdd it leaked 10 nA into vbpf at ss while off. 4 fins for the 7 pF of C1.} 1760 20 0 0 0.2 0.2 {}
 C {nfet_lvt.sym} 1400 200 0 0 {name=M14 l=20n nfin=1}
 C {lab_pin.sym} 1420 170 0 0 {name=l55 sig_type=std_logic lab=vbn_core}
 C {lab_pin.sym} 1380 200 2 0 {name=l56 sig_type=std_logic lab=enb}
@@ -125,11 +125,12 @@ C {lab_pin.sym} 2420 230 0 0 {name=l73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 200 0 0 {name=l74 sig_type=std_logic lab=vss}
 T {minimum inverter} 2460 220 0 0 0.2 0.2 {}
 T {vbpf filter and its precharge} 2800 -120 0 0 0.3 0.3 {}
+T {vbpf filter and its precharge} 2800 -120 0 0 0.3 0.3 {}
 C {res.sym} 2800 0 0 0 {name=R2 value=400k}
 C {lab_pin.sym} 2800 -30 0 0 {name=l201 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2800 30 0 0 {name=l202 sig_type=std_logic lab=vbpf}
-T {with C1: pole near 80 kHz, resistor noise on the ring under 0.3 ps} 2860 20 0 0 0.2 0.2 {}
-C {cap.sym} 2800 200 0 0 {name=C1 value=5p}
+T {with C1: pole near 60 kHz, resistor noise on the ring under 0.3 ps at every corner} 2860 20 0 0 0.2 0.2 {}
+C {cap.sym} 2800 200 0 0 {name=C1 value=7p}
 C {lab_pin.sym} 2800 170 0 0 {name=l203 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2800 230 0 0 {name=l204 sig_type=std_logic lab=vbpf}
 T {to vdd so vbpf follows the pmos sources; noise falls as 1/(C sqrt R)} 2860 220 0 0 0.2 0.2 {}
