@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
-"""Filtered bias with the ring running"""
-import sys
-from pathlib import Path
-
+"""Filtered bias lines: level, ring sensitivity and noise"""
 import math
 import re
+import sys
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy
@@ -73,6 +72,11 @@ def ring_run(corner, kit, bias, name, edges, stop):
     if len(lines) != 1:
         raise simlib.SimulationError("the wander deck has no single wrdata line")
     text = text.replace(lines[0], f"wrdata {name}.txt v(vbpf)")
+    # the deck saves only the vectors that it reads
+    saves = [line for line in text.splitlines() if line.startswith("save ")]
+    if len(saves) != 1:
+        raise simlib.SimulationError("the wander deck has no single save line")
+    text = text.replace(saves[0], f"{saves[0]} v(vbpf)")
     simlib.run(corner.folder, name, text, stop_time=stop)
     time_axis, (vbpf,) = tuning.read(corner.folder / f"{name}.txt", 1)
     return numpy.asarray(time_axis), numpy.asarray(vbpf)
@@ -97,6 +101,8 @@ def sensitivity(corner):
     bias = presets.bias_point(corner)
     deck, blocks = tuning.deck, presets.current_blocks
     frequencies = {}
+
+    # step the line in both decks that a static run builds, the DAC's operating point and the ring's
     try:
         for line, shift in (("none", 0.0), ("vbpf", LINE_STEP), ("vbn", LINE_STEP)):
             held = dict(bias)
@@ -167,11 +173,12 @@ def noise(corner, gains):
     for row in rows:
         print("  " + " ".join(f"{row[name]:13.4e}" for name in columns), flush=True)
 
-    # ring gains of the vp line and of the ring current, scaled from the vbpf line's
+    # ring gains of the vp line and of the ring current, scaled from the vbpf line's, since every
+    # line acts through the current into vring
     per_amp = gains["vbpf"] / measures["gain_vbpf"]
     line_gains = {"vbpf": gains["vbpf"], "vbpf_filter": gains["vbpf"], "vbn": gains["vbn"],
                   "vbn_filter": gains["vbn"], "vp": per_amp * measures["gain_vp"],
-                  "iring": per_amp * -1}
+                  "iring": -per_amp}
     print(f"dlnf_dvp = {line_gains['vp']:.4f}")
     loop_gain = LOOP_GAIN[corner.process]
     spectra = {}

@@ -279,7 +279,7 @@ LSB share and span at every coarse setting (hand runs of the loop bench's static
 
 The share stays within 0.0127 to 0.0207% and the span at or above 13.9% (ss, coarse 3). These runs step at 4 ps, so they read the share 2 to 3% above the bench's 15 ps ring run.
 
-The merged loop decks carry the DAC as 315 devices (63 units and four binary and four replica cells of 4 devices each, and 31 in the regulator, the reference and the dump's hold), against 205 for the previous DAC, and 456 devices as drawn. The tuning and preset decks tie the cells that share a code net into one, which leaves 81 devices in the tuning sweep's eight code groups. The bias start deck of the tuning bench does not check the DAC's own start, which hand runs from en put at 120 ns to within 0.02% at tt and 200 ns to within 0.05% at ss (code 512, vring held; failure note "DAC gate line slow to start"). With the DAC in place, the bias start deck itself read 74.8 ns at tt (tuning run above), 114.2 ns at ss and 41.0 ns at ff (hand runs of that deck, wire 1), against 72.3, 111.4 and 39.1 ns with the previous DAC, because the reference adds gate load to vbpf.
+The merged loop decks carry the DAC as 315 devices (63 units and four binary and four replica cells of 4 devices each, and 31 in the regulator, the reference and the dump's hold), against 205 for the previous DAC, and 456 devices as drawn. The tuning and preset decks tie the cells that share a code net into one, which leaves 81 devices in the tuning sweep's eight code groups. The bias start deck of the tuning bench does not check the DAC's own start, which hand runs from en put at 120 ns to within 0.02% at tt and 200 ns to within 0.05% at ss (code 512, vring held; failure note "DAC gate line slow to start"). With the DAC in place, the bias start deck itself read 74.8 ns at tt (tuning run above), 114.2 ns at ss and 41.0 ns at ff (hand runs of that deck, wire 1), against 72.3, 111.4 and 39.1 ns with the previous DAC, because the reference adds gate load to vbpf. With the precharged filters of section "Bias" the tuning bench reads it at 75.2 ns at ss (`signoff sim signoff/qclk.toml tuning --corner ss_0p665v_125c --at wire=1 -j 1`).
 
 The tuning bench at tt with wire 1 and this DAC (`signoff sim signoff/qclk.toml tuning --corner tt_0p70v_25c --at wire=1`) read fmin 1.614 GHz, fmax 5.585 GHz and a least overlap of 72.4% (78.1% with the previous DAC, whose span was wider at tt), with the DAC spanning 19.6% of the frequency at coarse 1, band 10, alpha 0.678, and the bias started in 74.8 ns. The run took 2.92 CPU-minutes, against 4.1 to 4.5 for the clean-clone CI run of the previous version. An earlier run of this bench with a draft of this DAC took 4.71 CPU-minutes on a busier machine, so the CPU figure moves with the load.
 
@@ -335,7 +335,7 @@ At 2.4 and 3.6 GHz (N = 6 and 9, window delay T/8) the model, given the bench's 
 
 ### Proportional path
 
-The pump drives `vp` through R (180 Ω) into its reference diode, `vref`, and 150 fF from `vp` to vdd takes each pulse. The reference is four 6-fin PMOS diodes (l = 40 nm) carrying 25 µA from five 1-fin sinks on vbn, about 1 µA a fin. The proportional slice in `ring_source` is built from the same 6-fin unit at the same density, four units always on, two with coarse0 and four with coarse1. That is the fixed slice's 2:1:2 split, so the slice follows the coarse setting in the fixed slice's ratio, and at coarse 1 it is 36 fins and 37.5 µA, 1.5 times the reference.
+The pump drives `vp` through R (180 Ω) into its reference diode, `vref`, and 150 fF from `vp` to vdd takes each pulse. The reference is four 6-fin PMOS diodes (l = 40 nm) carrying 25 µA from five 1-fin sinks on the bias cell's filtered vbn, about 1 µA a fin. The proportional slice in `ring_source` is built from the same 6-fin unit at the same density, four units always on, two with coarse0 and four with coarse1. That is the fixed slice's 2:1:2 split, so the slice follows the coarse setting in the fixed slice's ratio, and at coarse 1 it is 36 fins and 37.5 µA, 1.5 times the reference.
 
 At this density the slice stays saturated with the 0.2 V that it has at ss. Its gm is then close to n gm_ref at every corner, with n the slice's ratio to the reference (1.5 at coarse 1, 2 at coarse 2), and R_eff times the slice's gm is nearly n (1 + gm_ref R). R is kept small because gm_ref R spreads 1.3:1 over corners (0.07 at ss, 0.09 at tt and 0.10 at ff), while the 1/gm_ref part cancels against the slice. The loop gain then goes as n I_cp / I_ring times the ring's d ln f / d ln I (α) and the share F of a slice current step that reaches the ring rather than the sources' output conductance.
 
@@ -431,7 +431,7 @@ Figures from each block's own deck in `benches/blocks/`, run by hand at the corn
 
 | Block | Figure | tt | ss | ff |
 |---|---|---|---|---|
-| bias | vbpf settling with the bypass, to 1% | 72 ns | 105 ns | 42 ns |
+| bias | vbpf within 1 mV of its settled level after en, bypass closed | 54.3 ns | 75.2 ns | 38.1 ns |
 | chargepump | Icp up / dn | 47 / 49 uA | 44 / 45 uA | 51 / 52 uA |
 | chargepump | loop gain g at I_ring 330 uA, alpha 1, slice at coarse 1 | 0.238 | 0.218 | 0.257 |
 | pfd | reset pulse at zero lead | 56 ps | 78 ps | 41 ps |
@@ -441,9 +441,59 @@ Figures from each block's own deck in `benches/blocks/`, run by hand at the corn
 | sampler | decision delay with a ring-stage drive, aperture, offset rms (30 seeds) | 3.09, 3.8, 0.43 ps | 2.50, 6.4, 0.72 ps | 2.26, 2.2, 0.43 ps |
 | outbuf | duty error, delay, power per buffer | 0.77%, 84 ps, 84 uW | −0.60%, 110 ps, 72 uW | 0.69%, 60 ps, 91 uW |
 
-The bias row comes from hand runs of `benches/blocks/bias.sp` on this version's cell, which at ff needs a 5 ps maximum step to pass the disable edge. The previous cell read 82 ns at ss only because the deck takes its final value after the bypass has opened, where the old cell's vbpf had drifted with leakage (failure note "Filtered bias pulled up by leakage at the slow corner").
+The bias row comes from hand runs of `benches/blocks/bias.sp` on this version's cell (section "Bias" below). The previous cell read vbpf's settling to 1% of a probe current, 72, 105 and 42 ns.
 
 The budgets missed at block level are the PFD reset pulse (25 to 40 ps) and its net pulse near zero lead (within 20% of the lead), the sampler's decision delay (2 ps), the window delay at ss (39 ps), and the output buffer's duty error with skewed inputs (1.52% at tt against 1.2%). Each has a note in `doc/failures/`.
+
+### Bias
+
+The bias cell is a beta multiplier of about 10 µA with a start-up circuit, followed by two filtered lines. vbpf sets the fixed slice and the DAC's reference, and so about 80% of the ring current. vbn sets the charge pump's currents and its reference sinks, whose diode the proportional slice mirrors. Each line is an RC low-pass from the core: 400 kΩ with 7 pF to vdd on vbpf and 400 kΩ with 3 pF to vss on vbn, with poles near 57 kHz and 130 kHz at tt. Above its pole a filter's output noise is its resistor's and falls as 1/(C √R), which sets these values (failure note "Bias filter's own resistor and the pump reference's vbn dominating the ring's jitter").
+
+While `settle` is high, a copy of each branch of the core drives its line through a tee of switches: 24 times the right branch (the vbp diode and its sinks) for vbpf and 16 times the left branch for vbn. A copy runs at the core's current density and node voltages, so it charges the capacitor to the core's level within the settle and the core sees only the copies' gates. When `settle` falls, the copies turn off and the tee's middle node is held at the core's line, so the switch at the filter has only the filter's drop across it. The copies draw about 0.4 mA during the settle. The core's own vbp is a port for benches only and has no load in the top level.
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | |
+| en | input | enables the core; while low, vbp and vbpf are pulled to vdd and vbn to vss |
+| settle | input | high for the logic's 64-cycle bias settle, while the copies precharge both filters |
+| vbp | output | the core's pmos bias, unfiltered |
+| vbpf | output | filtered pmos bias of the ring's fixed slice and the DAC's reference |
+| vbn | output | filtered nmos bias of the charge pump and its reference sinks |
+
+Figures from hand runs on this version's cell with wire 1: `benches/blocks/bias.sp` (en at 20 ns, `settle` high for 160 ns after each en edge), `python3 benches/bias_filter.py` (operating points of the bias, pump, sources and DAC at coarse 1 and code 505, and the wander deck twice with the ring running), `python3 benches/bias_filter.py noise` (the ring's sensitivity to each line from 1 mV steps in static ring runs at the preset's first codes, then `benches/blocks/bias_noise.sp`), each run with a `tools/devcorner.py` corner. Jitter is integrated from 1 to 200 MHz after the loop's high-pass 1 − H at the model bench's g (0.274, 0.200 and 0.311), and is an estimate from `.noise`, not from a transient.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| vbn, vbpf within 1 mV after en | 39.4, 54.3 ns | 50.6, 75.2 ns | 30.5, 38.1 ns |
+| Step of vbpf, vbn as the bypass opens | −0.07, −0.06 mV | −0.06, −0.08 mV | −0.08, −0.06 mV |
+| vbpf through the filter against its level with the bypass closed | +0.09 mV | +0.31 mV | +0.03 mV |
+| Filter's time constant, and its level's move with the ring running | 2.9 µs, −0.01 mV | 3.9 µs, −0.03 mV | 2.1 µs, 0.00 mV |
+| d ln f / d vbpf, d ln f / d vbn, d ln f / d vp | −4.53, +1.58, −2.36 per volt | −2.47, +1.06, −1.45 per volt | −7.28, +2.14, −3.54 per volt |
+| Codes of the sensitivity runs (coarse, band, DAC) | 1, 11, 504 | 1, 1, 363 | 1, 22, 658 |
+| vbpf noise at 1, 5, 20, 100 MHz | 5.01, 0.974, 0.242, 0.050 nV/√Hz | 4.74, 0.922, 0.230, 0.047 nV/√Hz | 5.43, 1.07, 0.265, 0.054 nV/√Hz |
+| vbn noise at 1, 5, 20, 100 MHz | 11.6, 2.26, 0.563, 0.112 nV/√Hz | 10.8, 2.13, 0.529, 0.106 nV/√Hz | 12.7, 2.51, 0.625, 0.125 nV/√Hz |
+| vp noise at 1, 5, 20, 100 MHz, pump idle | 10.4, 6.53, 6.23, 6.04 nV/√Hz | 12.5, 9.09, 8.75, 8.25 nV/√Hz | 9.62, 5.04, 4.71, 4.63 nV/√Hz |
+| Jitter from vbpf, of which its filter resistor | 0.196, 0.174 ps | 0.137, 0.123 ps | 0.304, 0.271 ps |
+| Jitter from vbn, of which its filter resistor | 0.158, 0.143 ps | 0.134, 0.124 ps | 0.211, 0.188 ps |
+| Jitter from vp (the reference's devices and the vbn line) | 0.740 ps | 0.732 ps | 0.806 ps |
+| CPU: `bias.sp`, `bias_filter.py`, `bias_filter.py noise` | 37 s, 0.75 min, 1.16 min | 37 s, 0.66 min, 1.17 min | 37 s, 1.22 min, 1.45 min |
+
+The previous cell (500 kΩ with 500 fF on vbpf, vbn unfiltered) gave 2.22 ps from vbpf and 2.89 ps from vp at tt, and 1.58 and 2.21 ps at ss. What now sets vp's noise is the reference's own channel noise, four diodes and five sinks, over the 0.5 ps line of the jitter budget (pending `pump-reference-noise`). The tuning bench at ss with wire 1 reads the bias start (`bias_start_ns`) at 75.2 ns against its 120 ns limit, where the previous cell read 114.2 ns.
+
+The loop bench at ss with wire 1 (`signoff sim signoff/qclk.toml loop --corner ss_0p665v_125c --at wire=1 -j 1`, hand runs in this version's tree, 6.9 CPU-minutes in the bench) locks with this cell and reads a static phase error of 3.857 ps, a model error of 13.53%, 0.860 mW and a reference spur of −49.67 dBc. The same run with the previous cell read 3.852 ps, 9.42%, 0.860 mW and −48.48 dBc, as in the CI run at 3298fa0. The transistor run's per-cycle gain rose from 0.2276 to 0.2352, the settling run's moved from 0.1882 to 0.1891, and the lock code moved from 383 to 386, where the model's gain reads 0.2034 against 0.2062. The model bench at ss with wire 1 reads g 0.2014, a bandwidth of 14.87 MHz and 0.39 dB of peaking (0.200, 14.75 MHz and 0.39 dB in the CI run).
+
+You can reuse `benches/blocks/bias_noise.sp` for the noise budget. Run it from a folder that holds the corner's `header.spice`, `cells.spice` and `.spiceinit`, with the plain Sparse solver, since KLU breaks `.noise`. It holds vring at 0.425 V at coarse 1 and code 512 with the pump idle and `settle` low, and prints `iring_dc` and the ring current's gain per volt of each line at 1 MHz (`gain_vbpf`, `gain_vp`, in A/V). Its table is a line `noise_table:` with the column names, then one `noise_row:` line for each of 1, 5, 20 and 100 MHz:
+
+| Column | Unit | Content |
+|---|---|---|
+| f_hz | Hz | frequency |
+| vbpf_v, vbpf_filter_v | V/√Hz | v(vbpf, vdd), and the share of its filter resistor |
+| vbn_v, vbn_filter_v | V/√Hz | v(vbn), and the share of its filter resistor |
+| vp_v | V/√Hz | v(vp, vdd) |
+| iring_a | A/√Hz | current noise into vring from every device of the deck, the slices and DAC included |
+| iring_vbpf_a, iring_vp_a | A/√Hz | current noise into vring through the vbpf and vp lines, each line's noise times its gain |
+
+It also writes the spectra from 1 to 200 MHz, 20 points a decade, as `wrdata` pairs of frequency and density: `bias_noise_vbpf.txt` and `bias_noise_vbn.txt` with the filter resistor's share as a second pair, `bias_noise_vp.txt` and `bias_noise_iring.txt`. A run takes about 30 CPU-seconds. `python3 benches/bias_filter.py noise` runs it at signoff's corner in the run folder's `noise/` and prints `dlnf_dvbpf`, `dlnf_dvbn`, `dlnf_dvp` and `jitter_<line>_ps` for each line.
 
 ### PFD
 
