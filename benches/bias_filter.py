@@ -205,6 +205,7 @@ def main():
           f"{bypassed['vbp']:.5f} V, vbn {bypassed['vbn']:.5f} V, vbpf {bypassed['vbpf']:.5f} V with the bypass "
           f"closed and {filtered['vbpf']:.5f} V through the filter", flush=True)
     print(f"leakage_offset_mv = {(filtered['vbpf'] - bypassed['vbpf']) * 1e3:.4f}")
+    print(f"leakage_offset_vbn_mv = {(filtered['vbn'] - bypassed['vbn']) * 1e3:.4f}")
 
     # two ring runs started at the filter's own operating point and a step below it
     edges = [wander.FIRST_EDGE + cycle / wander.REF_HZ for cycle in range(wander.CYCLES + 1)]

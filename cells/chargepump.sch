@@ -20,12 +20,12 @@ C {lab_pin.sym} -20 0 2 0 {name=l2 sig_type=std_logic lab=en}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {gate-only pass, 2 fins} 60 20 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 0 200 0 0 {name=M2 l=20n nfin=1}
+C {nfet_lvt.sym} 0 200 0 0 {name=M2 l=500n nfin=1}
 C {lab_pin.sym} 20 170 0 0 {name=l5 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} -20 200 2 0 {name=l6 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 20 230 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {off: tail gates to vss} 60 220 0 0 0.2 0.2 {}
+T {off: tail gates to vss. 500 nm long, since at 20 nm its leakage through M1 held the filtered vbn 0.9 mV low at ss} 60 220 0 0 0.2 0.2 {}
 C {pfet_lvt.sym} 300 0 0 0 {name=M3 l=20n nfin=1}
 C {lab_pin.sym} 320 30 0 0 {name=l9 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 280 0 2 0 {name=l10 sig_type=std_logic lab=en}
