@@ -466,21 +466,22 @@ Figures from hand runs on this version's cell with wire 1: `benches/blocks/bias.
 |---|---|---|---|
 | vbn, vbpf within 1 mV after en | 39.4, 54.3 ns | 50.6, 75.2 ns | 30.5, 38.1 ns |
 | Step of vbpf, vbn as the bypass opens | −0.07, −0.06 mV | −0.06, −0.08 mV | −0.08, −0.06 mV |
-| vbpf through the filter against its level with the bypass closed | +0.09 mV | +0.31 mV | +0.03 mV |
-| Filter's time constant, and its level's move with the ring running | 2.9 µs, −0.01 mV | 3.9 µs, −0.03 mV | 2.1 µs, 0.00 mV |
-| d ln f / d vbpf, d ln f / d vbn, d ln f / d vp | −4.53, +1.58, −2.36 per volt | −2.47, +1.06, −1.45 per volt | −7.28, +2.14, −3.54 per volt |
+| vbpf through the filter against its level with the bypass closed | +0.09 mV | +0.28 mV | +0.03 mV |
+| vbn through the filter against its level with the bypass closed | −0.01 mV | +0.01 mV | −0.01 mV |
+| Filter's time constant, and its level's move with the ring running | 2.9 µs, −0.01 mV | 3.9 µs, 0.00 mV | 2.1 µs, 0.00 mV |
+| d ln f / d vbpf, d ln f / d vbn, d ln f / d vp | −4.53, +1.58, −2.36 per volt | −2.47, +1.06, −1.46 per volt | −7.28, +2.14, −3.54 per volt |
 | Codes of the sensitivity runs (coarse, band, DAC) | 1, 11, 504 | 1, 1, 363 | 1, 22, 658 |
-| vbpf noise at 1, 5, 20, 100 MHz | 5.01, 0.974, 0.242, 0.050 nV/√Hz | 4.74, 0.922, 0.230, 0.047 nV/√Hz | 5.43, 1.07, 0.265, 0.054 nV/√Hz |
-| vbn noise at 1, 5, 20, 100 MHz | 11.6, 2.26, 0.563, 0.112 nV/√Hz | 10.8, 2.13, 0.529, 0.106 nV/√Hz | 12.7, 2.51, 0.625, 0.125 nV/√Hz |
-| vp noise at 1, 5, 20, 100 MHz, pump idle | 10.4, 6.53, 6.23, 6.04 nV/√Hz | 12.5, 9.09, 8.75, 8.25 nV/√Hz | 9.62, 5.04, 4.71, 4.63 nV/√Hz |
+| vbpf noise at 1, 5, 20, 100 MHz | 5.01, 0.974, 0.242, 0.050 nV/√Hz | 4.74, 0.922, 0.229, 0.047 nV/√Hz | 5.43, 1.07, 0.265, 0.054 nV/√Hz |
+| vbn noise at 1, 5, 20, 100 MHz | 11.6, 2.26, 0.562, 0.112 nV/√Hz | 10.8, 2.11, 0.526, 0.105 nV/√Hz | 12.7, 2.51, 0.625, 0.125 nV/√Hz |
+| vp noise at 1, 5, 20, 100 MHz, pump idle | 10.4, 6.52, 6.22, 6.04 nV/√Hz | 12.5, 9.07, 8.73, 8.23 nV/√Hz | 9.62, 5.04, 4.71, 4.63 nV/√Hz |
 | Jitter from vbpf, of which its filter resistor | 0.196, 0.174 ps | 0.137, 0.123 ps | 0.304, 0.271 ps |
-| Jitter from vbn, of which its filter resistor | 0.158, 0.143 ps | 0.134, 0.124 ps | 0.211, 0.188 ps |
-| Jitter from vp (the reference's devices and the vbn line) | 0.740 ps | 0.732 ps | 0.806 ps |
-| CPU: `bias.sp`, `bias_filter.py`, `bias_filter.py noise` | 37 s, 0.75 min, 1.16 min | 37 s, 0.66 min, 1.17 min | 37 s, 1.22 min, 1.45 min |
+| Jitter from vbn, of which its filter resistor | 0.158, 0.143 ps | 0.133, 0.124 ps | 0.211, 0.188 ps |
+| Jitter from vp (the reference's devices and the vbn line) | 0.740 ps | 0.734 ps | 0.806 ps |
+| CPU: `bias.sp`, `bias_filter.py`, `bias_filter.py noise` | 37 s, 0.85 min, 1.39 min | 37 s, 0.70 min, 1.37 min | 37 s, 1.18 min, 1.56 min |
 
 The previous cell (500 kΩ with 500 fF on vbpf, vbn unfiltered) gave 2.22 ps from vbpf and 2.89 ps from vp at tt, and 1.58 and 2.21 ps at ss. What now sets vp's noise is the reference's own channel noise, four diodes and five sinks, over the 0.5 ps line of the jitter budget (pending `pump-reference-noise`). The tuning bench at ss with wire 1 reads the bias start (`bias_start_ns`) at 75.2 ns against its 120 ns limit, where the previous cell read 114.2 ns.
 
-The loop bench at ss with wire 1 (`signoff sim signoff/qclk.toml loop --corner ss_0p665v_125c --at wire=1 -j 1`, hand runs in this version's tree, 6.9 CPU-minutes in the bench) locks with this cell and reads a static phase error of 3.857 ps, a model error of 13.53%, 0.860 mW and a reference spur of −49.67 dBc. The same run with the previous cell read 3.852 ps, 9.42%, 0.860 mW and −48.48 dBc, as in the CI run at 3298fa0. The transistor run's per-cycle gain rose from 0.2276 to 0.2352, the settling run's moved from 0.1882 to 0.1891, and the lock code moved from 383 to 386, where the model's gain reads 0.2034 against 0.2062. The model bench at ss with wire 1 reads g 0.2014, a bandwidth of 14.87 MHz and 0.39 dB of peaking (0.200, 14.75 MHz and 0.39 dB in the CI run).
+The loop bench at ss with wire 1 (`signoff sim signoff/qclk.toml loop --corner ss_0p665v_125c --at wire=1 -j 1`, hand runs in this version's tree, 7.8 CPU-minutes in the bench) locks with these cells and reads a static phase error of 3.844 ps, a model error of 13.50%, 0.860 mW and a reference spur of −49.70 dBc. The same run with the previous bias cell read 3.852 ps, 9.42%, 0.860 mW and −48.48 dBc, as in the CI run at 3298fa0. The transistor run's per-cycle gain reads 0.2427 against 0.2276, and the model's 0.2100 against 0.2062 at lock code 385 against 383, while the settling run's moved from 0.1882 to 0.1912. Which part of the change raised the transistor run's gain has not been isolated. The model bench at ss with wire 1 reads g 0.2014, a bandwidth of 14.87 MHz and 0.39 dB of peaking (0.200, 14.75 MHz and 0.39 dB in the CI run).
 
 You can reuse `benches/blocks/bias_noise.sp` for the noise budget. Run it from a folder that holds the corner's `header.spice`, `cells.spice` and `.spiceinit`, with the plain Sparse solver, since KLU breaks `.noise`. It holds vring at 0.425 V at coarse 1 and code 512 with the pump idle and `settle` low, and prints `iring_dc` and the ring current's gain per volt of each line at 1 MHz (`gain_vbpf`, `gain_vp`, in A/V). Its table is a line `noise_table:` with the column names, then one `noise_row:` line for each of 1, 5, 20 and 100 MHz:
 
