@@ -21,14 +21,14 @@ With those and the loop's high-pass 1 − H at the model bench's g (0.274, 0.200
 
 ## Cause
 
-Above its pole the filter's output noise is its resistor's, and it falls as 1/(C √R). The 500 fF had been chosen so that the core could pull the capacitor down within the bias settle (failure note "Filtered bias slow to settle at the slow corner"), which left the noise 8 to 10 times too high. On vp, the core's unfiltered vbn (35 nV/√Hz, flat) reached the reference diode through the sinks' gm and set 80% of vp's noise.
+Above its pole the filter's output noise is its resistor's, and it falls as 1/(C √R). The 500 fF had been chosen so that the core could pull the capacitor down within the bias settle (failure note "Filtered bias slow to settle at the slow corner"), which left the resistor's jitter about 7 times over the 0.3 ps that the plan gives it at tt. On vp, the core's unfiltered vbn (35 nV/√Hz, flat) reached the reference diode through the sinks' gm and set most of vp's noise: with the line filtered, vp's density at 20 MHz and tt fell from 24.0 to 6.2 nV/√Hz.
 
 ## Fix
 
 - vbpf takes 400 kΩ with 7 pF (pole near 57 kHz at tt), which is 12.5 times the old C √R.
 - The cell's vbn port is now a filtered line, 400 kΩ with 3 pF to vss, from the core's own vbn (`vbn_core`). Only the charge pump and its reference take vbn, so no instance changed.
 - Both filters are precharged while `settle` is high by copies of the core's two branches: 24 times the right branch (M25, M26, R4) for vbpf and 16 times the left branch (M30, M31) for vbn. Each copy carries the core's current density at the core's own node voltages, so its node equals vbp or vbn_core, and it drives its filter capacitor through a tee of switches. The core itself sees only the copies' gates.
-- After the settle, the middle of each tee is held at the core's line, so its first switch sees only the filter's drop. The second switch is one flavour only (an nmos for vbpf, a pmos for vbn), which is off with its gate beyond its source. A first version with transmission gates there leaked about 0.1 µA at ss from the idle copy into the core, and vbp moved 1 mV as the bypass opened.
+- After the settle, the middle of each tee is held at the core's line, so its first switch sees only the filter's drop. The second switch is one flavour only (an nmos for vbpf, a pmos for vbn), which is off with its gate beyond its source. A first version with transmission gates there leaked from the idle copy into the core, and vbp moved 0.9 mV at ss as the bypass opened.
 - vbpf's disable pull-ups are larger (M12 2 fins, M13 4 fins) for the larger capacitor.
 - In the charge pump, the tail gates' pull-down (M2) is 500 nm long. At 20 nm its leakage, about 2 nA at ss through the enable switch M1, held the filtered vbn 0.9 mV below its bypassed level, and vp 0.6 mV above. The pump's currents, mismatch, loop gain and vp pole stay within 0.1% at every corner.
 
