@@ -16,54 +16,54 @@ C {ipin.sym} -600 -280 0 0 {name=p9 lab=band2}
 C {ipin.sym} -600 -240 0 0 {name=p10 lab=band3}
 C {ipin.sym} -600 -200 0 0 {name=p11 lab=band4}
 C {ipin.sym} -600 -160 0 0 {name=p12 lab=kick}
-C {pfet_lvt.sym} 0 -200 0 0 {name=M1 l=40n nfin=24}
+C {pfet_lvt.sym} 0 -200 0 0 {name=M1[1:24] l=40n nfin=1}
 C {lab_pin.sym} 20 -230 0 0 {name=l1 sig_type=std_logic lab=vring}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 -170 0 0 {name=l3 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 20 -200 0 0 {name=l4 sig_type=std_logic lab=vring}
-T {24 fins: sets the ring current density, vring near 0.45 V at 3.2 GHz} 30 -160 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 0 0 0 0 {name=M2 l=40n nfin=24}
+T {24 x 1 fin: sets the ring current density, vring near 0.45 V at 3.2 GHz; one instance a fin, so the stage delay carries a 24th of one device's threshold variance} 30 -160 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 0 0 0 0 {name=M2[1:24] l=40n nfin=1}
 C {lab_pin.sym} 20 -30 0 0 {name=l5 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -20 0 0 0 {name=l6 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 30 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {24 fins: matched to the pmos for a centred trip point} 30 40 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 400 -200 0 0 {name=M3 l=40n nfin=24}
+T {24 x 1 fin: matched to the pmos for a centred trip point, split as the pmos} 30 40 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 400 -200 0 0 {name=M3[1:24] l=40n nfin=1}
 C {lab_pin.sym} 420 -230 0 0 {name=l9 sig_type=std_logic lab=vring}
 C {lab_pin.sym} 380 -200 0 0 {name=l10 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 420 -170 0 0 {name=l11 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 420 -200 0 0 {name=l12 sig_type=std_logic lab=vring}
-T {24 fins: sets the ring current density, vring near 0.45 V at 3.2 GHz} 430 -160 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 400 0 0 0 {name=M4 l=40n nfin=24}
+T {24 x 1 fin: as M1} 430 -160 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 400 0 0 0 {name=M4[1:24] l=40n nfin=1}
 C {lab_pin.sym} 420 -30 0 0 {name=l13 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 380 0 0 0 {name=l14 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 420 30 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {24 fins: matched to the pmos for a centred trip point} 430 40 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 800 -200 0 0 {name=M5 l=40n nfin=6}
+T {24 x 1 fin: as M2} 430 40 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 800 -200 0 0 {name=M5[1:6] l=40n nfin=1}
 C {lab_pin.sym} 820 -230 0 0 {name=l17 sig_type=std_logic lab=vring}
 C {lab_pin.sym} 780 -200 0 0 {name=l18 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 820 -170 0 0 {name=l19 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 820 -200 0 0 {name=l20 sig_type=std_logic lab=vring}
-T {6 fins: keeper ratio 1/4, strong enough to stay differential, weak enough to start} 830 -160 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 800 0 0 0 {name=M6 l=40n nfin=6}
+T {6 x 1 fin: keeper ratio 1/4, strong enough to stay differential, weak enough to start; split for matching} 830 -160 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 800 0 0 0 {name=M6[1:6] l=40n nfin=1}
 C {lab_pin.sym} 820 -30 0 0 {name=l21 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 780 0 0 0 {name=l22 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 820 30 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 0 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {6 fins: keeper ratio 1/4} 830 40 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 1200 -200 0 0 {name=M7 l=40n nfin=6}
+T {6 x 1 fin: keeper ratio 1/4, split for matching} 830 40 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 1200 -200 0 0 {name=M7[1:6] l=40n nfin=1}
 C {lab_pin.sym} 1220 -230 0 0 {name=l25 sig_type=std_logic lab=vring}
 C {lab_pin.sym} 1180 -200 0 0 {name=l26 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1220 -170 0 0 {name=l27 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1220 -200 0 0 {name=l28 sig_type=std_logic lab=vring}
-T {6 fins: keeper ratio 1/4, strong enough to stay differential, weak enough to start} 1230 -160 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 1200 0 0 0 {name=M8 l=40n nfin=6}
+T {6 x 1 fin: as M5} 1230 -160 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 1200 0 0 0 {name=M8[1:6] l=40n nfin=1}
 C {lab_pin.sym} 1220 -30 0 0 {name=l29 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1180 0 0 0 {name=l30 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1220 30 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 0 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {6 fins: keeper ratio 1/4} 1230 40 0 0 0.2 0.2 {}
+T {6 x 1 fin: as M6} 1230 40 0 0 0.2 0.2 {}
 C {nfet_lvt.sym} 1600 0 0 0 {name=M9 l=20n nfin=32}
 C {lab_pin.sym} 1620 -30 0 0 {name=l33 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1580 0 0 0 {name=l34 sig_type=std_logic lab=kick}
