@@ -227,6 +227,9 @@ def phase_figures(time_axis, outputs, pairs, level, start, stop):
     output.
     """
     time_axis = numpy.asarray(time_axis, dtype=float)
+    waves = [numpy.asarray(wave, dtype=float) for wave in [*outputs, *pairs]]
+    if any(wave.shape != time_axis.shape or not numpy.all(numpy.isfinite(wave)) for wave in waves):
+        raise ValueError("a waveform is short or holds a value that is not finite")
     inside = (time_axis >= start) & (time_axis <= stop)
     if numpy.count_nonzero(inside) < 2:
         raise ValueError("no samples in the count")
