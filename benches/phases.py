@@ -148,6 +148,14 @@ def settings(corner):
     return coarse, band, int(round(code + shift * (corner.wire - 1)))
 
 
+# The held start puts ph0 and ph180 at one level, rising and falling, so the buffers on them sit
+# with both inputs equal and their first stage's latch balanced. With offsets drawn the operating
+# point at ff then failed gmin and source stepping in one seed of eleven, so the run holds those
+# two buffers in the state that they leave as ph0 rises.
+BUFFER_START = {"xbuf_ph0.mid": 1, "xbuf_ph0.midb": 0, "xbuf_ph0.dummy": 1, "out_ph0": 0,
+                "xbuf_ph180.mid": 0, "xbuf_ph180.midb": 1, "xbuf_ph180.dummy": 0, "out_ph180": 1}
+
+
 def start_level(corner, code):
     usual = presets.START[corner.process][2]
     return presets.start_level(corner.process, code, usual)
@@ -317,6 +325,7 @@ def main():
         start.update(wander.band_node_start(wander.band_ratios(corner, band, level), start))
         start.update(presets.replica_point(corner, level))
         start.update(presets.dac_point(corner, f"dac{code}", coarse, code, level))
+        start.update({node: level * corner.vdd for node, level in BUFFER_START.items()})
         return start
 
     # Nominal run, retuned once if the ring misses the target

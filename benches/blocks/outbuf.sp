@@ -5,7 +5,8 @@ outbuf testbench
 .include cells.spice
 .include kit.spice
 
-.param vring=0.5 tring=312.5p
+* vring at the loop's lock level at tt; set 0.4275 at ss and 0.4163 at ff
+.param vring=0.4256 tring=312.5p
 
 * ring-level driver, an inverter on vring loaded to the ring's own slope
 .subckt ringdrv a y vring vss
