@@ -31,11 +31,12 @@ ODD = ("ph45", "ph135", "ph225", "ph315")
 
 SEED_BASE = 2600
 
-# Record of each run. From the held start the nominal run's figures at tt stay within 0.015 degrees
-# and 0.005% from 0.3 ns on, where a count from 0.2 ns read 0.3 degrees off. The count takes a
-# little more than one period, because every figure is read modulo the run's own period from the
-# eight crossings of the ring's phase pairs.
-SETTLE = 0.35e-9
+# Record of each run. From the held start the nominal run's figures stay within 0.05 degrees and
+# 0.03% of their values 2 ns later from 0.35 ns on at tt and ff, and only from 0.65 ns on at ss,
+# where a count from 0.35 ns read 0.5 degrees and 0.6% off. The count takes a little more than
+# one period, because every figure is read modulo the run's own period from the eight crossings
+# of the ring's phase pairs.
+SETTLE = {"tt": 0.35e-9, "ss": 0.8e-9, "ff": 0.35e-9}
 COUNT_PERIODS = 1.3
 
 # Maximum step by process. Against 4 ps, a 6 ps step moved no spacing by more than 0.03 degrees
@@ -284,6 +285,7 @@ def run(corner, kit, start, codes, stop, seed, folder, label, guess=None):
     """One run, nominal with seed None; spacing, duty, period, mean vring, devices drawn and the run's CPU"""
     before = simlib.cpu_minutes()
     coarse, band, code = codes
+    settle = SETTLE[corner.process]
     draw = Draw(seed, corner.vt_sigma)
     cells, calls = drawn_cells(corner.netlist.read_text(), draw)
     folder.mkdir(parents=True, exist_ok=True)
@@ -293,10 +295,10 @@ def run(corner, kit, start, codes, stop, seed, folder, label, guess=None):
     time_axis, columns = tuning.read(folder / "phases.txt", len(PROBES))
     outputs, pairs = columns[:len(OUTPUTS)], columns[len(OUTPUTS):len(OUTPUTS) + len(wander.PAIRS)]
     try:
-        spacing, duty, period = phase_figures(time_axis, outputs, pairs, corner.vdd / 2, SETTLE, stop)
+        spacing, duty, period = phase_figures(time_axis, outputs, pairs, corner.vdd / 2, settle, stop)
     except ValueError as error:
         raise simlib.SimulationError(f"{label}: {error}") from None
-    vring = float(numpy.mean(columns[-1][time_axis > SETTLE]))
+    vring = float(numpy.mean(columns[-1][time_axis > settle]))
     return spacing, duty, period, vring, draw.count, simlib.cpu_minutes() - before
 
 
@@ -315,7 +317,9 @@ def main():
     runs = int(corner.mismatch_runs)
     coarse, band, code = settings(corner)
     bias = presets.bias_point(corner)
-    stop = SETTLE + COUNT_PERIODS / (TARGET_HZ * (1 - TOLERANCE)) + wander.STOP_OFFSET
+    if corner.process not in SETTLE:
+        raise simlib.SimulationError(f"no settling time for process {corner.process}")
+    stop = SETTLE[corner.process] + COUNT_PERIODS / (TARGET_HZ * (1 - TOLERANCE)) + wander.STOP_OFFSET
     print(f"phases: {corner.name}, wire {corner.wire:g}: coarse {coarse}, band {band}, {runs} seeds of "
           f"{corner.vt_sigma * 1e3:g} mV, run to {stop * 1e9:.3f} ns", flush=True)
 
