@@ -16,7 +16,7 @@ Figures from the clean-clone CI run of this version at 3298fa0 (transistors, sch
 | Integral DAC DNL (project row) | ≤ 2 LSB at 3 sigma | dac bench | met, 0.169 to 0.627 LSB |
 | Integral DAC one-LSB settling (project row) | ≤ 2.5 ns into 0.1 LSB | dac bench | met, 0.111 to 0.133 ns |
 | Ring phase wander (project row) | ≤ 1 ps peak to peak over a reference cycle | wander bench | met, 0.473 to 0.752 ps |
-| Quadrature, duty cycle | ≤ 5°, 50 ±2% | phases bench | not built yet |
+| Quadrature, duty cycle | ≤ 5°, 50 ±2% | phases bench, 30 mismatch seeds | missed at every corner and wire load: 6.37 to 12.89° and 2.72 to 5.93% (hand runs at a07cce6, section "Phases") |
 | Lock on transistors | locks and holds | loop bench, two-run substitute | met at every corner with both wire loads (section "Closed loop") |
 | Static phase error | ≤ 6 ps | loop bench, in-phase sampler's decision instant, offset and loop model | met: 3.66 to 4.97 ps at every corner and wire load (sections "Static phase error and the PFD null" and "Closed loop") |
 | Power at tt | ≤ 20 mW | loop bench transistor run | 0.999 mW, 1.013 mW with doubled wire |
@@ -283,6 +283,74 @@ The merged loop decks carry the DAC as 315 devices (63 units and four binary and
 
 The tuning bench at tt with wire 1 and this DAC (`signoff sim signoff/qclk.toml tuning --corner tt_0p70v_25c --at wire=1`) read fmin 1.614 GHz, fmax 5.585 GHz and a least overlap of 72.4% (78.1% with the previous DAC, whose span was wider at tt), with the DAC spanning 19.6% of the frequency at coarse 1, band 10, alpha 0.678, and the bias started in 74.8 ns. The run took 2.92 CPU-minutes, against 4.1 to 4.5 for the clean-clone CI run of the previous version. An earlier run of this bench with a draft of this DAC took 4.71 CPU-minutes on a busier machine, so the CPU figure moves with the load.
 
+## Phases
+
+The four outputs come from the ring's 0°, 90°, 180° and 270° nodes through the output buffers, each into 20 fF, and the odd ring nodes carry dummy buffers so that every node sees the same load. A buffer's first stage is an inverter on vdd for each of its two inputs (the phase and its antiphase), with weak 40 nm keepers between the two sides, and its output stage drives `out` and a dummy with the same 20 fF, cross-coupled by a pair of small inverters.
+
+Every instance carries its own threshold offset under mismatch, so the devices that set the duty and the spacing are drawn as one-fin instances: the ring stage's 24-fin inverters and 6-fin keepers, and the buffer's first stage, output inverters and output pair. A stage's delay then carries about 1/n of one device's offset variance. The total fins are those of the single devices that they replace, and `tools/mergedevices.py` joins them again, so the merged decks of the tuning, loop, model, dac and wander benches see the same circuit as before. The buffer's keepers stay at one fin each, because they are the smallest device and more keeper strength made the spread wider. Splitting was chosen over a differential first stage because it keeps the ring's load and therefore every other bench's figures. It is not enough for the buffer (failure note "Output buffers: quadrature and duty under mismatch").
+
+### Phases bench
+
+`benches/phases.py` (signoff bench `phases`, rows `quadrature`, `duty_cycle` and their `_wire2` rows) runs the ring at the loop's lock state with the bias, the ring source, the DAC at a held code (its units on one code net merged), vp held as the tuning bench holds it, the eight buffers, the samplers with their antiphase partners, the divider and the replica on vring. The samplers are held as the loop's ring decks hold them: the samplers' clock high, the partners evaluating and every sampler without its output latch. The divider is held disabled, so its input stages switch with the ring while its flops stay put.
+
+| Process | Coarse, band | DAC code, wire 1 | DAC code, wire 2 | Maximum step | Count starts |
+|---|---|---|---|---|---|
+| tt | 1, 11 | 516 | 643 | 5 ps | 0.35 ns |
+| ss | 1, 1 | 383 | 653 | 5 ps | 0.8 ns |
+| ff | 1, 22 | 667 | 747 | 4 ps | 0.35 ns |
+
+The codes are the loop bench's lock states with wire 1. With wire 2 the code moves by the preset search's own wire-2 offset at the same band. A nominal run without offsets comes first, and if its ring runs more than 1% off 3.2 GHz the code is moved once by the process's LSB share and the nominal run repeated. Then `mismatch_runs` seeds (seed 2600 plus the run's index) each draw Gaussian offsets of sigma `vt_sigma` for every device of the four ring stages, the eight buffers, the eight samplers and the divider's input stages and their inverters, 1,178 devices, none merged. Each run has a folder of its own.
+
+Each run starts as the wander bench's does, with the ring held in mid-swing at the corner's starting level and the band bank's off nodes at their ratios, and with the buffers on ph0 and ph180 held in the state that they leave as ph0 rises (failure note "Phases bench: operating point at ff with offsets drawn"). The seeds solve their operating point from the nominal run's first point, which took under a second at tt, where gmin stepping took about 6 CPU-seconds. The count covers 1.3 periods after the ring has settled. The period comes from the eight zero crossings of the ring's phase pairs, and every edge is read modulo that period at vdd/2 on the buffer outputs:
+
+| Figure | Content |
+|---|---|
+| spacing | rising edge of clk90 after clk0, clk180 after clk90, clk270 after clk180 and clk0 after clk270, in degrees |
+| duty | high time of clk0, clk90, clk180 and clk270, in percent of the period |
+| `quad_error_deg` | the larger of the worst \|spacing − 90°\| over the seeds and the largest \|mean\| + 3σ of one spacing over the seeds |
+| `duty_error_pct` | the same for \|duty − 50%\| |
+| `nominal_quad_error_deg`, `nominal_duty_error_pct` | the nominal run's own worst errors |
+| `cpu_min` | CPU of the whole run |
+
+### Figures
+
+Hand runs of `signoff sim signoff/qclk.toml phases --corner CORNER --at wire=W -j 1` at a07cce6 on branch issue26-phases, transistors, schematic view, 30 seeds, with up to five other simulations on the machine:
+
+| Run | Nominal ring | Nominal errors | Worst seed: spacing, duty | Mean + 3σ: spacing, duty | `quad_error_deg` | `duty_error_pct` | CPU |
+|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c, wire 1 | 3.1961 GHz | 0.58°, 0.28% | 6.03°, 1.97% | 7.70°, 2.83% | 7.703 | 2.833 | 3.38 min |
+| ss_0p665v_125c, wire 1 | 3.1954 GHz | 0.89°, 1.56% | 10.69°, 4.39% | 12.58°, 5.89% | 12.581 | 5.892 | 4.40 min |
+| ff_0p735v_m40c, wire 1 | 3.1977 GHz | 0.63°, 0.58% | 5.06°, 2.12% | 6.37°, 2.72% | 6.372 | 2.716 | 4.10 min |
+| tt_0p70v_25c, wire 2 | 3.1961 GHz | 0.54°, 0.37% | 6.32°, 2.12% | 8.02°, 2.96% | 8.016 | 2.961 | 3.26 min |
+| ss_0p665v_125c, wire 2 | 3.2054 GHz | 0.79°, 1.53% | 11.12°, 4.51% | 12.89°, 5.93% | 12.891 | 5.925 | 4.06 min |
+| ff_0p735v_m40c, wire 2 | 3.1958 GHz | 0.56°, 0.66% | 5.26°, 2.27% | 6.62°, 2.84% | 6.616 | 2.843 | 3.43 min |
+
+Both rows are missed at every corner and wire load, most at ss, where the buffers' nominal duty error already takes 1.5 to 1.6% of the 2%. A seed took 0.10 to 0.14 CPU-minutes and the nominal run 0.21 to 0.55, so every run is over the plan's 3 CPU-minutes, by up to half. No seed was dropped.
+
+Six seeds (2600 to 2605) at tt with wire 1 and offsets drawn on one part at a time split the spread as follows (hand runs of the same deck before the ph0 and ph180 buffers were held at the start, 4 ps step, counted from 0.2 to 1.0 ns, one sigma over the seeds averaged over the four spacings or duties). The ring stages are well inside their share once split, and the buffers' first stage is the largest part:
+
+| Offsets drawn on | Spacing, each device one instance | Duty, each device one instance | Spacing, one-fin instances | Duty, one-fin instances |
+|---|---|---|---|---|
+| ring stages | 3.81° | 1.06% | 0.91° | 0.27% |
+| buffers | 4.43° | 1.45% | 1.74° | 0.67% |
+| every part | | | 2.03° | 0.88% |
+
+### Output buffer deck
+
+`benches/blocks/outbuf.sp` drives one buffer from two ring-level inverters on vring at 3.2 GHz, first with centred drives and then with both drives 5% of a period short of half a period high. Hand runs at a07cce6 with vring at the loop's lock level (`.param vring`), at wire 1:
+
+| Figure | tt_0p70v_25c, 0.4256 V | ss_0p665v_125c, 0.4275 V | ff_0p735v_m40c, 0.4163 V |
+|---|---|---|---|
+| input duty error, centred drives | +1.88% | +5.20% | −1.29% |
+| output duty error, centred drives | −1.96% | −4.92% | −3.05% |
+| input duty error, skewed drives | +13.17% | +19.10% | +7.64% |
+| output duty error, skewed drives | −0.29% | −1.90% | −1.04% |
+| delay, rising and falling | 96.8, 84.8 ps | 128.7, 97.1 ps | 70.0, 64.5 ps |
+| power | 90.0 uW | 71.5 uW | 107.9 uW |
+| input capacitance | 0.19 fF | not read (measure failed) | 0.21 fF |
+
+The deck's ring-level drivers were sized for vring = 0.5 V. At the lock levels their own duty is already 1.3 to 5.2% off, and at ss the input never falls to vring/5, so the capacitance measure fails there. The deck therefore no longer stands for the ring at these levels, and the buffers in place are read from the phases bench's nominal runs above.
+
 ## Loop model
 
 The loop model (`model/`) follows the loop one reference cycle at a time. The proportional path removes a fraction g of the phase error e in each cycle, and the integral path adds k for each LSB that the DAC's code stands off the lock code:
@@ -439,11 +507,11 @@ Figures from each block's own deck in `benches/blocks/`, run by hand at the corn
 | divider | output delay, window delay d | 46 / 33 ps | 59 / 42 ps | 37 / 26 ps |
 | replica | standing PFD error (UP − DN) in the null deck, with its supply regulator | +0.55 ps | +1.33 ps | −1.69 ps |
 | sampler | decision delay with a ring-stage drive, aperture, offset rms (30 seeds) | 3.09, 3.8, 0.43 ps | 2.50, 6.4, 0.72 ps | 2.26, 2.2, 0.43 ps |
-| outbuf | duty error, delay, power per buffer | 0.77%, 84 ps, 84 uW | −0.60%, 110 ps, 72 uW | 0.69%, 60 ps, 91 uW |
+| outbuf | duty error in the phases bench's nominal run (wire 1), delay and power in its block deck at the lock level of vring | 0.28%, 97 / 85 ps, 90 uW | 1.56%, 129 / 97 ps, 71 uW | 0.58%, 70 / 65 ps, 108 uW |
 
 The bias row comes from hand runs of `benches/blocks/bias.sp` on this version's cell, which at ff needs a 5 ps maximum step to pass the disable edge. The previous cell read 82 ns at ss only because the deck takes its final value after the bypass has opened, where the old cell's vbpf had drifted with leakage (failure note "Filtered bias pulled up by leakage at the slow corner").
 
-The budgets missed at block level are the PFD reset pulse (25 to 40 ps) and its net pulse near zero lead (within 20% of the lead), the sampler's decision delay (2 ps), the window delay at ss (39 ps), and the output buffer's duty error with skewed inputs (1.52% at tt against 1.2%). Each has a note in `doc/failures/`.
+The budgets missed at block level are the PFD reset pulse (25 to 40 ps) and its net pulse near zero lead (within 20% of the lead), the sampler's decision delay (2 ps), the window delay at ss (39 ps), and the output buffers' duty and spacing under mismatch (section "Phases"). Each has a note in `doc/failures/`.
 
 ### PFD
 
