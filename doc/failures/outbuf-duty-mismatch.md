@@ -20,6 +20,7 @@ Hand runs on branch issue26-phases, six seeds each at tt with wire 1 unless name
 | 1 | Ring stage: the 24-fin inverters and 6-fin keepers as one-fin instances. Buffer: the first stage, the output inverters and the output pair as one-fin instances, the 1-fin keepers as drawn. Total fins unchanged, so the merged decks see the same circuit. | ring 0.91°, 0.27%; buffers 1.74°, 0.67%; both 2.03°, 0.88% | yes |
 | 2 | Buffer keepers removed, or two or three in parallel | removed: nominal duty 44.4%; two: 2.57°, 0.85%; three: 9.95°, 2.88% | no |
 | 3 | Buffer first stage skewed to 2 PMOS and 3 NMOS fins a side, which lowers its trip point | at ss the nominal duty error fell from 1.83% to 0.91%, but the buffers' spread stayed at 3.17°, 1.34% against 3.02°, 1.40% as drawn; the ring ran 0.7% slower at tt | no |
+| 4 | Buffer first stage as a PMOS pair (4 one-fin instances a side, gates on the phase and its antiphase) on a 4-fin tail from vdd, with the keepers as latch load and the output stage as drawn | 2.89°, 0.82% (buffers only, seeds 2600 to 2605, counted from 0.2 to 1.2 ns); nominal duty 47.7%, and the ring 0.7% slower | no |
 
 With attempt 1 the bench reads the figures in the datasheet, section "Phases", which miss both rows at every corner.
 
@@ -37,4 +38,4 @@ At ss_0p665v_125c the buffers' nominal duty error is also 1.56% at the lock leve
 
 ## Left open
 
-The rows stay in `signoff/pending`. Splitting further cannot help the first stage, whose 2 fins a side are already two instances, and more fins there load the ring. The buffer needs a first stage that decides where a phase crosses its antiphase (mid-swing, where the pair's differential slope is about twice a single node's), with enough input instances to bring its offset down, or the duty and quadrature trim that the specification plans for a later step. Either one changes the ring's load, so the tuning, loop and wander benches must be run again after it.
+The rows stay in `signoff/pending`. Splitting further cannot help the first stage, whose 2 fins a side are already two instances, and more fins there load the ring. The buffer needs a first stage that decides where a phase crosses its antiphase with a small offset (attempt 4, a plain pair on the keepers, did not) (mid-swing, where the pair's differential slope is about twice a single node's), with enough input instances to bring its offset down, or the duty and quadrature trim that the specification plans for a later step. Either one changes the ring's load, so the tuning, loop and wander benches must be run again after it.
