@@ -24,9 +24,9 @@ TOLERANCE = 0.01
 # the wire doubled the code moves by the preset search's own wire-2 offset at the same band.
 LOCK = {"tt": (1, 11, 516), "ss": (1, 1, 383), "ff": (1, 22, 667)}
 
-# The buffer outputs in phase order, each read against the next one a quarter period later
+# Ring nodes of the four outputs (clk0 to clk270) in phase order, each read against the next one
+# a quarter period later
 OUTPUTS = ("ph0", "ph90", "ph180", "ph270")
-NAMES = {"ph0": "clk0", "ph90": "clk90", "ph180": "clk180", "ph270": "clk270"}
 ODD = ("ph45", "ph135", "ph225", "ph315")
 
 SEED_BASE = 2600
@@ -45,8 +45,8 @@ COUNT_PERIODS = 1.3
 MAX_STEP = {"tt": "5p", "ss": "5p", "ff": "4p"}
 
 # Every run solves its operating point with the ring held in mid-swing. From nothing that takes
-# gmin stepping, about 6 CPU-seconds at tt, so the nominal run writes its first point and the
-# seeds start their solve from it (nodesets), which took under a second.
+# gmin stepping, about 6 CPU-seconds at tt and 30 at ff, so the nominal run writes its first point
+# and the seeds start their solve from it (nodesets), which took about a second.
 START_RAW = "start.raw"
 
 PROBES = [f"v(out_{phase})" for phase in OUTPUTS] + wander.PAIRS + ["v(vring)"]
@@ -135,7 +135,10 @@ def drawn_cells(netlist, draw):
         calls[name] = f"{tuning.HELD_SAMPLER}_{name}"
 
     # Divider, offsets on its clock stage
+    before = draw.count
     texts.append(drawn_cell(cell_text(netlist, "divider"), "divider_drawn", draw, clock_stage_device))
+    if draw.count == before:
+        raise simlib.SimulationError("the divider has no device on its clock stage's nets")
     calls["xdiv"] = "divider_drawn"
     return "\n".join(texts), calls
 
@@ -329,7 +332,7 @@ def main():
         start.update(wander.band_node_start(wander.band_ratios(corner, band, level), start))
         start.update(presets.replica_point(corner, level))
         start.update(presets.dac_point(corner, f"dac{code}", coarse, code, level))
-        start.update({node: level * corner.vdd for node, level in BUFFER_START.items()})
+        start.update({node: state * corner.vdd for node, state in BUFFER_START.items()})
         return start
 
     # Nominal run, retuned once if the ring misses the target
