@@ -491,7 +491,7 @@ The kit cells in these decks also have their extracted wiring networks shorted. 
 | transistor run, analog top | 1,321 | 922 |
 | settling run, transistor blocks | 450 | 294 |
 
-The counts above were taken before the ring stages and the buffers were drawn as one-fin instances (section "Phases"). As drawn, the preset deck and the transistor run now carry 640 more devices and the tuning sweep 480 more, and the merged counts are the same. Hand runs at tt with wire 1 on branch issue26-phases read the same figures as the CI run before the split: `signoff sim signoff/qclk.toml wander` 0.688 ps at 3.0858 GHz, and `signoff sim signoff/qclk.toml bandbank` 1.4008 steps. The loop bench's sampler part includes the ring stages and buffers unmerged, and one decision run at tt took 7.5 CPU-seconds with the split cells against 2.7 with those two cells merged, with the same waveforms to 2 uV (hand run of `decision_deck` at band 11 and 0.4256 V).
+The counts above were taken before the ring stages and the buffers were drawn as one-fin instances (section "Phases"). As drawn, the preset deck and the transistor run now carry 640 more devices and the tuning sweep 480 more, and the merged counts are the same. Hand runs at tt with wire 1 on branch issue26-phases read the figures of the clean-clone CI run at 3298fa0, before the split: `signoff sim signoff/qclk.toml wander` 0.688 ps (ring at 3.0858 GHz) and `signoff sim signoff/qclk.toml bandbank` 1.40 steps. The loop bench's sampler part includes the ring stages and buffers unmerged, and one decision run at tt took 7.5 CPU-seconds with the split cells against 2.7 with those two cells merged, with the same waveforms to 2 uV (hand run of `decision_deck` at band 11 and 0.4256 V).
 
 Before the wiring networks were shorted, the preset deck at tt_0p70v_25c with doubled wire (coarse 1, band 16, code 464, `benches/merge_ring.py`) read 2.99015 GHz both ways and 184.105 against 184.104 uA, and took 53.7 CPU-seconds as drawn against 24.6 with the devices merged and the series nodes taken out.
 
