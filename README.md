@@ -51,7 +51,8 @@ The figures below come from a whole `.ci/run` on a clean clone of main at 3298fa
 | Power, transistor run | ≤ 20 mW at tt | 0.999 mW | 1.013 mW |
 | Reference spur (stretch, over the transistor run's eleven cycles) | ≤ −35 dBc | −47.53 / −48.48 / −47.73 dBc | −47.57 / −49.84 / −47.65 dBc |
 | Quadrature, duty cycle (phases bench, 30 seeds, hand runs at a07cce6) | ≤ 5°, 50 ±2% | 7.70° 2.83% / 12.58° 5.89% / 6.37° 2.72%, missed | 8.02° 2.96% / 12.89° 5.93% / 6.62° 2.84%, missed |
-| Lock time, aligned edge, random jitter | see the specification | real-number SV model and noise budget not built yet | |
+| Random jitter, an estimate from simulated sensitivities and device noise (model bench, hand runs at fda8a2e) | ≤ 5 ps rms, 1 to 200 MHz | 3.44 / 2.82 / 3.55 ps | 3.45 / 2.82 / 3.54 ps |
+| Lock time, aligned edge | see the specification | real-number SV model not built yet | |
 | Logic bench, reset test, routing and slack | see the specification | not built yet | |
 
 The planted faults are caught. With the band bank's bit order reversed, the band bank bench reads its largest step 30.6 mean steps off the mean (row `band_dnl`, limit 3), against 1.3 to 2.6 for the bank as drawn. With the charge pump's mirror ratio slipped, the pump carries 0.41 to 0.43 of its current and the model bench's bandwidth falls below 12 MHz (row `bandwidth`).

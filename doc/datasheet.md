@@ -23,7 +23,7 @@ Figures from the clean-clone CI run of this version at 3298fa0 (transistors, sch
 | Bandwidth, peaking | 12 to 30 MHz, ≤ 2 dB | model bench | met: 14.6 to 24.2 MHz, 0.23 to 0.39 dB |
 | Model agreement | ≤ 20% | loop bench, model against the ten-cycle run | met: 3.6 to 9.4% (section "Closed loop") |
 | Lock time, aligned edge | see the specification | real-number SV model | not built yet |
-| Random jitter | ≤ 5 ps rms, 1 to 200 MHz | model bench, noise budget (an estimate) | met at ss (3.72 ps); missed at tt (5.09 ps) and ff (5.89 ps), both wire loads (hand runs, section "Random jitter") |
+| Random jitter | ≤ 5 ps rms, 1 to 200 MHz | model bench, noise budget (an estimate) | met: 3.44 / 2.82 / 3.55 ps at tt / ss / ff, wire 1, and 3.45 / 2.82 / 3.54 ps, wire 2 (hand runs at fda8a2e, section "Random jitter") |
 | Reference spur (stretch) | ≤ −35 dBc | loop bench transistor run | met: −47.53 dBc at tt, −48.48 dBc at ss, −47.73 dBc at ff; −47.57, −49.84 and −47.65 dBc with doubled wire (eleven reference cycles, Hann window, section "Closed loop") |
 
 ## Static phase error and the PFD null
@@ -462,26 +462,29 @@ The pump's on time is the PFD's reset pulse from its block runs with the wire do
 
 ### Figures
 
-From `signoff sim signoff/qclk.toml model --corner C --at wire=W -j 1`, hand runs on branch issue26-noise at ed81e24, two at a time on this machine (transistors, schematic view, merged devices). All figures are ps rms from 1 to 200 MHz. The bench prints each part under the name in the first table, so you can read them in a run's `command.log`, and its progress lines give the sensitivities behind them. Reruns at f8af2f6, whose changes to the bench are comments and tests, printed the same figures to the last digit at ss and ff with wire 1 (1.55 and 1.59 CPU-minutes). The CPU is the whole model bench's, of which the two impulse sensitivity runs take about 1.3 minutes and the noise decks a few seconds.
+From `signoff sim signoff/qclk.toml model --corner tt_0p70v_25c,ss_0p665v_125c,ff_0p735v_m40c --at wire=1,2 -j 3`, a hand run of the merged work of this issue at fda8a2e, with the bias cell's 7 pF filter on vbpf and its filtered vbn (section "Bias"), three runs at a time on this machine (transistors, schematic view, merged devices). All figures are ps rms from 1 to 200 MHz. The bench prints each part under the name in the first table, so you can read them in a run's `command.log`, and its progress lines give the sensitivities behind them. The CPU is the whole model bench's, of which the two impulse sensitivity runs take about 1.3 minutes and the noise decks a few seconds.
 
 | Corner | Wire | Ring | Bias | Slice's reference | Sources and DAC | Pump | Reference | Dither | `rj_ps` | Largest | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_0p70v_25c | 1 | 1.87 | 2.33 | 3.06 | 2.72 | 0.39 | 0.10 | 0.15 | 5.09 | slice's reference | 1.55 min |
-| tt_0p70v_25c | 2 | 1.84 | 2.33 | 3.06 | 2.76 | 0.40 | 0.10 | 0.16 | 5.09 | slice's reference | 1.53 min |
-| ss_0p665v_125c | 1 | 1.77 | 1.37 | 2.13 | 2.02 | 0.46 | 0.08 | 0.11 | 3.72 | slice's reference | 1.49 min |
-| ss_0p665v_125c | 2 | 1.78 | 1.37 | 2.12 | 2.01 | 0.45 | 0.08 | 0.11 | 3.72 | slice's reference | 1.49 min |
-| ff_0p735v_m40c | 1 | 1.88 | 3.33 | 3.44 | 2.83 | 0.34 | 0.11 | 0.17 | 5.89 | slice's reference | 1.50 min |
-| ff_0p735v_m40c | 2 | 1.80 | 3.33 | 3.44 | 2.87 | 0.34 | 0.11 | 0.16 | 5.88 | slice's reference | 1.50 min |
+| tt_0p70v_25c | 1 | 1.87 | 0.21 | 0.80 | 2.72 | 0.44 | 0.10 | 0.15 | 3.44 | sources and DAC | 1.67 min |
+| tt_0p70v_25c | 2 | 1.84 | 0.20 | 0.80 | 2.76 | 0.44 | 0.10 | 0.16 | 3.45 | sources and DAC | 1.66 min |
+| ss_0p665v_125c | 1 | 1.76 | 0.12 | 0.72 | 2.02 | 0.46 | 0.08 | 0.12 | 2.82 | sources and DAC | 1.60 min |
+| ss_0p665v_125c | 2 | 1.78 | 0.12 | 0.72 | 2.01 | 0.45 | 0.08 | 0.11 | 2.82 | sources and DAC | 1.55 min |
+| ff_0p735v_m40c | 1 | 1.88 | 0.31 | 0.84 | 2.83 | 0.40 | 0.11 | 0.17 | 3.55 | sources and DAC | 1.68 min |
+| ff_0p735v_m40c | 2 | 1.80 | 0.31 | 0.84 | 2.87 | 0.40 | 0.11 | 0.17 | 3.54 | sources and DAC | 1.68 min |
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Free-running ring L(1 MHz), wire 1 | −81.5 dBc/Hz | −82.7 dBc/Hz | −80.5 dBc/Hz |
-| d ln f / d I | 3611 /A | 2317 /A | 3731 /A |
-| d ln f / d vbpf at 1 MHz, sources' part, 1 mV step | −4.85, −3.89, −3.54 /V | −2.20, −1.77, −1.69 /V | −7.53, −6.05, −5.31 /V |
+| d ln f / d I | 3611 /A | 2335 /A | 3728 /A |
+| d ln f / d vbpf at 1 MHz, sources' part, 1 mV step | −4.85, −3.89, −3.69 /V | −2.22, −1.78, −1.75 /V | −7.52, −6.05, −5.62 /V |
 | Slice's reference with vbn held quiet (`slice_reference_own_ps`) | 0.79 ps | 0.71 ps | 0.81 ps |
-| Sigma-delta quantisation alone (`sigma_delta_ps`) | 0.14 ps | 0.11 ps | 0.15 ps |
+| Ring currents together, correlations kept (`ring_currents_together_ps`) | 2.85 ps | 2.15 ps | 2.98 ps |
+| Sigma-delta quantisation alone (`sigma_delta_ps`) | 0.14 ps | 0.11 ps | 0.16 ps |
 
-The limit of 5 ps is met at ss with both wire loads and missed at tt (by 0.09 ps) and at ff (by 0.89 ps). At every corner the noise of the ring's supply current sets the figure, and the ring's own devices (1.8 to 1.9 ps) stay within their 2.0 ps line. The proportional slice's reference is the largest part. Its vp follows the pump's five sinks on vbn, which is not filtered, and with vbn held quiet the same branch gives 0.71 to 0.81 ps. The bias part follows v(vbpf), 50 to 52 nV/√Hz at 1 MHz and 5.5 to 6.2 nV/√Hz at 10 MHz at every corner, which falls as one over frequency above the filter's pole, and it is largest at ff, where vbpf's sensitivity is highest. Of the sources and DAC, the DAC's own noise, most of it below its 10 MHz pole, is about 0.85 of the rms at tt and ff, and the sources' own noise about 0.8 at ss (the two spectra of the wire 1 runs, each shaped by a 15 MHz high-pass, by hand). The failure note "Noise budget: ring supply current over its lines" gives the causes and what is open.
+The limit of 5 ps is met at every corner with both wire loads, by 1.45 ps or more. The noise of the ring's current sources and of the DAC is the largest part at every corner, and the ring's own devices (1.8 to 1.9 ps) stay within their 2.0 ps line. Of the sources and DAC, the DAC's own noise, most of it below its 10 MHz pole, is about 0.85 of the rms at tt and ff, and the sources' own noise about 0.8 at ss (the two spectra of the branch's wire 1 runs, each shaped by a 15 MHz high-pass, by hand). The jitter budget (architecture, Budgets) has no line of its own for them, and at ss the sum is 2.82 ps against the budget's 2.4 ps in all (`noise-ring-sources` in `signoff/pending`). The proportional slice's reference now reads 0.72 to 0.84 ps, nearly all its own diodes and sinks, since its vbn line is filtered, against the 0.5 ps line (`pump-reference-noise`).
+
+Before the bias cell's filters were changed, the same bench on the branch that built it (hand runs at ed81e24, the previous bias cell) read 5.09, 3.72 and 5.89 ps at tt, ss and ff, with the slice's reference at 2.13 to 3.44 ps through the unfiltered vbn and the bias part at 1.37 to 3.33 ps from the 500 kΩ and 500 fF filter (failure note "Noise budget: ring supply current over its lines").
 
 The estimate leaves out the divider and the PFD (the plan's 0.5 ps line), the band-bank switches' noise through their capacitors, and the noise that the ring's own devices put on its supply. These are open in `signoff/pending`.
 
@@ -489,7 +492,7 @@ The estimate leaves out the divider and the PFD (the plan's 0.5 ps line), the ba
 
 ![Phase noise by source at ss with wire 1](phase_noise_ss.png)
 
-The plot shows each source's phase noise at the output and the ring's free-running phase noise at ss with wire 1. It was drawn from the run folder of the ss hand run above with `make noise-plot NOISE_RUN=build/noise/final_ss_w1/spec/model/ss_0p665v_125c_wire_1.0`. To redraw it from your own run, run `signoff sim signoff/qclk.toml model --corner ss_0p665v_125c --at wire=1`, which writes `build/signoff/qclk/spec/model/ss_0p665v_125c_wire_1.0`, and then `make noise-plot`, which reads that folder unless you name another in `NOISE_RUN`.
+The plot shows each source's phase noise at the output and the ring's free-running phase noise at ss with wire 1. It was drawn from the run folder of the ss hand run above with `make noise-plot NOISE_RUN=build/lead/model6/spec/model/ss_0p665v_125c_wire_1.0`. To redraw it from your own run, run `signoff sim signoff/qclk.toml model --corner ss_0p665v_125c --at wire=1`, which writes `build/signoff/qclk/spec/model/ss_0p665v_125c_wire_1.0`, and then `make noise-plot`, which reads that folder unless you name another in `NOISE_RUN`.
 
 ## Closed loop
 
