@@ -487,3 +487,61 @@ runs' pump edges, ring periods and node levels read edge by edge. The points bel
        every row, met or missed, and writes its plot under ``build/``. ``make lock-plot`` refreshes
        the committed plot.
      - ``tests/test_lock_run.py``, and a run on a fresh clone.
+
+
+Review of the plan for the phases, noise and CPU
+------------------------------------------------
+
+A reviewer read the revised plan and the built blocks for the parts still to come, by reading only,
+and simulated the bias cell's noise alone. Findings 30 to 34 are theirs. Finding 33 belongs to the
+logic bench and to lock from enable, which are not built yet. The others were taken as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 30 36
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Finding 30: every device of ``outbuf`` and ``ring_stage`` was one instance, so each carried
+       the whole 15 mV threshold offset, about 1.3 to 1.9% of duty and 3.3 to 4.9 degrees of
+       quadrature at three sigma from the buffer's first stage alone.
+     - ``duty_cycle`` and ``quadrature`` at or over their limits
+     - The devices that set duty and spacing are drawn as one-fin instances with the same total
+       fins, so the merged decks of the other benches see the same circuit. That brought the ring
+       stages within their share (0.91 degrees and 0.27% one sigma at tt, six seeds) but not the
+       buffers, whose first stage is an inverter on vdd that switches high in the ring's swing. Four
+       further attempts on the buffer are recorded, none kept (failure note "Output buffers:
+       quadrature and duty under mismatch").
+     - Phases bench, rows ``quadrature`` and ``duty_cycle`` and their doubled-wire twins: PHASES_FIG
+       Not met, and listed in ``signoff/pending`` with their figures.
+   * - Finding 31: the bias filter's own resistor (500 kOhm with 500 fF) put 1.5 to 2.3 ps on the
+       ring after the loop's high-pass, against the 0.5 ps line for bias noise.
+     - ``random_jitter`` could fail on this source alone
+     - The ring's sensitivity to vbpf was measured with 1 mV steps (-4.53, -2.47 and -7.28 per volt
+       at tt, ss and ff). vbpf is filtered by 400 kOhm with 7 pF, precharged during the bias settle
+       by a scaled copy of the core's branch, so the bias start at ss fell from 114.2 to 75.2 ns
+       against its 120 ns gate. The filter's resistor now gives 0.12 to 0.27 ps (failure note "Bias
+       filter's own resistor and the pump reference's vbn dominating the ring's jitter").
+     - Model bench, ``rj_bias_ps`` (0.21, 0.12 and 0.31 ps at tt, ss and ff in the hand runs at
+       fda8a2e) within ``random_jitter``, which is met at every corner; the tuning bench's bias start
+       row. The residual offset of vbpf through the filter stays as ``bias-filter-offset``.
+   * - Finding 32: the proportional slice mirrors the pump's reference, whose sinks sat on the
+       unfiltered vbn.
+     - About 1 ps of ring noise booked in the wrong place
+     - vbn is filtered by 400 kOhm with 3 pF and precharged with vbpf. The budget carries the vp
+       branch as continuous current noise into vring, high-passed by the loop, apart from the
+       pump's switching noise over the reset pulse.
+     - Model bench, ``rj_slice_reference_ps`` (0.80, 0.72 and 0.84 ps, down from 3.06, 2.13 and
+       3.44 ps with vbn unfiltered) and ``rj_pump_ps``. The reference's own diodes and sinks stay
+       over the 0.5 ps line (``pump-reference-noise`` in ``signoff/pending``).
+   * - Finding 34: the benches still to come did not fit the CPU left, with the built benches at
+       171.9 to 211.3 CPU-minutes.
+     - CI cannot land within 120 minutes on two cores
+     - The phases bench draws mismatch on the ring stages, buffers, samplers and the divider's clock
+       stage only, with the sources and DAC merged, and times each seed. The noise budget takes its
+       impulse sensitivity from one kicked and one unkicked ring run and its device noise from
+       small ``.noise`` decks (about 1.4 CPU-minutes of the model bench's 1.6).
+     - ``.ci/run``'s CPU report against the plan's table (README, section "Run times"), with
+       ``ci-cpu`` and PHASES_CPU in ``signoff/pending`` while they are over their shares.
