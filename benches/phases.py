@@ -39,14 +39,21 @@ SEED_BASE = 2600
 SETTLE = {"tt": 0.35e-9, "ss": 0.8e-9, "ff": 0.35e-9}
 COUNT_PERIODS = 1.3
 
-# Maximum step by process. Against 4 ps, a 6 ps step moved no spacing by more than 0.03 degrees
-# and no duty by more than 0.03% at tt. The loop's 3 ps at ff is for the running divider's flops and
-# the samplers' latches, which this deck holds.
-MAX_STEP = {"tt": "5p", "ss": "5p", "ff": "4p"}
+# A seed starts from the nominal run's running state at its last ph0 rise, so it only has to fade
+# from the nominal ring to its own. On seeds 2600 to 2605 (2604 at ff) the figures came within
+# 0.05 degrees and 0.03% of the count from the held start from 0.15 ns on at tt and ff, and only
+# from 0.45 ns on at ss, where the buffers' edges walk to their own place over more than a period.
+SEED_SETTLE = {"tt": 0.15e-9, "ss": 0.5e-9, "ff": 0.15e-9}
 
-# Every run solves its operating point with the ring held in mid-swing. From nothing that takes
-# gmin stepping, about 6 CPU-seconds at tt and 30 at ff, so the nominal run writes its first point
-# and the seeds start their solve from it (nodesets), which took about a second.
+# Maximum step by process. Against 4 ps, a 6 ps step moved no spacing by more than 0.03 degrees
+# and no duty by more than 0.03% at tt. At ss, 6 ps against 5 ps moved seed 2600's figures by
+# 0.04 degrees and 0.02% at most and took a quarter off its CPU. At ff the step is mostly set by
+# the truncation error, so 5 ps saved only 5% there. The loop's 3 ps at ff is for the running
+# divider's flops and the samplers' latches, which this deck holds.
+MAX_STEP = {"tt": "5p", "ss": "6p", "ff": "4p"}
+
+# The nominal run solves its operating point with the ring held in mid-swing and writes every
+# vector, and each seed holds every node at the nominal run's state for its own operating point.
 START_RAW = "start.raw"
 
 PROBES = [f"v(out_{phase})" for phase in OUTPUTS] + wander.PAIRS + ["v(vring)"]
@@ -165,11 +172,12 @@ def start_level(corner, code):
     return presets.start_level(corner.process, code, usual)
 
 
-def deck(corner, kit, start, coarse, band, code, stop, cells, calls, title, guess=None):
+def deck(corner, kit, start, coarse, band, code, stop, cells, calls, title, state=None):
     """The ring at fixed codes with every load of the analog top, its drawn cells called in place
 
-    With guess unset the run writes every vector to START_RAW. With guess given (node voltages),
-    the operating point starts from it, by nodesets and without gmin stepping.
+    With state unset the run starts from the held start and writes every vector to START_RAW.
+    With state given (node voltages of a running ring), the operating point holds every node
+    there and the transient releases them, without gmin stepping.
     """
     lines = {"en": tuning.static(1), "settle": tuning.static(0), "kick": tuning.static(0),
              "coarse0": tuning.static(coarse & 1), "coarse1": tuning.static(coarse >> 1),
@@ -218,14 +226,18 @@ def deck(corner, kit, start, coarse, band, code, stop, cells, calls, title, gues
     header = out.index(f".include {wander.RING}")
     text = "\n".join(out[:header + 1] + [cells] + out[header + 1:])
 
-    # Record the start, or start from the nominal run's
-    if guess is None:
+    # Record the run, or start from the nominal run's running state
+    if state is None:
         text = replace_once(text, "\n.endc\n", f"\nset filetype=binary\nwrite {START_RAW}\n.endc\n", "the control end")
         return re.sub(r"^save .*\n", "", text, count=1, flags=re.M)
-    held = set(start)
-    nodes = {node: value for node, value in guess.items() if node not in held and "#" not in node}
-    cards = startstate.ic_lines(nodes)
-    cards = [".nodeset" + card[3:] for card in cards]
+    return hold_state(text, state)
+
+
+def hold_state(text, state):
+    """Deck with its own starting values replaced by every node of a running state, the devices'
+    internal nodes left free"""
+    text = re.sub(r"^\.(ic|nodeset)\s.*\n", "", text, flags=re.M | re.I)
+    cards = startstate.ic_lines({node: value for node, value in state.items() if "#" not in node})
     text = replace_once(text, " noopiter\n", "\n", "the operating point options")
     return replace_once(text, "\n.control\n", "\n" + "\n".join(cards) + "\n.control\n", "the control start")
 
@@ -284,16 +296,16 @@ def spread(values, nominal):
     return worst, bound
 
 
-def run(corner, kit, start, codes, stop, seed, folder, label, guess=None):
+def run(corner, kit, start, codes, stop, seed, folder, label, state=None):
     """One run, nominal with seed None; spacing, duty, period, mean vring, devices drawn and the run's CPU"""
     before = simlib.cpu_minutes()
     coarse, band, code = codes
-    settle = SETTLE[corner.process]
+    settle = SETTLE[corner.process] if state is None else SEED_SETTLE[corner.process]
     draw = Draw(seed, corner.vt_sigma)
     cells, calls = drawn_cells(corner.netlist.read_text(), draw)
     folder.mkdir(parents=True, exist_ok=True)
     text = deck(corner, kit, start, coarse, band, code, stop, cells, calls,
-                f"phases {label}, coarse {coarse}, band {band}, DAC {code}", guess)
+                f"phases {label}, coarse {coarse}, band {band}, DAC {code}", state)
     simlib.run(folder, "phases", text, stop_time=stop)
     time_axis, columns = tuning.read(folder / "phases.txt", len(PROBES))
     outputs, pairs = columns[:len(OUTPUTS)], columns[len(OUTPUTS):len(OUTPUTS) + len(wander.PAIRS)]
@@ -305,13 +317,21 @@ def run(corner, kit, start, codes, stop, seed, folder, label, guess=None):
     return spacing, duty, period, vring, draw.count, simlib.cpu_minutes() - before
 
 
-def first_point(path):
-    """Node voltages at the first point of a raw file"""
+def running_state(path, settle, stop):
+    """Time and node voltages of the nominal run at the stored point just before its last rise of
+    ph0 against ph180, which must come after the settle and a step or more before the stop"""
     try:
         names, kinds, values = startstate.read_raw(path)
+        time_axis = startstate.column(names, values, "time")
+        pair = startstate.column(names, values, "ph0") - startstate.column(names, values, "ph180")
     except (OSError, ValueError) as error:
-        raise simlib.SimulationError(f"no start point: {error}") from None
-    return startstate.voltages_at(names, kinds, values, 0)
+        raise simlib.SimulationError(f"no running state: {error}") from None
+    rises = numpy.flatnonzero((pair[:-1] < 0) & (pair[1:] >= 0))
+    rises = rises[(time_axis[rises] >= settle) & (time_axis[rises + 1] < stop)]
+    if not rises.size:
+        raise simlib.SimulationError(f"the nominal run has no rise of ph0 between {settle * 1e9:.3f} ns and its end")
+    index = int(rises[-1])
+    return float(time_axis[index]), startstate.voltages_at(names, kinds, values, index)
 
 
 def main():
@@ -320,11 +340,13 @@ def main():
     runs = int(corner.mismatch_runs)
     coarse, band, code = settings(corner)
     bias = presets.bias_point(corner)
-    if corner.process not in SETTLE:
+    if corner.process not in SETTLE or corner.process not in SEED_SETTLE:
         raise simlib.SimulationError(f"no settling time for process {corner.process}")
-    stop = SETTLE[corner.process] + COUNT_PERIODS / (TARGET_HZ * (1 - TOLERANCE)) + wander.STOP_OFFSET
+    count = COUNT_PERIODS / (TARGET_HZ * (1 - TOLERANCE)) + wander.STOP_OFFSET
+    stop, seed_stop = SETTLE[corner.process] + count, SEED_SETTLE[corner.process] + count
     print(f"phases: {corner.name}, wire {corner.wire:g}: coarse {coarse}, band {band}, {runs} seeds of "
-          f"{corner.vt_sigma * 1e3:g} mV, run to {stop * 1e9:.3f} ns", flush=True)
+          f"{corner.vt_sigma * 1e3:g} mV, nominal run to {stop * 1e9:.3f} ns, seeds to {seed_stop * 1e9:.3f} ns",
+          flush=True)
 
     def start_at(code):
         level = start_level(corner, code)
@@ -355,13 +377,15 @@ def main():
     print("phases: nominal spacing (deg) " + ", ".join(f"{value:.3f}" for value in spacing)
           + "; duty (%) " + ", ".join(f"{value:.3f}" for value in duty), flush=True)
     nominal = {"spacing": spacing, "duty": duty, "frequency": frequency}
-    guess = first_point(folder / START_RAW)
+    moment, state = running_state(folder / START_RAW, SETTLE[corner.process], stop)
+    print(f"phases: seeds start from the nominal run's state at {moment * 1e9:.4f} ns", flush=True)
 
     # Seeds, each in a folder of its own
     spacings, duties = [], []
     for index in range(runs):
-        spacing, duty, period, vring, _, cpu = run(corner, kit, start, (coarse, band, code), stop, SEED_BASE + index,
-                                                   corner.folder / f"seed{index:02d}", f"seed {index}", guess)
+        spacing, duty, period, vring, _, cpu = run(corner, kit, start, (coarse, band, code), seed_stop,
+                                                   SEED_BASE + index, corner.folder / f"seed{index:02d}",
+                                                   f"seed {index}", state)
         spacings.append(spacing)
         duties.append(duty)
         print(f"phases: seed {index} ({SEED_BASE + index}): {1 / period / 1e9:.4f} GHz, spacing (deg) "

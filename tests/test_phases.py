@@ -189,3 +189,40 @@ def test_clock_stage_devices_are_those_on_its_nets():
     assert phases.clock_stage_device("NM96 o0 ck180 t0 vdd pmos_lvt l=20n nfin=2")
     assert phases.clock_stage_device("NM100 clk0 r0b vss vss nmos_lvt l=20n nfin=6")
     assert not phases.clock_stage_device("NM10 f1a clk0 f1x vdd pmos_lvt l=20n nfin=1")
+
+
+def ring_raw(path, span=2e-9, step=5 * PS):
+    """Binary raw file of a ring's ph0 and ph180 at 3.2 GHz, with one internal node"""
+    time_axis = np.arange(0, span, step)
+    ph0 = 0.2 + 0.2 * np.sin(2 * np.pi * time_axis / PERIOD)
+    columns = [time_axis, ph0, 0.4 - ph0, np.full(time_axis.size, 0.1)]
+    names = ["time", "v(ph0)", "v(ph180)", "v(n.x1.nm1#di)"]
+    kinds = ["time", "voltage", "voltage", "voltage"]
+    lines = ["Title: test", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+             f"No. Points: {time_axis.size}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(zip(names, kinds))]
+    lines.append("Binary:")
+    path.write_bytes(("\n".join(lines) + "\n").encode() + np.column_stack(columns).astype("<f8").tobytes())
+    return time_axis
+
+
+def test_running_state_is_the_last_ph0_rise_before_the_end(tmp_path):
+    ring_raw(tmp_path / "start.raw")
+    moment, state = phases.running_state(tmp_path / "start.raw", 0.35e-9, 1.9e-9)
+    rises = np.arange(0, 2e-9, PERIOD)
+    assert rises[rises < 1.9e-9][-1] - 5 * PS <= moment <= rises[rises < 1.9e-9][-1]
+    assert state["ph0"] <= 0.2 and abs(state["ph0"] + state["ph180"] - 0.4) < 1e-9
+
+
+def test_running_state_needs_a_rise_after_the_settle(tmp_path):
+    ring_raw(tmp_path / "start.raw", span=0.3e-9)
+    with pytest.raises(phases.simlib.SimulationError):
+        phases.running_state(tmp_path / "start.raw", 0.35e-9, 0.3e-9)
+
+
+def test_seed_deck_holds_the_running_state_only():
+    text = "\n".join(["* t", ".options method=trap klu noopiter", ".ic v(ph0)=0.2", ".nodeset v(vp)=0.4",
+                      ".control", "tran 5p 1n 0 5p", ".endc", ".end", ""])
+    held = phases.hold_state(text, {"ph0": 0.31, "ph180": 0.09, "n.x1.nm1#di": 0.1})
+    assert ".nodeset" not in held and "noopiter" not in held
+    assert [line for line in held.splitlines() if line.startswith(".ic")] == [".ic v(ph0)=0.31 v(ph180)=0.09"]
