@@ -35,15 +35,18 @@ SEED_BASE = 2600
 # 0.03% of their values 2 ns later from 0.35 ns on at tt and ff, and only from 0.65 ns on at ss,
 # where a count from 0.35 ns read 0.5 degrees and 0.6% off. The count takes a little more than
 # one period, because every figure is read modulo the run's own period from the eight crossings
-# of the ring's phase pairs.
+# of the ring's phase pairs. Nine crossings need 1.125 periods, so 1.2 periods of a ring 1% slow
+# still hold them for a ring 5% slower, and against 1.3 periods no figure moved by more than
+# 0.011 degrees and 0.002%.
 SETTLE = {"tt": 0.35e-9, "ss": 0.8e-9, "ff": 0.35e-9}
-COUNT_PERIODS = 1.3
+COUNT_PERIODS = 1.2
 
 # A seed starts from the nominal run's running state at its last ph0 rise, so it only has to fade
-# from the nominal ring to its own. On seeds 2600 to 2605 (2604 at ff) the figures came within
-# 0.05 degrees and 0.03% of the count from the held start from 0.15 ns on at tt and ff, and only
-# from 0.45 ns on at ss, where the buffers' edges walk to their own place over more than a period.
-SEED_SETTLE = {"tt": 0.15e-9, "ss": 0.5e-9, "ff": 0.15e-9}
+# from the nominal ring to its own. On seeds 2600 to 2605 (2600 to 2604 at ff) the figures came
+# within 0.05 degrees and 0.03% of the count from the held start from 0.15 ns on at tt and ff, and
+# only from 0.45 ns on at ss, where the buffers' edges walk to their own place over more than a
+# period.
+SEED_SETTLE = {"tt": 0.15e-9, "ss": 0.45e-9, "ff": 0.15e-9}
 
 # Maximum step by process. Against 4 ps, a 6 ps step moved no spacing by more than 0.03 degrees
 # and no duty by more than 0.03% at tt. At ss, 6 ps against 5 ps moved seed 2600's figures by
