@@ -45,8 +45,13 @@ COUNT_PERIODS = 1.2
 # from the nominal ring to its own. On seeds 2600 to 2605 (2600 to 2604 at ff) the figures came
 # within 0.05 degrees and 0.03% of the count from the held start from 0.15 ns on at tt and ff, and
 # only from 0.45 ns on at ss, where the buffers' edges walk to their own place over more than a
-# period.
-SEED_SETTLE = {"tt": 0.15e-9, "ss": 0.45e-9, "ff": 0.15e-9}
+# period. Over all 30 seeds, seeds 2609 and 2622 still moved one duty by 0.05 to 0.06% from
+# 0.15 ns at tt and ff, and 2609 came within 0.01% from 0.25 ns.
+SEED_SETTLE = {"tt": 0.25e-9, "ss": 0.45e-9, "ff": 0.25e-9}
+
+# The nominal run's operating point goes to dynamic gmin stepping. At ff that took about 27
+# CPU-seconds in steps of 10, and 12 in steps of 100, which reached the same point within 0.4 mV.
+GMIN_FACTOR = {"ff": 100}
 
 # Maximum step by process. Against 4 ps, a 6 ps step moved no spacing by more than 0.03 degrees
 # and no duty by more than 0.03% at tt. At ss, 6 ps against 5 ps moved seed 2600's figures by
@@ -231,6 +236,9 @@ def deck(corner, kit, start, coarse, band, code, stop, cells, calls, title, stat
 
     # Record the run, or start from the nominal run's running state
     if state is None:
+        if corner.process in GMIN_FACTOR:
+            text = replace_once(text, " noopiter\n", f" noopiter gminfactor={GMIN_FACTOR[corner.process]}\n",
+                                "the operating point options")
         text = replace_once(text, "\n.endc\n", f"\nset filetype=binary\nwrite {START_RAW}\n.endc\n", "the control end")
         return re.sub(r"^save .*\n", "", text, count=1, flags=re.M)
     return hold_state(text, state)
