@@ -49,8 +49,10 @@ COUNT_PERIODS = 1.2
 # 0.15 ns at tt and ff, and 2609 came within 0.01% from 0.25 ns.
 SEED_SETTLE = {"tt": 0.25e-9, "ss": 0.45e-9, "ff": 0.25e-9}
 
-# The nominal run's operating point goes to dynamic gmin stepping. At ff that took about 27
-# CPU-seconds in steps of 10, and 12 in steps of 100, which reached the same point within 0.4 mV.
+# The nominal run's operating point goes to dynamic gmin stepping, whose cost at ff jumps with
+# the wire load. Steps of 100 in place of 10 took 12 in place of 29 CPU-seconds with wire 1 and
+# 19 in place of 10 with wire 2, and reached the same point within 0.4 mV, so they are taken
+# for the pair.
 GMIN_FACTOR = {"ff": 100}
 
 # Maximum step by process. Against 4 ps, a 6 ps step moved no spacing by more than 0.03 degrees

@@ -50,7 +50,7 @@ The figures below come from a whole `.ci/run` on a clean clone of main at 3298fa
 | Model agreement with the transistor run | ≤ 20% | 3.6 / 9.4 / 8.5% | 4.6 / 5.6 / 8.8% |
 | Power, transistor run | ≤ 20 mW at tt | 0.999 mW | 1.013 mW |
 | Reference spur (stretch, over the transistor run's eleven cycles) | ≤ −35 dBc | −47.53 / −48.48 / −47.73 dBc | −47.57 / −49.84 / −47.65 dBc |
-| Quadrature, duty cycle (phases bench, 30 seeds, hand runs at a07cce6) | ≤ 5°, 50 ±2% | 7.70° 2.83% / 12.58° 5.89% / 6.37° 2.72%, missed | 8.02° 2.96% / 12.89° 5.93% / 6.62° 2.84%, missed |
+| Quadrature, duty cycle (phases bench, 30 seeds, hand runs at fe4bec2) | ≤ 5°, 50 ±2% | 7.69° 2.83% / 12.54° 5.88% / 6.36° 2.71%, missed | 8.01° 2.96% / 12.85° 5.91% / 6.61° 2.84%, missed |
 | Lock time, aligned edge, random jitter | see the specification | real-number SV model and noise budget not built yet | |
 | Logic bench, reset test, routing and slack | see the specification | not built yet | |
 

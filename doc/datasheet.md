@@ -16,7 +16,7 @@ Figures from the clean-clone CI run of this version at 3298fa0 (transistors, sch
 | Integral DAC DNL (project row) | ≤ 2 LSB at 3 sigma | dac bench | met, 0.169 to 0.627 LSB |
 | Integral DAC one-LSB settling (project row) | ≤ 2.5 ns into 0.1 LSB | dac bench | met, 0.111 to 0.133 ns |
 | Ring phase wander (project row) | ≤ 1 ps peak to peak over a reference cycle | wander bench | met, 0.473 to 0.752 ps |
-| Quadrature, duty cycle | ≤ 5°, 50 ±2% | phases bench, 30 mismatch seeds | missed at every corner and wire load: 6.37 to 12.89° and 2.72 to 5.93% (hand runs at a07cce6, section "Phases") |
+| Quadrature, duty cycle | ≤ 5°, 50 ±2% | phases bench, 30 mismatch seeds | missed at every corner and wire load: 6.36 to 12.85° and 2.71 to 5.91% (hand runs at fe4bec2, section "Phases") |
 | Lock on transistors | locks and holds | loop bench, two-run substitute | met at every corner with both wire loads (section "Closed loop") |
 | Static phase error | ≤ 6 ps | loop bench, in-phase sampler's decision instant, offset and loop model | met: 3.66 to 4.97 ps at every corner and wire load (sections "Static phase error and the PFD null" and "Closed loop") |
 | Power at tt | ≤ 20 mW | loop bench transistor run | 0.999 mW, 1.013 mW with doubled wire |
@@ -293,15 +293,15 @@ Every instance carries its own threshold offset under mismatch, so the devices t
 
 `benches/phases.py` (signoff bench `phases`, rows `quadrature`, `duty_cycle` and their `_wire2` rows) runs the ring at the loop's lock state with the bias, the ring source, the DAC at a held code (its units on one code net merged), vp held as the tuning bench holds it, the eight buffers, the samplers with their antiphase partners, the divider and the replica on vring. The samplers are held as the loop's ring decks hold them: the samplers' clock high, the partners evaluating and every sampler without its output latch. The divider is held disabled, so its input stages switch with the ring while its flops stay put.
 
-| Process | Coarse, band | DAC code, wire 1 | DAC code, wire 2 | Maximum step | Count starts |
-|---|---|---|---|---|---|
-| tt | 1, 11 | 516 | 643 | 5 ps | 0.35 ns |
-| ss | 1, 1 | 383 | 653 | 5 ps | 0.8 ns |
-| ff | 1, 22 | 667 | 747 | 4 ps | 0.35 ns |
+| Process | Coarse, band | DAC code, wire 1 | DAC code, wire 2 | Maximum step | Nominal count starts | Seed count starts |
+|---|---|---|---|---|---|---|
+| tt | 1, 11 | 516 | 643 | 5 ps | 0.35 ns | 0.25 ns |
+| ss | 1, 1 | 383 | 653 | 6 ps | 0.8 ns | 0.45 ns |
+| ff | 1, 22 | 667 | 747 | 4 ps | 0.35 ns | 0.25 ns |
 
 The codes are the loop bench's lock states with wire 1. With wire 2 the code moves by the preset search's own wire-2 offset at the same band. A nominal run without offsets comes first, and if its ring runs more than 1% off 3.2 GHz the code is moved once by the process's LSB share and the nominal run repeated. Then `mismatch_runs` seeds (seed 2600 plus the run's index) each draw Gaussian offsets of sigma `vt_sigma` for every device of the four ring stages, the eight buffers, the eight samplers and the divider's input stages and their inverters, 1,178 devices, none merged. Each run has a folder of its own.
 
-Each run starts as the wander bench's does, with the ring held in mid-swing at the corner's starting level and the band bank's off nodes at their ratios, and with the buffers on ph0 and ph180 held in the state that they leave as ph0 rises (failure note "Phases bench: operating point at ff with offsets drawn"). The seeds solve their operating point from the nominal run's first point, which took under a second at tt, where gmin stepping took about 6 CPU-seconds. The count covers 1.3 periods after the ring has settled. The period comes from the eight zero crossings of the ring's phase pairs, and every edge is read modulo that period at vdd/2 on the buffer outputs:
+Each run starts as the wander bench's does, with the ring held in mid-swing at the corner's starting level and the band bank's off nodes at their ratios, and with the buffers on ph0 and ph180 held in the state that they leave as ph0 rises (failure note "Phases bench: operating point at ff with offsets drawn"). Each seed then starts from the nominal run's running state. Every node voltage outside the devices at the stored point just before the nominal run's last rise of ph0 against ph180 is held for the operating point and released at the start of the transient, so a seed only has to fade from the nominal ring to its own, and its count starts earlier (failure note "Phases bench over its CPU share"). Every count covers 1.2 periods. The period comes from the eight zero crossings of the ring's phase pairs, and every edge is read modulo that period at vdd/2 on the buffer outputs:
 
 | Figure | Content |
 |---|---|
@@ -314,18 +314,18 @@ Each run starts as the wander bench's does, with the ring held in mid-swing at t
 
 ### Figures
 
-Hand runs of `signoff sim signoff/qclk.toml phases --corner CORNER --at wire=W -j 1` at a07cce6 on branch issue26-phases, transistors, schematic view, 30 seeds, with up to five other simulations on the machine:
+Hand runs of `signoff sim signoff/qclk.toml phases --corner CORNER --at wire=W -j 1` on branch issue26-phases, tt and ff at fe4bec2, ss at 56608c5 (the ss decks are the same at fe4bec2), transistors, schematic view, 30 seeds, at most two at a time with other simulations on the machine:
 
-| Run | Nominal ring | Nominal errors | Worst seed: spacing, duty | Mean + 3σ: spacing, duty | `quad_error_deg` | `duty_error_pct` | CPU |
-|---|---|---|---|---|---|---|---|
-| tt_0p70v_25c, wire 1 | 3.1961 GHz | 0.58°, 0.28% | 6.03°, 1.97% | 7.70°, 2.83% | 7.703 | 2.833 | 3.38 min |
-| ss_0p665v_125c, wire 1 | 3.1954 GHz | 0.89°, 1.56% | 10.69°, 4.39% | 12.58°, 5.89% | 12.581 | 5.892 | 4.40 min |
-| ff_0p735v_m40c, wire 1 | 3.1977 GHz | 0.63°, 0.58% | 5.06°, 2.12% | 6.37°, 2.72% | 6.372 | 2.716 | 4.10 min |
-| tt_0p70v_25c, wire 2 | 3.1961 GHz | 0.54°, 0.37% | 6.32°, 2.12% | 8.02°, 2.96% | 8.016 | 2.961 | 3.26 min |
-| ss_0p665v_125c, wire 2 | 3.2054 GHz | 0.79°, 1.53% | 11.12°, 4.51% | 12.89°, 5.93% | 12.891 | 5.925 | 4.06 min |
-| ff_0p735v_m40c, wire 2 | 3.1958 GHz | 0.56°, 0.66% | 5.26°, 2.27% | 6.62°, 2.84% | 6.616 | 2.843 | 3.43 min |
+| Run | Nominal ring | Nominal errors | Worst seed: spacing, duty | Mean + 3σ: spacing, duty | `quad_error_deg` | `duty_error_pct` | CPU | Nominal run, one seed |
+|---|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c, wire 1 | 3.1960 GHz | 0.58°, 0.28% | 5.99°, 1.97% | 7.69°, 2.83% | 7.693 | 2.833 | 2.92 min | 0.21, 0.07 to 0.13 min |
+| ss_0p665v_125c, wire 1 | 3.1937 GHz | 0.88°, 1.57% | 10.66°, 4.39% | 12.54°, 5.88% | 12.535 | 5.885 | 2.78 min | 0.23, 0.07 to 0.10 min |
+| ff_0p735v_m40c, wire 1 | 3.1977 GHz | 0.63°, 0.58% | 5.04°, 2.13% | 6.36°, 2.71% | 6.356 | 2.711 | 3.29 min | 0.31, 0.08 to 0.13 min |
+| tt_0p70v_25c, wire 2 | 3.1961 GHz | 0.54°, 0.37% | 6.33°, 2.12% | 8.01°, 2.96% | 8.013 | 2.959 | 3.22 min | 0.28, 0.07 to 0.14 min |
+| ss_0p665v_125c, wire 2 | 3.2039 GHz | 0.77°, 1.52% | 11.10°, 4.50% | 12.85°, 5.91% | 12.845 | 5.914 | 2.86 min | 0.24, 0.07 to 0.12 min |
+| ff_0p735v_m40c, wire 2 | 3.1957 GHz | 0.56°, 0.66% | 5.26°, 2.27% | 6.61°, 2.84% | 6.613 | 2.843 | 3.87 min | 0.47, 0.09 to 0.16 min |
 
-Both rows are missed at every corner and wire load, most at ss, where the buffers' nominal duty error already takes 1.5 to 1.6% of the 2%. A seed took 0.10 to 0.14 CPU-minutes and the nominal run 0.21 to 0.55, so every run is over the plan's 3 CPU-minutes, by up to half. No seed was dropped.
+Both rows are missed at every corner and wire load, most at ss, where the buffers' nominal duty error already takes 1.5 to 1.6% of the 2%. No seed was dropped. Against the bench at a07cce6, which counted every seed from the held start, no spacing of seeds 2600 to 2605 at tt and ss moved by more than 0.056° and no duty by more than 0.028%, and over all 30 seeds of the six runs the largest moves were 0.086° and 0.031%. The ss runs are within the plan's 3 CPU-minutes and the tt runs at it, while the ff runs are over it. The same seed took 0.07 to 0.16 CPU-minutes as the machine's load changed (failure note "Phases bench over its CPU share").
 
 Six seeds (2600 to 2605) at tt with wire 1 and offsets drawn on one part at a time split the spread as follows (hand runs of the same deck before the ph0 and ph180 buffers were held at the start, 4 ps step, counted from 0.2 to 1.0 ns, one sigma over the seeds averaged over the four spacings or duties). The ring stages are well inside their share once split, and the buffers' first stage is the largest part:
 
@@ -509,7 +509,7 @@ Figures from each block's own deck in `benches/blocks/`, run by hand at the corn
 | divider | output delay, window delay d | 46 / 33 ps | 59 / 42 ps | 37 / 26 ps |
 | replica | standing PFD error (UP − DN) in the null deck, with its supply regulator | +0.55 ps | +1.33 ps | −1.69 ps |
 | sampler | decision delay with a ring-stage drive, aperture, offset rms (30 seeds) | 3.09, 3.8, 0.43 ps | 2.50, 6.4, 0.72 ps | 2.26, 2.2, 0.43 ps |
-| outbuf | duty error in the phases bench's nominal run (wire 1), delay and power in its block deck at the lock level of vring | 0.28%, 97 / 85 ps, 90 uW | 1.56%, 129 / 97 ps, 71 uW | 0.58%, 70 / 65 ps, 108 uW |
+| outbuf | duty error in the phases bench's nominal run (wire 1), delay and power in its block deck at the lock level of vring | 0.28%, 97 / 85 ps, 90 uW | 1.57%, 129 / 97 ps, 71 uW | 0.58%, 70 / 65 ps, 108 uW |
 
 The bias row comes from hand runs of `benches/blocks/bias.sp` on this version's cell, which at ff needs a 5 ps maximum step to pass the disable edge. The previous cell read 82 ns at ss only because the deck takes its final value after the bypass has opened, where the old cell's vbpf had drifted with leakage (failure note "Filtered bias pulled up by leakage at the slow corner").
 
