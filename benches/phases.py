@@ -57,9 +57,9 @@ GMIN_FACTOR = {"ff": 100}
 
 # Maximum step by process. Against 4 ps, a 6 ps step moved no spacing by more than 0.03 degrees
 # and no duty by more than 0.03% at tt. At ss, 6 ps against 5 ps moved seed 2600's figures by
-# 0.04 degrees and 0.02% at most and took a quarter off its CPU. At ff the step is mostly set by
-# the truncation error, so 5 ps saved only 5% there. The loop's 3 ps at ff is for the running
-# divider's flops and the samplers' latches, which this deck holds.
+# 0.04 degrees and 0.02% at most and took a quarter off its CPU. At ff, 5 ps took a fifth fewer
+# steps but only 5% less CPU, and moved figures by up to 0.04 degrees and 0.03%. The loop's 3 ps
+# at ff is for the running divider's flops and the samplers' latches, which this deck holds.
 MAX_STEP = {"tt": "5p", "ss": "6p", "ff": "4p"}
 
 # The nominal run solves its operating point with the ring held in mid-swing and writes every

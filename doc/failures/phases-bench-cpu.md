@@ -20,7 +20,7 @@ Hand runs on branch issue26-phases. The single-seed runs were made from a copy o
 |---|---|---|---|
 | 1. Seed from the nominal run's running state, counted from every 0.05 ns | seed 2600, 1.0 ns, tt and ss, wire 1 | 7.7 s (tt) and 7.0 s (ss) for 1.0 ns | tt within 0.03° and 0.01% of the bench before from 0.1 ns on. At ss the edges walked for 0.4 to 0.5 ns (one spacing read 96.76, 97.98, 98.55 and 98.61° from 0, 0.1, 0.2 and 0.4 ns against 98.645°) |
 | 2. 6 ps step at ss | seed 2600, 1.0 ns | 5.4 s against 7.0 s | no figure moved by more than 0.043° and 0.013% from 0.4 ns on. Kept |
-| 3. 5 ps step at ff | seed 2600, 0.8 ns | 6.2 s against 6.5 s | figures moved by up to 0.038° and 0.026%. The step at ff is mostly set by the truncation error, so not kept |
+| 3. 5 ps step at ff | seed 2600, 0.8 ns | 6.2 s against 6.5 s | figures moved by up to 0.038° and 0.026%. The run took a fifth fewer steps (168 against 208) but each cost more, so not kept |
 | 4. Whole runs counted from 0.1 ns (tt) and 0.4 ns (ss), count 1.3 periods | tt and ss, wire 1 | 2.09 and 2.49 CPU-minutes | `quad_error_deg` 7.716 and 12.534, `duty_error_pct` 2.835 and 5.867, but seed 2602 at tt moved by 0.108° and 0.104% and seed 2600 at ss by 0.093°. Not kept |
 | 5. Counts from every 0.05 ns of longer seed runs | seeds 2600 to 2605 at tt and ss, 2600 to 2604 at ff, wire 1 | | against the bench before, within 0.042°/0.022% from 0.15 ns at tt, 0.041°/0.030% from 0.15 ns at ff, 0.044°/0.025% from 0.45 ns at ss |
 | 6. Count of 1.2 periods in place of 1.3, read again from the waveforms of attempt 7 | tt and ss, wire 1, 30 seeds | about 5% of a seed | no figure moved by more than 0.011° and 0.002% at tt and 0.003° and 0.001% at ss. Nine crossings of the pairs need 1.125 periods, so 1.2 periods at 1% slow still hold them for a ring 5% slower. Kept |
