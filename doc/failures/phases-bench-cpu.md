@@ -6,7 +6,7 @@ The phases bench took 3.38, 4.40 and 4.10 CPU-minutes at tt, ss and ff with wire
 
 ## Cause
 
-Every seed started from the held start (the ring in mid-swing) and paid the whole fade from it, 0.35 ns at tt and ff and 0.8 ns at ss, before a count of 0.41 ns. At ss that was two thirds of each run. At ff the nominal run's operating point alone took about half a CPU-minute of gmin stepping.
+Every seed started from the held start (the ring in mid-swing) and paid the whole fade from it, 0.35 ns at tt and ff and 0.8 ns at ss, before a count of 0.41 ns. At ss that was two thirds of each run. At ff with wire 1 the nominal run's operating point alone took about half a CPU-minute of gmin stepping.
 
 ## Fix
 
