@@ -288,7 +288,7 @@ The tuning bench at tt with wire 1 and this DAC (`signoff sim signoff/qclk.toml 
 
 The four outputs come from the ring's 0°, 90°, 180° and 270° nodes through the output buffers, each into 20 fF, and the odd ring nodes carry dummy buffers so that every node sees the same load. A buffer's first stage is an inverter on vdd for each of its two inputs (the phase and its antiphase), with weak 40 nm keepers between the two sides, and its output stage drives `out` and a dummy with the same 20 fF, cross-coupled by a pair of small inverters.
 
-Every instance carries its own threshold offset under mismatch, so the devices that set the duty and the spacing are drawn as one-fin instances: the ring stage's 24-fin inverters and 6-fin keepers, and the buffer's first stage, output inverters and output pair. A stage's delay then carries about 1/n of one device's offset variance. The total fins are those of the single devices that they replace, and `tools/mergedevices.py` joins them again, so the merged decks of the tuning, loop, model, dac and wander benches see the same circuit as before. The buffer's keepers stay at one fin each, because they are the smallest device and more keeper strength made the spread wider. Splitting was chosen over a differential first stage because it keeps the ring's load and therefore every other bench's figures. It is not enough for the buffer (failure note "Output buffers: quadrature and duty under mismatch").
+Every instance carries its own threshold offset under mismatch, so the devices that set the duty and the spacing are drawn as one-fin instances: the ring stage's 24-fin inverters and 6-fin keepers, and the buffer's first stage, output inverters and output pair. A stage's delay then carries about 1/n of one device's offset variance. The total fins are those of the single devices that they replace, and `tools/mergedevices.py` joins them again, so the merged decks of the tuning, loop, model, dac and wander benches see the same circuit as before. The buffer's keepers stay at one fin each, because they are the smallest device and more keeper strength made the spread wider. Splitting was chosen over a differential first stage because it keeps the ring's load and therefore every other bench's figures. It is not enough for the buffer (failure note "Output buffers: quadrature and duty under mismatch"). A first stage on vring, which switches at mid-swing of the ring's own levels, was tried with a level shifter and ahead of the first stage as drawn, and did not narrow the spread, because the ring's edge is only about 1.4 times steeper at mid-swing than where the first stage as drawn trips. It also draws 10 to 12 µA from vring, which slows the ring by 2.5 to 3% at a fixed code (same failure note, attempt 5, hand runs on branch issue26-outbuf).
 
 ### Phases bench
 
