@@ -514,8 +514,10 @@ logic bench and to lock from enable, which are not built yet. The others were ta
        buffers, whose first stage is an inverter on vdd that switches high in the ring's swing. Four
        further attempts on the buffer are recorded, none kept (failure note "Output buffers:
        quadrature and duty under mismatch").
-     - Phases bench, rows ``quadrature`` and ``duty_cycle`` and their doubled-wire twins: PHASES_FIG
-       Not met, and listed in ``signoff/pending`` with their figures.
+     - Phases bench, rows ``quadrature`` and ``duty_cycle`` and their doubled-wire twins: 7.69,
+       12.54 and 6.36 degrees and 2.83, 5.89 and 2.71% at tt, ss and ff over 30 seeds (hand runs at
+       fe4bec2, ss at 56608c5). Not met after five recorded attempts, and listed in
+       ``signoff/pending`` with their figures.
    * - Finding 31: the bias filter's own resistor (500 kOhm with 500 fF) put 1.5 to 2.3 ps on the
        ring after the loop's high-pass, against the 0.5 ps line for bias noise.
      - ``random_jitter`` could fail on this source alone
@@ -544,4 +546,4 @@ logic bench and to lock from enable, which are not built yet. The others were ta
        impulse sensitivity from one kicked and one unkicked ring run and its device noise from
        small ``.noise`` decks (about 1.4 CPU-minutes of the model bench's 1.6).
      - ``.ci/run``'s CPU report against the plan's table (README, section "Run times"), with
-       ``ci-cpu`` and PHASES_CPU in ``signoff/pending`` while they are over their shares.
+       ``ci-cpu`` and ``phases-cpu`` in ``signoff/pending`` while they are over their shares.

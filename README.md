@@ -117,6 +117,18 @@ A fifth run, at 0ea3b73, which changed documents only, printed the same figures 
 
 The tuning bench still takes more than its 3 a run in CI, and the fast corner's loop runs more than 16, where the transistor run (418 to 555 CPU-seconds in the last two CI runs) and the settling run (7.1 to 7.7 CPU-seconds a cycle) are held to short steps by the kit's flip-flops (failure note "Loop runs stopped with timestep too small"). By the load figures above, a 2-core machine, with less of the load's penalty, would need about 55 to 75 minutes of wall time for these totals against CI's 120; no 2-core run was made.
 
+### Phases bench and noise budget
+
+The phases bench and the model bench's noise budget come with the version after fc66157, whose clean-clone CI run printed 132.25 CPU-minutes (loop 97.62, tuning 21.77, wander 5.52, dac 3.44, model 1.95, faults 1.00, install, build and tests 0.91). The plan's table gives the phases bench 18 CPU-minutes (3 a run), which brings the share of the benches built to 150, and the model bench 15 (2.5 a run) with lock from enable still to come. Their hand runs, each with one or two other simulations on the machine, took:
+
+| Bench | Runs | Plan's share | Hand runs, CPU-minutes a run | Runs named |
+|---|---|---|---|---|
+| phases | 6 | 18 (3 a run) | 2.92 / 2.78 / 3.29 at tt / ss / ff with wire 1, 3.22 / 2.86 / 3.87 with wire 2, 18.94 in all | `signoff sim signoff/qclk.toml phases --corner C --at wire=W -j 1` at fe4bec2 (ss at 56608c5) |
+| model, with the noise budget | 6 | 15 (2.5 a run) | 1.55 to 1.68, 9.84 in all | the model bench's hand run at fda8a2e (datasheet, section "Random jitter") |
+| fault: pump mirror (model bench) | 3 | with the faults | about 1.6 a corner, the noise budget included | not run by hand |
+
+The noise budget adds about 1.3 CPU-minutes to every model bench run, and so to each of the pump mirror fault's three runs. The clean-clone CI run of this version prints each bench's share at its end, and the issue's closing note records it. `phases-cpu` and `ci-cpu` stay in `signoff/pending` until a clean-clone run shows them within their shares.
+
 ### Hand runs of the CPU cuts
 
 The runs below are hand runs of this branch against its first commit (aaaec52), each `signoff sim signoff/qclk.toml BENCH --corner CORNER --at wire=1 -j 1` with `TUNING_JOBS=1`, on this machine while 5 to 10 other ngspice runs shared it. The CPU of one deck moved by up to a third with that load, so the pairs that ran side by side, at the load given, are the fairest comparison. The loop bench's parts are the figures that it prints (`preset_search_cpu_min` is the search alone, `presets_cpu_min` adds the model's block runs).
