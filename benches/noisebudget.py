@@ -166,7 +166,11 @@ def isf_run(corner, kit, coarse, band, frequency):
 
 def stage_devices(corner):
     """Devices of the ring stage with a terminal on its outp, with their terminals on the ring's nets"""
-    _, lines = tuning.cell_body(corner.netlist.read_text(), "ring_stage")
+    # Take the merged stage: its one-fin instances in parallel make the same noise as one device
+    # with their fins summed, at a twelfth of the noise points
+    if corner.merged is None:
+        raise simlib.SimulationError("the noise points need the merged cells")
+    _, lines = tuning.cell_body(Path(corner.merged).read_text(), "ring_stage")
     devices = []
     for line in lines:
         fields = line.split()

@@ -49,12 +49,6 @@ COUNT_PERIODS = 1.2
 # 0.15 ns at tt and ff, and 2609 came within 0.01% from 0.25 ns.
 SEED_SETTLE = {"tt": 0.25e-9, "ss": 0.45e-9, "ff": 0.25e-9}
 
-# The nominal run's operating point goes to dynamic gmin stepping, whose cost at ff jumps with
-# the wire load. Steps of 100 in place of 10 took 12 in place of 29 CPU-seconds with wire 1 and
-# 19 in place of 10 with wire 2, and reached the same point within 0.4 mV, so they are taken
-# for the pair.
-GMIN_FACTOR = {"ff": 100}
-
 # Maximum step by process. Against 4 ps, a 6 ps step moved no spacing by more than 0.03 degrees
 # and no duty by more than 0.03% at tt. At ss, 6 ps against 5 ps moved seed 2600's figures by
 # 0.04 degrees and 0.02% at most and took a quarter off its CPU. At ff, 5 ps took a fifth fewer
@@ -238,9 +232,6 @@ def deck(corner, kit, start, coarse, band, code, stop, cells, calls, title, stat
 
     # Record the run, or start from the nominal run's running state
     if state is None:
-        if corner.process in GMIN_FACTOR:
-            text = replace_once(text, " noopiter\n", f" noopiter gminfactor={GMIN_FACTOR[corner.process]}\n",
-                                "the operating point options")
         text = replace_once(text, "\n.endc\n", f"\nset filetype=binary\nwrite {START_RAW}\n.endc\n", "the control end")
         return re.sub(r"^save .*\n", "", text, count=1, flags=re.M)
     return hold_state(text, state)

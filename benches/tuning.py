@@ -63,10 +63,10 @@ EN_EDGE = 0.2e-9
 BIAS_START_LIMIT = 120e-9
 BIAS_START_STOP = 400e-9
 BIAS_FINAL_WINDOW = 50e-9
-# The bias moves over tens of nanoseconds, and its truncation error sets the step where it moves
-# faster: at tt with the drawn wire a 200 ps maximum step gave both settling times within 0.02 ns
-# of a 50 ps one
-BIAS_START_STEP = "200p"
+# Hold a 20 ps maximum step. The filters' precharge copies switch on with en, and at 200 ps the
+# run stopped with "timestep too small" at en 50 to 200 ps after its edge at tt, and at ss and ff
+# with the wire doubled, while 20 ps passed at every corner and wire load for about 20 CPU-seconds
+BIAS_START_STEP = "20p"
 
 # Frequencies in GHz of bands 0 and 31 by process, coarse setting and DAC end, for the windows, as
 # this bench read them with the drawn wire

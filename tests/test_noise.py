@@ -226,9 +226,9 @@ C1 outp vss 5f
 
 
 def stage_corner(tmp_path, text):
-    path = tmp_path / "cells.spice"
+    path = tmp_path / "cells_merged.spice"
     path.write_text(text)
-    return types.SimpleNamespace(netlist=path)
+    return types.SimpleNamespace(netlist=tmp_path / "cells.spice", merged=path)
 
 
 def test_stage_devices_are_those_on_outp(tmp_path):
@@ -237,6 +237,15 @@ def test_stage_devices_are_those_on_outp(tmp_path):
     assert [name for name, _, _ in devices] == ["NM1", "NM2", "NM6", "NM9"]
     assert devices[0][1] == ["outp", "inp", "vring", "vring"]
     assert devices[0][2] == "pmos_lvt l=40n nfin=24"
+
+
+def test_stage_devices_need_the_merged_cells(tmp_path):
+    import noisebudget
+    import simlib
+    corner = stage_corner(tmp_path, STAGE)
+    corner.merged = None
+    with pytest.raises(simlib.SimulationError, match="merged"):
+        noisebudget.stage_devices(corner)
 
 
 def test_stage_device_on_an_internal_node_fails(tmp_path):

@@ -25,7 +25,7 @@ Hand runs on branch issue26-phases. The single-seed runs were made from a copy o
 | 5. Counts from every 0.05 ns of longer seed runs | seeds 2600 to 2605 at tt and ss, 2600 to 2604 at ff, wire 1 | | against the bench before, within 0.042°/0.022% from 0.15 ns at tt, 0.041°/0.030% from 0.15 ns at ff, 0.044°/0.025% from 0.45 ns at ss |
 | 6. Count of 1.2 periods in place of 1.3, read again from the waveforms of attempt 7 | tt and ss, wire 1, 30 seeds | about 5% of a seed | no figure moved by more than 0.011° and 0.002% at tt and 0.003° and 0.001% at ss. Nine crossings of the pairs need 1.125 periods, so 1.2 periods at 1% slow still hold them for a ring 5% slower. Kept |
 | 7. Whole runs counted from 0.15 ns at tt and ff | tt and ff, wire 1 and 2 | tt 2.38 and 2.35, ff (wire 1) 3.07 CPU-minutes | over all 30 seeds seed 2609 moved one duty by 0.050% (tt, wire 1), 0.058% (tt, wire 2) and 0.062% (ff), and seed 2622 by up to 0.047%. In longer runs of seed 2609 that duty still stepped between 0.2 and 0.25 ns, and came within 0.01% (tt) and 0.02% (ff) from 0.25 ns. The count moved to 0.25 ns |
-| 8. Gmin steps of 100 for the nominal run at ff | operating point alone, wire 1 and 2 | 12 s against 29 s (wire 1), 19 s against 10 s (wire 2); steps of 30 took 19 s and 24 s | the same point within 0.4 mV (the disabled divider's flop nodes), and the nominal figures the same to the printed 0.001. Kept for the pair, although it costs the wire-2 run about 0.15 CPU-minutes |
+| 8. Gmin steps of 100 for the nominal run at ff | operating point alone, wire 1 and 2 | 12 s against 29 s (wire 1), 19 s against 10 s (wire 2); steps of 30 took 19 s and 24 s | the same point within 0.4 mV (the disabled divider's flop nodes), and the nominal figures the same to the printed 0.001. Kept for the pair at first, then dropped: with the bias cell's filtered vbn (merged after these runs) the nominal run at ff with wire 1 failed its operating point with steps of 100 in the first clean-clone CI run of the merged work, and passed with the default steps of 10 in 16 to 18 CPU-seconds (wire 2 in 14) |
 | 9. Fewer node voltages held at a seed's start, leaving the kit cells' inner nodes (1,570 of the 1,892) free | seed 2600 at ss, operating point and 12 ps | 6.2 s against 1.0 s | the operating point went to gmin stepping. Not kept |
 | 10. KLU and saved vectors | | | both were in use already (`.options method=trap klu`, and the seeds save only the vectors read) |
 
