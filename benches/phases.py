@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import measure  # noqa: E402
 import mergedevices  # noqa: E402
 import presets  # noqa: E402
+from sampler_phase import cell_text  # noqa: E402
 import simlib  # noqa: E402
 import startstate  # noqa: E402
 import tuning  # noqa: E402
@@ -91,13 +92,6 @@ def drawn_cell(text, name, draw, chosen=None):
             line = f"{device.rstrip()} delvtrand={draw.next():.6e}" + (f" ${comment}" if comment else "")
         lines.append(line)
     return "\n".join(lines)
-
-
-def cell_text(netlist, name):
-    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*", netlist, re.M | re.S | re.I)
-    if not match:
-        raise simlib.SimulationError(f"no subcircuit {name} in the netlist")
-    return match.group(0)
 
 
 # The divider's clock stage: both differential input stages and the inverters after them
