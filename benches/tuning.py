@@ -30,6 +30,14 @@ DIVIDER_LOAD = "0.27f"
 BANDS = 32
 COARSE = 4
 
+# Coarse setting that holds 3.2 GHz at tt, where the latched run measures the ring's speed and the
+# DAC's gain is read
+NOMINAL_COARSE = 1
+
+# The logic's searches at band 16 and DAC mid-scale, for the outputs of N = 6 to 9
+SEARCH_BAND = 16
+SEARCH_TARGETS = (2.4e9, 2.8e9, 3.2e9, 3.6e9)
+
 # Sweep timing in s
 # The sweep starts from the operating point of the enabled bias with the kick held, and releases
 # the kick after KICK_RELEASE. The run fails if vbn or vbpf at the release are more than 1 mV off
@@ -63,19 +71,30 @@ EN_EDGE = 0.2e-9
 BIAS_START_LIMIT = 120e-9
 BIAS_START_STOP = 400e-9
 BIAS_FINAL_WINDOW = 50e-9
+# Shunt every node with 100 GOhm in place of the configuration's 1 TOhm. With en low at ss and
+# -40 C the operating point reached NaN in every gmin and source step, and with 100 GOhm (7 pA a
+# node at vdd) it converged and the run ended within 0.1 mV of the sweep's vbn and vbpf.
+BIAS_START_OPTIONS = "rshunt=1e11"
 # Hold a 20 ps maximum step. The filters' precharge copies switch on with en, and at 200 ps the
 # run stopped with "timestep too small" at en 50 to 200 ps after its edge at tt, and at ss and ff
 # with the wire doubled, while 20 ps passed at every corner and wire load for about 20 CPU-seconds
 BIAS_START_STEP = "20p"
 
-# Frequencies in GHz of bands 0 and 31 by process, coarse setting and DAC end, for the windows, as
-# this bench read them with the drawn wire
-ENDS = {"tt": {(0, 0): (2.61, 1.62), (0, 1): (3.15, 1.97), (1, 0): (3.42, 2.15), (1, 1): (4.12, 2.63),
-               (2, 0): (4.10, 2.60), (2, 1): (4.93, 3.16), (3, 0): (4.69, 2.99), (3, 1): (5.60, 3.60)},
-        "ss": {(0, 0): (2.36, 1.42), (0, 1): (2.81, 1.70), (1, 0): (2.99, 1.82), (1, 1): (3.55, 2.17),
-               (2, 0): (3.48, 2.13), (2, 1): (4.06, 2.49), (3, 0): (3.89, 2.39), (3, 1): (4.41, 2.72)},
-        "ff": {(0, 0): (2.82, 1.83), (0, 1): (3.46, 2.26), (1, 0): (3.75, 2.48), (1, 1): (4.63, 3.08),
-               (2, 0): (4.59, 3.04), (2, 1): (5.62, 3.77), (3, 0): (5.26, 3.55), (3, 1): (6.51, 4.38)}}
+# Frequencies in GHz of bands 0 and 31 by process and temperature, coarse setting and DAC end, for
+# the windows, as this bench read them with the drawn wire at the corner's supply. The bias current
+# rises with temperature, so the fast process runs fastest hot and the slow process slowest cold,
+# and the ratios between coarse settings and DAC ends move with it by up to 10% (hand runs of this
+# bench at the crossings, read with windows that ran to the next band's switch).
+ENDS = {("tt", 25): {(0, 0): (2.61, 1.62), (0, 1): (3.15, 1.97), (1, 0): (3.42, 2.15), (1, 1): (4.12, 2.63),
+                     (2, 0): (4.10, 2.60), (2, 1): (4.93, 3.16), (3, 0): (4.69, 2.99), (3, 1): (5.60, 3.60)},
+        ("ss", 125): {(0, 0): (2.36, 1.42), (0, 1): (2.81, 1.70), (1, 0): (2.99, 1.82), (1, 1): (3.55, 2.17),
+                      (2, 0): (3.48, 2.13), (2, 1): (4.06, 2.49), (3, 0): (3.89, 2.39), (3, 1): (4.41, 2.72)},
+        ("ss", -40): {(0, 0): (1.79, 1.05), (0, 1): (2.20, 1.30), (1, 0): (2.41, 1.43), (1, 1): (2.99, 1.78),
+                      (2, 0): (2.95, 1.76), (2, 1): (3.65, 2.19), (3, 0): (3.44, 2.06), (3, 1): (4.17, 2.54)},
+        ("ff", -40): {(0, 0): (2.82, 1.83), (0, 1): (3.46, 2.26), (1, 0): (3.75, 2.48), (1, 1): (4.63, 3.08),
+                      (2, 0): (4.59, 3.04), (2, 1): (5.62, 3.77), (3, 0): (5.26, 3.55), (3, 1): (6.51, 4.38)},
+        ("ff", 125): {(0, 0): (3.90, 2.61), (0, 1): (4.58, 3.11), (1, 0): (4.88, 3.33), (1, 1): (5.84, 3.98),
+                      (2, 0): (5.76, 3.93), (2, 1): (6.73, 4.63), (3, 0): (6.40, 4.42), (3, 1): (7.33, 5.08)}}
 
 # The DAC steps from full scale to zero in groups of code lines, each group on its own kit
 # inverter, so that no driver carries all of the lines
@@ -345,7 +364,7 @@ def ring_loads(cell_loads=False, release_partners=False, held=False, first_stage
 
 def deck(corner, kit, title, lines, stop, data, initial=None, code_nets=None, probes=None, vp_shift=0.0,
          max_step=None, cell_loads=False, ring_level=None, direct=True, release_partners=False, extra=(),
-         held=False, saved=False, klu=False, first_stage=False):
+         held=False, saved=False, klu=False, first_stage=False, options=""):
     """Bench around the ring: bias, sources, DAC, proportional reference, buffers and loads
 
     With ring_level set, a source holds the ring supply node at that level in place of the ring,
@@ -356,11 +375,13 @@ def deck(corner, kit, title, lines, stop, data, initial=None, code_nets=None, pr
     only the vectors that the probes read. With klu set, ngspice solves with KLU in place of Sparse
     1.3, which took 10 to 15% off the sweep's CPU; the bias start deck at ff failed its operating
     point with KLU, so each deck takes it only where its runs passed with it. With first_stage set,
-    the output buffers are their first stage with the second stage's load (ring_buffer).
+    the output buffers are their first stage with the second stage's load (ring_buffer). Options
+    are added to the deck's own options line.
     """
     vdd = corner.vdd
     text = [f"* {title}", corner.includes().rstrip(), f".include {kit}", f".include {ROOT / 'spice/ring.spice'}",
-            ".options method=trap" + (" klu" if klu else "") + ("" if direct else " noopiter"), f"vdd vdd 0 {vdd}"]
+            ".options method=trap" + (" klu" if klu else "") + ("" if direct else " noopiter")
+            + (f" {options}" if options else ""), f"vdd vdd 0 {vdd}"]
     if held:
         if release_partners:
             # the partners' released clock is drawn with the whole cell (ring_loads)
@@ -481,9 +502,10 @@ def schedule(ends, speed=1.0):
 
 
 def process_ends(corner):
-    if corner.process not in ENDS:
-        raise simlib.SimulationError(f"no band ends for process {corner.process}")
-    return ENDS[corner.process]
+    key = (corner.process, round(corner.temp))
+    if key not in ENDS:
+        raise simlib.SimulationError(f"no band ends for process {corner.process} at {corner.temp:g} C")
+    return ENDS[key]
 
 
 def pass_pacer(passes, switches):
@@ -578,6 +600,38 @@ def sweep(corner, kit, speed):
     return results, start
 
 
+def search(frequency, target):
+    """Coarse setting and band on which the logic's searches land for a target frequency, and the
+    least distance in percent from the target to either end of that band's DAC range
+
+    frequency(coarse, band, full) gives the sweep's reading. A slow count keeps a coarse bit and a
+    fast count keeps a band bit, each at DAC mid-scale, taken as the mean of the two DAC ends. A
+    negative distance is a target outside the landed band's range, which the end-band count flags
+    as a calibration failure.
+    """
+    def reading(coarse, band, full):
+        value = frequency(coarse, band, full)
+        if not math.isfinite(value) or value <= 0:
+            raise ValueError(f"coarse {coarse}, band {band}, DAC {'full' if full else 'zero'}: no frequency ({value})")
+        return value
+
+    def middle(coarse, band):
+        return (reading(coarse, band, 0) + reading(coarse, band, 1)) / 2
+
+    coarse = 0
+    for bit in reversed(range(COARSE.bit_length() - 1)):
+        if middle(coarse | 1 << bit, SEARCH_BAND) < target:
+            coarse |= 1 << bit
+    band = 0
+    for bit in reversed(range(BANDS.bit_length() - 1)):
+        if middle(coarse, band | 1 << bit) > target:
+            band |= 1 << bit
+    low, high = reading(coarse, band, 0), reading(coarse, band, 1)
+    if low >= high:
+        raise ValueError(f"coarse {coarse}, band {band}: DAC range {low:g} to {high:g} Hz")
+    return coarse, band, min(math.log(target / low), math.log(high / target)) * 100
+
+
 def bias_start(corner, kit, level):
     """Start the bias from en low with the ring held at level; time from en to within 1 mV, final values"""
     name = "bias_start"
@@ -587,7 +641,8 @@ def bias_start(corner, kit, level):
     probes = ["v(vbn)", "v(vbpf)"]
     print(f"tuning: running {name} to {BIAS_START_STOP * 1e9:.0f} ns, ring held at {level:.4f} V", flush=True)
     simlib.run(corner.folder, name, deck(corner, kit, f"tuning {name}", lines, BIAS_START_STOP, data,
-                                         probes=probes, max_step=BIAS_START_STEP, ring_level=level, saved=True),
+                                         probes=probes, max_step=BIAS_START_STEP, ring_level=level, saved=True,
+                                         options=BIAS_START_OPTIONS),
                stop_time=BIAS_START_STOP)
     time, (vbn, vbpf) = read(corner.folder / data, len(probes))
 
@@ -613,7 +668,8 @@ def latch(corner, kit):
     high = 0.5
     initial = {node: high * level for node, level in LATCHED.items()}
     initial["vring"] = high
-    lines = {"en": static(1), "settle": static(1), "coarse0": static(1), "coarse1": static(0), "dac": static(0),
+    lines = {"en": static(1), "settle": static(1), "coarse0": static(NOMINAL_COARSE & 1),
+             "coarse1": static(NOMINAL_COARSE >> 1), "dac": static(0),
              "kick": ((lambda index: index % 2), [0.0, 1.0e-9, 1.5e-9])}
     for bit in range(5):
         lines[f"band{bit}"] = static(0)
@@ -631,7 +687,7 @@ def latch(corner, kit):
     # Speed against the process table for the windows; a ring that does not run gets the longest windows
     speed = SPEED_LIMITS[0]
     if after.size >= 4:
-        speed = measure.frequency(after) / 2 / (process_ends(corner)[1, 0][0] * 1e9)
+        speed = measure.frequency(after) / 2 / (process_ends(corner)[NOMINAL_COARSE, 0][0] * 1e9)
         speed = min(max(speed, SPEED_LIMITS[0]), SPEED_LIMITS[1])
     print(f"tuning: ring speed {speed:.3f} of the {corner.process} table for the windows", flush=True)
     return before, after, speed
@@ -672,9 +728,18 @@ def main():
         print(f"tuning: coarse {coarse} covers {zero[-1] / 1e9:.3f} to {full[0] / 1e9:.3f} GHz, "
               f"least overlap {overlaps[-1]:.1f}%", flush=True)
 
-    # Gain near 3.2 GHz at coarse 1
-    band = min(range(BANDS), key=lambda b: abs(math.sqrt(results[1, b, 0]["f"] * results[1, b, 1]["f"]) - 3.2e9))
-    low, high = results[1, band, 0], results[1, band, 1]
+    # Landing of the searches for each output frequency
+    margins = []
+    for target in SEARCH_TARGETS:
+        coarse, band, margin = search(lambda c, b, full: results[c, b, full]["f"], target)
+        margins.append(margin)
+        print(f"tuning: search for {target / 1e9:.1f} GHz lands on coarse {coarse}, band {band}, {margin:.1f}% inside "
+              f"its DAC range", flush=True)
+
+    # Gain near 3.2 GHz at the nominal coarse setting
+    band = min(range(BANDS), key=lambda b: abs(math.sqrt(results[NOMINAL_COARSE, b, 0]["f"]
+                                                          * results[NOMINAL_COARSE, b, 1]["f"]) - 3.2e9))
+    low, high = results[NOMINAL_COARSE, band, 0], results[NOMINAL_COARSE, band, 1]
     alpha = math.log(high["f"] / low["f"]) / math.log(high["i"] / low["i"])
     middle = math.sqrt(low["f"] * high["f"])
     headroom = min(corner.vdd - point["vring"] for point in results.values())
@@ -682,6 +747,7 @@ def main():
     print(f"fmin_ghz = {fmin / 1e9:.4f}")
     print(f"fmax_ghz = {fmax / 1e9:.4f}")
     print(f"overlap_pct = {min(overlaps):.2f}")
+    print(f"search_margin_pct = {min(margins):.2f}")
     print(f"alpha = {alpha:.4f}")
     print(f"dac_gain_pct = {(high['f'] - low['f']) / middle * 100:.3f}")
     print(f"alpha_band = {band}")

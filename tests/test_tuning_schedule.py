@@ -3,7 +3,7 @@ import pytest
 
 import tuning
 
-ENDS = tuning.ENDS["tt"]
+ENDS = tuning.ENDS["tt", 25]
 
 
 @pytest.mark.parametrize("before, after, bit", [(0, 1, 0), (1, 0, 0), (1, 2, 1), (3, 4, 2), (7, 8, 3),
@@ -68,15 +68,15 @@ def test_windows_hold_a_whole_period_with_margin():
     assert tuning.COUNT_PERIODS > 1.125 * 1.04
 
 
-def test_every_process_has_its_ends():
-    for process in ("tt", "ss", "ff"):
-        ends = tuning.ENDS[process]
+def test_every_corner_and_crossing_has_its_ends():
+    for key in (("tt", 25), ("ss", 125), ("ff", -40), ("ss", -40), ("ff", 125)):
+        ends = tuning.ENDS[key]
         assert set(ends) == set(tuning.PASSES)
         assert all(fast > slow > 1.0 for fast, slow in ends.values())
 
 
 def paced(process, speed=1.0):
-    steps = tuning.schedule(tuning.ENDS[process], speed)
+    steps = tuning.schedule(tuning.ENDS[process, {"tt": 25, "ss": 125, "ff": -40}[process]], speed)
     passes = [[step for step in steps if (step["coarse"], step["full"]) == key] for key in tuning.PASSES]
     switches = [0.0] + [each[0]["start"] - tuning.pass_settle(each[0]["full"]) for each in passes[1:]]
     return tuning.pass_pacer(passes, switches), passes
@@ -98,3 +98,20 @@ def test_slower_ring_holds_a_longer_step():
     (_, slower), _ = paced("ff", 0.95)
     print(f"{held * 1e12:.2f} ps at the table's speed, {slower * 1e12:.2f} ps at 0.95 of it")
     assert slower == pytest.approx(held / 0.95)
+
+
+class Crossing:
+    def __init__(self, process, temp):
+        self.process, self.temp = process, temp
+
+
+def test_ends_follow_the_temperature_of_the_process():
+    hot, cold = tuning.process_ends(Crossing("ff", 125.0)), tuning.process_ends(Crossing("ff", -40.0))
+    print(f"ff band 31 at coarse 0, DAC zero: {hot[0, 0][1]} GHz hot, {cold[0, 0][1]} GHz cold")
+    assert hot[0, 0][1] > cold[0, 0][1]
+
+
+@pytest.mark.parametrize("process, temp", [("ff", 60.0), ("nokit", 25.0)])
+def test_a_corner_without_ends_fails(process, temp):
+    with pytest.raises(tuning.simlib.SimulationError):
+        tuning.process_ends(Crossing(process, temp))
