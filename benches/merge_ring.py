@@ -10,7 +10,7 @@ import presets  # noqa: E402
 import simlib  # noqa: E402
 import tuning  # noqa: E402
 
-COARSE, BAND, CODE = 1, 16, 464
+COARSE, BAND, CODE = 2, 16, 464
 
 
 def cpu():

@@ -31,7 +31,7 @@ ACQUIRE_GEAR, TRACK_GEAR = 6, 0
 
 # Coarse setting and band that put the ring within 5% of 3.2 GHz at code 512 at each process with
 # either wire load; the run fails outside that
-SETTINGS = {"tt": (1, 9), "ss": (2, 7), "ff": (1, 14)}
+SETTINGS = {"tt": (2, 9), "ss": (3, 11), "ff": (2, 14)}
 NEAR_TARGET = 0.05
 
 # Ring run: kick released at 0.5 ns, then 1 ns segments at code 512, with vp 10 mV lower, at code

@@ -247,7 +247,7 @@ def current_circuit(corner, vring, coarse, held=None, pump="off"):
         text += [f"vbpfhold vbpf 0 dc {held['vbpf']:.6g} ac 1", f"vphold vp 0 dc {held['vp']:.6g} ac 1",
                  f"vbnhold vbnquiet 0 dc {held['vbn']:.6g}",
                  "xpump vdd 0 up upb dn dnb pump_en vbnquiet vpquiet chargepump"]
-    text += ["xsource vdd vringsource vbpf vp coarse0 coarse1 ring_source",
+    text += ["xsource vdd 0 vringsource vbpf vp coarse0 coarse1 ring_source",
              *tuning.dac_instance(corner, dac_code_nets(corner)),
              f"vholdsource vringsource 0 {vring:.6g}", f"vholddac vsource 0 {vring:.6g}",
              "hsource isource 0 vholdsource 1", "hdac idac 0 vholddac 1",

@@ -23,7 +23,7 @@ TOLERANCE = 0.01
 
 # Lock state of the loop bench at each process with the drawn wire (coarse, band, DAC code). With
 # the wire doubled the code moves by the preset search's own wire-2 offset at the same band.
-LOCK = {"tt": (1, 11, 516), "ss": (1, 1, 383), "ff": (1, 22, 667)}
+LOCK = {"tt": (2, 11, 516), "ss": (2, 1, 383), "ff": (2, 22, 667)}
 
 # Ring nodes of the four outputs (clk0 to clk270) in phase order, each read against the next one
 # a quarter period later

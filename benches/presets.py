@@ -41,7 +41,7 @@ DIVIDER_PROBES = ["v(div_out)", "v(win)"]
 # fit keeps it), moved by VRING_PER_CODE a code. A run that starts more than START_TOLERANCE off
 # its running level is run again from that level, because the DAC's regulators then drift the ring
 # through the count (a start 2.8 mV low read the fit 0.12% slow at ss with the wire doubled).
-START = {"tt": (1, 11, 504), "ss": (1, 1, 363), "ff": (1, 22, 658)}
+START = {"tt": (2, 11, 504), "ss": (2, 1, 363), "ff": (2, 22, 658)}
 # Code for 3.2 GHz at those settings with the wire doubled (hand runs of this search), which the
 # first run's code follows in proportion to the wire load
 START_WIRE2 = {"tt": 631, "ss": 633, "ff": 738}
@@ -115,7 +115,7 @@ def current_blocks(corner, coarse, code, vring):
         *lines,
         "xbias vdd 0 en settle vbp vbpf vbn bias",
         "xpump vdd 0 up upb dn dnb en vbn vp chargepump",
-        "xsource vdd vring vbpf vp coarse0 coarse1 ring_source",
+        "xsource vdd 0 vring vbpf vp coarse0 coarse1 ring_source",
         f"xdac {tuning.dac_ports(corner, nets.split()).replace('vsource', 'vring')} idac"]
 
 

@@ -32,7 +32,7 @@ COARSE = 4
 
 # Coarse setting that holds 3.2 GHz at tt, where the latched run measures the ring's speed and the
 # DAC's gain is read
-NOMINAL_COARSE = 1
+NOMINAL_COARSE = 2
 
 # The logic's searches at band 16 and DAC mid-scale, for the outputs of N = 6 to 9
 SEARCH_BAND = 16
@@ -85,16 +85,16 @@ BIAS_START_STEP = "20p"
 # rises with temperature, so the fast process runs fastest hot and the slow process slowest cold,
 # and the ratios between coarse settings and DAC ends move with it by up to 10% (hand runs of this
 # bench at the crossings, read with windows that ran to the next band's switch).
-ENDS = {("tt", 25): {(0, 0): (2.61, 1.62), (0, 1): (3.15, 1.97), (1, 0): (3.42, 2.15), (1, 1): (4.12, 2.63),
-                     (2, 0): (4.10, 2.60), (2, 1): (4.93, 3.16), (3, 0): (4.69, 2.99), (3, 1): (5.60, 3.60)},
-        ("ss", 125): {(0, 0): (2.36, 1.42), (0, 1): (2.81, 1.70), (1, 0): (2.99, 1.82), (1, 1): (3.55, 2.17),
-                      (2, 0): (3.48, 2.13), (2, 1): (4.06, 2.49), (3, 0): (3.89, 2.39), (3, 1): (4.41, 2.72)},
-        ("ss", -40): {(0, 0): (1.79, 1.05), (0, 1): (2.20, 1.30), (1, 0): (2.41, 1.43), (1, 1): (2.99, 1.78),
-                      (2, 0): (2.95, 1.76), (2, 1): (3.65, 2.19), (3, 0): (3.44, 2.06), (3, 1): (4.17, 2.54)},
-        ("ff", -40): {(0, 0): (2.82, 1.83), (0, 1): (3.46, 2.26), (1, 0): (3.75, 2.48), (1, 1): (4.63, 3.08),
-                      (2, 0): (4.59, 3.04), (2, 1): (5.62, 3.77), (3, 0): (5.26, 3.55), (3, 1): (6.51, 4.38)},
-        ("ff", 125): {(0, 0): (3.90, 2.61), (0, 1): (4.58, 3.11), (1, 0): (4.88, 3.33), (1, 1): (5.84, 3.98),
-                      (2, 0): (5.76, 3.93), (2, 1): (6.73, 4.63), (3, 0): (6.40, 4.42), (3, 1): (7.33, 5.08)}}
+ENDS = {('tt', 25): {(0, 0): (2.13, 1.32), (0, 1): (2.59, 1.61), (1, 0): (2.73, 1.70), (1, 1): (3.32, 2.08),
+                     (2, 0): (3.42, 2.15), (2, 1): (4.12, 2.62), (3, 0): (4.40, 2.80), (3, 1): (5.34, 3.41)},
+        ('ss', 125): {(0, 0): (1.97, 1.18), (0, 1): (2.36, 1.42), (1, 0): (2.45, 1.48), (1, 1): (2.94, 1.78),
+                      (2, 0): (2.99, 1.82), (2, 1): (3.55, 2.17), (3, 0): (3.70, 2.27), (3, 1): (4.27, 2.62)},
+        ('ss', -40): {(0, 0): (1.43, 0.84), (0, 1): (1.77, 1.04), (1, 0): (1.87, 1.10), (1, 1): (2.33, 1.38),
+                      (2, 0): (2.41, 1.43), (2, 1): (2.99, 1.78), (3, 0): (3.20, 1.91), (3, 1): (3.97, 2.36)},
+        ('ff', -40): {(0, 0): (2.27, 1.46), (0, 1): (2.81, 1.81), (1, 0): (2.95, 1.92), (1, 1): (3.65, 2.40),
+                      (2, 0): (3.76, 2.48), (2, 1): (4.63, 3.08), (3, 0): (4.97, 3.31), (3, 1): (6.18, 4.12)},
+        ('ff', 125): {(0, 0): (3.28, 2.18), (0, 1): (3.89, 2.61), (1, 0): (4.03, 2.72), (1, 1): (4.78, 3.25),
+                      (2, 0): (4.90, 3.33), (2, 1): (5.81, 3.97), (3, 0): (6.06, 4.18), (3, 1): (7.03, 4.86)}}
 
 # The DAC steps from full scale to zero in groups of code lines, each group on its own kit
 # inverter, so that no driver carries all of the lines
@@ -398,7 +398,7 @@ def deck(corner, kit, title, lines, stop, data, initial=None, code_nets=None, pr
     # Bias, ring currents and ring
     text += ["xbias vdd 0 en settle vbp vbpf vbn bias",
              f"vshift vpsource vp {vp_shift:.4g}",
-             "xsource vdd vsource vbpf vpsource coarse0 coarse1 ring_source",
+             "xsource vdd 0 vsource vbpf vpsource coarse0 coarse1 ring_source",
              *dac_instance(corner, code_nets),
              "vring vsource vring 0"]
     if ring_level is None:

@@ -14,7 +14,7 @@ import simlib  # noqa: E402
 import tuning  # noqa: E402
 
 # Codes that put the ring near 3.2 GHz at tt with the samplers as drawn
-COARSE = 1
+COARSE = 2
 BAND = 13
 CODE = 505
 

@@ -40,24 +40,24 @@ C {lab_pin.sym} 1780 -1200 2 0 {name=l14 sig_type=std_logic lab=coarse1}
 C {lab_pin.sym} 1820 -1170 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 -1200 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {inverts coarse1 for the group switch} 1860 -1180 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 0 -900 0 0 {name=M5[1:8] l=500n nfin=1}
+C {pfet_lvt.sym} 0 -900 0 0 {name=M5[1:6] l=500n nfin=1}
 C {lab_pin.sym} 20 -870 0 0 {name=l17 sig_type=std_logic lab=nref}
 C {lab_pin.sym} -20 -900 2 0 {name=l18 sig_type=std_logic lab=vbpf}
 C {lab_pin.sym} 20 -930 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -900 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {reference, 8:13:18:23 over the coarse settings: a little steeper than the fixed slice, whose ring gain falls at ss} 60 -880 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 600 -900 0 0 {name=M6[1:5] l=500n nfin=1}
+T {reference, 6:9:13:21 over the coarse settings: a little steeper than the fixed slice, whose ring gain falls at ss} 60 -880 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 600 -900 0 0 {name=M6[1:3] l=500n nfin=1}
 C {lab_pin.sym} 620 -870 0 0 {name=l21 sig_type=std_logic lab=r0}
 C {lab_pin.sym} 580 -900 2 0 {name=l22 sig_type=std_logic lab=vbpf}
 C {lab_pin.sym} 620 -930 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 -900 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {5 more with coarse0} 660 -880 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 1200 -900 0 0 {name=M7[1:10] l=500n nfin=1}
+T {3 more with coarse0} 660 -880 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 1200 -900 0 0 {name=M7[1:7] l=500n nfin=1}
 C {lab_pin.sym} 1220 -870 0 0 {name=l25 sig_type=std_logic lab=r1}
 C {lab_pin.sym} 1180 -900 2 0 {name=l26 sig_type=std_logic lab=vbpf}
 C {lab_pin.sym} 1220 -930 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 -900 0 0 {name=l28 sig_type=std_logic lab=vdd}
-T {10 more with coarse1; 500n tracks the slice's 40n and loads vbpf with 20 fF in all} 1260 -880 0 0 0.2 0.2 {}
+T {7 more with coarse1; 500n tracks the slice's 40n} 1260 -880 0 0 0.2 0.2 {}
 C {pfet_lvt.sym} 0 -600 0 0 {name=M30 l=20n nfin=1}
 C {lab_pin.sym} 20 -570 0 0 {name=l29 sig_type=std_logic lab=nref}
 C {lab_pin.sym} -20 -600 2 0 {name=l30 sig_type=std_logic lab=cb0}
@@ -70,6 +70,48 @@ C {lab_pin.sym} 580 -600 2 0 {name=l34 sig_type=std_logic lab=cb1}
 C {lab_pin.sym} 620 -630 0 0 {name=l35 sig_type=std_logic lab=r1}
 C {lab_pin.sym} 620 -600 0 0 {name=l36 sig_type=std_logic lab=vdd}
 T {joins the coarse1 group} 660 -580 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 1800 -900 0 0 {name=M33[1:5] l=500n nfin=1}
+C {lab_pin.sym} 1820 -870 0 0 {name=lm33xd sig_type=std_logic lab=rc}
+C {lab_pin.sym} 1780 -900 2 0 {name=lm33xg sig_type=std_logic lab=vbpf}
+C {lab_pin.sym} 1820 -930 0 0 {name=lm33xs sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1820 -900 0 0 {name=lm33xb sig_type=std_logic lab=vdd}
+T {5 more at coarse 3; the 21 gates load vbpf with about 18 fF} 1860 -880 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 1800 -600 0 0 {name=M34 l=20n nfin=1}
+C {lab_pin.sym} 1820 -570 0 0 {name=lm34xd sig_type=std_logic lab=nref}
+C {lab_pin.sym} 1780 -600 2 0 {name=lm34xg sig_type=std_logic lab=c3b}
+C {lab_pin.sym} 1820 -630 0 0 {name=lm34xs sig_type=std_logic lab=rc}
+C {lab_pin.sym} 1820 -600 0 0 {name=lm34xb sig_type=std_logic lab=vdd}
+T {joins the coarse 3 group with c3b low} 1860 -580 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 2400 -600 0 0 {name=M35 l=20n nfin=1}
+C {lab_pin.sym} 2420 -570 0 0 {name=lm35xd sig_type=std_logic lab=coarse0}
+C {lab_pin.sym} 2380 -600 2 0 {name=lm35xg sig_type=std_logic lab=coarse1}
+C {lab_pin.sym} 2420 -630 0 0 {name=lm35xs sig_type=std_logic lab=c3}
+C {lab_pin.sym} 2420 -600 0 0 {name=lm35xb sig_type=std_logic lab=vss}
+T {c3 follows coarse0 with coarse1 high} 2460 -580 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 3000 -600 0 0 {name=M36 l=20n nfin=1}
+C {lab_pin.sym} 3020 -570 0 0 {name=lm36xd sig_type=std_logic lab=c3}
+C {lab_pin.sym} 2980 -600 2 0 {name=lm36xg sig_type=std_logic lab=cb1}
+C {lab_pin.sym} 3020 -630 0 0 {name=lm36xs sig_type=std_logic lab=coarse0}
+C {lab_pin.sym} 3020 -600 0 0 {name=lm36xb sig_type=std_logic lab=vdd}
+T {other half of that transmission gate} 3060 -580 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 3600 -600 0 0 {name=M37 l=20n nfin=1}
+C {lab_pin.sym} 3620 -570 0 0 {name=lm37xd sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3580 -600 2 0 {name=lm37xg sig_type=std_logic lab=cb1}
+C {lab_pin.sym} 3620 -630 0 0 {name=lm37xs sig_type=std_logic lab=c3}
+C {lab_pin.sym} 3620 -600 0 0 {name=lm37xb sig_type=std_logic lab=vss}
+T {holds c3 low with coarse1 low; switches in series left a node that the operating point at -40 C could not solve} 3660 -580 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 4200 -600 0 0 {name=M38 l=20n nfin=1}
+C {lab_pin.sym} 4220 -570 0 0 {name=lm38xd sig_type=std_logic lab=c3b}
+C {lab_pin.sym} 4180 -600 2 0 {name=lm38xg sig_type=std_logic lab=c3}
+C {lab_pin.sym} 4220 -630 0 0 {name=lm38xs sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4220 -600 0 0 {name=lm38xb sig_type=std_logic lab=vdd}
+T {inverts c3 for the group switch} 4260 -580 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 4800 -600 0 0 {name=M39 l=20n nfin=1}
+C {lab_pin.sym} 4820 -570 0 0 {name=lm39xd sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4780 -600 2 0 {name=lm39xg sig_type=std_logic lab=c3}
+C {lab_pin.sym} 4820 -630 0 0 {name=lm39xs sig_type=std_logic lab=c3b}
+C {lab_pin.sym} 4820 -600 0 0 {name=lm39xb sig_type=std_logic lab=vss}
+T {inverts c3 for the group switch} 4860 -580 0 0 0.2 0.2 {}
 C {nfet_lvt.sym} 0 -300 0 0 {name=M8[1:32] l=1u nfin=1}
 C {lab_pin.sym} 20 -330 0 0 {name=l37 sig_type=std_logic lab=nref}
 C {lab_pin.sym} -20 -300 2 0 {name=l38 sig_type=std_logic lab=nref}

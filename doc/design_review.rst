@@ -47,10 +47,16 @@ First review
    * - The ring current follows T/R, so slow and cold runs at 0.59 and fast and hot at 1.85 of the
        typical frequency. One bank cannot cover both.
      - Breaks range and lock at the crossings
-     - Two-bit coarse setting of the fixed slice (x0.65 to x1.7), found by a coarse search ahead
-       of the band search.
-     - Tuning bench at every corner and wire load. The crossings were run once outside CI (see
-       the datasheet).
+     - Two-bit coarse setting of the fixed slice (x0.5, x0.71, x1.0 and x1.5), found by a coarse
+       search ahead of the band search.
+     - Tuning bench at every corner and wire load, and at fast and hot (both supply ends) and slow
+       and cold as CI rows (``range_low_fast_hot``, ``range_high_slow_cold`` and the
+       ``search_lands`` rows).
+   * - The x0.67 to x1.67 coarse steps left the slowest setting at 2.615 GHz (ff, 125 C, 0.735 V).
+     - Breaks range low there
+     - Steps x0.5 to x1.5, none over 1.5 (failure note "Lowest setting too fast with fast devices
+       at 125 °C").
+     - ``range_low_fast_hot``, 2.180 GHz.
    * - A balanced, noiseless enable can leave the ring in its common-mode latch (p = n on every
        stage). Band search then counts zero.
      - Breaks lock from enable
@@ -146,6 +152,8 @@ Changes to the plan made during design
 
 * The integral DAC has a ``vss`` port, since its own strong-inversion mirror needs an nmos
   mirror. Its port list is ``vdd vss vring vbpf t1 ... t63 b0 ... b3``.
+* The ring source has a ``vss`` port for the inverter and transmission gate that decode coarse 3.
+  Its port list is ``vdd vss vring vbpf vp coarse0 coarse1``.
 * The PFD flops rest set and are reset through SETN, with D held low, because the kit flop's
   SETN path is 31 ps against 52 ps for RESETN. The early bit comes from a flop clocked by ``up``
   that reads ``dn``, so both inputs arrive through matched paths.

@@ -7,7 +7,7 @@ module qclk_cosim #(
     parameter int PRESET_MANUAL = 0,
     parameter int PRESET_QUICK  = 0,
     parameter int PRESET_BAND   = 16,
-    parameter int PRESET_COARSE = 1,
+    parameter int PRESET_COARSE = 2,
     parameter int PRESET_DAC    = 512,
     parameter int PRESET_RATIO  = 2,
     parameter int PRESET_LOCKED = 0,

@@ -7,7 +7,7 @@ module qclk_logic #(
     parameter logic       PRESET_MANUAL = 1'b0,
     parameter logic       PRESET_QUICK  = 1'b0,
     parameter logic [4:0] PRESET_BAND   = 5'd16,
-    parameter logic [1:0] PRESET_COARSE = 2'd1,
+    parameter logic [1:0] PRESET_COARSE = 2'd2,
     parameter logic [9:0] PRESET_DAC    = 10'd512,
     parameter logic [1:0] PRESET_RATIO  = 2'd2,
     parameter int         SETTLE_CYCLES = 64,

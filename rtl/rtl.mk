@@ -4,7 +4,7 @@ LOGIC_SOURCES := rtl/qclk_logic.sv rtl/qclk_cosim.sv
 LOGIC_DIR := build/logic
 
 PRESET_BAND ?= 16
-PRESET_COARSE ?= 1
+PRESET_COARSE ?= 2
 PRESET_DAC ?= 512
 PRESET_RATIO ?= 2
 PRESET_LOCKED ?= 0

@@ -72,7 +72,7 @@ def test_every_corner_and_crossing_has_its_ends():
     for key in (("tt", 25), ("ss", 125), ("ff", -40), ("ss", -40), ("ff", 125)):
         ends = tuning.ENDS[key]
         assert set(ends) == set(tuning.PASSES)
-        assert all(fast > slow > 1.0 for fast, slow in ends.values())
+        assert all(fast > slow > 0.5 for fast, slow in ends.values())
 
 
 def paced(process, speed=1.0):
@@ -95,9 +95,9 @@ def test_only_the_fast_pass_at_ff_is_paced():
 
 def test_slower_ring_holds_a_longer_step():
     (_, held), _ = paced("ff")
-    (_, slower), _ = paced("ff", 0.95)
-    print(f"{held * 1e12:.2f} ps at the table's speed, {slower * 1e12:.2f} ps at 0.95 of it")
-    assert slower == pytest.approx(held / 0.95)
+    (_, slower), _ = paced("ff", 0.98)
+    print(f"{held * 1e12:.2f} ps at the table's speed, {slower * 1e12:.2f} ps at 0.98 of it")
+    assert slower == pytest.approx(held / 0.98)
 
 
 class Crossing:

@@ -23,7 +23,7 @@ vcoarse0 coarse0 0 {vdd}
 vcoarse1 coarse1 0 0
 vprobe_f vbpf_in vbpf 0
 vprobe_p vp_in vp 0
-xsource vdd vsource vbpf_in vp_in coarse0 coarse1 ring_source
+xsource vdd 0 vsource vbpf_in vp_in coarse0 coarse1 ring_source
 von on 0 {vdd}
 voff off 0 0
 xdac vdd vss vsource vbpf_in coarse0 coarse1

@@ -24,7 +24,7 @@ xcp vdd vss up upb dn dnb en vbn vp chargepump
 vcoarse0 coarse0 0 {vdd}
 vcoarse1 coarse1 0 0
 vshift vpsource vp 0
-xsource vdd vsource vbpf vpsource coarse0 coarse1 ring_source
+xsource vdd 0 vsource vbpf vpsource coarse0 coarse1 ring_source
 von on 0 {vdd}
 voff off 0 0
 xdac vdd vss vsource vbpf coarse0 coarse1

@@ -45,7 +45,7 @@ With `band_manual` set, enable goes from the bias settle straight to acquisition
 | Target | Result |
 |---|---|
 | `make logic` | `build/logic/qclk_cosim.so` and `build/logic/model.spice` (registers at their reset values, logic disabled) |
-| `make logic-preset PRESET_BAND=12 PRESET_COARSE=1 PRESET_DAC=600 PRESET_RATIO=2` | `build/logic/preset_b12_c1_d600_r2_l0_f0_s0/`, enabled with the band set by hand and the settle skipped, so the loop starts in acquisition at those codes |
+| `make logic-preset PRESET_BAND=12 PRESET_COARSE=2 PRESET_DAC=600 PRESET_RATIO=2` | `build/logic/preset_b12_c2_d600_r2_l0_f0_s0/`, enabled with the band set by hand and the settle skipped, so the loop starts in acquisition at those codes |
 | `make logic-preset ... PRESET_LOCKED=1` | as above, but reset puts the logic in LOCK at the tracking gear with the accumulator at the preset code and `lock` asserted |
 | `make logic-preset ... PRESET_LOCKED=1 PRESET_FRACTION=37 PRESET_SIGMA=50` | as above, with the accumulator's 6-bit fraction and the sigma-delta's state preset too, so that a run continues a locked loop's code sequence |
 
