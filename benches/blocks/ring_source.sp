@@ -1,7 +1,7 @@
 * Ring current sources: proportional slice gain and output conductance with vring held
 * Run in a folder that holds the corner's header.spice, cells.spice and .spiceinit. Each row holds
-* vring at the model bench's ring level for one process (tt 0.4204 V and ff 0.4089 V at coarse 1,
-* ss 0.4606 V at coarse 2), so read the row of the corner's own process. Currents are in uA and
+* vring at the model bench's ring level for one process (tt 0.4204 V and ff 0.4089 V at coarse 2,
+* ss 0.4758 V at coarse 3), so read the row of the corner's own process. Currents are in uA and
 * conductances in uS.
 .include header.spice
 .include cells.spice
@@ -21,8 +21,8 @@ vdnb dnb 0 {vdd}
 xcp vdd vss up upb dn dnb en vbn vp chargepump
 
 * sources into vring, the slice's gate stepped through vshift, the DAC at code 512
-vcoarse0 coarse0 0 {vdd}
-vcoarse1 coarse1 0 0
+vcoarse0 coarse0 0 0
+vcoarse1 coarse1 0 {vdd}
 vshift vpsource vp 0
 xsource vdd 0 vsource vbpf vpsource coarse0 coarse1 ring_source
 von on 0 {vdd}
@@ -42,8 +42,8 @@ let supply = v(vdd)
 set supply = $&supply
 
 * tt row
-alter vcoarse0 dc = $supply
-alter vcoarse1 dc = 0
+alter vcoarse0 dc = 0
+alter vcoarse1 dc = $supply
 alter vshift dc = 0
 alter vring dc = 0.4204
 op
@@ -67,10 +67,10 @@ let value = (i(vring)[0] - i(vring)[2]) / 0.008 * 1e6
 echo "tt_go_fixed_dac = $&value"
 
 * ss row
-alter vcoarse0 dc = 0
+alter vcoarse0 dc = $supply
 alter vcoarse1 dc = $supply
 alter vshift dc = 0
-alter vring dc = 0.4606
+alter vring dc = 0.4758
 op
 let value = i(vring) * 1e6
 echo "ss_iring = $&value"
@@ -83,17 +83,17 @@ let value = (i(vring)[0] - i(vring)[2]) / 0.008 * 1e6
 echo "ss_gm_slice = $&value"
 
 * output conductance of every source, then with the slice turned off
-dc vring 0.4566 0.4646 0.004
+dc vring 0.4718 0.4798 0.004
 let value = (i(vring)[0] - i(vring)[2]) / 0.008 * 1e6
 echo "ss_go_all = $&value"
 alter vshift dc = 0.5
-dc vring 0.4566 0.4646 0.004
+dc vring 0.4718 0.4798 0.004
 let value = (i(vring)[0] - i(vring)[2]) / 0.008 * 1e6
 echo "ss_go_fixed_dac = $&value"
 
 * ff row
-alter vcoarse0 dc = $supply
-alter vcoarse1 dc = 0
+alter vcoarse0 dc = 0
+alter vcoarse1 dc = $supply
 alter vshift dc = 0
 alter vring dc = 0.4089
 op

@@ -22,22 +22,25 @@ bias (beta multiplier, start-up, filtered vbpf for the ring currents) ─► cha
 
 ## Results
 
-The figures below come from a whole `.ci/run` on a clean clone of main at 3298fa0 (`signoff run signoff/qclk.toml`, 1,482 s on 8 cores). The clean-clone run of the commit before it (472465b) printed the same figures to the last digit for every bench but the tuning bench, whose sweep that commit changed. All figures are on transistors (the schematics) unless a row names the behavioural stand-ins or the loop model. The datasheet (`doc/datasheet.md`) has the block figures and the hand runs behind them. What is not met yet stands in `signoff/pending` with its reason.
+The rows marked "at 96518ed" come from that version's hand runs (`signoff sim signoff/qclk.toml BENCH --corner CORNER --at wire=W -j 1`, the crossings with `--at temp=T --at vdd=V`), since that version changed the ring source's coarse steps (failure note "Lowest setting too fast with fast devices at 125 °C"). The other figures below come from a whole `.ci/run` on a clean clone of main at 3298fa0 (`signoff run signoff/qclk.toml`, 1,482 s on 8 cores). The clean-clone run of the commit before it (472465b) printed the same figures to the last digit for every bench but the tuning bench, whose sweep that commit changed. All figures are on transistors (the schematics) unless a row names the behavioural stand-ins or the loop model. The datasheet (`doc/datasheet.md`) has the block figures and the hand runs behind them. What is not met yet stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt / ss / ff, wire 1 | tt / ss / ff, wire 2 |
 |---|---|---|---|
-| Range low (tuning bench) | ≤ 2.4 GHz | 1.624 / 1.420 / 1.827 GHz | 1.612 / 1.410 / 1.812 GHz |
-| Range high (tuning bench) | ≥ 3.6 GHz | 5.591 / 4.403 / 6.573 GHz | 5.317 / 4.224 / 6.314 GHz |
-| Band overlap (tuning bench) | ≥ 10% | 78.5 / 71.3 / 80.3% | 73.9 / 62.2 / 75.8% |
+| Range low (tuning bench, at 96518ed) | ≤ 2.4 GHz | 1.318 / 1.177 / 1.458 GHz | 1.308 / 1.169 / 1.447 GHz |
+| Range high (tuning bench, at 96518ed) | ≥ 3.6 GHz | 5.305 / 4.254 / 6.121 GHz | 5.066 / 4.063 / 5.888 GHz |
+| Range low with ff models at 125 °C, 0.735 V and 0.665 V (project row `range_low_fast_hot`, at 96518ed) | ≤ 2.4 GHz | 2.180 and 2.000 GHz (2.615 and 2.400 GHz on the previous coarse steps) | not a row |
+| Range high with ss models at −40 °C (project row `range_high_slow_cold`, at 96518ed) | ≥ 3.6 GHz | 3.978 GHz | not a row |
+| Searches' landing: least distance from 2.4 to 3.6 GHz to the ends of the landed band's DAC range (project rows `search_lands`, at 96518ed) | ≥ 0% | 8.65 / 6.07 / 9.81%; 7.13% and 8.31% fast and hot, 9.99% slow and cold | 7.06 / 5.54 / 7.86% |
+| Band overlap (tuning bench, at 96518ed) | ≥ 10% | 79.2 / 73.8 / 82.2% | 74.2 / 66.0 / 75.1% |
 | Band bank, largest step off the mean (project row) | ≤ 3 steps | 1.40 / 1.30 / 1.52 | not a row (hand runs 2.44 / 2.29 / 2.63) |
-| Integral DAC DNL, 3 sigma over 30 seeds (project row, dac bench) | ≤ 2 LSB | 0.227 / 0.169 / 0.627 LSB | 0.228 / 0.169 / 0.627 LSB |
-| Integral DAC one-LSB settling into 0.1 LSB (project row, dac bench) | ≤ 2.5 ns | 0.115 / 0.124 / 0.111 ns | 0.126 / 0.133 / 0.117 ns |
+| Integral DAC DNL, 3 sigma over 30 seeds (project row, dac bench, at 96518ed) | ≤ 2 LSB | 0.302 / 0.193 / 0.661 LSB | 0.302 / 0.193 / 0.659 LSB |
+| Integral DAC one-LSB settling into 0.1 LSB (project row, dac bench, at 96518ed) | ≤ 2.5 ns | 0.115 / 0.122 / 0.109 ns | 0.128 / 0.126 / 0.111 ns |
 | Ring phase wander over a reference cycle, samplers clocked (project row, wander bench) | ≤ 1 ps | 0.688 / 0.620 / 0.641 ps | 0.752 / 0.709 / 0.473 ps |
-| Bandwidth (model bench) | 12 to 30 MHz | 20.87 / 14.75 / 24.22 MHz | 20.91 / 14.62 / 24.24 MHz |
-| Peaking (model bench) | ≤ 2 dB | 0.28 / 0.39 / 0.23 dB | 0.29 / 0.39 / 0.23 dB |
-| Loop gain g per reference cycle (model bench) | no row, plan 0.19 to 0.33 | 0.274 / 0.200 / 0.311 | 0.274 / 0.198 / 0.311 |
-| Gear descent to \|e\| < 2 ps, worst of 64 phases and ±40 LSB (project row, model bench) | ≤ 160 cycles | 81 / 103 / 76 | 81 / 103 / 76 |
-| Mean error over the 32 cycles before lock rises, 2 ps sampler noise (project row, model bench) | ≤ 6 ps | 2.23 / 4.73 / 2.70 ps | 2.34 / 4.74 / 2.68 ps |
+| Bandwidth (model bench, at 96518ed) | 12 to 30 MHz | 21.02 / 14.53 / 24.31 MHz | 20.91 / 13.90 / 24.14 MHz |
+| Peaking (model bench, at 96518ed) | ≤ 2 dB | 0.28 / 0.40 / 0.23 dB | 0.29 / 0.41 / 0.23 dB |
+| Loop gain g per reference cycle (model bench, at 96518ed) | no row, plan 0.19 to 0.33 | 0.276 / 0.197 / 0.312 | 0.274 / 0.189 / 0.310 |
+| Gear descent to \|e\| < 2 ps, worst of 64 phases and ±40 LSB (project row, model bench, at 96518ed) | ≤ 160 cycles | 80 / 103 / 77 | 81 / 104 / 77 |
+| Mean error over the 32 cycles before lock rises, 2 ps sampler noise (project row, model bench, at 96518ed) | ≤ 6 ps | 2.21 / 4.55 / 2.63 ps | 2.29 / 4.75 / 2.65 ps |
 | Settling run locked (stand-in ring and divider), length | locks and holds | yes, 61 / yes, 71 / yes, 56 cycles | yes, 59 / yes, 73 / yes, 56 cycles |
 | Transistor run: count, error over the ten counted cycles | 8 every cycle | 8, +31.9 to −6.5 ps / 8, +33.7 to −5.0 ps / 8, +31.2 to −4.4 ps | 8, +31.6 to −7.9 ps / 8, +33.1 to −5.5 ps / 8, +30.5 to −6.2 ps |
 | First counted cycle against the later ones: UP after `refs`, DN after the ring's edge | within 2 ps | +0.48, −1.14 / +0.34, −1.33 / +0.49, −0.72 ps | +0.42, −1.24 / +0.31, −1.36 / +0.47, −0.74 ps |
@@ -51,7 +54,7 @@ The figures below come from a whole `.ci/run` on a clean clone of main at 3298fa
 | Power, transistor run | ≤ 20 mW at tt | 0.999 mW | 1.013 mW |
 | Reference spur (stretch, over the transistor run's eleven cycles) | ≤ −35 dBc | −47.53 / −48.48 / −47.73 dBc | −47.57 / −49.84 / −47.65 dBc |
 | Quadrature, duty cycle (phases bench, 30 seeds, hand runs at fe4bec2) | ≤ 5°, 50 ±2% | 7.69° 2.83% / 12.54° 5.88% / 6.36° 2.71%, missed | 8.01° 2.96% / 12.85° 5.91% / 6.61° 2.84%, missed |
-| Random jitter, an estimate from simulated sensitivities and device noise (model bench, hand runs at fda8a2e) | ≤ 5 ps rms, 1 to 200 MHz | 3.44 / 2.82 / 3.55 ps | 3.45 / 2.82 / 3.54 ps |
+| Random jitter, an estimate from simulated sensitivities and device noise (model bench, at 96518ed) | ≤ 5 ps rms, 1 to 200 MHz | 3.69 / 2.41 / 3.82 ps | 3.69 / 2.39 / 3.80 ps |
 | Lock time, aligned edge | see the specification | real-number SV model not built yet | |
 | Logic bench, reset test, routing and slack | see the specification | not built yet | |
 
@@ -116,6 +119,10 @@ A fifth run, at 0ea3b73, which changed documents only, printed the same figures 
 | preset logic libraries compiled without optimisation | loop | the same library | 12.6 to 8.8 CPU-seconds of `vlnggen` a build, two a run |
 
 The tuning bench still takes more than its 3 a run in CI, and the fast corner's loop runs more than 16, where the transistor run (418 to 555 CPU-seconds in the last two CI runs) and the settling run (7.1 to 7.7 CPU-seconds a cycle) are held to short steps by the kit's flip-flops (failure note "Loop runs stopped with timestep too small"). By the load figures above, a 2-core machine, with less of the load's penalty, would need about 55 to 75 minutes of wall time for these totals against CI's 120; no 2-core run was made.
+
+### Tuning runs at the crossings
+
+The project rows `range_low_fast_hot`, `range_high_slow_cold` and the `search_lands` rows at the crossings run the tuning bench three more times in CI: ff models at 125 °C with 0.735 V and with 0.665 V, and ss models at −40 °C. Their hand runs at 96518ed took 1.97, 2.15 and 2.96 CPU-minutes, and the six runs at the CI corners took 2.38 to 2.52 CPU-minutes each, with about a dozen other simulations on the machine. The tuning bench therefore runs nine times, against the six that the plan's share of 18 CPU-minutes covers.
 
 ### Phases bench and noise budget
 

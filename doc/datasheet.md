@@ -6,24 +6,25 @@ The sign-off figures of a CI run are in `build/signoff/qclk/` (`spec/table.md` a
 
 ## Rows of the specification
 
-Figures from the clean-clone CI run of this version at 3298fa0 (transistors, schematic view, wire 1 and wire 2).
+The rows of the tuning, dac and model benches come from hand runs of this version at 96518ed (`signoff sim signoff/qclk.toml BENCH --corner CORNER --at wire=W -j 1`, wire 1 and wire 2, and the crossings named), because its coarse steps moved their operating points. The other rows come from the clean-clone CI run at 3298fa0 or the hand runs named, whose benches run at the same currents today (transistors, schematic view).
 
 | Row | Limit | Source | Status |
 |---|---|---|---|
-| Range low, high | ≤ 2.4 GHz, ≥ 3.6 GHz | tuning bench | met at tt, ss and ff, both wire loads (worst 1.827 GHz and 4.224 GHz) |
-| Band overlap | ≥ 10% | tuning bench | met, least 62.2% at ss with doubled wire |
+| Range low, high | ≤ 2.4 GHz, ≥ 3.6 GHz | tuning bench | met at tt, ss and ff with both wire loads and at the crossings: worst 2.180 GHz (ff models, 125 °C, 0.735 V) and 3.978 GHz (ss models, −40 °C), and 1.458 and 4.063 GHz at the three corners (section "Tuning", "Coarse steps and crossings") |
+| Band overlap | ≥ 10% | tuning bench | met, least 66.0% at ss with doubled wire, 76.7% at the crossings |
+| Search landing (project rows) | ≥ 0% inside the DAC range | tuning bench | met, least 5.54% at ss with doubled wire, 7.15% at the crossings |
 | Band bank steps (project row) | largest step within 3 mean steps of the mean | band bank bench | met, 1.30 to 1.52 |
-| Integral DAC DNL (project row) | ≤ 2 LSB at 3 sigma | dac bench | met, 0.169 to 0.627 LSB |
-| Integral DAC one-LSB settling (project row) | ≤ 2.5 ns into 0.1 LSB | dac bench | met, 0.111 to 0.133 ns |
+| Integral DAC DNL (project row) | ≤ 2 LSB at 3 sigma | dac bench | met, 0.193 to 0.661 LSB |
+| Integral DAC one-LSB settling (project row) | ≤ 2.5 ns into 0.1 LSB | dac bench | met, 0.109 to 0.128 ns |
 | Ring phase wander (project row) | ≤ 1 ps peak to peak over a reference cycle | wander bench | met, 0.473 to 0.752 ps |
 | Quadrature, duty cycle | ≤ 5°, 50 ±2% | phases bench, 30 mismatch seeds | missed at every corner and wire load: 6.36 to 12.85° and 2.71 to 5.91% (hand runs at fe4bec2, section "Phases") |
 | Lock on transistors | locks and holds | loop bench, two-run substitute | met at every corner with both wire loads (section "Closed loop") |
 | Static phase error | ≤ 6 ps | loop bench, in-phase sampler's decision instant, offset and loop model | met: 3.66 to 4.97 ps at every corner and wire load (sections "Static phase error and the PFD null" and "Closed loop") |
 | Power at tt | ≤ 20 mW | loop bench transistor run | 0.999 mW, 1.013 mW with doubled wire |
-| Bandwidth, peaking | 12 to 30 MHz, ≤ 2 dB | model bench | met: 14.6 to 24.2 MHz, 0.23 to 0.39 dB |
+| Bandwidth, peaking | 12 to 30 MHz, ≤ 2 dB | model bench | met: 13.9 to 24.3 MHz, 0.23 to 0.41 dB |
 | Model agreement | ≤ 20% | loop bench, model against the ten-cycle run | met: 3.6 to 9.4% (section "Closed loop") |
 | Lock time, aligned edge | see the specification | real-number SV model | not built yet |
-| Random jitter | ≤ 5 ps rms, 1 to 200 MHz | model bench, noise budget (an estimate) | met: 3.44 / 2.82 / 3.55 ps at tt / ss / ff, wire 1, and 3.45 / 2.82 / 3.54 ps, wire 2 (hand runs at fda8a2e, section "Random jitter") |
+| Random jitter | ≤ 5 ps rms, 1 to 200 MHz | model bench, noise budget (an estimate) | met: 3.69 / 2.41 / 3.82 ps at tt / ss / ff, wire 1, and 3.69 / 2.39 / 3.80 ps, wire 2 (section "Random jitter") |
 | Reference spur (stretch) | ≤ −35 dBc | loop bench transistor run | met: −47.53 dBc at tt, −48.48 dBc at ss, −47.73 dBc at ff; −47.57, −49.84 and −47.65 dBc with doubled wire (eleven reference cycles, Hann window, section "Closed loop") |
 
 ## Static phase error and the PFD null
@@ -143,7 +144,7 @@ The input load is read from the charge on a ramp of one ring swing 60 ps after a
 
 ### Ring wander
 
-`benches/wander.py` (signoff bench `wander`, rows `ring_wander` and `ring_wander_wire2`) runs the ring with its bias, ring source, DAC at a held code, the eight output buffers into 20 fF, the samplers with their partners, the divider and the replica as in the analog top, with vp held as the tuning bench holds it. A 400 MHz reference clocks the samplers through the analog top's kit inverters (INVx1, INVx2 and the INVx8 that makes `refs`). The codes are fixed at coarse 1, band 13 and DAC 505, which put the ring at 3.20 GHz at tt. The bench fits one ideal clock, with a fixed offset for each crossing, through all eight crossings of the four phase pairs over two whole reference cycles, and gives the larger peak to peak of their lag over a cycle as `ring_wander_ps`. It also gives the ring's period with the samplers' clock held high before the clocked cycles and held low after them.
+`benches/wander.py` (signoff bench `wander`, rows `ring_wander` and `ring_wander_wire2`) runs the ring with its bias, ring source, DAC at a held code, the eight output buffers into 20 fF, the samplers with their partners, the divider and the replica as in the analog top, with vp held as the tuning bench holds it. A 400 MHz reference clocks the samplers through the analog top's kit inverters (INVx1, INVx2 and the INVx8 that makes `refs`). The codes are fixed at coarse 2, band 13 and DAC 505, which put the ring at 3.20 GHz at tt. The bench fits one ideal clock, with a fixed offset for each crossing, through all eight crossings of the four phase pairs over two whole reference cycles, and gives the larger peak to peak of their lag over a cycle as `ring_wander_ps`. It also gives the ring's period with the samplers' clock held high before the clocked cycles and held low after them.
 
 | Run | Frequency | Period, clocked | Period, clock held low | Period, clock held high | Wander (limit 1 ps) | CPU |
 |---|---|---|---|---|---|---|
@@ -168,13 +169,13 @@ The settling run carries the five samplers on `refs` as cells and the INVx8 that
 
 ### Tuning sweep
 
-The tuning sweep carries the samplers and their partners as cells, with their clock held high, in place of 0.55 fF capacitors. Since this version it takes them without their output latches, which move no ring node while the clock is held, with the latches' input capacitance in their place, and the output buffers as their first stage with the second stage's load (failure note "Tuning bench over its CPU budget", section "Third pass"). The divider's input stages stay capacitors. In the clean-clone CI run of this version the sweep read fmin 1.604 / 1.392 / 1.809 GHz, fmax 5.538 / 4.347 / 6.559 GHz and a least overlap of 78.5 / 68.8 / 81.8% at tt / ss / ff, and 1.592 / 1.382 / 1.795 GHz, 5.303 / 4.163 / 6.287 GHz and 72.4 / 60.6 / 75.9% with doubled wire, at 6.9 to 7.9 CPU-minutes a run with the other benches side by side, where the previous CI run took 4.1 to 4.5. Hand runs of the tuning bench with wire 1 alone took 4.52 CPU-minutes at tt and 4.33 at ss. The partners evaluate from the operating point with their latches held (failure note "Operating point at ff with the antiphase samplers").
+The tuning sweep carries the samplers and their partners as cells, with their clock held high, in place of 0.55 fF capacitors. Since this version it takes them without their output latches, which move no ring node while the clock is held, with the latches' input capacitance in their place, and the output buffers as their first stage with the second stage's load (failure note "Tuning bench over its CPU budget", section "Third pass"). The divider's input stages stay capacitors. In the clean-clone CI run at 3298fa0, on the earlier coarse steps, the sweep read fmin 1.604 / 1.392 / 1.809 GHz, fmax 5.538 / 4.347 / 6.559 GHz and a least overlap of 78.5 / 68.8 / 81.8% at tt / ss / ff, and 1.592 / 1.382 / 1.795 GHz, 5.303 / 4.163 / 6.287 GHz and 72.4 / 60.6 / 75.9% with doubled wire, at 6.9 to 7.9 CPU-minutes a run with the other benches side by side, where the previous CI run took 4.1 to 4.5. Hand runs of the tuning bench with wire 1 alone took 4.52 CPU-minutes at tt and 4.33 at ss. This version's hand runs took 2.09 to 2.96 CPU-minutes a run (section "Tuning", "Coarse steps and crossings"). The partners evaluate from the operating point with their latches held (failure note "Operating point at ff with the antiphase samplers").
 
 ## Tuning
 
-Runs of the tuning bench through `signoff sim` (one sweep transient and one latched-start run a corner and wire load, 15 ps maximum step, identical parallel devices merged), with the ring nodes loaded by the output buffers, the samplers' and divider's input capacitances and the wire. Each sweep reached its end time. The sweep now carries the samplers as cells, and the figures of this version are in section "Samplers", "Tuning sweep"; the runs below come from before that change.
+Runs of the tuning bench through `signoff sim` (one sweep transient and one latched-start run a corner and wire load, 15 ps maximum step, identical parallel devices merged), with the ring nodes loaded by the output buffers, the samplers' and divider's input capacitances and the wire. Each sweep reached its end time. This version's figures are in "Coarse steps and crossings" below. The first table here comes from before the sampler cells (section "Samplers", "Tuning sweep") and the present coarse steps.
 
-The sweep starts from the operating point of the enabled bias and releases the kick at 1 ns. A separate 400 ns deck starts the bias from en low with the sweep's loads and the ring held at its level, and the bench fails unless vbn and vbpf are within 1 mV of their final values 120 ns after en and match the sweep's operating point within 1 mV. That time (`bias_start_ns`) read 72.3 ns at tt, 111.4 ns at ss and 39.1 ns at ff (wire 1, and 111.4 ns at ss with doubled wire). A single band's reading moves by up to 2% with where the 15 ps time grid falls against the ring's edges, and fmax and the overlap each rest on one or two bands (failure note "Tuning sweep started before the bias core").
+The sweep starts from the operating point of the enabled bias and releases the kick at 0.5 ns. A separate 400 ns deck starts the bias from en low with the sweep's loads and the ring held at its level, and the bench fails unless vbn and vbpf are within 1 mV of their final values 120 ns after en and match the sweep's operating point within 1 mV. The deck shunts every node with 100 GOhm in place of the configuration's 1 TOhm, because with en low its operating point at ss and −40 °C, where the devices barely leak, reached NaN with 1 TOhm (failure note "Tuning bench at the crossings"). That time (`bias_start_ns`) reads 54.3 ns at tt, 75.3 ns at ss and 38.2 ns at ff with either wire load, 36.6 and 38.9 ns at fast and hot (0.735 and 0.665 V) and 82.2 ns at slow and cold (hand runs at 96518ed). A single band's reading moves by up to 2% with where the 15 ps time grid falls against the ring's edges, and fmax and the overlap each rest on one or two bands (failure note "Tuning sweep started before the bias core").
 
 | Corner | fmin (GHz) | fmax (GHz) | Overlap (%) | alpha | DAC span (% of f) | Ring current at 3.2 GHz | CPU |
 |---|---|---|---|---|---|---|---|
@@ -185,13 +186,13 @@ The sweep starts from the operating point of the enabled bias and releases the k
 | ff_0p735v_m40c | 1.846 | 6.870 | 83.9 | 0.729 | 41.6 | 226 uA | 395 s |
 | ff_0p735v_m40c, wire 2 | 1.831 | 6.653 | 82.2 | 0.719 | 41.7 | 227 uA | 377 s |
 
-The table comes from the version before the divider's differential input stage. With that stage the sweep loads ph0 and ph180 with 0.27 fF in place of 0.18 fF, and the clean-clone CI run of this version, with the sweep started from the bias's operating point and the kit cells' wiring shorted, read fmin 1.619 / 1.397 / 1.844 GHz, fmax 5.332 / 4.090 / 6.849 GHz and overlap 78.1 / 51.8 / 87.0% at tt / ss / ff, and 1.607 / 1.387 / 1.828 GHz, 5.124 / 3.922 / 6.666 GHz and 62.9 / 32.0 / 79.5% with doubled wire, at 4.1 to 4.5 CPU-minutes a run.
+The table comes from the version before the divider's differential input stage. With that stage the sweep loads ph0 and ph180 with 0.27 fF in place of 0.18 fF, and a later clean-clone CI run, with the sweep started from the bias's operating point and the kit cells' wiring shorted, read fmin 1.619 / 1.397 / 1.844 GHz, fmax 5.332 / 4.090 / 6.849 GHz and overlap 78.1 / 51.8 / 87.0% at tt / ss / ff, and 1.607 / 1.387 / 1.828 GHz, 5.124 / 3.922 / 6.666 GHz and 62.9 / 32.0 / 79.5% with doubled wire, at 4.1 to 4.5 CPU-minutes a run.
 
 The CPU figures were taken with the two wire loads of a corner run side by side on 8 cores shared with other work, where the previous bench took 651 and 627 CPU-seconds at tt. They are above the budget of 300 CPU-seconds per corner and wire load. Against a 2 ps run, the 15 ps step reads 0.3% low near 1.6 GHz and up to 2.1% low near 4.3 to 5 GHz, so fmax reads about 1.7% low.
 
 The least overlap sits at the step from band 15 to band 16 at every coarse setting. At ss with doubled wire the DAC spans only 13.6% of the frequency there, so 1% of error in one window moves the overlap by about 14 points. The previous bench read 33.2% there against 30.4% now (hand run of it at this corner, 601 CPU-seconds).
 
-In these runs the sampler and divider loads were capacitors, while the loop bench's preset runs carry the cells. At tt the preset deck with the cells read 3.0724 GHz against 3.0030 GHz with the capacitors (coarse 1, band 16, code 464) and 5.6506 against 5.4860 GHz (coarse 3, band 0, code 1023), at the same ring current. The cells cost 2.3 to 2.8 times the CPU of the capacitors in that deck. The sweep with the sampler cells costs about what it did with capacitors (section "Samplers"), so that cost lies with the divider, whose flops follow the ring, and the divider stays a capacitor in the sweep.
+In these runs the sampler and divider loads were capacitors, while the loop bench's preset runs carry the cells. At tt the preset deck with the cells read 3.0724 GHz against 3.0030 GHz with the capacitors (coarse 2, band 16, code 464) and 5.6506 against 5.4860 GHz (band 0, code 1023, at the top setting of the earlier steps, 1.67 of the nominal fixed current), at the same ring current. The cells cost 2.3 to 2.8 times the CPU of the capacitors in that deck. The sweep with the sampler cells costs about what it did with capacitors (section "Samplers"), so that cost lies with the divider, whose flops follow the ring, and the divider stays a capacitor in the sweep.
 
 ### Band bank
 
@@ -207,21 +208,48 @@ These come from `signoff sim signoff/qclk.toml bandbank` at each corner and wire
 
 The planted band-order fault reverses the band bus inside the ring stage. Its band bank reads 30.6 mean steps off at ff_0p735v_m40c (hand run of the fault's patch). When the fault was aimed at `band_overlap`, it read −95.95% at tt_0p70v_25c, −392.54% at ss_0p665v_125c and −4.82% at ff_0p735v_m40c (clean-clone CI run of the previous version, wire 1), at 11.8 CPU-minutes over the three tuning runs. It now reruns the band bench only.
 
-Earlier hand runs of the bench, before the sampler and divider loads were added (20 ps step), at the crossings that the specification's ranges allow:
+### Coarse steps and crossings
 
-| Corner | fmin (GHz) | fmax (GHz) | Overlap (%) | DAC span (% of f) |
-|---|---|---|---|---|
-| ss_0p665v_125c | 1.449 | 4.274 | 43.3 | 13.6 |
-| slow and cold (ss models, −40 °C) | 1.081 | 4.282 | 75.2 | 28.8 |
-| fast and hot (ff models, 125 °C, 0.665 V) | 2.483 | 6.220 | see note | 15.4 |
+The ring source's fixed slice is mirrored from vbpf by l = 40 nm PMOS and carries x0.5, x0.71, x1.0 and x1.5 of its nominal current over coarse 0 to 3 (12, 17, 24 and 36 fins). It has 12 fins always on, a group of 5 that follows coarse0, a group of 12 that follows coarse1 and a group of 7 that is on at coarse 3 only. The proportional slice follows at 1.5 times these fins (section "Proportional path") and the DAC's reference at 6:9:13:21 (section "Integral DAC"). Each group's gate is passed from vbpf by a 1-fin 20 nm NMOS and parked at vdd by a 1 µm PMOS (for the proportional slice's groups, passed from vp and parked by a 20 nm PMOS). The passes and parks of the coarse 3 groups are driven by a line `c3`, which a transmission gate passes from coarse0 while coarse1 is high and a pull-down holds low otherwise, with an inverter that makes the complement of coarse1 for both. That decode needs the ring source's `vss` pin, so its port list is `vdd vss vring vbpf vp coarse0 coarse1`.
 
-At fast and hot the lowest frequency misses the range by 83 MHz: the lowest coarse setting needs to be slower (x0.65 or less) or the band bank larger. Its overlap read 0% because at 6.2 GHz the 20 ps step leaves 8 points a period and the two DAC ends read alike. Coarse 0 to 2 overlap by 67 to 85% there. The miss is listed in `signoff/pending` as `crossing-fast-hot-range`.
+Coarse 2 carries the currents that coarse 1 carried on the earlier steps, so runs made there at coarse 1 are quoted in this datasheet as coarse 2. The logic's register and reset default for the coarse setting is 2. No step is larger than 1.5, because the coarse search keeps the largest setting whose band 16 at DAC mid-scale is slower than the target, so each step must stay within what the upper half of the band bank spans (failure note "Lowest setting too fast with fast devices at 125 °C").
+
+The bench runs the logic's coarse and band searches on the sweep's readings, with DAC mid-scale taken as the mean of the two DAC ends, for 2.4, 2.8, 3.2 and 3.6 GHz. It prints the least distance in percent from the target to either end of the landed band's DAC range as `search_margin_pct`, which the rows `search_lands`, `search_lands_wire2`, `search_lands_fast_hot` and `search_lands_slow_cold` hold at 0 or more. The sweep's counting windows come from tables of band ends by process and temperature in `benches/tuning.py`, scaled by the speed that the latched run measures, and a corner without a table fails. The crossings are rows of their own: `range_low_fast_hot` (fmin at most 2.4 GHz with ff models at 125 °C, at 0.665 and 0.735 V) and `range_high_slow_cold` (fmax at least 3.6 GHz with ss models at −40 °C).
+
+Hand runs of the tuning bench at 96518ed (`signoff sim signoff/qclk.toml tuning --corner CORNER --at wire=W -j 1`, and `--at temp=T --at vdd=V` with wire 1 for the crossings, which keep the corner's passives):
+
+| Run | fmin (GHz) | fmax (GHz) | Least overlap (%) | Search margin (%) | Bias start | CPU |
+|---|---|---|---|---|---|---|
+| tt_0p70v_25c, wire 1 | 1.318 | 5.305 | 79.2 | 8.65 | 54.3 ns | 2.46 min |
+| tt_0p70v_25c, wire 2 | 1.308 | 5.066 | 74.2 | 7.06 | 54.3 ns | 2.43 min |
+| ss_0p665v_125c, wire 1 | 1.177 | 4.253 | 73.8 | 6.07 | 75.3 ns | 2.38 min |
+| ss_0p665v_125c, wire 2 | 1.169 | 4.063 | 66.0 | 5.54 | 75.3 ns | 2.48 min |
+| ff_0p735v_m40c, wire 1 | 1.458 | 6.121 | 82.2 | 9.81 | 38.2 ns | 2.49 min |
+| ff_0p735v_m40c, wire 2 | 1.447 | 5.888 | 75.1 | 7.86 | 38.2 ns | 2.52 min |
+| fast and hot (ff models, 125 °C, 0.735 V) | 2.180 | 7.002 | 79.6 | 7.15 | 36.6 ns | 2.09 min |
+| fast and hot at low supply (ff models, 125 °C, 0.665 V) | 2.000 | 6.374 | 76.7 | 8.31 | 38.9 ns | 2.15 min |
+| slow and cold (ss models, −40 °C, 0.665 V) | 0.836 | 3.978 | 80.5 | 9.99 | 82.2 ns | 2.96 min |
+
+The range rows are met with 220 MHz to spare at fast and hot and 378 MHz at slow and cold, and every search lands at least 5.5% inside its DAC range. On the earlier steps (x0.67 to x1.67) the same crossings read fmin 2.6148 GHz at 0.735 V and 2.4003 GHz at 0.665 V, with search margins of −8.57% and −0.01% (hand runs at 041d8bd, wire 1).
+
+Range of each coarse setting with wire 1, from band 31 at DAC zero to band 0 at full scale, from the bench's progress lines in the same runs:
+
+| Run | Coarse 0 | Coarse 1 | Coarse 2 | Coarse 3 | Search for 3.2 GHz lands on |
+|---|---|---|---|---|---|
+| tt_0p70v_25c | 1.318 to 2.590 GHz | 1.701 to 3.318 GHz | 2.153 to 4.103 GHz | 2.806 to 5.305 GHz | coarse 2, band 9 |
+| ss_0p665v_125c | 1.177 to 2.359 GHz | 1.478 to 2.938 GHz | 1.817 to 3.549 GHz | 2.272 to 4.253 GHz | coarse 3, band 12 |
+| ff_0p735v_m40c | 1.458 to 2.813 GHz | 1.921 to 3.647 GHz | 2.479 to 4.657 GHz | 3.313 to 6.121 GHz | coarse 1, band 2 |
+| fast and hot, 0.735 V | 2.180 to 3.892 GHz | 2.725 to 4.791 GHz | 3.332 to 5.740 GHz | 4.172 to 7.002 GHz | coarse 0, band 7 |
+| fast and hot, 0.665 V | 2.000 to 3.602 GHz | 2.498 to 4.434 GHz | 3.056 to 5.297 GHz | 3.802 to 6.374 GHz | coarse 0, band 2 |
+| slow and cold | 0.836 to 1.774 GHz | 1.102 to 2.332 GHz | 1.426 to 2.985 GHz | 1.912 to 3.978 GHz | coarse 3, band 6 |
+
+With doubled wire the search for 3.2 GHz lands on the same coarse setting at each corner (bands 7, 11 and 0 at tt, ss and ff). The search for 2.4 GHz lands on coarse 0 at fast and hot (band 30 at 0.735 V and band 23 at 0.665 V), and the search for 3.6 GHz on coarse 3 at slow and cold (band 0).
 
 ## Integral DAC
 
 The integral DAC divides one regulated current among 67 resistor cells and steers each cell's share either into vring or into a dump node held at vring's level, so a code change moves no gate of a current source. Every cell is the same subcell (`cells/units/idac_unit.sch`): a resistor from the shared top node and two PMOS switches at its bottom, one to vring and one to the dump, with a minimum inverter for the first. The 63 unit cells of 16 LSB are placed as one instance array (`xunit[1:63]`), and the binary cells of 1, 2, 4 and 8 LSB are the same cell with 1389, 693, 345 and 171 kΩ: 16, 8, 4 and 2 times a unit's 84 kΩ and its switch's 3 kΩ, less their own switch.
 
-A main PMOS source of 512 fins feeds the top node. A replica source of 1/16 of its size feeds four unit cells into a sink of the DAC's own reference current, and a five-transistor amplifier sets the shared gate line so that the replica's bottom sits at vring. The main source then carries 16 times the reference at the replica's drop, whatever headroom is left above vring, and a cell's current follows that reference and the ratio of the resistors, not vdd − vring. The reference is mirrored from vbpf in steps of 8:13:18:23 over the coarse settings, a little steeper than the fixed slice, because the ring gains less from each LSB at ss and coarse 3 (failure note "DAC LSB below its window at ss, coarse 3"). A PMOS follower, biased at about 95 µA and driven by a two-stage amplifier from the difference between dump and vring, holds the dump node, and 10 pF on the dump takes the switching charge of a carry (failure note "DAC carry settling held up by the dump node").
+A main PMOS source of 512 fins feeds the top node. A replica source of 1/16 of its size feeds four unit cells into a sink of the DAC's own reference current, and a five-transistor amplifier sets the shared gate line so that the replica's bottom sits at vring. The main source then carries 16 times the reference at the replica's drop, whatever headroom is left above vring, and a cell's current follows that reference and the ratio of the resistors, not vdd − vring. The reference is mirrored from vbpf by 1-fin l = 500 nm PMOS units in steps of 6:9:13:21 over the coarse settings, a little steeper than the fixed slice's 12:17:24:36, because the ring gains less from each LSB at ss and coarse 3 (failure note "DAC LSB below its window at ss, coarse 3"). 6 units are always on, 3 follow coarse0 and 7 follow coarse1, and 5 more are switched in at coarse 3 by a PMOS whose gate `c3b` comes from the DAC's own transmission gate, pull-down and inverter, as in the ring source (section "Tuning", "Coarse steps and crossings"). A PMOS follower, biased at about 95 µA and driven by a two-stage amplifier from the difference between dump and vring, holds the dump node, and 10 pF on the dump takes the switching charge of a carry (failure note "DAC carry settling held up by the dump node").
 
 | Port | Direction | Function |
 |---|---|---|
@@ -236,53 +264,44 @@ A main PMOS source of 512 fins feeds the top node. A replica source of 1/16 of i
 
 You run the bench with `signoff sim signoff/qclk.toml dac --corner CORNER` (`benches/dac.py`, both wire loads unless you add `--at wire=1`). It makes three measurements.
 
-- The LSB as a share of the ring's frequency, ln(f_full / f_zero) / 1023, from one ring run with its loads, the DAC at zero and then at full scale. The run is at the coarse setting and band whose DAC range holds 3.2 GHz at each process (coarse 1 band 12 at tt, coarse 2 band 8 at ss, coarse 0 band 2 at ff), and the bench fails if the ring does not reach 3.2 GHz there. The run steps at 15 ps, which reads the share 2.2% low against a 5 ps run at tt.
+- The LSB as a share of the ring's frequency, ln(f_full / f_zero) / 1023, from one ring run with its loads, the DAC at zero and then at full scale. The run is at a coarse setting and band whose DAC range holds 3.2 GHz at each process (coarse 2 band 12 at tt, coarse 3 band 12 at ss, coarse 1 band 2 at ff), on the coarse setting where the logic's search for 3.2 GHz lands. The bench fails if the ring does not reach 3.2 GHz there. The run steps at 15 ps, which reads the share 2.2% low against a 5 ps run at tt. It shunts every node with 100 GOhm in place of 1 TOhm, because at ff, −40 °C and coarse 1 its transient operating point reached NaN with 1 TOhm.
 - Settling of the DAC alone, with vring held at the ring's mean level from the ring run and every code line driven by its own kit inverter: the carry from code 511 to 512 and back, a one-LSB step from 512 to 513 and back, and full scale from 0 to 1023 and back. Each step is timed into 0.1 LSB of the operating point of its new code.
-- The DNL of every code step from 30 mismatch runs, in which each of the DAC's 456 devices carries its own offset (`delvtrand`, sigma `vt_sigma`, fixed seeds). With vring held and the dump held by its own loop, each run solves two steering states (the even cells on, then the odd ones), and each cell's conductance on vring and on the dump gives the divider's output at every code. The row takes the worst |mean| + 3 sigma over the 1023 code steps.
+- The DNL of every code step from 30 mismatch runs, in which each of the DAC's 460 devices carries its own offset (`delvtrand`, sigma `vt_sigma`, fixed seeds). With vring held and the dump held by its own loop, each run solves two steering states (the even cells on, then the odd ones), and each cell's conductance on vring and on the dump gives the divider's output at every code. The row takes the worst |mean| + 3 sigma over the 1023 code steps.
 
-Figures of the clean-clone CI run of this version, both wire loads (the ring run carries the samplers and their partners as cells):
+Hand runs of the dac bench at 96518ed (`signoff sim signoff/qclk.toml dac --corner CORNER --at wire=W -j 1`), both wire loads, with the ring run carrying the samplers and their partners as cells:
 
-| Corner, wire | f at DAC zero to full scale | LSB share | Span | Settling: one LSB, carry, full scale | DNL 3σ: worst (code), mid-scale carry | LSB spread (σ) | Gate line | Dump − vring | CPU |
-|---|---|---|---|---|---|---|---|---|---|
-| tt, 1 | 2.797 to 3.387 GHz | 0.01872% | 21.10% | 0.116, 0.129, 0.160 ns | 0.229 LSB (735), 0.148 LSB | 11.8% | 0.492 V | 0.082 mV | 0.89 min |
-| tt, 2 | 2.728 to 3.305 GHz | 0.01877% | 21.17% | 0.127, 0.141, 0.182 ns | 0.229 LSB (735), 0.149 LSB | 11.8% | 0.492 V | 0.081 mV | 0.82 min |
-| ss, 1 | 2.942 to 3.423 GHz | 0.01481% | 16.36% | 0.124, 0.142, 0.167 ns | 0.179 LSB (735), 0.137 LSB | 10.9% | 0.506 V | 0.175 mV | 0.75 min |
-| ss, 2 | 2.847 to 3.314 GHz | 0.01484% | 16.39% | 0.134, 0.156, 0.184 ns | 0.179 LSB (735), 0.137 LSB | 10.9% | 0.506 V | 0.169 mV | 0.71 min |
-| ff, 1 | 2.732 to 3.356 GHz | 0.02013% | 22.87% | 0.111, 0.183, 0.174 ns | 0.636 LSB (735), 0.326 LSB | 17.3% | 0.500 V | 0.097 mV | 0.81 min |
-| ff, 2 | 2.623 to 3.226 GHz | 0.02025% | 23.01% | 0.115, 0.186, 0.181 ns | 0.637 LSB (735), 0.326 LSB | 17.3% | 0.500 V | 0.098 mV | 0.81 min |
+| Corner, wire | Coarse, band | f at DAC zero to full scale | LSB share | Span | Settling: one LSB, carry, full scale | DNL 3σ: worst (code), mid-scale carry | LSB spread (σ) | Gate line | Dump − vring | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1 | 2, 12 | 2.795 to 3.384 GHz | 0.01871% | 21.09% | 0.115, 0.129, 0.160 ns | 0.302 LSB (1007), 0.200 LSB | 12.9% | 0.493 V | 0.087 mV | 0.31 min |
+| tt, 2 | 2, 12 | 2.725 to 3.304 GHz | 0.01883% | 21.24% | 0.128, 0.141, 0.182 ns | 0.302 LSB (1007), 0.200 LSB | 12.9% | 0.493 V | 0.082 mV | 0.29 min |
+| ss, 1 | 3, 12 | 2.983 to 3.429 GHz | 0.01362% | 14.95% | 0.122, 0.136, 0.158 ns | 0.193 LSB (959), 0.132 LSB | 16.0% | 0.491 V | 0.180 mV | 0.38 min |
+| ss, 2 | 3, 12 | 2.912 to 3.349 GHz | 0.01365% | 14.99% | 0.126, 0.152, 0.175 ns | 0.193 LSB (959), 0.132 LSB | 16.0% | 0.491 V | 0.172 mV | 0.35 min |
+| ff, 1 | 1, 2 | 2.871 to 3.553 GHz | 0.02084% | 23.76% | 0.109, 0.165, 0.171 ns | 0.661 LSB (719), 0.440 LSB | 17.4% | 0.497 V | 0.094 mV | 0.32 min |
+| ff, 2 | 1, 2 | 2.774 to 3.419 GHz | 0.02044% | 23.26% | 0.111, 0.165, 0.177 ns | 0.659 LSB (719), 0.439 LSB | 17.4% | 0.497 V | 0.092 mV | 0.30 min |
 
-The runs of `signoff sim signoff/qclk.toml dac --corner CORNER` before the sampler cells were in the ring run read the DNL within 0.002 LSB and the settling within 0.005 ns of these, and LSB shares of 0.01867%, 0.01478% and 0.02042% at tt, ss and ff (wire 1). The bench's CPU in CI is 4.79 CPU-minutes.
+The LSB (`lsb_na`) is 51.5 nA at tt (coarse 2), 76.6 nA at ss (coarse 3) and 38.5 nA at ff (coarse 1). The DNL and the LSB do not depend on the wire load, since both come from operating points.
 
-The LSB is 51.7 nA at tt (coarse 1), 65.3 nA at ss (coarse 2) and 34.3 nA at ff (coarse 0). The DNL and the LSB do not depend on the wire load, since both come from operating points.
-
-Note that the specification's resistors carry no mismatch, so the DNL above comes from the cells' switches and from their systematic errors alone. Resistors that matched to 1% in each cell would add about 0.18 LSB rms at each unary carry (hand estimate, not simulated). The LSB itself spreads by 10.9 to 17.3% (one sigma) over the mismatch runs, because the reference mirror, the replica and the main source run in weak inversion. At 3 sigma that is more than the 2:1 window allows, and no row holds it.
+Note that the specification's resistors carry no mismatch, so the DNL above comes from the cells' switches and from their systematic errors alone. Resistors that matched to 1% in each cell would add about 0.18 LSB rms at each unary carry (hand estimate, not simulated). The LSB itself spreads by 12.9 to 17.4% (one sigma) over the mismatch runs, because the reference mirror, the replica and the main source run in weak inversion. At 3 sigma that is more than the 2:1 window allows, and no row holds it.
 
 Every step settles in 0.2 ns in these runs. With each code held for 60 ns at tt (hand run of the bench's settling deck), the steps stay within 0.066 LSB of their operating points from 0.2 ns on, with a tail of about 15 ns from the dump's hold loop (failure note "DAC carry settling held up by the dump node").
 
-The crossings that the specification's ranges allow, through `signoff sim signoff/qclk.toml dac --corner CORNER --at temp=T --at vdd=V --at wire=1`:
+Note that at mid-scale the divider presents about 0.2 mS to vring above 30 MHz, and −5 µS below 3 MHz, where its regulators hold the top node and the dump to vring (AC analysis of the DAC at code 512, tt, coarse 2). The effect of that on the proportional path's gain has not been run.
 
-| Crossing | f at DAC zero to full scale | LSB share | Span | Settling: one LSB, carry, full scale | DNL 3σ: worst, mid-scale carry | LSB spread | CPU |
-|---|---|---|---|---|---|---|---|
-| slow and cold (ss models, −40 °C) | 2.490 to 3.074 GHz | 0.02060% | 23.46% | 0.115, 0.136, 0.126 ns | 0.197 LSB, 0.119 LSB | 15.0% | 0.78 min |
-| fast and hot at low supply (ff models, 125 °C, 0.665 V) | 3.524 to 4.167 GHz | 0.01639% | 18.25% | 0.117, 0.118, 0.170 ns | 0.387 LSB, 0.293 LSB | 9.9% | 0.82 min |
+LSB share and span at every coarse setting, at the three corners and at two crossings, read from the windows of this version's tuning sweeps at band 8 (wire 1, hand runs at 96518ed, section "Tuning", "Coarse steps and crossings"). A hand script took the share as ln(f_full / f_zero) / 1023 from the sweep's readings at DAC zero and full scale, and the bench does not print these figures:
 
-Both runs exit with a failure after printing their figures, because the coarse setting and band of their process do not reach 3.2 GHz at the crossing. The shares are taken at the frequencies given.
-
-Note that at mid-scale the divider presents about 0.2 mS to vring above 30 MHz, and −5 µS below 3 MHz, where its regulators hold the top node and the dump to vring (AC analysis of the DAC at code 512, tt, coarse 1). The effect of that on the proportional path's gain has not been run.
-
-LSB share and span at every coarse setting (hand runs of the loop bench's static ring deck, `presets.static_run`, with the sampler and divider cells as loads, band 8, DAC at zero and full scale, wire 1):
-
-| Corner | Coarse 0 | Coarse 1 | Coarse 2 | Coarse 3 |
+| Run | Coarse 0 | Coarse 1 | Coarse 2 | Coarse 3 |
 |---|---|---|---|---|
-| tt_0p70v_25c | 0.0190%, 21.4% | 0.0191%, 21.6% | 0.0189%, 21.3% | 0.0176%, 19.7% |
-| ss_0p665v_125c | 0.0178%, 20.0% | 0.0171%, 19.1% | 0.0153%, 16.9% | 0.0127%, 13.9% |
-| ff_0p735v_m40c | 0.0202%, 23.0% | 0.0205%, 23.4% | 0.0207%, 23.6% | 0.0202%, 22.9% |
+| tt_0p70v_25c | 0.0194%, 21.9% | 0.0194%, 22.0% | 0.0190%, 21.4% | 0.0187%, 21.1% |
+| ss_0p665v_125c | 0.0179%, 20.1% | 0.0180%, 20.2% | 0.0170%, 18.9% | 0.0139%, 15.3% |
+| ff_0p735v_m40c | 0.0209%, 23.8% | 0.0209%, 23.9% | 0.0216%, 24.7% | 0.0207%, 23.5% |
+| slow and cold (ss models, −40 °C) | 0.0213%, 24.3% | 0.0217%, 24.9% | 0.0211%, 24.1% | 0.0212%, 24.2% |
+| fast and hot (ff models, 125 °C, 0.735 V) | 0.0171%, 19.2% | 0.0166%, 18.5% | 0.0159%, 17.7% | 0.0149%, 16.5% |
 
-The share stays within 0.0127 to 0.0207% and the span at or above 13.9% (ss, coarse 3). These runs step at 4 ps, so they read the share 2 to 3% above the bench's 15 ps ring run.
+The share stays within 0.0139 to 0.0217% and the span at or above 15.3% (ss, coarse 3). Fast and hot at 0.665 V was not read. The dac bench's settling and DNL were not run at the crossings on the present coarse steps.
 
-The merged loop decks carry the DAC as 315 devices (63 units and four binary and four replica cells of 4 devices each, and 31 in the regulator, the reference and the dump's hold), against 205 for the previous DAC, and 456 devices as drawn. The tuning and preset decks tie the cells that share a code net into one, which leaves 81 devices in the tuning sweep's eight code groups. The bias start deck of the tuning bench does not check the DAC's own start, which hand runs from en put at 120 ns to within 0.02% at tt and 200 ns to within 0.05% at ss (code 512, vring held; failure note "DAC gate line slow to start"). With the DAC in place, the bias start deck itself read 74.8 ns at tt (tuning run above), 114.2 ns at ss and 41.0 ns at ff (hand runs of that deck, wire 1), against 72.3, 111.4 and 39.1 ns with the previous DAC, because the reference adds gate load to vbpf. With the precharged filters of section "Bias" the tuning bench reads it at 75.2 ns at ss (`signoff sim signoff/qclk.toml tuning --corner ss_0p665v_125c --at wire=1 -j 1`).
+The merged loop decks carry the DAC as 322 devices (63 units and four binary and four replica cells of 4 devices each, and 38 in the regulator, the reference with its coarse switches and the dump's hold), against 205 for the previous DAC, and 460 devices as drawn (`devices_merged` and `devices` in the dac bench). The tuning and preset decks tie the cells that share a code net into one, with eight code groups in the tuning sweep. The bias start deck of the tuning bench does not check the DAC's own start, which hand runs from en put at 120 ns to within 0.02% at tt and 200 ns to within 0.05% at ss (code 512, vring held; failure note "DAC gate line slow to start"). With the DAC in place, the bias start deck itself read 74.8 ns at tt (tuning run above), 114.2 ns at ss and 41.0 ns at ff (hand runs of that deck, wire 1), against 72.3, 111.4 and 39.1 ns with the previous DAC, because the reference adds gate load to vbpf. With the precharged filters of section "Bias" the tuning bench reads it at 75.3 ns at ss (hand runs at 96518ed, section "Tuning").
 
-The tuning bench at tt with wire 1 and this DAC (`signoff sim signoff/qclk.toml tuning --corner tt_0p70v_25c --at wire=1`) read fmin 1.614 GHz, fmax 5.585 GHz and a least overlap of 72.4% (78.1% with the previous DAC, whose span was wider at tt), with the DAC spanning 19.6% of the frequency at coarse 1, band 10, alpha 0.678, and the bias started in 74.8 ns. The run took 2.92 CPU-minutes, against 4.1 to 4.5 for the clean-clone CI run of the previous version. An earlier run of this bench with a draft of this DAC took 4.71 CPU-minutes on a busier machine, so the CPU figure moves with the load.
+The tuning bench at tt with wire 1 and this DAC (`signoff sim signoff/qclk.toml tuning --corner tt_0p70v_25c --at wire=1`) read fmin 1.614 GHz, fmax 5.585 GHz and a least overlap of 72.4% (78.1% with the previous DAC, whose span was wider at tt), with the DAC spanning 19.6% of the frequency at coarse 2, band 10, alpha 0.678, and the bias started in 74.8 ns. This version's hand run reads a span of 19.5% and alpha 0.684 at the same band. The run took 2.92 CPU-minutes, against 4.1 to 4.5 for the clean-clone CI run of the previous version. An earlier run of this bench with a draft of this DAC took 4.71 CPU-minutes on a busier machine, so the CPU figure moves with the load.
 
 ## Phases
 
@@ -296,11 +315,11 @@ Every instance carries its own threshold offset under mismatch, so the devices t
 
 | Process | Coarse, band | DAC code, wire 1 | DAC code, wire 2 | Maximum step | Nominal count starts | Seed count starts |
 |---|---|---|---|---|---|---|
-| tt | 1, 11 | 516 | 643 | 5 ps | 0.35 ns | 0.25 ns |
-| ss | 1, 1 | 383 | 653 | 6 ps | 0.8 ns | 0.45 ns |
-| ff | 1, 22 | 667 | 747 | 4 ps | 0.35 ns | 0.25 ns |
+| tt | 2, 11 | 516 | 643 | 5 ps | 0.35 ns | 0.25 ns |
+| ss | 2, 1 | 383 | 653 | 6 ps | 0.8 ns | 0.45 ns |
+| ff | 2, 22 | 667 | 747 | 4 ps | 0.35 ns | 0.25 ns |
 
-The codes are the loop bench's lock states with wire 1. With wire 2 the code moves by the preset search's own wire-2 offset at the same band. A nominal run without offsets comes first, and if its ring runs more than 1% off 3.2 GHz the code is moved once by the process's LSB share and the nominal run repeated. Then `mismatch_runs` seeds (seed 2600 plus the run's index) each draw Gaussian offsets of sigma `vt_sigma` for every device of the four ring stages, the eight buffers, the eight samplers and the divider's input stages and their inverters, 1,178 devices, none merged. Each run has a folder of its own.
+The codes are the loop bench's lock states with wire 1. The runs below were made on the earlier coarse steps at coarse 1, which carried the currents of today's coarse 2. With wire 2 the code moves by the preset search's own wire-2 offset at the same band. A nominal run without offsets comes first, and if its ring runs more than 1% off 3.2 GHz the code is moved once by the process's LSB share and the nominal run repeated. Then `mismatch_runs` seeds (seed 2600 plus the run's index) each draw Gaussian offsets of sigma `vt_sigma` for every device of the four ring stages, the eight buffers, the eight samplers and the divider's input stages and their inverters, 1,178 devices, none merged. Each run has a folder of its own.
 
 Each run starts as the wander bench's does, with the ring held in mid-swing at the corner's starting level and the band bank's off nodes at their ratios, and with the buffers on ph0 and ph180 held in the state that they leave as ph0 rises (failure note "Phases bench: operating point at ff with offsets drawn"). Each seed then starts from the nominal run's running state. Every node voltage outside the devices at the stored point just before the nominal run's last rise of ph0 against ph180 is held for the operating point and released at the start of the transient, so a seed only has to fade from the nominal ring to its own, and its count starts earlier (failure note "Phases bench over its CPU share"). Every count covers 1.2 periods. The period comes from the eight zero crossings of the ring's phase pairs, and every edge is read modulo that period at vdd/2 on the buffer outputs:
 
@@ -385,46 +404,46 @@ g = I_cp · R_eff · |d ln f / d vp|, k = LSB share × T_ref,
 
 with I_cp the mean of the two halves. The bandwidth and peaking come from the sampled closed loop H = G/(1 + G), G = (g + K z^(1−L)/(z − 1))/(z − 1), with L = 2. The tracking gear's bang-bang step is linearised with the 2 ps rms sampler noise, K = k·2^gear/64·√(2/π)/σ. The noise is used rather than the noiseless limit cycle, whose amplitude at the tracking gear is well under 1 ps and would give a gain many times what the loop sees with any jitter. A smaller σ gives a larger K and more peaking, so 2 ps is the conservative end of the jitter budget at the sampler. For g/(z − 1 + g) alone the −3 dB point is at cos ω = 1 − g²/(2(1 − g)).
 
-Figures from `signoff sim signoff/qclk.toml model --corner C` (transistors, schematic view, merged devices):
+Hand runs of the model bench at 96518ed (`signoff sim signoff/qclk.toml model --corner CORNER --at wire=W -j 1`, transistors, schematic view, merged devices). The CPU includes the noise budget of section "Random jitter":
 
 | Corner | Wire | Setting, ring at code 512 | I_cp up / dn | R_eff | d ln f / d vp | LSB share | g | k | Bandwidth | Peaking | Descent | Lock-rise mean, largest \|e\| | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_0p70v_25c | 1 | coarse 1, band 9, 3.149 GHz | 47.40 / 49.00 µA | 2.255 kΩ | 2.464 /V | 0.01872% | 0.2678 | 0.468 ps | 20.35 MHz | 0.29 dB | 82 cycles | 2.68, 2.23 ps | 0.41 min |
-| tt_0p70v_25c | 2 | coarse 1, band 9, 3.058 GHz | 47.40 / 49.00 µA | 2.255 kΩ | 2.467 /V | 0.01875% | 0.2681 | 0.469 ps | 20.38 MHz | 0.29 dB | 82 cycles | 2.68, 2.23 ps | 0.34 min |
-| ss_0p665v_125c | 1 | coarse 2, band 7, 3.304 GHz | 44.49 / 44.74 µA | 3.200 kΩ | 1.413 /V | 0.01502% | 0.2018 | 0.376 ps | 14.91 MHz | 0.40 dB | 103 cycles | 4.05, 3.76 ps | 0.39 min |
-| ss_0p665v_125c | 2 | coarse 2, band 7, 3.218 GHz | 44.49 / 44.74 µA | 3.200 kΩ | 1.422 /V | 0.01453% | 0.2030 | 0.363 ps | 14.99 MHz | 0.38 dB | 103 cycles | 4.39, 4.05 ps | 0.33 min |
-| ff_0p735v_m40c | 1 | coarse 1, band 14, 3.318 GHz | 50.84 / 52.46 µA | 1.653 kΩ | 3.628 /V | 0.02034% | 0.3098 | 0.509 ps | 24.11 MHz | 0.24 dB | 76 cycles | 2.65, 2.31 ps | 0.35 min |
-| ff_0p735v_m40c | 2 | coarse 1, band 14, 3.254 GHz | 50.84 / 52.46 µA | 1.653 kΩ | 3.557 /V | 0.02072% | 0.3037 | 0.518 ps | 23.56 MHz | 0.26 dB | 77 cycles | 2.39, 2.09 ps | 0.40 min |
+| tt_0p70v_25c | 1 | coarse 2, band 9, 3.136 GHz | 47.40 / 49.00 µA | 2.255 kΩ | 2.536 /V | 0.01847% | 0.2756 | 0.462 ps | 21.02 MHz | 0.28 dB | 80 cycles | 2.21, 2.05 ps | 1.90 min |
+| tt_0p70v_25c | 2 | coarse 2, band 9, 3.048 GHz | 47.40 / 49.00 µA | 2.255 kΩ | 2.523 /V | 0.01897% | 0.2741 | 0.474 ps | 20.91 MHz | 0.29 dB | 81 cycles | 2.29, 2.11 ps | 1.87 min |
+| ss_0p665v_125c | 1 | coarse 3, band 11, 3.254 GHz | 44.50 / 44.75 µA | 3.200 kΩ | 1.379 /V | 0.01460% | 0.1970 | 0.365 ps | 14.53 MHz | 0.40 dB | 103 cycles | 4.55, 4.20 ps | 1.80 min |
+| ss_0p665v_125c | 2 | coarse 3, band 11, 3.180 GHz | 44.50 / 44.75 µA | 3.200 kΩ | 1.324 /V | 0.01360% | 0.1891 | 0.340 ps | 13.90 MHz | 0.41 dB | 104 cycles | 4.75, 4.30 ps | 1.77 min |
+| ff_0p735v_m40c | 1 | coarse 2, band 14, 3.305 GHz | 50.84 / 52.46 µA | 1.653 kΩ | 3.654 /V | 0.01899% | 0.3120 | 0.475 ps | 24.31 MHz | 0.23 dB | 77 cycles | 2.63, 2.34 ps | 1.96 min |
+| ff_0p735v_m40c | 2 | coarse 2, band 14, 3.241 GHz | 50.84 / 52.46 µA | 1.653 kΩ | 3.633 /V | 0.01900% | 0.3102 | 0.475 ps | 24.14 MHz | 0.23 dB | 77 cycles | 2.65, 2.36 ps | 1.92 min |
 
-g lies within 0.2018 (ss, wire 1) and 0.3098 (ff, wire 1), inside the plan's 0.19 to 0.33 at every corner and wire load with about 6% to spare at each end, and the bandwidth within 14.9 and 24.1 MHz. R's own part of R_eff is 0.181, 0.217 and 0.145 kΩ at tt, ss and ff (`r_series_kohm`), the corner's resistor spread on the drawn 180 Ω. The spread of 1.54:1 that is left comes from the ring and the fixed slice, not from the pump (section "Proportional path" below, and the failure note "Loop gain below its budget at ss"). The LSB shares agree with the dac bench within 3% at every corner with wire 1.
+g lies within 0.1891 (ss, wire 2) and 0.3120 (ff, wire 1). At ss with doubled wire it is 0.5% below the plan's 0.19 to 0.33, and inside that range at every other corner and wire load. The bandwidth lies within 13.90 and 24.31 MHz, inside the row's 12 to 30 MHz. At ss the bench runs at coarse 3, where the search for 3.2 GHz lands. R's own part of R_eff is 0.181, 0.217 and 0.145 kΩ at tt, ss and ff (`r_series_kohm`), the corner's resistor spread on the drawn 180 Ω. The spread of 1.65:1 in g that is left (1.58:1 with wire 1) comes from the ring and the fixed slice, not from the pump (section "Proportional path" below, and the failure note "Loop gain below its budget at ss"). The LSB share agrees with the dac bench within 1.3% at tt, where both run at coarse 2. At ss and ff the dac bench runs at another band or coarse setting (coarse 3, band 12 and coarse 1, band 2), and the model bench reads 7% higher at ss and 9% lower at ff.
 
-The planted pump-mirror fault (`tests/faults/pump_mirror.patch`) leaves the pump with 0.41 to 0.43 of its current. Hand runs of the model bench on a patched copy read 19.86 / 20.16 µA, g 0.1112 and 8.92 MHz at tt_0p70v_25c with wire 1, 21.18 / 21.39 µA, g 0.1276 and 10.01 MHz at ff_0p735v_m40c with wire 1, and 19.03 / 18.96 µA, g 0.0864 and 7.21 MHz at ss_0p665v_125c with doubled wire.
+The planted pump-mirror fault (`tests/faults/pump_mirror.patch`) leaves the pump with 0.41 to 0.43 of its current. Hand runs of the model bench on a patched copy, on the earlier coarse steps, read 19.86 / 20.16 µA, g 0.1112 and 8.92 MHz at tt_0p70v_25c with wire 1, 21.18 / 21.39 µA, g 0.1276 and 10.01 MHz at ff_0p735v_m40c with wire 1, and 19.03 / 18.96 µA, g 0.0864 and 7.21 MHz at ss_0p665v_125c with doubled wire.
 
-At 2.4 and 3.6 GHz (N = 6 and 9, window delay T/8) the model, given the bench's g and k at tt and ff with wire 1 and at ss with both wire loads, gives descents of 82 and 90 cycles at tt, 97 and 103 at ss, and 77 and 86 at ff, and lock-rise means of at most 2.78 ps at tt, 4.39 ps at ss (doubled wire, N = 6) and 2.65 ps at ff (`python3 -m model --schedules armed --ratio 6 --case 0.2678,0.4679 --case 0.2018,0.3756 --case 0.2030,0.3633 --case 0.3098,0.5085`, and `--ratio 9`).
+At 2.4 and 3.6 GHz (N = 6 and 9, window delay T/8) the model, given the bench's g and k at tt and ff with wire 1 and at ss with both wire loads, gives descents of 82 and 90 cycles at tt, 97 and 103 at ss, and 77 and 86 at ff, and lock-rise means of at most 2.78 ps at tt, 4.39 ps at ss (doubled wire, N = 6) and 2.65 ps at ff (`python3 -m model --schedules armed --ratio 6 --case 0.2678,0.4679 --case 0.2018,0.3756 --case 0.2030,0.3633 --case 0.3098,0.5085`, and `--ratio 9`). These g and k are the model bench's on the earlier coarse steps, and the sweep was not run again with this version's.
 
 ### Proportional path
 
-The pump drives `vp` through R (180 Ω) into its reference diode, `vref`, and 150 fF from `vp` to vdd takes each pulse. The reference is four 6-fin PMOS diodes (l = 40 nm) carrying 25 µA from five 1-fin sinks on the bias cell's filtered vbn, about 1 µA a fin. The proportional slice in `ring_source` is built from the same 6-fin unit at the same density, four units always on, two with coarse0 and four with coarse1. That is the fixed slice's 2:1:2 split, so the slice follows the coarse setting in the fixed slice's ratio, and at coarse 1 it is 36 fins and 37.5 µA, 1.5 times the reference.
+The pump drives `vp` through R (180 Ω) into its reference diode, `vref`, and 150 fF from `vp` to vdd takes each pulse. The reference is four 6-fin PMOS diodes (l = 40 nm) carrying 25 µA from five 1-fin sinks on the bias cell's filtered vbn, about 1 µA a fin. The proportional slice in `ring_source` is built from the same 6-fin device at the same density (with 2- and 4-fin pieces in the coarse0 and coarse 3 groups) and carries 1.5 times the fixed slice's fins at every coarse setting: 18 fins always on, 8 with coarse0, 18 with coarse1 and 10 at coarse 3 only, so 18, 26, 36 and 54 fins over coarse 0 to 3. At coarse 2 it is 36 fins and 37.5 µA, 1.5 times the reference.
 
-At this density the slice stays saturated with the 0.2 V that it has at ss. Its gm is then close to n gm_ref at every corner, with n the slice's ratio to the reference (1.5 at coarse 1, 2 at coarse 2), and R_eff times the slice's gm is nearly n (1 + gm_ref R). R is kept small because gm_ref R spreads 1.3:1 over corners (0.07 at ss, 0.09 at tt and 0.10 at ff), while the 1/gm_ref part cancels against the slice. The loop gain then goes as n I_cp / I_ring times the ring's d ln f / d ln I (α) and the share F of a slice current step that reaches the ring rather than the sources' output conductance.
+At this density the slice stays saturated with the 0.2 V that it has at ss. Its gm is then close to n gm_ref at every corner, with n the slice's ratio to the reference (1.5 at coarse 2, and 2.25 at coarse 3, where the model bench runs at ss), and R_eff times the slice's gm is nearly n (1 + gm_ref R). R is kept small because gm_ref R spreads 1.3:1 over corners (0.07 at ss, 0.09 at tt and 0.10 at ff), while the 1/gm_ref part cancels against the slice. The loop gain then goes as n I_cp / I_ring times the ring's d ln f / d ln I (α) and the share F of a slice current step that reaches the ring rather than the sources' output conductance.
 
-Figures from `benches/blocks/ring_source.sp` (bias, pump idle, sources and DAC at code 512, vring held at the model bench's level) and `benches/blocks/chargepump.sp`, each run by hand at its corner, with F and α taken with the vring step of the model bench's ring run (wire 1):
+Figures from `benches/blocks/ring_source.sp` (bias, pump idle, sources and DAC at code 512, vring held at the model bench's level) and `benches/blocks/chargepump.sp`, each run by hand at its corner, with F and α taken with the vring step of the model bench's ring run of that time (wire 1). The tt and ff columns were run on the earlier coarse steps at the currents of today's coarse 2. The ss column's deck figures come from a hand run at 96518ed at coarse 3 (`ngspice -b benches/blocks/ring_source.sp` in a folder from `tools/devcorner.py ss_0p665v_125c`); the figures that need the chargepump deck or the model bench's ring run were not rerun there.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| vring held, coarse | 0.4204 V, 1 | 0.4606 V, 2 | 0.4089 V, 1 |
+| vring held, setting | 0.4204 V, coarse 2 | 0.4758 V, coarse 3 | 0.4089 V, coarse 2 |
 | vref | 0.403 V | 0.403 V | 0.418 V |
-| Current into the ring | 178.6 µA | 209.4 µA | 191.2 µA |
-| Slice gm at its gate | 707 µS | 610 µS | 993 µS |
-| Slice gm against its ratio times gm_ref | 0.98 | 0.91 | 1.00 |
-| Output conductance of the sources, all / without the slice | 84 / 71 µS | 288 / 253 µS | 51 / 40 µS |
-| vring step for the −10 mV step of vp (model bench's ring run) | 3.76 mV | 3.41 mV | 3.89 mV |
-| F, α | 0.955, 0.651 | 0.839, 0.578 | 0.980, 0.713 |
+| Current into the ring | 178.6 µA | 232.0 µA | 191.2 µA |
+| Slice gm at its gate | 707 µS | 673 µS | 993 µS |
+| Slice gm against its ratio times gm_ref | 0.98 | not rerun | 1.00 |
+| Output conductance of the sources, all / without the slice | 84 / 71 µS | 375 / 328 µS | 51 / 40 µS |
+| vring step for the −10 mV step of vp (model bench's ring run) | 3.76 mV | not rerun | 3.89 mV |
+| F, α | 0.955, 0.651 | not rerun | 0.980, 0.713 |
 | UP / DN mismatch within vref ± 50 mV | −5.2 to −1.3% | −3.5 to +3.5% | −4.9 to −1.6% |
 | UP / DN mismatch within vref ± 100 mV | −7.3 to +1.5% | −6.5 to +11.0% | −6.9 to +0.2% |
-| Pole of vp | 461 MHz | 296 MHz | 696 MHz |
+| Pole of vp | 461 MHz | not rerun | 696 MHz |
 
-α times F is 0.622, 0.485 and 0.698 at tt, ss and ff, which is 1.44:1 of the 1.54:1 spread of g. The fixed slice runs at the bias unit's 5 µA a fin and sits near triode at ss, which sets most of the output conductance there. At ss the source half of the pump runs short of headroom above vref + 50 mV, where the mismatch reaches 11.0% at vref + 100 mV.
+α times F is 0.622 and 0.698 at tt and ff, and was 0.485 at ss on the earlier steps, which made 1.44:1 of the 1.54:1 spread that g had with wire 1 at those settings. The fixed slice runs at the bias unit's 5 µA a fin and sits near triode at ss, which sets most of the output conductance there. At ss the source half of the pump runs short of headroom above vref + 50 mV, where the mismatch reaches 11.0% at vref + 100 mV.
 
 ## Random jitter
 
@@ -444,7 +463,7 @@ The dither is deterministic and is not random jitter. It is added to `rj_ps` as 
 
 ### Ring
 
-The impulse sensitivity comes from two transients of the model's ring deck at its lock codes near 3.2 GHz (coarse 1 band 9 at tt, coarse 2 band 7 at ss, coarse 1 band 14 at ff, code 512), at 200 steps a period. The first puts 24 kicks of 0.1 fC (a 3 ps triangle of current) on ph0 from 1.5 ns on, 1.25 periods and 1/24 of a period apart, so that they walk once through the period. The second is the same deck without kicks. Crossing by crossing, the kicked run's lead over the unkicked one changes by each kick's step, read from 0.6 of a period after the kick, and the step over the charge is the sensitivity s(x) in s/C at the kick's phase x, taken from the rising crossing of ph0 − ph180. Reading against the unkicked run removes the ring's drift, which no fit followed closely enough (failure note "Noise budget: kicks fitted against the ring's drift"). The lead stays within 4 to 7 fs between kicks, against steps up to 570 fs, and the bench fails above a tenth of the largest step.
+The impulse sensitivity comes from two transients of the model's ring deck at its lock codes near 3.2 GHz (coarse 2 band 9 at tt, coarse 3 band 11 at ss, coarse 2 band 14 at ff, code 512), at 200 steps a period. The first puts 24 kicks of 0.1 fC (a 3 ps triangle of current) on ph0 from 1.5 ns on, 1.25 periods and 1/24 of a period apart, so that they walk once through the period. The second is the same deck without kicks. Crossing by crossing, the kicked run's lead over the unkicked one changes by each kick's step, read from 0.6 of a period after the kick, and the step over the charge is the sensitivity s(x) in s/C at the kick's phase x, taken from the rising crossing of ph0 − ph180. Reading against the unkicked run removes the ring's drift, which no fit followed closely enough (failure note "Noise budget: kicks fitted against the ring's drift"). The lead stays within 4.8 to 7.9 fs between kicks (15.2 fs at ss with wire 1), against steps up to 568 fs, and the bench fails above a tenth of the largest step.
 
 The device noise is taken at 24 instants of one period of the unkicked run. Every device of `ring_stage` with a terminal on outp (five, as netlisted) is placed alone with its terminals held at that instant's levels of ph0, ph180, ph135, ph315 and vring, and `.noise` gives its drain current noise from 1 kHz to 1 GHz, split into W + K/f. A device whose noise that form misses by more than 5% fails the bench. The ring's timing noise density is
 
@@ -452,37 +471,37 @@ S(f) = 8 (Σ_d mean(s² W_d) + Σ_d mean(s √K_d)² / f) / (2πf)²,
 
 summed over the devices d on one node, with the means taken over the period and 8 nodes alike. White noise is weighted by the mean square of the sensitivity, and each device's flicker by the square of its mean, because its slow noise is modulated by its own conduction over the period. This is the impulse sensitivity model (Γ_rms for white noise and Γ_dc for flicker) with each device's noise modulation inside Γ.
 
-As a check, the bench prints the thermal limit of an inverter ring at the ring's own power, L = 7.33 kT/P (f0/f)², shaped by the same |1 − H|² (`ring_thermal_bound_ps`). The ring draws 0.122, 0.135 and 0.140 mW at tt, ss and ff, which gives 1.11, 1.41 and 0.87 ps, and the estimate of the ring's devices lies 0.4 to 1.0 ps above it, the FinFETs' excess thermal noise and flicker.
+As a check, the bench prints the thermal limit of an inverter ring at the ring's own power, L = 7.33 kT/P (f0/f)², shaped by the same |1 − H|² (`ring_thermal_bound_ps`). The ring draws 0.122, 0.149 and 0.140 mW at tt, ss and ff, which gives 1.11, 1.36 and 0.87 ps, and the estimate of the ring's devices lies 0.3 to 1.0 ps above it, the FinFETs' excess thermal noise and flicker.
 
 ### Ring currents
 
-The bias, pump reference, sources and DAC are run in one `.noise` deck with the ring supply held, since every source there acts as a current into the ring. A current into the held supply moves the ring as the proportional slice's own current does, so d ln f / d I is the ring run's d ln f / d vp over the slice's gm from the same deck (the quiet-gate deck's gain from vp to the sources' output). For vbpf the sensitivity is that figure times the gm of sources and DAC from vbpf at each frequency, because the DAC's reference mirror follows vbpf only up to about 10 MHz. The kicked run ends with a 1 mV step of vbpf held for four periods, and its slope (`gain_vbpf_step_per_v`) reads within 4% (ss), 9% (tt) and 12% (ff) of the sources' part of that gm (`gain_vbpf_sources_per_v`), which is what a 1 ns step can show. `ring_currents_together_ps` integrates all four with their correlations kept, and it lies within 2.5% of the root sum of squares of the bias, reference and sources parts (3.26 against 3.24 ps at ss, 4.79 against 4.71 at tt, 5.68 against 5.56 at ff, wire 1).
+The bias, pump reference, sources and DAC are run in one `.noise` deck with the ring supply held, since every source there acts as a current into the ring. A current into the held supply moves the ring as the proportional slice's own current does, so d ln f / d I is the ring run's d ln f / d vp over the slice's gm from the same deck (the quiet-gate deck's gain from vp to the sources' output). For vbpf the sensitivity is that figure times the gm of sources and DAC from vbpf at each frequency, because the DAC's reference mirror follows vbpf only up to about 10 MHz. The kicked run ends with a 1 mV step of vbpf held for four periods, and its slope (`gain_vbpf_step_per_v`) reads within 5% (ss), 6% (tt) and 8% (ff) of the sources' part of that gm (`gain_vbpf_sources_per_v`), which is what a 1 ns step can show. `ring_currents_together_ps` integrates all four with their correlations kept, and it lies within 0.2% of the root sum of squares of the bias, reference and sources parts (1.70 ps at ss, 3.15 ps at tt and 3.30 ps at ff, wire 1).
 
 The pump's on time is the PFD's reset pulse from its block runs with the wire doubled: 57.7, 80.2 and 42.5 ps at tt, ss and ff (section "PFD"). The bench does not characterise the PFD.
 
 ### Figures
 
-From `signoff sim signoff/qclk.toml model --corner tt_0p70v_25c,ss_0p665v_125c,ff_0p735v_m40c --at wire=1,2 -j 3`, a hand run of the merged work of this issue at fda8a2e, with the bias cell's 7 pF filter on vbpf and its filtered vbn (section "Bias"), three runs at a time on this machine (transistors, schematic view, merged devices). All figures are ps rms from 1 to 200 MHz. The bench prints each part under the name in the first table, so you can read them in a run's `command.log`, and its progress lines give the sensitivities behind them. The CPU is the whole model bench's, of which the two impulse sensitivity runs take about 1.3 minutes and the noise decks a few seconds.
+From the hand runs of the model bench at 96518ed in section "Model bench", with the bias cell's 7 pF filter on vbpf and its filtered vbn (section "Bias"). All figures are ps rms from 1 to 200 MHz. The bench prints each part under the name in the first table, so you can read them in a run's `command.log`, and its progress lines give the sensitivities behind them. The CPU is the whole model bench's, of which the two impulse sensitivity runs take about 1.3 minutes and the noise decks a few seconds.
 
 | Corner | Wire | Ring | Bias | Slice's reference | Sources and DAC | Pump | Reference | Dither | `rj_ps` | Largest | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_0p70v_25c | 1 | 1.87 | 0.21 | 0.80 | 2.72 | 0.44 | 0.10 | 0.15 | 3.44 | sources and DAC | 1.67 min |
-| tt_0p70v_25c | 2 | 1.84 | 0.20 | 0.80 | 2.76 | 0.44 | 0.10 | 0.16 | 3.45 | sources and DAC | 1.66 min |
-| ss_0p665v_125c | 1 | 1.76 | 0.12 | 0.72 | 2.02 | 0.46 | 0.08 | 0.12 | 2.82 | sources and DAC | 1.60 min |
-| ss_0p665v_125c | 2 | 1.78 | 0.12 | 0.72 | 2.01 | 0.45 | 0.08 | 0.11 | 2.82 | sources and DAC | 1.55 min |
-| ff_0p735v_m40c | 1 | 1.88 | 0.31 | 0.84 | 2.83 | 0.40 | 0.11 | 0.17 | 3.55 | sources and DAC | 1.68 min |
-| ff_0p735v_m40c | 2 | 1.80 | 0.31 | 0.84 | 2.87 | 0.40 | 0.11 | 0.17 | 3.54 | sources and DAC | 1.68 min |
+| tt_0p70v_25c | 1 | 1.87 | 0.21 | 0.81 | 3.03 | 0.45 | 0.10 | 0.15 | 3.69 | sources and DAC | 1.90 min |
+| tt_0p70v_25c | 2 | 1.84 | 0.20 | 0.80 | 3.05 | 0.44 | 0.10 | 0.16 | 3.69 | sources and DAC | 1.87 min |
+| ss_0p665v_125c | 1 | 1.64 | 0.11 | 0.72 | 1.54 | 0.45 | 0.08 | 0.12 | 2.41 | ring | 1.80 min |
+| ss_0p665v_125c | 2 | 1.66 | 0.11 | 0.70 | 1.51 | 0.44 | 0.08 | 0.11 | 2.39 | ring | 1.77 min |
+| ff_0p735v_m40c | 1 | 1.88 | 0.31 | 0.84 | 3.17 | 0.40 | 0.11 | 0.16 | 3.82 | sources and DAC | 1.96 min |
+| ff_0p735v_m40c | 2 | 1.80 | 0.31 | 0.84 | 3.19 | 0.40 | 0.11 | 0.16 | 3.80 | sources and DAC | 1.92 min |
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Free-running ring L(1 MHz), wire 1 | −81.5 dBc/Hz | −82.7 dBc/Hz | −80.5 dBc/Hz |
-| d ln f / d I | 3611 /A | 2335 /A | 3728 /A |
-| d ln f / d vbpf at 1 MHz, sources' part, 1 mV step | −4.85, −3.89, −3.69 /V | −2.22, −1.78, −1.75 /V | −7.52, −6.05, −5.62 /V |
+| Free-running ring L(1 MHz), wire 1 | −81.5 dBc/Hz | −83.5 dBc/Hz | −80.5 dBc/Hz |
+| d ln f / d I | 3636 /A | 2070 /A | 3744 /A |
+| d ln f / d vbpf at 1 MHz, sources' part, 1 mV step | −4.87, −3.92, −3.69 /V | −2.11, −1.68, −1.61 /V | −7.55, −6.07, −5.63 /V |
 | Slice's reference with vbn held quiet (`slice_reference_own_ps`) | 0.79 ps | 0.71 ps | 0.81 ps |
-| Ring currents together, correlations kept (`ring_currents_together_ps`) | 2.85 ps | 2.15 ps | 2.98 ps |
-| Sigma-delta quantisation alone (`sigma_delta_ps`) | 0.14 ps | 0.11 ps | 0.16 ps |
+| Ring currents together, correlations kept (`ring_currents_together_ps`) | 3.15 ps | 1.70 ps | 3.30 ps |
+| Sigma-delta quantisation alone (`sigma_delta_ps`) | 0.14 ps | 0.11 ps | 0.15 ps |
 
-The limit of 5 ps is met at every corner with both wire loads, by 1.45 ps or more. The noise of the ring's current sources and of the DAC is the largest part at every corner, and the ring's own devices (1.8 to 1.9 ps) stay within their 2.0 ps line. Of the sources and DAC, the DAC's own noise, most of it below its 10 MHz pole, is about 0.85 of the rms at tt and ff, and the sources' own noise about 0.8 at ss (the two spectra of the branch's wire 1 runs, each shaped by a 15 MHz high-pass, by hand). The jitter budget (architecture, Budgets) has no line of its own for them, and at ss the sum is 2.82 ps against the budget's 2.4 ps in all (`noise-ring-sources` in `signoff/pending`). The proportional slice's reference now reads 0.72 to 0.84 ps, nearly all its own diodes and sinks, since its vbn line is filtered, against the 0.5 ps line (`pump-reference-noise`).
+The limit of 5 ps is met at every corner with both wire loads, by 1.18 ps or more. The noise of the ring's current sources and of the DAC is the largest part at tt and ff. Each group of the fixed slice takes its gate through a 1-fin pass from vbpf, whose channel noise reaches the group's fins unfiltered, and at coarse 2 the coarse1 group's 12 fins sit behind one such pass, where 8 fins did on the earlier steps. That is why this part reads 3.03 ps at tt against 2.72 ps on the earlier steps at the same currents (hand runs at fda8a2e), and `rj_ps` 3.69 against 3.44 ps (`coarse-pass-noise` in `signoff/pending`). The passes stay at 1 fin, because wider ones stopped the sweep at its coarse switches (failure note "Lowest setting too fast with fast devices at 125 °C"). At ss `rj_ps` fell to 2.41 ps from 2.82 ps, because ss now runs at coarse 3, and the ring's own devices are the largest part there. They stay within their 2.0 ps line at every corner (1.64 to 1.88 ps). On the earlier steps the DAC's own noise, most of it below its 10 MHz pole, was about 0.85 of the sources and DAC part at tt and ff, and the sources' own noise about 0.8 at ss (the two spectra of wire 1 runs, each shaped by a 15 MHz high-pass, by hand), and that split has not been read again. The jitter budget (architecture, Budgets) has no line of its own for them, and at ss the estimate is 2.41 ps (2.39 ps with wire 2) against the budget's 2.4 ps in all (`noise-ring-sources` in `signoff/pending`). The proportional slice's reference reads 0.70 to 0.84 ps, nearly all its own diodes and sinks, since its vbn line is filtered, against the 0.5 ps line (`pump-reference-noise`).
 
 Before the bias cell's filters were changed, the same bench on the branch that built it (hand runs at ed81e24, the previous bias cell) read 5.09, 3.72 and 5.89 ps at tt, ss and ff, with the slice's reference at 2.13 to 3.44 ps through the unfiltered vbn and the bias part at 1.37 to 3.33 ps from the 500 kΩ and 500 fF filter (failure note "Noise budget: ring supply current over its lines").
 
@@ -492,7 +511,7 @@ The estimate leaves out the divider and the PFD (the plan's 0.5 ps line), the ba
 
 ![Phase noise by source at ss with wire 1](phase_noise_ss.png)
 
-The plot shows each source's phase noise at the output and the ring's free-running phase noise at ss with wire 1. It was drawn from the run folder of the ss hand run above with `make noise-plot NOISE_RUN=build/lead/model6/spec/model/ss_0p665v_125c_wire_1.0`. To redraw it from your own run, run `signoff sim signoff/qclk.toml model --corner ss_0p665v_125c --at wire=1`, which writes `build/signoff/qclk/spec/model/ss_0p665v_125c_wire_1.0`, and then `make noise-plot`, which reads that folder unless you name another in `NOISE_RUN`.
+The plot shows each source's phase noise at the output and the ring's free-running phase noise at ss with wire 1. It was drawn from the run folder of the ss hand run at fda8a2e, on the earlier coarse steps (`rj_ps` 2.82 ps), with `make noise-plot NOISE_RUN=build/lead/model6/spec/model/ss_0p665v_125c_wire_1.0`, and has not been redrawn for this version. To redraw it from your own run, run `signoff sim signoff/qclk.toml model --corner ss_0p665v_125c --at wire=1`, which writes `build/signoff/qclk/spec/model/ss_0p665v_125c_wire_1.0`, and then `make noise-plot`, which reads that folder unless you name another in `NOISE_RUN`.
 
 ## Closed loop
 
@@ -512,7 +531,7 @@ The loop model starts from the first counted error in lock at the same accumulat
 
 ### Figures
 
-Hand runs of the loop bench on this version (`signoff sim signoff/qclk.toml loop --corner CORNER --at wire=W -j 1` with `TUNING_JOBS=1`, transistors, schematic view, stand-in ring and divider in the settling run, four to seven other runs on the machine). The clean-clone CI runs at 472465b and 3298fa0 printed the same figures in every row but the last, and their CPU is in the README, section "Run times":
+Hand runs of the loop bench on the earlier coarse steps (`signoff sim signoff/qclk.toml loop --corner CORNER --at wire=W -j 1` with `TUNING_JOBS=1`, transistors, schematic view, stand-in ring and divider in the settling run, four to seven other runs on the machine). The clean-clone CI runs at 472465b and 3298fa0 printed the same figures in every row but the last, and their CPU is in the README, section "Run times":
 
 | Figure | tt | ss | ff | tt, wire 2 | ss, wire 2 | ff, wire 2 |
 |---|---|---|---|---|---|---|
@@ -545,6 +564,8 @@ Over ten cycles the integral path moves the code by at most one LSB, so the tran
 
 The runs before this version's CPU cuts, on the merged design with its two faults mended (failure notes "Transistor run's pacer refused the uncounted edge at ff" and "Preset fit drifting from its start level at ss with doubled wire"), read the same `locked`, static phase errors within 0.04 ps, model errors of 4.1 to 13.8%, the same powers to 0.001 mW and spurs within 0.6 dB (README, section "Run times").
 
+The presets now sit at coarse 2 with the same bands and codes. A hand run at tt with wire 1 at 96518ed locked (`locked` = 1) with a static phase error of 4.230 ps, a model error of 3.77%, 0.9988 mW and a reference spur of −47.27 dBc.
+
 `doc/lock_tt.png` shows both runs at tt with wire 1 with the model's trajectories over them (the clean-clone CI run at 3298fa0, whose figures are those of the table above).
 
 ## Merged devices
@@ -560,9 +581,9 @@ The kit cells in these decks also have their extracted wiring networks shorted. 
 | transistor run, analog top | 1,321 | 922 |
 | settling run, transistor blocks | 450 | 294 |
 
-The counts above were taken before the ring stages and the buffers were drawn as one-fin instances (section "Phases"). As drawn, the preset deck and the transistor run now carry 640 more devices and the tuning sweep 480 more, and the merged counts are the same. Hand runs at tt with wire 1 on branch issue26-phases read the figures of the clean-clone CI run at 3298fa0, before the split: `signoff sim signoff/qclk.toml wander` 0.688 ps (ring at 3.0858 GHz) and `signoff sim signoff/qclk.toml bandbank` 1.40 steps. The loop bench's sampler part includes the ring stages and buffers unmerged, and one decision run at tt took 7.5 CPU-seconds with the split cells against 2.7 with those two cells merged, with the same waveforms to 2 uV (hand run of `decision_deck` at band 11 and 0.4256 V).
+The counts above were taken before the ring stages and the buffers were drawn as one-fin instances (section "Phases"), and before the coarse 3 decode of the ring source and the DAC's reference. As drawn, the preset deck and the transistor run now carry 640 more devices and the tuning sweep 480 more, and the merged counts are the same. Hand runs at tt with wire 1 on branch issue26-phases read the figures of the clean-clone CI run at 3298fa0, before the split: `signoff sim signoff/qclk.toml wander` 0.688 ps (ring at 3.0858 GHz) and `signoff sim signoff/qclk.toml bandbank` 1.40 steps. The loop bench's sampler part includes the ring stages and buffers unmerged, and one decision run at tt took 7.5 CPU-seconds with the split cells against 2.7 with those two cells merged, with the same waveforms to 2 uV (hand run of `decision_deck` at band 11 and 0.4256 V).
 
-Before the wiring networks were shorted, the preset deck at tt_0p70v_25c with doubled wire (coarse 1, band 16, code 464, `benches/merge_ring.py`) read 2.99015 GHz both ways and 184.105 against 184.104 uA, and took 53.7 CPU-seconds as drawn against 24.6 with the devices merged and the series nodes taken out.
+Before the wiring networks were shorted, the preset deck at tt_0p70v_25c with doubled wire (coarse 2, band 16, code 464, `benches/merge_ring.py`) read 2.99015 GHz both ways and 184.105 against 184.104 uA, and took 53.7 CPU-seconds as drawn against 24.6 with the devices merged and the series nodes taken out.
 
 ## Blocks
 
@@ -572,7 +593,7 @@ Figures from each block's own deck in `benches/blocks/`, run by hand at the corn
 |---|---|---|---|---|
 | bias | vbpf within 1 mV of its settled level after en, bypass closed | 54.3 ns | 75.2 ns | 38.1 ns |
 | chargepump | Icp up / dn | 47 / 49 uA | 44 / 45 uA | 51 / 52 uA |
-| chargepump | loop gain g at I_ring 330 uA, alpha 1, slice at coarse 1 | 0.238 | 0.218 | 0.257 |
+| chargepump | loop gain g at I_ring 330 uA, alpha 1, slice of 36 fins (coarse 2) | 0.238 | 0.218 | 0.257 |
 | pfd | reset pulse at zero lead | 56 ps | 78 ps | 41 ps |
 | pfd | early flop offset | 23.3 ps | 32.7 ps | 17.0 ps |
 | divider | output delay, window delay d | 46 / 33 ps | 59 / 42 ps | 37 / 26 ps |
@@ -599,7 +620,7 @@ While `settle` is high, a copy of each branch of the core drives its line throug
 | vbpf | output | filtered pmos bias of the ring's fixed slice and the DAC's reference |
 | vbn | output | filtered nmos bias of the charge pump and its reference sinks |
 
-Figures from hand runs on this version's cell with wire 1: `benches/blocks/bias.sp` (en at 20 ns, `settle` high for 160 ns after each en edge), `python3 benches/bias_filter.py` (operating points of the bias, pump, sources and DAC at coarse 1 and code 505, and the wander deck twice with the ring running), `python3 benches/bias_filter.py noise` (the ring's sensitivity to each line from 1 mV steps in static ring runs at the preset's first codes, then `benches/blocks/bias_noise.sp`), each run with a `tools/devcorner.py` corner. Jitter is integrated from 1 to 200 MHz after the loop's high-pass 1 − H at the model bench's g (0.274, 0.200 and 0.311), and is an estimate from `.noise`, not from a transient.
+Figures from hand runs on this version's cell with wire 1: `benches/blocks/bias.sp` (en at 20 ns, `settle` high for 160 ns after each en edge), `python3 benches/bias_filter.py` (operating points of the bias, pump, sources and DAC at coarse 2 and code 505, and the wander deck twice with the ring running), `python3 benches/bias_filter.py noise` (the ring's sensitivity to each line from 1 mV steps in static ring runs at the preset's first codes, then `benches/blocks/bias_noise.sp`), each run with a `tools/devcorner.py` corner. These runs were made on the earlier coarse steps at coarse 1, whose currents are today's coarse 2. Jitter is integrated from 1 to 200 MHz after the loop's high-pass 1 − H at the model bench's g (0.274, 0.200 and 0.311), and is an estimate from `.noise`, not from a transient.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -609,7 +630,7 @@ Figures from hand runs on this version's cell with wire 1: `benches/blocks/bias.
 | vbn through the filter against its level with the bypass closed | −0.01 mV | +0.01 mV | −0.01 mV |
 | Filter's time constant, and its level's move with the ring running | 2.9 µs, −0.01 mV | 3.9 µs, 0.00 mV | 2.1 µs, 0.00 mV |
 | d ln f / d vbpf, d ln f / d vbn, d ln f / d vp | −4.53, +1.58, −2.36 per volt | −2.47, +1.06, −1.46 per volt | −7.28, +2.14, −3.54 per volt |
-| Codes of the sensitivity runs (coarse, band, DAC) | 1, 11, 504 | 1, 1, 363 | 1, 22, 658 |
+| Codes of the sensitivity runs (coarse, band, DAC) | 2, 11, 504 | 2, 1, 363 | 2, 22, 658 |
 | vbpf noise at 1, 5, 20, 100 MHz | 5.01, 0.974, 0.242, 0.050 nV/√Hz | 4.74, 0.922, 0.229, 0.047 nV/√Hz | 5.43, 1.07, 0.265, 0.054 nV/√Hz |
 | vbn noise at 1, 5, 20, 100 MHz | 11.6, 2.26, 0.562, 0.112 nV/√Hz | 10.8, 2.11, 0.526, 0.105 nV/√Hz | 12.7, 2.51, 0.625, 0.125 nV/√Hz |
 | vp noise at 1, 5, 20, 100 MHz, pump idle | 10.4, 6.52, 6.22, 6.04 nV/√Hz | 12.5, 9.07, 8.73, 8.23 nV/√Hz | 9.62, 5.04, 4.71, 4.63 nV/√Hz |
@@ -618,11 +639,11 @@ Figures from hand runs on this version's cell with wire 1: `benches/blocks/bias.
 | Jitter from vp (the reference's devices and the vbn line) | 0.740 ps | 0.734 ps | 0.806 ps |
 | CPU: `bias.sp`, `bias_filter.py`, `bias_filter.py noise` | 37 s, 0.85 min, 1.39 min | 37 s, 0.70 min, 1.37 min | 37 s, 1.18 min, 1.56 min |
 
-The previous cell (500 kΩ with 500 fF on vbpf, vbn unfiltered) gave 2.22 ps from vbpf and 2.89 ps from vp at tt, and 1.58 and 2.21 ps at ss. What now sets vp's noise is the reference's own channel noise, four diodes and five sinks, over the 0.5 ps line of the jitter budget (pending `pump-reference-noise`). The tuning bench at ss with wire 1 reads the bias start (`bias_start_ns`) at 75.2 ns against its 120 ns limit, where the previous cell read 114.2 ns.
+The previous cell (500 kΩ with 500 fF on vbpf, vbn unfiltered) gave 2.22 ps from vbpf and 2.89 ps from vp at tt, and 1.58 and 2.21 ps at ss. What now sets vp's noise is the reference's own channel noise, four diodes and five sinks, over the 0.5 ps line of the jitter budget (pending `pump-reference-noise`). The tuning bench at ss with wire 1 reads the bias start (`bias_start_ns`) at 75.3 ns against its 120 ns limit (hand run at 96518ed), where the previous cell read 114.2 ns.
 
-The loop bench at ss with wire 1 (`signoff sim signoff/qclk.toml loop --corner ss_0p665v_125c --at wire=1 -j 1`, hand runs in this version's tree, 7.8 CPU-minutes in the bench) locks with these cells and reads a static phase error of 3.844 ps, a model error of 13.50%, 0.860 mW and a reference spur of −49.70 dBc. The same run with the previous bias cell read 3.852 ps, 9.42%, 0.860 mW and −48.48 dBc, as in the CI run at 3298fa0. The transistor run's per-cycle gain reads 0.2427 against 0.2276, and the model's 0.2100 against 0.2062 at lock code 385 against 383, while the settling run's moved from 0.1882 to 0.1912. Which part of the change raised the transistor run's gain has not been isolated. The model bench at ss with wire 1 reads g 0.2014, a bandwidth of 14.87 MHz and 0.39 dB of peaking (0.200, 14.75 MHz and 0.39 dB in the CI run).
+The loop bench at ss with wire 1 (`signoff sim signoff/qclk.toml loop --corner ss_0p665v_125c --at wire=1 -j 1`, hand runs with this cell on the earlier coarse steps, 7.8 CPU-minutes in the bench) locks with these cells and reads a static phase error of 3.844 ps, a model error of 13.50%, 0.860 mW and a reference spur of −49.70 dBc. The same run with the previous bias cell read 3.852 ps, 9.42%, 0.860 mW and −48.48 dBc, as in the CI run at 3298fa0. The transistor run's per-cycle gain reads 0.2427 against 0.2276, and the model's 0.2100 against 0.2062 at lock code 385 against 383, while the settling run's moved from 0.1882 to 0.1912. Which part of the change raised the transistor run's gain has not been isolated. The model bench at ss with wire 1 read g 0.2014, a bandwidth of 14.87 MHz and 0.39 dB of peaking on the earlier coarse steps (0.200, 14.75 MHz and 0.39 dB in the CI run), and this version's figures are in section "Model bench".
 
-You can reuse `benches/blocks/bias_noise.sp` for the noise budget. Run it from a folder that holds the corner's `header.spice`, `cells.spice` and `.spiceinit`, with the plain Sparse solver, since KLU breaks `.noise`. It holds vring at 0.425 V at coarse 1 and code 512 with the pump idle and `settle` low, and prints `iring_dc` and the ring current's gain per volt of each line at 1 MHz (`gain_vbpf`, `gain_vp`, in A/V). Its table is a line `noise_table:` with the column names, then one `noise_row:` line for each of 1, 5, 20 and 100 MHz:
+You can reuse `benches/blocks/bias_noise.sp` for the noise budget. Run it from a folder that holds the corner's `header.spice`, `cells.spice` and `.spiceinit`, with the plain Sparse solver, since KLU breaks `.noise`. It holds vring at 0.425 V at coarse 1 and code 512 with the pump idle and `settle` low, and prints `iring_dc` and the ring current's gain per volt of each line at 1 MHz (`gain_vbpf`, `gain_vp`, in A/V). On the present steps its coarse 1 carries 0.71 of the nominal fixed current, while the figures above were taken at the nominal current. Its table is a line `noise_table:` with the column names, then one `noise_row:` line for each of 1, 5, 20 and 100 MHz:
 
 | Column | Unit | Content |
 |---|---|---|

@@ -20,4 +20,5 @@ Hand runs of the tuning bench at this version (wire 1): fmin 2.180 GHz at ff, 12
 
 1. A thermometer decode with two passes in series for the coarse 3 group and two parks in series for a coarse-1-and-up group. The sweep's operating point at ff, −40 °C and at ss, −40 °C reached NaN in every gmin and source step. The node between two off devices had no other path, and 1 GOhm from each such node to a rail made the operating point converge.
 2. The coarse 3 group's gate passed from the coarse0 group's gate, with one park on each coarse line. The sweep at tt stopped with "timestep too small" at 99.855 ns, 25 ps after the switch from coarse 1 to coarse 2, at every maximum step from 10 to 15 ps. Without the park on coarse0 it passed, with that park at 100 nm it stopped, and at 200 nm or 400 nm it passed. A 1 µm park that turns on while its node already sits at vdd is the trigger that fits, but the cause inside the model was not isolated.
-3. A coarse 3 line from a transmission gate and an inverter (the ring source now has a vss pin), which drives one pass and one park like the other groups. Every node has a driven path in every state, and every corner and crossing ran through.
+3. A coarse 3 line from a transmission gate and an inverter (the ring source now has a vss pin), which drives one pass and one park like the other groups. Every node has a driven path in every state, and every corner and crossing ran through. This is the version kept.
+4. The group passes at 8 fins (4 on vp). The coarse1 group's 12 fins sit behind one pass at coarse 2, where 8 fins sat before, and the pass's channel noise reaches them unfiltered, so the model bench's `rj_sources_ps` at tt rose from 2.72 to 3.03 ps. With 8-fin passes it read 2.58 ps, but the sweeps at tt, ss and ff with wire 1 stopped with "timestep too small" at a coarse switch, and the bias start at ss and −40 °C failed its operating point. The passes stay at 1 fin, and the rise is listed in `signoff/pending` as `coarse-pass-noise`.
