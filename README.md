@@ -35,7 +35,7 @@ The rows marked "at 96518ed" come from that version's hand runs (`signoff sim si
 | Band bank, largest step off the mean (project row) | ≤ 3 steps | 1.40 / 1.30 / 1.52 | not a row (hand runs 2.44 / 2.29 / 2.63) |
 | Integral DAC DNL, 3 sigma over 30 seeds (project row, dac bench, at 96518ed) | ≤ 2 LSB | 0.302 / 0.193 / 0.661 LSB | 0.302 / 0.193 / 0.659 LSB |
 | Integral DAC one-LSB settling into 0.1 LSB (project row, dac bench, at 96518ed) | ≤ 2.5 ns | 0.115 / 0.122 / 0.109 ns | 0.128 / 0.126 / 0.111 ns |
-| Ring phase wander over a reference cycle, samplers clocked (project row, wander bench) | ≤ 1 ps | 0.688 / 0.620 / 0.641 ps | 0.752 / 0.709 / 0.473 ps |
+| Ring phase wander over a reference cycle, samplers clocked (project row, wander bench, hand runs of this version's wander deck) | ≤ 1 ps | 0.693 / 0.512 / 0.651 ps | 0.750 / 0.708 / 0.462 ps |
 | Bandwidth (model bench, at 96518ed) | 12 to 30 MHz | 21.02 / 14.53 / 24.31 MHz | 20.91 / 13.90 / 24.14 MHz |
 | Peaking (model bench, at 96518ed) | ≤ 2 dB | 0.28 / 0.40 / 0.23 dB | 0.29 / 0.41 / 0.23 dB |
 | Loop gain g per reference cycle (model bench, at 96518ed) | no row, plan 0.19 to 0.33 | 0.276 / 0.197 / 0.312 | 0.274 / 0.189 / 0.310 |

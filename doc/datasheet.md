@@ -16,7 +16,7 @@ The rows of the tuning, dac and model benches come from hand runs of this versio
 | Band bank steps (project row) | largest step within 3 mean steps of the mean | band bank bench | met, 1.30 to 1.52 |
 | Integral DAC DNL (project row) | ≤ 2 LSB at 3 sigma | dac bench | met, 0.193 to 0.661 LSB |
 | Integral DAC one-LSB settling (project row) | ≤ 2.5 ns into 0.1 LSB | dac bench | met, 0.109 to 0.128 ns |
-| Ring phase wander (project row) | ≤ 1 ps peak to peak over a reference cycle | wander bench | met, 0.473 to 0.752 ps |
+| Ring phase wander (project row) | ≤ 1 ps peak to peak over a reference cycle | wander bench | met, 0.462 to 0.750 ps (hand runs of this version's wander deck, failure note "Tuning bench at the crossings") |
 | Quadrature, duty cycle | ≤ 5°, 50 ±2% | phases bench, 30 mismatch seeds | missed at every corner and wire load: 6.36 to 12.85° and 2.71 to 5.91% (hand runs at fe4bec2, section "Phases") |
 | Lock on transistors | locks and holds | loop bench, two-run substitute | met at every corner with both wire loads (section "Closed loop") |
 | Static phase error | ≤ 6 ps | loop bench, in-phase sampler's decision instant, offset and loop model | met: 3.66 to 4.97 ps at every corner and wire load (sections "Static phase error and the PFD null" and "Closed loop") |
