@@ -29,11 +29,6 @@ ZERO_WINDOW = (1.4e-9, 2.6e-9)
 FULL_WINDOW = (3.5e-9, 4.7e-9)
 RING_STEP = "15p"
 
-# Shunt every node with 100 GOhm in place of the configuration's 1 TOhm. At ff and -40 C the ring
-# run at coarse 1 reached NaN at its transient operating point, and passed with 100 GOhm (7 pA a
-# node at vdd), as the tuning bench's bias start does
-RING_OPTIONS = "rshunt=1e11"
-
 # Code steps of the settling run: start time, code from then on, and the step in LSB, which the
 # bench checks. The run starts at code 511 from its operating point, and code 0 before the
 # full-scale step only sets up the next one.
@@ -93,7 +88,7 @@ def ring_run(corner, kit, coarse, band):
     stop = FULL_WINDOW[1]
     print(f"dac: ring run at coarse {coarse}, band {band}, DAC zero then full scale", flush=True)
     text = tuning.deck(corner, kit, "dac ring run", lines, stop, f"{name}.txt", code_nets=code_nets, probes=probes,
-                       max_step=RING_STEP, held=True, saved=True, options=RING_OPTIONS)
+                       max_step=RING_STEP, held=True, saved=True, options=tuning.COLD_SHUNT)
     simlib.run(corner.folder, name, text, stop_time=stop)
     time, (difference, vring) = tuning.read(corner.folder / f"{name}.txt", len(probes))
     edges = tuning.edges_of(time, difference)

@@ -71,10 +71,12 @@ EN_EDGE = 0.2e-9
 BIAS_START_LIMIT = 120e-9
 BIAS_START_STOP = 400e-9
 BIAS_FINAL_WINDOW = 50e-9
-# Shunt every node with 100 GOhm in place of the configuration's 1 TOhm. With en low at ss and
-# -40 C the operating point reached NaN in every gmin and source step, and with 100 GOhm (7 pA a
-# node at vdd) it converged and the run ended within 0.1 mV of the sweep's vbn and vbpf.
-BIAS_START_OPTIONS = "rshunt=1e11"
+# Shunt every node with 100 GOhm in place of the configuration's 1 TOhm, for the decks whose
+# operating point reached NaN at -40 C with it: the bias start at ss (en low), the dac bench's ring
+# run at ff and coarse 1, and the wander deck at ff and coarse 2. With 7 pA a node at vdd each
+# converged, the bias start ended within 0.1 mV of the sweep's vbn and vbpf, and the wander deck
+# read the same figures at tt and ss with and without it.
+COLD_SHUNT = "rshunt=1e11"
 # Hold a 20 ps maximum step. The filters' precharge copies switch on with en, and at 200 ps the
 # run stopped with "timestep too small" at en 50 to 200 ps after its edge at tt, and at ss and ff
 # with the wire doubled, while 20 ps passed at every corner and wire load for about 20 CPU-seconds
@@ -642,7 +644,7 @@ def bias_start(corner, kit, level):
     print(f"tuning: running {name} to {BIAS_START_STOP * 1e9:.0f} ns, ring held at {level:.4f} V", flush=True)
     simlib.run(corner.folder, name, deck(corner, kit, f"tuning {name}", lines, BIAS_START_STOP, data,
                                          probes=probes, max_step=BIAS_START_STEP, ring_level=level, saved=True,
-                                         options=BIAS_START_OPTIONS),
+                                         options=COLD_SHUNT),
                stop_time=BIAS_START_STOP)
     time, (vbn, vbpf) = read(corner.folder / data, len(probes))
 

@@ -187,12 +187,10 @@ def deck(corner, kit, bias, edges, stop):
     # replica's nodes free (its copy of the divider's input stages, its supply regulator and its
     # output flop, whose output floats while its clock is low), and converged with them held.
     initial.update(presets.replica_point(corner, START_LEVEL[corner.process]))
-    # Shunt every node with 100 GOhm, as the dac bench's ring run does. At ff_0p735v_m40c the
-    # transient operating point at coarse 2 reached NaN with the configuration's 1 TOhm.
     text = tuning.deck(corner, kit, f"ring wander at coarse {COARSE}, band {BAND}, DAC code {CODE}", lines, stop,
                        "wander.txt", initial=initial, code_nets=code_nets, probes=PROBES, max_step=step,
                        cell_loads=True, direct=False, extra=edge_pacer(corner.process, edges), saved=True, klu=True,
-                       options="rshunt=1e11")
+                       options=tuning.COLD_SHUNT)
 
     # Clock the samplers through the analog top's reference buffers, and release the divider
     held_clock = "vsamplerclk samplerclk 0 {vdd}\n"
